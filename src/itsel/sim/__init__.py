@@ -1,0 +1,1 @@
+"""Simulation with ngspice on the kit's models."""

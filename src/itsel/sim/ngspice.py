@@ -1,0 +1,67 @@
+"""Run one ngspice deck in its own run folder.
+
+Every run: PDK=ihp-sg13g2, the kit's .spiceinit copied beside the deck,
+``set num_threads=1``, batch mode; measurements come back as a dict.
+"""
+from __future__ import annotations
+
+import re
+import shutil
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from ..errors import ItselError
+from ..kit import Kit
+
+CORNERS = {
+    # name: (model section, supply V, temperature C)
+    "typ_1p20V_25C": ("mos_tt", 1.20, 25.0),
+    "slow_1p08V_125C": ("mos_ss", 1.08, 125.0),
+    "fast_1p32V_m40C": ("mos_ff", 1.32, -40.0),
+}
+
+
+def corner(name: str) -> tuple[str, float, float]:
+    if name not in CORNERS:
+        raise ItselError(f"unknown corner {name!r} (known: {', '.join(CORNERS)})")
+    return CORNERS[name]
+
+
+def model_lines(kit: Kit, corner_name: str) -> str:
+    section, vdd, temp = corner(corner_name)
+    return f".lib {kit.mos_lib} {section}\n.temp {temp}\n.param vdd={vdd}\n"
+
+
+@dataclass
+class SimResult:
+    deck: Path
+    measures: dict[str, float] = field(default_factory=dict)
+    failed: list[str] = field(default_factory=list)  # measures ngspice could not evaluate
+    stdout: str = ""
+
+
+_MEAS = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)", re.M)
+_MEAS_FAIL = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*failed", re.M | re.I)
+
+
+def run_deck(kit: Kit, deck: str, run_dir: Path, name: str = "deck") -> SimResult:
+    """Write ``deck`` to run_dir/name.sp and run it.  The deck must contain its
+    own .control block with ``set num_threads=1`` (checked)."""
+    if "num_threads=1" not in deck.replace(" ", ""):
+        raise ItselError("ngspice deck without 'set num_threads=1'")
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    shutil.copy(kit.spiceinit, run_dir / ".spiceinit")
+    sp = run_dir / f"{name}.sp"
+    sp.write_text(deck)
+    p = subprocess.run(["ngspice", "-b", sp.name], cwd=run_dir, env=kit.env(),
+                       capture_output=True, text=True)
+    out = p.stdout + p.stderr
+    (run_dir / f"{name}.out.log").write_text(out)
+    if p.returncode != 0 or "simulation interrupted" in out.lower() or "no simulations run" in out.lower():
+        tail = "\n".join(out.strip().splitlines()[-15:])
+        raise ItselError(f"ngspice failed on {sp} (exit {p.returncode}):\n{tail}")
+    meas = {m.group(1).lower(): float(m.group(2)) for m in _MEAS.finditer(out)}
+    failed = [m.group(1).lower() for m in _MEAS_FAIL.finditer(out)]
+    return SimResult(deck=sp, measures=meas, failed=failed, stdout=out)
