@@ -1,7 +1,7 @@
 """The cells ITSEL knows, as data.  A cell's sources live in cells/<name>/."""
 from __future__ import annotations
 
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from .errors import ItselError
@@ -22,10 +22,11 @@ class CellSpec:
     name: str
     kind: str  # "latch" (storage cell) | "tapcap" (ring end-cap + tap)
     pins: tuple[PinSpec, ...]
+    base: Path = CELLS_DIR  # folder holding cells/<name>/ (tests point it elsewhere)
 
     @property
     def dir(self) -> Path:
-        return CELLS_DIR / self.name
+        return Path(self.base) / self.name
 
     @property
     def cdl(self) -> Path:
@@ -59,7 +60,12 @@ CELLS: dict[str, CellSpec] = {
 }
 
 
-def get_cell(name: str) -> CellSpec:
+def get_cell(name: str, cells_dir: Path | None = None) -> CellSpec:
     if name not in CELLS:
         raise ItselError(f"unknown cell {name!r}; known cells: {', '.join(sorted(CELLS))}")
-    return CELLS[name]
+    cell = CELLS[name]
+    if cells_dir is not None:
+        cell = replace(cell, base=Path(cells_dir))
+        if not cell.cdl.is_file():
+            raise ItselError(f"cell {name}: no schematic {cell.cdl}")
+    return cell

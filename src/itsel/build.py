@@ -1,0 +1,268 @@
+"""`itsel build CELL`: one cell from its hand schematic through every gate.
+
+Order (stops at the first gate that misses, naming it):
+  inputs -> lclayout attempt -> layout (klayout.db) -> kit XOR -> ring closure
+  -> kit DRC (cell in context, abutment array, end-cap alone) -> kit LVS
+  -> extraction with parasitics -> function (typ, slow) -> single-node upset
+  (typ, slow) -> characterization -> views (CDL, LEF, Liberty, Verilog, datasheet)
+
+Inputs are checked before anything is written, so bad input leaves no file.
+Views are written only after every gate has passed, each one atomically.
+build/CELL/summary.json records paths, what lclayout did, which generator drew
+the cell, and each gate's result with its figures.
+"""
+from __future__ import annotations
+
+import json
+import os
+import shutil
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .cdl import load_cell_cdl
+from .cells import CellSpec, get_cell
+from .errors import GateFailed, ItselError
+from .kit import Kit
+from .tech import Tech, load_tech
+
+LIB_CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C")
+TAPCAP = "tapcap_x1"
+UPSET = {"charge_fc": 50.0, "tau_r_ps": 5.0, "tau_f_ps": 50.0}
+
+
+@dataclass
+class BuildResult:
+    cell: str
+    out_dir: Path
+    summary_path: Path
+    gates: list[dict] = field(default_factory=list)
+    paths: dict = field(default_factory=dict)
+    figures: dict = field(default_factory=dict)
+    ok: bool = False
+
+
+class _Run:
+    """Collects gate results and writes summary.json after every step."""
+
+    def __init__(self, cell: CellSpec, out: Path):
+        self.cell = cell
+        self.out = out
+        self.res = BuildResult(cell.name, out, out / "summary.json")
+        self.info: dict = {}
+
+    def gate(self, name: str, ok: bool, brief: str = "", **figs) -> None:
+        self.res.gates.append({"gate": name, "ok": bool(ok), "brief": brief, **figs})
+        self.save()
+        if not ok:
+            raise GateFailed(name, brief or "see summary.json", self.res)
+
+    def save(self) -> None:
+        data = {
+            "cell": self.cell.name,
+            "status": "pass" if self.res.ok else ("fail" if any(not g["ok"] for g in self.res.gates) else "running"),
+            "failed_gate": next((g["gate"] for g in self.res.gates if not g["ok"]), None),
+            **self.info,
+            "paths": {k: _rel(v) for k, v in self.res.paths.items()},
+            "gates": self.res.gates,
+            "figures": self.res.figures,
+        }
+        _atomic_write(self.res.summary_path, json.dumps(data, indent=2, default=str) + "\n")
+
+
+def _rel(v):
+    if isinstance(v, dict):
+        return {k: _rel(x) for k, x in v.items()}
+    if isinstance(v, Path):
+        return str(v)
+    return v
+
+
+def _atomic_write(path: Path, text: str) -> None:
+    tmp = path.with_name(path.name + ".tmp")
+    tmp.write_text(text)
+    os.replace(tmp, path)
+
+
+def _atomic_copy(src: Path, dst: Path) -> None:
+    tmp = dst.with_name(dst.name + ".tmp")
+    shutil.copyfile(src, tmp)
+    os.replace(tmp, dst)
+
+
+def check_inputs(cell_name: str, tech_path: Path, cells_dir: Path | None = None) -> tuple[CellSpec, Tech, Kit]:
+    """Everything that can be bad input, checked before any file is written."""
+    cell = get_cell(cell_name, cells_dir)
+    load_cell_cdl(cell.cdl, cell.name, cell.pin_names)
+    tech = load_tech(tech_path)
+    kit = Kit.find()
+    return cell, tech, kit
+
+
+def build_cell(cell_name: str, tech_path: Path, build_root: Path, jobs: int = 4,
+               cells_dir: Path | None = None) -> BuildResult:
+    cell, tech, kit = check_inputs(cell_name, tech_path, cells_dir)
+    out = Path(build_root) / cell.name
+    if out.exists():
+        shutil.rmtree(out)
+    out.mkdir(parents=True)
+    run = _Run(cell, out)
+    _atomic_copy(cell.cdl, out / f"{cell.name}.cdl")
+    run.res.paths["cdl"] = out / f"{cell.name}.cdl"
+    try:
+        _pipeline(run, cell, tech, kit, jobs)
+    except GateFailed:
+        run.save()
+        raise
+    run.res.ok = True
+    run.save()
+    return run.res
+
+
+def _pipeline(run: _Run, cell: CellSpec, tech: Tech, kit: Kit, jobs: int) -> None:
+    from .layout import build_layout, check_rings, make_context
+    from .signoff import run_drc, run_lvs
+    from .xor import xor_against_kit
+
+    out = run.out
+    # -- lclayout, where it serves ----------------------------------------
+    run.info["lclayout"] = _try_lclayout(cell, tech, out / "lclayout")
+    # -- layout: ITSEL's deterministic klayout.db generator -----------------
+    lay = build_layout(cell, tech, out)
+    run.info["generator"] = lay.generator
+    run.info["layout_notes"] = list(getattr(lay, "notes", []))
+    run.res.paths["gds"] = lay.gds
+    run.res.figures["width_um"] = round(lay.width, 3)
+    run.res.figures["height_um"] = round(lay.height, 3)
+    run.res.figures["area_um2"] = round(lay.width * lay.height, 4)
+    run.gate("layout", lay.gds.is_file(), f"{lay.width:.2f} x {lay.height:.2f} um by {lay.generator}")
+
+    xr = xor_against_kit(lay.gds, lay.top, kit)
+    run.gate("kit_xor", not xr.equal_to, "equal to kit cell(s): " + ", ".join(xr.equal_to) if xr.equal_to
+             else "no kit cell has equal Activ/GatPoly/Metal1")
+
+    # -- context: the cell between end-caps, and an abutment array ----------
+    ctx_dir = out / "context"
+    if cell.name == TAPCAP:
+        tap_gds = lay.gds
+    else:
+        tap = build_layout(get_cell(TAPCAP), tech, ctx_dir / TAPCAP)
+        tap_gds = tap.gds
+    single = make_context("single", lay.gds, cell.name, tap_gds, tech, ctx_dir / "single")
+    array = make_context("array", lay.gds, cell.name, tap_gds, tech, ctx_dir / "array")
+    run.res.paths["context_single"] = single.gds
+    run.res.paths["context_array"] = array.gds
+
+    rings = [check_rings(c.gds, c.top, tech) for c in (single, array)]
+    run.gate("ring_closure", all(r.ok for r in rings),
+             "; ".join(p for r in rings for p in r.problems)[:400] or
+             f"{rings[0].islands} NMOS island(s) in the cell's context, each in its own closed ptap ring",
+             islands=[r.islands for r in rings])
+
+    drc_runs = {"single": (single.gds, single.top), "array": (array.gds, array.top),
+                "cell": (lay.gds, lay.top)}
+    if cell.name != TAPCAP:
+        drc_runs.pop("cell")  # a tapless cell is checked between tap cells
+    drc = {k: run_drc(kit, g, t, out / "drc" / k) for k, (g, t) in drc_runs.items()}
+    counts = {k: r.counts for k, r in drc.items()}
+    run.gate("kit_drc", all(r.clean for r in drc.values()),
+             "clean: " + ", ".join(drc) if all(r.clean for r in drc.values()) else f"violations {counts}",
+             violations=counts)
+
+    lvs = run_lvs(kit, lay.gds, out / f"{cell.name}.cdl", cell.name, out / "lvs")
+    run.gate("kit_lvs", lvs.match, "match" if lvs.match else "; ".join(lvs.mismatches[:8]),
+             lvsdb=str(lvs.lvsdb))
+
+    if cell.kind != "latch":
+        _write_physical_views(run, cell, tech, kit, lay)
+        return
+
+    # -- extraction with parasitics --------------------------------------------
+    from .pex import run_pex
+    from .sim.netlist import require_parasitics
+
+    pex = run_pex(kit, lay.gds, cell.name, out / "pex")
+    require_parasitics(pex.netlist)
+    run.res.paths["pex"] = pex.netlist
+    run.gate("extraction", pex.n_caps > 0, f"{pex.tool}: {pex.n_caps} C, {pex.n_res} R",
+             n_caps=pex.n_caps, n_res=pex.n_res, tool=pex.tool)
+
+    # -- function and single-node upset at typ and slow ----------------------------
+    from .sim.func import check_function
+    from .sim.upset import check_upsets
+
+    for corner in LIB_CORNERS:
+        fr = check_function(kit, pex.netlist, cell, corner, out / "sim" / corner / "func")
+        run.gate(f"function_{corner}", fr.ok,
+                 f"{len(fr.checks)} check points match the Verilog model" if fr.ok else f"mismatches {fr.mismatches}")
+    for corner in LIB_CORNERS:
+        ur = check_upsets(kit, pex.netlist, cell, corner, out / "sim" / corner / "upset", **UPSET)
+        flipped = [r for r in ur.rows if r.flipped]
+        run.gate(f"upset_{corner}", ur.ok,
+                 f"{len(ur.rows)} node/value pulses of {UPSET['charge_fc']} fC "
+                 f"({UPSET['tau_r_ps']}/{UPSET['tau_f_ps']} ps): "
+                 + ("none flipped" if ur.ok else f"flipped {[(r.node, r.stored) for r in flipped]}"),
+                 **UPSET)
+
+    # -- characterization -> Liberty, then the views -----------------------------
+    from .char import characterize, make_library
+
+    libs = {}
+    for corner in LIB_CORNERS:
+        lc = characterize(kit, pex.netlist, cell, corner, out / "char" / corner, jobs=jobs)
+        libs[corner] = make_library([lc], corner)
+    _write_physical_views(run, cell, tech, kit, lay)
+    _write_timing_views(run, cell, kit, libs)
+
+
+def _try_lclayout(cell: CellSpec, tech: Tech, out_dir: Path) -> dict:
+    """Run lclayout (bounded by count) and say what it did; never fatal."""
+    if cell.kind != "latch":
+        return {"ran": False, "reason": "no transistors: drawn by the klayout.db generator"}
+    try:
+        from .lclayout_run import run_lclayout
+
+        r = run_lclayout(cell, tech.path, out_dir)
+    except ItselError as e:
+        return {"ran": True, "ok": False, "failure": str(e)}
+    return {"ran": True, "ok": bool(r.ok), "failure": r.failure, "runtime_s": round(r.runtime_s, 1),
+            "patches": list(r.patches), "placement": r.placement,
+            "gds": str(r.gds) if r.gds else None,
+            "used": False,
+            "why_not_used": "lclayout draws no ptap rings and leaves too little room between diffusion "
+                            "groups for them; ITSEL's klayout.db generator draws the cell from an "
+                            "explicit placement on the 0.48 column grid"}
+
+
+def _write_physical_views(run: _Run, cell: CellSpec, tech: Tech, kit: Kit, lay) -> None:
+    from .views.lef import check_lef_vs_gds, lef_from_gds, write_lef
+
+    macro = lef_from_gds(lay.gds, lay.top, cell, tech)
+    lef = run.out / f"{cell.name}.lef"
+    tmp = lef.with_name(lef.name + ".part")
+    write_lef([macro], None, tmp)
+    os.replace(tmp, lef)
+    chk = check_lef_vs_gds(lef, lay.gds, lay.top, tech)
+    run.res.paths["lef"] = lef
+    run.gate("lef_vs_gds", chk.ok, "pins on their GDS shapes" if chk.ok else "; ".join(chk.problems[:5]))
+
+
+def _write_timing_views(run: _Run, cell: CellSpec, kit: Kit, libs: dict) -> None:
+    from .views.datasheet import write_datasheet
+    from .views.liberty import write_liberty
+    from .views.verilog import write_verilog
+
+    run.res.paths["lib"] = {}
+    for corner, lib in libs.items():
+        p = run.out / f"{cell.name}_{corner}.lib"
+        tmp = p.with_name(p.name + ".part")
+        write_liberty(lib, tmp)
+        os.replace(tmp, p)
+        run.res.paths["lib"][corner] = p
+    v = run.out / f"{cell.name}.v"
+    write_verilog(cell, {c: run.res.paths["lib"][c] for c in libs}, v)
+    run.res.paths["verilog"] = v
+    figs = dict(run.res.figures)
+    ds = run.out / "datasheet.md"
+    write_datasheet(cell, {"figures": figs, "libs": run.res.paths["lib"], "gates": run.res.gates}, kit, ds)
+    run.res.paths["datasheet"] = ds
+    run.save()

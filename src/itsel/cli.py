@@ -1,0 +1,137 @@
+"""The `itsel` command.
+
+    itsel tech check FILE          rule values of a tech file against the kit DRC
+    itsel build CELL               schematic -> layout -> gates -> views
+    itsel size CELL                the device sizes a cell is built with
+    itsel slice [TECH]             the slice a tech file defines
+    itsel chain                    the routed shift-chain block and its gates
+    itsel report                   figures of the built cells beside the kit's
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import sys
+from pathlib import Path
+
+from .errors import GateFailed, ItselError
+
+REPO = Path(__file__).resolve().parents[2]
+DEFAULT_TECH = REPO / "tech" / "sg13g2_slice.py"
+DEFAULT_BUILD = REPO / "build"
+
+
+def _cmd_tech_check(a) -> int:
+    from .kit import Kit
+    from .techcheck import check_tech, format_table
+
+    kit = Kit.find()
+    run_dir = Path(a.run_dir) if a.run_dir else DEFAULT_BUILD / "techcheck"
+    res = check_tech(Path(a.file), kit, run_dir)
+    print(format_table(res))
+    print("tech check:", "PASS" if res.ok else "FAIL")
+    return 0 if res.ok else 1
+
+
+def _cmd_build(a) -> int:
+    from .build import build_cell
+
+    res = build_cell(a.cell, tech_path=Path(a.tech), build_root=Path(a.build), jobs=a.jobs,
+                     cells_dir=Path(a.cells) if a.cells else None)
+    for g in res.gates:
+        print(f"  {g['gate']:<22} {'ok' if g['ok'] else 'FAIL':<5} {g.get('brief', '')}")
+    print(f"{a.cell}: all gates passed; summary in {res.summary_path}")
+    return 0
+
+
+def _cmd_size(a) -> int:
+    from .cdl import load_cell_cdl
+    from .cells import get_cell
+
+    cell = get_cell(a.cell)
+    sub = load_cell_cdl(cell.cdl, cell.name, cell.pin_names)
+    print(f"{cell.name}: {len(sub.devices)} devices (from {cell.cdl.relative_to(REPO)})")
+    print(f"  {'device':<6} {'model':<13} {'D':<4} {'G':<4} {'S':<4} {'W/um':>6} {'L/um':>6}")
+    for d in sub.devices:
+        print(f"  {d.name:<6} {d.model:<13} {d.d:<4} {d.g:<4} {d.s:<4} {d.w * 1e6:6.2f} {d.l * 1e6:6.2f}")
+    print("  (no sizing loop yet: the sizes are the hand schematic's)")
+    return 0
+
+
+def _cmd_slice(a) -> int:
+    from .tech import load_tech
+
+    t = load_tech(Path(a.tech))
+    print(f"slice {t.SITE_NAME}: height {t.CELL_HEIGHT} um = {round(t.CELL_HEIGHT / t.TRACK_PITCH)} tracks "
+          f"of {t.TRACK_PITCH}; columns {t.COLUMN_PITCH}; Metal1 rails {t.RAIL_WIDTH}; "
+          f"ring Activ {t.RING_ACTIV_WIDTH}; tap Activ {t.TAP_ACTIV_WIDTH}; "
+          f"data pins on {t.DATA_PIN_LAYER}, clock on {t.CLOCK_LAYER}")
+    return 0
+
+
+def _cmd_chain(a) -> int:
+    from .block import main_chain
+
+    return main_chain(build_root=Path(a.build), jobs=a.jobs)
+
+
+def _cmd_report(a) -> int:
+    from .report import report
+
+    print(report(Path(a.build)))
+    return 0
+
+
+def parser() -> argparse.ArgumentParser:
+    p = argparse.ArgumentParser(prog="itsel", description=__doc__,
+                                formatter_class=argparse.RawDescriptionHelpFormatter)
+    sub = p.add_subparsers(dest="cmd", required=True)
+
+    t = sub.add_parser("tech", help="technology file commands")
+    tsub = t.add_subparsers(dest="tcmd", required=True)
+    tc = tsub.add_parser("check", help="probe each rule value against the kit DRC")
+    tc.add_argument("file")
+    tc.add_argument("--run-dir", default=None)
+    tc.set_defaults(func=_cmd_tech_check)
+
+    b = sub.add_parser("build", help="build one cell through every gate")
+    b.add_argument("cell")
+    b.add_argument("--tech", default=str(DEFAULT_TECH))
+    b.add_argument("--build", default=str(DEFAULT_BUILD))
+    b.add_argument("--jobs", type=int, default=4)
+    b.add_argument("--cells", default=None, help="folder with <cell>/<cell>.cdl (default: cells/)")
+    b.set_defaults(func=_cmd_build)
+
+    s = sub.add_parser("size", help="device sizes of a cell")
+    s.add_argument("cell")
+    s.set_defaults(func=_cmd_size)
+
+    sl = sub.add_parser("slice", help="the slice a tech file defines")
+    sl.add_argument("tech", nargs="?", default=str(DEFAULT_TECH))
+    sl.set_defaults(func=_cmd_slice)
+
+    c = sub.add_parser("chain", help="place and route the shift-chain block")
+    c.add_argument("--build", default=str(DEFAULT_BUILD))
+    c.add_argument("--jobs", type=int, default=4)
+    c.set_defaults(func=_cmd_chain)
+
+    r = sub.add_parser("report", help="figures of the built cells")
+    r.add_argument("--build", default=str(DEFAULT_BUILD))
+    r.set_defaults(func=_cmd_report)
+    return p
+
+
+def main(argv=None) -> int:
+    a = parser().parse_args(argv)
+    try:
+        return a.func(a)
+    except GateFailed as e:
+        print(f"itsel: {e}", file=sys.stderr)
+        return 2
+    except ItselError as e:
+        print(f"itsel: error: {e}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
