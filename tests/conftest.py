@@ -26,3 +26,31 @@ def tech():
     from itsel.tech import load_tech
 
     return load_tech(REPO / "tech" / "sg13g2_slice.py")
+
+
+BUILD = REPO / "build"
+
+
+def _built(name: str) -> Path:
+    """The main job's build of a cell (`make` runs before the tests); fail if absent."""
+    import json
+
+    d = BUILD / name
+    s = d / "summary.json"
+    if not s.is_file():
+        pytest.fail(f"{name} is not built: run `make` (itsel build {name}) before the tests", pytrace=False)
+    data = json.loads(s.read_text())
+    if data.get("status") != "pass":
+        pytest.fail(f"{name} build did not pass: failed gate {data.get('failed_gate')}", pytrace=False)
+    return d
+
+
+@pytest.fixture(scope="session")
+def dice_build(kit) -> Path:
+    """build/dice_lat_x1 from the main job (read only: copy before damaging)."""
+    return _built("dice_lat_x1")
+
+
+@pytest.fixture(scope="session")
+def tapcap_build(kit) -> Path:
+    return _built("tapcap_x1")

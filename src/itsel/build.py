@@ -234,12 +234,12 @@ def _try_lclayout(cell: CellSpec, tech: Tech, out_dir: Path) -> dict:
 
 
 def _write_physical_views(run: _Run, cell: CellSpec, tech: Tech, kit: Kit, lay) -> None:
-    from .views.lef import check_lef_vs_gds, lef_from_gds, write_lef
+    from .views.lef import check_lef_vs_gds, itsel_site, lef_from_gds, write_lef
 
     macro = lef_from_gds(lay.gds, lay.top, cell, tech)
     lef = run.out / f"{cell.name}.lef"
     tmp = lef.with_name(lef.name + ".part")
-    write_lef([macro], None, tmp)
+    write_lef([macro], itsel_site(tech), tmp)
     os.replace(tmp, lef)
     chk = check_lef_vs_gds(lef, lay.gds, lay.top, tech)
     run.res.paths["lef"] = lef

@@ -1,0 +1,890 @@
+"""Characterization of a latch cell into a Liberty cell (ngspice, kit models).
+
+``characterize(kit, netlist, cell, corner, run_dir, jobs=4)`` simulates the
+extracted netlist (it refuses one without parasitics) and returns a
+:class:`itsel.views.liberty.Cell`; ``make_library(cells, corner)`` wraps cells
+into a :class:`~itsel.views.liberty.Library`.
+
+Definitions (the kit Liberty's: libs.ref/sg13g2_stdcell/lib/*.lib)
+  * delay: 50 % of the input pin to 50 % of Q; transition: 20-80 % time of Q
+    as is (slew_derate_from_library 1); slew indices are 20-80 % times too.
+  * inputs are driven through a real gate: a kit-model inverter whose PMOS and
+    NMOS widths are calibrated (secant on 1/W, fixed round count) so that the
+    20-80 % rise and fall times at the pin hit the table's slew, with the cell
+    itself as load.  Its own input is an ideal ramp of the same 20-80 time.
+  * pin capacitance: the charge through the pin (0 V probe between driver and
+    pin) over an edge divided by VDD, at the middle slew; rise and fall are the
+    averages over the cell states met in the arc bench.
+  * setup (setup_falling, D against the falling edge of G): smallest
+    t50(G) - t50(D) at which Q reaches the new D value and its D->Q delay is no
+    more than 10 % over the transparent D->Q delay (G long high);
+    hold (hold_falling): smallest t50(D) - t50(G) at which Q keeps the held
+    value within 10 % of VDD to the end.  Both by bisection with a fixed step
+    count; the figure is the mid-point of the last passing and failing offsets
+    as measured at the pins.  rise_constraint: D rising; fall_constraint: D
+    falling; index_1 = D slew, index_2 = G slew.
+  * internal power (pJ): energy drawn from the cell's VDD over the event window,
+    minus the quiescent (leakage) share, minus C_load * VDD^2 on a rising Q
+    (the load's energy, counted by STA as switching power).  Input-pin
+    (passive) power: same, Q not switching.
+  * leakage (pW): VDD x quiescent current of the cell supply in each state.
+"""
+from __future__ import annotations
+
+import math
+import re
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+from typing import Callable, Sequence
+
+import numpy as np
+
+from .cells import CellSpec
+from .errors import ItselError
+from .kit import Kit
+from .sim.ngspice import corner as corner_info, model_lines, run_deck
+from .views import liberty as lib
+
+try:  # simA's netlist layer (wrapper connected by name, parasitic check)
+    from .sim.netlist import prepare_netlist, require_parasitics, wrapper_name
+except ImportError:  # pragma: no cover - local minimal equivalent
+    prepare_netlist = None  # type: ignore
+
+    def require_parasitics(path):  # type: ignore
+        text = Path(path).read_text()
+        n = sum(1 for ln in text.splitlines() if ln[:1].upper() in ("C", "R"))
+        if n == 0:
+            raise ItselError(f"{path}: no parasitic element (no C or R line): refusing to characterize")
+        return n, 0
+
+    def wrapper_name(cell):  # type: ignore
+        return cell.name if isinstance(cell, CellSpec) else str(cell)
+
+SLEWS = (0.0186, 0.0966, 0.3294)  # ns, 20-80 %, a subset of the kit's index
+LOADS = (0.001, 0.0234, 0.108)  # pF, a subset of the kit's index
+CONSTRAINT_LOAD = 0.0048  # pF on Q while measuring setup/hold
+BISECT_STEPS = 9
+CAL_ROUNDS = 4
+TSTEP = 2e-12  # s, maximum time step of the transients that measure edges and energy
+TSTEP_CONS = 4e-12  # s, maximum time step of the setup/hold trials (pass/fail)
+PUSHOUT = 0.10  # setup criterion: D->Q delay at most 10 % over the transparent delay
+GLITCH = 0.10  # hold criterion: Q moves by at most 10 % of VDD
+
+
+# ---------------------------------------------------------------------------
+# plan and results
+# ---------------------------------------------------------------------------
+@dataclass(frozen=True)
+class CharPlan:
+    slews: tuple[float, ...] = SLEWS
+    loads: tuple[float, ...] = LOADS
+    c_slews: tuple[float, ...] | None = None  # constraint slews (default: slews)
+    bisect_steps: int = BISECT_STEPS
+    constraint_load: float = CONSTRAINT_LOAD
+
+    @property
+    def cons_slews(self) -> tuple[float, ...]:
+        return self.c_slews or self.slews
+
+
+@dataclass
+class Driver:
+    """A calibrated kit-model inverter driving one pin at one target slew."""
+    pin: str
+    slew: float  # target 20-80 %, ns
+    wp: float  # um
+    wn: float  # um
+    cx: float  # extra capacitance on the pin node, F
+    t_in: float  # 0-100 % ramp of the ideal source at the driver's input, s
+    rise: float = 0.0  # achieved 20-80 % at the pin, ns
+    fall: float = 0.0
+
+
+@dataclass
+class Pins:
+    data: str
+    enable: str
+    out: str
+    vdd: str
+    vss: str
+
+
+def latch_pins(cell: CellSpec) -> Pins:
+    ins = [p for p in cell.pins if p.direction == "input"]
+    clk = [p.name for p in ins if p.use == "clock"]
+    dat = [p.name for p in ins if p.use == "signal"]
+    out = [p.name for p in cell.pins if p.direction == "output"]
+    pwr = [p.name for p in cell.pins if p.use == "power"]
+    gnd = [p.name for p in cell.pins if p.use == "ground"]
+    if cell.kind != "latch" or len(clk) != 1 or len(dat) != 1 or len(out) != 1 or not pwr or not gnd:
+        raise ItselError(f"characterize: {cell.name} is not a latch with one data, one enable "
+                         f"and one output pin")
+    return Pins(dat[0], clk[0], out[0], pwr[0], gnd[0])
+
+
+# ---------------------------------------------------------------------------
+# waveforms
+# ---------------------------------------------------------------------------
+@dataclass
+class Wave:
+    t: np.ndarray
+    v: dict[str, np.ndarray]
+
+    def __getitem__(self, k: str) -> np.ndarray:
+        return self.v[k]
+
+
+def read_wave(path: Path) -> Wave:
+    with open(path) as f:
+        names = f.readline().split()
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape[0] < 2:
+        raise ItselError(f"{path}: no waveform data")
+    t = data[:, 0]
+    # ngspice may repeat a time point at breakpoints: keep the last
+    keep = np.r_[np.diff(t) > 0, True]
+    return Wave(t[keep], {n.lower(): data[keep, k] for k, n in enumerate(names) if k > 0})
+
+
+def crossing(t: np.ndarray, v: np.ndarray, level: float, rising: bool, t_from: float = 0.0,
+             t_to: float = math.inf) -> float | None:
+    """First crossing of ``level`` in the given direction at or after t_from."""
+    m = (t >= t_from) & (t <= t_to)
+    idx = np.nonzero(m)[0]
+    if len(idx) < 2:
+        return None
+    tt, vv = t[idx], v[idx]
+    a, b = vv[:-1], vv[1:]
+    hit = np.nonzero((a < level) & (b >= level))[0] if rising else np.nonzero((a > level) & (b <= level))[0]
+    if len(hit) == 0:
+        return None
+    k = hit[0]
+    return float(tt[k] + (level - a[k]) * (tt[k + 1] - tt[k]) / (b[k] - a[k]))
+
+
+def edge(t, v, vdd: float, rising: bool, t_from: float, t_to: float = math.inf) -> tuple[float, float]:
+    """(t50, 20-80 time) of the first edge after t_from; raises if absent."""
+    t50 = crossing(t, v, 0.5 * vdd, rising, t_from, t_to)
+    if t50 is None:
+        raise ItselError(f"no {'rising' if rising else 'falling'} edge after {t_from * 1e9:.3f} ns")
+    lo, hi = (0.2 * vdd, 0.8 * vdd) if rising else (0.8 * vdd, 0.2 * vdd)
+    # search the thresholds around the 50 % point of this edge
+    t_a = _last_crossing_before(t, v, lo, rising, t50)
+    t_b = crossing(t, v, hi, rising, t50, t_to)
+    if t_a is None or t_b is None:
+        raise ItselError(f"edge at {t50 * 1e9:.3f} ns does not span 20-80 %")
+    return t50, t_b - t_a
+
+
+def _last_crossing_before(t, v, level, rising, t_end):
+    m = t <= t_end
+    idx = np.nonzero(m)[0]
+    tt = np.r_[t[idx], t_end]
+    vv = np.r_[v[idx], np.interp(t_end, t, v)]
+    a, b = vv[:-1], vv[1:]
+    hit = np.nonzero((a < level) & (b >= level))[0] if rising else np.nonzero((a > level) & (b <= level))[0]
+    if len(hit) == 0:
+        return None
+    k = hit[-1]
+    return float(tt[k] + (level - a[k]) * (tt[k + 1] - tt[k]) / (b[k] - a[k]))
+
+
+def integral(t, y, t0: float, t1: float) -> float:
+    m = (t > t0) & (t < t1)
+    tt = np.r_[t0, t[m], t1]
+    yy = np.r_[np.interp(t0, t, y), y[m], np.interp(t1, t, y)]
+    return float(np.trapezoid(yy, tt))
+
+
+def mean(t, y, t0, t1) -> float:
+    return integral(t, y, t0, t1) / (t1 - t0)
+
+
+# ---------------------------------------------------------------------------
+# decks
+# ---------------------------------------------------------------------------
+@dataclass
+class Bench:
+    """Everything a deck needs that does not change between runs."""
+    kit: Kit
+    corner: str
+    vdd: float
+    cell: CellSpec
+    pins: Pins
+    include: Path  # netlist text with the <cell>_itsel wrapper
+    wrapper: str
+    tscale: float  # 1 at typ; longer windows at slow corners
+
+    def header(self, title: str) -> str:
+        return (f"* {title}\n{model_lines(self.kit, self.corner)}"
+                f".include {self.include}\n"
+                f"Vvdd vdd_cell 0 {self.vdd}\nVdrv vdd_drv 0 {self.vdd}\n")
+
+    def dut(self, name: str, nets: dict[str, str]) -> str:
+        order = self.cell.pin_names
+        return f"X{name} {' '.join(nets[p] for p in order)} {self.wrapper}\n"
+
+    def dut_nets(self, suffix: str = "") -> dict[str, str]:
+        p = self.pins
+        return {p.data: f"d{suffix}", p.enable: f"g{suffix}", p.out: f"q{suffix}",
+                p.vdd: "vdd_cell", p.vss: "0"}
+
+
+def _pwl_driver_input(events: Sequence[tuple[float, int]], v0: int, vdd: float, t_in: float) -> str:
+    """Ideal source at the driver inverter's input: the complement of the wanted
+    pin waveform; each event (time of the pin edge, new pin value) ramps over
+    t_in centred on the event time."""
+    pts = [(0.0, vdd * (1 - v0))]
+    cur = v0
+    for t, val in events:
+        if val == cur:
+            continue
+        a, b = vdd * (1 - cur), vdd * (1 - val)
+        t0 = max(t - t_in / 2, pts[-1][0] + 1e-13)
+        pts += [(t0, a), (t0 + t_in, b)]
+        cur = val
+    return "PWL(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in pts) + ")"
+
+
+def driver_lines(tag: str, pin_net: str, drv: Driver, events, v0: int, vdd: float,
+                 probe: bool = True) -> str:
+    """Ideal ramp -> kit inverter (wp/wn) -> [0 V probe] -> pin; Cx on the driver side."""
+    out = f"{pin_net}_drv" if probe else pin_net
+    s = (f"V{tag}_in {tag}_in 0 {_pwl_driver_input(events, v0, vdd, drv.t_in)}\n"
+         f"XP{tag} {out} {tag}_in vdd_drv vdd_drv sg13_lv_pmos w={drv.wp:.4g}u l=0.13u ng=1 m=1\n"
+         f"XN{tag} {out} {tag}_in 0 0 sg13_lv_nmos w={drv.wn:.4g}u l=0.13u ng=1 m=1\n"
+         f"C{tag}_x {out} 0 {drv.cx:.6g}\n")
+    if probe:
+        s += f"V{tag}_probe {out} {pin_net} 0\n"
+    return s
+
+
+def control(t_stop: float, vectors: Sequence[str], out: str = "wave.txt", tmax: float = TSTEP) -> str:
+    return (f".option minbreak=1e-14\n.tran {tmax:.3g} {t_stop:.6e} 0 {tmax:.3g}\n"
+            ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption numdgt=10\n"
+            f"run\nwrdata {out} {' '.join(vectors)}\nquit\n.endc\n.end\n")
+
+
+RETRY_TMAX = (1.0, 0.93, 0.81)  # max-step factors tried in turn when ngspice aborts
+
+
+def _run(b: Bench, deck: str, run_dir: Path, name: str = "deck") -> Wave:
+    """Run a deck; when ngspice aborts ('timestep too small' at a breakpoint,
+    seen with the PSP models) or stops short, rerun with a slightly smaller
+    maximum step (count-bounded: len(RETRY_TMAX) runs)."""
+    m = re.search(r"^\.tran (\S+) (\S+) 0 (\S+)$", deck, re.M)
+    if not m:
+        raise ItselError("deck without a '.tran step stop 0 tmax' line")
+    t_stop = float(m.group(2))
+    why = ""
+    for k, f in enumerate(RETRY_TMAX):
+        tmax = float(m.group(3)) * f
+        d = deck if f == 1.0 else deck.replace(m.group(0), f".tran {m.group(1)} {m.group(2)} 0 {tmax:.4g}")
+        r = run_deck(b.kit, d, run_dir, name)
+        if "aborted" not in r.stdout.lower() and (run_dir / "wave.txt").is_file():
+            w = read_wave(run_dir / "wave.txt")
+            if w.t[-1] >= t_stop * (1 - 1e-6):
+                return w
+            why = f"stopped at {w.t[-1] * 1e9:.4f} ns of {t_stop * 1e9:.4f} ns"
+        else:
+            why = "simulation aborted"
+    raise ItselError(f"ngspice on {run_dir / name}.sp: {why} (after {len(RETRY_TMAX)} runs)")
+
+
+# ---------------------------------------------------------------------------
+# driver calibration
+# ---------------------------------------------------------------------------
+def _cx_for(slew_ns: float) -> float:
+    return 100e-15 * slew_ns  # 100 fF per ns of slew (F)
+
+
+def _cal_deck(b: Bench, pin: str, slew: float, sizes: Sequence[tuple[float, float]]) -> tuple[str, float]:
+    """Copies of (driver -> cell pin), other input held by an ideal source
+    (G high while calibrating D: the whole input path switches; D high while
+    calibrating G: the storage switches)."""
+    p = b.pins
+    T = b.tscale * (0.8e-9 + 4 * slew * 1e-9)
+    t_in = slew * 1e-9 / 0.6
+    deck = b.header(f"driver calibration {pin} {slew} ns")
+    vecs = []
+    for k, (wp, wn) in enumerate(sizes):
+        nets = b.dut_nets(f"_{k}")
+        pin_net = nets[pin]
+        other = nets[p.enable] if pin == p.data else nets[p.data]
+        drv = Driver(pin, slew, wp, wn, _cx_for(slew), t_in)
+        deck += driver_lines(f"c{k}", pin_net, drv, [(0.3e-9, 1), (0.3e-9 + T, 0)], 0, b.vdd, probe=False)
+        deck += f"V{k}_other {other} 0 {b.vdd}\n"
+        deck += b.dut(f"c{k}", nets)
+        deck += f"Cl{k} {nets[p.out]} 0 {LOADS[0] * 1e-12:.6g}\n"
+        vecs.append(f"v({pin_net})")
+    return deck + control(0.3e-9 + 2 * T, vecs), 0.3e-9 + T
+
+
+def calibrate(b: Bench, pin: str, slew: float, run_dir: Path) -> Driver:
+    """Find (wp, wn) for 20-80 rise/fall = slew at the pin; CAL_ROUNDS rounds."""
+    w0 = 1.0
+    scales = (0.5, 1.0, 2.0, 4.0)
+    sizes = [(w0 * s, 0.6 * w0 * s) for s in scales]
+    deck, t_fall = _cal_deck(b, pin, slew, sizes)
+    w = _run(b, deck, run_dir / "r0")
+    meas = []
+    for k, vec in enumerate(w.v):
+        _, sr = edge(w.t, w.v[vec], b.vdd, True, 0.0)
+        _, sf = edge(w.t, w.v[vec], b.vdd, False, t_fall - 0.2e-9)
+        meas.append((sizes[k], sr * 1e9, sf * 1e9))
+    target = slew
+
+    def fit(idx_w, idx_s):
+        x = np.array([1 / m[0][idx_w] for m in meas])
+        y = np.array([m[idx_s] for m in meas])
+        a, c = np.polyfit(x, y, 1)  # y = a x + c
+        return a, c
+
+    ap, cp = fit(0, 1)
+    an, cn = fit(1, 2)
+    wp = 1 / max((target - cp) / ap, 1 / 60.0)
+    wn = 1 / max((target - cn) / an, 1 / 60.0)
+    best = None
+    last: tuple[float, float, float, float] | None = None  # (1/wp, rise, 1/wn, fall)
+    for r in range(1, CAL_ROUNDS + 1):
+        wp = min(max(wp, 0.15), 60.0)
+        wn = min(max(wn, 0.15), 60.0)
+        deck, t_fall = _cal_deck(b, pin, slew, [(wp, wn)])
+        w = _run(b, deck, run_dir / f"r{r}")
+        vec = next(iter(w.v))
+        sr = edge(w.t, w.v[vec], b.vdd, True, 0.0)[1] * 1e9
+        sf = edge(w.t, w.v[vec], b.vdd, False, t_fall - 0.2e-9)[1] * 1e9
+        err = max(abs(sr / target - 1), abs(sf / target - 1))
+        if best is None or err < best[0]:
+            best = (err, Driver(pin, slew, float(wp), float(wn), _cx_for(slew), slew * 1e-9 / 0.6,
+                                float(sr), float(sf)))
+        # secant step on 1/W (slope from the last two rounds, else the fit)
+        if last is not None and abs(1 / wp - last[0]) > 1e-9 and abs(sr - last[1]) > 1e-6:
+            ap = (sr - last[1]) / (1 / wp - last[0])
+        if last is not None and abs(1 / wn - last[2]) > 1e-9 and abs(sf - last[3]) > 1e-6:
+            an = (sf - last[3]) / (1 / wn - last[2])
+        last = (1 / wp, sr, 1 / wn, sf)
+        wp = 1 / max(1 / wp + (target - sr) / ap, 1 / 60.0)
+        wn = 1 / max(1 / wn + (target - sf) / an, 1 / 60.0)
+    assert best is not None
+    if best[0] > 0.05:
+        raise ItselError(f"driver calibration for {pin} at {slew} ns missed by {best[0]:.1%} "
+                         f"(rise {best[1].rise:.4f}, fall {best[1].fall:.4f} ns)")
+    return best[1]
+
+
+# ---------------------------------------------------------------------------
+# the arc bench: delays, transitions, internal power, pin charge
+# ---------------------------------------------------------------------------
+# (pin, new value) in order; the cell starts transparent (G=1) with D=0, Q=0.
+ARC_SEQUENCE = (
+    ("G", 0, "g_fall_passive_0"),   # G falls, D=0, Q=0 held
+    ("D", 1, "d_rise_passive"),     # D rises with G low
+    ("G", 1, "gq_rise"),            # G rises -> Q rises
+    ("D", 0, "dq_fall"),            # transparent: D falls -> Q falls
+    ("D", 1, "dq_rise"),            # transparent: D rises -> Q rises
+    ("G", 0, "g_fall_passive_1"),   # G falls, D=1, Q=1 held
+    ("D", 0, "d_fall_passive"),     # D falls with G low
+    ("G", 1, "gq_fall"),            # G rises -> Q falls
+    ("G", 0, "g_fall_passive_0b"),  # G falls, D=0, Q=0
+    ("G", 1, "g_rise_passive_0"),   # G rises, D=0: Q stays 0
+    ("D", 1, "dq_rise_b"),          # Q rises (transparent)
+    ("G", 0, "g_fall_passive_1b"),  # G falls, D=1, Q=1
+    ("G", 1, "g_rise_passive_1"),   # G rises, D=1: Q stays 1
+)
+
+
+@dataclass
+class EventResult:
+    label: str
+    pin: str
+    rising: bool
+    t_in50: float
+    in_slew: float  # ns
+    delay: float | None = None  # ns
+    out_slew: float | None = None  # ns
+    energy: float = 0.0  # pJ, quiescent share removed, load not yet removed
+    q_rises: bool | None = None
+    pin_charge: float = 0.0  # C, through the pin probe
+
+
+def arc_period(b: Bench, slew: float, load: float) -> float:
+    return b.tscale * (1.2e-9 + 3 * slew * 1e-9 + 6e3 * load * 1e-12)
+
+
+def arc_deck(b: Bench, dd: Driver, gd: Driver, load: float) -> tuple[str, list[tuple[str, str, int, float]], float]:
+    p = b.pins
+    P = arc_period(b, max(dd.slew, gd.slew), load)
+    t0 = 0.4e-9
+    events = []
+    for k, (pin, val, label) in enumerate(ARC_SEQUENCE):
+        events.append((label, p.enable if pin == "G" else p.data, val, t0 + k * P))
+    nets = b.dut_nets()
+    d_ev = [(t, v) for (_, pin, v, t) in events if pin == p.data]
+    g_ev = [(t, v) for (_, pin, v, t) in events if pin == p.enable]
+    deck = b.header(f"arc bench slew D {dd.slew} G {gd.slew} ns, load {load} pF")
+    deck += driver_lines("dd", nets[p.data], dd, d_ev, 0, b.vdd)
+    deck += driver_lines("gd", nets[p.enable], gd, g_ev, 1, b.vdd)
+    deck += b.dut("dut", nets)
+    deck += f"Cload {nets[p.out]} 0 {load * 1e-12:.6g}\n"
+    t_end = t0 + len(events) * P
+    vec = [f"v({nets[p.data]})", f"v({nets[p.enable]})", f"v({nets[p.out]})", "i(vvdd)",
+           "i(vdd_probe)", "i(vgd_probe)"]
+    return deck + control(t_end, vec), events, P
+
+
+def analyse_arcs(b: Bench, w: Wave, events, P: float) -> dict[str, EventResult]:
+    p = b.pins
+    vd, vg, vq = w["v(d)"], w["v(g)"], w["v(q)"]
+    ivdd = -w["i(vvdd)"]
+    res: dict[str, EventResult] = {}
+    q_prev = vq[0] > 0.5 * b.vdd
+    for label, pin, val, t_nom in events:
+        v_in = vd if pin == p.data else vg
+        probe = w["i(vdd_probe)"] if pin == p.data else w["i(vgd_probe)"]
+        t_a = t_nom - 0.15 * P
+        t_b = t_nom + 0.85 * P
+        t50, sl = edge(w.t, v_in, b.vdd, bool(val), t_a, t_b)
+        r = EventResult(label, pin, bool(val), t50, sl * 1e9)
+        q_end = np.interp(t_b - 0.05 * P, w.t, vq) > 0.5 * b.vdd
+        if q_end != q_prev:
+            q50, qs = edge(w.t, vq, b.vdd, bool(q_end), t50 - 0.05 * P, t_b)
+            r.delay = (q50 - t50) * 1e9
+            r.out_slew = qs * 1e9
+            r.q_rises = bool(q_end)
+        q_prev = q_end
+        i_q = mean(w.t, ivdd, t_b - 0.12 * P, t_b - 0.02 * P)
+        r.energy = b.vdd * (integral(w.t, ivdd, t_a, t_b) - i_q * (t_b - t_a)) * 1e12
+        r.pin_charge = integral(w.t, probe, t_a, t_b)
+        res[label] = r
+    return res
+
+
+# ---------------------------------------------------------------------------
+# leakage
+# ---------------------------------------------------------------------------
+LEAK_STATES = (  # (G, D) applied in order -> when string
+    ((1, 0), "!D&G&!Q"),
+    ((0, 0), "!D&!G&!Q"),
+    ((0, 1), "D&!G&!Q"),
+    ((1, 1), "D&G&Q"),
+    ((0, 1), "D&!G&Q"),
+    ((0, 0), "!D&!G&Q"),
+)
+
+
+def leakage_deck(b: Bench, dd: Driver, gd: Driver) -> tuple[str, float]:
+    p = b.pins
+    P = 3e-9 * b.tscale
+    d_ev, g_ev = [], []
+    for k, ((g, d), _) in enumerate(LEAK_STATES):
+        t = 0.2e-9 + k * P
+        g_ev.append((t + (0.2e-9 if g == 0 else 0.0), g))
+        d_ev.append((t + (0.0 if g == 0 else 0.2e-9), d))
+    nets = b.dut_nets()
+    deck = b.header("leakage states")
+    deck += driver_lines("dd", nets[p.data], dd, d_ev, 0, b.vdd)
+    deck += driver_lines("gd", nets[p.enable], gd, g_ev, 1, b.vdd)
+    deck += b.dut("dut", nets)
+    deck += f"Cload {nets[p.out]} 0 {LOADS[0] * 1e-12:.6g}\n"
+    return deck + control(0.2e-9 + len(LEAK_STATES) * P, ["v(q)", "i(vvdd)"]), P
+
+
+def analyse_leakage(b: Bench, w: Wave, P: float) -> list[lib.LeakageState]:
+    out = []
+    for k, (_, when) in enumerate(LEAK_STATES):
+        t1 = 0.2e-9 + (k + 1) * P
+        q = np.interp(t1 - 0.1e-9, w.t, w["v(q)"]) > 0.5 * b.vdd
+        if q != ("&Q" in when or when.startswith("Q")):
+            raise ItselError(f"leakage bench: Q={int(q)} in state {when}")
+        i = mean(w.t, -w["i(vvdd)"], t1 - 0.6e-9, t1 - 0.1e-9)
+        out.append(lib.LeakageState(when, b.vdd * i * 1e12))
+    return out
+
+
+# ---------------------------------------------------------------------------
+# setup / hold
+# ---------------------------------------------------------------------------
+@dataclass
+class ConsPoint:
+    kind: str  # setup | hold
+    d_rise: bool
+    d_slew: float
+    g_slew: float
+    value: float = math.nan  # ns
+    bracket: tuple[float, float] = (math.nan, math.nan)  # measured (fail, pass) offsets, ns
+    steps: int = 0
+
+
+def cons_window(b: Bench, d_slew: float, g_slew: float) -> float:
+    return b.tscale * (0.5e-9 + 1.5e-9 * max(d_slew, g_slew))
+
+
+def cons_deck(b: Bench, dd: Driver, gd: Driver, kind: str, d_rise: bool, offset: float,
+              load: float) -> tuple[str, float, float]:
+    """G high, D at the old value; G falls at tG; D switches at tG - offset
+    (setup) or tG + offset (hold)."""
+    p = b.pins
+    t_first = 0.6e-9 * b.tscale
+    lead = offset if kind == "setup" else -offset  # how long D switches before G falls
+    tD, tG = (t_first, t_first + lead) if lead >= 0 else (t_first - lead, t_first)
+    t_end = max(tG, tD) + b.tscale * (1.0e-9 + 2 * dd.slew * 1e-9)
+    old = 0 if d_rise else 1
+    nets = b.dut_nets()
+    deck = b.header(f"{kind} D {'rise' if d_rise else 'fall'} offset {offset * 1e9:.4f} ns")
+    deck += driver_lines("dd", nets[p.data], dd, [(tD, 1 - old)], old, b.vdd, probe=False)
+    deck += driver_lines("gd", nets[p.enable], gd, [(tG, 0)], 1, b.vdd, probe=False)
+    deck += b.dut("dut", nets)
+    deck += f"Cload {nets[p.out]} 0 {load * 1e-12:.6g}\n"
+    return deck + control(t_end, ["v(d)", "v(g)", "v(q)"], tmax=TSTEP_CONS), tG, t_end
+
+
+def cons_trial(b: Bench, dd: Driver, gd: Driver, kind: str, d_rise: bool, offset: float,
+               load: float, d_ref: float, run_dir: Path) -> tuple[bool, float]:
+    """(pass, measured offset in ns) for one offset (s)."""
+    deck, tG, t_end = cons_deck(b, dd, gd, kind, d_rise, offset, load)
+    w = _run(b, deck, run_dir)
+    tg50, _ = edge(w.t, w["v(g)"], b.vdd, False, 0.2e-9)
+    td50, _ = edge(w.t, w["v(d)"], b.vdd, d_rise, 0.2e-9)
+    vq = w["v(q)"]
+    new_q = d_rise  # Q follows D (positive unate)
+    q_end = vq[-1]
+    if kind == "setup":
+        meas = (tg50 - td50) * 1e9
+        settled = q_end > 0.9 * b.vdd if new_q else q_end < 0.1 * b.vdd
+        tq = crossing(w.t, vq, 0.5 * b.vdd, new_q, td50)
+        ok = settled and tq is not None and (tq - td50) * 1e9 <= (1 + PUSHOUT) * d_ref
+    else:
+        meas = (td50 - tg50) * 1e9
+        held = 0.0 if d_rise else b.vdd
+        m = w.t >= min(tg50, td50) - 0.05e-9
+        dev = float(np.max(np.abs(vq[m] - held)))
+        ok = dev <= GLITCH * b.vdd
+    return ok, meas
+
+
+def bisect_constraint(b: Bench, dd: Driver, gd: Driver, pt: ConsPoint, load: float, d_ref: float,
+                      steps: int, run_dir: Path) -> ConsPoint:
+    """Offsets where the check passes are large: find the smallest passing one.
+    ``steps`` trials in [-R, +R]; if a bound never changed, the window grows
+    (twice at most) and the search runs again (each run counted)."""
+    R = cons_window(b, pt.d_slew, pt.g_slew)
+    lo, hi = -R, R
+    n = 0
+    for grow in range(3):
+        lo_m = hi_m = None
+        a, c = lo, hi
+        for _ in range(steps):
+            mid = 0.5 * (a + c)
+            ok, meas = cons_trial(b, dd, gd, pt.kind, pt.d_rise, mid, load, d_ref, run_dir / f"t{n:02d}")
+            n += 1
+            if ok:
+                c, hi_m = mid, meas
+            else:
+                a, lo_m = mid, meas
+        if hi_m is not None and lo_m is not None:
+            pt.value = 0.5 * (hi_m + lo_m)
+            pt.bracket = (lo_m, hi_m)
+            pt.steps = n
+            return pt
+        if lo_m is None:  # everything passed: look lower
+            lo, hi = lo - 2 * R, lo + 0.05 * R
+        else:  # nothing passed: look higher
+            lo, hi = hi - 0.05 * R, hi + 2 * R
+    raise ItselError(f"{pt.kind} {'rise' if pt.d_rise else 'fall'} (D {pt.d_slew} ns, G {pt.g_slew} ns): "
+                     f"no pass/fail boundary found in {n} trials")
+
+
+def ref_deck(b: Bench, dd: Driver, load: float) -> tuple[str, float]:
+    """Transparent D->Q delay (G held high by an ideal source) for D rise and fall."""
+    p = b.pins
+    T = b.tscale * (1.0e-9 + 3 * dd.slew * 1e-9)
+    nets = b.dut_nets()
+    deck = b.header(f"transparent D->Q reference, D slew {dd.slew} ns")
+    deck += driver_lines("dd", nets[p.data], dd, [(0.3e-9, 1), (0.3e-9 + T, 0)], 0, b.vdd, probe=False)
+    deck += f"Vg_hold {nets[p.enable]} 0 {b.vdd}\n"
+    deck += b.dut("dut", nets)
+    deck += f"Cload {nets[p.out]} 0 {load * 1e-12:.6g}\n"
+    return deck + control(0.3e-9 + 2 * T, ["v(d)", "v(q)"]), T
+
+
+def d_to_q_reference(b: Bench, dd: Driver, load: float, run_dir: Path) -> tuple[float, float]:
+    deck, T = ref_deck(b, dd, load)
+    w = _run(b, deck, run_dir)
+    out = []
+    for rising, t_from in ((True, 0.0), (False, 0.3e-9 + 0.5 * T)):
+        td, _ = edge(w.t, w["v(d)"], b.vdd, rising, t_from)
+        tq, _ = edge(w.t, w["v(q)"], b.vdd, rising, td - 0.05e-9)
+        out.append((tq - td) * 1e9)
+    return out[0], out[1]
+
+
+# ---------------------------------------------------------------------------
+# top level
+# ---------------------------------------------------------------------------
+def make_bench(kit: Kit, netlist: Path, cell: CellSpec, corner: str, run_dir: Path) -> Bench:
+    _, vdd, temp = corner_info(corner)
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    inc = run_dir / f"{cell.name}_itsel.spice"
+    if prepare_netlist is not None:
+        inc.write_text(prepare_netlist(netlist, cell))
+        wname = wrapper_name(cell)
+    else:  # pragma: no cover
+        inc.write_text(Path(netlist).read_text())
+        wname = cell.name
+    tscale = 1.0 if vdd >= 1.15 and temp <= 85 else 1.8
+    return Bench(kit, corner, vdd, cell, latch_pins(cell), inc.resolve(), wname, tscale)
+
+
+def _pmap(jobs: int, fn: Callable, items: list) -> list:
+    if jobs <= 1 or len(items) <= 1:
+        return [fn(x) for x in items]
+    with ThreadPoolExecutor(max_workers=jobs) as ex:
+        return list(ex.map(fn, items))
+
+
+@dataclass
+class CharLog:
+    runtime_s: float = 0.0
+    n_decks: int = 0
+    drivers: list[Driver] = field(default_factory=list)
+    cons: list[ConsPoint] = field(default_factory=list)
+
+
+def calibrate_all(b: Bench, slews: Sequence[float], run_dir: Path, jobs: int) -> dict[tuple[str, float], Driver]:
+    p = b.pins
+    items = [(pin, s) for s in slews for pin in (p.data, p.enable)]
+    drivers = _pmap(jobs, lambda it: calibrate(b, it[0], it[1], run_dir / "cal" / f"{it[0]}_{it[1]:g}"), items)
+    return {(d.pin, d.slew): d for d in drivers}
+
+
+def run_arc_point(b: Bench, dd: Driver, gd: Driver, load: float, run_dir: Path) -> dict[str, EventResult]:
+    deck, events, P = arc_deck(b, dd, gd, load)
+    w = _run(b, deck, run_dir)
+    res = analyse_arcs(b, w, events, P)
+    # the sequence's own expectations (a cell that does not latch fails here)
+    exp = {"gq_rise": True, "dq_fall": False, "dq_rise": True, "gq_fall": False}
+    for label, rises in exp.items():
+        if res[label].q_rises is not rises:
+            raise ItselError(f"arc bench ({run_dir}): Q did not {'rise' if rises else 'fall'} at {label}")
+    for label, r in res.items():
+        if "passive" in label and r.q_rises is not None:
+            raise ItselError(f"arc bench ({run_dir}): Q switched at {label} (the latch does not hold)")
+    return res
+
+
+def characterize(kit: Kit, netlist: Path, cell: CellSpec, corner: str, run_dir: Path, jobs: int = 4,
+                 slews: Sequence[float] = SLEWS, loads: Sequence[float] = LOADS,
+                 c_slews: Sequence[float] | None = None, bisect_steps: int = BISECT_STEPS,
+                 area: float | None = None) -> lib.Cell:
+    """Characterize one latch cell at one corner; returns the Liberty cell.
+    The run log (timing, drivers, constraint brackets) is ``cell.char_log``
+    and written to run_dir/char_log.json."""
+    t_start = time.monotonic()
+    netlist = Path(netlist)
+    require_parasitics(netlist)
+    slews = tuple(slews)
+    loads = tuple(loads)
+    c_slews = tuple(c_slews or slews)
+    run_dir = Path(run_dir)
+    b = make_bench(kit, netlist, cell, corner, run_dir)
+    p = b.pins
+    if area is None:
+        area = _area_from_build(netlist, cell.name)
+    # 1. drivers
+    drv = calibrate_all(b, sorted(set(slews) | set(c_slews)), run_dir, jobs)
+    # 2. arc benches (+ leakage, + transparent D->Q references for setup)
+    arc_items = [(i, j) for i in range(len(slews)) for j in range(len(loads))]
+
+    def arc_task(it):
+        i, j = it
+        s, c = slews[i], loads[j]
+        return run_arc_point(b, drv[(p.data, s)], drv[(p.enable, s)], c, run_dir / "arc" / f"s{i}_l{j}")
+
+    def leak_task(_):
+        mid = slews[len(slews) // 2]
+        deck, P = leakage_deck(b, drv[(p.data, mid)], drv[(p.enable, mid)])
+        return analyse_leakage(b, _run(b, deck, run_dir / "leak"), P)
+
+    def ref_task(s):
+        return d_to_q_reference(b, drv[(p.data, s)], CONSTRAINT_LOAD, run_dir / "ref" / f"d_{s:g}")
+
+    tasks = [("arc", it) for it in arc_items] + [("leak", None)] + [("ref", s) for s in c_slews]
+
+    def dispatch(t):
+        kind, it = t
+        return {"arc": arc_task, "leak": leak_task, "ref": ref_task}[kind](it)
+
+    outs = _pmap(jobs, dispatch, tasks)
+    arcs = {it: o for (k, it), o in zip(tasks, outs) if k == "arc"}
+    leak = next(o for (k, _), o in zip(tasks, outs) if k == "leak")
+    refs = {it: o for (k, it), o in zip(tasks, outs) if k == "ref"}
+    # 3. constraints
+    pts = [ConsPoint(kind, d_rise, sd, sg) for kind in ("setup", "hold") for d_rise in (True, False)
+           for sd in c_slews for sg in c_slews]
+
+    def cons_task(k_pt):
+        k, pt = k_pt
+        d_ref = refs[pt.d_slew][0 if pt.d_rise else 1]
+        return bisect_constraint(b, drv[(p.data, pt.d_slew)], drv[(p.enable, pt.g_slew)], pt,
+                                 CONSTRAINT_LOAD, d_ref, bisect_steps, run_dir / "cons" / f"c{k:02d}")
+
+    pts = _pmap(jobs, cons_task, list(enumerate(pts)))
+    cellv = assemble_cell(cell, b, slews, loads, c_slews, arcs, leak, pts, drv, area)
+    log = CharLog(time.monotonic() - t_start, 0, list(drv.values()), pts)
+    _write_log(run_dir / "char_log.json", log, corner)
+    cellv.char_log = log  # type: ignore[attr-defined]
+    return cellv
+
+
+def _area_from_build(netlist: Path, cell: str) -> float:
+    """Area of the prBoundary (189/4) of build/CELL/CELL.gds next to pex/."""
+    for gds in (netlist.parent.parent / f"{cell}.gds", netlist.parent / f"{cell}.gds"):
+        if gds.is_file():
+            import klayout.db as kdb
+
+            ly = kdb.Layout()
+            ly.read(str(gds))
+            top = ly.cell(cell)
+            li = ly.find_layer(189, 4)
+            if top is None or li is None:
+                break
+            box = top.dbbox_per_layer(li)
+            return round(box.width() * box.height(), 4)
+    raise ItselError(f"characterize: no area given and no {cell}.gds with a prBoundary beside {netlist}")
+
+
+def _tab(template: str, i1, i2, vals) -> lib.Table:
+    return lib.Table(template, [float(x) for x in i1], [float(x) for x in i2] if i2 is not None else None,
+                     [[float(v) for v in r] for r in vals])
+
+
+def assemble_cell(cell: CellSpec, b: Bench, slews, loads, c_slews, arcs, leak, pts, drv, area) -> lib.Cell:
+    p = b.pins
+    n1, n2, nc = len(slews), len(loads), len(c_slews)
+    dly = f"delay_{n1}x{n2}"
+    pwr = f"power_{n1}x{n2}"
+    psv = f"passive_{n1}"
+    con = f"constraint_{nc}x{nc}"
+    V2 = b.vdd ** 2
+
+    def grid(label, attr):
+        return [[getattr(arcs[(i, j)][label], attr) for j in range(n2)] for i in range(n1)]
+
+    def energy(label, load_sub: bool):
+        return [[arcs[(i, j)][label].energy - (loads[j] * V2 if load_sub else 0.0) for j in range(n2)]
+                for i in range(n1)]
+
+    def passive(labels):
+        return [[float(np.mean([arcs[(i, n2 // 2)][lb].energy for lb in labels]))] for i in range(n1)]
+
+    g_arc = lib.Timing(p.enable, "rising_edge", "non_unate", {
+        "cell_rise": _tab(dly, slews, loads, grid("gq_rise", "delay")),
+        "rise_transition": _tab(dly, slews, loads, grid("gq_rise", "out_slew")),
+        "cell_fall": _tab(dly, slews, loads, grid("gq_fall", "delay")),
+        "fall_transition": _tab(dly, slews, loads, grid("gq_fall", "out_slew")),
+    })
+    d_arc = lib.Timing(p.data, "combinational", "positive_unate", {
+        "cell_rise": _tab(dly, slews, loads, grid("dq_rise", "delay")),
+        "rise_transition": _tab(dly, slews, loads, grid("dq_rise", "out_slew")),
+        "cell_fall": _tab(dly, slews, loads, grid("dq_fall", "delay")),
+        "fall_transition": _tab(dly, slews, loads, grid("dq_fall", "out_slew")),
+    })
+    q_pwr = [
+        lib.InternalPower(p.enable, None, _tab(pwr, slews, loads, energy("gq_rise", True)),
+                          _tab(pwr, slews, loads, energy("gq_fall", False))),
+        lib.InternalPower(p.data, None, _tab(pwr, slews, loads, energy("dq_rise", True)),
+                          _tab(pwr, slews, loads, energy("dq_fall", False))),
+    ]
+    cons_tabs: dict[tuple[str, bool], list[list[float]]] = {}
+    for pt in pts:
+        t = cons_tabs.setdefault((pt.kind, pt.d_rise), [[math.nan] * nc for _ in range(nc)])
+        t[c_slews.index(pt.d_slew)][c_slews.index(pt.g_slew)] = pt.value
+    setup = lib.Timing(p.enable, "setup_falling", None, {
+        "rise_constraint": _tab(con, c_slews, c_slews, cons_tabs[("setup", True)]),
+        "fall_constraint": _tab(con, c_slews, c_slews, cons_tabs[("setup", False)])})
+    hold = lib.Timing(p.enable, "hold_falling", None, {
+        "rise_constraint": _tab(con, c_slews, c_slews, cons_tabs[("hold", True)]),
+        "fall_constraint": _tab(con, c_slews, c_slews, cons_tabs[("hold", False)])})
+    # pin capacitance from the charge through the pin probe, middle slew and load
+    mid = arcs[(n1 // 2, n2 // 2)]
+
+    def cap(pin, rising):
+        qs = [abs(r.pin_charge) for r in mid.values() if r.pin == pin and r.rising == rising]
+        return float(np.mean(qs)) / b.vdd * 1e12  # pF
+
+    caps = {pin: (cap(pin, True), cap(pin, False)) for pin in (p.data, p.enable)}
+    d_pin = lib.Pin(p.data, "input", 0.5 * sum(caps[p.data]), caps[p.data][0], caps[p.data][1],
+                    max_transition=max(max(slews), max(c_slews)), timings=[setup, hold],
+                    internal_power=[lib.InternalPower(None, f"!{p.enable}",
+                                                      _tab(psv, slews, None, passive(["d_rise_passive"])),
+                                                      _tab(psv, slews, None, passive(["d_fall_passive"])))])
+    g_pin = lib.Pin(p.enable, "input", 0.5 * sum(caps[p.enable]), caps[p.enable][0], caps[p.enable][1],
+                    clock=True, max_transition=max(max(slews), max(c_slews)),
+                    internal_power=[
+                        lib.InternalPower(None, f"!{p.data}&!{p.out}",
+                                          _tab(psv, slews, None, passive(["g_rise_passive_0"])),
+                                          _tab(psv, slews, None, passive(["g_fall_passive_0", "g_fall_passive_0b"]))),
+                        lib.InternalPower(None, f"{p.data}&{p.out}",
+                                          _tab(psv, slews, None, passive(["g_rise_passive_1"])),
+                                          _tab(psv, slews, None, passive(["g_fall_passive_1", "g_fall_passive_1b"]))),
+                    ])
+    q_pin = lib.Pin(p.out, "output", function="IQ", max_capacitance=max(loads), min_capacitance=min(loads),
+                    timings=[d_arc, g_arc], internal_power=q_pwr)
+    total = float(np.mean([s.value for s in leak]))
+    return lib.Cell(cell.name, area, total, leak, [d_pin, g_pin, q_pin],
+                    lib.Latch("IQ", "IQN", p.enable, p.data), footprint=cell.name.rsplit("_", 1)[0])
+
+
+def make_library(cells: Sequence[lib.Cell], corner: str) -> lib.Library:
+    """A Liberty library of characterized cells at one corner (templates from
+    the cells' tables)."""
+    _, vdd, temp = corner_info(corner)
+    L = lib.Library(f"itsel_{corner}", vdd, temp, 1.0)
+    seen: dict[str, lib.Template] = {}
+    maxtr = 0.0
+    for c in cells:
+        for pin in c.pins:
+            maxtr = max(maxtr, pin.max_transition or 0.0)
+            tabs = [(t.timing_type, tb) for t in pin.timings for tb in t.tables.values()]
+            tabs += [("power", tb) for ip in pin.internal_power for tb in (ip.rise_power, ip.fall_power) if tb]
+            for ttype, tb in tabs:
+                if tb.template in seen:
+                    continue
+                if tb.template.startswith("constraint"):
+                    t = lib.Template(tb.template, "lu_table_template",
+                                     ["constrained_pin_transition", "related_pin_transition"],
+                                     [tb.index_1, tb.index_2 or []])
+                elif tb.template.startswith("delay"):
+                    t = lib.Template(tb.template, "lu_table_template",
+                                     ["input_net_transition", "total_output_net_capacitance"],
+                                     [tb.index_1, tb.index_2 or []])
+                elif tb.template.startswith("power"):
+                    t = lib.Template(tb.template, "power_lut_template",
+                                     ["input_transition_time", "total_output_net_capacitance"],
+                                     [tb.index_1, tb.index_2 or []])
+                else:
+                    t = lib.Template(tb.template, "power_lut_template", ["input_transition_time"],
+                                     [tb.index_1])
+                seen[tb.template] = t
+    L.templates = list(seen.values())
+    L.cells = list(cells)
+    L.default_max_transition = maxtr or None
+    return L
+
+
+def _write_log(path: Path, log: CharLog, corner: str) -> None:
+    import json
+
+    data = {"corner": corner, "runtime_s": round(log.runtime_s, 1),
+            "drivers": [d.__dict__ for d in log.drivers],
+            "constraints": [{"kind": c.kind, "d_rise": c.d_rise, "d_slew": c.d_slew, "g_slew": c.g_slew,
+                             "value_ns": c.value, "bracket_ns": list(c.bracket), "trials": c.steps}
+                            for c in log.cons],
+            "criteria": {"setup": f"Q reaches the new D value; D->Q delay <= {1 + PUSHOUT:g} x transparent delay",
+                         "hold": f"Q stays within {GLITCH:.0%} of VDD of the held value",
+                         "bisection_steps": BISECT_STEPS}}
+    path.write_text(json.dumps(data, indent=1))

@@ -1,0 +1,288 @@
+"""PLACEHOLDER views of dice_lat_x1 and tapcap_x1 for the block flow.
+
+Not the real cells: a 4.80 um wide 'latch' made of two inverters (D->Q and
+G->GN) on the 5.04 um slice, with its own NWell/substrate taps, and a 1.44 um
+tap cell.  They have the slice's pin placement (VDD/VSS Metal1 rails on the
+edges, D and Q on Metal2 at the left/right edges, G on a vertical Metal3
+track), so the block flow (place, route, merge, DRC, LVS, STA) runs end to
+end before the real views exist.  Written with klayout.db (GDS) and small
+text writers (LEF, CDL, Liberty).
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+from pathlib import Path
+
+H = 5.04
+DBU = 0.001
+
+L = {  # kit layers (GDS layer, datatype)
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0),
+    "Metal1.pin": (8, 2), "Metal1.text": (8, 25), "pSD": (14, 0), "Via1": (19, 0),
+    "Metal2": (10, 0), "Metal2.pin": (10, 2), "Metal2.text": (10, 25), "Via2": (29, 0),
+    "Metal3": (30, 0), "Metal3.pin": (30, 2), "Metal3.text": (30, 25), "NWell": (31, 0),
+    "prBoundary": (189, 4),
+}
+
+CORNERS = {"typ_1p20V_25C": (1.20, 25.0, 1.0), "slow_1p08V_125C": (1.08, 125.0, 1.55)}
+
+
+@dataclass
+class Shape:
+    layer: str
+    box: tuple[float, float, float, float]
+
+
+@dataclass
+class CellModel:
+    name: str
+    width: float
+    shapes: list
+    pins: dict  # pin -> (layer, box, use)  (box of the pin shape)
+    labels: dict  # pin -> (text layer, x, y)
+    obs: list  # (layer, box)
+    cdl: str
+
+
+def _taps(w: float, shapes: list, margin: float) -> None:
+    """ptap under VSS, ntap under VDD, NWell top half, pSD over ptap; rails."""
+    shapes += [
+        Shape("Metal1", (0, -0.22, w, 0.22)), Shape("Metal1", (0, H - 0.22, w, H + 0.22)),
+        Shape("Activ", (margin, -0.15, w - margin, 0.15)), Shape("pSD", (0, -0.18, w, 0.18)),
+        Shape("Activ", (margin, H - 0.15, w - margin, H + 0.15)),
+        Shape("NWell", (0, 2.60, w, H + 0.39)),
+    ]
+    # contacts on the half-site grid (centres 0.24 + 0.48 k): where mirrored rows
+    # share a rail, the strips of both rows overlap and their contacts coincide
+    k = 1
+    while 0.24 + 0.48 * k + 0.08 + 0.07 <= w - margin + 1e-9:
+        x = 0.24 + 0.48 * k - 0.08
+        shapes.append(Shape("Cont", (x, -0.08, x + 0.16, 0.08)))
+        shapes.append(Shape("Cont", (x, H - 0.08, x + 0.16, H + 0.08)))
+        k += 1
+
+
+def _inverter(xo: float, shapes: list) -> dict:
+    """Inverter with its gate contact on the left at y 2.09..2.53; returns key boxes."""
+    s = shapes
+    s.append(Shape("Activ", (xo, 0.70, xo + 0.81, 1.44)))   # NMOS w=0.74
+    s.append(Shape("Activ", (xo, 3.00, xo + 0.81, 4.12)))   # PMOS w=1.12
+    s.append(Shape("GatPoly", (xo + 0.34, 0.52, xo + 0.47, 4.30)))
+    s.append(Shape("GatPoly", (xo - 0.10, 2.16, xo + 0.47, 2.46)))  # stub + pad
+    s.append(Shape("Cont", (xo - 0.03, 2.23, xo + 0.13, 2.39)))
+    land = (xo - 0.08, 2.09, xo + 0.18, 2.53)
+    s.append(Shape("Metal1", land))
+    for y in (0.79, 1.19):
+        s.append(Shape("Cont", (xo + 0.07, y, xo + 0.23, y + 0.16)))
+        s.append(Shape("Cont", (xo + 0.58, y, xo + 0.74, y + 0.16)))
+    for y in (3.10, 3.46, 3.86):
+        s.append(Shape("Cont", (xo + 0.07, y, xo + 0.23, y + 0.16)))
+        s.append(Shape("Cont", (xo + 0.58, y, xo + 0.74, y + 0.16)))
+    s.append(Shape("Metal1", (xo + 0.02, 0.0, xo + 0.28, 1.40)))  # NMOS source -> VSS
+    s.append(Shape("Metal1", (xo + 0.02, 3.05, xo + 0.28, H)))    # PMOS source -> VDD
+    drain = (xo + 0.53, 0.74, xo + 0.79, 4.07)
+    s.append(Shape("Metal1", drain))
+    return {"land": land, "drain": drain}
+
+
+def _via(layer: str, cx: float, cy: float, shapes: list) -> None:
+    shapes.append(Shape(layer, (cx - 0.095, cy - 0.095, cx + 0.095, cy + 0.095)))
+
+
+def latch_model() -> CellModel:
+    w = 4.80
+    s: list = []
+    _taps(w, s, 0.24)
+    s.append(Shape("pSD", (0, 2.70, w, 4.42)))
+    a = _inverter(1.00, s)  # D -> Q
+    b = _inverter(3.07, s)  # G -> GN (loads the clock pin)
+    # D: Metal2 from the left edge to the gate landing of inverter a
+    d_box = (0.0, 2.21, 1.20, 2.41)
+    s.append(Shape("Metal2", d_box))
+    _via("Via1", 1.05, 2.31, s)
+    # Q: Metal2 from the drain strip of a to the right edge
+    q_box = (1.51, 1.37, w, 1.57)
+    s.append(Shape("Metal2", q_box))
+    _via("Via1", 1.66, 1.47, s)
+    # G: stacked Via1/Via2 on the landing of b, Metal3 on the track x = 3.12
+    gx = 3.12
+    s.append(Shape("Metal2", (gx - 0.13, 2.01, gx + 0.13, 2.61)))
+    _via("Via1", gx, 2.31, s)
+    _via("Via2", gx, 2.31, s)
+    g_box = (gx - 0.10, 0.60, gx + 0.10, 4.40)
+    s.append(Shape("Metal3", g_box))
+    pins = {
+        "D": ("Metal2", d_box, "SIGNAL", "INPUT"),
+        "G": ("Metal3", g_box, "CLOCK", "INPUT"),
+        "Q": ("Metal2", q_box, "SIGNAL", "OUTPUT"),
+        "VDD": ("Metal1", (0, H - 0.22, w, H + 0.22), "POWER", "INOUT"),
+        "VSS": ("Metal1", (0, -0.22, w, 0.22), "GROUND", "INOUT"),
+    }
+    labels = {"D": ("Metal2.text", 0.30, 2.31), "Q": ("Metal2.text", 4.50, 1.47),
+              "G": ("Metal3.text", gx, 3.50), "VDD": ("Metal1.text", 2.40, H),
+              "VSS": ("Metal1.text", 2.40, 0.0), "GN": ("Metal1.text", 3.73, 3.50)}
+    obs = [("Metal1", (0.3, 0.3, w - 0.3, H - 0.3)), ("Metal2", (1.3, 2.0, 1.9, 2.7)),
+           ("Metal2", (gx - 0.13, 2.01, gx + 0.13, 2.61))]
+    cdl = (
+        "* PLACEHOLDER dice_lat_x1 (two inverters), not the real latch\n"
+        ".SUBCKT dice_lat_x1 D G Q VDD VSS\n"
+        "*.PININFO D:I G:I Q:O VDD:B VSS:B\n"
+        "MN0 Q D VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1\n"
+        "MP0 Q D VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1\n"
+        "MN1 GN G VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1\n"
+        "MP1 GN G VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1\n"
+        ".ENDS dice_lat_x1\n")
+    return CellModel("dice_lat_x1", w, s, pins, labels, obs, cdl)
+
+
+def tapcap_model() -> CellModel:
+    w = 1.44
+    s: list = []
+    _taps(w, s, 0.24)
+    pins = {"VDD": ("Metal1", (0, H - 0.22, w, H + 0.22), "POWER", "INOUT"),
+            "VSS": ("Metal1", (0, -0.22, w, 0.22), "GROUND", "INOUT")}
+    labels = {"VDD": ("Metal1.text", 0.72, H), "VSS": ("Metal1.text", 0.72, 0.0)}
+    cdl = ("* PLACEHOLDER tapcap_x1\n.SUBCKT tapcap_x1 VDD VSS\n*.PININFO VDD:B VSS:B\n"
+           ".ENDS tapcap_x1\n")
+    return CellModel("tapcap_x1", w, s, pins, labels, [], cdl)
+
+
+def write_gds(m: CellModel, path: Path) -> None:
+    import klayout.db as db
+
+    ly = db.Layout()
+    ly.dbu = DBU
+    c = ly.create_cell(m.name)
+    idx = {k: ly.layer(*v) for k, v in L.items()}
+    box = lambda b: db.Box(*[round(v / DBU) for v in b])  # noqa: E731
+    for sh in m.shapes:
+        c.shapes(idx[sh.layer]).insert(box(sh.box))
+    for pin, (layer, b, _use, _dir) in m.pins.items():
+        c.shapes(idx[layer + ".pin"]).insert(box(b))
+    for name, (tl, x, y) in m.labels.items():
+        c.shapes(idx[tl]).insert(db.Text(name, db.Trans(round(x / DBU), round(y / DBU))))
+    c.shapes(idx["prBoundary"]).insert(box((0, 0, m.width, H)))
+    # merge per layer so that the GDS holds clean polygons
+    for k, li in idx.items():
+        if k.endswith(".text") or k == "prBoundary":
+            continue
+        r = db.Region(c.shapes(li))
+        r.merge()
+        c.shapes(li).clear()
+        c.shapes(li).insert(r)
+    ly.write(str(path))
+
+
+def _rect(b) -> str:
+    return "RECT %.3f %.3f %.3f %.3f ;" % b
+
+
+def lef_text(m: CellModel, cls: str) -> str:
+    out = ["VERSION 5.8 ;", f"MACRO {m.name}", f"  CLASS {cls} ;", "  ORIGIN 0 0 ;", f"  FOREIGN {m.name} 0 0 ;",
+           f"  SIZE {m.width:.3f} BY {H:.3f} ;", "  SYMMETRY X Y ;", "  SITE itsel_slice ;"]
+    for pin, (layer, b, use, d) in m.pins.items():
+        out += [f"  PIN {pin}", f"    DIRECTION {d} ;", f"    USE {use} ;"]
+        if use in ("POWER", "GROUND"):
+            out.append("    SHAPE ABUTMENT ;")
+        out += ["    PORT", f"      LAYER {layer} ;", f"        {_rect(b)}", "    END", f"  END {pin}"]
+    if m.obs:
+        out.append("  OBS")
+        for layer, b in m.obs:
+            out += [f"    LAYER {layer} ;", f"      {_rect(b)}"]
+        out.append("  END")
+    out.append(f"END {m.name}")
+    return "\n".join(out) + "\n"
+
+
+def lib_text(corner: str) -> str:
+    v, t, k = CORNERS[corner]
+    f = lambda x: "%.4f" % (x * k)  # noqa: E731
+
+    def tbl(kind, vals):
+        return (f"        {kind} (tmpl) {{\n          values (\"{f(vals[0])}, {f(vals[1])}\", "
+                f"\"{f(vals[2])}, {f(vals[3])}\");\n        }}\n")
+
+    def arc(rel, ttype, sense, d):
+        s = f"      timing () {{\n        related_pin : \"{rel}\";\n        timing_type : {ttype};\n"
+        if sense:
+            s += f"        timing_sense : {sense};\n"
+        s += tbl("cell_rise", d) + tbl("cell_fall", d) + tbl("rise_transition", (0.05, 0.20, 0.06, 0.21))
+        s += tbl("fall_transition", (0.04, 0.15, 0.05, 0.16)) + "      }\n"
+        return s
+
+    def con(ttype, val):
+        return (f"      timing () {{\n        related_pin : \"G\";\n        timing_type : {ttype};\n"
+                f"        rise_constraint (scalar) {{ values (\"{f(val)}\"); }}\n"
+                f"        fall_constraint (scalar) {{ values (\"{f(val)}\"); }}\n      }}\n")
+
+    return f"""/* PLACEHOLDER Liberty for dice_lat_x1 ({corner}); not characterised */
+library (dice_lat_x1_{corner}) {{
+  delay_model : table_lookup;
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  current_unit : "1mA";
+  capacitive_load_unit (1, pf);
+  pulling_resistance_unit : "1kohm";
+  leakage_power_unit : "1nW";
+  nom_process : 1.0;
+  nom_voltage : {v};
+  nom_temperature : {t};
+  operating_conditions ({corner}) {{ process : 1.0; voltage : {v}; temperature : {t}; }}
+  default_operating_conditions : {corner};
+  input_threshold_pct_rise : 50; input_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50; output_threshold_pct_fall : 50;
+  slew_lower_threshold_pct_rise : 20; slew_upper_threshold_pct_rise : 80;
+  slew_lower_threshold_pct_fall : 20; slew_upper_threshold_pct_fall : 80;
+  slew_derate_from_library : 1.0;
+  default_max_transition : 1.0;
+  lu_table_template (tmpl) {{
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.02, 0.5");
+    index_2 ("0.001, 0.05");
+  }}
+  cell (dice_lat_x1) {{
+    area : 24.192;
+    pg_pin (VDD) {{ pg_type : primary_power; voltage_name : VDD; }}
+    pg_pin (VSS) {{ pg_type : primary_ground; voltage_name : VSS; }}
+    latch (IQ, IQN) {{ enable : "G"; data_in : "D"; }}
+    pin (D) {{
+      direction : input; capacitance : 0.0020; related_power_pin : VDD; related_ground_pin : VSS;
+{con("setup_falling", 0.10)}{con("hold_falling", 0.02)}    }}
+    pin (G) {{
+      direction : input; clock : true; capacitance : 0.0020; related_power_pin : VDD; related_ground_pin : VSS;
+    }}
+    pin (Q) {{
+      direction : output; function : "IQ"; max_capacitance : 0.06; related_power_pin : VDD; related_ground_pin : VSS;
+{arc("G", "rising_edge", "", (0.20, 0.45, 0.23, 0.48))}{arc("D", "combinational", "positive_unate", (0.18, 0.43, 0.21, 0.46))}    }}
+  }}
+}}
+"""
+
+
+def write_views(out: Path) -> dict:
+    """Write both placeholder cells under out/CELL/ in the build-tree layout;
+    return the cell_views dict that itsel.block.run_chain takes."""
+    out = Path(out)
+    views = {}
+    for m, cls in ((latch_model(), "CORE"), (tapcap_model(), "CORE WELLTAP")):
+        d = out / m.name
+        d.mkdir(parents=True, exist_ok=True)
+        write_gds(m, d / f"{m.name}.gds")
+        (d / f"{m.name}.lef").write_text(lef_text(m, cls))
+        (d / f"{m.name}.cdl").write_text(m.cdl)
+        v = {"gds": d / f"{m.name}.gds", "lef": d / f"{m.name}.lef", "cdl": d / f"{m.name}.cdl"}
+        if m.name == "dice_lat_x1":
+            v["lib"] = {}
+            for c in CORNERS:
+                p = d / f"{m.name}_{c}.lib"
+                p.write_text(lib_text(c))
+                v["lib"][c] = p
+        views[m.name] = v
+    return views
+
+
+if __name__ == "__main__":
+    import sys
+
+    print(write_views(Path(sys.argv[1] if len(sys.argv) > 1 else "placeholder")))

@@ -1,0 +1,152 @@
+"""The block end to end on PLACEHOLDER cell views (tests/cases/block/placeholder.py):
+OpenROAD place and route, merged GDS, kit DRC, kit LVS, OpenSTA typ/slow.
+
+One test, because every check below reads the same routed block (a second
+flow run per check would cost CPU for nothing).  Each gate gets a case just
+past its limit (must fail) and one just inside (must pass)."""
+from __future__ import annotations
+
+import importlib.util
+import json
+import re
+import shutil
+from pathlib import Path
+
+from itsel.block import DEFAULT_SPEC, GATES, check_constraints, load_spec, run_chain, run_sta, write_sdc
+from itsel.signoff import run_drc, run_lvs
+
+CASES = Path(__file__).resolve().parent / "cases" / "block"
+
+
+def _placeholder():
+    spec = importlib.util.spec_from_file_location("block_placeholder", CASES / "placeholder.py")
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+def _spec_copy(tmp: Path, name: str, edit) -> Path:
+    raw = json.loads(DEFAULT_SPEC.read_text())
+    raw["netlist"] = str((DEFAULT_SPEC.parent / raw["netlist"]).resolve())
+    edit(raw)
+    p = tmp / f"{name}.json"
+    p.write_text(json.dumps(raw))
+    return p
+
+
+def _sta_with(res, tmp: Path, name: str, edit):
+    """OpenSTA on the routed block with a spec copy changed by ``edit``."""
+    spec = load_spec(_spec_copy(tmp, name, edit))
+    sdc = tmp / f"{name}.sdc"
+    sdc.write_text(write_sdc(spec))
+    libs = res.views_used[spec.latch]["lib"]
+    return run_sta(spec, libs, res.pnr.netlist, sdc, res.pnr.spef, tmp / name)
+
+
+def _check_timing_edges(res, tmp: Path):
+    spec = res.spec
+    sta = res.sta
+    S, H = min(sta.setup.values()), min(sta.hold.values())
+    for d, ok in ((+0.001, False), (-0.001, True)):
+        def unc_setup(raw, d=d):
+            raw["clock_uncertainty"]["setup"] = round(spec.uncertainty_setup + S + d, 6)
+
+        r = _sta_with(res, tmp, f"setup{'_fail' if not ok else '_pass'}", unc_setup)
+        assert r.ok is ok, (d, r.summary())
+        assert abs(min(r.setup.values()) + d) < 0.0006, r.setup
+
+        def unc_hold(raw, d=d):
+            raw["clock_uncertainty"]["hold"] = round(spec.uncertainty_hold + H + d, 6)
+
+        r = _sta_with(res, tmp, f"hold{'_fail' if not ok else '_pass'}", unc_hold)
+        assert r.ok is ok, (d, r.summary())
+        assert abs(min(r.hold.values()) + d) < 0.0006, r.hold
+    cap = max(v[2] for v in sta.cap.values())
+    slew = max(v[2] for v in sta.slew.values())
+    for d, ok in ((-1e-5, False), (+1e-5, True)):
+        def lim_cap(raw, d=d):
+            raw["max_capacitance"] = round(cap + d, 6)
+
+        assert _sta_with(res, tmp, f"cap{int(ok)}", lim_cap).ok is ok
+
+        def lim_slew(raw, d=d):
+            raw["max_transition"] = round(slew + d, 6)
+
+        assert _sta_with(res, tmp, f"slew{int(ok)}", lim_slew).ok is ok
+
+
+def _check_constraint_copies(res, tmp: Path):
+    """Copies of the SDC and of the OpenROAD/OpenSTA scripts in use: unchanged
+    copies pass, one value changed in any of them fails."""
+    d = tmp / "constraints"
+    d.mkdir()
+    sdc = d / res.sdc.name
+    shutil.copy(res.sdc, sdc)
+    pnr = d / "pnr.tcl"
+    sta = d / "sta.tcl"
+    for src, dst in ((res.pnr.script, pnr), (res.sta.script, sta)):
+        dst.write_text(re.sub(r"^read_sdc \S+$", f"read_sdc {sdc}", src.read_text(), flags=re.M))
+    assert check_constraints(res.spec, sdc, pnr, sta) == []
+    edits = [
+        (sdc, r"(set_timing_derate -late )[0-9.]+", r"\g<1>1.051"),
+        (sdc, r"(create_clock -name PHI2 -period 4 -waveform \{)2 ", r"\g<1>2.01 "),
+        (sdc, r"(set_max_capacitance )[0-9.]+", r"\g<1>0.0501"),
+        (sta, r"(read_liberty -corner typ \S+)typ_1p20V_25C", r"\1slow_1p08V_125C"),
+        (sta, r"read_spef -corner slow (\S+)_slow.spef", r"read_spef -corner slow \1_typ.spef"),
+        (pnr, r"(adjust_rc -res_factor )1( .*\nwrite_spef \S+_slow.spef)", r"\g<1>1.1\2"),
+        (pnr, r"^(read_liberty -corner slow \S+)slow_1p08V_125C", r"\1typ_1p20V_25C"),
+        (sta, r"^(read_sdc .*)$", r"\1\nset_timing_derate -late 1.2"),
+    ]
+    for path, pat, rep in edits:
+        good = path.read_text()
+        bad = re.sub(pat, rep, good, count=1, flags=re.M)
+        assert bad != good, pat
+        path.write_text(bad)
+        assert check_constraints(res.spec, sdc, pnr, sta), f"{path.name}: {pat!r} went unnoticed"
+        path.write_text(good)
+
+
+def _check_lvs_damage(kit, res, tmp: Path):
+    text = res.lvs_cdl.read_text()
+    bad = re.sub(r"^(Xl3 q2 )PHI2( q3)", r"\1PHI1\2", text, count=1, flags=re.M)
+    assert bad != text
+    cdl = tmp / "damaged_lvs.cdl"
+    cdl.write_text(bad)
+    r = run_lvs(kit, res.gds, cdl, res.spec.design, tmp / "lvs_damaged")
+    assert not r.match, r.summary()
+
+
+def _check_drc_damage(kit, res, tmp: Path):
+    """Two Metal2 pairs in the empty die margin: 0.21 um apart (M2.b, just
+    inside) and 0.20 um apart (just past): exactly one M2.b."""
+    import klayout.db as db
+
+    ly = db.Layout()
+    ly.read(str(res.gds))
+    top = ly.cell(res.spec.design)
+    m2 = ly.layer(10, 0)
+    um = lambda v: round(v / ly.dbu)  # noqa: E731
+    for x, gap in ((8.0, 0.21), (12.0, 0.20)):
+        top.shapes(m2).insert(db.Box(um(x), um(8.0), um(x + 0.3), um(10.0)))
+        top.shapes(m2).insert(db.Box(um(x + 0.3 + gap), um(8.0), um(x + 0.6 + gap), um(10.0)))
+    gds = tmp / f"{res.spec.design}_damaged.gds"
+    ly.write(str(gds))
+    r = run_drc(kit, gds, res.spec.design, tmp / "drc_damaged")
+    assert r.counts == {"M2.b": 1}, r.summary()
+
+
+def test_chain_on_placeholder_cells(kit, tmp_path):
+    views = _placeholder().write_views(tmp_path / "views")
+    res = run_chain(kit, views, tmp_path / "run", DEFAULT_SPEC)
+    summary = res.summary()
+    assert res.ok, json.dumps(summary, indent=1)
+    assert res.check() is res
+    assert set(summary["gates"]) == set(GATES)
+    assert json.loads((tmp_path / "run" / "summary.json").read_text())["ok"] is True
+    assert res.pnr.metrics["latches"] == 8 and res.pnr.metrics["tapcaps"] > 0
+    assert set(res.sta.setup) == set(res.sta.hold) == {"typ", "slow"}
+
+    _check_timing_edges(res, tmp_path / "sta_cases")
+    _check_constraint_copies(res, tmp_path)
+    _check_lvs_damage(kit, res, tmp_path)
+    _check_drc_damage(kit, res, tmp_path)

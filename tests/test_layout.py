@@ -1,0 +1,302 @@
+"""Layout generator: geometry, pins, poly style, determinism, ring closure,
+kit DRC in context, kit LVS, and the damage cases each gate must catch.
+
+One build per xdist worker (session fixture); kit DRC/LVS runs are separate
+tests so xdist spreads them over the workers.
+"""
+from __future__ import annotations
+
+import json
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from itsel.cells import get_cell
+from itsel.errors import ItselError
+from itsel.layout import build_layout, check_rings, make_context
+from itsel.layout import damage
+from itsel.layout.context import context_cdl
+from itsel.layout.generator import CellPlan, draw_plan
+from itsel.layout.lvsnames import pin_name_mismatches
+from itsel.layout.primitives import Rules
+from itsel.signoff import run_drc, run_lvs
+
+CASES = Path(__file__).resolve().parent / "cases" / "layout"
+EXPECTED = json.loads((CASES / "expected.json").read_text())
+EPS = 1e-6
+
+
+def _on_grid(v: float, pitch: float, offset: float = 0.0) -> bool:
+    k = (v - offset) / pitch
+    return abs(k - round(k)) < 1e-6
+
+
+@pytest.fixture(scope="session")
+def built(tmp_path_factory, tech, kit):
+    out = tmp_path_factory.mktemp("layout")
+    kr = kit.drc_rules()
+    dice = build_layout(get_cell("dice_lat_x1"), tech, out, kit_rules=kr)
+    tap = build_layout(get_cell("tapcap_x1"), tech, out, kit_rules=kr)
+    ctx = out / "ctx"
+    single = make_context("single", dice.gds, "dice_lat_x1", tap.gds, tech, ctx)
+    array = make_context("array", dice.gds, "dice_lat_x1", tap.gds, tech, ctx, cols=2, rows=2)
+    flat = make_context("single", dice.gds, "dice_lat_x1", tap.gds, tech, ctx, flat=True)
+    cdl = ctx / f"{flat.top}.cdl"
+    cdl.write_text(context_cdl(get_cell("dice_lat_x1").cdl, get_cell("tapcap_x1").cdl, "dice_lat_x1",
+                               flat.top, ["D", "G", "Q", "VDD", "VSS"]))
+    return {"out": out, "dice": dice, "tap": tap, "single": single, "array": array,
+            "flat": flat, "flat_cdl": cdl, "kit_rules": kr}
+
+
+def _flat_regions(gds: Path, top: str, tech) -> tuple[db.Layout, db.Cell, dict]:
+    ly = db.Layout()
+    ly.read(str(gds))
+    c = ly.cell(top)
+    c.flatten(-1, True)
+    regs = {}
+    for name, (ln, dt) in tech.layers.items():
+        li = ly.find_layer(ln, dt)
+        regs[name] = db.Region(c.shapes(li)).merged() if li is not None else db.Region()
+    return ly, c, regs
+
+
+def _texts(gds: Path, top: str, tech) -> dict[str, list]:
+    ly = db.Layout()
+    ly.read(str(gds))
+    c = ly.cell(top)
+    out: dict[str, list] = {}
+    for name, (ln, dt) in tech.layers.items():
+        if not name.endswith(".text"):
+            continue
+        li = ly.find_layer(ln, dt)
+        if li is None:
+            continue
+        for s in c.shapes(li).each(db.Shapes.STexts):
+            t = s.text
+            out.setdefault(t.string, []).append((name, t.x * ly.dbu, t.y * ly.dbu))
+    return out
+
+
+# ------------------------------------------------------------ geometry / pins
+@pytest.mark.parametrize("key", ["dice", "tap"])
+def test_cell_frame(built, tech, key):
+    r = built[key]
+    assert r.generator == "klayout.db"
+    assert _on_grid(r.width, tech.COLUMN_PITCH) and r.width > 0
+    assert abs(r.height - tech.CELL_HEIGHT) < EPS
+    _, _, regs = _flat_regions(r.gds, r.top, tech)
+    bb = regs["prBoundary"].bbox()
+    assert (bb.left, bb.bottom) == (0, 0)
+    assert abs(bb.width() * 0.001 - r.width) < EPS and abs(bb.height() * 0.001 - tech.CELL_HEIGHT) < EPS
+    assert r.nets_json.is_file()
+
+
+def test_width_off_grid_rejected(tech, built):
+    rules = Rules(tech, built["kit_rules"])
+    draw_plan(CellPlan(name="t", width=tech.COLUMN_PITCH, ptap_fill=True), tech, rules)  # on grid
+    with pytest.raises(ItselError, match="multiple"):
+        draw_plan(CellPlan(name="t", width=tech.COLUMN_PITCH + 0.005, ptap_fill=True), tech, rules)
+
+
+@pytest.mark.parametrize("key,cell", [("dice", "dice_lat_x1"), ("tap", "tapcap_x1")])
+def test_pins(built, tech, key, cell):
+    r = built[key]
+    exp = EXPECTED[cell]["pins"]
+    assert sorted(r.pins) == sorted(exp)
+    _, _, regs = _flat_regions(r.gds, r.top, tech)
+    texts = _texts(r.gds, r.top, tech)
+    H, W = tech.CELL_HEIGHT, r.width
+    for name, e in exp.items():
+        layer, (x1, y1, x2, y2) = r.pins[name]
+        assert layer == e["layer"], name
+        box = db.Box(round(x1 * 1000), round(y1 * 1000), round(x2 * 1000), round(y2 * 1000))
+        # the pin shape is on the pin purpose and covered by drawn metal
+        assert not (regs[layer + ".pin"] & db.Region(box)).is_empty(), name
+        assert (db.Region(box) - regs[layer]).is_empty(), name
+        # a text label with the pin's name on the layer's text purpose, inside the pin
+        assert any(ln == layer + ".text" and x1 <= x <= x2 and y1 <= y <= y2
+                   for ln, x, y in texts.get(name, [])), name
+        if e.get("edge") == "left":
+            assert abs(x1) < EPS
+        if e.get("edge") == "right":
+            assert abs(x2 - W) < EPS
+        if e.get("track"):
+            assert _on_grid((y1 + y2) / 2, tech.TRACK_PITCH, tech.TRACK_PITCH / 2), name
+        if e.get("column"):
+            assert _on_grid((x1 + x2) / 2, tech.COLUMN_PITCH, tech.COLUMN_PITCH / 2), name
+            assert y2 - y1 > 0.8 * H and x2 - x1 < y2 - y1  # vertical track
+        if e.get("rail") == "bottom":
+            assert abs((y1 + y2) / 2) < EPS and abs(x1) < EPS and abs(x2 - W) < EPS
+        if e.get("rail") == "top":
+            assert abs((y1 + y2) / 2 - H) < EPS and abs(x1) < EPS and abs(x2 - W) < EPS
+
+
+def test_internal_labels(built, tech):
+    r = built["dice"]
+    texts = _texts(r.gds, r.top, tech)
+    _, _, regs = _flat_regions(r.gds, r.top, tech)
+    for net in EXPECTED["dice_lat_x1"]["internal_labels"]:
+        hits = [(x, y) for ln, x, y in texts.get(net, []) if ln == "Metal1.text"]
+        assert hits, net
+        x, y = hits[0]
+        p = db.Box(round(x * 1000) - 1, round(y * 1000) - 1, round(x * 1000) + 1, round(y * 1000) + 1)
+        assert not (regs["Metal1"] & db.Region(p)).is_empty(), f"label {net} not on Metal1"
+    nets = json.loads(r.nets_json.read_text())
+    assert set(EXPECTED["dice_lat_x1"]["internal_labels"]) <= set(nets["labels"])
+
+
+def test_poly_straight_gates_horizontal_routes(built, tech):
+    """GatPoly = vertical gate stripes (crossing Activ) + contact pads; any other
+    piece outside the gates must be horizontal."""
+    r = built["dice"]
+    _, _, regs = _flat_regions(r.gds, r.top, tech)
+    poly, act, cont = regs["GatPoly"], regs["Activ"], regs["Cont"]
+    pads = (cont & poly).sized(round(tech.rule("Cnt.d") * 1000))
+    gate_l = round(tech.GATE_LENGTH * 1000)
+    gates = poly & act
+    assert gates.count() == 18
+    for gpoly in gates.each():
+        assert gpoly.is_box() and gpoly.bbox().width() == gate_l and gpoly.bbox().height() > gate_l
+    rest = (poly - pads).merged()
+    for p in rest.each():
+        b = p.bbox()
+        assert p.is_box(), f"poly piece {b} is not a rectangle"
+        crosses = not (db.Region(p) & act).is_empty()
+        if crosses:
+            assert b.width() == gate_l, f"gate piece {b} is not a straight vertical stripe"
+        else:
+            assert b.width() >= b.height(), f"poly route {b} outside a gate is not horizontal"
+
+
+def test_no_poly_over_ring_and_implants(built, tech):
+    for key in ("single", "array"):
+        r = built[key]
+        _, _, regs = _flat_regions(r.gds, r.top, tech)
+        act, psd, nw, poly = regs["Activ"], regs["pSD"], regs["NWell"], regs["GatPoly"]
+        ptap = (act & psd) - nw
+        assert (poly & ptap).is_empty(), f"{key}: GatPoly over ring/tap Activ"
+        # implants: every PMOS Activ inside pSD, no NMOS Activ touches pSD
+        pmos = act.interacting(poly) & nw
+        nmos = (act - nw).interacting(poly)
+        assert not pmos.is_empty() and (pmos - psd).is_empty(), f"{key}: PMOS Activ without pSD"
+        assert (nmos & psd).is_empty(), f"{key}: pSD over NMOS Activ"
+        ntap = (act & nw).not_interacting(poly)
+        assert not ntap.is_empty() and (ntap & psd).is_empty(), f"{key}: ntap under pSD"
+
+
+def test_deterministic(built, tech, tmp_path):
+    kr = built["kit_rules"]
+    for cell in ("dice_lat_x1", "tapcap_x1"):
+        a = build_layout(get_cell(cell), tech, tmp_path / "a", kit_rules=kr)
+        b = build_layout(get_cell(cell), tech, tmp_path / "b", kit_rules=kr)
+        assert a.gds.read_bytes() == b.gds.read_bytes()
+        assert a.nets_json.read_bytes() == b.nets_json.read_bytes()
+        ref = built["dice" if cell == "dice_lat_x1" else "tap"]
+        assert a.gds.read_bytes() == ref.gds.read_bytes()
+
+
+# ------------------------------------------------------------ ring closure
+@pytest.mark.parametrize("key,islands", [("single", 3), ("array", 12)])
+def test_rings_closed(built, tech, key, islands):
+    r = built[key]
+    res = check_rings(r.gds, r.top, tech)
+    assert res.ok, res.problems
+    assert res.islands == islands
+
+
+def test_rings_tapcap_alone(built, tech):
+    res = check_rings(built["tap"].gds, "tapcap_x1", tech)
+    assert res.ok and res.islands == 0
+
+
+@pytest.mark.parametrize("key", ["single", "array"])
+def test_ring_gap_caught(built, tech, tmp_path, key):
+    r = built[key]
+    out = tmp_path / "gap.gds"
+    desc = damage.ring_gap(r.gds, r.top, out, tech)
+    assert "0.005 um gap" in desc
+    res = check_rings(out, r.top, tech)
+    assert not res.ok and any("holds 2" in p for p in res.problems), res
+
+
+def test_ring_notch_just_inside_passes(built, tech, tmp_path):
+    r = built["single"]
+    out = tmp_path / "notch.gds"
+    damage.ring_gap(r.gds, r.top, out, tech, leave=tech.GRID)
+    res = check_rings(out, r.top, tech)
+    assert res.ok, res.problems
+
+
+# ------------------------------------------------------------ kit DRC
+@pytest.mark.parametrize("key", ["tap", "single", "array"])
+def test_drc_clean(built, kit, tmp_path, key):
+    r = built[key]
+    res = run_drc(kit, r.gds, r.top, tmp_path / "drc")
+    assert res.clean, res.counts
+
+
+@pytest.mark.parametrize("below,flagged", [(None, True), (0.0, False)])
+def test_drc_spacing_cut(built, kit, tech, tmp_path, below, flagged):
+    r = built["single"]
+    out = tmp_path / "cut.gds"
+    damage.spacing_cut(r.gds, r.top, out, rule="M1.b", tech=tech, below=below)
+    res = run_drc(kit, out, r.top, tmp_path / "drc")
+    if flagged:
+        assert res.counts.get("M1.b", 0) >= 1 and not res.clean, res.counts
+    else:
+        assert res.clean, res.counts
+
+
+# ------------------------------------------------------------ kit LVS
+def test_lvs_dice_match(built, kit, tmp_path):
+    r = built["dice"]
+    res = run_lvs(kit, r.gds, get_cell("dice_lat_x1").cdl, r.top, tmp_path / "lvs")
+    assert res.match, res.mismatches
+    assert pin_name_mismatches(res.lvsdb) == []
+
+
+def test_lvs_tapcap_in_context_match(built, kit, tmp_path):
+    """The kit LVS drops a device-less cell (empty layout netlist, also for the
+    kit's own sg13g2_fill_2), so tapcap_x1 is compared where it is used:
+    tapcap | dice_lat_x1 | tapcap (flat) against the context CDL."""
+    r = built["flat"]
+    res = run_lvs(kit, r.gds, built["flat_cdl"], r.top, tmp_path / "lvs")
+    assert res.match, res.mismatches
+    assert pin_name_mismatches(res.lvsdb) == []
+
+
+@pytest.mark.parametrize("fault", ["remove_node_contact", "cut_interlock", "swap_labels"])
+def test_lvs_catches(built, kit, tech, tmp_path, fault):
+    r = built["dice"]
+    out = tmp_path / "dmg" / "dice_lat_x1.gds"
+    nets = r.nets_json
+    if fault == "remove_node_contact":
+        desc = damage.remove_node_contact(r.gds, r.top, out, "X0", tech=tech, nets_json=nets)
+    elif fault == "cut_interlock":
+        desc = damage.cut_interlock(r.gds, r.top, out, tech=tech, nets_json=nets)
+    else:
+        desc = damage.swap_labels(r.gds, r.top, out, "D", "G")
+    assert desc.startswith(fault)
+    res = run_lvs(kit, out, get_cell("dice_lat_x1").cdl, r.top, tmp_path / "lvs")
+    verdict = res.match and not pin_name_mismatches(res.lvsdb)
+    assert not verdict, (desc, res.mismatches)
+
+
+@pytest.mark.parametrize("w,ok", [("0.74u", True), ("0.745u", False)])
+def test_plan_checked_against_cdl(built, tech, tmp_path, w, ok):
+    """The placement must carry the CDL's sizes: MN8 at its width passes, 5 nm off fails."""
+    from itsel.layout.generator import check_plan_against_cdl, load_plan
+    from itsel.layout.primitives import make_geometry
+
+    cell = get_cell("dice_lat_x1")
+    text = cell.cdl.read_text().replace("MN8 DN D VSS VSS sg13_lv_nmos w=0.74u",
+                                        f"MN8 DN D VSS VSS sg13_lv_nmos w={w}")
+    cdl = tmp_path / "dice_lat_x1.cdl"
+    cdl.write_text(text)
+    plan = load_plan(cell.layout_script, make_geometry(tech, Rules(tech, built["kit_rules"])))
+    if ok:
+        check_plan_against_cdl(plan, cdl, cell.name, tech.GATE_LENGTH)
+    else:
+        with pytest.raises(ItselError, match="MN8: w=0.74"):
+            check_plan_against_cdl(plan, cdl, cell.name, tech.GATE_LENGTH)
