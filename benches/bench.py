@@ -144,7 +144,7 @@ def constraint_trial(c: _Ctx, kind: str, d_rise: bool, offset: float, name: str,
     v = c.vdd
     s.update({"TG0": f"{tg:.6g}", "TG1": f"{tg + ramp:.6g}", "TD0": f"{td:.6g}", "TD1": f"{td + ramp:.6g}",
               "DOLD": f"{0 if d_rise else v:g}", "DNEW": f"{v if d_rise else 0:g}",
-              "DDIR": "rise" if d_rise else "fall", "TEND": f"{tend:.6g}",
+              "DDIR": "rise" if d_rise else "fall", "TEND": f"{tend:.6g}", "TQ": f"{tend - 0.02:.6g}",
               "TW": f"{min(td, tg) - 0.05:.6g}", "LOAD_PF": f"{CONS_LOAD_PF:g}"})
     return c.run(_template("constraint.sp").substitute(s), name)
 

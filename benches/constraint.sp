@@ -1,5 +1,5 @@
 * ITSEL independent setup/hold trial (hand-written).  G high, D at $DOLD V,
-* G falls at $TG ns and D switches to $DNEW V at $TD ns, both through the same
+* G falls at ${TG0} ns and D switches to $DNEW V at ${TD0} ns, both through the same
 * two-inverter drivers as arc.sp.  Q loaded by $LOAD_PF pF.
 $MODELS
 .include $NETLIST
@@ -23,7 +23,7 @@ Cq q 0 ${LOAD_PF}p
 .meas tran tg50 when v(g)=$VH fall=1
 .meas tran td50 when v(d)=$VH $DDIR=1
 .meas tran tq50 when v(q)=$VH $DDIR=1
-.meas tran qend find v(q) at=${TEND}n
+.meas tran qend find v(q) at=${TQ}n
 .meas tran qmax max v(q) from=${TW}n to=${TEND}n
 .meas tran qmin min v(q) from=${TW}n to=${TEND}n
 .meas tran g_slew trig v(g) val=$VU fall=1 targ v(g) val=$VL fall=1

@@ -76,6 +76,8 @@ RULES = {
     "Cnt.e": (0.14, "space", ("Cont", "Activ")),  # Cont on GatPoly to Activ
     "M1.d": (0.09, "area", ("Metal1",)),  # um2
     "M2.d": (0.144, "area", ("Metal2",)),  # um2
+    "M3.d": (0.144, "area", ("Metal3",)),  # um2
+    "V2.c1": (0.05, "enclosure", ("Metal2", "Via2")),  # end-of-line enclosure
     "pSD.c1": (0.03, "enclosure", ("pSD", "Activ")),  # pSD over p+ Activ in PWell (ptap)
     "NW.e": (0.24, "enclosure", ("NWell", "Activ")),  # NWell over n+ Activ of an ntap
     "NW.f": (0.24, "space", ("NWell", "Activ")),  # NWell to a ptap (p+ Activ in PWell)

@@ -176,3 +176,49 @@ def test_missing_views_are_named(kit, tmp_path):
     lat["lib"]["slow_1p08V_125C"] = lat["lib"]["typ_1p20V_25C"]
     with pytest.raises(ItselError, match="no entry for tapcap_x1"):
         run_chain(kit, {"dice_lat_x1": lat}, tmp_path / "run", DEFAULT_SPEC)
+
+
+def _rows(plan):
+    rows = {}
+    for p in plan:
+        rows.setdefault(p.y, []).append(p)
+    return {y: sorted(ps, key=lambda p: p.x) for y, ps in rows.items()}
+
+
+@pytest.mark.parametrize("w_lat,w_tap,run_max", [(4.8, 1.44, 8), (11.52, 0.48, 3)])
+def test_row_plan_abuts_and_snakes(w_lat, w_tap, run_max):
+    from itsel.block import row_plan
+
+    s = load_spec()
+    sizes = {s.latch: (w_lat, 5.04), s.tapcap: (w_tap, 5.04)}
+    plan = row_plan(s, sizes)
+    lat = {p.inst: p for p in plan if p.master == s.latch}
+    assert sorted(lat) == sorted(f"l{i}" for i in range(s.n_latches))
+    for y, ps in _rows(plan).items():
+        flip = round((y - s.core_area[1]) / s.site_h) % 2 == 1
+        for a, b in zip(ps, ps[1:]):  # abutted: no gap, no overlap
+            assert abs(a.x + sizes[a.master][0] - b.x) < 1e-6, (a, b)
+        assert ps[0].master == ps[-1].master == s.tapcap
+        assert ps[0].orient == ("MX" if flip else "R0") and ps[-1].orient == ("R180" if flip else "MY")
+        run = 0
+        for p in ps:  # no run of latches longer than the tap distance allows
+            run = run + 1 if p.master == s.latch else 0
+            assert run <= run_max
+        for p in ps:
+            assert abs((p.x - s.core_area[0]) / s.site_w - round((p.x - s.core_area[0]) / s.site_w)) < 1e-6
+    per = s.latches_per_row
+    for i in range(per - 1, s.n_latches - 1, per):  # row turns: next latch right above
+        assert abs(lat[f"l{i}"].x - lat[f"l{i + 1}"].x) < 1e-6
+
+
+def test_row_plan_refuses_overflow(tmp_path):
+    from itsel.block import row_plan
+
+    def wide(raw):
+        raw["place"]["latches_per_row"] = 8
+
+    s = load_spec(spec_copy(tmp_path, wide))
+    with pytest.raises(ItselError, match="wider than the core"):
+        row_plan(s, {s.latch: (11.52, 5.04), s.tapcap: (0.48, 5.04)})
+    with pytest.raises(ItselError, match="5.04 um high"):
+        row_plan(s, {s.latch: (4.8, 3.78), s.tapcap: (0.48, 5.04)})

@@ -10,6 +10,7 @@ import importlib.util
 import json
 import re
 import shutil
+import sys
 from pathlib import Path
 
 from itsel.block import DEFAULT_SPEC, GATES, check_constraints, load_spec, run_chain, run_sta, write_sdc
@@ -21,6 +22,7 @@ CASES = Path(__file__).resolve().parent / "cases" / "block"
 def _placeholder():
     spec = importlib.util.spec_from_file_location("block_placeholder", CASES / "placeholder.py")
     mod = importlib.util.module_from_spec(spec)
+    sys.modules[spec.name] = mod  # dataclasses look their module up there
     spec.loader.exec_module(mod)
     return mod
 
@@ -29,6 +31,7 @@ def _spec_copy(tmp: Path, name: str, edit) -> Path:
     raw = json.loads(DEFAULT_SPEC.read_text())
     raw["netlist"] = str((DEFAULT_SPEC.parent / raw["netlist"]).resolve())
     edit(raw)
+    tmp.mkdir(parents=True, exist_ok=True)
     p = tmp / f"{name}.json"
     p.write_text(json.dumps(raw))
     return p
@@ -92,7 +95,8 @@ def _check_constraint_copies(res, tmp: Path):
         (sdc, r"(create_clock -name PHI2 -period 4 -waveform \{)2 ", r"\g<1>2.01 "),
         (sdc, r"(set_max_capacitance )[0-9.]+", r"\g<1>0.0501"),
         (sta, r"(read_liberty -corner typ \S+)typ_1p20V_25C", r"\1slow_1p08V_125C"),
-        (sta, r"read_spef -corner slow (\S+)_slow.spef", r"read_spef -corner slow \1_typ.spef"),
+        (sta, r"read_spef -corner slow (\S+)_slow.spef", r"read_spef -corner slow \1_hand.spef"),
+        (pnr, r"define_process_corner -ext_model_index 0", "define_process_corner -ext_model_index 1"),
         (pnr, r"(adjust_rc -res_factor )1( .*\nwrite_spef \S+_slow.spef)", r"\g<1>1.1\2"),
         (pnr, r"^(read_liberty -corner slow \S+)slow_1p08V_125C", r"\1typ_1p20V_25C"),
         (sta, r"^(read_sdc .*)$", r"\1\nset_timing_derate -late 1.2"),
@@ -150,3 +154,21 @@ def test_chain_on_placeholder_cells(kit, tmp_path):
     _check_constraint_copies(res, tmp_path)
     _check_lvs_damage(kit, res, tmp_path)
     _check_drc_damage(kit, res, tmp_path)
+
+
+def test_chain_rows_mode_on_placeholder_cells(kit, tmp_path):
+    """The other placement mode of the spec ('rows': abutted runs of latches
+    between tapcaps, placed by place_inst) passes the same gates."""
+    views = _placeholder().write_views(tmp_path / "views")
+    raw = json.loads(DEFAULT_SPEC.read_text())
+    other = "rows" if raw["place"]["mode"] == "global" else "global"
+
+    def mode(r):
+        r["place"]["mode"] = other
+
+    spec = _spec_copy(tmp_path, "spec", mode)
+    res = run_chain(kit, views, tmp_path / "run", spec)
+    assert res.ok, json.dumps(res.summary(), indent=1)
+    script = res.pnr.script.read_text()
+    assert ("place_inst -name l0 " in script) is (other == "rows")
+    assert ("tapcell -distance" in script) is (other == "global")

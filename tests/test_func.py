@@ -3,9 +3,11 @@ one stimulus.  Development runs on the schematic CDL; the gate runs on the
 extracted netlist (fresh layout build + Magic in tmp_path)."""
 from __future__ import annotations
 
+from pathlib import Path
+
 import pytest
 
-from itsel.cells import get_cell
+from itsel.cells import CellSpec, PinSpec, get_cell
 from itsel.errors import ItselError
 from itsel.pex import run_pex
 from itsel.sim.func import LATCH_STIMULUS, check_function, logic, run_verilog, spice_deck
@@ -13,6 +15,11 @@ from itsel.sim.netlist import DRIVER_NAME, prepare_netlist, swap_nets
 
 CELL = "dice_lat_x1"
 TYP, SLOW = "typ_1p20V_25C", "slow_1p08V_125C"
+CASES = Path(__file__).resolve().parent / "cases" / "sim"
+DLHQ = CellSpec("sg13g2_dlhq_1", "latch",
+                (PinSpec("D", "input", "signal"), PinSpec("GATE", "input", "clock"),
+                 PinSpec("Q", "output", "signal"), PinSpec("VDD", "inout", "power"),
+                 PinSpec("VSS", "inout", "ground")))
 
 
 @pytest.fixture(scope="module")
@@ -98,3 +105,12 @@ def test_extracted_swapped_d_g_fails(kit, extracted, tmp_path):
     bad = swap_nets(extracted, tmp_path / "swapped.pex.spice", "D", "G")
     r = check_function(kit, bad, cell, TYP, tmp_path / "run")
     assert not r.ok and r.mismatches
+
+
+@pytest.mark.parametrize("corner", [TYP, SLOW])
+def test_stimulus_is_fair_kit_latch_passes(kit, corner, tmp_path):
+    """The kit's own transparent-high latch (schematic, kit port names, pins
+    connected by name) meets the same stimulus at typ and slow."""
+    r = check_function(kit, kit.stdcell_cdl, DLHQ, corner, tmp_path, allow_schematic=True,
+                       verilog=CASES / "sg13g2_dlhq_1_func.v")
+    assert r.ok, r.mismatches

@@ -41,11 +41,12 @@ def built(tmp_path_factory, tech, kit):
     ctx = out / "ctx"
     single = make_context("single", dice.gds, "dice_lat_x1", tap.gds, tech, ctx)
     array = make_context("array", dice.gds, "dice_lat_x1", tap.gds, tech, ctx, cols=2, rows=2)
+    row = make_context("row", dice.gds, "dice_lat_x1", tap.gds, tech, ctx)
     flat = make_context("single", dice.gds, "dice_lat_x1", tap.gds, tech, ctx, flat=True)
     cdl = ctx / f"{flat.top}.cdl"
     cdl.write_text(context_cdl(get_cell("dice_lat_x1").cdl, get_cell("tapcap_x1").cdl, "dice_lat_x1",
                                flat.top, ["D", "G", "Q", "VDD", "VSS"]))
-    return {"out": out, "dice": dice, "tap": tap, "single": single, "array": array,
+    return {"out": out, "dice": dice, "tap": tap, "single": single, "array": array, "row": row,
             "flat": flat, "flat_cdl": cdl, "kit_rules": kr}
 
 
@@ -170,7 +171,7 @@ def test_poly_straight_gates_horizontal_routes(built, tech):
 
 
 def test_no_poly_over_ring_and_implants(built, tech):
-    for key in ("single", "array"):
+    for key in ("single", "array", "row"):
         r = built[key]
         _, _, regs = _flat_regions(r.gds, r.top, tech)
         act, psd, nw, poly = regs["Activ"], regs["pSD"], regs["NWell"], regs["GatPoly"]
@@ -197,7 +198,7 @@ def test_deterministic(built, tech, tmp_path):
 
 
 # ------------------------------------------------------------ ring closure
-@pytest.mark.parametrize("key,islands", [("single", 3), ("array", 12)])
+@pytest.mark.parametrize("key,islands", [("single", 3), ("array", 12), ("row", 12)])
 def test_rings_closed(built, tech, key, islands):
     r = built[key]
     res = check_rings(r.gds, r.top, tech)
@@ -229,7 +230,7 @@ def test_ring_notch_just_inside_passes(built, tech, tmp_path):
 
 
 # ------------------------------------------------------------ kit DRC
-@pytest.mark.parametrize("key", ["tap", "single", "array"])
+@pytest.mark.parametrize("key", ["tap", "single", "array", "row"])
 def test_drc_clean(built, kit, tmp_path, key):
     r = built[key]
     res = run_drc(kit, r.gds, r.top, tmp_path / "drc")
@@ -279,7 +280,7 @@ def test_lvs_catches(built, kit, tech, tmp_path, fault):
         desc = damage.swap_labels(r.gds, r.top, out, "D", "G")
     assert desc.startswith(fault)
     res = run_lvs(kit, out, get_cell("dice_lat_x1").cdl, r.top, tmp_path / "lvs")
-    verdict = res.match and not pin_name_mismatches(res.lvsdb)
+    verdict = res.match  # run_lvs folds in the pin/net name check
     assert not verdict, (desc, res.mismatches)
 
 

@@ -6,6 +6,7 @@ as the pipeline's build/dice_lat_x1/pex/dice_lat_x1.pex.spice).
 from __future__ import annotations
 
 import re
+from pathlib import Path
 
 import pytest
 
@@ -16,6 +17,7 @@ from itsel.sim.netlist import (count_parasitics, prepare_netlist, read_subckts, 
                                schematic_subckt, wrapper_name)
 
 CELL = "dice_lat_x1"
+CASES = Path(__file__).resolve().parent / "cases" / "sim"
 
 
 @pytest.fixture(scope="module")
@@ -110,3 +112,10 @@ def test_netgen_second_opinion(kit, layout, tmp_path):
     bad.write_text(lay.read_text().replace(target, " ".join(tok)))
     ok2, summary2 = netgen_lvs(kit, bad, cell.cdl, CELL, tmp_path / "netgen_bad")
     assert not ok2, summary2
+
+
+def test_require_parasitics_cases():
+    assert require_parasitics(CASES / "inv_one_cap.spice") == (1, 0)
+    for name in ("inv_no_parasitics.spice", "inv_cap_in_comment.spice"):
+        with pytest.raises(ItselError, match="no parasitic element"):
+            require_parasitics(CASES / name)

@@ -15,7 +15,7 @@ t5 D pin / X0 / X2, t6 X3 / Q pin, t8 X3 / X1, t9 X0, t10 X2.
 """
 import math
 
-from itsel.layout.generator import CellPlan, Island, Mos
+from itsel.layout.generator import NMOS_W_MAX, CellPlan, Island, Mos
 from itsel.layout.primitives import snap, snap_up
 
 
@@ -58,7 +58,7 @@ def plan(g):
     vh = g.v1 / 2 + g.m1_end  # Via1 pad half height (M1 end-cap)
     ve = g.v1 / 2 + g.m2_end  # Metal2 wire end past a Via1 centre
     hc = g.cont / 2 + g.m1_end
-    npad = g.npad_cy(0.74)
+    npad = g.npad_cy(NMOS_W_MAX)
     n_lo = npad - hc  # bottom of the Metal1 on an NMOS gate contact
     p_big = g.ppad_cy(WP) + hc  # top of the Metal1 on a 1.12 um PMOS gate contact
     p_small_lo = g.ppad_cy(WQ) - hc  # bottom of the Metal1 on a 0.42 um PMOS gate contact
@@ -67,7 +67,7 @@ def plan(g):
     psd = lambda w: g.contacts(g.pmos_top - w, g.pmos_top)  # noqa: E731
     n_bot = lambda w: nsd(w)[0] - hc  # noqa: E731
     p_top = lambda w: psd(w)[-1] + hc  # noqa: E731
-    g_top = snap(t[3] + vh + 0.3)  # G gate lines run up past their via (M1.d area)
+    g_top = snap_up(max(t[3] + vh, n_lo + g.m1_min_len))  # G gate lines: M1.d area
 
     m1 = (
         ("DN", a[0], n_bot(WN), p_top(WP)),
@@ -89,7 +89,7 @@ def plan(g):
         ("G", d[1], n_lo, g_top),
         ("X1", d[2], n_bot(WS), p_top(WQ)),
         ("X2", d[3], n_lo, t[5] + vh),
-        ("X0", d[3], snap(t[9] - vh - 0.3), p_small_hi),
+        ("X0", d[3], min(t[9] - vh, snap(p_small_hi - g.m1_min_len)), p_small_hi),
         ("X1", d[5], n_lo, p_big),
         ("Q", d[6], n_bot(WN), p_top(WP)),
     )
@@ -137,13 +137,18 @@ def plan(g):
         ("Q", "Metal2", snap(d[6] - ve), snap(t[6] - g.m2_w / 2), width, snap(t[6] + g.m2_w / 2)),
         ("G", "Metal3", snap(xg - g.m3_w / 2), m3_lo, snap(xg + g.m3_w / 2), snap(g.height - m3_lo)),
     )
-    ylab = snap(g.ring_y1(0.74) + 0.1)
+    ylab = snap(g.ring_y1(NMOS_W_MAX) + 0.1)
     labels = tuple((net, "Metal1.text", x, ylab) for net, x in
                    (("X0", a[6]), ("X1", d[2]), ("X2", b[6]), ("X3", b[2]), ("DN", a[0]), ("DB", a[4])))
     # the Metal1 joining X0 (its via on t5) to the gate of MN3 (NMOS of X3)
     cut_y = snap((n_lo + 2 * hc + t[5] - vh) / 2)
     interlocks = {"X0-MN3.gate": (snap(b[3] - 0.15), snap(cut_y - 0.1), snap(b[3] + 0.15), snap(cut_y + 0.1))}
+    notes = (f"dice_lat_x1: {width:.2f} x {g.height:.2f} um, 3 NMOS islands in ptap rings "
+             f"(X0 | X3,X2 | X1), gate pitch {pitch:.2f} um",
+             f"same-value DICE nodes on separate islands: NMOS drains X0-X2 {b[6] - a[6]:.2f} um apart, "
+             f"X1-X3 {d[2] - b[2]:.2f} um apart; clock Metal3 at x={xg:.2f}")
     return CellPlan(name="dice_lat_x1", width=width, pitch=pitch, islands=islands, ring_x=ring_x,
+                    notes=notes,
                     m1=tuple((n, x, snap(y1), snap(y2)) for n, x, y1, y2 in m1),
                     via1=via1, m2=tuple((n, y, snap(x1), snap(x2)) for n, y, x1, x2 in m2),
                     via2=via2, m3=m3, pins=pins, labels=labels, interlocks=interlocks)

@@ -105,8 +105,10 @@ class BlockSpec:
     tap_distance: float
     pin_hor_layer: str
     pin_ver_layer: str
+    place_mode: str  # "rows": abutted rows [tap][latches][tap (mirrored)]; "global": tapcell + global placement
+    latches_per_row: int
     place_density: float
-    disallow_one_site_gaps: bool
+    forbid_one_site_gaps: bool
     min_layer: str
     max_layer: str
     or_seed: int
@@ -183,8 +185,10 @@ def load_spec(path: Path | str = DEFAULT_SPEC) -> BlockSpec:
             v_offset=_num(tr["vertical"], "offset", "tracks"), top_tracks=dict(tr.get("top_layers", {})),
             tap_distance=_num(raw["tapcell"], "distance", "tapcell"),
             pin_hor_layer=raw["pins"]["hor_layer"], pin_ver_layer=raw["pins"]["ver_layer"],
+            place_mode=raw["place"].get("mode", "rows"),
+            latches_per_row=int(raw["place"].get("latches_per_row", 4)),
             place_density=_num(raw["place"], "density", "place"),
-            disallow_one_site_gaps=bool(raw["place"].get("disallow_one_site_gaps", True)),
+            forbid_one_site_gaps=bool(raw["place"].get("forbid_one_site_gaps", True)),
             min_layer=raw["route"]["min_layer"], max_layer=raw["route"]["max_layer"],
             or_seed=int(raw["route"]["or_seed"]), threads=int(raw["route"]["threads"]),
             uncertainty_setup=_num(raw["clock_uncertainty"], "setup", "clock_uncertainty"),
@@ -230,6 +234,10 @@ def _check_spec(s: BlockSpec) -> None:
             raise ItselError(f"{p}: {key} must be positive")
     if s.derate_early > 1 + EPS or s.derate_late < 1 - EPS:
         raise ItselError(f"{p}: derates must be early <= 1 <= late (got {s.derate_early}, {s.derate_late})")
+    if s.place_mode not in ("rows", "global"):
+        raise ItselError(f"{p}: place.mode must be 'rows' or 'global', got {s.place_mode!r}")
+    if s.latches_per_row < 1:
+        raise ItselError(f"{p}: place.latches_per_row must be >= 1")
     if {c.name for c in s.corners} != {"typ", "slow"}:
         raise ItselError(f"{p}: corners must be typ and slow, got {', '.join(c.name for c in s.corners)}")
     dx0, dy0, dx1, dy1 = s.die_area
@@ -553,7 +561,73 @@ class PnrResult:
                 "metrics": self.metrics, "log": str(self.log)}
 
 
-def pnr_script(spec: BlockSpec, views: dict, kit: Kit, out: Path, sdc: Path, lefs: list[Path]) -> str:
+@dataclass(frozen=True)
+class Placement:
+    inst: str
+    master: str
+    x: float  # lower-left of the placed cell (um)
+    y: float
+    orient: str  # R0 | MX | MY | R180
+
+
+def row_plan(spec: BlockSpec, sizes: dict) -> list[Placement]:
+    """'rows' placement: the chain in abutted rows, snaking (row 0 left to
+    right, row 1 right to left, ...).  Each run of latches sits between two
+    tapcaps, the left one as drawn (it closes the ring of the cell on its
+    right), the right one mirrored (row end); a run holds at most
+    floor(2 x tap distance / latch width) latches (its middle is then within
+    the tap distance of a tap), runs of a row are balanced.  Rows alternate R0 / MX from
+    the core's bottom row (as initialize_floorplan makes them)."""
+    wl, hl = sizes[spec.latch]
+    wt, ht = sizes[spec.tapcap]
+    if abs(hl - spec.site_h) > EPS or abs(ht - spec.site_h) > EPS:
+        raise ItselError(f"cells must be {spec.site_h} um high (the {spec.site} site): "
+                         f"{spec.latch} {hl}, {spec.tapcap} {ht}")
+    # taps at both ends of a run: its middle is n*w/2 from the nearest tap
+    run_max = max(1, int((2 * spec.tap_distance + EPS) // wl))
+    per_row = spec.latches_per_row
+    n_rows = -(-spec.n_latches // per_row)
+    cx0, cy0, cx1, cy1 = spec.core_area
+    core_rows = int(round((cy1 - cy0) / spec.site_h))
+    if n_rows > core_rows:
+        raise ItselError(f"{n_rows} rows of {per_row} latches do not fit in {core_rows} core rows")
+    n_runs = -(-per_row // run_max)
+    runs = [per_row // n_runs + (1 if k < per_row % n_runs else 0) for k in range(n_runs)]
+    row_len = sum(2 * wt + n * wl for n in runs)
+    if row_len > cx1 - cx0 + EPS:
+        raise ItselError(f"a row of {per_row} latches with tapcaps is {row_len:.2f} um, wider than the "
+                         f"core ({cx1 - cx0:.2f} um): lower place.latches_per_row or widen the core")
+    sites = lambda v: round(v / spec.site_w) * spec.site_w  # noqa: E731
+    x0 = cx0 + sites((cx1 - cx0 - row_len) / 2)
+    r0 = (core_rows - n_rows) // 2
+    out: list[Placement] = []
+    idx = 0
+    for r in range(n_rows):
+        row = r0 + r
+        y = round(cy0 + row * spec.site_h, 6)
+        flip = row % 2 == 1
+        o_tap, o_end = ("MX", "R180") if flip else ("R0", "MY")
+        x = x0
+        xs = []
+        for k, n in enumerate(runs):
+            out.append(Placement(f"tapcap_r{r}_{k}a", spec.tapcap, round(x, 6), y, o_tap))
+            x += wt
+            for _ in range(n):
+                xs.append(round(x, 6))
+                x += wl
+            out.append(Placement(f"tapcap_r{r}_{k}b", spec.tapcap, round(x, 6), y, o_end))
+            x += wt
+        order = xs if r % 2 == 0 else xs[::-1]
+        for xx in order:
+            if idx >= spec.n_latches:
+                break
+            out.append(Placement(f"l{idx}", spec.latch, xx, y, "MX" if flip else "R0"))
+            idx += 1
+    return out
+
+
+def pnr_script(spec: BlockSpec, views: dict, kit: Kit, out: Path, sdc: Path, lefs: list[Path],
+               sizes: dict | None = None) -> str:
     """The whole OpenROAD script, explicit line by line (no loops), so that the
     constraints gate can read what OpenROAD was given."""
     plat = platform_dir()
@@ -576,13 +650,24 @@ def pnr_script(spec: BlockSpec, views: dict, kit: Kit, out: Path, sdc: Path, lef
     for layer, t in spec.top_tracks.items():
         L.append(f"make_tracks {layer} -x_offset {_f(t['offset'])} -x_pitch {_f(t['pitch'])} "
                  f"-y_offset {_f(t['offset'])} -y_pitch {_f(t['pitch'])}")
-    L += [f"tapcell -distance {_f(spec.tap_distance)} -tapcell_master {spec.tapcap} "
-          f"-endcap_master {spec.tapcap}",
-          f"source {plat / 'pdn.tcl'}",
-          "pdngen",
-          f"place_pins -hor_layers {spec.pin_hor_layer} -ver_layers {spec.pin_ver_layer}",
-          f"global_placement -density {_f(spec.place_density)} -skip_io",
-          "detailed_placement",
+    place_pins = f"place_pins -hor_layers {spec.pin_hor_layer} -ver_layers {spec.pin_ver_layer}"
+    if spec.place_mode == "global":
+        L += [f"tapcell -distance {_f(spec.tap_distance)} -tapcell_master {spec.tapcap} "
+              f"-endcap_master {spec.tapcap}",
+              f"source {plat / 'pdn.tcl'}",
+              "pdngen",
+              f"global_placement -density {_f(spec.place_density)} -skip_io",
+              place_pins,
+              f"global_placement -density {_f(spec.place_density)}"]
+    else:
+        for pl in row_plan(spec, sizes or lef_sizes(lefs)):
+            cell = f" -cell {pl.master}" if pl.master == spec.tapcap else ""
+            L.append(f"place_inst -name {pl.inst}{cell} -location {{{_f(pl.x)} {_f(pl.y)}}} "
+                     f"-orientation {pl.orient} -status FIRM")
+        L += [f"source {plat / 'pdn.tcl'}",
+              "pdngen",
+              place_pins]
+    L += ["detailed_placement",
           "check_placement -verbose",
           "puts \"ITSEL placement_ok\"",
           f"set_routing_layers -signal {spec.min_layer}-{spec.max_layer}",
@@ -673,7 +758,7 @@ def run_pnr(spec: BlockSpec, views: dict, kit: Kit, out: Path, sdc: Path) -> Pnr
         lefs.append(sl)
     lefs += [views[spec.latch]["lef"].resolve(), views[spec.tapcap]["lef"].resolve()]
     script = out / "pnr.tcl"
-    script.write_text(pnr_script(spec, views, kit, out.resolve(), sdc.resolve(), lefs))
+    script.write_text(pnr_script(spec, views, kit, out.resolve(), sdc.resolve(), lefs, lef_sizes(lefs)))
     log = out / "pnr.log"
     t0 = time.monotonic()
     p = _run([_tool("openroad"), "-no_init", "-no_splash", "-exit", str(script)], out, log, env=kit.env())
@@ -689,7 +774,7 @@ def run_pnr(spec: BlockSpec, views: dict, kit: Kit, out: Path, sdc: Path) -> Pnr
     rpt = out / "route_drc.rpt"
     res.route_violations = _count_route_drc(rpt) if rpt.is_file() else 0
     res.gaps = narrow_gaps(res.def_file.read_text(), lef_sizes(lefs), spec.site_w) \
-        if spec.disallow_one_site_gaps else []
+        if spec.forbid_one_site_gaps else []
     res.placement_ok = "ITSEL placement_ok" in text and not res.gaps
     m = re.search(r"Design area ([0-9.]+) um\^2 ([0-9.]+)% utilization", text)
     if m:
@@ -907,6 +992,7 @@ class ChainResult:
     sdc: Path | None = None
     gds: Path | None = None
     lvs_cdl: Path | None = None
+    views_used: dict = field(default_factory=dict)  # cell -> {gds, lef, cdl, lib: {corner: path}}
     netlist_problems: list = field(default_factory=list)
     constraint_problems: list = field(default_factory=list)
     pnr: PnrResult | None = None
@@ -1005,7 +1091,7 @@ def run_chain(kit: Kit, cell_views: dict, out_dir: Path, spec_path: Path = DEFAU
     if out.exists():
         shutil.rmtree(out)
     out.mkdir(parents=True)
-    res = ChainResult(spec=spec, out_dir=out)
+    res = ChainResult(spec=spec, out_dir=out, views_used=views)
 
     def done():
         res.runtime_s = time.monotonic() - t_all

@@ -27,6 +27,7 @@ from .tech import Tech, load_tech
 
 LIB_CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C")
 TAPCAP = "tapcap_x1"
+LATCH = "dice_lat_x1"
 UPSET = {"charge_fc": 50.0, "tau_r_ps": 5.0, "tau_f_ps": 50.0}
 
 
@@ -120,6 +121,7 @@ def build_cell(cell_name: str, tech_path: Path, build_root: Path, jobs: int = 4,
 
 def _pipeline(run: _Run, cell: CellSpec, tech: Tech, kit: Kit, jobs: int) -> None:
     from .layout import build_layout, check_rings, make_context
+    from .layout.context import context_cdl
     from .signoff import run_drc, run_lvs
     from .xor import xor_against_kit
 
@@ -141,21 +143,23 @@ def _pipeline(run: _Run, cell: CellSpec, tech: Tech, kit: Kit, jobs: int) -> Non
              else "no kit cell has equal Activ/GatPoly/Metal1")
 
     # -- context: the cell between end-caps, and an abutment array ----------
+    # The tapcap is judged where it is used: around the latch it closes.
     ctx_dir = out / "context"
     if cell.name == TAPCAP:
-        tap_gds = lay.gds
+        tap_gds, inner = lay.gds, build_layout(get_cell(LATCH), tech, ctx_dir / LATCH)
     else:
-        tap = build_layout(get_cell(TAPCAP), tech, ctx_dir / TAPCAP)
-        tap_gds = tap.gds
-    single = make_context("single", lay.gds, cell.name, tap_gds, tech, ctx_dir / "single")
-    array = make_context("array", lay.gds, cell.name, tap_gds, tech, ctx_dir / "array")
+        tap_gds, inner = build_layout(get_cell(TAPCAP), tech, ctx_dir / TAPCAP).gds, lay
+    inner_cell = get_cell(inner.top)
+    single = make_context("single", inner.gds, inner.top, tap_gds, tech, ctx_dir / "single")
+    array = make_context("array", inner.gds, inner.top, tap_gds, tech, ctx_dir / "array")
     run.res.paths["context_single"] = single.gds
     run.res.paths["context_array"] = array.gds
 
     rings = [check_rings(c.gds, c.top, tech) for c in (single, array)]
     run.gate("ring_closure", all(r.ok for r in rings),
              "; ".join(p for r in rings for p in r.problems)[:400] or
-             f"{rings[0].islands} NMOS island(s) in the cell's context, each in its own closed ptap ring",
+             f"{rings[0].islands} NMOS island(s) in tapcap|{inner.top}|tapcap, {rings[1].islands} in the "
+             f"array, each in its own closed ptap ring",
              islands=[r.islands for r in rings])
 
     drc_runs = {"single": (single.gds, single.top), "array": (array.gds, array.top),
@@ -168,7 +172,15 @@ def _pipeline(run: _Run, cell: CellSpec, tech: Tech, kit: Kit, jobs: int) -> Non
              "clean: " + ", ".join(drc) if all(r.clean for r in drc.values()) else f"violations {counts}",
              violations=counts)
 
-    lvs = run_lvs(kit, lay.gds, out / f"{cell.name}.cdl", cell.name, out / "lvs")
+    if cell.name == TAPCAP:
+        # a cell without devices extracts to an empty netlist: compare it flat in
+        # tapcap | latch | tapcap against that context's CDL
+        flat = make_context("single", inner.gds, inner.top, tap_gds, tech, ctx_dir / "flat", flat=True)
+        ccdl = ctx_dir / "flat" / f"{flat.top}.cdl"
+        ccdl.write_text(context_cdl(inner_cell.cdl, cell.cdl, inner.top, flat.top, inner_cell.pin_names))
+        lvs = run_lvs(kit, flat.gds, ccdl, flat.top, out / "lvs")
+    else:
+        lvs = run_lvs(kit, lay.gds, out / f"{cell.name}.cdl", cell.name, out / "lvs")
     run.gate("kit_lvs", lvs.match, "match" if lvs.match else "; ".join(lvs.mismatches[:8]),
              lvsdb=str(lvs.lvsdb))
 

@@ -183,6 +183,29 @@ class OrderedSet(__import__("collections.abc").abc.MutableSet):
         return f"OrderedSet({list(self._d)!r})"
 
 
+class _NxOrderedSubgraphs:
+    """networkx as seen by lclayout's Euler placer, except that Graph.subgraph
+    keeps the parent's node order (networkx iterates a small subgraph in the
+    order of a built-in set of its nodes, i.e. by address for SubCell objects)."""
+
+    def __init__(self):
+        import networkx
+
+        class Graph(networkx.Graph):
+            def subgraph(self, nodes):
+                keep = set(nodes)
+                h = networkx.Graph()
+                h.add_nodes_from(n for n in self if n in keep)
+                h.add_edges_from((u, v) for u, v in self.edges if u in keep and v in keep)
+                return h
+
+        self.Graph = Graph
+        self._nx = networkx
+
+    def __getattr__(self, name):
+        return getattr(self._nx, name)
+
+
 # --------------------------------------------------------------------------
 # 4. Run-to-run differences with a fixed PYTHONHASHSEED: Transistor.__hash__
 #    hashes a tuple holding None (threshold_voltage), and hash(None) is the
@@ -208,8 +231,12 @@ def _apply_transistor_hash() -> Callable[[], None]:
     had = [m.__dict__.get("set") for m in mods]
     for m in mods:
         m.set = OrderedSet
+    # ... and sub-cell groups that keep their order (HierarchicalPlacer)
+    orig_nx = euler_placer.nx
+    euler_placer.nx = _NxOrderedSubgraphs()
 
     def undo():
+        euler_placer.nx = orig_nx
         Transistor.__hash__ = orig
         for m, h in zip(mods, had):
             if h is None:

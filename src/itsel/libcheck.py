@@ -87,9 +87,15 @@ def _load_bench_module():
     path = BENCHES / "bench.py"
     if not path.is_file():
         raise ItselError(f"independent benches not found: {path}")
-    spec = importlib.util.spec_from_file_location("itsel_benches", path)
+    import sys
+
+    name = "itsel_benches"
+    if name in sys.modules and getattr(sys.modules[name], "__file__", None) == str(path):
+        return sys.modules[name]
+    spec = importlib.util.spec_from_file_location(name, path)
     mod = importlib.util.module_from_spec(spec)
     assert spec.loader is not None
+    sys.modules[name] = mod
     spec.loader.exec_module(mod)
     return mod
 

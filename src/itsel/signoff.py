@@ -142,8 +142,26 @@ def read_lvsdb(path: Path) -> tuple[bool, dict[str, str], list[str]]:
                     fn = _name(f)
                     gn = _name(g)
                     bad.append(f"{kind} {fn}|{gn}: {s}")
+    bad += name_mismatches(xref)
     ok = bool(circuits) and not bad
     return ok, circuits, bad
+
+
+def name_mismatches(xref) -> list[str]:
+    """The kit comparer pairs nets by topology: two input pins whose labels are
+    swapped (D on the clock net, G on the data net) still come out as 'Match'.
+    Every paired pin or net whose layout and schematic names differ is a
+    mismatch here (auto-named '$..' nets and one-sided pairs are skipped)."""
+    bad: list[str] = []
+    for cp in xref.each_circuit_pair():
+        for kind, it in (("pin", xref.each_pin_pair(cp)), ("net", xref.each_net_pair(cp))):
+            for pr in it:
+                a, b = _name(pr.first()), _name(pr.second())
+                if a == "-" or b == "-" or not a or not b or a.startswith("$") or b.startswith("$"):
+                    continue
+                if a.split(".")[-1].upper() != b.split(".")[-1].upper():
+                    bad.append(f"{kind} layout {a} paired with schematic {b}")
+    return sorted(set(bad))
 
 
 def run_lvs(kit: Kit, gds: Path, cdl: Path, top: str, run_dir: Path) -> LvsResult:

@@ -264,13 +264,14 @@ def _enc(outer: str, inner: str, rule: str) -> Callable[..., list[Shape]]:
             return ([("Cont", _b(x0 + vv, y0 + 170, x0 + vv + a, y0 + 170 + a)),
                      ("GatPoly", _b(x0, y0, x0 + vv + a + v, y0 + 500)),
                      ("Metal1", _b(x0 + vv - 50, y0 + 50, x0 + vv + a + 50, y0 + 450))])
-        if rule in ("M1.c1", "V1.c1", "M2.c1", "M3.c1"):
+        if rule in ("M1.c1", "V1.c1", "M2.c1", "M3.c1", "V2.c1"):
             # a line as wide as the cut allows on its sides, the end cap under test at the bottom
             cut, side, line, pad_layer, pad_layers = {
                 "M1.c1": ("Cont", 0, "Metal1", "GatPoly", ("GatPoly",)),
                 "V1.c1": ("Via1", 10, "Metal1", "Metal2", ("Metal2",)),
                 "M2.c1": ("Via1", 5, "Metal2", "Metal1", ("Metal1",)),
                 "M3.c1": ("Via2", 5, "Metal3", "Metal2", ("Metal2",)),
+                "V2.c1": ("Via2", 5, "Metal2", "Metal3", ("Metal3",)),
             }[rule]
             size = a if cut == "Cont" else c.nm("V1.a" if cut == "Via1" else "V2.a")
             if rule == "V1.c1":

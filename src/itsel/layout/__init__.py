@@ -1,4 +1,25 @@
-"""ITSEL layout: deterministic klayout.db generator, contexts, ring check, damage."""
+"""ITSEL layout: deterministic klayout.db generator, contexts, ring check, damage.
+
+    build_layout(cell, tech, out_dir) -> LayoutResult
+        draws cells/<cell>/layout.py's plan(g) (explicit placement and routing
+        as data) into out_dir/<cell>.gds (top cell = cell name) and
+        out_dir/<cell>.nets.json (labels, pins, diffusion contacts, interlock
+        cut boxes, devices).
+    make_context(kind, cell_gds, cell, tapcap_gds, tech, out_dir, cols=2, rows=2)
+        kind 'single' (tapcap | cell | tapcap, pin labels on top), 'array'
+        (cols x rows, mirrored rows, tapcaps at both ends) or 'row' (flipped
+        cells and tapcaps inside the row) -> ContextResult(gds, top, ...)
+    check_rings(gds, top, tech) -> RingResult(ok, islands, problems)
+    damage.ring_gap / spacing_cut / remove_node_contact / cut_interlock / swap_labels
+    lvsnames.pin_name_mismatches(lvsdb): names the kit comparer lets through.
+
+Slice (5.04 um, columns 0.48): VSS/VDD Metal1 rails on the cell edges with a
+contacted ptap (VSS) and ntap (VDD) strip under them; every NMOS island inside
+its own ptap ring (bottom strip, top strip, segments between islands and
+straddling the cell edges); PMOS in the NWell band under one pSD band; straight
+vertical gates, gate contacts above the NMOS / below the PMOS islands; Metal1
+vertical, Metal2 horizontal on the 0.42 tracks, clock on Metal3.
+"""
 from .context import ContextResult, make_context
 from .generator import CellPlan, Island, LayoutResult, Mos, build_layout
 from .rings import RingResult, check_rings

@@ -71,11 +71,12 @@ def context_cdl(cell_cdl: Path, tapcap_cdl: Path, cell: str, top: str, pins: lis
 def make_context(kind: str, cell_gds: Path, cell: str, tapcap_gds: Path, tech, out_dir: Path,
                  cols: int = 2, rows: int = 2, flat: bool = False) -> ContextResult:
     """Place ``cell`` between tapcap_x1 cells: kind 'single' (one row, one cell,
-    pin labels lifted to the top) or 'array' (cols x rows, mirrored rows).
+    pin labels lifted to the top), 'array' (cols x rows, mirrored rows) or
+    'row' (one row with flipped cells and tapcaps inside the row).
     ``flat`` flattens the result (LVS of a context against context_cdl())."""
-    if kind not in ("single", "array"):
-        raise ItselError(f"context kind must be 'single' or 'array', not {kind!r}")
-    if kind == "single":
+    if kind not in ("single", "array", "row"):
+        raise ItselError(f"context kind must be 'single', 'array' or 'row', not {kind!r}")
+    if kind in ("single", "row"):
         cols, rows = 1, 1
     if cols < 1 or rows < 1:
         raise ItselError("an array needs at least one column and one row")
@@ -83,7 +84,7 @@ def make_context(kind: str, cell_gds: Path, cell: str, tapcap_gds: Path, tech, o
     out_dir.mkdir(parents=True, exist_ok=True)
     ly = db.Layout()
     ly.dbu = DBU
-    top_name = f"{cell}_{kind}" if kind == "single" else f"{cell}_array{cols}x{rows}"
+    top_name = f"{cell}_array{cols}x{rows}" if kind == "array" else f"{cell}_{kind}"
     if flat:
         top_name += "_flat"
     top = ly.create_cell(top_name)
@@ -94,6 +95,17 @@ def make_context(kind: str, cell_gds: Path, cell: str, tapcap_gds: Path, tech, o
     tw, th = _width(t, ly, pb)
     if ch != th:
         raise ItselError(f"{cell} is {ch * DBU} um high but tapcap_x1 is {th * DBU} um")
+    if kind == "row":
+        # every abutment a placer can make: T|C, C|C(MY), C(MY)|C, C|T(MY),
+        # T(MY)|T (tapcaps back to back), T|C(MY), C(MY)|T(MY)
+        x = 0
+        for inst, mirror in ((t, False), (c, False), (c, True), (c, False), (t, True), (t, False),
+                             (c, True), (t, True)):
+            w = tw if inst is t else cw
+            tr = db.Trans(db.Trans.M90, x + w, 0) if mirror else db.Trans(db.Trans.R0, x, 0)
+            top.insert(db.CellInstArray(inst.cell_index(), tr))
+            x += w
+        rows = 0
     for r in range(rows):
         # even rows as drawn, odd rows mirrored about their top rail (MX);
         # the right-hand tapcap is mirrored about its vertical axis (MY)
@@ -111,5 +123,6 @@ def make_context(kind: str, cell_gds: Path, cell: str, tapcap_gds: Path, tech, o
         top.flatten(-1, True)
     gds = out_dir / f"{top_name}.gds"
     write_gds(ly, gds)
-    return ContextResult(gds=gds, top=top_name, kind=kind, cols=cols, rows=rows,
-                         width=(cols * cw + 2 * tw) * DBU, height=rows * ch * DBU)
+    bb = top.bbox_per_layer(ly.find_layer(*pb))
+    return ContextResult(gds=gds, top=top_name, kind=kind, cols=cols, rows=max(rows, 1),
+                         width=bb.width() * DBU, height=bb.height() * DBU)

@@ -95,6 +95,7 @@ class _Drawer:
         self.H = g.height
         self.sd_contacts: dict[str, list] = {}
         self.devices: list[dict] = []
+        self._pmos_islands: list[tuple] = []
 
     # ---- slice frame --------------------------------------------------
     def frame(self) -> None:
@@ -106,8 +107,7 @@ class _Drawer:
         # ptap strip under VSS (runs under the edge segments) and ntap strip under VDD
         xl = -hg if "left" in self.p.edges else 0.0
         xr = W + hg if "right" in self.p.edges else W
-        el = g.psd_act_p if "left" in self.p.edges else 0.0
-        er = g.psd_act_p if "right" in self.p.edges else 0.0
+        e = g.psd_act_p  # pSD over the p+ ring/tap Activ (pSD.c1)
         cv.box("Activ", xl, -ht, xr, ht)
         cv.box("Activ", 0, H - ht, W, H + ht)
         ncol = int(round(W / g.col))
@@ -122,14 +122,13 @@ class _Drawer:
         segs += list(self.p.ring_x)
         for x in segs:
             cv.box("Activ", max(x - hg, xl), -ht, min(x + hg, xr), y1)
-        e = g.psd_act_p
-        cv.box("pSD", xl - el, -ht - e, xr + er, ht + e)
-        cv.box("pSD", xl - el, y0 - e, xr + er, y1 + e)
+        cv.box("pSD", xl - e, -ht - e, xr + e, ht + e)
+        cv.box("pSD", xl - e, y0 - e, xr + e, y1 + e)
         for x in segs:
-            cv.box("pSD", max(x - hg - e, xl - el), -ht - e, min(x + hg + e, xr + er), y1 + e)
+            cv.box("pSD", max(x - hg, xl) - e, -ht - e, min(x + hg, xr) + e, y1 + e)
         if self.p.ptap_fill:
             cv.box("Activ", xl, -ht, xr, y1)
-            cv.box("pSD", xl - el, -ht - e, xr + er, y1 + e)
+            cv.box("pSD", xl - e, -ht - e, xr + e, y1 + e)
         # NWell: from above the ring to past the ntap (NW.e)
         nw = g.nw_ntap
         cv.box("NWell", -nw, g.nwell_y0(NMOS_W_MAX), W + nw, H + ht + nw)
@@ -151,6 +150,12 @@ class _Drawer:
 
         nets = seq[0::2]
         mos = seq[1::2]
+        for m in mos:
+            if n and m.w > NMOS_W_MAX + 1e-9:
+                raise ItselError(f"{m.name}: NMOS w={m.w} um is taller than the slice's NMOS band "
+                                 f"({NMOS_W_MAX} um)")
+            if not n and ytop - m.w - g.nw_pact < g.nwell_y0(NMOS_W_MAX) - 1e-9:
+                raise ItselError(f"{m.name}: PMOS w={m.w} um does not fit in the NWell band")
         xs = [snap(isl.x + k * half) for k in range(len(seq))]
         # Activ: one rectangle per device, from its left to its right S/D column
         for i, m in enumerate(mos):
@@ -244,7 +249,6 @@ def draw_plan(plan: CellPlan, tech, rules: Rules) -> tuple[Canvas, dict, dict]:
         raise ItselError(f"{plan.name}: pitch {plan.pitch} below what contacts and pads need")
     cv = Canvas.new(tech, plan.name)
     d = _Drawer(cv, g, plan)
-    d._pmos_islands = []
     d.frame()
     for isl in plan.islands:
         d.island(isl)

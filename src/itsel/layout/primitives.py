@@ -80,6 +80,7 @@ class Geometry:
     m1_w: float
     m1_sp: float
     m1_end: float  # M1 end-cap over Cont / Via1
+    m1_area: float  # M1.d minimum area (um2)
     v1: float
     v1_side: float  # M1 side enclosure of Via1
     m2_w: float
@@ -151,6 +152,11 @@ class Geometry:
     def psd_top(self) -> float:
         return snap(self.pmos_top + self.psd_pgate)
 
+    @property
+    def m1_min_len(self) -> float:
+        """Length of a minimum-width Metal1 line that meets M1.d."""
+        return snap_up(self.m1_area / self.m1_w)
+
     def track_y(self, i: int) -> float:
         return snap(self.track / 2 + i * self.track)
 
@@ -175,7 +181,7 @@ def make_geometry(tech, rules: Rules) -> Geometry:
         rail_w=float(tech.RAIL_WIDTH), tap_w=float(tech.TAP_ACTIV_WIDTH), ring_w=float(tech.RING_ACTIV_WIDTH),
         gate_l=float(tech.GATE_LENGTH), cont=r("Cnt.a"), cont_sp=r("Cnt.b"), cont_act=r("Cnt.c"),
         cont_gate=r("Cnt.f"), cont_poly_act=r("Cnt.e"), poly_cont=r("Cnt.d"), poly_ext=r("Gat.c"),
-        poly_act=r("Gat.d"), act_sp=r("Act.b"), m1_w=r("M1.a"), m1_sp=r("M1.b"), m1_end=r("M1.c1"),
+        poly_act=r("Gat.d"), act_sp=r("Act.b"), m1_w=r("M1.a"), m1_sp=r("M1.b"), m1_end=r("M1.c1"), m1_area=r("M1.d"),
         v1=r("V1.a"), v1_side=r("V1.c"), m2_w=r("M2.a"), m2_sp=r("M2.b"), m2_end=r("M2.c1"),
         v2=r("V2.a"), m3_w=r("M3.a"), m3_sp=r("M3.b"), m3_end=r("M3.c1"),
         psd_act_p=r("pSD.c1"), psd_act_nw=r("pSD.c"), psd_n_sp=r("pSD.d"), psd_ntap_sp=r("pSD.d1"),

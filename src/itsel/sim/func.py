@@ -83,7 +83,8 @@ class FuncResult:
     corner: str
     netlist: Path
     stimulus: str
-    checks: list[tuple[float, int, str]] = field(default_factory=list)  # (t ns, expected, got)
+    # (t ns, expected Q from the Verilog model, Q of the netlist), values '0' '1' 'x' ('z')
+    checks: list[tuple[float, str, str]] = field(default_factory=list)
     mismatches: list[str] = field(default_factory=list)
     verilog: list[tuple[float, str]] = field(default_factory=list)  # (t ns, Q in the Verilog run)
     parasitics: tuple[int, int] = (0, 0)  # (C, R) elements in the netlist
@@ -237,12 +238,14 @@ def logic(v: float, vdd: float) -> str:
 
 
 def check_function(kit: Kit, netlist: Path, cell: CellSpec, corner: str, run_dir: Path,
-                   stimulus: Stimulus = LATCH_STIMULUS, allow_schematic: bool = False) -> FuncResult:
+                   stimulus: Stimulus = LATCH_STIMULUS, allow_schematic: bool = False,
+                   verilog: Path | None = None) -> FuncResult:
     """ngspice on ``netlist`` vs the Verilog model under one stimulus.
     The netlist must carry parasitics unless ``allow_schematic`` (development
-    runs on the hand CDL; the result is marked ``schematic=True``)."""
+    runs on the hand CDL; the result is marked ``schematic=True``).
+    ``verilog`` overrides the model file (default cells/<cell>/<cell>.v)."""
     netlist = Path(netlist)
-    from .netlist import count_parasitics, is_schematic
+    from .netlist import is_schematic
 
     if allow_schematic and is_schematic(netlist):
         par = (0, 0)
@@ -253,11 +256,11 @@ def check_function(kit: Kit, netlist: Path, cell: CellSpec, corner: str, run_dir
     _, vdd, _ = corner_info(corner)
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
-    vlog = run_verilog(cell, stimulus, run_dir / "verilog")
+    vlog = run_verilog(cell, stimulus, run_dir / "verilog", model=verilog)
     text = prepare_netlist(netlist, cell)
     deck = spice_deck(kit, text, cell, corner, stimulus)
     sim = run_deck(kit, deck, run_dir / "spice", name="func")
-    checks: list[tuple[float, int, str]] = []
+    checks: list[tuple[float, str, str]] = []
     mism: list[str] = []
     for i, ((t, want), (tv, got_v)) in enumerate(zip(stimulus.checks, vlog)):
         key = f"q{i}"
@@ -266,7 +269,7 @@ def check_function(kit: Kit, netlist: Path, cell: CellSpec, corner: str, run_dir
             mism.append(f"t={t:g} ns: ngspice measured no Q")
         else:
             got = logic(sim.measures[key], vdd)
-        checks.append((t, int(got_v) if got_v in "01" else -1, got))
+        checks.append((t, got_v, got))
         if got_v != str(want):
             mism.append(f"t={t:g} ns: Verilog model gives Q={got_v}, the stimulus expects {want}")
         if got != got_v:

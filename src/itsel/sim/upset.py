@@ -29,7 +29,7 @@ from typing import Sequence
 from ..cells import CellSpec
 from ..errors import ItselError
 from ..kit import Kit
-from .func import BENCH_NET, driven_input, dut_line, logic, roles
+from .func import BENCH_NET, driven_input, dut_line, logic
 from .netlist import bench_header, is_schematic, prepare_netlist, require_parasitics, spice_safe
 from .ngspice import corner as corner_info
 from .ngspice import run_deck

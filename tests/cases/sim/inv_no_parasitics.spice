@@ -1,0 +1,6 @@
+* ITSEL test case: an inverter netlist with devices only (no C, no R element).
+* require_parasitics must refuse it.
+.subckt inv_case A Y VDD VSS
+X0 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+X1 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+.ends inv_case

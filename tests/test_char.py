@@ -1,0 +1,150 @@
+"""Characterizer and Liberty checks on a small test netlist (cheap tables).
+
+The figures do not matter here; what is tested is that the characterizer
+refuses a netlist without parasitics, writes a Liberty OpenSTA reads, and that
+resim_check / crosscheck catch damaged copies of that fresh Liberty (built at
+test time): a halved delay, swapped cell_rise/cell_fall, a swapped timing
+sense or edge, setup and hold swapped, a constraint doubled.
+"""
+from __future__ import annotations
+
+import copy
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from conftest import CASES
+from itsel.cells import get_cell
+from itsel.char import characterize, make_library
+from itsel.errors import ItselError
+from itsel.libcheck import bench_measure, crosscheck, resim_check, resim_point
+from itsel.sim.netlist import require_parasitics
+from itsel.views import liberty as L
+
+CORNER = "typ_1p20V_25C"
+CASE = CASES / "char" / "dice_lat_x1_sep.spice"
+# small tables: the independent bench drives at ~0.075-0.085 ns into 0.0234 pF
+SMALL = dict(slews=(0.05, 0.08), loads=(0.01, 0.0234), c_slews=(0.08,), bisect_steps=8, area=30.24)
+
+
+def test_characterize_refuses_netlist_without_parasitics(kit, tmp_path):
+    cell = get_cell("dice_lat_x1")
+    with pytest.raises(ItselError, match="parasitic"):
+        characterize(kit, cell.cdl, cell, CORNER, tmp_path / "a", **SMALL)
+    # the test netlist with its capacitors taken out is refused too ...
+    bare = tmp_path / "bare.spice"
+    bare.write_text("".join(ln + "\n" for ln in CASE.read_text().splitlines() if not ln.startswith("C")))
+    with pytest.raises(ItselError, match="parasitic"):
+        characterize(kit, bare, get_cell("dice_lat_x1"), CORNER, tmp_path / "b", **SMALL)
+    # ... and one capacitor is enough for the gate (just inside)
+    one = tmp_path / "one.spice"
+    one.write_text(bare.read_text().replace(".ends", "Cpar0 D VSS 0.2f\n.ends"))
+    assert require_parasitics(one) == (1, 0)
+
+
+def _write(lib: L.Library, path: Path) -> Path:
+    return L.write_liberty(lib, path)
+
+
+def _damage(lib: L.Library, fn) -> L.Library:
+    out = copy.deepcopy(lib)
+    fn(out.cells[0])
+    return out
+
+
+def _arc(cell: L.Cell, related: str) -> L.Timing:
+    return next(t for t in cell.pin("Q").timings if t.related_pin == related)
+
+
+def _scale_table(t: L.Table, f: float) -> None:
+    t.values = [[v * f for v in r] for r in t.values]
+
+
+def _swap(t: L.Timing, a: str, b: str) -> None:
+    t.tables[a], t.tables[b] = t.tables[b], t.tables[a]
+
+
+def _sta_ok(path: Path) -> str:
+    tcl = path.with_suffix(".tcl")
+    tcl.write_text(f"read_liberty {path}\nreport_lib_cell dice_lat_x1\nexit\n")
+    p = subprocess.run(["sta", "-no_splash", "-exit", str(tcl)], capture_output=True, text=True, timeout=120)
+    return p.stdout + p.stderr
+
+
+def test_characterize_then_damaged_copies_fail(kit, tmp_path):
+    cell = get_cell("dice_lat_x1")
+    lc = characterize(kit, CASE, cell, CORNER, tmp_path / "char", jobs=2, **SMALL)
+    lib = make_library([lc], CORNER)
+    fresh = _write(lib, tmp_path / "fresh.lib")
+    assert lib.name == "itsel_typ_1p20V_25C" and lib.nom_voltage == 1.2
+
+    # OpenSTA reads it, with the latch arcs
+    out = _sta_ok(fresh)
+    assert "Error" not in out and "Warning" not in out, out
+    assert "Latch D to Q" in out and "Latch En to Q" in out, out
+
+    # physical sense of the figures
+    q = lc.pin("Q")
+    g_arc, d_arc = _arc(lc, "G"), _arc(lc, "D")
+    assert g_arc.timing_type == "rising_edge" and g_arc.timing_sense == "non_unate"
+    assert d_arc.timing_type == "combinational" and d_arc.timing_sense == "positive_unate"
+    for t in (g_arc, d_arc):
+        for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+            v = t.tables[k].values
+            assert all(0.005 < x < 2.0 for r in v for x in r)
+            assert v[0][1] > v[0][0]  # more load, slower
+    setup = lc.pin("D").timing("G", "setup_falling").tables["rise_constraint"].values[0][0]
+    hold = lc.pin("D").timing("G", "hold_falling").tables["rise_constraint"].values[0][0]
+    assert setup + hold > 0  # a sampling window of positive width
+    assert 0.0005 < lc.pin("D").capacitance < 0.02 and 0.0005 < lc.pin("G").capacitance < 0.02
+    assert lc.cell_leakage_power > 0 and len(lc.leakage) == 6
+    assert q.internal_power[0].rise_power.values[0][0] > 0
+
+    # --- resim_check: the fresh Liberty passes; a halved delay fails;
+    #     the 5 % gate: 3 % off passes, 7 % off fails
+    slew, load = SMALL["slews"][1], SMALL["loads"][1]
+    sim = resim_point(kit, CASE, cell, CORNER, tmp_path / "resim", slew, load)
+    assert resim_check(kit, fresh, CASE, cell, CORNER, tmp_path, 1, 1, sim=sim).ok
+    for f, ok in ((0.5, False), (1.07, False), (1.03, True)):
+        dam = _damage(lib, lambda c: _scale_table(_arc(c, "G").tables["cell_rise"], f))
+        r = resim_check(kit, _write(dam, tmp_path / f"resim_{f}.lib"), CASE, cell, CORNER, tmp_path, 1, 1, sim=sim)
+        assert r.ok is ok, (f, r.table())
+
+    # --- crosscheck with the independent benches (simulated once, compared many times)
+    bench = bench_measure(kit, CASE, cell, CORNER, tmp_path / "bench", jobs=2)
+    base = crosscheck(kit, fresh, CASE, cell, CORNER, tmp_path, bench=bench)
+    assert base.ok, base.table()
+
+    def fails(name, fn, must_mention):
+        dam = _damage(lib, fn)
+        r = crosscheck(kit, _write(dam, tmp_path / f"{name}.lib"), CASE, cell, CORNER, tmp_path, bench=bench)
+        assert not r.ok, f"{name} not caught:\n{r.table()}"
+        assert any(must_mention in x.entry for x in r.failed), f"{name}:\n{r.table()}"
+
+    def passes(name, fn):
+        dam = _damage(lib, fn)
+        r = crosscheck(kit, _write(dam, tmp_path / f"{name}.lib"), CASE, cell, CORNER, tmp_path, bench=bench)
+        assert r.ok, f"{name} should pass:\n{r.table()}"
+
+    fails("halved", lambda c: _scale_table(_arc(c, "G").tables["cell_rise"], 0.5), "Q<-G.cell_rise")
+    fails("delay_8pct", lambda c: _scale_table(_arc(c, "D").tables["cell_fall"], 1.08), "Q<-D.cell_fall")
+    passes("delay_2pct", lambda c: _scale_table(_arc(c, "D").tables["cell_fall"], 1.02))
+    fails("swap_rise_fall_D", lambda c: _swap(_arc(c, "D"), "cell_rise", "cell_fall"), "Q<-D.cell_")
+    fails("swap_rise_fall_G", lambda c: (_swap(_arc(c, "G"), "cell_rise", "cell_fall"),
+                                         _swap(_arc(c, "G"), "rise_transition", "fall_transition")), "Q<-G.")
+    fails("sense", lambda c: setattr(_arc(c, "D"), "timing_sense", "negative_unate"), "timing_sense")
+    fails("edge", lambda c: setattr(_arc(c, "G"), "timing_type", "falling_edge"), "timing_type")
+    fails("setup_edge", lambda c: setattr(c.pin("D").timing("G", "setup_falling"), "timing_type",
+                                          "setup_rising"), "setup")
+
+    def swap_setup_hold(c):
+        s, h = c.pin("D").timing("G", "setup_falling"), c.pin("D").timing("G", "hold_falling")
+        s.tables, h.tables = h.tables, s.tables
+
+    fails("setup_hold_swapped", swap_setup_hold, "constraint")
+    fails("setup_doubled", lambda c: _scale_table(c.pin("D").timing("G", "setup_falling").tables["fall_constraint"],
+                                                   2.0), "setup_falling.fall_constraint")
+    fails("cap_doubled", lambda c: setattr(c.pin("G"), "capacitance", 2 * c.pin("G").capacitance), "G capacitance")
+    fails("leak_doubled", lambda c: setattr(c, "cell_leakage_power", 2 * c.cell_leakage_power), "cell_leakage")
+    fails("power_halved", lambda c: _scale_table(c.pin("Q").internal_power[0].rise_power, 0.5), "rise_power")

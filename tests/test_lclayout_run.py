@@ -1,0 +1,78 @@
+"""run_lclayout: bounded, repeatable, honest about what it found.
+
+The DICE runs here are bounded: placement-only (~2 s) and a route stopped after
+2 router iterations (~15 s).  A full DICE route (~2-5 min) is not run in tests.
+"""
+from __future__ import annotations
+
+from pathlib import Path
+
+import pytest
+
+import itsel.lclayout_run as lr
+from itsel.cdl import load_cell_cdl
+from itsel.cells import CellSpec, get_cell
+from itsel.errors import ItselError
+from itsel.lclayout_run import run_lclayout, write_lclayout_netlist
+from itsel.tech import load_tech
+
+REPO = Path(__file__).resolve().parents[1]
+TECH = REPO / "tech" / "sg13g2_slice.py"
+DICE = get_cell("dice_lat_x1")
+
+
+def test_netlist_uses_nmos_pmos_models(tmp_path):
+    out = write_lclayout_netlist(DICE.cdl, DICE.name, tmp_path / "d.sp")
+    lines = [ln for ln in out.read_text().splitlines() if ln.startswith("M")]
+    sub = load_cell_cdl(DICE.cdl, DICE.name)
+    assert len(lines) == len(sub.devices) == 18
+    for ln, d in zip(lines, sub.devices):
+        tok = ln.split()
+        assert tok[0] == d.name and tok[5] == ("NMOS" if d.is_nmos else "PMOS")
+        assert tok[1:5] == [d.d, d.g, d.s, d.b]
+
+
+def _check_placement(res):
+    sub = load_cell_cdl(DICE.cdl, DICE.name)
+    pl = res.placement
+    assert pl is not None
+    by = pl.by_name()
+    assert set(by) == {d.name for d in sub.devices}
+    for d in sub.devices:
+        t = by[d.name]
+        assert t.channel == ("nmos" if d.is_nmos else "pmos")
+        assert pl.rows[t.channel][t.column] == d.name
+        assert t.gate == d.g and {t.source, t.drain} == {d.s, d.d}
+        assert t.w == pytest.approx(d.w * 1e6)
+    pitch = load_tech(TECH).GATE_PITCH
+    assert pl.pitch == pitch and pl.cell_width == pytest.approx((pl.columns + 1) * pitch)
+    return [(t.name, t.row, t.column, t.source, t.drain) for t in pl.transistors]
+
+
+def test_dice_default_run_is_placement_only_and_repeatable(tmp_path, monkeypatch):
+    res = run_lclayout(DICE, TECH, tmp_path / "a")
+    assert res.ok and res.placement_only and res.gds is None and res.failure is None
+    first = _check_placement(res)
+    # the same placement again, even with address randomisation left on (the patches do it)
+    monkeypatch.setattr(lr, "_no_aslr_prefix", lambda: [])
+    res2 = run_lclayout(DICE, TECH, tmp_path / "a_much_longer_directory_name")
+    assert not res2.repeatable and _check_placement(res2) == first
+
+
+def test_dice_route_is_bounded_by_iterations_and_keeps_placement(tmp_path):
+    res = run_lclayout(DICE, TECH, tmp_path, max_router_iterations=2, placement_only=False)
+    assert not res.ok and res.gds is None
+    assert res.stage == "route" and res.router_iterations == 2
+    assert "within 2 router iteration(s)" in res.failure
+    _check_placement(res)  # the placement it chose is reported although routing failed
+
+
+def test_bad_arguments(tmp_path):
+    with pytest.raises(ItselError, match="max_router_iterations"):
+        run_lclayout(DICE, TECH, tmp_path, max_router_iterations=0)
+    with pytest.raises(ItselError, match="unknown lclayout patch"):
+        run_lclayout(DICE, TECH, tmp_path, patches=["no_such_patch"])
+    with pytest.raises(ItselError, match="tech file not found"):
+        run_lclayout(DICE, tmp_path / "none.py", tmp_path)
+    with pytest.raises(ItselError, match="CDL file not found"):
+        run_lclayout(CellSpec("nocell", "latch", ()), TECH, tmp_path, cdl=tmp_path / "none.cdl")
