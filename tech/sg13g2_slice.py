@@ -78,6 +78,10 @@ RULES = {
     "M2.d": (0.144, "area", ("Metal2",)),  # um2
     "M3.d": (0.144, "area", ("Metal3",)),  # um2
     "V2.c1": (0.05, "enclosure", ("Metal2", "Via2")),  # end-of-line enclosure
+    "V1.c": (0.01, "enclosure", ("Metal1", "Via1")),  # side enclosure (ends: V1.c1)
+    "pSD.d1": (0.03, "space", ("pSD", "Activ")),  # pSD to n+ Activ in NWell (ntap)
+    "pSD.i": (0.30, "enclosure", ("pSD", "GatPoly")),  # pSD over a PMOS gate
+    "pSD.j": (0.30, "space", ("pSD", "GatPoly")),  # pSD to an NMOS gate
     "pSD.c1": (0.03, "enclosure", ("pSD", "Activ")),  # pSD over p+ Activ in PWell (ptap)
     "NW.e": (0.24, "enclosure", ("NWell", "Activ")),  # NWell over n+ Activ of an ntap
     "NW.f": (0.24, "space", ("NWell", "Activ")),  # NWell to a ptap (p+ Activ in PWell)

@@ -222,3 +222,38 @@ def test_row_plan_refuses_overflow(tmp_path):
         row_plan(s, {s.latch: (11.52, 5.04), s.tapcap: (0.48, 5.04)})
     with pytest.raises(ItselError, match="5.04 um high"):
         row_plan(s, {s.latch: (4.8, 3.78), s.tapcap: (0.48, 5.04)})
+
+
+def test_run_chain_refuses_to_clear_a_foreign_folder(kit, tmp_path):
+    (tmp_path / "precious.txt").write_text("keep")
+    from itsel.block import cell_views_from_build
+
+    views = cell_views_from_build(tmp_path / "build")
+    for cell, v in views.items():
+        (tmp_path / "build" / cell).mkdir(parents=True)
+        for k, p in v.items():
+            for q in (p.values() if isinstance(p, dict) else [p]):
+                q.write_text("x")
+    with pytest.raises(ItselError, match="refusing"):
+        run_chain(kit, views, tmp_path, DEFAULT_SPEC)
+    assert (tmp_path / "precious.txt").read_text() == "keep"
+
+
+ROUTE_RPT = """violation type: Short
+\tsrcs: net:q3 net:PHI2
+\tbbox = ( 41.28, 45.21 ) - ( 41.48, 45.41 ) on Layer Metal2
+"""
+
+
+def test_route_gate_counts_router_violations(tmp_path):
+    from itsel.block import PnrResult, _count_route_drc
+
+    rpt = tmp_path / "route_drc.rpt"
+    rpt.write_text("")
+    assert _count_route_drc(rpt) == 0
+    rpt.write_text(ROUTE_RPT)
+    assert _count_route_drc(rpt) == 1
+    base = dict(out_dir=tmp_path, exit_code=0, runtime_s=0.0, script=rpt, log=rpt, placement_ok=True)
+    assert PnrResult(route_violations=0, **base).ok
+    assert not PnrResult(route_violations=1, **base).ok
+    assert not PnrResult(route_violations=None, **base).ok

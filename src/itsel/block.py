@@ -234,6 +234,8 @@ def _check_spec(s: BlockSpec) -> None:
             raise ItselError(f"{p}: {key} must be positive")
     if s.derate_early > 1 + EPS or s.derate_late < 1 - EPS:
         raise ItselError(f"{p}: derates must be early <= 1 <= late (got {s.derate_early}, {s.derate_late})")
+    if s.raw.get("pdn", "platform") != "platform":
+        raise ItselError(f"{p}: pdn must be 'platform' (the ihp-sg13g2 platform's pdn.tcl)")
     if s.place_mode not in ("rows", "global"):
         raise ItselError(f"{p}: place.mode must be 'rows' or 'global', got {s.place_mode!r}")
     if s.latches_per_row < 1:
@@ -841,6 +843,7 @@ class StaResult:
     slew: dict = field(default_factory=dict)  # corner -> (pin, limit, value, slack) of the worst max-slew check
     cap: dict = field(default_factory=dict)  # corner -> (pin, limit, value, slack) of the worst max-cap check
     endpoints: dict = field(default_factory=dict)  # corner -> {setup/hold: endpoint of worst path}
+    problems: list = field(default_factory=list)  # e.g. Liberty units that differ from the SDC's (ns, pF)
 
     @property
     def ok(self) -> bool:
@@ -855,7 +858,8 @@ class StaResult:
     def summary(self) -> dict:
         return {"ok": self.ok, "setup_ns": self.setup, "hold_ns": self.hold,
                 "max_slew": self.slew, "max_capacitance": self.cap,
-                "endpoints": self.endpoints, "log": str(self.log)}
+                "endpoints": self.endpoints, "problems": self.problems, "exit_code": self.exit_code,
+                "log": str(self.log)}
 
 
 def sta_script(spec: BlockSpec, libs: dict, netlist: Path, sdc: Path, spef: dict) -> str:
@@ -895,6 +899,9 @@ def run_sta(spec: BlockSpec, libs: dict, netlist: Path, sdc: Path, spef: dict, o
     text = log.read_text()
     res = StaResult(script=script, log=log, exit_code=p.returncode)
     if re.search(r"^Error", text, re.M):
+        res.exit_code = res.exit_code or 1
+    res.problems = re.findall(r"^Warning.*does not match library.*$", text, re.M)  # SDC units != Liberty units
+    if res.problems:
         res.exit_code = res.exit_code or 1
     sec = _sections(text)
     for c in spec.corners:
@@ -1040,14 +1047,15 @@ def _why(r: ChainResult, g: str) -> str:
     if g == "route":
         p = r.pnr
         return (f"OpenROAD exit {p.exit_code}, {p.route_violations} route violations, "
-                f"placement_ok={p.placement_ok}; see {p.log}")
+                f"placement_ok={p.placement_ok} {'; '.join(p.gaps[:3])}; see {p.log}")
     if g == "drc":
         return f"{r.drc.total} kit DRC violations {r.drc.counts}; see {r.drc.report}"
     if g == "lvs":
         return f"kit LVS mismatch {r.lvs.mismatches[:5]}; see {r.lvs.lvsdb}"
     if g == "sta":
         s = r.sta
-        return (f"worst slack (ns) setup {s.setup} hold {s.hold}; worst max-slew check {s.slew}, "
+        return (f"OpenSTA exit {s.exit_code} {'; '.join(s.problems)}; "
+                f"worst slack (ns) setup {s.setup} hold {s.hold}; worst max-slew check {s.slew}, "
                 f"max-capacitance check {s.cap}; see {s.log}")
     return "?"
 
@@ -1088,9 +1096,11 @@ def run_chain(kit: Kit, cell_views: dict, out_dir: Path, spec_path: Path = DEFAU
     spec = load_spec(spec_path)
     views = _check_views(spec, cell_views)
     out = Path(out_dir).resolve()
-    if out.exists():
+    if out.exists() and any(out.iterdir()):
+        if not ((out / "summary.json").is_file() or (out / "pnr").is_dir()):
+            raise ItselError(f"{out} is not empty and not an earlier block run: refusing to clear it")
         shutil.rmtree(out)
-    out.mkdir(parents=True)
+    out.mkdir(parents=True, exist_ok=True)
     res = ChainResult(spec=spec, out_dir=out, views_used=views)
 
     def done():

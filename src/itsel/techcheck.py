@@ -232,6 +232,16 @@ def _p_psd_d(c: Ctx, v: int) -> list[Shape]:  # pSD to n+ Activ
     return [("pSD", _b(2000, 1000, 2600, 3000)), ("Activ", _b(2600 + v, 1000, 2900 + v, 3000))]
 
 
+def _p_psd_d1(c: Ctx, v: int) -> list[Shape]:  # pSD to the n+ Activ of an ntap (in NWell)
+    out = [("NWell", _b(1000, 1000, 4000, 4000))] + _ntap(c, 2000, 2000)
+    return out + [("pSD", _b(2400 + v, 1700, 3000 + v, 2700))]
+
+
+def _p_psd_j(c: Ctx, v: int) -> list[Shape]:  # pSD to an NMOS gate (above the Activ)
+    out = _transistor(c, c.nm("Gat.c"), c.nm("Gat.c"), None)  # Activ y 2000..2740
+    return out + [("pSD", _b(2000, 2740 + v, 3100, 2740 + v + 600))]
+
+
 def _p_nw_d(c: Ctx, v: int) -> list[Shape]:  # NWell to n+ Activ
     return [("NWell", _b(1000, 1000, 2500, 4000)), ("Activ", _b(2500 + v, 1500, 2800 + v, 3500))]
 
@@ -286,6 +296,21 @@ def _enc(outer: str, inner: str, rule: str) -> Callable[..., list[Shape]]:
             for pl in pad_layers:
                 out.append((pl, _b(x0 - 120, y0 - 120, x0 + size + 120, y0 + size + 120)))
             return out
+        if rule == "V1.c":  # Metal1 side enclosure of Via1; end caps keep V1.c1
+            x0, y0 = 2000, 2000
+            size = c.nm("V1.a")
+            end = c.nm("V1.c1")
+            return [("Via1", _b(x0, y0, x0 + size, y0 + size)),
+                    ("Metal1", _b(x0 - vv, y0 - end, x0 + size + v, y0 + size + 300)),
+                    ("Metal2", _b(x0 - 105, y0 - 105, x0 + size + 105, y0 + size + 105))]
+        if rule == "pSD.i":  # pSD over a PMOS gate (in NWell, with an NWell tie)
+            x0, y0, g = 2000, 2000, c.nm("Gat.a")
+            e = c.nm("pSD.c")
+            out = [("Activ", _b(x0, y0, x0 + 1100, y0 + 600)),
+                   ("GatPoly", _b(x0 + 485, y0 - c.nm("Gat.c"), x0 + 485 + g, y0 + 600 + c.nm("Gat.c"))),
+                   ("pSD", _b(x0 - e, y0 - vv, x0 + 1100 + e, y0 + 600 + v)),
+                   ("NWell", _b(x0 - 800, y0 - 800, x0 + 3000, y0 + 1400))]
+            return out + _ntap(c, x0 + 1900, y0 + 100)
         if rule == "pSD.c":  # pSD over p+ Activ in NWell
             x0, y0 = 2000, 2000
             out = [("Activ", _b(x0, y0, x0 + 400, y0 + 600)),
@@ -343,7 +368,8 @@ def _ring_to_nplus(c: Ctx, v: int) -> list[Shape]:
 
 def _probe_for_rule(name: str, kind: str, layers: tuple[str, ...]):
     special = {"Gat.d": _p_gat_d, "Cnt.f": _p_cnt_f, "Cnt.e": _p_cnt_e, "pSD.d": _p_psd_d,
-               "NW.d": _p_nw_d, "NW.f": _p_nw_f, "Gat.c": _p_gat_c}
+               "NW.d": _p_nw_d, "NW.f": _p_nw_f, "Gat.c": _p_gat_c, "pSD.d1": _p_psd_d1,
+               "pSD.j": _p_psd_j}
     if name in special:
         f = special[name]
         return f
@@ -476,6 +502,18 @@ def _violations_by_slot(report: Path, n: int) -> tuple[dict[int, set[str]], list
     return by_slot, stray, counts
 
 
+def _all_reports(drc, n: int) -> tuple[dict[int, set[str]], list[str]]:
+    """Violations of every report database the kit DRC wrote, by probe slot."""
+    slots: dict[int, set[str]] = {}
+    stray: list[str] = []
+    for rep in sorted(Path(drc.run_dir).glob("*_full.lyrdb")):
+        s, st, _ = _violations_by_slot(rep, n)
+        for k, v in s.items():
+            slots.setdefault(k, set()).update(v)
+        stray += st
+    return slots, stray
+
+
 def _json_key(rule: str) -> str:
     """Kit JSON key of a rule: M1.b -> M1_b; Metal2/3 and Via2 use the Mn/Vn keys."""
     import re
@@ -522,8 +560,8 @@ def check_tech(tech_path: Path | str, kit: Kit, run_dir: Path | str) -> TechChec
         f_at = pool.submit(run_drc, kit, at_gds, TOP, run_dir / "drc_at")
         f_past = pool.submit(run_drc, kit, past_gds, TOP, run_dir / "drc_past")
         at, past = f_at.result(), f_past.result()
-    at_slots, at_stray, _ = _violations_by_slot(at.report, len(probes))
-    past_slots, past_stray, _ = _violations_by_slot(past.report, len(probes))
+    at_slots, at_stray = _all_reports(at, len(probes))
+    past_slots, past_stray = _all_reports(past, len(probes))
 
     for i, p in enumerate(probes):
         j, src = kit_rule_value(kit, kit_rules, p.kit_rule)

@@ -48,30 +48,30 @@ class Stimulus:
 # SPICE bench and the Verilog testbench are generated from it.
 LATCH_STIMULUS = Stimulus(
     name="latch_transparent_hold",
-    end_ns=14.0,
+    end_ns=28.0,
     initial=(("D", 0), ("G", 1)),
     events=(
-        (1.00, "D", 1),   # transparent: D rises while G high
-        (2.00, "D", 0),   # transparent: D falls while G high
-        (3.65, "D", 1),   # 0.35 ns before G falls: captured
-        (4.00, "G", 0),   # hold 1
-        (4.35, "D", 0),   # 0.35 ns after G falls: ignored
-        (5.50, "D", 1),   # D changes while G low
-        (6.00, "D", 0),
-        (7.00, "G", 1),   # transparent again, D=0
-        (8.00, "D", 1),
-        (9.65, "D", 0),   # 0.35 ns before G falls: captured
-        (10.00, "G", 0),  # hold 0
-        (10.35, "D", 1),  # 0.35 ns after G falls: ignored
-        (11.50, "D", 0),
-        (12.00, "D", 1),
-        (13.00, "G", 1),  # transparent, D=1
+        (2.00, "D", 1),   # transparent: D rises while G high
+        (4.00, "D", 0),   # transparent: D falls while G high
+        (7.30, "D", 1),   # 0.7 ns before G falls: captured
+        (8.00, "G", 0),   # hold 1
+        (8.70, "D", 0),   # 0.7 ns after G falls: ignored
+        (11.00, "D", 1),  # D changes while G low
+        (12.00, "D", 0),
+        (14.00, "G", 1),  # transparent again, D=0
+        (16.00, "D", 1),
+        (19.30, "D", 0),  # 0.7 ns before G falls: captured
+        (20.00, "G", 0),  # hold 0
+        (20.70, "D", 1),  # 0.7 ns after G falls: ignored
+        (23.00, "D", 0),
+        (24.00, "D", 1),
+        (26.00, "G", 1),  # transparent, D=1
     ),
     checks=(
-        # every sample >= 0.65 ns after the last event (D->Q through the
-        # bench driver is about 0.35 ns at slow_1p08V_125C)
-        (0.80, 0), (1.80, 1), (2.80, 0), (5.00, 1), (5.80, 1), (6.80, 1),
-        (7.80, 0), (8.80, 1), (11.00, 0), (11.80, 0), (12.80, 0), (13.80, 1),
+        # every sample >= 1.3 ns after the last event (D->Q of the extracted
+        # cell through the bench driver is about 0.7 ns at slow_1p08V_125C)
+        (1.60, 0), (3.60, 1), (5.60, 0), (10.00, 1), (11.60, 1), (13.60, 1),
+        (15.60, 0), (17.60, 1), (22.00, 0), (23.60, 0), (25.60, 0), (27.60, 1),
     ),
 )
 

@@ -1,0 +1,85 @@
+# itsel_chain8 — the ITSEL block
+
+A two-phase shift chain of 8 `dice_lat_x1` (latch *i* has `G = PHI1` for even
+*i*, `PHI2` for odd *i*; `DIN -> l0 -> ... -> l7 -> DOUT`), with `tapcap_x1`
+end-caps/taps, placed and routed by OpenROAD on the 5.04 um `itsel_slice`
+site with the ihp-sg13g2 platform's power grid (`$FLOW_HOME/platforms/ihp-sg13g2/pdn.tcl`,
+unchanged), signed off by the kit.
+
+| file | what |
+|---|---|
+| `spec.json` | the ONE source of the block's constraints (below) |
+| `itsel_chain8.v` | the structural netlist (checked against the spec) |
+
+Everything else is generated into the run folder by `src/itsel/block.py`:
+`itsel_chain8.sdc` (from the spec), `pnr/pnr.tcl` (OpenROAD), `sta/sta.tcl`
+(OpenSTA), the routed DEF / Verilog / CDL / SPEF per corner, the merged GDS,
+`drc/`, `lvs/`, `summary.json`.
+
+## Run
+
+    python -m itsel.block --build build --out build/block   # exit 1 if a gate fails
+
+or from Python (what `itsel chain` calls):
+
+    from itsel.block import run_chain, cell_views_from_build, DEFAULT_SPEC
+    res = run_chain(kit, cell_views_from_build("build"), Path("build/block"), DEFAULT_SPEC)
+    res.check()          # raises GateFailed(gate, ...) for the first failed gate
+
+`cell_views` is `{cell: {"gds", "lef", "cdl": path}}` plus
+`{"dice_lat_x1": {"lib": {corner: path}}}` (typ_1p20V_25C, slow_1p08V_125C).
+
+## Flow (one OpenROAD run, no ORFS make, no synthesis)
+
+read tech LEF + `itsel_slice` site LEF (written only if no cell LEF defines
+the site) + cell LEFs; `define_corners typ slow`, `read_liberty -corner`;
+read the netlist and the generated SDC; `initialize_floorplan` (die/core of
+the spec); `make_tracks` (Metal1-5: x pitch 0.48 offset 0.24, y pitch 0.42
+offset 0.21; TopMetal1/2 as the platform); placement (see `place.mode`);
+platform `pdn.tcl` + `pdngen`; `place_pins` (Metal3 / Metal2);
+`detailed_placement`, `check_placement`; `global_route`;
+`detailed_route -or_seed 42`; `write_def`, `write_verilog -remove_cells tapcap_x1`,
+`write_cdl -include_fillers -masters <cell CDLs>`; per corner
+`define_process_corner`, `extract_parasitics` (platform `rcx_patterns.rules`),
+`adjust_rc`, `write_spef`.  Then KLayout streams the DEF with the kit's layer
+map (pins on x/2, names on x/25) and our cells' GDS under the instances.
+
+`place.mode`:
+* `global` (default): `tapcell -distance 20 -tapcell_master tapcap_x1
+  -endcap_master tapcap_x1`, `global_placement` (skip_io), `place_pins`,
+  `global_placement`, `detailed_placement`.
+* `rows`: abutted rows `[tapcap][latch x n][tapcap mirrored]`, n <=
+  2 x tap distance / latch width, `latches_per_row` per row, snaking so the
+  chain's row turns are one row apart; placed with `place_inst` (FIRM).
+
+After placement the DEF is checked for one-site gaps / overlaps between
+cells (`place.forbid_one_site_gaps`): a 0.48 um gap would put two NWells
+0.48 apart (NW.b 0.62).
+
+## Gates (`ChainResult.gates`)
+
+| gate | passes when |
+|---|---|
+| `netlist` | `itsel_chain8.v` and the routed netlist are the two-phase chain of the spec |
+| `constraints` | the SDC in use, and the corner / Liberty / SPEF / RC lines of `pnr.tcl` and `sta.tcl`, agree with `spec.json` (`check_constraints`) |
+| `route` | OpenROAD ran through, 0 detailed-route violations, placement legal, no one-site gap |
+| `drc` | kit DRC (extra rules on, `--no_density`) of the merged GDS: 0 |
+| `lvs` | kit LVS of the merged GDS against the `write_cdl` netlist + our cells' CDL: match |
+| `sta` | OpenSTA, corners typ and slow (own Liberty + own SPEF): worst setup and hold slack >= 0, worst max-transition and max-capacitance slack >= 0 |
+
+## spec.json
+
+Times ns, capacitance pF, lengths um.  `clocks` (period, waveform
+rise/fall; the two must not overlap), `clock_uncertainty`, `input_delays` /
+`output_delays` (clock, max, min per port), `input_transition`,
+`output_load`, `max_transition`, `max_capacitance`, `derate` (early/late,
+`set_timing_derate`), `rc` (named OpenRCX settings: rules file in the
+platform, model index, res/cc/gndc factors), `corners` (OpenSTA corner ->
+Liberty corner + RC setting), `floorplan` (die/core; the core must be whole
+sites and start on the track grid), `tracks`, `tapcell.distance`, `pins`,
+`place`, `route` (layers, `or_seed`, threads).
+
+The core is 57.60 x 55.44 um because the platform's pdn.tcl needs more than
+13.6 um + 40 um in both directions for its TopMetal1/TopMetal2 straps
+(PDN-0185 below that).  Both corners use the one OpenRCX model the platform
+has (`rcx_nominal`, factors 1.0): the kit gives no hot-metal RC deck.
