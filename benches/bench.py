@@ -24,7 +24,7 @@ LOAD_PF = 0.0234  # arc bench load (the kit's anchor load)
 CONS_LOAD_PF = 0.0048  # load while checking setup/hold (as the Liberty's definition)
 CPIN_PF = 0.008  # extra capacitance at each driven pin
 BISECT_STEPS = 10
-PERIOD_NS = {"typ_1p20V_25C": 1.5, "slow_1p08V_125C": 2.5, "fast_1p32V_m40C": 1.2}
+PERIOD_NS = {"typ_1p20V_25C": 2.0, "slow_1p08V_125C": 3.0, "fast_1p32V_m40C": 1.6}
 
 
 @dataclass
@@ -86,7 +86,7 @@ def measure_arcs(c: _Ctx) -> tuple[dict, dict]:
     for k in (3, 4, 5, 6, 8):
         s[f"W{k}"] = f"{(k - 0.5) * T:g}"
         s[f"W{k}E"] = f"{(k + 0.5) * T:g}"
-    s["W3Q"] = f"{3.35 * T:g}"
+    s["E3A"], s["E3B"], s["E3Q"] = f"{2.5 * T:g}", f"{3.9 * T:g}", f"{3.75 * T:g}"
     for k in range(1, 10):  # just before each edge at k*T (and the end)
         s[f"A{k}"] = f"{(k - 0.02) * T:g}"
     s["TEND"] = f"{9 * T:g}"
@@ -106,7 +106,7 @@ def measure_arcs(c: _Ctx) -> tuple[dict, dict]:
             at[f"Q<-{pin}.cell_{edge}"] = at[f"Q<-{pin}.{edge}_transition"] = x
     vdd = c.vdd
     # internal energy of the G->Q rise (pJ): supply energy - quiescent share - C V^2
-    e = vdd * (m["iq_gq_rise"] * T * 1e-9 - m["e_gq_rise"]) - LOAD_PF * 1e-12 * vdd ** 2
+    e = vdd * (m["iq_gq_rise"] * 1.4 * T * 1e-9 - m["e_gq_rise"]) - LOAD_PF * 1e-12 * vdd ** 2
     v["Q.power<-G.rise_power"] = e * 1e12
     at["Q.power<-G.rise_power"] = (m["gq_rise_in"] * 1e9, LOAD_PF)
     v["D.capacitance"] = 0.5 * (abs(m["qd_rise"]) + abs(m["qd_fall"])) / vdd * 1e12

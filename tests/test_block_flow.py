@@ -130,9 +130,21 @@ def _check_drc_damage(kit, res, tmp: Path):
     top = ly.cell(res.spec.design)
     m2 = ly.layer(10, 0)
     um = lambda v: round(v / ly.dbu)  # noqa: E731
-    for x, gap in ((8.0, 0.21), (12.0, 0.20)):
-        top.shapes(m2).insert(db.Box(um(x), um(8.0), um(x + 0.3), um(10.0)))
-        top.shapes(m2).insert(db.Box(um(x + 0.3 + gap), um(8.0), um(x + 0.6 + gap), um(10.0)))
+    # an empty window of the die margin (no Metal2 and no pin within 2 um)
+    m2_all = db.Region(top.begin_shapes_rec(m2))
+    y0 = None
+    for y in [2.0 + 3.0 * k for k in range(5)]:
+        for x0 in (2.0, 6.0):
+            win = db.Region(db.Box(um(x0 - 2), um(y - 2), um(x0 + 7.5), um(y + 4)))
+            if (m2_all & win).is_empty():
+                y0 = y
+                break
+        if y0 is not None:
+            break
+    assert y0 is not None, "no empty Metal2 window in the die margin"
+    for x, gap in ((x0, 0.21), (x0 + 4.0, 0.20)):
+        top.shapes(m2).insert(db.Box(um(x), um(y0), um(x + 0.3), um(y0 + 2.0)))
+        top.shapes(m2).insert(db.Box(um(x + 0.3 + gap), um(y0), um(x + 0.6 + gap), um(y0 + 2.0)))
     gds = tmp / f"{res.spec.design}_damaged.gds"
     ly.write(str(gds))
     r = run_drc(kit, gds, res.spec.design, tmp / "drc_damaged")

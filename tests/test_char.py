@@ -1,6 +1,8 @@
 """Characterizer and Liberty checks on a small test netlist (cheap tables).
 
-The figures do not matter here; what is tested is that the characterizer
+The netlist is the cell's schematic (cells/dice_lat_x1/dice_lat_x1.cdl) as
+ngspice X instances plus 0.2 fF on every net as stand-in parasitics, made at
+test time.  The figures do not matter here; what is tested is that the characterizer
 refuses a netlist without parasitics, writes a Liberty OpenSTA reads, and that
 resim_check / crosscheck catch damaged copies of that fresh Liberty (built at
 test time): a halved delay, swapped cell_rise/cell_fall, a swapped timing
@@ -14,7 +16,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import CASES
+from itsel.cdl import load_cell_cdl
 from itsel.cells import get_cell
 from itsel.char import characterize, make_library
 from itsel.errors import ItselError
@@ -23,18 +25,31 @@ from itsel.sim.netlist import require_parasitics
 from itsel.views import liberty as L
 
 CORNER = "typ_1p20V_25C"
-CASE = CASES / "char" / "dice_lat_x1_sep.spice"
 # small tables: the independent bench drives at ~0.075-0.085 ns into 0.0234 pF
 SMALL = dict(slews=(0.05, 0.08), loads=(0.01, 0.0234), c_slews=(0.08,), bisect_steps=8, area=30.24)
 
 
+def schematic_with_caps(tmp_path: Path, cap_ff: float = 0.2) -> Path:
+    """The cell's schematic as an ngspice subcircuit with cap_ff on every net
+    (development stand-in for an extracted netlist)."""
+    cell = get_cell("dice_lat_x1")
+    sub = load_cell_cdl(cell.cdl, cell.name, cell.pin_names)
+    lines = sub.to_spice().splitlines()
+    nets = sorted(sub.nets() - {"VDD", "VSS"})
+    caps = [f"Cpar{i} {n} VSS {cap_ff}f" for i, n in enumerate(nets)] if cap_ff else []
+    out = tmp_path / "dice_lat_x1_sch_caps.spice"
+    out.write_text("\n".join(lines[:-1] + caps + lines[-1:]) + "\n")
+    return out
+
+
 def test_characterize_refuses_netlist_without_parasitics(kit, tmp_path):
     cell = get_cell("dice_lat_x1")
+    net = schematic_with_caps(tmp_path)
     with pytest.raises(ItselError, match="parasitic"):
         characterize(kit, cell.cdl, cell, CORNER, tmp_path / "a", **SMALL)
     # the test netlist with its capacitors taken out is refused too ...
     bare = tmp_path / "bare.spice"
-    bare.write_text("".join(ln + "\n" for ln in CASE.read_text().splitlines() if not ln.startswith("C")))
+    bare.write_text("".join(ln + "\n" for ln in net.read_text().splitlines() if not ln.startswith("C")))
     with pytest.raises(ItselError, match="parasitic"):
         characterize(kit, bare, get_cell("dice_lat_x1"), CORNER, tmp_path / "b", **SMALL)
     # ... and one capacitor is enough for the gate (just inside)
@@ -74,7 +89,8 @@ def _sta_ok(path: Path) -> str:
 
 def test_characterize_then_damaged_copies_fail(kit, tmp_path):
     cell = get_cell("dice_lat_x1")
-    lc = characterize(kit, CASE, cell, CORNER, tmp_path / "char", jobs=2, **SMALL)
+    net = schematic_with_caps(tmp_path)
+    lc = characterize(kit, net, cell, CORNER, tmp_path / "char", jobs=2, **SMALL)
     lib = make_library([lc], CORNER)
     fresh = _write(lib, tmp_path / "fresh.lib")
     assert lib.name == "itsel_typ_1p20V_25C" and lib.nom_voltage == 1.2
@@ -104,27 +120,27 @@ def test_characterize_then_damaged_copies_fail(kit, tmp_path):
     # --- resim_check: the fresh Liberty passes; a halved delay fails;
     #     the 5 % gate: 3 % off passes, 7 % off fails
     slew, load = SMALL["slews"][1], SMALL["loads"][1]
-    sim = resim_point(kit, CASE, cell, CORNER, tmp_path / "resim", slew, load)
-    assert resim_check(kit, fresh, CASE, cell, CORNER, tmp_path, 1, 1, sim=sim).ok
-    for f, ok in ((0.5, False), (1.07, False), (1.03, True)):
+    sim = resim_point(kit, net, cell, CORNER, tmp_path / "resim", slew, load)
+    assert resim_check(kit, fresh, net, cell, CORNER, tmp_path, 1, 1, sim=sim).ok
+    for f, ok in ((0.5, False), (1.07, False), (0.93, False), (1.03, True), (0.97, True)):
         dam = _damage(lib, lambda c: _scale_table(_arc(c, "G").tables["cell_rise"], f))
-        r = resim_check(kit, _write(dam, tmp_path / f"resim_{f}.lib"), CASE, cell, CORNER, tmp_path, 1, 1, sim=sim)
+        r = resim_check(kit, _write(dam, tmp_path / f"resim_{f}.lib"), net, cell, CORNER, tmp_path, 1, 1, sim=sim)
         assert r.ok is ok, (f, r.table())
 
     # --- crosscheck with the independent benches (simulated once, compared many times)
-    bench = bench_measure(kit, CASE, cell, CORNER, tmp_path / "bench", jobs=2)
-    base = crosscheck(kit, fresh, CASE, cell, CORNER, tmp_path, bench=bench)
+    bench = bench_measure(kit, net, cell, CORNER, tmp_path / "bench", jobs=2)
+    base = crosscheck(kit, fresh, net, cell, CORNER, tmp_path, bench=bench)
     assert base.ok, base.table()
 
     def fails(name, fn, must_mention):
         dam = _damage(lib, fn)
-        r = crosscheck(kit, _write(dam, tmp_path / f"{name}.lib"), CASE, cell, CORNER, tmp_path, bench=bench)
+        r = crosscheck(kit, _write(dam, tmp_path / f"{name}.lib"), net, cell, CORNER, tmp_path, bench=bench)
         assert not r.ok, f"{name} not caught:\n{r.table()}"
         assert any(must_mention in x.entry for x in r.failed), f"{name}:\n{r.table()}"
 
     def passes(name, fn):
         dam = _damage(lib, fn)
-        r = crosscheck(kit, _write(dam, tmp_path / f"{name}.lib"), CASE, cell, CORNER, tmp_path, bench=bench)
+        r = crosscheck(kit, _write(dam, tmp_path / f"{name}.lib"), net, cell, CORNER, tmp_path, bench=bench)
         assert r.ok, f"{name} should pass:\n{r.table()}"
 
     fails("halved", lambda c: _scale_table(_arc(c, "G").tables["cell_rise"], 0.5), "Q<-G.cell_rise")

@@ -156,7 +156,7 @@ def test_poly_straight_gates_horizontal_routes(built, tech):
     pads = (cont & poly).sized(round(tech.rule("Cnt.d") * 1000))
     gate_l = round(tech.GATE_LENGTH * 1000)
     gates = poly & act
-    assert gates.count() == 18
+    assert gates.count() == EXPECTED["dice_lat_x1"]["transistors"]
     for gpoly in gates.each():
         assert gpoly.is_box() and gpoly.bbox().width() == gate_l and gpoly.bbox().height() > gate_l
     rest = (poly - pads).merged()
@@ -198,12 +198,12 @@ def test_deterministic(built, tech, tmp_path):
 
 
 # ------------------------------------------------------------ ring closure
-@pytest.mark.parametrize("key,islands", [("single", 3), ("array", 12), ("row", 12)])
-def test_rings_closed(built, tech, key, islands):
+@pytest.mark.parametrize("key,cells", [("single", 1), ("array", 4), ("row", 4)])
+def test_rings_closed(built, tech, key, cells):
     r = built[key]
     res = check_rings(r.gds, r.top, tech)
     assert res.ok, res.problems
-    assert res.islands == islands
+    assert res.islands == cells * EXPECTED["dice_lat_x1"]["nmos_islands"]
 
 
 def test_rings_tapcap_alone(built, tech):
@@ -301,3 +301,52 @@ def test_plan_checked_against_cdl(built, tech, tmp_path, w, ok):
     else:
         with pytest.raises(ItselError, match="MN8: w=0.74"):
             check_plan_against_cdl(plan, cdl, cell.name, tech.GATE_LENGTH)
+
+
+# ------------------------------------------------------------ wiring capacitance
+def test_m2_neighbours_planned(built):
+    """X1 and X3 have no Metal2 of another net on the tracks beside them; DB/DN
+    and G/storage nodes are never side by side."""
+    exp = EXPECTED["dice_lat_x1"]
+    adj = json.loads(built["dice"].nets_json.read_text())["m2_adjacent"]
+    pairs = {(a, b) for a, b, _ in adj}
+    for net in exp["no_m2_neighbours"]:
+        assert not [p for p in adj if net in p[:2]], (net, adj)
+    for a, b in exp["m2_pairs_forbidden"]:
+        assert (a, b) not in pairs, (a, b, adj)
+
+
+@pytest.mark.parametrize("x1_end,g_y,flagged", [(2.005, 2.73, True), (2.0, 2.73, False), (2.005, 3.15, False)])
+def test_m2_adjacency_edges(tech, x1_end, g_y, flagged):
+    """Wires one track apart overlapping by one grid step are neighbours; ending
+    exactly where the other starts, or two tracks apart, they are not."""
+    from itsel.layout.generator import m2_adjacency
+
+    plan = CellPlan(name="t", width=4.8, m2=(("X1", 2.31, 0.5, x1_end), ("G", g_y, 2.0, 3.0)))
+    got = m2_adjacency(plan, tech.TRACK_PITCH)
+    assert got == ([("G", "X1", 0.005)] if flagged else []), got
+
+
+def test_wiring_caps_built(built, kit, tmp_path):
+    """Magic R+C extraction of the built cell: storage-node wiring within the limits."""
+    from itsel.layout.wirecap import check_wiring_caps, wiring_caps
+    from itsel.pex import run_pex
+
+    r = built["dice"]
+    pex = run_pex(kit, r.gds, r.top, tmp_path / "pex")
+    caps = wiring_caps(pex.netlist, r.top)
+    chk = check_wiring_caps(caps, EXPECTED["dice_lat_x1"]["wire_cap_limits_fF"])
+    assert chk.ok, (chk.over, caps.as_dict())
+
+
+@pytest.mark.parametrize("limit,ok", [(5.0, True), (4.995, False)])
+def test_wiring_caps_limit_edges(limit, ok):
+    from itsel.layout.wirecap import check_wiring_caps, wiring_caps
+
+    caps = wiring_caps(CASES / "wirecap.spice", "wirecap_case")
+    assert caps.total["X1"] == pytest.approx(5.0, abs=1e-9)
+    assert caps.total["X0"] == pytest.approx(2.2, abs=1e-9)
+    assert caps.pairs[("X0", "X1")] == pytest.approx(0.7, abs=1e-9)
+    chk = check_wiring_caps(caps, {"X1": limit, "X0": 2.2})
+    assert chk.ok == ok, chk.over
+    assert not check_wiring_caps(caps, {"X9": 1.0}).ok  # a net the extraction lacks fails

@@ -1,21 +1,35 @@
 """dice_lat_x1 layout: explicit placement and routing (data for itsel.layout).
 
+20 transistors (hand CDL: input inverters D->DN and D->DI->DB, four pass
+gates, the DICE core X0..X3 and the Q inverter on X1).
+
 Columns: in every island, source/drain columns and gates alternate at half the
-pitch (pitch = S/D column to S/D column).  NMOS islands (left to right):
-  A  DN |MN8 D| VSS |MN9 DN| DB |MN4 G| X0 |MN0 X1| VSS        (node X0)
-  BC DN |MN7 G| X3 |MN3 X0| VSS |MN2 X3| X2 |MN6 G| DB         (nodes X3, X2)
-  D  DN |MN5 G| X1 |MN1 X2| VSS |MN10 X1| Q                    (node X1)
-each in its own ptap ring hole, so the DICE pairs that hold the same value
-(X0/X2 and X1/X3) never share an island.  PMOS islands sit over the NMOS
-columns of the same nets so that drains join with one vertical Metal1 line.
-NMOS gate contacts sit above the NMOS islands, PMOS gate contacts below the
-PMOS islands; each signal's NMOS and PMOS gates join in metal.
-Metal2 tracks (y = 0.21 + 0.42 i): t1 DB, t2 DN, t3 G, t4 DN link / X1,
-t5 D pin / X0 / X2, t6 X3 / Q pin, t8 X3 / X1, t9 X0, t10 X2.
+pitch (pitch = S/D column to S/D column).  Two NMOS islands, each in its own
+ptap ring hole (one ring segment between them):
+  B  DI |MN11 D| VSS |MN8 D| DN |MN7 G| X3 |MN3 X0| VSS |MN2 X3| X2 |MN6 G| DB
+  A  DN |MN5 G| X1 |MN1 X2| VSS |MN9 DI| DB |MN4 G| X0 |MN0 X1| VSS |MN10 X1| Q
+so the DICE nodes that hold the same value (X0/X2 and X1/X3) never share an
+island (B holds X3, X2; A holds X1, X0).  PMOS islands (pairs around a VDD
+column) over NMOS columns of the same gate or drain nets:
+  B0  DI |MP11 D| VDD |MP8 D| DN       B6  X3 |MP3 X2| VDD |MP0 X3| X0
+  A2  X1 |MP1 X0| VDD |MP9 DI| DB      A8  X2 |MP2 X1| VDD |MP10 X1| Q
+(PMOS pairs also keep X0/X2 and X1/X3 apart).  Both D inverters sit next to
+the D pin (B1, B3), so D is short.
+
+X1 (the Q inverter's input) is three straight Metal1 columns (A2: MN5/MN1/MP1
+drains, A9: MN0+MP2 gates, A11: MN10+MP10 gates) joined by one Metal2 wire on
+t10 with no wire on the tracks beside it; X3 likewise (B6, B9, t10).  The
+DICE cross links (X1-X2, X3-X0) make X0 and X2 span both islands: X0 on t6,
+X2 on t1 and t8 joined by a Metal1 column over the ring segment; their
+neighbours are DB (same value) or nothing, except X2-DN on t1/t2 over the ring.
+G runs on t4 beside DI (t3; nothing on t5 over its length); DB (t7) and DN
+(t2) are far apart.
+Metal2 tracks (y = 0.21 + 0.42 i): t1 X2, t2 DN, t3 DI, t4 G, t5 D pin,
+t6 X0, t7 DB, t8 X2, t9 Q pin, t10 X1 / X3.
 """
 import math
 
-from itsel.layout.generator import NMOS_W_MAX, CellPlan, Island, Mos
+from itsel.layout.generator import CellPlan, Island, Mos
 from itsel.layout.primitives import snap, snap_up
 
 
@@ -27,127 +41,125 @@ def plan(g):
     pitch = 2 * half
     edge = g.ring_w / 2 + g.act_sp + g.sd_half  # cell edge -> first S/D column
     gap = 2 * g.sd_half + 2 * g.act_sp + g.ring_w  # S/D column -> S/D column across a ring
-    need = 2 * edge + (8 + 8 + 6) * half + 2 * gap
+    need = 2 * edge + (12 + 12) * half + gap
     ncols = math.ceil(need / g.col - 1e-9)
     width = snap(ncols * g.col)
     off = snap((width - need) / 2)
 
-    xa = snap(off + edge)
-    xb = snap(xa + 8 * half + gap)
-    xd = snap(xb + 8 * half + gap)
-    a = [snap(xa + k * half) for k in range(9)]
-    b = [snap(xb + k * half) for k in range(9)]
-    d = [snap(xd + k * half) for k in range(7)]
-    ring_x = (snap(a[8] + gap / 2), snap(b[8] + gap / 2))
+    xb = snap(off + edge)
+    xa = snap(xb + 12 * half + gap)
+    B = [snap(xb + k * half) for k in range(13)]
+    A = [snap(xa + k * half) for k in range(13)]
+    xr = snap(B[12] + gap / 2)  # interior ring segment (free for a Metal1 column)
 
     WN, WS, WP, WQ = 0.74, 0.55, 1.12, 0.42  # from the CDL (MN8.. / MN0.. / MP8.. / MP0..)
     islands = (
-        Island("n", a[0], ("DN", Mos("MN8", "D", WN), "VSS", Mos("MN9", "DN", WN), "DB",
-                           Mos("MN4", "G", WN), "X0", Mos("MN0", "X1", WS), "VSS")),
-        Island("n", b[0], ("DN", Mos("MN7", "G", WN), "X3", Mos("MN3", "X0", WS), "VSS",
+        Island("n", B[0], ("DI", Mos("MN11", "D", WN), "VSS", Mos("MN8", "D", WN), "DN",
+                           Mos("MN7", "G", WN), "X3", Mos("MN3", "X0", WS), "VSS",
                            Mos("MN2", "X3", WS), "X2", Mos("MN6", "G", WN), "DB")),
-        Island("n", d[0], ("DN", Mos("MN5", "G", WN), "X1", Mos("MN1", "X2", WS), "VSS",
-                           Mos("MN10", "X1", WN), "Q")),
-        Island("p", a[0], ("DN", Mos("MP8", "D", WP), "VDD", Mos("MP9", "DN", WP), "DB")),
-        Island("p", a[6], ("X0", Mos("MP0", "X3", WQ), "VDD")),
-        Island("p", b[2], ("X3", Mos("MP3", "X2", WQ), "VDD", Mos("MP2", "X1", WQ), "X2")),
-        Island("p", d[2], ("X1", Mos("MP1", "X0", WQ), "VDD", Mos("MP10", "X1", WP), "Q")),
+        Island("n", A[0], ("DN", Mos("MN5", "G", WN), "X1", Mos("MN1", "X2", WS), "VSS",
+                           Mos("MN9", "DI", WN), "DB", Mos("MN4", "G", WN), "X0",
+                           Mos("MN0", "X1", WS), "VSS", Mos("MN10", "X1", WN), "Q")),
+        Island("p", B[0], ("DI", Mos("MP11", "D", WP), "VDD", Mos("MP8", "D", WP), "DN")),
+        Island("p", B[6], ("X3", Mos("MP3", "X2", WQ), "VDD", Mos("MP0", "X3", WQ), "X0")),
+        Island("p", A[2], ("X1", Mos("MP1", "X0", WQ), "VDD", Mos("MP9", "DI", WP), "DB")),
+        Island("p", A[8], ("X2", Mos("MP2", "X1", WQ), "VDD", Mos("MP10", "X1", WP), "Q")),
     )
 
     t = [g.track_y(i) for i in range(12)]
     vh = g.v1 / 2 + g.m1_end  # Via1 pad half height (M1 end-cap)
     ve = g.v1 / 2 + g.m2_end  # Metal2 wire end past a Via1 centre
     hc = g.cont / 2 + g.m1_end
-    npad = g.npad_cy(NMOS_W_MAX)
-    n_lo = npad - hc  # bottom of the Metal1 on an NMOS gate contact
-    p_big = g.ppad_cy(WP) + hc  # top of the Metal1 on a 1.12 um PMOS gate contact
-    p_small_lo = g.ppad_cy(WQ) - hc  # bottom of the Metal1 on a 0.42 um PMOS gate contact
-    p_small_hi = g.ppad_cy(WQ) + hc
+    npad = g.npad_cy(0.74)
+    n_lo, n_hi = npad - hc, npad + hc  # Metal1 on an NMOS gate contact
+    pp_hi = lambda w: g.ppad_cy(w) + hc  # noqa: E731  top of the Metal1 on a PMOS gate contact
     nsd = lambda w: g.contacts(g.nmos_y0, g.nmos_y0 + w)  # noqa: E731
     psd = lambda w: g.contacts(g.pmos_top - w, g.pmos_top)  # noqa: E731
     n_bot = lambda w: nsd(w)[0] - hc  # noqa: E731
     p_top = lambda w: psd(w)[-1] + hc  # noqa: E731
-    g_top = snap_up(max(t[3] + vh, n_lo + g.m1_min_len))  # G gate lines: M1.d area
+    g_top = snap_up(max(t[4] + vh, n_lo + g.m1_min_len))  # G gate lines: M1.d area
 
     m1 = (
-        ("DN", a[0], n_bot(WN), p_top(WP)),
-        ("D", a[1], n_lo, p_big),
-        ("DN", a[3], n_lo, p_big),
-        ("DB", a[4], n_bot(WN), p_top(WP)),
-        ("G", a[5], n_lo, g_top),
-        ("X0", a[6], n_bot(WS), p_top(WQ)),
-        ("X1", a[7], n_lo, t[4] + vh),
-        ("X3", a[7], t[8] - vh, p_small_hi),
-        ("G", b[1], n_lo, g_top),
-        ("X3", b[2], n_bot(WS), p_top(WQ)),
-        ("X0", b[3], n_lo, t[5] + vh),
-        ("X2", b[3], p_small_lo, t[10] + vh),
-        ("X3", b[5], n_lo, t[6] + vh),
-        ("X1", b[5], t[8] - vh, p_small_hi),
-        ("X2", b[6], n_bot(WS), p_top(WQ)),
-        ("G", b[7], n_lo, g_top),
-        ("G", d[1], n_lo, g_top),
-        ("X1", d[2], n_bot(WS), p_top(WQ)),
-        ("X2", d[3], n_lo, t[5] + vh),
-        ("X0", d[3], min(t[9] - vh, snap(p_small_hi - g.m1_min_len)), p_small_hi),
-        ("X1", d[5], n_lo, p_big),
-        ("Q", d[6], n_bot(WN), p_top(WP)),
+        ("DI", B[0], n_bot(WN), p_top(WP)),
+        ("D", B[1], n_lo, pp_hi(WP)),
+        ("D", B[3], n_lo, pp_hi(WP)),
+        ("DN", B[4], n_bot(WN), p_top(WP)),
+        ("G", B[5], n_lo, g_top),
+        ("X3", B[6], n_bot(WS), p_top(WQ)),
+        ("X0", B[7], n_lo, t[6] + vh),
+        ("X2", B[7], t[8] - vh, pp_hi(WQ)),
+        ("X3", B[9], n_lo, t[10] + vh),
+        ("X2", B[10], t[1] - vh, t[1] - vh + g.m1_min_len),
+        ("X0", B[10], t[6] - vh, p_top(WQ)),
+        ("G", B[11], n_lo, g_top),
+        ("DB", B[12], n_bot(WN), t[7] + vh),
+        ("X2", xr, t[1] - vh, t[8] + vh),
+        ("G", A[1], n_lo, g_top),
+        ("X1", A[2], n_bot(WS), p_top(WQ)),
+        ("X2", A[3], t[1] - vh, n_hi),
+        ("X0", A[3], t[6] - vh, pp_hi(WQ)),
+        ("DI", A[5], n_lo, pp_hi(WP)),
+        ("DB", A[6], n_bot(WN), p_top(WP)),
+        ("G", A[7], n_lo, g_top),
+        ("X0", A[8], n_bot(WS), t[6] + vh),
+        ("X2", A[8], t[8] - vh, p_top(WQ)),
+        ("X1", A[9], n_lo, t[10] + vh),
+        ("X1", A[11], n_lo, t[10] + vh),
+        ("Q", A[12], n_bot(WN), p_top(WP)),
     )
     via1 = (
-        ("DB", a[4], t[1]), ("DB", b[8], t[1]),
-        ("DN", a[0], t[2]), ("DN", b[0], t[2]), ("DN", d[0], t[2]),
-        ("G", a[5], t[3]), ("G", b[1], t[3]), ("G", b[7], t[3]), ("G", d[1], t[3]),
-        ("DN", a[0], t[4]), ("DN", a[3], t[4]),
-        ("X1", a[7], t[4]), ("X1", d[2], t[4]), ("X1", d[5], t[4]),
-        ("D", a[1], t[5]),
-        ("X0", a[6], t[5]), ("X0", b[3], t[5]),
-        ("X2", b[6], t[5]), ("X2", d[3], t[5]),
-        ("X3", b[2], t[6]), ("X3", b[5], t[6]),
-        ("Q", d[6], t[6]),
-        ("X3", a[7], t[8]), ("X3", b[2], t[8]),
-        ("X1", b[5], t[8]), ("X1", d[2], t[8]),
-        ("X0", a[6], t[9]), ("X0", d[3], t[9]),
-        ("X2", b[3], t[10]), ("X2", b[6], t[10]),
+        ("X2", B[10], t[1]), ("X2", xr, t[1]), ("X2", A[3], t[1]),
+        ("DN", B[4], t[2]), ("DN", A[0], t[2]),
+        ("G", B[5], t[4]), ("G", B[11], t[4]), ("G", A[1], t[4]), ("G", A[7], t[4]),
+        ("DI", B[0], t[3]), ("DI", A[5], t[3]),
+        ("D", B[1], t[5]), ("D", B[3], t[5]),
+        ("X0", B[7], t[6]), ("X0", B[10], t[6]), ("X0", A[3], t[6]), ("X0", A[8], t[6]),
+        ("DB", B[12], t[7]), ("DB", A[6], t[7]),
+        ("X2", B[7], t[8]), ("X2", xr, t[8]), ("X2", A[8], t[8]),
+        ("Q", A[12], t[9]),
+        ("X3", B[6], t[10]), ("X3", B[9], t[10]),
+        ("X1", A[2], t[10]), ("X1", A[9], t[10]), ("X1", A[11], t[10]),
     )
+    q_x1 = min(A[12] - ve, width - g.m2_min_len)  # Q pin wire: M2.d area
     m2 = (
-        ("DB", t[1], a[4] - ve, b[8] + ve),
-        ("DN", t[2], a[0] - ve, d[0] + ve),
-        ("G", t[3], a[5] - ve, d[1] + ve),
-        ("DN", t[4], a[0] - ve, a[3] + ve),
-        ("X1", t[4], a[7] - ve, d[5] + ve),
-        ("D", t[5], 0.0, a[1] + ve),
-        ("X0", t[5], a[6] - ve, b[3] + ve),
-        ("X2", t[5], b[6] - ve, d[3] + ve),
-        ("X3", t[6], b[2] - ve, b[5] + ve),
-        ("Q", t[6], d[6] - ve, width),
-        ("X3", t[8], a[7] - ve, b[2] + ve),
-        ("X1", t[8], b[5] - ve, d[2] + ve),
-        ("X0", t[9], a[6] - ve, d[3] + ve),
-        ("X2", t[10], b[3] - ve, b[6] + ve),
+        ("X2", t[1], B[10] - ve, A[3] + ve),
+        ("DN", t[2], B[4] - ve, A[0] + ve),
+        ("DI", t[3], B[0] - ve, A[5] + ve),
+        ("G", t[4], B[5] - ve, A[7] + ve),
+        ("D", t[5], 0.0, B[3] + ve),
+        ("X0", t[6], B[7] - ve, A[8] + ve),
+        ("DB", t[7], B[12] - ve, A[6] + ve),
+        ("X2", t[8], B[7] - ve, A[8] + ve),
+        ("Q", t[9], q_x1, width),
+        ("X3", t[10], B[6] - ve, B[9] + ve),
+        ("X1", t[10], A[2] - ve, A[11] + ve),
     )
-    # clock: Metal3 on the 0.48 column nearest the middle of the G wire
-    mid = (a[5] + d[1]) / 2
+    # clock: Metal3 on the 0.48 column nearest the middle of the G wire, but
+    # not over the X2 Metal1 column on the ring segment
+    mid = (B[5] + A[7]) / 2
     k = int(round((mid - g.col / 2) / g.col))
+    if abs(g.column_x(k) - xr) < g.col / 2:
+        k += 1
     xg = g.column_x(k)
     m3_lo = snap_up(g.m3_sp / 2)  # M3.b to a stacked row's clock line
     m3 = (("G", xg, m3_lo, snap(g.height - m3_lo)),)
-    via2 = (("G", xg, t[3]),)
+    via2 = (("G", xg, t[4]),)
     pins = (
-        ("D", "Metal2", 0.0, snap(t[5] - g.m2_w / 2), snap(a[1] + ve), snap(t[5] + g.m2_w / 2)),
-        ("Q", "Metal2", snap(d[6] - ve), snap(t[6] - g.m2_w / 2), width, snap(t[6] + g.m2_w / 2)),
+        ("D", "Metal2", 0.0, snap(t[5] - g.m2_w / 2), snap(B[3] + ve), snap(t[5] + g.m2_w / 2)),
+        ("Q", "Metal2", snap(q_x1), snap(t[9] - g.m2_w / 2), width, snap(t[9] + g.m2_w / 2)),
         ("G", "Metal3", snap(xg - g.m3_w / 2), m3_lo, snap(xg + g.m3_w / 2), snap(g.height - m3_lo)),
     )
-    ylab = snap(g.ring_y1(NMOS_W_MAX) + 0.1)
-    labels = tuple((net, "Metal1.text", x, ylab) for net, x in
-                   (("X0", a[6]), ("X1", d[2]), ("X2", b[6]), ("X3", b[2]), ("DN", a[0]), ("DB", a[4])))
-    # the Metal1 joining X0 (its via on t5) to the gate of MN3 (NMOS of X3)
-    cut_y = snap((n_lo + 2 * hc + t[5] - vh) / 2)
-    interlocks = {"X0-MN3.gate": (snap(b[3] - 0.15), snap(cut_y - 0.1), snap(b[3] + 0.15), snap(cut_y + 0.1))}
-    notes = (f"dice_lat_x1: {width:.2f} x {g.height:.2f} um, 3 NMOS islands in ptap rings "
-             f"(X0 | X3,X2 | X1), gate pitch {pitch:.2f} um",
-             f"same-value DICE nodes on separate islands: NMOS drains X0-X2 {b[6] - a[6]:.2f} um apart, "
-             f"X1-X3 {d[2] - b[2]:.2f} um apart; clock Metal3 at x={xg:.2f}")
-    return CellPlan(name="dice_lat_x1", width=width, pitch=pitch, islands=islands, ring_x=ring_x,
+    labels = tuple((net, "Metal1.text", x, y) for net, x, y in
+                   (("X0", A[8], t[6]), ("X1", A[2], t[10]), ("X2", B[10], t[1]), ("X3", B[6], t[10]),
+                    ("DN", B[4], t[2]), ("DB", A[6], t[7]), ("DI", B[0], t[3])))
+    # the Metal1 joining X0 (its via on t6) to the gate contact of MN3 (NMOS of X3)
+    cut_y = snap((n_hi + t[6] - vh) / 2)
+    interlocks = {"X0-MN3.gate": (snap(B[7] - 0.15), snap(cut_y - 0.1), snap(B[7] + 0.15), snap(cut_y + 0.1))}
+    notes = (f"dice_lat_x1: {width:.2f} x {g.height:.2f} um = {width * g.height:.2f} um2, "
+             f"2 NMOS islands in ptap rings (X3,X2 | X1,X0), gate pitch {pitch:.2f} um",
+             f"same-value DICE nodes on separate islands: NMOS drains X0-X2 {A[8] - B[10]:.2f} um apart, "
+             f"X1-X3 {A[2] - B[6]:.2f} um apart; clock Metal3 at x={xg:.2f}")
+    return CellPlan(name="dice_lat_x1", width=width, pitch=pitch, islands=islands, ring_x=(xr,),
                     notes=notes,
                     m1=tuple((n, x, snap(y1), snap(y2)) for n, x, y1, y2 in m1),
                     via1=via1, m2=tuple((n, y, snap(x1), snap(x2)) for n, y, x1, x2 in m2),

@@ -47,20 +47,7 @@ from .kit import Kit
 from .sim.ngspice import corner as corner_info, model_lines, run_deck
 from .views import liberty as lib
 
-try:  # simA's netlist layer (wrapper connected by name, parasitic check)
-    from .sim.netlist import prepare_netlist, require_parasitics, wrapper_name
-except ImportError:  # pragma: no cover - local minimal equivalent
-    prepare_netlist = None  # type: ignore
-
-    def require_parasitics(path):  # type: ignore
-        text = Path(path).read_text()
-        n = sum(1 for ln in text.splitlines() if ln[:1].upper() in ("C", "R"))
-        if n == 0:
-            raise ItselError(f"{path}: no parasitic element (no C or R line): refusing to characterize")
-        return n, 0
-
-    def wrapper_name(cell):  # type: ignore
-        return cell.name if isinstance(cell, CellSpec) else str(cell)
+from .sim.netlist import prepare_netlist, require_parasitics, wrapper_name
 
 SLEWS = (0.0186, 0.0966, 0.3294)  # ns, 20-80 %, a subset of the kit's index
 LOADS = (0.001, 0.0234, 0.108)  # pF, a subset of the kit's index
@@ -527,10 +514,10 @@ def cons_deck(b: Bench, dd: Driver, gd: Driver, kind: str, d_rise: bool, offset:
     """G high, D at the old value; G falls at tG; D switches at tG - offset
     (setup) or tG + offset (hold)."""
     p = b.pins
-    t_first = 0.6e-9 * b.tscale
+    t_first = 0.15e-9 * b.tscale + 0.6 * max(dd.t_in, gd.t_in)  # DC start, then the first ramp
     lead = offset if kind == "setup" else -offset  # how long D switches before G falls
     tD, tG = (t_first, t_first + lead) if lead >= 0 else (t_first - lead, t_first)
-    t_end = max(tG, tD) + b.tscale * (1.0e-9 + 2 * dd.slew * 1e-9)
+    t_end = max(tG, tD) + b.tscale * 0.7e-9 + 2 * dd.slew * 1e-9
     old = 0 if d_rise else 1
     nets = b.dut_nets()
     deck = b.header(f"{kind} D {'rise' if d_rise else 'fall'} offset {offset * 1e9:.4f} ns")
@@ -546,8 +533,8 @@ def cons_trial(b: Bench, dd: Driver, gd: Driver, kind: str, d_rise: bool, offset
     """(pass, measured offset in ns) for one offset (s)."""
     deck, tG, t_end = cons_deck(b, dd, gd, kind, d_rise, offset, load)
     w = _run(b, deck, run_dir)
-    tg50, _ = edge(w.t, w["v(g)"], b.vdd, False, 0.2e-9)
-    td50, _ = edge(w.t, w["v(d)"], b.vdd, d_rise, 0.2e-9)
+    tg50, _ = edge(w.t, w["v(g)"], b.vdd, False, 0.0)
+    td50, _ = edge(w.t, w["v(d)"], b.vdd, d_rise, 0.0)
     vq = w["v(q)"]
     new_q = d_rise  # Q follows D (positive unate)
     q_end = vq[-1]
@@ -629,12 +616,8 @@ def make_bench(kit: Kit, netlist: Path, cell: CellSpec, corner: str, run_dir: Pa
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     inc = run_dir / f"{cell.name}_itsel.spice"
-    if prepare_netlist is not None:
-        inc.write_text(prepare_netlist(netlist, cell))
-        wname = wrapper_name(cell)
-    else:  # pragma: no cover
-        inc.write_text(Path(netlist).read_text())
-        wname = cell.name
+    inc.write_text(prepare_netlist(netlist, cell))  # wrapper connected by name
+    wname = wrapper_name(cell)
     tscale = 1.0 if vdd >= 1.15 and temp <= 85 else 1.8
     return Bench(kit, corner, vdd, cell, latch_pins(cell), inc.resolve(), wname, tscale)
 
@@ -734,7 +717,7 @@ def characterize(kit: Kit, netlist: Path, cell: CellSpec, corner: str, run_dir: 
 
     pts = _pmap(jobs, cons_task, list(enumerate(pts)))
     cellv = assemble_cell(cell, b, slews, loads, c_slews, arcs, leak, pts, drv, area)
-    log = CharLog(time.monotonic() - t_start, 0, list(drv.values()), pts)
+    log = CharLog(time.monotonic() - t_start, sum(1 for _ in run_dir.rglob("*.out.log")), list(drv.values()), pts)
     _write_log(run_dir / "char_log.json", log, corner)
     cellv.char_log = log  # type: ignore[attr-defined]
     return cellv
@@ -879,7 +862,7 @@ def make_library(cells: Sequence[lib.Cell], corner: str) -> lib.Library:
 def _write_log(path: Path, log: CharLog, corner: str) -> None:
     import json
 
-    data = {"corner": corner, "runtime_s": round(log.runtime_s, 1),
+    data = {"corner": corner, "runtime_s": round(log.runtime_s, 1), "decks": log.n_decks,
             "drivers": [d.__dict__ for d in log.drivers],
             "constraints": [{"kind": c.kind, "d_rise": c.d_rise, "d_slew": c.d_slew, "g_slew": c.g_slew,
                              "value_ns": c.value, "bracket_ns": list(c.bracket), "trials": c.steps}
@@ -888,3 +871,44 @@ def _write_log(path: Path, log: CharLog, corner: str) -> None:
                          "hold": f"Q stays within {GLITCH:.0%} of VDD of the held value",
                          "bisection_steps": BISECT_STEPS}}
     path.write_text(json.dumps(data, indent=1))
+
+
+ANCHOR = (0.0966, 0.0234)  # the kit's anchor point: slew (ns), load (pF)
+
+
+def summary_figures(cell: lib.Cell, vdd: float) -> dict[str, float]:
+    """The headline figures of a characterized latch (for summary.json and the
+    datasheet): delays and transitions at the kit's anchor (0.0966 ns, 0.0234
+    pF; interpolated if that is not a table point), setup/hold with D and G at
+    0.0966 ns, pin capacitances (fF), leakage (pW), energies (fJ).  The cycle
+    energy is G->Q rise + fall internal energy + C_load VDD^2 at the anchor load."""
+    s, c = ANCHOR
+    q, d = cell.pin("Q"), cell.pin("D")
+    out: dict[str, float] = {}
+    for t in q.timings:
+        tag = f"{t.related_pin}_Q".lower()
+        for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+            out[f"{tag}_{k}_ns"] = round(t.tables[k].lookup(s, c), 4)
+    for t in d.timings:
+        kind = t.timing_type.split("_")[0]
+        for k in ("rise_constraint", "fall_constraint"):
+            out[f"{kind}_{k.split('_')[0]}_ns"] = round(t.tables[k].lookup(s, s), 4)
+    for p in cell.pins:
+        if p.direction == "input" and p.capacitance is not None:
+            out[f"cap_{p.name}_fF"] = round(p.capacitance * 1e3, 3)
+    out["leakage_pW"] = round(cell.cell_leakage_power, 1)
+    for ip in q.internal_power:
+        if ip.related_pin and ip.rise_power and ip.fall_power:
+            er, ef = ip.rise_power.lookup(s, c), ip.fall_power.lookup(s, c)
+            tag = f"{ip.related_pin}_Q".lower()
+            out[f"energy_{tag}_rise_fJ"] = round(er * 1e3, 2)
+            out[f"energy_{tag}_fall_fJ"] = round(ef * 1e3, 2)
+    en = cell.pin("Q").internal_power
+    g = next((ip for ip in en if ip.related_pin and ip.related_pin != d.name), None)
+    if g is not None:
+        out["energy_cycle_fJ"] = round((g.rise_power.lookup(s, c) + g.fall_power.lookup(s, c)
+                                        + c * vdd ** 2) * 1e3, 2)
+    log = getattr(cell, "char_log", None)
+    if log is not None:
+        out["char_runtime_s"] = round(log.runtime_s, 1)
+    return out

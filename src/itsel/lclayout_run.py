@@ -22,10 +22,13 @@ from pathlib import Path
 from .cdl import load_cell_cdl
 from .errors import ItselError
 
-# A full route of dice_lat_x1 (18 transistors) took 278 s and 96 PathFinder
-# iterations on this machine (and still fails kit DRC), more than the ~3 min
-# budget: the default run is placement-only (lclayout's placer, ~2 s).  Ask for
-# routing with placement_only=False; it is bounded by max_router_iterations.
+# dice_lat_x1 (18 transistors), December 2026, this machine: placement 2 s;
+# a full route 110-380 s (44-196 PathFinder iterations, 1.5-2 s each, depending
+# on the placement; 380 s / 196 iterations for the placement the patched,
+# repeatable run chooses), and the routed GDS still fails the kit DRC and LVS
+# (no ties, pSD = Activ, M1.b/Gat.b, min area).  That is over the ~3 min budget:
+# the default run is placement-only.  Ask for routing with placement_only=False;
+# it is bounded by max_router_iterations (a count, never seconds).
 DEFAULT_PLACEMENT_ONLY = True
 DEFAULT_MAX_ROUTER_ITERATIONS = 200
 DEFAULT_SEED = 1

@@ -12,6 +12,11 @@
     check_rings(gds, top, tech) -> RingResult(ok, islands, problems)
     damage.ring_gap / spacing_cut / remove_node_contact / cut_interlock / swap_labels
     lvsnames.pin_name_mismatches(lvsdb): names the kit comparer lets through.
+    generator.m2_adjacency(plan, track) -> [(net, net, overlap um)]: Metal2
+        wires side by side on neighbouring tracks (also in <cell>.nets.json).
+    wirecap.wiring_caps(pex_netlist, top) -> WireCaps(total, pairs) and
+        wirecap.check_wiring_caps(caps, limits) -> CapCheck(ok, over): wiring
+        capacitance per net of a Magic R+C extraction (fF).
 
 Slice (5.04 um, columns 0.48): VSS/VDD Metal1 rails on the cell edges with a
 contacted ptap (VSS) and ntap (VDD) strip under them; every NMOS island inside

@@ -260,6 +260,24 @@ def draw_plan(plan: CellPlan, tech, rules: Rules) -> tuple[Canvas, dict, dict]:
     return cv, pins, meta
 
 
+def m2_adjacency(plan: CellPlan, track: float) -> list[tuple[str, str, float]]:
+    """Metal2 wires of different nets on neighbouring tracks (centres one
+    ``track`` apart) that run side by side: (net, net, overlap length um),
+    nets in name order, summed per pair, sorted.  The wiring-capacitance
+    plan: a storage node should have few such neighbours."""
+    out: dict[tuple[str, str], float] = {}
+    wires = sorted(plan.m2)
+    for i, (n1, y1, a1, b1) in enumerate(wires):
+        for n2, y2, a2, b2 in wires[i + 1:]:
+            if n1 == n2 or abs(abs(y1 - y2) - track) > 1e-6:
+                continue
+            ov = min(b1, b2) - max(a1, a2)
+            if ov > 1e-6:
+                key = tuple(sorted((n1, n2)))
+                out[key] = round(out.get(key, 0.0) + ov, 6)
+    return sorted((a, b, v) for (a, b), v in out.items())
+
+
 def check_plan_against_cdl(plan: CellPlan, cdl_path: Path, cell: str, gate_l: float) -> None:
     """Every CDL transistor is placed exactly once, with its type, gate net,
     width and source/drain nets (either order); nothing else is placed."""
@@ -330,6 +348,7 @@ def build_layout(cell, tech, out_dir: Path, kit_rules: dict | None = None) -> La
         "pins": {k: {"layer": v[0], "box": list(v[1])} for k, v in sorted(pins.items())},
         "sd_contacts": {k: meta["sd_contacts"][k] for k in sorted(meta["sd_contacts"])},
         "interlocks": {k: list(v) for k, v in sorted(plan.interlocks.items())},
+        "m2_adjacent": [list(x) for x in m2_adjacency(plan, g.track)],
         "devices": meta["devices"],
     }
     nj = out_dir / f"{cell.name}.nets.json"

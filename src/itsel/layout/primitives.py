@@ -86,6 +86,7 @@ class Geometry:
     m2_w: float
     m2_sp: float
     m2_end: float
+    m2_area: float  # M2.d minimum area (um2)
     v2: float
     m3_w: float
     m3_sp: float
@@ -157,6 +158,11 @@ class Geometry:
         """Length of a minimum-width Metal1 line that meets M1.d."""
         return snap_up(self.m1_area / self.m1_w)
 
+    @property
+    def m2_min_len(self) -> float:
+        """Length of a minimum-width Metal2 wire that meets M2.d."""
+        return snap_up(self.m2_area / self.m2_w)
+
     def track_y(self, i: int) -> float:
         return snap(self.track / 2 + i * self.track)
 
@@ -182,7 +188,7 @@ def make_geometry(tech, rules: Rules) -> Geometry:
         gate_l=float(tech.GATE_LENGTH), cont=r("Cnt.a"), cont_sp=r("Cnt.b"), cont_act=r("Cnt.c"),
         cont_gate=r("Cnt.f"), cont_poly_act=r("Cnt.e"), poly_cont=r("Cnt.d"), poly_ext=r("Gat.c"),
         poly_act=r("Gat.d"), act_sp=r("Act.b"), m1_w=r("M1.a"), m1_sp=r("M1.b"), m1_end=r("M1.c1"), m1_area=r("M1.d"),
-        v1=r("V1.a"), v1_side=r("V1.c"), m2_w=r("M2.a"), m2_sp=r("M2.b"), m2_end=r("M2.c1"),
+        v1=r("V1.a"), v1_side=r("V1.c"), m2_w=r("M2.a"), m2_sp=r("M2.b"), m2_end=r("M2.c1"), m2_area=r("M2.d"),
         v2=r("V2.a"), m3_w=r("M3.a"), m3_sp=r("M3.b"), m3_end=r("M3.c1"),
         psd_act_p=r("pSD.c1"), psd_act_nw=r("pSD.c"), psd_n_sp=r("pSD.d"), psd_ntap_sp=r("pSD.d1"),
         psd_pgate=r("pSD.i"), psd_ngate=r("pSD.j"), psd_w=r("pSD.a"), psd_sp=r("pSD.b"),

@@ -179,7 +179,7 @@ def _rect(b) -> str:
 
 def lef_text(m: CellModel, cls: str) -> str:
     out = ["VERSION 5.8 ;", f"MACRO {m.name}", f"  CLASS {cls} ;", "  ORIGIN 0 0 ;", f"  FOREIGN {m.name} 0 0 ;",
-           f"  SIZE {m.width:.3f} BY {H:.3f} ;", "  SYMMETRY X Y ;", "  SITE itsel_slice ;"]
+           f"  SIZE {m.width:.3f} BY {H:.3f} ;", "  SYMMETRY X ;", "  SITE itsel_slice ;"]
     for pin, (layer, b, use, d) in m.pins.items():
         out += [f"  PIN {pin}", f"    DIRECTION {d} ;", f"    USE {use} ;"]
         if use in ("POWER", "GROUND"):

@@ -46,8 +46,10 @@ map (pins on x/2, names on x/25) and our cells' GDS under the instances.
 
 `place.mode`:
 * `global` (default): `tapcell -distance 20 -tapcell_master tapcap_x1
-  -endcap_master tapcap_x1`, `global_placement` (skip_io), `place_pins`,
-  `global_placement`, `detailed_placement`.
+  -endcap_master tapcap_x1`, the right end-caps turned to MY / R180 on the
+  spot (tapcap_x1 closes the ring of the cell on its right; tapcell mirrors
+  it only if its LEF has SYMMETRY Y), `global_placement` (skip_io),
+  `place_pins`, `global_placement`, `detailed_placement`.
 * `rows`: abutted rows `[tapcap][latch x n][tapcap mirrored]`, n <=
   2 x tap distance / latch width, `latches_per_row` per row, snaking so the
   chain's row turns are one row apart; placed with `place_inst` (FIRM).
