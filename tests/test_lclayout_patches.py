@@ -167,3 +167,45 @@ def test_patches_are_listed_and_undone():
         assert set(names) == set(PATCHES)
         assert LcLayout._09_post_process is not before
     assert LcLayout._09_post_process is before
+
+
+# ---- 5. factorial sub-cell search ------------------------------------------
+DICE18 = REPO / "tests" / "cases" / "lclayout" / "dice18_lat.cdl"
+
+
+def _dice18_transistors(tmp_path):
+    from lccommon.net_util import load_transistor_netlist
+
+    from itsel.lclayout_run import write_lclayout_netlist
+
+    sp = write_lclayout_netlist(DICE18, "dice18_lat", tmp_path / "d.sp")
+    ts, _ = load_transistor_netlist(str(sp), "dice18_lat")
+    for t in ts:
+        t.channel_width = round(t.channel_width / 1e-9)
+    return ts
+
+
+def _place_counting(ts, monkeypatch):
+    from lclayout.place import euler_placer
+
+    calls = {"n": 0}
+    orig = euler_placer._wiring_length_bbox1
+
+    def counting(nets):
+        calls["n"] += 1
+        return orig(nets)
+
+    monkeypatch.setattr(euler_placer, "_wiring_length_bbox1", counting)
+    cell = next(iter(euler_placer.HierarchicalPlacer().place(ts)))
+    return calls["n"], (repr(cell.lower), repr(cell.upper))
+
+
+def test_subcell_search_is_not_factorial_and_finds_the_same_placement(tmp_path, monkeypatch):
+    ts = _dice18_transistors(tmp_path)
+    with patched(["deterministic_transistor_hash"]):
+        n_slow, slow = _place_counting(ts, monkeypatch)
+    with patched(["deterministic_transistor_hash", "fast_subcell_search"]):
+        n_fast, fast = _place_counting(ts, monkeypatch)
+    assert n_slow > 30_000  # every (PMOS order, NMOS order) pair costed in Python
+    assert n_fast * 10 < n_slow, (n_fast, n_slow)  # what is left: the intra-sub-cell search
+    assert fast == slow

@@ -25,6 +25,7 @@ first failed gate.  Command line: ``python -m itsel.block --build build
 from __future__ import annotations
 
 import json
+import math
 import os
 import re
 import shutil
@@ -107,6 +108,8 @@ class BlockSpec:
     pin_hor_layer: str
     pin_ver_layer: str
     place_mode: str  # "rows": abutted rows [tap][latches][tap (mirrored)]; "global": tapcell + global placement
+    fill_cells: tuple[str, ...]  # global mode: filler_placement masters (every gap filled)
+    strap_halo: float  # latches keep this far from the PDN's TopMetal1 straps
     latches_per_row: int
     place_density: float
     forbid_one_site_gaps: bool
@@ -187,6 +190,8 @@ def load_spec(path: Path | str = DEFAULT_SPEC) -> BlockSpec:
             tap_distance=_num(raw["tapcell"], "distance", "tapcell"),
             pin_hor_layer=raw["pins"]["hor_layer"], pin_ver_layer=raw["pins"]["ver_layer"],
             place_mode=raw["place"].get("mode", "rows"),
+            fill_cells=tuple(raw["place"].get("fill_cells", [])),
+            strap_halo=float(raw["place"].get("strap_halo", 0.48)),
             latches_per_row=int(raw["place"].get("latches_per_row", 4)),
             place_density=_num(raw["place"], "density", "place"),
             forbid_one_site_gaps=bool(raw["place"].get("forbid_one_site_gaps", True)),
@@ -550,7 +555,7 @@ class PnrResult:
     spef: dict = field(default_factory=dict)  # corner -> path
     route_violations: int | None = None
     placement_ok: bool = False
-    gaps: list = field(default_factory=list)  # one-site gaps / overlaps found in the DEF
+    gaps: list = field(default_factory=list)  # one-site gaps, overlaps, latches under PDN straps (DEF)
     lefs: list = field(default_factory=list)  # every LEF OpenROAD read (tech first)
     metrics: dict = field(default_factory=dict)
 
@@ -593,64 +598,101 @@ class Placement:
     orient: str  # R0 | MX | MY | R180
 
 
-def row_plan(spec: BlockSpec, sizes: dict) -> list[Placement]:
-    """'rows' placement: the chain in abutted rows, snaking (row 0 left to
-    right, row 1 right to left, ...).  Each run of latches sits between two
-    tapcaps, the left one as drawn (it closes the ring of the cell on its
-    right), the right one mirrored (row end); a run holds at most
+def row_plan(spec: BlockSpec, sizes: dict, keepout: tuple = ()) -> list[Placement]:
+    """'rows' placement: the chain in abutted runs of latches, each run
+    between two tapcaps -- the left one as drawn (it closes the ring of the
+    cell on its right), the right one mirrored (row end).  A run holds at most
     floor(2 x tap distance / latch width) latches (its middle is then within
-    the tap distance of a tap), runs of a row are balanced.  Rows alternate R0 / MX from
+    the tap distance of a tap) and at most place.latches_per_row; the runs are
+    balanced and packed into rows left to right, outside the ``keepout``
+    x-ranges (the PDN's TopMetal1 straps, whose via stacks land on the
+    rails), at most latches_per_row latches per row.  The chain snakes (even
+    rows left to right, odd rows right to left).  Rows alternate R0 / MX from
     the core's bottom row (as initialize_floorplan makes them)."""
     wl, hl = sizes[spec.latch]
     wt, ht = sizes[spec.tapcap]
     if abs(hl - spec.site_h) > EPS or abs(ht - spec.site_h) > EPS:
         raise ItselError(f"cells must be {spec.site_h} um high (the {spec.site} site): "
                          f"{spec.latch} {hl}, {spec.tapcap} {ht}")
-    # taps at both ends of a run: its middle is n*w/2 from the nearest tap
-    run_max = max(1, int((2 * spec.tap_distance + EPS) // wl))
     per_row = spec.latches_per_row
-    n_rows = -(-spec.n_latches // per_row)
+    run_max = min(per_row, max(1, int((2 * spec.tap_distance + EPS) // wl)))
+    n_runs = -(-spec.n_latches // run_max)
+    runs = [spec.n_latches // n_runs + (1 if k < spec.n_latches % n_runs else 0) for k in range(n_runs)]
     cx0, cy0, cx1, cy1 = spec.core_area
     core_rows = int(round((cy1 - cy0) / spec.site_h))
-    if n_rows > core_rows:
-        raise ItselError(f"{n_rows} rows of {per_row} latches do not fit in {core_rows} core rows")
-    n_runs = -(-per_row // run_max)
-    runs = [per_row // n_runs + (1 if k < per_row % n_runs else 0) for k in range(n_runs)]
-    row_len = sum(2 * wt + n * wl for n in runs)
-    if row_len > cx1 - cx0 + EPS:
-        raise ItselError(f"a row of {per_row} latches with tapcaps is {row_len:.2f} um, wider than the "
-                         f"core ({cx1 - cx0:.2f} um): lower place.latches_per_row or widen the core")
-    sites = lambda v: round(v / spec.site_w) * spec.site_w  # noqa: E731
-    x0 = cx0 + sites((cx1 - cx0 - row_len) / 2)
-    r0 = (core_rows - n_rows) // 2
+    up = lambda v: cx0 + math.ceil((v - cx0) / spec.site_w - 1e-6) * spec.site_w  # noqa: E731
+
+    def free_x(x: float, width: float) -> float | None:
+        """First site-aligned x >= x where [x, x+width] misses every keep-out range."""
+        moved = True
+        while moved:
+            moved = False
+            for k0, k1 in keepout:
+                if x < k1 - EPS and x + width > k0 + EPS:
+                    x, moved = up(k1), True
+        return x if x + width <= cx1 + EPS else None
+
+    rows: list[list[tuple[float, int]]] = [[]]  # per row: (x, latches) of each run
+    x, in_row = cx0, 0
+    for n in runs:
+        w = 2 * wt + n * wl
+        xx = free_x(x, w) if in_row + n <= per_row else None
+        if xx is None:
+            rows.append([])
+            x, in_row = cx0, 0
+            xx = free_x(x, w)
+            if xx is None:
+                raise ItselError(f"a run of {n} latches with its tapcaps ({w:.2f} um) fits nowhere in a "
+                                 f"core row ({cx1 - cx0:.2f} um) outside the PDN straps {keepout}")
+        rows[-1].append((xx, n))
+        x, in_row = xx + w, in_row + n
+    r0 = (core_rows - len(rows)) // 2
+    if r0 < 0:
+        raise ItselError(f"{len(rows)} rows of latches do not fit in {core_rows} core rows")
     out: list[Placement] = []
     idx = 0
-    for r in range(n_rows):
+    for r, row_runs in enumerate(rows):
         row = r0 + r
         y = round(cy0 + row * spec.site_h, 6)
         flip = row % 2 == 1
         o_tap, o_end = ("MX", "R180") if flip else ("R0", "MY")
-        x = x0
         xs = []
-        for k, n in enumerate(runs):
+        for k, (x, n) in enumerate(row_runs):
             out.append(Placement(f"tapcap_r{r}_{k}a", spec.tapcap, round(x, 6), y, o_tap))
-            x += wt
-            for _ in range(n):
-                xs.append(round(x, 6))
-                x += wl
-            out.append(Placement(f"tapcap_r{r}_{k}b", spec.tapcap, round(x, 6), y, o_end))
-            x += wt
-        order = xs if r % 2 == 0 else xs[::-1]
-        for xx in order:
-            if idx >= spec.n_latches:
-                break
+            xs += [round(x + wt + j * wl, 6) for j in range(n)]
+            out.append(Placement(f"tapcap_r{r}_{k}b", spec.tapcap, round(x + wt + n * wl, 6), y, o_end))
+        for xx in (xs if r % 2 == 0 else xs[::-1]):
             out.append(Placement(f"l{idx}", spec.latch, xx, y, "MX" if flip else "R0"))
             idx += 1
     return out
 
 
+def pdn_keepout(spec: BlockSpec, pdn_tcl: Path | None = None, halo: float | None = None) -> tuple:
+    """x-ranges (um) of the platform pdn.tcl's vertical straps (TopMetal1,
+    via-stacked down to the Metal1 rails) widened by ``halo``: no latch goes
+    there (the stack's Metal2/Metal3 pads sit on the rail, where a cell's
+    Metal3 clock track may end)."""
+    pdn_tcl = pdn_tcl or platform_dir() / "pdn.tcl"
+    halo = spec.strap_halo if halo is None else halo
+    text = pdn_tcl.read_text().replace("\\\n", " ")
+    cx0, _cy0, cx1, _cy1 = spec.core_area
+    out = []
+    for line in text.splitlines():
+        if not line.strip().startswith("add_pdn_stripe") or "-followpins" in line:
+            continue
+        m = {k: re.search(rf"-{k}\s+\{{?([^}}\s]+)\}}?", line) for k in ("layer", "width", "pitch", "offset")}
+        if not all(m.values()) or m["layer"].group(1) != "TopMetal1":
+            continue
+        w, pitch, off = (float(m[k].group(1)) for k in ("width", "pitch", "offset"))
+        c = cx0 + off
+        while c - w / 2 < cx1:
+            out.append((round(c - w / 2 - halo, 6), round(c + w / 2 + halo, 6)))
+            c += pitch
+    return tuple(out)
+
+
 def pnr_script(spec: BlockSpec, views: dict, kit: Kit, out: Path, sdc: Path, lefs: list[Path],
-               sizes: dict | None = None, threads: int | None = None) -> str:
+               sizes: dict | None = None, threads: int | None = None, keepout: tuple = ()) -> str:
     """The whole OpenROAD script, explicit line by line (no loops), so that the
     constraints gate can read what OpenROAD was given."""
     plat = platform_dir()
@@ -679,20 +721,27 @@ def pnr_script(spec: BlockSpec, views: dict, kit: Kit, out: Path, sdc: Path, lef
               f"-endcap_master {spec.tapcap}",
               MIRROR_RIGHT_ENDCAPS,
               f"source {plat / 'pdn.tcl'}",
-              "pdngen",
+              "pdngen"]
+        cy0, cy1 = spec.core_area[1], spec.core_area[3]
+        for k0, k1 in keepout:  # no latch under a strap's via stacks
+            L.append(f"odb::dbBlockage_create [ord::get_db_block] [ord::microns_to_dbu {_f(k0)}] "
+                     f"[ord::microns_to_dbu {_f(cy0)}] [ord::microns_to_dbu {_f(k1)}] [ord::microns_to_dbu {_f(cy1)}]")
+        L += [
               f"global_placement -density {_f(spec.place_density)} -skip_io",
               place_pins,
               f"global_placement -density {_f(spec.place_density)}"]
     else:
-        for pl in row_plan(spec, sizes or lef_sizes(lefs)):
+        for pl in row_plan(spec, sizes or lef_sizes(lefs), keepout):
             cell = f" -cell {pl.master}" if pl.master == spec.tapcap else ""
             L.append(f"place_inst -name {pl.inst}{cell} -location {{{_f(pl.x)} {_f(pl.y)}}} "
                      f"-orientation {pl.orient} -status FIRM")
         L += [f"source {plat / 'pdn.tcl'}",
               "pdngen",
               place_pins]
-    L += ["detailed_placement",
-          "check_placement -verbose",
+    L.append("detailed_placement")
+    if spec.place_mode == "global" and spec.fill_cells:
+        L.append(f"filler_placement {{{' '.join(spec.fill_cells)}}}")
+    L += ["check_placement -verbose",
           "puts \"ITSEL placement_ok\"",
           f"set_routing_layers -signal {spec.min_layer}-{spec.max_layer}",
           "global_route",
@@ -772,6 +821,17 @@ def narrow_gaps(def_text: str, sizes: dict, site_w: float, min_sites: int = 2) -
     return bad
 
 
+def under_straps(def_text: str, sizes: dict, master: str, keepout: tuple) -> list[str]:
+    """Instances of ``master`` that reach into a keep-out x-range."""
+    bad = []
+    for inst, m, x, y, _o in def_components(def_text):
+        if m == master:
+            for k0, k1 in keepout:
+                if x < k1 - 1e-6 and x + sizes[m][0] > k0 + 1e-6:
+                    bad.append(f"{inst} at x={x:.2f} reaches under the PDN strap keep-out {k0:.2f}..{k1:.2f}")
+    return bad
+
+
 def run_pnr(spec: BlockSpec, views: dict, kit: Kit, out: Path, sdc: Path, threads: int | None = None) -> PnrResult:
     out = Path(out).resolve()
     out.mkdir(parents=True, exist_ok=True)
@@ -782,7 +842,9 @@ def run_pnr(spec: BlockSpec, views: dict, kit: Kit, out: Path, sdc: Path, thread
         lefs.append(sl)
     lefs += [views[spec.latch]["lef"].resolve(), views[spec.tapcap]["lef"].resolve()]
     script = out / "pnr.tcl"
-    script.write_text(pnr_script(spec, views, kit, out.resolve(), sdc.resolve(), lefs, lef_sizes(lefs), threads))
+    keepout = pdn_keepout(spec)
+    script.write_text(pnr_script(spec, views, kit, out.resolve(), sdc.resolve(), lefs, lef_sizes(lefs), threads,
+                                 keepout))
     log = out / "pnr.log"
     t0 = time.monotonic()
     p = _run([_tool("openroad"), "-no_init", "-no_splash", "-exit", str(script)], out, log, env=kit.env())
@@ -798,8 +860,9 @@ def run_pnr(spec: BlockSpec, views: dict, kit: Kit, out: Path, sdc: Path, thread
     res.spef = {c.name: out / f"{d}_{c.name}.spef" for c in spec.corners}
     rpt = out / "route_drc.rpt"
     res.route_violations = _count_route_drc(rpt)  # None (gate fails) if the router wrote no report
-    res.gaps = narrow_gaps(res.def_file.read_text(), lef_sizes(lefs), spec.site_w) \
-        if spec.forbid_one_site_gaps else []
+    def_text = res.def_file.read_text()
+    res.gaps = narrow_gaps(def_text, lef_sizes(lefs), spec.site_w) if spec.forbid_one_site_gaps else []
+    res.gaps += under_straps(def_text, lef_sizes(lefs), spec.latch, keepout)
     res.placement_ok = "ITSEL placement_ok" in text and not res.gaps
     m = re.search(r"Design area ([0-9.]+) um\^2 ([0-9.]+)% utilization", text)
     if m:

@@ -9,12 +9,14 @@ Definitions (the kit Liberty's: libs.ref/sg13g2_stdcell/lib/*.lib)
   * delay: 50 % of the input pin to 50 % of Q; transition: 20-80 % time of Q
     as is (slew_derate_from_library 1); slew indices are 20-80 % times too.
   * inputs are driven through a real gate: a kit-model inverter whose PMOS and
-    NMOS widths are calibrated (secant on 1/W, fixed round count) so that the
-    20-80 % rise and fall times at the pin hit the table's slew, with the cell
-    itself as load.  Its own input is an ideal ramp of the same 20-80 time.
+    NMOS widths are calibrated (a sweep of five sizes, then at most CAL_ROUNDS
+    Newton steps on log slew vs log W) so that the 20-80 % rise and fall times
+    at the pin are within 2 % (or 0.5 ps) of the table's slew, with the cell
+    itself as load.  The inverter's own input is an ideal ramp of that slew.
   * pin capacitance: the charge through the pin (0 V probe between driver and
-    pin) over an edge divided by VDD, at the middle slew; rise and fall are the
-    averages over the cell states met in the arc bench.
+    pin) over a whole edge divided by VDD, at the middle slew and load; rise
+    and fall are the averages over the edges of the arc bench (with whole-edge
+    charge they come out equal).
   * setup (setup_falling, D against the falling edge of G): smallest
     t50(G) - t50(D) at which Q reaches the new D value and its D->Q delay is no
     more than 10 % over the transparent D->Q delay (G long high);
@@ -27,7 +29,15 @@ Definitions (the kit Liberty's: libs.ref/sg13g2_stdcell/lib/*.lib)
     minus the quiescent (leakage) share, minus C_load * VDD^2 on a rising Q
     (the load's energy, counted by STA as switching power).  Input-pin
     (passive) power: same, Q not switching.
-  * leakage (pW): VDD x quiescent current of the cell supply in each state.
+  * leakage (pW): VDD x quiescent current of the cell supply in each state;
+    cell_leakage_power is the mean of the six states.
+
+Run plan (3 slews x 3 loads, 3x3 constraint grid, 9 bisection steps): 6 driver
+calibrations (<= 7 decks each), 9 arc benches (each gives G->Q and D->Q rise
+and fall, transitions, internal and input-pin energies and pin charges), 1
+leakage bench, 3 transparent D->Q references and 36 bisections of 9 trials:
+about 370 ngspice runs, spread over ``jobs`` workers (threads, one run folder
+each).  About 90-120 s per corner on 4 workers for the extracted cell.
 """
 from __future__ import annotations
 
@@ -53,7 +63,7 @@ SLEWS = (0.0186, 0.0966, 0.3294)  # ns, 20-80 %, a subset of the kit's index
 LOADS = (0.001, 0.0234, 0.108)  # pF, a subset of the kit's index
 CONSTRAINT_LOAD = 0.0048  # pF on Q while measuring setup/hold
 BISECT_STEPS = 9
-CAL_ROUNDS = 4
+CAL_ROUNDS = 6
 TSTEP = 2e-12  # s, maximum time step of the transients that measure edges and energy
 TSTEP_CONS = 4e-12  # s, maximum time step of the setup/hold trials (pass/fail)
 PUSHOUT = 0.10  # setup criterion: D->Q delay at most 10 % over the transparent delay
@@ -309,56 +319,80 @@ def _cal_deck(b: Bench, pin: str, slew: float, sizes: Sequence[tuple[float, floa
     return deck + control(0.3e-9 + 2 * T, vecs), 0.3e-9 + T
 
 
+CAL_TOL = (0.02, 0.0005)  # calibrated slews within 2 % or 0.5 ps of the target (ns)
+
+
+def _cal_measure(b: Bench, w: Wave, t_fall: float) -> list[tuple[float, float]]:
+    out = []
+    for vec in w.v:
+        sr = edge(w.t, w.v[vec], b.vdd, True, 0.0)[1] * 1e9
+        sf = edge(w.t, w.v[vec], b.vdd, False, t_fall - 0.2e-9)[1] * 1e9
+        out.append((sr, sf))
+    return out
+
+
+def _loglog_solve(ws: Sequence[float], ss: Sequence[float], target: float) -> tuple[float, float]:
+    """From a sweep of (width, slew): the width for ``target`` (log-log
+    interpolation, extrapolation from the end segments) and the local slope."""
+    lw, ls = np.log(np.asarray(ws)), np.log(np.asarray(ss))
+    order = np.argsort(lw)
+    lw, ls = lw[order], ls[order]
+    lt = math.log(target)
+    k = 0
+    for k in range(len(lw) - 1):  # the segment that brackets the target (slew falls with width)
+        if (ls[k] - lt) * (ls[k + 1] - lt) <= 0:
+            break
+    else:
+        k = 0 if lt > ls[0] else len(lw) - 2
+    beta = (ls[k + 1] - ls[k]) / (lw[k + 1] - lw[k])
+    beta = min(max(beta, -1.5), -0.1)
+    return float(math.exp(lw[k] + (lt - ls[k]) / beta)), beta
+
+
 def calibrate(b: Bench, pin: str, slew: float, run_dir: Path) -> Driver:
-    """Find (wp, wn) for 20-80 rise/fall = slew at the pin; CAL_ROUNDS rounds."""
-    w0 = 1.0
-    scales = (0.5, 1.0, 2.0, 4.0)
-    sizes = [(w0 * s, 0.6 * w0 * s) for s in scales]
+    """Find the driver inverter's (wp, wn) for a 20-80 % rise/fall of ``slew``
+    at the pin: one sweep of five sizes, then at most CAL_ROUNDS Newton steps
+    on log(slew) vs log(W) (slope from the sweep, then secant), each step at
+    most x2; the best round is kept and must be within CAL_TOL."""
+    scales = (0.5, 1.0, 2.0, 4.0, 8.0)
+    sizes = [(s, 0.6 * s) for s in scales]
     deck, t_fall = _cal_deck(b, pin, slew, sizes)
-    w = _run(b, deck, run_dir / "r0")
-    meas = []
-    for k, vec in enumerate(w.v):
-        _, sr = edge(w.t, w.v[vec], b.vdd, True, 0.0)
-        _, sf = edge(w.t, w.v[vec], b.vdd, False, t_fall - 0.2e-9)
-        meas.append((sizes[k], sr * 1e9, sf * 1e9))
+    sweep = _cal_measure(b, _run(b, deck, run_dir / "r0"), t_fall)
     target = slew
-
-    def fit(idx_w, idx_s):
-        x = np.array([1 / m[0][idx_w] for m in meas])
-        y = np.array([m[idx_s] for m in meas])
-        a, c = np.polyfit(x, y, 1)  # y = a x + c
-        return a, c
-
-    ap, cp = fit(0, 1)
-    an, cn = fit(1, 2)
-    wp = 1 / max((target - cp) / ap, 1 / 60.0)
-    wn = 1 / max((target - cn) / an, 1 / 60.0)
+    wp, bp = _loglog_solve([x[0] for x in sizes], [m[0] for m in sweep], target)
+    wn, bn = _loglog_solve([x[1] for x in sizes], [m[1] for m in sweep], target)
     best = None
-    last: tuple[float, float, float, float] | None = None  # (1/wp, rise, 1/wn, fall)
+    last = None
+
+    def err_of(sr, sf):
+        return max(abs(sr - target), abs(sf - target))
+
     for r in range(1, CAL_ROUNDS + 1):
         wp = min(max(wp, 0.15), 60.0)
         wn = min(max(wn, 0.15), 60.0)
         deck, t_fall = _cal_deck(b, pin, slew, [(wp, wn)])
-        w = _run(b, deck, run_dir / f"r{r}")
-        vec = next(iter(w.v))
-        sr = edge(w.t, w.v[vec], b.vdd, True, 0.0)[1] * 1e9
-        sf = edge(w.t, w.v[vec], b.vdd, False, t_fall - 0.2e-9)[1] * 1e9
-        err = max(abs(sr / target - 1), abs(sf / target - 1))
-        if best is None or err < best[0]:
-            best = (err, Driver(pin, slew, float(wp), float(wn), _cx_for(slew), slew * 1e-9 / 0.6,
-                                float(sr), float(sf)))
-        # secant step on 1/W (slope from the last two rounds, else the fit)
-        if last is not None and abs(1 / wp - last[0]) > 1e-9 and abs(sr - last[1]) > 1e-6:
-            ap = (sr - last[1]) / (1 / wp - last[0])
-        if last is not None and abs(1 / wn - last[2]) > 1e-9 and abs(sf - last[3]) > 1e-6:
-            an = (sf - last[3]) / (1 / wn - last[2])
-        last = (1 / wp, sr, 1 / wn, sf)
-        wp = 1 / max(1 / wp + (target - sr) / ap, 1 / 60.0)
-        wn = 1 / max(1 / wn + (target - sf) / an, 1 / 60.0)
+        sr, sf = _cal_measure(b, _run(b, deck, run_dir / f"r{r}"), t_fall)[0]
+        e = err_of(sr, sf)
+        if best is None or e < best[0]:
+            best = (e, Driver(pin, slew, float(wp), float(wn), _cx_for(slew), slew * 1e-9 / 0.6,
+                              float(sr), float(sf)))
+        if e <= 0.25 * max(CAL_TOL[0] * target, CAL_TOL[1]):
+            break
+        if last is not None:
+            lwp, lsr, lwn, lsf = last
+            if abs(math.log(wp / lwp)) > 1e-3 and abs(math.log(sr / lsr)) > 1e-4:
+                bp = min(max(math.log(sr / lsr) / math.log(wp / lwp), -1.5), -0.1)
+            if abs(math.log(wn / lwn)) > 1e-3 and abs(math.log(sf / lsf)) > 1e-4:
+                bn = min(max(math.log(sf / lsf) / math.log(wn / lwn), -1.5), -0.1)
+        last = (wp, sr, wn, sf)
+        fp = min(max(math.exp((math.log(target) - math.log(sr)) / bp), 0.5), 2.0)
+        fn = min(max(math.exp((math.log(target) - math.log(sf)) / bn), 0.5), 2.0)
+        wp, wn = wp * fp, wn * fn
     assert best is not None
-    if best[0] > 0.05:
-        raise ItselError(f"driver calibration for {pin} at {slew} ns missed by {best[0]:.1%} "
-                         f"(rise {best[1].rise:.4f}, fall {best[1].fall:.4f} ns)")
+    if best[0] > max(CAL_TOL[0] * target, CAL_TOL[1]):
+        raise ItselError(f"driver calibration for {pin} at {slew} ns missed: rise {best[1].rise:.4f}, "
+                         f"fall {best[1].fall:.4f} ns after {CAL_ROUNDS} rounds (tolerance "
+                         f"{CAL_TOL[0]:.0%} or {CAL_TOL[1] * 1e3:g} ps)")
     return best[1]
 
 
@@ -555,10 +589,12 @@ def cons_trial(b: Bench, dd: Driver, gd: Driver, kind: str, d_rise: bool, offset
 def bisect_constraint(b: Bench, dd: Driver, gd: Driver, pt: ConsPoint, load: float, d_ref: float,
                       steps: int, run_dir: Path) -> ConsPoint:
     """Offsets where the check passes are large: find the smallest passing one.
-    ``steps`` trials in [-R, +R]; if a bound never changed, the window grows
+    ``steps`` trials in the window; if a bound never changed, the window grows
     (twice at most) and the search runs again (each run counted)."""
     R = cons_window(b, pt.d_slew, pt.g_slew)
-    lo, hi = -R, R
+    # setup is expected positive, hold negative (D is buffered before the pass
+    # gates): start in [-R/4, R] resp. [-R, R/4]; the window grows if wrong
+    lo, hi = (-0.25 * R, R) if pt.kind == "setup" else (-R, 0.25 * R)
     n = 0
     for grow in range(3):
         lo_m = hi_m = None

@@ -246,6 +246,93 @@ def _apply_transistor_hash() -> Callable[[], None]:
     return undo
 
 
+# --------------------------------------------------------------------------
+# 5. HierarchicalPlacer's sub-cell search is factorial and pure Python: it
+#    evaluates every (PMOS order, NMOS order) pair, e.g. 8! x 5! = 4.8 million
+#    pairs (50 s) for the 20-transistor dice_lat_x1.  Fix (same result): the
+#    product() it iterates is replaced, for that one call, by the list of the
+#    pairs of minimal cost, found with numpy over the same cost
+#    (wiring length, then input-net ordering; all positions are halves, so the
+#    sums are exact and ties are kept in the original order).
+# --------------------------------------------------------------------------
+def _is_subcell_row_list(x) -> bool:
+    if not isinstance(x, list) or not x or not isinstance(x[0], tuple) or not x[0]:
+        return False
+    sc = x[0][0]
+    return all(hasattr(sc, a) for a in ("nets", "width", "row", "id"))
+
+
+def _best_subcell_pairs(p_perms: list, n_perms: list) -> list:
+    import numpy as np
+    from lccommon import net_util
+
+    subcells = list(p_perms[0]) + list(n_perms[0])
+    transistors = [t for sc in subcells if sc.id for t in sc.id[0] if t is not None]
+    input_nets = net_util.get_cell_inputs(transistors)
+    nets = sorted({n for sc in subcells for n in sc.nets})
+    idx = {n: i for i, n in enumerate(nets)}
+    inf = float("inf")
+
+    def row_arrays(perms):
+        m = len(perms)
+        lo = np.full((m, len(nets)), inf)
+        hi = np.full((m, len(nets)), -inf)
+        in_sum = np.zeros(m)
+        in_cnt = np.zeros(m)
+        all_lo = np.full(m, inf)
+        for k, perm in enumerate(perms):
+            off = 0
+            for sc in perm:
+                x = off + sc.width / 2
+                for net in sc.nets:
+                    j = idx[net]
+                    if x < lo[k, j]:
+                        lo[k, j] = x
+                    if x > hi[k, j]:
+                        hi[k, j] = x
+                    if net in input_nets:
+                        in_sum[k] += x
+                        in_cnt[k] += 1
+                    if x < all_lo[k]:
+                        all_lo[k] = x
+                off += sc.width
+        return lo, hi, in_sum, in_cnt, all_lo
+
+    plo, phi, psum, pcnt, pall = row_arrays(p_perms)
+    nlo, nhi, nsum, ncnt, nall = row_arrays(n_perms)
+    c1 = np.empty((len(p_perms), len(n_perms)))
+    c2 = np.empty((len(p_perms), len(n_perms)))
+    for j in range(len(n_perms)):
+        lo = np.minimum(plo, nlo[j])
+        hi = np.maximum(phi, nhi[j])
+        span = np.where(np.isfinite(lo), hi - lo, 0.0)
+        c1[:, j] = span.sum(axis=1)
+        c2[:, j] = (psum + nsum[j]) - (pcnt + ncnt[j]) * np.minimum(pall, nall[j])
+    m1 = c1.min()
+    m2 = c2[c1 == m1].min()
+    best = np.argwhere((c1 == m1) & (c2 == m2))  # row-major = product order (p outer)
+    return [(p_perms[i], n_perms[j]) for i, j in best]
+
+
+def _apply_fast_subcell_search() -> Callable[[], None]:
+    import itertools
+
+    from lclayout.place import euler_placer
+
+    orig = euler_placer.product
+
+    def product(*args, **kw):
+        if not kw and len(args) == 2 and _is_subcell_row_list(args[0]) and _is_subcell_row_list(args[1]):
+            return iter(_best_subcell_pairs(args[0], args[1]))
+        return itertools.product(*args, **kw)
+
+    euler_placer.product = product
+
+    def undo():
+        euler_placer.product = orig
+    return undo
+
+
 PATCHES: dict[str, Patch] = {
     "region_iadd_shape": Patch(
         "region_iadd_shape",
@@ -264,6 +351,10 @@ PATCHES: dict[str, Patch] = {
         "hash(None) is an address in Python 3.11: Transistor.__hash__ and the Euler placer's "
         "set() of tours make placements differ from run to run",
         _apply_transistor_hash),
+    "fast_subcell_search": Patch(
+        "fast_subcell_search",
+        "HierarchicalPlacer evaluates every sub-cell order pair in Python (50 s for 20 transistors)",
+        _apply_fast_subcell_search),
 }
 
 DEFAULT_PATCHES: tuple[str, ...] = tuple(PATCHES)

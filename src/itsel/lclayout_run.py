@@ -22,13 +22,14 @@ from pathlib import Path
 from .cdl import load_cell_cdl
 from .errors import ItselError
 
-# dice_lat_x1 (18 transistors), December 2026, this machine: placement 2 s;
-# a full route 110-380 s (44-196 PathFinder iterations, 1.5-2 s each, depending
-# on the placement; 380 s / 196 iterations for the placement the patched,
-# repeatable run chooses), and the routed GDS still fails the kit DRC and LVS
-# (no ties, pSD = Activ, M1.b/Gat.b, min area).  That is over the ~3 min budget:
-# the default run is placement-only.  Ask for routing with placement_only=False;
-# it is bounded by max_router_iterations (a count, never seconds).
+# dice_lat_x1, December 2026, this machine, all patches: placement 2.2 s (20
+# transistors; 54 s without fast_subcell_search).  A full route: 155 s, 57
+# PathFinder iterations (20 transistors); 380 s, 196 iterations for the earlier
+# 18-transistor version; 1.5-2.5 s per iteration.  The routed GDS fails the kit
+# DRC (110: pSD = Activ, no ties, M1.b/Gat.b, min area) and the kit LVS (no
+# ties: floating bulks).  Routing costs minutes and gives nothing the gates
+# accept, so the default run is placement-only.  Ask for routing with
+# placement_only=False; it is bounded by max_router_iterations (a count).
 DEFAULT_PLACEMENT_ONLY = True
 DEFAULT_MAX_ROUTER_ITERATIONS = 200
 DEFAULT_SEED = 1

@@ -31,7 +31,7 @@ TOL_DELAY = (0.05, 0.003)  # ns
 TOL_CONSTRAINT = (0.10, 0.010)  # ns
 TOL_CAP = (0.10, 0.0002)  # pF
 TOL_LEAK = (0.10, 1.0)  # pW
-TOL_POWER = (0.15, 0.0005)  # pJ
+TOL_POWER = (0.10, 0.0005)  # pJ
 RESIM_TOL = (0.05, 0.002)  # 5 % or 2 ps
 REGEN_TOL = (0.01, 0.0005)  # 1 % or 0.5 ps (time); 1 % for other figures
 

@@ -47,10 +47,11 @@ def load_tech(path: Path | str) -> Tech:
         ns = runpy.run_path(str(path))
     except SyntaxError as e:
         raise ItselError(f"{path}: not a Python tech file (line {e.lineno}: {e.msg})") from e
-    except KeyError as e:  # e.g. the derived section asks for a rule RULES lacks
-        raise ItselError(f"{path}: tech file is missing a value: {e.args[0] if e.args else e}") from e
-    except NameError as e:
-        raise ItselError(f"{path}: tech file is missing a value: {e}") from e
+    except KeyError as e:  # the derived section asks for a rule RULES lacks
+        what = e.args[0] if e.args else e
+        raise ItselError(f"{path}: tech file is missing value(s): {what}") from e
+    except NameError as e:  # a derived value uses a constant the file lacks
+        raise ItselError(f"{path}: tech file is missing value(s): {getattr(e, 'name', None) or e}") from e
     except Exception as e:  # a broken file is bad input, not a crash
         raise ItselError(f"{path}: cannot be read as a tech file: {type(e).__name__}: {e}") from e
     missing = [k for k in REQUIRED if k not in ns]

@@ -22,7 +22,6 @@ import math
 import re
 from dataclasses import dataclass, field, replace
 from pathlib import Path
-from typing import Iterable
 
 from ..errors import ItselError
 
@@ -446,7 +445,6 @@ def parse_liberty_groups(text: str) -> Group:
         raise ItselError("Liberty: missing '}'")
 
     root = Group("root", [])
-    parse_group_body_top = parse_group_body
     # top level: one library group
     while k < len(toks):
         name = toks[k]
@@ -463,7 +461,7 @@ def parse_liberty_groups(text: str) -> Group:
             k += 1
         k += 2  # ')' '{'
         lib = Group("library", args)
-        parse_group_body_top(lib)
+        parse_group_body(lib)
         root.groups.append(lib)
     if not root.groups:
         raise ItselError("Liberty: no library group")

@@ -1,7 +1,7 @@
 """PLACEHOLDER views of dice_lat_x1 and tapcap_x1 for the block flow.
 
 Not the real cells: a 4.80 um wide 'latch' made of two inverters (D->Q and
-G->GN) on the 5.04 um slice, with its own NWell/substrate taps, and a 1.44 um
+G->GN) on the 5.04 um slice, with its own NWell/substrate taps, and a 0.48 um
 tap cell.  They have the slice's pin placement (VDD/VSS Metal1 rails on the
 edges, D and Q on Metal2 at the left/right edges, G on a vertical Metal3
 track), so the block flow (place, route, merge, DRC, LVS, STA) runs end to
@@ -136,12 +136,19 @@ def latch_model() -> CellModel:
 
 
 def tapcap_model() -> CellModel:
-    w = 1.44
-    s: list = []
-    _taps(w, s, 0.24)
+    """One column: full-width tap strips with one contact each on the
+    half-site grid; NWell and pSD reach 0.24 / 0.03 past both edges (NW.e,
+    pSD.c1 at a row end), so it also fills one-site gaps."""
+    w = 0.48
+    s: list = [
+        Shape("Metal1", (0, -0.22, w, 0.22)), Shape("Metal1", (0, H - 0.22, w, H + 0.22)),
+        Shape("Activ", (0, -0.15, w, 0.15)), Shape("pSD", (-0.03, -0.18, w + 0.03, 0.18)),
+        Shape("Activ", (0, H - 0.15, w, H + 0.15)), Shape("NWell", (-0.24, 2.60, w + 0.24, H + 0.39)),
+        Shape("Cont", (0.16, -0.08, 0.32, 0.08)), Shape("Cont", (0.16, H - 0.08, 0.32, H + 0.08)),
+    ]
     pins = {"VDD": ("Metal1", (0, H - 0.22, w, H + 0.22), "POWER", "INOUT"),
             "VSS": ("Metal1", (0, -0.22, w, 0.22), "GROUND", "INOUT")}
-    labels = {"VDD": ("Metal1.text", 0.72, H), "VSS": ("Metal1.text", 0.72, 0.0)}
+    labels = {"VDD": ("Metal1.text", 0.24, H), "VSS": ("Metal1.text", 0.24, 0.0)}
     cdl = ("* PLACEHOLDER tapcap_x1\n.SUBCKT tapcap_x1 VDD VSS\n*.PININFO VDD:B VSS:B\n"
            ".ENDS tapcap_x1\n")
     return CellModel("tapcap_x1", w, s, pins, labels, [], cdl)
