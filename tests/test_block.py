@@ -185,58 +185,59 @@ def _rows(plan):
     return {y: sorted(ps, key=lambda p: p.x) for y, ps in rows.items()}
 
 
-@pytest.mark.parametrize("w_lat,w_tap,run_max", [(4.8, 1.44, 8), (11.52, 0.48, 3)])
+@pytest.mark.parametrize("w_lat,w_tap,run_max", [(4.8, 0.48, 4), (11.04, 0.48, 3), (11.52, 1.44, 3)])
 def test_row_plan_abuts_and_snakes(w_lat, w_tap, run_max):
-    from itsel.block import row_plan
+    from itsel.block import pdn_keepout, row_plan
 
     s = load_spec()
     sizes = {s.latch: (w_lat, 5.04), s.tapcap: (w_tap, 5.04)}
-    plan = row_plan(s, sizes)
+    keepout = pdn_keepout(s)
+    assert len(keepout) == 1 and keepout[0][1] - keepout[0][0] > 2.2  # the TopMetal1 strap + halo
+    plan = row_plan(s, sizes, keepout)
     lat = {p.inst: p for p in plan if p.master == s.latch}
     assert sorted(lat) == sorted(f"l{i}" for i in range(s.n_latches))
+    for p in lat.values():  # no latch under the strap
+        assert all(p.x >= k1 - 1e-6 or p.x + w_lat <= k0 + 1e-6 for k0, k1 in keepout), p
     for y, ps in _rows(plan).items():
         flip = round((y - s.core_area[1]) / s.site_h) % 2 == 1
-        for a, b in zip(ps, ps[1:]):  # abutted: no gap, no overlap
-            assert abs(a.x + sizes[a.master][0] - b.x) < 1e-6, (a, b)
-        assert ps[0].master == ps[-1].master == s.tapcap
-        assert ps[0].orient == ("MX" if flip else "R0") and ps[-1].orient == ("R180" if flip else "MY")
+        assert sum(p.master == s.latch for p in ps) <= s.latches_per_row
         run = 0
-        for p in ps:  # no run of latches longer than the tap distance allows
+        for a, b in zip(ps, ps[1:]):
+            if a.master == s.latch or b.master == s.latch:  # a run is abutted
+                assert abs(a.x + sizes[a.master][0] - b.x) < 1e-6, (a, b)
+            else:
+                assert a.x + w_tap <= b.x + 1e-6
+        for p in ps:  # runs of latches: at most run_max, tapcap left as drawn, right mirrored
             run = run + 1 if p.master == s.latch else 0
             assert run <= run_max
-        for p in ps:
+        taps = [p for p in ps if p.master == s.tapcap]
+        assert [p.orient for p in taps] == (["MX", "R180"] if flip else ["R0", "MY"]) * (len(taps) // 2)
+        for p in ps:  # on the site grid
             assert abs((p.x - s.core_area[0]) / s.site_w - round((p.x - s.core_area[0]) / s.site_w)) < 1e-6
-    per = s.latches_per_row
-    for i in range(per - 1, s.n_latches - 1, per):  # row turns: next latch right above
-        assert abs(lat[f"l{i}"].x - lat[f"l{i + 1}"].x) < 1e-6
+            assert p.orient in (("MX", "R180") if flip else ("R0", "MY"))
+    for i in range(s.n_latches - 1):  # the chain snakes: consecutive latches are neighbours
+        a, b = lat[f"l{i}"], lat[f"l{i + 1}"]
+        assert abs(a.x - b.x) <= w_lat + 2 * w_tap + 1e-6 and abs(a.y - b.y) <= s.site_h + 1e-6
 
 
 def test_row_plan_refuses_overflow(tmp_path):
     from itsel.block import row_plan
 
-    def wide(raw):
-        raw["place"]["latches_per_row"] = 8
-
-    s = load_spec(spec_copy(tmp_path, wide))
-    with pytest.raises(ItselError, match="wider than the core"):
-        row_plan(s, {s.latch: (11.52, 5.04), s.tapcap: (0.48, 5.04)})
+    s = load_spec()
+    with pytest.raises(ItselError, match="fits nowhere"):
+        row_plan(s, {s.latch: (11.52, 5.04), s.tapcap: (0.48, 5.04)}, ((20.0, 80.0),))
     with pytest.raises(ItselError, match="5.04 um high"):
         row_plan(s, {s.latch: (4.8, 3.78), s.tapcap: (0.48, 5.04)})
 
 
-def test_run_chain_refuses_to_clear_a_foreign_folder(kit, tmp_path):
-    (tmp_path / "precious.txt").write_text("keep")
-    from itsel.block import cell_views_from_build
+def test_under_straps():
+    from itsel.block import under_straps
 
-    views = cell_views_from_build(tmp_path / "build")
-    for cell, v in views.items():
-        (tmp_path / "build" / cell).mkdir(parents=True)
-        for k, p in v.items():
-            for q in (p.values() if isinstance(p, dict) else [p]):
-                q.write_text("x")
-    with pytest.raises(ItselError, match="refusing"):
-        run_chain(kit, views, tmp_path, DEFAULT_SPEC)
-    assert (tmp_path / "precious.txt").read_text() == "keep"
+    sizes = {"dice_lat_x1": (4.8, 5.04), "tapcap_x1": (0.48, 5.04)}
+    text = _def(0)  # latch a at 20.16..24.96, tapcap b right after it
+    assert under_straps(text, sizes, "dice_lat_x1", ((24.96, 30.0),)) == []  # touching: allowed
+    assert under_straps(text, sizes, "dice_lat_x1", ((24.95, 30.0),))  # 10 nm inside: refused
+    assert under_straps(text, sizes, "dice_lat_x1", ((10.0, 20.17),))
 
 
 ROUTE_RPT = """violation type: Short

@@ -166,7 +166,11 @@ def _pipeline(run: _Run, cell: CellSpec, tech: Tech, kit: Kit, jobs: int) -> Non
                 "cell": (lay.gds, lay.top)}
     if cell.name != TAPCAP:
         drc_runs.pop("cell")  # a tapless cell is checked between tap cells
-    drc = {k: run_drc(kit, g, t, out / "drc" / k) for k, (g, t) in drc_runs.items()}
+    from concurrent.futures import ThreadPoolExecutor
+
+    with ThreadPoolExecutor(max_workers=max(1, min(jobs, len(drc_runs)))) as ex:
+        futs = {k: ex.submit(run_drc, kit, g, t, out / "drc" / k) for k, (g, t) in drc_runs.items()}
+        drc = {k: f.result() for k, f in futs.items()}
     counts = {k: r.counts for k, r in drc.items()}
     run.gate("kit_drc", all(r.clean for r in drc.values()),
              "clean: " + ", ".join(drc) if all(r.clean for r in drc.values()) else f"violations {counts}",

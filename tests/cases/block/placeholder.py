@@ -142,7 +142,7 @@ def tapcap_model() -> CellModel:
     w = 0.48
     s: list = [
         Shape("Metal1", (0, -0.22, w, 0.22)), Shape("Metal1", (0, H - 0.22, w, H + 0.22)),
-        Shape("Activ", (0, -0.15, w, 0.15)), Shape("pSD", (-0.03, -0.18, w + 0.03, 0.18)),
+        Shape("Activ", (0, -0.15, w, 0.15)), Shape("pSD", (-0.03, -0.30, w + 0.03, 0.30)),
         Shape("Activ", (0, H - 0.15, w, H + 0.15)), Shape("NWell", (-0.24, 2.60, w + 0.24, H + 0.39)),
         Shape("Cont", (0.16, -0.08, 0.32, 0.08)), Shape("Cont", (0.16, H - 0.08, 0.32, H + 0.08)),
     ]

@@ -45,18 +45,30 @@ platform `pdn.tcl` + `pdngen`; `place_pins` (Metal3 / Metal2);
 map (pins on x/2, names on x/25) and our cells' GDS under the instances.
 
 `place.mode`:
-* `global` (default): `tapcell -distance 20 -tapcell_master tapcap_x1
-  -endcap_master tapcap_x1`, the right end-caps turned to MY / R180 on the
-  spot (tapcap_x1 closes the ring of the cell on its right; tapcell mirrors
-  it only if its LEF has SYMMETRY Y), `global_placement` (skip_io),
-  `place_pins`, `global_placement`, `detailed_placement`.
-* `rows`: abutted rows `[tapcap][latch x n][tapcap mirrored]`, n <=
-  2 x tap distance / latch width, `latches_per_row` per row, snaking so the
-  chain's row turns are one row apart; placed with `place_inst` (FIRM).
+* `rows` (default): the chain in abutted runs `[tapcap][latch x n][tapcap mirrored]`
+  (the tapcap closes the ring of the cell on its right, so the run's right
+  end-cap is mirrored about Y), n <= min(latches_per_row, 2 x tap distance /
+  latch width), runs balanced, packed into rows left to right outside the
+  PDN strap keep-out, at most `latches_per_row` latches a row; the chain
+  snakes (even rows left to right, odd rows right to left); placed with
+  `place_inst ... -status FIRM`.
+* `global`: `tapcell -distance 20 -tapcell_master tapcap_x1 -endcap_master
+  tapcap_x1`, right end-caps turned to MY / R180 on the spot (tapcell mirrors
+  them only if the LEF has SYMMETRY Y), placement blockages on the strap
+  keep-out, `global_placement -skip_io`, `place_pins`, `global_placement`,
+  `detailed_placement`, `filler_placement {place.fill_cells}` (tapcap_x1:
+  every gap of every row filled -- without it detailed_placement left a
+  one-site gap next to an end-cap, NW/pSD/Activ spacing errors;
+  `-disallow_one_site_gaps` is deprecated and ignored in OpenROAD 26Q2).
 
-After placement the DEF is checked for one-site gaps / overlaps between
-cells (`place.forbid_one_site_gaps`): a 0.48 um gap would put two NWells
-0.48 apart (NW.b 0.62).
+Strap keep-out (`place.strap_halo`): the platform pdn.tcl's TopMetal1 straps
+(x = core left + 13.6 + k x 75.6, 2.2 wide) get Metal1->TopMetal1 via stacks
+on every rail they cross; their Metal3 pad ends 0.1 um from the cell edge,
+where dice_lat_x1's Metal3 G track may end (0.105 um from the edge): M3.b.
+No latch is placed within `strap_halo` (0.48 um) of a strap.
+
+After placement the DEF is checked: no one-site gap or overlap between cells
+(`place.forbid_one_site_gaps`), no latch under a strap.
 
 ## Gates (`ChainResult.gates`)
 
@@ -80,6 +92,11 @@ platform, model index, res/cc/gndc factors), `corners` (OpenSTA corner ->
 Liberty corner + RC setting), `floorplan` (die/core; the core must be whole
 sites and start on the track grid), `tracks`, `tapcell.distance`, `pins`,
 `place`, `route` (layers, `or_seed`, threads).
+
+`max_transition` 0.3 ns and `max_capacitance` 0.1 pF stay inside the
+largest index of the latch's characterised tables (0.3294 ns, 0.108 pF), so
+no timing is read off an extrapolation; a clock net of four dice_lat_x1 G
+pins is about 0.05 pF (11.2 fF per pin + wire).
 
 The core is 57.60 x 55.44 um because the platform's pdn.tcl needs more than
 13.6 um + 40 um in both directions for its TopMetal1/TopMetal2 straps
