@@ -64,8 +64,16 @@ def _check_timing_edges(res, tmp: Path):
         r = _sta_with(res, tmp, f"hold{'_fail' if not ok else '_pass'}", unc_hold)
         assert r.ok is ok, (d, r.summary())
         assert abs(min(r.hold.values()) + d) < 0.0006, r.hold
-    cap = max(v[2] for v in sta.cap.values())
-    slew = max(v[2] for v in sta.slew.values())
+    # the largest net capacitance / slew: with a 1e-6 limit everything
+    # violates and the worst row is the largest value (Liberty pin limits
+    # can make another pin the worst under the spec's limit)
+    def tiny(raw):
+        raw["max_capacitance"] = 1e-6
+        raw["max_transition"] = 1e-6
+
+    probe = _sta_with(res, tmp, "probe", tiny)
+    cap = max(v[2] for v in probe.cap.values())
+    slew = max(v[2] for v in probe.slew.values())
     for d, ok in ((-1e-5, False), (+1e-5, True)):
         def lim_cap(raw, d=d):
             raw["max_capacitance"] = round(cap + d, 6)

@@ -29,6 +29,8 @@ LIB_CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C")
 TAPCAP = "tapcap_x1"
 LATCH = "dice_lat_x1"
 UPSET = {"charge_fc": 50.0, "tau_r_ps": 5.0, "tau_f_ps": 50.0}
+QCRIT_TOP_FC = 200.0  # top of the Qcrit bisection
+QCRIT_STEPS = 8  # bisection steps (resolution 200/2**8 = 0.8 fC)
 
 
 @dataclass
@@ -211,13 +213,35 @@ def _pipeline(run: _Run, cell: CellSpec, tech: Tech, kit: Kit, jobs: int) -> Non
         run.gate(f"function_{corner}", fr.ok,
                  f"{len(fr.checks)} check points match the Verilog model" if fr.ok else f"mismatches {fr.mismatches}")
     for corner in LIB_CORNERS:
-        ur = check_upsets(kit, pex.netlist, cell, corner, out / "sim" / corner / "upset", **UPSET)
+        ur = check_upsets(kit, pex.netlist, cell, corner, out / "sim" / corner / "upset", workers=jobs, **UPSET)
         flipped = [r for r in ur.rows if r.flipped]
         run.gate(f"upset_{corner}", ur.ok,
                  f"{len(ur.rows)} node/value pulses of {UPSET['charge_fc']} fC "
                  f"({UPSET['tau_r_ps']}/{UPSET['tau_f_ps']} ps): "
                  + ("none flipped" if ur.ok else f"flipped {[(r.node, r.stored) for r in flipped]}"),
                  **UPSET)
+
+    # -- Qcrit figure: 50 fC is the gate; bisect where the top charge flips --------
+    from .sim.upset import qcrit_search
+
+    qcrit = {}
+    for corner in LIB_CORNERS:
+        top = check_upsets(kit, pex.netlist, cell, corner, out / "sim" / corner / "upset_top",
+                           charge_fc=QCRIT_TOP_FC, tau_r_ps=UPSET["tau_r_ps"], tau_f_ps=UPSET["tau_f_ps"],
+                           workers=jobs)
+        flipped = [r for r in top.rows if r.flipped]
+        if not flipped:
+            qcrit[corner] = f"> {QCRIT_TOP_FC:.0f} (no node flips at {QCRIT_TOP_FC:.0f} fC)"
+            continue
+        qs = [qcrit_search(kit, pex.netlist, cell, corner, r.node, r.stored,
+                           out / "sim" / corner / f"qcrit_{r.node}_{r.stored}", steps=QCRIT_STEPS,
+                           hi_fc=QCRIT_TOP_FC, tau_r_ps=UPSET["tau_r_ps"], tau_f_ps=UPSET["tau_f_ps"]).qcrit_fc
+              for r in flipped]
+        qcrit[corner] = round(min(qs), 2)
+    run.res.figures["qcrit_fc"] = qcrit
+    run.res.figures["tau_r_ps"] = UPSET["tau_r_ps"]
+    run.res.figures["tau_f_ps"] = UPSET["tau_f_ps"]
+    run.save()
 
     # -- characterization -> Liberty, then the views -----------------------------
     from .char import characterize, make_library
@@ -241,12 +265,17 @@ def _try_lclayout(cell: CellSpec, tech: Tech, out_dir: Path) -> dict:
     except ItselError as e:
         return {"ran": True, "ok": False, "failure": str(e)}
     return {"ran": True, "ok": bool(r.ok), "failure": r.failure, "runtime_s": round(r.runtime_s, 1),
-            "patches": list(r.patches), "placement": r.placement,
+            "patches": list(r.patches),
+            "placement": ({"columns": r.placement.columns, "rows": r.placement.rows,
+                           "gate_pitch_um": r.placement.pitch, "cell_width_um": r.placement.cell_width}
+                          if r.placement else None),
             "gds": str(r.gds) if r.gds else None,
             "used": False,
-            "why_not_used": "lclayout draws no ptap rings and leaves too little room between diffusion "
-                            "groups for them; ITSEL's klayout.db generator draws the cell from an "
-                            "explicit placement on the 0.48 column grid"}
+            "why_not_used": "lclayout's placement puts NMOS of X0/X2 and X1/X3 in shared diffusion, "
+                            "draws no ptap rings and leaves no room for them between diffusion groups "
+                            "(its routed DICE also failed kit DRC and LVS: implants, ties, M1.b); ITSEL's "
+                            "klayout.db generator draws the cell from the explicit placement in "
+                            "cells/<cell>/layout.py on the 0.48 column grid"}
 
 
 def _write_physical_views(run: _Run, cell: CellSpec, tech: Tech, kit: Kit, lay) -> None:

@@ -279,7 +279,7 @@ def _run(b: Bench, deck: str, run_dir: Path, name: str = "deck") -> Wave:
     for k, f in enumerate(RETRY_TMAX):
         tmax = float(m.group(3)) * f
         d = deck if f == 1.0 else deck.replace(m.group(0), f".tran {m.group(1)} {m.group(2)} 0 {tmax:.4g}")
-        r = run_deck(b.kit, d, run_dir, name)
+        r = run_deck(b.kit, d, run_dir, name, allow_abort=True)
         if "aborted" not in r.stdout.lower() and (run_dir / "wave.txt").is_file():
             w = read_wave(run_dir / "wave.txt")
             if w.t[-1] >= t_stop * (1 - 1e-6):

@@ -45,9 +45,11 @@ _MEAS = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)
 _MEAS_FAIL = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*failed", re.M | re.I)
 
 
-def run_deck(kit: Kit, deck: str, run_dir: Path, name: str = "deck") -> SimResult:
+def run_deck(kit: Kit, deck: str, run_dir: Path, name: str = "deck", allow_abort: bool = False) -> SimResult:
     """Write ``deck`` to run_dir/name.sp and run it.  The deck must contain its
-    own .control block with ``set num_threads=1`` (checked)."""
+    own .control block with ``set num_threads=1`` (checked).  An aborted run
+    ('timestep too small': 'run simulation(s) aborted') is a failure unless the
+    caller handles it itself (``allow_abort``, with a count-bounded rerun)."""
     if "num_threads=1" not in deck.replace(" ", ""):
         raise ItselError("ngspice deck without 'set num_threads=1'")
     run_dir = Path(run_dir)
@@ -62,6 +64,9 @@ def run_deck(kit: Kit, deck: str, run_dir: Path, name: str = "deck") -> SimResul
     if p.returncode != 0 or "simulation interrupted" in out.lower() or "no simulations run" in out.lower():
         tail = "\n".join(out.strip().splitlines()[-15:])
         raise ItselError(f"ngspice failed on {sp} (exit {p.returncode}):\n{tail}")
+    if "aborted" in out.lower() and not allow_abort:
+        tail = "\n".join(out.strip().splitlines()[-15:])
+        raise ItselError(f"ngspice aborted the run of {sp}:\n{tail}")
     meas = {m.group(1).lower(): float(m.group(2)) for m in _MEAS.finditer(out)}
     failed = [m.group(1).lower() for m in _MEAS_FAIL.finditer(out)]
     return SimResult(deck=sp, measures=meas, failed=failed, stdout=out)

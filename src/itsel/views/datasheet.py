@@ -298,6 +298,8 @@ def datasheet_model(cell: CellSpec, figures: dict, kit: Kit,
         ut = Table(["Quantity", f"{cell.name} typ", f"{cell.name} slow", f"{KIT_CELL} typ",
                     f"{KIT_CELL} slow", "Unit"])
         def qcrit(c):
+            if isinstance(u["qcrit"].get(c), str):  # a bound, e.g. "> 200 (no upset up to the bisection's top)"
+                return u["qcrit"][c]
             if u["qcrit"].get(c) is not None:
                 return _fmt(u["qcrit"][c], 2)
             g = u["gates"].get(c)

@@ -18,9 +18,11 @@ Everything else is generated into the run folder by `src/itsel/block.py`:
 
 ## Run
 
-    python -m itsel.block --build build --out build/block   # exit 1 if a gate fails
+    itsel chain --build build --jobs 4          # = itsel.block.main_chain(build_root, jobs)
+    python -m itsel.block --build build --out build/block [--spec block/spec.json]
 
-or from Python (what `itsel chain` calls):
+Both print the gates and exit 1 if one fails; `BUILD/block/summary.json`
+holds every figure.  From Python:
 
     from itsel.block import run_chain, cell_views_from_build, DEFAULT_SPEC
     res = run_chain(kit, cell_views_from_build("build"), Path("build/block"), DEFAULT_SPEC)
@@ -41,7 +43,9 @@ platform `pdn.tcl` + `pdngen`; `place_pins` (Metal3 / Metal2);
 `detailed_route -or_seed 42`; `write_def`, `write_verilog -remove_cells tapcap_x1`,
 `write_cdl -include_fillers -masters <cell CDLs>`; per corner
 `define_process_corner`, `extract_parasitics` (platform `rcx_patterns.rules`),
-`adjust_rc`, `write_spef`.  Then KLayout streams the DEF with the kit's layer
+`adjust_rc`, `write_spef`.  The LVS schematic is the `write_cdl` netlist
+followed by our cells' CDL subcircuits (`write_cdl -masters` only reads them
+for pin order).  Then KLayout streams the DEF with the kit's layer
 map (pins on x/2, names on x/25) and our cells' GDS under the instances.
 
 `place.mode`:
