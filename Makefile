@@ -30,11 +30,11 @@ $(BUILD)/%/.ok: $(SOURCES) | venv tools
 
 cells: $(BUILD)/tapcap_x1/.ok $(BUILD)/dice_lat_x1/.ok
 
-$(BUILD)/chain/.ok: $(BUILD)/tapcap_x1/.ok $(BUILD)/dice_lat_x1/.ok
+$(BUILD)/block/.ok: $(BUILD)/tapcap_x1/.ok $(BUILD)/dice_lat_x1/.ok
 	$(ITSEL) chain --jobs $(JOBS)
 	touch $@
 
-block: $(BUILD)/chain/.ok
+block: $(BUILD)/block/.ok
 
 test: all
 	$(VENV)/bin/pytest -n $(JOBS) -p no:cacheprovider tests
