@@ -42,9 +42,9 @@ def test_stimulus_covers_transparent_and_hold_phases():
         assert {v for t, v in d_edges if g_level(t) == lvl} == {0, 1}
     # both stored values are held (checks in hold with Q=0 and Q=1)
     assert {q for t, q in st.checks if g_level(t) == 0} == {0, 1}
-    # D edges near (<= 0.5 ns) but not at each G fall, on both sides
+    # D edges near (<= 1 ns: beyond setup and hold at slow) but not at each G fall, on both sides
     for tf in g_falls:
-        near = [t - tf for t, _ in d_edges if abs(t - tf) <= 0.5]
+        near = [t - tf for t, _ in d_edges if abs(t - tf) <= 1.0]
         assert any(x < 0 for x in near) and any(x > 0 for x in near) and 0 not in near
     # every sample is >= 0.6 ns clear of any event that may move Q (a G edge,
     # or a D edge while G is high); D edges in hold may come closer

@@ -194,8 +194,14 @@ def _pipeline(run: _Run, cell: CellSpec, tech: Tech, kit: Kit, jobs: int) -> Non
         _write_physical_views(run, cell, tech, kit, lay)
         return
 
+    # -- second opinion: Magic extraction + netgen ------------------------------
+    from .pex import lvs_netlist, netgen_lvs, run_pex
+
+    ng_ok, ng_summary = netgen_lvs(kit, lvs_netlist(kit, lay.gds, cell.name, out / "netgen"),
+                                   out / f"{cell.name}.cdl", cell.name, out / "netgen")
+    run.gate("netgen_lvs", ng_ok, ng_summary[:300])
+
     # -- extraction with parasitics --------------------------------------------
-    from .pex import run_pex
     from .sim.netlist import require_parasitics
 
     pex = run_pex(kit, lay.gds, cell.name, out / "pex")

@@ -41,6 +41,7 @@ DICE_POLARITY = {"X0": 1, "X1": 0, "X2": 1, "X3": 0}
 T_HOLD_NS = 0.5     # G falls (through the driver) at 0.5 ns
 T_PULSE_NS = 1.0    # pulse starts 0.5 ns into hold
 SETTLE_NS = 1.5     # check Q and the nodes max(1.5 ns, 30 tau_f) after the pulse start
+TMAX_PS = 2.0       # largest time step: the solver then injects the stated charge (>= it, to 0.1 %)
 STEP_PS = 5.0       # dlhq_1 qint: same 0.04 fC bracket as with 2 ps (10 ps moved it 0.08 fC)
 
 
@@ -60,11 +61,13 @@ class UpsetRow:
     v_max: float
     q_after: str         # logic value of Q at the check time
     nodes_after: dict[str, str] = field(default_factory=dict)
+    injected_fc: float = 0.0  # charge the simulator really injected (integral of the source)
 
     def as_dict(self) -> dict:
         return {"node": self.node, "stored": self.stored, "node_value": self.node_value,
                 "charge_fc": self.charge_fc, "flipped": self.flipped, "v_min": round(self.v_min, 4),
-                "v_max": round(self.v_max, 4), "q_after": self.q_after, "nodes_after": dict(self.nodes_after)}
+                "v_max": round(self.v_max, 4), "q_after": self.q_after, "nodes_after": dict(self.nodes_after),
+                "injected_fc": round(self.injected_fc, 3)}
 
 
 @dataclass
@@ -129,7 +132,10 @@ def upset_deck(kit: Kit, netlist_text: str, cell: CellSpec, corner_name: str, no
         t0 = T_PULSE_NS * 1e-9
         lines.append(f"Iupset {a} {b} EXP(0 {i0:.6g} {t0:.6g} {tau_r_ps * 1e-12:.6g} "
                      f"{t0:.6g} {tau_f_ps * 1e-12:.6g})")
-    lines.append(f".tran {STEP_PS:g}p {end:g}n")
+    lines.append(f".tran {STEP_PS:g}p {end:g}n 0 {TMAX_PS:g}p")
+    if node is not None and charge_fc > 0:
+        lines.append(".save all @iupset[current]")
+        lines.append(f".meas tran qinj integ @iupset[current] from={T_PULSE_NS:g}n to={end:g}n")
     pre = T_PULSE_NS - 0.01
     lines.append(f".meas tran qpre find v({BENCH_NET['Q']}) at={pre:g}n")
     lines.append(f".meas tran qend find v({BENCH_NET['Q']}) at={t_check:g}n")
@@ -176,9 +182,10 @@ def _pulse_run(kit, text, cell, corner_name, nodes, stored, node, node_value, ch
     q_end = logic(_get(m, "qend", sim.deck), vdd)
     s = spice_safe(node).lower()
     flipped = q_end != str(stored) or any(end[n] != pre[n] for n in nodes)
+    injected = abs(_get(m, "qinj", sim.deck)) * 1e15 if charge_fc > 0 else 0.0
     return UpsetRow(node=node, stored=stored, node_value=node_value, charge_fc=charge_fc, flipped=flipped,
                     v_min=_get(m, f"min_{s}", sim.deck), v_max=_get(m, f"max_{s}", sim.deck),
-                    q_after=q_end, nodes_after=end)
+                    q_after=q_end, nodes_after=end, injected_fc=injected)
 
 
 def _probes(kit, text, cell, corner_name, nodes, run_dir, workers) -> tuple[dict[int, _Probe], list[str]]:
@@ -222,6 +229,10 @@ def check_upsets(kit: Kit, netlist: Path, cell: CellSpec, corner: str, run_dir: 
                               charge_fc, tau_r_ps, tau_f_ps, run_dir / f"{spice_safe(n)}_{s}")
                     for n, s in jobs]
             rows = [f.result() for f in futs]
+        short = [r for r in rows if r.injected_fc < charge_fc]
+        if short:
+            problems.append("the simulator injected less than the stated charge: "
+                            + ", ".join(f"{r.node}/{r.stored}: {r.injected_fc:.3f} fC" for r in short))
     ok = not problems and bool(rows) and not any(r.flipped for r in rows)
     return UpsetResult(ok=ok, cell=cell.name, corner=corner, netlist=netlist, charge_fc=charge_fc,
                        tau_r_ps=tau_r_ps, tau_f_ps=tau_f_ps, rows=rows, problems=problems,

@@ -1,0 +1,139 @@
+"""The main job's build (build/, made by `make` before the tests): every gate
+passed in order, the summary says what it must, the committed views are the
+regenerated ones, and the damage cases made from this fresh build are caught
+by their gates (damaged copies in tmp_path, never in build/)."""
+from __future__ import annotations
+
+import json
+import re
+import shutil
+import sys
+from pathlib import Path
+
+import pytest
+
+from conftest import REPO
+
+from itsel.cells import get_cell
+from itsel.layout import damage
+from itsel.pex import run_pex
+from itsel.signoff import run_lvs
+from itsel.sim.upset import check_upsets
+from itsel.views.lef import compare_lef
+
+sys.path.insert(0, str(REPO / "benches"))
+from bench import upset_bench  # noqa: E402  (the independent upset bench)
+
+TYP, SLOW = "typ_1p20V_25C", "slow_1p08V_125C"
+LATCH_GATES = ["layout", "kit_xor", "ring_closure", "kit_drc", "kit_lvs", "netgen_lvs", "extraction",
+               f"function_{TYP}", f"function_{SLOW}", f"upset_{TYP}", f"upset_{SLOW}", "lef_vs_gds"]
+TAPCAP_GATES = ["layout", "kit_xor", "ring_closure", "kit_drc", "kit_lvs", "lef_vs_gds"]
+
+
+def _summary(d: Path) -> dict:
+    return json.loads((d / "summary.json").read_text())
+
+
+@pytest.mark.parametrize("name,gates", [("dice_lat_x1", LATCH_GATES), ("tapcap_x1", TAPCAP_GATES)])
+def test_summary_every_gate_in_order(name, gates, dice_build, tapcap_build):
+    d = {"dice_lat_x1": dice_build, "tapcap_x1": tapcap_build}[name]
+    s = _summary(d)
+    assert s["status"] == "pass" and s["failed_gate"] is None
+    assert [g["gate"] for g in s["gates"]] == gates
+    assert all(g["ok"] for g in s["gates"])
+    assert s["generator"] == "klayout.db"
+    assert "lclayout" in s and "ran" in s["lclayout"]
+    drc = next(g for g in s["gates"] if g["gate"] == "kit_drc")
+    assert all(c == {} for c in drc["violations"].values())
+    assert set(drc["violations"]) >= {"single", "array"}
+
+
+def test_summary_paths_and_figures(dice_build):
+    s = _summary(dice_build)
+    p = s["paths"]
+    for k in ("gds", "cdl", "pex", "lef", "verilog", "datasheet", "context_single", "context_array"):
+        assert Path(p[k]).is_file(), k
+    assert set(p["lib"]) == {TYP, SLOW} and all(Path(x).is_file() for x in p["lib"].values())
+    f = s["figures"]
+    assert f["height_um"] == 5.04
+    assert abs(f["width_um"] / 0.48 - round(f["width_um"] / 0.48)) < 1e-9
+    assert f["area_um2"] == pytest.approx(f["width_um"] * f["height_um"], abs=1e-3)
+    assert f["tau_r_ps"] == 5.0 and f["tau_f_ps"] == 50.0
+    assert set(f["qcrit_fc"]) == {TYP, SLOW}
+    lc = s["lclayout"]
+    assert lc["ran"] and lc["ok"] and lc["placement"]["rows"]["nmos"] and not lc["used"]
+    up = next(g for g in s["gates"] if g["gate"] == f"upset_{TYP}")
+    assert up["charge_fc"] >= 50.0
+
+
+@pytest.mark.parametrize("name", ["dice_lat_x1", "tapcap_x1"])
+def test_committed_lef_is_the_regenerated_one(name, dice_build, tapcap_build):
+    d = {"dice_lat_x1": dice_build, "tapcap_x1": tapcap_build}[name]
+    r = compare_lef(REPO / "lib" / f"{name}.lef", d / f"{name}.lef")
+    assert r.ok, r.problems
+
+
+@pytest.mark.parametrize("dy", [0.005, -0.005])
+def test_committed_lef_that_differs_fails(dice_build, tmp_path, dy):
+    """A committed LEF with one pin rectangle 5 nm off is not the regenerated one."""
+    text = (REPO / "lib" / "dice_lat_x1.lef").read_text()
+    m = re.search(r"(PIN Q\b.*?RECT )([-\d.]+) ([-\d.]+) ([-\d.]+) ([-\d.]+)", text, re.S)
+    y1, y2 = float(m.group(3)) + dy, float(m.group(5)) + dy
+    bad = text[:m.start(3)] + f"{y1:.3f} {m.group(4)} {y2:.3f}" + text[m.end(5):]
+    (tmp_path / "dice_lat_x1.lef").write_text(bad)
+    r = compare_lef(tmp_path / "dice_lat_x1.lef", dice_build / "dice_lat_x1.lef")
+    assert not r.ok
+
+
+@pytest.fixture(scope="module")
+def interlock_cut(dice_build, kit, tech, tmp_path_factory):
+    """One DICE interlock wire cut in a copy of the built layout, extracted."""
+    root = tmp_path_factory.mktemp("interlock_cut")
+    gds = root / "dice_lat_x1.gds"
+    shutil.copy(dice_build / "dice_lat_x1.nets.json", root / "dice_lat_x1.nets.json")
+    desc = damage.cut_interlock(dice_build / "dice_lat_x1.gds", "dice_lat_x1", gds, tech=tech,
+                                nets_json=root / "dice_lat_x1.nets.json")
+    pex = run_pex(kit, gds, "dice_lat_x1", root / "pex")
+    return {"gds": gds, "desc": desc, "netlist": pex.netlist, "root": root}
+
+
+def test_interlock_cut_fails_lvs(interlock_cut, kit):
+    r = run_lvs(kit, interlock_cut["gds"], get_cell("dice_lat_x1").cdl, "dice_lat_x1",
+                interlock_cut["root"] / "lvs")
+    assert not r.match, interlock_cut["desc"]
+
+
+def test_interlock_cut_now_flips_with_the_same_pulse(interlock_cut, dice_build, kit, tmp_path):
+    """The 50 fC (5/50 ps) pulse that the intact cell survives flips the cut one."""
+    cell = get_cell("dice_lat_x1")
+    intact = check_upsets(kit, dice_build / "pex" / "dice_lat_x1.pex.spice", cell, TYP,
+                          tmp_path / "intact", charge_fc=50.0, workers=4)
+    cut = check_upsets(kit, interlock_cut["netlist"], cell, TYP, tmp_path / "cut", charge_fc=50.0, workers=4)
+    assert intact.ok, intact.problems
+    assert not cut.problems, cut.problems
+    assert not cut.ok and any(r.flipped for r in cut.rows)
+
+
+@pytest.mark.parametrize("corner", [TYP, SLOW])
+def test_upset_gate_against_independent_bench(dice_build, kit, tmp_path, corner):
+    """The reported upset result (no flip at 50 fC, none at the Qcrit top of
+    200 fC) re-measured by benches/upset.sp on the built netlist."""
+    s = _summary(dice_build)
+    assert next(g for g in s["gates"] if g["gate"] == f"upset_{corner}")["ok"]
+    netlist = dice_build / "pex" / "dice_lat_x1.pex.spice"
+    cell = get_cell("dice_lat_x1")
+    top = 200.0 if str(s["figures"]["qcrit_fc"][corner]).startswith(">") else None
+    for node, stored in (("X1", 0), ("X1", 1), ("X2", 1), ("X3", 0)):
+        for q in (50.0,) + ((top,) if top else ()):
+            r = upset_bench(kit, netlist, cell, corner, tmp_path / f"{node}{stored}_{q:g}", node, stored, q)
+            assert r["charge_fc"] >= q
+            assert r["pre"] != {"X0": 0, "X1": 0, "X2": 0, "X3": 0}
+            assert not r["flipped"], (node, stored, q, r)
+
+
+def test_independent_bench_sees_the_cut_flip(interlock_cut, kit, tmp_path):
+    """The bench is not blind: on the cut cell (X3's NMOS gate floating) a
+    50 fC hit on X3 holding 0 (stored D=1) flips it."""
+    r = upset_bench(kit, interlock_cut["netlist"], get_cell("dice_lat_x1"), TYP, tmp_path / "cut", "X3", 1, 50.0)
+    assert r["pre"]["X3"] == 0
+    assert r["flipped"], r
