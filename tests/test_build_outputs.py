@@ -137,3 +137,61 @@ def test_independent_bench_sees_the_cut_flip(interlock_cut, kit, tmp_path):
     r = upset_bench(kit, interlock_cut["netlist"], get_cell("dice_lat_x1"), TYP, tmp_path / "cut", "X3", 1, 50.0)
     assert r["pre"]["X3"] == 0
     assert r["flipped"], r
+
+
+# ---------------------------------------------------------------------------
+# the routed block of the main job (build/block)
+# ---------------------------------------------------------------------------
+@pytest.fixture(scope="session")
+def block_build(dice_build, tapcap_build) -> Path:
+    d = REPO / "build" / "block"
+    if not (d / "summary.json").is_file():
+        pytest.fail("the block is not built: run `make` (itsel chain) before the tests", pytrace=False)
+    return d
+
+
+def test_block_every_gate_passed(block_build):
+    s = _summary(block_build)
+    assert s["ok"] and all(s["gates"].values()), s["gates"]
+    assert set(s["gates"]) == {"netlist", "constraints", "route", "drc", "lvs", "sta"}
+    assert s["drc"]["clean"] and s["drc"]["total"] == 0
+    assert s["lvs"]["match"]
+    assert s["pnr"]["metrics"]["latches"] >= 8 and s["pnr"]["route_violations"] == 0
+
+
+def test_block_constraints_in_use_are_the_spec(block_build):
+    """The SDC, derates, limits and corner/RC pairs given to OpenROAD and
+    OpenSTA in the main job's run are the spec file's values."""
+    from itsel.block import DEFAULT_SPEC, check_constraints, load_spec
+
+    spec = load_spec(DEFAULT_SPEC)
+    assert check_constraints(spec, block_build / "itsel_chain8.sdc", block_build / "pnr" / "pnr.tcl",
+                             block_build / "sta" / "sta.tcl") == []
+
+
+@pytest.mark.parametrize("pat,rep", [(r"-late 1\.05\b", "-late 1.06"), (r"set_max_capacitance (\S+)", "set_max_capacitance 0.2")])
+def test_block_constraints_one_value_changed_fails(block_build, tmp_path, pat, rep):
+    from itsel.block import DEFAULT_SPEC, check_constraints, load_spec
+
+    text = (block_build / "itsel_chain8.sdc").read_text()
+    bad, n = re.subn(pat, rep, text, count=1)
+    assert n == 1, pat
+    sdc = tmp_path / "itsel_chain8.sdc"
+    sdc.write_text(bad)
+    pnr = (block_build / "pnr" / "pnr.tcl").read_text().replace(str((block_build / "itsel_chain8.sdc").resolve()), str(sdc.resolve()))
+    sta = (block_build / "sta" / "sta.tcl").read_text().replace(str((block_build / "itsel_chain8.sdc").resolve()), str(sdc.resolve()))
+    (tmp_path / "pnr.tcl").write_text(pnr)
+    (tmp_path / "sta.tcl").write_text(sta)
+    assert check_constraints(load_spec(DEFAULT_SPEC), sdc, tmp_path / "pnr.tcl", tmp_path / "sta.tcl")
+
+
+def test_itsel_report_lists_gates_and_lclayout(dice_build, tapcap_build):
+    import subprocess
+
+    p = subprocess.run([sys.executable, "-m", "itsel.cli", "report", "--build", str(dice_build.parent)],
+                       capture_output=True, text=True)
+    assert p.returncode == 0, p.stderr
+    assert "dice_lat_x1: pass" in p.stdout and "tapcap_x1: pass" in p.stdout
+    assert "drawn by klayout.db; lclayout:" in p.stdout
+    for g in LATCH_GATES:
+        assert g in p.stdout

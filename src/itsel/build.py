@@ -270,7 +270,9 @@ def _try_lclayout(cell: CellSpec, tech: Tech, out_dir: Path) -> dict:
         r = run_lclayout(cell, tech.path, out_dir)
     except ItselError as e:
         return {"ran": True, "ok": False, "failure": str(e)}
-    return {"ran": True, "ok": bool(r.ok), "failure": r.failure, "runtime_s": round(r.runtime_s, 1),
+    return {"ran": True, "ok": bool(r.ok), "routed": bool(r.routed),
+            "mode": "placement only" if r.placement_only else "place and route",
+            "failure": r.failure, "runtime_s": round(r.runtime_s, 1),
             "patches": list(r.patches),
             "placement": ({"columns": r.placement.columns, "rows": r.placement.rows,
                            "gate_pitch_um": r.placement.pitch, "cell_width_um": r.placement.cell_width}

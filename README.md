@@ -47,3 +47,88 @@ error before any file is written.
 6. function at typ and slow: the extracted netlist and the Verilog model on the same stimulus;
 7. single-node upset at typ and slow: 50 fC double-exponential pulses (tau_r 5 ps, tau_f 50 ps) on each storage node and stored value;
 8. characterization at typ and slow, then views (LEF checked against the GDS).
+
+## dice_lat_x1 beside the kit's sg13g2_dlhq_1
+
+Transparent-high latch (Q follows D while G is high), DICE storage: four
+nodes X0, X2 (= D) and X1, X3 (= !D), each node driven by a PMOS gated by the
+previous node and an NMOS gated by the next, written through NMOS pass gates
+on all four nodes; 20 transistors (`cells/dice_lat_x1/dice_lat_x1.cdl`, hand
+written, never derived from the layout). Figures from ITSEL's own ngspice runs
+on the Magic-extracted netlist (R and C), at the kit's Liberty anchor point
+(input slew 0.0966 ns, load 0.0234 pF); kit figures from its Liberty
+(rev 0.1.4) and, for Qcrit, from `../shared/notes/tool-facts.md`.
+
+| figure | dice_lat_x1 typ | dice_lat_x1 slow | sg13g2_dlhq_1 typ | sg13g2_dlhq_1 slow |
+|---|---|---|---|---|
+| area (um2) | 55.64 (11.04 x 5.04) | | 30.84 (8.16 x 3.78) | |
+| G->Q rise / fall (ns) | 0.313 / 0.395 | 0.466 / 0.604 | 0.251 / 0.252 | 0.377 / 0.384 |
+| D->Q rise / fall (ns) | 0.367 / 0.498 | 0.561 / 0.779 | 0.277 / 0.246 | 0.417 / 0.373 |
+| setup D rise / fall to G fall (ns) | 0.303 / 0.356 | 0.426 / 0.508 | 0.118 / 0.045 | 0.179 / 0.074 |
+| energy per Q cycle, G->Q up and down incl. the 23.4 fF load (fJ) | 152.5 | 115.7 | 60.3 | 47.4 |
+| pin capacitance D / G (fF) | 11.1 / 11.3 | 10.8 / 11.1 | 2.3 / 2.3 | 2.1 / 2.1 |
+| single-node upset, 5/50 ps double exponential | no flip at 50 fC on any node or value; Qcrit > 200 fC | same | Qcrit 8.55 fC (weakest node) | 6.76 fC |
+
+The hardening costs 1.8x the area, 25-57 % more G->Q delay, 2.5x the energy
+and 5x the input capacitance of the kit latch; in return no single node upsets
+at 200 fC, where the kit latch flips at 8.55 fC. (`build/dice_lat_x1/datasheet.md`
+has the full sheet; `itsel report` prints the gates and figures.)
+
+## Layout: what lclayout did, which generator drew each cell
+
+| cell | lclayout 0.0.18 | drawn by |
+|---|---|---|
+| dice_lat_x1 | run placement-only (2 s, 15 columns at 0.72 pitch, recorded in summary.json). Its placement shares one diffusion between the NMOS of X0 and X2 (and of X1 and X3) and leaves no room for ring segments; a full route (155 s) failed the kit DRC (110: implants, ties, M1.b, min area) and LVS (floating bulks). Not used. | ITSEL's klayout.db generator, from the explicit placement in `cells/dice_lat_x1/layout.py` |
+| tapcap_x1 | not run (no transistors) | ITSEL's klayout.db generator (`cells/tapcap_x1/layout.py`) |
+
+The lclayout fixes ITSEL needs live in one module, `src/itsel/lclayout_patches.py`
+(applied at run time, never in site-packages), each with a test that shows the
+bug: klayout 0.30 `Region += shape`, rail pins on Metal2, the crash in the
+per-net clean-up after routing, run-to-run placement changes (`hash(None)`),
+and a placer that costed every group ordering (54 s -> 2 s, same result).
+
+Slice: 5.04 um high (12 tracks of 0.42), columns 0.48, VDD/VSS Metal1 rails
+0.44 centred on the cell edges (mirrored rows share them), D on Metal2 at the
+left edge, Q on Metal2 at the right edge, G on a vertical Metal3 column. Two
+NMOS islands, each inside its own closed ptap ring (X0/X2 and X1/X3 never
+share an island); ring segments at the cell edges are 0.30 um wide and
+straddle the boundary so neighbours merge them; `tapcap_x1` (one column, NWell
+and substrate ties) closes the rings at the row ends and serves as the tap.
+Poly runs only horizontally outside the gates and never crosses a ring; Metal1
+verticals stay inside the cell.
+
+## The block
+
+`itsel chain`: `block/itsel_chain8.v`, 8 `dice_lat_x1` in a two-phase shift
+chain (PHI1/PHI2) with `tapcap_x1` end-caps, placed and routed by OpenROAD on
+the `itsel_slice` site with the ihp-sg13g2 platform's power grid; the merged
+GDS is clean in the kit DRC and matches the kit LVS against the CDL written
+from the routed netlist; OpenSTA reads the typ and slow Liberty with the SDC
+generated from `block/spec.json` (the one file with clock periods, I/O delays,
+limits, derates and corner/RC pairs). See `block/README.md`.
+
+## Tests
+
+`make test` (= `.ci/run`) runs the build and then `pytest -n $(nproc)`. Every
+gate has its damage case, made at test time from the fresh build: a ring gap
+of one grid step; a spacing 5 nm under M1.b; the only contact of one node
+removed; one DICE interlock wire cut (LVS, and the 50 fC pulse the intact cell
+survives now flips it); D and G labels swapped; a LEF pin moved off its shape;
+a Liberty delay halved; a Liberty figure 1.1 % off (0.9 % passes) and a
+committed LEF that differs; a netlist without parasitics; a tech value
+loosened by 5 nm; a layout equal to a kit cell (XOR). Each Liberty entry type,
+and the upset result, is re-measured by the independent benches in `benches/`.
+A missing kit fails as `nokit`. `GAPS.md` is the one list of figures not yet
+met.
+
+## Layout of the tree
+
+| path | what |
+|---|---|
+| `src/itsel/` | the package: `kit`, `tech`, `techcheck`, `cells`, `cdl`, `build`, `signoff` (run_drc, run_lvs), `pex`, `layout/`, `lclayout_run`/`lclayout_patches`, `sim/` (ngspice, func, upset), `char`, `libcheck`, `views/` (lef, liberty, verilog, datasheet), `xor`, `block`, `report`, `cli` |
+| `tech/sg13g2_slice.py` | the technology file (ITSEL's and lclayout's) |
+| `cells/<cell>/` | hand CDL, Verilog model, layout script (placement) |
+| `lib/` | committed LEF and Liberty (regenerated by the build, compared by the tests) |
+| `block/` | the block's netlist and spec |
+| `benches/` | independent SPICE benches |
+| `tests/` | pytest; `cases/` inputs ITSEL writes, `fixtures/` files from elsewhere |
