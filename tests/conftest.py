@@ -54,3 +54,19 @@ def dice_build(kit) -> Path:
 @pytest.fixture(scope="session")
 def tapcap_build(kit) -> Path:
     return _built("tapcap_x1")
+
+
+@pytest.fixture(scope="session")
+def extracted(dice_build) -> Path:
+    """The main job's extracted dice_lat_x1 (Magic, R and C): read only."""
+    return dice_build / "pex" / "dice_lat_x1.pex.spice"
+
+
+def kit_dlhq():
+    """The kit's sg13g2_dlhq_1 as a CellSpec (bench cross-checks on its schematic)."""
+    from itsel.cells import CellSpec, PinSpec
+
+    return CellSpec("sg13g2_dlhq_1", "latch",
+                    (PinSpec("D", "input", "signal"), PinSpec("GATE", "input", "clock"),
+                     PinSpec("Q", "output", "signal"), PinSpec("VDD", "inout", "power"),
+                     PinSpec("VSS", "inout", "ground")))

@@ -195,3 +195,26 @@ def test_itsel_report_lists_gates_and_lclayout(dice_build, tapcap_build):
     assert "drawn by klayout.db; lclayout:" in p.stdout
     for g in LATCH_GATES:
         assert g in p.stdout
+
+
+def test_built_verilog_specify_is_the_built_liberty(dice_build, tmp_path):
+    """The shipped Verilog's path delays are the built Liberty's at the kit
+    anchor (typ:typ:slow), and Icarus compiles it with the specify block."""
+    import subprocess
+
+    from itsel.views.liberty import read_liberty
+
+    text = (dice_build / "dice_lat_x1.v").read_text()
+    m = re.search(r"\(posedge G => \(Q \+: D\)\) = \(([\d.]+):([\d.]+):([\d.]+), ([\d.]+):([\d.]+):([\d.]+)\);", text)
+    assert m, "no G->Q path in the specify block"
+    vals = [float(x) for x in m.groups()]
+    lib = {c: read_liberty(dice_build / f"dice_lat_x1_{c}.lib").cell("dice_lat_x1") for c in (TYP, SLOW)}
+    arc = {c: lib[c].pin("Q").timing("G", "rising_edge") for c in (TYP, SLOW)}
+    look = lambda c, k: arc[c].tables[k].lookup(0.0966, 0.0234)  # noqa: E731
+    assert vals[0] == pytest.approx(look(TYP, "cell_rise"), abs=1e-4)
+    assert vals[2] == pytest.approx(look(SLOW, "cell_rise"), abs=1e-4)
+    assert vals[3] == pytest.approx(look(TYP, "cell_fall"), abs=1e-4)
+    assert vals[5] == pytest.approx(look(SLOW, "cell_fall"), abs=1e-4)
+    p = subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", str(tmp_path / "v"),
+                        str(dice_build / "dice_lat_x1.v")], capture_output=True, text=True)
+    assert p.returncode == 0, p.stderr

@@ -66,3 +66,19 @@ def test_size_and_slice_commands():
     assert p.returncode == 0 and "20 devices" in p.stdout
     p = subprocess.run(ITSEL + ["slice"], capture_output=True, text=True)
     assert p.returncode == 0 and "5.04 um = 12 tracks of 0.42" in p.stdout
+
+
+def test_build_stops_at_the_first_failing_gate(tmp_path, kit):
+    """A gate that misses stops the build, names the gate, records it in
+    summary.json, and no view (LEF) is written."""
+    import json
+
+    p = _run(["build", "tapcap_x1", "--cells", str(CASES / "build" / "tapcap_bare"), "--jobs", "3"], tmp_path)
+    assert p.returncode == 2, (p.stdout, p.stderr)
+    assert "gate kit_drc failed" in p.stderr and "pSD" in p.stderr
+    out = tmp_path / "build" / "tapcap_x1"
+    s = json.loads((out / "summary.json").read_text())
+    assert s["status"] == "fail" and s["failed_gate"] == "kit_drc"
+    assert [g["gate"] for g in s["gates"]][-1] == "kit_drc"
+    assert all(g["ok"] for g in s["gates"][:-1])
+    assert not list(out.glob("*.lef")) and not list(out.glob("*.lib"))

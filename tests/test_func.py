@@ -1,34 +1,22 @@
 """Function check: ngspice on the cell netlist vs the Verilog model in Icarus,
 one stimulus.  Development runs on the schematic CDL; the gate runs on the
-extracted netlist (fresh layout build + Magic in tmp_path)."""
+extracted netlist of the main job's build (build/dice_lat_x1/pex)."""
 from __future__ import annotations
 
 from pathlib import Path
 
 import pytest
 
-from itsel.cells import CellSpec, PinSpec, get_cell
+from conftest import kit_dlhq
+from itsel.cells import get_cell
 from itsel.errors import ItselError
-from itsel.pex import run_pex
 from itsel.sim.func import LATCH_STIMULUS, check_function, logic, run_verilog, spice_deck
 from itsel.sim.netlist import DRIVER_NAME, prepare_netlist, swap_nets
 
 CELL = "dice_lat_x1"
 TYP, SLOW = "typ_1p20V_25C", "slow_1p08V_125C"
 CASES = Path(__file__).resolve().parent / "cases" / "sim"
-DLHQ = CellSpec("sg13g2_dlhq_1", "latch",
-                (PinSpec("D", "input", "signal"), PinSpec("GATE", "input", "clock"),
-                 PinSpec("Q", "output", "signal"), PinSpec("VDD", "inout", "power"),
-                 PinSpec("VSS", "inout", "ground")))
-
-
-@pytest.fixture(scope="module")
-def extracted(kit, tech, tmp_path_factory):
-    from itsel.layout import build_layout
-
-    root = tmp_path_factory.mktemp("func_build") / "build" / CELL
-    lay = build_layout(get_cell(CELL), tech, root)
-    return run_pex(kit, lay.gds, CELL, root / "pex").netlist
+DLHQ = kit_dlhq()
 
 
 def test_stimulus_covers_transparent_and_hold_phases():

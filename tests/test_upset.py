@@ -11,28 +11,16 @@ import math
 
 import pytest
 
-from itsel.cells import CellSpec, PinSpec, get_cell
+from conftest import kit_dlhq
+from itsel.cells import get_cell
 from itsel.errors import ItselError
-from itsel.pex import run_pex
 from itsel.sim.netlist import open_gate, prepare_netlist
 from itsel.sim.upset import DICE_NODES, check_upsets, pulse_amplitude, qcrit_search, upset_deck
 
 CELL = "dice_lat_x1"
 TYP, SLOW = "typ_1p20V_25C", "slow_1p08V_125C"
 
-DLHQ = CellSpec("sg13g2_dlhq_1", "latch",
-                (PinSpec("D", "input", "signal"), PinSpec("GATE", "input", "clock"),
-                 PinSpec("Q", "output", "signal"), PinSpec("VDD", "inout", "power"),
-                 PinSpec("VSS", "inout", "ground")))
-
-
-@pytest.fixture(scope="module")
-def extracted(kit, tech, tmp_path_factory):
-    from itsel.layout import build_layout
-
-    root = tmp_path_factory.mktemp("upset_build") / "build" / CELL
-    lay = build_layout(get_cell(CELL), tech, root)
-    return run_pex(kit, lay.gds, CELL, root / "pex").netlist
+DLHQ = kit_dlhq()
 
 
 def cut_interlock(src, dst):

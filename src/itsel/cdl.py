@@ -89,7 +89,8 @@ def si(text: str) -> float:
     return float(m.group(1)) * _SI.get(m.group(2) or "", 1.0)
 
 
-def _logical_lines(text: str) -> list[str]:
+def logical_lines(text: str) -> list[str]:
+    """SPICE lines with their "+" continuations joined."""
     out: list[str] = []
     for raw in text.splitlines():
         line = raw.rstrip()
@@ -109,7 +110,7 @@ def parse_cdl(path: Path | str, text: str | None = None) -> dict[str, Subckt]:
         text = path.read_text()
     subs: dict[str, Subckt] = {}
     cur: Subckt | None = None
-    for n, line in enumerate(_logical_lines(text), 1):
+    for n, line in enumerate(logical_lines(text), 1):
         s = line.strip()
         if not s:
             continue

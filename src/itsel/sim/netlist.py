@@ -23,7 +23,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Sequence
 
-from ..cdl import Subckt, parse_cdl
+from ..cdl import Subckt, logical_lines, parse_cdl
 from ..cells import CellSpec
 from ..errors import ItselError
 from ..kit import Kit
@@ -55,17 +55,6 @@ class SpiceSubckt:
         return "\n".join([f".subckt {name} {' '.join(ports)}", *self.body, f".ends {name}"]) + "\n"
 
 
-def _logical_lines(text: str) -> list[str]:
-    out: list[str] = []
-    for raw in text.splitlines():
-        line = raw.rstrip()
-        if line.startswith("+") and out:
-            out[-1] += " " + line[1:].strip()
-        else:
-            out.append(line)
-    return out
-
-
 def element_nodes(line: str) -> list[str]:
     """Node names of one element line (X, M, C, R, V, I); [] for others."""
     tok = line.split()
@@ -86,7 +75,7 @@ def read_subckts(text: str) -> dict[str, SpiceSubckt]:
     """Every .subckt of a SPICE text (case of names kept)."""
     subs: dict[str, SpiceSubckt] = {}
     cur: SpiceSubckt | None = None
-    for line in _logical_lines(text):
+    for line in logical_lines(text):
         s = line.strip()
         if not s or s.startswith("*"):
             continue
@@ -151,7 +140,7 @@ def _cdl_block(text: str, cell: str) -> str:
     """The lines of one subcircuit of a (possibly large, mixed) CDL file."""
     out: list[str] = []
     inside = False
-    for line in _logical_lines(text):
+    for line in logical_lines(text):
         tok = line.split()
         low = line.strip().lower()
         if low.startswith(".subckt") and len(tok) > 1 and tok[1] == cell:
@@ -339,7 +328,7 @@ def swap_nets(src: Path | str, dst: Path | str, a: str, b: str) -> Path:
         return t
     text = Path(src).read_text()
     dst = Path(dst)
-    dst.write_text("\n".join(_map_nodes(ln, fn) for ln in _logical_lines(text)) + "\n")
+    dst.write_text("\n".join(_map_nodes(ln, fn) for ln in logical_lines(text)) + "\n")
     return dst
 
 
@@ -349,7 +338,7 @@ def open_gate(src: Path | str, dst: Path | str, model: str, drain: str, gate: st
     ``drain`` on a source/drain terminal and ``gate`` on its gate moved to a new,
     otherwise unconnected net (an interlock wire cut; the benches' rshunt gives
     the floating gate a DC path to ground)."""
-    lines = _logical_lines(Path(src).read_text())
+    lines = logical_lines(Path(src).read_text())
     hits = []
     for i, ln in enumerate(lines):
         tok = ln.split()
