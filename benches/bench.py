@@ -45,6 +45,8 @@ class _Ctx:
         from itsel.sim.ngspice import corner as corner_info, model_lines
 
         self.kit = kit
+        self.cell = cell
+        self.netlist = Path(netlist)
         self.corner = corner
         _, self.vdd, _ = corner_info(corner)
         self.models = model_lines(kit, corner)
@@ -192,9 +194,83 @@ def measure_leakage(c: _Ctx) -> dict[str, float]:
     return {f"leakage[{w}]": -m[f"i{k + 1}"] * v * 1e12 for k, w in enumerate(states)}
 
 
+# ---------------------------------------------------------------------------
+# minimum G high pulse width (mpw.sp)
+# ---------------------------------------------------------------------------
+MPW_NODES = ("X0", "X1", "X2", "X3")  # X0, X2 hold D; X1, X3 hold !D
+MPW_STEPS = 10
+MPW_RAMP_NS = 0.04  # ramps of the ideal source before the G driver chain
+
+
+def _mpw_netlist(c: _Ctx) -> tuple[Path, str]:
+    """The netlist with the storage nodes as extra wrapper ports (own file)."""
+    from itsel.sim.netlist import prepare_netlist, wrapper_ports
+
+    inc = c.run_dir / "bench_netlist_storage.spice"
+    if not inc.is_file():
+        inc.write_text(prepare_netlist(c.netlist, c.cell, expose=MPW_NODES))
+    nets = {"D": "d", "G": "g", "Q": "q", "VDD": "vdd", "VSS": "0"} | {n: n.lower() for n in MPW_NODES}
+    return inc, " ".join(nets[p] for p in wrapper_ports(c.cell, MPW_NODES))
+
+
+def mpw_trial(c: _Ctx, new: int, width_ns: float, name: str) -> tuple[bool, float | None, float | None]:
+    """One G high pulse (width at the driver-chain input) writing ``new``;
+    returns (all four storage nodes and Q within 10 % of VDD of the new value at
+    the end, pulse width at the pin (None if it never reached 50 %), G rise 20-80 %)."""
+    from itsel.errors import ItselError
+
+    T, v, r = c.T, c.vdd, MPW_RAMP_NS
+    tg0, td0, tp0 = 0.4 * T, 0.8 * T, 1.4 * T
+    w = max(width_ns, 0.0)
+    pts = [(0, v), (tg0, v), (tg0 + r, 0), (tp0, 0)]
+    if w > r:
+        pts += [(tp0 + r, v), (tp0 + w, v), (tp0 + w + r, 0)]
+    elif w > 0:
+        pts += [(tp0 + w, v * w / r), (tp0 + 2 * w, 0)]
+    tend = tp0 + w + r + T
+    inc, dut = _mpw_netlist(c)
+    s = c.common()
+    s.update({"NETLIST": str(inc.resolve()), "DUT_NETS": dut,
+              "GPWL": "PWL(" + " ".join(f"{t:.6g}n {x:.6g}" for t, x in pts) + ")",
+              "DOLD": f"{v * (1 - new):g}", "DNEW": f"{v * new:g}", "TG0": f"{tg0:.6g}",
+              "TD0": f"{td0:.6g}", "TD1": f"{td0 + r:.6g}", "TP0": f"{tp0:.6g}", "W_NS": f"{w:.6g}",
+              "RAMP_NS": f"{r:g}", "TPRE": f"{tp0:.6g}", "TEND": f"{tend:.6g}", "TQ": f"{tend - 0.02:.6g}", "LOAD_PF": f"{CONS_LOAD_PF:g}"})
+    m = c.run(_template("mpw.sp").substitute(s), name)
+    new_is_hi = {"x0": new == 1, "x2": new == 1, "x1": new == 0, "x3": new == 0, "q": new == 1}
+    for n, hi in new_is_hi.items():
+        if (m[f"{n}_pre"] > 0.5 * v) == hi:
+            raise ItselError(f"mpw bench {name}: {n} already at the new value before the pulse")
+    ok = all((m[f"{n}_end"] >= 0.9 * v) if hi else (m[f"{n}_end"] <= 0.1 * v) for n, hi in new_is_hi.items())
+    width = (m["tgf"] - m["tgr"]) * 1e9 if "tgr" in m and "tgf" in m else None
+    slew = m["g_slew"] * 1e9 if "g_slew" in m else None
+    return ok, width, slew
+
+
+def measure_mpw(c: _Ctx, new: int) -> tuple[float, float]:
+    """(narrowest writing pulse at the pin, ns; its G slew, ns) for one new
+    value: bisection (MPW_STEPS) on the source width over [0, T/2]; the figure
+    is the mid-point of the pin widths of the last passing and failing pulses
+    (the passing width when the failing pulse never reached 50 %)."""
+    lo, hi = 0.0, 0.5 * c.T
+    last_pass = last_fail = None
+    for k in range(MPW_STEPS):
+        mid = 0.5 * (lo + hi)
+        res = mpw_trial(c, new, mid, f"mpw_{new}_{k:02d}")
+        if res[0]:
+            hi, last_pass = mid, res
+        else:
+            lo, last_fail = mid, res
+    if last_pass is None or last_fail is None or last_pass[1] is None:
+        return math.nan, math.nan
+    wp, wf = last_pass[1], last_fail[1]
+    return (wp if wf is None else 0.5 * (wp + wf)), last_pass[2]
+
+
 def measure_all(kit, netlist: Path, cell, corner: str, run_dir: Path, jobs: int = 4) -> BenchFigures:
     c = _Ctx(kit, Path(netlist), cell, corner, Path(run_dir))
     tasks = [("arcs", None), ("leak", None)] + [("cons", (k, r)) for k in ("setup", "hold") for r in (True, False)]
+    mpw_tasks = [("mpw", 1), ("mpw", 0)]
+    _mpw_netlist(c)  # written once, before the threads
 
     def do(t):
         kind, arg = t
@@ -202,10 +278,14 @@ def measure_all(kit, netlist: Path, cell, corner: str, run_dir: Path, jobs: int 
             return measure_arcs(c)
         if kind == "leak":
             return measure_leakage(c)
+        if kind == "mpw":
+            return measure_mpw(c, arg)
         return measure_constraint(c, *arg)
 
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
-        outs = list(ex.map(do, tasks))
+        outs = list(ex.map(do, tasks + mpw_tasks))
+    mpw_outs = outs[len(tasks):]
+    outs = outs[:len(tasks)]
     bf = BenchFigures(corner)
     arcs, extra = outs[0]
     bf.values.update(arcs)
@@ -216,6 +296,10 @@ def measure_all(kit, netlist: Path, cell, corner: str, run_dir: Path, jobs: int 
         name = f"D<-G.{k}_falling.{'rise' if r else 'fall'}_constraint"
         bf.values[name] = val
         bf.slews[name] = sl
+    # min pulse width: the larger of the two writes, at that write's G slew
+    val, sl = max(mpw_outs, key=lambda x: x[0] if math.isfinite(x[0]) else math.inf)
+    bf.values["G<-G.min_pulse_width.rise_constraint"] = val
+    bf.slews["G<-G.min_pulse_width.rise_constraint"] = (sl,)
     return bf
 
 

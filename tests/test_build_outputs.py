@@ -42,6 +42,8 @@ def test_summary_every_gate_in_order(name, gates, dice_build, tapcap_build):
     assert [g["gate"] for g in s["gates"]] == gates
     assert all(g["ok"] for g in s["gates"])
     assert s["generator"] == "klayout.db"
+    for k in ("gds", "cdl", "lef", "verilog"):  # every cell ships these
+        assert Path(s["paths"][k]).is_file(), k
     assert "lclayout" in s and "ran" in s["lclayout"]
     drc = next(g for g in s["gates"] if g["gate"] == "kit_drc")
     assert all(c == {} for c in drc["violations"].values())

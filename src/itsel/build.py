@@ -191,7 +191,12 @@ def _pipeline(run: _Run, cell: CellSpec, tech: Tech, kit: Kit, jobs: int) -> Non
              lvsdb=str(lvs.lvsdb))
 
     if cell.kind != "latch":
+        from .views.verilog import write_verilog
+
         _write_physical_views(run, cell, tech, kit, lay)
+        v = out / f"{cell.name}.v"
+        write_verilog(cell, {}, v)
+        run.res.paths["verilog"] = v
         return
 
     # -- second opinion: Magic extraction + netgen ------------------------------

@@ -25,6 +25,14 @@ Definitions (the kit Liberty's: libs.ref/sg13g2_stdcell/lib/*.lib)
     count; the figure is the mid-point of the last passing and failing offsets
     as measured at the pins.  rise_constraint: D rising; fall_constraint: D
     falling; index_1 = D slew, index_2 = G slew.
+  * min_pulse_width (on pin G, related_pin G, rise_constraint = high pulse,
+    1-D over G's slew, the kit's form): the narrowest G high pulse, t50 of its
+    rise to t50 of its fall at the pin, after which all four storage nodes
+    X0..X3 and Q are within 10 % of VDD of the new D value (D switched while G
+    was low, well before the pulse) 1 ns (x tscale) after the pulse, for a
+    write of 1 and of 0 (two copies in one deck).  Bisection with MPW_STEPS
+    trials on the pulse width; the figure is the mid-point of the widths
+    measured at the pin at the last failing and passing trials.
   * internal power (pJ): energy drawn from the cell's VDD over the event window,
     minus the quiescent (leakage) share, minus C_load * VDD^2 on a rising Q
     (the load's energy, counted by STA as switching power).  Input-pin
@@ -35,9 +43,9 @@ Definitions (the kit Liberty's: libs.ref/sg13g2_stdcell/lib/*.lib)
 Run plan (3 slews x 3 loads, 3x3 constraint grid, 9 bisection steps): 6 driver
 calibrations (<= 7 decks each), 9 arc benches (each gives G->Q and D->Q rise
 and fall, transitions, internal and input-pin energies and pin charges), 1
-leakage bench, 3 transparent D->Q references and 36 bisections of 9 trials:
-about 370 ngspice runs, spread over ``jobs`` workers (threads, one run folder
-each).  About 90-120 s per corner on 4 workers for the extracted cell.
+leakage bench, 3 transparent D->Q references, 36 bisections of 9 trials and 3
+pulse-width bisections of 7 trials (two cell copies per deck): about 390 ngspice
+runs, spread over ``jobs`` workers (threads, one run folder each).
 """
 from __future__ import annotations
 
@@ -57,7 +65,8 @@ from .kit import Kit
 from .sim.ngspice import corner as corner_info, model_lines, run_deck
 from .views import liberty as lib
 
-from .sim.netlist import prepare_netlist, require_parasitics, wrapper_name
+from .sim.netlist import prepare_netlist, require_parasitics, wrapper_name, wrapper_ports
+from .sim.upset import DICE_NODES, DICE_POLARITY
 
 SLEWS = (0.0186, 0.0966, 0.3294)  # ns, 20-80 %, a subset of the kit's index
 LOADS = (0.001, 0.0234, 0.108)  # pF, a subset of the kit's index
@@ -214,9 +223,9 @@ class Bench:
     wrapper: str
     tscale: float  # 1 at typ; longer windows at slow corners
 
-    def header(self, title: str) -> str:
+    def header(self, title: str, include: Path | None = None) -> str:
         return (f"* {title}\n{model_lines(self.kit, self.corner)}"
-                f".include {self.include}\n"
+                f".include {include or self.include}\n"
                 f"Vvdd vdd_cell 0 {self.vdd}\nVdrv vdd_drv 0 {self.vdd}\n")
 
     def dut(self, name: str, nets: dict[str, str]) -> str:
@@ -246,10 +255,12 @@ def _pwl_driver_input(events: Sequence[tuple[float, int]], v0: int, vdd: float, 
 
 
 def driver_lines(tag: str, pin_net: str, drv: Driver, events, v0: int, vdd: float,
-                 probe: bool = True) -> str:
-    """Ideal ramp -> kit inverter (wp/wn) -> [0 V probe] -> pin; Cx on the driver side."""
+                 probe: bool = True, pwl: str | None = None) -> str:
+    """Ideal ramp -> kit inverter (wp/wn) -> [0 V probe] -> pin; Cx on the driver side.
+    ``pwl`` (the driver input's source text) replaces the one made from ``events``."""
     out = f"{pin_net}_drv" if probe else pin_net
-    s = (f"V{tag}_in {tag}_in 0 {_pwl_driver_input(events, v0, vdd, drv.t_in)}\n"
+    src = pwl if pwl is not None else _pwl_driver_input(events, v0, vdd, drv.t_in)
+    s = (f"V{tag}_in {tag}_in 0 {src}\n"
          f"XP{tag} {out} {tag}_in vdd_drv vdd_drv sg13_lv_pmos w={drv.wp:.4g}u l=0.13u ng=1 m=1\n"
          f"XN{tag} {out} {tag}_in 0 0 sg13_lv_nmos w={drv.wn:.4g}u l=0.13u ng=1 m=1\n"
          f"C{tag}_x {out} 0 {drv.cx:.6g}\n")
@@ -645,6 +656,166 @@ def d_to_q_reference(b: Bench, dd: Driver, load: float, run_dir: Path) -> tuple[
 
 
 # ---------------------------------------------------------------------------
+# minimum pulse width of the enable (G high)
+# ---------------------------------------------------------------------------
+# Criterion (written down): a G high pulse of width W (t50 of the G rise to
+# t50 of the G fall, at the pin) PASSES when, with D already at the new value
+# (switched while G was low, long before the pulse), all four storage nodes
+# X0..X3 and Q end within MPW_LEVEL x VDD of the new value's rails at
+# MPW_SETTLE (x tscale) + 1.5 driver ramps after the pulse.  The write is tried
+# both ways in one deck (two copies of the cell, each with its own calibrated G
+# and D drivers): new value 1 and new value 0; a trial passes when both do.
+# The figure is the mid-point of the widths measured at the pin of the binding
+# copy at the last failing and the last passing trial (a failing pulse that
+# does not reach 50 % has no width: then the passing width itself, the safe
+# side).  Before the pulse every node must still hold the old value.
+MPW_STEPS = 7  # bisection steps per G slew
+MPW_SETTLE = 1.0e-9  # s (x tscale) after the pulse before the storage nodes are read
+MPW_LEVEL = 0.10  # storage nodes and Q within 10 % of VDD of the new value's rail
+
+
+@dataclass
+class MpwPoint:
+    g_slew: float
+    value: float = math.nan  # ns
+    bracket: tuple[float, float] = (math.nan, math.nan)  # measured (fail, pass) widths of the binding copy, ns
+    binding: str = ""  # which write bound the figure: "write 1" | "write 0"
+    steps: int = 0
+
+
+def mpw_window(b: Bench, g_slew: float) -> float:
+    """Bisection window for the (driver-input) pulse width, s."""
+    return b.tscale * (0.4e-9 + 2.0 * g_slew * 1e-9)
+
+
+def _pwl_pulse_input(t_fall0: float, t_rise: float, width: float, vdd: float, t_in: float) -> str:
+    """Driver-input source (the complement of the pin) for: pin high at DC, a
+    falling pin edge at t_fall0, then a high pulse whose rising edge is centred
+    on t_rise and whose falling edge starts ``width`` after the rising one.  A
+    pulse narrower than the ramp turns back at the same slope (a triangle that
+    does not reach the rail), so any width can be asked for."""
+    pts = [(0.0, 0.0), (t_fall0 - t_in / 2, 0.0), (t_fall0 + t_in / 2, vdd)]
+    ps = t_rise - t_in / 2
+    if width > 0:
+        if width > t_in + 1e-13:
+            pts += [(ps, vdd), (ps + t_in, 0.0), (ps + width, 0.0), (ps + width + t_in, vdd)]
+        else:
+            pts += [(ps, vdd), (ps + width, vdd * (1 - width / t_in)), (ps + 2 * width, vdd)]
+    return "PWL(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in pts) + ")"
+
+
+def mpw_include(b: Bench, run_dir: Path, netlist: Path) -> Path:
+    """The netlist with the storage nodes exposed as wrapper ports."""
+    inc = Path(run_dir) / f"{b.cell.name}_itsel_storage.spice"
+    inc.write_text(prepare_netlist(netlist, b.cell, expose=DICE_NODES))
+    return inc.resolve()
+
+
+def mpw_deck(b: Bench, inc: Path, dd: Driver, gd: Driver, width: float) -> tuple[str, dict[str, float]]:
+    """Two copies (suffix _1: writes 1, _0: writes 0); G high at DC with D at
+    the old value, G falls, D switches, then the G pulse."""
+    ts = b.tscale
+    t_g0 = 0.15e-9 * ts + 0.6 * max(dd.t_in, gd.t_in)
+    t_d = t_g0 + 0.2e-9 * ts + 1.5 * max(dd.slew, gd.slew) * 1e-9
+    t_r = t_d + 0.3e-9 * ts + 1.5 * max(dd.slew, gd.slew) * 1e-9
+    t_f = t_r + max(width, 0.0)
+    t_end = t_f + MPW_SETTLE * ts + 1.5 * gd.t_in
+    deck = b.header(f"min pulse width G high, G slew {gd.slew} ns, width {width * 1e9:.4f} ns", include=inc)
+    ports = wrapper_ports(b.cell, DICE_NODES)
+    vecs = []
+    for new in (1, 0):
+        sfx = f"_{new}"
+        nets = b.dut_nets(sfx) | {x: f"{x.lower()}{sfx}" for x in DICE_NODES}
+        deck += driver_lines(f"dd{new}", nets[b.pins.data], dd, [(t_d, new)], 1 - new, b.vdd, probe=False)
+        deck += driver_lines(f"gd{new}", nets[b.pins.enable], gd, [], 1, b.vdd, probe=False,
+                             pwl=_pwl_pulse_input(t_g0, t_r, width, b.vdd, gd.t_in))
+        deck += f"Xdut{new} {' '.join(nets[p] for p in ports)} {b.wrapper}\n"
+        deck += f"Cload{new} {nets[b.pins.out]} 0 {CONSTRAINT_LOAD * 1e-12:.6g}\n"
+        vecs += ([f"v({nets[b.pins.enable]})", f"v({nets[b.pins.out]})"]
+                 + [f"v({x.lower()}{sfx})" for x in DICE_NODES])
+    times = {"g0": t_g0, "d": t_d, "rise": t_r, "end": t_end}
+    return deck + control(t_end, vecs, tmax=TSTEP_CONS), times
+
+
+@dataclass
+class MpwCopy:
+    new: int
+    ok: bool
+    width: float | None  # ns at the pin (None: the pulse did not reach 50 %)
+    levels: dict[str, float]  # node -> V at the end
+
+
+def mpw_trial(b: Bench, inc: Path, dd: Driver, gd: Driver, width: float, run_dir: Path) -> list[MpwCopy]:
+    deck, tm = mpw_deck(b, inc, dd, gd, width)
+    w = _run(b, deck, run_dir)
+    vdd = b.vdd
+    out = []
+    for new in (1, 0):
+        sfx = f"_{new}"
+        vg = w[f"v(g{sfx})"]
+        t_from = tm["rise"] - 0.5 * gd.t_in - 0.2e-9 * b.tscale
+        r50 = crossing(w.t, vg, 0.5 * vdd, True, t_from)
+        f50 = crossing(w.t, vg, 0.5 * vdd, False, r50) if r50 is not None else None
+        width_ns = (f50 - r50) * 1e9 if r50 is not None and f50 is not None else None
+        # the old value must be held before the pulse (else the bench is wrong)
+        t_pre = tm["rise"] - 0.5 * gd.t_in
+        nodes = {x: f"v({x.lower()}{sfx})" for x in DICE_NODES} | {b.pins.out: f"v(q{sfx})"}
+        want_new = {x: DICE_POLARITY[x] == new for x in DICE_NODES} | {b.pins.out: bool(new)}
+        for x, vec in nodes.items():
+            pre = np.interp(t_pre, w.t, w[vec]) > 0.5 * vdd
+            if pre == want_new[x]:
+                raise ItselError(f"min pulse width bench ({run_dir}): {x} already at the new value "
+                                 f"before the G pulse (write {new})")
+        levels = {x: float(w[vec][-1]) for x, vec in nodes.items()}
+        ok = all((levels[x] >= (1 - MPW_LEVEL) * vdd) if want_new[x] else (levels[x] <= MPW_LEVEL * vdd)
+                 for x in nodes)
+        out.append(MpwCopy(new, ok, width_ns, levels))
+    return out
+
+
+def bisect_mpw(b: Bench, inc: Path, dd: Driver, gd: Driver, steps: int, run_dir: Path) -> MpwPoint:
+    """Narrowest passing pulse by bisection on the driver-input width over
+    [0, mpw_window]; ``steps`` trials; if nothing passed the window moves up
+    (twice at most, each run counted)."""
+    pt = MpwPoint(gd.slew)
+    R = mpw_window(b, gd.slew)
+    lo, hi = 0.0, R
+    n = 0
+    a = lo
+    for _ in range(3):
+        last_pass = last_fail = None
+        a, c = lo, hi
+        for _ in range(steps):
+            mid = 0.5 * (a + c)
+            res = mpw_trial(b, inc, dd, gd, mid, run_dir / f"t{n:02d}")
+            n += 1
+            if all(r.ok for r in res):
+                c, last_pass = mid, res
+            else:
+                a, last_fail = mid, res
+        if last_pass is not None and last_fail is not None:
+            best = None
+            for rp, rf in zip(last_pass, last_fail):
+                if rf.ok:
+                    continue
+                if rp.width is None:
+                    raise ItselError(f"min pulse width ({gd.slew} ns): a passing pulse without a 50 % width")
+                v = rp.width if rf.width is None else 0.5 * (rp.width + rf.width)
+                if best is None or v > best[0]:
+                    best = (v, (rf.width if rf.width is not None else math.nan, rp.width), f"write {rp.new}")
+            assert best is not None
+            pt.value, pt.bracket, pt.binding = best
+            pt.steps = n
+            return pt
+        if last_pass is not None:  # even the narrowest pulse tried wrote the cell
+            raise ItselError(f"min pulse width (G slew {gd.slew} ns): a {c * 1e9:.4f} ns pulse already "
+                             f"writes the cell: no boundary")
+        lo, hi = hi, hi + 2 * R
+    raise ItselError(f"min pulse width (G slew {gd.slew} ns): no pulse up to {hi * 1e9:.3f} ns writes "
+                     f"the cell ({n} trials)")
+
+
+# ---------------------------------------------------------------------------
 # top level
 # ---------------------------------------------------------------------------
 def make_bench(kit: Kit, netlist: Path, cell: CellSpec, corner: str, run_dir: Path) -> Bench:
@@ -671,6 +842,8 @@ class CharLog:
     n_decks: int = 0
     drivers: list[Driver] = field(default_factory=list)
     cons: list[ConsPoint] = field(default_factory=list)
+    mpw: list["MpwPoint"] = field(default_factory=list)
+    mpw_steps: int = MPW_STEPS
 
 
 def calibrate_all(b: Bench, slews: Sequence[float], run_dir: Path, jobs: int) -> dict[tuple[str, float], Driver]:
@@ -698,7 +871,7 @@ def run_arc_point(b: Bench, dd: Driver, gd: Driver, load: float, run_dir: Path) 
 def characterize(kit: Kit, netlist: Path, cell: CellSpec, corner: str, run_dir: Path, jobs: int = 4,
                  slews: Sequence[float] = SLEWS, loads: Sequence[float] = LOADS,
                  c_slews: Sequence[float] | None = None, bisect_steps: int = BISECT_STEPS,
-                 area: float | None = None) -> lib.Cell:
+                 area: float | None = None, mpw_steps: int = MPW_STEPS) -> lib.Cell:
     """Characterize one latch cell at one corner; returns the Liberty cell.
     The run log (timing, drivers, constraint brackets) is ``cell.char_log``
     and written to run_dir/char_log.json."""
@@ -751,9 +924,23 @@ def characterize(kit: Kit, netlist: Path, cell: CellSpec, corner: str, run_dir: 
         return bisect_constraint(b, drv[(p.data, pt.d_slew)], drv[(p.enable, pt.g_slew)], pt,
                                  CONSTRAINT_LOAD, d_ref, bisect_steps, run_dir / "cons" / f"c{k:02d}")
 
-    pts = _pmap(jobs, cons_task, list(enumerate(pts)))
-    cellv = assemble_cell(cell, b, slews, loads, c_slews, arcs, leak, pts, drv, area)
-    log = CharLog(time.monotonic() - t_start, sum(1 for _ in run_dir.rglob("*.out.log")), list(drv.values()), pts)
+    # 4. minimum G high pulse width, one bisection per constraint slew (run in
+    #    the same pool as the setup/hold bisections)
+    inc_x = mpw_include(b, run_dir, netlist)
+    mid_d = c_slews[len(c_slews) // 2]
+
+    def mpw_task(k_s):
+        k, s = k_s
+        return bisect_mpw(b, inc_x, drv[(p.data, mid_d)], drv[(p.enable, s)], mpw_steps,
+                          run_dir / "mpw" / f"m{k:02d}")
+
+    work = [("cons", x) for x in enumerate(pts)] + [("mpw", x) for x in enumerate(c_slews)]
+    done = _pmap(jobs, lambda t: cons_task(t[1]) if t[0] == "cons" else mpw_task(t[1]), work)
+    pts = [o for (k, _), o in zip(work, done) if k == "cons"]
+    mpw = [o for (k, _), o in zip(work, done) if k == "mpw"]
+    cellv = assemble_cell(cell, b, slews, loads, c_slews, arcs, leak, pts, drv, area, mpw)
+    log = CharLog(time.monotonic() - t_start, sum(1 for _ in run_dir.rglob("*.out.log")), list(drv.values()), pts,
+                  mpw, mpw_steps)
     _write_log(run_dir / "char_log.json", log, corner)
     cellv.char_log = log  # type: ignore[attr-defined]
     return cellv
@@ -781,7 +968,8 @@ def _tab(template: str, i1, i2, vals) -> lib.Table:
                      [[float(v) for v in r] for r in vals])
 
 
-def assemble_cell(cell: CellSpec, b: Bench, slews, loads, c_slews, arcs, leak, pts, drv, area) -> lib.Cell:
+def assemble_cell(cell: CellSpec, b: Bench, slews, loads, c_slews, arcs, leak, pts, drv, area,
+                  mpw: Sequence["MpwPoint"] = ()) -> lib.Cell:
     p = b.pins
     n1, n2, nc = len(slews), len(loads), len(c_slews)
     dly = f"delay_{n1}x{n2}"
@@ -841,8 +1029,15 @@ def assemble_cell(cell: CellSpec, b: Bench, slews, loads, c_slews, arcs, leak, p
                     internal_power=[lib.InternalPower(None, f"!{p.enable}",
                                                       _tab(psv, slews, None, passive(["d_rise_passive"])),
                                                       _tab(psv, slews, None, passive(["d_fall_passive"])))])
+    # minimum high pulse width of the enable (kit form: timing on the pin
+    # itself, related_pin = the pin, 1-D rise_constraint over its slew)
+    g_timings = []
+    if mpw:
+        by_slew = {m.g_slew: m.value for m in mpw}
+        g_timings.append(lib.Timing(p.enable, "min_pulse_width", None, {
+            "rise_constraint": _tab(f"mpw_constraint_{nc}", c_slews, None, [[by_slew[s]] for s in c_slews])}))
     g_pin = lib.Pin(p.enable, "input", 0.5 * sum(caps[p.enable]), caps[p.enable][0], caps[p.enable][1],
-                    clock=True, max_transition=max(max(slews), max(c_slews)),
+                    clock=True, max_transition=max(max(slews), max(c_slews)), timings=g_timings,
                     internal_power=[
                         lib.InternalPower(None, f"!{p.data}&!{p.out}",
                                           _tab(psv, slews, None, passive(["g_rise_passive_0"])),
@@ -873,7 +1068,10 @@ def make_library(cells: Sequence[lib.Cell], corner: str) -> lib.Library:
             for ttype, tb in tabs:
                 if tb.template in seen:
                     continue
-                if tb.template.startswith("constraint"):
+                if tb.template.startswith("mpw"):
+                    t = lib.Template(tb.template, "lu_table_template", ["constrained_pin_transition"],
+                                     [tb.index_1])
+                elif tb.template.startswith("constraint"):
                     t = lib.Template(tb.template, "lu_table_template",
                                      ["constrained_pin_transition", "related_pin_transition"],
                                      [tb.index_1, tb.index_2 or []])
@@ -903,9 +1101,16 @@ def _write_log(path: Path, log: CharLog, corner: str) -> None:
             "constraints": [{"kind": c.kind, "d_rise": c.d_rise, "d_slew": c.d_slew, "g_slew": c.g_slew,
                              "value_ns": c.value, "bracket_ns": list(c.bracket), "trials": c.steps}
                             for c in log.cons],
+            "min_pulse_width": [{"g_slew": m.g_slew, "value_ns": m.value, "bracket_ns": list(m.bracket),
+                                 "binding": m.binding, "trials": m.steps} for m in log.mpw],
             "criteria": {"setup": f"Q reaches the new D value; D->Q delay <= {1 + PUSHOUT:g} x transparent delay",
                          "hold": f"Q stays within {GLITCH:.0%} of VDD of the held value",
-                         "bisection_steps": BISECT_STEPS}}
+                         "bisection_steps": BISECT_STEPS,
+                         "min_pulse_width": (f"G high pulse (t50 rise to t50 fall at the pin) after which "
+                                             f"X0..X3 and Q are within {MPW_LEVEL:.0%} of VDD of the new D "
+                                             f"value {MPW_SETTLE * 1e9:g} ns (x tscale) after the pulse, for "
+                                             f"a write of 1 and of 0; mid-point of the last fail/pass widths"),
+                         "mpw_bisection_steps": log.mpw_steps}}
     path.write_text(json.dumps(data, indent=1))
 
 
@@ -916,6 +1121,7 @@ def summary_figures(cell: lib.Cell, vdd: float) -> dict[str, float]:
     """The headline figures of a characterized latch (for summary.json and the
     datasheet): delays and transitions at the kit's anchor (0.0966 ns, 0.0234
     pF; interpolated if that is not a table point), setup/hold with D and G at
+    0.0966 ns, the minimum G high pulse width (``mpw_g_high_ns``) at G slew
     0.0966 ns, pin capacitances (fF), leakage (pW), energies (fJ).  The cycle
     energy is G->Q rise + fall internal energy + C_load VDD^2 at the anchor load."""
     s, c = ANCHOR
@@ -944,6 +1150,10 @@ def summary_figures(cell: lib.Cell, vdd: float) -> dict[str, float]:
     if g is not None:
         out["energy_cycle_fJ"] = round((g.rise_power.lookup(s, c) + g.fall_power.lookup(s, c)
                                         + c * vdd ** 2) * 1e3, 2)
+    for p in cell.pins:
+        for t in p.timings:
+            if t.timing_type == "min_pulse_width" and "rise_constraint" in t.tables:
+                out[f"mpw_{p.name.lower()}_high_ns"] = round(t.tables["rise_constraint"].lookup(s), 4)
     log = getattr(cell, "char_log", None)
     if log is not None:
         out["char_runtime_s"] = round(log.runtime_s, 1)

@@ -5,7 +5,8 @@
   ``.meas``, a fixed two-inverter driver) and compares them with the Liberty
   looked up at the bench's own measured slews (as STA would).  It also checks
   what the Liberty says about the arcs' kind: the D->Q timing sense, the G->Q
-  edge and the edge of the setup/hold checks.
+  edge and the edge of the setup/hold checks, and that G's min_pulse_width
+  arc is the high-pulse (rise_constraint) 1-D table on G, related_pin G.
 * :func:`resim_check` re-simulates one table point of the G->Q and D->Q arcs
   with the characterizer's own bench: every value within 5 % or 2 ps,
   whichever is larger.
@@ -29,6 +30,7 @@ BENCHES = REPO / "benches"
 # cross-check tolerances (relative, absolute in the figure's unit)
 TOL_DELAY = (0.05, 0.003)  # ns
 TOL_CONSTRAINT = (0.10, 0.010)  # ns
+TOL_MPW = (0.10, 0.010)  # ns, minimum pulse width
 TOL_CAP = (0.10, 0.0002)  # pF
 TOL_LEAK = (0.10, 1.0)  # pW
 TOL_POWER = (0.10, 0.0005)  # pJ
@@ -152,6 +154,25 @@ def compare_bench(lc: L.Cell, bf) -> CheckResult:
             sl = bf.slews[key]
             lv = tab.lookup(*sl) if tab else None
             _num_row(rows, f"{key} @ D {sl[0]:.4f} ns, G {sl[1]:.4f} ns", lv, bf.values[key], TOL_CONSTRAINT)
+    # minimum pulse width of G: the pulse that opens a transparent-high latch is
+    # the high one (rise_constraint), a 1-D table over G's own slew, on pin G
+    # with related_pin G; its value against the bench's narrowest writing pulse
+    want = "rise_constraint" if bf.facts["Q<-G.timing_type"] == "rising_edge" else "fall_constraint"
+    have = []
+    for p in lc.pins:
+        for t in p.timings:
+            if t.timing_type == "min_pulse_width":
+                shape = "1-D" if all(tb.index_2 is None for tb in t.tables.values()) else "2-D"
+                have.append(f"{p.name}<-{t.related_pin}:{','.join(sorted(t.tables))}:{shape}")
+    want_txt = f"G<-G:{want}:1-D"
+    rows.append(CheckRow("G min_pulse_width arc (pin<-related:tables:shape)", ";".join(have) or "missing",
+                         want_txt, "equal", have == [want_txt]))
+    key = "G<-G.min_pulse_width.rise_constraint"
+    t = _timing(g, "G", ("min_pulse_width",))
+    tab = t.tables.get(want) if t else None
+    sl = bf.slews[key]
+    lv = tab.lookup(*sl) if tab and math.isfinite(sl[0]) else None
+    _num_row(rows, f"{key} @ G {sl[0]:.4f} ns", lv, bf.values[key], TOL_MPW)
     # pin capacitance
     _num_row(rows, "D capacitance", d.capacitance, bf.values["D.capacitance"], TOL_CAP)
     _num_row(rows, "G capacitance", g.capacitance, bf.values["G.capacitance"], TOL_CAP)

@@ -216,16 +216,20 @@ def _choose(libs: Mapping[str, lb.Library] | lb.Library) -> dict[str, lb.Library
 # --------------------------------------------------------------------------
 def verilog_model(cell: CellSpec, libs: Mapping[str, lb.Library] | lb.Library,
                   point: OperatingPoint = KIT_ANCHOR) -> tuple[VerilogModule, dict[str, str]]:
-    chosen = _choose(libs)
+    # a physical-only cell (tapcap) has no timing: its module needs no Liberty
+    chosen = _choose(libs) if cell.kind == "latch" else {}
     corners = {k: v.name for k, v in chosen.items()}
     sig_in = [p.name for p in cell.pins if p.direction == "input" and p.use in ("signal", "clock")]
     sig_out = [p.name for p in cell.pins if p.direction == "output"]
     power = [p.name for p in cell.pins if p.use in ("power", "ground")]
-    header = [f"{cell.name} -- ITSEL cell model with timing (written by itsel.views.verilog).",
-              f"Delays and checks from the Liberty at input slew {point.slew} ns, "
-              f"related-pin slew {point.related_slew} ns, load {point.load} pF;",
-              f"min:typ:max = {corners['min']} : {corners['typ']} : {corners['max']}.",
-              "Supply pins VDD/VSS are ports only with `define USE_POWER_PINS."]
+    if corners:
+        timing = [f"{cell.name} -- ITSEL cell model with timing (written by itsel.views.verilog).",
+                  f"Delays and checks from the Liberty at input slew {point.slew} ns, "
+                  f"related-pin slew {point.related_slew} ns, load {point.load} pF;",
+                  f"min:typ:max = {corners['min']} : {corners['typ']} : {corners['max']}."]
+    else:
+        timing = [f"{cell.name} -- ITSEL physical-only cell, no timing (written by itsel.views.verilog)."]
+    header = timing + ["Supply pins VDD/VSS are ports only with `define USE_POWER_PINS."]
     mod = VerilogModule(cell.name, sig_in, sig_out, power, body=[], header=header)
     if cell.kind != "latch":
         return mod, corners
