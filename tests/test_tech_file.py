@@ -83,3 +83,22 @@ def test_not_python_is_a_clear_error():
 def test_missing_file():
     with pytest.raises(ItselError, match="not found"):
         load_tech(REPO / "tech" / "no_such_tech.py")
+
+
+def test_layers_are_the_kits(kit, tech):
+    from itsel.techcheck import layer_rows
+
+    rows = layer_rows(tech, kit)
+    assert rows and all(r.ok for r in rows), [r.as_list() for r in rows if not r.ok]
+
+
+@pytest.mark.parametrize("layer,bad", [("Metal2.pin", (10, 0)), ("prBoundary", (189, 0)), ("pSD", (7, 0))])
+def test_a_wrong_layer_number_fails(kit, tech, layer, bad):
+    import dataclasses
+
+    from itsel.techcheck import layer_rows
+
+    wrong = dataclasses.replace(tech, layers={**tech.layers, layer: bad})
+    rows = {r.name: r for r in layer_rows(wrong, kit)}
+    assert not rows[f"layer {layer}"].ok
+    assert all(r.ok for n, r in rows.items() if n != f"layer {layer}")

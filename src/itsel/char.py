@@ -106,6 +106,7 @@ class Driver:
     t_in: float  # 0-100 % ramp of the ideal source at the driver's input, s
     rise: float = 0.0  # achieved 20-80 % at the pin, ns
     fall: float = 0.0
+    pre: bool = False  # a fixed kit x1 inverter between the ideal source and this one (a gate-driven input)
 
 
 @dataclass
@@ -259,9 +260,20 @@ def driver_lines(tag: str, pin_net: str, drv: Driver, events, v0: int, vdd: floa
     """Ideal ramp -> kit inverter (wp/wn) -> [0 V probe] -> pin; Cx on the driver side.
     ``pwl`` (the driver input's source text) replaces the one made from ``events``."""
     out = f"{pin_net}_drv" if probe else pin_net
-    src = pwl if pwl is not None else _pwl_driver_input(events, v0, vdd, drv.t_in)
-    s = (f"V{tag}_in {tag}_in 0 {src}\n"
-         f"XP{tag} {out} {tag}_in vdd_drv vdd_drv sg13_lv_pmos w={drv.wp:.4g}u l=0.13u ng=1 m=1\n"
+    if pwl is not None:
+        src = pwl
+    elif drv.pre:  # two inversions: the source follows the pin
+        src = _pwl_driver_input([(t, 1 - v) for t, v in events], 1 - v0, vdd, drv.t_in)
+    else:
+        src = _pwl_driver_input(events, v0, vdd, drv.t_in)
+    s = ""
+    if drv.pre:
+        s += (f"V{tag}_src {tag}_src 0 {src}\n"
+              f"XP{tag}_pre {tag}_in {tag}_src vdd_drv vdd_drv sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1\n"
+              f"XN{tag}_pre {tag}_in {tag}_src 0 0 sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1\n")
+    else:
+        s += f"V{tag}_in {tag}_in 0 {src}\n"
+    s += (         f"XP{tag} {out} {tag}_in vdd_drv vdd_drv sg13_lv_pmos w={drv.wp:.4g}u l=0.13u ng=1 m=1\n"
          f"XN{tag} {out} {tag}_in 0 0 sg13_lv_nmos w={drv.wn:.4g}u l=0.13u ng=1 m=1\n"
          f"C{tag}_x {out} 0 {drv.cx:.6g}\n")
     if probe:
@@ -308,7 +320,8 @@ def _cx_for(slew_ns: float) -> float:
     return 100e-15 * slew_ns  # 100 fF per ns of slew (F)
 
 
-def _cal_deck(b: Bench, pin: str, slew: float, sizes: Sequence[tuple[float, float]]) -> tuple[str, float]:
+def _cal_deck(b: Bench, pin: str, slew: float, sizes: Sequence[tuple[float, float]],
+              pre: bool = False) -> tuple[str, float]:
     """Copies of (driver -> cell pin), other input held by an ideal source
     (G high while calibrating D: the whole input path switches; D high while
     calibrating G: the storage switches)."""
@@ -321,7 +334,7 @@ def _cal_deck(b: Bench, pin: str, slew: float, sizes: Sequence[tuple[float, floa
         nets = b.dut_nets(f"_{k}")
         pin_net = nets[pin]
         other = nets[p.enable] if pin == p.data else nets[p.data]
-        drv = Driver(pin, slew, wp, wn, _cx_for(slew), t_in)
+        drv = Driver(pin, slew, wp, wn, _cx_for(slew), t_in, pre=pre)
         deck += driver_lines(f"c{k}", pin_net, drv, [(0.3e-9, 1), (0.3e-9 + T, 0)], 0, b.vdd, probe=False)
         deck += f"V{k}_other {other} 0 {b.vdd}\n"
         deck += b.dut(f"c{k}", nets)
@@ -360,14 +373,14 @@ def _loglog_solve(ws: Sequence[float], ss: Sequence[float], target: float) -> tu
     return float(math.exp(lw[k] + (lt - ls[k]) / beta)), beta
 
 
-def calibrate(b: Bench, pin: str, slew: float, run_dir: Path) -> Driver:
+def calibrate(b: Bench, pin: str, slew: float, run_dir: Path, pre: bool = False) -> Driver:
     """Find the driver inverter's (wp, wn) for a 20-80 % rise/fall of ``slew``
     at the pin: one sweep of five sizes, then at most CAL_ROUNDS Newton steps
     on log(slew) vs log(W) (slope from the sweep, then secant), each step at
     most x2; the best round is kept and must be within CAL_TOL."""
     scales = (0.5, 1.0, 2.0, 4.0, 8.0)
     sizes = [(s, 0.6 * s) for s in scales]
-    deck, t_fall = _cal_deck(b, pin, slew, sizes)
+    deck, t_fall = _cal_deck(b, pin, slew, sizes, pre)
     sweep = _cal_measure(b, _run(b, deck, run_dir / "r0"), t_fall)
     target = slew
     wp, bp = _loglog_solve([x[0] for x in sizes], [m[0] for m in sweep], target)
@@ -381,12 +394,12 @@ def calibrate(b: Bench, pin: str, slew: float, run_dir: Path) -> Driver:
     for r in range(1, CAL_ROUNDS + 1):
         wp = min(max(wp, 0.15), 60.0)
         wn = min(max(wn, 0.15), 60.0)
-        deck, t_fall = _cal_deck(b, pin, slew, [(wp, wn)])
+        deck, t_fall = _cal_deck(b, pin, slew, [(wp, wn)], pre)
         sr, sf = _cal_measure(b, _run(b, deck, run_dir / f"r{r}"), t_fall)[0]
         e = err_of(sr, sf)
         if best is None or e < best[0]:
             best = (e, Driver(pin, slew, float(wp), float(wn), _cx_for(slew), slew * 1e-9 / 0.6,
-                              float(sr), float(sf)))
+                              float(sr), float(sf), pre=pre))
         if e <= 0.25 * max(CAL_TOL[0] * target, CAL_TOL[1]):
             break
         if last is not None:
@@ -688,12 +701,14 @@ def mpw_window(b: Bench, g_slew: float) -> float:
     return b.tscale * (0.4e-9 + 2.0 * g_slew * 1e-9)
 
 
-def _pwl_pulse_input(t_fall0: float, t_rise: float, width: float, vdd: float, t_in: float) -> str:
+def _pwl_pulse_input(t_fall0: float, t_rise: float, width: float, vdd: float, t_in: float,
+                     follow: bool = False) -> str:
     """Driver-input source (the complement of the pin) for: pin high at DC, a
     falling pin edge at t_fall0, then a high pulse whose rising edge is centred
     on t_rise and whose falling edge starts ``width`` after the rising one.  A
     pulse narrower than the ramp turns back at the same slope (a triangle that
-    does not reach the rail), so any width can be asked for."""
+    does not reach the rail), so any width can be asked for.  ``follow``: the
+    source follows the pin (a driver with a pre-stage: two inversions)."""
     pts = [(0.0, 0.0), (t_fall0 - t_in / 2, 0.0), (t_fall0 + t_in / 2, vdd)]
     ps = t_rise - t_in / 2
     if width > 0:
@@ -701,6 +716,8 @@ def _pwl_pulse_input(t_fall0: float, t_rise: float, width: float, vdd: float, t_
             pts += [(ps, vdd), (ps + t_in, 0.0), (ps + width, 0.0), (ps + width + t_in, vdd)]
         else:
             pts += [(ps, vdd), (ps + width, vdd * (1 - width / t_in)), (ps + 2 * width, vdd)]
+    if follow:
+        pts = [(t, vdd - v) for t, v in pts]
     return "PWL(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in pts) + ")"
 
 
@@ -728,7 +745,7 @@ def mpw_deck(b: Bench, inc: Path, dd: Driver, gd: Driver, width: float) -> tuple
         nets = b.dut_nets(sfx) | {x: f"{x.lower()}{sfx}" for x in DICE_NODES}
         deck += driver_lines(f"dd{new}", nets[b.pins.data], dd, [(t_d, new)], 1 - new, b.vdd, probe=False)
         deck += driver_lines(f"gd{new}", nets[b.pins.enable], gd, [], 1, b.vdd, probe=False,
-                             pwl=_pwl_pulse_input(t_g0, t_r, width, b.vdd, gd.t_in))
+                             pwl=_pwl_pulse_input(t_g0, t_r, width, b.vdd, gd.t_in, follow=gd.pre))
         deck += f"Xdut{new} {' '.join(nets[p] for p in ports)} {b.wrapper}\n"
         deck += f"Cload{new} {nets[b.pins.out]} 0 {CONSTRAINT_LOAD * 1e-12:.6g}\n"
         vecs += ([f"v({nets[b.pins.enable]})", f"v({nets[b.pins.out]})"]
@@ -886,8 +903,11 @@ def characterize(kit: Kit, netlist: Path, cell: CellSpec, corner: str, run_dir: 
     p = b.pins
     if area is None:
         area = _area_from_build(netlist, cell.name)
-    # 1. drivers
+    # 1. drivers (+ the G drivers of the pulse-width trials: gate-driven, a kit
+    #    x1 inverter before the calibrated one, so the pulse has a real gate's tails)
     drv = calibrate_all(b, sorted(set(slews) | set(c_slews)), run_dir, jobs)
+    g_pre = dict(zip(c_slews, _pmap(jobs, lambda s: calibrate(b, p.enable, s, run_dir / "cal_pre" / f"{p.enable}_{s:g}",
+                                                             pre=True), list(c_slews))))
     # 2. arc benches (+ leakage, + transparent D->Q references for setup)
     arc_items = [(i, j) for i in range(len(slews)) for j in range(len(loads))]
 
@@ -931,7 +951,7 @@ def characterize(kit: Kit, netlist: Path, cell: CellSpec, corner: str, run_dir: 
 
     def mpw_task(k_s):
         k, s = k_s
-        return bisect_mpw(b, inc_x, drv[(p.data, mid_d)], drv[(p.enable, s)], mpw_steps,
+        return bisect_mpw(b, inc_x, drv[(p.data, mid_d)], g_pre[s], mpw_steps,
                           run_dir / "mpw" / f"m{k:02d}")
 
     work = [("cons", x) for x in enumerate(pts)] + [("mpw", x) for x in enumerate(c_slews)]
@@ -939,7 +959,8 @@ def characterize(kit: Kit, netlist: Path, cell: CellSpec, corner: str, run_dir: 
     pts = [o for (k, _), o in zip(work, done) if k == "cons"]
     mpw = [o for (k, _), o in zip(work, done) if k == "mpw"]
     cellv = assemble_cell(cell, b, slews, loads, c_slews, arcs, leak, pts, drv, area, mpw)
-    log = CharLog(time.monotonic() - t_start, sum(1 for _ in run_dir.rglob("*.out.log")), list(drv.values()), pts,
+    log = CharLog(time.monotonic() - t_start, sum(1 for _ in run_dir.rglob("*.out.log")),
+                  list(drv.values()) + list(g_pre.values()), pts,
                   mpw, mpw_steps)
     _write_log(run_dir / "char_log.json", log, corner)
     cellv.char_log = log  # type: ignore[attr-defined]

@@ -16,6 +16,8 @@ JSON.  Any disagreement makes the result not ok.
 """
 from __future__ import annotations
 
+import re
+
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -540,6 +542,39 @@ def kit_rule_value(kit: Kit, kit_rules: dict[str, float], rule: str) -> tuple[fl
     return None, ""
 
 
+def kit_layers(kit: Kit) -> dict[str, tuple[int, int]]:
+    """The kit's layer names and GDS numbers (libs.tech/klayout/tech/sg13g2.lyp):
+    'Activ.drawing' -> (1, 0), 'Metal1.pin' -> (8, 2), 'prBoundary.boundary' -> (189, 4)..."""
+    import xml.etree.ElementTree as ET
+
+    out: dict[str, tuple[int, int]] = {}
+    for props in ET.parse(kit.klayout_tech / "sg13g2.lyp").getroot().iter("properties"):
+        name, src = props.findtext("name"), props.findtext("source")
+        m = re.fullmatch(r"\s*(\d+)/(\d+)(@\d+)?\s*", src or "")
+        if name and m:
+            out[name.strip()] = (int(m.group(1)), int(m.group(2)))
+    return out
+
+
+# ITSEL's layer name -> the kit's purpose where the plain name is not '.drawing'
+_PURPOSE = {"prBoundary": "boundary"}
+
+
+def layer_rows(tech: Tech, kit: Kit) -> list[TechCheckRow]:
+    """Each LAYERS entry of the tech file against the kit's layer properties."""
+    kl = kit_layers(kit)
+    rows = []
+    for name, ld in sorted(tech.layers.items()):
+        kname = name if "." in name else f"{name}.{_PURPOSE.get(name, 'drawing')}"
+        k = kl.get(kname)
+        ok = k is not None and tuple(ld) == k
+        rows.append(TechCheckRow(
+            f"layer {name}", None, f"lyp {kname}", None, f"{ld[0]}/{ld[1]}",
+            f"kit {k[0]}/{k[1]}" if k else "kit: no such layer", ok,
+            "" if ok else "layer/datatype differs from the kit's layer properties"))
+    return rows
+
+
 def check_tech(tech_path: Path | str, kit: Kit, run_dir: Path | str) -> TechCheckResult:
     """Probe every stated value of the tech file on the kit DRC (two DRC runs)."""
     from .signoff import run_drc
@@ -589,6 +624,8 @@ def check_tech(tech_path: Path | str, kit: Kit, run_dir: Path | str) -> TechChec
             "clean" if at_ok else "flagged: " + ",".join(at_v),
             ("flagged: " + ",".join(past_v)) if past_v else "not flagged",
             at_ok and past_ok and json_ok, "; ".join(notes)))
+
+    rows += layer_rows(tech, kit)
 
     for label, (holds, why) in tech.consts.get("SLICE_ASSERTS", {}).items():
         rows.append(TechCheckRow(label, None, "arithmetic", None, "-", "-", bool(holds),
