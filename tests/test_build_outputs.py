@@ -220,3 +220,27 @@ def test_built_verilog_specify_is_the_built_liberty(dice_build, tmp_path):
     p = subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", str(tmp_path / "v"),
                         str(dice_build / "dice_lat_x1.v")], capture_output=True, text=True)
     assert p.returncode == 0, p.stderr
+
+
+@pytest.mark.parametrize("name", ["dice_lat_x1", "tapcap_x1"])
+def test_metal1_stays_inside_the_cell(name, dice_build, tapcap_build, tech):
+    """Metal1 apart from the rails lies inside the cell, at least half an M1.b
+    from the left and right edges (abutted cells never meet in Metal1 but on
+    the rails); the rails run the full width and stop at the boundary."""
+    import klayout.db as db
+
+    d = {"dice_lat_x1": dice_build, "tapcap_x1": tapcap_build}[name]
+    ly = db.Layout()
+    ly.read(str(d / f"{name}.gds"))
+    top = ly.cell(name)
+    bnd = db.Region(top.begin_shapes_rec(ly.layer(*tech.layers["prBoundary"]))).bbox()
+    m1 = db.Region(top.begin_shapes_rec(ly.layer(*tech.layers["Metal1"]))).merged()
+    half = round(tech.rule("M1.b") * 1000 / 2)
+    rail_half = round(tech.RAIL_WIDTH * 1000 / 2)
+    for p in m1.each():
+        b = p.bbox()
+        if b.left == bnd.left and b.right == bnd.right:  # a rail (with what hangs on it)
+            assert b.bottom == bnd.bottom - rail_half or b.top == bnd.top + rail_half, b
+            continue
+        assert b.left >= bnd.left + half and b.right <= bnd.right - half, f"Metal1 {b} near/over the edge"
+        assert b.bottom >= bnd.bottom and b.top <= bnd.top, f"Metal1 {b} leaves the cell"
