@@ -62,7 +62,8 @@ class _Run:
     def save(self) -> None:
         data = {
             "cell": self.cell.name,
-            "status": "pass" if self.res.ok else ("fail" if any(not g["ok"] for g in self.res.gates) else "running"),
+            "status": "pass" if self.res.ok else ("fail" if any(not g["ok"] for g in self.res.gates)
+                                                  or "error" in self.info else "running"),
             "failed_gate": next((g["gate"] for g in self.res.gates if not g["ok"]), None),
             **self.info,
             "paths": {k: _rel(v) for k, v in self.res.paths.items()},
@@ -114,6 +115,10 @@ def build_cell(cell_name: str, tech_path: Path, build_root: Path, jobs: int = 4,
     try:
         _pipeline(run, cell, tech, kit, jobs)
     except GateFailed:
+        run.save()
+        raise
+    except ItselError as e:  # a stage that could not run: recorded, then reported
+        run.info["error"] = str(e)
         run.save()
         raise
     run.res.ok = True
