@@ -107,6 +107,13 @@ from the routed netlist; OpenSTA reads the typ and slow Liberty with the SDC
 generated from `block/spec.json` (the one file with clock periods, I/O delays,
 limits, derates and corner/RC pairs). See `block/README.md`.
 
+| block figure (itsel_chain8, PHI1/PHI2 period 4 ns) | typ | slow |
+|---|---|---|
+| worst setup slack (ns) | 0.58 | 0.40 |
+| worst hold slack (ns) | 0.86 | 0.97 |
+| kit DRC violations / LVS | 0 / match | |
+| router violations | 0 | |
+
 ## Tests
 
 `make test` (= `.ci/run`) runs the build and then `pytest -n $(nproc)`. Every
