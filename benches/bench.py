@@ -1,7 +1,7 @@
 """Independent re-measurement of a latch cell's Liberty figures.
 
 This is a separate code path from itsel.char: hand-written SPICE templates
-(arc.sp, constraint.sp, leakage.sp beside this file) filled with
+(arc.sp, constraint.sp, mpw.sp, leakage.sp beside this file) filled with
 string.Template, measured with ngspice ``.meas`` statements (char.py analyses
 waveforms with numpy), inputs through a fixed two-inverter kit-model driver
 (char.py calibrates one inverter per slew).  Only the plumbing is shared: the
@@ -234,7 +234,8 @@ def mpw_trial(c: _Ctx, new: int, width_ns: float, name: str) -> tuple[bool, floa
               "GPWL": "PWL(" + " ".join(f"{t:.6g}n {x:.6g}" for t, x in pts) + ")",
               "DOLD": f"{v * (1 - new):g}", "DNEW": f"{v * new:g}", "TG0": f"{tg0:.6g}",
               "TD0": f"{td0:.6g}", "TD1": f"{td0 + r:.6g}", "TP0": f"{tp0:.6g}", "W_NS": f"{w:.6g}",
-              "RAMP_NS": f"{r:g}", "TPRE": f"{tp0:.6g}", "TEND": f"{tend:.6g}", "TQ": f"{tend - 0.02:.6g}", "LOAD_PF": f"{CONS_LOAD_PF:g}"})
+              "RAMP_NS": f"{r:g}", "TPRE": f"{tp0:.6g}", "TEND": f"{tend:.6g}", "TQ": f"{tend - 0.02:.6g}",
+              "LOAD_PF": f"{CONS_LOAD_PF:g}"})
     m = c.run(_template("mpw.sp").substitute(s), name)
     new_is_hi = {"x0": new == 1, "x2": new == 1, "x1": new == 0, "x3": new == 0, "q": new == 1}
     for n, hi in new_is_hi.items():

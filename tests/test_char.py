@@ -6,11 +6,15 @@ test time.  The figures do not matter here; what is tested is that the character
 refuses a netlist without parasitics, writes a Liberty OpenSTA reads, and that
 resim_check / crosscheck catch damaged copies of that fresh Liberty (built at
 test time): a halved delay, swapped cell_rise/cell_fall, a swapped timing
-sense or edge, setup and hold swapped, a constraint doubled.
+sense or edge, setup and hold swapped, a constraint doubled, the G min pulse
+width halved, doubled, 12 % off (8 % passes), swapped with setup or made a
+low-pulse (fall_constraint) check.  The Liberty's min_pulse_width arc is
+applied by OpenSTA and becomes the Verilog model's $width.
 """
 from __future__ import annotations
 
 import copy
+import json
 import subprocess
 from pathlib import Path
 
@@ -18,7 +22,7 @@ import pytest
 
 from itsel.cdl import load_cell_cdl
 from itsel.cells import get_cell
-from itsel.char import characterize, make_library
+from itsel.char import characterize, make_library, summary_figures
 from itsel.errors import ItselError
 from itsel.libcheck import bench_measure, crosscheck, resim_check, resim_point
 from itsel.sim.netlist import require_parasitics
@@ -117,6 +121,28 @@ def test_characterize_then_damaged_copies_fail(kit, tmp_path):
     assert lc.cell_leakage_power > 0 and len(lc.leakage) == 6
     assert q.internal_power[0].rise_power.values[0][0] > 0
 
+    # --- min pulse width of G (high pulse): the kit's form, a plausible figure
+    mpw = lc.pin("G").timing("G", "min_pulse_width")
+    tab = mpw.tables["rise_constraint"]
+    assert list(mpw.tables) == ["rise_constraint"] and mpw.timing_sense is None
+    assert tab.index_2 is None and tab.index_1 == list(SMALL["c_slews"])
+    w = tab.values[0][0]
+    assert 0.03 < w < 0.5, w
+    assert summary_figures(lc, 1.2)["mpw_g_high_ns"] == pytest.approx(w, abs=1e-4)
+    log = json.loads((tmp_path / "char" / "char_log.json").read_text())
+    m = log["min_pulse_width"][0]
+    assert m["bracket_ns"][0] < m["value_ns"] < m["bracket_ns"][1] and m["trials"] >= 5
+    assert m["bracket_ns"][1] - m["bracket_ns"][0] < 0.02
+    assert "X0..X3 and Q" in log["criteria"]["min_pulse_width"]
+    assert "G -> G\n  width" in out, out  # OpenSTA read it as a width check of G
+    from test_liberty import _sta_pulse_required
+
+    assert _sta_pulse_required(tmp_path, lib, "sta_mpw") == pytest.approx(w, abs=0.006)
+    from itsel.views.verilog import write_verilog
+
+    vtext = write_verilog(cell, lib, tmp_path / "dice.v").path.read_text()
+    assert f"$width(posedge G, {w:.4f}:{w:.4f}:{w:.4f});" in vtext, vtext
+
     # --- resim_check: the fresh Liberty passes; a halved delay fails;
     #     the 5 % gate: 3 % off passes, 7 % off fails
     slew, load = SMALL["slews"][1], SMALL["loads"][1]
@@ -164,3 +190,35 @@ def test_characterize_then_damaged_copies_fail(kit, tmp_path):
     fails("cap_doubled", lambda c: setattr(c.pin("G"), "capacitance", 2 * c.pin("G").capacitance), "G capacitance")
     fails("leak_doubled", lambda c: setattr(c, "cell_leakage_power", 2 * c.cell_leakage_power), "cell_leakage")
     fails("power_halved", lambda c: _scale_table(c.pin("Q").internal_power[0].rise_power, 0.5), "rise_power")
+
+    # --- min pulse width of G against the bench's narrowest writing pulse
+    def mpw_tab(c):
+        return c.pin("G").timing("G", "min_pulse_width").tables["rise_constraint"]
+
+    fails("mpw_halved", lambda c: _scale_table(mpw_tab(c), 0.5), "min_pulse_width")
+    fails("mpw_doubled", lambda c: _scale_table(mpw_tab(c), 2.0), "min_pulse_width")
+    b_mpw = bench.values["G<-G.min_pulse_width.rise_constraint"]
+
+    def set_mpw(v):
+        return lambda c: setattr(mpw_tab(c), "values", [[v] for _ in mpw_tab(c).index_1])
+
+    # the 10 % gate (10 % of 0.13 ns is above the 10 ps floor): 12 % off fails, 8 % off passes
+    assert 0.1 * b_mpw > 0.010
+    fails("mpw_12pct_high", set_mpw(1.12 * b_mpw), "min_pulse_width")
+    fails("mpw_12pct_low", set_mpw(0.88 * b_mpw), "min_pulse_width")
+    passes("mpw_8pct_high", set_mpw(1.08 * b_mpw))
+    passes("mpw_8pct_low", set_mpw(0.92 * b_mpw))
+
+    def swap_mpw_setup(c):  # the arcs' tables exchanged
+        m, s = c.pin("G").timing("G", "min_pulse_width"), c.pin("D").timing("G", "setup_falling")
+        m.tables, s.tables = s.tables, m.tables
+
+    fails("mpw_setup_swapped", swap_mpw_setup, "min_pulse_width")
+    setup_v = lib.cells[0].pin("D").timing("G", "setup_falling").tables["rise_constraint"].values[0][0]
+    fails("mpw_is_setup_value", set_mpw(setup_v), "min_pulse_width.rise_constraint")
+
+    def low_pulse(c):  # the check written as a low-pulse width
+        t = c.pin("G").timing("G", "min_pulse_width")
+        t.tables = {"fall_constraint": t.tables["rise_constraint"]}
+
+    fails("mpw_low_pulse", low_pulse, "min_pulse_width arc")

@@ -50,3 +50,19 @@ def test_committed_liberty_matches_build(dice_build, corner):
     lib, _ = _paths(dice_build, corner)
     r = regen_check(committed, lib)
     assert r.ok, "\n".join(f"{x.entry}: committed {x.lib} build {x.bench}" for x in r.failed[:20])
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_build_liberty_has_mpw_and_verilog_width(dice_build, corner):
+    """The built Liberty carries G's min pulse width (high) in the kit's form, a
+    positive figure rising with G's slew, and the built Verilog model checks it."""
+    from itsel.views import liberty as L
+
+    lib, _ = _paths(dice_build, corner)
+    t = L.read_liberty(lib).cell("dice_lat_x1").pin("G").timing("G", "min_pulse_width")
+    tab = t.tables["rise_constraint"]
+    assert list(t.tables) == ["rise_constraint"] and tab.index_2 is None and len(tab.index_1) == 3
+    v = [r[0] for r in tab.values]
+    assert 0.05 < v[0] < v[1] < v[2] < 2.0, v
+    text = (dice_build / "dice_lat_x1.v").read_text()
+    assert "$width(posedge G, " in text and "not written" not in text

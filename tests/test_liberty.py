@@ -36,14 +36,17 @@ def small_library() -> L.Library:
         L.Timing("G", "hold_falling", None, {"rise_constraint": t("constraint_2x2", -0.09, -0.12, s, s),
                                              "fall_constraint": t("constraint_2x2", -0.10, -0.14, s, s)}),
     ], internal_power=[L.InternalPower(None, "!G", p1(0.004), p1(0.005))])
-    g = L.Pin("G", "input", 0.0045, 0.0046, 0.0044, clock=True, max_transition=0.0966,
+    mpw = L.Timing("G", "min_pulse_width", None, {"rise_constraint": L.Table("mpw_constraint_2", list(s), None,
+                                                                             [[0.15], [0.19]])})
+    g = L.Pin("G", "input", 0.0045, 0.0046, 0.0044, clock=True, max_transition=0.0966, timings=[mpw],
               internal_power=[L.InternalPower(None, "!D&!Q", p1(-0.002), p1(0.002))])
     cell = L.Cell("dice_lat_x1", 30.24, 335.0, [L.LeakageState("!D&G&!Q", 330.0), L.LeakageState("D&G&Q", 340.0)],
                   [d, g, q], L.Latch("IQ", "IQN", "G", "D"), footprint="dice_lat")
     tpl = [L.Template("delay_2x2", "lu_table_template", ["input_net_transition", "total_output_net_capacitance"], [s, c]),
            L.Template("power_2x2", "power_lut_template", ["input_transition_time", "total_output_net_capacitance"], [s, c]),
            L.Template("constraint_2x2", "lu_table_template", ["constrained_pin_transition", "related_pin_transition"], [s, s]),
-           L.Template("passive_2", "power_lut_template", ["input_transition_time"], [s])]
+           L.Template("passive_2", "power_lut_template", ["input_transition_time"], [s]),
+           L.Template("mpw_constraint_2", "lu_table_template", ["constrained_pin_transition"], [s])]
     return L.Library("itsel_typ_1p20V_25C", 1.2, 25.0, 1.0, tpl, [cell], default_max_transition=0.0966)
 
 
@@ -155,3 +158,89 @@ def test_reads_kit_liberty_anchor(kit):
     t = lib.cell("sg13g2_dlhq_1").pin("Q").timing("GATE", "rising_edge")
     assert t.tables["cell_rise"].lookup(0.0966, 0.0234) == pytest.approx(0.251, abs=0.002)
     assert lib.slew_lower == 20 and lib.slew_upper == 80
+
+
+# ---------------------------------------------------------------------------
+# min_pulse_width (G high): the kit's form, read back, OpenSTA, Verilog $width
+# ---------------------------------------------------------------------------
+def _mpw_group(lib_text: str, cell: str, pin: str) -> "L.Group":
+    g = L.parse_liberty_groups(lib_text)
+    c = next(x for x in g.sub("cell") if x.args[0] == cell)
+    p = next(x for x in c.sub("pin") if x.args[0] == pin)
+    return next(t for t in p.sub("timing") if t.attrs.get("timing_type") == "min_pulse_width")
+
+
+def test_mpw_written_in_the_kit_form(kit, tmp_path):
+    """Our arc has the shape of the kit's sg13g2_dlhq_1 GATE arc: on the enable
+    pin, related_pin = that pin, one rise_constraint table, index_1 only, over a
+    template whose variable is constrained_pin_transition."""
+    text = L.liberty_text(small_library())
+    ours = _mpw_group(text, "dice_lat_x1", "G")
+    theirs = _mpw_group(kit.stdcell_lib("typ_1p20V_25C").read_text(), "sg13g2_dlhq_1", "GATE")
+    for grp, pin in ((ours, "G"), (theirs, "GATE")):
+        assert grp.attrs["related_pin"] == pin
+        assert [t.kind for t in grp.groups] == ["rise_constraint"]
+        tab = grp.groups[0]
+        assert tab.cplx("index_1") is not None and tab.cplx("index_2") is None
+        assert "timing_sense" not in grp.attrs
+    libg = L.parse_liberty_groups(text)
+    tpl = next(t for t in libg.sub("lu_table_template") if t.args[0] == ours.groups[0].args[0])
+    assert tpl.attrs["variable_1"] == "constrained_pin_transition" and "variable_2" not in tpl.attrs
+    # read back into the model: a 1-D table on pin G
+    back = L.parse_liberty(text).cells[0].pin("G").timing("G", "min_pulse_width")
+    assert back.timing_sense is None and list(back.tables) == ["rise_constraint"]
+    t = back.tables["rise_constraint"]
+    assert t.index_2 is None and t.lookup(0.0966) == pytest.approx(0.19)
+
+
+def test_reads_kit_mpw_anchor(kit):
+    """The reader gets the kit's dlhq_1 min pulse width: 0.201 ns (typ) at 0.0966 ns."""
+    lib = L.read_liberty(kit.stdcell_lib("typ_1p20V_25C"))
+    t = lib.cell("sg13g2_dlhq_1").pin("GATE").timing("GATE", "min_pulse_width")
+    assert t.tables["rise_constraint"].lookup(0.0966) == pytest.approx(0.201, abs=0.002)
+
+
+def _sta_pulse_required(tmp_path, lib: L.Library, tag: str) -> float:
+    """OpenSTA's required high pulse width at the latch's G for a clock on G."""
+    import re
+
+    p = L.write_liberty(lib, tmp_path / f"{tag}.lib")
+    v = tmp_path / f"{tag}.v"
+    v.write_text("module top (d, g, q);\n  input d, g;\n  output q;\n"
+                 "  dice_lat_x1 u0 (.D(d), .G(g), .Q(q));\nendmodule\n")
+    tcl = tmp_path / f"{tag}.tcl"
+    tcl.write_text(f"read_liberty {p}\nread_verilog {v}\nlink_design top\n"
+                   "create_clock -name clk -period 1.0 -waveform {0 0.1} [get_ports g]\n"
+                   "report_check_types -min_pulse_width -verbose\nexit\n")
+    r = subprocess.run(["sta", "-no_splash", "-exit", str(tcl)], capture_output=True, text=True, timeout=120)
+    out = r.stdout + r.stderr
+    assert "Error" not in out and "Warning" not in out, out
+    m = re.search(r"([-\d.]+)\s+required pulse width \(high\)", out)
+    assert m, out
+    return float(m.group(1))
+
+
+def test_opensta_applies_mpw(tmp_path):
+    """OpenSTA reads the arc as a width check of G and applies it: a 0.1 ns high
+    clock pulse violates; doubling the Liberty table doubles the requirement."""
+    lib = small_library()
+    out = sta_read(L.write_liberty(lib, tmp_path / "x.lib"))
+    assert "G -> G\n  width" in out, out
+    req = _sta_pulse_required(tmp_path, lib, "one")
+    assert 0.13 <= req <= 0.20  # within the table (and its extrapolation to an ideal clock's slew)
+    two = copy.deepcopy(lib)
+    t = two.cells[0].pin("G").timing("G", "min_pulse_width").tables["rise_constraint"]
+    t.values = [[2 * v for v in r] for r in t.values]
+    assert _sta_pulse_required(tmp_path, two, "two") == pytest.approx(2 * req, abs=0.011)
+
+
+def test_verilog_width_from_mpw(tmp_path):
+    """The Verilog writer emits $width(posedge G, ...) from the arc (0.19 ns at
+    the 0.0966 ns anchor) and no 'not written' note."""
+    from itsel.cells import get_cell
+    from itsel.views.verilog import write_verilog
+
+    res = write_verilog(get_cell("dice_lat_x1"), small_library(), tmp_path / "x.v")
+    text = res.path.read_text()
+    assert "$width(posedge G, 0.1900:0.1900:0.1900);" in text, text
+    assert "not written" not in text

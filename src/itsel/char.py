@@ -13,6 +13,12 @@ Definitions (the kit Liberty's: libs.ref/sg13g2_stdcell/lib/*.lib)
     Newton steps on log slew vs log W) so that the 20-80 % rise and fall times
     at the pin are within 2 % (or 0.5 ps) of the table's slew, with the cell
     itself as load.  The inverter's own input is an ideal ramp of that slew.
+    The G driver of the pulse-width trials has a pre-stage (an inverter of half
+    the calibrated one's total width, fed by a ramp twice as steep; as wide or
+    twice as wide when that cannot reach the slew), calibrated the same way: a
+    gate-driven pulse has a real gate's tails near the rails, which the pulse
+    width depends on (a ramp-driven single inverter gave a 20 % larger figure
+    than the independent bench's gate chain on the schematic).
   * pin capacitance: the charge through the pin (0 V probe between driver and
     pin) over a whole edge divided by VDD, at the middle slew and load; rise
     and fall are the averages over the edges of the arc bench (with whole-edge
@@ -40,8 +46,8 @@ Definitions (the kit Liberty's: libs.ref/sg13g2_stdcell/lib/*.lib)
   * leakage (pW): VDD x quiescent current of the cell supply in each state;
     cell_leakage_power is the mean of the six states.
 
-Run plan (3 slews x 3 loads, 3x3 constraint grid, 9 bisection steps): 6 driver
-calibrations (<= 7 decks each), 9 arc benches (each gives G->Q and D->Q rise
+Run plan (3 slews x 3 loads, 3x3 constraint grid, 9 bisection steps): 9 driver
+calibrations (<= 7 decks each; 3 of them the pulse-width G drivers), 9 arc benches (each gives G->Q and D->Q rise
 and fall, transitions, internal and input-pin energies and pin charges), 1
 leakage bench, 3 transparent D->Q references, 36 bisections of 9 trials and 3
 pulse-width bisections of 7 trials (two cell copies per deck): about 390 ngspice
@@ -106,7 +112,16 @@ class Driver:
     t_in: float  # 0-100 % ramp of the ideal source at the driver's input, s
     rise: float = 0.0  # achieved 20-80 % at the pin, ns
     fall: float = 0.0
-    pre: bool = False  # a fixed kit x1 inverter between the ideal source and this one (a gate-driven input)
+    pre_fo: float = 0.0  # fanout of a pre-stage inverter between the ideal source and this one (0: none)
+
+    @property
+    def pre(self) -> bool:
+        return self.pre_fo > 0
+
+    @property
+    def t_src(self) -> float:
+        """0-100 % ramp of the ideal source: t_in, or t_in / 2 before a pre-stage."""
+        return self.t_in / 2 if self.pre else self.t_in
 
 
 @dataclass
@@ -255,6 +270,11 @@ def _pwl_driver_input(events: Sequence[tuple[float, int]], v0: int, vdd: float, 
     return "PWL(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in pts) + ")"
 
 
+PRE_FANOUTS = (2.0, 1.0, 0.5)  # a pre-stage of 1/2 the calibrated inverter's width, stronger
+#                                when that cannot reach the slew (fast slews at the slow corner)
+PRE_MIN_W = 0.15  # um, the kit's minimum width
+
+
 def driver_lines(tag: str, pin_net: str, drv: Driver, events, v0: int, vdd: float,
                  probe: bool = True, pwl: str | None = None) -> str:
     """Ideal ramp -> kit inverter (wp/wn) -> [0 V probe] -> pin; Cx on the driver side.
@@ -263,14 +283,18 @@ def driver_lines(tag: str, pin_net: str, drv: Driver, events, v0: int, vdd: floa
     if pwl is not None:
         src = pwl
     elif drv.pre:  # two inversions: the source follows the pin
-        src = _pwl_driver_input([(t, 1 - v) for t, v in events], 1 - v0, vdd, drv.t_in)
+        src = _pwl_driver_input([(t, 1 - v) for t, v in events], 1 - v0, vdd, drv.t_src)
     else:
         src = _pwl_driver_input(events, v0, vdd, drv.t_in)
     s = ""
-    if drv.pre:
+    if drv.pre:  # a pre-stage of total width (wp + wn) / fanout, split 0.6 : 0.4 as the kit's
+        #          inverters, at least the kit's minimum width; its drive follows its load, so
+        #          the pin's rise stays set by wp and its fall by wn (the calibration's model)
+        wt = (drv.wp + drv.wn) / drv.pre_fo
+        wpp, wnp = max(PRE_MIN_W, 0.6 * wt), max(PRE_MIN_W, 0.4 * wt)
         s += (f"V{tag}_src {tag}_src 0 {src}\n"
-              f"XP{tag}_pre {tag}_in {tag}_src vdd_drv vdd_drv sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1\n"
-              f"XN{tag}_pre {tag}_in {tag}_src 0 0 sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1\n")
+              f"XP{tag}_pre {tag}_in {tag}_src vdd_drv vdd_drv sg13_lv_pmos w={wpp:.4g}u l=0.13u ng=1 m=1\n"
+              f"XN{tag}_pre {tag}_in {tag}_src 0 0 sg13_lv_nmos w={wnp:.4g}u l=0.13u ng=1 m=1\n")
     else:
         s += f"V{tag}_in {tag}_in 0 {src}\n"
     s += (         f"XP{tag} {out} {tag}_in vdd_drv vdd_drv sg13_lv_pmos w={drv.wp:.4g}u l=0.13u ng=1 m=1\n"
@@ -321,7 +345,7 @@ def _cx_for(slew_ns: float) -> float:
 
 
 def _cal_deck(b: Bench, pin: str, slew: float, sizes: Sequence[tuple[float, float]],
-              pre: bool = False) -> tuple[str, float]:
+              pre_fo: float = 0.0) -> tuple[str, float]:
     """Copies of (driver -> cell pin), other input held by an ideal source
     (G high while calibrating D: the whole input path switches; D high while
     calibrating G: the storage switches)."""
@@ -334,7 +358,7 @@ def _cal_deck(b: Bench, pin: str, slew: float, sizes: Sequence[tuple[float, floa
         nets = b.dut_nets(f"_{k}")
         pin_net = nets[pin]
         other = nets[p.enable] if pin == p.data else nets[p.data]
-        drv = Driver(pin, slew, wp, wn, _cx_for(slew), t_in, pre=pre)
+        drv = Driver(pin, slew, wp, wn, _cx_for(slew), t_in, pre_fo=pre_fo)
         deck += driver_lines(f"c{k}", pin_net, drv, [(0.3e-9, 1), (0.3e-9 + T, 0)], 0, b.vdd, probe=False)
         deck += f"V{k}_other {other} 0 {b.vdd}\n"
         deck += b.dut(f"c{k}", nets)
@@ -373,14 +397,14 @@ def _loglog_solve(ws: Sequence[float], ss: Sequence[float], target: float) -> tu
     return float(math.exp(lw[k] + (lt - ls[k]) / beta)), beta
 
 
-def calibrate(b: Bench, pin: str, slew: float, run_dir: Path, pre: bool = False) -> Driver:
+def calibrate(b: Bench, pin: str, slew: float, run_dir: Path, pre_fo: float = 0.0) -> Driver:
     """Find the driver inverter's (wp, wn) for a 20-80 % rise/fall of ``slew``
     at the pin: one sweep of five sizes, then at most CAL_ROUNDS Newton steps
     on log(slew) vs log(W) (slope from the sweep, then secant), each step at
     most x2; the best round is kept and must be within CAL_TOL."""
     scales = (0.5, 1.0, 2.0, 4.0, 8.0)
     sizes = [(s, 0.6 * s) for s in scales]
-    deck, t_fall = _cal_deck(b, pin, slew, sizes, pre)
+    deck, t_fall = _cal_deck(b, pin, slew, sizes, pre_fo)
     sweep = _cal_measure(b, _run(b, deck, run_dir / "r0"), t_fall)
     target = slew
     wp, bp = _loglog_solve([x[0] for x in sizes], [m[0] for m in sweep], target)
@@ -394,12 +418,12 @@ def calibrate(b: Bench, pin: str, slew: float, run_dir: Path, pre: bool = False)
     for r in range(1, CAL_ROUNDS + 1):
         wp = min(max(wp, 0.15), 60.0)
         wn = min(max(wn, 0.15), 60.0)
-        deck, t_fall = _cal_deck(b, pin, slew, [(wp, wn)], pre)
+        deck, t_fall = _cal_deck(b, pin, slew, [(wp, wn)], pre_fo)
         sr, sf = _cal_measure(b, _run(b, deck, run_dir / f"r{r}"), t_fall)[0]
         e = err_of(sr, sf)
         if best is None or e < best[0]:
             best = (e, Driver(pin, slew, float(wp), float(wn), _cx_for(slew), slew * 1e-9 / 0.6,
-                              float(sr), float(sf), pre=pre))
+                              float(sr), float(sf), pre_fo=pre_fo))
         if e <= 0.25 * max(CAL_TOL[0] * target, CAL_TOL[1]):
             break
         if last is not None:
@@ -418,6 +442,19 @@ def calibrate(b: Bench, pin: str, slew: float, run_dir: Path, pre: bool = False)
                          f"fall {best[1].fall:.4f} ns after {CAL_ROUNDS} rounds (tolerance "
                          f"{CAL_TOL[0]:.0%} or {CAL_TOL[1] * 1e3:g} ps)")
     return best[1]
+
+
+def calibrate_gate_driven(b: Bench, pin: str, slew: float, run_dir: Path) -> Driver:
+    """A driver with a pre-stage (a gate-driven input): fanout PRE_FANOUTS[0]
+    first, a stronger pre-stage when the slew cannot be reached (count-bounded:
+    len(PRE_FANOUTS) calibrations at most)."""
+    err = None
+    for fo in PRE_FANOUTS:
+        try:
+            return calibrate(b, pin, slew, run_dir / f"fo{fo:g}", pre_fo=fo)
+        except ItselError as e:
+            err = e
+    raise ItselError(f"gate-driven {err}")
 
 
 # ---------------------------------------------------------------------------
@@ -694,6 +731,7 @@ class MpwPoint:
     bracket: tuple[float, float] = (math.nan, math.nan)  # measured (fail, pass) widths of the binding copy, ns
     binding: str = ""  # which write bound the figure: "write 1" | "write 0"
     steps: int = 0
+    driver: Driver | None = None  # the gate-driven G driver used
 
 
 def mpw_window(b: Bench, g_slew: float) -> float:
@@ -745,7 +783,7 @@ def mpw_deck(b: Bench, inc: Path, dd: Driver, gd: Driver, width: float) -> tuple
         nets = b.dut_nets(sfx) | {x: f"{x.lower()}{sfx}" for x in DICE_NODES}
         deck += driver_lines(f"dd{new}", nets[b.pins.data], dd, [(t_d, new)], 1 - new, b.vdd, probe=False)
         deck += driver_lines(f"gd{new}", nets[b.pins.enable], gd, [], 1, b.vdd, probe=False,
-                             pwl=_pwl_pulse_input(t_g0, t_r, width, b.vdd, gd.t_in, follow=gd.pre))
+                             pwl=_pwl_pulse_input(t_g0, t_r, width, b.vdd, gd.t_src, follow=gd.pre))
         deck += f"Xdut{new} {' '.join(nets[p] for p in ports)} {b.wrapper}\n"
         deck += f"Cload{new} {nets[b.pins.out]} 0 {CONSTRAINT_LOAD * 1e-12:.6g}\n"
         vecs += ([f"v({nets[b.pins.enable]})", f"v({nets[b.pins.out]})"]
@@ -794,7 +832,7 @@ def bisect_mpw(b: Bench, inc: Path, dd: Driver, gd: Driver, steps: int, run_dir:
     """Narrowest passing pulse by bisection on the driver-input width over
     [0, mpw_window]; ``steps`` trials; if nothing passed the window moves up
     (twice at most, each run counted)."""
-    pt = MpwPoint(gd.slew)
+    pt = MpwPoint(gd.slew, driver=gd)
     R = mpw_window(b, gd.slew)
     lo, hi = 0.0, R
     n = 0
@@ -903,11 +941,9 @@ def characterize(kit: Kit, netlist: Path, cell: CellSpec, corner: str, run_dir: 
     p = b.pins
     if area is None:
         area = _area_from_build(netlist, cell.name)
-    # 1. drivers (+ the G drivers of the pulse-width trials: gate-driven, a kit
-    #    x1 inverter before the calibrated one, so the pulse has a real gate's tails)
+    # 1. drivers (the gate-driven G drivers of the pulse-width trials are
+    #    calibrated in step 4, each by its own task)
     drv = calibrate_all(b, sorted(set(slews) | set(c_slews)), run_dir, jobs)
-    g_pre = dict(zip(c_slews, _pmap(jobs, lambda s: calibrate(b, p.enable, s, run_dir / "cal_pre" / f"{p.enable}_{s:g}",
-                                                             pre=True), list(c_slews))))
     # 2. arc benches (+ leakage, + transparent D->Q references for setup)
     arc_items = [(i, j) for i in range(len(slews)) for j in range(len(loads))]
 
@@ -944,23 +980,25 @@ def characterize(kit: Kit, netlist: Path, cell: CellSpec, corner: str, run_dir: 
         return bisect_constraint(b, drv[(p.data, pt.d_slew)], drv[(p.enable, pt.g_slew)], pt,
                                  CONSTRAINT_LOAD, d_ref, bisect_steps, run_dir / "cons" / f"c{k:02d}")
 
-    # 4. minimum G high pulse width, one bisection per constraint slew (run in
-    #    the same pool as the setup/hold bisections)
+    # 4. minimum G high pulse width: per constraint slew, a gate-driven G
+    #    driver (a pre-stage before the calibrated inverter, so the pulse has a
+    #    real gate's tails) and one bisection; run in the same pool as the
+    #    setup/hold bisections, these longer chains first
     inc_x = mpw_include(b, run_dir, netlist)
     mid_d = c_slews[len(c_slews) // 2]
 
     def mpw_task(k_s):
         k, s = k_s
-        return bisect_mpw(b, inc_x, drv[(p.data, mid_d)], g_pre[s], mpw_steps,
-                          run_dir / "mpw" / f"m{k:02d}")
+        gd = calibrate_gate_driven(b, p.enable, s, run_dir / "cal_pre" / f"{p.enable}_{s:g}")
+        return bisect_mpw(b, inc_x, drv[(p.data, mid_d)], gd, mpw_steps, run_dir / "mpw" / f"m{k:02d}")
 
-    work = [("cons", x) for x in enumerate(pts)] + [("mpw", x) for x in enumerate(c_slews)]
+    work = [("mpw", x) for x in enumerate(c_slews)] + [("cons", x) for x in enumerate(pts)]
     done = _pmap(jobs, lambda t: cons_task(t[1]) if t[0] == "cons" else mpw_task(t[1]), work)
     pts = [o for (k, _), o in zip(work, done) if k == "cons"]
     mpw = [o for (k, _), o in zip(work, done) if k == "mpw"]
     cellv = assemble_cell(cell, b, slews, loads, c_slews, arcs, leak, pts, drv, area, mpw)
     log = CharLog(time.monotonic() - t_start, sum(1 for _ in run_dir.rglob("*.out.log")),
-                  list(drv.values()) + list(g_pre.values()), pts,
+                  list(drv.values()) + [m.driver for m in mpw if m.driver is not None], pts,
                   mpw, mpw_steps)
     _write_log(run_dir / "char_log.json", log, corner)
     cellv.char_log = log  # type: ignore[attr-defined]
@@ -1123,7 +1161,8 @@ def _write_log(path: Path, log: CharLog, corner: str) -> None:
                              "value_ns": c.value, "bracket_ns": list(c.bracket), "trials": c.steps}
                             for c in log.cons],
             "min_pulse_width": [{"g_slew": m.g_slew, "value_ns": m.value, "bracket_ns": list(m.bracket),
-                                 "binding": m.binding, "trials": m.steps} for m in log.mpw],
+                                 "binding": m.binding, "trials": m.steps,
+                                 "g_driver_pre_fanout": m.driver.pre_fo if m.driver else None} for m in log.mpw],
             "criteria": {"setup": f"Q reaches the new D value; D->Q delay <= {1 + PUSHOUT:g} x transparent delay",
                          "hold": f"Q stays within {GLITCH:.0%} of VDD of the held value",
                          "bisection_steps": BISECT_STEPS,
