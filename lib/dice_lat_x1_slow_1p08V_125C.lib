@@ -42,6 +42,10 @@ library (itsel_slow_1p08V_125C) {
     variable_1 : input_transition_time;
     index_1 ("0.0186, 0.0966, 0.3294");
   }
+  lu_table_template (mpw_constraint_3) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("0.0186, 0.0966, 0.3294");
+  }
   lu_table_template (delay_3x3) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
@@ -159,6 +163,16 @@ library (itsel_slow_1p08V_125C) {
       rise_capacitance : 0.0110601;
       fall_capacitance : 0.0110609;
       max_transition : 0.3294;
+      timing () {
+        related_pin : "G";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_constraint_3) {
+          index_1 ("0.0186, 0.0966, 0.3294");
+          values ( \
+            "0.201672, 0.295868, 0.551156" \
+          );
+        }
+      }
       internal_power () {
         when : "!D&!Q";
         rise_power (passive_3) {
