@@ -244,3 +244,54 @@ def test_metal1_stays_inside_the_cell(name, dice_build, tapcap_build, tech):
             continue
         assert b.left >= bnd.left + half and b.right <= bnd.right - half, f"Metal1 {b} near/over the edge"
         assert b.bottom >= bnd.bottom and b.top <= bnd.top, f"Metal1 {b} leaves the cell"
+
+
+def _numbers(text: str) -> list[float]:
+    return [float(x) for x in re.findall(r"-?\d+\.\d+|-?\d+", text)]
+
+
+def _table_differences(shown: list[str], built: list[str]) -> list[str]:
+    """Rows of the README table that are not the build's: labels and layout
+    exact, numbers to display rounding or the 1 % the regeneration check allows."""
+    bad = []
+    if [r.split("|")[1].strip() for r in shown] != [r.split("|")[1].strip() for r in built]:
+        return ["the rows differ"]
+    for a, b in zip(shown[2:], built[2:]):
+        na, nb = _numbers(a), _numbers(b)
+        if (len(na) != len(nb) or re.sub(r"[-\d.]+", "#", a) != re.sub(r"[-\d.]+", "#", b)
+                or any(abs(x - y) > max(0.01 * abs(y), 0.0015) for x, y in zip(na, nb))):
+            bad.append(f"README: {a}\nbuild:  {b}")
+    return bad
+
+
+def test_readme_figures_are_the_builds(dice_build, kit):
+    """The README's table (every figure reported beside the kit's latch) is the
+    one `itsel report --readme-table` writes from this build's Liberty and
+    summary (whose entries the independent benches re-measure)."""
+    from itsel.report import TABLE_BEGIN, TABLE_END, readme_table
+
+    readme = (REPO / "README.md").read_text()
+    shown = readme.split(TABLE_BEGIN, 1)[1].split(TABLE_END, 1)[0].strip().splitlines()
+    assert _table_differences(shown, readme_table(dice_build.parent, kit).splitlines()) == []
+
+
+@pytest.mark.parametrize("factor,caught", [(1.02, True), (0.98, True), (1.004, False)])
+def test_readme_check_catches_a_changed_figure(dice_build, kit, factor, caught):
+    """A README G->Q delay 2 % off either way is caught; 0.4 % (rounding) is not."""
+    from itsel.report import readme_table
+
+    built = readme_table(dice_build.parent, kit).splitlines()
+    i = next(k for k, r in enumerate(built) if r.startswith("| G->Q"))
+    x = _numbers(built[i])[0]
+    shown = list(built)
+    shown[i] = built[i].replace(f"{x:.3f}", f"{x * factor:.3f}", 1)
+    assert bool(_table_differences(shown, built)) == caught
+
+
+def test_readme_block_figures_are_the_builds(block_build):
+    s = _summary(block_build)["sta"]
+    readme = (REPO / "README.md").read_text()
+    for label, key in (("worst setup slack (ns)", "setup_ns"), ("worst hold slack (ns)", "hold_ns")):
+        row = next(r for r in readme.splitlines() if r.startswith(f"| {label} |"))
+        typ, slow = _numbers(row.split("|", 2)[2])[:2]
+        assert abs(typ - s[key]["typ"]) <= 0.01 and abs(slow - s[key]["slow"]) <= 0.01, row

@@ -14,6 +14,7 @@ from pathlib import Path
 import pytest
 
 from itsel.errors import ItselError
+from itsel.tech import load_tech
 from itsel.techcheck import _json_key, check_tech, format_table
 
 REPO = Path(__file__).resolve().parents[1]
@@ -34,8 +35,13 @@ def test_real_tech_file_passes(kit, tmp_path):
     for must in ("M1.b", "Cnt.c", "NW.c", "pSD.c1", "RING_ACTIV_WIDTH", "TAP_ACTIV_WIDTH", "RING_NPLUS_SPACE"):
         assert must in names
     for r in res.rows:
-        if r.kit_rule != "arithmetic":
-            assert r.at_result == "clean" and r.kit_rule in r.past_result, r
+        if r.kit_rule == "arithmetic":
+            continue
+        if r.name.startswith("layer "):  # layer numbers against the kit's layer properties
+            assert r.past_result == f"kit {r.at_result}", r
+            continue
+        assert r.at_result == "clean" and r.kit_rule in r.past_result, r
+    assert sum(r.name.startswith("layer ") for r in res.rows) == len(load_tech(TECH).layers)
     assert "OK" in table.splitlines()[-1]
 
 

@@ -76,9 +76,14 @@ def _cmd_chain(a) -> int:
 
 
 def _cmd_report(a) -> int:
-    from .report import report
+    from .report import readme_table, report
 
-    print(report(Path(a.build)))
+    if a.readme_table:
+        from .kit import Kit
+
+        print(readme_table(Path(a.build), Kit.find()))
+    else:
+        print(report(Path(a.build)))
     return 0
 
 
@@ -117,6 +122,8 @@ def parser() -> argparse.ArgumentParser:
 
     r = sub.add_parser("report", help="figures of the built cells")
     r.add_argument("--build", default=str(DEFAULT_BUILD))
+    r.add_argument("--readme-table", action="store_true",
+                   help="the README's table of dice_lat_x1 beside sg13g2_dlhq_1 (markdown)")
     r.set_defaults(func=_cmd_report)
     return p
 

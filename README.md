@@ -59,18 +59,24 @@ on the Magic-extracted netlist (R and C), at the kit's Liberty anchor point
 (input slew 0.0966 ns, load 0.0234 pF); kit figures from its Liberty
 (rev 0.1.4) and, for Qcrit, from `../shared/notes/tool-facts.md`.
 
+<!-- figures: begin (itsel report --readme-table) -->
 | figure | dice_lat_x1 typ | dice_lat_x1 slow | sg13g2_dlhq_1 typ | sg13g2_dlhq_1 slow |
 |---|---|---|---|---|
-| area (um2) | 55.64 (11.04 x 5.04) | | 30.84 (8.16 x 3.78) | |
+| area (um2) | 55.64 (11.04 x 5.04) |  | 30.84 (8.16 x 3.78) |  |
 | G->Q rise / fall (ns) | 0.313 / 0.395 | 0.466 / 0.604 | 0.251 / 0.252 | 0.377 / 0.384 |
 | D->Q rise / fall (ns) | 0.367 / 0.498 | 0.561 / 0.779 | 0.277 / 0.246 | 0.417 / 0.373 |
 | setup D rise / fall to G fall (ns) | 0.303 / 0.356 | 0.426 / 0.508 | 0.118 / 0.045 | 0.179 / 0.074 |
+| hold D rise / fall after G fall (ns) | -0.278 / -0.334 | -0.381 / -0.472 | -0.108 / -0.036 | -0.164 / -0.060 |
+| minimum G high pulse (ns) | 0.225 | 0.296 | 0.201 | 0.236 |
 | energy per Q cycle, G->Q up and down incl. the 23.4 fF load (fJ) | 152.5 | 115.7 | 60.3 | 47.4 |
-| pin capacitance D / G (fF) | 11.1 / 11.3 | 10.8 / 11.1 | 2.3 / 2.3 | 2.1 / 2.1 |
-| single-node upset, 5/50 ps double exponential | no flip at 50 fC on any node or value; Qcrit > 200 fC | same | Qcrit 8.55 fC (weakest node) | 6.76 fC |
+| pin capacitance D / G (fF) | 11.1 / 11.2 | 10.8 / 11.1 | 2.3 / 2.3 | 2.1 / 2.1 |
+| leakage, state average (nW) | 0.363 | 1.893 | 0.369 | 1.701 |
+| single-node upset, 5/50 ps double exponential | no flip at 50 fC on any node or value; Qcrit > 200 fC | no flip at 50 fC on any node or value; Qcrit > 200 fC | Qcrit 8.55 fC (weakest node) | Qcrit 6.76 fC |
+<!-- figures: end -->
 
 The hardening costs 1.8x the area, 25-57 % more G->Q delay, 2.5x the energy
-and 5x the input capacitance of the kit latch; in return no single node upsets
+and 5x the input capacitance of the kit latch (the table is written by
+`itsel report --readme-table` from the build; a test keeps it in step); in return no single node upsets
 at 200 fC, where the kit latch flips at 8.55 fC. (`build/dice_lat_x1/datasheet.md`
 has the full sheet; `itsel report` prints the gates and figures.)
 
