@@ -13,6 +13,19 @@ CASES = REPO / "tests" / "cases"
 FIXTURES = REPO / "tests" / "fixtures"
 
 
+def load_case(relpath: str):
+    """Import a helper module the project keeps in tests/cases/ (e.g.
+    'views/fake_cell.py'), under a name of its own."""
+    import importlib.util
+
+    path = CASES / relpath
+    name = "case_" + relpath.replace("/", "_").removesuffix(".py")
+    spec = importlib.util.spec_from_file_location(name, path)
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
 @pytest.fixture(scope="session")
 def kit() -> Kit:
     try:

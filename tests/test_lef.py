@@ -2,19 +2,17 @@
 from __future__ import annotations
 
 import dataclasses
-import importlib.util
 from pathlib import Path
 
 import pytest
+
+from conftest import load_case
 
 from itsel.cells import PinSpec, get_cell
 from itsel.errors import ItselError
 from itsel.views import lef
 
-CASES = Path(__file__).resolve().parent / "cases" / "views"
-_spec = importlib.util.spec_from_file_location("views_fake_cell", CASES / "fake_cell.py")
-fake_cell = importlib.util.module_from_spec(_spec)
-_spec.loader.exec_module(fake_cell)
+fake_cell = load_case("views/fake_cell.py")
 
 TOP = "dice_lat_x1"
 

@@ -3,18 +3,15 @@ kit's tech LEF, and its detailed placer puts the cell into mirrored (FS) rows
 only because the macro states SYMMETRY X."""
 from __future__ import annotations
 
-import importlib.util
 import re
 import subprocess
 from pathlib import Path
 
+from conftest import load_case
 from itsel.cells import get_cell
 from itsel.views import lef
 
-CASES = Path(__file__).resolve().parent / "cases" / "views"
-_spec = importlib.util.spec_from_file_location("views_fake_cell", CASES / "fake_cell.py")
-fake_cell = importlib.util.module_from_spec(_spec)
-_spec.loader.exec_module(fake_cell)
+fake_cell = load_case("views/fake_cell.py")
 
 # two rows: R0 at y=0 and FS at y=5.04; u1 starts between them and must be
 # legalised into a row; u2 (the second LEF's cell) is placed FS by hand.

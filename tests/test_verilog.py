@@ -2,21 +2,19 @@
 from __future__ import annotations
 
 import copy
-import importlib.util
 import re
 import subprocess
 from pathlib import Path
 
 import pytest
 
+from conftest import load_case
+
 from itsel.cells import get_cell
 from itsel.errors import ItselError
 from itsel.views.verilog import KIT_ANCHOR, OperatingPoint, write_verilog
 
-CASES = Path(__file__).resolve().parent / "cases" / "views"
-_spec = importlib.util.spec_from_file_location("views_kit_latch_lib", CASES / "kit_latch_lib.py")
-kll = importlib.util.module_from_spec(_spec)
-_spec.loader.exec_module(kll)
+kll = load_case("views/kit_latch_lib.py")
 
 TYP, SLOW = "typ_1p20V_25C", "slow_1p08V_125C"
 CELL = get_cell("dice_lat_x1")

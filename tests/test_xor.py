@@ -4,19 +4,17 @@ The kit-cell copies below are test data made at test time in tmp_path (never
 committed, never a cell of ours)."""
 from __future__ import annotations
 
-import importlib.util
 from pathlib import Path
 
 import klayout.db as kdb
 import pytest
 
+from conftest import load_case
+
 from itsel.errors import ItselError
 from itsel.xor import XOR_LAYERS, xor_against_kit
 
-CASES = Path(__file__).resolve().parent / "cases" / "views"
-_spec = importlib.util.spec_from_file_location("views_fake_cell", CASES / "fake_cell.py")
-fake_cell = importlib.util.module_from_spec(_spec)
-_spec.loader.exec_module(fake_cell)
+fake_cell = load_case("views/fake_cell.py")
 
 
 def _copy_layers(kit, kit_cell: str, out: Path, trans: kdb.Trans, edit=None,
