@@ -19,7 +19,9 @@ OpenROAD/OpenSTA and the kit come with the machine image). `.ci/run` prints
 `GAPS.md` (the one list of figures not yet met) and runs `make test`.
 
 Packages: every package named is served at its pinned version
-(klayout 0.30.12, lclayout 0.0.18, pytest 9.2.0, ...).
+(klayout 0.30.12, lclayout 0.0.18, pytest 9.2.0, ...), so no substitute was
+needed. Magic extraction stands for parasitics (klayout-pex, which needs its
+own Python 3.12 venv, is not used).
 
 ## Commands
 
@@ -42,11 +44,13 @@ error before any file is written.
 1. layout (ITSEL's klayout.db generator), and the XOR of Activ/GatPoly/Metal1 against every kit cell;
 2. ring closure: every NMOS island inside its own closed ptap ring, in context (between end-caps, and in a 2x2 mirrored array);
 3. kit DRC (`run_drc.py --no_density`, extra rules on): the cell between end-caps, the array, the end-cap alone;
-4. kit LVS (`run_lvs.py --run_mode=deep`, verdict read from the .lvsdb, pin and net names checked too) against the hand CDL;
+4. kit LVS (`run_lvs.py --run_mode=deep`, verdict read from the .lvsdb, pin and net names checked too) against the hand CDL (the end-cap, which has no devices, flat around the latch it closes); Magic + netgen as a second opinion;
 5. extraction with parasitics (Magic, R and C); the simulator refuses a netlist without parasitic elements;
 6. function at typ and slow: the extracted netlist and the Verilog model on the same stimulus;
-7. single-node upset at typ and slow: 50 fC double-exponential pulses (tau_r 5 ps, tau_f 50 ps) on each storage node and stored value;
-8. characterization at typ and slow, then views (LEF checked against the GDS).
+7. single-node upset at typ and slow: 50 fC double-exponential pulses (tau_r 5 ps, tau_f 50 ps; the charge the simulator really injects is measured and must be at least that) on each storage node and stored value; then Qcrit by bisection up to 200 fC (a figure, not a gate);
+8. characterization at typ and slow (Liberty: pin capacitance, G->Q and D->Q delay and transition 3 slews x 3 loads, setup and hold of D against the falling edge of G, minimum G pulse width, leakage, internal power), then the views: CDL, LEF (checked against the GDS), Liberty, Verilog with specify from the Liberty, datasheet.
+
+The whole `make test` took 6.5 minutes on 8 cores from a clean clone (venv 1.5, cells 3.5, block 0.5, tests 2).
 
 ## dice_lat_x1 beside the kit's sg13g2_dlhq_1
 
