@@ -63,7 +63,11 @@ def test_summary_paths_and_figures(dice_build):
     assert f["tau_r_ps"] == 5.0 and f["tau_f_ps"] == 50.0
     assert set(f["qcrit_fc"]) == {TYP, SLOW}
     lc = s["lclayout"]
-    assert lc["ran"] and lc["ok"] and lc["placement"]["rows"]["nmos"] and not lc["used"]
+    assert lc["ran"] and lc["ok"] and lc["placement"]["rows"]["nmos"]
+    # lclayout's routed layout was put through the gates; it fails them, so it is not used
+    assert lc["routed"] and set(lc["gates"]) == {"ring_closure", "kit_drc", "kit_lvs"}
+    assert not lc["gates"]["ring_closure"]["ok"] and lc["gates"]["kit_drc"]["total"] > 0
+    assert not lc["used"] and "fails ring_closure" in lc["why_not_used"]
     up = next(g for g in s["gates"] if g["gate"] == f"upset_{TYP}")
     assert up["charge_fc"] >= 50.0
 

@@ -1,11 +1,15 @@
 """`itsel build CELL`: one cell from its hand schematic through every gate.
 
 Order (stops at the first gate that misses, naming it):
-  inputs -> lclayout attempt -> layout (klayout.db) -> kit XOR -> ring closure
+  inputs -> layout (klayout.db) -> kit XOR -> ring closure
   -> kit DRC (cell in context, abutment array, end-cap alone) -> kit LVS
   -> extraction with parasitics -> function (typ, slow) -> single-node upset
   (typ, slow) -> characterization -> views (CDL, LEF, Liberty, Verilog, datasheet)
 
+Beside the line, in its own thread, lclayout places and routes the cell and
+its layout goes through the ring, DRC and LVS gates as it stands; the record
+says which it failed (it draws no rings, so the klayout.db generator's cell
+is the one that goes on).
 Inputs are checked before anything is written, so bad input leaves no file.
 Views are written only after every gate has passed, each one atomically.
 build/CELL/summary.json records paths, what lclayout did, which generator drew
@@ -127,14 +131,25 @@ def build_cell(cell_name: str, tech_path: Path, build_root: Path, jobs: int = 4,
 
 
 def _pipeline(run: _Run, cell: CellSpec, tech: Tech, kit: Kit, jobs: int) -> None:
+    """lclayout, where it serves, runs beside the line in its own thread."""
+    from concurrent.futures import ThreadPoolExecutor
+
+    with ThreadPoolExecutor(max_workers=1) as lcl_pool:
+        lcl = lcl_pool.submit(_try_lclayout, cell, tech, kit, run.out / "lclayout")
+        try:
+            _line(run, cell, tech, kit, jobs)
+        finally:
+            run.info["lclayout"] = lcl.result()
+            run.save()
+
+
+def _line(run: _Run, cell: CellSpec, tech: Tech, kit: Kit, jobs: int) -> None:
     from .layout import build_layout, check_rings, make_context
     from .layout.context import context_cdl
     from .signoff import run_drc, run_lvs
     from .xor import xor_against_kit
 
     out = run.out
-    # -- lclayout, where it serves ----------------------------------------
-    run.info["lclayout"] = _try_lclayout(cell, tech, out / "lclayout")
     # -- layout: ITSEL's deterministic klayout.db generator -----------------
     lay = build_layout(cell, tech, out)
     run.info["generator"] = lay.generator
@@ -270,30 +285,47 @@ def _pipeline(run: _Run, cell: CellSpec, tech: Tech, kit: Kit, jobs: int) -> Non
     _write_timing_views(run, cell, kit, libs)
 
 
-def _try_lclayout(cell: CellSpec, tech: Tech, out_dir: Path) -> dict:
-    """Run lclayout (bounded by count) and say what it did; never fatal."""
+def _try_lclayout(cell: CellSpec, tech: Tech, kit: Kit, out_dir: Path) -> dict:
+    """lclayout places and routes the cell (bounded by router iterations, fixed
+    seed); its layout is then put through the ring-closure, kit DRC and kit LVS
+    gates as it stands.  The record says what it did and which gates it failed;
+    never fatal."""
     if cell.kind != "latch":
         return {"ran": False, "reason": "no transistors: drawn by the klayout.db generator"}
-    try:
-        from .lclayout_run import run_lclayout
+    from .layout import check_rings
+    from .lclayout_run import run_lclayout
+    from .signoff import run_drc, run_lvs
 
-        r = run_lclayout(cell, tech.path, out_dir)
+    try:
+        r = run_lclayout(cell, tech.path, out_dir, placement_only=False)
     except ItselError as e:
-        return {"ran": True, "ok": False, "failure": str(e)}
-    return {"ran": True, "ok": bool(r.ok), "routed": bool(r.routed),
-            "mode": "placement only" if r.placement_only else "place and route",
-            "failure": r.failure, "runtime_s": round(r.runtime_s, 1),
-            "patches": list(r.patches),
-            "placement": ({"columns": r.placement.columns, "rows": r.placement.rows,
-                           "gate_pitch_um": r.placement.pitch, "cell_width_um": r.placement.cell_width}
-                          if r.placement else None),
-            "gds": str(r.gds) if r.gds else None,
-            "used": False,
-            "why_not_used": "lclayout's placement puts NMOS of X0/X2 and X1/X3 in shared diffusion, "
-                            "draws no ptap rings and leaves no room for them between diffusion groups "
-                            "(its routed DICE also failed kit DRC and LVS: implants, ties, M1.b); ITSEL's "
-                            "klayout.db generator draws the cell from the explicit placement in "
-                            "cells/<cell>/layout.py on the 0.48 column grid"}
+        return {"ran": True, "ok": False, "routed": False, "failure": str(e), "used": False,
+                "why_not_used": "lclayout failed to run"}
+    rec = {"ran": True, "ok": bool(r.ok), "routed": bool(r.routed),
+           "mode": "placement only" if r.placement_only else "place and route",
+           "failure": r.failure, "runtime_s": round(r.runtime_s, 1),
+           "router_iterations": r.router_iterations, "patches": list(r.patches),
+           "placement": ({"columns": r.placement.columns, "rows": r.placement.rows,
+                          "gate_pitch_um": r.placement.pitch, "cell_width_um": r.placement.cell_width}
+                         if r.placement else None),
+           "gds": str(r.gds) if r.gds else None, "gates": {}, "used": False}
+    if r.routed and r.gds:
+        rings = check_rings(r.gds, cell.name, tech)
+        drc = run_drc(kit, r.gds, cell.name, out_dir / "drc")
+        lvs = run_lvs(kit, r.gds, cell.cdl, cell.name, out_dir / "lvs")
+        rec["gates"] = {
+            "ring_closure": {"ok": rings.ok, "islands": rings.islands, "problems": rings.problems[:4]},
+            "kit_drc": {"ok": drc.clean, "total": drc.total, "counts": drc.counts},
+            "kit_lvs": {"ok": lvs.match, "mismatches": lvs.mismatches[:4]}}
+    failed = [g for g, v in rec["gates"].items() if not v["ok"]]
+    rec["why_not_used"] = (
+        ("its layout fails " + ", ".join(failed) + " (lclayout draws no ptap rings or ties, and its "
+         "placement shares diffusion between the NMOS of X0 and X2, and of X1 and X3)") if failed else
+        "no routed layout" if not rec["gates"] else
+        "it passes the three gates, but only the klayout.db generator's cell goes on through the line")
+    rec["why_not_used"] += ("; ITSEL's klayout.db generator draws the cell from the explicit placement "
+                            "in cells/<cell>/layout.py on the 0.48 column grid")
+    return rec
 
 
 def _write_physical_views(run: _Run, cell: CellSpec, tech: Tech, kit: Kit, lay) -> None:

@@ -27,6 +27,7 @@ def report(build_root: Path) -> str:
                          + ("not run: " + lc.get("reason", "") if not lc.get("ran") else
                             (("routed" if lc.get("routed") else f"placed ({lc.get('mode', '')})")
                              if lc.get("ok") else f"failed ({lc.get('failure')})")
+                            + "".join(f", {g} {'ok' if v['ok'] else 'FAIL'}" for g, v in lc.get("gates", {}).items())
                             + ("" if lc.get("used") else ", not used")))
         gates = s.get("gates", [])
         if isinstance(gates, dict):  # the block: gate -> passed

@@ -88,7 +88,7 @@ has the full sheet; `itsel report` prints the gates and figures.)
 
 | cell | lclayout 0.0.18 | drawn by |
 |---|---|---|
-| dice_lat_x1 | run placement-only (2 s, 15 columns at 0.72 pitch, recorded in summary.json). Its placement shares one diffusion between the NMOS of X0 and X2 (and of X1 and X3) and leaves no room for ring segments; a full route (155 s) failed the kit DRC (110: implants, ties, M1.b, min area) and LVS (floating bulks). Not used. | ITSEL's klayout.db generator, from the explicit placement in `cells/dice_lat_x1/layout.py` |
+| dice_lat_x1 | places and routes the 20 transistors in about 90 s (57 router iterations, fixed seed, run beside the line in its own thread); its layout then goes through ITSEL's gates as it stands and fails all three: ring closure (4 NMOS islands, none in a ptap ring; its placement also shares one diffusion between the NMOS of X0 and X2, and of X1 and X3), kit DRC (110: pSD.c, Cnt.g2, pSD.i, LU.a/b, M1.b, M1.d ...), kit LVS (no ties: floating bulks). Not used; recorded in summary.json. | ITSEL's klayout.db generator, from the explicit placement in `cells/dice_lat_x1/layout.py` |
 | tapcap_x1 | not run (no transistors) | ITSEL's klayout.db generator (`cells/tapcap_x1/layout.py`) |
 
 The lclayout fixes ITSEL needs live in one module, `src/itsel/lclayout_patches.py`
