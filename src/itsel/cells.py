@@ -1,6 +1,30 @@
-"""The cells ITSEL knows, as data.  A cell's sources live in cells/<name>/."""
+"""Cells as data.
+
+Each ITSEL cell is a folder ``cells/<name>/`` holding its sources (hand CDL,
+Verilog model, layout plan) and ONE data file, ``cell.json``: the pins with
+their direction, use and role, the cell's kind and function, its storage
+nodes (per latch: polarity and the DICE's sensitive pairs) and its device
+groups (CDL instance names; widths are always read from the CDL).
+
+The kit's cells that ITSEL compares itself with are described the same way in
+``kitcells/<name>.json`` (pins and roles, storage nodes by the kit schematic's
+net names); their netlists and layouts are the kit's own.
+
+Stages read kinds and roles (``cell.pin_by_role("enable")``), never a cell
+or pin name.
+
+Roles of pins:
+  data     D input of a latch or flip-flop
+  enable   level-sensitive gate of a latch (transparent while high)
+  clock    edge-sensitive clock of a flip-flop (captures on the rising edge)
+  clear    asynchronous clear, active low
+  q        true output;  qn  inverted output
+  in, out  input and output of a combinational cell
+  power, ground
+"""
 from __future__ import annotations
 
+import json
 from dataclasses import dataclass, replace
 from pathlib import Path
 
@@ -8,6 +32,13 @@ from .errors import ItselError
 
 REPO = Path(__file__).resolve().parents[2]
 CELLS_DIR = REPO / "cells"
+KITCELLS_DIR = REPO / "kitcells"
+
+KINDS = ("latch", "flop", "comb", "tapcap")
+STORAGE_KINDS = ("latch", "flop")
+ROLES = ("data", "enable", "clock", "clear", "q", "qn", "in", "out", "power", "ground")
+DIRECTIONS = ("input", "output", "inout")
+USES = ("signal", "clock", "power", "ground")
 
 
 @dataclass(frozen=True)
@@ -15,15 +46,39 @@ class PinSpec:
     name: str
     direction: str  # input | output | inout
     use: str  # signal | clock | power | ground
+    role: str = ""  # see the module doc
+
+
+@dataclass(frozen=True)
+class StorageLatch:
+    """One storage element of a cell (a DICE has four nodes, a plain latch two)."""
+    name: str
+    nodes: tuple[tuple[str, int], ...]  # (net, polarity): 1 holds the stored value, 0 its complement
+    pairs: tuple[tuple[str, str], ...] = ()  # sensitive pairs (DICE: same-value nodes)
+    holds_when: tuple[tuple[str, int], ...] = ()  # (role, value) at which this latch holds
+
+    @property
+    def node_names(self) -> list[str]:
+        return [n for n, _ in self.nodes]
+
+    def polarity(self, node: str) -> int:
+        return dict(self.nodes)[node]
 
 
 @dataclass(frozen=True)
 class CellSpec:
     name: str
-    kind: str  # "latch" (storage cell) | "tapcap" (ring end-cap + tap)
+    kind: str  # latch | flop | comb | tapcap
     pins: tuple[PinSpec, ...]
-    base: Path = CELLS_DIR  # folder holding cells/<name>/ (tests point it elsewhere)
+    base: Path = CELLS_DIR  # folder holding <name>/ (tests point it elsewhere)
+    function: str = ""
+    storage: tuple[StorageLatch, ...] = ()
+    device_groups: tuple[tuple[str, tuple[str, ...]], ...] = ()
+    internal_nets: tuple[str, ...] = ()
+    liberty: tuple[tuple[str, object], ...] = ()  # Liberty facts (state variables, footprint)
+    source: str = "itsel"  # itsel | kit
 
+    # ---- files -----------------------------------------------------------
     @property
     def dir(self) -> Path:
         return Path(self.base) / self.name
@@ -41,6 +96,11 @@ class CellSpec:
         return self.dir / "layout.py"
 
     @property
+    def data_file(self) -> Path:
+        return self.dir / "cell.json"
+
+    # ---- pins and roles ------------------------------------------------------
+    @property
     def pin_names(self) -> list[str]:
         return [p.name for p in self.pins]
 
@@ -48,24 +108,161 @@ class CellSpec:
     def signal_pins(self) -> list[PinSpec]:
         return [p for p in self.pins if p.use in ("signal", "clock")]
 
+    @property
+    def inputs(self) -> list[PinSpec]:
+        return [p for p in self.pins if p.direction == "input"]
 
-_SUPPLY = (PinSpec("VDD", "inout", "power"), PinSpec("VSS", "inout", "ground"))
+    @property
+    def outputs(self) -> list[PinSpec]:
+        return [p for p in self.pins if p.direction == "output"]
 
-CELLS: dict[str, CellSpec] = {
-    "dice_lat_x1": CellSpec(
-        "dice_lat_x1", "latch",
-        (PinSpec("D", "input", "signal"), PinSpec("G", "input", "clock"),
-         PinSpec("Q", "output", "signal")) + _SUPPLY),
-    "tapcap_x1": CellSpec("tapcap_x1", "tapcap", _SUPPLY),
-}
+    def has_role(self, role: str) -> bool:
+        return any(p.role == role for p in self.pins)
+
+    def pin_by_role(self, role: str) -> str:
+        """The one pin with ``role`` (its name); an error if none or several."""
+        hits = [p.name for p in self.pins if p.role == role]
+        if len(hits) != 1:
+            raise ItselError(f"cell {self.name}: {len(hits)} pins with role {role!r} (need one)")
+        return hits[0]
+
+    def role_of(self, pin: str) -> str:
+        for p in self.pins:
+            if p.name == pin:
+                return p.role
+        raise ItselError(f"cell {self.name} has no pin {pin}")
+
+    def pin(self, name: str) -> PinSpec:
+        for p in self.pins:
+            if p.name == name:
+                return p
+        raise ItselError(f"cell {self.name} has no pin {name}")
+
+    @property
+    def roles(self) -> dict[str, str]:
+        """role -> pin name (roles held by one pin only)."""
+        out: dict[str, str] = {}
+        for p in self.pins:
+            if p.role and sum(1 for q in self.pins if q.role == p.role) == 1:
+                out[p.role] = p.name
+        return out
+
+    @property
+    def is_storage(self) -> bool:
+        return self.kind in STORAGE_KINDS
+
+    # ---- storage ---------------------------------------------------------------
+    @property
+    def storage_nodes(self) -> list[str]:
+        return [n for s in self.storage for n in s.node_names]
+
+    def storage_polarity(self) -> dict[str, int]:
+        return {n: v for s in self.storage for n, v in s.nodes}
+
+    def device_group(self, name: str) -> tuple[str, ...]:
+        d = dict(self.device_groups)
+        if name not in d:
+            raise ItselError(f"cell {self.name}: no device group {name!r} (has {', '.join(d) or 'none'})")
+        return d[name]
+
+    def liberty_fact(self, key: str, default=None):
+        return dict(self.liberty).get(key, default)
+
+
+# ---------------------------------------------------------------------------
+# loading
+# ---------------------------------------------------------------------------
+def _err(path: Path, msg: str) -> ItselError:
+    return ItselError(f"{path}: {msg}")
+
+
+def load_spec(path: Path, base: Path | None = None, source: str = "itsel") -> CellSpec:
+    """A cell's data file (cell.json or kitcells/<name>.json) as a CellSpec."""
+    path = Path(path)
+    try:
+        d = json.loads(path.read_text())
+    except (OSError, json.JSONDecodeError) as e:
+        raise _err(path, f"unreadable cell data: {e}") from e
+    for key in ("name", "kind", "pins"):
+        if key not in d:
+            raise _err(path, f"no {key!r}")
+    if d["kind"] not in KINDS:
+        raise _err(path, f"kind {d['kind']!r} is not one of {', '.join(KINDS)}")
+    pins = []
+    for p in d["pins"]:
+        for key in ("name", "direction", "use", "role"):
+            if key not in p:
+                raise _err(path, f"pin {p.get('name', '?')} has no {key!r}")
+        if p["direction"] not in DIRECTIONS or p["use"] not in USES or p["role"] not in ROLES:
+            raise _err(path, f"pin {p['name']}: direction/use/role {p['direction']}/{p['use']}/{p['role']} "
+                             f"not among {DIRECTIONS} / {USES} / {ROLES}")
+        pins.append(PinSpec(p["name"], p["direction"], p["use"], p["role"]))
+    names = [p.name for p in pins]
+    if len(set(names)) != len(names):
+        raise _err(path, "a pin is listed twice")
+    storage = []
+    for s in (d.get("storage") or {}).get("latches", []):
+        nodes = tuple((str(n), int(v)) for n, v in s["nodes"].items())
+        pairs = tuple((str(a), str(b)) for a, b in s.get("pairs", []))
+        for a, b in pairs:
+            if a not in dict(nodes) or b not in dict(nodes):
+                raise _err(path, f"pair ({a}, {b}) names a node that is not a storage node")
+        holds = tuple((str(k), int(v)) for k, v in (s.get("holds_when") or {}).items())
+        for role, _ in holds:
+            if role not in [p.role for p in pins]:
+                raise _err(path, f"storage {s.get('name')}: holds_when names role {role!r} that no pin has")
+        storage.append(StorageLatch(str(s.get("name", f"s{len(storage)}")), nodes, pairs, holds))
+    if d["kind"] in STORAGE_KINDS and not storage:
+        raise _err(path, f"a {d['kind']} needs storage nodes")
+    groups = tuple((k, tuple(v)) for k, v in (d.get("device_groups") or {}).items() if not k.startswith("_"))
+    lib = tuple((k, tuple(v) if isinstance(v, list) else v) for k, v in (d.get("liberty") or {}).items())
+    return CellSpec(name=d["name"], kind=d["kind"], pins=tuple(pins),
+                    base=Path(base) if base is not None else path.parent.parent,
+                    function=d.get("function", ""), storage=tuple(storage), device_groups=groups,
+                    internal_nets=tuple(d.get("internal_nets", ())), liberty=lib, source=source)
+
+
+def cell_names(cells_dir: Path | None = None) -> list[str]:
+    base = Path(cells_dir) if cells_dir is not None else CELLS_DIR
+    return sorted(p.parent.name for p in base.glob("*/cell.json"))
 
 
 def get_cell(name: str, cells_dir: Path | None = None) -> CellSpec:
-    if name not in CELLS:
-        raise ItselError(f"unknown cell {name!r}; known cells: {', '.join(sorted(CELLS))}")
-    cell = CELLS[name]
-    if cells_dir is not None:
-        cell = replace(cell, base=Path(cells_dir))
-        if not cell.cdl.is_file():
-            raise ItselError(f"cell {name}: no schematic {cell.cdl}")
+    """An ITSEL cell from cells/<name>/cell.json (or ``cells_dir``/<name>/)."""
+    base = Path(cells_dir) if cells_dir is not None else CELLS_DIR
+    data = base / name / "cell.json"
+    if not data.is_file():
+        known = cell_names(base)
+        raise ItselError(f"unknown cell {name!r}; known cells: {', '.join(known) or 'none'}")
+    cell = load_spec(data, base=base)
+    if cell.name != name:
+        raise ItselError(f"{data}: names cell {cell.name!r}, not {name!r}")
+    if cells_dir is not None and not cell.cdl.is_file():
+        raise ItselError(f"cell {name}: no schematic {cell.cdl}")
     return cell
+
+
+def cells_of_kind(kind: str, cells_dir: Path | None = None) -> list[CellSpec]:
+    return [c for c in (get_cell(n, cells_dir) for n in cell_names(cells_dir)) if c.kind == kind]
+
+
+def kit_cell_names() -> list[str]:
+    return sorted(p.stem for p in KITCELLS_DIR.glob("*.json"))
+
+
+def get_kit_cell(name: str, kit=None) -> CellSpec:
+    """A kit cell ITSEL compares itself with (kitcells/<name>.json).  With a
+    ``kit``, a name the kit's Liberty lacks is an error before the data file
+    is looked at."""
+    if kit is not None:
+        from .corners import TYP
+
+        lib = kit.stdcell_lib(TYP)
+        if lib.is_file() and f"cell (\"{name}\")" not in lib.read_text() and f"cell ({name})" not in lib.read_text():
+            raise ItselError(f"the kit has no cell {name!r} (not in {lib.name})")
+    data = KITCELLS_DIR / f"{name}.json"
+    if not data.is_file():
+        raise ItselError(f"no role data for kit cell {name!r} (kitcells/{name}.json); "
+                         f"described kit cells: {', '.join(kit_cell_names()) or 'none'}")
+    spec = load_spec(data, base=KITCELLS_DIR, source="kit")
+    return replace(spec, base=KITCELLS_DIR)

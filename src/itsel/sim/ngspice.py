@@ -11,21 +11,15 @@ import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .. import corners
 from ..errors import ItselError
 from ..kit import Kit
 
-CORNERS = {
-    # name: (model section, supply V, temperature C)
-    "typ_1p20V_25C": ("mos_tt", 1.20, 25.0),
-    "slow_1p08V_125C": ("mos_ss", 1.08, 125.0),
-    "fast_1p32V_m40C": ("mos_ff", 1.32, -40.0),
-}
-
-
 def corner(name: str) -> tuple[str, float, float]:
-    if name not in CORNERS:
-        raise ItselError(f"unknown corner {name!r} (known: {', '.join(CORNERS)})")
-    return CORNERS[name]
+    """(model section, supply V, temperature C) of a corner of the one table
+    (itsel.corners)."""
+    c = corners.get(name)
+    return c.section, c.vdd, c.temp
 
 
 def model_lines(kit: Kit, corner_name: str) -> str:
