@@ -1,15 +1,17 @@
 # ITSEL -- the two commands of a fresh machine:
-#   make        builds the central cells (tapcap_x1, dice_lat_x1) and the routed block
+#   make        builds the central cells (tapcap_x1, dice_lat_x1), the routed block and the
+#               comparison with the kit's cells
 #   make test   builds what is missing, then runs every test and gate (what CI runs)
 PY311   ?= python3.11
 VENV    := .venv
 ITSEL   := $(VENV)/bin/itsel
 JOBS    ?= $(shell nproc)
 BUILD   := build
+KITCELLS := sg13g2_dlhq_1,sg13g2_dfrbp_1
 
-.PHONY: all venv tools cells block test clean
+.PHONY: all venv tools cells block report test clean
 
-all: block
+all: block report
 
 venv: $(VENV)/.done
 $(VENV)/.done: requirements.txt pyproject.toml
@@ -21,20 +23,33 @@ $(VENV)/.done: requirements.txt pyproject.toml
 tools:
 	bash scripts/tools.sh
 
-SOURCES := $(shell find src tech cells block -type f -not -name '*.pyc' 2>/dev/null)
+# shared code and data: every cell depends on it
+SHARED := $(shell find src tech kitcells -type f -not -name '*.pyc' 2>/dev/null)
+# a cell depends on its own folder, the shared code and the cell it is judged
+# beside (the end-cap for a storage cell; the end-cap is judged around the latch),
+# so an edit to one cell does not rebuild another
+ctx = $(if $(filter tapcap_x1,$(1)),dice_lat_x1,tapcap_x1)
 
+.SECONDEXPANSION:
 # a cell counts as built only when every gate passed (.ok is written after that)
-$(BUILD)/%/.ok: $(SOURCES) | venv tools
+$(BUILD)/%/.ok: $$(shell find cells/$$* cells/$$(call ctx,$$*) -type f 2>/dev/null) $(SHARED) | venv tools
 	$(ITSEL) build $* --jobs $(JOBS)
 	touch $@
 
 cells: $(BUILD)/tapcap_x1/.ok $(BUILD)/dice_lat_x1/.ok
 
-$(BUILD)/block/.ok: $(BUILD)/tapcap_x1/.ok $(BUILD)/dice_lat_x1/.ok
+$(BUILD)/block/.ok: $(BUILD)/tapcap_x1/.ok $(BUILD)/dice_lat_x1/.ok $(shell find block -type f)
 	$(ITSEL) chain --jobs $(JOBS)
 	touch $@
 
 block: $(BUILD)/block/.ok
+
+$(BUILD)/report.txt: $(BUILD)/tapcap_x1/.ok $(BUILD)/dice_lat_x1/.ok
+	$(ITSEL) report --against $(KITCELLS) --jobs $(JOBS) > $@.part
+	mv $@.part $@
+	cat $@
+
+report: $(BUILD)/report.txt
 
 test: all
 	$(VENV)/bin/pytest -n $(JOBS) -p no:cacheprovider tests

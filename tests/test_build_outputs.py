@@ -24,9 +24,13 @@ from itsel.views.lef import compare_lef
 sys.path.insert(0, str(REPO / "benches"))
 from bench import upset_bench  # noqa: E402  (the independent upset bench)
 
-TYP, SLOW = "typ_1p20V_25C", "slow_1p08V_125C"
-LATCH_GATES = ["layout", "kit_xor", "ring_closure", "kit_drc", "kit_lvs", "netgen_lvs", "extraction",
-               f"function_{TYP}", f"function_{SLOW}", f"upset_{TYP}", f"upset_{SLOW}", "lef_vs_gds"]
+from itsel import corners
+
+TYP, SLOW = corners.TYP, corners.upset_names()[1]
+ALL = corners.names()
+LATCH_GATES = (["layout", "kit_xor", "ring_closure", "kit_drc", "kit_lvs", "netgen_lvs", "extraction",
+                "parasitics"] + [f"function_{c}" for c in ALL] + [f"upset_{c}" for c in corners.upset_names()]
+               + [f"characterization_{c}" for c in ALL] + ["lef_vs_gds"])
 TAPCAP_GATES = ["layout", "kit_xor", "ring_closure", "kit_drc", "kit_lvs", "lef_vs_gds"]
 
 
@@ -41,6 +45,7 @@ def test_summary_every_gate_in_order(name, gates, dice_build, tapcap_build):
     assert s["status"] == "pass" and s["failed_gate"] is None
     assert [g["gate"] for g in s["gates"]] == gates
     assert all(g["ok"] for g in s["gates"])
+    assert all(isinstance(g.get("time_s"), (int, float)) for g in s["gates"])  # each gate's wall time
     assert s["generator"] == "klayout.db"
     for k in ("gds", "cdl", "lef", "verilog"):  # every cell ships these
         assert Path(s["paths"][k]).is_file(), k
@@ -55,13 +60,16 @@ def test_summary_paths_and_figures(dice_build):
     p = s["paths"]
     for k in ("gds", "cdl", "pex", "lef", "verilog", "datasheet", "context_single", "context_array"):
         assert Path(p[k]).is_file(), k
-    assert set(p["lib"]) == {TYP, SLOW} and all(Path(x).is_file() for x in p["lib"].values())
+    assert set(p["lib"]) == set(ALL) and all(Path(x).is_file() for x in p["lib"].values())
     f = s["figures"]
     assert f["height_um"] == 5.04
     assert abs(f["width_um"] / 0.48 - round(f["width_um"] / 0.48)) < 1e-9
     assert f["area_um2"] == pytest.approx(f["width_um"] * f["height_um"], abs=1e-3)
-    assert f["tau_r_ps"] == 5.0 and f["tau_f_ps"] == 50.0
-    assert set(f["qcrit_fc"]) == {TYP, SLOW}
+    assert set(f["upset"]) == set(corners.upset_names())
+    for c, u in f["upset"].items():
+        assert u["tau_r_ps"] == 5.0 and u["tau_f_ps"] == 50.0 and u["gate_ok"]
+        assert {"hold", "pair", "window"} <= set(u)
+    assert set(f["char"]) == set(ALL)
     lc = s["lclayout"]
     assert lc["ran"] and lc["ok"] and lc["placement"]["rows"]["nmos"]
     # lclayout's routed layout was put through the gates; it fails them, so it is not used

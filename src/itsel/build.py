@@ -3,38 +3,58 @@
 Order (stops at the first gate that misses, naming it):
   inputs -> layout (klayout.db) -> kit XOR -> ring closure
   -> kit DRC (cell in context, abutment array, end-cap alone) -> kit LVS
-  -> extraction with parasitics -> function (typ, slow) -> single-node upset
-  (typ, slow) -> characterization -> views (CDL, LEF, Liberty, Verilog, datasheet)
+  -> netgen LVS -> extraction (Magic, C only) and the parasitics gate
+  -> per corner, corners in parallel: function; upset gate and figures (the
+     upset corners); characterization -> views (CDL, LEF, Liberty, Verilog,
+     datasheet)
+
+Every stage reads the cell's data (cells/<cell>/cell.json): its kind decides
+which stages run, roles name the pins; corners come from itsel.corners.
 
 Beside the line, in its own thread, lclayout places and routes the cell and
 its layout goes through the ring, DRC and LVS gates as it stands; the record
-says which it failed (it draws no rings, so the klayout.db generator's cell
-is the one that goes on).
+says which it failed.  Its verdict is cached by the content of the CDL, the
+tech file and ITSEL's lclayout code (build/.cache/lclayout/<key>.json).
 Inputs are checked before anything is written, so bad input leaves no file.
 Views are written only after every gate has passed, each one atomically.
 build/CELL/summary.json records paths, what lclayout did, which generator drew
-the cell, and each gate's result with its figures.
+the cell, each gate's result, figures and wall time.
 """
 from __future__ import annotations
 
+import hashlib
 import json
 import os
 import shutil
+import threading
+import time
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from . import corners as corner_table
 from .cdl import load_cell_cdl
-from .cells import CellSpec, get_cell
+from .cells import CellSpec, cells_of_kind, get_cell
 from .errors import GateFailed, ItselError
 from .kit import Kit
 from .tech import Tech, load_tech
 
-LIB_CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C")
-TAPCAP = "tapcap_x1"
-LATCH = "dice_lat_x1"
+# the single-event gate: charge and pulse shape (double exponential)
 UPSET = {"charge_fc": 50.0, "tau_r_ps": 5.0, "tau_f_ps": 50.0}
-QCRIT_TOP_FC = 200.0  # top of the Qcrit bisection
-QCRIT_STEPS = 8  # bisection steps (resolution 200/2**8 = 0.8 fC)
+CAP_TOL = 0.05  # parasitics gate: each net's total C within 5 % of a C-only extraction
+
+# the order gates are listed in summary.json (corner gates in the table's order)
+STATIC_GATES = ("layout", "kit_xor", "ring_closure", "kit_drc", "kit_lvs", "netgen_lvs",
+                "extraction", "parasitics")
+CORNER_GATES = ("function", "upset", "characterization")
+VIEW_GATES = ("lef_vs_gds",)
+
+
+def gate_order() -> list[str]:
+    out = list(STATIC_GATES)
+    for g in CORNER_GATES:
+        out += [f"{g}_{c}" for c in corner_table.names()]
+    return out + list(VIEW_GATES)
 
 
 @dataclass
@@ -49,32 +69,53 @@ class BuildResult:
 
 
 class _Run:
-    """Collects gate results and writes summary.json after every step."""
+    """Collects gate results (thread-safe: corners run in parallel) and writes
+    summary.json after every step."""
 
     def __init__(self, cell: CellSpec, out: Path):
         self.cell = cell
         self.out = out
         self.res = BuildResult(cell.name, out, out / "summary.json")
         self.info: dict = {}
+        self.lock = threading.RLock()
+        self.t_start = time.monotonic()
 
-    def gate(self, name: str, ok: bool, brief: str = "", **figs) -> None:
-        self.res.gates.append({"gate": name, "ok": bool(ok), "brief": brief, **figs})
-        self.save()
+    def gate(self, name: str, ok: bool, brief: str = "", t0: float | None = None, **figs) -> None:
+        rec = {"gate": name, "ok": bool(ok), "brief": brief}
+        if t0 is not None:
+            rec["time_s"] = round(time.monotonic() - t0, 1)
+        rec.update(figs)
+        with self.lock:
+            self.res.gates.append(rec)
+            order = {g: k for k, g in enumerate(gate_order())}
+            self.res.gates.sort(key=lambda g: order.get(g["gate"], len(order)))
+            self.save()
         if not ok:
             raise GateFailed(name, brief or "see summary.json", self.res)
 
+    def figure(self, key: str, value, corner: str | None = None) -> None:
+        with self.lock:
+            if corner is None:
+                self.res.figures[key] = value
+            else:
+                self.res.figures.setdefault(key, {})[corner] = value
+            self.save()
+
     def save(self) -> None:
-        data = {
-            "cell": self.cell.name,
-            "status": "pass" if self.res.ok else ("fail" if any(not g["ok"] for g in self.res.gates)
-                                                  or "error" in self.info else "running"),
-            "failed_gate": next((g["gate"] for g in self.res.gates if not g["ok"]), None),
-            **self.info,
-            "paths": {k: _rel(v) for k, v in self.res.paths.items()},
-            "gates": self.res.gates,
-            "figures": self.res.figures,
-        }
-        _atomic_write(self.res.summary_path, json.dumps(data, indent=2, default=str) + "\n")
+        with self.lock:
+            data = {
+                "cell": self.cell.name,
+                "kind": self.cell.kind,
+                "status": "pass" if self.res.ok else ("fail" if any(not g["ok"] for g in self.res.gates)
+                                                      or "error" in self.info else "running"),
+                "failed_gate": next((g["gate"] for g in self.res.gates if not g["ok"]), None),
+                "time_s": round(time.monotonic() - self.t_start, 1),
+                **self.info,
+                "paths": {k: _rel(v) for k, v in self.res.paths.items()},
+                "gates": self.res.gates,
+                "figures": self.res.figures,
+            }
+            _atomic_write(self.res.summary_path, json.dumps(data, indent=2, default=str) + "\n")
 
 
 def _rel(v):
@@ -86,7 +127,7 @@ def _rel(v):
 
 
 def _atomic_write(path: Path, text: str) -> None:
-    tmp = path.with_name(path.name + ".tmp")
+    tmp = path.with_name(path.name + f".tmp{threading.get_ident()}")
     tmp.write_text(text)
     os.replace(tmp, path)
 
@@ -117,7 +158,7 @@ def build_cell(cell_name: str, tech_path: Path, build_root: Path, jobs: int = 4,
     _atomic_copy(cell.cdl, out / f"{cell.name}.cdl")
     run.res.paths["cdl"] = out / f"{cell.name}.cdl"
     try:
-        _pipeline(run, cell, tech, kit, jobs)
+        _pipeline(run, cell, tech, kit, jobs, Path(build_root), cells_dir)
     except GateFailed:
         run.save()
         raise
@@ -130,20 +171,39 @@ def build_cell(cell_name: str, tech_path: Path, build_root: Path, jobs: int = 4,
     return run.res
 
 
-def _pipeline(run: _Run, cell: CellSpec, tech: Tech, kit: Kit, jobs: int) -> None:
+def _pipeline(run: _Run, cell: CellSpec, tech: Tech, kit: Kit, jobs: int, build_root: Path,
+              cells_dir: Path | None) -> None:
     """lclayout, where it serves, runs beside the line in its own thread."""
-    from concurrent.futures import ThreadPoolExecutor
-
     with ThreadPoolExecutor(max_workers=1) as lcl_pool:
-        lcl = lcl_pool.submit(_try_lclayout, cell, tech, kit, run.out / "lclayout")
+        lcl = lcl_pool.submit(_lclayout_verdict, cell, tech, kit, run.out / "lclayout",
+                              build_root / ".cache" / "lclayout")
         try:
-            _line(run, cell, tech, kit, jobs)
+            _line(run, cell, tech, kit, jobs, cells_dir)
         finally:
             run.info["lclayout"] = lcl.result()
             run.save()
 
 
-def _line(run: _Run, cell: CellSpec, tech: Tech, kit: Kit, jobs: int) -> None:
+# ---------------------------------------------------------------------------
+# the line
+# ---------------------------------------------------------------------------
+def _context_cells(cell: CellSpec, cells_dir: Path | None) -> tuple[CellSpec, CellSpec]:
+    """(end-cap, inner cell) of the contexts a cell is judged in: a cell sits
+    between end-caps; the end-cap is judged around the first storage cell."""
+    caps = cells_of_kind("tapcap", cells_dir)
+    if not caps:
+        caps = cells_of_kind("tapcap")
+    if len(caps) != 1:
+        raise ItselError(f"need exactly one end-cap cell (kind tapcap), found {len(caps)}")
+    if cell.kind == "tapcap":
+        inner = [c for k in ("latch", "flop") for c in cells_of_kind(k)]
+        if not inner:
+            raise ItselError("an end-cap is judged around a storage cell: none found")
+        return cell, inner[0]
+    return caps[0], cell
+
+
+def _line(run: _Run, cell: CellSpec, tech: Tech, kit: Kit, jobs: int, cells_dir: Path | None) -> None:
     from .layout import build_layout, check_rings, make_context
     from .layout.context import context_cdl
     from .signoff import run_drc, run_lvs
@@ -151,6 +211,7 @@ def _line(run: _Run, cell: CellSpec, tech: Tech, kit: Kit, jobs: int) -> None:
 
     out = run.out
     # -- layout: ITSEL's deterministic klayout.db generator -----------------
+    t0 = time.monotonic()
     lay = build_layout(cell, tech, out)
     run.info["generator"] = lay.generator
     run.info["layout_notes"] = list(getattr(lay, "notes", []))
@@ -158,20 +219,21 @@ def _line(run: _Run, cell: CellSpec, tech: Tech, kit: Kit, jobs: int) -> None:
     run.res.figures["width_um"] = round(lay.width, 3)
     run.res.figures["height_um"] = round(lay.height, 3)
     run.res.figures["area_um2"] = round(lay.width * lay.height, 4)
-    run.gate("layout", lay.gds.is_file(), f"{lay.width:.2f} x {lay.height:.2f} um by {lay.generator}")
+    run.gate("layout", lay.gds.is_file(), f"{lay.width:.2f} x {lay.height:.2f} um by {lay.generator}", t0)
 
+    t0 = time.monotonic()
     xr = xor_against_kit(lay.gds, lay.top, kit)
     run.gate("kit_xor", not xr.equal_to, "equal to kit cell(s): " + ", ".join(xr.equal_to) if xr.equal_to
-             else "no kit cell has equal Activ/GatPoly/Metal1")
+             else "no kit cell has equal Activ/GatPoly/Metal1", t0)
 
     # -- context: the cell between end-caps, and an abutment array ----------
-    # The tapcap is judged where it is used: around the latch it closes.
+    t0 = time.monotonic()
     ctx_dir = out / "context"
-    if cell.name == TAPCAP:
-        tap_gds, inner = lay.gds, build_layout(get_cell(LATCH), tech, ctx_dir / LATCH)
+    cap, inner_cell = _context_cells(cell, cells_dir)
+    if cell.kind == "tapcap":
+        tap_gds, inner = lay.gds, build_layout(inner_cell, tech, ctx_dir / inner_cell.name)
     else:
-        tap_gds, inner = build_layout(get_cell(TAPCAP), tech, ctx_dir / TAPCAP).gds, lay
-    inner_cell = get_cell(inner.top)
+        tap_gds, inner = build_layout(cap, tech, ctx_dir / cap.name).gds, lay
     single = make_context("single", inner.gds, inner.top, tap_gds, tech, ctx_dir / "single")
     array = make_context("array", inner.gds, inner.top, tap_gds, tech, ctx_dir / "array")
     run.res.paths["context_single"] = single.gds
@@ -180,109 +242,148 @@ def _line(run: _Run, cell: CellSpec, tech: Tech, kit: Kit, jobs: int) -> None:
     rings = [check_rings(c.gds, c.top, tech) for c in (single, array)]
     run.gate("ring_closure", all(r.ok for r in rings),
              "; ".join(p for r in rings for p in r.problems)[:400] or
-             f"{rings[0].islands} NMOS island(s) in tapcap|{inner.top}|tapcap, {rings[1].islands} in the "
-             f"array, each in its own closed ptap ring",
+             f"{rings[0].islands} NMOS island(s) in end-cap|{inner.top}|end-cap, {rings[1].islands} in the "
+             f"array, each in its own closed ptap ring", t0,
              islands=[r.islands for r in rings])
 
+    t0 = time.monotonic()
     drc_runs = {"single": (single.gds, single.top), "array": (array.gds, array.top),
                 "cell": (lay.gds, lay.top)}
-    if cell.name != TAPCAP:
+    if cell.kind != "tapcap":
         drc_runs.pop("cell")  # a tapless cell is checked between tap cells
-    from concurrent.futures import ThreadPoolExecutor
-
     with ThreadPoolExecutor(max_workers=max(1, min(jobs, len(drc_runs)))) as ex:
         futs = {k: ex.submit(run_drc, kit, g, t, out / "drc" / k) for k, (g, t) in drc_runs.items()}
         drc = {k: f.result() for k, f in futs.items()}
     counts = {k: r.counts for k, r in drc.items()}
     run.gate("kit_drc", all(r.clean for r in drc.values()),
              "clean: " + ", ".join(drc) if all(r.clean for r in drc.values()) else f"violations {counts}",
-             violations=counts)
+             t0, violations=counts)
 
-    if cell.name == TAPCAP:
+    t0 = time.monotonic()
+    if cell.kind == "tapcap":
         # a cell without devices extracts to an empty netlist: compare it flat in
-        # tapcap | latch | tapcap against that context's CDL
+        # end-cap | inner | end-cap against that context's CDL
         flat = make_context("single", inner.gds, inner.top, tap_gds, tech, ctx_dir / "flat", flat=True)
         ccdl = ctx_dir / "flat" / f"{flat.top}.cdl"
         ccdl.write_text(context_cdl(inner_cell.cdl, cell.cdl, inner.top, flat.top, inner_cell.pin_names))
         lvs = run_lvs(kit, flat.gds, ccdl, flat.top, out / "lvs")
     else:
         lvs = run_lvs(kit, lay.gds, out / f"{cell.name}.cdl", cell.name, out / "lvs")
-    run.gate("kit_lvs", lvs.match, "match" if lvs.match else "; ".join(lvs.mismatches[:8]),
+    run.gate("kit_lvs", lvs.match, "match" if lvs.match else "; ".join(lvs.mismatches[:8]), t0,
              lvsdb=str(lvs.lvsdb))
 
-    if cell.kind != "latch":
+    if not cell.is_storage:
         from .views.verilog import write_verilog
 
-        _write_physical_views(run, cell, tech, kit, lay)
+        _write_physical_views(run, cell, tech, lay)
         v = out / f"{cell.name}.v"
         write_verilog(cell, {}, v)
         run.res.paths["verilog"] = v
         return
 
     # -- second opinion: Magic extraction + netgen ------------------------------
-    from .pex import lvs_netlist, netgen_lvs, run_pex
+    from .pex import check_caps, lvs_netlist, netgen_lvs, run_pex
 
+    t0 = time.monotonic()
     ng_ok, ng_summary = netgen_lvs(kit, lvs_netlist(kit, lay.gds, cell.name, out / "netgen"),
                                    out / f"{cell.name}.cdl", cell.name, out / "netgen")
-    run.gate("netgen_lvs", ng_ok, ng_summary[:300])
+    run.gate("netgen_lvs", ng_ok, ng_summary[:300], t0)
 
-    # -- extraction with parasitics --------------------------------------------
+    # -- extraction with parasitics, checked against a C-only extraction ---------
     from .sim.netlist import require_parasitics
 
-    pex = run_pex(kit, lay.gds, cell.name, out / "pex")
+    t0 = time.monotonic()
+    pex = run_pex(kit, lay.gds, cell.name, out / "pex", resistance=False)
     require_parasitics(pex.netlist)
     run.res.paths["pex"] = pex.netlist
-    run.gate("extraction", pex.n_caps > 0, f"{pex.tool}: {pex.n_caps} C, {pex.n_res} R",
+    run.gate("extraction", pex.n_caps > 0, f"{pex.tool}: {pex.n_caps} C, {pex.n_res} R", t0,
              n_caps=pex.n_caps, n_res=pex.n_res, tool=pex.tool)
+    t0 = time.monotonic()
+    ref = run_pex(kit, lay.gds, cell.name, out / "pex_ref", resistance=False)
+    cc = check_caps(pex.netlist, ref.netlist, cell.name, tol=CAP_TOL)
+    run.gate("parasitics", cc.ok, cc.brief, t0)
 
-    # -- function and single-node upset at typ and slow ----------------------------
-    from .sim.func import check_function
-    from .sim.upset import check_upsets
-
-    for corner in LIB_CORNERS:
-        fr = check_function(kit, pex.netlist, cell, corner, out / "sim" / corner / "func")
-        run.gate(f"function_{corner}", fr.ok,
-                 f"{len(fr.checks)} check points match the Verilog model" if fr.ok else f"mismatches {fr.mismatches}")
-    for corner in LIB_CORNERS:
-        ur = check_upsets(kit, pex.netlist, cell, corner, out / "sim" / corner / "upset", workers=jobs, **UPSET)
-        flipped = [r for r in ur.rows if r.flipped]
-        run.gate(f"upset_{corner}", ur.ok,
-                 f"{len(ur.rows)} node/value pulses of {UPSET['charge_fc']} fC "
-                 f"({UPSET['tau_r_ps']}/{UPSET['tau_f_ps']} ps): "
-                 + ("none flipped" if ur.ok else f"flipped {[(r.node, r.stored) for r in flipped]}"),
-                 **UPSET)
-
-    # -- Qcrit figure: 50 fC is the gate; bisect where the top charge flips --------
-    from .sim.upset import qcrit_search
-
-    qcrit = {}
-    for corner in LIB_CORNERS:
-        top = check_upsets(kit, pex.netlist, cell, corner, out / "sim" / corner / "upset_top",
-                           charge_fc=QCRIT_TOP_FC, tau_r_ps=UPSET["tau_r_ps"], tau_f_ps=UPSET["tau_f_ps"],
-                           workers=jobs)
-        flipped = [r for r in top.rows if r.flipped]
-        if not flipped:
-            qcrit[corner] = f"> {QCRIT_TOP_FC:.0f} (no node flips at {QCRIT_TOP_FC:.0f} fC)"
-            continue
-        qs = [qcrit_search(kit, pex.netlist, cell, corner, r.node, r.stored,
-                           out / "sim" / corner / f"qcrit_{r.node}_{r.stored}", steps=QCRIT_STEPS,
-                           hi_fc=QCRIT_TOP_FC, tau_r_ps=UPSET["tau_r_ps"], tau_f_ps=UPSET["tau_f_ps"]).qcrit_fc
-              for r in flipped]
-        qcrit[corner] = round(min(qs), 2)
-    run.res.figures["qcrit_fc"] = qcrit
-    run.res.figures["tau_r_ps"] = UPSET["tau_r_ps"]
-    run.res.figures["tau_f_ps"] = UPSET["tau_f_ps"]
-    run.save()
-
-    # -- characterization -> Liberty, then the views -----------------------------
-    from .char import characterize, make_library
-
-    libs = {}
-    for corner in LIB_CORNERS:
-        lc = characterize(kit, pex.netlist, cell, corner, out / "char" / corner, jobs=jobs)
-        libs[corner] = make_library([lc], corner)
-    _write_physical_views(run, cell, tech, kit, lay)
+    # -- per corner, in parallel: function, upset, characterization ----------------
+    names = corner_table.names()
+    per = max(1, jobs // len(names))
+    libs: dict = {}
+    with ThreadPoolExecutor(max_workers=len(names)) as ex:
+        futs = {c: ex.submit(_corner, run, cell, kit, pex.netlist, c, per) for c in names}
+        errors = []
+        for c in names:
+            try:
+                libs[c] = futs[c].result()
+            except (GateFailed, ItselError) as e:
+                errors.append(e)
+    if errors:
+        raise errors[0]
+    _write_physical_views(run, cell, tech, lay)
     _write_timing_views(run, cell, kit, libs)
+
+
+def _corner(run: _Run, cell: CellSpec, kit: Kit, netlist: Path, corner: str, jobs: int):
+    """Function, upset (at the upset corners) and characterization at one
+    corner; returns the Liberty library of the cell at that corner."""
+    from .char import anchor_figures, characterize, make_library
+    from .sim.func import check_function
+
+    out = run.out
+    c = corner_table.get(corner)
+    t0 = time.monotonic()
+    fr = check_function(kit, netlist, cell, corner, out / "sim" / corner / "func")
+    run.gate(f"function_{corner}", fr.ok,
+             f"{len(fr.checks)} check points match the Verilog model" if fr.ok else f"mismatches {fr.mismatches}",
+             t0)
+    if c.upset:
+        from .sim.upset import upset_figures
+
+        t0 = time.monotonic()
+        uf = upset_figures(kit, netlist, cell, corner, out / "sim" / corner / "upset", workers=jobs)
+        d = uf.as_dict()
+        run.figure("upset", d, corner)
+        run.gate(f"upset_{corner}", uf.gate_ok,
+                 f"{UPSET['charge_fc']:g} fC ({UPSET['tau_r_ps']:g}/{UPSET['tau_f_ps']:g} ps) on every "
+                 f"storage node in hold, both values: " + ("none flipped" if uf.gate_ok else uf.brief),
+                 t0, **UPSET)
+    t0 = time.monotonic()
+    lc = characterize(kit, netlist, cell, corner, out / "char" / corner, jobs=jobs)
+    lib = make_library([lc], corner)
+    run.figure("char", anchor_figures(lc, cell, c.vdd), corner)
+    run.gate(f"characterization_{corner}", True, f"Liberty cell {lc.name} at {corner}", t0)
+    return lib
+
+
+# ---------------------------------------------------------------------------
+# lclayout beside the line
+# ---------------------------------------------------------------------------
+def _lclayout_key(cell: CellSpec, tech: Tech) -> str:
+    """The verdict depends on the CDL, the tech file and ITSEL's lclayout code."""
+    from . import lclayout_patches, lclayout_run
+
+    h = hashlib.sha256()
+    for p in (cell.cdl, Path(tech.path), Path(lclayout_run.__file__), Path(lclayout_patches.__file__)):
+        h.update(Path(p).read_bytes())
+    h.update(cell.name.encode())
+    return h.hexdigest()[:20]
+
+
+def _lclayout_verdict(cell: CellSpec, tech: Tech, kit: Kit, out_dir: Path, cache_dir: Path) -> dict:
+    if not cell.is_storage and cell.kind != "comb":
+        return {"ran": False, "reason": "no transistors: drawn by the klayout.db generator"}
+    key = _lclayout_key(cell, tech)
+    cached = cache_dir / f"{cell.name}_{key}.json"
+    if cached.is_file():
+        rec = json.loads(cached.read_text())
+        rec["cached"] = True
+        rec["cache_key"] = key
+        return rec
+    rec = _try_lclayout(cell, tech, kit, out_dir)
+    rec["cache_key"] = key
+    if rec.get("ran"):
+        cache_dir.mkdir(parents=True, exist_ok=True)
+        _atomic_write(cached, json.dumps(rec, indent=1, default=str))
+    rec["cached"] = False
+    return rec
 
 
 def _try_lclayout(cell: CellSpec, tech: Tech, kit: Kit, out_dir: Path) -> dict:
@@ -290,8 +391,6 @@ def _try_lclayout(cell: CellSpec, tech: Tech, kit: Kit, out_dir: Path) -> dict:
     seed); its layout is then put through the ring-closure, kit DRC and kit LVS
     gates as it stands.  The record says what it did and which gates it failed;
     never fatal."""
-    if cell.kind != "latch":
-        return {"ran": False, "reason": "no transistors: drawn by the klayout.db generator"}
     from .layout import check_rings
     from .lclayout_run import run_lclayout
     from .signoff import run_drc, run_lvs
@@ -320,7 +419,7 @@ def _try_lclayout(cell: CellSpec, tech: Tech, kit: Kit, out_dir: Path) -> dict:
     failed = [g for g, v in rec["gates"].items() if not v["ok"]]
     rec["why_not_used"] = (
         ("its layout fails " + ", ".join(failed) + " (lclayout draws no ptap rings or ties, and its "
-         "placement shares diffusion between the NMOS of X0 and X2, and of X1 and X3)") if failed else
+         "placement shares diffusion between same-value storage nodes)") if failed else
         "no routed layout" if not rec["gates"] else
         "it passes the three gates, but only the klayout.db generator's cell goes on through the line")
     rec["why_not_used"] += ("; ITSEL's klayout.db generator draws the cell from the explicit placement "
@@ -328,9 +427,13 @@ def _try_lclayout(cell: CellSpec, tech: Tech, kit: Kit, out_dir: Path) -> dict:
     return rec
 
 
-def _write_physical_views(run: _Run, cell: CellSpec, tech: Tech, kit: Kit, lay) -> None:
+# ---------------------------------------------------------------------------
+# views
+# ---------------------------------------------------------------------------
+def _write_physical_views(run: _Run, cell: CellSpec, tech: Tech, lay) -> None:
     from .views.lef import check_lef_vs_gds, itsel_site, lef_from_gds, write_lef
 
+    t0 = time.monotonic()
     macro = lef_from_gds(lay.gds, lay.top, cell, tech)
     lef = run.out / f"{cell.name}.lef"
     tmp = lef.with_name(lef.name + ".part")
@@ -338,7 +441,7 @@ def _write_physical_views(run: _Run, cell: CellSpec, tech: Tech, kit: Kit, lay) 
     os.replace(tmp, lef)
     chk = check_lef_vs_gds(lef, lay.gds, lay.top, tech)
     run.res.paths["lef"] = lef
-    run.gate("lef_vs_gds", chk.ok, "pins on their GDS shapes" if chk.ok else "; ".join(chk.problems[:5]))
+    run.gate("lef_vs_gds", chk.ok, "pins on their GDS shapes" if chk.ok else "; ".join(chk.problems[:5]), t0)
 
 
 def _write_timing_views(run: _Run, cell: CellSpec, kit: Kit, libs: dict) -> None:
