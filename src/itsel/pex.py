@@ -1,15 +1,49 @@
-"""Parasitic extraction with Magic, and netgen LVS as a second opinion.
+"""Parasitic extraction with Magic, the parasitic gate, and netgen LVS as a
+second opinion.
 
+Extraction: C only (``run_pex``)
+---------------------------------
 ``run_pex`` runs Magic with the kit's magicrc on a Tcl script written here:
-``gds read``, ``load``, ``extract all`` (with ``extract do resistance``),
-``extresist all`` and ``ext2spice`` with ``cthresh 0`` / ``rthresh 0`` so every
-capacitor and resistor is kept.  The netlist is flat (``hierarchy off``) and
-named ``<run_dir>/<top>.pex.spice``; the pipeline passes run_dir =
-build/<cell>/pex.  Internal nets keep their names where the layout labels
-them (Metal1 text); with extresist a labelled net is split into ``NET``,
-``NET.t0``, ``NET.n1``... joined by resistors, and the node ``NET`` itself
-remains (it is the label's point).
+``gds read``, ``load``, ``extract all``, ``ext2spice`` with ``cthresh 0`` so
+every capacitor is kept (grounded and coupling); the netlist is flat
+(``hierarchy off``) and named ``<run_dir>/<top>.pex.spice``.  Internal nets
+keep their names where the layout labels them (Metal1 text); unlabelled nets
+are Magic's ``a_<x>_<y>#`` / ``w_<x>_<y>#``.  The substrate node is the
+ground net (the NMOS bulk, VSS through the ptaps).
 
+Why no R: Magic's ``extresist`` (``extract do resistance``, ``extresist all``,
+``ext2spice extresist on``) adds every coupling capacitance of a net to that
+net's grounded capacitance AND keeps the coupling capacitor (Magic issue #550,
+open: ResReadCapacitor() "moves the capacitance to the substrate", and
+ext2spice keeps the original coupling capacitor).  On ITSEL's DICE latch
+(11.04 x 5.04 um) a storage node carried 3.78 fF to ground instead of 0.23 fF
+beside 3.55 fF of coupling, every net's total came out x1.76-1.96, and the
+enable->output delay 19 % (rise) / 25 % (fall) slow.  With that double count
+removed by hand (each net's grounded C scaled down by its coupling) the R+C
+netlist gives enable->output 240.8 / 295.7 ps against 237.8 / 292.4 ps C-only
+(+1.3 % / +1.1 %; typ, 23.4 fF load, inputs through the bench driver): on
+cells of this size the wires add at most 58 ohm between a net's pin or label
+and any gate or source/drain terminal, against 2.4-3.3 kohm of on-resistance
+of its transistors (W 0.55-1.12 um at |Vgs| 1.2 V, |Vds| 0.6 V, typ).  So cells are extracted C-only, and ``resistance=True`` is
+refused rather than offered half right.
+
+The parasitic gate (``net_caps``, ``check_caps``)
+--------------------------------------------------
+``net_caps`` sums, per net, the capacitors to ground (any capacitor with one
+terminal on a ground net: ``0`` or the NMOS bulk net, i.e. Magic's substrate
+node) and the coupling capacitors (both terminals on non-ground nets: the
+value counts for both nets).  Magic's extresist pieces ``NET.t0``,
+``NET.n1``... count as ``NET``.  ``check_caps`` compares each net's total
+(grounded + coupling) in the simulated netlist with a C-only reference
+extraction of the same layout: the gate fails when a net is missing on one
+side or its total differs by more than ``tol`` (5 %) of the reference total;
+for a net whose reference total is below ``FLOOR_FF`` (0.05 fF) the limit is
+the absolute ``tol x FLOOR_FF`` (2.5 aF) instead.  ``double_coupling`` is the
+damage case the gate must refuse (what extresist does: every net's coupling
+added to its grounded capacitance once more).
+
+netgen
+------
 ``lvs_netlist`` writes the ``ext2spice lvs`` netlist (devices only, no
 parasitics) and ``netgen_lvs`` compares it with the schematic CDL.
 """
@@ -21,6 +55,7 @@ import shutil
 import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
+from typing import Sequence
 
 from .errors import ItselError
 from .kit import Kit
@@ -33,7 +68,7 @@ class PexResult:
     n_caps: int
     n_res: int
     ports: list[str]
-    resistance: bool  # True: R and C (extresist); False: C only
+    resistance: bool  # always False: C only (R+C via extresist is refused, see the module doc)
     run_dir: Path
     log: Path
     nets: list[str] = field(default_factory=list)  # named (label-derived) nets of the top cell
@@ -97,27 +132,31 @@ def _ports_of(netlist: Path, top: str) -> list[str]:
     return subs[top].ports
 
 
-def run_pex(kit: Kit, gds: Path, top: str, run_dir: Path, resistance: bool = True) -> PexResult:
-    """Magic extraction of ``top`` in ``gds`` with parasitic C (and R with
-    ``resistance=True``, via extresist) into ``run_dir/<top>.pex.spice``."""
+def _cap_lines() -> list[str]:
+    return ["ext2spice hierarchy off", "ext2spice format ngspice", "ext2spice scale off",
+            "ext2spice cthresh 0", "ext2spice rthresh 0", "ext2spice subcircuit top on"]
+
+
+def run_pex(kit: Kit, gds: Path, top: str, run_dir: Path, resistance: bool = False,
+            require_nets: Sequence[str] = ()) -> PexResult:
+    """Magic C-only extraction of ``top`` in ``gds`` (grounded and coupling
+    capacitors, every one kept) into ``run_dir/<top>.pex.spice``; run_dir is
+    emptied first.  ``require_nets``: ports or labelled internal nets that the
+    netlist must have (e.g. the cell's pins and storage nodes); a missing one
+    is an ItselError.  ``resistance=True`` is refused (see the module doc:
+    Magic's extresist counts coupling twice, issue #550)."""
     from .sim.netlist import read_subckts
 
+    if resistance:
+        raise ItselError("R+C extraction is not offered: Magic's extresist adds each net's coupling "
+                         "to its grounded capacitance while keeping the coupling capacitors (Magic "
+                         "issue #550); wire R on these cells is ~1 % of delay. Use resistance=False.")
     gds = Path(gds).resolve()
     if not gds.is_file():
         raise ItselError(f"GDS not found: {gds}")
     run_dir = _fresh(run_dir)
     out = run_dir / f"{top}.pex.spice"
-    lines = _read_lines(gds, top)
-    if resistance:
-        lines += ["extract do resistance", "extract all",
-                  "ext2sim labels on", "ext2sim -p ext",
-                  "extresist tolerance 10", "extresist all"]
-    else:
-        lines += ["extract all"]
-    lines += ["ext2spice hierarchy off", "ext2spice format ngspice", "ext2spice scale off",
-              "ext2spice cthresh 0", "ext2spice rthresh 0", "ext2spice subcircuit top on"]
-    if resistance:
-        lines += ["ext2spice extresist on"]
+    lines = _read_lines(gds, top) + ["extract all"] + _cap_lines()
     lines += [f"ext2spice -p ext -o {out.name}", "quit -noprompt"]
     rc, text, log = _run_magic(kit, "\n".join(lines) + "\n", run_dir, "pex")
     _check_top(text, top, log)
@@ -130,12 +169,235 @@ def run_pex(kit: Kit, gds: Path, top: str, run_dir: Path, resistance: bool = Tru
     devices = sub.elements("X")
     if not devices:
         raise ItselError(f"{out}: Magic extracted no device in {top}; see {log}")
+    nets = sub.nets()
+    missing = [n for n in require_nets if n not in nets]
+    if missing:
+        raise ItselError(f"{out}: no net(s) {', '.join(missing)} in {top} (ports: {' '.join(sub.ports)}); "
+                         f"internal nets must be labelled on Metal1 text for Magic to keep their names")
     n_c = len(sub.elements("C"))
     n_r = len(sub.elements("R"))
-    named = sorted(n for n in sub.nets()
-                   if not re.match(r"^[aw]_", n) and "." not in n and n not in sub.ports)
+    named = sorted(n for n in nets if not _MAGIC_NAME.match(n) and "." not in n and n not in sub.ports)
     return PexResult(netlist=out, tool="magic", n_caps=n_c, n_res=n_r, ports=list(sub.ports),
-                     resistance=resistance, run_dir=run_dir, log=log, nets=named)
+                     resistance=False, run_dir=run_dir, log=log, nets=named)
+
+
+# ---------------------------------------------------------------------------
+# per-net capacitance and the parasitic gate
+# ---------------------------------------------------------------------------
+_MAGIC_NAME = re.compile(r"^[aw]_[-n0-9]+_[-n0-9]+#")  # Magic's names of unlabelled nets
+FLOOR_FF = 0.05  # nets below this reference total are compared with an absolute limit
+_CAP_UNIT = {"": 1e15, "a": 1e-3, "f": 1.0, "p": 1e3, "n": 1e6, "u": 1e9, "m": 1e12, "meg": 1e21}
+
+
+def cap_ff(tok: str) -> float:
+    """A SPICE capacitor value in fF: '0.2684f', '50.4f', '1.2e-15', '3fF', '0'."""
+    m = re.fullmatch(r"([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[afpnum])?f?",
+                     tok.strip().lower())
+    if not m:
+        raise ItselError(f"capacitor value {tok!r} is not a number")
+    return float(m.group(1)) * _CAP_UNIT[m.group(2) or ""]
+
+
+def net_of(node: str) -> str:
+    """The net of a node: Magic's extresist pieces NET.t0, NET.n1 ... are NET."""
+    return node.split(".", 1)[0]
+
+
+@dataclass(frozen=True)
+class NetCap:
+    ground: float  # fF to a ground net
+    coupling: float  # fF to other (non-ground) nets
+
+    @property
+    def total(self) -> float:
+        return self.ground + self.coupling
+
+
+def ground_nets(sub) -> set[str]:
+    """The ground nets of an extracted subcircuit: node 0 and the bulk net of
+    every NMOS (Magic's substrate node; VSS through the ptaps)."""
+    from .sim.netlist import element_nodes
+
+    out = {"0"}
+    for ln in sub.elements("X"):
+        tok = [t for t in ln.split()[1:] if "=" not in t]
+        nodes = element_nodes(ln)
+        if tok and "nmos" in tok[-1].lower() and len(nodes) == 4:
+            out.add(net_of(nodes[3]))
+    return out
+
+
+def _subckt(netlist: Path, top: str):
+    from .sim.netlist import read_subckts
+
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise ItselError(f"netlist not found: {netlist}")
+    subs = read_subckts(netlist.read_text())
+    if top not in subs:
+        raise ItselError(f"{netlist}: no subcircuit {top} (found {', '.join(subs) or 'none'})")
+    return subs[top]
+
+
+def _caps_of(sub, ground: set[str]) -> dict[str, NetCap]:
+    gnd: dict[str, float] = {}
+    cpl: dict[str, float] = {}
+    for n in sub.nets():
+        if net_of(n) not in ground:
+            gnd.setdefault(net_of(n), 0.0)
+            cpl.setdefault(net_of(n), 0.0)
+    for ln in sub.elements("C"):
+        tok = [t for t in ln.split("$", 1)[0].split() if "=" not in t]
+        if len(tok) < 4:
+            raise ItselError(f"capacitor line {ln!r}: no value")
+        a, b, v = net_of(tok[1]), net_of(tok[2]), cap_ff(tok[3])
+        if a == b or (a in ground and b in ground):
+            continue  # between pieces of one net, or ground to ground
+        if b in ground:
+            gnd[a] += v
+        elif a in ground:
+            gnd[b] += v
+        else:
+            cpl[a] += v
+            cpl[b] += v
+    return {n: NetCap(gnd[n], cpl[n]) for n in sorted(gnd)}
+
+
+def net_caps(netlist: Path, top: str, ground: Sequence[str] | None = None) -> dict[str, NetCap]:
+    """Per net of subcircuit ``top`` (ground nets excluded): NetCap(ground,
+    coupling) in fF.  A capacitor between two non-ground nets counts for both;
+    one to a ground net (``ground``, default :func:`ground_nets`) is grounded.
+    Every net of the subcircuit is listed, with 0.0 where it has no capacitor."""
+    sub = _subckt(netlist, top)
+    return _caps_of(sub, set(ground) if ground is not None else ground_nets(sub))
+
+
+@dataclass
+class CapRow:
+    net: str
+    total: float | None  # fF in the checked netlist (None: net missing there)
+    ref_total: float | None  # fF in the reference (None: net missing there)
+    ground: float | None = None
+    coupling: float | None = None
+    ref_ground: float | None = None
+    ref_coupling: float | None = None
+    ratio: float | None = None  # total / ref_total
+    ok: bool = True
+    why: str = ""
+
+    @property
+    def deviation(self) -> float:
+        """How far past the limit the row is, relative; inf for a missing net."""
+        if self.total is None or self.ref_total is None:
+            return float("inf")
+        return abs(self.total - self.ref_total) / max(self.ref_total, FLOOR_FF)
+
+    def as_dict(self) -> dict:
+        r = lambda v: None if v is None else round(v, 5)  # noqa: E731
+        return {"net": self.net, "total_fF": r(self.total), "ref_total_fF": r(self.ref_total),
+                "ground_fF": r(self.ground), "coupling_fF": r(self.coupling),
+                "ref_ground_fF": r(self.ref_ground), "ref_coupling_fF": r(self.ref_coupling),
+                "ratio": r(self.ratio), "ok": self.ok, "why": self.why}
+
+
+@dataclass
+class CapCheck:
+    ok: bool
+    rows: list[CapRow]
+    worst: CapRow | None
+    brief: str
+    tol: float = 0.05
+
+    def row(self, net: str) -> CapRow:
+        for r in self.rows:
+            if r.net == net:
+                return r
+        raise ItselError(f"no row for net {net}")
+
+    def as_dict(self) -> dict:
+        return {"ok": self.ok, "brief": self.brief, "tol": self.tol, "floor_fF": FLOOR_FF,
+                "worst": self.worst.as_dict() if self.worst else None,
+                "rows": [r.as_dict() for r in self.rows]}
+
+
+def check_caps(netlist: Path, reference: Path, top: str, tol: float = 0.05,
+               ground: Sequence[str] | None = None) -> CapCheck:
+    """Each net's total capacitance (grounded + coupling) in ``netlist`` (the
+    one simulated) against ``reference`` (a C-only extraction of the same
+    layout).  A net fails when it is missing on one side, or when its total
+    differs from the reference by more than ``tol`` x the reference total
+    (``tol`` x FLOOR_FF when the reference total is below FLOOR_FF)."""
+    mine = net_caps(netlist, top, ground)
+    ref = net_caps(reference, top, ground)
+    rows: list[CapRow] = []
+    for n in sorted(set(mine) | set(ref)):
+        a, b = mine.get(n), ref.get(n)
+        row = CapRow(net=n, total=a.total if a else None, ref_total=b.total if b else None,
+                     ground=a.ground if a else None, coupling=a.coupling if a else None,
+                     ref_ground=b.ground if b else None, ref_coupling=b.coupling if b else None)
+        if a is None or b is None:
+            row.ok = False
+            row.why = f"net missing in the {'checked netlist' if a is None else 'reference'}"
+        else:
+            row.ratio = a.total / b.total if b.total > 0 else None
+            limit = tol * max(b.total, FLOOR_FF)
+            row.ok = abs(a.total - b.total) <= limit
+            if not row.ok:
+                row.why = (f"total {a.total:.4f} vs {b.total:.4f} fF: differs by "
+                           f"{abs(a.total - b.total):.4f} fF > {limit:.4f} fF")
+        rows.append(row)
+    if not rows:
+        raise ItselError(f"check_caps: no net in {netlist} or {reference}")
+    worst = max(rows, key=lambda r: (r.deviation, r.net))
+    ok = all(r.ok for r in rows)
+    bad = [r for r in rows if not r.ok]
+    if worst.total is None or worst.ref_total is None:
+        w = f"{worst.net}: {worst.why}"
+    else:
+        ratio = f"x{worst.ratio:.3f}" if worst.ratio is not None else "ref 0"
+        w = f"worst {worst.net} {worst.total:.3f} vs {worst.ref_total:.3f} fF ({ratio})"
+    brief = (f"{len(rows)} nets, total C within {tol:.0%} of a C-only extraction; {w}" if ok else
+             f"{len(bad)} of {len(rows)} nets off by more than {tol:.0%} (or missing); {w}")
+    return CapCheck(ok=ok, rows=rows, worst=worst, brief=brief, tol=tol)
+
+
+def double_coupling(src: Path, dst: Path, ground: Sequence[str] | None = None) -> Path:
+    """Damage: a copy of ``src`` in which every net's coupling capacitance is
+    added to its grounded capacitance once more (Magic extresist's double
+    count), in every subcircuit: one extra capacitor per net, from a node of
+    the net to the ground net."""
+    from .cdl import logical_lines
+    from .sim.netlist import read_subckts
+
+    src, dst = Path(src), Path(dst)
+    if not src.is_file():
+        raise ItselError(f"netlist not found: {src}")
+    text = src.read_text()
+    subs = read_subckts(text)
+    extra: dict[str, list[str]] = {}
+    for name, sub in subs.items():
+        gset = set(ground) if ground is not None else ground_nets(sub)
+        gnode = sorted(g for g in gset if g != "0")[0] if len(gset) > 1 else "0"
+        nodes = sorted(sub.nets())
+        k = 0
+        for net, c in _caps_of(sub, gset).items():
+            if c.coupling <= 0:
+                continue
+            node = net if net in nodes else next(n for n in nodes if net_of(n) == net)
+            extra.setdefault(name, []).append(f"CDBL{k} {node} {gnode} {c.coupling:.6g}f")
+            k += 1
+    out: list[str] = []
+    cur = None
+    for ln in logical_lines(text):
+        low = ln.strip().lower()
+        if low.startswith(".subckt"):
+            cur = ln.split()[1]
+        elif low.startswith(".ends") and cur is not None:
+            out += extra.get(cur, [])
+            cur = None
+        out.append(ln)
+    dst.write_text("\n".join(out) + "\n")
+    return dst
 
 
 def lvs_netlist(kit: Kit, gds: Path, top: str, run_dir: Path) -> Path:
