@@ -293,15 +293,16 @@ def _line(run: _Run, cell: CellSpec, tech: Tech, kit: Kit, jobs: int, cells_dir:
     from .sim.netlist import require_parasitics
 
     t0 = time.monotonic()
-    pex = run_pex(kit, lay.gds, cell.name, out / "pex", resistance=False)
+    nets = cell.pin_names + cell.storage_nodes + list(cell.internal_nets)
+    pex = run_pex(kit, lay.gds, cell.name, out / "pex", resistance=False, require_nets=nets)
     require_parasitics(pex.netlist)
     run.res.paths["pex"] = pex.netlist
     run.gate("extraction", pex.n_caps > 0, f"{pex.tool}: {pex.n_caps} C, {pex.n_res} R", t0,
              n_caps=pex.n_caps, n_res=pex.n_res, tool=pex.tool)
     t0 = time.monotonic()
-    ref = run_pex(kit, lay.gds, cell.name, out / "pex_ref", resistance=False)
+    ref = run_pex(kit, lay.gds, cell.name, out / "pex_ref", resistance=False, require_nets=nets)
     cc = check_caps(pex.netlist, ref.netlist, cell.name, tol=CAP_TOL)
-    run.gate("parasitics", cc.ok, cc.brief, t0)
+    run.gate("parasitics", cc.ok, cc.brief, t0, worst=cc.as_dict().get("worst"))
 
     # -- per corner, in parallel: function, upset, characterization ----------------
     names = corner_table.names()
