@@ -8,9 +8,25 @@ from pathlib import Path
 
 import pytest
 
-from itsel.block import (DEFAULT_SPEC, _worst_limit, check_chain_netlist, compare_sdc, load_spec,
-                         narrow_gaps, run_chain, write_sdc)
+from itsel import corners
+from itsel.block import (DEFAULT_SPEC, _worst_limit, cell_views_from_build, chain_pins, check_chain_netlist,
+                         check_limits, compare_sdc, liberty_cells, load_spec, narrow_gaps, run_chain, write_sdc)
+from itsel.cells import REPO, cell_names, get_cell, get_kit_cell, kit_cell_names
 from itsel.errors import ItselError
+
+
+def _placeholder():
+    """tests/cases/block/placeholder.py (registered: its dataclasses look their module up)."""
+    import importlib.util
+    import sys
+
+    name = "block_placeholder"
+    if name not in sys.modules:
+        spec = importlib.util.spec_from_file_location(name, REPO / "tests" / "cases" / "block" / "placeholder.py")
+        mod = importlib.util.module_from_spec(spec)
+        sys.modules[name] = mod
+        spec.loader.exec_module(mod)
+    return sys.modules[name]
 
 
 def spec_copy(tmp_path: Path, edit) -> Path:
@@ -27,8 +43,65 @@ def test_spec_loads():
     s = load_spec()
     assert s.design == "itsel_chain8" and s.n_latches >= 8
     assert [c.name for c in s.clocks] == ["PHI1", "PHI2"]
-    assert {c.name: c.liberty for c in s.corners} == {"typ": "typ_1p20V_25C", "slow": "slow_1p08V_125C"}
+    assert {c.name: c.liberty for c in s.corners} == {corners.short(n): n for n in corners.names()}
     assert s.derate_early < 1 < s.derate_late
+
+
+def test_spec_corners_are_the_corner_table():
+    """Every corner of itsel.corners once, under its short name, each paired
+    with an RC setting of the spec."""
+    s = load_spec()
+    assert sorted(c.liberty for c in s.corners) == sorted(corners.names())
+    assert all(c.name == corners.short(c.liberty) for c in s.corners)
+    assert all(c.rc.name in s.raw["rc"] for c in s.corners)
+
+
+def _drop_fast(raw):
+    raw["corners"].pop(corners.short(corners.names()[-1]))
+
+
+def _swap_liberty(raw):  # typ's name paired with slow's Liberty and back
+    a, b = (corners.short(n) for n in corners.names()[:2])
+    c = raw["corners"]
+    c[a]["liberty"], c[b]["liberty"] = c[b]["liberty"], c[a]["liberty"]
+
+
+def _unknown_liberty(raw):
+    c = raw["corners"][corners.short(corners.TYP)]
+    c["liberty"] = c["liberty"].replace("25C", "27C")
+
+
+def _extra_corner(raw):
+    raw["corners"]["hot"] = dict(raw["corners"][corners.short(corners.TYP)])
+
+
+def _unknown_rc(raw):
+    raw["corners"][corners.short(corners.TYP)]["rc"] = "rcx_hot"
+
+
+@pytest.mark.parametrize("edit,msg", [(_drop_fast, "corner table"), (_swap_liberty, "pairs with"),
+                                      (_unknown_liberty, "unknown corner"), (_extra_corner, "corner table"),
+                                      (_unknown_rc, "unknown RC setting")])
+def test_spec_corner_damage_is_refused(tmp_path, edit, msg):
+    with pytest.raises(ItselError, match=msg):
+        load_spec(spec_copy(tmp_path, edit))
+
+
+def test_spec_cells_by_kind(tmp_path):
+    """cells.latch must be a latch and cells.tapcap a tapcap (read from the cells' data)."""
+    def swap(raw):
+        raw["cells"]["latch"], raw["cells"]["tapcap"] = raw["cells"]["tapcap"], raw["cells"]["latch"]
+
+    with pytest.raises(ItselError, match="cells.latch"):
+        load_spec(spec_copy(tmp_path, swap))
+
+
+def test_chain_pins_come_from_the_roles():
+    s = load_spec()
+    lat = get_cell(s.latch)
+    p = chain_pins(s)
+    assert (p.data, p.enable, p.q) == (lat.pin_by_role("data"), lat.pin_by_role("enable"), lat.pin_by_role("q"))
+    assert (p.power, p.ground) == (lat.pin_by_role("power"), lat.pin_by_role("ground"))
 
 
 def test_sdc_from_spec_agrees():
@@ -163,19 +236,134 @@ def test_limit_report_parser():
 
 
 def test_missing_views_are_named(kit, tmp_path):
-    with pytest.raises(ItselError, match="dice_lat_x1: gds view not found"):
-        run_chain(kit, {"dice_lat_x1": {}}, tmp_path / "run", DEFAULT_SPEC)
+    s = load_spec()
+    with pytest.raises(ItselError, match=f"{s.latch}: gds view not found"):
+        run_chain(kit, {s.latch: {}}, tmp_path / "run", DEFAULT_SPEC)
     lat = {}
     for k in ("gds", "lef", "cdl"):
-        lat[k] = tmp_path / f"dice_lat_x1.{k}"
+        lat[k] = tmp_path / f"{s.latch}.{k}"
         lat[k].write_text("x")
-    lat["lib"] = {"typ_1p20V_25C": tmp_path / "dice_lat_x1_typ_1p20V_25C.lib"}
-    lat["lib"]["typ_1p20V_25C"].write_text("x")
-    with pytest.raises(ItselError, match="Liberty for corner slow_1p08V_125C"):
-        run_chain(kit, {"dice_lat_x1": lat}, tmp_path / "run", DEFAULT_SPEC)
-    lat["lib"]["slow_1p08V_125C"] = lat["lib"]["typ_1p20V_25C"]
-    with pytest.raises(ItselError, match="no entry for tapcap_x1"):
-        run_chain(kit, {"dice_lat_x1": lat}, tmp_path / "run", DEFAULT_SPEC)
+    lat["lib"] = {}
+    for name in corners.names():  # every corner's Liberty is asked for, in the table's order
+        with pytest.raises(ItselError, match=f"Liberty for corner {name}"):
+            run_chain(kit, {s.latch: lat}, tmp_path / "run", DEFAULT_SPEC)
+        lat["lib"][name] = tmp_path / f"{s.latch}_{name}.lib"
+        lat["lib"][name].write_text("x")
+    with pytest.raises(ItselError, match=f"no entry for {s.tapcap}"):
+        run_chain(kit, {s.latch: lat}, tmp_path / "run", DEFAULT_SPEC)
+
+
+def test_views_from_build_every_corner(tmp_path):
+    s = load_spec()
+    v = cell_views_from_build(tmp_path, s)
+    assert set(v) == set(s.cells)
+    assert liberty_cells(s) == [s.latch]
+    assert list(v[s.latch]["lib"]) == list(corners.names())
+    assert "lib" not in v[s.tapcap]
+
+
+# ---------------------------------------------------------------------------
+# limits: the spec's max_transition / max_capacitance within the Liberty's
+# ---------------------------------------------------------------------------
+def _placeholder_libs(tmp_path) -> dict:
+    views = _placeholder().write_views(tmp_path / "views")
+    return {c: v["lib"] for c, v in views.items() if "lib" in v}
+
+
+def test_spec_limits_are_the_table_bounds():
+    """The spec's limits are the characterisation index bounds the placeholder
+    (and the characterizer) use: 2.5074 ns, 0.3 pF."""
+    ph = _placeholder()
+    s = load_spec()
+    assert s.max_transition == ph.SLEWS[-1] and s.max_capacitance == ph.LOADS[-1]
+
+
+@pytest.mark.parametrize("key,delta,ok", [
+    ("max_transition", 0.0, True), ("max_transition", -1e-4, True), ("max_transition", +1e-4, False),
+    ("max_capacitance", 0.0, True), ("max_capacitance", -1e-4, True), ("max_capacitance", +1e-4, False)])
+def test_limits_against_liberty(tmp_path, key, delta, ok):
+    """At the Liberty's limit passes, just inside passes, just past fails."""
+    libs = _placeholder_libs(tmp_path)
+    s = load_spec()
+
+    def edit(raw):
+        raw[key] = round(raw[key] + delta, 6)
+
+    bad = check_limits(load_spec(spec_copy(tmp_path, edit)), libs)
+    assert (bad == []) is ok, bad
+    assert check_limits(s, libs) == []
+
+
+def test_limits_need_a_liberty_limit(tmp_path):
+    """A Liberty pin without max_capacitance (or a missing corner) fails the check."""
+    libs = _placeholder_libs(tmp_path)
+    s = load_spec()
+    p = libs[s.latch][corners.TYP]
+    p.write_text(re.sub(r"max_capacitance : [0-9.]+; ", "", p.read_text()))
+    assert any("no max_capacitance" in b for b in check_limits(s, libs))
+    libs = _placeholder_libs(tmp_path / "2")
+    libs[s.latch].pop(corners.names()[-1])
+    assert any("no Liberty for corner" in b for b in check_limits(s, libs))
+
+
+def test_spec_limits_within_the_built_liberty(dice_build):
+    """The spec's limits are within (or at) the max_transition / max_capacitance
+    of the built Liberty of every cell used, at every corner."""
+    s = load_spec()
+    v = cell_views_from_build(dice_build.parent, s)
+    assert check_limits(s, {c: v[c]["lib"] for c in liberty_cells(s)}) == []
+
+
+# ---------------------------------------------------------------------------
+# no cell or pin name as a constant in the block package
+# ---------------------------------------------------------------------------
+def _names() -> tuple[set, set]:
+    cells = set(cell_names()) | set(kit_cell_names())
+    pins = set()
+    for n in cell_names():
+        c = get_cell(n)
+        pins |= set(c.pin_names) | set(c.storage_nodes) | set(c.internal_nets)
+    for n in kit_cell_names():
+        pins |= set(get_kit_cell(n).pin_names)
+    return cells, pins
+
+
+def name_constants(text: str) -> list[str]:
+    """Cell names anywhere in a module's text (code, strings, comments) and pin
+    names as string constants: a literal that is a pin name, or a pin name of
+    two or more characters standing as a word in a literal."""
+    import io
+    import tokenize
+
+    cells, pins = _names()
+    hits = [f"cell name {c}" for c in sorted(cells) if re.search(rf"\b{re.escape(c)}\b", text)]
+    for tok in tokenize.generate_tokens(io.StringIO(text).readline):
+        if tok.type != tokenize.STRING and getattr(tokenize, "FSTRING_MIDDLE", -1) != tok.type:
+            continue
+        body = re.sub(r"^[rbfuRBFU]*('{3}|\"{3}|'|\")|('{3}|\"{3}|'|\")$", "", tok.string)
+        words = set(re.findall(r"[A-Za-z_][A-Za-z0-9_]*", body))
+        for p in sorted(pins):
+            if body == p or (len(p) >= 2 and p in words):
+                hits.append(f"pin name {p} in {tok.string[:60]!r} (line {tok.start[0]})")
+    return hits
+
+
+def test_block_package_keeps_no_cell_or_pin_name():
+    pkg = REPO / "src" / "itsel" / "block"
+    bad = {str(f.relative_to(REPO)): h for f in sorted(pkg.glob("*.py")) if (h := name_constants(f.read_text()))}
+    assert bad == {}
+
+
+@pytest.mark.parametrize("line,caught", [
+    ("pins = cell.pin_by_role('data')\n", False),
+    ("x = pins[\"D\"]\n", True),
+    ("LATCH = 'dice_lat_x1'\n", True),
+    ("# place the tapcap_x1 here\n", True),
+    ("s = f\"supplies {a} VDD\"\n", True),
+    ("s = 'Dx'\n", False),
+])
+def test_name_grep_cases(line, caught):
+    assert bool(name_constants(line)) is caught, name_constants(line)
 
 
 def _rows(plan):

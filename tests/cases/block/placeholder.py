@@ -7,11 +7,20 @@ edges, D and Q on Metal2 at the left/right edges, G on a vertical Metal3
 track), so the block flow (place, route, merge, DRC, LVS, STA) runs end to
 end before the real views exist.  Written with klayout.db (GDS) and small
 text writers (LEF, CDL, Liberty).
+
+The placeholder Liberty exists at every corner of itsel.corners (voltage and
+temperature from the table, delays scaled per model section); its tables
+span the characterisation index (slews 0.0186-2.5074 ns, loads 0.001-0.3 pF)
+with max_transition / max_capacitance at the bounds.
+:func:`stand_in_liberty` makes a stand-in Liberty of another corner from a
+built one (delays scaled) until the characterizer writes that corner.
 """
 from __future__ import annotations
 
 from dataclasses import dataclass
 from pathlib import Path
+
+from itsel import corners as corner_table
 
 H = 5.04
 DBU = 0.001
@@ -24,7 +33,10 @@ L = {  # kit layers (GDS layer, datatype)
     "prBoundary": (189, 4),
 }
 
-CORNERS = {"typ_1p20V_25C": (1.20, 25.0, 1.0), "slow_1p08V_125C": (1.08, 125.0, 1.55)}
+# delay factor of the placeholder per model section of the corner table
+SECTION_FACTOR = {"mos_tt": 1.0, "mos_ss": 1.55, "mos_ff": 0.75}
+SLEWS = (0.0186, 2.5074)  # ns: the characterisation index bounds
+LOADS = (0.001, 0.3)  # pF
 
 
 @dataclass
@@ -201,9 +213,16 @@ def lef_text(m: CellModel, cls: str) -> str:
     return "\n".join(out) + "\n"
 
 
+def corner_factor(corner: str) -> float:
+    return SECTION_FACTOR[corner_table.get(corner).section]
+
+
 def lib_text(corner: str) -> str:
-    v, t, k = CORNERS[corner]
+    c = corner_table.get(corner)
+    v, t, k = c.vdd, c.temp, corner_factor(corner)
     f = lambda x: "%.4f" % (x * k)  # noqa: E731
+    idx1 = ", ".join("%g" % x for x in SLEWS)
+    idx2 = ", ".join("%g" % x for x in LOADS)
 
     def tbl(kind, vals):
         return (f"        {kind} (tmpl) {{\n          values (\"{f(vals[0])}, {f(vals[1])}\", "
@@ -213,8 +232,8 @@ def lib_text(corner: str) -> str:
         s = f"      timing () {{\n        related_pin : \"{rel}\";\n        timing_type : {ttype};\n"
         if sense:
             s += f"        timing_sense : {sense};\n"
-        s += tbl("cell_rise", d) + tbl("cell_fall", d) + tbl("rise_transition", (0.05, 0.20, 0.06, 0.21))
-        s += tbl("fall_transition", (0.04, 0.15, 0.05, 0.16)) + "      }\n"
+        s += tbl("cell_rise", d) + tbl("cell_fall", d) + tbl("rise_transition", (0.05, 1.60, 1.10, 2.40))
+        s += tbl("fall_transition", (0.04, 1.20, 1.00, 2.00)) + "      }\n"
         return s
 
     def con(ttype, val):
@@ -241,12 +260,12 @@ library (dice_lat_x1_{corner}) {{
   slew_lower_threshold_pct_rise : 20; slew_upper_threshold_pct_rise : 80;
   slew_lower_threshold_pct_fall : 20; slew_upper_threshold_pct_fall : 80;
   slew_derate_from_library : 1.0;
-  default_max_transition : 1.0;
+  default_max_transition : {SLEWS[-1]};
   lu_table_template (tmpl) {{
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.02, 0.5");
-    index_2 ("0.001, 0.05");
+    index_1 ("{idx1}");
+    index_2 ("{idx2}");
   }}
   cell (dice_lat_x1) {{
     area : 24.192;
@@ -254,17 +273,40 @@ library (dice_lat_x1_{corner}) {{
     pg_pin (VSS) {{ pg_type : primary_ground; voltage_name : VSS; }}
     latch (IQ, IQN) {{ enable : "G"; data_in : "D"; }}
     pin (D) {{
-      direction : input; capacitance : 0.0020; related_power_pin : VDD; related_ground_pin : VSS;
+      direction : input; capacitance : 0.0020; max_transition : {SLEWS[-1]}; related_power_pin : VDD; related_ground_pin : VSS;
 {con("setup_falling", 0.10)}{con("hold_falling", 0.02)}    }}
     pin (G) {{
-      direction : input; clock : true; capacitance : 0.0020; related_power_pin : VDD; related_ground_pin : VSS;
+      direction : input; clock : true; capacitance : 0.0020; max_transition : {SLEWS[-1]}; related_power_pin : VDD; related_ground_pin : VSS;
     }}
     pin (Q) {{
-      direction : output; function : "IQ"; max_capacitance : 0.06; related_power_pin : VDD; related_ground_pin : VSS;
-{arc("G", "rising_edge", "", (0.20, 0.45, 0.23, 0.48))}{arc("D", "combinational", "positive_unate", (0.18, 0.43, 0.21, 0.46))}    }}
+      direction : output; function : "IQ"; max_capacitance : {LOADS[-1]}; related_power_pin : VDD; related_ground_pin : VSS;
+{arc("G", "rising_edge", "", (0.20, 2.00, 0.60, 2.40))}{arc("D", "combinational", "positive_unate", (0.18, 1.98, 0.58, 2.38))}    }}
   }}
 }}
 """
+
+
+def stand_in_liberty(src: Path, dst: Path, corner: str, factor: float | None = None) -> Path:
+    """A STAND-IN Liberty of ``corner`` made from a built Liberty of another
+    corner: every timing table and constraint scaled by ``factor`` (default:
+    the placeholder's factor of the corner over the source's), voltage and
+    temperature from the corner table.  Not characterised: for running the
+    block flow until the characterizer writes that corner."""
+    from itsel.views.liberty import read_liberty, write_liberty
+
+    lib = read_liberty(src)
+    if factor is None:
+        src_corner = next((c for c in corner_table.names() if Path(src).name.endswith(f"_{c}.lib")), None)
+        factor = corner_factor(corner) / corner_factor(src_corner) if src_corner else corner_factor(corner)
+    c = corner_table.get(corner)
+    lib.name = f"itsel_{corner}"
+    lib.nom_voltage, lib.nom_temperature = c.vdd, c.temp
+    lib.comment = f"STAND-IN for {corner}: {Path(src).name} with delays x{factor:.3f}; not characterised"
+    for cell in lib.cells:
+        for pin in cell.pins:
+            for t in pin.timings:
+                t.tables = {k: tab.map(lambda x: x * factor) for k, tab in t.tables.items()}
+    return write_liberty(lib, dst)
 
 
 def write_views(out: Path) -> dict:
@@ -281,7 +323,7 @@ def write_views(out: Path) -> dict:
         v = {"gds": d / f"{m.name}.gds", "lef": d / f"{m.name}.lef", "cdl": d / f"{m.name}.cdl"}
         if m.name == "dice_lat_x1":
             v["lib"] = {}
-            for c in CORNERS:
+            for c in corner_table.names():
                 p = d / f"{m.name}_{c}.lib"
                 p.write_text(lib_text(c))
                 v["lib"][c] = p

@@ -1,0 +1,3 @@
+from .flow import main
+
+raise SystemExit(main())

@@ -1,0 +1,187 @@
+"""Placement of the chain: the 'rows' plan (abutted runs of latches between
+tapcaps, outside the PDN straps) and the checks read off the placed DEF
+(narrow gaps, latches under straps)."""
+from __future__ import annotations
+
+import math
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from ..errors import ItselError
+from .spec import EPS, BlockSpec
+from .tools import platform_dir
+
+
+# The tapcap is a one-sided end-cap (it closes the ring of the cell on its right):
+# the right end-cap of a row must be mirrored about Y.  tapcell mirrors it only
+# when the LEF states SYMMETRY Y; this puts every right end-cap (tapcell's
+# PHY_EDGE_ROW_*_Right_*) in MY / R180 on the same spot, whatever the LEF says.
+MIRROR_RIGHT_ENDCAPS = """foreach inst [[ord::get_db_block] getInsts] {
+  if {[string match "PHY_EDGE_ROW_*_Right_*" [$inst getName]]} {
+    set bb [$inst getBBox]
+    set x [$bb xMin]
+    set y [$bb yMin]
+    set st [$inst getPlacementStatus]
+    $inst setPlacementStatus PLACED
+    set o [$inst getOrient]
+    if {$o == "R0"} { $inst setOrient MY } elseif {$o == "MX"} { $inst setOrient R180 }
+    $inst setLocation $x $y
+    $inst setPlacementStatus $st
+  }
+}"""
+
+
+@dataclass(frozen=True)
+class Placement:
+    inst: str
+    master: str
+    x: float  # lower-left of the placed cell (um)
+    y: float
+    orient: str  # R0 | MX | MY | R180
+
+
+def row_plan(spec: BlockSpec, sizes: dict, keepout: tuple = ()) -> list[Placement]:
+    """'rows' placement: the chain in abutted runs of latches, each run
+    between two tapcaps -- the left one as drawn (it closes the ring of the
+    cell on its right), the right one mirrored (row end).  A run holds at most
+    floor(2 x tap distance / latch width) latches (its middle is then within
+    the tap distance of a tap) and at most place.latches_per_row; the runs are
+    balanced and packed into rows left to right, outside the ``keepout``
+    x-ranges (the PDN's TopMetal1 straps, whose via stacks land on the
+    rails), at most latches_per_row latches per row.  The chain snakes (even
+    rows left to right, odd rows right to left).  Rows alternate R0 / MX from
+    the core's bottom row (as initialize_floorplan makes them)."""
+    wl, hl = sizes[spec.latch]
+    wt, ht = sizes[spec.tapcap]
+    if abs(hl - spec.site_h) > EPS or abs(ht - spec.site_h) > EPS:
+        raise ItselError(f"cells must be {spec.site_h} um high (the {spec.site} site): "
+                         f"{spec.latch} {hl}, {spec.tapcap} {ht}")
+    per_row = spec.latches_per_row
+    run_max = min(per_row, max(1, int((2 * spec.tap_distance + EPS) // wl)))
+    n_runs = -(-spec.n_latches // run_max)
+    runs = [spec.n_latches // n_runs + (1 if k < spec.n_latches % n_runs else 0) for k in range(n_runs)]
+    cx0, cy0, cx1, cy1 = spec.core_area
+    core_rows = int(round((cy1 - cy0) / spec.site_h))
+    up = lambda v: cx0 + math.ceil((v - cx0) / spec.site_w - 1e-6) * spec.site_w  # noqa: E731
+
+    def free_x(x: float, width: float) -> float | None:
+        """First site-aligned x >= x where [x, x+width] misses every keep-out range."""
+        moved = True
+        while moved:
+            moved = False
+            for k0, k1 in keepout:
+                if x < k1 - EPS and x + width > k0 + EPS:
+                    x, moved = up(k1), True
+        return x if x + width <= cx1 + EPS else None
+
+    rows: list[list[tuple[float, int]]] = [[]]  # per row: (x, latches) of each run
+    x, in_row = cx0, 0
+    for n in runs:
+        w = 2 * wt + n * wl
+        xx = free_x(x, w) if in_row + n <= per_row else None
+        if xx is None:
+            rows.append([])
+            x, in_row = cx0, 0
+            xx = free_x(x, w)
+            if xx is None:
+                raise ItselError(f"a run of {n} latches with its tapcaps ({w:.2f} um) fits nowhere in a "
+                                 f"core row ({cx1 - cx0:.2f} um) outside the PDN straps {keepout}")
+        rows[-1].append((xx, n))
+        x, in_row = xx + w, in_row + n
+    r0 = (core_rows - len(rows)) // 2
+    if r0 < 0:
+        raise ItselError(f"{len(rows)} rows of latches do not fit in {core_rows} core rows")
+    out: list[Placement] = []
+    idx = 0
+    for r, row_runs in enumerate(rows):
+        row = r0 + r
+        y = round(cy0 + row * spec.site_h, 6)
+        flip = row % 2 == 1
+        o_tap, o_end = ("MX", "R180") if flip else ("R0", "MY")
+        xs = []
+        for k, (x, n) in enumerate(row_runs):
+            out.append(Placement(f"tapcap_r{r}_{k}a", spec.tapcap, round(x, 6), y, o_tap))
+            xs += [round(x + wt + j * wl, 6) for j in range(n)]
+            out.append(Placement(f"tapcap_r{r}_{k}b", spec.tapcap, round(x + wt + n * wl, 6), y, o_end))
+        for xx in (xs if r % 2 == 0 else xs[::-1]):
+            out.append(Placement(f"l{idx}", spec.latch, xx, y, "MX" if flip else "R0"))
+            idx += 1
+    return out
+
+
+def pdn_keepout(spec: BlockSpec, pdn_tcl: Path | None = None, halo: float | None = None) -> tuple:
+    """x-ranges (um) of the platform pdn.tcl's vertical straps (TopMetal1,
+    via-stacked down to the Metal1 rails) widened by ``halo``: no latch goes
+    there (the stack's Metal2/Metal3 pads sit on the rail, where a cell's
+    Metal3 clock track may end)."""
+    pdn_tcl = pdn_tcl or platform_dir() / "pdn.tcl"
+    halo = spec.strap_halo if halo is None else halo
+    text = pdn_tcl.read_text().replace("\\\n", " ")
+    cx0, _cy0, cx1, _cy1 = spec.core_area
+    out = []
+    for line in text.splitlines():
+        if not line.strip().startswith("add_pdn_stripe") or "-followpins" in line:
+            continue
+        m = {k: re.search(rf"-{k}\s+\{{?([^}}\s]+)\}}?", line) for k in ("layer", "width", "pitch", "offset")}
+        if not all(m.values()) or m["layer"].group(1) != "TopMetal1":
+            continue
+        w, pitch, off = (float(m[k].group(1)) for k in ("width", "pitch", "offset"))
+        c = cx0 + off
+        while c - w / 2 < cx1:
+            out.append((round(c - w / 2 - halo, 6), round(c + w / 2 + halo, 6)))
+            c += pitch
+    return tuple(out)
+
+
+def lef_sizes(lefs) -> dict[str, tuple[float, float]]:
+    """MACRO name -> (width, height) from LEF files."""
+    out = {}
+    for p in lefs:
+        for name, w, h in re.findall(r"^MACRO\s+(\S+)\s*$.*?^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)",
+                                     Path(p).read_text(), re.S | re.M):
+            out[name] = (float(w), float(h))
+    return out
+
+
+def def_components(def_text: str) -> list[tuple[str, str, float, float, str]]:
+    """(instance, master, x_um, y_um, orient) of the placed components of a DEF."""
+    m = re.search(r"UNITS DISTANCE MICRONS (\d+)", def_text)
+    dbu = float(m.group(1)) if m else 1000.0
+    comps = re.search(r"^COMPONENTS \d+ ;(.*?)^END COMPONENTS", def_text, re.S | re.M)
+    out = []
+    for inst, master, x, y, o in re.findall(r"^\s*- (\S+) (\S+)[^;]*?\+ (?:PLACED|FIXED|FIRM|COVER) "
+                                            r"\( (-?\d+) (-?\d+) \) (\S+)", comps.group(1) if comps else "",
+                                            re.M | re.S):
+        out.append((inst, master, int(x) / dbu, int(y) / dbu, o))
+    return out
+
+
+def narrow_gaps(def_text: str, sizes: dict, site_w: float, min_sites: int = 2) -> list[str]:
+    """Gaps between neighbouring cells of a row narrower than ``min_sites`` sites
+    (a one-site gap cuts the NWell/implant of abutting cells below their spacing rules)."""
+    rows: dict[float, list[tuple[float, float, str]]] = {}
+    for inst, master, x, y, _o in def_components(def_text):
+        if master in sizes:
+            rows.setdefault(round(y, 3), []).append((x, x + sizes[master][0], inst))
+    bad = []
+    for y, cells in sorted(rows.items()):
+        cells.sort()
+        for (x0, x1, a), (y0, _y1, b) in zip(cells, cells[1:]):
+            gap = y0 - x1
+            if gap < -1e-6:
+                bad.append(f"row y={y}: {a} overlaps {b}")
+            elif 1e-6 < gap < min_sites * site_w - 1e-6:
+                bad.append(f"row y={y}: {gap:.2f} um gap between {a} and {b}")
+    return bad
+
+
+def under_straps(def_text: str, sizes: dict, master: str, keepout: tuple) -> list[str]:
+    """Instances of ``master`` that reach into a keep-out x-range."""
+    bad = []
+    for inst, m, x, y, _o in def_components(def_text):
+        if m == master:
+            for k0, k1 in keepout:
+                if x < k1 - 1e-6 and x + sizes[m][0] > k0 + 1e-6:
+                    bad.append(f"{inst} at x={x:.2f} reaches under the PDN strap keep-out {k0:.2f}..{k1:.2f}")
+    return bad

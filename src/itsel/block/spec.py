@@ -1,0 +1,299 @@
+"""The block's spec file (block/spec.json): the ONE source of its constraints.
+
+:func:`load_spec` reads and checks it.  The cells the block is made of are
+named in the spec (``cells``: latch, tapcap) and read as data
+(:func:`itsel.cells.get_cell`); their pins are taken by role
+(:func:`chain_pins`).  The spec's ``corners`` are the corners of
+:mod:`itsel.corners` (each OpenSTA corner is the table's short name, paired
+with one RC setting).
+"""
+from __future__ import annotations
+
+import json
+from dataclasses import dataclass
+from pathlib import Path
+
+from .. import corners as corner_table
+from ..cells import REPO, CellSpec, get_cell
+from ..errors import ItselError
+
+BLOCK_DIR = REPO / "block"
+DEFAULT_SPEC = BLOCK_DIR / "spec.json"
+EPS = 1e-9
+
+
+@dataclass(frozen=True)
+class RcSetting:
+    name: str
+    rules: str  # OpenRCX rules file, relative to the platform directory (or absolute)
+    model_index: int
+    res_factor: float
+    cc_factor: float
+    gndc_factor: float
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str  # OpenSTA corner name: the corner table's short name (typ, slow, fast)
+    liberty: str  # corner of itsel.corners (its Liberty: <cell>_<liberty>.lib)
+    rc: RcSetting
+
+
+@dataclass(frozen=True)
+class Clock:
+    name: str
+    period: float
+    rise: float
+    fall: float
+
+
+@dataclass(frozen=True)
+class IoDelay:
+    port: str
+    clock: str
+    max: float
+    min: float
+
+
+@dataclass(frozen=True)
+class ChainPins:
+    """Pin names of the latch (and the supplies) taken from the cells' roles."""
+    data: str
+    enable: str
+    q: str
+    power: str
+    ground: str
+    signal: frozenset  # signal pins of the latch
+    every: frozenset  # every pin of the latch
+
+
+@dataclass(frozen=True)
+class BlockSpec:
+    path: Path
+    raw: dict
+    design: str
+    netlist: Path
+    n_latches: int
+    latch: str
+    tapcap: str
+    data_in: str
+    data_out: str
+    clocks: tuple[Clock, ...]
+    site: str
+    site_w: float
+    site_h: float
+    die_area: tuple[float, float, float, float]
+    core_area: tuple[float, float, float, float]
+    track_layers: tuple[str, ...]
+    h_pitch: float
+    h_offset: float
+    v_pitch: float
+    v_offset: float
+    top_tracks: dict
+    tap_distance: float
+    pin_hor_layer: str
+    pin_ver_layer: str
+    place_mode: str  # "rows": abutted rows [tap][latches][tap (mirrored)]; "global": tapcell + global placement
+    fill_cells: tuple[str, ...]  # global mode: filler_placement masters (every gap filled)
+    strap_halo: float  # latches keep this far from the PDN's TopMetal1 straps
+    latches_per_row: int
+    place_density: float
+    forbid_one_site_gaps: bool
+    min_layer: str
+    max_layer: str
+    or_seed: int
+    threads: int
+    uncertainty_setup: float
+    uncertainty_hold: float
+    input_delays: tuple[IoDelay, ...]
+    output_delays: tuple[IoDelay, ...]
+    input_transition: float
+    output_load: float
+    max_transition: float
+    max_capacitance: float
+    derate_early: float
+    derate_late: float
+    corners: tuple[Corner, ...]
+
+    def clock(self, name: str) -> Clock:
+        for c in self.clocks:
+            if c.name == name:
+                return c
+        raise ItselError(f"{self.path}: no clock {name}")
+
+    @property
+    def cells(self) -> tuple[str, str]:
+        """The block's cell masters (latch, tapcap)."""
+        return (self.latch, self.tapcap)
+
+    def corner(self, name: str) -> Corner:
+        for c in self.corners:
+            if c.name == name:
+                return c
+        raise ItselError(f"{self.path}: no corner {name}")
+
+
+def _num(d: dict, key: str, where: str) -> float:
+    if key not in d:
+        raise ItselError(f"spec {where}: missing {key!r}")
+    v = d[key]
+    if not isinstance(v, (int, float)) or isinstance(v, bool):
+        raise ItselError(f"spec {where}.{key}: not a number: {v!r}")
+    return float(v)
+
+
+def _on_grid(v: float, pitch: float) -> bool:
+    return abs(v / pitch - round(v / pitch)) < 1e-6
+
+
+def load_spec(path: Path | str = DEFAULT_SPEC) -> BlockSpec:
+    """Read and check block/spec.json (raises ItselError naming the bad value)."""
+    path = Path(path)
+    if not path.is_file():
+        raise ItselError(f"block spec not found: {path}")
+    try:
+        raw = json.loads(path.read_text())
+    except json.JSONDecodeError as e:
+        raise ItselError(f"{path}: not valid JSON: {e}") from e
+    w = str(path)
+    try:
+        clocks = tuple(Clock(n, _num(c, "period", f"{w}:clocks.{n}"), float(c["waveform"][0]),
+                             float(c["waveform"][1])) for n, c in raw["clocks"].items())
+        rcs = {n: RcSetting(n, r["rules"], int(r["model_index"]), _num(r, "res_factor", n),
+                            _num(r, "cc_factor", n), _num(r, "gndc_factor", n))
+               for n, r in raw["rc"].items()}
+        corners = []
+        for n, c in raw["corners"].items():
+            if c["rc"] not in rcs:
+                raise ItselError(f"{w}: corner {n} names unknown RC setting {c['rc']!r}")
+            corners.append(Corner(n, c["liberty"], rcs[c["rc"]]))
+        io_in = tuple(IoDelay(p, d["clock"], _num(d, "max", p), _num(d, "min", p))
+                      for p, d in raw["input_delays"].items())
+        io_out = tuple(IoDelay(p, d["clock"], _num(d, "max", p), _num(d, "min", p))
+                       for p, d in raw["output_delays"].items())
+        fp, tr = raw["floorplan"], raw["tracks"]
+        spec = BlockSpec(
+            path=path, raw=raw, design=raw["design"], netlist=(path.parent / raw["netlist"]).resolve(),
+            n_latches=int(raw["n_latches"]), latch=raw["cells"]["latch"], tapcap=raw["cells"]["tapcap"],
+            data_in=raw["ports"]["data_in"], data_out=raw["ports"]["data_out"], clocks=clocks,
+            site=raw["site"]["name"], site_w=_num(raw["site"], "width", "site"),
+            site_h=_num(raw["site"], "height", "site"),
+            die_area=tuple(float(v) for v in fp["die_area"]),
+            core_area=tuple(float(v) for v in fp["core_area"]),
+            track_layers=tuple(tr["layers"]), h_pitch=_num(tr["horizontal"], "pitch", "tracks"),
+            h_offset=_num(tr["horizontal"], "offset", "tracks"),
+            v_pitch=_num(tr["vertical"], "pitch", "tracks"),
+            v_offset=_num(tr["vertical"], "offset", "tracks"), top_tracks=dict(tr.get("top_layers", {})),
+            tap_distance=_num(raw["tapcell"], "distance", "tapcell"),
+            pin_hor_layer=raw["pins"]["hor_layer"], pin_ver_layer=raw["pins"]["ver_layer"],
+            place_mode=raw["place"].get("mode", "rows"),
+            fill_cells=tuple(raw["place"].get("fill_cells", [])),
+            strap_halo=float(raw["place"].get("strap_halo", 0.48)),
+            latches_per_row=int(raw["place"].get("latches_per_row", 4)),
+            place_density=_num(raw["place"], "density", "place"),
+            forbid_one_site_gaps=bool(raw["place"].get("forbid_one_site_gaps", True)),
+            min_layer=raw["route"]["min_layer"], max_layer=raw["route"]["max_layer"],
+            or_seed=int(raw["route"]["or_seed"]), threads=int(raw["route"]["threads"]),
+            uncertainty_setup=_num(raw["clock_uncertainty"], "setup", "clock_uncertainty"),
+            uncertainty_hold=_num(raw["clock_uncertainty"], "hold", "clock_uncertainty"),
+            input_delays=io_in, output_delays=io_out,
+            input_transition=_num(raw, "input_transition", w), output_load=_num(raw, "output_load", w),
+            max_transition=_num(raw, "max_transition", w), max_capacitance=_num(raw, "max_capacitance", w),
+            derate_early=_num(raw["derate"], "early", "derate"), derate_late=_num(raw["derate"], "late", "derate"),
+            corners=tuple(corners))
+    except (KeyError, IndexError, TypeError) as e:
+        raise ItselError(f"{path}: spec is missing or malforms {e}") from e
+    _check_spec(spec)
+    return spec
+
+
+def check_corners(spec: BlockSpec) -> list[str]:
+    """The spec's corners against the one corner table: each table corner
+    exactly once, each under its short name.  Empty list: they agree."""
+    bad = []
+    libs = [c.liberty for c in spec.corners]
+    for c in spec.corners:
+        try:
+            short = corner_table.short(c.liberty)
+        except ItselError as e:
+            bad.append(f"corner {c.name}: {e}")
+            continue
+        if c.name != short:
+            bad.append(f"corner {c.name} pairs with Liberty corner {c.liberty} (its name would be {short})")
+    if sorted(libs) != sorted(corner_table.names()):
+        bad.append(f"corners {', '.join(libs)} are not the corner table's {', '.join(corner_table.names())}")
+    return bad
+
+
+def _check_spec(s: BlockSpec) -> None:
+    p = s.path
+    if s.n_latches < 8 or s.n_latches % 2:
+        raise ItselError(f"{p}: n_latches must be even and >= 8, got {s.n_latches}")
+    if len(s.clocks) != 2:
+        raise ItselError(f"{p}: a two-phase chain needs exactly two clocks")
+    a, b = s.clocks
+    if abs(a.period - b.period) > EPS:
+        raise ItselError(f"{p}: clocks {a.name} and {b.name} must have the same period")
+    for c in s.clocks:
+        if not (0 <= c.rise < c.fall <= c.rise + c.period):
+            raise ItselError(f"{p}: clock {c.name} waveform {c.rise} {c.fall} is not a pulse within the period")
+    # non-overlap: the high phases of the two clocks must not intersect (mod period)
+    T = a.period
+    for k in (-1, 0, 1):
+        lo, hi = max(a.rise, b.rise + k * T), min(a.fall, b.fall + k * T)
+        if lo < hi - EPS:
+            raise ItselError(f"{p}: {a.name} and {b.name} overlap ({lo:.3f}..{hi:.3f} ns): "
+                             "two-phase clocks must be non-overlapping")
+    names = {c.name for c in s.clocks}
+    for d in s.input_delays + s.output_delays:
+        if d.clock not in names:
+            raise ItselError(f"{p}: delay on {d.port} names unknown clock {d.clock}")
+        if d.min > d.max:
+            raise ItselError(f"{p}: delay on {d.port}: min {d.min} > max {d.max}")
+    for key in ("max_transition", "max_capacitance", "input_transition", "derate_early", "derate_late"):
+        if getattr(s, key) <= 0:
+            raise ItselError(f"{p}: {key} must be positive")
+    if s.derate_early > 1 + EPS or s.derate_late < 1 - EPS:
+        raise ItselError(f"{p}: derates must be early <= 1 <= late (got {s.derate_early}, {s.derate_late})")
+    if s.raw.get("pdn", "platform") != "platform":
+        raise ItselError(f"{p}: pdn must be 'platform' (the ihp-sg13g2 platform's pdn.tcl)")
+    if s.place_mode not in ("rows", "global"):
+        raise ItselError(f"{p}: place.mode must be 'rows' or 'global', got {s.place_mode!r}")
+    if s.latches_per_row < 1:
+        raise ItselError(f"{p}: place.latches_per_row must be >= 1")
+    bad = check_corners(s)
+    if bad:
+        raise ItselError(f"{p}: " + "; ".join(bad))
+    for role, name in (("latch", s.latch), ("tapcap", s.tapcap)):
+        kind = get_cell(name).kind
+        if kind != role:
+            raise ItselError(f"{p}: cells.{role} is {name}, a {kind} cell (needs a {role})")
+    chain_pins(s)  # the latch has the roles the chain needs
+    dx0, dy0, dx1, dy1 = s.die_area
+    cx0, cy0, cx1, cy1 = s.core_area
+    if not (dx0 <= cx0 < cx1 <= dx1 and dy0 <= cy0 < cy1 <= dy1):
+        raise ItselError(f"{p}: core area {s.core_area} is not inside die area {s.die_area}")
+    if not (_on_grid(cx1 - cx0, s.site_w) and _on_grid(cy1 - cy0, s.site_h)):
+        raise ItselError(f"{p}: core area must be whole sites ({s.site_w} x {s.site_h})")
+    # cell pins sit on the slice's tracks: rows must start on the track grid
+    if not (_on_grid(cy0 - dy0, s.h_pitch) and _on_grid(cx0 - dx0, s.v_pitch)):
+        raise ItselError(f"{p}: core origin ({cx0}, {cy0}) must be on the track grid "
+                         f"({s.v_pitch} x {s.h_pitch}) so that cell pins stay on tracks")
+
+
+def cell_data(spec: BlockSpec) -> dict[str, CellSpec]:
+    """name -> cell data of the block's cells."""
+    return {n: get_cell(n) for n in spec.cells}
+
+
+def chain_pins(spec: BlockSpec) -> ChainPins:
+    """The latch's pins by role (data, enable, q, power, ground); the tapcap's
+    supplies must be the latch's (the rails abut)."""
+    lat, tap = get_cell(spec.latch), get_cell(spec.tapcap)
+    power, ground = lat.pin_by_role("power"), lat.pin_by_role("ground")
+    if (tap.pin_by_role("power"), tap.pin_by_role("ground")) != (power, ground):
+        raise ItselError(f"{spec.path}: supplies of {spec.tapcap} ({tap.pin_by_role('power')}, "
+                         f"{tap.pin_by_role('ground')}) are not those of {spec.latch} ({power}, {ground})")
+    return ChainPins(data=lat.pin_by_role("data"), enable=lat.pin_by_role("enable"), q=lat.pin_by_role("q"),
+                     power=power, ground=ground, signal=frozenset(p.name for p in lat.signal_pins),
+                     every=frozenset(lat.pin_names))
