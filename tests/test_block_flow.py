@@ -1,5 +1,6 @@
 """The block end to end on PLACEHOLDER cell views (tests/cases/block/placeholder.py):
-OpenROAD place and route, merged GDS, kit DRC, kit LVS, OpenSTA typ/slow.
+OpenROAD place and route, merged GDS, kit DRC, kit LVS, OpenSTA at every corner
+of itsel.corners (typ, slow, fast).
 
 One test, because every check below reads the same routed block (a second
 flow run per check would cost CPU for nothing).  Each gate gets a case just
@@ -13,6 +14,7 @@ import shutil
 import sys
 from pathlib import Path
 
+from itsel import corners
 from itsel.block import DEFAULT_SPEC, GATES, check_constraints, load_spec, run_chain, run_sta, write_sdc
 from itsel.signoff import run_drc, run_lvs
 
@@ -98,6 +100,25 @@ def _check_constraint_copies(res, tmp: Path):
     for src, dst in ((res.pnr.script, pnr), (res.sta.script, sta)):
         dst.write_text(re.sub(r"^read_sdc \S+$", f"read_sdc {sdc}", src.read_text(), flags=re.M))
     assert check_constraints(res.spec, sdc, pnr, sta) == []
+    # Liberty copies for the fast corner: the typ file under the fast name
+    # (wrong voltage/temperature), and the fast file with Q's max_capacitance
+    # just below the spec's limit (fails) or at it (passes)
+    fast = res.spec.corner("fast").liberty
+    lib_fast = res.views_used[res.spec.latch]["lib"][fast]
+    wrong = d / "wrong" / lib_fast.name
+    wrong.parent.mkdir()
+    shutil.copy(res.views_used[res.spec.latch]["lib"][corners.TYP], wrong)
+    tight = {}
+    for tag, cap in (("below", res.spec.max_capacitance - 1e-4), ("at", res.spec.max_capacitance)):
+        tight[tag] = d / tag / lib_fast.name
+        tight[tag].parent.mkdir()
+        tight[tag].write_text(re.sub(r"max_capacitance : [0-9.]+;", f"max_capacitance : {cap:.6g};",
+                                     lib_fast.read_text()))
+    at = re.sub(rf"^(read_liberty -corner fast )\S+$", rf"\g<1>{tight['at']}", sta.read_text(), flags=re.M)
+    good_sta = sta.read_text()
+    sta.write_text(at)
+    assert check_constraints(res.spec, sdc, pnr, sta) == []  # a Liberty limit at the spec's limit: passes
+    sta.write_text(good_sta)
     edits = [
         (sdc, r"(set_timing_derate -late )[0-9.]+", r"\g<1>1.051"),
         (sdc, r"(create_clock -name PHI2 -period 4 -waveform \{)2 ", r"\g<1>2.01 "),
@@ -108,6 +129,17 @@ def _check_constraint_copies(res, tmp: Path):
         (pnr, r"(adjust_rc -res_factor )1( .*\nwrite_spef \S+_slow.spef)", r"\g<1>1.1\2"),
         (pnr, r"^(read_liberty -corner slow \S+)slow_1p08V_125C", r"\1typ_1p20V_25C"),
         (sta, r"^(read_sdc .*)$", r"\1\nset_timing_derate -late 1.2"),
+        # the fast corner: each pair handed over is the spec's
+        (sta, r"^define_corners typ slow fast$", "define_corners typ slow"),
+        (sta, r"^(read_liberty -corner fast \S+)fast_1p32V_m40C", r"\1typ_1p20V_25C"),
+        (sta, r"^read_liberty -corner fast \S+$", f"read_liberty -corner fast {wrong}"),
+        (sta, r"^read_liberty -corner fast \S+$", f"read_liberty -corner fast {tight['below']}"),
+        (sta, r"^read_spef -corner fast \S+\n", ""),
+        (sta, r"read_spef -corner fast (\S+)_fast.spef", r"read_spef -corner fast \1_typ.spef"),
+        (pnr, r"(adjust_rc -res_factor 1 -cc_factor )1( .*\nwrite_spef \S+_fast.spef)", r"\g<1>0.9\2"),
+        (pnr, r"^(read_liberty -corner fast \S+)fast_1p32V_m40C", r"\1slow_1p08V_125C"),
+        (pnr, r"^read_liberty -corner fast \S+\n", ""),
+        (pnr, r"^# corner fast: RC setting rcx_nominal$", "# corner fast: RC setting rcx_hot"),
     ]
     for path, pat, rep in edits:
         good = path.read_text()
@@ -116,6 +148,17 @@ def _check_constraint_copies(res, tmp: Path):
         path.write_text(bad)
         assert check_constraints(res.spec, sdc, pnr, sta), f"{path.name}: {pat!r} went unnoticed"
         path.write_text(good)
+    # an RC model the platform's rules file lacks: refused even where the
+    # script and the spec agree on it (the platform has one OpenRCX model)
+    def model1(raw):
+        raw["rc"]["rcx_nominal"]["model_index"] = 1
+
+    spec1 = load_spec(_spec_copy(tmp, "model1", model1))
+    good = pnr.read_text()
+    pnr.write_text(good.replace("define_process_corner -ext_model_index 0 ", "define_process_corner -ext_model_index 1 "))
+    bad = check_constraints(spec1, sdc, pnr, sta)
+    assert bad and all("has no model 1" in b for b in bad), bad
+    pnr.write_text(good)
 
 
 def _check_lvs_damage(kit, res, tmp: Path):
@@ -168,7 +211,8 @@ def test_chain_on_placeholder_cells(kit, tmp_path):
     assert set(summary["gates"]) == set(GATES)
     assert json.loads((tmp_path / "run" / "summary.json").read_text())["ok"] is True
     assert res.pnr.metrics["latches"] == 8 and res.pnr.metrics["tapcaps"] > 0
-    assert set(res.sta.setup) == set(res.sta.hold) == {"typ", "slow"}
+    assert set(res.sta.setup) == set(res.sta.hold) == {corners.short(n) for n in corners.names()}
+    assert summary["corners"] == {c.name: {"liberty": c.liberty, "rc": c.rc.name} for c in res.spec.corners}
 
     _check_timing_edges(res, tmp_path / "sta_cases")
     _check_constraint_copies(res, tmp_path)

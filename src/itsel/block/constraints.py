@@ -72,16 +72,18 @@ def check_constraints(spec: BlockSpec, sdc: Path, pnr_tcl: Path, sta_tcl: Path) 
             sta_libs = found
     # limits: within the Liberty limits of the files OpenSTA times with
     bad += check_limits(spec, sta_libs)
-    # RC: which SPEF was written with which setting (OpenROAD), read for which corner (OpenSTA)
+    # RC: which SPEF was written for which corner with which setting (OpenROAD),
+    # read for which corner (OpenSTA): each corner reads its own SPEF
     written: dict[str, dict] = {}
-    for blk in re.findall(r"^define_process_corner -ext_model_index (\d+) \S+\n"
+    for blk in re.findall(r"^# corner (\S+): RC setting (\S+)\n"
+                          r"define_process_corner -ext_model_index (\d+) \S+\n"
                           r"extract_parasitics -ext_model_file (\S+)\n"
                           r"adjust_rc -res_factor (\S+) -cc_factor (\S+) -gndc_factor (\S+)\n"
                           r"write_spef (\S+)$", pnr, re.M):
-        idx, rules, r, cc, g, spf = blk
-        written[str(Path(spf).resolve())] = {"model_index": int(idx), "rules": str(Path(rules).resolve()),
-                                             "res_factor": float(r), "cc_factor": float(cc),
-                                             "gndc_factor": float(g)}
+        corner, rc, idx, rules, r, cc, g, spf = blk
+        written[str(Path(spf).resolve())] = {"corner": corner, "rc": rc, "model_index": int(idx),
+                                             "rules": str(Path(rules).resolve()), "res_factor": float(r),
+                                             "cc_factor": float(cc), "gndc_factor": float(g)}
     reads = dict(re.findall(r"^read_spef -corner (\S+) (\S+)$", sta, re.M))
     if set(reads) != {c.name for c in spec.corners}:
         bad.append(f"OpenSTA: SPEF corners {sorted(reads)} != spec corners")
@@ -94,7 +96,7 @@ def check_constraints(spec: BlockSpec, sdc: Path, pnr_tcl: Path, sta_tcl: Path) 
                        f"(has {sorted(rcx_models(rules))})")
         spf = reads.get(c.name)
         got = written.get(str(Path(spf).resolve())) if spf else None
-        want = {"model_index": c.rc.model_index, "rules": str(rules.resolve()), "res_factor": c.rc.res_factor,
+        want = {"corner": c.name, "rc": c.rc.name, "model_index": c.rc.model_index, "rules": str(rules.resolve()), "res_factor": c.rc.res_factor,
                 "cc_factor": c.rc.cc_factor, "gndc_factor": c.rc.gndc_factor}
         if got is None:
             bad.append(f"corner {c.name}: SPEF {spf} was not written by the OpenROAD script")
