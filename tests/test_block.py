@@ -446,3 +446,25 @@ def test_route_gate_counts_router_violations(tmp_path):
     assert PnrResult(route_violations=0, **base).ok
     assert not PnrResult(route_violations=1, **base).ok
     assert not PnrResult(route_violations=None, **base).ok
+
+
+def test_sta_needs_every_corner(tmp_path):
+    """A corner of the spec without a reported slack (or limit check) fails the sta gate."""
+    from itsel.block import StaResult
+
+    names = tuple(corners.short(n) for n in corners.names())
+    lim = ("p", 1.0, 0.5, 0.5)
+    full = dict(setup={n: 0.1 for n in names}, hold={n: 0.1 for n in names}, slew={n: lim for n in names},
+                cap={n: lim for n in names})
+    base = dict(script=tmp_path, log=tmp_path, exit_code=0, corners=names)
+    assert StaResult(**full, **base).ok
+    for key in full:
+        part = {k: (dict(list(v.items())[:-1]) if k == key else v) for k, v in full.items()}
+        assert not StaResult(**part, **base).ok, key
+    no_last = {k: dict(list(v.items())[:-1]) for k, v in full.items()}  # a corner not reported at all
+    assert not StaResult(**no_last, **base).ok
+    # just past a limit at one corner: fails; exactly at it: passes
+    hold = dict(full["hold"], **{names[-1]: -0.0001})
+    assert not StaResult(**dict(full, hold=hold), **base).ok
+    hold = dict(full["hold"], **{names[-1]: 0.0})
+    assert StaResult(**dict(full, hold=hold), **base).ok
