@@ -306,6 +306,25 @@ def test_limits_need_a_liberty_limit(tmp_path):
     assert any("no Liberty for corner" in b for b in check_limits(s, libs))
 
 
+@pytest.mark.parametrize("old,new,ok", [
+    ('index_1 ("0.0186, 2.5074")', 'index_1 ("0.0186, 2.5073")', False),  # slews stop just short
+    ('index_2 ("0.001, 0.3")', 'index_2 ("0.001, 0.2999")', False),  # loads stop just short
+    ('index_1 ("0.0186, 2.5074")', 'index_1 ("0.0186, 2.5075")', True),  # just beyond: fine
+])
+def test_limits_within_the_delay_tables(tmp_path, old, new, ok):
+    """Pin limits at the spec's, but the delay tables of one corner stop short
+    of them: the timing would be extrapolated, refused."""
+    libs = _placeholder_libs(tmp_path)
+    s = load_spec()
+    p = libs[s.latch][corners.names()[-1]]
+    text = p.read_text()
+    assert old in text
+    p.write_text(text.replace(old, new))
+    bad = check_limits(s, libs)
+    assert (bad == []) is ok, bad
+    assert ok or all("extrapolated" in b for b in bad)
+
+
 def test_spec_limits_within_the_built_liberty(dice_build):
     """The spec's limits are within (or at) the max_transition / max_capacitance
     of the built Liberty of every cell used, at every corner."""

@@ -204,7 +204,7 @@ def _check_drc_damage(kit, res, tmp: Path):
 
 def test_chain_on_placeholder_cells(kit, tmp_path):
     views = _placeholder().write_views(tmp_path / "views")
-    res = run_chain(kit, views, tmp_path / "run", DEFAULT_SPEC)
+    res = run_chain(kit, views, tmp_path / "run", DEFAULT_SPEC, threads=2)
     summary = res.summary()
     assert res.ok, json.dumps(summary, indent=1)
     assert res.check() is res
@@ -231,7 +231,7 @@ def test_chain_rows_mode_on_placeholder_cells(kit, tmp_path):
         r["place"]["mode"] = other
 
     spec = _spec_copy(tmp_path, "spec", mode)
-    res = run_chain(kit, views, tmp_path / "run", spec)
+    res = run_chain(kit, views, tmp_path / "run", spec, threads=2)
     assert res.ok, json.dumps(res.summary(), indent=1)
     script = res.pnr.script.read_text()
     assert ("place_inst -name l0 " in script) is (other == "rows")

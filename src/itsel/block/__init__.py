@@ -42,7 +42,7 @@ from .spec import (BLOCK_DIR, DEFAULT_SPEC, BlockSpec, ChainPins, Clock, Corner,
 from .sta import StaResult, _worst_limit, run_sta, sta_script
 from .tools import PLATFORM, flow_home, platform_dir
 from .views import (cell_views_from_build, check_limits, check_liberty_corner, check_views, has_liberty,
-                    liberty_cells, liberty_limits, site_lef)
+                    liberty_cells, liberty_limits, liberty_table_bounds, site_lef)
 
 __all__ = [
     "GATES", "ChainResult", "run_chain", "main", "main_chain",
@@ -50,7 +50,7 @@ __all__ = [
     "load_spec", "check_corners", "chain_pins", "cell_data",
     "write_sdc", "parse_sdc", "compare_sdc",
     "parse_structural", "check_chain_netlist",
-    "cell_views_from_build", "check_views", "has_liberty", "liberty_cells", "liberty_limits",
+    "cell_views_from_build", "check_views", "has_liberty", "liberty_cells", "liberty_limits", "liberty_table_bounds",
     "check_limits", "check_liberty_corner", "site_lef",
     "Placement", "row_plan", "pdn_keepout", "lef_sizes", "def_components", "narrow_gaps", "under_straps",
     "PnrResult", "pnr_script", "run_pnr", "_count_route_drc",

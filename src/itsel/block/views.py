@@ -106,13 +106,41 @@ def liberty_limits(path: Path, cell: str) -> dict:
     return out
 
 
+DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+def liberty_table_bounds(path: Path, cell: str) -> dict:
+    """The smallest top index over a cell's delay and transition tables, per
+    axis: {'input_net_transition': ns, 'total_output_net_capacitance': pF}
+    (None where no table has that axis)."""
+    from ..views.liberty import read_liberty
+
+    lib = read_liberty(path)
+    templates = {t.name: t for t in lib.templates}
+    out: dict = {"input_net_transition": None, "total_output_net_capacitance": None}
+    for p in lib.cell(cell).pins:
+        for t in p.timings:
+            for kind, tab in t.tables.items():
+                tpl = templates.get(tab.template)
+                if kind not in DELAY_TABLES or tpl is None:
+                    continue
+                own = [tab.index_1, tab.index_2]
+                if tab.index_2 is None and len(tpl.indices) > 1:  # no index of its own: the template's
+                    own = list(tpl.indices[:2])
+                for var, idx in zip(tpl.variables, own):
+                    if var in out and idx:
+                        out[var] = max(idx) if out[var] is None else min(out[var], max(idx))
+    return out
+
+
 def check_limits(spec: BlockSpec, libs: dict) -> list[str]:
     """The spec's max_transition / max_capacitance are within (or at) the
     Liberty limits of every cell used, at every corner: no timing is read
     beyond what the cells were characterised for.  ``libs``: {cell: {Liberty
     corner: path}} (a cell_views dict's "lib" entries will do:
-    ``{c: v["lib"] for c, v in views.items() if "lib" in v}``).  Empty list:
-    they are."""
+    ``{c: v["lib"] for c, v in views.items() if "lib" in v}``).  The limits
+    must also lie within the top index of the cell's delay and transition
+    tables.  Empty list: they are."""
     bad = []
     for cell in liberty_cells(spec):
         for c in spec.corners:
@@ -133,4 +161,13 @@ def check_limits(spec: BlockSpec, libs: dict) -> list[str]:
                         bad.append(f"{cell} {c.liberty}: pin {pin} states no {key}")
                     elif want > v + EPS:
                         bad.append(f"spec {key} {want} exceeds {cell}/{pin} {key} {v} ({c.liberty})")
+            bounds = liberty_table_bounds(path, cell)
+            for var, want, key in (("input_net_transition", spec.max_transition, "max_transition"),
+                                   ("total_output_net_capacitance", spec.max_capacitance, "max_capacitance")):
+                top = bounds[var]
+                if top is None:
+                    bad.append(f"{cell} {c.liberty}: no delay table indexed by {var}")
+                elif want > top + EPS:
+                    bad.append(f"spec {key} {want} exceeds the top {var} index {top} of {cell}'s delay "
+                               f"tables ({c.liberty}): timing there would be extrapolated")
     return bad

@@ -225,7 +225,8 @@ def lib_text(corner: str) -> str:
     idx2 = ", ".join("%g" % x for x in LOADS)
 
     def tbl(kind, vals):
-        return (f"        {kind} (tmpl) {{\n          values (\"{f(vals[0])}, {f(vals[1])}\", "
+        return (f"        {kind} (tmpl) {{\n          index_1 (\"{idx1}\");\n          index_2 (\"{idx2}\");\n"
+                f"          values (\"{f(vals[0])}, {f(vals[1])}\", "
                 f"\"{f(vals[2])}, {f(vals[3])}\");\n        }}\n")
 
     def arc(rel, ttype, sense, d):
