@@ -13,8 +13,8 @@ import pytest
 from itsel import corners
 from itsel.cells import get_cell, get_kit_cell
 from itsel.errors import ItselError
-from itsel.sim.func import (FLOP_STIMULUS, LATCH_STIMULUS, bench_net, check_function, logic, run_verilog,
-                            spice_deck, stimulus_for, verilog_testbench)
+from itsel.sim.func import (FLOP_STIMULUS, LATCH_STIMULUS, bench_net, check_function, driven_input, dut_line,
+                            logic, run_verilog, spice_deck, stimulus_for, verilog_testbench)
 from itsel.sim.netlist import DRIVER_NAME, prepare_netlist, swap_nets
 
 CELL = "dice_lat_x1"
@@ -89,7 +89,7 @@ def test_flop_stimulus_covers_edges_data_and_clear():
     assert captured == {0, 1}
     # data changes while the clock is high and while it is low
     for lvl in (0, 1):
-        assert {st.level("clock", t) for t, _ in d_edges if st.level("clock", t) == lvl} == {lvl}
+        assert {v for t, v in d_edges if st.level("clock", t) == lvl} == {0, 1}
     # data edges 0 < |dt| <= 1 ns on both sides of capturing edges
     near = [t - tr for tr in rises for t, _ in d_edges if abs(t - tr) <= 1.0]
     assert any(x < 0 for x in near) and any(x > 0 for x in near) and 0 not in near
@@ -242,3 +242,14 @@ def test_flop_model_without_clear_fails(kit, tmp_path):
                        verilog=CASES / "flop_no_clear.v")
     assert not r.ok
     assert any("Verilog model gives" in m for m in r.mismatches)
+
+
+def test_driven_input_takes_roles_not_pins(kit):
+    cell = get_cell(CELL)
+    line = driven_input("enable", [(0.0, 1), (1.0, 0)], 1.2, 20.0, 2.0)
+    assert f" {bench_net('enable')} vdd 0 {DRIVER_NAME}" in line
+    with pytest.raises(ItselError, match="not a driven role"):
+        driven_input(cell.pin_by_role("data"), [(0.0, 1)], 1.2, 20.0, 2.0)
+    # the instance connects every pin to the bench net of its role
+    dut = dut_line(cell).split()
+    assert dut[1:-1] == [bench_net(cell.role_of(p)) for p in cell.pin_names]

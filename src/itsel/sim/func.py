@@ -228,7 +228,10 @@ def dut_line(cell: CellSpec, expose=(), nets: dict[str, str] | None = None) -> s
 
 
 def driven_input(role: str, wave: list[tuple[float, int]], vdd: float, edge_ps: float, end_ns: float) -> str:
-    """Ideal PWL source -> two-inverter driver -> the bench net of ``role``."""
+    """Ideal PWL source -> two-inverter driver -> the bench net of ``role``
+    (one of DRIVEN_ROLES; a pin name is refused)."""
+    if role not in DRIVEN_ROLES:
+        raise ItselError(f"driven_input: {role!r} is not a driven role ({', '.join(DRIVEN_ROLES)})")
     pts: list[tuple[float, float]] = []
     e = edge_ps * 1e-12
     for i, (t, v) in enumerate(wave):
