@@ -253,3 +253,12 @@ def test_driven_input_takes_roles_not_pins(kit):
     # the instance connects every pin to the bench net of its role
     dut = dut_line(cell).split()
     assert dut[1:-1] == [bench_net(cell.role_of(p)) for p in cell.pin_names]
+
+
+def test_pin_without_role_is_refused():
+    """A CellSpec whose pins carry no role cannot be benched (its pins would
+    float on nets of their own names)."""
+    cell = get_cell(CELL)
+    bare = replace(cell, pins=tuple(replace(p, role="") for p in cell.pins))
+    with pytest.raises(ItselError, match="have no role"):
+        dut_line(bare)

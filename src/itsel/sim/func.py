@@ -223,6 +223,10 @@ def dut_line(cell: CellSpec, expose=(), nets: dict[str, str] | None = None) -> s
     role (``nets``: pin or exposed net -> bench net overrides)."""
     by_pin = {p.name: bench_net(p.role) for p in cell.pins if p.role}
     by_pin.update(nets or {})
+    unroled = [p.name for p in cell.pins if p.name not in by_pin]
+    if unroled:
+        raise ItselError(f"cell {cell.name}: pin(s) {', '.join(unroled)} have no role, so no bench net "
+                         f"(describe the cell in its data file: itsel.cells.get_cell / get_kit_cell)")
     conns = [by_pin.get(p, p) for p in wrapper_ports(cell, expose)]
     return f"Xdut {' '.join(conns)} {wrapper_name(cell)}"
 
