@@ -310,10 +310,6 @@ def _edge(rising: bool) -> str:
     return "posedge" if rising else "negedge"
 
 
-def _suffix_rising(ttype: str) -> bool:
-    return ttype.endswith("_rising")
-
-
 def _required_arcs(cell: CellSpec) -> list[tuple[str, str, str]]:
     """(pin, related, timing type) a kind needs in its Liberty."""
     q = _role(cell, "q")
@@ -418,7 +414,7 @@ def specify_items(cell: CellSpec, chosen: dict[str, lb.Library],
             for k in kinds:
                 if k not in ("rise_constraint", "fall_constraint"):
                     continue
-                key = (family, p.name, rel, _suffix_rising(tt), k)
+                key = (family, p.name, rel, tt.endswith("_rising"), k)
                 pairs.setdefault(key, {})[base] = (triple(p.name, rel, tt, k), f"{p.name}<-{rel} {tt}: {k}")
     for (family, pin, rel, rising, k), got in pairs.items():
         second, both, only_first, only_second = CHECK_PAIRS[family]
