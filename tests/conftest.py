@@ -76,10 +76,7 @@ def extracted(dice_build) -> Path:
 
 
 def kit_dlhq():
-    """The kit's sg13g2_dlhq_1 as a CellSpec (bench cross-checks on its schematic)."""
-    from itsel.cells import CellSpec, PinSpec
+    """The kit's sg13g2_dlhq_1 as a CellSpec (kitcells/sg13g2_dlhq_1.json)."""
+    from itsel.cells import get_kit_cell
 
-    return CellSpec("sg13g2_dlhq_1", "latch",
-                    (PinSpec("D", "input", "signal"), PinSpec("GATE", "input", "clock"),
-                     PinSpec("Q", "output", "signal"), PinSpec("VDD", "inout", "power"),
-                     PinSpec("VSS", "inout", "ground")))
+    return get_kit_cell("sg13g2_dlhq_1")
