@@ -51,9 +51,9 @@ def _cmd_size(a) -> int:
     cell = get_cell(a.cell)
     sub = load_cell_cdl(cell.cdl, cell.name, cell.pin_names)
     print(f"{cell.name}: {len(sub.devices)} devices (from {cell.cdl.relative_to(REPO)})")
-    print(f"  {'device':<6} {'model':<13} {'D':<4} {'G':<4} {'S':<4} {'W/um':>6} {'L/um':>6}")
+    print(f"  {'device':<6} {'model':<13} {'drain':<6} {'gate':<6} {'source':<6} {'W/um':>6} {'L/um':>6}")
     for d in sub.devices:
-        print(f"  {d.name:<6} {d.model:<13} {d.d:<4} {d.g:<4} {d.s:<4} {d.w * 1e6:6.2f} {d.l * 1e6:6.2f}")
+        print(f"  {d.name:<6} {d.model:<13} {d.d:<6} {d.g:<6} {d.s:<6} {d.w * 1e6:6.2f} {d.l * 1e6:6.2f}")
     print("  (no sizing loop yet: the sizes are the hand schematic's)")
     return 0
 
@@ -123,7 +123,7 @@ def parser() -> argparse.ArgumentParser:
     r = sub.add_parser("report", help="figures of the built cells")
     r.add_argument("--build", default=str(DEFAULT_BUILD))
     r.add_argument("--readme-table", action="store_true",
-                   help="the README's table of dice_lat_x1 beside sg13g2_dlhq_1 (markdown)")
+                   help="the README's table of the built cells beside the kit's (markdown)")
     r.set_defaults(func=_cmd_report)
     return p
 
