@@ -95,9 +95,10 @@ def test_cell_frame(built, tech, key):
 
 def test_width_off_grid_rejected(tech, built):
     rules = Rules(tech, built["kit_rules"])
-    draw_plan(CellPlan(name="t", width=tech.COLUMN_PITCH, ptap_fill=True), tech, rules)  # on grid
+    sup = ("VDD", "VSS")
+    draw_plan(CellPlan(name="t", width=tech.COLUMN_PITCH, ptap_fill=True), tech, rules, *sup)  # on grid
     with pytest.raises(ItselError, match="multiple"):
-        draw_plan(CellPlan(name="t", width=tech.COLUMN_PITCH + 0.005, ptap_fill=True), tech, rules)
+        draw_plan(CellPlan(name="t", width=tech.COLUMN_PITCH + 0.005, ptap_fill=True), tech, rules, *sup)
 
 
 @pytest.mark.parametrize("key,cell", [("dice", "dice_lat_x1"), ("tap", "tapcap_x1")])
@@ -286,21 +287,161 @@ def test_lvs_catches(built, kit, tech, tmp_path, fault):
 
 @pytest.mark.parametrize("w,ok", [("0.74u", True), ("0.745u", False)])
 def test_plan_checked_against_cdl(built, tech, tmp_path, w, ok):
-    """The placement must carry the CDL's sizes: MN8 at its width passes, 5 nm off fails."""
-    from itsel.layout.generator import check_plan_against_cdl, load_plan
+    """A plan whose devices carry widths must carry the CDL's: MN8 filled in
+    from the cell's CDL passes against a CDL that says the same, and fails
+    against one 5 nm off."""
+    from itsel.layout.plan import PlanInput, cdl_devices, check_plan_against_cdl, fill_widths, load_plan
     from itsel.layout.primitives import make_geometry
 
     cell = get_cell("dice_lat_x1")
-    text = cell.cdl.read_text().replace("MN8 DN D VSS VSS sg13_lv_nmos w=0.74u",
-                                        f"MN8 DN D VSS VSS sg13_lv_nmos w={w}")
-    cdl = tmp_path / "dice_lat_x1.cdl"
-    cdl.write_text(text)
-    plan = load_plan(cell.layout_script, make_geometry(tech, Rules(tech, built["kit_rules"])))
+    devs = cdl_devices(cell.cdl, cell.name)
+    g = PlanInput(make_geometry(tech, Rules(tech, built["kit_rules"])), cell.name, devs,
+                  cell.pin_by_role("power"), cell.pin_by_role("ground"))
+    plan = fill_widths(load_plan(cell.layout_script, g), devs)
+    cdl = _edit_cdl(cell.cdl.read_text(), {"MN8": w})
+    path = tmp_path / "dice_lat_x1.cdl"
+    path.write_text(cdl)
     if ok:
-        check_plan_against_cdl(plan, cdl, cell.name, tech.GATE_LENGTH)
+        check_plan_against_cdl(plan, path, cell.name, tech.GATE_LENGTH)
     else:
-        with pytest.raises(ItselError, match="MN8: w=0.74"):
-            check_plan_against_cdl(plan, cdl, cell.name, tech.GATE_LENGTH)
+        with pytest.raises(ItselError, match="MN8: w=0.74 um, CDL says 0.745"):
+            check_plan_against_cdl(plan, path, cell.name, tech.GATE_LENGTH)
+
+
+# ------------------------------------------------------------ widths from the CDL
+def _edit_cdl(text: str, widths: dict) -> str:
+    """The CDL text with the w= of each named instance replaced."""
+    import re
+
+    for dev, w in widths.items():
+        text, n = re.subn(rf"^({dev}\s.*?\bw=)\S+", rf"\g<1>{w}", text, flags=re.M)
+        assert n == 1, dev
+    return text
+
+
+def _cell_copy(tmp_path: Path, name: str, widths: dict):
+    """cells/<name> copied to tmp_path/cells with widths changed in its CDL."""
+    import shutil
+
+    base = tmp_path / "cells"
+    shutil.copytree(get_cell(name).dir, base / name)
+    cell = get_cell(name, cells_dir=base)
+    cell.cdl.write_text(_edit_cdl(cell.cdl.read_text(), widths))
+    return cell
+
+
+def _gate_heights(gds: Path, top: str, tech, devices: list) -> dict:
+    """Drawn width of each device: the height of its gate (GatPoly AND Activ)
+    at the device's x, in the NMOS (lower) or PMOS (upper) half."""
+    _, _, regs = _flat_regions(gds, top, tech)
+    gates = list((regs["GatPoly"] & regs["Activ"]).merged().each())
+    half = tech.CELL_HEIGHT / 2 * 1000
+    out = {}
+    for d in devices:
+        hits = [p.bbox() for p in gates if abs(p.bbox().center().x - round(d["x"] * 1000)) <= 1
+                and (p.bbox().center().y < half) == (d["kind"] == "n")]
+        assert len(hits) == 1, (d, hits)
+        out[d["name"]] = round(hits[0].height() * 0.001, 6)
+    return out
+
+
+def test_plan_holds_no_width(built, tech):
+    """The plan places devices by CDL name only: every width comes from the CDL."""
+    from itsel.layout.plan import Mos, PlanInput, cdl_devices, load_plan
+    from itsel.layout.primitives import make_geometry
+
+    cell = get_cell("dice_lat_x1")
+    devs = cdl_devices(cell.cdl, cell.name)
+    g = PlanInput(make_geometry(tech, Rules(tech, built["kit_rules"])), cell.name, devs,
+                  cell.pin_by_role("power"), cell.pin_by_role("ground"))
+    mos = [m for isl in load_plan(cell.layout_script, g).islands for m in isl.seq if isinstance(m, Mos)]
+    assert sorted(m.name for m in mos) == sorted(devs)
+    assert all(m.w is None for m in mos), [m for m in mos if m.w is not None]
+
+
+# one width changed (brief cases), and every width gate at its limit (just inside)
+WIDTH_CASES = {
+    "nmos_storage": {"MN0": "0.60u"},
+    "pmos_storage": {"MP0": "0.50u"},
+    # just inside every width gate: NMOS band 0.74, one contact row 0.30, on
+    # the 5 nm grid, NWell band 1.73, MP3's gate contact M1.b from X0's wire
+    "limits": {"MN0": "0.74u", "MN1": "0.30u", "MN2": "0.555u", "MP10": "1.73u", "MP3": "1.155u"},
+}
+
+
+@pytest.fixture(scope="module")
+def width_builds(tmp_path_factory, tech, built):
+    from itsel.cells import cells_of_kind
+
+    tap = built["tap"]
+    assert tap.top == cells_of_kind("tapcap")[0].name
+    out = {}
+    for key, widths in WIDTH_CASES.items():
+        root = tmp_path_factory.mktemp(f"w_{key}")
+        cell = _cell_copy(root, "dice_lat_x1", widths)
+        lay = build_layout(cell, tech, root / "lay", kit_rules=built["kit_rules"])
+        ctx = make_context("single", lay.gds, lay.top, tap.gds, tech, root / "ctx")
+        out[key] = {"cell": cell, "lay": lay, "ctx": ctx, "widths": widths}
+    return out
+
+
+@pytest.mark.parametrize("key", sorted(WIDTH_CASES))
+def test_width_follows_cdl(width_builds, tech, key):
+    """The drawn gate of every device is as wide as the copy's CDL says, the
+    changed ones included, and the rings stay closed."""
+    from itsel.layout.plan import cdl_devices
+
+    b = width_builds[key]
+    want = {n: w for n, (_, w) in cdl_devices(b["cell"].cdl, b["cell"].name).items()}
+    for dev, w in b["widths"].items():
+        assert want[dev] == pytest.approx(float(w.rstrip("u")))
+    nets = json.loads(b["lay"].nets_json.read_text())
+    assert {d["name"]: d["w"] for d in nets["devices"]} == want
+    assert _gate_heights(b["lay"].gds, b["lay"].top, tech, nets["devices"]) == want
+    res = check_rings(b["ctx"].gds, b["ctx"].top, tech)
+    assert res.ok and res.islands == EXPECTED["dice_lat_x1"]["nmos_islands"], res.problems
+
+
+@pytest.mark.parametrize("key", sorted(WIDTH_CASES))
+def test_width_change_drc_clean(width_builds, kit, tmp_path, key):
+    ctx = width_builds[key]["ctx"]
+    res = run_drc(kit, ctx.gds, ctx.top, tmp_path / "drc")
+    assert res.clean, res.counts
+
+
+@pytest.mark.parametrize("key", sorted(WIDTH_CASES))
+def test_width_change_lvs_match(width_builds, kit, tmp_path, key):
+    b = width_builds[key]
+    res = run_lvs(kit, b["lay"].gds, b["cell"].cdl, b["lay"].top, tmp_path / "lvs")
+    assert res.match, res.mismatches
+
+
+@pytest.mark.parametrize("widths,msg", [
+    ({"MN0": "0.745u"}, r"MN0: NMOS w=0.745 um is taller than the slice's NMOS band \(0.74 um\)"),
+    ({"MN2": "3u"}, r"MN2: NMOS w=3.0 um is taller than the slice's NMOS band"),
+    ({"MN1": "0.295u"}, r"MN1: NMOS w=0.295 um is narrower than one source/drain contact row"),
+    ({"MN0": "0.553u"}, r"MN0: NMOS w=0.553 um is not on the 0.005 um grid"),
+    ({"MP10": "1.735u"}, r"MP10: PMOS w=1.735 um does not fit in the NWell band \(at most 1.73 um\)"),
+    ({"MP0": "3u"}, r"MP0: PMOS w=3.0 um does not fit in the NWell band"),
+    ({"MP3": "1.16u"}, r"Metal1 of X0 .* is 0.175 um from Metal1 of X2 \(gate contact of MP3 \(w=1.16\)\)"),
+])
+def test_width_the_slice_cannot_hold(built, tech, tmp_path, widths, msg):
+    """Just past each width gate (5 nm, or far past): a clear error naming the
+    device, no layout written."""
+    cell = _cell_copy(tmp_path, "dice_lat_x1", widths)
+    with pytest.raises(ItselError, match=msg):
+        build_layout(cell, tech, tmp_path / "lay", kit_rules=built["kit_rules"])
+    assert not (tmp_path / "lay" / "dice_lat_x1.gds").exists()
+
+
+@pytest.mark.parametrize("widths", [{"MN0": "0.60u"}, {"MP0": "0.50u"}])
+def test_lvs_catches_stale_layout(built, kit, tmp_path, widths):
+    """Damage: the CDL's width changed but the layout built from the old CDL
+    is kept: the kit LVS reports a mismatch."""
+    cell = _cell_copy(tmp_path, "dice_lat_x1", widths)
+    r = built["dice"]
+    res = run_lvs(kit, r.gds, cell.cdl, r.top, tmp_path / "lvs")
+    assert not res.match, res.mismatches
 
 
 # ------------------------------------------------------------ wiring capacitance
@@ -350,3 +491,103 @@ def test_wiring_caps_limit_edges(limit, ok):
     chk = check_wiring_caps(caps, {"X1": limit, "X0": 2.2})
     assert chk.ok == ok, chk.over
     assert not check_wiring_caps(caps, {"X9": 1.0}).ok  # a net the extraction lacks fails
+
+
+# ------------------------------------------------------------ no names in the code
+def test_layout_code_names_no_cell_or_pin(tech):
+    """src/itsel/layout/ and src/itsel/xor.py hold no cell name, CDL instance
+    name or pin/net name of any cell (names come from the cell data)."""
+    import re
+
+    from itsel.cells import cell_names
+    from itsel.layout.plan import cdl_devices
+
+    src = Path(__file__).resolve().parents[1] / "src" / "itsel"
+    files = sorted((src / "layout").glob("*.py")) + [src / "xor.py"]
+    words, quoted = set(), set()
+    for name in cell_names():
+        cell = get_cell(name)
+        words.add(name)
+        words |= set(cdl_devices(cell.cdl, name))
+        quoted |= set(cell.pin_names) | set(cell.storage_nodes) | set(cell.internal_nets)
+    hits = []
+    for f in files:
+        text = f.read_text()
+        hits += [f"{f.name}: {w}" for w in sorted(words) if re.search(rf"\b{w}\b", text)]
+        hits += [f"{f.name}: {q!r}" for q in sorted(quoted) if re.search(rf"[\"']{q}[\"']", text)]
+    assert not hits, hits
+
+
+def test_context_takes_tapcap_from_caller(built, tech, tmp_path):
+    """The end-cap is whatever the caller passes: a renamed tapcap GDS/CDL is
+    used under its own name; two top cells without a name is an error."""
+    tap = built["tap"]
+    ly = db.Layout()
+    ly.read(str(tap.gds))
+    ly.top_cell().name = "endcap_z"
+    renamed = tmp_path / "endcap_z.gds"
+    ly.write(str(renamed))
+    dice = built["dice"]
+    ctx = make_context("single", dice.gds, dice.top, renamed, tech, tmp_path / "ctx")
+    assert ctx.tapcap == "endcap_z"
+    res = check_rings(ctx.gds, ctx.top, tech)
+    assert res.ok and res.islands == EXPECTED["dice_lat_x1"]["nmos_islands"]
+    both = tmp_path / "both.gds"
+    ly.read(str(dice.gds))
+    ly.write(str(both))
+    with pytest.raises(ItselError, match="2 top cells"):
+        make_context("single", dice.gds, dice.top, both, tech, tmp_path / "ctx2")
+    assert make_context("single", dice.gds, dice.top, both, tech, tmp_path / "ctx3",
+                        tapcap="endcap_z").tapcap == "endcap_z"
+    tcdl = tmp_path / "endcap_z.cdl"
+    tcdl.write_text(get_cell("tapcap_x1").cdl.read_text().replace("tapcap_x1", "endcap_z"))
+    text = context_cdl(get_cell("dice_lat_x1").cdl, tcdl, dice.top, "ctx_top", ["D", "G", "Q", "VDD", "VSS"])
+    assert "XTL VDD VSS endcap_z" in text and "XTR VDD VSS endcap_z" in text
+    with pytest.raises(ItselError, match="not among the context's pins"):
+        context_cdl(get_cell("dice_lat_x1").cdl, tcdl, dice.top, "ctx_top", ["D", "G", "Q", "VDD"])
+
+
+# ------------------------------------------------------------ plan checks by net (synthetic plans)
+def _draw(tech, built, **kw):
+    rules = Rules(tech, built["kit_rules"])
+    return draw_plan(CellPlan(name="t", width=4.8, **kw), tech, rules, "VDD", "VSS")
+
+
+@pytest.mark.parametrize("y2,err", [(2.18, None), (2.175, "is 0.175 um from"), (2.0, "touches"),
+                                    (1.9, "touches")])
+def test_plan_metal1_spacing_between_nets(tech, built, y2, err):
+    """Metal1 of two nets one above the other on a column: exactly M1.b apart
+    passes, 5 nm closer or touching is refused, naming both shapes."""
+    m1 = (("A", 1.2, 1.0, 2.0), ("B", 1.2, y2, 3.0))
+    if err is None:
+        _draw(tech, built, m1=m1)
+    else:
+        with pytest.raises(ItselError, match=rf"Metal1 of A \(Metal1 line x=1.2 y=1.0..2.0\) {err} Metal1 of B"):
+            _draw(tech, built, m1=m1)
+
+
+@pytest.mark.parametrize("gap,ok", [(0.0, True), (0.005, False)])
+def test_plan_net_connected(tech, built, gap, ok):
+    """A Metal1 line and the Via1 pad above it: touching, the net is one piece
+    (line - via - Metal2 - via - line); one grid step apart, it is an open."""
+    vh = tech.rule("V1.a") / 2 + tech.rule("V1.c1")
+    yv = round(1.5 + vh + gap, 3)
+    plan = dict(m1=(("A", 1.2, 1.0, 1.5), ("A", 2.64, yv - 0.5, yv)),
+                via1=(("A", 1.2, yv), ("A", 2.64, yv)),
+                m2=(("A", yv, 1.05, 2.79),))
+    if ok:
+        _draw(tech, built, **plan)
+    else:
+        with pytest.raises(ItselError, match=r"\(open\): net A is in 2 pieces"):
+            _draw(tech, built, **plan)
+
+
+@pytest.mark.parametrize("length,ok", [(0.565, True), (0.56, False)])
+def test_plan_metal1_area(tech, built, length, ok):
+    """A lone Metal1 line: 0.16 x 0.565 um meets M1.d (0.09 um2), 0.56 does not."""
+    m1 = (("A", 1.2, 1.0, round(1.0 + length, 3)),)
+    if ok:
+        _draw(tech, built, m1=m1)
+    else:
+        with pytest.raises(ItselError, match=r"Metal1 of A .* has 0.0896 um2"):
+            _draw(tech, built, m1=m1)

@@ -52,60 +52,59 @@ def plan(g):
     A = [snap(xa + k * half) for k in range(13)]
     xr = snap(B[12] + gap / 2)  # interior ring segment (free for a Metal1 column)
 
-    WN, WS, WP, WQ = 0.74, 0.55, 1.12, 0.42  # from the CDL (MN8.. / MN0.. / MP8.. / MP0..)
-    islands = (
-        Island("n", B[0], ("DI", Mos("MN11", "D", WN), "VSS", Mos("MN8", "D", WN), "DN",
-                           Mos("MN7", "G", WN), "X3", Mos("MN3", "X0", WS), "VSS",
-                           Mos("MN2", "X3", WS), "X2", Mos("MN6", "G", WN), "DB")),
-        Island("n", A[0], ("DN", Mos("MN5", "G", WN), "X1", Mos("MN1", "X2", WS), "VSS",
-                           Mos("MN9", "DI", WN), "DB", Mos("MN4", "G", WN), "X0",
-                           Mos("MN0", "X1", WS), "VSS", Mos("MN10", "X1", WN), "Q")),
-        Island("p", B[0], ("DI", Mos("MP11", "D", WP), "VDD", Mos("MP8", "D", WP), "DN")),
-        Island("p", B[6], ("X3", Mos("MP3", "X2", WQ), "VDD", Mos("MP0", "X3", WQ), "X0")),
-        Island("p", A[2], ("X1", Mos("MP1", "X0", WQ), "VDD", Mos("MP9", "DI", WP), "DB")),
-        Island("p", A[8], ("X2", Mos("MP2", "X1", WQ), "VDD", Mos("MP10", "X1", WP), "Q")),
+    # device widths: the CDL's (the generator fills each Mos in from it); the
+    # Metal1 that depends on them is read back through g.strap / g.gate_m1
+    VSS, VDD = g.ground, g.power
+    nB, nA, pB0, pB6, pA2, pA8 = islands = (
+        Island("n", B[0], ("DI", Mos("MN11", "D"), VSS, Mos("MN8", "D"), "DN",
+                           Mos("MN7", "G"), "X3", Mos("MN3", "X0"), VSS,
+                           Mos("MN2", "X3"), "X2", Mos("MN6", "G"), "DB")),
+        Island("n", A[0], ("DN", Mos("MN5", "G"), "X1", Mos("MN1", "X2"), VSS,
+                           Mos("MN9", "DI"), "DB", Mos("MN4", "G"), "X0",
+                           Mos("MN0", "X1"), VSS, Mos("MN10", "X1"), "Q")),
+        Island("p", B[0], ("DI", Mos("MP11", "D"), VDD, Mos("MP8", "D"), "DN")),
+        Island("p", B[6], ("X3", Mos("MP3", "X2"), VDD, Mos("MP0", "X3"), "X0")),
+        Island("p", A[2], ("X1", Mos("MP1", "X0"), VDD, Mos("MP9", "DI"), "DB")),
+        Island("p", A[8], ("X2", Mos("MP2", "X1"), VDD, Mos("MP10", "X1"), "Q")),
     )
 
     t = [g.track_y(i) for i in range(12)]
     vh = g.v1 / 2 + g.m1_end  # Via1 pad half height (M1 end-cap)
     ve = g.v1 / 2 + g.m2_end  # Metal2 wire end past a Via1 centre
-    hc = g.cont / 2 + g.m1_end
-    npad = g.npad_cy(0.74)
-    n_lo, n_hi = npad - hc, npad + hc  # Metal1 on an NMOS gate contact
-    pp_hi = lambda w: g.ppad_cy(w) + hc  # noqa: E731  top of the Metal1 on a PMOS gate contact
-    nsd = lambda w: g.contacts(g.nmos_y0, g.nmos_y0 + w)  # noqa: E731
-    psd = lambda w: g.contacts(g.pmos_top - w, g.pmos_top)  # noqa: E731
-    n_bot = lambda w: nsd(w)[0] - hc  # noqa: E731
-    p_top = lambda w: psd(w)[-1] + hc  # noqa: E731
+    n_lo, n_hi = g.gate_m1("MN0")  # Metal1 on an NMOS gate contact (same for all: slice)
+    pp_hi = lambda name: g.gate_m1(name)[1]  # noqa: E731  top of the Metal1 on a PMOS gate contact
+    n_bot = lambda isl, k: g.strap(isl, k)[0]  # noqa: E731  bottom of an NMOS S/D strap (column k)
+    p_top = lambda isl, k: g.strap(isl, k)[1]  # noqa: E731  top of a PMOS S/D strap (column k)
     g_top = snap_up(max(t[4] + vh, n_lo + g.m1_min_len))  # G gate lines: M1.d area
 
     m1 = (
-        ("DI", B[0], n_bot(WN), p_top(WP)),
-        ("D", B[1], n_lo, pp_hi(WP)),
-        ("D", B[3], n_lo, pp_hi(WP)),
-        ("DN", B[4], n_bot(WN), p_top(WP)),
+        ("DI", B[0], n_bot(nB, 0), p_top(pB0, 0)),
+        ("D", B[1], n_lo, pp_hi("MP11")),
+        ("D", B[3], n_lo, pp_hi("MP8")),
+        ("DN", B[4], n_bot(nB, 2), p_top(pB0, 2)),
         ("G", B[5], n_lo, g_top),
-        ("X3", B[6], n_bot(WS), p_top(WQ)),
+        ("X3", B[6], n_bot(nB, 3), p_top(pB6, 0)),
         ("X0", B[7], n_lo, t[6] + vh),
-        ("X2", B[7], t[8] - vh, pp_hi(WQ)),
+        ("X2", B[7], t[8] - vh, max(pp_hi("MP3"), t[8] - vh + g.m1_min_len)),  # M1.d for any MP3
         ("X3", B[9], n_lo, t[10] + vh),
         ("X2", B[10], t[1] - vh, t[1] - vh + g.m1_min_len),
-        ("X0", B[10], t[6] - vh, p_top(WQ)),
+        ("X0", B[10], t[6] - vh, p_top(pB6, 2)),
         ("G", B[11], n_lo, g_top),
-        ("DB", B[12], n_bot(WN), t[7] + vh),
+        ("DB", B[12], n_bot(nB, 6), t[7] + vh),
         ("X2", xr, t[1] - vh, t[8] + vh),
+        ("DN", A[0], n_bot(nA, 0), t[2] + vh),  # strap to the t2 via, however narrow MN5 is
         ("G", A[1], n_lo, g_top),
-        ("X1", A[2], n_bot(WS), p_top(WQ)),
+        ("X1", A[2], n_bot(nA, 1), p_top(pA2, 0)),
         ("X2", A[3], t[1] - vh, n_hi),
-        ("X0", A[3], t[6] - vh, pp_hi(WQ)),
-        ("DI", A[5], n_lo, pp_hi(WP)),
-        ("DB", A[6], n_bot(WN), p_top(WP)),
+        ("X0", A[3], t[6] - vh, max(pp_hi("MP1"), t[6] - vh + g.m1_min_len)),  # wide MP1: M1.d
+        ("DI", A[5], n_lo, pp_hi("MP9")),
+        ("DB", A[6], n_bot(nA, 3), p_top(pA2, 2)),
         ("G", A[7], n_lo, g_top),
-        ("X0", A[8], n_bot(WS), t[6] + vh),
-        ("X2", A[8], t[8] - vh, p_top(WQ)),
+        ("X0", A[8], n_bot(nA, 4), t[6] + vh),
+        ("X2", A[8], t[8] - vh, p_top(pA8, 0)),
         ("X1", A[9], n_lo, t[10] + vh),
         ("X1", A[11], n_lo, t[10] + vh),
-        ("Q", A[12], n_bot(WN), p_top(WP)),
+        ("Q", A[12], n_bot(nA, 6), p_top(pA8, 2)),
     )
     via1 = (
         ("X2", B[10], t[1]), ("X2", xr, t[1]), ("X2", A[3], t[1]),

@@ -2,13 +2,16 @@
 
     build_layout(cell, tech, out_dir) -> LayoutResult
         draws cells/<cell>/layout.py's plan(g) (explicit placement and routing
-        as data) into out_dir/<cell>.gds (top cell = cell name) and
-        out_dir/<cell>.nets.json (labels, pins, diffusion contacts, interlock
-        cut boxes, devices).
-    make_context(kind, cell_gds, cell, tapcap_gds, tech, out_dir, cols=2, rows=2)
+        as data; every device width from the cell's CDL) into
+        out_dir/<cell>.gds (top cell = cell name) and out_dir/<cell>.nets.json
+        (labels, pins, diffusion contacts, interlock cut boxes, devices).
+    make_context(kind, cell_gds, cell, tapcap_gds, tech, out_dir, cols=2, rows=2,
+                 flat=False, tapcap=None)
         kind 'single' (tapcap | cell | tapcap, pin labels on top), 'array'
         (cols x rows, mirrored rows, tapcaps at both ends) or 'row' (flipped
-        cells and tapcaps inside the row) -> ContextResult(gds, top, ...)
+        cells and tapcaps inside the row) -> ContextResult(gds, top, ...);
+        the tapcap is the one top cell of tapcap_gds unless named.
+    context.context_cdl(cell_cdl, tapcap_cdl, cell, top, pins, tapcap=None)
     check_rings(gds, top, tech) -> RingResult(ok, islands, problems)
     damage.ring_gap / spacing_cut / remove_node_contact / cut_interlock / swap_labels
     lvsnames.pin_name_mismatches(lvsdb): names the kit comparer lets through.
@@ -18,8 +21,9 @@
         wirecap.check_wiring_caps(caps, limits) -> CapCheck(ok, over): wiring
         capacitance per net of a Magic R+C extraction (fF).
 
-Slice (5.04 um, columns 0.48): VSS/VDD Metal1 rails on the cell edges with a
-contacted ptap (VSS) and ntap (VDD) strip under them; every NMOS island inside
+Slice (5.04 um, columns 0.48): ground/power Metal1 rails on the cell edges
+(the cell's ground and power pins) with a contacted ptap (ground) and ntap
+(power) strip under them; every NMOS island inside
 its own ptap ring (bottom strip, top strip, segments between islands and
 straddling the cell edges); PMOS in the NWell band under one pSD band; straight
 vertical gates, gate contacts above the NMOS / below the PMOS islands; Metal1

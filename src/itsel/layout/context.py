@@ -1,7 +1,9 @@
 """Contexts a cell is used in: tapcap | cell | tapcap, and mirrored arrays.
 
 Rows are mirrored about their shared rails (row r > 0 odd: mirrored about
-y = (r+1) H); every row starts and ends with a tapcap cell.
+y = (r+1) H); every row starts and ends with a tapcap cell.  The tapcap is
+whatever the caller passes (its GDS, and the CDL for context_cdl); its name
+is read from those files (their one top cell / subcircuit) unless given.
 """
 from __future__ import annotations
 
@@ -10,6 +12,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from ..cdl import parse_cdl
 from ..errors import ItselError
 from .primitives import DBU, write_gds
 
@@ -23,6 +26,7 @@ class ContextResult:
     rows: int
     width: float
     height: float
+    tapcap: str = ""  # top cell of the tapcap GDS used
 
 
 def _read_cell(target: db.Layout, gds: Path, name: str) -> db.Cell:
@@ -57,22 +61,48 @@ def _lift_pin_labels(ly: db.Layout, top: db.Cell, cell: db.Cell, tech) -> None:
             top.shapes(li).insert(s.text)
 
 
-def context_cdl(cell_cdl: Path, tapcap_cdl: Path, cell: str, top: str, pins: list[str]) -> str:
-    """CDL of the single context: tapcap_x1 | cell | tapcap_x1 (ports by name)."""
+def _one_top(gds: Path) -> str:
+    ly = db.Layout()
+    ly.read(str(gds))
+    tops = [c.name for c in ly.top_cells()]
+    if len(tops) != 1:
+        raise ItselError(f"{gds} has {len(tops)} top cells ({', '.join(tops)}): name the tapcap")
+    return tops[0]
+
+
+def context_cdl(cell_cdl: Path, tapcap_cdl: Path, cell: str, top: str, pins: list[str],
+                tapcap: str | None = None) -> str:
+    """CDL of the single context: tapcap | cell | tapcap, ports by name.  The
+    tapcap is the one subcircuit of ``tapcap_cdl`` (or ``tapcap``); its pins
+    (the supplies) are joined to the top's nets of the same names."""
+    subs = parse_cdl(tapcap_cdl)
+    if tapcap is None:
+        if len(subs) != 1:
+            raise ItselError(f"{tapcap_cdl} holds {len(subs)} subcircuits: name the tapcap")
+        tapcap = next(iter(subs))
+    if tapcap not in subs:
+        raise ItselError(f"{tapcap_cdl}: no subcircuit {tapcap}")
+    tpins = subs[tapcap].pins
+    lost = [p for p in tpins if p not in pins]
+    if lost:
+        raise ItselError(f"tapcap {tapcap} pin(s) {', '.join(lost)} are not among the context's pins "
+                         f"{', '.join(pins)}")
     body = [Path(tapcap_cdl).read_text().rstrip(), Path(cell_cdl).read_text().rstrip(),
             f".SUBCKT {top} {' '.join(pins)}",
-            "XTL VDD VSS tapcap_x1",
+            f"XTL {' '.join(tpins)} {tapcap}",
             f"XC {' '.join(pins)} {cell}",
-            "XTR VDD VSS tapcap_x1",
+            f"XTR {' '.join(tpins)} {tapcap}",
             f".ENDS {top}"]
     return "\n".join(body) + "\n"
 
 
 def make_context(kind: str, cell_gds: Path, cell: str, tapcap_gds: Path, tech, out_dir: Path,
-                 cols: int = 2, rows: int = 2, flat: bool = False) -> ContextResult:
-    """Place ``cell`` between tapcap_x1 cells: kind 'single' (one row, one cell,
-    pin labels lifted to the top), 'array' (cols x rows, mirrored rows) or
-    'row' (one row with flipped cells and tapcaps inside the row).
+                 cols: int = 2, rows: int = 2, flat: bool = False,
+                 tapcap: str | None = None) -> ContextResult:
+    """Place ``cell`` between tapcap cells (``tapcap``, default: the one top
+    cell of ``tapcap_gds``): kind 'single' (one row, one cell, pin labels
+    lifted to the top), 'array' (cols x rows, mirrored rows) or 'row' (one
+    row with flipped cells and tapcaps inside the row).
     ``flat`` flattens the result (LVS of a context against context_cdl())."""
     if kind not in ("single", "array", "row"):
         raise ItselError(f"context kind must be 'single', 'array' or 'row', not {kind!r}")
@@ -89,12 +119,13 @@ def make_context(kind: str, cell_gds: Path, cell: str, tapcap_gds: Path, tech, o
         top_name += "_flat"
     top = ly.create_cell(top_name)
     c = _read_cell(ly, Path(cell_gds), cell)
-    t = _read_cell(ly, Path(tapcap_gds), "tapcap_x1") if cell != "tapcap_x1" else c
+    tapcap = tapcap or _one_top(Path(tapcap_gds))
+    t = _read_cell(ly, Path(tapcap_gds), tapcap) if tapcap != cell else c
     pb = tech.layers["prBoundary"]
     cw, ch = _width(c, ly, pb)
     tw, th = _width(t, ly, pb)
     if ch != th:
-        raise ItselError(f"{cell} is {ch * DBU} um high but tapcap_x1 is {th * DBU} um")
+        raise ItselError(f"{cell} is {ch * DBU} um high but {tapcap} is {th * DBU} um")
     if kind == "row":
         # every abutment a placer can make: T|C, C|C(MY), C(MY)|C, C|T(MY),
         # T(MY)|T (tapcaps back to back), T|C(MY), C(MY)|T(MY)
@@ -125,4 +156,4 @@ def make_context(kind: str, cell_gds: Path, cell: str, tapcap_gds: Path, tech, o
     write_gds(ly, gds)
     bb = top.bbox_per_layer(ly.find_layer(*pb))
     return ContextResult(gds=gds, top=top_name, kind=kind, cols=cols, rows=max(rows, 1),
-                         width=bb.width() * DBU, height=bb.height() * DBU)
+                         width=bb.width() * DBU, height=bb.height() * DBU, tapcap=tapcap)

@@ -69,10 +69,8 @@ def ring_gap(gds_in: Path, top: str, gds_out: Path, tech=None, leave: float = 0.
     ly, c = _open(gds_in, top)
     act, psd, nw = (db.Region(c.shapes(_li(ly, tech, n))) for n in ("Activ", "pSD", "NWell"))
     ptap = ((act & psd) - nw).merged()
-    from .generator import NMOS_W_MAX
-
     band = db.Region(db.Box(c.bbox().left, int(round((g.tap_w / 2 + g.grid) / DBU)), c.bbox().right,
-                            int(round((g.ring_y0(NMOS_W_MAX) - g.grid) / DBU))))
+                            int(round((g.ring_y0(g.nmos_w_max) - g.grid) / DBU))))
     segs = [p.bbox() for p in (ptap & band).merged().each()
             if abs(p.bbox().width() - int(round(g.ring_w / DBU))) <= 1]
     if not segs:
@@ -137,9 +135,10 @@ def spacing_cut(gds_in: Path, top: str, gds_out: Path, rule: str = "M1.b", tech=
             f"made {_um(target)} um ({rule} = {value})")
 
 
-def remove_node_contact(gds_in: Path, top: str, gds_out: Path, net: str = "X0", tech=None,
+def remove_node_contact(gds_in: Path, top: str, gds_out: Path, net: str, tech=None,
                         nets_json: Path | None = None) -> str:
-    """Remove the contacts that tie one node's NMOS diffusion to its metal."""
+    """Remove the contacts that tie one node's NMOS diffusion to its metal
+    (the caller names the node, e.g. a storage node of the cell's data)."""
     tech = _tech(tech)
     nets = _nets(gds_in, nets_json)
     groups = nets.get("sd_contacts", {}).get(net)
@@ -162,8 +161,9 @@ def remove_node_contact(gds_in: Path, top: str, gds_out: Path, net: str = "X0", 
 
 def cut_interlock(gds_in: Path, top: str, gds_out: Path, name: str | None = None, tech=None,
                   nets_json: Path | None = None) -> str:
-    """Cut one DICE interlock wire (default: the Metal1 joining X0 to the gate
-    of the NMOS of X3); the gate side is left floating, nothing is shorted."""
+    """Cut one DICE interlock wire (``name``, default: the first the nets
+    file lists, i.e. the cell plan's first interlock); the gate side is left
+    floating, nothing is shorted."""
     tech = _tech(tech)
     cuts = _nets(gds_in, nets_json).get("interlocks", {})
     if not cuts:
@@ -183,8 +183,9 @@ def cut_interlock(gds_in: Path, top: str, gds_out: Path, name: str | None = None
     return f"cut_interlock: Metal1 of {name} removed in {cuts[name]}"
 
 
-def swap_labels(gds_in: Path, top: str, gds_out: Path, a: str = "D", b: str = "G", tech=None) -> str:
-    """Swap the text of two pin labels (shapes stay where they are)."""
+def swap_labels(gds_in: Path, top: str, gds_out: Path, a: str, b: str, tech=None) -> str:
+    """Swap the text of two pin labels ``a`` and ``b`` (the caller names them,
+    e.g. from the cell's roles); shapes stay where they are."""
     ly, c = _open(gds_in, top)
     n = 0
     for li in ly.layer_indexes():

@@ -8,59 +8,38 @@ plan into shapes.  The slice frame (rails, ptap rings, ntap, NWell, implants)
 is drawn here from the slice geometry, so every cell of the slice matches at
 its edges:
 
-* VSS/VDD Metal1 rails centred on y=0 / y=H; contacted ptap strip under VSS,
-  contacted ntap strip under VDD (both tie the cell for LVS and latch-up);
+* ground/power Metal1 rails centred on y=0 / y=H; contacted ptap strip under
+  ground, contacted ntap strip under power (both tie the cell for LVS and
+  latch-up);
 * ptap ring: bottom strip, top strip above the NMOS band, vertical segments
   straddling both cell edges (shared on abutment) and between NMOS islands;
 * PMOS band in NWell with one pSD band from edge to edge.
+
+Device widths come from the cell's CDL only (see itsel.layout.plan): a plan
+places ``Mos(name, gate)`` (CDL instance name, gate net) and reads the widths
+it needs for its own geometry through ``g.w(name)``, ``g.strap(island, k)``
+and ``g.gate_m1(name)``; the generator fills each Mos's width in from the CDL
+and refuses, naming the device, a width the slice or the plan cannot hold.
+Supply nets are named by the cell's power/ground roles, never by name here.
 """
 from __future__ import annotations
 
 import json
-import runpy
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import klayout.db as db
+
 from ..errors import ItselError
-from .primitives import Canvas, Geometry, Rules, make_geometry, snap, write_gds
+from .plan import (CellPlan, Island, Mos, PlanInput, cdl_devices, check_device_width,  # noqa: F401
+                   check_plan_against_cdl, fill_widths, load_plan)
+from .plancheck import check_connected, check_metal1_area, check_metal1_spacing
+from .primitives import NMOS_W_MAX, Canvas, Geometry, Rules, make_geometry, snap, write_gds
 
 GENERATOR = "klayout.db"
-NMOS_W_MAX = 0.74  # slice constant: tallest NMOS the ring plan leaves room for
-
-
-# ---------------------------------------------------------------- plan data
-@dataclass(frozen=True)
-class Mos:
-    name: str  # instance name in the CDL (MN0 ...)
-    gate: str  # gate net
-    w: float  # width (um)
-
-
-@dataclass(frozen=True)
-class Island:
-    kind: str  # "n" (NMOS, inside a ptap ring) | "p" (PMOS, in NWell)
-    x: float  # x of the first source/drain column
-    seq: tuple  # net, Mos, net, Mos, ..., net
-
-
-@dataclass(frozen=True)
-class CellPlan:
-    name: str
-    width: float
-    pitch: float = 0.0  # source/drain column to next source/drain column
-    islands: tuple = ()
-    ring_x: tuple = ()  # centres of interior vertical ring segments
-    ptap_fill: bool = False  # fill the NMOS band with ptap (tap/end-cap cells)
-    edges: tuple = ("left", "right")  # cell edges that carry a straddling ring segment
-    m1: tuple = ()  # (net, x, y1, y2): vertical Metal1 lines of width M1.a
-    via1: tuple = ()  # (net, x, y)
-    m2: tuple = ()  # (net, y, x1, x2): horizontal Metal2 wires (metal extents)
-    via2: tuple = ()  # (net, x, y)
-    m3: tuple = ()  # (net, x, y1, y2): vertical Metal3 lines (metal extents)
-    pins: tuple = ()  # (net, layer, x1, y1, x2, y2)
-    labels: tuple = ()  # (net, text layer, x, y) for internal nets
-    interlocks: dict = field(default_factory=dict)  # name -> cut box (damage tests)
-    notes: tuple = ()
+__all__ = ["GENERATOR", "NMOS_W_MAX", "Mos", "Island", "CellPlan", "LayoutResult", "PlanInput",
+           "load_plan", "fill_widths", "draw_plan", "m2_adjacency", "check_plan_against_cdl",
+           "cdl_devices", "check_device_width", "build_layout"]
 
 
 @dataclass
@@ -75,36 +54,30 @@ class LayoutResult:
     nets_json: Path | None = None
 
 
-# ---------------------------------------------------------------- helpers
-def load_plan(script: Path, g: Geometry) -> CellPlan:
-    if not Path(script).is_file():
-        raise ItselError(f"no layout script {script}")
-    ns = runpy.run_path(str(script))
-    if "plan" not in ns:
-        raise ItselError(f"{script} defines no plan(g)")
-    p = ns["plan"](g)
-    if not isinstance(p, CellPlan):
-        raise ItselError(f"{script}: plan(g) must return a CellPlan")
-    return p
-
-
+# ---------------------------------------------------------------- drawing
 class _Drawer:
-    def __init__(self, cv: Canvas, g: Geometry, plan: CellPlan):
+    def __init__(self, cv: Canvas, g: Geometry, plan: CellPlan, power: str, ground: str):
         self.cv, self.g, self.p = cv, g, plan
+        self.power, self.ground = power, ground
         self.W = plan.width
         self.H = g.height
         self.sd_contacts: dict[str, list] = {}
         self.devices: list[dict] = []
         self._pmos_islands: list[tuple] = []
+        self.m1s: list[tuple[str, str, db.Box]] = []  # (net, what, box): Metal1 by net
+
+    def _m1(self, net: str, what: str, x1: float, y1: float, x2: float, y2: float) -> None:
+        self.cv.box("Metal1", x1, y1, x2, y2)
+        self.m1s.append((net, what, Canvas.dbox(x1, y1, x2, y2)))
 
     # ---- slice frame --------------------------------------------------
     def frame(self) -> None:
         cv, g, W, H = self.cv, self.g, self.W, self.H
         hr, ht, hg = g.rail_w / 2, g.tap_w / 2, g.ring_w / 2
         cv.box("prBoundary", 0, 0, W, H)
-        cv.box("Metal1", 0, -hr, W, hr)
-        cv.box("Metal1", 0, H - hr, W, H + hr)
-        # ptap strip under VSS (runs under the edge segments) and ntap strip under VDD
+        self._m1(self.ground, "rail", 0, -hr, W, hr)
+        self._m1(self.power, "rail", 0, H - hr, W, H + hr)
+        # ptap strip under the ground rail (runs under the edge segments), ntap under power
         xl = -hg if "left" in self.p.edges else 0.0
         xr = W + hg if "right" in self.p.edges else W
         e = g.psd_act_p  # pSD over the p+ ring/tap Activ (pSD.c1)
@@ -116,7 +89,7 @@ class _Drawer:
             cv.square("Cont", x, 0, g.cont)
             cv.square("Cont", x, H, g.cont)
         # ptap ring: top strip, edge segments (straddling), interior segments
-        y0, y1 = g.ring_y0(NMOS_W_MAX), g.ring_y1(NMOS_W_MAX)
+        y0, y1 = g.ring_y0(g.nmos_w_max), g.ring_y1(g.nmos_w_max)
         cv.box("Activ", xl, y0, xr, y1)
         segs = [x for x, side in ((0.0, "left"), (W, "right")) if side in self.p.edges]
         segs += list(self.p.ring_x)
@@ -131,72 +104,66 @@ class _Drawer:
             cv.box("pSD", xl - e, -ht - e, xr + e, y1 + e)
         # NWell: from above the ring to past the ntap (NW.e)
         nw = g.nw_ntap
-        cv.box("NWell", -nw, g.nwell_y0(NMOS_W_MAX), W + nw, H + ht + nw)
+        cv.box("NWell", -nw, g.nwell_y0(g.nmos_w_max), W + nw, H + ht + nw)
 
     # ---- transistors --------------------------------------------------
     def island(self, isl: Island) -> None:
         cv, g = self.cv, self.g
         seq = isl.seq
+        if isl.kind not in ("n", "p"):
+            raise ItselError(f"island at x={isl.x}: kind must be 'n' or 'p', not {isl.kind!r}")
         if len(seq) < 3 or len(seq) % 2 == 0:
             raise ItselError(f"island at x={isl.x}: sequence must be net, Mos, net, ...")
         half = self.p.pitch / 2
         sdh = g.sd_half
-        n = isl.kind == "n"
-        ytop = g.pmos_top
-        y0n = g.nmos_y0
-
-        def dev_y(w):
-            return (y0n, y0n + w) if n else (ytop - w, ytop)
-
+        kind = isl.kind
+        n = kind == "n"
         nets = seq[0::2]
         mos = seq[1::2]
         for m in mos:
-            if n and m.w > NMOS_W_MAX + 1e-9:
-                raise ItselError(f"{m.name}: NMOS w={m.w} um is taller than the slice's NMOS band "
-                                 f"({NMOS_W_MAX} um)")
-            if not n and ytop - m.w - g.nw_pact < g.nwell_y0(NMOS_W_MAX) - 1e-9:
-                raise ItselError(f"{m.name}: PMOS w={m.w} um does not fit in the NWell band")
+            if m.w is None:
+                raise ItselError(f"{self.p.name}: {m.name} has no width (the CDL gives it)")
+            check_device_width(g, kind, m.name, m.w)
         xs = [snap(isl.x + k * half) for k in range(len(seq))]
         # Activ: one rectangle per device, from its left to its right S/D column
         for i, m in enumerate(mos):
-            a, b = dev_y(m.w)
+            a, b = g.sd_span(kind, m.w)
             cv.box("Activ", xs[2 * i] - sdh, a, xs[2 * i + 2] + sdh, b)
-            self.devices.append({"name": m.name, "kind": isl.kind, "gate": m.gate, "w": m.w,
+            self.devices.append({"name": m.name, "kind": kind, "gate": m.gate, "w": m.w,
                                  "x": xs[2 * i + 1]})
         # gates with their contact pads
         for i, m in enumerate(mos):
             x = xs[2 * i + 1]
-            a, b = dev_y(m.w)
+            a, b = g.sd_span(kind, m.w)
             hp = g.cont / 2 + g.poly_cont
+            cy = g.gate_cy(kind, m.w)
             if n:
-                cy = g.npad_cy(NMOS_W_MAX)
                 cv.box("GatPoly", x - g.gate_l / 2, a - g.poly_ext, x + g.gate_l / 2, cy)
             else:
-                cy = g.ppad_cy(m.w)
                 cv.box("GatPoly", x - g.gate_l / 2, cy, x + g.gate_l / 2, b + g.poly_ext)
             cv.box("GatPoly", x - hp, cy - hp, x + hp, cy + hp)
             cv.square("Cont", x, cy, g.cont)
-            hm = g.cont / 2 + g.m1_end
-            cv.box("Metal1", x - g.m1_w / 2, cy - hm, x + g.m1_w / 2, cy + hm)
+            lo, hi = g.gate_metal(kind, m.w)
+            self._m1(m.gate, f"gate contact of {m.name} (w={m.w})", x - g.m1_w / 2, lo, x + g.m1_w / 2, hi)
         # source/drain contacts and Metal1 straps
         for k, net in enumerate(nets):
             x = xs[2 * k]
-            ws = [mos[j].w for j in (k - 1, k) if 0 <= j < len(mos)]
-            a, b = dev_y(min(ws))
-            cys = g.contacts(a, b)
+            adj = [mos[j] for j in (k - 1, k) if 0 <= j < len(mos)]
+            w = min(m.w for m in adj)
+            cys = g.sd_contacts(kind, w)
             for cy in cys:
                 cv.square("Cont", x, cy, g.cont)
-            lo = cys[0] - g.cont / 2 - g.m1_end
-            hi = cys[-1] + g.cont / 2 + g.m1_end
-            if n and net == "VSS":
+            lo, hi = g.sd_metal(kind, w)
+            if n and net == self.ground:
                 lo = 0.0
-            if not n and net == "VDD":
+            if not n and net == self.power:
                 hi = self.H
-            cv.box("Metal1", x - g.m1_w / 2, lo, x + g.m1_w / 2, hi)
-            if net not in ("VSS", "VDD"):
+            self._m1(net, "source/drain of " + "/".join(f"{m.name} (w={m.w})" for m in adj),
+                     x - g.m1_w / 2, lo, x + g.m1_w / 2, hi)
+            if net not in (self.ground, self.power):
                 box = [snap(x - g.cont / 2), snap(cys[0] - g.cont / 2), snap(x + g.cont / 2),
                        snap(cys[-1] + g.cont / 2)]
-                self.sd_contacts.setdefault(net, []).append({"kind": isl.kind, "box": box})
+                self.sd_contacts.setdefault(net, []).append({"kind": kind, "box": box})
         if not n:
             self._pmos_islands.append((xs[0] - sdh, xs[-1] + sdh, min(m.w for m in mos)))
 
@@ -211,12 +178,12 @@ class _Drawer:
     def routes(self) -> None:
         cv, g = self.cv, self.g
         for net, x, y1, y2 in self.p.m1:
-            cv.box("Metal1", x - g.m1_w / 2, y1, x + g.m1_w / 2, y2)
+            self._m1(net, f"Metal1 line x={x} y={y1}..{y2}", x - g.m1_w / 2, y1, x + g.m1_w / 2, y2)
         for net, x, y in self.p.via1:
             cv.square("Via1", x, y, g.v1)
             hx = g.v1 / 2 + g.v1_side
             hy = g.v1 / 2 + g.m1_end
-            cv.box("Metal1", x - hx, y - hy, x + hx, y + hy)
+            self._m1(net, f"Via1 pad at ({x}, {y})", x - hx, y - hy, x + hx, y + hy)
         for net, y, x1, x2 in self.p.m2:
             cv.box("Metal2", x1, y - g.m2_w / 2, x2, y + g.m2_w / 2)
         for net, x, y in self.p.via2:
@@ -227,7 +194,7 @@ class _Drawer:
     def pins(self) -> dict:
         cv, g, W, H = self.cv, self.g, self.W, self.H
         hr = g.rail_w / 2
-        pins = {"VSS": ("Metal1", (0.0, -hr, W, hr)), "VDD": ("Metal1", (0.0, H - hr, W, H + hr))}
+        pins = {self.ground: ("Metal1", (0.0, -hr, W, hr)), self.power: ("Metal1", (0.0, H - hr, W, H + hr))}
         for net, layer, x1, y1, x2, y2 in self.p.pins:
             pins[net] = (layer, (x1, y1, x2, y2))
         for net in sorted(pins):
@@ -239,7 +206,9 @@ class _Drawer:
         return pins
 
 
-def draw_plan(plan: CellPlan, tech, rules: Rules) -> tuple[Canvas, dict, dict]:
+def draw_plan(plan: CellPlan, tech, rules: Rules, power: str, ground: str) -> tuple[Canvas, dict, dict]:
+    """Draw a plan whose devices all carry widths; ``power``/``ground`` name
+    the supply nets (the cell's power and ground pins)."""
     g = make_geometry(tech, rules)
     W = plan.width
     if abs(W / g.col - round(W / g.col)) > 1e-6:
@@ -247,13 +216,18 @@ def draw_plan(plan: CellPlan, tech, rules: Rules) -> tuple[Canvas, dict, dict]:
     if plan.islands and plan.pitch < 2 * max(g.sd_half + g.poly_act + g.cont / 2 + g.poly_cont,
                                               g.m1_w / 2 + g.m1_sp + g.v1 / 2 + g.v1_side) - 1e-9:
         raise ItselError(f"{plan.name}: pitch {plan.pitch} below what contacts and pads need")
+    if not power or not ground or power == ground:
+        raise ItselError(f"{plan.name}: needs two distinct supply nets, not {power!r}/{ground!r}")
     cv = Canvas.new(tech, plan.name)
-    d = _Drawer(cv, g, plan)
+    d = _Drawer(cv, g, plan, power, ground)
     d.frame()
     for isl in plan.islands:
         d.island(isl)
     d.pmos_implant()
     d.routes()
+    check_metal1_spacing(plan.name, d.m1s, g.m1_sp)
+    check_connected(plan, d.m1s, g)
+    check_metal1_area(plan.name, d.m1s, g.m1_area)
     pins = d.pins()
     cv.merge_layers()
     meta = {"sd_contacts": d.sd_contacts, "devices": d.devices}
@@ -278,55 +252,25 @@ def m2_adjacency(plan: CellPlan, track: float) -> list[tuple[str, str, float]]:
     return sorted((a, b, v) for (a, b), v in out.items())
 
 
-def check_plan_against_cdl(plan: CellPlan, cdl_path: Path, cell: str, gate_l: float) -> None:
-    """Every CDL transistor is placed exactly once, with its type, gate net,
-    width and source/drain nets (either order); nothing else is placed."""
-    from ..cdl import load_cell_cdl
-
-    sub = load_cell_cdl(cdl_path, cell)
-    want = {d.name: d for d in sub.devices}
-    seen: set[str] = set()
-    errs: list[str] = []
-    for isl in plan.islands:
-        for i, m in enumerate(isl.seq[1::2]):
-            left, right = isl.seq[2 * i], isl.seq[2 * i + 2]
-            d = want.get(m.name)
-            if d is None:
-                errs.append(f"{m.name} is not in the CDL")
-                continue
-            if m.name in seen:
-                errs.append(f"{m.name} placed twice")
-            seen.add(m.name)
-            if d.is_nmos != (isl.kind == "n"):
-                errs.append(f"{m.name}: wrong device type")
-            if d.g != m.gate:
-                errs.append(f"{m.name}: gate {m.gate}, CDL says {d.g}")
-            if abs(d.w * 1e6 - m.w) > 1e-6:
-                errs.append(f"{m.name}: w={m.w} um, CDL says {d.w * 1e6:.3f} um")
-            if sorted((left, right)) != sorted((d.d, d.s)):
-                errs.append(f"{m.name}: source/drain {left},{right}, CDL says {d.d},{d.s}")
-            if abs(d.l * 1e6 - gate_l) > 1e-6:
-                errs.append(f"{m.name}: l={d.l * 1e6:.3f} um, the slice draws {gate_l} um")
-    missing = sorted(set(want) - seen)
-    if missing:
-        errs.append("not placed: " + ", ".join(missing))
-    if errs:
-        raise ItselError(f"{cell}: layout plan disagrees with {cdl_path}: " + "; ".join(errs))
-
-
 def build_layout(cell, tech, out_dir: Path, kit_rules: dict | None = None) -> LayoutResult:
-    """Draw ``cell`` (a CellSpec) from its layout script; write
-    out_dir/<cell>.gds (top cell = cell name) and out_dir/<cell>.nets.json."""
+    """Draw ``cell`` (a CellSpec) from its layout script, with every device
+    width taken from the cell's CDL; write out_dir/<cell>.gds (top cell = cell
+    name) and out_dir/<cell>.nets.json."""
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
     rules = Rules(tech, kit_rules)
-    g = make_geometry(tech, rules)
-    plan = load_plan(cell.layout_script, g)
+    geom = make_geometry(tech, rules)
+    devices = cdl_devices(cell.cdl, cell.name) if cell.cdl.is_file() else {}
+    for name, (kind, w) in sorted(devices.items()):
+        check_device_width(geom, kind, name, w)
+    power, ground = cell.pin_by_role("power"), cell.pin_by_role("ground")
+    plan = load_plan(cell.layout_script, PlanInput(geom, cell.name, devices, power, ground))
     if plan.name != cell.name:
         raise ItselError(f"{cell.layout_script}: plan is for {plan.name}, not {cell.name}")
     if cell.cdl.is_file():
         check_plan_against_cdl(plan, cell.cdl, cell.name, float(tech.GATE_LENGTH))
-    cv, pins, meta = draw_plan(plan, tech, rules)
+    plan = fill_widths(plan, devices)
+    cv, pins, meta = draw_plan(plan, tech, rules, power, ground)
     missing = [p for p in cell.pin_names if p not in pins]
     if missing:
         raise ItselError(f"{cell.name}: layout has no pin for {', '.join(missing)}")
@@ -343,12 +287,12 @@ def build_layout(cell, tech, out_dir: Path, kit_rules: dict | None = None) -> La
         "cell": cell.name,
         "generator": GENERATOR,
         "width": plan.width,
-        "height": g.height,
+        "height": geom.height,
         "labels": {k: labels[k] for k in sorted(labels)},
         "pins": {k: {"layer": v[0], "box": list(v[1])} for k, v in sorted(pins.items())},
         "sd_contacts": {k: meta["sd_contacts"][k] for k in sorted(meta["sd_contacts"])},
         "interlocks": {k: list(v) for k, v in sorted(plan.interlocks.items())},
-        "m2_adjacent": [list(x) for x in m2_adjacency(plan, g.track)],
+        "m2_adjacent": [list(x) for x in m2_adjacency(plan, geom.track)],
         "devices": meta["devices"],
     }
     nj = out_dir / f"{cell.name}.nets.json"
@@ -357,5 +301,5 @@ def build_layout(cell, tech, out_dir: Path, kit_rules: dict | None = None) -> La
     if rules.from_kit:
         notes.append("rules read from the kit DRC JSON (not in the tech file): "
                      + ", ".join(sorted(rules.from_kit)))
-    return LayoutResult(gds=gds, top=cell.name, width=plan.width, height=g.height,
+    return LayoutResult(gds=gds, top=cell.name, width=plan.width, height=geom.height,
                         generator=GENERATOR, pins=pins, notes=notes, nets_json=nj)

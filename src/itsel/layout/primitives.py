@@ -16,6 +16,10 @@ import klayout.db as db
 from ..errors import ItselError
 
 DBU = 0.001
+# Slice constant (not a device's width): the NMOS band, i.e. the tallest NMOS
+# the ring plan leaves room for.  The NMOS gate contacts and the ptap ring's
+# top strip sit above it in every cell, so cells abut whatever their widths.
+NMOS_W_MAX = 0.74
 
 
 class Rules:
@@ -103,6 +107,7 @@ class Geometry:
     nw_ntap: float  # NWell over ntap
     nw_ptap: float  # NWell to ptap
     grid: float
+    nmos_w_max: float = NMOS_W_MAX  # NMOS band (slice constant)
 
     # ---- derived vertical plan -----------------------------------------
     @property
@@ -168,6 +173,34 @@ class Geometry:
 
     def column_x(self, i: int) -> float:
         return snap(self.col / 2 + i * self.col)
+
+    # ---- width-dependent device geometry (one place for plan and drawer) ---
+    def sd_span(self, kind: str, w: float) -> tuple[float, float]:
+        """Activ of a source/drain column next to devices of least width ``w``:
+        NMOS from the band's bottom up, PMOS from the band's top down."""
+        if kind == "n":
+            return self.nmos_y0, snap(self.nmos_y0 + w)
+        return snap(self.pmos_top - w), self.pmos_top
+
+    def sd_contacts(self, kind: str, w: float) -> list[float]:
+        return self.contacts(*self.sd_span(kind, w))
+
+    def sd_metal(self, kind: str, w: float) -> tuple[float, float]:
+        """Metal1 strap over a source/drain column's contacts (y extent)."""
+        cys = self.sd_contacts(kind, w)
+        hm = self.cont / 2 + self.m1_end
+        return snap(cys[0] - hm), snap(cys[-1] + hm)
+
+    def gate_cy(self, kind: str, w: float) -> float:
+        """Centre of a gate's contact: NMOS above the NMOS band (fixed), PMOS
+        below its own Activ (moves with the width)."""
+        return self.npad_cy(self.nmos_w_max) if kind == "n" else self.ppad_cy(w)
+
+    def gate_metal(self, kind: str, w: float) -> tuple[float, float]:
+        """Metal1 on a gate contact (y extent)."""
+        cy = self.gate_cy(kind, w)
+        hm = self.cont / 2 + self.m1_end
+        return snap(cy - hm), snap(cy + hm)
 
     def contacts(self, y0: float, y1: float) -> list[float]:
         """Centres of as many contacts as fit in [y0, y1] (Activ edges), centred."""

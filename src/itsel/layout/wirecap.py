@@ -4,7 +4,7 @@
         total[net]: every capacitor with one terminal on the net (its pieces
         NET, NET.t0, NET.n1 ... of extresist count as the net), the other on
         a different net, in fF; pairs[(a, b)]: a-b coupling, substrate and
-        supplies included (Magic's substrate node is VSS here).
+        supplies included (Magic's substrate node is the ground net here).
     check_wiring_caps(caps, limits) -> CapCheck(ok, over)
         limits {net: fF}; a net above its limit (or missing) is named in over.
 
@@ -45,15 +45,16 @@ class WireCaps:
     total: dict = field(default_factory=dict)  # net -> fF
     pairs: dict = field(default_factory=dict)  # (net, net) sorted -> fF
 
-    def worst(self, n: int = 8, exclude: tuple = ("VSS", "VDD")) -> list[tuple[str, str, float]]:
-        """The n largest couplings between two nets, neither in ``exclude``."""
+    def worst(self, n: int = 8, exclude: tuple = ()) -> list[tuple[str, str, float]]:
+        """The n largest couplings between two nets, neither in ``exclude``
+        (pass the supplies, e.g. the cell's power and ground pins)."""
         rows = [(a, b, v) for (a, b), v in self.pairs.items() if a not in exclude and b not in exclude]
         return sorted(rows, key=lambda r: (-r[2], r[0], r[1]))[:n]
 
-    def as_dict(self, nets: list[str] | None = None) -> dict:
+    def as_dict(self, nets: list[str] | None = None, exclude: tuple = ()) -> dict:
         keep = sorted(self.total) if nets is None else nets
         return {"total_fF": {k: round(self.total.get(k, 0.0), 3) for k in keep},
-                "worst_couplings_fF": [[a, b, round(v, 3)] for a, b, v in self.worst()]}
+                "worst_couplings_fF": [[a, b, round(v, 3)] for a, b, v in self.worst(exclude=exclude)]}
 
 
 def wiring_caps(netlist: Path, top: str) -> WireCaps:
