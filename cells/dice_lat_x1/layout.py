@@ -26,6 +26,14 @@ G runs on t4 beside DI (t3; nothing on t5 over its length); DB (t7) and DN
 (t2) are far apart.
 Metal2 tracks (y = 0.21 + 0.42 i): t1 X2, t2 DN, t3 DI, t4 G, t5 D pin,
 t6 X0, t7 DB, t8 X2, t9 Q pin, t10 X1 / X3.
+
+Widths: none here.  Each Mos is placed by its CDL name; the generator gives
+it the CDL's width, and the Metal1 that depends on widths (source/drain
+straps, PMOS gate contacts) is read back through g.strap / g.gate_m1.  The
+plan holds every NMOS from 0.30 to 0.74 um and every PMOS from 0.30 to
+1.73 um, except MP2 (up to 1.655: its X2 strap meets X0's wire on A8) and
+MP3 (up to 1.155: its gate contact meets X0's wire on B7); past those the
+build stops with an error naming the device.
 """
 import math
 
@@ -77,6 +85,13 @@ def plan(g):
     p_top = lambda isl, k: g.strap(isl, k)[1]  # noqa: E731  top of a PMOS S/D strap (column k)
     g_top = snap_up(max(t[4] + vh, n_lo + g.m1_min_len))  # G gate lines: M1.d area
 
+    def up_to_gate(y, name):
+        """Metal1 from a Via1 on track y to a PMOS gate contact, wherever the
+        device's width puts the contact (above or below the via), and at
+        least M1.d long."""
+        lo = min(y - vh, pp_hi(name))
+        return lo, max(pp_hi(name), y - vh + g.m1_min_len)
+
     m1 = (
         ("DI", B[0], n_bot(nB, 0), p_top(pB0, 0)),
         ("D", B[1], n_lo, pp_hi("MP11")),
@@ -85,7 +100,7 @@ def plan(g):
         ("G", B[5], n_lo, g_top),
         ("X3", B[6], n_bot(nB, 3), p_top(pB6, 0)),
         ("X0", B[7], n_lo, t[6] + vh),
-        ("X2", B[7], t[8] - vh, max(pp_hi("MP3"), t[8] - vh + g.m1_min_len)),  # M1.d for any MP3
+        ("X2", B[7], *up_to_gate(t[8], "MP3")),
         ("X3", B[9], n_lo, t[10] + vh),
         ("X2", B[10], t[1] - vh, t[1] - vh + g.m1_min_len),
         ("X0", B[10], t[6] - vh, p_top(pB6, 2)),
@@ -96,7 +111,7 @@ def plan(g):
         ("G", A[1], n_lo, g_top),
         ("X1", A[2], n_bot(nA, 1), p_top(pA2, 0)),
         ("X2", A[3], t[1] - vh, n_hi),
-        ("X0", A[3], t[6] - vh, max(pp_hi("MP1"), t[6] - vh + g.m1_min_len)),  # wide MP1: M1.d
+        ("X0", A[3], *up_to_gate(t[6], "MP1")),
         ("DI", A[5], n_lo, pp_hi("MP9")),
         ("DB", A[6], n_bot(nA, 3), p_top(pA2, 2)),
         ("G", A[7], n_lo, g_top),
