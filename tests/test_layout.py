@@ -274,11 +274,13 @@ def test_lvs_catches(built, kit, tech, tmp_path, fault):
     out = tmp_path / "dmg" / "dice_lat_x1.gds"
     nets = r.nets_json
     if fault == "remove_node_contact":
-        desc = damage.remove_node_contact(r.gds, r.top, out, "X0", tech=tech, nets_json=nets)
+        node = get_cell("dice_lat_x1").storage_nodes[0]  # the callers name the node from the cell data
+        desc = damage.remove_node_contact(r.gds, r.top, out, node, tech=tech, nets_json=nets)
     elif fault == "cut_interlock":
         desc = damage.cut_interlock(r.gds, r.top, out, tech=tech, nets_json=nets)
     else:
-        desc = damage.swap_labels(r.gds, r.top, out, "D", "G")
+        cell = get_cell("dice_lat_x1")  # ... and the pins from their roles
+        desc = damage.swap_labels(r.gds, r.top, out, cell.pin_by_role("data"), cell.pin_by_role("enable"))
     assert desc.startswith(fault)
     res = run_lvs(kit, out, get_cell("dice_lat_x1").cdl, r.top, tmp_path / "lvs")
     verdict = res.match  # run_lvs folds in the pin/net name check
