@@ -1,8 +1,8 @@
-"""Wiring capacitance of named nets in an extracted netlist (Magic R+C).
+"""Wiring capacitance of named nets in an extracted netlist (Magic, C only).
 
     wiring_caps(netlist, top) -> WireCaps(total, pairs)
         total[net]: every capacitor with one terminal on the net (its pieces
-        NET, NET.t0, NET.n1 ... of extresist count as the net), the other on
+        NET, NET.t0, NET.n1 ... of an R+C netlist count as the net), the other on
         a different net, in fF; pairs[(a, b)]: a-b coupling, substrate and
         supplies included (Magic's substrate node is the ground net here).
     check_wiring_caps(caps, limits) -> CapCheck(ok, over)
