@@ -1,15 +1,21 @@
 """Checks of a Liberty file against simulation and against another Liberty.
 
-* :func:`crosscheck` re-measures one point of every table type with the
-  independent benches in ``benches/`` (hand-written SPICE templates, ngspice
-  ``.meas``, a fixed two-inverter driver) and compares them with the Liberty
-  looked up at the bench's own measured slews (as STA would).  It also checks
-  what the Liberty says about the arcs' kind: the D->Q timing sense, the G->Q
-  edge and the edge of the setup/hold checks, and that G's min_pulse_width
-  arc is the high-pulse (rise_constraint) 1-D table on G, related_pin G.
-* :func:`resim_check` re-simulates one table point of the G->Q and D->Q arcs
-  with the characterizer's own bench: every value within 5 % or 2 ps,
-  whichever is larger.
+* :func:`crosscheck` re-measures one point near the kit's anchor (slew about
+  0.1 ns, 23.4 fF) and one at the large end (slew about 1.3-2.5 ns, 0.3 pF) of
+  every Liberty entry type with the independent benches in ``benches/``
+  (hand-written SPICE templates, ngspice ``.meas``, a fixed two-inverter
+  driver chain) and compares them with the Liberty looked up at the bench's own
+  measured slews (as STA would).  It also checks what the Liberty says about
+  the arcs' kind (the data->q timing sense, the enable->q edge, the edge of the
+  setup/hold checks, the enable's min_pulse_width arc), and the ranges: every
+  delay, transition and power table spans the kit's slew and load index (at
+  least MIN_POINTS a side), every constraint table at least MIN_CONS_POINTS x
+  MIN_CONS_POINTS over the kit's slews, each input's max_transition and the
+  output's max_capacitance at those bounds.  Pins are found by their roles in
+  the cell data, never by name.
+* :func:`resim_check` re-simulates one table point of the enable->q and
+  data->q arcs with the characterizer's own bench: every value within 5 % or
+  2 ps, whichever is larger.
 * :func:`regen_check` compares a committed Liberty with a regenerated one:
   every figure within 1 % or 0.5 ps (time figures), 1 % otherwise.
 """
@@ -17,9 +23,12 @@ from __future__ import annotations
 
 import importlib.util
 import math
+import re
+import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from . import corners
 from .cells import REPO, CellSpec
 from .errors import ItselError
 from .kit import Kit
@@ -34,8 +43,12 @@ TOL_MPW = (0.10, 0.010)  # ns, minimum pulse width
 TOL_CAP = (0.10, 0.0002)  # pF
 TOL_LEAK = (0.10, 1.0)  # pW
 TOL_POWER = (0.10, 0.0005)  # pJ
+TOL_INDEX = (1e-6, 1e-6)  # table bounds equal to the kit's
 RESIM_TOL = (0.05, 0.002)  # 5 % or 2 ps
 REGEN_TOL = (0.01, 0.0005)  # 1 % or 0.5 ps (time); 1 % for other figures
+MIN_POINTS = 5  # delay, transition and power tables: points per side
+MIN_CONS_POINTS = 3  # constraint tables: points per side
+POINTS = ("", "@large")  # figure-key suffixes of the benches' two operating points
 
 
 @dataclass
@@ -45,6 +58,7 @@ class CheckRow:
     bench: float | str
     tol: str
     ok: bool
+    kind: str = ""  # fact | delay | constraint | mpw | cap | leakage | power | range (crosscheck rows)
 
 
 @dataclass
@@ -60,12 +74,19 @@ class CheckResult:
     def failed(self) -> list[CheckRow]:
         return [r for r in self.rows if not r.ok]
 
+    def of_kind(self, *kinds: str) -> "CheckResult":
+        return CheckResult([r for r in self.rows if r.kind in kinds], self.name)
+
+    @property
+    def kinds(self) -> list[str]:
+        return sorted({r.kind for r in self.rows})
+
     def table(self) -> str:
         def f(x):
             return f"{x:.6g}" if isinstance(x, float) else str(x)
 
-        lines = [f"{'entry':58s} {'liberty':>14s} {'bench':>14s} {'tol':>16s} ok"]
-        lines += [f"{r.entry:58s} {f(r.lib):>14s} {f(r.bench):>14s} {r.tol:>16s} {'yes' if r.ok else 'NO'}"
+        lines = [f"{'entry':66s} {'liberty':>14s} {'bench':>14s} {'tol':>16s} ok"]
+        lines += [f"{r.entry:66s} {f(r.lib):>14s} {f(r.bench):>14s} {r.tol:>16s} {'yes' if r.ok else 'NO'}"
                   for r in self.rows]
         return "\n".join(lines)
 
@@ -80,17 +101,16 @@ def _tol_text(tol) -> str:
     return f"{tol[0]:.0%} or {tol[1]:g}"
 
 
-def _num_row(rows: list, entry: str, lib_v, bench_v, tol) -> None:
+def _num_row(rows: list, entry: str, lib_v, bench_v, tol, kind: str = "") -> None:
     lib_v = float(lib_v) if lib_v is not None else math.nan
-    rows.append(CheckRow(entry, lib_v, float(bench_v), _tol_text(tol), _within(lib_v, bench_v, tol)))
+    bench_v = float(bench_v) if bench_v is not None else math.nan
+    rows.append(CheckRow(entry, lib_v, bench_v, _tol_text(tol), _within(lib_v, bench_v, tol), kind))
 
 
 def _load_bench_module():
     path = BENCHES / "bench.py"
     if not path.is_file():
         raise ItselError(f"independent benches not found: {path}")
-    import sys
-
     name = "itsel_benches"
     if name in sys.modules and getattr(sys.modules[name], "__file__", None) == str(path):
         return sys.modules[name]
@@ -104,116 +124,297 @@ def _load_bench_module():
 
 def bench_measure(kit: Kit, netlist: Path, cell: CellSpec, corner: str, run_dir: Path, jobs: int = 4):
     """Run the independent benches once (the result can be compared with several Liberty files)."""
-    return _load_bench_module().measure_all(kit, Path(netlist), cell, corner, Path(run_dir), jobs=jobs)
+    return _load_bench_module().measure_all(kit, Path(netlist), cell, corners.get(corner).name,
+                                            Path(run_dir), jobs=jobs)
 
 
-def _lib_cell(lib_or_path, cell_name: str) -> L.Cell:
-    lib = lib_or_path if isinstance(lib_or_path, L.Library) else L.read_liberty(lib_or_path)
-    return lib.cell(cell_name)
+def _library(lib_or_path) -> L.Library:
+    return lib_or_path if isinstance(lib_or_path, L.Library) else L.read_liberty(lib_or_path)
 
 
-def _timing(pin: L.Pin, related: str, types: tuple[str, ...]) -> L.Timing | None:
-    for t in pin.timings:
+def _timing(pin: L.Pin | None, related: str, types: tuple[str, ...]) -> L.Timing | None:
+    for t in (pin.timings if pin else []):
         if t.related_pin == related and t.timing_type in types:
             return t
     return None
 
 
-def compare_bench(lc: L.Cell, bf) -> CheckResult:
-    """Liberty cell vs the independent bench figures (BenchFigures)."""
+def _pin(lc: L.Cell, name: str) -> L.Pin | None:
+    return next((p for p in lc.pins if p.name == name), None)
+
+
+# ---------------------------------------------------------------------------
+# when-conditions and table lookups
+# ---------------------------------------------------------------------------
+def parse_when(when: str | None) -> dict[str, int]:
+    """'!a&b&!c' or '(!b * c)' -> {'a': 0, 'b': 1, 'c': 0} (pin -> level); {} for none.
+    Only conjunctions of literals (what a leakage state or a passive-power
+    condition is); anything else is an error."""
+    if not when:
+        return {}
+    s = when.replace("(", " ").replace(")", " ")
+    if re.search(r"[|+^]", s):
+        raise ItselError(f"when-condition {when!r} is not a conjunction of pins")
+    out: dict[str, int] = {}
+    for term in re.split(r"[&*\s]+", s.strip()):
+        if not term:
+            continue
+        neg = term.startswith("!")
+        name = term.lstrip("!")
+        if not re.fullmatch(r"[A-Za-z_]\w*", name):
+            raise ItselError(f"when-condition {when!r}: cannot read {term!r}")
+        out[name] = 0 if neg else 1
+    return out
+
+
+def _consistent(when: dict[str, int], state: dict[str, int]) -> bool:
+    return all(state.get(k) == v for k, v in when.items())
+
+
+def _variables(lib: L.Library, tab: L.Table) -> list[str]:
+    for t in lib.templates:
+        if t.name == tab.template:
+            return list(t.variables)
+    return []
+
+
+def _lookup(lib: L.Library, tab: L.Table | None, by_var: dict[str, float]) -> float | None:
+    """Table value at the point given per template variable (the Liberty's own
+    order of index_1/index_2), e.g. {'constrained_pin_transition': 0.1,
+    'related_pin_transition': 0.2}; without a template: the order given."""
+    if tab is None:
+        return None
+    names = _variables(lib, tab)
+    vals = list(by_var.values())
+    if names and all(n in by_var for n in names[:1 + (tab.index_2 is not None)]):
+        vals = [by_var[n] for n in names]
+    if any(not math.isfinite(x) for x in vals[:1 + (tab.index_2 is not None)]):
+        return None
+    return tab.lookup(vals[0], vals[1] if tab.index_2 is not None and len(vals) > 1 else None)
+
+
+def _delay_point(slew: float, load: float) -> dict[str, float]:
+    return {"input_net_transition": slew, "input_transition_time": slew, "total_output_net_capacitance": load}
+
+
+def _cons_point(d_slew: float, g_slew: float) -> dict[str, float]:
+    return {"constrained_pin_transition": d_slew, "related_pin_transition": g_slew}
+
+
+def _at(slew) -> str:
+    return ", ".join(f"{x:.4g}" for x in slew)
+
+
+# ---------------------------------------------------------------------------
+# the comparison
+# ---------------------------------------------------------------------------
+def compare_bench(lib, bf, cell: CellSpec) -> CheckResult:
+    """Liberty (a Library, or a Cell when no templates are needed) vs the
+    independent bench figures (BenchFigures) of ``cell``."""
+    lib = lib if isinstance(lib, L.Library) else L.Library("single", 0.0, 0.0, cells=[lib])
+    lc = lib.cell(cell.name)
+    d, g, q = cell.pin_by_role("data"), cell.pin_by_role("enable"), cell.pin_by_role("q")
+    if bf.pins and (bf.pins.get("data"), bf.pins.get("enable"), bf.pins.get("q")) != (d, g, q):
+        raise ItselError(f"bench figures are for pins {bf.pins}, not those of {cell.name}")
     rows: list[CheckRow] = []
-    q, d, g = lc.pin("Q"), lc.pin("D"), lc.pin("G")
-    # structural facts
-    g_arc = _timing(q, "G", ("rising_edge", "falling_edge", "combinational"))
-    d_arc = _timing(q, "D", ("combinational", "rising_edge", "falling_edge"))
+    qp, dp, gp = _pin(lc, q), _pin(lc, d), _pin(lc, g)
+    # --- structural facts
+    g_arc = _timing(qp, g, ("rising_edge", "falling_edge", "combinational"))
+    d_arc = _timing(qp, d, ("combinational", "rising_edge", "falling_edge"))
     lib_type = g_arc.timing_type if g_arc else "missing"
-    rows.append(CheckRow("Q<-G timing_type", lib_type, bf.facts["Q<-G.timing_type"], "equal",
-                         lib_type == bf.facts["Q<-G.timing_type"]))
+    rows.append(CheckRow(f"{q}<-{g} timing_type", lib_type, bf.facts["enable.timing_type"], "equal",
+                         lib_type == bf.facts["enable.timing_type"], "fact"))
     lib_sense = (d_arc.timing_sense or "missing") if d_arc else "missing"
-    rows.append(CheckRow("Q<-D timing_sense", lib_sense, bf.facts["Q<-D.timing_sense"], "equal",
-                         lib_sense == bf.facts["Q<-D.timing_sense"]))
-    edge = bf.facts["D<-G.constraint_edge"]
+    rows.append(CheckRow(f"{q}<-{d} timing_sense", lib_sense, bf.facts["data.timing_sense"], "equal",
+                         lib_sense == bf.facts["data.timing_sense"], "fact"))
+    edge = bf.facts["constraint_edge"]
     for kind in ("setup", "hold"):
-        have = sorted(t.timing_type for t in d.timings if t.related_pin == "G" and t.timing_type.startswith(kind))
+        have = sorted(t.timing_type for t in (dp.timings if dp else [])
+                      if t.related_pin == g and t.timing_type.startswith(kind))
         want = f"{kind}_{edge}"
-        rows.append(CheckRow(f"D<-G {kind} timing_type", ",".join(have) or "missing", want, "equal",
-                             have == [want]))
-    # delays and transitions
-    for pin, arc in (("G", g_arc), ("D", d_arc)):
+        rows.append(CheckRow(f"{d}<-{g} {kind} timing_type", ",".join(have) or "missing", want, "equal",
+                             have == [want], "fact"))
+    for sfx in POINTS[1:]:  # the same facts at the large end
+        same = all(bf.facts.get(k + sfx) == bf.facts[k]
+                   for k in ("enable.timing_type", "data.timing_sense", "constraint_edge"))
+        rows.append(CheckRow(f"arc facts {sfx} as at the anchor", "-", "same" if same else "differ", "equal", same,
+                             "fact"))
+    # --- delays and transitions, both points
+    for rel, arc in ((g, g_arc), (d, d_arc)):
         for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-            key = f"Q<-{pin}.{name}"
-            lv = arc.tables[name].lookup(*bf.slews[key]) if arc and name in arc.tables else None
-            _num_row(rows, f"{key} @ slew {bf.slews[key][0]:.4f} ns, {bf.slews[key][1]} pF", lv,
-                     bf.values[key], TOL_DELAY)
-    # constraints (against the falling edge of G, as the Liberty must say)
+            for sfx in POINTS:
+                key = f"{q}<-{rel}.{name}{sfx}"
+                at = bf.slews[key]
+                lv = _lookup(lib, arc.tables.get(name) if arc else None, _delay_point(*at))
+                _num_row(rows, f"{key} @ {_at(at)}", lv, bf.values[key], TOL_DELAY, "delay")
+    # --- setup and hold against the falling edge of the enable, both points
     for kind in ("setup", "hold"):
-        t = _timing(d, "G", (f"{kind}_falling",))
-        for edge_name in ("rise", "fall"):
-            key = f"D<-G.{kind}_falling.{edge_name}_constraint"
-            tab = t.tables.get(f"{edge_name}_constraint") if t else None
-            sl = bf.slews[key]
-            lv = tab.lookup(*sl) if tab else None
-            _num_row(rows, f"{key} @ D {sl[0]:.4f} ns, G {sl[1]:.4f} ns", lv, bf.values[key], TOL_CONSTRAINT)
-    # minimum pulse width of G: the pulse that opens a transparent-high latch is
-    # the high one (rise_constraint), a 1-D table over G's own slew, on pin G
-    # with related_pin G; its value against the bench's narrowest writing pulse
-    want = "rise_constraint" if bf.facts["Q<-G.timing_type"] == "rising_edge" else "fall_constraint"
+        t = _timing(dp, g, (f"{kind}_falling",))
+        for e in ("rise", "fall"):
+            for sfx in POINTS:
+                key = f"{d}<-{g}.{kind}_falling.{e}_constraint{sfx}"
+                at = bf.slews[key]
+                lv = _lookup(lib, t.tables.get(f"{e}_constraint") if t else None, _cons_point(*at))
+                _num_row(rows, f"{key} @ {d} {at[0]:.4g}, {g} {at[1]:.4g}", lv, bf.values[key],
+                         TOL_CONSTRAINT, "constraint")
+    # --- minimum pulse width of the enable: the pulse that opens a
+    #     transparent-high latch is the high one (rise_constraint), a 1-D table
+    #     over the enable's own slew, on the enable with related_pin itself
+    want = "rise_constraint" if bf.facts["enable.timing_type"] == "rising_edge" else "fall_constraint"
     have = []
     for p in lc.pins:
         for t in p.timings:
             if t.timing_type == "min_pulse_width":
                 shape = "1-D" if all(tb.index_2 is None for tb in t.tables.values()) else "2-D"
                 have.append(f"{p.name}<-{t.related_pin}:{','.join(sorted(t.tables))}:{shape}")
-    want_txt = f"G<-G:{want}:1-D"
-    rows.append(CheckRow("G min_pulse_width arc (pin<-related:tables:shape)", ";".join(have) or "missing",
-                         want_txt, "equal", have == [want_txt]))
-    key = "G<-G.min_pulse_width.rise_constraint"
-    t = _timing(g, "G", ("min_pulse_width",))
-    tab = t.tables.get(want) if t else None
-    sl = bf.slews[key]
-    lv = tab.lookup(*sl) if tab and math.isfinite(sl[0]) else None
-    _num_row(rows, f"{key} @ G {sl[0]:.4f} ns", lv, bf.values[key], TOL_MPW)
-    # pin capacitance
-    _num_row(rows, "D capacitance", d.capacitance, bf.values["D.capacitance"], TOL_CAP)
-    _num_row(rows, "G capacitance", g.capacitance, bf.values["G.capacitance"], TOL_CAP)
-    # leakage: every state, and the cell total as their mean
-    lk = {s.when: s.value for s in lc.leakage}
-    bench_states = {k[len("leakage["):-1]: v for k, v in bf.values.items() if k.startswith("leakage[")}
-    for when, bv in bench_states.items():
-        _num_row(rows, f"leakage_power when {when}", lk.get(when), bv, TOL_LEAK)
+    want_txt = f"{g}<-{g}:{want}:1-D"
+    rows.append(CheckRow(f"{g} min_pulse_width arc (pin<-related:tables:shape)", ";".join(have) or "missing",
+                         want_txt, "equal", have == [want_txt], "fact"))
+    t = _timing(gp, g, ("min_pulse_width",))
+    for sfx in POINTS:
+        key = f"{g}<-{g}.min_pulse_width.rise_constraint{sfx}"
+        sl = bf.slews[key]
+        lv = _lookup(lib, t.tables.get(want) if t else None, {"constrained_pin_transition": sl[0]})
+        _num_row(rows, f"{key} @ {g} {sl[0]:.4g}", lv, bf.values[key], TOL_MPW, "mpw")
+    # --- pin capacitance (delay-equivalent), rise, fall and their mean
+    for name, p in ((d, dp), (g, gp)):
+        for attr in ("capacitance", "rise_capacitance", "fall_capacitance"):
+            _num_row(rows, f"{name} {attr}", getattr(p, attr) if p else None,
+                     bf.values[f"{name}.{attr}"], TOL_CAP, "cap")
+    # --- leakage: every state the bench takes, and the cell total as their mean
+    lk = [(parse_when(s.when), s) for s in lc.leakage]
+    bench_states = {k: v for k, v in bf.values.items() if k.startswith("leakage@")}
+    for k, bv in bench_states.items():
+        st = bf.states[k]
+        hit = [s for w, s in lk if w and _consistent(w, st) and set(w) >= set(st)]
+        label = "&".join(("" if v else "!") + n for n, v in st.items())
+        _num_row(rows, f"leakage_power when {label}" + (f" ({hit[0].when})" if hit else " (no such state)"),
+                 hit[0].value if len(hit) == 1 else None, bv, TOL_LEAK, "leakage")
     _num_row(rows, "cell_leakage_power (mean of states)", lc.cell_leakage_power,
-             sum(bench_states.values()) / len(bench_states), TOL_LEAK)
-    # internal power: Q rising on G rising
-    ip = next((p for p in q.internal_power if p.related_pin == "G"), None)
-    key = "Q.power<-G.rise_power"
-    lv = ip.rise_power.lookup(*bf.slews[key]) if ip and ip.rise_power else None
-    _num_row(rows, f"Q internal rise_power<-G @ slew {bf.slews[key][0]:.4f} ns", lv, bf.values[key], TOL_POWER)
+             sum(bench_states.values()) / len(bench_states), TOL_LEAK, "leakage")
+    # --- internal power of the output arcs, both points
+    for rel in (g, d):
+        ip = next((x for x in (qp.internal_power if qp else []) if x.related_pin == rel), None)
+        for e in ("rise", "fall"):
+            for sfx in POINTS:
+                key = f"{q}<-{rel}.{e}_power{sfx}"
+                tab = getattr(ip, f"{e}_power") if ip else None
+                at = bf.slews[key]
+                _num_row(rows, f"{q} internal {key} @ {_at(at)}", _lookup(lib, tab, _delay_point(*at)),
+                         bf.values[key], TOL_POWER, "power")
+    # --- input-pin (passive) power: each bench event against the most specific
+    #     when-group of that pin consistent with the event's state
+    for key in sorted(k for k in bf.values if re.match(r"^[^<]+\.(rise|fall)_power@\d+", k)):
+        name, rest = key.split(".", 1)
+        e = rest.split("_", 1)[0]
+        p = _pin(lc, name)
+        st = bf.states[key]
+        cands = [(len(parse_when(x.when)), x) for x in (p.internal_power if p else [])
+                 if x.related_pin in (None, "", name) and _consistent(parse_when(x.when), st)
+                 and getattr(x, f"{e}_power") is not None]
+        ip = max(cands, key=lambda c: c[0])[1] if cands else None
+        at = bf.slews[key]
+        lv = _lookup(lib, getattr(ip, f"{e}_power") if ip else None, {"input_transition_time": at[0]})
+        _num_row(rows, f"{key} when {ip.when if ip else 'missing'} @ {at[0]:.4g}", lv, bf.values[key], TOL_POWER, "power")
     return CheckResult(rows, "crosscheck")
 
 
-def crosscheck(kit: Kit, lib_path: Path, netlist: Path, cell: CellSpec, corner: str, run_dir: Path,
+# ---------------------------------------------------------------------------
+# ranges
+# ---------------------------------------------------------------------------
+def kit_bounds(kit: Kit, corner: str) -> dict[str, tuple[float, float]]:
+    """The kit Liberty's index bounds at ``corner``: {'slew': (lo, hi) ns,
+    'load': (lo, hi) pF} from its table templates."""
+    lib = L.read_liberty(kit.stdcell_lib(corners.get(corner).name))
+    slews, loads = [], []
+    for t in lib.templates:
+        for var, idx in zip(t.variables, t.indices):
+            (slews if var.endswith("transition") or var == "input_transition_time" else
+             loads if var == "total_output_net_capacitance" else []).extend(idx)
+    if not slews or not loads:
+        raise ItselError(f"{kit.stdcell_lib(corner)}: no slew or load index in its templates")
+    return {"slew": (min(slews), max(slews)), "load": (min(loads), max(loads))}
+
+
+def _span_row(rows: list, entry: str, index: list[float] | None, bounds: tuple[float, float],
+              min_points: int) -> None:
+    idx = list(index or [])
+    have = f"{len(idx)} pts {min(idx):g}..{max(idx):g}" if idx else "missing"
+    want = f">={min_points} pts {bounds[0]:g}..{bounds[1]:g}"
+    ok = (len(idx) >= min_points and _within(min(idx), bounds[0], TOL_INDEX)
+          and _within(max(idx), bounds[1], TOL_INDEX))
+    rows.append(CheckRow(entry, have, want, "equal", ok, "range"))
+
+
+def range_check(lib, cell: CellSpec, bounds: dict[str, tuple[float, float]]) -> CheckResult:
+    """Every table of the cell spans the kit's index (``bounds`` from
+    :func:`kit_bounds`); input max_transition and output max_capacitance at
+    the bounds."""
+    lib = _library(lib)
+    lc = lib.cell(cell.name)
+    rows: list[CheckRow] = []
+    s, c = bounds["slew"], bounds["load"]
+    n_tables = 0
+    for p in lc.pins:
+        for t in p.timings:
+            for kind, tab in t.tables.items():
+                n_tables += 1
+                base = f"{p.name}<-{t.related_pin}.{t.timing_type}.{kind}"
+                if kind.endswith("_constraint"):
+                    _span_row(rows, f"{base} index_1", tab.index_1, s, MIN_CONS_POINTS)
+                    if t.timing_type != "min_pulse_width":
+                        _span_row(rows, f"{base} index_2", tab.index_2, s, MIN_CONS_POINTS)
+                else:
+                    _span_row(rows, f"{base} index_1", tab.index_1, s, MIN_POINTS)
+                    _span_row(rows, f"{base} index_2", tab.index_2, c, MIN_POINTS)
+        for ip in p.internal_power:
+            for e in ("rise_power", "fall_power"):
+                tab = getattr(ip, e)
+                if tab is None:
+                    continue
+                n_tables += 1
+                base = f"{p.name}.{e}<-{ip.related_pin or p.name}[{ip.when or ''}]"
+                _span_row(rows, f"{base} index_1", tab.index_1, s, MIN_POINTS)
+                if tab.index_2 is not None or ip.related_pin:
+                    _span_row(rows, f"{base} index_2", tab.index_2, c, MIN_POINTS)
+    rows.append(CheckRow("tables checked", "-", n_tables, "> 0", n_tables > 0, "range"))
+    for pin in cell.inputs:
+        p = _pin(lc, pin.name)
+        _num_row(rows, f"{pin.name} max_transition", p.max_transition if p else None, s[1], TOL_INDEX, "range")
+    for pin in cell.outputs:
+        p = _pin(lc, pin.name)
+        _num_row(rows, f"{pin.name} max_capacitance", p.max_capacitance if p else None, c[1], TOL_INDEX, "range")
+    return CheckResult(rows, "ranges")
+
+
+def crosscheck(kit: Kit, lib_path, netlist: Path, cell: CellSpec, corner: str, run_dir: Path,
                jobs: int = 4, bench=None) -> CheckResult:
-    """Independent benches vs the Liberty file.  ``bench`` (from
-    :func:`bench_measure`) skips the simulations when given."""
-    lc = _lib_cell(lib_path, cell.name)
+    """Independent benches vs the Liberty file, and its ranges against the
+    kit's.  ``bench`` (from :func:`bench_measure`) skips the simulations."""
+    corner = corners.get(corner).name
+    lib = _library(lib_path)
+    lib.cell(cell.name)
     if bench is None:
         bench = bench_measure(kit, netlist, cell, corner, run_dir, jobs=jobs)
     elif bench.corner != corner:
         raise ItselError(f"bench figures are for {bench.corner}, not {corner}")
-    return compare_bench(lc, bench)
+    res = compare_bench(lib, bench, cell)
+    res.rows += range_check(lib, cell, kit_bounds(kit, corner)).rows
+    return res
 
 
 # ---------------------------------------------------------------------------
 def resim_check(kit: Kit, lib_path, netlist: Path, cell: CellSpec, corner: str, run_dir: Path,
                 slew_index: int | None = None, load_index: int | None = None, sim=None) -> CheckResult:
-    """Re-simulate the G->Q and D->Q arcs at one table point with the
+    """Re-simulate the enable->q and data->q arcs at one table point with the
     characterizer's own bench; each of the 8 values within 5 % or 2 ps.
     ``sim`` (from :func:`resim_point`) reuses a simulation already made."""
-    lc = _lib_cell(lib_path, cell.name)
-    q = lc.pin("Q")
-    ref = _timing(q, "G", ("rising_edge", "falling_edge"))
+    lc = _library(lib_path).cell(cell.name)
+    d, g, q = cell.pin_by_role("data"), cell.pin_by_role("enable"), cell.pin_by_role("q")
+    qp = _pin(lc, q)
+    ref = _timing(qp, g, ("rising_edge", "falling_edge"))
     if ref is None:
-        raise ItselError("Liberty has no G->Q edge arc")
+        raise ItselError(f"Liberty has no {g}->{q} edge arc")
     tab = ref.tables["cell_rise"]
     i = len(tab.index_1) // 2 if slew_index is None else slew_index
     j = len(tab.index_2 or [0]) // 2 if load_index is None else load_index
@@ -221,12 +422,12 @@ def resim_check(kit: Kit, lib_path, netlist: Path, cell: CellSpec, corner: str, 
     if sim is None:
         sim = resim_point(kit, netlist, cell, corner, run_dir, slew, load)
     rows = []
-    for pin, label_r, label_f in (("G", "gq_rise", "gq_fall"), ("D", "dq_rise", "dq_fall")):
-        t = next((x for x in q.timings if x.related_pin == pin), None)
+    for pin, label_r, label_f in ((g, "gq_rise", "gq_fall"), (d, "dq_rise", "dq_fall")):
+        t = next((x for x in qp.timings if x.related_pin == pin), None)
         for name, label, attr in (("cell_rise", label_r, "delay"), ("rise_transition", label_r, "out_slew"),
                                   ("cell_fall", label_f, "delay"), ("fall_transition", label_f, "out_slew")):
             lv = t.tables[name].values[i][j] if t and name in t.tables else None
-            _num_row(rows, f"Q<-{pin}.{name} [{slew} ns, {load} pF]", lv, getattr(sim[label], attr), RESIM_TOL)
+            _num_row(rows, f"{q}<-{pin}.{name} [{slew} ns, {load} pF]", lv, getattr(sim[label], attr), RESIM_TOL)
     return CheckResult(rows, "resim")
 
 

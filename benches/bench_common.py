@@ -1,0 +1,131 @@
+"""Plumbing of the independent benches: one context per (netlist, cell, corner).
+
+Role-based: the bench templates use their own net names (d, g, q, vdd, 0) and
+the wrapper made by itsel.sim.netlist.prepare_netlist takes the cell's pins in
+the CellSpec's order; which pin gets which bench net is read from the pins'
+roles (data -> d, enable -> g, q -> q, power -> vdd, ground -> 0).  No pin or
+cell name is written here.
+
+The one driver of every input is a fixed chain of two kit-model inverters
+(x1 sizes, then a weaker 0.84u/0.42u stage) whose output node carries a fixed
+capacitor: CHAIN_ANCHOR_PF gives an edge near the kit's anchor slew
+(0.0966 ns), CHAIN_LARGE_PF one in the upper part of the kit's slew index
+(1.263-2.5074 ns), none at all the fastest edge (for the pulse width, whose
+kit table has no point between 0.0186 and 0.516 ns).  The chain is never tuned to a slew: the Liberty is looked
+up at the slews the bench measures at the pins.
+"""
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+from string import Template
+
+HERE = Path(__file__).resolve().parent
+
+# bench net of each pin role of a latch
+LATCH_NETS = {"data": "d", "enable": "g", "q": "q", "power": "vdd", "ground": "0"}
+
+CHAIN_ANCHOR_PF = 0.012  # fixed capacitor at the chain's output: edge near 0.1 ns
+CHAIN_FAST_PF = 0.0  # none: the chain's fastest edge, near the kit's smallest slew (0.0186 ns)
+CHAIN_LARGE_PF = 0.28  # edge of about 1.5 (typ) to 2.4 ns (slow), 1.0 ns (fast corner)
+LOAD_ANCHOR_PF = 0.0234  # the kit's anchor load
+LOAD_LARGE_PF = 0.3  # the kit's largest load (its max_capacitance)
+CONS_LOAD_PF = 0.0048  # load on the output while checking setup/hold (the constraint definition)
+PERIOD_ANCHOR_NS = 3.0  # one event slot of the anchor decks (long enough at every kit corner)
+PERIOD_LARGE_NS = 9.0  # one event slot of the large-end decks
+BISECT_STEPS = 10
+SRC_RAMP_NS = 0.04  # 0-100 % ramp of the ideal source in front of each chain
+
+
+@dataclass
+class BenchFigures:
+    corner: str
+    values: dict[str, float] = field(default_factory=dict)  # figure -> value (ns, pF, pJ, pW)
+    slews: dict[str, tuple] = field(default_factory=dict)  # figure -> (x1[, x2]) to look the Liberty up at
+    facts: dict[str, str] = field(default_factory=dict)  # structural findings (sense, edges)
+    states: dict[str, dict[str, int]] = field(default_factory=dict)  # figure -> {pin: 0/1} (leakage, power)
+    pins: dict[str, str] = field(default_factory=dict)  # role -> pin name of the cell measured
+    vdd: float = math.nan
+    extra: dict = field(default_factory=dict)  # for the record (per-edge capacitances, VDD-only leakage)
+
+
+def template(name: str) -> Template:
+    return Template((HERE / name).read_text())
+
+
+class Ctx:
+    """What every deck of one cross-check needs."""
+
+    def __init__(self, kit, netlist: Path, cell, corner: str, run_dir: Path):
+        from itsel import corners
+        from itsel.errors import ItselError
+        from itsel.sim.netlist import prepare_netlist, wrapper_name
+        from itsel.sim.ngspice import model_lines
+
+        if cell.kind != "latch":
+            raise ItselError(f"the independent benches measure latches; {cell.name} is a {cell.kind}")
+        self.kit = kit
+        self.cell = cell
+        self.netlist = Path(netlist)
+        self.corner = corners.get(corner).name
+        self.vdd = corners.get(corner).vdd
+        self.models = model_lines(kit, self.corner)
+        self.run_dir = Path(run_dir)
+        self.run_dir.mkdir(parents=True, exist_ok=True)
+        self.role_pin = {r: cell.pin_by_role(r) for r in LATCH_NETS}
+        self.net_of_pin = {}
+        for p in cell.pins:
+            if p.role not in LATCH_NETS:
+                raise ItselError(f"{cell.name}: pin {p.name} has role {p.role!r}, which a latch bench "
+                                 f"cannot drive (roles {', '.join(LATCH_NETS)})")
+            self.net_of_pin[p.name] = LATCH_NETS[p.role]
+        self.inc = self.run_dir / "bench_netlist.spice"
+        self.inc.write_text(prepare_netlist(netlist, cell))
+        self.wrapper = wrapper_name(cell)
+        self.dut_nets = " ".join(self.net_of_pin[p] for p in cell.pin_names)
+
+    @property
+    def data(self) -> str:
+        return self.role_pin["data"]
+
+    @property
+    def enable(self) -> str:
+        return self.role_pin["enable"]
+
+    @property
+    def q(self) -> str:
+        return self.role_pin["q"]
+
+    def common(self) -> dict:
+        v = self.vdd
+        return {"MODELS": self.models, "NETLIST": str(self.inc.resolve()), "VDD": f"{v:g}",
+                "VH": f"{0.5 * v:g}", "VL": f"{0.2 * v:g}", "VU": f"{0.8 * v:g}",
+                "DUT_NETS": self.dut_nets, "WRAPPER": self.wrapper}
+
+    def run(self, text: str, name: str) -> dict[str, float]:
+        from itsel.errors import ItselError
+        from itsel.sim.ngspice import run_deck
+
+        r = run_deck(self.kit, text, self.run_dir / name, "bench")
+        if "aborted" in r.stdout.lower():
+            raise ItselError(f"bench {name}: ngspice aborted")
+        return r.measures
+
+
+def pwl(points) -> str:
+    """PWL text from (time ns, volts) points."""
+    return "PWL(" + " ".join(f"{t:.6g}n {v:.6g}" for t, v in points) + ")"
+
+
+def steps(v0: float, events, vdd: float, ramp: float = SRC_RAMP_NS) -> str:
+    """PWL of an ideal source starting at level v0 (0/1) that switches to each
+    (time ns, level) of ``events`` with a ``ramp`` ns ramp."""
+    pts = [(0.0, v0 * vdd)]
+    cur = v0
+    for t, lv in events:
+        if lv == cur:
+            continue
+        pts += [(t, cur * vdd), (t + ramp, lv * vdd)]
+        cur = lv
+    return pwl(pts)
