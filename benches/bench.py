@@ -53,16 +53,16 @@ leakage = _sibling("bench_leakage")
 timing = _sibling("bench_timing")
 BenchFigures = common.BenchFigures
 
-# the two operating points: chain capacitor (pF), load (pF), event slot (ns),
-# maximum time step (ps), half-span of the constraint bisection (ns), span of
-# the pulse-width bisection (ns)
+# the operating points: chain capacitor (pF), load (pF), trial slot (ns), arc
+# event slot (ns), maximum time step (ps), half-span of the constraint
+# bisection (ns), span of the pulse-width bisection (ns)
 POINTS = {
     "anchor": dict(chain=common.CHAIN_ANCHOR_PF, load=common.LOAD_ANCHOR_PF, T=common.PERIOD_ANCHOR_NS,
-                   tmax=5.0, span=1.5, mpw_span=1.5),
+                   T_arc=common.PERIOD_ANCHOR_NS, tmax=5.0, span=1.5, mpw_span=1.5),
     "fast": dict(chain=common.CHAIN_FAST_PF, load=common.LOAD_ANCHOR_PF, T=common.PERIOD_ANCHOR_NS,
-                 tmax=5.0, span=1.5, mpw_span=1.5),
+                 T_arc=common.PERIOD_ANCHOR_NS, tmax=5.0, span=1.5, mpw_span=1.5),
     "large": dict(chain=common.CHAIN_LARGE_PF, load=common.LOAD_LARGE_PF, T=common.PERIOD_LARGE_NS,
-                  tmax=10.0, span=4.0, mpw_span=8.0),
+                  T_arc=common.PERIOD_LARGE_ARC_NS, tmax=10.0, span=4.0, mpw_span=8.0),
 }
 MPW_POINTS = ("fast", "large")  # the pulse width: near the kit's first index point, and the large end
 
@@ -101,7 +101,7 @@ def measure_all(kit, netlist: Path, cell, corner: str, run_dir: Path, jobs: int 
         kind, point, arg = t
         p = POINTS.get(point, {})
         if kind == "arcs":
-            return arcs.measure_arcs(c, p["chain"], p["load"], p["T"], p["tmax"], point, refs=arg)
+            return arcs.measure_arcs(c, p["chain"], p["load"], p["T_arc"], p["tmax"], point, refs=arg)
         if kind == "leak":
             return leakage.measure_leakage(c)
         if kind == "mpw":

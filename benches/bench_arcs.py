@@ -7,8 +7,9 @@ Definitions (the kit Liberty's):
     output's 20-80 % time; the Liberty is looked up at the 20-80 % time of the
     input edge measured at the pin and at the bench's load.
   * internal energy of an event (pJ): the energy drawn from the cell's supply
-    over the event's slot, minus the quiescent share (the slot's settled
-    current times its length), minus C_load VDD^2 when the output rises (the
+    over the event's slot (from 0.1 slot before the event to 0.88 after),
+    minus the quiescent share (the current averaged over the window's last
+    0.1 slot, times its length), minus C_load VDD^2 when the output rises (the
     load's energy, which STA counts as switching power).  Output arcs: the
     output switches; input-pin (passive) energies: it does not.
   * pin capacitance: the delay-equivalent capacitor.  Copies of the same driver
@@ -66,9 +67,9 @@ def arc_deck(c, chain_pf: float, load_pf: float, T: float, tmax_ps: float, refs:
         m.append(f".meas tran s{k} trig v({pin}) val=${a} td={t0:g}n {e}=1 targ v({pin}) val=${b} td={t0:g}n {e}=1")
         m.append(f".meas tran p{k} when v({pin})=$VH td={t0:g}n {e}=1")
         m.append(f".meas tran qa{k} find v(q) at={(k - 0.02) * T:g}n")
-        m.append(f".meas tran e{k} integ i(vvdd) from={(k - 0.1) * T:g}n to={(k + 0.9) * T:g}n")
-        m.append(f".meas tran iq{k} avg i(vvdd) from={(k + 0.75) * T:g}n to={(k + 0.9) * T:g}n")
-        m.append(f".meas tran c{k} integ i({PROBE[role]}) from={(k - 0.1) * T:g}n to={(k + 0.9) * T:g}n")
+        m.append(f".meas tran e{k} integ i(vvdd) from={(k - 0.1) * T:g}n to={(k + 0.88) * T:g}n")
+        m.append(f".meas tran iq{k} avg i(vvdd) from={(k + 0.78) * T:g}n to={(k + 0.88) * T:g}n")
+        m.append(f".meas tran c{k} integ i({PROBE[role]}) from={(k - 0.1) * T:g}n to={(k + 0.88) * T:g}n")
         if k in ARC_SLOTS:
             oe = ARC_SLOTS[k][1]
             oa, ob = ("VL", "VU") if oe == "rise" else ("VU", "VL")
@@ -119,7 +120,7 @@ def measure_arcs(c, chain_pf: float, load_pf: float, T: float, tmax_ps: float, t
     for k, role, lv in EVENTS:
         rel = pin_of[role]
         slew = g(f"s{k}") * 1e9
-        e_int = -v * (g(f"e{k}") - g(f"iq{k}") * T * 1e-9)  # J
+        e_int = -v * (g(f"e{k}") - g(f"iq{k}") * 0.98 * T * 1e-9)  # J
         st = _state_before(k)
         q_after = int(hi[k + 1])
         if k in ARC_SLOTS:

@@ -28,12 +28,13 @@ LATCH_NETS = {"data": "d", "enable": "g", "q": "q", "power": "vdd", "ground": "0
 
 CHAIN_ANCHOR_PF = 0.012  # fixed capacitor at the chain's output: edge near 0.1 ns
 CHAIN_FAST_PF = 0.0  # none: the chain's fastest edge, near the kit's smallest slew (0.0186 ns)
-CHAIN_LARGE_PF = 0.28  # edge of about 1.5 (typ) to 2.4 ns (slow), 1.0 ns (fast corner)
+CHAIN_LARGE_PF = 0.25  # edge of about 1.4 (typ) to 2.4 ns (slow), 0.9 ns (fast corner)
 LOAD_ANCHOR_PF = 0.0234  # the kit's anchor load
 LOAD_LARGE_PF = 0.3  # the kit's largest load (its max_capacitance)
 CONS_LOAD_PF = 0.0048  # load on the output while checking setup/hold (the constraint definition)
 PERIOD_ANCHOR_NS = 3.0  # one event slot of the anchor decks (long enough at every kit corner)
-PERIOD_LARGE_NS = 9.0  # one event slot of the large-end decks
+PERIOD_LARGE_NS = 9.0  # one trial slot of the large-end setup/hold and pulse-width decks
+PERIOD_LARGE_ARC_NS = 12.0  # one event slot of the large-end arc deck (energy window)
 BISECT_STEPS = 10
 SRC_RAMP_NS = 0.04  # 0-100 % ramp of the ideal source in front of each chain
 

@@ -2,67 +2,143 @@
 
 Uses the fixture ``dice_build``: the Path of the build folder
 build/dice_lat_x1 after a complete build (the lead's conftest provides it),
-holding dice_lat_x1_<corner>.lib and pex/dice_lat_x1.pex.spice.
+holding dice_lat_x1_<corner>.lib for every corner of itsel.corners and
+pex/dice_lat_x1.pex.spice.  The independent benches run once per corner on
+the build's netlist; the build's Liberty must agree with them (every entry
+type, anchor and large end, ranges at the kit's bounds), and damaged copies
+of it (a delay halved, a timing sense flipped, rise and fall swapped, a setup
+halved, another corner's Liberty) must not.
 """
 from __future__ import annotations
 
+import copy
 import subprocess
 
 import pytest
 
 from conftest import REPO
+from itsel import corners
 from itsel.cells import get_cell
-from itsel.libcheck import crosscheck, regen_check, resim_check
+from itsel.libcheck import bench_measure, crosscheck, regen_check, resim_check
+from itsel.views import liberty as L
 
-CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C")
+CELL = "dice_lat_x1"
+CORNERS = corners.names()
 
 
 def _paths(dice_build, corner):
-    return dice_build / f"dice_lat_x1_{corner}.lib", dice_build / "pex" / "dice_lat_x1.pex.spice"
+    return dice_build / f"{CELL}_{corner}.lib", dice_build / "pex" / f"{CELL}.pex.spice"
+
+
+@pytest.fixture(scope="module")
+def cell():
+    return get_cell(CELL)
+
+
+@pytest.fixture(scope="module")
+def benches(kit, dice_build, cell, tmp_path_factory):
+    """corner -> the independent benches' figures on the build's netlist (run once)."""
+    out = {}
+
+    def get(corner):
+        if corner not in out:
+            _, pex = _paths(dice_build, corner)
+            out[corner] = bench_measure(kit, pex, cell, corner, tmp_path_factory.mktemp(f"bench_{corner}"), jobs=2)
+        return out[corner]
+    return get
 
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_build_liberty_reads_in_opensta(dice_build, corner, tmp_path):
     lib, _ = _paths(dice_build, corner)
     tcl = tmp_path / "r.tcl"
-    tcl.write_text(f"read_liberty {lib}\nreport_lib_cell dice_lat_x1\nexit\n")
+    tcl.write_text(f"read_liberty {lib}\nreport_lib_cell {CELL}\nexit\n")
     p = subprocess.run(["sta", "-no_splash", "-exit", str(tcl)], capture_output=True, text=True, timeout=120)
     out = p.stdout + p.stderr
     assert "Error" not in out and "Warning" not in out and "Latch En to Q" in out, out
 
 
 @pytest.mark.parametrize("corner", CORNERS)
-def test_build_liberty_crosscheck(kit, dice_build, corner, tmp_path):
+def test_build_liberty_crosscheck(kit, dice_build, cell, benches, corner):
     lib, pex = _paths(dice_build, corner)
-    r = crosscheck(kit, lib, pex, get_cell("dice_lat_x1"), corner, tmp_path, jobs=2)
+    r = crosscheck(kit, lib, pex, cell, corner, None, bench=benches(corner))
     assert r.ok, r.table()
 
 
-def test_build_liberty_resim(kit, dice_build, tmp_path):
-    lib, pex = _paths(dice_build, "typ_1p20V_25C")
-    r = resim_check(kit, lib, pex, get_cell("dice_lat_x1"), "typ_1p20V_25C", tmp_path)
+def _damage(lib_path, fn) -> L.Library:
+    lib = copy.deepcopy(L.read_liberty(lib_path))
+    fn(lib.cell(CELL))
+    return lib
+
+
+def _arc(c, cell, role):
+    q = c.pin(cell.pin_by_role("q"))
+    return next(t for t in q.timings if t.related_pin == cell.pin_by_role(role))
+
+
+def _scale(tab, f):
+    tab.values = [[v * f for v in row] for row in tab.values]
+
+
+def _swap(t, a, b):
+    t.tables[a], t.tables[b] = t.tables[b], t.tables[a]
+
+
+DAMAGES = {
+    "delay_halved": (lambda c, k: _scale(_arc(c, k, "enable").tables["cell_rise"], 0.5), "cell_rise"),
+    "sense_flipped": (lambda c, k: setattr(_arc(c, k, "data"), "timing_sense", "negative_unate"), "timing_sense"),
+    "rise_fall_swapped": (lambda c, k: (_swap(_arc(c, k, "enable"), "cell_rise", "cell_fall"),
+                                        _swap(_arc(c, k, "enable"), "rise_transition", "fall_transition")),
+                          "<-"),
+    "setup_halved": (lambda c, k: _scale(next(t for t in c.pin(k.pin_by_role("data")).timings
+                                              if t.timing_type.startswith("setup")).tables["rise_constraint"], 0.5),
+                     "setup_"),
+}
+
+
+@pytest.mark.parametrize("name", list(DAMAGES))
+def test_build_liberty_damage_caught(kit, dice_build, cell, benches, name):
+    fn, mention = DAMAGES[name]
+    lib, pex = _paths(dice_build, corners.TYP)
+    r = crosscheck(kit, _damage(lib, lambda c: fn(c, cell)), pex, cell, corners.TYP, None, bench=benches(corners.TYP))
+    assert not r.ok and any(mention in x.entry for x in r.failed), f"{name} not caught:\n{r.table()}"
+
+
+@pytest.mark.parametrize("corner", [c for c in CORNERS if c != corners.TYP])
+def test_build_liberty_other_corner_caught(kit, dice_build, cell, benches, corner):
+    """min for max: another corner's Liberty against the typical benches fails."""
+    lib, pex = _paths(dice_build, corner)
+    r = crosscheck(kit, lib, pex, cell, corners.TYP, None, bench=benches(corners.TYP))
+    assert not r.ok and any(x.kind == "delay" for x in r.failed), r.table()
+
+
+def test_build_liberty_resim(kit, dice_build, cell, tmp_path):
+    lib, pex = _paths(dice_build, corners.TYP)
+    r = resim_check(kit, lib, pex, cell, corners.TYP, tmp_path)
     assert r.ok, r.table()
 
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_committed_liberty_matches_build(dice_build, corner):
-    committed = REPO / "lib" / f"dice_lat_x1_{corner}.lib"
+    committed = REPO / "lib" / f"{CELL}_{corner}.lib"
     lib, _ = _paths(dice_build, corner)
     r = regen_check(committed, lib)
     assert r.ok, "\n".join(f"{x.entry}: committed {x.lib} build {x.bench}" for x in r.failed[:20])
 
 
 @pytest.mark.parametrize("corner", CORNERS)
-def test_build_liberty_has_mpw_and_verilog_width(dice_build, corner):
-    """The built Liberty carries G's min pulse width (high) in the kit's form, a
-    positive figure rising with G's slew, and the built Verilog model checks it."""
-    from itsel.views import liberty as L
-
+def test_build_liberty_has_mpw_and_verilog_width(dice_build, cell, corner):
+    """The built Liberty carries the enable's min pulse width (high) in the
+    kit's form, a positive figure rising with the enable's slew over the kit's
+    slew range (at most the full-swing triangle's width, slew / 0.6, plus 20 %
+    at the largest slew), and the built Verilog model checks it."""
     lib, _ = _paths(dice_build, corner)
-    t = L.read_liberty(lib).cell("dice_lat_x1").pin("G").timing("G", "min_pulse_width")
+    g = cell.pin_by_role("enable")
+    t = L.read_liberty(lib).cell(CELL).pin(g).timing(g, "min_pulse_width")
     tab = t.tables["rise_constraint"]
-    assert list(t.tables) == ["rise_constraint"] and tab.index_2 is None and len(tab.index_1) == 3
+    assert list(t.tables) == ["rise_constraint"] and tab.index_2 is None and len(tab.index_1) >= 3
     v = [r[0] for r in tab.values]
-    assert 0.05 < v[0] < v[1] < v[2] < 2.0, v
-    text = (dice_build / "dice_lat_x1.v").read_text()
-    assert "$width(posedge G, " in text and "not written" not in text
+    assert 0.05 < v[0] and all(a < b for a, b in zip(v, v[1:])), v
+    assert v[-1] < 1.2 * tab.index_1[-1] / 0.6, v
+    text = (dice_build / f"{CELL}.v").read_text()
+    assert f"$width(posedge {g}, " in text and "not written" not in text
