@@ -7,6 +7,9 @@ from bench_common import template  # loaded by bench.py
 
 # (slot, data, enable, output) of leakage.sp
 STATES = ((1, 0, 1, 0), (2, 0, 0, 0), (3, 1, 0, 0), (4, 1, 1, 1), (5, 1, 0, 1), (6, 0, 0, 1))
+# steps of the DC sweep's control voltage, tried in turn until the latch keeps
+# every state (a coarse step can let the continuation jump to the other value)
+DC_STEPS = (0.002, 0.001, 0.0005)
 
 
 def measure_leakage(c) -> tuple[dict[str, float], dict[str, dict[str, int]], dict[str, float]]:
@@ -14,13 +17,17 @@ def measure_leakage(c) -> tuple[dict[str, float], dict[str, dict[str, int]], dic
     figures {key: pW} for the record)."""
     from itsel.errors import ItselError
 
-    m = c.run(template("leakage.sp").substitute(c.common()), "leakage")
     v = c.vdd
+    for n, step in enumerate(DC_STEPS):
+        m = c.run(template("leakage.sp").substitute(c.common() | {"STEP": f"{step:g}"}), f"leakage_{n}")
+        wrong = [k for k, d, g, q in STATES if (m[f"q{k}"] > 0.5 * v) != bool(q)]
+        if not wrong:
+            break
+    else:
+        raise ItselError(f"leakage bench: the output is not at the state's level in slot(s) "
+                         f"{', '.join(map(str, wrong))} with every DC step {DC_STEPS}")
     values, states, vdd_only = {}, {}, {}
     for k, d, g, q in STATES:
-        if (m[f"q{k}"] > 0.5 * v) != bool(q):
-            raise ItselError(f"leakage bench: the output is {m[f'q{k}']:.3g} V in slot {k}, "
-                             f"not at level {q}")
         i = -m[f"i{k}"]  # into the cell from VDD
         if d:
             i += m[f"id{k}"]  # into the cell from the data source (0 V probe in series)

@@ -1,7 +1,7 @@
 * ITSEL independent leakage bench (hand-written).  A DC sweep of the control
 * voltage s walks the latch through six states; each DC point starts from the
 * previous one, so the latch keeps its value while the enable is low (steps of
-* 2 mV of s).  DC, not a transient: stacked internal nodes that float in a state
+* $STEP of s).  DC, not a transient: stacked internal nodes that float in a state
 * settle through leakage over microseconds.  Bench nets: d (data pin), g
 * (enable pin), q (output pin).  Leakage of a state = VDD x (supply current +
 * the current drawn from every input source that is high), as the kit's
@@ -17,7 +17,7 @@ Bd ds 0 V=pwl(v(s), 0,0, 2,0, 2.2,$VDD, 5,$VDD, 5.2,0, 6,0)
 Vgm gs g 0
 Vdm ds d 0
 Xdut $DUT_NETS $WRAPPER
-.dc vs 0 6 0.002
+.dc vs 0 6 $STEP
 .meas dc i1 find i(vvdd) at=0.9
 .meas dc i2 find i(vvdd) at=1.9
 .meas dc i3 find i(vvdd) at=2.9
