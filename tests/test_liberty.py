@@ -244,3 +244,52 @@ def test_verilog_width_from_mpw(tmp_path):
     text = res.path.read_text()
     assert "$width(posedge G, 0.1900:0.1900:0.1900);" in text, text
     assert "not written" not in text
+
+
+# ---------------------------------------------------------------------------
+# a flip-flop with clear: ff group, clear/preset arcs, recovery/removal,
+# clock pulse widths high and low, capacitance ranges
+# ---------------------------------------------------------------------------
+def _flop():
+    from conftest import load_case
+
+    return load_case("char/libs.py").flop_library()
+
+
+def test_flop_roundtrip(tmp_path):
+    lib = _flop()
+    back = L.read_liberty(L.write_liberty(lib, tmp_path / "f.lib"))
+    c = back.cells[0]
+    assert c.ff == L.FF("IQ", "IQN", "CK", "D", "!RN", None) and c.latch is None
+    assert L.figures(c) == pytest.approx(L.figures(lib.cells[0]), rel=1e-5)
+    assert c.pin("D").rise_capacitance_range == (0.0013, 0.0016)
+    assert c.pin("D").fall_capacitance_range == (0.0015, 0.0017)
+    clr = c.pin("Q").timing("RN", "clear")
+    assert clr.timing_sense == "positive_unate" and set(clr.tables) == {"cell_fall", "fall_transition"}
+    pre = c.pin("QN").timing("RN", "preset")
+    assert pre.timing_sense == "negative_unate" and set(pre.tables) == {"cell_rise", "rise_transition"}
+    assert set(c.pin("RN").timing("CK", "recovery_rising").tables) == {"rise_constraint"}
+    assert set(c.pin("RN").timing("CK", "removal_rising").tables) == {"rise_constraint"}
+    assert set(c.pin("CK").timing("CK", "min_pulse_width").tables) == {"rise_constraint", "fall_constraint"}
+    assert set(c.pin("RN").timing("RN", "min_pulse_width").tables) == {"fall_constraint"}
+    q_rn = next(ip for ip in c.pin("Q").internal_power if ip.related_pin == "RN")
+    assert q_rn.rise_power is None and q_rn.fall_power is not None
+
+
+def test_opensta_reads_flop_liberty(tmp_path):
+    """OpenSTA reads the ff group with its clear and every new arc kind, with
+    no error or warning."""
+    out = sta_read(L.write_liberty(_flop(), tmp_path / "f.lib"))
+    assert "Error" not in out and "Warning" not in out, out
+    for want in ("Reg Clk to Q", "Reg Set/Clr", "recovery", "removal", "setup", "hold",
+                 "CK -> CK\n  width\n  ^ -> v\n  v -> ^", "RN -> RN\n  width\n  v -> ^"):
+        assert want in out, (want, out)
+
+
+def test_opensta_flags_flop_without_clear_pin(tmp_path):
+    """The check has teeth for the new groups too: a clear naming a pin the cell
+    does not have is reported."""
+    lib = _flop()
+    lib.cells[0].ff.clear = "!RX"
+    out = sta_read(L.write_liberty(lib, tmp_path / "f.lib"))
+    assert "Error" in out or "Warning" in out, out

@@ -2,9 +2,12 @@
 
 Only what ITSEL's cells need (and what the kit's own Liberty uses): a library
 with units, thresholds, operating conditions and table templates; cells with
-area, leakage (total and per state), a ``latch`` group and pins; pins with
-direction, capacitance, clock flag, function, timing arcs (delay, transition
-and constraint tables) and internal power tables.
+area, leakage (total and per state), a ``latch`` or ``ff`` group (with clear
+and preset) and pins; pins with direction, capacitance (with the kit's
+rise/fall capacitance ranges), clock flag, function, timing arcs (delay,
+transition and constraint tables: combinational, rising/falling_edge, clear,
+preset, setup/hold, recovery/removal, min_pulse_width) and internal power
+tables.
 
 Units follow the kit's Liberty (libs.ref/sg13g2_stdcell/lib/*.lib): time 1ns,
 capacitance 1pF, voltage 1V, current 1uA, leakage 1pW, so internal energy is
@@ -116,6 +119,8 @@ class Pin:
     min_capacitance: float | None = None
     max_transition: float | None = None
     timings: list[Timing] = field(default_factory=list)
+    rise_capacitance_range: tuple[float, float] | None = None
+    fall_capacitance_range: tuple[float, float] | None = None
     internal_power: list[InternalPower] = field(default_factory=list)
 
     def timing(self, related_pin: str, timing_type: str) -> Timing:
@@ -134,6 +139,18 @@ class Latch:
 
 
 @dataclass
+class FF:
+    """``ff (iq, iqn)`` group: next_state sampled on clocked_on; clear/preset
+    are Boolean expressions of the asynchronous pins (e.g. '!RESET_B')."""
+    iq: str = "IQ"
+    iqn: str = "IQN"
+    clocked_on: str = ""
+    next_state: str = ""
+    clear: str | None = None
+    preset: str | None = None
+
+
+@dataclass
 class LeakageState:
     when: str
     value: float  # leakage_power_unit (pW)
@@ -148,6 +165,7 @@ class Cell:
     pins: list[Pin] = field(default_factory=list)
     latch: Latch | None = None
     footprint: str | None = None
+    ff: FF | None = None
 
     def pin(self, name: str) -> Pin:
         for p in self.pins:
@@ -304,6 +322,15 @@ def _write_cell(w: _W, c: Cell) -> None:
         w.attr("enable", _q(c.latch.enable))
         w.attr("data_in", _q(c.latch.data_in))
         w.close()
+    if c.ff:
+        w.open(f'ff ("{c.ff.iq}", "{c.ff.iqn}")')
+        w.attr("clocked_on", _q(c.ff.clocked_on))
+        w.attr("next_state", _q(c.ff.next_state))
+        if c.ff.clear:
+            w.attr("clear", _q(c.ff.clear))
+        if c.ff.preset:
+            w.attr("preset", _q(c.ff.preset))
+        w.close()
     for p in c.pins:
         w.open(f"pin ({p.name})")
         w.attr("direction", p.direction)
@@ -314,6 +341,10 @@ def _write_cell(w: _W, c: Cell) -> None:
             v = getattr(p, k)
             if v is not None:
                 w.attr(k, v)
+        for k in ("rise_capacitance_range", "fall_capacitance_range"):
+            v = getattr(p, k)
+            if v is not None:
+                w.line(f"{k} ({_num(v[0])}, {_num(v[1])});")
         if p.function:
             w.attr("function", _q(p.function))
         for t in p.timings:
@@ -535,12 +566,20 @@ def _cell(cg: Group) -> Cell:
     for lg in cg.sub("latch"):
         c.latch = Latch(lg.args[0], lg.args[1] if len(lg.args) > 1 else "",
                         lg.attrs.get("enable", ""), lg.attrs.get("data_in", ""))
+    for fg in cg.sub("ff"):
+        fa = fg.attrs
+        c.ff = FF(fg.args[0], fg.args[1] if len(fg.args) > 1 else "", fa.get("clocked_on", ""),
+                  fa.get("next_state", ""), fa.get("clear"), fa.get("preset"))
     for pg in cg.sub("pin"):
         pa = pg.attrs
         p = Pin(pg.args[0], pa.get("direction", ""), _fnum(pa, "capacitance"),
                 _fnum(pa, "rise_capacitance"), _fnum(pa, "fall_capacitance"),
                 pa.get("clock", "false") == "true", pa.get("function"),
                 _fnum(pa, "max_capacitance"), _fnum(pa, "min_capacitance"), _fnum(pa, "max_transition"))
+        for k in ("rise_capacitance_range", "fall_capacitance_range"):
+            v = pg.cplx(k)
+            if v and len(v) == 2:
+                setattr(p, k, (float(v[0]), float(v[1])))
         for tg in pg.sub("timing"):
             t = Timing(tg.attrs.get("related_pin", ""), tg.attrs.get("timing_type", "combinational"),
                        tg.attrs.get("timing_sense"), sdf_edges=tg.attrs.get("sdf_edges"))

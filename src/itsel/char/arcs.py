@@ -1,0 +1,118 @@
+"""The arc bench: one deck per (slew, load) plays the kind's arc sequence
+(:func:`itsel.char.stimuli.arc_events`) through calibrated drivers, with the
+load on every output.  Each event has its own window, [t - before, t + after]
+around its time t (the 50 % point of the driver's input ramp); from it come
+the delays (50 % of the input pin to 50 % of each output that switches),
+output transitions (20-80 %), the supply energy, the driver delay (pin 50 %
+minus t: the delay-equivalent pin capacitance is found from it) and the charge
+through the pin probe.  The model's expected output after every event is
+checked: a cell that does not latch or capture fails here."""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from ..errors import ItselError
+from .bench import Bench, control, run, tmax_for
+from .drivers import Driver, driver_lines
+from .measure import edge, integral, mean
+from .stimuli import Event, arc_events, arc_prefix
+
+T0 = 0.3e-9  # s before the first window
+
+
+@dataclass
+class EventResult:
+    k: int
+    role: str
+    rising: bool
+    t_event: float  # s: 50 % of the driver's input ramp
+    t50: float  # s: 50 % at the pin
+    in_slew: float  # ns at the pin
+    outs: dict[str, tuple[bool, float, float]] = field(default_factory=dict)  # role -> (rises, delay ns, slew ns)
+    energy: float = 0.0  # pJ from the cell supply, quiescent share removed, loads not removed
+    when: str = ""  # the condition of a passive event ('' when outputs switch)
+    pin_charge: float = 0.0  # C through the pin probe over the window
+
+    @property
+    def drv_delay(self) -> float:
+        return self.t50 - self.t_event
+
+
+def arc_window(b: Bench, drivers: dict[str, Driver], load: float) -> tuple[float, float]:
+    """(before, after) an event's time, s: from the start of the driver's
+    input ramp to the pin's settling (driver delay + 1.5 slews) plus the
+    cell's own settling (0.6 ns x tscale + 8 ns/pF of load)."""
+    slew = max(d.slew for d in drivers.values())
+    before = 0.5 * slew * 1e-9 / 0.6 + 0.15e-9 * b.tscale
+    after = (max(max(d.d_rise, d.d_fall) for d in drivers.values()) + 1.5 * slew * 1e-9
+             + b.tscale * 0.6e-9 + 8e3 * load * 1e-12)
+    return before, after
+
+
+def arc_deck(b: Bench, drivers: dict[str, Driver], load: float, events: list[Event]
+             ) -> tuple[str, list[float], tuple[float, float]]:
+    slew = max(d.slew for d in drivers.values())
+    before, after = arc_window(b, drivers, load)
+    P = before + after
+    times = [T0 + before + k * P for k in range(len(events))]
+    start = b.roles.start().inputs
+    deck = b.header(f"arc bench, slew {slew} ns, load {load} pF")
+    for r in b.roles.inputs:
+        ev = [(t, e.value) for t, e in zip(times, events) if e.role == r]
+        deck += driver_lines(r, b.net(r), drivers[r], ev, start[r], b.vdd)
+    deck += b.dut("dut") + b.loads("", load)
+    vecs = [f"v({b.net(r)})" for r in b.roles.inputs + b.roles.outputs] + ["i(vvdd)"]
+    vecs += [f"i(v{r}_probe)" for r in b.roles.inputs]
+    t_end = times[-1] + after
+    return deck + control(t_end, vecs, tmax_for(slew, load_pf=load)), times, (before, after)
+
+
+def analyse_arcs(b: Bench, w, events: list[Event], times: list[float], win: tuple[float, float],
+                 where: str = "") -> list[EventResult]:
+    before, after = win
+    vdd = b.vdd
+    ivdd = -w["i(vvdd)"]
+    res = []
+    for k, (e, t) in enumerate(zip(events, times)):
+        t_a, t_b = t - before, t + after
+        try:
+            t50, sl = edge(w.t, w[f"v({b.net(e.role)})"], vdd, e.rising, t_a, t_b)
+        except ItselError as x:
+            raise ItselError(f"arc bench{where}: event {k} ({b.roles.pin(e.role)} -> {e.value}): {x}") from x
+        r = EventResult(k, e.role, e.rising, t, t50, sl * 1e9)
+        sw = e.switching(b.roles)
+        for o in b.roles.outputs:
+            vo = w[f"v({b.net(o)})"]
+            want = b.roles.out_value(o, e.after.q) if e.after.q is not None else None
+            end = w.at(f"v({b.net(o)})", t_b - 0.02 * (t_b - t_a)) > 0.5 * vdd
+            if want is not None and int(end) != want:
+                raise ItselError(f"arc bench{where}: after event {k} ({b.roles.pin(e.role)} -> {e.value}) "
+                                 f"{b.roles.pin(o)} is {int(end)}, the {b.roles.kind} model says {want}")
+            if o in sw:
+                try:
+                    o50, osl = edge(w.t, vo, vdd, sw[o], t_a, t_b)
+                except ItselError as x:
+                    raise ItselError(f"arc bench{where}: event {k} ({b.roles.pin(e.role)} -> {e.value}), "
+                                     f"output {b.roles.pin(o)}: {x}") from x
+                r.outs[o] = (sw[o], (o50 - t50) * 1e9, osl * 1e9)
+        i_q = mean(w.t, ivdd, t_b - 0.12 * (t_b - t_a), t_b - 0.02 * (t_b - t_a))
+        r.energy = vdd * (integral(w.t, ivdd, t_a, t_b) - i_q * (t_b - t_a)) * 1e12
+        r.pin_charge = integral(w.t, w[f"i(v{e.role}_probe)"], t_a, t_b)
+        if not sw and e.before.q is not None:
+            r.when = e.passive_when(b.roles)
+        res.append(r)
+    return res
+
+
+def run_arc_point(b: Bench, drivers: dict[str, Driver], load: float, run_dir: Path,
+                  full: bool = True) -> list[EventResult]:
+    """The arc sequence at one (slew, load): ``drivers`` maps each input role
+    to its driver (all at the same slew); ``full=False``: only its prefix
+    that makes every arc switch once (:func:`arc_prefix`)."""
+    events = arc_events(b.roles)
+    if not full:
+        events = arc_prefix(b.roles, events)
+    deck, times, win = arc_deck(b, drivers, load, events)
+    w = run(b, deck, Path(run_dir))
+    return analyse_arcs(b, w, events, times, win, f" ({run_dir})")

@@ -1,0 +1,152 @@
+"""What every characterization deck shares: the cell wrapped by name, the
+supplies, net names by role, the ``.tran``/``.control`` tail, the run with a
+count-bounded retry, and the worker pool."""
+from __future__ import annotations
+
+import math
+import re
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+from typing import Callable, Sequence
+
+from .. import corners
+from ..cells import CellSpec
+from ..errors import ItselError
+from ..kit import Kit
+from ..sim.netlist import load_core, prepare_netlist, spice_safe, wrapper_name, wrapper_ports
+from ..sim.ngspice import model_lines, run_deck
+from .measure import Wave, read_wave
+from .roles import CellRoles, roles_of
+
+TSTEP = 2e-12  # s: largest time step of a deck at the fastest slews
+TSTEP_PER_SLEW = 1 / 60  # ... and at longer slews: this fraction of the slowest input slew in the deck
+TSTEP_CONS = 4e-12  # s: largest step of the pass/fail trials at the fastest slews
+RETRY_TMAX = (1.0, 0.93, 0.81)  # max-step factors tried in turn when ngspice aborts
+
+
+OUT_EDGE = (0.012e-9, 3.5e-9)  # estimate of an output's 20-80 % time: s + s/pF x load
+TSTEP_PER_EDGE = 1 / 8  # at most this fraction of the fastest output edge expected
+
+
+def tmax_for(slew_ns: float, base: float = TSTEP, load_pf: float | None = None) -> float:
+    """Largest time step for a deck whose slowest input edge is ``slew_ns``
+    and whose outputs drive ``load_pf`` (None: no output edge is measured).
+    ngspice's own step control let a 15 ps output edge pass in one 21 ps step
+    (slew 1.263 ns, 1 fF), so the step also follows the fastest output edge."""
+    t = slew_ns * 1e-9 * TSTEP_PER_SLEW
+    if load_pf is not None:
+        t = min(t, (OUT_EDGE[0] + OUT_EDGE[1] * load_pf) * TSTEP_PER_EDGE)
+    return max(base, t)
+
+
+@dataclass
+class Bench:
+    """Everything a deck needs that does not change between runs."""
+    kit: Kit
+    corner: str
+    vdd: float
+    cell: CellSpec
+    roles: CellRoles
+    include: Path  # netlist text with the <cell>_itsel wrapper
+    wrapper: str
+    tscale: float  # 1 at typ and fast; longer windows at the slow corner
+    storage: tuple[tuple[str, int], ...] = ()  # storage nodes exposed as wrapper ports (node, polarity)
+    holds: tuple[tuple[str, tuple[tuple[str, int], ...]], ...] = ()  # node -> (role, value) when its latch holds
+
+    def holding(self, node: str, inputs: dict[str, int]) -> bool:
+        """Whether the storage latch of ``node`` holds (is not transparent) at these inputs."""
+        cond = dict(self.holds).get(node, ())
+        return all(inputs.get(r) == v for r, v in cond)
+
+    @property
+    def pins(self):
+        """Legacy (itsel.libcheck): the driver keys of data and the gate (roles)."""
+        from types import SimpleNamespace
+
+        return SimpleNamespace(data="data", enable=self.roles.gate)
+
+    def header(self, title: str) -> str:
+        return (f"* {title}\n{model_lines(self.kit, self.corner)}"
+                f".include {self.include}\n"
+                f"Vvdd vdd_cell 0 {self.vdd}\nVdrv vdd_drv 0 {self.vdd}\n")
+
+    def net(self, role: str, sfx: str = "") -> str:
+        return f"{role}{sfx}"
+
+    def node_net(self, node: str, sfx: str = "") -> str:
+        return f"s_{spice_safe(node).lower()}{sfx}"
+
+    def dut(self, name: str, sfx: str = "", vdd: str = "vdd_cell") -> str:
+        nets = {p: self.net(r, sfx) for r, p in self.roles.pins}
+        nets[self.roles.vdd] = vdd
+        nets[self.roles.vss] = "0"
+        nets |= {n: self.node_net(n, sfx) for n, _ in self.storage}
+        ports = wrapper_ports(self.cell, [n for n, _ in self.storage])
+        return f"X{name} {' '.join(nets[p] for p in ports)} {self.wrapper}\n"
+
+    def loads(self, sfx: str, load_pf: float) -> str:
+        return "".join(f"C{o}{sfx} {self.net(o, sfx)} 0 {load_pf * 1e-12:.6g}\n" for o in self.roles.outputs)
+
+
+def control(t_stop: float, vectors: Sequence[str], tmax: float = TSTEP, out: str = "wave.txt",
+            options: str = "") -> str:
+    return (f".option minbreak=1e-14 {options}\n.tran {tmax:.3g} {t_stop:.6e} 0 {tmax:.3g}\n"
+            ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption numdgt=10\n"
+            f"run\nwrdata {out} {' '.join(vectors)}\nquit\n.endc\n.end\n")
+
+
+def run(b: Bench, deck: str, run_dir: Path, name: str = "deck") -> Wave:
+    """Run a deck; when ngspice aborts ('timestep too small' at a breakpoint,
+    seen with the PSP models) or stops short, rerun with a slightly smaller
+    maximum step (count-bounded: len(RETRY_TMAX) runs)."""
+    m = re.search(r"^\.tran (\S+) (\S+) 0 (\S+)$", deck, re.M)
+    if not m:
+        raise ItselError("deck without a '.tran step stop 0 tmax' line")
+    t_stop = float(m.group(2))
+    why = ""
+    for f in RETRY_TMAX:
+        tmax = float(m.group(3)) * f
+        d = deck if f == 1.0 else deck.replace(m.group(0), f".tran {m.group(1)} {m.group(2)} 0 {tmax:.4g}")
+        r = run_deck(b.kit, d, run_dir, name, allow_abort=True)
+        if "aborted" not in r.stdout.lower() and (run_dir / "wave.txt").is_file():
+            w = read_wave(run_dir / "wave.txt")
+            if w.t[-1] >= t_stop * (1 - 1e-6):
+                return w
+            why = f"stopped at {w.t[-1] * 1e9:.4f} ns of {t_stop * 1e9:.4f} ns"
+        else:
+            why = "simulation aborted"
+    raise ItselError(f"ngspice on {run_dir / name}.sp: {why} (after {len(RETRY_TMAX)} runs)")
+
+
+def pmap(jobs: int, fn: Callable, items: list) -> list:
+    if jobs <= 1 or len(items) <= 1:
+        return [fn(x) for x in items]
+    with ThreadPoolExecutor(max_workers=jobs) as ex:
+        return list(ex.map(fn, items))
+
+
+def tscale_for(corner: str) -> float:
+    c = corners.get(corner)
+    return 1.0 if c.vdd >= 1.15 and c.temp <= 85 else 1.8
+
+
+def make_bench(kit: Kit, netlist: Path, cell: CellSpec, corner: str, run_dir: Path) -> Bench:
+    """The cell wrapped by name (its storage nodes exposed when the netlist has
+    them all: a netlist extracted from a layout keeps labelled names only)."""
+    c = corners.get(corner)
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    roles = roles_of(cell)
+    nets = load_core(netlist, cell.name).nets()
+    pol = cell.storage_polarity()
+    storage = tuple((n, v) for n, v in pol.items()) if pol and all(n in nets for n in pol) else ()
+    inc = run_dir / f"{cell.name}_itsel.spice"
+    inc.write_text(prepare_netlist(netlist, cell, expose=[n for n, _ in storage]))
+    holds = tuple((n, s.holds_when) for s in cell.storage for n in s.node_names)
+    return Bench(kit, corner, c.vdd, cell, roles, inc.resolve(), wrapper_name(cell), tscale_for(corner),
+                 storage, holds)
+
+
+def fmt_time(t: float) -> str:
+    return f"{t * 1e9:.4f} ns" if math.isfinite(t) else str(t)

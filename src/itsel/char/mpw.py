@@ -1,0 +1,192 @@
+"""Minimum pulse widths (kinds from :func:`itsel.char.stimuli.pulse_specs`):
+the gate's high pulse (a flop's clock also low), clear's low pulse.
+
+Bench: one copy of the cell per write (the pulse changes Q: writes 1 and 0
+where both exist), each walked from the DC start to its state before the
+pulse (the model's shortest path); then the pulse, the same for every copy.
+The pulsed pin is driven by a gate-driven driver (a pre-stage before the
+calibrated inverter, so the pulse has a real gate's tails); the other pins by
+the plan's fastest drivers.
+
+Criterion (written down): a pulse of width W (50 % to 50 % at the pin)
+PASSES when, in every copy, the pulse is complete -- the pin reaches within
+MPW_LEVEL x VDD of the active rail (the kit's figures are those of complete
+pulses: at long slews they are the width of two full edges back to back,
+1.65 x the slew) -- and Q (and Q_N, and, when the netlist has them by name,
+the nodes of every storage latch that holds in the state around the pulse),
+which still show the old value before the pulse, end within
+MPW_LEVEL x VDD of the new value MPW_SETTLE (x tscale) after it.  A bisection
+on the flat top of the source's pulse (``steps`` trials) gives the mid-point
+of the widths of the last failing and passing trials.
+"""
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+from ..errors import ItselError
+from .bench import TSTEP_CONS, Bench, control, run, tmax_for
+from .constraints import pre_step, settle
+from .drivers import Driver, driver_lines
+from .measure import crossing
+from .roles import State
+from .stimuli import PulseSpec
+
+MPW_SETTLE = 1.0e-9  # s (x tscale) after the pulse before the outputs are read
+MPW_LOAD = 0.0048  # pF on the outputs
+MPW_LEVEL = 0.10  # outputs (and storage nodes) within 10 % of VDD of the new value's rail
+
+
+@dataclass
+class MpwPoint:
+    spec: PulseSpec
+    slew: float  # ns
+    value: float = math.nan  # ns
+    bracket: tuple[float, float] = (math.nan, math.nan)  # measured (fail, pass) widths, ns
+    binding: str = ""  # which write bound the figure
+    steps: int = 0
+    driver: Driver | None = None
+    shape_limited: bool = False  # bound by the pulse's completeness, not by the cell
+
+
+def window(b: Bench, slew: float) -> float:
+    return b.tscale * (0.4e-9 + 1.0 * slew * 1e-9)
+
+
+def _source(events, v0: int, vdd: float, t_ramp: float, pulse: tuple[float, float, int] | None,
+            invert: bool) -> str:
+    """PWL of the first stage's source: the pin's logic waveform (events (t, v)
+    centred ramps of t_ramp), then a pulse (start of the first ramp, flat top,
+    active level) made of complete ramps; inverted for an odd stage count."""
+    pts = [(0.0, v0)]
+    cur = v0
+    for t, v in events:
+        if v == cur:
+            continue
+        t0 = max(t - t_ramp / 2, pts[-1][0] + 1e-13)
+        pts += [(t0, cur), (t0 + t_ramp, v)]
+        cur = v
+    if pulse is not None:
+        ts, top, act = pulse
+        pts += [(ts, cur), (ts + t_ramp, act), (ts + t_ramp + top, act), (ts + 2 * t_ramp + top, cur)]
+    val = (lambda x: vdd * (1 - x)) if invert else (lambda x: vdd * x)
+    return "PWL(" + " ".join(f"{t:.6e} {val(v):.6g}" for t, v in pts) + ")"
+
+
+def pulse_deck(b: Bench, spec: PulseSpec, gd: Driver, other: dict[str, Driver], top: float
+               ) -> tuple[str, float, float]:
+    """(deck, pulse source start, end time) for a flat top of ``top`` s."""
+    roles = b.roles
+    slew = max([gd.slew] + [d.slew for d in other.values()])
+    t0 = 0.15e-9 * b.tscale + 0.6 * max([gd.t_in] + [d.t_in for d in other.values()])
+    step = pre_step(b, dict(other, pulse=gd))
+    walks = []
+    for s in spec.writes:
+        path = []
+        cur = roles.start()
+        if cur.q is None:
+            path = [(roles.gate, 0), (roles.gate, 1)]
+            for r, v in path:
+                cur = roles.step(cur, r, v)
+        walks.append(path + roles.path(cur, s))
+    n = max(len(p) for p in walks)
+    t_pulse = t0 + n * step + 0.3e-9 * b.tscale + 0.5 * gd.t_in
+    t_end = t_pulse + 2 * gd.t_src + top + settle(gd) + MPW_SETTLE * b.tscale
+    start = roles.start().inputs
+    deck = b.header(f"min pulse width {roles.pin(spec.pin)} {'high' if spec.high else 'low'}, "
+                    f"slew {gd.slew} ns, flat top {top * 1e9:.4f} ns")
+    vecs = []
+    for k, path in enumerate(walks):
+        sfx = f"_{k}"
+        for r in roles.inputs:
+            ev = [(t0 + j * step, v) for j, (rr, v) in enumerate(path) if rr == r]
+            if r == spec.pin:
+                src = _source(ev, start[r], b.vdd, gd.t_src, (t_pulse, top, 1 - spec.rest), invert=not gd.pre)
+                deck += driver_lines(f"{r}{sfx}", b.net(r, sfx), gd, [], start[r], b.vdd, probe=False, pwl=src)
+            else:
+                deck += driver_lines(f"{r}{sfx}", b.net(r, sfx), other[r], ev, start[r], b.vdd, probe=False)
+        deck += b.dut(f"m{k}", sfx) + b.loads(sfx, MPW_LOAD)
+        vecs += [f"v({b.net(spec.pin, sfx)})"] + [f"v({b.net(o, sfx)})" for o in roles.outputs]
+        vecs += [f"v({b.node_net(nd, sfx)})" for nd, _ in b.storage]
+    return deck + control(t_end, vecs, tmax_for(slew, TSTEP_CONS, MPW_LOAD)), t_pulse, t_end
+
+
+@dataclass
+class MpwCopy:
+    write: State
+    ok: bool
+    width: float | None  # ns at the pin (None: the pulse does not cross 50 %)
+    complete: bool = True  # the pin reached the active rail (within MPW_LEVEL)
+
+
+def pulse_trial(b: Bench, spec: PulseSpec, gd: Driver, other: dict[str, Driver], top: float,
+                run_dir: Path) -> list[MpwCopy]:
+    deck, t_pulse, t_end = pulse_deck(b, spec, gd, other, top)
+    w = run(b, deck, run_dir)
+    vdd = b.vdd
+    roles = b.roles
+    out = []
+    for k, s in enumerate(spec.writes):
+        sfx = f"_{k}"
+        vp = w[f"v({b.net(spec.pin, sfx)})"]
+        mm = (w.t >= t_pulse - 0.1e-9) & (w.t <= t_end)
+        complete = (vp[mm].max() >= (1 - MPW_LEVEL) * vdd) if spec.high else (vp[mm].min() <= MPW_LEVEL * vdd)
+        t_from = t_pulse - 0.1e-9 * b.tscale
+        a = crossing(w.t, vp, 0.5 * vdd, spec.high, t_from)
+        z = crossing(w.t, vp, 0.5 * vdd, not spec.high, a) if a is not None else None
+        width = (z - a) * 1e9 if a is not None and z is not None else None
+        new = 1 - s.q
+        want = {f"v({b.net(o, sfx)})": roles.out_value(o, new) for o in roles.outputs}
+        want |= {f"v({b.node_net(nd, sfx)})": (new if pol else 1 - new) for nd, pol in b.storage
+                 if b.holding(nd, s.inputs)}
+        t_pre = t_pulse - 0.05e-9
+        for vec, v_new in want.items():
+            if (w.at(vec, t_pre) > 0.5 * vdd) == bool(v_new):
+                raise ItselError(f"pulse-width bench ({run_dir}): {vec} already at the new value before "
+                                 f"the pulse (state {s.when(roles)})")
+        ok = complete and all((w[vec][-1] >= (1 - MPW_LEVEL) * vdd) if v else (w[vec][-1] <= MPW_LEVEL * vdd)
+                              for vec, v in want.items())
+        out.append(MpwCopy(s, ok, width, bool(complete)))
+    return out
+
+
+def bisect_mpw(b: Bench, spec: PulseSpec, gd: Driver, other: dict[str, Driver], steps: int,
+               run_dir: Path) -> MpwPoint:
+    pt = MpwPoint(spec, gd.slew, driver=gd)
+    n = 0
+    R = window(b, gd.slew)
+    lo, hi = 0.0, R
+    for _ in range(3):
+        last_pass = last_fail = None
+        a, c = lo, hi
+        for _ in range(steps):
+            mid = 0.5 * (a + c)
+            res = pulse_trial(b, spec, gd, other, mid, run_dir / f"t{n:02d}")
+            n += 1
+            if all(r.ok for r in res):
+                c, last_pass = mid, res
+            else:
+                a, last_fail = mid, res
+        if last_pass is not None and last_fail is not None:
+            best = None
+            for rp, rf in zip(last_pass, last_fail):
+                if rf.ok:
+                    continue
+                if rp.width is None:
+                    raise ItselError(f"pulse-width bench ({run_dir}): a passing pulse without a 50 % width")
+                v = rp.width if rf.width is None else 0.5 * (rp.width + rf.width)
+                why = f"write {1 - rp.write.q}" + ("" if rf.complete else " (incomplete pulse)")
+                if best is None or v > best[0]:
+                    best = (v, (rf.width if rf.width is not None else math.nan, rp.width), why)
+            assert best is not None
+            pt.value, pt.bracket, pt.binding = best
+            pt.steps = n
+            pt.shape_limited = "incomplete" in best[2]
+            return pt
+        if last_pass is not None:
+            raise ItselError(f"min pulse width ({spec.pin}, {gd.slew} ns): the shortest flat top tried "
+                             f"({c * 1e9:.4f} ns) already passes: no boundary")
+        lo, hi = hi, hi + 2 * R
+    raise ItselError(f"min pulse width ({spec.pin}, {gd.slew} ns): no pulse up to a flat top of "
+                     f"{hi * 1e9:.3f} ns writes the cell ({n} trials)")

@@ -1,0 +1,58 @@
+"""The run plan of a characterization: table indices, counts of steps.
+
+The default plan is the build's: the kit Liberty's own indices (7 slews x 7
+loads for delay, transition and power tables) and 3 of its 4 constraint slews
+(0.0186, 0.51636, 2.5074 ns: the whole range, for the constraint and
+pulse-width tables; the 4th point would add 75 % to the constraint searches,
+which are most of the run).  Tests pass smaller plans (subsets of the same
+points).
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+# the kit Liberty's indices (libs.ref/sg13g2_stdcell/lib/*.lib, rev 0.1.4): ns, pF
+KIT_SLEWS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
+KIT_LOADS = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
+KIT_CONS_SLEWS = (0.0186, 0.51636, 1.263, 2.5074)
+BUILD_CONS_SLEWS = (0.0186, 0.51636, 2.5074)  # the build's constraint/pulse index: 3 of the kit's 4
+ANCHOR_SLEW = 0.0966  # ns: the kit's anchor point for headline figures
+ANCHOR_LOAD = 0.0234  # pF
+
+BISECT_STEPS = 6  # secant/bisection steps per constraint search (after the bracket)
+MPW_STEPS = 8  # trials per pulse-width bisection
+CAP_STEPS = 3  # secant steps of the delay-equivalent pin capacitance (after one sweep deck)
+CONSTRAINT_LOAD = 0.0048  # pF on the outputs while constraints and pulse widths are measured
+
+
+@dataclass(frozen=True)
+class CharPlan:
+    slews: tuple[float, ...] = KIT_SLEWS
+    loads: tuple[float, ...] = KIT_LOADS
+    c_slews: tuple[float, ...] | None = BUILD_CONS_SLEWS  # constraint/pulse slews (None: slews)
+    bisect_steps: int = BISECT_STEPS
+    mpw_steps: int = MPW_STEPS
+    cap_steps: int = CAP_STEPS
+    constraint_load: float = CONSTRAINT_LOAD
+    cap_slew: float = ANCHOR_SLEW  # pin capacitance at the plan slew nearest to this
+
+    def __post_init__(self):
+        for name in ("slews", "loads"):
+            v = tuple(getattr(self, name))
+            if len(v) < 1 or list(v) != sorted(set(v)) or v[0] <= 0:
+                raise ValueError(f"CharPlan.{name} must be increasing and positive: {v}")
+            object.__setattr__(self, name, tuple(float(x) for x in v))
+        if self.c_slews is not None:
+            object.__setattr__(self, "c_slews", tuple(float(x) for x in sorted(set(self.c_slews))))
+
+    @property
+    def cons_slews(self) -> tuple[float, ...]:
+        return tuple(self.c_slews) if self.c_slews else self.slews
+
+    @property
+    def cap_slew_point(self) -> float:
+        return min(self.slews, key=lambda s: (abs(s - self.cap_slew), s))
+
+    @property
+    def all_slews(self) -> tuple[float, ...]:
+        return tuple(sorted(set(self.slews) | set(self.cons_slews)))
