@@ -318,37 +318,41 @@ if __name__ == "__main__":  # pragma: no cover
 # ---------------------------------------------------------------------------
 # single-node upset (benches/upset.sp)
 # ---------------------------------------------------------------------------
-STORAGE = ("X0", "X1", "X2", "X3")
-
-
 def upset_bench(kit, netlist: Path, cell, corner: str, run_dir: Path, node: str, stored: int,
                 charge_fc: float, tau_r_ps: float = 5.0, tau_f_ps: float = 50.0) -> dict:
-    """One hit on one storage node in hold; returns the node levels before and
-    after, Q, the injected charge as integrated by ngspice and ``flipped``."""
+    """One hit on one storage node of a latch cell in hold; returns the node
+    levels before and after, Q, the injected charge as integrated by ngspice
+    and ``flipped``.  Nodes and their polarity come from the cell's data."""
     from itsel.sim.netlist import prepare_netlist, wrapper_name, wrapper_ports
     from itsel.sim.ngspice import corner as corner_info, model_lines, run_deck
 
     _, vdd, _ = corner_info(corner)
+    storage = [n for s in cell.storage for n, _ in s.nodes]
+    polarity = {n: v for s in cell.storage for n, v in s.nodes}
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     inc = run_dir / "bench_netlist.spice"
-    inc.write_text(prepare_netlist(netlist, cell, expose=STORAGE))
-    nets = {"D": "d", "G": "g", "Q": "q", "VDD": "vdd", "VSS": "0"} | {n: n.lower() for n in STORAGE}
-    # X0, X2 hold D; X1, X3 hold !D
-    holds_one = (stored == 1) == (node in ("X0", "X2"))
-    n = node.lower()
+    inc.write_text(prepare_netlist(netlist, cell, expose=storage))
+    by_role = {"data": "d", "enable": "g", "q": "q", "power": "vdd", "ground": "0"}
+    nets = {p.name: by_role[p.role] for p in cell.pins} | {n: f"n_{n}".lower() for n in storage}
+    holds_one = (stored if polarity[node] else 1 - stored) == 1
+    n = nets[node]
     i0 = charge_fc * 1e-15 / ((tau_f_ps - tau_r_ps) * 1e-12)
+    meas = [".meas tran q_pre find v(q) at=3.9n", ".meas tran q_end find v(q) at=10n"]
+    for x in storage:
+        meas += [f".meas tran {x.lower()}_pre find v({nets[x]}) at=3.9n",
+                 f".meas tran {x.lower()}_end find v({nets[x]}) at=10n"]
     text = _template("upset.sp").substitute(
         MODELS=model_lines(kit, corner), NETLIST=str(inc.resolve()), VDD=f"{vdd:g}",
-        D_LEVEL=f"{vdd if stored else 0:g}", DUT_NETS=" ".join(nets[p] for p in wrapper_ports(cell, STORAGE)),
+        D_LEVEL=f"{vdd if stored else 0:g}", DUT_NETS=" ".join(nets[p] for p in wrapper_ports(cell, storage)),
         WRAPPER=wrapper_name(cell), STORED=stored, NODE=node, CHARGE_FC=f"{charge_fc:g}",
         TAU_R_PS=f"{tau_r_ps:g}", TAU_F_PS=f"{tau_f_ps:g}", TAU_R=f"{tau_r_ps * 1e-12:g}",
-        TAU_F=f"{tau_f_ps * 1e-12:g}", I0=f"{i0:.6g}",
+        TAU_F=f"{tau_f_ps * 1e-12:g}", I0=f"{i0:.6g}", MEAS="\n".join(meas),
         FROM=n if holds_one else "0", TO="0" if holds_one else n)
     m = run_deck(kit, text, run_dir, "upset").measures
     level = lambda v: 1 if v > 0.5 * vdd else 0  # noqa: E731
-    pre = {x: level(m[f"{x.lower()}_pre"]) for x in STORAGE}
-    end = {x: level(m[f"{x.lower()}_end"]) for x in STORAGE}
+    pre = {x: level(m[f"{x.lower()}_pre"]) for x in storage}
+    end = {x: level(m[f"{x.lower()}_end"]) for x in storage}
     return {"pre": pre, "end": end, "q_pre": level(m["q_pre"]), "q_end": level(m["q_end"]),
             "charge_fc": abs(m["qhit"]) * 1e15,
             "flipped": end != pre or level(m["q_end"]) != stored}

@@ -2,8 +2,8 @@
 * Ideal D and G sources write D=$STORED while G is high (0..2 ns), G falls at
 * 2 ns (hold).  At 4 ns a double-exponential current pulse of $CHARGE_FC fC
 * (tau_r $TAU_R_PS ps, tau_f $TAU_F_PS ps) enters node $NODE: out of it when
-* the node holds 1, into it when it holds 0 ($FROM -> $TO).  The four storage
-* nodes and Q are read before the pulse and 6 ns after it.
+* the node holds 1, into it when it holds 0 ($FROM -> $TO).  The storage
+* nodes (from the cell's data) and Q are read before the pulse and 6 ns after it.
 $MODELS
 .option rshunt=1e12
 .include $NETLIST
@@ -14,16 +14,7 @@ Xdut $DUT_NETS $WRAPPER
 Cq q 0 5f
 Ihit $FROM $TO EXP(0 $I0 4n $TAU_R 4n $TAU_F)
 .tran 2p 10n 0 2p
-.meas tran q_pre find v(q) at=3.9n
-.meas tran q_end find v(q) at=10n
-.meas tran x0_pre find v(x0) at=3.9n
-.meas tran x1_pre find v(x1) at=3.9n
-.meas tran x2_pre find v(x2) at=3.9n
-.meas tran x3_pre find v(x3) at=3.9n
-.meas tran x0_end find v(x0) at=10n
-.meas tran x1_end find v(x1) at=10n
-.meas tran x2_end find v(x2) at=10n
-.meas tran x3_end find v(x3) at=10n
+$MEAS
 .meas tran qhit integ @ihit[current] from=4n to=10n
 .save all @ihit[current]
 .control

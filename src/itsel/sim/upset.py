@@ -1,26 +1,26 @@
-"""Single-event upset check of a latch in hold, and critical charge.
+"""Single-event upset of a storage cell: the hold gate and the upset figures.
 
-Bench (one ngspice run per node and stored value, each in its own folder):
-D is held at the stored value and G is high until ``T_HOLD`` (the value is
-written through the cell's own input and pass gates, driven by a real gate),
-then G is low.  At ``T_PULSE`` a double-exponential current is injected at one
-storage node (an ngspice EXP source, two time constants):
+Benches (:mod:`itsel.sim.strike`): independent copies of the cell in one
+ngspice deck, each written through its own pins into one state of one of its
+storage latches and struck by double-exponential current pulses (5/50 ps),
+storage nodes, polarities and pairs from the cell's data.
 
-    I(t) = I0 * (exp(-t/tau_f) - exp(-t/tau_r)),   charge Q = I0 * (tau_f - tau_r)
+* hold gate: ``gate_charge_fc`` (50 fC) on each storage node of each latch,
+  both stored values, in that latch's hold state: nothing may flip, and
+  ngspice's integral of every pulse must be the stated charge (at least it,
+  at most 1 % over);
+* hold Qcrit per node and value, and pair Qcrit (equal charge on two nodes of
+  one latch at once: the pairs the data list and every other two-node
+  combination), by bisection (:mod:`itsel.sim.qcrit`, fixed steps, top 200 fC);
+* the closing-edge window (:mod:`itsel.sim.window`).
 
-It removes charge from a node holding 1 and adds charge to a node holding 0
-(the node's value is measured in a probe run without a pulse, which must
-reproduce the stored value on Q).  Well after the pulse (max(1.5 ns, 30 tau_f)) Q and
-every storage node must still hold their pre-pulse logic values; a node or Q
-between 20 % and 80 % of VDD counts as flipped.
-
-The storage nodes are exposed as wrapper ports (:func:`prepare_netlist` with
-``expose``), so the source reaches the node itself (on an extracted netlist:
-the labelled node ``X0``... of the resistor network).
+A DICE survives any single node in hold but not a pair of same-value nodes,
+nor one node struck while it closes (its write nets are shared): the three
+figures measure different things and are reported side by side.
 """
 from __future__ import annotations
 
-import math
+import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -29,27 +29,20 @@ from typing import Sequence
 from ..cells import CellSpec
 from ..errors import ItselError
 from ..kit import Kit
-from .func import BENCH_NET, driven_input, dut_line, logic
-from .netlist import bench_header, is_schematic, prepare_netlist, require_parasitics, spice_safe
-from .ngspice import corner as corner_info
-from .ngspice import run_deck
+from .qcrit import (RESOLUTION_FC, STEPS, TOP_FC, Qcrit, QcritResult, bisect_many, hold_makers, min_figure,
+                    node_key, pair_makers, pairs_of, qcrit, qcrit_search, same_value)
+from .strike import MAX_COPIES, TAU_F_PS, TAU_R_PS, StrikeSession, probe, pulse_amplitude
+from .window import CHARGE_FC, FROM_PS, STEP_PS, TO_PS, WindowFigures, closing_window
 
-DICE_NODES = ("X0", "X1", "X2", "X3")
-# X0, X2 hold D; X1, X3 hold !D (COMMON names of dice_lat_x1)
-DICE_POLARITY = {"X0": 1, "X1": 0, "X2": 1, "X3": 0}
+GATE_CHARGE_FC = 50.0
 
-T_HOLD_NS = 0.5     # G falls (through the driver) at 0.5 ns
-T_PULSE_NS = 1.0    # pulse starts 0.5 ns into hold
-SETTLE_NS = 1.5     # check Q and the nodes max(1.5 ns, 30 tau_f) after the pulse start
-TMAX_PS = 2.0       # largest time step: the solver then injects the stated charge (>= it, to 0.1 %)
-STEP_PS = 5.0       # dlhq_1 qint: same 0.04 fC bracket as with 2 ps (10 ps moved it 0.08 fC)
+__all__ = ["GATE_CHARGE_FC", "QcritResult", "UpsetFigures", "UpsetResult", "UpsetRow", "check_upsets",
+           "pulse_amplitude", "qcrit", "qcrit_search", "upset_figures"]
 
 
-def check_time_ns(tau_f_ps: float) -> float:
-    return T_PULSE_NS + max(SETTLE_NS, 30 * tau_f_ps * 1e-3)
-LOAD_FF = 5.0
-
-
+# ---------------------------------------------------------------------------
+# the hold gate
+# ---------------------------------------------------------------------------
 @dataclass
 class UpsetRow:
     node: str
@@ -57,17 +50,15 @@ class UpsetRow:
     node_value: int      # logic value of the node before the pulse
     charge_fc: float
     flipped: bool
-    v_min: float         # node voltage extremes from the pulse to the check
-    v_max: float
-    q_after: str         # logic value of Q at the check time
+    q_after: str         # logic value of q at the check time
     nodes_after: dict[str, str] = field(default_factory=dict)
     injected_fc: float = 0.0  # charge the simulator really injected (integral of the source)
+    latch: str = ""
 
     def as_dict(self) -> dict:
-        return {"node": self.node, "stored": self.stored, "node_value": self.node_value,
-                "charge_fc": self.charge_fc, "flipped": self.flipped, "v_min": round(self.v_min, 4),
-                "v_max": round(self.v_max, 4), "q_after": self.q_after, "nodes_after": dict(self.nodes_after),
-                "injected_fc": round(self.injected_fc, 3)}
+        return {"latch": self.latch, "node": self.node, "stored": self.stored, "node_value": self.node_value,
+                "charge_fc": self.charge_fc, "flipped": self.flipped, "q_after": self.q_after,
+                "nodes_after": dict(self.nodes_after), "injected_fc": round(self.injected_fc, 4)}
 
 
 @dataclass
@@ -96,209 +87,155 @@ class UpsetResult:
                 "rows": [r.as_dict() for r in self.rows], "problems": list(self.problems)}
 
 
-def _check_netlist(netlist: Path, allow_schematic: bool) -> tuple[tuple[int, int], bool]:
-    if allow_schematic and is_schematic(netlist):
-        return (0, 0), True
-    return require_parasitics(netlist), False
-
-
-def pulse_amplitude(charge_fc: float, tau_r_ps: float, tau_f_ps: float) -> float:
-    """Peak-scale I0 (A) of the double exponential carrying ``charge_fc``."""
-    if not (tau_f_ps > tau_r_ps > 0):
-        raise ItselError(f"pulse needs tau_f > tau_r > 0 (got tau_r={tau_r_ps} ps, tau_f={tau_f_ps} ps)")
-    return charge_fc * 1e-15 / ((tau_f_ps - tau_r_ps) * 1e-12)
-
-
-def upset_deck(kit: Kit, netlist_text: str, cell: CellSpec, corner_name: str, nodes: Sequence[str],
-               stored: int, node: str | None = None, node_value: int | None = None,
-               charge_fc: float = 0.0, tau_r_ps: float = 5.0, tau_f_ps: float = 50.0) -> str:
-    """One hold-state bench; ``node`` None is the probe run (no pulse)."""
-    _, vdd, _ = corner_info(corner_name)
-    net = {n: f"n_{spice_safe(n)}" for n in nodes}
-    t_check = check_time_ns(tau_f_ps)
-    end = t_check + 0.1
-    lines = [bench_header(kit, corner_name, f"ITSEL upset bench {cell.name} {corner_name} "
-                                            f"stored={stored} node={node} Q={charge_fc:g}fC "
-                                            f"tau_r={tau_r_ps:g}ps tau_f={tau_f_ps:g}ps"),
-             netlist_text,
-             "Vdd vdd 0 {vdd}",
-             driven_input("D", [(0.0, stored)], vdd, 20.0, end),
-             driven_input("G", [(0.0, 1), (T_HOLD_NS, 0)], vdd, 20.0, end),
-             dut_line(cell, nodes, net),
-             f"Cload {BENCH_NET['Q']} 0 {LOAD_FF:g}f"]
-    if node is not None and charge_fc > 0:
-        i0 = pulse_amplitude(charge_fc, tau_r_ps, tau_f_ps)
-        a, b = (net[node], "0") if node_value == 1 else ("0", net[node])
-        t0 = T_PULSE_NS * 1e-9
-        lines.append(f"Iupset {a} {b} EXP(0 {i0:.6g} {t0:.6g} {tau_r_ps * 1e-12:.6g} "
-                     f"{t0:.6g} {tau_f_ps * 1e-12:.6g})")
-    lines.append(f".tran {STEP_PS:g}p {end:g}n 0 {TMAX_PS:g}p")
-    if node is not None and charge_fc > 0:
-        lines.append(".save all @iupset[current]")
-        lines.append(f".meas tran qinj integ @iupset[current] from={T_PULSE_NS:g}n to={end:g}n")
-    pre = T_PULSE_NS - 0.01
-    lines.append(f".meas tran qpre find v({BENCH_NET['Q']}) at={pre:g}n")
-    lines.append(f".meas tran qend find v({BENCH_NET['Q']}) at={t_check:g}n")
-    for n in nodes:
-        s = spice_safe(n).lower()
-        lines.append(f".meas tran pre_{s} find v({net[n]}) at={pre:g}n")
-        lines.append(f".meas tran end_{s} find v({net[n]}) at={t_check:g}n")
-        lines.append(f".meas tran min_{s} min v({net[n]}) from={T_PULSE_NS:g}n to={t_check:g}n")
-        lines.append(f".meas tran max_{s} max v({net[n]}) from={T_PULSE_NS:g}n to={t_check:g}n")
-    lines += [".control", "set num_threads=1", "run", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def _get(meas: dict[str, float], key: str, deck) -> float:
-    if key not in meas:
-        raise ItselError(f"ngspice measured no {key} in {deck}")
-    return meas[key]
-
-
-@dataclass
-class _Probe:
-    q: str
-    nodes: dict[str, str]
-
-
-def _probe(kit, text, cell, corner_name, nodes, stored, run_dir) -> _Probe:
-    _, vdd, _ = corner_info(corner_name)
-    deck = upset_deck(kit, text, cell, corner_name, nodes, stored)
-    sim = run_deck(kit, deck, run_dir, name="probe")
-    q = logic(_get(sim.measures, "qpre", sim.deck), vdd)
-    vals = {n: logic(_get(sim.measures, f"pre_{spice_safe(n).lower()}", sim.deck), vdd) for n in nodes}
-    return _Probe(q=q, nodes=vals)
-
-
-def _pulse_run(kit, text, cell, corner_name, nodes, stored, node, node_value, charge_fc,
-               tau_r_ps, tau_f_ps, run_dir) -> UpsetRow:
-    _, vdd, _ = corner_info(corner_name)
-    deck = upset_deck(kit, text, cell, corner_name, nodes, stored, node, node_value,
-                      charge_fc, tau_r_ps, tau_f_ps)
-    sim = run_deck(kit, deck, run_dir, name="upset")
-    m = sim.measures
-    pre = {n: logic(_get(m, f"pre_{spice_safe(n).lower()}", sim.deck), vdd) for n in nodes}
-    end = {n: logic(_get(m, f"end_{spice_safe(n).lower()}", sim.deck), vdd) for n in nodes}
-    q_end = logic(_get(m, "qend", sim.deck), vdd)
-    s = spice_safe(node).lower()
-    flipped = q_end != str(stored) or any(end[n] != pre[n] for n in nodes)
-    injected = abs(_get(m, "qinj", sim.deck)) * 1e15 if charge_fc > 0 else 0.0
-    return UpsetRow(node=node, stored=stored, node_value=node_value, charge_fc=charge_fc, flipped=flipped,
-                    v_min=_get(m, f"min_{s}", sim.deck), v_max=_get(m, f"max_{s}", sim.deck),
-                    q_after=q_end, nodes_after=end, injected_fc=injected)
-
-
-def _probes(kit, text, cell, corner_name, nodes, run_dir, workers) -> tuple[dict[int, _Probe], list[str]]:
-    problems: list[str] = []
-    with ThreadPoolExecutor(max_workers=max(1, workers)) as ex:
-        futs = {s: ex.submit(_probe, kit, text, cell, corner_name, nodes, s, run_dir / f"probe_{s}")
-                for s in (0, 1)}
-        probes = {s: f.result() for s, f in futs.items()}
-    for s, p in probes.items():
-        if p.q != str(s):
-            problems.append(f"stored {s}: Q is {p.q} in hold before any pulse (write failed)")
-        bad = [n for n, v in p.nodes.items() if v not in "01"]
-        if bad:
-            problems.append(f"stored {s}: node(s) {', '.join(bad)} not at a logic level in hold")
-        if set(nodes) == set(DICE_NODES):
-            wrong = [n for n in nodes if p.nodes[n] in "01" and int(p.nodes[n]) != (s if DICE_POLARITY[n] else 1 - s)]
-            if wrong:
-                problems.append(f"stored {s}: node(s) {', '.join(wrong)} hold the wrong value "
-                                f"(X0,X2 must hold D and X1,X3 !D)")
-    return probes, problems
+def _gate_rows(sess: StrikeSession, pr, charge_fc: float, nodes: Sequence[str] | None = None) -> list[UpsetRow]:
+    plan = sess.plan
+    strikes, meta = [], []
+    for lp in plan.latches:
+        for s in (0, 1):
+            for n in lp.latch.node_names:
+                if nodes is None or n in nodes:
+                    strikes.append(pr.hold_strike(plan, lp.name, s, ((n, charge_fc),), f"gate {n}/{s}"))
+                    meta.append((lp.name, n, s))
+    q_pin = next(p for p, pol in plan.outputs if pol == 1)
+    rows = []
+    for (latch, n, s), o in zip(meta, sess.run(strikes, "gate")):
+        rows.append(UpsetRow(n, s, plan.expected(s)[n], charge_fc, o.flipped, o.end[q_pin],
+                             {k: v for k, v in o.end.items() if k in plan.nodes}, o.injected_fc[n], latch))
+    return rows
 
 
 def check_upsets(kit: Kit, netlist: Path, cell: CellSpec, corner: str, run_dir: Path,
-                 charge_fc: float = 50.0, tau_r_ps: float = 5.0, tau_f_ps: float = 50.0,
-                 nodes: Sequence[str] = DICE_NODES, workers: int = 2,
+                 charge_fc: float = GATE_CHARGE_FC, tau_r_ps: float = TAU_R_PS, tau_f_ps: float = TAU_F_PS,
+                 nodes: Sequence[str] | None = None, workers: int = 2,
                  allow_schematic: bool = False) -> UpsetResult:
-    """Inject ``charge_fc`` at each storage node for both stored values in
-    hold; ok when nothing flips.  ``workers`` ngspice runs at a time."""
-    netlist = Path(netlist)
-    par, schematic = _check_netlist(netlist, allow_schematic)
-    pulse_amplitude(charge_fc, tau_r_ps, tau_f_ps)
-    run_dir = Path(run_dir).resolve()
-    run_dir.mkdir(parents=True, exist_ok=True)
-    text = prepare_netlist(netlist, cell, expose=nodes)
-    probes, problems = _probes(kit, text, cell, corner, nodes, run_dir, workers)
-    rows: list[UpsetRow] = []
-    if not problems:
-        jobs = [(n, s) for s in (0, 1) for n in nodes]
-        with ThreadPoolExecutor(max_workers=max(1, workers)) as ex:
-            futs = [ex.submit(_pulse_run, kit, text, cell, corner, nodes, s, n, int(probes[s].nodes[n]),
-                              charge_fc, tau_r_ps, tau_f_ps, run_dir / f"{spice_safe(n)}_{s}")
-                    for n, s in jobs]
-            rows = [f.result() for f in futs]
-        short = [r for r in rows if r.injected_fc < charge_fc]
-        if short:
-            problems.append("the simulator injected less than the stated charge: "
-                            + ", ".join(f"{r.node}/{r.stored}: {r.injected_fc:.3f} fC" for r in short))
-    ok = not problems and bool(rows) and not any(r.flipped for r in rows)
-    return UpsetResult(ok=ok, cell=cell.name, corner=corner, netlist=netlist, charge_fc=charge_fc,
-                       tau_r_ps=tau_r_ps, tau_f_ps=tau_f_ps, rows=rows, problems=problems,
-                       parasitics=par, schematic=schematic, run_dir=run_dir)
+    """The hold gate alone: ``charge_fc`` on each storage node (``nodes``:
+    a subset; default all), both stored values, each in its latch's hold
+    state; ok when nothing flips.  A netlist that disagrees with the cell's
+    storage data (probe run) raises ItselError."""
+    sess = StrikeSession(kit, netlist, cell, corner, run_dir, workers=workers, allow_schematic=allow_schematic,
+                         tau_r_ps=tau_r_ps, tau_f_ps=tau_f_ps)
+    if nodes is not None:
+        unknown = [n for n in nodes if n not in sess.plan.nodes]
+        if unknown:
+            raise ItselError(f"{cell.name}: {', '.join(unknown)} are not storage nodes in its data")
+    pr = probe(sess)
+    rows = _gate_rows(sess, pr, charge_fc, nodes)
+    return UpsetResult(ok=bool(rows) and not any(r.flipped for r in rows), cell=cell.name, corner=corner,
+                       netlist=Path(netlist), charge_fc=charge_fc, tau_r_ps=tau_r_ps, tau_f_ps=tau_f_ps,
+                       rows=rows, parasitics=sess.parasitics, schematic=sess.schematic, run_dir=sess.run_dir)
+
+
+# ---------------------------------------------------------------------------
+# the figures
+# ---------------------------------------------------------------------------
+@dataclass
+class LatchFigures:
+    latch: str
+    gate: list[UpsetRow]
+    hold: dict[str, Qcrit]
+    pair: dict[str, Qcrit]
+    pair_same: dict[str, bool]           # key -> same-value pair
+    listed_pairs: list[tuple[str, str]]
+    window: WindowFigures
+
+    @property
+    def gate_ok(self) -> bool:
+        return bool(self.gate) and not any(r.flipped for r in self.gate)
+
+    def as_dict(self, top: dict) -> dict:
+        same = [q for k, q in self.pair.items() if self.pair_same[k]]
+        opp = [q for k, q in self.pair.items() if not self.pair_same[k]]
+        any_q = next(iter(self.hold.values()))
+        return {**top, "gate_ok": self.gate_ok,
+                "gate_flips": [[r.node, r.stored] for r in self.gate if r.flipped],
+                "hold": {"qcrit_fc": {k: q.figure for k, q in self.hold.items()},
+                         "min_fc": min_figure(list(self.hold.values())), "top_fc": any_q.top_fc,
+                         "steps": any_q.steps, "resolution_fc": any_q.resolution_fc},
+                "pair": {"qcrit_fc": {k: q.figure for k, q in self.pair.items()},
+                         "same_min_fc": min_figure(same), "opposite_min_fc": min_figure(opp),
+                         "top_fc": any_q.top_fc, "steps": any_q.steps,
+                         "same_value": [k for k in self.pair if self.pair_same[k]],
+                         "listed": [list(p) for p in self.listed_pairs]},
+                "window": self.window.as_dict()}
 
 
 @dataclass
-class QcritResult:
-    qcrit_fc: float       # smallest charge found to flip (math.inf: none up to hi_fc)
-    node: str
-    stored: int
-    node_value: int
+class UpsetFigures:
+    cell: str
     corner: str
+    netlist: Path
+    schematic: bool
     tau_r_ps: float
     tau_f_ps: float
-    steps: int
-    lo_fc: float          # largest charge found not to flip
-    hi_fc: float
+    gate_charge_fc: float
+    latches: dict[str, LatchFigures]
+    run_dir: Path
+    decks: int = 0
+    copies: int = 0
+    seconds: float = 0.0
+    workers: int = 0
+
+    @property
+    def gate_ok(self) -> bool:
+        return all(lf.gate_ok for lf in self.latches.values())
+
+    def as_dict(self) -> dict:
+        """The figures (CONTRACT.md): flat for a cell with one storage latch,
+        under each latch's name for a cell with several (a flip-flop)."""
+        top = {"tau_r_ps": self.tau_r_ps, "tau_f_ps": self.tau_f_ps, "gate_charge_fc": self.gate_charge_fc}
+        info = {"cell": self.cell, "corner": self.corner, "netlist": str(self.netlist),
+                "schematic": self.schematic,
+                "run": {"decks": self.decks, "copies": self.copies, "workers": self.workers,
+                        "seconds": round(self.seconds, 1)}}
+        if len(self.latches) == 1:
+            (name, lf), = self.latches.items()
+            return {**lf.as_dict(top), "latch": name, **info}
+        out = {**top, "gate_ok": self.gate_ok, "latches": list(self.latches), **info}
+        for name, lf in self.latches.items():
+            out[name] = lf.as_dict(top)
+        return out
 
 
-def qcrit_search(kit: Kit, netlist: Path, cell: CellSpec, corner: str, node: str, stored: int,
-                 run_dir: Path, steps: int = 10, hi_fc: float = 200.0, lo_fc: float = 0.0,
-                 tau_r_ps: float = 5.0,
-                 tau_f_ps: float = 50.0, nodes: Sequence[str] | None = None,
-                 allow_schematic: bool = False) -> QcritResult:
-    """Critical charge by bisection on [lo_fc, hi_fc] with a fixed number of
-    steps (resolution (hi_fc - lo_fc) / 2**steps).  hi_fc not flipping gives
-    qcrit_fc = math.inf; lo_fc > 0 flipping raises ItselError (bracket too high)."""
-    netlist = Path(netlist)
-    _check_netlist(netlist, allow_schematic)
-    if steps < 1:
-        raise ItselError("qcrit needs at least one bisection step")
-    nodes = list(nodes) if nodes else ([*DICE_NODES] if node in DICE_NODES else [node])
-    if node not in nodes:
-        nodes.append(node)
-    run_dir = Path(run_dir).resolve()
-    run_dir.mkdir(parents=True, exist_ok=True)
-    text = prepare_netlist(netlist, cell, expose=nodes)
-    probe = _probe(kit, text, cell, corner, nodes, stored, run_dir / "probe")
-    if probe.q != str(stored) or probe.nodes[node] not in "01":
-        raise ItselError(f"{cell.name} {corner}: stored {stored} not held before the pulse "
-                         f"(Q={probe.q}, {node}={probe.nodes[node]}); see {run_dir / 'probe'}")
-    nv = int(probe.nodes[node])
+def upset_figures(kit: Kit, netlist: Path, cell: CellSpec, corner: str, run_dir: Path, workers: int = 4,
+                  allow_schematic: bool = False, gate_charge_fc: float = GATE_CHARGE_FC,
+                  tau_r_ps: float = TAU_R_PS, tau_f_ps: float = TAU_F_PS, top_fc: float = TOP_FC,
+                  steps: int = STEPS, resolution_fc: float = RESOLUTION_FC,
+                  window_charge_fc: float = CHARGE_FC,
+                  window_ps: tuple[int, int, int] = (FROM_PS, TO_PS, STEP_PS),
+                  max_copies: int = MAX_COPIES) -> UpsetFigures:
+    """Hold gate, hold Qcrit per node and value, pair Qcrit and the
+    closing-edge window of every storage latch of ``cell`` at ``corner``;
+    at most ``workers`` ngspice processes at a time."""
+    t0 = time.monotonic()
+    sess = StrikeSession(kit, netlist, cell, corner, run_dir, workers=workers, allow_schematic=allow_schematic,
+                         tau_r_ps=tau_r_ps, tau_f_ps=tau_f_ps, max_copies=max_copies)
+    plan = sess.plan
+    pr = probe(sess)
+    gate = _gate_rows(sess, pr, gate_charge_fc)
 
-    def flips(q: float, i: int) -> bool:
-        return _pulse_run(kit, text, cell, corner, nodes, stored, node, nv, q, tau_r_ps, tau_f_ps,
-                          run_dir / f"step_{i:02d}").flipped
+    def hold(latch: str) -> dict[str, Qcrit]:
+        known = {node_key(r.node, r.stored): {gate_charge_fc: r.flipped} for r in gate if r.latch == latch}
+        return bisect_many(sess, hold_makers(plan, pr, latch), f"hold_{latch}", top_fc, steps,
+                           known=known, resolution_fc=resolution_fc)
 
-    lo, hi = float(lo_fc), float(hi_fc)
-    if not (0.0 <= lo < hi):
-        raise ItselError(f"qcrit bracket must satisfy 0 <= lo_fc < hi_fc (got {lo_fc}, {hi_fc})")
-    if not flips(hi, 0):
-        return QcritResult(math.inf, node, stored, nv, corner, tau_r_ps, tau_f_ps, steps, hi, hi)
-    if lo > 0.0 and flips(lo, 99):
-        raise ItselError(f"{cell.name} {corner} {node}: flips already at lo_fc={lo} fC; lower the bracket")
-    for i in range(1, steps + 1):
-        mid = 0.5 * (lo + hi)
-        if flips(mid, i):
-            hi = mid
-        else:
-            lo = mid
-    return QcritResult(hi, node, stored, nv, corner, tau_r_ps, tau_f_ps, steps, lo, hi)
+    def pair(latch: str) -> dict[str, Qcrit]:
+        return bisect_many(sess, pair_makers(plan, pr, latch), f"pair_{latch}", top_fc, steps,
+                           resolution_fc=resolution_fc)
 
+    def window(latch: str) -> WindowFigures:
+        f, t, s = window_ps
+        return closing_window(sess, pr, latch, window_charge_fc, f, t, s, top_fc, steps, resolution_fc)
 
-def qcrit(kit: Kit, netlist: Path, cell: CellSpec, corner: str, node: str, stored: int,
-          run_dir: Path, steps: int = 10, **kw) -> float:
-    """Critical charge in fC (bisection, ``steps`` fixed); math.inf when even
-    ``hi_fc`` (default 200 fC) does not flip the cell."""
-    return qcrit_search(kit, netlist, cell, corner, node, stored, run_dir, steps=steps, **kw).qcrit_fc
+    names = [lp.name for lp in plan.latches]
+    with ThreadPoolExecutor(max_workers=3 * len(names)) as ex:
+        futs = {(kind, n): ex.submit(fn, n) for n in names for kind, fn in
+                (("window", window), ("pair", pair), ("hold", hold))}
+        res = {k: f.result() for k, f in futs.items()}
+    latches = {}
+    for n in names:
+        pairs = pairs_of(plan, n)
+        same = {f"{a}+{b}/{s}": same_value(plan, a, b) for s in (0, 1) for a, b in pairs}
+        latches[n] = LatchFigures(n, [r for r in gate if r.latch == n], res[("hold", n)], res[("pair", n)],
+                                  same, [tuple(p) for p in plan.latch(n).latch.pairs], res[("window", n)])
+    return UpsetFigures(cell.name, corner, Path(netlist), sess.schematic, tau_r_ps, tau_f_ps, gate_charge_fc,
+                        latches, sess.run_dir, sess.decks, sess.copies, time.monotonic() - t0, workers)

@@ -1,0 +1,525 @@
+"""Strike benches: independent copies of a storage cell in one ngspice deck,
+each driven into one state and struck by double-exponential current pulses.
+
+Everything comes from the cell's data (``cell.storage``: latches, their nodes
+with polarity, pairs, ``holds_when``; pins by role), never from a pin or
+cell name.
+
+State of a copy (one storage latch ``L`` of the cell, one stored value ``s``):
+the data pin is at ``s`` from t = 0, an asynchronous clear (if any) is
+inactive (high), and L's control pin (the role named in L's ``holds_when``)
+moves to L's hold value at ``close_ns`` (the closing edge, source time):
+
+  * role ``enable`` (latch, transparent high): 1 from t = 0, falls at the
+    closing edge;
+  * role ``clock`` (flop, rising edge): 0 from t = 0 (the master is
+    transparent).  A latch holding while the clock is high (the master) closes
+    at the rising edge; a latch holding while it is low (the slave) is written
+    at a rising edge ``CAPTURE_LEAD_NS`` earlier and closes at the falling edge.
+
+The control pin of each copy has its own two-inverter driver
+(:data:`itsel.sim.netlist.DRIVER_SUBCKT`); q/qn outputs carry ``LOAD_FF``.
+
+A hit removes charge from a node holding 1 and adds charge to a node holding 0
+(the node's value follows from its polarity and ``s``; the probe run checks
+that the netlist agrees).  The current is
+
+    I(t) = I0 (exp(-t/tau_f) - exp(-t/tau_r)),  charge Q = I0 (tau_f - tau_r),
+
+starting at the strike time (a breakpoint: the solver lands on it).  The
+largest time step is ``TMAX_PS`` over the whole run.  ngspice's own integral
+of each source must lie in [Q, Q (1 + CHARGE_TOL)] (checked on every run);
+the source carries Q (1 + CHARGE_MARGIN) because the 2 ps steps lose about
+0.02 % of it.
+
+A copy *flips* when, ``settle_ns`` after its strike, any storage node of any
+latch, q or qn is not at the logic level the state implies (between 20 % and
+80 % of VDD counts as wrong).
+
+The run starts from the DC state with the control pin at its first level, so
+each copy has its own closing time (``Strike.close_ns``): a strike lands
+shortly after t = 0 and decks stay short (the whole run is stepped at
+``TMAX_PS``; the device evaluations, not the number of processes, set the
+cost).  Data and clear pins are constant and tied to the rails; only the
+control pin, whose edge matters, is driven through a gate.
+"""
+from __future__ import annotations
+
+import itertools
+import threading
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+from typing import Sequence
+
+from ..cells import CellSpec, StorageLatch
+from ..errors import ItselError
+from ..kit import Kit
+from .func import logic
+from .netlist import (DRIVER_NAME, bench_header, count_parasitics, is_schematic, load_core, prepare_netlist,
+                      pwl, require_parasitics, spice_safe, wrapper_name, wrapper_ports)
+from .ngspice import corner as corner_info
+from .ngspice import run_deck
+
+TAU_R_PS = 5.0
+TAU_F_PS = 50.0
+TMAX_PS = 2.0          # largest time step, whole run (the stated charge is then injected)
+STEP_PS = 5.0
+SETTLE_NS = 1.0        # a copy is checked max(SETTLE_NS, 20 tau_f) after its strike
+EDGE_PS = 20.0         # edge of the ideal source in front of the control pin's driver
+LOAD_FF = 5.0          # on each q / qn output
+FIRST_EDGE_NS = 0.1    # first edge of the control source (the run starts from the DC state)
+CAPTURE_LEAD_NS = 1.1  # a latch holding while the clock is low: rising edge this much before closing
+HOLD_AFTER_NS = 0.4    # hold strikes: this long after the closing edge (source time)
+OPEN_BEFORE_NS = 0.5   # the probe reads an open latch this long before its closing edge
+CHARGE_TOL = 0.01      # ngspice's integral of a hit must lie in [Q, Q (1 + CHARGE_TOL)]
+CHARGE_MARGIN = 0.002  # the source carries Q (1 + CHARGE_MARGIN): the 2 ps trapezoid loses up to 0.03 %
+PRE_PS = 10.0          # levels read this long before a copy's strike
+MAX_COPIES = 16        # copies per ngspice deck
+MIN_COPIES = 4         # a round is split over the workers down to this many copies per deck
+
+CONTROL_ROLES = ("enable", "clock")
+
+
+def pulse_amplitude(charge_fc: float, tau_r_ps: float = TAU_R_PS, tau_f_ps: float = TAU_F_PS) -> float:
+    """Peak-scale I0 (A) of the double exponential carrying ``charge_fc``."""
+    if not (tau_f_ps > tau_r_ps > 0):
+        raise ItselError(f"pulse needs tau_f > tau_r > 0 (got tau_r={tau_r_ps} ps, tau_f={tau_f_ps} ps)")
+    return charge_fc * 1e-15 / ((tau_f_ps - tau_r_ps) * 1e-12)
+
+
+# ---------------------------------------------------------------------------
+# the cell's storage, read from its data
+# ---------------------------------------------------------------------------
+@dataclass(frozen=True)
+class LatchPlan:
+    """How one storage latch of a cell is written and closed (from the data)."""
+    latch: StorageLatch
+    control_role: str
+    control_pin: str
+    hold_value: int
+    lead_ns: float   # a capture edge this long before the closing edge (0: none)
+    close_dir: str   # "rise" | "fall" of the control pin at the closing edge
+
+    @property
+    def name(self) -> str:
+        return self.latch.name
+
+    @property
+    def min_close_ns(self) -> float:
+        """Earliest closing edge (source time)."""
+        return FIRST_EDGE_NS + self.lead_ns
+
+    def control_wave(self, close_ns: float) -> tuple[tuple[float, int], ...]:
+        """(t ns, level) of the control pin's source, closing at ``close_ns``."""
+        if close_ns < self.min_close_ns - 1e-12:
+            raise ItselError(f"latch {self.name}: closing edge at {close_ns} ns is before "
+                             f"{self.min_close_ns} ns")
+        h = self.hold_value
+        if self.lead_ns > 0:
+            return ((0.0, h), (close_ns - self.lead_ns, 1 - h), (close_ns, h))
+        return ((0.0, 1 - h), (close_ns, h))
+
+    def expected(self, stored: int) -> dict[str, int]:
+        """Logic value of each of this latch's nodes when it holds ``stored``."""
+        return {n: (stored if pol else 1 - stored) for n, pol in self.latch.nodes}
+
+
+@dataclass(frozen=True)
+class CellPlan:
+    cell: CellSpec
+    data_pin: str
+    clear_pin: str | None
+    outputs: tuple[tuple[str, int], ...]  # (pin, polarity): q 1, qn 0
+    latches: tuple[LatchPlan, ...]
+
+    def latch(self, name: str) -> LatchPlan:
+        for lp in self.latches:
+            if lp.name == name:
+                return lp
+        raise ItselError(f"cell {self.cell.name} has no storage latch {name!r} "
+                         f"(has {', '.join(lp.name for lp in self.latches)})")
+
+    @property
+    def nodes(self) -> list[str]:
+        return [n for lp in self.latches for n in lp.latch.node_names]
+
+    def expected(self, stored: int) -> dict[str, int]:
+        """Every storage node and output once ``stored`` has been written (all
+        latches of the cell carry it in every state the benches use)."""
+        out: dict[str, int] = {}
+        for lp in self.latches:
+            out.update(lp.expected(stored))
+        for pin, pol in self.outputs:
+            out[pin] = stored if pol else 1 - stored
+        return out
+
+
+def plan_cell(cell: CellSpec) -> CellPlan:
+    """Roles -> stimulus of each storage latch; refuses what the benches cannot drive.
+
+    role ``enable`` (latch, transparent high): 1 from t = 0, falls at the
+    closing edge.  Role ``clock`` (flop, rising edge): a latch holding while
+    the clock is high (the master) is open from t = 0 with the clock low and
+    closes at the rising (capturing) edge; a latch holding while it is low
+    (the slave) starts closed with the clock low, opens at a rising edge
+    ``CAPTURE_LEAD_NS`` before its closing (falling) edge.
+    """
+    if cell.kind not in ("latch", "flop") or not cell.storage:
+        raise ItselError(f"cell {cell.name}: upset benches need a latch or flop with storage nodes "
+                         f"(kind {cell.kind}, {len(cell.storage)} storage latches)")
+    data_pin = cell.pin_by_role("data")
+    control_role = "enable" if cell.kind == "latch" else "clock"
+    other = [r for r in CONTROL_ROLES if r != control_role and cell.has_role(r)]
+    if other:
+        raise ItselError(f"cell {cell.name}: a {cell.kind} with a pin of role {other[0]!r}")
+    control_pin = cell.pin_by_role(control_role)
+    clear_pin = cell.pin_by_role("clear") if cell.has_role("clear") else None
+    known = {"data", control_role, "clear"}
+    for p in cell.inputs:
+        if p.use not in ("power", "ground") and p.role not in known:
+            raise ItselError(f"cell {cell.name}: input {p.name} has role {p.role!r}; the upset benches "
+                             f"drive only data, {control_role} and clear")
+    outputs = tuple((p.name, 1 if p.role == "q" else 0) for p in cell.pins if p.role in ("q", "qn"))
+    if not any(pol == 1 for _, pol in outputs):
+        raise ItselError(f"cell {cell.name}: no pin with role 'q'")
+    nodes = [n for s in cell.storage for n in s.node_names]
+    if len(set(nodes)) != len(nodes):
+        raise ItselError(f"cell {cell.name}: a storage node is listed in two latches")
+    clash = [n for n in nodes if n in cell.pin_names]
+    if clash:
+        raise ItselError(f"cell {cell.name}: storage node(s) {', '.join(clash)} are pins")
+    latches = []
+    for s in cell.storage:
+        holds = dict(s.holds_when)
+        if set(holds) != {control_role}:
+            raise ItselError(f"cell {cell.name}: storage latch {s.name} must hold on the {control_role} "
+                             f"pin alone (holds_when {holds or 'empty'})")
+        if len(s.nodes) < 2 or any(v not in (0, 1) for _, v in s.nodes):
+            raise ItselError(f"cell {cell.name}: storage latch {s.name} needs two or more nodes with "
+                             f"polarity 0 or 1")
+        h = holds[control_role]
+        if h not in (0, 1):
+            raise ItselError(f"cell {cell.name}: latch {s.name} holds_when {control_role}={h}")
+        if control_role == "enable" and h != 0:
+            raise ItselError(f"cell {cell.name}: latch {s.name} holds while enable={h}, but enable "
+                             f"is transparent high")
+        lead = CAPTURE_LEAD_NS if (control_role == "clock" and h == 0) else 0.0
+        latches.append(LatchPlan(s, control_role, control_pin, h, lead, "rise" if h == 1 else "fall"))
+    return CellPlan(cell, data_pin, clear_pin, outputs, tuple(latches))
+
+
+# ---------------------------------------------------------------------------
+# strikes and their outcome
+# ---------------------------------------------------------------------------
+@dataclass(frozen=True)
+class Strike:
+    """One copy: latch ``latch`` written with ``stored``, its control source
+    closing at ``close_ns``; the ``hits`` (node, fC) all start at ``t_ns``
+    (absolute).  No hits: a probe copy (levels read at ``t_ns``)."""
+    latch: str
+    stored: int
+    close_ns: float
+    t_ns: float
+    hits: tuple[tuple[str, float], ...] = ()
+    tag: str = ""
+
+
+@dataclass
+class Outcome:
+    strike: Strike
+    flipped: bool
+    pre: dict[str, str]          # logic level of every storage node / output just before the strike
+    end: dict[str, str]          # ... at the check time
+    injected_fc: dict[str, float] = field(default_factory=dict)  # node -> ngspice's integral
+    edge_ns: float | None = None  # 50 % time of the control pin at the closing edge
+    deck: Path | None = None
+
+    def short_hits(self) -> list[str]:
+        """Hits whose injected charge is not the stated one (see CHARGE_TOL)."""
+        bad = []
+        for n, q in self.strike.hits:
+            got = self.injected_fc.get(n, 0.0)
+            if not (q <= got <= q * (1 + CHARGE_TOL)):
+                bad.append(f"{n}: {got:.4f} fC for {q:g} fC")
+        return bad
+
+
+# ---------------------------------------------------------------------------
+# netlists
+# ---------------------------------------------------------------------------
+def check_netlist(netlist: Path, allow_schematic: bool = False) -> tuple[tuple[int, int], bool]:
+    """(C, R counts, schematic?).  A netlist without parasitics is refused
+    unless ``allow_schematic`` (tests and development only): a kit CDL or the
+    kit's schematic SPICE (X lines, no C or R)."""
+    netlist = Path(netlist)
+    if allow_schematic:
+        if is_schematic(netlist):
+            return (0, 0), True
+        par = count_parasitics(netlist)
+        if par == (0, 0):
+            return par, True
+        return par, False
+    return require_parasitics(netlist), False
+
+
+def netlist_text(netlist: Path, cell: CellSpec, expose: Sequence[str]) -> str:
+    """prepare_netlist of the cell's own subcircuit only (a kit library file
+    holds hundreds of cells: only the one needed is kept)."""
+    core = load_core(Path(netlist), cell.name)
+    path = Path(netlist)
+    if is_schematic(path):
+        return prepare_netlist(core, cell, expose=expose)
+    return prepare_netlist(path if _hierarchical(path, cell.name) else core, cell, expose=expose)
+
+
+def _hierarchical(path: Path, name: str) -> bool:
+    from .netlist import read_subckts
+
+    subs = read_subckts(path.read_text())
+    body = subs[name].body if name in subs else []
+    children = {ln.split()[-1] for ln in body if ln[:1].upper() == "X"}
+    return bool(children & set(subs))
+
+
+# ---------------------------------------------------------------------------
+# the session: one cell, one netlist, one corner; decks run on `workers`
+# ---------------------------------------------------------------------------
+class StrikeSession:
+    """Builds and runs strike decks for one cell/netlist/corner.  At most
+    ``workers`` ngspice processes at a time, whatever number of threads
+    calls :meth:`run`."""
+
+    def __init__(self, kit: Kit, netlist: Path, cell: CellSpec, corner: str, run_dir: Path,
+                 workers: int = 2, allow_schematic: bool = False, tau_r_ps: float = TAU_R_PS,
+                 tau_f_ps: float = TAU_F_PS, max_copies: int = MAX_COPIES, tmax_ps: float = TMAX_PS):
+        pulse_amplitude(1.0, tau_r_ps, tau_f_ps)
+        self.kit, self.cell, self.corner = kit, cell, corner
+        self.netlist = Path(netlist)
+        self.parasitics, self.schematic = check_netlist(self.netlist, allow_schematic)
+        self.plan = plan_cell(cell)
+        _, self.vdd, _ = corner_info(corner)
+        self.tau_r_ps, self.tau_f_ps = float(tau_r_ps), float(tau_f_ps)
+        self.tmax_ps = float(tmax_ps)
+        self.max_copies = max(1, int(max_copies))
+        self.workers = max(1, int(workers))
+        self.run_dir = Path(run_dir).resolve()
+        self.run_dir.mkdir(parents=True, exist_ok=True)
+        self.include = self.run_dir / "cell_upset.spice"
+        self.include.write_text(netlist_text(self.netlist, cell, self.plan.nodes))
+        self._slots = threading.Semaphore(self.workers)
+        self._count = itertools.count()
+        self._lock = threading.Lock()
+        self.decks = 0
+        self.copies = 0
+
+    # -- deck text ------------------------------------------------------------
+    @property
+    def settle_ns(self) -> float:
+        return max(SETTLE_NS, 20 * self.tau_f_ps * 1e-3)
+
+    def deck(self, strikes: Sequence[Strike], title: str = "") -> str:
+        plan, vdd = self.plan, self.vdd
+        settle = self.settle_ns
+        end = max(s.t_ns for s in strikes) + settle + 0.01
+        lines = [bench_header(self.kit, self.corner, f"ITSEL strike deck {self.cell.name} {self.corner} "
+                                                     f"tau_r={self.tau_r_ps:g}ps tau_f={self.tau_f_ps:g}ps {title}"),
+                 f".include {self.include}",
+                 "Vdd vdd 0 {vdd}"]
+        sources: dict[tuple, str] = {}
+        e = EDGE_PS * 1e-12
+        saves: list[str] = []
+        ports = wrapper_ports(self.cell, plan.nodes)
+        watch = list(plan.nodes) + [pin for pin, _ in plan.outputs]
+        for k, s in enumerate(strikes):
+            lp = plan.latch(s.latch)
+            nets: dict[str, str] = {}
+            for p in self.cell.pins:
+                if p.use == "power":
+                    nets[p.name] = "vdd"
+                elif p.use == "ground":
+                    nets[p.name] = "0"
+                elif p.name == plan.data_pin:
+                    nets[p.name] = "vdd" if s.stored else "0"
+                elif p.name == plan.clear_pin:
+                    nets[p.name] = "vdd"  # inactive (active low)
+                else:
+                    nets[p.name] = f"c{k}_{spice_safe(p.name)}"
+            for n in plan.nodes:
+                nets[n] = f"c{k}_n_{spice_safe(n)}"
+            wave = lp.control_wave(s.close_ns)
+            if wave not in sources:
+                src = f"src{len(sources)}"
+                pts: list[tuple[float, float]] = [(0.0, wave[0][1] * vdd)]
+                for t, v in wave[1:]:
+                    pts.append((t * 1e-9, pts[-1][1]))
+                    pts.append((t * 1e-9 + e, v * vdd))
+                pts.append((end * 1e-9, pts[-1][1]))
+                lines.append(f"V{src} {src} 0 {pwl(pts)}")
+                sources[wave] = src
+            ctl = nets[lp.control_pin]
+            lines.append(f"Xdrv{k} {sources[wave]} {ctl} vdd 0 {DRIVER_NAME}")
+            lines.append(f"Xc{k} {' '.join(nets[p] for p in ports)} {wrapper_name(self.cell)}")
+            for pin, _ in plan.outputs:
+                lines.append(f"Cload{k}_{spice_safe(pin)} {nets[pin]} 0 {LOAD_FF:g}f")
+            pre_t = s.t_ns - PRE_PS * 1e-3
+            check = s.t_ns + settle
+            for j, n in enumerate(watch):
+                lines.append(f".meas tran c{k}_pre{j} find v({nets[n]}) at={pre_t:.6g}n")
+                lines.append(f".meas tran c{k}_end{j} find v({nets[n]}) at={check:.6g}n")
+                saves.append(f"v({nets[n]})")
+            lines.append(f".meas tran c{k}_edge when v({ctl})={0.5 * vdd:.6g} {lp.close_dir}=1 "
+                         f"td={s.close_ns - 0.01:.6g}n")
+            saves.append(f"v({ctl})")
+            want = plan.expected(s.stored)
+            for j, (n, q) in enumerate(s.hits):
+                i0 = pulse_amplitude(q * (1 + CHARGE_MARGIN), self.tau_r_ps, self.tau_f_ps)
+                a, b = (nets[n], "0") if want[n] == 1 else ("0", nets[n])
+                t0 = s.t_ns * 1e-9
+                lines.append(f"Ihit{k}_{j} {a} {b} EXP(0 {i0:.8g} {t0:.9g} {self.tau_r_ps * 1e-12:.6g} "
+                             f"{t0:.9g} {self.tau_f_ps * 1e-12:.6g})")
+                lines.append(f".meas tran c{k}_q{j} integ @ihit{k}_{j}[current] from={s.t_ns:.6g}n "
+                             f"to={check:.6g}n")
+                saves.append(f"@ihit{k}_{j}[current]")
+        # a breakpoint at each strike start: the solver lands on it and resolves the 5 ps rise
+        for i, t in enumerate(sorted({s.t_ns for s in strikes if s.hits})):
+            lines.append(f"Vbp{i} bp{i} 0 PWL(0 0 {t * 1e-9:.9g} 0 {t * 1e-9 + 1e-13:.9g} 1)")
+        lines.append(f".tran {STEP_PS:g}p {end:.6g}n 0 {self.tmax_ps:g}p")
+        lines.append(".save " + " ".join(saves))
+        lines += [".control", "set num_threads=1", "run", ".endc", ".end"]
+        return "\n".join(lines) + "\n"
+
+    # -- running ---------------------------------------------------------------
+    def _run_chunk(self, strikes: Sequence[Strike], name: str) -> list[Outcome]:
+        text = self.deck(strikes, name)
+        with self._slots:
+            sim = run_deck(self.kit, text, self.run_dir / name, name="strike")
+        with self._lock:
+            self.decks += 1
+            self.copies += len(strikes)
+        m = sim.measures
+        watch = list(self.plan.nodes) + [pin for pin, _ in self.plan.outputs]
+
+        def get(key: str) -> float:
+            if key not in m:
+                raise ItselError(f"ngspice measured no {key} in {sim.deck}")
+            return m[key]
+
+        out = []
+        for k, s in enumerate(strikes):
+            pre = {n: logic(get(f"c{k}_pre{j}"), self.vdd) for j, n in enumerate(watch)}
+            end = {n: logic(get(f"c{k}_end{j}"), self.vdd) for j, n in enumerate(watch)}
+            want = self.plan.expected(s.stored)
+            flipped = any(end[n] != str(v) for n, v in want.items())
+            inj = {n: abs(get(f"c{k}_q{j}")) * 1e15 for j, (n, _) in enumerate(s.hits)}
+            edge = m.get(f"c{k}_edge")
+            out.append(Outcome(s, flipped, pre, end, inj, None if edge is None else edge * 1e9, sim.deck))
+        short = [f"copy {k} ({o.strike.tag}): " + ", ".join(o.short_hits()) for k, o in enumerate(out)
+                 if o.short_hits()]
+        if short:
+            raise ItselError(f"{sim.deck}: the injected charge is not the stated one (ngspice's integral "
+                             f"must lie in [Q, Q (1 + {CHARGE_TOL:g})]): " + "; ".join(short))
+        return out
+
+    def run(self, strikes: Sequence[Strike], tag: str) -> list[Outcome]:
+        """Run the strikes (in decks of at most ``max_copies`` copies, copies
+        of similar strike times together) and return one Outcome per strike,
+        in order."""
+        if not strikes:
+            return []
+        order = sorted(range(len(strikes)),
+                       key=lambda i: (round(strikes[i].t_ns, 4), round(strikes[i].close_ns, 4), i))
+        # spread a small round over the workers, never below MIN_COPIES copies per deck
+        size = min(self.max_copies, max(MIN_COPIES, -(-len(order) // self.workers)))
+        chunks = [order[i:i + size] for i in range(0, len(order), size)]
+        with self._lock:
+            names = [f"{tag}_{next(self._count):04d}" for _ in chunks]
+        results: list[Outcome | None] = [None] * len(strikes)
+        with ThreadPoolExecutor(max_workers=min(self.workers, len(chunks))) as ex:
+            futs = [ex.submit(self._run_chunk, [strikes[i] for i in ch], nm) for ch, nm in zip(chunks, names)]
+            for ch, f in zip(chunks, futs):
+                for i, o in zip(ch, f.result()):
+                    results[i] = o
+        return results  # type: ignore[return-value]
+
+
+# ---------------------------------------------------------------------------
+# the probe: every latch, both values, no hit
+# ---------------------------------------------------------------------------
+@dataclass
+class Probe:
+    """Each latch in its states without a hit."""
+    delay_ns: dict[tuple[str, int], float]       # (latch, stored) -> 50 % at the pin - source edge
+    hold: dict[tuple[str, int], dict[str, str]]  # levels in hold (every node and output)
+    open: dict[tuple[str, int], dict[str, str]]  # levels OPEN_BEFORE_NS before closing
+
+    def hold_strike(self, plan: CellPlan, latch: str, stored: int, hits=(), tag: str = "") -> Strike:
+        """A strike in the hold state of ``latch`` (HOLD_AFTER_NS after its earliest closing edge)."""
+        lp = plan.latch(latch)
+        return Strike(latch, stored, lp.min_close_ns, lp.min_close_ns + HOLD_AFTER_NS, tuple(hits), tag)
+
+    def edge_strike(self, plan: CellPlan, latch: str, stored: int, offset_ps: float, hits=(),
+                    tag: str = "") -> Strike:
+        """A strike ``offset_ps`` after the closing edge's 50 % time at the control pin
+        (negative: before); the source edge is placed so the strike comes early in the run."""
+        lp = plan.latch(latch)
+        d = self.delay_ns[(latch, stored)]
+        first = max(FIRST_EDGE_NS, lp.min_close_ns - OPEN_BEFORE_NS)  # no strike before this
+        close = max(lp.min_close_ns, first - d - offset_ps * 1e-3)
+        return Strike(latch, stored, close, close + d + offset_ps * 1e-3, tuple(hits), tag)
+
+
+def probe(session: StrikeSession) -> Probe:
+    """Probe copies without hits; raises ItselError when a node or output is
+    not at the value its polarity (data) and the stored value imply, in hold
+    (every node and output, also after settling) or while the latch is open
+    (its own nodes, OPEN_BEFORE_NS before it closes)."""
+    plan = session.plan
+    strikes = []
+    for lp in plan.latches:
+        for s in (0, 1):
+            close = lp.min_close_ns + OPEN_BEFORE_NS
+            strikes.append(Strike(lp.name, s, lp.min_close_ns, lp.min_close_ns + HOLD_AFTER_NS, tag="hold"))
+            strikes.append(Strike(lp.name, s, close, close - OPEN_BEFORE_NS, tag="open"))
+    res = session.run(strikes, "probe")
+    out = Probe({}, {}, {})
+    problems: list[str] = []
+    for o in res:
+        s = o.strike
+        key = (s.latch, s.stored)
+        if o.edge_ns is None:
+            raise ItselError(f"{session.cell.name}: the {plan.latch(s.latch).control_pin} pin never crossed "
+                             f"50 % at the closing edge of latch {s.latch}; see {o.deck}")
+        every = s.tag == "hold"
+        if every:
+            out.delay_ns[key] = round(o.edge_ns - s.close_ns, 4)  # 0.1 ps: copies share sources
+            out.hold[key] = o.pre
+            when = "in hold, before any hit"
+        else:
+            out.open[key] = o.pre
+            when = f"while latch {s.latch} is open ({OPEN_BEFORE_NS:g} ns before it closes)"
+        if _wrong(session, s, o.pre, every):
+            problems.append(_level_problem(session, s, o.pre, when, every))
+        if o.flipped:
+            problems.append(_level_problem(session, s, o.end, "after settling, without any hit"))
+    if problems:
+        raise ItselError(f"{session.cell.name} {session.corner}: the storage data do not match the netlist: "
+                         + "; ".join(dict.fromkeys(problems)) + f" (probe decks under {session.run_dir})")
+    return out
+
+
+def _wrong(session: StrikeSession, s: Strike, levels: dict[str, str], every: bool) -> list[str]:
+    plan = session.plan
+    want = plan.expected(s.stored) if every else plan.latch(s.latch).expected(s.stored)
+    return [n for n, v in want.items() if levels.get(n) != str(v)]
+
+
+def _level_problem(session: StrikeSession, s: Strike, levels: dict[str, str], when: str,
+                   every: bool = True) -> str:
+    plan = session.plan
+    want = plan.expected(s.stored) if every else plan.latch(s.latch).expected(s.stored)
+    wrong = [n for n in want if levels.get(n) != str(want[n])]
+    pol = plan.cell.storage_polarity()
+    desc = ", ".join(f"{n} is {levels.get(n)} (expected {want[n]}"
+                     + (f", polarity {pol[n]} in the data)" if n in pol else ")") for n in wrong)
+    return f"latch {s.latch} storing {s.stored}: {desc} {when}"
