@@ -53,8 +53,8 @@ class Qcrit:
         if self.hi_fc is None:
             return None
         if self.resolved:
-            return round(self.hi_fc, 4)
-        return [round(self.lo_fc, 4), round(self.hi_fc, 4)]
+            return self.hi_fc
+        return [self.lo_fc, self.hi_fc]
 
     @property
     def upper(self) -> float:
@@ -104,6 +104,8 @@ def bisect_many(session: StrikeSession, makers: dict[str, Callable[[float], Stri
                 sim.append(k)
             else:
                 out[k] = d
+        if not sim:
+            return out
         for k, o in zip(sim, session.run([makers[k](pending[k]) for k in sim], name)):
             out[k] = o.flipped
             kn[k].facts[pending[k]] = o.flipped

@@ -67,8 +67,8 @@ class WindowFigures:
         if self.hi_fc is None:
             return None
         if self.hi_fc - self.lo_fc <= self.resolution_fc + 1e-12:
-            return round(self.hi_fc, 4)
-        return [round(self.lo_fc, 4), round(self.hi_fc, 4)]
+            return self.hi_fc
+        return [self.lo_fc, self.hi_fc]
 
     def as_dict(self) -> dict:
         return {"from_ps": self.from_ps, "to_ps": self.to_ps, "step_ps": self.step_ps,
