@@ -25,6 +25,7 @@ from __future__ import annotations
 
 from dataclasses import dataclass, field
 
+from ..errors import ItselError
 from .qcrit import RESOLUTION_FC, STEPS, TOP_FC
 from .strike import CellPlan, Probe, StrikeSession
 
@@ -32,6 +33,7 @@ FROM_PS = -500
 TO_PS = 100
 STEP_PS = 10
 CHARGE_FC = 50.0
+EDGE_TOL_PS = 2.0   # a strike must land within this of its offset from the measured edge
 
 Point = tuple[str, int, int]  # (node, stored, offset ps)
 
@@ -54,6 +56,7 @@ class WindowFigures:
     resolution_fc: float = RESOLUTION_FC
     points: int = 0
     simulated: int = 0           # strikes simulated for this window
+    edge_error_ps: float = 0.0   # largest |actual - stated| offset from the edge seen
 
     @property
     def flip_span_ps(self) -> list[int] | None:
@@ -79,7 +82,7 @@ class WindowFigures:
                                  {"node": self.at[0], "stored": self.at[1], "t_ps": self.at[2]}),
                 "top_fc": self.top_fc, "steps": self.steps,
                 "edge": f"{self.control_pin} {self.edge}", "points": self.points,
-                "simulated": self.simulated}
+                "simulated": self.simulated, "edge_error_ps": round(self.edge_error_ps, 2)}
 
 
 def window_points(plan: CellPlan, latch: str, from_ps: int = FROM_PS, to_ps: int = TO_PS,
@@ -102,7 +105,16 @@ def closing_window(session: StrikeSession, pr: Probe, latch: str, charge_fc: flo
     def flipped(pts: list[Point], q: float, name: str) -> list[Point]:
         strikes = [pr.edge_strike(plan, latch, s, t, ((n, q),), f"{n}/{s}@{t}") for n, s, t in pts]
         wf.simulated += len(strikes)
-        return [p for p, o in zip(pts, session.run(strikes, name)) if o.flipped]
+        outs = session.run(strikes, name)
+        for (n, s, t), o in zip(pts, outs):
+            if o.edge_ns is None:
+                continue
+            err = (o.strike.t_ns - o.edge_ns) * 1e3 - t
+            wf.edge_error_ps = max(wf.edge_error_ps, abs(err))
+            if abs(err) > EDGE_TOL_PS:
+                raise ItselError(f"{session.cell.name}: strike {n}/{s} meant {t} ps after the closing edge "
+                                 f"landed {t + err:.2f} ps after it; see {o.deck}")
+        return [p for p, o in zip(pts, outs) if o.flipped]
 
     scan = flipped(points, charge_fc, f"{tag}_scan")
     wf.flips = scan
