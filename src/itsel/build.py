@@ -305,8 +305,11 @@ def _line(run: _Run, cell: CellSpec, tech: Tech, kit: Kit, jobs: int, cells_dir:
     run.gate("parasitics", cc.ok, cc.brief, t0, worst=cc.as_dict().get("worst"))
 
     # -- per corner, in parallel: function, upset, characterization ----------------
+    # every corner gets ``jobs`` workers: ngspice runs are single-threaded and
+    # the corners finish at different times, so the cores stay busy (the OS
+    # shares them) instead of idling behind a fixed split
     names = corner_table.names()
-    per = max(1, jobs // len(names))
+    per = max(1, jobs)
     libs: dict = {}
     with ThreadPoolExecutor(max_workers=len(names)) as ex:
         futs = {c: ex.submit(_corner, run, cell, kit, pex.netlist, c, per) for c in names}
@@ -339,12 +342,17 @@ def _corner(run: _Run, cell: CellSpec, kit: Kit, netlist: Path, corner: str, job
         from .sim.upset import upset_figures
 
         t0 = time.monotonic()
-        uf = upset_figures(kit, netlist, cell, corner, out / "sim" / corner / "upset", workers=jobs)
+        uf = upset_figures(kit, netlist, cell, corner, out / "sim" / corner / "upset", workers=jobs,
+                           gate_charge_fc=UPSET["charge_fc"], tau_r_ps=UPSET["tau_r_ps"],
+                           tau_f_ps=UPSET["tau_f_ps"])
         d = uf.as_dict()
         run.figure("upset", d, corner)
+        flips = [f for k in ([None] + list(d.get("latches", []))) for f in
+                 ((d if k is None else d[k]).get("gate_flips") or [])]
         run.gate(f"upset_{corner}", uf.gate_ok,
                  f"{UPSET['charge_fc']:g} fC ({UPSET['tau_r_ps']:g}/{UPSET['tau_f_ps']:g} ps) on every "
-                 f"storage node in hold, both values: " + ("none flipped" if uf.gate_ok else uf.brief),
+                 f"storage node in hold, both values: " + ("none flipped" if uf.gate_ok else
+                                                            f"flipped (node, stored) {flips}"),
                  t0, **UPSET)
     t0 = time.monotonic()
     lc = characterize(kit, netlist, cell, corner, out / "char" / corner, jobs=jobs)
