@@ -1,4 +1,5 @@
-"""Datasheet: our figures from our Liberty, beside the kit's sg13g2_dlhq_1."""
+"""Datasheet: our figures from our Liberty beside the kit cell of the cell's
+kind (targets.json), at every corner; hold, pair and closing-edge Qcrit apart."""
 from __future__ import annotations
 
 import copy
@@ -7,88 +8,141 @@ import pytest
 
 from conftest import load_case
 
-from itsel.cells import get_cell
+from itsel import corners
+from itsel.cells import get_cell, get_kit_cell
 from itsel.errors import ItselError
-from itsel.views.datasheet import KIT_QCRIT_FC, datasheet_model, write_datasheet
+from itsel.kitfigures import kit_lib_cell
+from itsel.views.datasheet import datasheet_model, write_datasheet
 
 kll = load_case("views/kit_latch_lib.py")
+fb = load_case("report/fake_build.py")
 
-TYP, SLOW = "typ_1p20V_25C", "slow_1p08V_125C"
+CORNERS = corners.names()
+TYP = corners.TYP
+SLOW = next(c for c in corners.upset_names() if c != TYP)
 CELL = get_cell("dice_lat_x1")
-UPSET_GATES = [{"gate": f"upset_{c}", "ok": True, "brief": "", "charge_fc": 50.0,
-                "tau_r_ps": 5.0, "tau_f_ps": 50.0} for c in (TYP, SLOW)]
+KIT = "sg13g2_dlhq_1"
+ANCHOR = (0.0966, 0.0234)
 
 
 @pytest.fixture(scope="module")
 def libs(kit):
-    return {c: kll.kit_latch_library(kit, c) for c in (TYP, SLOW)}
+    return {c: kll.kit_latch_library(kit, c) for c in CORNERS}
+
+
+def _figs(libs, **extra):
+    return {"libs": libs, "figures": {"area_um2": 55.6416, "width_um": 11.04, "height_um": 5.04,
+                                      "upset": fb.load("dice_upset.json"), **extra}}
+
+
+def _tables(md: str) -> list[list[list[str]]]:
+    out, cur = [], []
+    for line in md.splitlines() + [""]:
+        if line.startswith("|"):
+            if not line.startswith("|---"):
+                cur.append([c.strip() for c in line.strip().strip("|").split(" | ")])
+        elif cur:
+            out.append(cur)
+            cur = []
+    return out
 
 
 def _row(md: str, label: str) -> list[str]:
-    for line in md.splitlines():
-        cells = [c.strip() for c in line.strip("|").split("|")]
-        if cells and cells[0] == label:
-            return cells
+    for t in _tables(md):
+        for r in t:
+            if r[0].startswith(label):
+                return r
+    raise AssertionError(f"no row {label!r}")
+
+
+def _cell(md: str, label: str, cell: str, corner: str) -> str:
+    """The entry of row ``label`` in the column ``<cell> <corner>`` of its table."""
+    for t in _tables(md):
+        for r in t:
+            if r[0].startswith(label):
+                return r[t[0].index(f"{cell} {corners.short(corner)}")]
     raise AssertionError(f"no row {label!r}")
 
 
 def test_kit_column_is_the_kit_liberty(tmp_path, kit, libs):
-    figs = {"libs": libs, "figures": {"area_um2": 33.87, "width_um": 6.72, "height_um": 5.04},
-            "gates": UPSET_GATES}
-    res = write_datasheet(CELL, figs, kit, tmp_path / "datasheet.md")
+    res = write_datasheet(CELL, _figs(libs), kit, tmp_path / "datasheet.md",
+                          kit_upset=fb.load("kit_latch_upset.json"))
     md = res.path.read_text()
     k = res.sheet.figures["kit"]
-    # anchors of tool-facts.md: dlhq_1 30.84 um2, GATE->Q 0.251 / 0.252 ns at typ
-    assert k[TYP]["area"] == pytest.approx(30.8448)
-    assert (round(k[TYP]["gq_rise"], 3), round(k[TYP]["gq_fall"], 3)) == (0.251, 0.252)
-    assert k[SLOW]["gq_rise"] > k[TYP]["gq_rise"] * 1.3
-    assert _row(md, "Area")[1:] == ["33.87", "30.84", "um²"]
-    assert _row(md, "Size (W × H)")[1:] == ["6.72 × 5.04", "8.16 × 3.78", "um"]
-    gq = _row(md, "G→Q delay, Q rising")
-    assert gq[1] == "slew 0.0966 ns, load 0.0234 pF" and gq[4] == "0.251" and gq[6] == "ns"
-    assert _row(md, "Setup D↑ to G↓")[4] == f"{k[TYP]['setup_rise']:.3f}"
-    assert 0.1 < k[TYP]["setup_rise"] < 0.13
-    q = _row(md, "Qcrit, weakest storage node")
-    assert q[3:5] == [f"{KIT_QCRIT_FC[TYP]:.2f}", f"{KIT_QCRIT_FC[SLOW]:.2f}"] == ["8.55", "6.76"]
-    assert q[1].startswith("> 50.0")  # not bisected: a lower bound from the passing gate
-    assert _row(md, "Pulse shape tau_r / tau_f")[1] == "5 / 50"
-    for what in ("D pin capacitance", "Leakage (state average)", "Internal energy G→Q, Q rising",
-                 "Hold D↑ after G↓", "Minimum G high pulse"):
-        r = _row(md, what)
-        assert all(v != "—" for v in r[2:6]), r
+    for c in CORNERS:
+        kc = kit_lib_cell(kit, c, KIT)
+        arc = kc.pin("Q").timing("GATE", "rising_edge")
+        assert k[c]["clk_q_rise_ns"] == pytest.approx(arc.tables["cell_rise"].lookup(*ANCHOR))
+        assert _cell(md, "G->Q delay", KIT, c) == " / ".join(
+            f"{arc.tables[t].lookup(*ANCHOR):.3f}" for t in ("cell_rise", "cell_fall"))
+        assert _cell(md, "pin capacitance, enable", KIT, c) == f"{kc.pin('GATE').capacitance * 1000:.2f}"
+        assert _cell(md, "leakage", KIT, c) == f"{kc.cell_leakage_power:.1f}"
+    assert _cell(md, "G->Q delay", KIT, TYP) == "0.251 / 0.252"
+    assert _row(md, "Area")[1:] == ["55.64", "30.84", "um²"]
+    assert _row(md, "Size (W × H)")[1:] == ["11.04 × 5.04", "8.16 × 3.78", "um"]
     assert [s.title for s in res.sheet.sections] == [
         "Function", "Pins", "Area", "Timing and power (from the Liberty files)", "Single-event upset"]
+    assert "the kit's GATE is our G" in md
 
 
-def test_our_columns_follow_our_liberty(tmp_path, kit, libs):
+def test_qcrit_rows_hold_pair_window_apart(kit, libs):
+    md = datasheet_model(CELL, _figs(libs), kit, kit_upset=fb.load("kit_latch_upset.json")).render()
+    def both(label):
+        return [_cell(md, label, n, TYP) for n in ("dice_lat_x1", KIT)]
+
+    assert both("Qcrit, one storage node struck in hold") == ["no flip up to 200 fC", "8.57 (qint/1)"]
+    assert both("Qcrit, two same-value") == ["20.40 (X0+X2/1)", "none struck"]
+    assert both("Qcrit, two opposite-value") == ["none struck", "5.20 (qint+qint_b/1)"]
+    assert both("Qcrit, one storage node struck while the latch closes") == \
+        ["38.20 (X0/1 at -40 ps)", "4.40 (qint/1 at -20 ps)"]
+    assert both("pulse shape") == ["5 / 50", "5 / 50"]
+    # upset columns only at the upset corners
+    upset_table = next(t for t in _tables(md) if t[1][0].startswith("pulse shape"))
+    assert upset_table[0][1:] == [f"{n} {corners.short(c)}" for c in corners.upset_names()
+                                        for n in ("dice_lat_x1", KIT)]
+
+
+def test_kit_upset_not_given_is_said(kit, libs):
+    md = datasheet_model(CELL, _figs(libs), kit).render()
+    assert _cell(md, "Qcrit, one storage node struck in hold", KIT, TYP) == "not run"
+    assert f"itsel report --against {KIT}" in md
+
+
+def test_our_columns_follow_our_liberty(kit, libs):
     changed = copy.deepcopy(libs)
     arc = changed[TYP].cell("dice_lat_x1").pin("Q").timing("G", "rising_edge")
     arc.tables["cell_rise"] = arc.tables["cell_rise"].map(lambda v: v + 0.1)
     changed[SLOW].cell("dice_lat_x1").pin("D").capacitance = 0.0031
-    sheet = datasheet_model(CELL, {"libs": changed, "figures": {"qcrit_fc": {TYP: 61.2, SLOW: 48.0}}},
-                            kit)
-    md = sheet.render()
-    gq = _row(md, "G→Q delay, Q rising")
-    assert gq[2] == "0.351" and gq[4] == "0.251"  # ours moved, the kit's did not
-    assert _row(md, "D pin capacitance")[3] == "3.10"
-    assert _row(md, "Qcrit, weakest storage node")[1:3] == ["61.20", "48.00"]
-    assert _row(md, "D")[1:4] == ["input", "signal", "2.28"]  # pins table
+    md = datasheet_model(CELL, _figs(changed), kit).render()
+    assert _cell(md, "G->Q delay", "dice_lat_x1", TYP) == "0.351 / 0.252"
+    assert _cell(md, "G->Q delay", KIT, TYP) == "0.251 / 0.252"
+    assert _cell(md, "pin capacitance, data", "dice_lat_x1", SLOW) == "3.10"
+    assert _row(md, "D")[1:5] == ["input", "signal", "data", "2.28"]  # pins table
 
 
 def test_liberty_paths_are_read(tmp_path, kit):
-    paths = kll.kit_latch_libs(kit, tmp_path)
+    paths = kll.kit_latch_libs(kit, tmp_path, CORNERS)
     sheet = datasheet_model(CELL, {"libs": paths}, kit)
-    assert sheet.figures["ours"][TYP]["gq_rise"] == pytest.approx(0.250949)
+    assert sheet.figures["ours"][TYP]["clk_q_rise_ns"] == pytest.approx(0.250949)
 
 
 def test_missing_liberty_is_an_error(kit, libs):
-    with pytest.raises(ItselError, match="needs our Liberty for slow_1p08V_125C"):
-        datasheet_model(CELL, {"libs": {TYP: libs[TYP]}}, kit)
+    with pytest.raises(ItselError, match=f"needs our Liberty for {CORNERS[2]}"):
+        datasheet_model(CELL, {"libs": {c: libs[c] for c in CORNERS[:2]}}, kit)
+
+
+def test_kit_cell_is_chosen_by_kind(kit, libs):
+    """targets.json compare_with decides; another mapping gives another kit column."""
+    t = {"compare_with": {"latch": "sg13g2_dfrbp_1"}, "targets": []}
+    md = datasheet_model(CELL, _figs(libs), kit, targets=t).render()
+    assert "sg13g2_dfrbp_1 typ" in md and "sg13g2_dlhq_1" not in md
+    assert get_kit_cell("sg13g2_dfrbp_1").kind == "flop"
+    with pytest.raises(ItselError, match="no kit cell to compare a latch"):
+        datasheet_model(CELL, _figs(libs), kit, targets={"compare_with": {}, "targets": []})
 
 
 def test_tapcap_sheet(tmp_path, kit):
-    res = write_datasheet(get_cell("tapcap_x1"), {"figures": {"area_um2": 4.84}}, kit,
-                          tmp_path / "t.md")
+    res = write_datasheet(get_cell("tapcap_x1"), {"figures": {"area_um2": 4.84}}, kit, tmp_path / "t.md")
     md = res.path.read_text()
-    assert "no logic function" in md and _row(md, "Area")[1] == "4.84"
-    assert "Single-event upset" not in md
+    assert _row(md, "Area")[1] == "4.84"
+    assert "Single-event upset" not in md and "Timing" not in md

@@ -1,9 +1,28 @@
-"""`itsel report`: what the build tree holds, gate by gate, with the figures."""
+"""`itsel report`: what the build tree holds, and its figures beside the kit's.
+
+    report(build_root)                         gates and figures of each built cell
+    report_against(build_root, kit, names, run_root, jobs)
+                                               each built storage cell beside each named kit
+                                               cell at each corner (itsel.compare)
+    readme_table(build_root, kit)              the README's table: each built storage cell
+                                               beside the kit cell of its kind (targets.json)
+    write_readme_table(readme, table)          put it between the README's markers
+    gap_rows(build_root, kit)                  the targets of targets.json not met by the build
+    gaps_text(build_root, kit)                 GAPS.md, written from those rows
+
+Every timing/capacitance/energy/leakage figure is itsel.char.anchor_figures of
+a Liberty cell, ours and the kit's alike; the kit's Qcrit is ITSEL's upset
+bench on the kit cell extracted from the kit's GDS (itsel.kitfigures).
+"""
 from __future__ import annotations
 
 import json
+from dataclasses import dataclass
 from pathlib import Path
 
+from . import compare as cmp
+from . import corners as corners_mod
+from .cells import get_cell, get_kit_cell
 from .errors import ItselError
 
 
@@ -14,6 +33,18 @@ def load_summaries(build_root: Path) -> dict[str, dict]:
     if not out:
         raise ItselError(f"nothing built under {build_root}: run `itsel build CELL` first")
     return out
+
+
+def _brief_figures(figs: dict) -> str:
+    parts = []
+    for k, v in figs.items():
+        if k == "upset" and isinstance(v, dict):
+            parts.append("upset at " + "/".join(corners_mod.short(c) for c in v))
+        elif not isinstance(v, dict):
+            parts.append(f"{k}={v}")
+        else:
+            parts.append(f"{k}={json.dumps(v)}")
+    return ", ".join(parts)
 
 
 def report(build_root: Path) -> str:
@@ -39,11 +70,83 @@ def report(build_root: Path) -> str:
             lines.append(f"  sta {c}: {v}")
         figs = s.get("figures", {})
         if figs:
-            lines.append("  figures: " + ", ".join(f"{k}={v}" for k, v in figs.items()))
+            lines.append("  figures: " + _brief_figures(figs))
         ds = s.get("paths", {}).get("datasheet")
         if ds:
             lines.append(f"  datasheet: {ds}")
     return "\n".join(lines)
+
+
+# ---------------------------------------------------------------------------
+# one ITSEL cell beside one kit cell
+# ---------------------------------------------------------------------------
+def anchor_text() -> str:
+    from .views.verilog import KIT_ANCHOR
+
+    return (f"the kit's anchor point (input slew {KIT_ANCHOR.slew} ns, load "
+            f"{KIT_ANCHOR.load * 1000:g} fF; constraints with both slews {KIT_ANCHOR.related_slew} ns)")
+
+
+def anchor_short() -> str:
+    from .views.verilog import KIT_ANCHOR
+
+    return f"the kit anchor ({KIT_ANCHOR.slew} ns, {KIT_ANCHOR.load * 1000:g} fF)"
+
+
+def pair_table(ours: cmp.Side, kit: cmp.Side, corners=None) -> list[str]:
+    """One markdown table: timing/power rows at every corner, then the upset
+    rows (hold, pair, window Qcrit, each its own row) at the upset corners."""
+    cs = list(corners if corners is not None else corners_mod.names())
+    sides = [ours, kit]
+    return cmp.table(sides, cmp.timing_rows(sides, cs) + cmp.upset_rows(sides, cs), cs)
+
+
+def pair_notes(ours: cmp.Side, kit: cmp.Side) -> list[str]:
+    up = ", ".join(corners_mod.short(c) for c in corners_mod.upset_names())
+    notes = [f"Timing, capacitance, energy and leakage: the Liberty files at {anchor_text()}, "
+             f"ours from build/{ours.name}/, the kit's from its own Liberty; energy per output "
+             f"toggle is the mean of the rising and falling internal energy plus the load's "
+             f"C*VDD^2/2.",
+             f"Upset ({up}): ours from the build's upset bench on the extracted cell; "
+             f"{kit.name} from the same bench on the kit cell extracted the same way from the "
+             f"kit's GDS. Qcrit of one node in hold, of two nodes struck together, and of one "
+             f"node while the latch closes are different measurements and stay in separate rows."]
+    rn = cmp.role_note(ours.spec, kit.spec)
+    if rn:
+        notes.append(f"Pins by role: {rn}.")
+    return notes
+
+
+def report_against(build_root: Path, kit, kit_names, run_root: Path | None = None, jobs: int = 1,
+                   compute: bool = True) -> str:
+    """Each ITSEL storage cell built under ``build_root`` beside each named kit
+    cell (a comma-separated string or a list) at each corner.  An unknown kit
+    cell is an error before anything is simulated; the kit cells' upset
+    figures are computed once and cached under <build>/kit/."""
+    from .kitfigures import kit_upsets
+
+    names = [n.strip() for n in (kit_names.split(",") if isinstance(kit_names, str) else kit_names)]
+    names = [n for n in names if n]
+    if not names:
+        raise ItselError("--against needs kit cell names, e.g. --against NAME1,NAME2")
+    kspecs = [get_kit_cell(n, kit) for n in names]  # unknown name: error here, before any run
+    built = cmp.built_cells(build_root)
+    if not built:
+        raise ItselError(f"no storage cell built (status pass) under {build_root}: run `itsel build CELL`")
+    corners = corners_mod.names()
+    ours = [cmp.our_side(build_root, n, corners) for n in built]
+    kits = []
+    for ks in kspecs:
+        up = kit_upsets(kit, ks, corners_mod.upset_names(), build_root,
+                        run_root=Path(run_root) / ks.name if run_root is not None else None,
+                        jobs=jobs, compute=compute)
+        kits.append(cmp.kit_side(kit, ks, corners, up))
+    lines = []
+    for o in ours:
+        for k in kits:
+            lines += [f"## {o.name} beside {k.name}", ""] + pair_table(o, k, corners) + [""]
+            lines += pair_notes(o, k) + [""]
+    return "\n".join(lines).rstrip() + "\n"
 
 
 # ---------------------------------------------------------------------------
@@ -53,58 +156,192 @@ TABLE_BEGIN = "<!-- figures: begin (itsel report --readme-table) -->"
 TABLE_END = "<!-- figures: end -->"
 
 
-def readme_table(build_root: Path, kit, cell_name: str = "dice_lat_x1") -> str:
-    """dice_lat_x1 beside the kit's sg13g2_dlhq_1: area from the layout,
-    timing/energy/capacitance from the built Liberty at the kit's anchor
-    (slew 0.0966 ns, load 0.0234 pF), upset from the gates and the Qcrit figure."""
-    from .sim.ngspice import corner as corner_info
-    from .views import liberty as lb
-    from .views.datasheet import KIT_CELL, KIT_QCRIT_FC, _kit_library, cell_figures
-    from .views.lef import read_lef
+def readme_table(build_root: Path, kit, run_root: Path | None = None, jobs: int = 1,
+                 compute: bool = True, targets: dict | None = None) -> str:
+    """Each built storage cell beside the kit cell of its kind (targets.json
+    compare_with) at each corner, hold, pair and closing-edge Qcrit side by side."""
+    from .kitfigures import compare_with, kit_upsets
 
-    corners = ("typ_1p20V_25C", "slow_1p08V_125C")
-    s = load_summaries(build_root)[cell_name]
-    ours = {c: cell_figures(lb.read_liberty(Path(s["paths"]["lib"][c])), cell_name) for c in corners}
-    kits = {c: cell_figures(_kit_library(kit, c, KIT_CELL), KIT_CELL) for c in corners}
-    km = read_lef(kit.stdcell_lef).macros[KIT_CELL]
-    load = 0.0234  # pF, the anchor load
+    built = cmp.built_cells(build_root)
+    if not built:
+        raise ItselError(f"no storage cell built (status pass) under {build_root}: run `itsel build CELL`")
+    corners = corners_mod.names()
+    out: list[str] = []
+    kits: dict[str, cmp.Side] = {}
+    for n in built:
+        o = cmp.our_side(build_root, n, corners)
+        kname = compare_with(o.spec.kind, targets)
+        if kname not in kits:
+            ks = get_kit_cell(kname, kit)
+            up = kit_upsets(kit, ks, corners_mod.upset_names(), build_root,
+                            run_root=Path(run_root) / kname if run_root is not None else None,
+                            jobs=jobs, compute=compute)
+            kits[kname] = cmp.kit_side(kit, ks, corners, up)
+        if out:
+            out.append("")
+        out += pair_table(o, kits[kname], corners)
+    return "\n".join(out)
 
-    def pair(f, a, b, digits=3):
-        return f"{f[a]:.{digits}f} / {f[b]:.{digits}f}"
 
-    def cycle(f, c):
-        return f"{f[c]['e_gq_rise'] + f[c]['e_gq_fall'] + 1e3 * load * corner_info(c)[1] ** 2:.1f}"
+def write_readme_table(readme: Path, table: str) -> bool:
+    """Replace the text between the README's figure markers; True if it changed."""
+    readme = Path(readme)
+    text = readme.read_text()
+    if TABLE_BEGIN not in text or TABLE_END not in text.split(TABLE_BEGIN, 1)[1]:
+        raise ItselError(f"{readme}: no figure markers ({TABLE_BEGIN} ... {TABLE_END})")
+    head, rest = text.split(TABLE_BEGIN, 1)
+    tail = rest.split(TABLE_END, 1)[1]
+    new = f"{head}{TABLE_BEGIN}\n{table.strip()}\n{TABLE_END}{tail}"
+    if new == text:
+        return False
+    readme.write_text(new)
+    return True
 
-    rows = [("area (um2)", f"{s['figures']['area_um2']:.2f} ({s['figures']['width_um']:.2f} x "
-                           f"{s['figures']['height_um']:.2f})", "",
-             f"{km.width * km.height:.2f} ({km.width:.2f} x {km.height:.2f})", "")]
 
-    def row(label, fn):
-        rows.append((label, fn(ours, corners[0]), fn(ours, corners[1]), fn(kits, corners[0]), fn(kits, corners[1])))
+# ---------------------------------------------------------------------------
+# GAPS: the targets of targets.json the build does not meet
+# ---------------------------------------------------------------------------
+KEY_LABELS = {
+    "clk_q_rise_ns": "{clk}->{q} delay, {q} rising", "clk_q_fall_ns": "{clk}->{q} delay, {q} falling",
+    "clk_q_rise_tran_ns": "{clk}->{q} transition, {q} rising",
+    "clk_q_fall_tran_ns": "{clk}->{q} transition, {q} falling",
+    "d_q_rise_ns": "{d}->{q} delay, {q} rising", "d_q_fall_ns": "{d}->{q} delay, {q} falling",
+    "setup_rise_ns": "setup, {d} rising", "setup_fall_ns": "setup, {d} falling",
+    "hold_rise_ns": "hold, {d} rising", "hold_fall_ns": "hold, {d} falling",
+    "recovery_ns": "recovery of {clr}", "removal_ns": "removal of {clr}", "clear_q_ns": "{clr}->{q} delay",
+    "mpw_high_ns": "minimum {clk} high pulse", "mpw_low_ns": "minimum {clk} low pulse",
+    "energy_toggle_fJ": "energy per output toggle", "leakage_pW": "leakage", "cap_fF": "{pin} pin capacitance",
+    **cmp.UPSET_LABELS,
+}
+UNITS = {"_ns": "ns", "_fF": "fF", "_fJ": "fJ", "_pW": "pW", "_fc": "fC"}
 
-    row("G->Q rise / fall (ns)", lambda F, c: pair(F[c], "gq_rise", "gq_fall"))
-    row("D->Q rise / fall (ns)", lambda F, c: pair(F[c], "dq_rise", "dq_fall"))
-    row("setup D rise / fall to G fall (ns)", lambda F, c: pair(F[c], "setup_rise", "setup_fall"))
-    row("hold D rise / fall after G fall (ns)", lambda F, c: pair(F[c], "hold_rise", "hold_fall"))
-    row("minimum G high pulse (ns)", lambda F, c: f"{F[c]['mpw_high']:.3f}")
-    row("energy per Q cycle, G->Q up and down incl. the 23.4 fF load (fJ)", cycle)
-    row("pin capacitance D / G (fF)", lambda F, c: pair(F[c], "cap_d_ff", "cap_g_ff", 1))
-    row("leakage, state average (nW)", lambda F, c: f"{F[c]['leakage_nw']:.3f}")
-    up = {c: next(g for g in s["gates"] if g["gate"] == f"upset_{c}") for c in corners}
-    q = s["figures"].get("qcrit_fc", {})
 
-    def upset(c):
-        g = up[c]
-        head = (f"no flip at {g['charge_fc']:g} fC on any node or value" if g["ok"] else "FLIPS at "
-                f"{g['charge_fc']:g} fC")
-        qc = q.get(c)
-        return head + (f"; Qcrit {qc}" if isinstance(qc, (int, float)) else
-                       f"; Qcrit > {str(qc).split('>')[1].split('(')[0].strip()} fC" if qc else "")
+def _unit(key: str) -> str:
+    return next((u for s, u in UNITS.items() if key.endswith(s)), "")
 
-    rows.append((f"single-node upset, {s['figures']['tau_r_ps']:g}/{s['figures']['tau_f_ps']:g} ps "
-                 f"double exponential", upset(corners[0]), upset(corners[1]),
-                 f"Qcrit {KIT_QCRIT_FC[corners[0]]} fC (weakest node)", f"Qcrit {KIT_QCRIT_FC[corners[1]]} fC"))
-    head = ("figure", f"{cell_name} typ", f"{cell_name} slow", f"{KIT_CELL} typ", f"{KIT_CELL} slow")
-    lines = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
-    lines += ["| " + " | ".join(r) + " |" for r in rows]
-    return "\n".join(lines)
+
+@dataclass
+class GapRow:
+    figure: str
+    target: str
+    measured: str
+    where: str
+    met: bool = False
+
+    def markdown(self) -> str:
+        return f"| {self.figure} | {self.target} | {self.measured} | {self.where} |"
+
+
+def _anchor_value(a: dict | None, key: str, spec, role: str | None):
+    if a is None:
+        return None
+    if key == "cap_fF":
+        pin = spec.pin_by_role(role) if role and spec.has_role(role) else None
+        return (a.get("cap_fF") or {}).get(pin) if pin else None
+    return a.get(key)
+
+
+def evaluate_targets(build_root: Path, kit, targets: dict | None = None,
+                     cells_dir: Path | None = None) -> list[GapRow]:
+    """Every target of targets.json against the build: one GapRow each, met or not.
+    A target whose figure was not measured (cell not built, no Liberty at the
+    corner, no upset figures) is not met."""
+    from .kitfigures import compare_with, load_targets
+
+    d = targets if targets is not None else load_targets()
+    build_root = Path(build_root)
+    rows: list[GapRow] = []
+    sides: dict[str, cmp.Side | str] = {}
+    kits: dict[tuple[str, str], cmp.Side] = {}
+    for t in d["targets"]:
+        cell, corner, key, role = t["cell"], t["corner"], t["figure"], t.get("role")
+        corners_mod.get(corner)  # an unknown corner is an error
+        spec = get_cell(cell, cells_dir)
+        nm = cmp.names(spec)
+        pin = spec.pin_by_role(role) if role else ""
+        if key not in KEY_LABELS:
+            raise ItselError(f"targets.json: unknown figure {key!r} (known: {', '.join(KEY_LABELS)})")
+        figure = f"{cell} {KEY_LABELS[key].format(pin=pin, **nm)}" + \
+            (f" ({_unit(key)})" if _unit(key) else "") + f", {corners_mod.short(corner)}"
+        if cell not in sides:
+            s = build_root / cell / "summary.json"
+            status = json.loads(s.read_text()).get("status") if s.is_file() else None
+            sides[cell] = (cmp.our_side(build_root, cell, corners_mod.names(), cells_dir) if status == "pass"
+                           else f"not built (status {status or 'none'})")
+        side = sides[cell]
+        lib = f"{build_root.name}/{cell}/{cell}_{corner}.lib"
+        if key in cmp.UPSET_FIGURES:
+            where = f"{build_root.name}/{cell}/summary.json figures.upset.{corner}"
+            q = (cmp.UPSET_FIGURES[key](side.upset.get(corner), spec) if isinstance(side, cmp.Side)
+                 else cmp.Qcrit("missing"))
+            measured = q.text() if isinstance(side, cmp.Side) else side
+            if q.state == "missing" and isinstance(side, cmp.Side):
+                measured = "not measured"
+            if "min" in t:
+                target, met = f">= {t['min']:g}", q.at_least(float(t["min"]))
+            elif "max" in t:
+                target, met = f"<= {t['max']:g}", q.at_most(float(t["max"]))
+            else:
+                raise ItselError(f"targets.json: {cell} {key} needs 'min' or 'max'")
+            rows.append(GapRow(figure, target, measured, where, met))
+            continue
+        v = _anchor_value(side.anchor.get(corner), key, spec, role) if isinstance(side, cmp.Side) else None
+        where = f"{lib} at {anchor_short()}"
+        if "max_x_kit" in t:
+            kname = compare_with(spec.kind, d)
+            if (kname, corner) not in kits:
+                kits[(kname, corner)] = cmp.kit_side(kit, get_kit_cell(kname, kit), [corner])
+            ks = kits[(kname, corner)]
+            kv = _anchor_value(ks.anchor[corner], key, ks.spec, role)
+            if kv is None:
+                raise ItselError(f"targets.json: the kit's {kname} has no {key} at {corner}")
+            limit = float(t["max_x_kit"]) * kv
+            target = f"<= {limit:.4g} ({t['max_x_kit']:g} x {kname}'s {kv:.4g})"
+            where += f"; {kname} from the kit's Liberty"
+            met = v is not None and v <= limit
+        elif "max" in t:
+            target, met = f"<= {t['max']:g}", v is not None and v <= float(t["max"])
+        elif "min" in t:
+            target, met = f">= {t['min']:g}", v is not None and v >= float(t["min"])
+        else:
+            raise ItselError(f"targets.json: {cell} {key} needs 'max_x_kit', 'max' or 'min'")
+        measured = (f"{v:.4g}" if v is not None else
+                    side if isinstance(side, str) else "not measured (no Liberty at this corner)")
+        rows.append(GapRow(figure, target, measured, where, met))
+    return rows
+
+
+def gap_rows(build_root: Path, kit, targets: dict | None = None, cells_dir: Path | None = None) -> list[GapRow]:
+    """The targets the build does not meet (GAPS.md rows)."""
+    return [r for r in evaluate_targets(build_root, kit, targets, cells_dir) if not r.met]
+
+
+GAPS_HEAD = """# GAPS: figures not yet met
+
+The one list of figures ITSEL does not meet yet. `.ci/run` prints it; no release
+is cut while it holds a row. Each row: figure, target, measured, where.
+Written by `itsel report --gaps` from the build and the targets in `targets.json`;
+figures at the kit's anchor point are itsel.char.anchor_figures of the Liberty files.
+"""
+
+
+def gaps_text(build_root: Path, kit, targets: dict | None = None, cells_dir: Path | None = None) -> str:
+    rows = evaluate_targets(build_root, kit, targets, cells_dir)
+    out = [GAPS_HEAD, "| figure | target | measured | where |", "|---|---|---|---|"]
+    out += [r.markdown() for r in rows if not r.met]
+    met = [r for r in rows if r.met]
+    out.append("")
+    if not any(not r.met for r in rows):
+        out.append("(No row: every target of targets.json is met by the current build.)")
+    if met:
+        out += ["", "Targets met by this build: " + "; ".join(f"{r.figure} {r.target} ({r.measured})"
+                                                          for r in met) + "."]
+    return "\n".join(out) + "\n"
+
+
+def write_gaps(path: Path, text: str) -> bool:
+    path = Path(path)
+    if path.is_file() and path.read_text() == text:
+        return False
+    path.write_text(text)
+    return True

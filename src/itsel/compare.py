@@ -1,0 +1,455 @@
+"""One ITSEL cell beside one kit cell, corner by corner: the rows that
+`itsel report --against`, the README table and the datasheet all print.
+
+Every timing, capacitance, energy and leakage figure is
+itsel.char.anchor_figures of a Liberty cell (ours: build/<cell>/<cell>_<corner>.lib;
+the kit's: its own Liberty), so the three outputs cannot disagree.  Upset
+figures are upset_figures(...).as_dict() (ours from summary.json
+figures.upset[corner]; the kit's from the same bench on the extracted kit
+cell, itsel.kitfigures.kit_upsets).
+
+Rows that measure different things are never one row: single-node Qcrit in
+hold, Qcrit of two nodes struck together (same-value and opposite-value
+pairs) and single-node Qcrit while the latch closes are separate rows, and
+"no flip up to 200 fC" is written as such, never as a number.
+
+Labels name pins by the cell's roles (read from its data), never by a
+constant.
+"""
+from __future__ import annotations
+
+import json
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import corners as corners_mod
+from .cells import CellSpec, get_cell
+from .errors import ItselError
+from .kit import Kit
+from .views import liberty as lb
+
+MISSING = "—"
+
+
+def anchor_of(lib_cell: lb.Cell, spec: CellSpec, corner: str) -> dict:
+    """THE figures of a Liberty cell at the kit's anchor (itsel.char)."""
+    from .char import anchor_figures
+
+    return anchor_figures(lib_cell, spec, corners_mod.get(corner).vdd)
+
+
+# ---------------------------------------------------------------------------
+# a side of the comparison
+# ---------------------------------------------------------------------------
+@dataclass
+class Side:
+    spec: CellSpec
+    anchor: dict[str, dict | None] = field(default_factory=dict)  # corner -> anchor_figures | None
+    upset: dict[str, dict | None] = field(default_factory=dict)  # upset corner -> as_dict() | None
+    area_um2: float | None = None
+    size_um: tuple[float, float] | None = None
+    lib_paths: dict[str, str] = field(default_factory=dict)  # corner -> where the Liberty came from
+    upset_from: str = ""
+
+    @property
+    def name(self) -> str:
+        return self.spec.name
+
+
+def built_cells(build_root: Path, cells_dir: Path | None = None) -> list[str]:
+    """ITSEL storage cells built under ``build_root`` with every gate passed."""
+    out = []
+    for p in sorted(Path(build_root).glob("*/summary.json")):
+        try:
+            s = json.loads(p.read_text())
+            spec = get_cell(p.parent.name, cells_dir)
+        except (ItselError, json.JSONDecodeError):
+            continue  # the block, a kit cache, ...
+        if s.get("status") == "pass" and spec.is_storage:
+            out.append(spec.name)
+    return out
+
+
+def our_side(build_root: Path, name: str, corners=None, cells_dir: Path | None = None,
+             libs: dict | None = None) -> Side:
+    """A built cell: summary.json and build/<cell>/<cell>_<corner>.lib.  A
+    corner without a Liberty has anchor None (shown as not built there).
+    ``libs`` (corner -> path | Library) overrides where the Liberty is read."""
+    spec = get_cell(name, cells_dir)
+    d = Path(build_root) / name
+    sp = d / "summary.json"
+    if not sp.is_file():
+        raise ItselError(f"{name} is not built under {build_root} (no summary.json): run `itsel build {name}`")
+    s = json.loads(sp.read_text())
+    figs = s.get("figures") or {}
+    side = Side(spec, area_um2=figs.get("area_um2"),
+                size_um=(figs["width_um"], figs["height_um"]) if "width_um" in figs and "height_um" in figs
+                else None, upset_from=f"{sp}")
+    for c in corners if corners is not None else corners_mod.names():
+        src = (libs or {}).get(c, d / f"{name}_{c}.lib")
+        if isinstance(src, lb.Library):
+            side.anchor[c] = anchor_of(src.cell(name), spec, c)
+            side.lib_paths[c] = "(given Library)"
+        elif Path(src).is_file():
+            side.anchor[c] = anchor_of(lb.read_liberty(src).cell(name), spec, c)
+            side.lib_paths[c] = str(src)
+        else:
+            side.anchor[c] = None
+    up = figs.get("upset") or {}
+    for c in corners_mod.upset_names():
+        side.upset[c] = up.get(c)
+    return side
+
+
+def side_from_libs(spec: CellSpec, libs: dict, figures: dict | None = None) -> Side:
+    """A cell from Liberty objects/paths and a figures dict (the datasheet's input)."""
+    figs = figures or {}
+    side = Side(spec, area_um2=figs.get("area_um2"),
+                size_um=(figs["width_um"], figs["height_um"]) if "width_um" in figs and "height_um" in figs
+                else None)
+    for c in corners_mod.names():
+        src = libs.get(c)
+        if src is None:
+            side.anchor[c] = None
+            continue
+        lib = src if isinstance(src, lb.Library) else lb.read_liberty(src)
+        side.anchor[c] = anchor_of(lib.cell(spec.name), spec, c)
+        side.lib_paths[c] = "(given Library)" if isinstance(src, lb.Library) else str(src)
+    up = figs.get("upset") or {}
+    for c in corners_mod.upset_names():
+        side.upset[c] = up.get(c)
+    return side
+
+
+def kit_side(kit: Kit, spec: CellSpec, corners=None, upset: dict | None = None) -> Side:
+    """A kit cell: its Liberty at each corner, its LEF size, and upset figures
+    (corner -> dict) from itsel.kitfigures.kit_upsets when given."""
+    from .kitfigures import kit_lib_cell, kit_size_um
+
+    side = Side(spec, size_um=kit_size_um(kit, spec.name),
+                upset_from="ITSEL's upset bench on the kit cell extracted from the kit's GDS")
+    for c in corners if corners is not None else corners_mod.names():
+        cell = kit_lib_cell(kit, c, spec.name)
+        side.area_um2 = cell.area
+        side.anchor[c] = anchor_of(cell, spec, c)
+        side.lib_paths[c] = str(kit.stdcell_lib(c))
+    for c in corners_mod.upset_names():
+        side.upset[c] = (upset or {}).get(c)
+    return side
+
+
+# ---------------------------------------------------------------------------
+# pins by role
+# ---------------------------------------------------------------------------
+def timing_pin(spec: CellSpec) -> str | None:
+    """The enable (latch) or clock (flop) pin."""
+    for role in ("enable", "clock"):
+        if spec.has_role(role):
+            return spec.pin_by_role(role)
+    return None
+
+
+def pin_of(spec: CellSpec, role: str) -> str | None:
+    return spec.pin_by_role(role) if spec.has_role(role) else None
+
+
+def names(spec: CellSpec) -> dict[str, str]:
+    """Pin names by role for labels: clk (enable or clock), d, q, clr."""
+    return {"clk": timing_pin(spec) or "clock", "d": pin_of(spec, "data") or "data",
+            "q": pin_of(spec, "q") or "output", "clr": pin_of(spec, "clear") or "clear",
+            "edge": "falling (closing) edge" if spec.kind == "latch" else "rising edge"}
+
+
+# ---------------------------------------------------------------------------
+# timing / power rows
+# ---------------------------------------------------------------------------
+# (label with {clk} {d} {q} {clr} {edge}, anchor keys, unit, digits)
+TIMING_ROWS = (
+    ("{clk}->{q} delay, {q} rise / fall", ("clk_q_rise_ns", "clk_q_fall_ns"), "ns", 3),
+    ("{clk}->{q} transition, {q} rise / fall", ("clk_q_rise_tran_ns", "clk_q_fall_tran_ns"), "ns", 3),
+    ("{d}->{q} delay (transparent), {q} rise / fall", ("d_q_rise_ns", "d_q_fall_ns"), "ns", 3),
+    ("setup, {d} rise / fall to the {edge} of {clk}", ("setup_rise_ns", "setup_fall_ns"), "ns", 3),
+    ("hold, {d} rise / fall after the {edge} of {clk}", ("hold_rise_ns", "hold_fall_ns"), "ns", 3),
+    ("minimum {clk} pulse, high / low", ("mpw_high_ns", "mpw_low_ns"), "ns", 3),
+    ("{clr}->{q} delay", ("clear_q_ns",), "ns", 3),
+    ("recovery / removal of {clr}", ("recovery_ns", "removal_ns"), "ns", 3),
+    ("energy per output toggle, incl. the anchor load", ("energy_toggle_fJ",), "fJ", 1),
+    ("leakage", ("leakage_pW",), "pW", 1),
+)
+CAP_ROLES = (("data",), ("enable", "clock"), ("clear",))
+
+
+@dataclass
+class Row:
+    label: str
+    unit: str
+    cells: dict[tuple[int, str], str]  # (side index, corner) -> text
+
+    def text(self, i: int, corner: str) -> str:
+        return self.cells.get((i, corner), "")
+
+
+def _num(v, digits: int) -> str | None:
+    return None if v is None else f"{v:.{digits}f}"
+
+
+def _vals(a: dict | None, keys, digits) -> str:
+    if a is None:
+        return "not built at this corner"
+    vs = [_num(a.get(k), digits) for k in keys]
+    if all(v is None for v in vs):
+        return MISSING
+    return " / ".join(v if v is not None else MISSING for v in vs)
+
+
+def area_row(sides: list[Side], corners) -> Row:
+    def t(s: Side) -> str:
+        if s.area_um2 is None:
+            return MISSING
+        return f"{s.area_um2:.2f}" + (f" ({s.size_um[0]:.2f} x {s.size_um[1]:.2f})" if s.size_um else "")
+
+    return Row("area, width x height", "um2", {(i, c): t(s) for i, s in enumerate(sides) for c in corners})
+
+
+def cap_rows(sides: list[Side], corners) -> list[Row]:
+    rows = []
+    for roles in CAP_ROLES:
+        pins = [next((s.spec.pin_by_role(r) for r in roles if s.spec.has_role(r)), None) for s in sides]
+        if all(p is None for p in pins):
+            continue
+        label = f"pin capacitance, {' or '.join(roles)} pin: " + " / ".join(
+            p if i == 0 else f"kit {p}" for i, (s, p) in enumerate(zip(sides, pins)) if p is not None)
+        cells = {}
+        for i, (s, p) in enumerate(zip(sides, pins)):
+            for c in corners:
+                a = s.anchor.get(c)
+                cells[(i, c)] = ("not built at this corner" if a is None else MISSING if p is None
+                                 else _num((a.get("cap_fF") or {}).get(p), 2) or MISSING)
+        rows.append(Row(label, "fF", cells))
+    return rows
+
+
+def timing_rows(sides: list[Side], corners) -> list[Row]:
+    """Area, delays, constraints, pin capacitance, energy, leakage: each
+    side at each corner, one row per figure (rows no side has are left out)."""
+    nm = names(sides[0].spec)
+    rows = [area_row(sides, corners)]
+    caps = cap_rows(sides, corners)
+    for label, keys, unit, digits in TIMING_ROWS:
+        if not any(a is not None and any(a.get(k) is not None for k in keys)
+                   for s in sides for a in s.anchor.values()):
+            continue
+        if label.startswith("energy"):
+            rows += caps
+            caps = []
+        rows.append(Row(label.format(**nm), unit,
+                        {(i, c): _vals(s.anchor.get(c), keys, digits) for i, s in enumerate(sides)
+                         for c in corners}))
+    return rows + caps
+
+
+# ---------------------------------------------------------------------------
+# upset: hold, pair and window Qcrit, each on its own
+# ---------------------------------------------------------------------------
+@dataclass(frozen=True)
+class Qcrit:
+    """One Qcrit figure as measured: a value, or what was seen instead.
+    state: value | none (no flip up to ``top``) | flips (flips at ``top``, not
+    bisected) | absent (nothing of this kind was struck) | missing (not run)."""
+    state: str
+    fc: float | None = None
+    top: float | None = None
+    at: str = ""
+    single: bool = False  # ``top`` is the only charge tried (window), not a bisection's top
+
+    def text(self) -> str:
+        if self.state == "value":
+            return f"{self.fc:.2f}" + (f" ({self.at})" if self.at else "")
+        if self.state == "none":
+            return (f"no flip at {self.top:g} fC" if self.single else f"no flip up to {self.top:g} fC") \
+                + (f", {self.at}" if self.at else "")
+        if self.state == "flips":
+            return f"flips at {self.top:g} fC (not bisected)"
+        if self.state == "absent":
+            return "none struck"
+        return MISSING
+
+    def at_least(self, fc: float) -> bool:
+        """True only when the measurement shows Qcrit >= fc."""
+        if self.state == "value":
+            return self.fc >= fc
+        if self.state == "none":
+            return self.top >= fc
+        return False
+
+    def at_most(self, fc: float) -> bool:
+        if self.state == "value":
+            return self.fc <= fc
+        if self.state == "flips":
+            return self.top <= fc
+        return False
+
+
+def _latches(d: dict | None, spec: CellSpec) -> list[tuple[str, dict]]:
+    """(latch name, figures) of an upset dict: a latch's figures sit at the top,
+    a flop's under each storage latch's name."""
+    if not d:
+        return []
+    if "hold" in d or "window" in d or "pair" in d:
+        return [("", d)]
+    return [(s.name, d[s.name]) for s in spec.storage if isinstance(d.get(s.name), dict)]
+
+
+def _pfx(name: str, many: bool) -> str:
+    return f"{name}:" if many and name else ""
+
+
+def _min_of(entries: list[tuple[str, float | None]], top: float | None) -> Qcrit:
+    vals = [(v, k) for k, v in entries if v is not None]
+    if vals:
+        v, k = min(vals)
+        return Qcrit("value", float(v), at=k)
+    return Qcrit("none", top=top) if top is not None else Qcrit("missing")
+
+
+def hold_qcrit(d: dict | None, spec: CellSpec) -> Qcrit:
+    ls = _latches(d, spec)
+    entries, tops = [], []
+    for name, f in ls:
+        h = f.get("hold") or {}
+        q = h.get("qcrit_fc") or {}
+        entries += [(_pfx(name, len(ls) > 1) + k, v) for k, v in q.items()]
+        if not q and h.get("min_fc") is not None:
+            entries.append((_pfx(name, len(ls) > 1) + "weakest", h["min_fc"]))
+        if h.get("top_fc") is not None:
+            tops.append(h["top_fc"])
+    if not entries:
+        return Qcrit("missing")
+    return _min_of(entries, min(tops) if tops else None)
+
+
+def pair_qcrit(d: dict | None, spec: CellSpec, same: bool) -> Qcrit:
+    """Two storage nodes struck together, both holding the same value (same)
+    or opposite values; the class is read from the nodes' polarity."""
+    pol = spec.storage_polarity()
+    ls = _latches(d, spec)
+    if not ls:
+        return Qcrit("missing")
+    entries, tops, seen = [], [], False
+    for name, f in ls:
+        p = f.get("pair")
+        if not p:
+            continue
+        seen = True
+        if p.get("top_fc") is not None:
+            tops.append(p["top_fc"])
+        for k, v in (p.get("qcrit_fc") or {}).items():
+            a, _, b = k.split("/", 1)[0].partition("+")
+            if a in pol and b in pol and (pol[a] == pol[b]) == same:
+                entries.append((_pfx(name, len(ls) > 1) + k, v))
+    if not seen:
+        return Qcrit("missing")
+    if not entries:
+        return Qcrit("absent")
+    return _min_of(entries, min(tops) if tops else None)
+
+
+def window_qcrit(d: dict | None, spec: CellSpec) -> Qcrit:
+    """One node struck while the latch closes, swept over the window."""
+    ls = _latches(d, spec)
+    best, flips, none = None, None, None
+    for name, f in ls:
+        w = f.get("window")
+        if not w:
+            continue
+        span = f"{w.get('from_ps', 0):g} to {w.get('to_ps', 0):g} ps from the closing edge"
+        if w.get("qcrit_min_fc") is not None:
+            at = w.get("qcrit_min_at") or {}
+            where = _pfx(name, len(ls) > 1) + (f"{at.get('node')}/{at.get('stored')} at {at.get('t_ps'):g} ps"
+                                                if at.get("t_ps") is not None else "")
+            q = Qcrit("value", float(w["qcrit_min_fc"]), at=where)
+            best = q if best is None or q.fc < best.fc else best
+        elif w.get("flips"):
+            flips = Qcrit("flips", top=w.get("charge_fc"), at=span)
+        elif w.get("charge_fc") is not None:
+            q = Qcrit("none", top=float(w["charge_fc"]), at=span, single=True)
+            none = q if none is None or q.top < none.top else none
+    return best or flips or none or Qcrit("missing")
+
+
+def gate_text(d: dict | None, spec: CellSpec) -> str:
+    ls = _latches(d, spec)
+    oks = [f.get("gate_ok") for _, f in ls if f.get("gate_ok") is not None]
+    if d and d.get("gate_ok") is not None and not oks:
+        oks = [d["gate_ok"]]
+    charge = next((f.get("gate_charge_fc") for _, f in ls if f.get("gate_charge_fc") is not None),
+                  (d or {}).get("gate_charge_fc"))
+    if not oks:
+        return MISSING
+    return (f"no flip at {charge:g} fC" if all(oks) else f"FLIPS at {charge:g} fC")
+
+
+def pulse_text(d: dict | None, spec: CellSpec) -> str:
+    ls = _latches(d, spec)
+    f = ls[0][1] if ls else (d or {})
+    r, fl = f.get("tau_r_ps", (d or {}).get("tau_r_ps")), f.get("tau_f_ps", (d or {}).get("tau_f_ps"))
+    return MISSING if r is None or fl is None else f"{r:g} / {fl:g}"
+
+
+UPSET_FIGURES = {
+    "hold_qcrit_fc": lambda d, s: hold_qcrit(d, s),
+    "pair_same_qcrit_fc": lambda d, s: pair_qcrit(d, s, True),
+    "pair_opposite_qcrit_fc": lambda d, s: pair_qcrit(d, s, False),
+    "window_qcrit_fc": lambda d, s: window_qcrit(d, s),
+}
+UPSET_LABELS = {
+    "hold_qcrit_fc": "Qcrit, one storage node struck in hold, weakest node/value",
+    "pair_same_qcrit_fc": "Qcrit, two same-value storage nodes struck together in hold",
+    "pair_opposite_qcrit_fc": "Qcrit, two opposite-value storage nodes struck together in hold",
+    "window_qcrit_fc": "Qcrit, one storage node struck while the latch closes, weakest time",
+}
+
+
+def upset_rows(sides: list[Side], corners=None) -> list[Row]:
+    """Pulse shape, the 50 fC gate, then hold, pair (same / opposite) and
+    closing-edge Qcrit, each its own row, at the upset corners."""
+    cs = [c for c in (corners if corners is not None else corners_mod.names()) if c in corners_mod.upset_names()]
+
+    def row(label, unit, fn):
+        return Row(label, unit, {(i, c): fn(s.upset.get(c), s.spec) if s.upset.get(c) is not None
+                                 else "not run" for i, s in enumerate(sides) for c in cs})
+
+    rows = [row("pulse shape, double exponential tau_r / tau_f", "ps", pulse_text),
+            row("hold, one storage node struck, every node and value (gate)", "", gate_text)]
+    for key, label in UPSET_LABELS.items():
+        rows.append(row(label, "fC", lambda d, s, key=key: UPSET_FIGURES[key](d, s).text()))
+    return rows
+
+
+# ---------------------------------------------------------------------------
+# markdown
+# ---------------------------------------------------------------------------
+def grid(sides: list[Side], rows: list[Row], corners) -> tuple[list[str], list[list[str]]]:
+    """Header and cells: figure | <side0> <corner> | <side1> <corner> | ... per corner."""
+    cs = [c for c in corners if any((i, c) in r.cells for r in rows for i in range(len(sides)))]
+    head = ["figure"] + [f"{s.name} {corners_mod.short(c)}" for c in cs for s in sides]
+    body = [[r.label + (f" ({r.unit})" if r.unit else "")] + [r.text(i, c) for c in cs for i in range(len(sides))]
+            for r in rows]
+    return head, body
+
+
+def table(sides: list[Side], rows: list[Row], corners) -> list[str]:
+    """The grid as markdown lines."""
+    head, body = grid(sides, rows, corners)
+    return ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)] + ["| " + " | ".join(b) + " |" for b in body]
+
+
+def role_note(ours: CellSpec, kit: CellSpec) -> str:
+    """Which kit pin is which of ours (by role)."""
+    pairs = []
+    for roles in CAP_ROLES + (("q",), ("qn",)):
+        a = next((ours.pin_by_role(r) for r in roles if ours.has_role(r)), None)
+        b = next((kit.pin_by_role(r) for r in roles if kit.has_role(r)), None)
+        if a and b and a != b:
+            pairs.append(f"the kit's {b} is our {a}")
+    return "; ".join(pairs)

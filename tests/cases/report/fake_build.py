@@ -1,0 +1,52 @@
+"""A small build tree made at test time: build/<cell>/summary.json (status
+pass, area, upset figures from dice_upset.json) and the cell's Liberty at
+every corner (the kit latch's own Liberty cell renamed to the cell, pins by
+role), with chosen tables and pin capacitances scaled."""
+from __future__ import annotations
+
+import json
+from pathlib import Path
+
+from itsel import corners
+from itsel.cells import get_cell
+from itsel.views import liberty as lb
+
+HERE = Path(__file__).resolve().parent
+CELL = "dice_lat_x1"
+
+
+def load(name: str) -> dict:
+    d = json.loads((HERE / name).read_text())
+    d.pop("_doc", None)
+    return d
+
+
+def make_build(root: Path, kit, kll, cell: str = CELL, scale: dict | None = None, caps: dict | None = None,
+               upset: dict | None = None, corner_names=None, status: str = "pass") -> Path:
+    """scale: {(corner, timing_type, table kind): factor} on every arc of the
+    q pin of that type; caps: {(corner, role): factor} on that pin's capacitance.
+    upset: corner -> as_dict() (default dice_upset.json); None values drop a corner."""
+    spec = get_cell(cell)
+    d = Path(root) / cell
+    d.mkdir(parents=True, exist_ok=True)
+    up = load("dice_upset.json") if upset is None else upset
+    summary = {"cell": cell, "status": status, "failed_gate": None, "gates": [], "paths": {},
+               "figures": {"width_um": 11.04, "height_um": 5.04, "area_um2": 55.6416,
+                           "upset": {c: v for c, v in up.items() if v is not None}}}
+    (d / "summary.json").write_text(json.dumps(summary, indent=1))
+    q = spec.pin_by_role("q")
+    for c in corner_names if corner_names is not None else corners.names():
+        lib = kll.kit_cell_as(kit, c, kll.KIT_LATCH, spec)
+        lc = lib.cell(cell)
+        for (sc, ttype, kind), f in (scale or {}).items():
+            if sc != c:
+                continue
+            for t in lc.pin(q).timings:
+                if t.timing_type == ttype and kind in t.tables:
+                    t.tables[kind] = t.tables[kind].map(lambda v, f=f: v * f)
+        for (sc, role), f in (caps or {}).items():
+            if sc == c:
+                p = lc.pin(spec.pin_by_role(role))
+                p.capacitance *= f
+        lb.write_liberty(lib, d / f"{cell}_{c}.lib")
+    return Path(root)

@@ -1,0 +1,334 @@
+"""`itsel report --against`, the README table and GAPS, on a small build made
+at test time (tests/cases/report/): our Liberty is the kit latch's own cell
+renamed (pins by role), so every kit column must equal ours unless a test
+changes ours."""
+from __future__ import annotations
+
+import json
+import sys
+import types
+
+import pytest
+
+from conftest import load_case
+
+from itsel import compare as cmp
+from itsel import corners
+from itsel import kitfigures as kf
+from itsel.cells import get_cell, get_kit_cell
+from itsel.errors import ItselError
+from itsel.report import (TABLE_BEGIN, TABLE_END, evaluate_targets, gap_rows, gaps_text, readme_table,
+                          report_against, write_gaps, write_readme_table)
+
+fb = load_case("report/fake_build.py")
+kll = load_case("views/kit_latch_lib.py")
+
+KIT_LATCH, KIT_FLOP = "sg13g2_dlhq_1", "sg13g2_dfrbp_1"
+CORNERS = corners.names()
+TYP = corners.TYP
+SLOW = next(c for c in corners.upset_names() if c != TYP)
+ANCHOR = (0.0966, 0.0234)  # the kit's anchor point: slew ns, load pF
+
+
+def _cache_kit(kit, root, name=KIT_LATCH, data="kit_latch_upset.json"):
+    spec = get_kit_cell(name, kit)
+    for c, v in fb.load(data).items():
+        kf.store_kit_upset(kit, spec, c, root, v)
+
+
+@pytest.fixture
+def build(tmp_path, kit):
+    root = fb.make_build(tmp_path / "build", kit, kll)
+    _cache_kit(kit, root)
+    return root
+
+
+class Spy:
+    """Stands in for the kit cell's extraction and upset bench; records calls."""
+
+    def __init__(self, data="kit_latch_upset.json"):
+        self.calls: list[tuple] = []
+        self.data = data
+
+    def extract(self, kit, spec, run_dir):
+        self.calls.append(("extract", spec.name))
+        return types.SimpleNamespace(netlist=run_dir / f"{spec.name}.pex.spice")
+
+    def upset(self, kit, netlist, cell, corner, run_dir, workers):
+        self.calls.append(("upset", cell.name, corner))
+        d = fb.load(self.data)
+        fig = d.get(corner, d)
+        return types.SimpleNamespace(gate_ok=False, as_dict=lambda: fig)
+
+
+@pytest.fixture
+def spy(monkeypatch):
+    import itsel.sim.upset
+
+    s = Spy()
+    monkeypatch.setitem(sys.modules, "itsel.kitcell", types.SimpleNamespace(extract_kit_cell=s.extract))
+    monkeypatch.setattr(itsel.sim.upset, "upset_figures", s.upset, raising=False)
+    return s
+
+
+def _rows(md: str) -> dict[str, list[str]]:
+    out = {}
+    for line in md.splitlines():
+        if line.startswith("| ") and not line.startswith("|---"):
+            cells = [c.strip() for c in line.strip().strip("|").split(" | ")]
+            out.setdefault(cells[0], cells[1:])
+    return out
+
+
+def _row(md: str, start: str) -> list[str]:
+    hits = [v for k, v in _rows(md).items() if k.startswith(start)]
+    assert len(hits) == 1, (start, list(_rows(md)))
+    return hits[0]
+
+
+def _col(md: str, cell: str, corner: str) -> int:
+    head = _rows(md)["figure"]
+    return head.index(f"{cell} {corners.short(corner)}")
+
+
+# ---------------------------------------------------------------------------
+# report --against
+# ---------------------------------------------------------------------------
+@pytest.mark.parametrize("names", ["nokit", f"{KIT_LATCH},nokit", " , "])
+def test_unknown_kit_cell_is_an_error_before_any_run(build, kit, spy, names):
+    with pytest.raises(ItselError, match="nokit" if "nokit" in names else "kit cell names"):
+        report_against(build, kit, names)
+    assert spy.calls == []
+
+
+def test_kit_columns_are_the_kit_liberty(build, kit):
+    """Every kit column is the kit's own Liberty at the anchor, at every corner
+    (read here straight from the kit's tables)."""
+    md = report_against(build, kit, KIT_LATCH, compute=False)
+    ks = get_kit_cell(KIT_LATCH)
+    en, d, q = (ks.pin_by_role(r) for r in ("enable", "data", "q"))
+    for c in CORNERS:
+        kc = kf.kit_lib_cell(kit, c, KIT_LATCH)
+        i = _col(md, KIT_LATCH, c)
+        arc = kc.pin(q).timing(en, "rising_edge")
+        assert _row(md, "G->Q delay")[i] == " / ".join(
+            f"{arc.tables[k].lookup(*ANCHOR):.3f}" for k in ("cell_rise", "cell_fall"))
+        dq = kc.pin(q).timing(d, "combinational")
+        assert _row(md, "D->Q delay")[i] == " / ".join(
+            f"{dq.tables[k].lookup(*ANCHOR):.3f}" for k in ("cell_rise", "cell_fall"))
+        setup = kc.pin(d).timing(en, "setup_falling")
+        assert _row(md, "setup, D")[i] == " / ".join(
+            f"{setup.tables[k].lookup(ANCHOR[0], ANCHOR[0]):.3f}" for k in ("rise_constraint", "fall_constraint"))
+        assert _row(md, "pin capacitance, data")[i] == f"{kc.pin(d).capacitance * 1000:.2f}"
+        assert _row(md, "pin capacitance, enable")[i] == f"{kc.pin(en).capacitance * 1000:.2f}"
+        assert _row(md, "leakage")[i] == f"{kc.cell_leakage_power:.1f}"
+        assert _row(md, "area")[i] == "30.84 (8.16 x 3.78)"
+        # ours is the same Liberty cell renamed: the same figures
+        assert _row(md, "G->Q delay")[_col(md, "dice_lat_x1", c)] == _row(md, "G->Q delay")[i]
+    assert _row(md, "G->Q delay")[_col(md, KIT_LATCH, TYP)] == "0.251 / 0.252"  # tool-facts.md anchor
+    assert "the kit's GATE is our G" in md
+
+
+def test_our_columns_follow_our_liberty(tmp_path, kit):
+    root = fb.make_build(tmp_path / "build", kit, kll, scale={(SLOW, "rising_edge", "cell_rise"): 1.2},
+                         caps={(TYP, "data"): 3.0})
+    _cache_kit(kit, root)
+    md = report_against(root, kit, KIT_LATCH, compute=False)
+    gq = _row(md, "G->Q delay")
+    ours, theirs = gq[_col(md, "dice_lat_x1", SLOW)], gq[_col(md, KIT_LATCH, SLOW)]
+    assert float(ours.split(" / ")[0]) == pytest.approx(1.2 * float(theirs.split(" / ")[0]), abs=1e-3)
+    assert ours.split(" / ")[1] == theirs.split(" / ")[1]
+    cap = _row(md, "pin capacitance, data")
+    assert float(cap[_col(md, "dice_lat_x1", TYP)]) == pytest.approx(3 * float(cap[_col(md, KIT_LATCH, TYP)]), abs=0.01)
+    assert _row(md, "area")[_col(md, "dice_lat_x1", TYP)] == "55.64 (11.04 x 5.04)"
+
+
+def test_qcrit_rows_stay_apart(build, kit):
+    """Hold, same-value pair, opposite-value pair and closing-edge Qcrit are
+    four rows next to each other; a bound is written as a bound."""
+    md = report_against(build, kit, KIT_LATCH, compute=False)
+    labels = list(_rows(md))
+    q = [k for k in labels if k.startswith("Qcrit")]
+    assert len(q) == 4 and labels.index(q[-1]) - labels.index(q[0]) == 3
+    o, k = _col(md, "dice_lat_x1", TYP), _col(md, KIT_LATCH, TYP)
+    hold = _row(md, "Qcrit, one storage node struck in hold")
+    assert (hold[o], hold[k]) == ("no flip up to 200 fC", "8.57 (qint/1)")
+    same = _row(md, "Qcrit, two same-value")
+    assert (same[o], same[k]) == ("20.40 (X0+X2/1)", "none struck")
+    opp = _row(md, "Qcrit, two opposite-value")
+    assert (opp[o], opp[k]) == ("none struck", "5.20 (qint+qint_b/1)")
+    win = _row(md, "Qcrit, one storage node struck while the latch closes")
+    assert (win[o], win[k]) == ("38.20 (X0/1 at -40 ps)", "4.40 (qint/1 at -20 ps)")
+    s = _col(md, "dice_lat_x1", SLOW)
+    assert win[s] == "no flip at 50 fC, -500 to 100 ps from the closing edge"
+    assert _row(md, "hold, one storage node struck, every node")[o] == "no flip at 50 fC"
+    assert _row(md, "hold, one storage node struck, every node")[k] == "FLIPS at 50 fC"
+    assert "> 200" not in md
+
+
+def test_kit_figures_are_computed_once_then_cached(tmp_path, kit, spy):
+    spec = get_kit_cell(KIT_LATCH, kit)
+    ups = corners.upset_names()
+    assert kf.kit_upsets(kit, spec, ups, tmp_path, compute=False) == {c: None for c in ups}
+    assert spy.calls == []
+    first = kf.kit_upsets(kit, spec, ups, tmp_path, run_root=tmp_path / "run", jobs=2)
+    assert spy.calls == [("extract", KIT_LATCH)] + [("upset", KIT_LATCH, c) for c in ups]
+    assert first[TYP]["hold"]["min_fc"] == 8.57
+    assert kf.kit_upsets(kit, spec, ups, tmp_path) == first and len(spy.calls) == 1 + len(ups)
+    # a cache from another kit or code version is not used
+    p = tmp_path / "kit" / KIT_LATCH / f"upset_{SLOW}.json"
+    d = json.loads(p.read_text())
+    d["key"]["code"] = "0" * 16
+    p.write_text(json.dumps(d))
+    kf.kit_upsets(kit, spec, ups, tmp_path)
+    assert spy.calls[-2:] == [("extract", KIT_LATCH), ("upset", KIT_LATCH, SLOW)]
+
+
+def test_report_computes_a_kit_cell_not_yet_cached(build, kit, spy):
+    """The flop is not cached: its figures come from the bench (here the spy),
+    each latch's under its name; the weakest of both latches is shown."""
+    spy.data = "flop_upset.json"
+    md = report_against(build, kit, f"{KIT_LATCH},{KIT_FLOP}", jobs=2)
+    assert [c for c in spy.calls if c[0] == "upset"] == [("upset", KIT_FLOP, c) for c in corners.upset_names()]
+    assert "## dice_lat_x1 beside sg13g2_dlhq_1" in md and "## dice_lat_x1 beside sg13g2_dfrbp_1" in md
+    flop = md.split("beside sg13g2_dfrbp_1", 1)[1]
+    k = _col(flop, KIT_FLOP, TYP)
+    assert _row(flop, "Qcrit, one storage node struck in hold")[k] == "9.50 (slave:net5/0)"
+    assert _row(flop, "Qcrit, one storage node struck while the latch closes")[k] == \
+        "6.00 (master:net4/1 at -30 ps)"
+    assert _row(flop, "pin capacitance, enable or clock")[k] == \
+        f"{kf.kit_lib_cell(kit, TYP, KIT_FLOP).pin('CLK').capacitance * 1000:.2f}"
+    assert _row(flop, "pin capacitance, clear")[_col(flop, "dice_lat_x1", TYP)] == "—"
+
+
+def test_a_corner_not_built_is_said(tmp_path, kit):
+    root = fb.make_build(tmp_path / "build", kit, kll, corner_names=CORNERS[:2])
+    _cache_kit(kit, root)
+    md = report_against(root, kit, KIT_LATCH, compute=False)
+    assert _row(md, "G->Q delay")[_col(md, "dice_lat_x1", CORNERS[2])] == "not built at this corner"
+
+
+def test_only_passing_storage_cells_are_reported(tmp_path, kit):
+    root = fb.make_build(tmp_path / "build", kit, kll, status="fail")
+    with pytest.raises(ItselError, match="no storage cell built"):
+        report_against(root, kit, KIT_LATCH, compute=False)
+
+
+# ---------------------------------------------------------------------------
+# Qcrit figures read from upset_figures(...).as_dict()
+# ---------------------------------------------------------------------------
+def test_qcrit_figures_of_a_flop_and_a_dice():
+    flop, dice = get_kit_cell(KIT_FLOP), get_cell("dice_lat_x1")
+    f = fb.load("flop_upset.json")
+    assert cmp.hold_qcrit(f, flop) == cmp.Qcrit("value", 9.5, at="slave:net5/0")
+    assert cmp.pair_qcrit(f, flop, same=True).state == "absent"
+    assert cmp.pair_qcrit(f, flop, same=False) == cmp.Qcrit("value", 7.5, at="master:net4+net6/1")
+    d = fb.load("dice_upset.json")[SLOW]
+    assert cmp.hold_qcrit(d, dice).text() == "no flip up to 200 fC"
+    assert cmp.hold_qcrit(d, dice).at_least(200) and not cmp.hold_qcrit(d, dice).at_least(200.1)
+    w = cmp.window_qcrit(d, dice)
+    assert w.state == "none" and w.at_least(50) and not w.at_least(50.1)
+    d["window"]["flips"] = [["X0", 1, -40]]
+    assert cmp.window_qcrit(d, dice).text() == "flips at 50 fC (not bisected)"
+    assert not cmp.window_qcrit(d, dice).at_least(1)
+    assert cmp.hold_qcrit(None, dice).text() == "—" and not cmp.hold_qcrit(None, dice).at_least(0)
+
+
+# ---------------------------------------------------------------------------
+# README table
+# ---------------------------------------------------------------------------
+def test_readme_table_is_written_between_the_markers(build, kit, tmp_path):
+    t = readme_table(build, kit, compute=False)
+    assert t.splitlines()[0].startswith("| figure | dice_lat_x1 typ | sg13g2_dlhq_1 typ | dice_lat_x1 slow |")
+    assert t == "\n".join(l for l in report_against(build, kit, KIT_LATCH, compute=False).splitlines()
+                          if l.startswith("|"))
+    readme = tmp_path / "README.md"
+    readme.write_text(f"# x\n\n{TABLE_BEGIN}\n| old |\n{TABLE_END}\n\nafter\n")
+    assert write_readme_table(readme, t) is True
+    text = readme.read_text()
+    assert text == f"# x\n\n{TABLE_BEGIN}\n{t}\n{TABLE_END}\n\nafter\n"
+    assert write_readme_table(readme, t) is False
+    readme.write_text("# no markers\n")
+    with pytest.raises(ItselError, match="no figure markers"):
+        write_readme_table(readme, t)
+
+
+# ---------------------------------------------------------------------------
+# GAPS
+# ---------------------------------------------------------------------------
+def test_the_fake_build_meets_every_target(build, kit, tmp_path):
+    """Our cell = the kit latch, no flip at 50 fC while closing at slow: no row."""
+    assert gap_rows(build, kit) == []
+    text = gaps_text(build, kit)
+    assert "(No row" in text and "Targets met by this build" in text
+    p = tmp_path / "GAPS.md"
+    assert write_gaps(p, text) is True and write_gaps(p, text) is False
+
+
+EPS = 1e-3
+GAP_CASES = {
+    "G->Q delay, Q rising": {"scale": {(TYP, "rising_edge", "cell_rise"): 1.10}},
+    "G->Q delay, Q falling": {"scale": {(TYP, "rising_edge", "cell_fall"): 1.10}},
+    "D pin capacitance": {"caps": {(TYP, "data"): 2.0}},
+    "G pin capacitance": {"caps": {(TYP, "enable"): 2.0}},
+}
+
+
+def _nudged(case: dict, f: float) -> dict:
+    return {k: {kk: v * f for kk, v in d.items()} for k, d in case.items()}
+
+
+@pytest.mark.parametrize("past", [True, False], ids=["just-past", "just-inside"])
+@pytest.mark.parametrize("figure", list(GAP_CASES))
+def test_a_figure_just_past_its_target_is_a_gap(tmp_path, kit, figure, past):
+    root = fb.make_build(tmp_path / "build", kit, kll, **_nudged(GAP_CASES[figure], 1 + EPS if past else 1 - EPS))
+    rows = gap_rows(root, kit)
+    assert [r.figure.split(" ", 1)[1].split(" (")[0] for r in rows] == ([figure] if past else [])
+
+
+@pytest.mark.parametrize("past", [True, False], ids=["just-past", "just-inside"])
+def test_closing_edge_qcrit_just_under_50_fc_is_a_gap(tmp_path, kit, past):
+    up = fb.load("dice_upset.json")
+    w = up[SLOW]["window"]
+    w["flips"] = [["X1", 0, -50]]
+    w["qcrit_min_fc"] = 50 * (1 - EPS if past else 1 + EPS)
+    w["qcrit_min_at"] = {"node": "X1", "stored": 0, "t_ps": -50}
+    rows = gap_rows(fb.make_build(tmp_path / "build", kit, kll, upset=up), kit)
+    assert [r.measured for r in rows] == (["49.95 (X1/0 at -50 ps)"] if past else [])
+    if past:
+        assert rows[0].target == ">= 50" and "slow" in rows[0].figure and "closes" in rows[0].figure
+
+
+def test_a_target_not_measured_is_a_gap(tmp_path, kit):
+    up = fb.load("dice_upset.json")
+    up[SLOW] = None
+    root = fb.make_build(tmp_path / "build", kit, kll, upset=up, corner_names=CORNERS[1:])
+    rows = {r.figure: r for r in gap_rows(root, kit)}
+    assert len(rows) == 5
+    assert {r.measured for r in rows.values()} == {"not measured (no Liberty at this corner)", "not measured"}
+    root = fb.make_build(tmp_path / "b2", kit, kll, status="fail")
+    assert {r.measured for r in gap_rows(root, kit)} == {"not built (status fail)"}
+
+
+def test_gap_row_shows_target_measured_and_where(tmp_path, kit):
+    root = fb.make_build(tmp_path / "build", kit, kll, scale={(TYP, "rising_edge", "cell_rise"): 1.5})
+    (r,) = gap_rows(root, kit)
+    kv = kf.kit_lib_cell(kit, TYP, KIT_LATCH).pin("Q").timing("GATE", "rising_edge").tables["cell_rise"].lookup(*ANCHOR)
+    assert r.figure == "dice_lat_x1 G->Q delay, Q rising (ns), typ"
+    assert r.target == f"<= {1.1 * kv:.4g} (1.1 x sg13g2_dlhq_1's {kv:.4g})"
+    assert r.measured == f"{1.5 * kv:.4g}"
+    assert r.where.startswith("build/dice_lat_x1/dice_lat_x1_typ_1p20V_25C.lib at the kit anchor (0.0966 ns, 23.4 fF)")
+    assert r.markdown() in gaps_text(root, kit)
+
+
+def test_targets_are_data(tmp_path, kit, build):
+    bad = {"compare_with": {"latch": KIT_LATCH}, "targets": [
+        {"cell": "dice_lat_x1", "corner": TYP, "figure": "no_such_figure", "max": 1}]}
+    with pytest.raises(ItselError, match="unknown figure"):
+        evaluate_targets(build, kit, bad)
+    other = {"compare_with": {"latch": KIT_LATCH}, "targets": [
+        {"cell": "dice_lat_x1", "corner": SLOW, "figure": "leakage_pW", "max": 1.0}]}
+    (r,) = evaluate_targets(build, kit, other)
+    assert not r.met and r.figure == "dice_lat_x1 leakage (pW), slow"
+    with pytest.raises(ItselError, match="targets"):
+        kf.load_targets(tmp_path / "none.json")
