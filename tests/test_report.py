@@ -160,7 +160,7 @@ def test_qcrit_rows_stay_apart(build, kit):
     win = _row(md, "Qcrit, one storage node struck while the latch closes")
     assert (win[o], win[k]) == ("38.20 (X0/1 at -40 ps)", "4.40 (qint/1 at -20 ps)")
     s = _col(md, "dice_lat_x1", SLOW)
-    assert win[s] == "no flip at 50 fC, -500 to 100 ps from the closing edge"
+    assert win[s] == "no flip up to 200 fC, -500 to 100 ps from the closing edge"
     assert _row(md, "hold, one storage node struck, every node")[o] == "no flip at 50 fC"
     assert _row(md, "hold, one storage node struck, every node")[k] == "FLIPS at 50 fC"
     assert "> 200" not in md
@@ -227,8 +227,16 @@ def test_qcrit_figures_of_a_flop_and_a_dice():
     assert cmp.hold_qcrit(d, dice).text() == "no flip up to 200 fC"
     assert cmp.hold_qcrit(d, dice).at_least(200) and not cmp.hold_qcrit(d, dice).at_least(200.1)
     w = cmp.window_qcrit(d, dice)
-    assert w.state == "none" and w.at_least(50) and not w.at_least(50.1)
-    d["window"]["flips"] = [["X0", 1, -40]]
+    assert w.state == "none" and w.at_least(200) and not w.at_least(200.1)
+    # no flip at the scan charge, but the bisection up to 200 fC found one
+    d["window"].update(qcrit_min_fc=120.3125, qcrit_min_at={"node": "X3", "stored": 0, "t_ps": -20})
+    assert cmp.window_qcrit(d, dice).text() == "120.31 (X3/0 at -20 ps)"
+    # a bracket the bisection left open is shown and judged as one
+    d["hold"]["qcrit_fc"]["X1/1"] = [12.5, 14.0625]
+    h = cmp.hold_qcrit(d, dice)
+    assert h.text() == "between 12.50 and 14.06 (X1/1)" and h.at_least(12.5) and not h.at_least(12.6)
+    # an older shape: flips at the window charge, not bisected, no top
+    d["window"] = {"charge_fc": 50, "flips": [["X0", 1, -40]], "qcrit_min_fc": None}
     assert cmp.window_qcrit(d, dice).text() == "flips at 50 fC (not bisected)"
     assert not cmp.window_qcrit(d, dice).at_least(1)
     assert cmp.hold_qcrit(None, dice).text() == "—" and not cmp.hold_qcrit(None, dice).at_least(0)

@@ -254,17 +254,20 @@ def timing_rows(sides: list[Side], corners) -> list[Row]:
 @dataclass(frozen=True)
 class Qcrit:
     """One Qcrit figure as measured: a value, or what was seen instead.
-    state: value | none (no flip up to ``top``) | flips (flips at ``top``, not
+    state: value (``fc``; with ``lo`` when the bisection left a bracket
+    (lo, fc]) | none (no flip up to ``top``) | flips (flips at ``top``, not
     bisected) | absent (nothing of this kind was struck) | missing (not run)."""
     state: str
     fc: float | None = None
     top: float | None = None
     at: str = ""
-    single: bool = False  # ``top`` is the only charge tried (window), not a bisection's top
+    single: bool = False  # ``top`` is the only charge tried, not a bisection's top
+    lo: float | None = None
 
     def text(self) -> str:
         if self.state == "value":
-            return f"{self.fc:.2f}" + (f" ({self.at})" if self.at else "")
+            v = f"{self.fc:.2f}" if self.lo is None else f"between {self.lo:.2f} and {self.fc:.2f}"
+            return v + (f" ({self.at})" if self.at else "")
         if self.state == "none":
             return (f"no flip at {self.top:g} fC" if self.single else f"no flip up to {self.top:g} fC") \
                 + (f", {self.at}" if self.at else "")
@@ -277,7 +280,7 @@ class Qcrit:
     def at_least(self, fc: float) -> bool:
         """True only when the measurement shows Qcrit >= fc."""
         if self.state == "value":
-            return self.fc >= fc
+            return (self.fc if self.lo is None else self.lo) >= fc
         if self.state == "none":
             return self.top >= fc
         return False
@@ -288,6 +291,15 @@ class Qcrit:
         if self.state == "flips":
             return self.top <= fc
         return False
+
+
+def figure_qcrit(v, at: str = "") -> Qcrit | None:
+    """A figure of upset_figures: float, [lo, hi] (bracket) or None (no flip)."""
+    if v is None:
+        return None
+    if isinstance(v, (list, tuple)):
+        return Qcrit("value", float(v[1]), at=at, lo=float(v[0]))
+    return Qcrit("value", float(v), at=at)
 
 
 def _latches(d: dict | None, spec: CellSpec) -> list[tuple[str, dict]]:
@@ -304,11 +316,11 @@ def _pfx(name: str, many: bool) -> str:
     return f"{name}:" if many and name else ""
 
 
-def _min_of(entries: list[tuple[str, float | None]], top: float | None) -> Qcrit:
-    vals = [(v, k) for k, v in entries if v is not None]
-    if vals:
-        v, k = min(vals)
-        return Qcrit("value", float(v), at=k)
+def _min_of(entries: list[tuple[str, object]], top: float | None) -> Qcrit:
+    """The weakest entry (smallest upper end) or, if none flips, the bound."""
+    qs = [q for q in (figure_qcrit(v, k) for k, v in entries) if q is not None]
+    if qs:
+        return min(qs, key=lambda q: (q.fc, q.at))
     return Qcrit("none", top=top) if top is not None else Qcrit("missing")
 
 
@@ -355,7 +367,8 @@ def pair_qcrit(d: dict | None, spec: CellSpec, same: bool) -> Qcrit:
 
 
 def window_qcrit(d: dict | None, spec: CellSpec) -> Qcrit:
-    """One node struck while the latch closes, swept over the window."""
+    """One node struck while the latch closes, swept over the window; the
+    lowest Qcrit over its strike points (bisected up to top_fc)."""
     ls = _latches(d, spec)
     best, flips, none = None, None, None
     for name, f in ls:
@@ -363,12 +376,15 @@ def window_qcrit(d: dict | None, spec: CellSpec) -> Qcrit:
         if not w:
             continue
         span = f"{w.get('from_ps', 0):g} to {w.get('to_ps', 0):g} ps from the closing edge"
-        if w.get("qcrit_min_fc") is not None:
-            at = w.get("qcrit_min_at") or {}
-            where = _pfx(name, len(ls) > 1) + (f"{at.get('node')}/{at.get('stored')} at {at.get('t_ps'):g} ps"
-                                                if at.get("t_ps") is not None else "")
-            q = Qcrit("value", float(w["qcrit_min_fc"]), at=where)
+        at = w.get("qcrit_min_at") or {}
+        where = _pfx(name, len(ls) > 1) + (f"{at.get('node')}/{at.get('stored')} at {at.get('t_ps'):g} ps"
+                                            if at.get("t_ps") is not None else "")
+        q = figure_qcrit(w.get("qcrit_min_fc"), where)
+        if q is not None:
             best = q if best is None or q.fc < best.fc else best
+        elif w.get("top_fc") is not None:
+            q = Qcrit("none", top=float(w["top_fc"]), at=span)
+            none = q if none is None or q.top < none.top else none
         elif w.get("flips"):
             flips = Qcrit("flips", top=w.get("charge_fc"), at=span)
         elif w.get("charge_fc") is not None:
