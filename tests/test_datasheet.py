@@ -72,11 +72,12 @@ def test_kit_column_is_the_kit_liberty(tmp_path, kit, libs):
     for c in CORNERS:
         kc = kit_lib_cell(kit, c, KIT)
         arc = kc.pin("Q").timing("GATE", "rising_edge")
-        assert k[c]["clk_q_rise_ns"] == pytest.approx(arc.tables["cell_rise"].lookup(*ANCHOR))
-        assert _cell(md, "G->Q delay", KIT, c) == " / ".join(
-            f"{arc.tables[t].lookup(*ANCHOR):.3f}" for t in ("cell_rise", "cell_fall"))
-        assert _cell(md, "pin capacitance, enable", KIT, c) == f"{kc.pin('GATE').capacitance * 1000:.2f}"
-        assert _cell(md, "leakage", KIT, c) == f"{kc.cell_leakage_power:.1f}"
+        assert k[c]["clk_q_rise_ns"] == pytest.approx(arc.tables["cell_rise"].lookup(*ANCHOR), abs=5e-5)
+        gq = [float(x) for x in _cell(md, "G->Q delay", KIT, c).split(" / ")]
+        assert gq == pytest.approx([arc.tables[t].lookup(*ANCHOR) for t in ("cell_rise", "cell_fall")], abs=6e-4)
+        assert float(_cell(md, "pin capacitance, enable", KIT, c)) == pytest.approx(
+            kc.pin("GATE").capacitance * 1000, abs=6e-3)
+        assert float(_cell(md, "leakage", KIT, c)) == pytest.approx(kc.cell_leakage_power, abs=0.06)
     assert _cell(md, "G->Q delay", KIT, TYP) == "0.251 / 0.252"
     assert _row(md, "Area")[1:] == ["55.64", "30.84", "um²"]
     assert _row(md, "Size (W × H)")[1:] == ["11.04 × 5.04", "8.16 × 3.78", "um"]
@@ -123,7 +124,7 @@ def test_our_columns_follow_our_liberty(kit, libs):
 def test_liberty_paths_are_read(tmp_path, kit):
     paths = kll.kit_latch_libs(kit, tmp_path, CORNERS)
     sheet = datasheet_model(CELL, {"libs": paths}, kit)
-    assert sheet.figures["ours"][TYP]["clk_q_rise_ns"] == pytest.approx(0.250949)
+    assert sheet.figures["ours"][TYP]["clk_q_rise_ns"] == pytest.approx(0.250949, abs=5e-5)
 
 
 def test_missing_liberty_is_an_error(kit, libs):

@@ -86,6 +86,13 @@ def _row(md: str, start: str) -> list[str]:
     return hits[0]
 
 
+def _near(text: str, values, digits: int = 3) -> bool:
+    """Shown values are the given ones to display rounding (anchor_figures
+    keeps 4 decimals, so a shown last digit may be one off a direct rounding)."""
+    got = [float(x) for x in text.split(" / ")]
+    return len(got) == len(values) and all(abs(g - v) <= 0.6 * 10 ** -digits for g, v in zip(got, values))
+
+
 def _col(md: str, cell: str, corner: str) -> int:
     head = _rows(md)["figure"]
     return head.index(f"{cell} {corners.short(corner)}")
@@ -111,17 +118,15 @@ def test_kit_columns_are_the_kit_liberty(build, kit):
         kc = kf.kit_lib_cell(kit, c, KIT_LATCH)
         i = _col(md, KIT_LATCH, c)
         arc = kc.pin(q).timing(en, "rising_edge")
-        assert _row(md, "G->Q delay")[i] == " / ".join(
-            f"{arc.tables[k].lookup(*ANCHOR):.3f}" for k in ("cell_rise", "cell_fall"))
+        assert _near(_row(md, "G->Q delay")[i], [arc.tables[k].lookup(*ANCHOR) for k in ("cell_rise", "cell_fall")])
         dq = kc.pin(q).timing(d, "combinational")
-        assert _row(md, "D->Q delay")[i] == " / ".join(
-            f"{dq.tables[k].lookup(*ANCHOR):.3f}" for k in ("cell_rise", "cell_fall"))
+        assert _near(_row(md, "D->Q delay")[i], [dq.tables[k].lookup(*ANCHOR) for k in ("cell_rise", "cell_fall")])
         setup = kc.pin(d).timing(en, "setup_falling")
-        assert _row(md, "setup, D")[i] == " / ".join(
-            f"{setup.tables[k].lookup(ANCHOR[0], ANCHOR[0]):.3f}" for k in ("rise_constraint", "fall_constraint"))
-        assert _row(md, "pin capacitance, data")[i] == f"{kc.pin(d).capacitance * 1000:.2f}"
-        assert _row(md, "pin capacitance, enable")[i] == f"{kc.pin(en).capacitance * 1000:.2f}"
-        assert _row(md, "leakage")[i] == f"{kc.cell_leakage_power:.1f}"
+        assert _near(_row(md, "setup, D")[i], [setup.tables[k].lookup(ANCHOR[0], ANCHOR[0])
+                                                for k in ("rise_constraint", "fall_constraint")])
+        assert _near(_row(md, "pin capacitance, data")[i], [kc.pin(d).capacitance * 1000], 2)
+        assert _near(_row(md, "pin capacitance, enable")[i], [kc.pin(en).capacitance * 1000], 2)
+        assert _near(_row(md, "leakage")[i], [kc.cell_leakage_power], 1)
         assert _row(md, "area")[i] == "30.84 (8.16 x 3.78)"
         # ours is the same Liberty cell renamed: the same figures
         assert _row(md, "G->Q delay")[_col(md, "dice_lat_x1", c)] == _row(md, "G->Q delay")[i]

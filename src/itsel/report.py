@@ -81,16 +81,16 @@ def report(build_root: Path) -> str:
 # one ITSEL cell beside one kit cell
 # ---------------------------------------------------------------------------
 def anchor_text() -> str:
-    from .views.verilog import KIT_ANCHOR
+    from .char.plan import ANCHOR_LOAD, ANCHOR_SLEW
 
-    return (f"the kit's anchor point (input slew {KIT_ANCHOR.slew} ns, load "
-            f"{KIT_ANCHOR.load * 1000:g} fF; constraints with both slews {KIT_ANCHOR.related_slew} ns)")
+    return (f"the kit's anchor point (input slew {ANCHOR_SLEW} ns, load "
+            f"{ANCHOR_LOAD * 1000:g} fF; constraints with both slews {ANCHOR_SLEW} ns)")
 
 
 def anchor_short() -> str:
-    from .views.verilog import KIT_ANCHOR
+    from .char.plan import ANCHOR_LOAD, ANCHOR_SLEW
 
-    return f"the kit anchor ({KIT_ANCHOR.slew} ns, {KIT_ANCHOR.load * 1000:g} fF)"
+    return f"the kit anchor ({ANCHOR_SLEW} ns, {ANCHOR_LOAD * 1000:g} fF)"
 
 
 def pair_table(ours: cmp.Side, kit: cmp.Side, corners=None) -> list[str]:
