@@ -12,9 +12,9 @@ import pytest
 
 from conftest import load_case
 
-from itsel import compare as cmp
 from itsel import corners
 from itsel import kitfigures as kf
+from itsel import qcritfigures as qf
 from itsel.cells import get_cell, get_kit_cell
 from itsel.errors import ItselError
 from itsel.report import (TABLE_BEGIN, TABLE_END, evaluate_targets, gap_rows, gaps_text, readme_table,
@@ -225,26 +225,26 @@ def test_only_passing_storage_cells_are_reported(tmp_path, kit):
 def test_qcrit_figures_of_a_flop_and_a_dice():
     flop, dice = get_kit_cell(KIT_FLOP), get_cell("dice_lat_x1")
     f = fb.load("flop_upset.json")
-    assert cmp.hold_qcrit(f, flop) == cmp.Qcrit("value", 9.5, at="slave:net5/0")
-    assert cmp.pair_qcrit(f, flop, same=True).state == "absent"
-    assert cmp.pair_qcrit(f, flop, same=False) == cmp.Qcrit("value", 7.5, at="master:net4+net6/1")
+    assert qf.hold_qcrit(f, flop) == qf.Qcrit("value", 9.5, at="slave:net5/0")
+    assert qf.pair_qcrit(f, flop, same=True).state == "absent"
+    assert qf.pair_qcrit(f, flop, same=False) == qf.Qcrit("value", 7.5, at="master:net4+net6/1")
     d = fb.load("dice_upset.json")[SLOW]
-    assert cmp.hold_qcrit(d, dice).text() == "no flip up to 200 fC"
-    assert cmp.hold_qcrit(d, dice).at_least(200) and not cmp.hold_qcrit(d, dice).at_least(200.1)
-    w = cmp.window_qcrit(d, dice)
+    assert qf.hold_qcrit(d, dice).text() == "no flip up to 200 fC"
+    assert qf.hold_qcrit(d, dice).at_least(200) and not qf.hold_qcrit(d, dice).at_least(200.1)
+    w = qf.window_qcrit(d, dice)
     assert w.state == "none" and w.at_least(200) and not w.at_least(200.1)
     # no flip at the scan charge, but the bisection up to 200 fC found one
     d["window"].update(qcrit_min_fc=120.3125, qcrit_min_at={"node": "X3", "stored": 0, "t_ps": -20})
-    assert cmp.window_qcrit(d, dice).text() == "120.31 (X3/0 at -20 ps)"
+    assert qf.window_qcrit(d, dice).text() == "120.31 (X3/0 at -20 ps)"
     # a bracket the bisection left open is shown and judged as one
     d["hold"]["qcrit_fc"]["X1/1"] = [12.5, 14.0625]
-    h = cmp.hold_qcrit(d, dice)
+    h = qf.hold_qcrit(d, dice)
     assert h.text() == "between 12.50 and 14.06 (X1/1)" and h.at_least(12.5) and not h.at_least(12.6)
     # an older shape: flips at the window charge, not bisected, no top
     d["window"] = {"charge_fc": 50, "flips": [["X0", 1, -40]], "qcrit_min_fc": None}
-    assert cmp.window_qcrit(d, dice).text() == "flips at 50 fC (not bisected)"
-    assert not cmp.window_qcrit(d, dice).at_least(1)
-    assert cmp.hold_qcrit(None, dice).text() == "—" and not cmp.hold_qcrit(None, dice).at_least(0)
+    assert qf.window_qcrit(d, dice).text() == "flips at 50 fC (not bisected)"
+    assert not qf.window_qcrit(d, dice).at_least(1)
+    assert qf.hold_qcrit(None, dice).text() == "—" and not qf.hold_qcrit(None, dice).at_least(0)
 
 
 # ---------------------------------------------------------------------------

@@ -22,6 +22,7 @@ from pathlib import Path
 
 from . import compare as cmp
 from . import corners as corners_mod
+from . import qcritfigures as qf
 from .cells import get_cell, get_kit_cell
 from .errors import ItselError
 
@@ -211,7 +212,7 @@ KEY_LABELS = {
     "recovery_ns": "recovery of {clr}", "removal_ns": "removal of {clr}", "clear_q_ns": "{clr}->{q} delay",
     "mpw_high_ns": "minimum {clk} high pulse", "mpw_low_ns": "minimum {clk} low pulse",
     "energy_toggle_fJ": "energy per output toggle", "leakage_pW": "leakage", "cap_fF": "{pin} pin capacitance",
-    **cmp.UPSET_LABELS,
+    **qf.UPSET_LABELS,
 }
 UNITS = {"_ns": "ns", "_fF": "fF", "_fJ": "fJ", "_pW": "pW", "_fc": "fC"}
 
@@ -270,10 +271,10 @@ def evaluate_targets(build_root: Path, kit, targets: dict | None = None,
                            else f"not built (status {status or 'none'})")
         side = sides[cell]
         lib = f"{build_root.name}/{cell}/{cell}_{corner}.lib"
-        if key in cmp.UPSET_FIGURES:
+        if key in qf.UPSET_FIGURES:
             where = f"{build_root.name}/{cell}/summary.json figures.upset.{corner}"
-            q = (cmp.UPSET_FIGURES[key](side.upset.get(corner), spec) if isinstance(side, cmp.Side)
-                 else cmp.Qcrit("missing"))
+            q = (qf.UPSET_FIGURES[key](side.upset.get(corner), spec) if isinstance(side, cmp.Side)
+                 else qf.Qcrit("missing"))
             measured = q.text() if isinstance(side, cmp.Side) else side
             if q.state == "missing" and isinstance(side, cmp.Side):
                 measured = "not measured"
