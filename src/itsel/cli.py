@@ -76,14 +76,28 @@ def _cmd_chain(a) -> int:
 
 
 def _cmd_report(a) -> int:
-    from .report import readme_table, report
+    from .report import gaps_text, readme_table, report, report_against, write_gaps, write_readme_table
 
+    build = Path(a.build)
+    if a.against is None and not (a.readme_table or a.gaps):
+        print(report(build))
+        return 0
+    from .kit import Kit
+
+    kit = Kit.find()
+    run_root = Path(a.run_dir) if a.run_dir else None
+    if a.against is not None:
+        print(report_against(build, kit, a.against, run_root=run_root, jobs=a.jobs), end="")
     if a.readme_table:
-        from .kit import Kit
-
-        print(readme_table(Path(a.build), Kit.find()))
-    else:
-        print(report(Path(a.build)))
+        table = readme_table(build, kit, run_root=run_root, jobs=a.jobs)
+        if a.write:
+            write_readme_table(REPO / "README.md", table)
+        print(table)
+    if a.gaps:
+        text = gaps_text(build, kit)
+        if a.write:
+            write_gaps(REPO / "GAPS.md", text)
+        print(text, end="")
     return 0
 
 
@@ -122,8 +136,14 @@ def parser() -> argparse.ArgumentParser:
 
     r = sub.add_parser("report", help="figures of the built cells")
     r.add_argument("--build", default=str(DEFAULT_BUILD))
+    r.add_argument("--against", metavar="NAMES", default=None,
+                   help="kit cells (comma-separated) to set each built storage cell beside, at each corner")
     r.add_argument("--readme-table", action="store_true",
-                   help="the README's table of the built cells beside the kit's (markdown)")
+                   help="the README's table: each built storage cell beside the kit cell of its kind")
+    r.add_argument("--gaps", action="store_true", help="GAPS.md: the targets of targets.json the build misses")
+    r.add_argument("--write", action="store_true", help="with --readme-table / --gaps: rewrite README.md / GAPS.md")
+    r.add_argument("--jobs", type=int, default=2, help="ngspice runs at a time for the kit cells' upset figures")
+    r.add_argument("--run-dir", default=None, help="where the kit cells' upset runs go (default <build>/kit/<name>/run)")
     r.set_defaults(func=_cmd_report)
     return p
 
