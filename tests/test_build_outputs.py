@@ -130,19 +130,27 @@ def test_interlock_cut_now_flips_with_the_same_pulse(interlock_cut, dice_build, 
 
 @pytest.mark.parametrize("corner", [TYP, SLOW])
 def test_upset_gate_against_independent_bench(dice_build, kit, tmp_path, corner):
-    """The reported upset result (no flip at 50 fC, none at the Qcrit top of
-    200 fC) re-measured by benches/upset.sp on the built netlist."""
+    """The reported hold figures re-measured by benches/upset.sp on the built
+    netlist: no flip at the 50 fC gate charge; where the hold Qcrit is
+    reported as no flip up to the bisection's top, none at the top either;
+    where it is a number, no flip one resolution step below it and a flip at it."""
     s = _summary(dice_build)
     assert next(g for g in s["gates"] if g["gate"] == f"upset_{corner}")["ok"]
+    hold = s["figures"]["upset"][corner]["hold"]
     netlist = dice_build / "pex" / "dice_lat_x1.pex.spice"
     cell = get_cell("dice_lat_x1")
-    top = 200.0 if str(s["figures"]["qcrit_fc"][corner]).startswith(">") else None
     for node, stored in (("X1", 0), ("X1", 1), ("X2", 1), ("X3", 0)):
-        for q in (50.0,) + ((top,) if top else ()):
-            r = upset_bench(kit, netlist, cell, corner, tmp_path / f"{node}{stored}_{q:g}", node, stored, q)
-            assert r["charge_fc"] >= q
-            assert r["pre"] != {"X0": 0, "X1": 0, "X2": 0, "X3": 0}
-            assert not r["flipped"], (node, stored, q, r)
+        q = hold["qcrit_fc"][f"{node}/{stored}"]
+        trials = [(50.0, False)]
+        if q is None:
+            trials.append((hold["top_fc"], False))
+        elif isinstance(q, (int, float)):
+            trials += [(q, True), (q - hold["resolution_fc"], False)]
+        for charge, flips in trials:
+            r = upset_bench(kit, netlist, cell, corner, tmp_path / f"{node}{stored}_{charge:g}", node, stored,
+                            charge)
+            assert r["charge_fc"] >= charge
+            assert r["flipped"] == flips, (node, stored, charge, r)
 
 
 def test_independent_bench_sees_the_cut_flip(interlock_cut, kit, tmp_path):

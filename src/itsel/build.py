@@ -178,7 +178,7 @@ def _pipeline(run: _Run, cell: CellSpec, tech: Tech, kit: Kit, jobs: int, build_
         lcl = lcl_pool.submit(_lclayout_verdict, cell, tech, kit, run.out / "lclayout",
                               build_root / ".cache" / "lclayout")
         try:
-            _line(run, cell, tech, kit, jobs, cells_dir)
+            _line(run, cell, tech, kit, jobs, cells_dir, build_root)
         finally:
             run.info["lclayout"] = lcl.result()
             run.save()
@@ -203,7 +203,8 @@ def _context_cells(cell: CellSpec, cells_dir: Path | None) -> tuple[CellSpec, Ce
     return caps[0], cell
 
 
-def _line(run: _Run, cell: CellSpec, tech: Tech, kit: Kit, jobs: int, cells_dir: Path | None) -> None:
+def _line(run: _Run, cell: CellSpec, tech: Tech, kit: Kit, jobs: int, cells_dir: Path | None,
+          build_root: Path) -> None:
     from .layout import build_layout, check_rings, make_context
     from .layout.context import context_cdl
     from .signoff import run_drc, run_lvs
@@ -311,7 +312,14 @@ def _line(run: _Run, cell: CellSpec, tech: Tech, kit: Kit, jobs: int, cells_dir:
     names = corner_table.names()
     per = max(1, jobs)
     libs: dict = {}
-    with ThreadPoolExecutor(max_workers=len(names)) as ex:
+    # the kit cell of the same kind, for the datasheet's upset column: on the
+    # same bench, extracted from the kit's GDS (cached in build/kit/)
+    from .cells import get_kit_cell
+    from .kitfigures import compare_with, kit_upsets
+
+    kit_spec = get_kit_cell(compare_with(cell.kind), kit)
+    with ThreadPoolExecutor(max_workers=len(names) + 1) as ex:
+        kit_fut = ex.submit(kit_upsets, kit, kit_spec, corner_table.upset_names(), build_root, None, per)
         futs = {c: ex.submit(_corner, run, cell, kit, pex.netlist, c, per) for c in names}
         errors = []
         for c in names:
@@ -319,10 +327,11 @@ def _line(run: _Run, cell: CellSpec, tech: Tech, kit: Kit, jobs: int, cells_dir:
                 libs[c] = futs[c].result()
             except (GateFailed, ItselError) as e:
                 errors.append(e)
+        kit_upset = kit_fut.result()
     if errors:
         raise errors[0]
     _write_physical_views(run, cell, tech, lay)
-    _write_timing_views(run, cell, kit, libs)
+    _write_timing_views(run, cell, kit, libs, kit_upset)
 
 
 def _corner(run: _Run, cell: CellSpec, kit: Kit, netlist: Path, corner: str, jobs: int):
@@ -453,7 +462,7 @@ def _write_physical_views(run: _Run, cell: CellSpec, tech: Tech, lay) -> None:
     run.gate("lef_vs_gds", chk.ok, "pins on their GDS shapes" if chk.ok else "; ".join(chk.problems[:5]), t0)
 
 
-def _write_timing_views(run: _Run, cell: CellSpec, kit: Kit, libs: dict) -> None:
+def _write_timing_views(run: _Run, cell: CellSpec, kit: Kit, libs: dict, kit_upset: dict | None) -> None:
     from .views.datasheet import write_datasheet
     from .views.liberty import write_liberty
     from .views.verilog import write_verilog
@@ -470,6 +479,7 @@ def _write_timing_views(run: _Run, cell: CellSpec, kit: Kit, libs: dict) -> None
     run.res.paths["verilog"] = v
     figs = dict(run.res.figures)
     ds = run.out / "datasheet.md"
-    write_datasheet(cell, {"figures": figs, "libs": run.res.paths["lib"], "gates": run.res.gates}, kit, ds)
+    write_datasheet(cell, {"figures": figs, "libs": run.res.paths["lib"], "gates": run.res.gates}, kit, ds,
+                    kit_upset=kit_upset)
     run.res.paths["datasheet"] = ds
     run.save()
