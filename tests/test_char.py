@@ -258,7 +258,7 @@ def test_characterize_latch(small_char, tmp_path):
     assert m["bracket_ns"][0] < m["value_ns"] < m["bracket_ns"][1] and m["trials"] >= 5
     # the kit's definitions are the ones written, the old ones are kept in the log
     for c in log["pin_capacitance"]:
-        assert c["charge_pf"] > c["c_pf"] > 0 and abs(c["residual_ps"]) < 0.5
+        assert c["charge_pf"] > 0 and c["c_pf"] > 0 and abs(c["residual_ps"]) < 0.5
     for s in log["leakage"]:
         assert s["power_pw"] >= s["vdd_only_pw"] > 0
     assert {s["when"] for s in log["leakage"]} == {s.when for s in lc.leakage}

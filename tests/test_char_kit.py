@@ -35,6 +35,7 @@ CORNER = "typ_1p20V_25C"
 NAMES = ("sg13g2_dlhq_1", "sg13g2_dfrbp_1")
 PLAN = CharPlan(slews=(0.0186, 0.0966), loads=(0.001, 0.0234), c_slews=(0.0186, 0.51636))
 REL = 0.10
+JOBS = 3  # parallel ngspice runs
 FLOOR = {"constraint": 0.010, "delay": 0.002, "transition": 0.002}  # ns
 
 
@@ -50,7 +51,7 @@ def chars(kit, tmp_path_factory):
         spec = get_kit_cell(name, kit)
         kc = kit_cell(kit, name)
         lc = characterize(kit, kit.stdcell / "spice" / "sg13g2_stdcell.spice", spec, CORNER, tmp / name,
-                          jobs=4, plan=PLAN, area=kc.area, allow_schematic=True)
+                          jobs=JOBS, plan=PLAN, area=kc.area, allow_schematic=True)
         out[name] = (lc, kc)
     return out
 
@@ -105,16 +106,18 @@ def table(rows) -> str:
     return "worst % per type: " + ", ".join(f"{t} {w:.1f}" for t, w in sorted(worst.items())) + "\n" + bad
 
 
-@pytest.mark.parametrize("name", NAMES)
-def test_kit_cell_reproduced(chars, name):
+TYPES = ("delay", "transition", "setup", "hold", "recovery", "removal", "min_pulse_width", "capacitance", "leak")
+CASES = [(n, t) for n in NAMES for t in TYPES if n == "sg13g2_dfrbp_1" or t not in ("recovery", "removal")]
+
+
+@pytest.mark.parametrize("name,etype", CASES)
+def test_kit_cell_reproduced(chars, name, etype):
+    """Every figure of one entry type within 10 % (or its floor) of the kit's."""
     lc, kc = chars[name]
     rows = compare(lc, kc)
-    types = {t for t, *_ in rows}
-    want = {"delay", "transition", "setup", "hold", "capacitance", "leak", "min_pulse_width"}
-    if name == "sg13g2_dfrbp_1":
-        want |= {"recovery", "removal"}
-    assert want <= types, types
-    assert all(ok for *_, ok in rows), table(rows)
+    mine = [r for r in rows if r[0] == etype]
+    assert mine, f"no {etype} figure written for {name}"
+    assert all(ok for *_, ok in mine), table(mine)
 
 
 def test_kit_arcs_and_groups(chars):

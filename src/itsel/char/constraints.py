@@ -1,4 +1,4 @@
-"""Timing constraints by a bracketed search: setup/hold of data against the gate
+"""Timing constraints by bisection: setup/hold of data against the gate
 (latch: the closing, falling enable edge; flop: the capturing, rising clock
 edge) and recovery/removal of clear against the clock (kinds from
 :func:`itsel.char.stimuli.constraint_specs`).
@@ -10,15 +10,17 @@ are measured at the pins, 50 % to 50 %: setup/recovery = t50(related) -
 t50(constrained), hold/removal = t50(constrained) - t50(related).
 
 Criteria (written down; kinds and initial states in stimuli.constraint_specs):
-  * "pushout" (setup, recovery; a flop's hold): Q ends within GLITCH x VDD of
+  * "pushout" (setup, recovery, a flop's hold): Q ends within GLITCH x VDD of
     the value it should take and its 50 % crossing comes at most
-    (1 + PUSHOUT) x the reference delay after the constrained pin (latch: Q
-    follows D while transparent) or the related pin (flop); the reference is
-    the same bench's delay with the constrained pin 2 windows away;
+    (1 + spec.pushout) x the reference delay after the constrained pin
+    (latch: Q follows D while transparent) or the related pin (flop); the
+    reference is the same bench's delay with the constrained pin 2 windows
+    away (10 % for setup and recovery, 20 % for a flop's hold: see
+    stimuli.HOLD_PUSHOUT);
   * "glitch" (a latch's hold, removal): Q stays within GLITCH x VDD of its held
     value from the first test event to the end.
-Each trial gives a margin (>= 0: pass) and the search is a fixed count of
-secant/bisection steps on it (:func:`bisect`).  rise_constraint: the
+Each trial gives a margin (>= 0: pass); the search is a bisection with a
+fixed count of trials (:func:`bisect`).  rise_constraint: the
 constrained pin rises; index_1 = constrained pin slew, index_2 = related pin
 slew.
 """
@@ -37,7 +39,6 @@ from .drivers import Driver, driver_lines
 from .measure import crossing, edge
 from .stimuli import ConsSpec
 
-PUSHOUT = 0.10  # setup / recovery: delay at most 10 % over the reference
 GLITCH = 0.10  # hold / removal: Q moves by at most 10 % of VDD
 
 
@@ -81,7 +82,9 @@ def walk(b: Bench, spec_init, t0: float, step: float) -> tuple[list[tuple[float,
 
 
 def window(b: Bench, slew: float) -> float:
-    return b.tscale * (0.5e-9 + 0.5 * slew * 1e-9)
+    """Search window scale, s: setup in [-R/4, R], hold in [-R, R/4] (the
+    DICE latch's setup at a 2.5 ns enable slew is 2.1 ns)."""
+    return b.tscale * (0.5e-9 + 1.0 * slew * 1e-9)
 
 
 def trial_deck(b: Bench, pt: ConsPoint, drv: dict[str, Driver], lead: float, load: float
@@ -123,11 +126,11 @@ def trial(b: Bench, pt: ConsPoint, drv: dict[str, Driver], lead: float, load: fl
     return margin, meas, delay
 
 
-NO_MARGIN = -1.0  # a failing trial whose margin says nothing about the distance (Q did not move)
+NO_MARGIN = -1.0  # a failing trial whose Q does not end where it should
 
 
 def _judge(b: Bench, spec: ConsSpec, w, tc: float, trl: float, ref: float) -> tuple[float, float]:
-    """(margin, delay ns).  pushout: (1 + PUSHOUT) - delay / ref, or NO_MARGIN
+    """(margin, delay ns).  pushout: (1 + spec.pushout) - delay / ref, or NO_MARGIN
     when Q does not end at the value it should take; glitch: GLITCH - (largest
     excursion of Q from its held value) / VDD."""
     vdd = b.vdd
@@ -140,7 +143,9 @@ def _judge(b: Bench, spec: ConsSpec, w, tc: float, trl: float, ref: float) -> tu
         if not settled or tq is None:
             return NO_MARGIN, math.inf
         delay = (tq - t_ref) * 1e9
-        return ((1 + PUSHOUT) - delay / ref if math.isfinite(ref) else 1.0), delay
+        if not math.isfinite(ref):
+            return 1.0, delay
+        return (1 + spec.pushout) - delay / ref, delay
     held = vdd * spec.q_pass
     m = w.t >= min(tc, trl) - 0.05e-9
     dev = float(np.max(np.abs(vq[m] - held)))
@@ -149,14 +154,12 @@ def _judge(b: Bench, spec: ConsSpec, w, tc: float, trl: float, ref: float) -> tu
 
 def bisect(b: Bench, pt: ConsPoint, drv: dict[str, Driver], load: float, steps: int, run_dir: Path
            ) -> ConsPoint:
-    """The offset (at the pins) where the margin crosses 0: a bracket [fail,
-    pass] from the window's ends (the window grows, twice at most, when an end
-    is on the wrong side), then ``steps`` trials, each at the secant root of
-    the bracket's margins (Illinois rule) kept inside its middle 80 %, or at
-    its mid-point when a margin says nothing (NO_MARGIN).  The figure is the
-    offset where the last bracket's margins interpolate to 0 (its mid-point
-    if one end has NO_MARGIN), from the offsets measured at the pins.  Every
-    trial is counted in ``pt.steps``."""
+    """The smallest passing offset (at the pins) by bisection: ``steps``
+    trials in the window; if one side was never seen the window moves (twice
+    at most, every trial counted).  The figure is the mid-point of the
+    offsets measured at the pins in the last failing and passing trials.
+    (The margins are nearly binary -- Q holds or flips, captures or not --
+    so a secant step gains nothing over halving.)"""
     spec = pt.spec
     R = window(b, max(pt.pin_slew, pt.rel_slew))
     n = 0
@@ -174,53 +177,26 @@ def bisect(b: Bench, pt: ConsPoint, drv: dict[str, Driver], load: float, steps: 
             raise ItselError(f"{spec.timing_type} {spec.table}: the reference trial (offset "
                              f"{2 * R * 1e9:.3f} ns) does not move Q ({run_dir})")
         pt.ref_delay = ref
-
-    def at(x):
-        nonlocal n
-        m, meas, _ = trial(b, pt, drv, lead_of(x), load, ref, run_dir / f"t{n:02d}")
-        n += 1
-        return m, meas
-
     lo, hi = (-0.25 * R, R) if spec.before else (-R, 0.25 * R)
-    m_hi, o_hi = at(hi)
-    for _ in range(2):
-        if m_hi >= 0:
-            break
-        lo, hi = hi, hi + 2 * R
-        m_hi, o_hi = at(hi)
-    m_lo, o_lo = at(lo)
-    for _ in range(2):
-        if m_lo < 0:
-            break
-        hi, m_hi, o_hi = lo, m_lo, o_lo
-        lo = lo - 2 * R
-        m_lo, o_lo = at(lo)
-    if m_hi < 0 or m_lo >= 0:
-        raise ItselError(f"{spec.timing_type} {spec.table} ({pt.pin_slew} / {pt.rel_slew} ns): no pass/fail "
-                         f"boundary in {n} trials ({run_dir})")
-    a, fa, c, fc = lo, m_lo, hi, m_hi  # fail end, pass end
-    side = 0
-    for _ in range(steps):
-        if fa == NO_MARGIN:
-            x = 0.5 * (a + c)
-        else:
-            x = c - fc * (c - a) / (fc - fa)
-            x = min(max(x, a + 0.1 * (c - a)), c - 0.1 * (c - a))
-        m, meas = at(x)
-        if m >= 0:
-            c, fc, o_hi = x, m, meas
-            if side == 1 and fa != NO_MARGIN:
-                fa *= 0.5
-            side = 1
-        else:
-            a, fa, o_lo = x, m, meas
-            if side == -1:
-                fc *= 0.5
-            side = -1
-    if fa == NO_MARGIN:
-        pt.value = 0.5 * (o_lo + o_hi)
-    else:
-        pt.value = o_hi - fc * (o_hi - o_lo) / (fc - fa)
-    pt.bracket = (o_lo, o_hi)
-    pt.steps = n
-    return pt
+    for _ in range(3):
+        o_lo = o_hi = None
+        a, c = lo, hi
+        for _ in range(steps):
+            mid = 0.5 * (a + c)
+            m, meas, _ = trial(b, pt, drv, lead_of(mid), load, ref, run_dir / f"t{n:02d}")
+            n += 1
+            if m >= 0:
+                c, o_hi = mid, meas
+            else:
+                a, o_lo = mid, meas
+        if o_lo is not None and o_hi is not None:
+            pt.value = 0.5 * (o_lo + o_hi)
+            pt.bracket = (o_lo, o_hi)
+            pt.steps = n
+            return pt
+        if o_lo is None:  # everything passed: look lower
+            lo, hi = lo - 2 * R, lo + 0.05 * R
+        else:  # nothing passed: look higher
+            lo, hi = hi - 0.05 * R, hi + 2 * R
+    raise ItselError(f"{spec.timing_type} {spec.table} ({pt.pin_slew} / {pt.rel_slew} ns): no pass/fail "
+                     f"boundary in {n} trials ({run_dir})")

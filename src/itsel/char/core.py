@@ -30,13 +30,13 @@ from ..views import liberty as lib
 from .arcs import run_arc_point
 from .assemble import assemble_cell
 from .bench import make_bench, pmap
-from .constraints import GLITCH, PUSHOUT, ConsPoint, bisect
+from .constraints import GLITCH, ConsPoint, bisect
 from .drivers import calibrate_all, calibrate_gate_driven
 from .leakage import leakage, leakage_groups
 from .mpw import MPW_LEVEL, MPW_SETTLE, MpwPoint, bisect_mpw
 from .pincap import CapTarget, equivalent_caps
 from .plan import CharPlan
-from .stimuli import arc_events, constraint_specs, pulse_specs
+from .stimuli import HOLD_PUSHOUT, SETUP_PUSHOUT, arc_events, constraint_specs, pulse_specs
 
 
 @dataclass
@@ -190,8 +190,9 @@ def write_log(path: Path, log: CharLog, corner: str, plan: CharPlan) -> None:
             "leakage": [{"when": s.when, "power_pw": s.power_pw, "vdd_only_pw": s.vdd_only_pw}
                         for s in log.leakage],
             "criteria": {
-                "setup_recovery": f"Q captures; delay <= {1 + PUSHOUT:g} x the reference delay",
-                "hold_removal": f"Q stays within {GLITCH:.0%} of VDD of the held value",
+                "setup_recovery": f"Q captures; delay <= {1 + SETUP_PUSHOUT:g} x the reference delay",
+                "hold_flop": f"Q takes the old D; delay <= {1 + HOLD_PUSHOUT:g} x the reference delay",
+                "hold_latch_removal": f"Q stays within {GLITCH:.0%} of VDD of the held value",
                 "min_pulse_width": (f"full-swing pulse; outputs (and named storage nodes) within "
                                     f"{MPW_LEVEL:.0%} of VDD of the new value {MPW_SETTLE * 1e9:g} ns "
                                     f"(x tscale) after it"),

@@ -19,7 +19,7 @@ BUILD_CONS_SLEWS = (0.0186, 0.51636, 2.5074)  # the build's constraint/pulse ind
 ANCHOR_SLEW = 0.0966  # ns: the kit's anchor point for headline figures
 ANCHOR_LOAD = 0.0234  # pF
 
-BISECT_STEPS = 6  # secant/bisection steps per constraint search (after the bracket)
+BISECT_STEPS = 9  # bisection trials per constraint (window / 2^9: 1-4 ps)
 MPW_STEPS = 8  # trials per pulse-width bisection
 CAP_STEPS = 3  # secant steps of the delay-equivalent pin capacitance (after one sweep deck)
 CONSTRAINT_LOAD = 0.0048  # pF on the outputs while constraints and pulse widths are measured

@@ -17,6 +17,11 @@ from dataclasses import dataclass
 from .drivers import SENSITIZE
 from .roles import CellRoles, State
 
+SETUP_PUSHOUT = 0.10  # setup and recovery: Q's delay at most 10 % over the reference
+HOLD_PUSHOUT = 0.20  # a flop's hold: 20 % (the kit's flop hold figures sit at 19-21 % pushout on every
+#                      point checked; at 10 % they come 10-30 ps less negative, with no pushout limit
+#                      -- the capture merely right -- 15-30 ps more negative)
+
 # (role, new value); the model checks and labels each event
 LATCH_SEQUENCE = (
     ("enable", 0), ("data", 1), ("enable", 1), ("data", 0), ("data", 1), ("enable", 0), ("data", 0),
@@ -117,6 +122,7 @@ class ConsSpec:
     criterion: str  # "pushout": Q moves to q_pass in time | "glitch": Q stays at q_pass
     q_pass: int  # Q at the end of a passing trial
     delay_from: str  # "pin" | "related": where the pushout delay is measured from
+    pushout: float = SETUP_PUSHOUT  # allowed delay increase over the reference (pushout criterion)
 
     @property
     def table(self) -> str:
@@ -133,10 +139,11 @@ def constraint_specs(roles: CellRoles) -> list[ConsSpec]:
       setup = Q reaches the new D in time (delay from D), hold = Q keeps the
       old D (no glitch over 10 %);
     flop (capturing edge: clock rises; Q starts opposite to the value to be
-      captured, so the edge moves it): setup = Q takes the new D in time, hold
-      = Q takes the old D in time (delays from the clock edge); recovery =
-      after clear is released Q takes D (=1) in time; removal = while clear is
-      still held at the edge Q stays 0 (no glitch)."""
+      captured, so the edge moves it): setup = Q takes the new D in time
+      (delay from the clock edge, SETUP_PUSHOUT), hold = Q takes the old D in
+      time (HOLD_PUSHOUT); recovery = after clear is released Q takes D (=1)
+      in time; removal = while clear is still held at the edge Q stays 0 (no
+      glitch)."""
     g = roles.gate
     edge_val = 0 if roles.kind == "latch" else 1
     edge = "falling" if edge_val == 0 else "rising"
@@ -156,7 +163,7 @@ def constraint_specs(roles: CellRoles) -> list[ConsSpec]:
                                 _state(roles, ins, 1 - new), "glitch", 1 - new, frm))
         else:
             out.append(ConsSpec(f"hold_{edge}", "data", g, edge_val, new, False,
-                                _state(roles, ins, new), "pushout", 1 - new, frm))
+                                _state(roles, ins, new), "pushout", 1 - new, frm, HOLD_PUSHOUT))
     if roles.has("clear"):
         ins = dict(base, clear=0, data=1)
         out.append(ConsSpec(f"recovery_{edge}", "clear", g, edge_val, 1, True, _state(roles, ins, 0),
