@@ -28,7 +28,7 @@ from pathlib import Path
 import pytest
 
 from itsel.cells import get_kit_cell
-from itsel.char import CharPlan, characterize
+from itsel.char import CharPlan, characterize, make_library
 from itsel.views import liberty as L
 
 CORNER = "typ_1p20V_25C"
@@ -52,6 +52,7 @@ def chars(kit, tmp_path_factory):
         kc = kit_cell(kit, name)
         lc = characterize(kit, kit.stdcell / "spice" / "sg13g2_stdcell.spice", spec, CORNER, tmp / name,
                           jobs=JOBS, plan=PLAN, area=kc.area, allow_schematic=True)
+        L.write_liberty(make_library([lc], CORNER), tmp / name / f"{name}.lib")  # for a look afterwards
         out[name] = (lc, kc)
     return out
 
