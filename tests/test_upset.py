@@ -168,6 +168,34 @@ def test_window_search_restricted_and_exact(kit):
     assert [len(t) for _, t in fake2.calls][:2] == [len(pts), len(pts)]
 
 
+class ShiftedEdge(FakeSession):
+    """Reports the control pin's edge ``err_ps`` later than the probe saw it."""
+
+    def __init__(self, plan, err_ps):
+        super().__init__(plan, {})
+        self.err = err_ps
+
+    def run(self, strikes, tag):
+        out = []
+        for s in strikes:
+            t_ps = int(s.tag.split("@")[1])
+            out.append(Outcome(s, False, {}, {}, edge_ns=s.t_ns - (t_ps + self.err) * 1e-3))
+        return out
+
+
+@pytest.mark.parametrize("err,ok", [(0.9, True), (-0.9, True), (1.1, False), (-1.1, False)])
+def test_window_strikes_after_the_edge_land_where_stated(err, ok):
+    """A hit after the closing edge must find the edge where the probe saw it (1 ps)."""
+    plan = plan_cell(get_cell(CELL))
+    pr = Probe({("main", 0): 0.1, ("main", 1): 0.1}, {}, {})
+    if ok:
+        wf = closing_window(ShiftedEdge(plan, err), pr, "main", steps=0)
+        assert wf.edge_error_ps == pytest.approx(abs(err), abs=1e-6) and wf.qcrit_figure is None
+    else:
+        with pytest.raises(ItselError, match="after the closing edge landed"):
+            closing_window(ShiftedEdge(plan, err), pr, "main", steps=0)
+
+
 # ---------------------------------------------------------------------------
 # the hold gate (ngspice)
 # ---------------------------------------------------------------------------

@@ -5,18 +5,7 @@ Everything comes from the cell's data (``cell.storage``: latches, their nodes
 with polarity, pairs, ``holds_when``; pins by role), never from a pin or
 cell name.
 
-State of a copy (one storage latch ``L`` of the cell, one stored value ``s``):
-the data pin is at ``s`` from t = 0, an asynchronous clear (if any) is
-inactive (high), and L's control pin (the role named in L's ``holds_when``)
-moves to L's hold value at ``close_ns`` (the closing edge, source time):
-
-  * role ``enable`` (latch, transparent high): 1 from t = 0, falls at the
-    closing edge;
-  * role ``clock`` (flop, rising edge): 0 from t = 0 (the master is
-    transparent).  A latch holding while the clock is high (the master) closes
-    at the rising edge; a latch holding while it is low (the slave) is written
-    at a rising edge ``CAPTURE_LEAD_NS`` earlier and closes at the falling edge.
-
+Each copy holds one state of one storage latch (:mod:`itsel.sim.storage`).
 The control pin of each copy has its own two-inverter driver
 (:data:`itsel.sim.netlist.DRIVER_SUBCKT`); q/qn outputs carry ``LOAD_FF``.
 
@@ -52,7 +41,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Sequence
 
-from ..cells import CellSpec, StorageLatch
+from ..cells import CellSpec
 from ..errors import ItselError
 from ..kit import Kit
 from .func import logic
@@ -60,6 +49,7 @@ from .netlist import (DRIVER_NAME, bench_header, count_parasitics, is_schematic,
                       pwl, require_parasitics, spice_safe, wrapper_name, wrapper_ports)
 from .ngspice import corner as corner_info
 from .ngspice import run_deck
+from .storage import CAPTURE_LEAD_NS, FIRST_EDGE_NS, CellPlan, LatchPlan, plan_cell  # noqa: F401
 
 TAU_R_PS = 5.0
 TAU_F_PS = 50.0
@@ -68,17 +58,13 @@ STEP_PS = 5.0
 SETTLE_NS = 1.0        # a copy is checked max(SETTLE_NS, 20 tau_f) after its strike
 EDGE_PS = 20.0         # edge of the ideal source in front of the control pin's driver
 LOAD_FF = 5.0          # on each q / qn output
-FIRST_EDGE_NS = 0.1    # first edge of the control source (the run starts from the DC state)
-CAPTURE_LEAD_NS = 1.1  # a latch holding while the clock is low: rising edge this much before closing
 HOLD_AFTER_NS = 0.4    # hold strikes: this long after the closing edge (source time)
 OPEN_BEFORE_NS = 0.5   # the probe reads an open latch this long before its closing edge
 CHARGE_TOL = 0.01      # ngspice's integral of a hit must lie in [Q, Q (1 + CHARGE_TOL)]
 CHARGE_MARGIN = 0.002  # the source carries Q (1 + CHARGE_MARGIN): the 2 ps trapezoid loses up to 0.03 %
 PRE_PS = 10.0          # levels read this long before a copy's strike
-MAX_COPIES = 16        # copies per ngspice deck
+MAX_COPIES = 32        # copies per ngspice deck
 MIN_COPIES = 4         # a round is split over the workers down to this many copies per deck
-
-CONTROL_ROLES = ("enable", "clock")
 
 
 def pulse_amplitude(charge_fc: float, tau_r_ps: float = TAU_R_PS, tau_f_ps: float = TAU_F_PS) -> float:
@@ -86,127 +72,6 @@ def pulse_amplitude(charge_fc: float, tau_r_ps: float = TAU_R_PS, tau_f_ps: floa
     if not (tau_f_ps > tau_r_ps > 0):
         raise ItselError(f"pulse needs tau_f > tau_r > 0 (got tau_r={tau_r_ps} ps, tau_f={tau_f_ps} ps)")
     return charge_fc * 1e-15 / ((tau_f_ps - tau_r_ps) * 1e-12)
-
-
-# ---------------------------------------------------------------------------
-# the cell's storage, read from its data
-# ---------------------------------------------------------------------------
-@dataclass(frozen=True)
-class LatchPlan:
-    """How one storage latch of a cell is written and closed (from the data)."""
-    latch: StorageLatch
-    control_role: str
-    control_pin: str
-    hold_value: int
-    lead_ns: float   # a capture edge this long before the closing edge (0: none)
-    close_dir: str   # "rise" | "fall" of the control pin at the closing edge
-
-    @property
-    def name(self) -> str:
-        return self.latch.name
-
-    @property
-    def min_close_ns(self) -> float:
-        """Earliest closing edge (source time)."""
-        return FIRST_EDGE_NS + self.lead_ns
-
-    def control_wave(self, close_ns: float) -> tuple[tuple[float, int], ...]:
-        """(t ns, level) of the control pin's source, closing at ``close_ns``."""
-        if close_ns < self.min_close_ns - 1e-12:
-            raise ItselError(f"latch {self.name}: closing edge at {close_ns} ns is before "
-                             f"{self.min_close_ns} ns")
-        h = self.hold_value
-        if self.lead_ns > 0:
-            return ((0.0, h), (close_ns - self.lead_ns, 1 - h), (close_ns, h))
-        return ((0.0, 1 - h), (close_ns, h))
-
-    def expected(self, stored: int) -> dict[str, int]:
-        """Logic value of each of this latch's nodes when it holds ``stored``."""
-        return {n: (stored if pol else 1 - stored) for n, pol in self.latch.nodes}
-
-
-@dataclass(frozen=True)
-class CellPlan:
-    cell: CellSpec
-    data_pin: str
-    clear_pin: str | None
-    outputs: tuple[tuple[str, int], ...]  # (pin, polarity): q 1, qn 0
-    latches: tuple[LatchPlan, ...]
-
-    def latch(self, name: str) -> LatchPlan:
-        for lp in self.latches:
-            if lp.name == name:
-                return lp
-        raise ItselError(f"cell {self.cell.name} has no storage latch {name!r} "
-                         f"(has {', '.join(lp.name for lp in self.latches)})")
-
-    @property
-    def nodes(self) -> list[str]:
-        return [n for lp in self.latches for n in lp.latch.node_names]
-
-    def expected(self, stored: int) -> dict[str, int]:
-        """Every storage node and output once ``stored`` has been written (all
-        latches of the cell carry it in every state the benches use)."""
-        out: dict[str, int] = {}
-        for lp in self.latches:
-            out.update(lp.expected(stored))
-        for pin, pol in self.outputs:
-            out[pin] = stored if pol else 1 - stored
-        return out
-
-
-def plan_cell(cell: CellSpec) -> CellPlan:
-    """Roles -> stimulus of each storage latch; refuses what the benches cannot drive.
-
-    role ``enable`` (latch, transparent high): 1 from t = 0, falls at the
-    closing edge.  Role ``clock`` (flop, rising edge): a latch holding while
-    the clock is high (the master) is open from t = 0 with the clock low and
-    closes at the rising (capturing) edge; a latch holding while it is low
-    (the slave) starts closed with the clock low, opens at a rising edge
-    ``CAPTURE_LEAD_NS`` before its closing (falling) edge.
-    """
-    if cell.kind not in ("latch", "flop") or not cell.storage:
-        raise ItselError(f"cell {cell.name}: upset benches need a latch or flop with storage nodes "
-                         f"(kind {cell.kind}, {len(cell.storage)} storage latches)")
-    data_pin = cell.pin_by_role("data")
-    control_role = "enable" if cell.kind == "latch" else "clock"
-    other = [r for r in CONTROL_ROLES if r != control_role and cell.has_role(r)]
-    if other:
-        raise ItselError(f"cell {cell.name}: a {cell.kind} with a pin of role {other[0]!r}")
-    control_pin = cell.pin_by_role(control_role)
-    clear_pin = cell.pin_by_role("clear") if cell.has_role("clear") else None
-    known = {"data", control_role, "clear"}
-    for p in cell.inputs:
-        if p.use not in ("power", "ground") and p.role not in known:
-            raise ItselError(f"cell {cell.name}: input {p.name} has role {p.role!r}; the upset benches "
-                             f"drive only data, {control_role} and clear")
-    outputs = tuple((p.name, 1 if p.role == "q" else 0) for p in cell.pins if p.role in ("q", "qn"))
-    if not any(pol == 1 for _, pol in outputs):
-        raise ItselError(f"cell {cell.name}: no pin with role 'q'")
-    nodes = [n for s in cell.storage for n in s.node_names]
-    if len(set(nodes)) != len(nodes):
-        raise ItselError(f"cell {cell.name}: a storage node is listed in two latches")
-    clash = [n for n in nodes if n in cell.pin_names]
-    if clash:
-        raise ItselError(f"cell {cell.name}: storage node(s) {', '.join(clash)} are pins")
-    latches = []
-    for s in cell.storage:
-        holds = dict(s.holds_when)
-        if set(holds) != {control_role}:
-            raise ItselError(f"cell {cell.name}: storage latch {s.name} must hold on the {control_role} "
-                             f"pin alone (holds_when {holds or 'empty'})")
-        if len(s.nodes) < 2 or any(v not in (0, 1) for _, v in s.nodes):
-            raise ItselError(f"cell {cell.name}: storage latch {s.name} needs two or more nodes with "
-                             f"polarity 0 or 1")
-        h = holds[control_role]
-        if h not in (0, 1):
-            raise ItselError(f"cell {cell.name}: latch {s.name} holds_when {control_role}={h}")
-        if control_role == "enable" and h != 0:
-            raise ItselError(f"cell {cell.name}: latch {s.name} holds while enable={h}, but enable "
-                             f"is transparent high")
-        lead = CAPTURE_LEAD_NS if (control_role == "clock" and h == 0) else 0.0
-        latches.append(LatchPlan(s, control_role, control_pin, h, lead, "rise" if h == 1 else "fall"))
-    return CellPlan(cell, data_pin, clear_pin, outputs, tuple(latches))
 
 
 # ---------------------------------------------------------------------------

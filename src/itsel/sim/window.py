@@ -10,8 +10,11 @@ to the latch's hold value (``holds_when`` in the data):
     is low) closes at the falling edge.  Each latch has its own window.
 
 The data pin carries the stored value all along; strike times are offsets
-from the edge's 50 % time at the control pin (measured through the same
-driver in the probe run): ``FROM_PS`` .. ``TO_PS`` in ``STEP_PS`` steps,
+from the edge's 50 % time at the control pin, measured through the same
+driver in the probe run (no hit; a hit before the edge couples into the pin
+and moves its crossing by a few ps, recorded as ``edge_shift_ps``; a hit
+after it must find the edge where the probe did, within ``EDGE_TOL_PS``):
+``FROM_PS`` .. ``TO_PS`` in ``STEP_PS`` steps,
 every storage node of the latch, both stored values, ``charge_fc`` each.
 A strike *flips* when q/qn or any storage node ends at the wrong value after
 settling.  Reported: every flipping (node, stored, offset), the span of
@@ -33,7 +36,7 @@ FROM_PS = -500
 TO_PS = 100
 STEP_PS = 10
 CHARGE_FC = 50.0
-EDGE_TOL_PS = 2.0   # a strike must land within this of its offset from the measured edge
+EDGE_TOL_PS = 1.0   # a strike after the edge must land within this of its offset from the probe's edge
 
 Point = tuple[str, int, int]  # (node, stored, offset ps)
 
@@ -56,7 +59,8 @@ class WindowFigures:
     resolution_fc: float = RESOLUTION_FC
     points: int = 0
     simulated: int = 0           # strikes simulated for this window
-    edge_error_ps: float = 0.0   # largest |actual - stated| offset from the edge seen
+    edge_error_ps: float = 0.0   # strikes after the edge: largest |actual - stated| offset
+    edge_shift_ps: float = 0.0   # strikes before it: largest move of the pin's 50 % time (coupling)
 
     @property
     def flip_span_ps(self) -> list[int] | None:
@@ -82,7 +86,8 @@ class WindowFigures:
                                  {"node": self.at[0], "stored": self.at[1], "t_ps": self.at[2]}),
                 "top_fc": self.top_fc, "steps": self.steps,
                 "edge": f"{self.control_pin} {self.edge}", "points": self.points,
-                "simulated": self.simulated, "edge_error_ps": round(self.edge_error_ps, 2)}
+                "simulated": self.simulated, "edge_error_ps": round(self.edge_error_ps, 2),
+                "edge_shift_ps": round(self.edge_shift_ps, 2)}
 
 
 def window_points(plan: CellPlan, latch: str, from_ps: int = FROM_PS, to_ps: int = TO_PS,
@@ -110,10 +115,13 @@ def closing_window(session: StrikeSession, pr: Probe, latch: str, charge_fc: flo
             if o.edge_ns is None:
                 continue
             err = (o.strike.t_ns - o.edge_ns) * 1e3 - t
-            wf.edge_error_ps = max(wf.edge_error_ps, abs(err))
-            if abs(err) > EDGE_TOL_PS:
-                raise ItselError(f"{session.cell.name}: strike {n}/{s} meant {t} ps after the closing edge "
-                                 f"landed {t + err:.2f} ps after it; see {o.deck}")
+            if t > 0:  # the edge was over before the hit: it must be where the probe saw it
+                wf.edge_error_ps = max(wf.edge_error_ps, abs(err))
+                if abs(err) > EDGE_TOL_PS:
+                    raise ItselError(f"{session.cell.name}: strike {n}/{s} meant {t} ps after the closing "
+                                     f"edge landed {t + err:.2f} ps after it; see {o.deck}")
+            else:      # a hit before the edge couples into the control pin and moves it a little
+                wf.edge_shift_ps = max(wf.edge_shift_ps, abs(err))
         return [p for p, o in zip(pts, outs) if o.flipped]
 
     scan = flipped(points, charge_fc, f"{tag}_scan")
