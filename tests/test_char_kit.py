@@ -17,6 +17,17 @@ figures recur in unrelated tables -- and the 10 % pushout criterion is itself
 a band of about 20 ps at a 0.2 ns reference delay), 2 ps for delays and
 transitions (a few ngspice time steps), none for the others.  At typical
 magnitudes (constraints over 0.1 ns, delays over 20 ps) the 10 % rules.
+
+Entry types compared (TYPES): delays, transitions, setup, hold, recovery,
+removal, min pulse width, pin capacitance (capacitance, rise/fall, both ends of the ranges) and
+leakage -- the list of the issue.  Internal power is written but NOT
+compared: it is not in the issue's list, and its definition is not the kit's
+yet.  On the latch, our output-arc energy less the related input's own
+energy for the same edge (which that pin's input power group already counts)
+comes within -4 to -10 % of the kit's; on the flop the kit's Q/Q_N energies
+grow with the load by about half of C x VDD^2 (ours not at all) and sit
+58-72 % above ours at 1-23 fF, so no one definition reproduces both yet
+(measured December 2026, reported by the charfix helper).
 """
 from __future__ import annotations
 
@@ -82,6 +93,10 @@ def compare(ours: L.Cell, theirs: L.Cell) -> list[tuple[str, str, float, float, 
         for k in ("capacitance", "rise_capacitance", "fall_capacitance"):
             if getattr(p, k) is not None:
                 add(f"{p.name}.{k}", getattr(p, k), getattr(kp, k))
+        for k in ("rise_capacitance_range", "fall_capacitance_range"):  # both ends, when written
+            if getattr(p, k) is not None:
+                for end, a, b in zip(("min", "max"), getattr(p, k), getattr(kp, k)):
+                    add(f"{p.name}.{k}.{end}", a, b)
         for t in p.timings:
             kt = kp.timing(t.related_pin, t.timing_type)
             for kind, tab in t.tables.items():
@@ -107,6 +122,7 @@ def table(rows) -> str:
     return "worst % per type: " + ", ".join(f"{t} {w:.1f}" for t, w in sorted(worst.items())) + "\n" + bad
 
 
+# compared entry types (internal power is not: see the module doc)
 TYPES = ("delay", "transition", "setup", "hold", "recovery", "removal", "min_pulse_width", "capacitance", "leak")
 CASES = [(n, t) for n in NAMES for t in TYPES if n == "sg13g2_dfrbp_1" or t not in ("recovery", "removal")]
 
