@@ -9,9 +9,9 @@ JOBS    ?= $(shell nproc)
 BUILD   := build
 KITCELLS := sg13g2_dlhq_1,sg13g2_dfrbp_1
 
-.PHONY: all venv tools cells block report test clean
+.PHONY: all venv tools cells block report kitcheck test clean
 
-all: block report
+all: block report kitcheck
 
 venv: $(VENV)/.done
 $(VENV)/.done: requirements.txt pyproject.toml
@@ -44,12 +44,19 @@ $(BUILD)/block/.ok: $(BUILD)/tapcap_x1/.ok $(BUILD)/dice_lat_x1/.ok $(shell find
 
 block: $(BUILD)/block/.ok
 
-$(BUILD)/report.txt: $(BUILD)/tapcap_x1/.ok $(BUILD)/dice_lat_x1/.ok
+$(BUILD)/report.txt: $(BUILD)/tapcap_x1/.ok $(BUILD)/dice_lat_x1/.ok targets.json
 	$(ITSEL) report --against $(KITCELLS) --jobs $(JOBS) > $@.part
 	mv $@.part $@
 	cat $@
 
 report: $(BUILD)/report.txt
+
+# the characterizer on the kit's own cells against the kit's Liberty (GAPS rows where it misses)
+$(BUILD)/kitcheck/.ok: $(SHARED) targets.json | venv tools
+	$(ITSEL) kitcheck --jobs $(JOBS)
+	touch $@
+
+kitcheck: $(BUILD)/kitcheck/.ok
 
 test: all
 	$(VENV)/bin/pytest -n $(JOBS) -p no:cacheprovider tests

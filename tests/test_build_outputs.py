@@ -315,3 +315,31 @@ def test_readme_block_figures_are_the_builds(block_build):
         row = next(r for r in readme.splitlines() if r.startswith(f"| {label} |"))
         typ, slow = _numbers(row.split("|", 2)[2])[:2]
         assert abs(typ - s[key]["typ"]) <= 0.01 and abs(slow - s[key]["slow"]) <= 0.01, row
+
+
+def _gap_lines(text: str) -> list[str]:
+    return [ln for ln in text.splitlines() if ln.startswith("| ") and not ln.startswith("| figure |")]
+
+
+def test_gaps_file_is_the_builds(dice_build, kit):
+    """GAPS.md holds exactly the targets this build misses (`itsel report
+    --gaps` from targets.json), measured values to display rounding."""
+    from itsel.report import gaps_text
+
+    shown = _gap_lines((REPO / "GAPS.md").read_text())
+    built = _gap_lines(gaps_text(dice_build.parent, kit))
+    assert [r.split("|")[1:3] for r in shown] == [r.split("|")[1:3] for r in built], (shown, built)
+    for a, b in zip(shown, built):
+        na, nb = _numbers(a.split("|")[3]), _numbers(b.split("|")[3])
+        assert len(na) == len(nb) and all(abs(x - y) <= max(0.01 * abs(y), 0.0015) for x, y in zip(na, nb)), (a, b)
+
+
+def test_gaps_check_catches_a_missing_row(dice_build, kit):
+    """A GAPS.md with one row dropped (or none at all while the build misses a
+    target) is not the build's."""
+    from itsel.report import gaps_text
+
+    built = _gap_lines(gaps_text(dice_build.parent, kit))
+    assert built, "the build meets every target: this damage case needs a row to drop"
+    shown = built[1:]
+    assert [r.split("|")[1:3] for r in shown] != [r.split("|")[1:3] for r in built]

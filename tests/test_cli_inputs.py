@@ -82,3 +82,15 @@ def test_build_stops_at_the_first_failing_gate(tmp_path, kit):
     assert [g["gate"] for g in s["gates"]][-1] == "kit_drc"
     assert all(g["ok"] for g in s["gates"][:-1])
     assert not list(out.glob("*.lef")) and not list(out.glob("*.lib"))
+
+
+def test_report_against_unknown_kit_cell_is_a_clear_error(tmp_path, kit):
+    """A kit cell the kit lacks (the made-up `nokit`) is refused before any
+    simulation, with its name in the message."""
+    p = _run(["report", "--against", "nokit"], tmp_path)
+    assert p.returncode == 1, (p.stdout, p.stderr)
+    assert "nokit" in p.stderr and "kit has no cell" in p.stderr
+    assert _nothing_written(tmp_path)
+    p = _run(["report", "--against", "sg13g2_dlhq_1,nokit"], tmp_path)
+    assert p.returncode == 1 and "nokit" in p.stderr
+    assert _nothing_written(tmp_path)

@@ -5,7 +5,8 @@
     itsel size CELL                the device sizes a cell is built with
     itsel slice [TECH]             the slice a tech file defines
     itsel chain                    the routed shift-chain block and its gates
-    itsel report                   figures of the built cells beside the kit's
+    itsel kitcheck                 the characterizer on the kit's cells against the kit's Liberty
+    itsel report [--against NAMES] figures of the built cells beside the kit's
 """
 from __future__ import annotations
 
@@ -75,6 +76,15 @@ def _cmd_chain(a) -> int:
     return main_chain(build_root=Path(a.build), jobs=a.jobs)
 
 
+def _cmd_kitcheck(a) -> int:
+    from .kit import Kit
+    from .kitcheck import run_kitcheck
+
+    res = run_kitcheck(Kit.find(), Path(a.build), jobs=a.jobs)
+    print(res.text() if hasattr(res, "text") else res)
+    return 0
+
+
 def _cmd_report(a) -> int:
     from .report import gaps_text, readme_table, report, report_against, write_gaps, write_readme_table
 
@@ -133,6 +143,11 @@ def parser() -> argparse.ArgumentParser:
     c.add_argument("--build", default=str(DEFAULT_BUILD))
     c.add_argument("--jobs", type=int, default=4)
     c.set_defaults(func=_cmd_chain)
+
+    k = sub.add_parser("kitcheck", help="the characterizer on the kit's own cells against the kit's Liberty")
+    k.add_argument("--build", default=str(DEFAULT_BUILD))
+    k.add_argument("--jobs", type=int, default=4)
+    k.set_defaults(func=_cmd_kitcheck)
 
     r = sub.add_parser("report", help="figures of the built cells")
     r.add_argument("--build", default=str(DEFAULT_BUILD))
