@@ -265,9 +265,9 @@ def compare_bench(lib, bf, cell: CellSpec) -> CheckResult:
     for p in lc.pins:
         for t in p.timings:
             if t.timing_type == "min_pulse_width":
-                shape = "1-D" if all(tb.index_2 is None for tb in t.tables.values()) else "2-D"
+                shape = "1-dim" if all(tb.index_2 is None for tb in t.tables.values()) else "2-dim"
                 have.append(f"{p.name}<-{t.related_pin}:{','.join(sorted(t.tables))}:{shape}")
-    want_txt = f"{g}<-{g}:{want}:1-D"
+    want_txt = f"{g}<-{g}:{want}:1-dim"
     rows.append(CheckRow(f"{g} min_pulse_width arc (pin<-related:tables:shape)", ";".join(have) or "missing",
                          want_txt, "equal", have == [want_txt], "fact"))
     t = _timing(gp, g, ("min_pulse_width",))

@@ -132,10 +132,10 @@ class Pin:
 
 @dataclass
 class Latch:
-    iq: str = "IQ"
-    iqn: str = "IQN"
-    enable: str = "G"
-    data_in: str = "D"
+    iq: str
+    iqn: str
+    enable: str  # the enable pin's name (the cell's role "enable")
+    data_in: str  # the data pin's name (role "data")
 
 
 @dataclass

@@ -9,7 +9,8 @@ specify, datasheet).
 
 ## The two commands (fresh machine)
 
-    make          # main job: venv, tapcap_x1, dice_lat_x1 (every gate), the routed 8-latch block
+    make          # main job: venv, tapcap_x1, dice_lat_x1 (every gate, three corners), the routed
+                  # block, the comparison with the kit's cells, the characterizer checked on the kit's cells
     make test     # the same, then every test and damage case (what .ci/run runs)
 
 Both install what they use: a Python 3.11 venv `.venv` with the pinned
@@ -20,24 +21,51 @@ OpenROAD/OpenSTA and the kit come with the machine image). `.ci/run` prints
 
 Packages: every package named is served at its pinned version
 (klayout 0.30.12, lclayout 0.0.18, pytest 9.2.0, ...), so no substitute was
-needed. Magic extraction stands for parasitics (klayout-pex, which needs its
-own Python 3.12 venv, is not used).
+needed. klayout-pex (its own Python 3.12 venv) is not used: Magic extracts.
 
 ## Commands
 
     itsel tech check tech/sg13g2_slice.py   # every rule value probed against the kit DRC
-    itsel build dice_lat_x1                 # schematic -> layout -> gates -> views
+    itsel build dice_lat_x1                 # schematic -> layout -> gates -> views, three corners
     itsel build tapcap_x1                   # ring end-cap / tap cell
     itsel size dice_lat_x1                  # device sizes (no sizing loop yet)
     itsel slice                             # the slice the tech file defines
     itsel chain                             # 8-latch two-phase shift chain, placed and routed
     itsel report                            # gates and figures of what is built
+    itsel report --against sg13g2_dlhq_1,sg13g2_dfrbp_1   # each built cell beside each kit cell, each corner
+    itsel report --gaps                     # the targets the build misses (GAPS.md)
+    itsel kitcheck                          # the characterizer run on the kit's cells, against the kit's Liberty
 
 `itsel build CELL` stops at the first failing gate, names it, and writes
 `build/CELL/summary.json` (paths, what lclayout did, which generator drew the
-cell, each gate's result and figures). Bad input (unknown cell, a CDL that
-does not parse or lacks a pin, a tech file missing a value, no kit) is an
-error before any file is written.
+cell, each gate's result, figures and wall time). Bad input (unknown cell, a
+CDL that does not parse or lacks a pin, a tech file missing a value, no kit)
+is an error before any file is written. `itsel report --against` prints, for
+every built storage cell and every named kit cell, at every corner: area,
+clock/gate-to-Q rise and fall, setup, hold, pin capacitances, energy per
+output toggle, leakage (all from one function, `itsel.char.anchor_figures`,
+applied to our Liberty and to the kit's) and the upset figures: for the kit
+cells from the same upset bench, on the kit cell extracted the same way (Magic,
+C only) from the kit's own GDS, its internal nets named after the kit
+schematic by graph isomorphism (cached in `build/kit/`). A kit cell the kit
+lacks (`nokit`) is an error before anything runs.
+
+## Cells and corners as data
+
+A cell is a folder `cells/<cell>/`: hand CDL, Verilog model, layout plan
+(`layout.py`, placement only: every width is read from the CDL) and one data
+file, `cell.json`: pins with direction, use and role (data, enable, clock,
+clear, q, qn, power, ground), kind (latch, flop, comb, tapcap), function,
+storage nodes per storage latch with their polarity, the DICE's sensitive
+pairs and when the latch holds, and the device groups. The kit cells ITSEL
+compares itself with are described the same way in `kitcells/`. Every stage
+reads kinds and roles, never a name (`tests/test_no_names.py` scans
+`src/` for any cell, pin or storage-node name as a string). The corners are
+one table, `src/itsel/corners.py` (name, model section, voltage, temperature,
+the kit's Liberty, whether the upset figures are taken there):
+`typ_1p20V_25C`, `slow_1p08V_125C`, `fast_1p32V_m40C`. The comparisons and
+targets (which kit cell each kind is set beside; the GAPS targets) are
+`targets.json`.
 
 ## Gates of `itsel build`, in order
 
@@ -45,12 +73,48 @@ error before any file is written.
 2. ring closure: every NMOS island inside its own closed ptap ring, in context (between end-caps, and in a 2x2 mirrored array);
 3. kit DRC (`run_drc.py --no_density`, extra rules on): the cell between end-caps, the array, the end-cap alone;
 4. kit LVS (`run_lvs.py --run_mode=deep`, verdict read from the .lvsdb, pin and net names checked too) against the hand CDL (the end-cap, which has no devices, flat around the latch it closes); Magic + netgen as a second opinion;
-5. extraction with parasitics (Magic, R and C); the simulator refuses a netlist without parasitic elements;
-6. function at typ and slow: the extracted netlist and the Verilog model on the same stimulus;
-7. single-node upset at typ and slow: 50 fC double-exponential pulses (tau_r 5 ps, tau_f 50 ps; the charge the simulator really injects is measured and must be at least that) on each storage node and stored value; then Qcrit by bisection up to 200 fC (a figure, not a gate);
-8. characterization at typ and slow (Liberty: pin capacitance, G->Q and D->Q delay and transition 3 slews x 3 loads, setup and hold of D against the falling edge of G, minimum G pulse width, leakage, internal power), then the views: CDL, LEF (checked against the GDS), Liberty, Verilog with specify from the Liberty, datasheet.
+5. extraction (Magic, C only: see Parasitics) and the parasitics gate: each net's total capacitance (grounded + coupling) in the simulated netlist within 5 % of a second, independent C-only extraction of the same layout; the simulators refuse a netlist without parasitic elements;
+6. per corner, the three corners in parallel: function (the extracted netlist and the Verilog model on one stimulus written on roles); at typ and slow the single-node upset gate (50 fC double exponential, tau_r 5 ps, tau_f 50 ps, on each storage node, both stored values, in hold; the charge ngspice really injects is measured) and the upset figures (below); characterization (below);
+7. the views: CDL, LEF (checked against the GDS), Liberty at the three corners, Verilog with specify from the Liberty, datasheet.
 
-The whole `make test` took 6.5 minutes on 8 cores from a clean clone (venv 1.5, cells 3.5, block 0.5, tests 2).
+Characterization (`src/itsel/char/`, by kind and roles: latch, and flop with
+clear): delay, transition and internal-power tables 7 x 7 over the kit's own
+index (slews 0.0186-2.5074 ns, loads 0.001-0.3 pF), constraint and
+pulse-width tables over 0.0186 / 0.51636 / 2.5074 ns, max_transition and
+max_capacitance at the table bounds. Inputs are driven through a kit-model
+inverter calibrated per slew. Definitions as the kit's: pin capacitance is the
+delay-equivalent capacitor (the plain capacitor that gives the same 50 % time
+on the same driver), leakage is the total static power including the gate
+leakage fed by high inputs. `itsel kitcheck` runs the same characterizer on
+the kit's own sg13g2_dlhq_1 and sg13g2_dfrbp_1 netlists at typ and compares
+every entry type it writes with the kit's Liberty (10 %); the entry types it
+does not yet reproduce are rows of `GAPS.md`.
+
+Upset figures, at typ and slow (`src/itsel/sim/`): the hold Qcrit of each
+storage node and value; the pair Qcrit (equal charge on two nodes at once,
+each two-node combination, by bisection; same-value pairs are the DICE's
+sensitive pairs); the closing-edge window (50 fC on each storage node at 10 ps
+steps from 500 ps before to 100 ps after the enable's closing edge: the span
+of strike times that flips the latch, and the lowest single-node Qcrit over the
+window). A single-node hold figure of "no flip up to 200 fC" is never set
+beside the kit latch's single-node Qcrit as if they measured the same thing:
+the table below gives hold, pair and window figures side by side.
+
+## Parasitics
+
+Magic with the kit's magicrc, `extract all` and `ext2spice cthresh 0`: C only
+(grounded and coupling capacitors, no resistors). Magic's `extresist` (R and
+C) writes each net's grounded capacitance as its real grounded capacitance
+plus the sum of its coupling capacitances, and the coupling capacitors too,
+so coupling is counted twice (Magic's tracker, issue #550, open): on
+dice_lat_x1 every net's total came out 1.76-1.96 x the C-only one, G->Q
+12-26 % slow and the input capacitance about 60 % high. On these cells the
+wire resistance is negligible: the largest from a pin or label to a device
+terminal is 58 ohm against 2.4-3.3 kohm of device on-resistance, and an R+C
+netlist with the double count removed by hand gives G->Q 1.1-1.3 % slower
+than the C-only one. The parasitics gate compares every net's total with an
+independent C-only extraction; the damage case that adds each net's coupling
+to ground once more (what extresist does) is refused.
 
 ## dice_lat_x1 beside the kit's sg13g2_dlhq_1
 
@@ -59,30 +123,14 @@ nodes X0, X2 (= D) and X1, X3 (= !D), each node driven by a PMOS gated by the
 previous node and an NMOS gated by the next, written through NMOS pass gates
 on all four nodes; 20 transistors (`cells/dice_lat_x1/dice_lat_x1.cdl`, hand
 written, never derived from the layout). Figures from ITSEL's own ngspice runs
-on the Magic-extracted netlist (R and C), at the kit's Liberty anchor point
-(input slew 0.0966 ns, load 0.0234 pF); kit figures from its Liberty
-(rev 0.1.4) and, for Qcrit, from `../shared/notes/tool-facts.md`.
+on the Magic-extracted netlist (C only), at the kit's Liberty anchor point
+(input slew 0.0966 ns, load 0.0234 pF); the kit's figures from its Liberty
+(rev 0.1.4); the kit's upset figures from the same bench on sg13g2_dlhq_1
+extracted the same way from the kit's GDS. The table is written by
+`itsel report --readme-table` from the build; a test keeps it in step.
 
 <!-- figures: begin (itsel report --readme-table) -->
-| figure | dice_lat_x1 typ | dice_lat_x1 slow | sg13g2_dlhq_1 typ | sg13g2_dlhq_1 slow |
-|---|---|---|---|---|
-| area (um2) | 55.64 (11.04 x 5.04) |  | 30.84 (8.16 x 3.78) |  |
-| G->Q rise / fall (ns) | 0.313 / 0.395 | 0.466 / 0.604 | 0.251 / 0.252 | 0.377 / 0.384 |
-| D->Q rise / fall (ns) | 0.367 / 0.498 | 0.561 / 0.779 | 0.277 / 0.246 | 0.417 / 0.373 |
-| setup D rise / fall to G fall (ns) | 0.303 / 0.356 | 0.426 / 0.508 | 0.118 / 0.045 | 0.179 / 0.074 |
-| hold D rise / fall after G fall (ns) | -0.278 / -0.334 | -0.381 / -0.472 | -0.108 / -0.036 | -0.164 / -0.060 |
-| minimum G high pulse (ns) | 0.225 | 0.296 | 0.201 | 0.236 |
-| energy per Q cycle, G->Q up and down incl. the 23.4 fF load (fJ) | 152.5 | 115.7 | 60.3 | 47.4 |
-| pin capacitance D / G (fF) | 11.1 / 11.2 | 10.8 / 11.1 | 2.3 / 2.3 | 2.1 / 2.1 |
-| leakage, state average (nW) | 0.363 | 1.893 | 0.369 | 1.701 |
-| single-node upset, 5/50 ps double exponential | no flip at 50 fC on any node or value; Qcrit > 200 fC | no flip at 50 fC on any node or value; Qcrit > 200 fC | Qcrit 8.55 fC (weakest node) | Qcrit 6.76 fC |
 <!-- figures: end -->
-
-The hardening costs 1.8x the area, 25-57 % more G->Q delay, 2.5x the energy
-and 5x the input capacitance of the kit latch (the table is written by
-`itsel report --readme-table` from the build; a test keeps it in step); in return no single node upsets
-at 200 fC, where the kit latch flips at 8.55 fC. (`build/dice_lat_x1/datasheet.md`
-has the full sheet; `itsel report` prints the gates and figures.)
 
 ## Layout: what lclayout did, which generator drew each cell
 
