@@ -345,3 +345,61 @@ def test_targets_are_data(tmp_path, kit, build):
     assert not r.met and r.figure == "dice_lat_x1 leakage (pW), slow"
     with pytest.raises(ItselError, match="targets"):
         kf.load_targets(tmp_path / "none.json")
+
+
+# ---------------------------------------------------------------------------
+# GAPS: the characterizer on the kit's cells (build/kitcheck/summary.json)
+# ---------------------------------------------------------------------------
+def _kitcheck_rows(changes: dict) -> dict:
+    rows = fb.load("kitcheck_rows.json")
+    for (cell, etype), upd in changes.items():
+        if upd is None:
+            rows[cell] = None
+            continue
+        (r,) = [r for r in rows[cell] if r["type"] == etype]
+        r.update(upd)
+    return rows
+
+
+def test_kitcheck_rows_follow_the_targets_rows(tmp_path, kit):
+    """A kit type outside its tolerance is a row after the targets.json rows,
+    with the record's worst entry; a kit cell with no record is one row, not measured."""
+    rows = _kitcheck_rows({(KIT_LATCH, "setup"): {"within": False, "n_out": 2, "rel_pct": 17.2,
+                                                     "ours": 0.1027, "kit": 0.0876},
+                             (KIT_FLOP, None): None})
+    root = fb.make_build(tmp_path / "build", kit, kll, scale={(TYP, "rising_edge", "cell_rise"): 1.5}, kitcheck=rows)
+    got = gap_rows(root, kit)
+    assert [r.figure for r in got] == [
+        "dice_lat_x1 G->Q delay, Q rising (ns), typ",
+        f"characterizer on the kit's {KIT_LATCH} netlist vs its Liberty: setup (typ)",
+        f"characterizer on the kit's {KIT_FLOP} netlist vs its Liberty (typ)"]
+    s = got[1]
+    assert s.target == "within 10 % (floor 10 ps)"
+    assert s.measured == ("17.2 % (D<-GATE setup_falling rise_constraint [0.0186, 0.51636]: ours 0.1027 vs kit "
+                          "0.0876 ns; 2 of 8 entries outside)")
+    assert s.where == "build/kitcheck/summary.json"
+    assert got[2].measured == "not measured" and got[2].target == "within 10 % on every entry type"
+    text = gaps_text(root, kit)
+    assert [ln for ln in text.splitlines() if ln.startswith("| ") and "figure" not in ln] == [r.markdown() for r in got]
+
+
+@pytest.mark.parametrize("within", [False, True], ids=["outside", "within"])
+def test_a_kitcheck_type_is_a_row_only_when_outside(tmp_path, kit, within):
+    rows = _kitcheck_rows({(KIT_FLOP, "capacitance"): {"within": within, "n_out": 0 if within else 1}})
+    root = fb.make_build(tmp_path / "build", kit, kll, kitcheck=rows)
+    got = gap_rows(root, kit)
+    assert [r.figure for r in got] == ([] if within else [
+        f"characterizer on the kit's {KIT_FLOP} netlist vs its Liberty: pin capacitance (typ)"])
+    if not within:
+        assert got[0].target == "within 10 %"
+
+
+def test_a_kitcheck_record_of_another_plan_is_not_measured(tmp_path, kit):
+    root = fb.make_build(tmp_path / "build", kit, kll)
+    p = root / "kitcheck" / "summary.json"
+    d = json.loads(p.read_text())
+    d["plan"] = {"slews": [0.0186]}
+    p.write_text(json.dumps(d))
+    assert {r.measured for r in gap_rows(root, kit)} == {"not measured"}
+    p.unlink()
+    assert len(gap_rows(root, kit)) == 2

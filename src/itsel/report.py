@@ -7,7 +7,8 @@
     readme_table(build_root, kit)              the README's table: each built storage cell
                                                beside the kit cell of its kind (targets.json)
     write_readme_table(readme, table)          put it between the README's markers
-    gap_rows(build_root, kit)                  the targets of targets.json not met by the build
+    gap_rows(build_root, kit)                  the targets of targets.json not met by the build,
+                                               then the kit-reproduction rows (itsel.kitcheck)
     gaps_text(build_root, kit)                 GAPS.md, written from those rows
 
 Every timing/capacitance/energy/leakage figure is itsel.char.anchor_figures of
@@ -313,8 +314,14 @@ def evaluate_targets(build_root: Path, kit, targets: dict | None = None,
 
 
 def gap_rows(build_root: Path, kit, targets: dict | None = None, cells_dir: Path | None = None) -> list[GapRow]:
-    """The targets the build does not meet (GAPS.md rows)."""
-    return [r for r in evaluate_targets(build_root, kit, targets, cells_dir) if not r.met]
+    """The targets the build does not meet (GAPS.md rows): those of
+    targets.json's "targets", then each (kit cell, entry type) the
+    characterizer does not reproduce within tolerance (build/kitcheck/summary.json,
+    itsel.kitcheck.kitcheck_gap_rows)."""
+    from .kitcheck import kitcheck_gap_rows
+
+    return ([r for r in evaluate_targets(build_root, kit, targets, cells_dir) if not r.met]
+            + kitcheck_gap_rows(build_root, targets))
 
 
 GAPS_HEAD = """# GAPS: figures not yet met
@@ -322,12 +329,16 @@ GAPS_HEAD = """# GAPS: figures not yet met
 The one list of figures ITSEL does not meet yet. `.ci/run` prints it; no release
 is cut while it holds a row. Each row: figure, target, measured, where.
 Written by `itsel report --gaps` from the build and the targets in `targets.json`;
-figures at the kit's anchor point are itsel.char.anchor_figures of the Liberty files.
+figures at the kit's anchor point are itsel.char.anchor_figures of the Liberty files;
+the characterizer's rows compare it, run on the kit's own cells, with the kit's Liberty
+(`itsel kitcheck`, build/kitcheck/summary.json).
 """
 
 
 def gaps_text(build_root: Path, kit, targets: dict | None = None, cells_dir: Path | None = None) -> str:
-    rows = evaluate_targets(build_root, kit, targets, cells_dir)
+    from .kitcheck import kitcheck_gap_rows
+
+    rows = evaluate_targets(build_root, kit, targets, cells_dir) + kitcheck_gap_rows(build_root, targets)
     out = [GAPS_HEAD, "| figure | target | measured | where |", "|---|---|---|---|"]
     out += [r.markdown() for r in rows if not r.met]
     met = [r for r in rows if r.met]

@@ -1,7 +1,9 @@
 """A small build tree made at test time: build/<cell>/summary.json (status
 pass, area, upset figures from dice_upset.json) and the cell's Liberty at
 every corner (the kit latch's own Liberty cell renamed to the cell, pins by
-role), with chosen tables and pin capacitances scaled."""
+role), with chosen tables and pin capacitances scaled; and build/kitcheck/summary.json,
+the characterizer's record on the kit's cells (kitcheck_rows.json: every type within
+tolerance) for the corner, tolerance and plan of targets.json."""
 from __future__ import annotations
 
 import json
@@ -22,10 +24,13 @@ def load(name: str) -> dict:
 
 
 def make_build(root: Path, kit, kll, cell: str = CELL, scale: dict | None = None, caps: dict | None = None,
-               upset: dict | None = None, corner_names=None, status: str = "pass") -> Path:
+               upset: dict | None = None, corner_names=None, status: str = "pass",
+               kitcheck: dict | None = None) -> Path:
     """scale: {(corner, timing_type, table kind): factor} on every arc of the
     q pin of that type; caps: {(corner, role): factor} on that pin's capacitance.
-    upset: corner -> as_dict() (default dice_upset.json); None values drop a corner."""
+    upset: corner -> as_dict() (default dice_upset.json); None values drop a corner.
+    kitcheck: kit cell -> rows of the kitcheck record (default kitcheck_rows.json);
+    a None value drops the cell's record."""
     spec = get_cell(cell)
     d = Path(root) / cell
     d.mkdir(parents=True, exist_ok=True)
@@ -49,4 +54,20 @@ def make_build(root: Path, kit, kll, cell: str = CELL, scale: dict | None = None
                 p = lc.pin(spec.pin_by_role(role))
                 p.capacitance *= f
         lb.write_liberty(lib, d / f"{cell}_{c}.lib")
+    write_kitcheck(Path(root), load("kitcheck_rows.json") if kitcheck is None else kitcheck)
     return Path(root)
+
+
+def write_kitcheck(root: Path, rows: dict) -> Path:
+    """build/kitcheck/summary.json with these rows per kit cell (None: no record)."""
+    from itsel.kitcheck import FLOORS
+    from itsel.kitfigures import load_targets
+
+    sec = load_targets()["kit_reproduction"]
+    cells = {n: {"key": {}, "lib": f"kitcheck/{n}_{sec['corner']}.lib", "runtime_s": 1.0, "error": None, "rows": r}
+             for n, r in rows.items() if r is not None}
+    p = Path(root) / "kitcheck" / "summary.json"
+    p.parent.mkdir(parents=True, exist_ok=True)
+    p.write_text(json.dumps({"corner": sec["corner"], "tolerance": sec["tolerance"], "floors_ns": FLOORS,
+                             "plan": sec["plan"], "cells": cells}, indent=1))
+    return p
