@@ -18,8 +18,8 @@ spice, device geometry, no wiring; :func:`itsel.kitcell.kit_schematic`),
 through ``characterize(..., allow_schematic=True)``.  The kit's Liberty
 matches its schematic netlist, not a Magic extraction: the kit cell
 extracted C-only from the kit's GDS is 15-30 % slower than the kit's Liberty
-(tests/test_char_kit.py shows it on one arc point; /work/runs/charfix
-findings), so characterizing the extraction would measure the extraction,
+(tests/test_char_kit.py shows it on one arc point; the charfix findings of
+December 2026), so characterizing the extraction would measure the extraction,
 not the characterizer.  This module is the one place that argument is used.
 
 Tolerance: ``tol`` (10 %) of the kit's figure, with a fixed absolute floor
