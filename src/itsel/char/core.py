@@ -73,7 +73,7 @@ def characterize(kit: Kit, netlist: Path, cell: CellSpec, corner: str, run_dir: 
                  allow_schematic: bool = False) -> lib.Cell:
     """Characterize one latch or flip-flop at one corner (itsel.corners);
     returns the Liberty cell.  Refuses a netlist without parasitics, unless
-    ``allow_schematic`` -- used by one test alone (tests/test_char_kit.py),
+    ``allow_schematic`` -- used by itsel.kitcheck.run_kitcheck (`itsel kitcheck`) alone,
     which reproduces the kit's Liberty from the kit's schematic netlist
     because the kit cell extracted by Magic is 15-30 % slower than it."""
     t_start = time.monotonic()
