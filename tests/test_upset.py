@@ -55,6 +55,8 @@ def test_plan_from_roles(kit):
     # the slave is written at a rising edge before it closes at the falling one
     assert slave.control_wave(2.0) == ((0.0, 0), (2.0 - slave.lead_ns, 1), (2.0, 0))
     assert flop.clear_pin and dict(flop.outputs) == {"Q": 1, "Q_N": 0}
+    # a hold strike waits for the latch that opens at the same edge
+    assert master.hold_after_ns > lp.hold_after_ns and slave.hold_after_ns == master.hold_after_ns
     assert flop.expected(0)["Q_N"] == 1
 
 

@@ -26,6 +26,9 @@ from ..errors import ItselError
 
 FIRST_EDGE_NS = 0.1    # first edge of the control source (the run starts from the DC state)
 CAPTURE_LEAD_NS = 1.1  # a latch holding while the clock is low: rising edge this much before closing
+HOLD_AFTER_NS = 0.4    # hold strikes: this long after the closing edge (source time) ...
+DOWNSTREAM_NS = 0.5    # ... and this much more when another latch opens at that edge (a flop's
+                       # slave after the master closes: its output must settle first)
 CONTROL_ROLES = ("enable", "clock")
 
 
@@ -38,6 +41,7 @@ class LatchPlan:
     hold_value: int
     lead_ns: float   # a capture edge this long before the closing edge (0: none)
     close_dir: str   # "rise" | "fall" of the control pin at the closing edge
+    hold_after_ns: float = HOLD_AFTER_NS  # hold strikes this long after the closing edge
 
     @property
     def name(self) -> str:
@@ -143,5 +147,7 @@ def plan_cell(cell: CellSpec) -> CellPlan:
             raise ItselError(f"cell {cell.name}: latch {s.name} holds while enable={h}, but enable "
                              f"is transparent high")
         lead = CAPTURE_LEAD_NS if (control_role == "clock" and h == 0) else 0.0
-        latches.append(LatchPlan(s, control_role, control_pin, h, lead, "rise" if h == 1 else "fall"))
+        opens_other = any(dict(o.holds_when).get(control_role) == 1 - h for o in cell.storage if o is not s)
+        after = HOLD_AFTER_NS + (DOWNSTREAM_NS if opens_other else 0.0)
+        latches.append(LatchPlan(s, control_role, control_pin, h, lead, "rise" if h == 1 else "fall", after))
     return CellPlan(cell, data_pin, clear_pin, outputs, tuple(latches))

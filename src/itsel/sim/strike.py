@@ -49,7 +49,7 @@ from .netlist import (DRIVER_NAME, bench_header, count_parasitics, is_schematic,
                       pwl, require_parasitics, spice_safe, wrapper_name, wrapper_ports)
 from .ngspice import corner as corner_info
 from .ngspice import run_deck
-from .storage import CAPTURE_LEAD_NS, FIRST_EDGE_NS, CellPlan, LatchPlan, plan_cell  # noqa: F401
+from .storage import CAPTURE_LEAD_NS, FIRST_EDGE_NS, HOLD_AFTER_NS, CellPlan, LatchPlan, plan_cell  # noqa: F401
 
 TAU_R_PS = 5.0
 TAU_F_PS = 50.0
@@ -58,7 +58,6 @@ STEP_PS = 5.0
 SETTLE_NS = 1.0        # a copy is checked max(SETTLE_NS, 20 tau_f) after its strike
 EDGE_PS = 20.0         # edge of the ideal source in front of the control pin's driver
 LOAD_FF = 5.0          # on each q / qn output
-HOLD_AFTER_NS = 0.4    # hold strikes: this long after the closing edge (source time)
 OPEN_BEFORE_NS = 0.5   # the probe reads an open latch this long before its closing edge
 CHARGE_TOL = 0.01      # ngspice's integral of a hit must lie in [Q, Q (1 + CHARGE_TOL)]
 CHARGE_MARGIN = 0.002  # the source carries Q (1 + CHARGE_MARGIN): the 2 ps trapezoid loses up to 0.03 %
@@ -319,9 +318,9 @@ class Probe:
     open: dict[tuple[str, int], dict[str, str]]  # levels OPEN_BEFORE_NS before closing
 
     def hold_strike(self, plan: CellPlan, latch: str, stored: int, hits=(), tag: str = "") -> Strike:
-        """A strike in the hold state of ``latch`` (HOLD_AFTER_NS after its earliest closing edge)."""
+        """A strike in the hold state of ``latch`` (``hold_after_ns`` after its earliest closing edge)."""
         lp = plan.latch(latch)
-        return Strike(latch, stored, lp.min_close_ns, lp.min_close_ns + HOLD_AFTER_NS, tuple(hits), tag)
+        return Strike(latch, stored, lp.min_close_ns, lp.min_close_ns + lp.hold_after_ns, tuple(hits), tag)
 
     def edge_strike(self, plan: CellPlan, latch: str, stored: int, offset_ps: float, hits=(),
                     tag: str = "") -> Strike:
@@ -344,7 +343,7 @@ def probe(session: StrikeSession) -> Probe:
     for lp in plan.latches:
         for s in (0, 1):
             close = lp.min_close_ns + OPEN_BEFORE_NS
-            strikes.append(Strike(lp.name, s, lp.min_close_ns, lp.min_close_ns + HOLD_AFTER_NS, tag="hold"))
+            strikes.append(Strike(lp.name, s, lp.min_close_ns, lp.min_close_ns + lp.hold_after_ns, tag="hold"))
             strikes.append(Strike(lp.name, s, close, close - OPEN_BEFORE_NS, tag="open"))
     res = session.run(strikes, "probe")
     out = Probe({}, {}, {})
