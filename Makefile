@@ -7,7 +7,10 @@ VENV    := .venv
 ITSEL   := $(VENV)/bin/itsel
 JOBS    ?= $(shell nproc)
 BUILD   := build
-KITCELLS := sg13g2_dlhq_1,sg13g2_dfrbp_1
+# the kit cells the main job sets the built cells beside (the latch's figures are
+# computed by the latch's build; `itsel report --against sg13g2_dlhq_1,sg13g2_dfrbp_1`
+# adds the kit's flip-flop, whose upset figures take about 25 CPU-minutes once, then cached)
+KITCELLS := sg13g2_dlhq_1
 
 .PHONY: all venv tools cells block report kitcheck test clean
 

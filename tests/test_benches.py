@@ -240,25 +240,10 @@ def test_range_check(kit, klib, kcell):
 
 
 # ---------------------------------------------------------------------------
-# with simulation
+# with simulation (on the kit's own netlist: the kit's Liberty matches it,
+# not a Magic extraction of the kit's GDS, whose delays are 15-22 % longer:
+# tests/test_char_kit.py::test_extracted_kit_cell_is_slower)
 # ---------------------------------------------------------------------------
-@pytest.fixture(scope="module")
-def kit_cell_c_only(kit, kcell, tmp_path_factory):
-    from itsel.pex import run_pex
-
-    d = tmp_path_factory.mktemp("kit_pex")
-    res = run_pex(kit, kit.stdcell_gds, kcell.name, d / "pex", resistance=False)
-    assert res.n_caps > 0 and res.n_res == 0
-    return res.netlist
-
-
-def test_kit_latch_c_only_extraction_matches_kit_liberty(kit, kcell, kit_cell_c_only, tmp_path):
-    """(a) The benches on the kit's latch, extracted C-only from the kit's GDS,
-    agree with the kit's Liberty at typ on every entry type and range."""
-    r = crosscheck(kit, kit.stdcell_lib(TYP), kit_cell_c_only, kcell, TYP, tmp_path, jobs=2)
-    assert r.ok, r.table()
-
-
 @pytest.fixture(scope="module")
 def kit_netlist_bench(kit, kcell, tmp_path_factory):
     """The benches on the kit's own netlist of its latch (libs.ref spice), typ."""

@@ -221,7 +221,8 @@ def test_itsel_report_lists_gates_and_lclayout(dice_build, tapcap_build):
 
 def test_built_verilog_specify_is_the_built_liberty(dice_build, tmp_path):
     """The shipped Verilog's path delays are the built Liberty's at the kit
-    anchor (typ:typ:slow), and Icarus compiles it with the specify block."""
+    anchor (min:typ:max = fast:typ:slow), and Icarus compiles it with the
+    specify block."""
     import subprocess
 
     from itsel.views.liberty import read_liberty
@@ -230,13 +231,13 @@ def test_built_verilog_specify_is_the_built_liberty(dice_build, tmp_path):
     m = re.search(r"\(posedge G => \(Q \+: D\)\) = \(([\d.]+):([\d.]+):([\d.]+), ([\d.]+):([\d.]+):([\d.]+)\);", text)
     assert m, "no G->Q path in the specify block"
     vals = [float(x) for x in m.groups()]
-    lib = {c: read_liberty(dice_build / f"dice_lat_x1_{c}.lib").cell("dice_lat_x1") for c in (TYP, SLOW)}
-    arc = {c: lib[c].pin("Q").timing("G", "rising_edge") for c in (TYP, SLOW)}
+    fast = next(c for c in ALL if c not in (TYP, SLOW))
+    lib = {c: read_liberty(dice_build / f"dice_lat_x1_{c}.lib").cell("dice_lat_x1") for c in ALL}
+    arc = {c: lib[c].pin("Q").timing("G", "rising_edge") for c in ALL}
     look = lambda c, k: arc[c].tables[k].lookup(0.0966, 0.0234)  # noqa: E731
-    assert vals[0] == pytest.approx(look(TYP, "cell_rise"), abs=1e-4)
-    assert vals[2] == pytest.approx(look(SLOW, "cell_rise"), abs=1e-4)
-    assert vals[3] == pytest.approx(look(TYP, "cell_fall"), abs=1e-4)
-    assert vals[5] == pytest.approx(look(SLOW, "cell_fall"), abs=1e-4)
+    for k, c in enumerate((fast, TYP, SLOW)):
+        assert vals[k] == pytest.approx(look(c, "cell_rise"), abs=1e-4)
+        assert vals[3 + k] == pytest.approx(look(c, "cell_fall"), abs=1e-4)
     p = subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", str(tmp_path / "v"),
                         str(dice_build / "dice_lat_x1.v")], capture_output=True, text=True)
     assert p.returncode == 0, p.stderr

@@ -61,15 +61,18 @@ def _contract(d: dict, nodes: list[str]):
         assert w["flip_span_ps"] is None
 
 
-def test_dice_slow_figures_against_the_independent_bench(kit, c_only, tmp_path):
-    """At slow a DICE survives 200 fC on any single node in hold, but not a
-    same-value pair, nor one node hit shortly before G falls: each figure
-    re-measured by the independent bench within one bisection step."""
+def test_dice_slow_figures_against_the_independent_bench(kit, dice_build, tmp_path):
+    """The build's figures at slow (summary.json, made by upset_figures on the
+    build's C-only netlist): a DICE survives 200 fC on any single node in
+    hold, but not a same-value pair, nor one node hit shortly before G falls;
+    each figure re-measured by the independent bench within one bisection step."""
+    import json
+
     cell = get_cell(CELL)
-    f = upset_figures(kit, c_only, cell, SLOW, tmp_path / "fig", workers=WORKERS)
-    d = f.as_dict()
+    netlist = dice_build / "pex" / f"{CELL}.pex.spice"
+    d = json.loads((dice_build / "summary.json").read_text())["figures"]["upset"][SLOW]
     _contract(d, cell.storage_nodes)
-    assert f.gate_ok and d["gate_ok"] and not d["schematic"]
+    assert d["gate_ok"] and not d["schematic"] and Path(d["netlist"]).resolve() == netlist.resolve()
     assert all(v is None for v in d["hold"]["qcrit_fc"].values()) and d["hold"]["min_fc"] is None
     p, w = d["pair"], d["window"]
     assert sorted(p["same_value"]) == ["X0+X2/0", "X0+X2/1", "X1+X3/0", "X1+X3/1"]
@@ -78,7 +81,7 @@ def test_dice_slow_figures_against_the_independent_bench(kit, c_only, tmp_path):
     assert -500 < lo <= hi < 0  # flips only while G is still high
     assert w["qcrit_min_fc"] < 50.0 and w["edge"] == "G fall"
 
-    b = Bench(kit, c_only, cell, SLOW, tmp_path / "bench")
+    b = Bench(kit, netlist, cell, SLOW, tmp_path / "bench")
     # (a) the weakest same-value pair
     key = min((k for k in p["same_value"] if p["qcrit_fc"][k] is not None), key=lambda k: p["qcrit_fc"][k])
     nodes, stored = key.split("/")[0].split("+"), int(key.split("/")[1])
@@ -98,24 +101,31 @@ def test_dice_slow_figures_against_the_independent_bench(kit, c_only, tmp_path):
     assert not h.flipped and h.injected_fc["X0"] == pytest.approx(200.0, rel=1e-3)
 
 
-def test_kit_dlhq_typ_figures(kit, tmp_path):
-    """The kit latch: qint holding 1 flips at 8.57 fC in hold (tool facts),
-    its one pair is an opposite-value pair, and a 50 fC hit flips it in hold
-    (gate fails) and during the closing edge."""
+def test_kit_dlhq_typ_figures(kit, dice_build, tmp_path):
+    """The kit latch's figures the main job computed (build/kit, the same bench
+    on sg13g2_dlhq_1 extracted C-only from the kit's GDS, for the datasheet
+    and the report): its one pair is an opposite-value pair, a 50 fC hit flips
+    it in hold (gate fails) and during the closing edge; the weakest hold
+    figure re-measured by the independent bench on the same netlist."""
+    import json
+
     cell = get_kit_cell("sg13g2_dlhq_1", kit)
-    f = upset_figures(kit, kit_spice(kit), cell, TYP, tmp_path / "fig", workers=WORKERS, allow_schematic=True)
-    d = f.as_dict()
+    rec = json.loads((dice_build.parent / "kit" / cell.name / f"upset_{TYP}.json").read_text())
+    d, netlist = rec["upset"], Path(rec["netlist"])
     _contract(d, ["qint", "qint_b"])
-    assert d["schematic"] and not d["gate_ok"] and d["window"]["edge"] == "GATE fall"
-    q = d["hold"]["qcrit_fc"]["qint/1"]
-    assert abs(q - 8.57) <= STEP and d["hold"]["min_fc"] == q
+    assert not d["schematic"] and not d["gate_ok"] and d["window"]["edge"] == "GATE fall"
+    key = min((k for k, v in d["hold"]["qcrit_fc"].items() if isinstance(v, float)),
+              key=lambda k: d["hold"]["qcrit_fc"][k])
+    q = d["hold"]["qcrit_fc"][key]
+    assert d["hold"]["min_fc"] == q and q < 50.0
     assert set(d["pair"]["qcrit_fc"]) == {"qint+qint_b/0", "qint+qint_b/1"}
     assert d["pair"]["same_min_fc"] is None and d["pair"]["opposite_min_fc"] < q
     assert d["window"]["flip_span_ps"][1] == 100  # in hold after the edge: 50 fC flips it
     assert d["window"]["qcrit_min_fc"] <= q
-    b = Bench(kit, kit_spice(kit), cell, TYP, tmp_path / "bench")
-    blo, bhi = b.bisect(1, ["qint"], 0.0, 25.0, 7)
-    assert abs(bhi - q) <= STEP and abs(bhi - 8.57) <= STEP
+    node, stored = key.split("/")
+    b = Bench(kit, netlist, cell, TYP, tmp_path / "bench")
+    blo, bhi = b.bisect(int(stored), [node], 0.0, 25.0, 7)
+    assert abs(bhi - q) <= STEP, (key, q, blo, bhi)
 
 
 def test_kit_dfrbp_figures_per_latch(kit, tmp_path):
