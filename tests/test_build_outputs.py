@@ -314,8 +314,10 @@ def test_readme_block_figures_are_the_builds(block_build):
     readme = (REPO / "README.md").read_text()
     for label, key in (("worst setup slack (ns)", "setup_ns"), ("worst hold slack (ns)", "hold_ns")):
         row = next(r for r in readme.splitlines() if r.startswith(f"| {label} |"))
-        typ, slow = _numbers(row.split("|", 2)[2])[:2]
-        assert abs(typ - s[key]["typ"]) <= 0.01 and abs(slow - s[key]["slow"]) <= 0.01, row
+        shown = _numbers(row.split("|", 2)[2])
+        assert len(shown) == len(ALL), row
+        for v, c in zip(shown, ALL):
+            assert abs(v - s[key][corners.short(c)]) <= 0.01, (row, c)
 
 
 def _gap_lines(text: str) -> list[str]:
@@ -344,3 +346,29 @@ def test_gaps_check_catches_a_missing_row(dice_build, kit):
     assert built, "the build meets every target: this damage case needs a row to drop"
     shown = built[1:]
     assert [r.split("|")[1:3] for r in shown] != [r.split("|")[1:3] for r in built]
+
+
+def test_lclayout_verdict_cached_by_content(dice_build, tech, tmp_path):
+    """lclayout's verdict is cached by the content of the CDL (and the tech
+    file and ITSEL's lclayout code): the main job's record names its key, a
+    second build finds it in build/.cache, and a CDL that differs in one
+    width has another key."""
+    import dataclasses
+
+    from itsel.build import _lclayout_key, _lclayout_verdict
+
+    cell = get_cell("dice_lat_x1")
+    rec = _summary(dice_build)["lclayout"]
+    key = _lclayout_key(cell, tech)
+    assert rec["cache_key"] == key
+    cached = dice_build.parent / ".cache" / "lclayout" / f"dice_lat_x1_{key}.json"
+    assert cached.is_file()
+    again = _lclayout_verdict(cell, tech, None, tmp_path / "lcl", dice_build.parent / ".cache" / "lclayout")
+    assert again["cached"] and again["cache_key"] == key and not (tmp_path / "lcl").exists()
+    copy = tmp_path / "cells" / "dice_lat_x1"
+    shutil.copytree(cell.dir, copy)
+    cdl = copy / "dice_lat_x1.cdl"
+    cdl.write_text(cdl.read_text().replace("MN0 X0 X1 VSS VSS sg13_lv_nmos w=0.55u", "MN0 X0 X1 VSS VSS sg13_lv_nmos w=0.60u"))
+    other = dataclasses.replace(cell, base=copy.parent)
+    assert other.cdl.read_text() != cell.cdl.read_text()
+    assert _lclayout_key(other, tech) != key

@@ -161,16 +161,18 @@ verticals stay inside the cell.
 chain (PHI1/PHI2) with `tapcap_x1` end-caps, placed and routed by OpenROAD on
 the `itsel_slice` site with the ihp-sg13g2 platform's power grid; the merged
 GDS is clean in the kit DRC and matches the kit LVS against the CDL written
-from the routed netlist; OpenSTA reads the typ and slow Liberty with the SDC
-generated from `block/spec.json` (the one file with clock periods, I/O delays,
-limits, derates and corner/RC pairs). See `block/README.md`.
+from the routed netlist; OpenSTA reads the Liberty of every corner (typ, slow,
+fast) with the SDC generated from `block/spec.json` (the one file with clock
+periods, I/O delays, limits, derates and corner/RC pairs; its max_transition
+and max_capacitance are the Liberty tables' bounds, 2.5074 ns and 0.3 pF).
+See `block/README.md`.
 
-| block figure (itsel_chain8, PHI1/PHI2 period 4 ns) | typ | slow |
-|---|---|---|
-| worst setup slack (ns) | 0.58 | 0.40 |
-| worst hold slack (ns) | 0.86 | 0.97 |
-| kit DRC violations / LVS | 0 / match | |
-| router violations | 0 | |
+| block figure (itsel_chain8, PHI1/PHI2 period 4 ns) | typ | slow | fast |
+|---|---|---|---|
+| worst setup slack (ns) | TBD | TBD | TBD |
+| worst hold slack (ns) | TBD | TBD | TBD |
+| kit DRC violations / LVS | 0 / match | | |
+| router violations | 0 | | |
 
 ## Tests
 
