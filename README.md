@@ -132,6 +132,23 @@ extracted the same way from the kit's GDS. The table is written by
 <!-- figures: begin (itsel report --readme-table) -->
 <!-- figures: end -->
 
+What the hardening buys and costs, read from the table (typ unless said):
+the DICE latch survives any single node struck in hold up to 200 fC, where
+the kit latch flips at about 10 fC (hold, weakest node); that is the figure
+the DICE is built for, and the only one where it is far ahead. Two nodes
+struck together are another matter: two same-value nodes (a DICE's sensitive
+pair) flip it at 17 fC (14 fC slow), two opposite-value nodes at 7.8 fC
+(6.3 fC slow), no better than the kit latch's 8.6 fC; and one node struck
+while the latch closes flips it from 54 fC (40 fC slow, 90-190 ps before G
+falls), because X0 and X2 are written from one shared net and X1 and X3 from
+another. It costs 1.8x the area, 9-31 % more G->Q delay, twice the setup,
+3.2-3.5x the input capacitance and 2.1x the energy per output toggle (ours
+counts the switching input's own internal energy in the output arc; the kit's
+output arcs appear to leave it out: on the kit latch, subtracting it brings
+ours within 4-10 % of the kit's, so part of that factor is definition).
+(`build/dice_lat_x1/datasheet.md` has the full sheet; `itsel report` prints
+the gates and figures.)
+
 ## Layout: what lclayout did, which generator drew each cell
 
 | cell | lclayout 0.0.18 | drawn by |
@@ -176,25 +193,34 @@ See `block/README.md`.
 
 ## Tests
 
-`make test` (= `.ci/run`) runs the build and then `pytest -n $(nproc)`. Every
-gate has its damage case, made at test time from the fresh build: a ring gap
-of one grid step; a spacing 5 nm under M1.b; the only contact of one node
-removed; one DICE interlock wire cut (LVS, and the 50 fC pulse the intact cell
-survives now flips it); D and G labels swapped; a LEF pin moved off its shape;
-a Liberty delay halved; a Liberty figure 1.1 % off (0.9 % passes) and a
-committed LEF that differs; a netlist without parasitics; a tech value
-loosened by 5 nm; a layout equal to a kit cell (XOR). Each Liberty entry type,
-and the upset result, is re-measured by the independent benches in `benches/`.
-A missing kit fails as `nokit`. `GAPS.md` is the one list of figures not yet
-met.
+`make test` (= `.ci/run`) runs the main job and then `pytest -n $(nproc)`.
+Every gate has its damage case, made at test time from the fresh build: a
+ring gap of one grid step; a spacing 5 nm under M1.b; the only contact of one
+node removed; one DICE interlock wire cut (LVS, and the 50 fC pulse the intact
+cell survives now flips it); D and G labels swapped; a width changed in the CDL
+while the old layout is kept (LVS); a LEF pin moved off its shape; every net's
+coupling added to ground once more, and every capacitor 6 % off (parasitics
+gate; 4 % passes); a Liberty delay halved, a timing sense flipped, rise and
+fall swapped, a setup halved, another corner's Liberty (min for max); a
+Liberty figure 1.1 % off (0.9 % passes) and a committed LEF that differs; a
+netlist without parasitics; a tech value loosened by 5 nm; a layout equal to
+a kit cell (XOR); a cell data file with a node's polarity wrong; a name of a
+cell or pin planted in src/. Each Liberty entry type, at the anchor and at
+the large end of the tables, and each upset figure (hold, pair, window), is
+re-measured by the independent benches in `benches/`. A width change in a
+copy of the CDL gives a layout that is DRC- and LVS-clean. The README tables
+and `GAPS.md` are compared with the build. A missing kit, or the made-up kit
+cell `nokit`, fails clearly.
 
 ## Layout of the tree
 
 | path | what |
 |---|---|
-| `src/itsel/` | the package: `kit`, `tech`, `techcheck`, `cells`, `cdl`, `build`, `signoff` (run_drc, run_lvs), `pex`, `layout/`, `lclayout_run`/`lclayout_patches`, `sim/` (ngspice, func, upset), `char`, `libcheck`, `views/` (lef, liberty, verilog, datasheet), `xor`, `block`, `report`, `cli` |
+| `src/itsel/` | the package: `kit`, `corners` (the one table), `cells` (cell data), `tech`, `techcheck`, `cdl`, `build`, `signoff` (run_drc, run_lvs), `pex` (Magic C only, the parasitics gate), `kitcell` (kit cells extracted with the schematic's net names), `layout/`, `lclayout_run`/`lclayout_patches`, `sim/` (ngspice, func, strike/upset/qcrit/window), `char/` (characterizer), `kitcheck`, `libcheck`, `views/` (lef, liberty, verilog, datasheet), `compare`/`kitfigures`/`qcritfigures`/`report`, `xor`, `block/`, `cli` |
 | `tech/sg13g2_slice.py` | the technology file (ITSEL's and lclayout's) |
-| `cells/<cell>/` | hand CDL, Verilog model, layout script (placement) |
+| `cells/<cell>/` | `cell.json` (pins and roles, kind, storage nodes, device groups), hand CDL, Verilog model, layout plan (placement; widths from the CDL) |
+| `kitcells/` | the kit cells ITSEL compares itself with, described the same way |
+| `targets.json` | which kit cell each kind is set beside, the GAPS targets, the kit-reproduction check |
 | `lib/` | committed LEF and Liberty (regenerated by the build, compared by the tests) |
 | `block/` | the block's netlist and spec |
 | `benches/` | independent SPICE benches |
