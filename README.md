@@ -130,6 +130,25 @@ extracted the same way from the kit's GDS. The table is written by
 `itsel report --readme-table` from the build; a test keeps it in step.
 
 <!-- figures: begin (itsel report --readme-table) -->
+| figure | dice_lat_x1 typ | sg13g2_dlhq_1 typ | dice_lat_x1 slow | sg13g2_dlhq_1 slow | dice_lat_x1 fast | sg13g2_dlhq_1 fast |
+|---|---|---|---|---|---|---|
+| area, width x height (um2) | 55.64 (11.04 x 5.04) | 30.84 (8.16 x 3.78) | 55.64 (11.04 x 5.04) | 30.84 (8.16 x 3.78) | 55.64 (11.04 x 5.04) | 30.84 (8.16 x 3.78) |
+| G->Q delay, Q rise / fall (ns) | 0.274 / 0.330 | 0.251 / 0.252 | 0.405 / 0.497 | 0.377 / 0.385 | 0.204 / 0.240 | 0.170 / 0.174 |
+| G->Q transition, Q rise / fall (ns) | 0.113 / 0.101 | 0.103 / 0.079 | 0.176 / 0.164 | 0.159 / 0.129 | 0.073 / 0.069 | 0.066 / 0.054 |
+| D->Q delay (transparent), Q rise / fall (ns) | 0.307 / 0.394 | 0.277 / 0.246 | 0.466 / 0.611 | 0.417 / 0.373 | 0.220 / 0.268 | 0.187 / 0.170 |
+| setup, D rise / fall to the falling (closing) edge of G (ns) | 0.256 / 0.269 | 0.118 / 0.045 | 0.352 / 0.376 | 0.179 / 0.074 | 0.207 / 0.208 | 0.080 / 0.030 |
+| hold, D rise / fall after the falling (closing) edge of G (ns) | -0.217 / -0.241 | -0.108 / -0.036 | -0.300 / -0.344 | -0.164 / -0.060 | -0.174 / -0.181 | -0.073 / -0.025 |
+| minimum G pulse, high / low (ns) | 0.221 / — | 0.201 / — | 0.269 / — | 0.236 / — | 0.197 / — | 0.179 / — |
+| pin capacitance, data pin: D / kit D (fF) | 7.29 | 2.28 | 6.93 | 2.13 | 7.80 | 2.47 |
+| pin capacitance, enable or clock pin: G / kit GATE (fF) | 8.06 | 2.28 | 7.95 | 2.13 | 8.22 | 2.48 |
+| energy per output toggle, incl. the anchor load (fJ) | 63.2 | 30.2 | 47.5 | 23.7 | 87.2 | 37.5 |
+| leakage (pW) | 404.6 | 368.5 | 1900.9 | 1700.6 | 808.3 | 747.9 |
+| pulse shape, double exponential tau_r / tau_f (ps) | 5 / 50 | 5 / 50 | 5 / 50 | 5 / 50 |  |  |
+| hold, one storage node struck, every node and value (gate) | no flip at 50 fC | FLIPS at 50 fC | no flip at 50 fC | FLIPS at 50 fC |  |  |
+| Qcrit, one storage node struck in hold, weakest node/value (fC) | no flip up to 200 fC | 10.16 (qint/1) | no flip up to 200 fC | 8.59 (qint/1) |  |  |
+| Qcrit, two same-value storage nodes struck together in hold (fC) | 17.19 (X0+X2/1) | none struck | 14.06 (X0+X2/1) | none struck |  |  |
+| Qcrit, two opposite-value storage nodes struck together in hold (fC) | 7.81 (X2+X3/0) | 8.59 (qint+qint_b/1) | 6.25 (X0+X3/1) | 6.25 (qint+qint_b/1) |  |  |
+| Qcrit, one storage node struck while the latch closes, weakest time (fC) | 53.91 (X2/1 at -100 ps) | 8.59 (qint/1 at 20 ps) | 39.84 (X2/1 at -130 ps) | 7.03 (qint/1 at 30 ps) |  |  |
 <!-- figures: end -->
 
 What the hardening buys and costs, read from the table (typ unless said):
@@ -186,8 +205,8 @@ See `block/README.md`.
 
 | block figure (itsel_chain8, PHI1/PHI2 period 4 ns) | typ | slow | fast |
 |---|---|---|---|
-| worst setup slack (ns) | TBD | TBD | TBD |
-| worst hold slack (ns) | TBD | TBD | TBD |
+| worst setup slack (ns) | 0.65 | 0.51 | 0.73 |
+| worst hold slack (ns) | 0.79 | 0.88 | 0.70 |
 | kit DRC violations / LVS | 0 / match | | |
 | router violations | 0 | | |
 
