@@ -43,22 +43,12 @@ def kit_spice(kit: Kit) -> Path:
 
 
 def _spice_block(path: Path, name: str) -> str:
-    from .cdl import logical_lines
+    from .sim.netlist import subckt_block
 
-    out: list[str] = []
-    inside = False
-    for line in logical_lines(path.read_text()):
-        tok = line.split()
-        low = line.strip().lower()
-        if low.startswith(".subckt") and len(tok) > 1 and tok[1] == name:
-            inside = True
-        if inside:
-            out.append(line)
-            if low.startswith(".ends"):
-                break
-    if not out:
-        raise ItselError(f"the kit's spice netlist {path} has no subcircuit {name!r}")
-    return "\n".join(out) + "\n"
+    try:
+        return subckt_block(path.read_text(), name)
+    except ItselError:
+        raise ItselError(f"the kit's spice netlist {path} has no subcircuit {name!r}") from None
 
 
 def kit_schematic(kit: Kit, name: str, run_dir: Path | None = None) -> Path:

@@ -249,7 +249,7 @@ def _apply_transistor_hash() -> Callable[[], None]:
 # --------------------------------------------------------------------------
 # 5. HierarchicalPlacer's sub-cell search is factorial and pure Python: it
 #    evaluates every (PMOS order, NMOS order) pair, e.g. 8! x 5! = 4.8 million
-#    pairs (50 s) for the 20-transistor dice_lat_x1.  Fix (same result): the
+#    pairs (50 s) for the 20-transistor DICE latch.  Fix (same result): the
 #    product() it iterates is replaced, for that one call, by the list of the
 #    pairs of minimal cost, found with numpy over the same cost
 #    (wiring length, then input-net ordering; all positions are halves, so the

@@ -22,7 +22,7 @@ from pathlib import Path
 from .cdl import load_cell_cdl
 from .errors import ItselError
 
-# dice_lat_x1, December 2026, this machine, all patches: placement 2.2 s (20
+# The 20-transistor DICE latch, December 2026, this machine, all patches: placement 2.2 s (20
 # transistors; 54 s without fast_subcell_search).  A full route: 155 s, 57
 # PathFinder iterations (20 transistors); 380 s, 196 iterations for the earlier
 # 18-transistor version; 1.5-2.5 s per iteration.  The routed GDS fails the kit

@@ -136,8 +136,9 @@ def is_schematic(path: Path | str) -> bool:
     return False
 
 
-def _cdl_block(text: str, cell: str) -> str:
-    """The lines of one subcircuit of a (possibly large, mixed) CDL file."""
+def subckt_block(text: str, cell: str) -> str:
+    """The lines of one subcircuit of a (possibly large, mixed) CDL or SPICE
+    text (continuations joined)."""
     out: list[str] = []
     inside = False
     for line in logical_lines(text):
@@ -159,7 +160,7 @@ def schematic_subckt(path: Path | str, cell: str) -> Subckt:
     path = Path(path)
     if not path.is_file():
         raise ItselError(f"CDL file not found: {path}")
-    return parse_cdl(path, text=_cdl_block(path.read_text(), cell))[cell]
+    return parse_cdl(path, text=subckt_block(path.read_text(), cell))[cell]
 
 
 def _from_cdl(sub: Subckt) -> SpiceSubckt:
