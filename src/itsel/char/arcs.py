@@ -6,7 +6,16 @@ the delays (50 % of the input pin to 50 % of each output that switches),
 output transitions (20-80 %), the supply energy, the driver delay (pin 50 %
 minus t: the delay-equivalent pin capacitance is found from it) and the charge
 through the pin probe.  The model's expected output after every event is
-checked: a cell that does not latch or capture fails here."""
+checked: a cell that does not latch or capture fails here.
+
+The energy's quiescent share is the mean supply current over 88-98 % of the
+window: the window must end after the driver's tail and the output's RC tail
+(10 time constants of the load) have died out.  A settle check compares that
+mean with the one over 78-88 %: a drift over SETTLE_PJ (as energy over the
+window) reruns the point with a window SETTLE_GROW x longer (at most
+SETTLE_RERUNS times), then fails.  (Measured on the dice latch, typ, 1.263 ns,
+0.3 pF: with the old 8 ns/pF and 1.5 slews the Q rise energy was 5 % (25 % of
+the internal share) low; the passive ones at 2.5 ns 15-25 % low.)"""
 from __future__ import annotations
 
 from dataclasses import dataclass, field
@@ -19,6 +28,11 @@ from .measure import edge, integral, mean
 from .stimuli import Event, arc_events, arc_prefix
 
 T0 = 0.3e-9  # s before the first window
+SLEW_SETTLE = 2.0  # window after the event: driver delay + this many slews ...
+LOAD_SETTLE = 16e3  # ... + 0.6 ns x tscale + this many s/F of output load
+SETTLE_PJ = 2e-4  # pJ: largest drift of the quiescent current (78-88 % vs 88-98 %) x window x VDD
+SETTLE_GROW = 1.6  # window factor of a rerun when an event has not settled
+SETTLE_RERUNS = 2
 
 
 @dataclass
@@ -33,6 +47,7 @@ class EventResult:
     energy: float = 0.0  # pJ from the cell supply, quiescent share removed, loads not removed
     when: str = ""  # the condition of a passive event ('' when outputs switch)
     pin_charge: float = 0.0  # C through the pin probe over the window
+    drift: float = 0.0  # pJ: settle_drift of the window (the energy's quiescent share is good to about this)
 
     @property
     def drv_delay(self) -> float:
@@ -41,19 +56,30 @@ class EventResult:
 
 def arc_window(b: Bench, drivers: dict[str, Driver], load: float) -> tuple[float, float]:
     """(before, after) an event's time, s: from the start of the driver's
-    input ramp to the pin's settling (driver delay + 1.5 slews) plus the
-    cell's own settling (0.6 ns x tscale + 8 ns/pF of load)."""
+    input ramp to the pin's settling (driver delay + SLEW_SETTLE slews) plus
+    the cell's own settling (0.6 ns x tscale + LOAD_SETTLE s/F of load)."""
     slew = max(d.slew for d in drivers.values())
     before = 0.5 * slew * 1e-9 / 0.6 + 0.15e-9 * b.tscale
-    after = (max(max(d.d_rise, d.d_fall) for d in drivers.values()) + 1.5 * slew * 1e-9
-             + b.tscale * 0.6e-9 + 8e3 * load * 1e-12)
+    after = (max(max(d.d_rise, d.d_fall) for d in drivers.values()) + SLEW_SETTLE * slew * 1e-9
+             + b.tscale * 0.6e-9 + LOAD_SETTLE * load * 1e-12)
     return before, after
 
 
-def arc_deck(b: Bench, drivers: dict[str, Driver], load: float, events: list[Event]
+def settle_drift(t, i, t_a: float, t_b: float, vdd: float) -> float:
+    """pJ: |mean current over 78-88 % minus over 88-98 % of [t_a, t_b]| x
+    (t_b - t_a) x vdd -- what a quiescent share read while the current still
+    drifts can be off by (at most about this much)."""
+    L = t_b - t_a
+    i1 = mean(t, i, t_b - 0.22 * L, t_b - 0.12 * L)
+    i2 = mean(t, i, t_b - 0.12 * L, t_b - 0.02 * L)
+    return abs(i1 - i2) * L * vdd * 1e12
+
+
+def arc_deck(b: Bench, drivers: dict[str, Driver], load: float, events: list[Event], grow: float = 1.0
              ) -> tuple[str, list[float], tuple[float, float]]:
     slew = max(d.slew for d in drivers.values())
     before, after = arc_window(b, drivers, load)
+    after *= grow
     P = before + after
     times = [T0 + before + k * P for k in range(len(events))]
     start = b.roles.start().inputs
@@ -96,6 +122,7 @@ def analyse_arcs(b: Bench, w, events: list[Event], times: list[float], win: tupl
                     raise ItselError(f"arc bench{where}: event {k} ({b.roles.pin(e.role)} -> {e.value}), "
                                      f"output {b.roles.pin(o)}: {x}") from x
                 r.outs[o] = (sw[o], (o50 - t50) * 1e9, osl * 1e9)
+        r.drift = settle_drift(w.t, ivdd, t_a, t_b, vdd)
         i_q = mean(w.t, ivdd, t_b - 0.12 * (t_b - t_a), t_b - 0.02 * (t_b - t_a))
         r.energy = vdd * (integral(w.t, ivdd, t_a, t_b) - i_q * (t_b - t_a)) * 1e12
         r.pin_charge = integral(w.t, w[f"i(v{e.role}_probe)"], t_a, t_b)
@@ -113,6 +140,17 @@ def run_arc_point(b: Bench, drivers: dict[str, Driver], load: float, run_dir: Pa
     events = arc_events(b.roles)
     if not full:
         events = arc_prefix(b.roles, events)
-    deck, times, win = arc_deck(b, drivers, load, events)
-    w = run(b, deck, Path(run_dir))
-    return analyse_arcs(b, w, events, times, win, f" ({run_dir})")
+    run_dir = Path(run_dir)
+    grow = 1.0
+    for n in range(SETTLE_RERUNS + 1):
+        d = run_dir if n == 0 else run_dir / f"grow{n}"
+        deck, times, win = arc_deck(b, drivers, load, events, grow)
+        res = analyse_arcs(b, run(b, deck, d), events, times, win, f" ({d})")
+        bad = [r for r in res if r.drift > SETTLE_PJ]
+        if not bad:
+            return res
+        grow *= SETTLE_GROW
+    r = max(bad, key=lambda x: x.drift)
+    raise ItselError(f"arc bench ({run_dir}): event {r.k} ({b.roles.pin(r.role)}) has not settled: the supply "
+                     f"current drifts by {r.drift:.2g} pJ over its window (limit {SETTLE_PJ:g} pJ) after "
+                     f"{SETTLE_RERUNS} longer reruns")
