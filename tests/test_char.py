@@ -29,13 +29,14 @@ from itsel.char import CharPlan, anchor_figures, characterize, check_index_range
 from itsel.char.roles import roles_of
 from itsel.char.stimuli import arc_events, arc_prefix, constraint_specs, leakage_states, pulse_specs
 from itsel.errors import ItselError
-from itsel.libcheck import bench_measure, crosscheck, resim_check, resim_point
+from itsel.libcheck import CheckResult, bench_measure, crosscheck, resim_check, resim_point
 from itsel.sim.netlist import require_parasitics
 from itsel.views import liberty as L
 
 CORNER = "typ_1p20V_25C"
-# small tables: the independent bench drives at ~0.075-0.085 ns into 0.0234 pF
-SMALL = CharPlan(slews=(0.05, 0.08), loads=(0.01, 0.0234), c_slews=(0.08,))
+# small tables: the independent bench's anchor decks drive at ~0.1-0.12 ns into 0.0234 pF (its
+# pulse-width deck at ~0.03 ns): the constraint/pulse index brackets both
+SMALL = CharPlan(slews=(0.05, 0.08), loads=(0.01, 0.0234), c_slews=(0.03, 0.12))
 AREA = 30.24
 
 
@@ -302,26 +303,35 @@ def test_resim_catches_damaged_copies(kit, small_char, tmp_path):
         assert r.ok is ok, (f, r.table())
 
 
+def _anchor_rows(r: CheckResult) -> CheckResult:
+    """A small-table Liberty cannot span the kit's index (rows of kind
+    'range') nor reach the benches' large end ('@large' entries): the rest."""
+    return CheckResult([x for x in r.rows if x.kind != "range" and "@large" not in x.entry], r.name)
+
+
 def test_crosscheck_catches_damaged_copies(kit, small_char, tmp_path):
     """The independent benches (benches/, itsel.libcheck) against the fresh
-    Liberty: it passes, damaged copies fail."""
+    Liberty: it passes, damaged copies fail (at the anchor point: the small
+    plan's tables stop short of the large end and of the kit's index)."""
     lc, net, _ = small_char
     cell = get_cell("dice_lat_x1")
     lib = make_library([lc], CORNER)
     fresh = _write(lib, tmp_path / "fresh.lib")
     bench = bench_measure(kit, net, cell, CORNER, tmp_path / "bench", jobs=2)
-    base = crosscheck(kit, fresh, net, cell, CORNER, tmp_path, bench=bench)
+    base = _anchor_rows(crosscheck(kit, fresh, net, cell, CORNER, tmp_path, bench=bench))
     assert base.ok, base.table()
 
     def fails(name, fn, must_mention):
         dam = _damage(lib, fn)
-        r = crosscheck(kit, _write(dam, tmp_path / f"{name}.lib"), net, cell, CORNER, tmp_path, bench=bench)
+        r = _anchor_rows(crosscheck(kit, _write(dam, tmp_path / f"{name}.lib"), net, cell, CORNER, tmp_path,
+                                    bench=bench))
         assert not r.ok, f"{name} not caught:\n{r.table()}"
         assert any(must_mention in x.entry for x in r.failed), f"{name}:\n{r.table()}"
 
     def passes(name, fn):
         dam = _damage(lib, fn)
-        r = crosscheck(kit, _write(dam, tmp_path / f"{name}.lib"), net, cell, CORNER, tmp_path, bench=bench)
+        r = _anchor_rows(crosscheck(kit, _write(dam, tmp_path / f"{name}.lib"), net, cell, CORNER, tmp_path,
+                                    bench=bench))
         assert r.ok, f"{name} should pass:\n{r.table()}"
 
     fails("halved", lambda c: _scale_table(_arc(c, "G").tables["cell_rise"], 0.5), "Q<-G.cell_rise")
@@ -375,3 +385,23 @@ def test_crosscheck_catches_damaged_copies(kit, small_char, tmp_path):
         t.tables = {"fall_constraint": t.tables["rise_constraint"]}
 
     fails("mpw_low_pulse", low_pulse, "min_pulse_width arc")
+
+
+def test_arc_settle_check():
+    """The arc bench's settle check (itsel.char.arcs.settle_drift): an
+    exponential tail of the supply current just inside SETTLE_PJ passes, one
+    just past it fails; a flat current drifts by nothing."""
+    import numpy as np
+
+    from itsel.char.arcs import SETTLE_PJ, settle_drift
+
+    t = np.linspace(0, 10e-9, 20001)
+    vdd = 1.2
+
+    def drift(amp):  # current: leakage + a tail of tau 0.5 ns starting at 0
+        return settle_drift(t, 1e-9 + amp * np.exp(-t / 0.5e-9), 0.0, 10e-9, vdd)
+
+    unit = drift(1.0) - drift(0.0)  # linear in the tail's amplitude
+    assert drift(0.0) < 1e-12
+    assert drift(0.99 * SETTLE_PJ / unit) <= SETTLE_PJ
+    assert drift(1.01 * SETTLE_PJ / unit) > SETTLE_PJ
