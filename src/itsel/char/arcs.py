@@ -11,9 +11,9 @@ checked: a cell that does not latch or capture fails here.
 The energy's quiescent share is the mean supply current over 88-98 % of the
 window: the window must end after the driver's tail and the output's RC tail
 (10 time constants of the load) have died out.  A settle check compares that
-mean with the one over 78-88 %: a drift over SETTLE_PJ (as energy over the
-window) reruns the point with a window SETTLE_GROW x longer (at most
-SETTLE_RERUNS times), then fails.  (Measured on the dice latch, typ, 1.263 ns,
+mean with the one over 78-88 %: a drift (as energy over the window) over
+SETTLE_PJ and over SETTLE_REL of the event's energy reruns the point with a
+window SETTLE_GROW x longer (at most SETTLE_RERUNS times), then fails.  (Measured on the dice latch, typ, 1.263 ns,
 0.3 pF: with the old 8 ns/pF and 1.5 slews the Q rise energy was 5 % (25 % of
 the internal share) low; the passive ones at 2.5 ns 15-25 % low.)"""
 from __future__ import annotations
@@ -30,7 +30,10 @@ from .stimuli import Event, arc_events, arc_prefix
 T0 = 0.3e-9  # s before the first window
 SLEW_SETTLE = 2.0  # window after the event: driver delay + this many slews ...
 LOAD_SETTLE = 16e3  # ... + 0.6 ns x tscale + this many s/F of output load
-SETTLE_PJ = 2e-4  # pJ: largest drift of the quiescent current (78-88 % vs 88-98 %) x window x VDD
+SETTLE_PJ = 2e-4  # pJ: largest drift of the quiescent current (78-88 % vs 88-98 %) x window x VDD ...
+SETTLE_REL = 0.01  # ... or this fraction of the event's energy, whichever is larger (the drift is about
+#                    6x the error it leaves at a 0.5 ns tail: 1.263 ns, 0.3 pF, drift 0.0012 pJ, energy
+#                    0.567 pJ within 0.04 % of a 3x longer window's)
 SETTLE_GROW = 1.6  # window factor of a rerun when an event has not settled
 SETTLE_RERUNS = 2
 
@@ -73,6 +76,10 @@ def settle_drift(t, i, t_a: float, t_b: float, vdd: float) -> float:
     i1 = mean(t, i, t_b - 0.22 * L, t_b - 0.12 * L)
     i2 = mean(t, i, t_b - 0.12 * L, t_b - 0.02 * L)
     return abs(i1 - i2) * L * vdd * 1e12
+
+
+def settled(r: EventResult) -> bool:
+    return r.drift <= max(SETTLE_PJ, SETTLE_REL * abs(r.energy))
 
 
 def arc_deck(b: Bench, drivers: dict[str, Driver], load: float, events: list[Event], grow: float = 1.0
@@ -146,11 +153,11 @@ def run_arc_point(b: Bench, drivers: dict[str, Driver], load: float, run_dir: Pa
         d = run_dir if n == 0 else run_dir / f"grow{n}"
         deck, times, win = arc_deck(b, drivers, load, events, grow)
         res = analyse_arcs(b, run(b, deck, d), events, times, win, f" ({d})")
-        bad = [r for r in res if r.drift > SETTLE_PJ]
+        bad = [r for r in res if not settled(r)]
         if not bad:
             return res
         grow *= SETTLE_GROW
     r = max(bad, key=lambda x: x.drift)
     raise ItselError(f"arc bench ({run_dir}): event {r.k} ({b.roles.pin(r.role)}) has not settled: the supply "
-                     f"current drifts by {r.drift:.2g} pJ over its window (limit {SETTLE_PJ:g} pJ) after "
+                     f"current drifts by {r.drift:.2g} pJ over its window (limit {SETTLE_PJ:g} pJ or {SETTLE_REL:.0%}) after "
                      f"{SETTLE_RERUNS} longer reruns")
