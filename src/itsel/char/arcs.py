@@ -13,7 +13,8 @@ window: the window must end after the driver's tail and the output's RC tail
 (10 time constants of the load) have died out.  A settle check compares that
 mean with the one over 78-88 %: a drift (as energy over the window) over
 SETTLE_PJ and over SETTLE_REL of the event's energy reruns the point with a
-window SETTLE_GROW x longer (at most SETTLE_RERUNS times), then fails.  (Measured on the dice latch, typ, 1.263 ns,
+window SETTLE_GROW x longer (at most SETTLE_RERUNS times), then fails.
+(Measured on the dice latch, typ, 1.263 ns,
 0.3 pF: with the old 8 ns/pF and 1.5 slews the Q rise energy was 5 % (25 % of
 the internal share) low; the passive ones at 2.5 ns 15-25 % low.)"""
 from __future__ import annotations
