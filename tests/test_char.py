@@ -29,7 +29,7 @@ from itsel.char import CharPlan, anchor_figures, characterize, check_index_range
 from itsel.char.roles import roles_of
 from itsel.char.stimuli import arc_events, arc_prefix, constraint_specs, leakage_states, pulse_specs
 from itsel.errors import ItselError
-from itsel.libcheck import CheckResult, bench_measure, crosscheck, resim_check, resim_point
+from itsel.libcheck import TOL_MPW, CheckResult, bench_measure, crosscheck, resim_check, resim_point
 from itsel.sim.netlist import require_parasitics
 from itsel.views import liberty as L
 
@@ -366,11 +366,11 @@ def test_crosscheck_catches_damaged_copies(kit, small_char, tmp_path):
     def set_mpw(v):
         return lambda c: setattr(mpw_tab(c), "values", [[v] for _ in mpw_tab(c).index_1])
 
-    assert 0.1 * b_mpw > 0.010
-    fails("mpw_12pct_high", set_mpw(1.12 * b_mpw), "min_pulse_width")
-    fails("mpw_12pct_low", set_mpw(0.88 * b_mpw), "min_pulse_width")
-    passes("mpw_8pct_high", set_mpw(1.08 * b_mpw))
-    passes("mpw_8pct_low", set_mpw(0.92 * b_mpw))
+    lim = max(TOL_MPW[0] * b_mpw, TOL_MPW[1])  # the cross-check's tolerance at the bench's value
+    fails("mpw_past_limit_high", set_mpw(b_mpw + 1.2 * lim), "min_pulse_width")
+    fails("mpw_past_limit_low", set_mpw(b_mpw - 1.2 * lim), "min_pulse_width")
+    passes("mpw_inside_limit_high", set_mpw(b_mpw + 0.8 * lim))
+    passes("mpw_inside_limit_low", set_mpw(b_mpw - 0.8 * lim))
 
     def swap_mpw_setup(c):
         m, s = c.pin("G").timing("G", "min_pulse_width"), c.pin("D").timing("G", "setup_falling")
