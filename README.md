@@ -139,8 +139,8 @@ extracted the same way from the kit's GDS. The table is written by
 | setup, D rise / fall to the falling (closing) edge of G (ns) | 0.256 / 0.269 | 0.118 / 0.045 | 0.352 / 0.376 | 0.179 / 0.074 | 0.207 / 0.208 | 0.080 / 0.030 |
 | hold, D rise / fall after the falling (closing) edge of G (ns) | -0.217 / -0.241 | -0.108 / -0.036 | -0.300 / -0.344 | -0.164 / -0.060 | -0.174 / -0.181 | -0.073 / -0.025 |
 | minimum G pulse, high / low (ns) | 0.221 / — | 0.201 / — | 0.269 / — | 0.236 / — | 0.197 / — | 0.179 / — |
-| pin capacitance, data pin: D / kit D (fF) | 7.29 | 2.28 | 6.93 | 2.13 | 7.80 | 2.47 |
-| pin capacitance, enable or clock pin: G / kit GATE (fF) | 8.06 | 2.28 | 7.95 | 2.13 | 8.22 | 2.48 |
+| pin capacitance, data pin: D / kit D (fF) | 7.31 | 2.28 | 6.94 | 2.13 | 7.83 | 2.47 |
+| pin capacitance, enable or clock pin: G / kit GATE (fF) | 8.14 | 2.28 | 7.98 | 2.13 | 8.31 | 2.48 |
 | energy per output toggle, incl. the anchor load (fJ) | 63.2 | 30.2 | 47.5 | 23.7 | 87.2 | 37.5 |
 | leakage (pW) | 404.6 | 368.5 | 1900.9 | 1700.6 | 808.3 | 747.9 |
 | pulse shape, double exponential tau_r / tau_f (ps) | 5 / 50 | 5 / 50 | 5 / 50 | 5 / 50 |  |  |
