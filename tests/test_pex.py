@@ -141,10 +141,30 @@ def test_check_caps_missing_net_fails(extracted, reference, tmp_path):
     assert chk.worst.net in ("DI", "DI_RENAMED")
 
 
-def test_old_rc_extresist_netlist_fails_the_gate():
-    """The bug: Magic's extresist netlist (build of ba3054b) against a C-only
-    extraction of the same GDS: every net's grounded C carries its coupling."""
-    rc, conly = PEX_CASES / f"{CELL}.rc_extresist.spice", PEX_CASES / f"{CELL}.c_only.spice"
+@pytest.fixture(scope="module")
+def rc_extresist(kit, gds) -> Path:
+    """Magic's R+C (extresist) netlist of the build's GDS, the set-up ITSEL
+    used before (tests/cases/pex/extresist.tcl), made here with the kit's magicrc."""
+    import subprocess
+    from string import Template
+
+    run = gds.parent / "extresist"
+    (run / "ext").mkdir(parents=True)
+    out = run / f"{CELL}.rc.spice"
+    tcl = run / "extresist.tcl"
+    tcl.write_text(Template((PEX_CASES / "extresist.tcl").read_text()).substitute(
+        GDS=str(gds), TOP=CELL, OUT=out.name))
+    p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(kit.magicrc), tcl.name], cwd=run,
+                       env=kit.env(), capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    assert out.is_file(), p.stdout[-2000:] + p.stderr[-2000:]
+    return out
+
+
+def test_old_rc_extresist_netlist_fails_the_gate(rc_extresist, reference):
+    """The bug: Magic's extresist netlist against a C-only extraction of the
+    same GDS: every net's grounded C carries its coupling."""
+    rc, conly = rc_extresist, reference
+    assert count_parasitics(rc)[1] > 0  # it is the R+C netlist
     chk = check_caps(rc, conly, CELL)
     assert not chk.ok
     assert all(not r.ok for r in chk.rows)
@@ -166,14 +186,14 @@ def test_check_caps_floor_for_tiny_nets(tmp_path, c0, ok):
     assert chk.row("n1").ratio > 1.1  # a relative limit would refuse both
 
 
-def test_net_caps_counts_coupling_for_both_nets():
+def test_net_caps_counts_coupling_for_both_nets(rc_extresist):
     caps = net_caps(PEX_CASES / "tiny_net.spice", "tiny")
     assert set(caps) == {"A", "Y", "n1", "VDD"}
     assert caps["n1"].ground == pytest.approx(0.015) and caps["n1"].coupling == pytest.approx(0.005)
     assert caps["A"].coupling == pytest.approx(0.005) and caps["A"].ground == pytest.approx(0.5)
     assert caps["VDD"].ground == pytest.approx(1.0) and caps["VDD"].coupling == pytest.approx(0.2)
     # extresist pieces count as their net
-    rc = net_caps(PEX_CASES / f"{CELL}.rc_extresist.spice", CELL)
+    rc = net_caps(rc_extresist, CELL)
     assert not any("." in n for n in rc)
 
 
