@@ -249,7 +249,9 @@ def test_characterize_latch(small_char, tmp_path):
         lo, hi = pin.rise_capacitance_range
         assert lo <= pin.rise_capacitance <= hi
     assert lc.cell_leakage_power > 0 and len(lc.leakage) == 6
-    assert lc.pin("Q").max_capacitance == 0.0234 and lc.pin("D").max_transition == 0.08
+    # limits at the table bounds: the largest load, the largest slew of any index
+    assert lc.pin("Q").max_capacitance == max(SMALL.loads)
+    assert lc.pin("D").max_transition == max(SMALL.slews + SMALL.cons_slews)
     mpw = lc.pin("G").timing("G", "min_pulse_width")
     assert list(mpw.tables) == ["rise_constraint"] and mpw.tables["rise_constraint"].index_2 is None
     w = mpw.tables["rise_constraint"].values[0][0]

@@ -1,11 +1,11 @@
 """The run plan of a characterization: table indices, counts of steps.
 
 The default plan is the build's: the kit Liberty's own indices (7 slews x 7
-loads for delay, transition and power tables) and 3 of its 4 constraint slews
-(0.0186, 0.51636, 2.5074 ns: the whole range, for the constraint and
-pulse-width tables; the 4th point would add 75 % to the constraint searches,
-which are most of the run).  Tests pass smaller plans (subsets of the same
-points).
+loads for delay, transition and power tables; its 4 constraint slews 0.0186,
+0.51636, 1.263, 2.5074 ns for the constraint and pulse-width tables: with 3
+of them, 0.0186 / 0.51636 / 2.5074, STA's interpolation near 1 ns was 11 %
+off a direct measurement of the setup at the fast corner).  Tests pass
+smaller plans (subsets of the same points).
 """
 from __future__ import annotations
 
@@ -15,7 +15,7 @@ from dataclasses import dataclass
 KIT_SLEWS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
 KIT_LOADS = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
 KIT_CONS_SLEWS = (0.0186, 0.51636, 1.263, 2.5074)
-BUILD_CONS_SLEWS = (0.0186, 0.51636, 2.5074)  # the build's constraint/pulse index: 3 of the kit's 4
+BUILD_CONS_SLEWS = KIT_CONS_SLEWS  # the build's constraint/pulse index: the kit's
 ANCHOR_SLEW = 0.0966  # ns: the kit's anchor point for headline figures
 ANCHOR_LOAD = 0.0234  # pF
 
