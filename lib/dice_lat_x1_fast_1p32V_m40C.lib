@@ -32,19 +32,19 @@ library (itsel_fast_1p32V_m40C) {
     voltage : 1.32;
   }
   default_operating_conditions : itsel_fast_1p32V_m40C;
-  lu_table_template (constraint_3x3) {
+  lu_table_template (constraint_4x4) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
-    index_1 ("0.0186, 0.51636, 2.5074");
-    index_2 ("0.0186, 0.51636, 2.5074");
+    index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+    index_2 ("0.0186, 0.51636, 1.263, 2.5074");
   }
   power_lut_template (passive_7) {
     variable_1 : input_transition_time;
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
   }
-  lu_table_template (mpw_constraint_3) {
+  lu_table_template (mpw_constraint_4) {
     variable_1 : constrained_pin_transition;
-    index_1 ("0.0186, 0.51636, 2.5074");
+    index_1 ("0.0186, 0.51636, 1.263, 2.5074");
   }
   lu_table_template (delay_7x7) {
     variable_1 : input_net_transition;
@@ -102,22 +102,24 @@ library (itsel_fast_1p32V_m40C) {
         related_pin : "G";
         sdf_edges : both_edges;
         timing_type : setup_falling;
-        rise_constraint (constraint_3x3) {
-          index_1 ("0.0186, 0.51636, 2.5074");
-          index_2 ("0.0186, 0.51636, 2.5074");
+        rise_constraint (constraint_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.118288, 0.48526, 1.9933", \
-            "0.31964, 0.657606, 2.06668", \
-            "0.851572, 1.19809, 2.83118" \
+            "0.118288, 0.48526, 1.04871, 1.9933", \
+            "0.31964, 0.657606, 1.18649, 2.06668", \
+            "0.533313, 0.876669, 1.45412, 2.41196", \
+            "0.851572, 1.19809, 1.81101, 2.83118" \
           );
         }
-        fall_constraint (constraint_3x3) {
-          index_1 ("0.0186, 0.51636, 2.5074");
-          index_2 ("0.0186, 0.51636, 2.5074");
+        fall_constraint (constraint_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.132755, 0.490674, 1.96346", \
-            "0.266118, 0.572625, 1.83138", \
-            "0.46032, 0.759073, 2.03386" \
+            "0.132755, 0.490674, 1.04536, 1.96346", \
+            "0.266118, 0.572625, 1.04547, 1.83138", \
+            "0.363222, 0.661761, 1.12832, 1.91175", \
+            "0.46032, 0.759073, 1.23881, 2.03386" \
           );
         }
       }
@@ -125,22 +127,24 @@ library (itsel_fast_1p32V_m40C) {
         related_pin : "G";
         sdf_edges : both_edges;
         timing_type : hold_falling;
-        rise_constraint (constraint_3x3) {
-          index_1 ("0.0186, 0.51636, 2.5074");
-          index_2 ("0.0186, 0.51636, 2.5074");
+        rise_constraint (constraint_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.104799, -0.337315, -1.0517", \
-            "-0.307278, -0.571388, -1.37488", \
-            "-0.836904, -1.16715, -2.29305" \
+            "-0.104799, -0.337315, -0.616386, -1.0517", \
+            "-0.307278, -0.571388, -0.892254, -1.37488", \
+            "-0.520421, -0.822513, -1.21107, -1.7642", \
+            "-0.836904, -1.16715, -1.64688, -2.29305" \
           );
         }
-        fall_constraint (constraint_3x3) {
-          index_1 ("0.0186, 0.51636, 2.5074");
-          index_2 ("0.0186, 0.51636, 2.5074");
+        fall_constraint (constraint_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.124028, -0.349403, -1.06915", \
-            "-0.261133, -0.488685, -1.21604", \
-            "-0.45295, -0.715352, -1.54333" \
+            "-0.124028, -0.349403, -0.633498, -1.06915", \
+            "-0.261133, -0.488685, -0.775635, -1.21604", \
+            "-0.354578, -0.597805, -0.901529, -1.36249", \
+            "-0.45295, -0.715352, -1.04206, -1.54333" \
           );
         }
       }
@@ -189,10 +193,10 @@ library (itsel_fast_1p32V_m40C) {
       timing () {
         related_pin : "G";
         timing_type : min_pulse_width;
-        rise_constraint (mpw_constraint_3) {
-          index_1 ("0.0186, 0.51636, 2.5074");
+        rise_constraint (mpw_constraint_4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.0803451, 0.822573, 3.88189" \
+            "0.0803451, 0.822573, 1.97243, 3.88189" \
           );
         }
       }

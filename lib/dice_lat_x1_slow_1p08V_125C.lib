@@ -32,19 +32,19 @@ library (itsel_slow_1p08V_125C) {
     voltage : 1.08;
   }
   default_operating_conditions : itsel_slow_1p08V_125C;
-  lu_table_template (constraint_3x3) {
+  lu_table_template (constraint_4x4) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
-    index_1 ("0.0186, 0.51636, 2.5074");
-    index_2 ("0.0186, 0.51636, 2.5074");
+    index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+    index_2 ("0.0186, 0.51636, 1.263, 2.5074");
   }
   power_lut_template (passive_7) {
     variable_1 : input_transition_time;
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
   }
-  lu_table_template (mpw_constraint_3) {
+  lu_table_template (mpw_constraint_4) {
     variable_1 : constrained_pin_transition;
-    index_1 ("0.0186, 0.51636, 2.5074");
+    index_1 ("0.0186, 0.51636, 1.263, 2.5074");
   }
   lu_table_template (delay_7x7) {
     variable_1 : input_net_transition;
@@ -102,22 +102,24 @@ library (itsel_slow_1p08V_125C) {
         related_pin : "G";
         sdf_edges : both_edges;
         timing_type : setup_falling;
-        rise_constraint (constraint_3x3) {
-          index_1 ("0.0186, 0.51636, 2.5074");
-          index_2 ("0.0186, 0.51636, 2.5074");
+        rise_constraint (constraint_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.255197, 0.605897, 2.13482", \
-            "0.531464, 0.839472, 2.2009", \
-            "1.26943, 1.53646, 3.02068" \
+            "0.255197, 0.605897, 1.17116, 2.13482", \
+            "0.531464, 0.839472, 1.34164, 2.2009", \
+            "0.844668, 1.13155, 1.64427, 2.50496", \
+            "1.26943, 1.53646, 2.08513, 3.02068" \
           );
         }
-        fall_constraint (constraint_3x3) {
-          index_1 ("0.0186, 0.51636, 2.5074");
-          index_2 ("0.0186, 0.51636, 2.5074");
+        fall_constraint (constraint_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.289192, 0.632311, 2.11049", \
-            "0.504796, 0.818967, 2.12371", \
-            "0.929478, 1.19658, 2.39141" \
+            "0.289192, 0.632311, 1.18599, 2.11049", \
+            "0.504796, 0.818967, 1.30998, 2.12371", \
+            "0.705919, 0.996939, 1.44988, 2.21631", \
+            "0.929478, 1.19658, 1.65092, 2.39141" \
           );
         }
       }
@@ -125,22 +127,24 @@ library (itsel_slow_1p08V_125C) {
         related_pin : "G";
         sdf_edges : both_edges;
         timing_type : hold_falling;
-        rise_constraint (constraint_3x3) {
-          index_1 ("0.0186, 0.51636, 2.5074");
-          index_2 ("0.0186, 0.51636, 2.5074");
+        rise_constraint (constraint_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.216658, -0.47309, -1.28695", \
-            "-0.491272, -0.750726, -1.60417", \
-            "-1.22977, -1.49459, -2.59532" \
+            "-0.216658, -0.47309, -0.796013, -1.28695", \
+            "-0.491272, -0.750726, -1.09108, -1.60417", \
+            "-0.805912, -1.07393, -1.4559, -2.01434", \
+            "-1.22977, -1.49459, -1.94974, -2.59532" \
           );
         }
-        fall_constraint (constraint_3x3) {
-          index_1 ("0.0186, 0.51636, 2.5074");
-          index_2 ("0.0186, 0.51636, 2.5074");
+        fall_constraint (constraint_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.268729, -0.529169, -1.34508", \
-            "-0.491399, -0.747757, -1.56975", \
-            "-0.903005, -1.17083, -2.03478" \
+            "-0.268729, -0.529169, -0.852771, -1.34508", \
+            "-0.491399, -0.747757, -1.06978, -1.56975", \
+            "-0.690403, -0.950892, -1.27891, -1.78077", \
+            "-0.903005, -1.17083, -1.50584, -2.03478" \
           );
         }
       }
@@ -189,10 +193,10 @@ library (itsel_slow_1p08V_125C) {
       timing () {
         related_pin : "G";
         timing_type : min_pulse_width;
-        rise_constraint (mpw_constraint_3) {
-          index_1 ("0.0186, 0.51636, 2.5074");
+        rise_constraint (mpw_constraint_4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.158003, 0.864174, 3.99849" \
+            "0.158003, 0.864174, 2.03788, 3.99849" \
           );
         }
       }

@@ -32,19 +32,19 @@ library (itsel_typ_1p20V_25C) {
     voltage : 1.2;
   }
   default_operating_conditions : itsel_typ_1p20V_25C;
-  lu_table_template (constraint_3x3) {
+  lu_table_template (constraint_4x4) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
-    index_1 ("0.0186, 0.51636, 2.5074");
-    index_2 ("0.0186, 0.51636, 2.5074");
+    index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+    index_2 ("0.0186, 0.51636, 1.263, 2.5074");
   }
   power_lut_template (passive_7) {
     variable_1 : input_transition_time;
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
   }
-  lu_table_template (mpw_constraint_3) {
+  lu_table_template (mpw_constraint_4) {
     variable_1 : constrained_pin_transition;
-    index_1 ("0.0186, 0.51636, 2.5074");
+    index_1 ("0.0186, 0.51636, 1.263, 2.5074");
   }
   lu_table_template (delay_7x7) {
     variable_1 : input_net_transition;
@@ -102,22 +102,24 @@ library (itsel_typ_1p20V_25C) {
         related_pin : "G";
         sdf_edges : both_edges;
         timing_type : setup_falling;
-        rise_constraint (constraint_3x3) {
-          index_1 ("0.0186, 0.51636, 2.5074");
-          index_2 ("0.0186, 0.51636, 2.5074");
+        rise_constraint (constraint_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.163457, 0.522176, 2.0227", \
-            "0.401513, 0.716678, 2.05942", \
-            "1.0131, 1.31672, 2.86752" \
+            "0.163457, 0.522176, 1.07856, 2.0227", \
+            "0.401513, 0.716678, 1.21634, 2.05942", \
+            "0.658116, 0.967236, 1.50082, 2.38992", \
+            "1.0131, 1.31672, 1.89847, 2.86752" \
           );
         }
-        fall_constraint (constraint_3x3) {
-          index_1 ("0.0186, 0.51636, 2.5074");
-          index_2 ("0.0186, 0.51636, 2.5074");
+        fall_constraint (constraint_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.188318, 0.533221, 1.97898", \
-            "0.364939, 0.664668, 1.90561", \
-            "0.643002, 0.927217, 2.10749" \
+            "0.188318, 0.533221, 1.07596, 1.97898", \
+            "0.364939, 0.664668, 1.13199, 1.90561", \
+            "0.500524, 0.78658, 1.22768, 1.97124", \
+            "0.643002, 0.927217, 1.37099, 2.10749" \
           );
         }
       }
@@ -125,22 +127,24 @@ library (itsel_typ_1p20V_25C) {
         related_pin : "G";
         sdf_edges : both_edges;
         timing_type : hold_falling;
-        rise_constraint (constraint_3x3) {
-          index_1 ("0.0186, 0.51636, 2.5074");
-          index_2 ("0.0186, 0.51636, 2.5074");
+        rise_constraint (constraint_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.141069, -0.38042, -1.12517", \
-            "-0.381714, -0.634297, -1.44102", \
-            "-0.991079, -1.28457, -2.38853" \
+            "-0.141069, -0.38042, -0.67636, -1.12517", \
+            "-0.381714, -0.634297, -0.955949, -1.44102", \
+            "-0.636599, -0.912279, -1.29229, -1.83768", \
+            "-0.991079, -1.28457, -1.74888, -2.38853" \
           );
         }
-        fall_constraint (constraint_3x3) {
-          index_1 ("0.0186, 0.51636, 2.5074");
-          index_2 ("0.0186, 0.51636, 2.5074");
+        fall_constraint (constraint_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.175755, -0.413966, -1.16545", \
-            "-0.354983, -0.592686, -1.34167", \
-            "-0.635626, -0.890164, -1.70508" \
+            "-0.175755, -0.413966, -0.710075, -1.16545", \
+            "-0.354983, -0.592686, -0.886516, -1.34167", \
+            "-0.49188, -0.735034, -1.0393, -1.51008", \
+            "-0.635626, -0.890164, -1.21079, -1.70508" \
           );
         }
       }
@@ -189,10 +193,10 @@ library (itsel_typ_1p20V_25C) {
       timing () {
         related_pin : "G";
         timing_type : min_pulse_width;
-        rise_constraint (mpw_constraint_3) {
-          index_1 ("0.0186, 0.51636, 2.5074");
+        rise_constraint (mpw_constraint_4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.104227, 0.849464, 3.9472" \
+            "0.104227, 0.849464, 2.0197, 3.9472" \
           );
         }
       }

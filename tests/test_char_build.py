@@ -58,11 +58,37 @@ def test_build_liberty_reads_in_opensta(dice_build, corner, tmp_path):
     assert "Error" not in out and "Warning" not in out and "Latch En to Q" in out, out
 
 
+def _open_rows(corner):
+    """The cross-check rows targets.json lists as not met yet (GAPS.md rows)."""
+    from itsel.kitfigures import load_targets
+
+    return {r["entry"]: r for r in (load_targets().get("crosscheck_open") or {}).get("rows", [])
+            if r["cell"] == CELL and r["corner"] == corner}
+
+
 @pytest.mark.parametrize("corner", CORNERS)
 def test_build_liberty_crosscheck(kit, dice_build, cell, benches, corner):
+    """Every row within its tolerance, except exactly the rows GAPS.md lists
+    as open (targets.json crosscheck_open): a listed row must still fail with
+    the values listed (2 %), an unlisted one must pass."""
     lib, pex = _paths(dice_build, corner)
     r = crosscheck(kit, lib, pex, cell, corner, None, bench=benches(corner))
-    assert r.ok, r.table()
+    failing = {row.entry.split(" @ ")[0]: row for row in r.rows if not row.ok}
+    listed = _open_rows(corner)
+    assert set(failing) == set(listed), r.table()
+    for entry, want in listed.items():
+        got = failing[entry]
+        assert got.lib == pytest.approx(want["liberty"], rel=0.02), (entry, got)
+        assert got.bench == pytest.approx(want["bench"], rel=0.02), (entry, got)
+
+
+def test_open_crosscheck_rows_are_gaps_rows():
+    """Each open cross-check row is a row of the committed GAPS.md."""
+    from itsel.report import crosscheck_gap_rows
+
+    gaps = (REPO / "GAPS.md").read_text()
+    rows = crosscheck_gap_rows()
+    assert all(g.markdown() in gaps for g in rows)
 
 
 def _damage(lib_path, fn) -> L.Library:

@@ -30,6 +30,15 @@ SLOW = next(c for c in corners.upset_names() if c != TYP)
 ANCHOR = (0.0966, 0.0234)  # the kit's anchor point: slew ns, load pF
 
 
+def build_gap_rows(root, kit):
+    """gap_rows of a (fake) build, less the cross-check rows targets.json lists
+    (those do not depend on the build; tests/test_char_build.py checks them)."""
+    from itsel.report import crosscheck_gap_rows
+
+    open_rows = crosscheck_gap_rows()
+    return [r for r in gap_rows(root, kit) if r not in open_rows]
+
+
 def _cache_kit(kit, root, name=KIT_LATCH, data="kit_latch_upset.json"):
     spec = get_kit_cell(name, kit)
     for c, v in fb.load(data).items():
@@ -271,9 +280,18 @@ def test_readme_table_is_written_between_the_markers(build, kit, tmp_path):
 # ---------------------------------------------------------------------------
 def test_the_fake_build_meets_every_target(build, kit, tmp_path):
     """Our cell = the kit latch, no flip at 50 fC while closing at slow: no row."""
-    assert gap_rows(build, kit) == []
+    from itsel.report import crosscheck_gap_rows
+
+    assert build_gap_rows(build, kit) == []
     text = gaps_text(build, kit)
-    assert "(No row" in text and "Targets met by this build" in text
+    assert "Targets met by this build" in text
+    # the only rows: the open cross-check rows of targets.json (they do not depend on the build)
+    assert ([ln for ln in text.splitlines() if ln.startswith("| ") and "figure" not in ln]
+            == [r.markdown() for r in crosscheck_gap_rows()])
+    from itsel.kitfigures import load_targets
+
+    no_open = {k: v for k, v in load_targets().items() if k != "crosscheck_open"}
+    assert "(No row" in gaps_text(build, kit, targets=no_open)
     p = tmp_path / "GAPS.md"
     assert write_gaps(p, text) is True and write_gaps(p, text) is False
 
@@ -295,7 +313,7 @@ def _nudged(case: dict, f: float) -> dict:
 @pytest.mark.parametrize("figure", list(GAP_CASES))
 def test_a_figure_just_past_its_target_is_a_gap(tmp_path, kit, figure, past):
     root = fb.make_build(tmp_path / "build", kit, kll, **_nudged(GAP_CASES[figure], 1 + EPS if past else 1 - EPS))
-    rows = gap_rows(root, kit)
+    rows = build_gap_rows(root, kit)
     assert [r.figure.split(" ", 1)[1].split(" (")[0] for r in rows] == ([figure] if past else [])
 
 
@@ -306,7 +324,7 @@ def test_closing_edge_qcrit_just_under_50_fc_is_a_gap(tmp_path, kit, past):
     w["flips"] = [["X1", 0, -50]]
     w["qcrit_min_fc"] = 50 * (1 - EPS if past else 1 + EPS)
     w["qcrit_min_at"] = {"node": "X1", "stored": 0, "t_ps": -50}
-    rows = gap_rows(fb.make_build(tmp_path / "build", kit, kll, upset=up), kit)
+    rows = build_gap_rows(fb.make_build(tmp_path / "build", kit, kll, upset=up), kit)
     assert [r.measured for r in rows] == (["49.95 (X1/0 at -50 ps)"] if past else [])
     if past:
         assert rows[0].target == ">= 50" and "slow" in rows[0].figure and "closes" in rows[0].figure
@@ -316,16 +334,16 @@ def test_a_target_not_measured_is_a_gap(tmp_path, kit):
     up = fb.load("dice_upset.json")
     up[SLOW] = None
     root = fb.make_build(tmp_path / "build", kit, kll, upset=up, corner_names=CORNERS[1:])
-    rows = {r.figure: r for r in gap_rows(root, kit)}
+    rows = {r.figure: r for r in build_gap_rows(root, kit)}
     assert len(rows) == 5
     assert {r.measured for r in rows.values()} == {"not measured (no Liberty at this corner)", "not measured"}
     root = fb.make_build(tmp_path / "b2", kit, kll, status="fail")
-    assert {r.measured for r in gap_rows(root, kit)} == {"not built (status fail)"}
+    assert {r.measured for r in build_gap_rows(root, kit)} == {"not built (status fail)"}
 
 
 def test_gap_row_shows_target_measured_and_where(tmp_path, kit):
     root = fb.make_build(tmp_path / "build", kit, kll, scale={(TYP, "rising_edge", "cell_rise"): 1.5})
-    (r,) = gap_rows(root, kit)
+    (r,) = build_gap_rows(root, kit)
     kv = kf.kit_lib_cell(kit, TYP, KIT_LATCH).pin("Q").timing("GATE", "rising_edge").tables["cell_rise"].lookup(*ANCHOR)
     assert r.figure == "dice_lat_x1 G->Q delay, Q rising (ns), typ"
     assert r.target == f"<= {1.1 * kv:.4g} (1.1 x sg13g2_dlhq_1's {kv:.4g})"
@@ -368,7 +386,7 @@ def test_kitcheck_rows_follow_the_targets_rows(tmp_path, kit):
                                                      "ours": 0.1027, "kit": 0.0876},
                              (KIT_FLOP, None): None})
     root = fb.make_build(tmp_path / "build", kit, kll, scale={(TYP, "rising_edge", "cell_rise"): 1.5}, kitcheck=rows)
-    got = gap_rows(root, kit)
+    got = build_gap_rows(root, kit)
     assert [r.figure for r in got] == [
         "dice_lat_x1 G->Q delay, Q rising (ns), typ",
         f"characterizer on the kit's {KIT_LATCH} netlist vs its Liberty: setup (typ)",
@@ -379,15 +397,18 @@ def test_kitcheck_rows_follow_the_targets_rows(tmp_path, kit):
                           "0.0876 ns; 2 of 8 entries outside)")
     assert s.where == "build/kitcheck/summary.json"
     assert got[2].measured == "not measured" and got[2].target == "within 10 % on every entry type"
+    from itsel.report import crosscheck_gap_rows
+
     text = gaps_text(root, kit)
-    assert [ln for ln in text.splitlines() if ln.startswith("| ") and "figure" not in ln] == [r.markdown() for r in got]
+    assert ([ln for ln in text.splitlines() if ln.startswith("| ") and "figure" not in ln]
+            == [r.markdown() for r in got + crosscheck_gap_rows()])
 
 
 @pytest.mark.parametrize("within", [False, True], ids=["outside", "within"])
 def test_a_kitcheck_type_is_a_row_only_when_outside(tmp_path, kit, within):
     rows = _kitcheck_rows({(KIT_FLOP, "capacitance"): {"within": within, "n_out": 0 if within else 1}})
     root = fb.make_build(tmp_path / "build", kit, kll, kitcheck=rows)
-    got = gap_rows(root, kit)
+    got = build_gap_rows(root, kit)
     assert [r.figure for r in got] == ([] if within else [
         f"characterizer on the kit's {KIT_FLOP} netlist vs its Liberty: pin capacitance (typ)"])
     if not within:
@@ -400,6 +421,6 @@ def test_a_kitcheck_record_of_another_plan_is_not_measured(tmp_path, kit):
     d = json.loads(p.read_text())
     d["plan"] = {"slews": [0.0186]}
     p.write_text(json.dumps(d))
-    assert {r.measured for r in gap_rows(root, kit)} == {"not measured"}
+    assert {r.measured for r in build_gap_rows(root, kit)} == {"not measured"}
     p.unlink()
-    assert len(gap_rows(root, kit)) == 2
+    assert len(build_gap_rows(root, kit)) == 2

@@ -313,6 +313,24 @@ def evaluate_targets(build_root: Path, kit, targets: dict | None = None,
     return rows
 
 
+def crosscheck_gap_rows(targets: dict | None = None) -> list[GapRow]:
+    """The cross-check rows (a built Liberty against the independent benches)
+    that are not within tolerance yet, as targets.json lists them; the test of
+    the cross-check fails unless the list is exactly what it measures."""
+    from .kitfigures import load_targets
+
+    d = targets if targets is not None else load_targets()
+    rows = []
+    for r in (d.get("crosscheck_open") or {}).get("rows", []):
+        dev = abs(r["liberty"] - r["bench"]) / abs(r["bench"])
+        rows.append(GapRow(
+            f"{r['cell']} Liberty vs the independent benches: {r['entry']}, {corners_mod.short(r['corner'])}",
+            f"within {r['tol']}",
+            f"{dev:.1%} (Liberty {r['liberty']:.4g} vs bench {r['bench']:.4g} {r['unit']} at {r['at']})",
+            "tests/test_char_build.py (targets.json crosscheck_open)", False))
+    return rows
+
+
 def gap_rows(build_root: Path, kit, targets: dict | None = None, cells_dir: Path | None = None) -> list[GapRow]:
     """The targets the build does not meet (GAPS.md rows): those of
     targets.json's "targets", then each (kit cell, entry type) the
@@ -321,7 +339,7 @@ def gap_rows(build_root: Path, kit, targets: dict | None = None, cells_dir: Path
     from .kitcheck import kitcheck_gap_rows
 
     return ([r for r in evaluate_targets(build_root, kit, targets, cells_dir) if not r.met]
-            + kitcheck_gap_rows(build_root, targets))
+            + kitcheck_gap_rows(build_root, targets) + crosscheck_gap_rows(targets))
 
 
 GAPS_HEAD = """# GAPS: figures not yet met
@@ -331,14 +349,16 @@ is cut while it holds a row. Each row: figure, target, measured, where.
 Written by `itsel report --gaps` from the build and the targets in `targets.json`;
 figures at the kit's anchor point are itsel.char.anchor_figures of the Liberty files;
 the characterizer's rows compare it, run on the kit's own cells, with the kit's Liberty
-(`itsel kitcheck`, build/kitcheck/summary.json).
+(`itsel kitcheck`, build/kitcheck/summary.json); the cross-check rows are those of a
+built Liberty against the independent benches that targets.json lists as open.
 """
 
 
 def gaps_text(build_root: Path, kit, targets: dict | None = None, cells_dir: Path | None = None) -> str:
     from .kitcheck import kitcheck_gap_rows
 
-    rows = evaluate_targets(build_root, kit, targets, cells_dir) + kitcheck_gap_rows(build_root, targets)
+    rows = (evaluate_targets(build_root, kit, targets, cells_dir) + kitcheck_gap_rows(build_root, targets)
+            + crosscheck_gap_rows(targets))
     out = [GAPS_HEAD, "| figure | target | measured | where |", "|---|---|---|---|"]
     out += [r.markdown() for r in rows if not r.met]
     met = [r for r in rows if r.met]

@@ -5,7 +5,8 @@ is cut while it holds a row. Each row: figure, target, measured, where.
 Written by `itsel report --gaps` from the build and the targets in `targets.json`;
 figures at the kit's anchor point are itsel.char.anchor_figures of the Liberty files;
 the characterizer's rows compare it, run on the kit's own cells, with the kit's Liberty
-(`itsel kitcheck`, build/kitcheck/summary.json).
+(`itsel kitcheck`, build/kitcheck/summary.json); the cross-check rows are those of a
+built Liberty against the independent benches that targets.json lists as open.
 
 | figure | target | measured | where |
 |---|---|---|---|
@@ -20,6 +21,7 @@ the characterizer's rows compare it, run on the kit's own cells, with the kit's 
 | characterizer on the kit's sg13g2_dfrbp_1 netlist vs its Liberty: recovery (typ) | within 10 % (floor 10 ps) | 20.0 % (RESET_B<-CLK recovery_rising rise_constraint [0.0186, 0.51636]: ours 0.06017 vs kit 0.05016 ns; 1 of 4 entries outside) | build/kitcheck/summary.json |
 | characterizer on the kit's sg13g2_dfrbp_1 netlist vs its Liberty: min pulse width (typ) | within 10 % | 11.7 % (RESET_B<-RESET_B min_pulse_width fall_constraint [0.0186]: ours 0.09871 vs kit 0.1118 ns; 1 of 6 entries outside) | build/kitcheck/summary.json |
 | characterizer on the kit's sg13g2_dfrbp_1 netlist vs its Liberty: pin capacitance (typ) | within 10 % | 52.7 % (D fall_capacitance_range max: ours 0.001255 vs kit 0.002652 pF; 17 of 21 entries outside) | build/kitcheck/summary.json |
+| dice_lat_x1 Liberty vs the independent benches: D<-G.setup_falling.rise_constraint@large, fast | within 10 % or 10 ps | 12.5% (Liberty 1.094 vs bench 0.9724 ns at D 0.89 ns, G 0.96 ns) | tests/test_char_build.py (targets.json crosscheck_open) |
 
 
 Targets met by this build: dice_lat_x1 G->Q delay, Q rising (ns), typ <= 0.276 (1.1 x sg13g2_dlhq_1's 0.2509) (0.2742).
