@@ -226,7 +226,10 @@ netlist without parasitics; a tech value loosened by 5 nm; a layout equal to
 a kit cell (XOR); a cell data file with a node's polarity wrong; a name of a
 cell or pin planted in src/. Each Liberty entry type, at the anchor and at
 the large end of the tables, and each upset figure (hold, pair, window), is
-re-measured by the independent benches in `benches/`. A width change in a
+re-measured by the independent benches in `benches/`; one cross-check row is
+open, a GAPS row (the fast corner's setup at a 0.9 ns data slew, 12.5 % apart:
+the two drivers' waveform tails differ at the same 20-80 % slew), and the test
+fails unless the open rows are exactly those `targets.json` lists. A width change in a
 copy of the CDL gives a layout that is DRC- and LVS-clean. The README tables
 and `GAPS.md` are compared with the build. A missing kit, or the made-up kit
 cell `nokit`, fails clearly.
