@@ -268,9 +268,13 @@ def test_characterize_latch(small_char, tmp_path):
     from test_liberty import _sta_pulse_required
     from itsel.views.verilog import write_verilog
 
-    assert _sta_pulse_required(tmp_path, lib, "sta_mpw") == pytest.approx(w, abs=0.006)
+    # STA's clock on G is ideal (slew 0): it extrapolates the 1-D table to 0 ns
+    # and prints two decimals
+    at0 = mpw.tables["rise_constraint"].lookup(0.0)
+    assert _sta_pulse_required(tmp_path, lib, "sta_mpw") == pytest.approx(at0, abs=0.006)
     vtext = write_verilog(get_cell("dice_lat_x1"), lib, tmp_path / "dice.v").path.read_text()
-    assert f"$width(posedge G, {w:.4f}:{w:.4f}:{w:.4f});" in vtext, vtext
+    wv = mpw.tables["rise_constraint"].lookup(0.0966)  # the Verilog's checks are at the anchor slew
+    assert f"$width(posedge G, {wv:.4f}:{wv:.4f}:{wv:.4f});" in vtext, vtext
 
 
 def _write(lib: L.Library, path: Path) -> Path:
