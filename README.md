@@ -13,7 +13,9 @@ specify, datasheet).
                   # block, the comparison with the kit's cells, the characterizer checked on the kit's cells
     make test     # the same, then every test and damage case (what .ci/run runs)
 
-Both install what they use: a Python 3.11 venv `.venv` with the pinned
+`make test` takes about 16 minutes on 8 cores from a clean clone (about 105
+CPU-minutes: the upset figures and the three-corner characterization are most
+of it; about an hour on 2 cores). Both install what they use: a Python 3.11 venv `.venv` with the pinned
 packages of `requirements.txt`, and the Debian packages of any missing tool
 (`scripts/tools.sh`: ngspice, magic, netgen-lvs, klayout, iverilog, yosys;
 OpenROAD/OpenSTA and the kit come with the machine image). `.ci/run` prints
