@@ -66,18 +66,8 @@ def settle(d: Driver) -> float:
 def walk(b: Bench, spec_init, t0: float, step: float) -> tuple[list[tuple[float, str, int]], float]:
     """Events (t, role, value) from the DC start to ``spec_init``; returns them
     and the time after the last one."""
-    roles = b.roles
-    start = roles.start()
-    evs = []
-    path = []
-    if start.q is None:
-        path = [(roles.gate, 0), (roles.gate, 1)]
-    cur = start
-    for r, v in path:
-        cur = roles.step(cur, r, v)
-    path += roles.path(cur, spec_init)
-    for k, (r, v) in enumerate(path):
-        evs.append((t0 + k * step, r, v))
+    path = b.roles.walk_from_start(spec_init)
+    evs = [(t0 + k * step, r, v) for k, (r, v) in enumerate(path)]
     return evs, t0 + len(path) * step
 
 

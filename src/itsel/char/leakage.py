@@ -56,15 +56,7 @@ def leakage(b: Bench, netlist: Path, run_dir: Path) -> list[LeakState]:
     exposed = {n for n, _ in b.storage}
     inner = sorted(n for n in core.nets() if n not in core.ports and n not in exposed)
     step = STEP * b.tscale
-    paths = []
-    for s in states:
-        p = []
-        if start.q is None:
-            p = [(roles.gate, 0), (roles.gate, 1)]
-        cur = start
-        for r, v in p:
-            cur = roles.step(cur, r, v)
-        paths.append(p + roles.path(cur, s))
+    paths = [roles.walk_from_start(s) for s in states]
     n_ev = max(len(p) for p in paths)
     t_end = step * (n_ev + 1) + SETTLE * b.tscale
     # ---- deck 1: walk every copy to its state

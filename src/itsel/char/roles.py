@@ -133,6 +133,16 @@ class CellRoles:
                 todo.append(n)
         raise ItselError(f"{self.kind}: state {dst.when(self)} cannot be reached from {src.when(self)}")
 
+    def walk_from_start(self, dst: "State") -> list[tuple[str, int]]:
+        """Input changes from the DC start to ``dst``: when the start leaves the
+        stored value open, a gate pulse first sets it, then the shortest path."""
+        start = self.start()
+        pre = [(self.gate, 0), (self.gate, 1)] if start.q is None else []
+        cur = start
+        for r, v in pre:
+            cur = self.step(cur, r, v)
+        return pre + self.path(cur, dst)
+
     def when(self, ins: dict[str, int], q: int | None = None, outputs: bool = True) -> str:
         """Liberty condition text, pins sorted by name (the kit's form:
         '!D&!GATE&!Q'); outputs after the inputs."""
