@@ -61,7 +61,10 @@ $(BUILD)/kitcheck/.ok: $(SHARED) targets.json | venv tools
 
 kitcheck: $(BUILD)/kitcheck/.ok
 
-test: all
+# the cells, the block and the characterizer's check on the kit's cells build side by side
+# (each ngspice pool is $(JOBS) wide; three at once keep every core busy)
+test:
+	$(MAKE) -j3 all
 	$(VENV)/bin/pytest -n $(JOBS) -p no:cacheprovider tests
 
 clean:

@@ -13,7 +13,9 @@ Definitions (the Liberty's; offsets and widths measured at the pins):
   * min_pulse_width (enable high): the narrowest enable pulse, t50 of its rise
     to t50 of its fall at the pin, after which every storage node of the cell
     data (when the netlist has their names) and the output are within 10 % of
-    VDD of the new value; the larger of the write-1 and write-0 figures, the
+    VDD of the new value, and the output's 50 % crossing comes at most
+    MPW_PUSHOUT (20 %) later after the pulse's rise than after a wide pulse
+    (the span); the larger of the write-1 and write-0 figures, the
     mid-point of the last failing and passing widths.  A pulse that does not
     reach FULL_SWING of VDD at the pin is no full-swing pulse and fails (the
     kit's figures at slews from 0.5 ns on are the full-swing triangle's width,
@@ -29,6 +31,7 @@ from bench_common import BISECT_STEPS, SRC_RAMP_NS, pwl, template  # loaded by b
 PUSHOUT = 0.10
 GLITCH = 0.10
 FULL_SWING = 0.90  # an enable pulse must reach this fraction of VDD at the pin
+MPW_PUSHOUT = 0.20  # the output's delay after the pulse's rise, over a wide pulse's
 
 
 def constraint_trial(c, kind: str, d_rise: bool, offset: float, name: str, chain_pf: float, T: float,
@@ -113,9 +116,11 @@ def _store_net(n: str) -> str:
 
 
 def mpw_trial(c, new: int, width_ns: float, name: str, chain_pf: float, T: float,
-              tmax_ps: float) -> tuple[bool, float | None, float | None]:
+              tmax_ps: float, d_ref: float | None = None) -> tuple[bool, float | None, float | None, float]:
     """One enable pulse (width at the source) writing ``new``; returns (pass,
-    pulse width at the pin or None, enable rise 20-80 % at the pin)."""
+    pulse width at the pin or None, enable rise 20-80 % at the pin, the
+    output's delay from the pulse's rise in ns, inf when it does not cross).
+    With ``d_ref`` (ns) the delay must also be at most (1 + MPW_PUSHOUT) x it."""
     from itsel.errors import ItselError
 
     v, r = c.vdd, SRC_RAMP_NS
@@ -142,7 +147,8 @@ def mpw_trial(c, new: int, width_ns: float, name: str, chain_pf: float, T: float
               "GPWL": pwl(pts), "DOLD": f"{v * (1 - new):g}", "DNEW": f"{v * new:g}",
               "TD0": f"{td0:.6g}", "TD1": f"{td0 + r:.6g}", "TP0": f"{tp0:.6g}", "W_NS": f"{w:.6g}",
               "RAMP_NS": f"{r:g}", "TPRE": f"{tp0:.6g}", "TEND": f"{tend:.6g}", "TQ": f"{tend - 0.02:.6g}",
-              "LOAD_PF": "0.0048", "CHAIN_PF": f"{chain_pf:g}", "TMAX": f"{tmax_ps:g}"})
+              "LOAD_PF": "0.0048", "CHAIN_PF": f"{chain_pf:g}", "TMAX": f"{tmax_ps:g}",
+              "QDIR": "rise" if new else "fall"})
     m = c.run(template("mpw.sp").substitute(s), name)
     want = {"q": new} | {_store_net(n): (new if pol[n] == 1 else 1 - new) for n in nodes}
     for n, lv in want.items():
@@ -152,18 +158,24 @@ def mpw_trial(c, new: int, width_ns: float, name: str, chain_pf: float, T: float
     ok = ok and m.get("g_peak", 0.0) >= FULL_SWING * v
     width = (m["tgf"] - m["tgr"]) * 1e9 if "tgr" in m and "tgf" in m else None
     slew = m["g_slew"] * 1e9 if "g_slew" in m else None
-    return ok, width, slew
+    delay = (m["tq50"] - m["tgr"]) * 1e9 if "tq50" in m and "tgr" in m else math.inf
+    if d_ref is not None:
+        ok = ok and delay <= (1 + MPW_PUSHOUT) * d_ref
+    return ok, width, slew, delay
 
 
 def measure_mpw(c, new: int, chain_pf: float, T: float, span: float, tmax_ps: float,
                 tag: str) -> tuple[float, float]:
     """(narrowest writing pulse at the pin, ns; its enable slew, ns) for one
     new value: BISECT_STEPS trials on the source width over [0, span]."""
+    ref = mpw_trial(c, new, span, f"{tag}_mpw_{new}_ref", chain_pf, T, tmax_ps)
+    if not ref[0] or not math.isfinite(ref[3]):
+        return math.nan, math.nan
     lo, hi = 0.0, span
     last_pass = last_fail = None
     for k in range(BISECT_STEPS):
         mid = 0.5 * (lo + hi)
-        res = mpw_trial(c, new, mid, f"{tag}_mpw_{new}_{k:02d}", chain_pf, T, tmax_ps)
+        res = mpw_trial(c, new, mid, f"{tag}_mpw_{new}_{k:02d}", chain_pf, T, tmax_ps, d_ref=ref[3])
         if res[0]:
             hi, last_pass = mid, res
         else:

@@ -33,6 +33,8 @@ Cq q 0 ${LOAD_PF}p
 .meas tran g_slew trig v(g) val=$VL rise=1 targ v(g) val=$VU rise=1
 .meas tran g_peak max v(g) from=${TP0}n to=${TEND}n
 .meas tran q_pre find v(q) at=${TPRE}n
+* q's 50 % crossing to the new value after the pulse starts (its delay from tgr)
+.meas tran tq50 when v(q)=$VH $QDIR=1 td=${TPRE}n
 .meas tran q_end find v(q) at=${TQ}n
 $STORE_MEAS
 .control

@@ -92,12 +92,12 @@ library (itsel_fast_1p32V_m40C) {
     }
     pin (D) {
       direction : input;
-      capacitance : 0.0078273;
-      rise_capacitance : 0.00789863;
-      fall_capacitance : 0.00775597;
+      capacitance : 0.00768521;
+      rise_capacitance : 0.00776987;
+      fall_capacitance : 0.00760055;
       max_transition : 2.5074;
-      rise_capacitance_range (0.00734099, 0.00859567);
-      fall_capacitance_range (0.00726213, 0.0087561);
+      rise_capacitance_range (0.00673944, 0.00859497);
+      fall_capacitance_range (0.00671054, 0.0087561);
       timing () {
         related_pin : "G";
         sdf_edges : both_edges;
@@ -106,20 +106,20 @@ library (itsel_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.118288, 0.48526, 1.04871, 1.9933", \
-            "0.31964, 0.657606, 1.18649, 2.06668", \
-            "0.533313, 0.876669, 1.45412, 2.41196", \
-            "0.851572, 1.19809, 1.81101, 2.83118" \
+            "0.115343, 0.451854, 0.994701, 1.89504", \
+            "0.310416, 0.618103, 1.12813, 1.97581", \
+            "0.529847, 0.835445, 1.36917, 2.26216", \
+            "0.852439, 1.16082, 1.6968, 2.62927" \
           );
         }
         fall_constraint (constraint_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.132755, 0.490674, 1.04536, 1.96346", \
-            "0.266118, 0.572625, 1.04547, 1.83138", \
-            "0.363222, 0.661761, 1.12832, 1.91175", \
-            "0.46032, 0.759073, 1.23881, 2.03386" \
+            "0.131802, 0.471705, 1.00761, 1.89504", \
+            "0.268233, 0.570958, 1.05926, 1.86567", \
+            "0.366288, 0.658973, 1.14104, 1.9391", \
+            "0.4633, 0.74965, 1.24158, 2.05657" \
           );
         }
       }
@@ -131,20 +131,20 @@ library (itsel_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.104799, -0.337315, -0.616386, -1.0517", \
-            "-0.307278, -0.571388, -0.892254, -1.37488", \
-            "-0.520421, -0.822513, -1.21107, -1.7642", \
-            "-0.836904, -1.16715, -1.64688, -2.29305" \
+            "-0.101416, -0.345155, -0.658973, -1.15347", \
+            "-0.295528, -0.558551, -0.900008, -1.41045", \
+            "-0.516934, -0.805316, -1.22713, -1.81428", \
+            "-0.845097, -1.14613, -1.63806, -2.35027" \
           );
         }
         fall_constraint (constraint_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.124028, -0.349403, -0.633498, -1.06915", \
-            "-0.261133, -0.488685, -0.775635, -1.21604", \
-            "-0.354578, -0.597805, -0.901529, -1.36249", \
-            "-0.45295, -0.715352, -1.04206, -1.54333" \
+            "-0.121673, -0.367488, -0.684799, -1.1755", \
+            "-0.260789, -0.506443, -0.826837, -1.32234", \
+            "-0.357679, -0.611627, -0.955961, -1.4692", \
+            "-0.4633, -0.72028, -1.10208, -1.66009" \
           );
         }
       }
@@ -184,19 +184,19 @@ library (itsel_fast_1p32V_m40C) {
     pin (G) {
       direction : input;
       clock : true;
-      capacitance : 0.00831281;
-      rise_capacitance : 0.0078798;
-      fall_capacitance : 0.00874582;
+      capacitance : 0.00817057;
+      rise_capacitance : 0.00776464;
+      fall_capacitance : 0.0085765;
       max_transition : 2.5074;
-      rise_capacitance_range (0.00768997, 0.00818008);
-      fall_capacitance_range (0.00856008, 0.00924898);
+      rise_capacitance_range (0.00716299, 0.00798925);
+      fall_capacitance_range (0.00798765, 0.00872247);
       timing () {
         related_pin : "G";
         timing_type : min_pulse_width;
         rise_constraint (mpw_constraint_4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.0803451, 0.822573, 1.97243, 3.88189" \
+            "0.0903219, 0.822573, 1.97243, 3.88189" \
           );
         }
       }

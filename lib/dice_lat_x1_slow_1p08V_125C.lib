@@ -92,12 +92,12 @@ library (itsel_slow_1p08V_125C) {
     }
     pin (D) {
       direction : input;
-      capacitance : 0.00694098;
-      rise_capacitance : 0.0070285;
-      fall_capacitance : 0.00685346;
+      capacitance : 0.00668128;
+      rise_capacitance : 0.00677417;
+      fall_capacitance : 0.0065884;
       max_transition : 2.5074;
-      rise_capacitance_range (0.00638055, 0.00780138);
-      fall_capacitance_range (0.00638193, 0.00782293);
+      rise_capacitance_range (0.0059818, 0.00740763);
+      fall_capacitance_range (0.00591114, 0.00723363);
       timing () {
         related_pin : "G";
         sdf_edges : both_edges;
@@ -106,20 +106,20 @@ library (itsel_slow_1p08V_125C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.255197, 0.605897, 1.17116, 2.13482", \
-            "0.531464, 0.839472, 1.34164, 2.2009", \
-            "0.844668, 1.13155, 1.64427, 2.50496", \
-            "1.26943, 1.53646, 2.08513, 3.02068" \
+            "0.255476, 0.563216, 1.09318, 2.01017", \
+            "0.487287, 0.773138, 1.27137, 2.1159", \
+            "0.806521, 1.06994, 1.55803, 2.39344", \
+            "1.24364, 1.49474, 1.97052, 2.84279" \
           );
         }
         fall_constraint (constraint_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.289192, 0.632311, 1.18599, 2.11049", \
-            "0.504796, 0.818967, 1.30998, 2.12371", \
-            "0.705919, 0.996939, 1.44988, 2.21631", \
-            "0.929478, 1.19658, 1.65092, 2.39141" \
+            "0.296497, 0.612347, 1.13967, 2.03661", \
+            "0.496221, 0.79547, 1.30236, 2.14233", \
+            "0.705804, 0.984715, 1.45732, 2.24807", \
+            "0.92645, 1.19077, 1.65334, 2.43309" \
           );
         }
       }
@@ -131,20 +131,20 @@ library (itsel_slow_1p08V_125C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.216658, -0.47309, -0.796013, -1.28695", \
-            "-0.491272, -0.750726, -1.09108, -1.60417", \
-            "-0.805912, -1.07393, -1.4559, -2.01434", \
-            "-1.22977, -1.49459, -1.94974, -2.59532" \
+            "-0.216733, -0.469421, -0.829764, -1.36258", \
+            "-0.456022, -0.706142, -1.06219, -1.60047", \
+            "-0.767784, -1.02345, -1.41858, -1.99696", \
+            "-1.20399, -1.45509, -1.89123, -2.57846" \
           );
         }
         fall_constraint (constraint_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.268729, -0.529169, -0.852771, -1.34508", \
-            "-0.491399, -0.747757, -1.06978, -1.56975", \
-            "-0.690403, -0.950892, -1.27891, -1.78077", \
-            "-0.903005, -1.17083, -1.50584, -2.03478" \
+            "-0.271429, -0.536417, -0.891746, -1.42867", \
+            "-0.478355, -0.741873, -1.10093, -1.64012", \
+            "-0.690309, -0.945979, -1.30236, -1.85158", \
+            "-0.913235, -1.16434, -1.53439, -2.10269" \
           );
         }
       }
@@ -184,19 +184,19 @@ library (itsel_slow_1p08V_125C) {
     pin (G) {
       direction : input;
       clock : true;
-      capacitance : 0.00798034;
-      rise_capacitance : 0.00760747;
-      fall_capacitance : 0.00835321;
+      capacitance : 0.00769087;
+      rise_capacitance : 0.00733001;
+      fall_capacitance : 0.00805173;
       max_transition : 2.5074;
-      rise_capacitance_range (0.00720504, 0.00857549);
-      fall_capacitance_range (0.00799849, 0.00919323);
+      rise_capacitance_range (0.00652091, 0.00759905);
+      fall_capacitance_range (0.00716525, 0.00828227);
       timing () {
         related_pin : "G";
         timing_type : min_pulse_width;
         rise_constraint (mpw_constraint_4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.158003, 0.864174, 2.03788, 3.99849" \
+            "0.193309, 0.864174, 2.03788, 3.99849" \
           );
         }
       }

@@ -92,12 +92,12 @@ library (itsel_typ_1p20V_25C) {
     }
     pin (D) {
       direction : input;
-      capacitance : 0.00731313;
-      rise_capacitance : 0.00737479;
-      fall_capacitance : 0.00725146;
+      capacitance : 0.00712914;
+      rise_capacitance : 0.00722273;
+      fall_capacitance : 0.00703554;
       max_transition : 2.5074;
-      rise_capacitance_range (0.00676008, 0.00794063);
-      fall_capacitance_range (0.00682667, 0.00787137);
+      rise_capacitance_range (0.0063322, 0.00794107);
+      fall_capacitance_range (0.00628169, 0.0078624);
       timing () {
         related_pin : "G";
         sdf_edges : both_edges;
@@ -106,20 +106,20 @@ library (itsel_typ_1p20V_25C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.163457, 0.522176, 1.07856, 2.0227", \
-            "0.401513, 0.716678, 1.21634, 2.05942", \
-            "0.658116, 0.967236, 1.50082, 2.38992", \
-            "1.0131, 1.31672, 1.89847, 2.86752" \
+            "0.160923, 0.484111, 1.02483, 1.92441", \
+            "0.379894, 0.672693, 1.16687, 1.98315", \
+            "0.641756, 0.921529, 1.42942, 2.28418", \
+            "1.01397, 1.28564, 1.7996, 2.7027" \
           );
         }
         fall_constraint (constraint_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.188318, 0.533221, 1.07596, 1.97898", \
-            "0.364939, 0.664668, 1.13199, 1.90561", \
-            "0.500524, 0.78658, 1.22768, 1.97124", \
-            "0.643002, 0.927217, 1.37099, 2.10749" \
+            "0.190043, 0.518849, 1.04635, 1.93176", \
+            "0.360043, 0.660287, 1.14535, 1.95378", \
+            "0.504022, 0.783795, 1.24865, 2.02721", \
+            "0.64686, 0.918525, 1.38843, 2.16671" \
           );
         }
       }
@@ -131,20 +131,20 @@ library (itsel_typ_1p20V_25C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.141069, -0.38042, -0.67636, -1.12517", \
-            "-0.381714, -0.634297, -0.955949, -1.44102", \
-            "-0.636599, -0.912279, -1.29229, -1.83768", \
-            "-0.991079, -1.28457, -1.74888, -2.38853" \
+            "-0.138133, -0.384857, -0.710623, -1.20487", \
+            "-0.360043, -0.610659, -0.94305, -1.45451", \
+            "-0.620235, -0.887095, -1.28308, -1.85099", \
+            "-0.991945, -1.26361, -1.72617, -2.41635" \
           );
         }
         fall_constraint (constraint_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.175755, -0.413966, -0.710075, -1.16545", \
-            "-0.354983, -0.592686, -0.886516, -1.34167", \
-            "-0.49188, -0.735034, -1.0393, -1.51008", \
-            "-0.635626, -0.890164, -1.21079, -1.70508" \
+            "-0.176116, -0.42704, -0.753665, -1.24893", \
+            "-0.350118, -0.598253, -0.925833, -1.42514", \
+            "-0.495414, -0.740753, -1.08078, -1.59401", \
+            "-0.63952, -0.889155, -1.25627, -1.7996" \
           );
         }
       }
@@ -184,19 +184,19 @@ library (itsel_typ_1p20V_25C) {
     pin (G) {
       direction : input;
       clock : true;
-      capacitance : 0.0081412;
-      rise_capacitance : 0.00772735;
-      fall_capacitance : 0.00855506;
+      capacitance : 0.00793606;
+      rise_capacitance : 0.00753716;
+      fall_capacitance : 0.00833496;
       max_transition : 2.5074;
-      rise_capacitance_range (0.00744942, 0.00824398);
-      fall_capacitance_range (0.00831486, 0.00919024);
+      rise_capacitance_range (0.00684661, 0.00779873);
+      fall_capacitance_range (0.00762804, 0.00852254);
       timing () {
         related_pin : "G";
         timing_type : min_pulse_width;
         rise_constraint (mpw_constraint_4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.104227, 0.849464, 2.0197, 3.9472" \
+            "0.123958, 0.849464, 2.0197, 3.9472" \
           );
         }
       }

@@ -20,7 +20,14 @@ Criteria (written down; kinds and initial states in stimuli.constraint_specs):
   * "glitch" (a latch's hold, removal): Q stays within GLITCH x VDD of its held
     value from the first test event to the end.
 Each trial gives a margin (>= 0: pass); the search is a bisection with a
-fixed count of trials (:func:`bisect`).  rise_constraint: the
+fixed count of trials (:func:`bisect`).
+
+Stimulus: every input of a trial is a linear ramp on the pin (20-80 % = the
+index slew), placed where the calibrated driver's 50 % point would be
+(:func:`itsel.char.drivers.ramp_lines`, which says why: the kit's constraint
+figures are those of a linear clock ramp; delays, transitions and power keep
+the calibrated inverter).  The drivers' delays still set the events' times, so
+the offsets searched are offsets at the pins.  rise_constraint: the
 constrained pin rises; index_1 = constrained pin slew, index_2 = related pin
 slew.
 """
@@ -35,7 +42,7 @@ import numpy as np
 
 from ..errors import ItselError
 from .bench import TSTEP_CONS, Bench, control, run, tmax_for
-from .drivers import Driver, driver_lines
+from .drivers import Driver, ramp_lines
 from .measure import crossing, edge
 from .stimuli import ConsSpec
 
@@ -92,7 +99,7 @@ def trial_deck(b: Bench, pt: ConsPoint, drv: dict[str, Driver], lead: float, loa
     deck = b.header(f"{spec.timing_type} {spec.table} lead {lead * 1e9:.4f} ns")
     for r in b.roles.inputs:
         ev = sorted((t, v) for t, rr, v in evs if rr == r)
-        deck += driver_lines(r, b.net(r), drv[r], ev, start[r], b.vdd, probe=False)
+        deck += ramp_lines(r, b.net(r), drv[r], ev, start[r], b.vdd)
     deck += b.dut("dut") + b.loads("", load)
     vecs = [f"v({b.net(spec.pin)})", f"v({b.net(spec.related)})", f"v({b.net('q')})"]
     return deck + control(t_end, vecs, tmax_for(slew, TSTEP_CONS, load)), t_first

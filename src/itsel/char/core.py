@@ -33,7 +33,7 @@ from .bench import make_bench, pmap
 from .constraints import GLITCH, ConsPoint, bisect
 from .drivers import calibrate_all, calibrate_gate_driven
 from .leakage import leakage, leakage_groups
-from .mpw import MPW_LEVEL, MPW_SETTLE, MpwPoint, bisect_mpw
+from .mpw import MPW_LEVEL, MPW_PUSHOUT, MPW_SETTLE, MpwPoint, bisect_mpw
 from .pincap import CapTarget, equivalent_caps
 from .plan import CharPlan
 from .stimuli import HOLD_PUSHOUT, SETUP_PUSHOUT, arc_events, constraint_specs, pulse_specs
@@ -195,7 +195,10 @@ def write_log(path: Path, log: CharLog, corner: str, plan: CharPlan) -> None:
                 "hold_latch_removal": f"Q stays within {GLITCH:.0%} of VDD of the held value",
                 "min_pulse_width": (f"full-swing pulse; outputs (and named storage nodes) within "
                                     f"{MPW_LEVEL:.0%} of VDD of the new value {MPW_SETTLE * 1e9:g} ns "
-                                    f"(x tscale) after it"),
+                                    f"(x tscale) after it; Q's delay from its pulse edge <= "
+                                    f"{1 + MPW_PUSHOUT:g} x a wide pulse's"),
+                "constraint_stimulus": "linear ramps on the pins (20-80 % = the index slew), 50 % where the "
+                                       "calibrated driver's is; arcs and pin capacitance: the calibrated driver",
                 "pin_capacitance": "delay-equivalent capacitor on the same calibrated driver",
                 "leakage": "VDD x I(VDD) + sum of V(input) x I(input), DC operating point per state"}}
     path.write_text(json.dumps(data, indent=1, default=float))

@@ -109,6 +109,30 @@ def driver_lines(tag: str, pin_net: str, drv: Driver, events, v0: int, vdd: floa
     return s
 
 
+def ramp_lines(tag: str, pin_net: str, drv: Driver, events, v0: int, vdd: float) -> str:
+    """A linear ramp straight on the pin, 20-80 % = the driver's target slew
+    (0-100 % = slew / 0.6), its 50 % point where the calibrated driver's is
+    (event time + the driver's delay for that edge): the constraint trials'
+    stimulus (itsel.char.constraints).  Measured on the kit's D flip-flop with
+    clear (typ, schematic), the kit's setup, hold, recovery and removal at clock slews
+    of 0.516-2.507 ns are those of a linear clock ramp: within 1-6 ps of it, where
+    the calibrated inverter's waveform (same 20-80 % time, a real gate's tails)
+    gives figures 5-14 ps off (its steeper middle crosses the cell's clock
+    threshold sooner); the data pin's shape does not move the figures, which
+    are measured 50 % to 50 % at the pins."""
+    tr = drv.slew * 1e-9 / 0.6
+    pts = [(0.0, vdd * v0)]
+    cur = v0
+    for t, val in events:
+        if val == cur:
+            continue
+        tc = t + drv.delay(val == 1)
+        t0 = max(tc - tr / 2, pts[-1][0] + 1e-13)
+        pts += [(t0, vdd * cur), (t0 + tr, vdd * val)]
+        cur = val
+    return f"V{tag}_ramp {pin_net} 0 PWL(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in pts) + ")\n"
+
+
 def cx_for(slew_ns: float) -> float:
     return CX_PER_NS * slew_ns
 

@@ -15,14 +15,25 @@ pulses: at long slews they are the width of two full edges back to back,
 1.65 x the slew) -- and Q (and Q_N, and, when the netlist has them by name,
 the nodes of every storage latch that holds in the state around the pulse),
 which still show the old value before the pulse, end within
-MPW_LEVEL x VDD of the new value MPW_SETTLE (x tscale) after it.  A bisection
-on the flat top of the source's pulse (``steps`` trials) gives the mid-point
-of the widths of the last failing and passing trials.
+MPW_LEVEL x VDD of the new value MPW_SETTLE (x tscale) after it, and Q's 50 %
+crossing to the new value comes at most (1 + MPW_PUSHOUT) x its delay after a
+wide pulse (a reference trial, flat top 2 x the search window), measured from
+the same pulse edge (the one before Q's crossing in the reference: the
+leading edge for a flop's clock-high or clear pulse and a latch's enable, the
+trailing one for a flop's clock-low pulse).  MPW_PUSHOUT is 20 %, as a
+flop's hold (itsel.char.stimuli.HOLD_PUSHOUT): measured on the kit's cells
+(typ, schematic, 0.0186 ns), without it the widths came 4-12 % under the
+kit's (dlhq_1 enable 0.0749 vs 0.0798, dfrbp_1 clock high 0.1070 vs 0.1118,
+low 0.1247 vs 0.1311, clear 0.0987 vs 0.1118 ns); with 20 % they are within
+-6 to +7 % (0.0770, 0.1070, 0.1395, 0.1054 ns); with 10 % the clock-low
+width is 11 % over (0.1460).  A bisection on the flat top of the source's
+pulse (``steps`` trials) gives the mid-point of the widths of the last
+failing and passing trials.
 """
 from __future__ import annotations
 
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from ..errors import ItselError
@@ -36,6 +47,7 @@ from .stimuli import PulseSpec
 MPW_SETTLE = 1.0e-9  # s (x tscale) after the pulse before the outputs are read
 MPW_LOAD = 0.0048  # pF on the outputs
 MPW_LEVEL = 0.10  # outputs (and storage nodes) within 10 % of VDD of the new value's rail
+MPW_PUSHOUT = 0.20  # Q's delay from its pulse edge at most 20 % over a wide pulse's (module doc)
 
 
 @dataclass
@@ -118,6 +130,16 @@ class MpwCopy:
     ok: bool
     width: float | None  # ns at the pin (None: the pulse does not cross 50 %)
     complete: bool = True  # the pin reached the active rail (within MPW_LEVEL)
+    t_lead: float | None = None  # s: the pulse's 50 % crossings at the pin
+    t_trail: float | None = None
+    t_q: float | None = None  # s: Q's 50 % crossing to the new value (None: none)
+
+    def delay_from(self, leading: bool) -> float:
+        """s from the leading or trailing pulse edge to Q's crossing (inf: no crossing)."""
+        edge = self.t_lead if leading else self.t_trail
+        if self.t_q is None or edge is None:
+            return math.inf
+        return self.t_q - edge
 
 
 def pulse_trial(b: Bench, spec: PulseSpec, gd: Driver, other: dict[str, Driver], top: float,
@@ -147,22 +169,46 @@ def pulse_trial(b: Bench, spec: PulseSpec, gd: Driver, other: dict[str, Driver],
                                  f"the pulse (state {s.when(roles)})")
         ok = complete and all((w[vec][-1] >= (1 - MPW_LEVEL) * vdd) if v else (w[vec][-1] <= MPW_LEVEL * vdd)
                               for vec, v in want.items())
-        out.append(MpwCopy(s, ok, width, bool(complete)))
+        q_new = roles.out_value("q", new)
+        t_q = crossing(w.t, w[f"v({b.net('q', sfx)})"], 0.5 * vdd, q_new == 1, t_from)
+        out.append(MpwCopy(s, ok, width, bool(complete), a, z, t_q))
     return out
+
+
+def reference(b: Bench, spec: PulseSpec, gd: Driver, other: dict[str, Driver], top: float,
+              run_dir: Path) -> list[tuple[bool, float]]:
+    """Per write: (Q's crossing follows the leading edge, its delay from that
+    edge in s) after a wide pulse (flat top ``top``), which must write."""
+    out = []
+    for r in pulse_trial(b, spec, gd, other, top, run_dir):
+        if not r.ok or r.t_q is None or r.t_lead is None or r.t_trail is None:
+            raise ItselError(f"min pulse width ({spec.pin}, {gd.slew} ns): the reference pulse (flat top "
+                             f"{top * 1e9:.3f} ns) does not write {1 - r.write.q} ({run_dir})")
+        lead = r.t_q < r.t_trail
+        out.append((lead, r.delay_from(lead)))
+    return out
+
+
+def pushed_out(res: list[MpwCopy], ref: list[tuple[bool, float]]) -> list[MpwCopy]:
+    """The trial's copies, each failing too when Q's delay from its reference
+    edge is over (1 + MPW_PUSHOUT) x the reference's."""
+    return [replace(r, ok=r.ok and r.delay_from(lead) <= (1 + MPW_PUSHOUT) * d)
+            for r, (lead, d) in zip(res, ref)]
 
 
 def bisect_mpw(b: Bench, spec: PulseSpec, gd: Driver, other: dict[str, Driver], steps: int,
                run_dir: Path) -> MpwPoint:
     pt = MpwPoint(spec, gd.slew, driver=gd)
-    n = 0
     R = window(b, gd.slew)
+    ref = reference(b, spec, gd, other, 2 * R, run_dir / "ref")
+    n = 1
     lo, hi = 0.0, R
     for _ in range(3):
         last_pass = last_fail = None
         a, c = lo, hi
         for _ in range(steps):
             mid = 0.5 * (a + c)
-            res = pulse_trial(b, spec, gd, other, mid, run_dir / f"t{n:02d}")
+            res = pushed_out(pulse_trial(b, spec, gd, other, mid, run_dir / f"t{n:02d}"), ref)
             n += 1
             if all(r.ok for r in res):
                 c, last_pass = mid, res

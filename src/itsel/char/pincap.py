@@ -9,7 +9,7 @@ sweep deck (every edge to find, CAP_SWEEP capacitors each) and linear
 interpolation of d(C) (an edge faster than with no capacitor at all -- the
 cell's own switching pulling the pin along, seen at long slews -- counts 0),
 then ``steps`` secant steps (a fixed count; each step
-one deck for every edge at once).  Rise and fall are found separately (a
+one deck for every edge of one slew at once).  Rise and fall are found separately (a
 rising pin edge gives the rise capacitance).
 """
 from __future__ import annotations
@@ -70,8 +70,18 @@ def _delays(b: Bench, items, run_dir: Path) -> list[float]:
 
 
 def equivalent_caps(b: Bench, targets: list[CapTarget], steps: int, run_dir: Path) -> list[CapTarget]:
-    """Fill ``c`` of every target (see the module doc)."""
+    """Fill ``c`` of every target (see the module doc): one set of decks per
+    driver slew, so that each deck's largest time step is that of its own
+    edges (one deck for every slew took the step of the slowest, 42 ps at
+    2.5 ns, and put the 0.0186 ns edges' capacitance 30 % high)."""
     run_dir = Path(run_dir)
+    for s in sorted({t.driver.slew for t in targets}):
+        _solve(b, [t for t in targets if t.driver.slew == s], steps, run_dir / f"slew_{s:g}")
+    return targets
+
+
+def _solve(b: Bench, targets: list[CapTarget], steps: int, run_dir: Path) -> None:
+    """equivalent_caps for targets whose drivers share one slew."""
     kinds = []
     for t in targets:
         key = (id(t.driver), t.rising)
@@ -98,4 +108,3 @@ def equivalent_caps(b: Bench, targets: list[CapTarget], steps: int, run_dir: Pat
             t.residual = d2 - t.delay
             if abs(d2 - d1) > 1e-16 and c2 != c1:
                 t.c = max(c2 + (t.delay - d2) * (c2 - c1) / (d2 - d1), 0.0)
-    return targets

@@ -82,15 +82,33 @@ targets (which kit cell each kind is set beside; the GAPS targets) are
 Characterization (`src/itsel/char/`, by kind and roles: latch, and flop with
 clear): delay, transition and internal-power tables 7 x 7 over the kit's own
 index (slews 0.0186-2.5074 ns, loads 0.001-0.3 pF), constraint and
-pulse-width tables over 0.0186 / 0.51636 / 2.5074 ns, max_transition and
-max_capacitance at the table bounds. Inputs are driven through a kit-model
-inverter calibrated per slew. Definitions as the kit's: pin capacitance is the
-delay-equivalent capacitor (the plain capacitor that gives the same 50 % time
-on the same driver), leakage is the total static power including the gate
-leakage fed by high inputs. `itsel kitcheck` runs the same characterizer on
-the kit's own sg13g2_dlhq_1 and sg13g2_dfrbp_1 netlists at typ and compares
-every entry type it writes with the kit's Liberty (10 %); the entry types it
-does not yet reproduce are rows of `GAPS.md`.
+pulse-width tables over the kit's 0.0186 / 0.51636 / 1.263 / 2.5074 ns,
+max_transition and max_capacitance at the table bounds. For delays,
+transitions, power and pin capacitance the inputs are driven through a
+kit-model inverter calibrated per slew; the constraint trials drive linear
+ramps on the pins (20-80 % = the index slew, 50 % where the calibrated
+driver's is): on the kit's sg13g2_dfrbp_1 the kit's setup, hold, recovery and
+removal at clock slews of 0.5-2.5 ns are those of a linear clock ramp (within
+1-6 ps), where the inverter's waveform gave 5-14 ps off. Definitions as the
+kit's: pin capacitance is the delay-equivalent capacitor (the plain capacitor
+that gives the same 50 % time on the same driver), its rise/fall value the
+mean and its range the extremes over every edge of the pin in the arc
+sequence at every slew of the index; leakage is the total static power
+including the gate leakage fed by high inputs; a minimum pulse width is the
+narrowest complete pulse after which the outputs (and the storage nodes of
+the latch that holds) reach the new value and Q's delay from its pulse edge
+is at most 20 % over a wide pulse's (without that pushout the kit's widths
+came 4-12 % over ours). `itsel kitcheck` runs the same characterizer on the
+kit's own sg13g2_dlhq_1 and sg13g2_dfrbp_1 netlists at typ (every slew of
+the index, two loads, constraints at 0.0186 and 0.51636 ns) and compares
+every entry type it writes with the kit's Liberty (10 %, 10 ps on
+constraints, 2 ps on delays and transitions); the entry types it does not yet
+reproduce are rows of `GAPS.md` (see there and the closing notes: one latch
+setup point where the kit's own row dips, 0.1027 / 0.0876 / 0.1019 /
+0.1384 ns over the clock slews, and pin capacitance: the latch's GATE fall,
+1.69 fF in the kit, below any edge we measure, 2.22-2.59 fF; the flop's D and
+RESET_B, whose kit figures are 14-46 % and 22-36 % over what the kit's own
+schematic loads them with; its CLK and the latch's D are within 10 %).
 
 Upset figures, at typ and slow (`src/itsel/sim/`): the hold Qcrit of each
 storage node and value; the pair Qcrit (equal charge on two nodes at once,
@@ -138,11 +156,11 @@ extracted the same way from the kit's GDS. The table is written by
 | G->Q delay, Q rise / fall (ns) | 0.274 / 0.330 | 0.251 / 0.252 | 0.405 / 0.497 | 0.377 / 0.385 | 0.204 / 0.240 | 0.170 / 0.174 |
 | G->Q transition, Q rise / fall (ns) | 0.113 / 0.101 | 0.103 / 0.079 | 0.176 / 0.164 | 0.159 / 0.129 | 0.073 / 0.069 | 0.066 / 0.054 |
 | D->Q delay (transparent), Q rise / fall (ns) | 0.307 / 0.394 | 0.277 / 0.246 | 0.466 / 0.611 | 0.417 / 0.373 | 0.220 / 0.268 | 0.187 / 0.170 |
-| setup, D rise / fall to the falling (closing) edge of G (ns) | 0.256 / 0.269 | 0.118 / 0.045 | 0.352 / 0.376 | 0.179 / 0.074 | 0.207 / 0.208 | 0.080 / 0.030 |
-| hold, D rise / fall after the falling (closing) edge of G (ns) | -0.217 / -0.241 | -0.108 / -0.036 | -0.300 / -0.344 | -0.164 / -0.060 | -0.174 / -0.181 | -0.073 / -0.025 |
-| minimum G pulse, high / low (ns) | 0.221 / — | 0.201 / — | 0.269 / — | 0.236 / — | 0.197 / — | 0.179 / — |
-| pin capacitance, data pin: D / kit D (fF) | 7.31 | 2.28 | 6.94 | 2.13 | 7.83 | 2.47 |
-| pin capacitance, enable or clock pin: G / kit GATE (fF) | 8.14 | 2.28 | 7.98 | 2.13 | 8.31 | 2.48 |
+| setup, D rise / fall to the falling (closing) edge of G (ns) | 0.245 / 0.268 | 0.118 / 0.045 | 0.340 / 0.377 | 0.179 / 0.074 | 0.198 / 0.205 | 0.080 / 0.030 |
+| hold, D rise / fall after the falling (closing) edge of G (ns) | -0.212 / -0.243 | -0.108 / -0.036 | -0.294 / -0.345 | -0.164 / -0.060 | -0.171 / -0.182 | -0.073 / -0.025 |
+| minimum G pulse, high / low (ns) | 0.238 / — | 0.201 / — | 0.298 / — | 0.236 / — | 0.205 / — | 0.179 / — |
+| pin capacitance, data pin: D / kit D (fF) | 7.13 | 2.28 | 6.68 | 2.13 | 7.69 | 2.47 |
+| pin capacitance, enable or clock pin: G / kit GATE (fF) | 7.94 | 2.28 | 7.69 | 2.13 | 8.17 | 2.48 |
 | energy per output toggle, incl. the anchor load (fJ) | 63.2 | 30.2 | 47.5 | 23.7 | 87.2 | 37.5 |
 | leakage (pW) | 404.6 | 368.5 | 1900.9 | 1700.6 | 808.3 | 747.9 |
 | pulse shape, double exponential tau_r / tau_f (ps) | 5 / 50 | 5 / 50 | 5 / 50 | 5 / 50 |  |  |
@@ -228,9 +246,9 @@ netlist without parasitics; a tech value loosened by 5 nm; a layout equal to
 a kit cell (XOR); a cell data file with a node's polarity wrong; a name of a
 cell or pin planted in src/. Each Liberty entry type, at the anchor and at
 the large end of the tables, and each upset figure (hold, pair, window), is
-re-measured by the independent benches in `benches/`; one cross-check row is
-open, a GAPS row (the fast corner's setup at a 0.9 ns data slew, 12.5 % apart:
-the two drivers' waveform tails differ at the same 20-80 % slew), and the test
+re-measured by the independent benches in `benches/`; no cross-check row is
+open (the one that was, the fast corner's setup at a 0.9 ns data slew, 12.5 %
+apart, is 6.5 % since the constraint trials use linear ramps), and the test
 fails unless the open rows are exactly those `targets.json` lists. A width change in a
 copy of the CDL gives a layout that is DRC- and LVS-clean. The README tables
 and `GAPS.md` are compared with the build. A missing kit, or the made-up kit

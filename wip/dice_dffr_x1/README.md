@@ -1,0 +1,37 @@
+# dice_dffr_x1 — work in progress (issue 6), not built by `make`
+
+Kept out of `cells/` until it passes every gate: a cell in `cells/` changes
+the end-cap's context and is built and tested by CI.
+
+State (December 2026, built with `itsel build dice_dffr_x1 --cells wip`
+from a worktree whose `cells/` held this folder):
+
+- 62 transistors, 30.72 x 5.04 um = 154.83 um2 (target 2 x 52.62 = 105.24);
+  master and slave DICE, each same-value master node written by its own
+  driver, slave written through one inverter per node from a different master
+  node, one clear transistor on each of the 8 storage nodes.
+- Passed: layout, kit XOR, ring closure (4 NMOS islands, 16 in the 2x2
+  array), kit DRC (cell between end-caps and array, extra rules on), kit LVS,
+  netgen, extraction (241 C), parasitics gate, function at typ/slow/fast
+  (14 check points), the 50 fC upset gate at typ and slow (all 16 strikes
+  held) -- the slow one only with `upset_settle_tscale.patch` (below).
+- Figures seen so far (extracted, 10 fF): CLK->Q about 205 / 280 ps typ,
+  setup 0.3-0.5 ns typ (the kit flop: 0.113 ns); hold Qcrit over 200 fC on
+  every node; pair Qcrit (typ, partial bisection) master opposite-value
+  12.5-15.6 fC, slave opposite-value 9.4-12.5 fC, same-value 19-47 fC.
+- Not done: characterization at three corners, views, the issue's damage
+  cases and tests, the block. The full upset figures (window scans at 32
+  copies per deck) take hours at one job per corner: CI time needs a
+  cheaper plan for a 62-transistor cell before it enters `cells/`.
+- `upset_settle_tscale.patch` (src/itsel/sim/storage.py, strike.py,
+  tests/test_upset.py): the upset benches waited a fixed 0.5 ns for the
+  flop's slave to settle after the master closed and read each copy's
+  nodes before the plan's settling time; at slow the slave needs
+  0.56-0.66 ns. The patch scales the waits for the other latch by the
+  corner's time scale (itsel.char.bench.tscale_for) and never reads a copy
+  before it has settled; the decks of dice_lat_x1 and sg13g2_dlhq_1 are
+  byte-identical with and without it.
+- `layout.py` carries its own small deterministic maze router (Metal1
+  vertical, Metal2 horizontal, rules kept by construction): a shared
+  router in src/itsel/layout/ is the cleaner home once a second big cell
+  needs it.
