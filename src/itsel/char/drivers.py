@@ -64,19 +64,32 @@ class Driver:
         return self.t_in / 2 if self.pre else self.t_in
 
 
-def pwl_driver_input(events: Sequence[tuple[float, int]], v0: int, vdd: float, t_in: float) -> str:
-    """Ideal source at an inverter's input: the complement of the wanted pin
-    waveform; each event (time, new pin value) ramps over t_in centred on it."""
-    pts = [(0.0, vdd * (1 - v0))]
+def ramp_points(events: Sequence[tuple[float, int]], v0: int, t_ramp: float,
+                centre=lambda t, v: t) -> list[tuple[float, int]]:
+    """(time, logic level) corners of a waveform that starts at ``v0`` and, at
+    each event (time, new value) that changes it, ramps over ``t_ramp`` centred
+    on ``centre(time, value)``; the one ramp shape of every ideal source."""
+    pts = [(0.0, v0)]
     cur = v0
     for t, val in events:
         if val == cur:
             continue
-        a, b = vdd * (1 - cur), vdd * (1 - val)
-        t0 = max(t - t_in / 2, pts[-1][0] + 1e-13)
-        pts += [(t0, a), (t0 + t_in, b)]
+        t0 = max(centre(t, val) - t_ramp / 2, pts[-1][0] + 1e-13)
+        pts += [(t0, cur), (t0 + t_ramp, val)]
         cur = val
-    return "PWL(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in pts) + ")"
+    return pts
+
+
+def pwl(pts: Sequence[tuple[float, int]], vdd: float, invert: bool = False) -> str:
+    """SPICE PWL text of logic-level corners (inverted: the complement)."""
+    level = (lambda x: vdd * (1 - x)) if invert else (lambda x: vdd * x)
+    return "PWL(" + " ".join(f"{t:.6e} {level(v):.6g}" for t, v in pts) + ")"
+
+
+def pwl_driver_input(events: Sequence[tuple[float, int]], v0: int, vdd: float, t_in: float) -> str:
+    """Ideal source at an inverter's input: the complement of the wanted pin
+    waveform; each event (time, new pin value) ramps over t_in centred on it."""
+    return pwl(ramp_points(events, v0, t_in), vdd, invert=True)
 
 
 def driver_lines(tag: str, pin_net: str, drv: Driver, events, v0: int, vdd: float,
@@ -120,17 +133,8 @@ def ramp_lines(tag: str, pin_net: str, drv: Driver, events, v0: int, vdd: float)
     gives figures 5-14 ps off (its steeper middle crosses the cell's clock
     threshold sooner); the data pin's shape does not move the figures, which
     are measured 50 % to 50 % at the pins."""
-    tr = drv.slew * 1e-9 / 0.6
-    pts = [(0.0, vdd * v0)]
-    cur = v0
-    for t, val in events:
-        if val == cur:
-            continue
-        tc = t + drv.delay(val == 1)
-        t0 = max(tc - tr / 2, pts[-1][0] + 1e-13)
-        pts += [(t0, vdd * cur), (t0 + tr, vdd * val)]
-        cur = val
-    return f"V{tag}_ramp {pin_net} 0 PWL(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in pts) + ")\n"
+    pts = ramp_points(events, v0, drv.slew * 1e-9 / 0.6, lambda t, v: t + drv.delay(v == 1))
+    return f"V{tag}_ramp {pin_net} 0 {pwl(pts, vdd)}\n"
 
 
 def cx_for(slew_ns: float) -> float:

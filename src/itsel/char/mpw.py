@@ -39,7 +39,7 @@ from pathlib import Path
 from ..errors import ItselError
 from .bench import TSTEP_CONS, Bench, control, run, tmax_for
 from .constraints import pre_step, settle
-from .drivers import Driver, driver_lines
+from .drivers import Driver, driver_lines, pwl, ramp_points
 from .measure import crossing
 from .roles import State
 from .stimuli import PulseSpec
@@ -71,19 +71,12 @@ def _source(events, v0: int, vdd: float, t_ramp: float, pulse: tuple[float, floa
     """PWL of the first stage's source: the pin's logic waveform (events (t, v)
     centred ramps of t_ramp), then a pulse (start of the first ramp, flat top,
     active level) made of complete ramps; inverted for an odd stage count."""
-    pts = [(0.0, v0)]
-    cur = v0
-    for t, v in events:
-        if v == cur:
-            continue
-        t0 = max(t - t_ramp / 2, pts[-1][0] + 1e-13)
-        pts += [(t0, cur), (t0 + t_ramp, v)]
-        cur = v
+    pts = ramp_points(events, v0, t_ramp)
     if pulse is not None:
         ts, top, act = pulse
+        cur = pts[-1][1]
         pts += [(ts, cur), (ts + t_ramp, act), (ts + t_ramp + top, act), (ts + 2 * t_ramp + top, cur)]
-    val = (lambda x: vdd * (1 - x)) if invert else (lambda x: vdd * x)
-    return "PWL(" + " ".join(f"{t:.6e} {val(v):.6g}" for t, v in pts) + ")"
+    return pwl(pts, vdd, invert)
 
 
 def pulse_deck(b: Bench, spec: PulseSpec, gd: Driver, other: dict[str, Driver], top: float
