@@ -3,7 +3,7 @@
 A second code path, separate from itsel.sim.strike / qcrit / window: one
 hand-written SPICE template (upset_hit.sp beside this file) filled with
 string.Template, ONE copy of the cell per ngspice run, a 1 ps largest time
-step (the figures use 2 ps), the enable pin driven by an inverter pair
+step (the figures use 5 ps), the enable pin driven by an inverter pair
 written in the template, the closing edge found by this bench's own probe
 run, and its own flip criterion: some storage node or q ends (1.5 ns after
 the hit; the figures wait 1.0 ns) at another level than it had 10 ps before

@@ -83,7 +83,7 @@ def test_pulse_charge_and_sign(kit, tmp_path):
     deck = sess.deck([Strike("main", 1, 0.1, 0.5, (("X0", 50.0),)), Strike("main", 1, 0.1, 0.5, (("X1", 50.0),))])
     assert "\nIhit0_0 c0_n_X0 0 EXP(0 " in deck  # charge removed from a node holding 1
     assert "\nIhit1_0 0 c1_n_X1 EXP(0 " in deck  # charge added to a node holding 0
-    assert "num_threads=1" in deck and " 0 2p\n" in deck  # largest step 2 ps
+    assert "num_threads=1" in deck and " 0 5p\n" in deck  # largest step 5 ps
 
 
 def test_charge_check_limits():

@@ -18,8 +18,10 @@ that the netlist agrees).  The current is
 starting at the strike time (a breakpoint: the solver lands on it).  The
 largest time step is ``TMAX_PS`` over the whole run.  ngspice's own integral
 of each source must lie in [Q, Q (1 + CHARGE_TOL)] (checked on every run);
-the source carries Q (1 + CHARGE_MARGIN) because the 2 ps steps lose about
-0.02 % of it.
+the source carries Q (1 + CHARGE_MARGIN) because the 5 ps steps lose about
+0.2 % of it.  5 ps, not 2: on dice_lat_x1 at slow every hold, pair and
+window figure came out the same to the bisection's step, in half the time
+(10 ps moved one pair figure by a step).
 
 A copy *flips* when, ``settle_ns`` after its strike, any storage node of any
 latch, q or qn is not at the logic level the state implies (between 20 % and
@@ -53,14 +55,14 @@ from .storage import CAPTURE_LEAD_NS, FIRST_EDGE_NS, HOLD_AFTER_NS, CellPlan, La
 
 TAU_R_PS = 5.0
 TAU_F_PS = 50.0
-TMAX_PS = 2.0          # largest time step, whole run (the stated charge is then injected)
+TMAX_PS = 5.0          # largest time step, whole run (the stated charge is then injected)
 STEP_PS = 5.0
 SETTLE_NS = 1.0        # a copy is checked max(SETTLE_NS, 20 tau_f) after its strike
 EDGE_PS = 20.0         # edge of the ideal source in front of the control pin's driver
 LOAD_FF = 5.0          # on each q / qn output
 OPEN_BEFORE_NS = 0.5   # the probe reads an open latch this long before its closing edge
 CHARGE_TOL = 0.01      # ngspice's integral of a hit must lie in [Q, Q (1 + CHARGE_TOL)]
-CHARGE_MARGIN = 0.002  # the source carries Q (1 + CHARGE_MARGIN): the 2 ps trapezoid loses up to 0.03 %
+CHARGE_MARGIN = 0.005  # the source carries Q (1 + CHARGE_MARGIN): the 5 ps trapezoid loses about 0.2 %
 PRE_PS = 10.0          # levels read this long before a copy's strike
 MAX_COPIES = 32        # copies per ngspice deck
 MIN_COPIES = 4         # a round is split over the workers down to this many copies per deck

@@ -17,7 +17,7 @@ Corners come from `itsel.corners`.
 | `leakage.sp` + `bench_leakage.py` | a DC sweep that walks the six (data, enable, q) states of the Liberty's `leakage_power` groups; supply and input-source currents in each |
 | `bench_common.py` | context (roles -> nets, corner, wrapper), `BenchFigures`, the fixed chain's capacitors, loads, periods |
 | `bench.py` | `measure_all`: every bench of one cell at one corner over a thread pool; command line; `upset_bench` (one hit on one storage node in hold, with `upset.sp`) |
-| `upset_hit.sp` + `upset_bench.py` | the upset figures re-measured (hold Qcrit of a node, pair Qcrit, a strike at a given offset from the closing edge): one copy of the cell per run (the figures put up to 32 in one deck), 1 ps largest step (the figures 2 ps), the enable driven by an inverter pair of its own, the closing edge from its own probe run, its own flip criterion (a node or q ends 1.5 ns after the hit at another level than 10 ps before it) |
+| `upset_hit.sp` + `upset_bench.py` | the upset figures re-measured (hold Qcrit of a node, pair Qcrit, a strike at a given offset from the closing edge): one copy of the cell per run (the figures put up to 32 in one deck), 1 ps largest step (the figures 5 ps), the enable driven by an inverter pair of its own, the closing edge from its own probe run, its own flip criterion (a node or q ends 1.5 ns after the hit at another level than 10 ps before it) |
 
 Driver: every input is driven by one fixed chain, an ideal source with a
 40 ps ramp, a kit x1 inverter, a 0.84u/0.42u inverter whose output carries a
