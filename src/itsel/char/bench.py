@@ -22,6 +22,7 @@ from .roles import CellRoles, roles_of
 TSTEP = 2e-12  # s: largest time step of a deck at the fastest slews
 TSTEP_PER_SLEW = 1 / 60  # ... and at longer slews: this fraction of the slowest input slew in the deck
 TSTEP_CONS = 4e-12  # s: largest step of the pass/fail trials at the fastest slews
+TSTEP_TRIAL_MAX = 10e-12  # s: ... and at most this at any slew (tmax_trial)
 RETRY_TMAX = (1.0, 0.93, 0.81)  # max-step factors tried in turn when ngspice aborts
 
 
@@ -38,6 +39,16 @@ def tmax_for(slew_ns: float, base: float = TSTEP, load_pf: float | None = None) 
     if load_pf is not None:
         t = min(t, (OUT_EDGE[0] + OUT_EDGE[1] * load_pf) * TSTEP_PER_EDGE)
     return max(base, t)
+
+
+def tmax_trial(slew_ns: float) -> float:
+    """Largest time step of a pass/fail trial (constraints, pulse widths):
+    TSTEP_CONS at the fastest slews, following the slowest input edge as
+    :func:`tmax_for` does, never over TSTEP_TRIAL_MAX.  No output-edge clamp
+    (tmax_for's): a trial reads Q's 50 % crossings only, which a 10 ps step
+    moved by under 1 ps against 4 ps on dice_lat_x1 (typ, trials at input
+    slews 0.0186-2.5074 ns), while a 24.6 ns trial ran 2.5 times faster."""
+    return min(max(TSTEP_CONS, slew_ns * 1e-9 * TSTEP_PER_SLEW), TSTEP_TRIAL_MAX)
 
 
 @dataclass

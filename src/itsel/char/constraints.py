@@ -41,7 +41,7 @@ from pathlib import Path
 import numpy as np
 
 from ..errors import ItselError
-from .bench import TSTEP_CONS, Bench, control, run, tmax_for
+from .bench import Bench, control, run, tmax_trial
 from .drivers import Driver, ramp_lines
 from .measure import crossing, edge
 from .stimuli import ConsSpec
@@ -102,7 +102,7 @@ def trial_deck(b: Bench, pt: ConsPoint, drv: dict[str, Driver], lead: float, loa
         deck += ramp_lines(r, b.net(r), drv[r], ev, start[r], b.vdd)
     deck += b.dut("dut") + b.loads("", load)
     vecs = [f"v({b.net(spec.pin)})", f"v({b.net(spec.related)})", f"v({b.net('q')})"]
-    return deck + control(t_end, vecs, tmax_for(slew, TSTEP_CONS, load)), t_first
+    return deck + control(t_end, vecs, tmax_trial(slew)), t_first
 
 
 def trial(b: Bench, pt: ConsPoint, drv: dict[str, Driver], lead: float, load: float, ref: float,

@@ -37,7 +37,7 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 
 from ..errors import ItselError
-from .bench import TSTEP_CONS, Bench, control, run, tmax_for
+from .bench import Bench, control, run, tmax_trial
 from .constraints import pre_step, settle
 from .drivers import Driver, driver_lines, pwl, ramp_points
 from .measure import crossing
@@ -114,7 +114,7 @@ def pulse_deck(b: Bench, spec: PulseSpec, gd: Driver, other: dict[str, Driver], 
         deck += b.dut(f"m{k}", sfx) + b.loads(sfx, MPW_LOAD)
         vecs += [f"v({b.net(spec.pin, sfx)})"] + [f"v({b.net(o, sfx)})" for o in roles.outputs]
         vecs += [f"v({b.node_net(nd, sfx)})" for nd, _ in b.storage]
-    return deck + control(t_end, vecs, tmax_for(slew, TSTEP_CONS, MPW_LOAD)), t_pulse, t_end
+    return deck + control(t_end, vecs, tmax_trial(slew)), t_pulse, t_end
 
 
 @dataclass
