@@ -101,6 +101,13 @@ SITE_NAME = "itsel_slice"
 CLOCK_LAYER = "Metal3"  # vertical clock track
 DATA_PIN_LAYER = "Metal2"  # data pins at the slice edges
 GATE_LENGTH = 0.13
+# The platform's power grid stacks vias from the Metal1 rails up to each
+# TopMetal1 strap; on the layers a cell draws, their pads reach this far into
+# a cell from its top / bottom edge (um; read off the routed block's GDS, which
+# tests/test_build_outputs.py measures again).  A cell's vertical Metal3 clock
+# pin ends CLOCK_END_Y from the edges, so that a cell under a strap needs no
+# keep-out.
+RAIL_VIA_REACH = {"Metal2": 0.145, "Metal3": 0.10}
 
 # Ring and tap dimensions (ITSEL's own; each is probed by `itsel tech check`
 # against the kit rule named in SLICE_CHECKS below).
@@ -134,6 +141,7 @@ GATE_PITCH = _ceil_to(CONTACTED_GATE_PITCH, COLUMN_PITCH / 2)  # lclayout's unit
 PMOS_ACTIV_MIN_Y = _um(NWELL_EDGE_Y + _R["NW.c"])  # lowest p+ Activ edge in the NWell half
 NMOS_ACTIV_MAX_Y = _um(NWELL_EDGE_Y - _R["NW.d"])  # highest n+ Activ edge in the PWell half
 # distance from the cell edge to a transistor's Activ: room for a tap under the rail
+CLOCK_END_Y = _um(RAIL_VIA_REACH["Metal3"] + _R["M3.b"])  # a vertical Metal3 pin's ends, from the top / bottom edges
 TRANSISTOR_OFFSET_Y = _um(max(TAP_ACTIV_WIDTH / 2 + RING_NPLUS_SPACE,
                               TAP_ACTIV_WIDTH / 2 + _R["Gat.d"] + _R["Gat.c"],
                               _R["Gat.c"] + _R["Gat.b"] / 2))

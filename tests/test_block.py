@@ -394,17 +394,13 @@ def _rows(plan):
 
 @pytest.mark.parametrize("w_lat,w_tap,run_max", [(4.8, 0.48, 4), (11.04, 0.48, 3), (11.52, 1.44, 3)])
 def test_row_plan_abuts_and_snakes(w_lat, w_tap, run_max):
-    from itsel.block import pdn_keepout, row_plan
+    from itsel.block import row_plan
 
     s = load_spec()
     sizes = {s.latch: (w_lat, 5.04), s.tapcap: (w_tap, 5.04)}
-    keepout = pdn_keepout(s)
-    assert len(keepout) == 1 and keepout[0][1] - keepout[0][0] > 2.2  # the TopMetal1 strap + halo
-    plan = row_plan(s, sizes, keepout)
+    plan = row_plan(s, sizes)
     lat = {p.inst: p for p in plan if p.master == s.latch}
     assert sorted(lat) == sorted(f"l{i}" for i in range(s.n_latches))
-    for p in lat.values():  # no latch under the strap
-        assert all(p.x >= k1 - 1e-6 or p.x + w_lat <= k0 + 1e-6 for k0, k1 in keepout), p
     for y, ps in _rows(plan).items():
         flip = round((y - s.core_area[1]) / s.site_h) % 2 == 1
         assert sum(p.master == s.latch for p in ps) <= s.latches_per_row
@@ -432,19 +428,22 @@ def test_row_plan_refuses_overflow(tmp_path):
 
     s = load_spec()
     with pytest.raises(ItselError, match="fits nowhere"):
-        row_plan(s, {s.latch: (11.52, 5.04), s.tapcap: (0.48, 5.04)}, ((20.0, 80.0),))
+        row_plan(s, {s.latch: (60.0, 5.04), s.tapcap: (0.48, 5.04)})
     with pytest.raises(ItselError, match="5.04 um high"):
         row_plan(s, {s.latch: (4.8, 3.78), s.tapcap: (0.48, 5.04)})
 
 
-def test_under_straps():
-    from itsel.block import under_straps
+def test_pdn_straps_and_latches_under_them():
+    from itsel.block import pdn_straps, under_straps
 
+    s = load_spec()
+    straps = pdn_straps(s)  # the platform's TopMetal1 strap, 2.2 um wide, 13.6 um into the core
+    assert straps == ((round(s.core_area[0] + 13.6 - 1.1, 6), round(s.core_area[0] + 13.6 + 1.1, 6)),)
     sizes = {"dice_lat_x1": (4.8, 5.04), "tapcap_x1": (0.48, 5.04)}
     text = _def(0)  # latch a at 20.16..24.96, tapcap b right after it
-    assert under_straps(text, sizes, "dice_lat_x1", ((24.96, 30.0),)) == []  # touching: allowed
-    assert under_straps(text, sizes, "dice_lat_x1", ((24.95, 30.0),))  # 10 nm inside: refused
-    assert under_straps(text, sizes, "dice_lat_x1", ((10.0, 20.17),))
+    assert under_straps(text, sizes, "dice_lat_x1", ((24.96, 30.0),)) == []  # touching: not under
+    assert under_straps(text, sizes, "dice_lat_x1", ((24.95, 30.0),)) == ["a"]  # 10 nm under
+    assert under_straps(text, sizes, "dice_lat_x1", ((10.0, 20.17),)) == ["a"]
 
 
 ROUTE_RPT = """violation type: Short

@@ -181,6 +181,41 @@ def test_block_every_gate_passed(block_build):
     assert s["pnr"]["metrics"]["latches"] >= 8 and s["pnr"]["route_violations"] == 0
 
 
+def test_block_latches_under_a_strap_beside_its_via_stacks(block_build, tech):
+    """No keep-out around the PDN straps: latches sit under a strap in the
+    routed block (whose DRC is clean: test_block_every_gate_passed), and the
+    via stacks' pads on the layers a cell draws reach no further into a row
+    than the tech's RAIL_VIA_REACH, the figure the cells' clock pins keep
+    clear of (CLOCK_END_Y)."""
+    import klayout.db as db
+
+    from itsel.block import load_spec, pdn_straps
+
+    s = _summary(block_build)
+    assert s["pnr"]["metrics"]["latches_under_straps"], s["pnr"]["metrics"]
+    spec = load_spec()
+    ly = db.Layout()
+    ly.read(str(block_build / "itsel_chain8.gds"))
+    top = ly.top_cell()
+    h = float(tech.CELL_HEIGHT)
+    y0, y1 = spec.core_area[1], spec.core_area[3]
+    for x0, x1 in pdn_straps(spec):
+        for layer, reach in tech.RAIL_VIA_REACH.items():
+            li = ly.find_layer(*tech.layers[layer])
+            reg = db.Region(top.begin_shapes_rec(li)) & db.Region(db.Box(int(x0 / ly.dbu), int(y0 / ly.dbu),
+                                                                        int(x1 / ly.dbu), int(y1 / ly.dbu)))
+            seen = 0.0
+            for k in range(1, int(round((y1 - y0) / h))):  # the rails between rows
+                yr = y0 + k * h
+                band = reg & db.Region(db.Box(int(x0 / ly.dbu), int((yr - h / 4) / ly.dbu),
+                                              int(x1 / ly.dbu), int((yr + h / 4) / ly.dbu)))
+                for p in band.each():
+                    b = p.bbox()
+                    if b.bottom * ly.dbu < yr < b.top * ly.dbu and b.height() * ly.dbu < 1.0:  # a pad on the rail
+                        seen = max(seen, yr - b.bottom * ly.dbu, b.top * ly.dbu - yr)
+            assert 0 < seen <= reach + 1e-6, (layer, seen, reach)
+
+
 def test_block_constraints_in_use_are_the_spec(block_build):
     """The SDC, derates, limits and corner/RC pairs given to OpenROAD and
     OpenSTA in the main job's run are the spec file's values."""

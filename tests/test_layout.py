@@ -250,6 +250,26 @@ def test_drc_spacing_cut(built, kit, tech, tmp_path, below, flagged):
         assert res.clean, res.counts
 
 
+@pytest.mark.parametrize("end,flagged", [(None, False), (0.105, True)])
+def test_clock_pin_beside_the_rail_via_stacks(built, kit, tech, tmp_path, end, flagged):
+    """The latch under a PDN strap: the via stacks' pads (the tech's
+    RAIL_VIA_REACH) on both rails across the whole row.  The G Metal3 pin as
+    drawn (CLOCK_END_Y = 0.31 um from the edges) is DRC-clean beside them;
+    ending 0.105 um from the edges, where it ended before, M3.b flags it."""
+    r = built["single"]
+    src = r.gds
+    if end is not None:
+        src = tmp_path / "pin.gds"
+        damage.clock_pin_end(r.gds, r.top, src, end, tech)
+    out = tmp_path / "strap.gds"
+    damage.rail_via_pads(src, r.top, out, tech)
+    res = run_drc(kit, out, r.top, tmp_path / "drc")
+    if flagged:
+        assert res.counts.get("M3.b", 0) >= 1 and not res.clean, res.counts
+    else:
+        assert res.clean, res.counts
+
+
 # ------------------------------------------------------------ kit LVS
 def test_lvs_dice_match(built, kit, tmp_path):
     r = built["dice"]

@@ -155,7 +155,7 @@ def plan(g):
     if abs(g.column_x(k) - xr) < g.col / 2:
         k += 1
     xg = g.column_x(k)
-    m3_lo = snap_up(g.m3_sp / 2)  # M3.b to a stacked row's clock line
+    m3_lo = snap_up(g.m3_clear)  # clear of the rail via stacks (and of a stacked row's clock line)
     m3 = (("G", xg, m3_lo, snap(g.height - m3_lo)),)
     via2 = (("G", xg, t[4]),)
     pins = (

@@ -497,7 +497,7 @@ def plan(g):
     if not cands:
         raise RuntimeError(f"{CELL}: no 0.48 column over a CLK Metal2 wire for the clock Metal3")
     _, xm3, ci = min(cands)
-    m3_lo = snap_up(0.31)
+    m3_lo = snap_up(g.m3_clear)  # clear of the rail via stacks
     m3 = (("CLK", xm3, m3_lo, snap(g.height - m3_lo)),)
     via2 = (("CLK", xm3, t[ci]),)
 

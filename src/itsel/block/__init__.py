@@ -33,7 +33,7 @@ from .constraints import check_constraints, check_liberty_reads, liberty_reads
 from .flow import GATES, ChainResult, main, main_chain, run_chain
 from .gds import lvs_cdl, merge_gds, pins_to_pin_purpose
 from .netlist import check_chain_netlist, parse_structural
-from .place import (Placement, def_components, lef_sizes, narrow_gaps, pdn_keepout, row_plan,
+from .place import (Placement, def_components, lef_sizes, narrow_gaps, pdn_straps, row_plan,
                     under_straps)
 from .pnr import PnrResult, _count_route_drc, pnr_script, run_pnr
 from .sdc import compare_sdc, parse_sdc, write_sdc
@@ -52,7 +52,7 @@ __all__ = [
     "parse_structural", "check_chain_netlist",
     "cell_views_from_build", "check_views", "has_liberty", "liberty_cells", "liberty_limits", "liberty_table_bounds",
     "check_limits", "check_liberty_corner", "site_lef",
-    "Placement", "row_plan", "pdn_keepout", "lef_sizes", "def_components", "narrow_gaps", "under_straps",
+    "Placement", "row_plan", "pdn_straps", "lef_sizes", "def_components", "narrow_gaps", "under_straps",
     "PnrResult", "pnr_script", "run_pnr", "_count_route_drc",
     "merge_gds", "pins_to_pin_purpose", "lvs_cdl",
     "StaResult", "sta_script", "run_sta", "_worst_limit",

@@ -1,9 +1,8 @@
 """Placement of the chain: the 'rows' plan (abutted runs of latches between
-tapcaps, outside the PDN straps) and the checks read off the placed DEF
-(narrow gaps, latches under straps)."""
+tapcaps) and what is read off the placed DEF (narrow gaps; the latches under
+the PDN straps, recorded)."""
 from __future__ import annotations
 
-import math
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -41,15 +40,16 @@ class Placement:
     orient: str  # R0 | MX | MY | R180
 
 
-def row_plan(spec: BlockSpec, sizes: dict, keepout: tuple = ()) -> list[Placement]:
+def row_plan(spec: BlockSpec, sizes: dict) -> list[Placement]:
     """'rows' placement: the chain in abutted runs of latches, each run
     between two tapcaps -- the left one as drawn (it closes the ring of the
     cell on its right), the right one mirrored (row end).  A run holds at most
     floor(2 x tap distance / latch width) latches (its middle is then within
     the tap distance of a tap) and at most place.latches_per_row; the runs are
-    balanced and packed into rows left to right, outside the ``keepout``
-    x-ranges (the PDN's TopMetal1 straps, whose via stacks land on the
-    rails), at most latches_per_row latches per row.  The chain snakes (even
+    balanced and packed into rows left to right, at most latches_per_row
+    latches per row, under the PDN's straps as anywhere else (a cell's Metal3
+    clock pin ends clear of the straps' rail via stacks: the tech's
+    CLOCK_END_Y).  The chain snakes (even
     rows left to right, odd rows right to left).  Rows alternate R0 / MX from
     the core's bottom row (as initialize_floorplan makes them)."""
     wl, hl = sizes[spec.latch]
@@ -63,16 +63,9 @@ def row_plan(spec: BlockSpec, sizes: dict, keepout: tuple = ()) -> list[Placemen
     runs = [spec.n_latches // n_runs + (1 if k < spec.n_latches % n_runs else 0) for k in range(n_runs)]
     cx0, cy0, cx1, cy1 = spec.core_area
     core_rows = int(round((cy1 - cy0) / spec.site_h))
-    up = lambda v: cx0 + math.ceil((v - cx0) / spec.site_w - 1e-6) * spec.site_w  # noqa: E731
 
     def free_x(x: float, width: float) -> float | None:
-        """First site-aligned x >= x where [x, x+width] misses every keep-out range."""
-        moved = True
-        while moved:
-            moved = False
-            for k0, k1 in keepout:
-                if x < k1 - EPS and x + width > k0 + EPS:
-                    x, moved = up(k1), True
+        """x, or None when [x, x+width] runs past the core's right edge."""
         return x if x + width <= cx1 + EPS else None
 
     rows: list[list[tuple[float, int]]] = [[]]  # per row: (x, latches) of each run
@@ -86,7 +79,7 @@ def row_plan(spec: BlockSpec, sizes: dict, keepout: tuple = ()) -> list[Placemen
             xx = free_x(x, w)
             if xx is None:
                 raise ItselError(f"a run of {n} latches with its tapcaps ({w:.2f} um) fits nowhere in a "
-                                 f"core row ({cx1 - cx0:.2f} um) outside the PDN straps {keepout}")
+                                 f"core row ({cx1 - cx0:.2f} um)")
         rows[-1].append((xx, n))
         x, in_row = xx + w, in_row + n
     r0 = (core_rows - len(rows)) // 2
@@ -110,13 +103,10 @@ def row_plan(spec: BlockSpec, sizes: dict, keepout: tuple = ()) -> list[Placemen
     return out
 
 
-def pdn_keepout(spec: BlockSpec, pdn_tcl: Path | None = None, halo: float | None = None) -> tuple:
-    """x-ranges (um) of the platform pdn.tcl's vertical straps (TopMetal1,
-    via-stacked down to the Metal1 rails) widened by ``halo``: no latch goes
-    there (the stack's Metal2/Metal3 pads sit on the rail, where a cell's
-    Metal3 clock track may end)."""
+def pdn_straps(spec: BlockSpec, pdn_tcl: Path | None = None) -> tuple:
+    """x-ranges (um) of the platform pdn.tcl's vertical TopMetal1 straps,
+    via-stacked down to the Metal1 rails."""
     pdn_tcl = pdn_tcl or platform_dir() / "pdn.tcl"
-    halo = spec.strap_halo if halo is None else halo
     text = pdn_tcl.read_text().replace("\\\n", " ")
     cx0, _cy0, cx1, _cy1 = spec.core_area
     out = []
@@ -129,7 +119,7 @@ def pdn_keepout(spec: BlockSpec, pdn_tcl: Path | None = None, halo: float | None
         w, pitch, off = (float(m[k].group(1)) for k in ("width", "pitch", "offset"))
         c = cx0 + off
         while c - w / 2 < cx1:
-            out.append((round(c - w / 2 - halo, 6), round(c + w / 2 + halo, 6)))
+            out.append((round(c - w / 2, 6), round(c + w / 2, 6)))
             c += pitch
     return tuple(out)
 
@@ -176,12 +166,11 @@ def narrow_gaps(def_text: str, sizes: dict, site_w: float, min_sites: int = 2) -
     return bad
 
 
-def under_straps(def_text: str, sizes: dict, master: str, keepout: tuple) -> list[str]:
-    """Instances of ``master`` that reach into a keep-out x-range."""
-    bad = []
+def under_straps(def_text: str, sizes: dict, master: str, straps: tuple) -> list[str]:
+    """Instances of ``master`` that reach under a strap's x-range (the block's
+    DRC then covers their clock pins beside the straps' rail via stacks)."""
+    out = []
     for inst, m, x, y, _o in def_components(def_text):
-        if m == master:
-            for k0, k1 in keepout:
-                if x < k1 - 1e-6 and x + sizes[m][0] > k0 + 1e-6:
-                    bad.append(f"{inst} at x={x:.2f} reaches under the PDN strap keep-out {k0:.2f}..{k1:.2f}")
-    return bad
+        if m == master and any(x < k1 - 1e-6 and x + sizes[m][0] > k0 + 1e-6 for k0, k1 in straps):
+            out.append(inst)
+    return out

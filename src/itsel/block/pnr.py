@@ -9,7 +9,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from ..kit import Kit
-from .place import MIRROR_RIGHT_ENDCAPS, def_components, lef_sizes, narrow_gaps, pdn_keepout, row_plan, under_straps
+from .place import MIRROR_RIGHT_ENDCAPS, def_components, lef_sizes, narrow_gaps, pdn_straps, row_plan, under_straps
 from .sdc import _f
 from .spec import BlockSpec
 from .tools import platform_dir, rc_rules_path, run_tool, tcl_list, tool
@@ -29,7 +29,7 @@ class PnrResult:
     spef: dict = field(default_factory=dict)  # corner -> path
     route_violations: int | None = None
     placement_ok: bool = False
-    gaps: list = field(default_factory=list)  # one-site gaps, overlaps, latches under PDN straps (DEF)
+    gaps: list = field(default_factory=list)  # one-site gaps, overlaps (DEF)
     lefs: list = field(default_factory=list)  # every LEF OpenROAD read (tech first)
     metrics: dict = field(default_factory=dict)
 
@@ -46,7 +46,7 @@ class PnrResult:
 
 
 def pnr_script(spec: BlockSpec, views: dict, kit: Kit, out: Path, sdc: Path, lefs: list[Path],
-               sizes: dict | None = None, threads: int | None = None, keepout: tuple = ()) -> str:
+               sizes: dict | None = None, threads: int | None = None) -> str:
     """The whole OpenROAD script, explicit line by line (no loops), so that the
     constraints gate can read what OpenROAD was given."""
     plat = platform_dir()
@@ -76,16 +76,12 @@ def pnr_script(spec: BlockSpec, views: dict, kit: Kit, out: Path, sdc: Path, lef
               MIRROR_RIGHT_ENDCAPS,
               f"source {plat / 'pdn.tcl'}",
               "pdngen"]
-        cy0, cy1 = spec.core_area[1], spec.core_area[3]
-        for k0, k1 in keepout:  # no latch under a strap's via stacks
-            L.append(f"odb::dbBlockage_create [ord::get_db_block] [ord::microns_to_dbu {_f(k0)}] "
-                     f"[ord::microns_to_dbu {_f(cy0)}] [ord::microns_to_dbu {_f(k1)}] [ord::microns_to_dbu {_f(cy1)}]")
         L += [
               f"global_placement -density {_f(spec.place_density)} -skip_io",
               place_pins,
               f"global_placement -density {_f(spec.place_density)}"]
     else:
-        for pl in row_plan(spec, sizes or lef_sizes(lefs), keepout):
+        for pl in row_plan(spec, sizes or lef_sizes(lefs)):
             cell = f" -cell {pl.master}" if pl.master == spec.tapcap else ""
             L.append(f"place_inst -name {pl.inst}{cell} -location {{{_f(pl.x)} {_f(pl.y)}}} "
                      f"-orientation {pl.orient} -status FIRM")
@@ -143,9 +139,7 @@ def run_pnr(spec: BlockSpec, views: dict, kit: Kit, out: Path, sdc: Path, thread
         lefs.append(sl)
     lefs += [views[c]["lef"].resolve() for c in spec.cells]
     script = out / "pnr.tcl"
-    keepout = pdn_keepout(spec)
-    script.write_text(pnr_script(spec, views, kit, out.resolve(), sdc.resolve(), lefs, lef_sizes(lefs), threads,
-                                 keepout))
+    script.write_text(pnr_script(spec, views, kit, out.resolve(), sdc.resolve(), lefs, lef_sizes(lefs), threads))
     log = out / "pnr.log"
     t0 = time.monotonic()
     p = run_tool([tool("openroad"), "-no_init", "-no_splash", "-exit", str(script)], out, log, env=kit.env())
@@ -163,8 +157,8 @@ def run_pnr(spec: BlockSpec, views: dict, kit: Kit, out: Path, sdc: Path, thread
     res.route_violations = _count_route_drc(rpt)  # None (gate fails) if the router wrote no report
     def_text = res.def_file.read_text()
     res.gaps = narrow_gaps(def_text, lef_sizes(lefs), spec.site_w) if spec.forbid_one_site_gaps else []
-    res.gaps += under_straps(def_text, lef_sizes(lefs), spec.latch, keepout)
     res.placement_ok = "ITSEL placement_ok" in text and not res.gaps
+    res.metrics["latches_under_straps"] = under_straps(def_text, lef_sizes(lefs), spec.latch, pdn_straps(spec))
     m = re.search(r"Design area ([0-9.]+) um\^2 ([0-9.]+)% utilization", text)
     if m:
         res.metrics["design_area_um2"] = float(m.group(1))

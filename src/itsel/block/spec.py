@@ -95,7 +95,6 @@ class BlockSpec:
     pin_ver_layer: str
     place_mode: str  # "rows": abutted rows [tap][latches][tap (mirrored)]; "global": tapcell + global placement
     fill_cells: tuple[str, ...]  # global mode: filler_placement masters (every gap filled)
-    strap_halo: float  # latches keep this far from the PDN's TopMetal1 straps
     latches_per_row: int
     place_density: float
     forbid_one_site_gaps: bool
@@ -188,7 +187,6 @@ def load_spec(path: Path | str = DEFAULT_SPEC) -> BlockSpec:
             pin_hor_layer=raw["pins"]["hor_layer"], pin_ver_layer=raw["pins"]["ver_layer"],
             place_mode=raw["place"].get("mode", "rows"),
             fill_cells=tuple(raw["place"].get("fill_cells", [])),
-            strap_halo=float(raw["place"].get("strap_halo", 0.48)),
             latches_per_row=int(raw["place"].get("latches_per_row", 4)),
             place_density=_num(raw["place"], "density", "place"),
             forbid_one_site_gaps=bool(raw["place"].get("forbid_one_site_gaps", True)),

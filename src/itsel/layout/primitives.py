@@ -95,6 +95,7 @@ class Geometry:
     m3_w: float
     m3_sp: float
     m3_end: float
+    m3_clear: float  # a vertical Metal3 pin ends this far from the top / bottom edges (rail via stacks)
     psd_act_p: float  # pSD over p+ Activ in PWell (ptap)
     psd_act_nw: float  # pSD over p+ Activ in NWell
     psd_n_sp: float  # pSD to n+ Activ in PWell
@@ -223,7 +224,7 @@ def make_geometry(tech, rules: Rules) -> Geometry:
         poly_act=r("Gat.d"), act_sp=r("Act.b"), m1_w=r("M1.a"), m1_sp=r("M1.b"), m1_end=r("M1.c1"), m1_area=r("M1.d"),
         v1=r("V1.a"), v1_side=r("V1.c"), m2_w=r("M2.a"), m2_sp=r("M2.b"), m2_end=r("M2.c1"), m2_area=r("M2.d"),
         v2=r("V2.a"), m3_w=r("M3.a"), m3_sp=r("M3.b"), m3_end=r("M3.c1"),
-        psd_act_p=r("pSD.c1"), psd_act_nw=r("pSD.c"), psd_n_sp=r("pSD.d"), psd_ntap_sp=r("pSD.d1"),
+        m3_clear=float(tech.CLOCK_END_Y), psd_act_p=r("pSD.c1"), psd_act_nw=r("pSD.c"), psd_n_sp=r("pSD.d"), psd_ntap_sp=r("pSD.d1"),
         psd_pgate=r("pSD.i"), psd_ngate=r("pSD.j"), psd_w=r("pSD.a"), psd_sp=r("pSD.b"),
         nw_pact=r("NW.c"), nw_ntap=r("NW.e"), nw_ptap=r("NW.f"), grid=float(tech.GRID),
     )

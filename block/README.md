@@ -63,27 +63,30 @@ map (pins on x/2, names on x/25) and our cells' GDS under the instances.
 * `rows` (default): the chain in abutted runs `[tapcap][latch x n][tapcap mirrored]`
   (the tapcap closes the ring of the cell on its right, so the run's right
   end-cap is mirrored about Y), n <= min(latches_per_row, 2 x tap distance /
-  latch width), runs balanced, packed into rows left to right outside the
-  PDN strap keep-out, at most `latches_per_row` latches a row; the chain
+  latch width), runs balanced, packed into rows left to right (under the PDN
+  straps as anywhere else), at most `latches_per_row` latches a row; the chain
   snakes (even rows left to right, odd rows right to left); placed with
   `place_inst ... -status FIRM`.
 * `global`: `tapcell -distance 20 -tapcell_master tapcap_x1 -endcap_master
   tapcap_x1`, right end-caps turned to MY / R180 on the spot (tapcell mirrors
-  them only if the LEF has SYMMETRY Y), placement blockages on the strap
-  keep-out, `global_placement -skip_io`, `place_pins`, `global_placement`,
+  them only if the LEF has SYMMETRY Y), `global_placement -skip_io`, `place_pins`, `global_placement`,
   `detailed_placement`, `filler_placement {place.fill_cells}` (tapcap_x1:
   every gap of every row filled -- without it detailed_placement left a
   one-site gap next to an end-cap, NW/pSD/Activ spacing errors;
   `-disallow_one_site_gaps` is deprecated and ignored in OpenROAD 26Q2).
 
-Strap keep-out (`place.strap_halo`): the platform pdn.tcl's TopMetal1 straps
+No keep-out around the PDN straps: the platform pdn.tcl's TopMetal1 straps
 (x = core left + 13.6 + k x 75.6, 2.2 wide) get Metal1->TopMetal1 via stacks
-on every rail they cross; their Metal3 pad ends 0.1 um from the cell edge,
-where dice_lat_x1's Metal3 G track may end (0.105 um from the edge): M3.b.
-No latch is placed within `strap_halo` (0.48 um) of a strap.
+on every rail they cross, whose Metal2-Metal5 pads reach 0.1 um into a row
+(the tech's `RAIL_VIA_REACH`); a cell's vertical Metal3 clock pin ends
+`CLOCK_END_Y` = 0.1 + M3.b = 0.31 um from the row's edges, so a latch under a
+strap is DRC-clean.  The latches placed under a strap are recorded
+(`pnr.metrics.latches_under_straps`); a test asserts there are some, that the
+block's DRC is clean, and that the routed GDS's via pads reach no further
+than `RAIL_VIA_REACH`.
 
 After placement the DEF is checked: no one-site gap or overlap between cells
-(`place.forbid_one_site_gaps`), no latch under a strap.
+(`place.forbid_one_site_gaps`).
 
 ## Gates (`ChainResult.gates`)
 
