@@ -41,11 +41,18 @@ def _hits(a, b, level, rising):
 
 def crossing(t: np.ndarray, v: np.ndarray, level: float, rising: bool, t_from: float = 0.0,
              t_to: float = math.inf) -> float | None:
-    """First crossing of ``level`` in the given direction in [t_from, t_to]."""
-    idx = np.nonzero((t >= t_from) & (t <= t_to))[0]
-    if len(idx) < 2:
-        return None
+    """First crossing of ``level`` in the given direction in [t_from, t_to],
+    the waveform's segments cut at both ends (a crossing between ``t_from``
+    and the next time point counts: at a 10 ps step a fast ramp passes 50 %
+    and 80 % within one step)."""
+    idx = np.nonzero((t > t_from) & (t < t_to))[0]
     tt, vv = t[idx], v[idx]
+    if t[0] <= t_from <= t[-1]:
+        tt, vv = np.r_[t_from, tt], np.r_[np.interp(t_from, t, v), vv]
+    if t[0] <= t_to <= t[-1]:
+        tt, vv = np.r_[tt, t_to], np.r_[vv, np.interp(t_to, t, v)]
+    if len(tt) < 2:
+        return None
     hit = _hits(vv[:-1], vv[1:], level, rising)
     if len(hit) == 0:
         return None
