@@ -29,7 +29,7 @@ MACRO dice_lat_x1
     USE CLOCK ;
     PORT
       LAYER Metal3 ;
-        RECT 5.9 0.105 6.1 4.935 ;
+        RECT 5.9 0.31 6.1 4.73 ;
     END
   END G
   PIN Q

@@ -92,12 +92,12 @@ library (itsel_typ_1p20V_25C) {
     }
     pin (D) {
       direction : input;
-      capacitance : 0.00712914;
-      rise_capacitance : 0.00722273;
-      fall_capacitance : 0.00703554;
+      capacitance : 0.0071295;
+      rise_capacitance : 0.0072233;
+      fall_capacitance : 0.0070357;
       max_transition : 2.5074;
-      rise_capacitance_range (0.0063322, 0.00794107);
-      fall_capacitance_range (0.00628169, 0.0078624);
+      rise_capacitance_range (0.00633271, 0.00794481);
+      fall_capacitance_range (0.00628156, 0.0078683);
       timing () {
         related_pin : "G";
         sdf_edges : both_edges;
@@ -106,18 +106,18 @@ library (itsel_typ_1p20V_25C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.160923, 0.484111, 1.02483, 1.92441", \
+            "0.160923, 0.48411, 1.02483, 1.92441", \
             "0.379894, 0.672693, 1.16687, 1.98315", \
             "0.641756, 0.921529, 1.42942, 2.28418", \
-            "1.01397, 1.28564, 1.7996, 2.7027" \
+            "1.00663, 1.28564, 1.7996, 2.7027" \
           );
         }
         fall_constraint (constraint_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.190043, 0.518849, 1.04635, 1.93176", \
-            "0.360043, 0.660287, 1.14535, 1.95378", \
+            "0.190044, 0.51885, 1.05065, 1.93176", \
+            "0.360044, 0.660287, 1.14535, 1.95378", \
             "0.504022, 0.783795, 1.24865, 2.02721", \
             "0.64686, 0.918525, 1.38843, 2.16671" \
           );
@@ -131,8 +131,8 @@ library (itsel_typ_1p20V_25C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.138133, -0.384857, -0.710623, -1.20487", \
-            "-0.360043, -0.610659, -0.94305, -1.45451", \
+            "-0.138133, -0.384857, -0.70632, -1.20487", \
+            "-0.360043, -0.61066, -0.94305, -1.45451", \
             "-0.620235, -0.887095, -1.28308, -1.85099", \
             "-0.991945, -1.26361, -1.72617, -2.41635" \
           );
@@ -141,10 +141,10 @@ library (itsel_typ_1p20V_25C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.176116, -0.42704, -0.753665, -1.24893", \
-            "-0.350118, -0.598253, -0.925833, -1.42514", \
-            "-0.495414, -0.740753, -1.08078, -1.59401", \
-            "-0.63952, -0.889155, -1.25627, -1.7996" \
+            "-0.176117, -0.427041, -0.749361, -1.24893", \
+            "-0.350119, -0.598254, -0.925833, -1.42514", \
+            "-0.495413, -0.740753, -1.08079, -1.59401", \
+            "-0.63952, -0.889155, -1.25627, -1.79959" \
           );
         }
       }
@@ -153,7 +153,7 @@ library (itsel_typ_1p20V_25C) {
         rise_power (passive_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00988562, 0.0089001, 0.00888766, 0.0094417, 0.0112572, 0.0156371, 0.0253467" \
+            "0.00988545, 0.00890003, 0.00888763, 0.00944169, 0.0112572, 0.015637, 0.0253467" \
           );
         }
       }
@@ -162,7 +162,7 @@ library (itsel_typ_1p20V_25C) {
         fall_power (passive_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.0261718, 0.0253285, 0.0254242, 0.0260779, 0.0279871, 0.0324653, 0.0424894" \
+            "0.0261714, 0.0253282, 0.025424, 0.0260777, 0.027987, 0.0324651, 0.0424892" \
           );
         }
       }
@@ -170,13 +170,13 @@ library (itsel_typ_1p20V_25C) {
         rise_power (passive_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00988562, 0.0089001, 0.00888766, 0.0094417, 0.0112572, 0.0156371, 0.0253467" \
+            "0.00988545, 0.00890003, 0.00888763, 0.00944169, 0.0112572, 0.015637, 0.0253467" \
           );
         }
         fall_power (passive_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.0261718, 0.0253285, 0.0254242, 0.0260779, 0.0279871, 0.0324653, 0.0424894" \
+            "0.0261714, 0.0253282, 0.025424, 0.0260777, 0.027987, 0.0324651, 0.0424892" \
           );
         }
       }
@@ -184,19 +184,19 @@ library (itsel_typ_1p20V_25C) {
     pin (G) {
       direction : input;
       clock : true;
-      capacitance : 0.00793606;
-      rise_capacitance : 0.00753716;
-      fall_capacitance : 0.00833496;
+      capacitance : 0.00790156;
+      rise_capacitance : 0.00750269;
+      fall_capacitance : 0.00830042;
       max_transition : 2.5074;
-      rise_capacitance_range (0.00684661, 0.00779873);
-      fall_capacitance_range (0.00762804, 0.00852254);
+      rise_capacitance_range (0.00681379, 0.00776342);
+      fall_capacitance_range (0.00759491, 0.00847891);
       timing () {
         related_pin : "G";
         timing_type : min_pulse_width;
         rise_constraint (mpw_constraint_4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.123958, 0.849464, 2.0197, 3.9472" \
+            "0.123942, 0.849518, 2.0198, 3.94694" \
           );
         }
       }
@@ -205,13 +205,13 @@ library (itsel_typ_1p20V_25C) {
         rise_power (passive_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00537398, -0.00537461, -0.0053735, -0.00534995, -0.00537388, -0.00537123, -0.00536718" \
+            "-0.00535856, -0.00535919, -0.00535808, -0.0053346, -0.00535846, -0.00535582, -0.00535177" \
           );
         }
         fall_power (passive_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00537498, 0.00537472, 0.00537465, 0.00536989, 0.00537464, 0.00537427, 0.00537355" \
+            "0.00535956, 0.0053593, 0.00535923, 0.00535449, 0.00535922, 0.00535885, 0.00535813" \
           );
         }
       }
@@ -220,13 +220,13 @@ library (itsel_typ_1p20V_25C) {
         rise_power (passive_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.0041322, -0.00413294, -0.00413211, -0.00411419, -0.00413238, -0.00413031, -0.00412717" \
+            "-0.00411485, -0.00411559, -0.00411476, -0.00409693, -0.00411503, -0.00411297, -0.00410984" \
           );
         }
         fall_power (passive_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00413338, 0.00413301, 0.00413299, 0.00412956, 0.00413296, 0.00413269, 0.00413214" \
+            "0.00411603, 0.00411566, 0.00411564, 0.00411223, 0.00411561, 0.00411534, 0.00411479" \
           );
         }
       }
@@ -234,13 +234,13 @@ library (itsel_typ_1p20V_25C) {
         rise_power (passive_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00475309, -0.00475378, -0.0047528, -0.00473207, -0.00475313, -0.00475077, -0.00474718" \
+            "-0.00473671, -0.00473739, -0.00473642, -0.00471576, -0.00473674, -0.00473439, -0.00473081" \
           );
         }
         fall_power (passive_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00475418, 0.00475387, 0.00475382, 0.00474973, 0.0047538, 0.00475348, 0.00475284" \
+            "0.00473779, 0.00473748, 0.00473743, 0.00473336, 0.00473741, 0.00473709, 0.00473646" \
           );
         }
       }
@@ -258,52 +258,52 @@ library (itsel_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.184142, 0.259722, 0.303662, 0.37517, 0.494351, 0.69271, 1.02311", \
-            "0.23154, 0.307028, 0.350946, 0.422448, 0.541644, 0.740027, 1.07045", \
-            "0.27393, 0.349772, 0.393669, 0.465165, 0.584368, 0.782769, 1.11321", \
-            "0.350368, 0.427242, 0.47111, 0.542572, 0.661781, 0.860207, 1.19068", \
-            "0.48091, 0.559723, 0.603523, 0.674925, 0.794093, 0.992538, 1.32305", \
-            "0.694132, 0.775633, 0.81941, 0.890662, 1.00968, 1.2081, 1.53865", \
-            "1.06134, 1.14596, 1.1896, 1.26048, 1.37885, 1.57699, 1.90744" \
+            "0.184139, 0.259718, 0.303657, 0.375166, 0.494346, 0.692706, 1.0231", \
+            "0.231538, 0.307026, 0.350944, 0.422446, 0.541642, 0.740025, 1.07044", \
+            "0.27393, 0.349771, 0.393668, 0.465165, 0.584367, 0.782769, 1.11321", \
+            "0.350367, 0.427241, 0.471108, 0.54257, 0.66178, 0.860205, 1.19068", \
+            "0.480909, 0.559721, 0.603521, 0.674923, 0.794091, 0.992537, 1.32305", \
+            "0.694131, 0.77563, 0.819407, 0.890659, 1.00968, 1.2081, 1.53864", \
+            "1.06134, 1.14595, 1.1896, 1.26047, 1.37885, 1.57699, 1.90743" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0330587, 0.112084, 0.171585, 0.272909, 0.444702, 0.732201, 1.21173", \
-            "0.0328979, 0.112067, 0.171583, 0.2729, 0.444692, 0.732198, 1.21172", \
-            "0.0336203, 0.112303, 0.171684, 0.272937, 0.444702, 0.732199, 1.21172", \
-            "0.0354586, 0.112952, 0.171984, 0.273064, 0.444751, 0.732222, 1.21173", \
-            "0.0387336, 0.114251, 0.172497, 0.273256, 0.4449, 0.732324, 1.21179", \
-            "0.0432397, 0.11561, 0.173666, 0.273592, 0.445121, 0.7325, 1.21195", \
-            "0.0483349, 0.117716, 0.174444, 0.274366, 0.445895, 0.732768, 1.21222" \
+            "0.0330577, 0.112083, 0.171585, 0.272909, 0.444702, 0.732201, 1.21173", \
+            "0.0328972, 0.112067, 0.171582, 0.2729, 0.444692, 0.732198, 1.21172", \
+            "0.0336199, 0.112302, 0.171684, 0.272937, 0.444702, 0.732199, 1.21172", \
+            "0.0354583, 0.112951, 0.171984, 0.273063, 0.444751, 0.732222, 1.21173", \
+            "0.0387333, 0.11425, 0.172496, 0.273256, 0.4449, 0.732324, 1.21179", \
+            "0.0432392, 0.11561, 0.173666, 0.273591, 0.445121, 0.7325, 1.21195", \
+            "0.0483341, 0.117715, 0.174443, 0.274366, 0.445895, 0.732768, 1.21222" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.276503, 0.352189, 0.390306, 0.449252, 0.54512, 0.703474, 0.966664", \
-            "0.318296, 0.39399, 0.432099, 0.491036, 0.586901, 0.745265, 1.00849", \
-            "0.350407, 0.426141, 0.464241, 0.523165, 0.619021, 0.777386, 1.04063", \
-            "0.40481, 0.48061, 0.5187, 0.577596, 0.673438, 0.831799, 1.09506", \
-            "0.48759, 0.563446, 0.601526, 0.660416, 0.756232, 0.914566, 1.17783", \
-            "0.600368, 0.676148, 0.714385, 0.773314, 0.869053, 1.0274, 1.29062", \
-            "0.749729, 0.82543, 0.86364, 0.922733, 1.01869, 1.17688, 1.44009" \
+            "0.276496, 0.352182, 0.390299, 0.449245, 0.545113, 0.703467, 0.966657", \
+            "0.318287, 0.393981, 0.43209, 0.491027, 0.586892, 0.745256, 1.00848", \
+            "0.350398, 0.426131, 0.464232, 0.523155, 0.619012, 0.777377, 1.04062", \
+            "0.404802, 0.480601, 0.518691, 0.577587, 0.67343, 0.83179, 1.09505", \
+            "0.487584, 0.563438, 0.601517, 0.660408, 0.756224, 0.914558, 1.17783", \
+            "0.60036, 0.676139, 0.714376, 0.773305, 0.869044, 1.02739, 1.29061", \
+            "0.749719, 0.825419, 0.86363, 0.922723, 1.01868, 1.17687, 1.44008" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0403774, 0.101402, 0.143704, 0.216235, 0.341447, 0.553664, 0.909398", \
-            "0.0403175, 0.101382, 0.143699, 0.216239, 0.341456, 0.553669, 0.909398", \
-            "0.0402757, 0.101346, 0.143679, 0.216236, 0.34146, 0.553675, 0.909401", \
-            "0.0401699, 0.101357, 0.143695, 0.21623, 0.341456, 0.553681, 0.909411", \
-            "0.0399437, 0.101478, 0.14379, 0.216261, 0.341513, 0.553704, 0.909416", \
-            "0.0397673, 0.101457, 0.144027, 0.216413, 0.341575, 0.553706, 0.909415", \
-            "0.0395703, 0.1014, 0.144267, 0.216888, 0.341997, 0.554264, 0.909788" \
+            "0.0403767, 0.101402, 0.143704, 0.216235, 0.341447, 0.553664, 0.909398", \
+            "0.0403168, 0.101381, 0.143699, 0.216239, 0.341456, 0.553669, 0.909398", \
+            "0.0402754, 0.101346, 0.143679, 0.216236, 0.34146, 0.553675, 0.909401", \
+            "0.0401691, 0.101356, 0.143695, 0.21623, 0.341456, 0.553681, 0.909411", \
+            "0.0399417, 0.101477, 0.14379, 0.216261, 0.341513, 0.553704, 0.909416", \
+            "0.0397667, 0.101457, 0.144027, 0.216413, 0.341575, 0.553706, 0.909415", \
+            "0.0395699, 0.101401, 0.144267, 0.216888, 0.341998, 0.554264, 0.909788" \
           );
         }
       }
@@ -316,52 +316,52 @@ library (itsel_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.14751, 0.223334, 0.267305, 0.338806, 0.457952, 0.656269, 0.98663", \
-            "0.197762, 0.274156, 0.31811, 0.389608, 0.508793, 0.707163, 1.03757", \
-            "0.246278, 0.323596, 0.367523, 0.438999, 0.558186, 0.756587, 1.08703", \
-            "0.336185, 0.41519, 0.459049, 0.53043, 0.649589, 0.848013, 1.1785", \
-            "0.494164, 0.575676, 0.619356, 0.690539, 0.809555, 1.00795, 1.33848", \
-            "0.780384, 0.865128, 0.908512, 0.979392, 1.09808, 1.29631, 1.62682", \
-            "1.3088, 1.39714, 1.44015, 1.51039, 1.62814, 1.82611, 2.15638" \
+            "0.147513, 0.223337, 0.267308, 0.338809, 0.457955, 0.656273, 0.986633", \
+            "0.197728, 0.27412, 0.318074, 0.389573, 0.508757, 0.707128, 1.03753", \
+            "0.246289, 0.323607, 0.367533, 0.439009, 0.558196, 0.756597, 1.08704", \
+            "0.336171, 0.415175, 0.459034, 0.530415, 0.649573, 0.847997, 1.17849", \
+            "0.494189, 0.5757, 0.61938, 0.690563, 0.809579, 1.00797, 1.33851", \
+            "0.780445, 0.865187, 0.908575, 0.979451, 1.09814, 1.29637, 1.62688", \
+            "1.30886, 1.3972, 1.4402, 1.51044, 1.62819, 1.82617, 2.15644" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0328085, 0.112049, 0.171578, 0.27291, 0.444703, 0.732201, 1.21172", \
-            "0.0341212, 0.112618, 0.171842, 0.272989, 0.444712, 0.7322, 1.21173", \
-            "0.0361557, 0.113419, 0.172238, 0.273144, 0.444758, 0.73221, 1.21173", \
-            "0.0401119, 0.114901, 0.172965, 0.273452, 0.444892, 0.732272, 1.21175", \
-            "0.0460068, 0.117195, 0.174001, 0.273814, 0.445131, 0.732453, 1.21188", \
-            "0.0533775, 0.11954, 0.175617, 0.27423, 0.445416, 0.732687, 1.21213", \
-            "0.0609759, 0.122609, 0.176822, 0.275149, 0.445462, 0.733041, 1.21233" \
+            "0.0328082, 0.112048, 0.171578, 0.27291, 0.444703, 0.732201, 1.21172", \
+            "0.0341164, 0.112616, 0.171842, 0.272989, 0.444712, 0.7322, 1.21173", \
+            "0.0361548, 0.113419, 0.172237, 0.273144, 0.444758, 0.73221, 1.21173", \
+            "0.040112, 0.114899, 0.172964, 0.273451, 0.444892, 0.732271, 1.21175", \
+            "0.0460102, 0.117192, 0.173997, 0.273816, 0.445132, 0.732454, 1.21188", \
+            "0.0533812, 0.119539, 0.175613, 0.274234, 0.445417, 0.732686, 1.21213", \
+            "0.0609754, 0.122607, 0.17681, 0.275137, 0.445473, 0.733038, 1.21234" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.19906, 0.274857, 0.313009, 0.371955, 0.467801, 0.626143, 0.889386", \
-            "0.254694, 0.330341, 0.368474, 0.427424, 0.523291, 0.681657, 0.944921", \
-            "0.306985, 0.382453, 0.420551, 0.479483, 0.575356, 0.733741, 0.997026", \
-            "0.401736, 0.477027, 0.515062, 0.573932, 0.669749, 0.828117, 1.09141", \
-            "0.564085, 0.639353, 0.677352, 0.736157, 0.8319, 0.990178, 1.2534", \
-            "0.853606, 0.928908, 0.966966, 1.02575, 1.12145, 1.27964, 1.54279", \
-            "1.3842, 1.45957, 1.49759, 1.55632, 1.6518, 1.80989, 2.07298" \
+            "0.199053, 0.274849, 0.313001, 0.371948, 0.467794, 0.626135, 0.889379", \
+            "0.254642, 0.330289, 0.368422, 0.427372, 0.523239, 0.681605, 0.944869", \
+            "0.306981, 0.382449, 0.420547, 0.479479, 0.575351, 0.733737, 0.997021", \
+            "0.401704, 0.476995, 0.51503, 0.5739, 0.669718, 0.828085, 1.09138", \
+            "0.564093, 0.639361, 0.67736, 0.736164, 0.831908, 0.990185, 1.25341", \
+            "0.853646, 0.928949, 0.967008, 1.02579, 1.12149, 1.27968, 1.54283", \
+            "1.38423, 1.4596, 1.49762, 1.55635, 1.65183, 1.80993, 2.07301" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0403457, 0.10136, 0.143664, 0.216211, 0.341439, 0.553663, 0.909397", \
-            "0.0402505, 0.101346, 0.143664, 0.216221, 0.341447, 0.553667, 0.909398", \
-            "0.0401474, 0.101315, 0.143619, 0.216175, 0.341415, 0.553652, 0.909395", \
-            "0.0401084, 0.101321, 0.143577, 0.216052, 0.341255, 0.553532, 0.909336", \
-            "0.0401874, 0.101602, 0.143712, 0.216069, 0.341079, 0.553298, 0.909102", \
-            "0.04049, 0.101842, 0.144366, 0.21638, 0.341205, 0.553243, 0.908675", \
-            "0.0409178, 0.101992, 0.144602, 0.216842, 0.341681, 0.553808, 0.909157" \
+            "0.0403446, 0.10136, 0.143664, 0.216211, 0.341439, 0.553663, 0.909397", \
+            "0.0402509, 0.101346, 0.143665, 0.216221, 0.341447, 0.553667, 0.909398", \
+            "0.0401464, 0.101314, 0.143619, 0.216175, 0.341415, 0.553652, 0.909395", \
+            "0.0401069, 0.101319, 0.143577, 0.216053, 0.341255, 0.553531, 0.909336", \
+            "0.0401865, 0.101599, 0.143712, 0.216069, 0.341078, 0.553298, 0.909102", \
+            "0.0404852, 0.101832, 0.144373, 0.216386, 0.341208, 0.553245, 0.908677", \
+            "0.0409161, 0.102004, 0.144605, 0.216847, 0.341672, 0.553808, 0.909157" \
           );
         }
       }
@@ -371,26 +371,26 @@ library (itsel_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0499013, 0.0502386, 0.0503713, 0.0504489, 0.0503371, 0.0498473, 0.0487375", \
-            "0.051837, 0.0521604, 0.0522926, 0.0523969, 0.0523544, 0.0519579, 0.0509354", \
-            "0.0554286, 0.0557213, 0.055847, 0.0559647, 0.0559747, 0.0556647, 0.0547348", \
-            "0.0637502, 0.0639834, 0.0640959, 0.0642182, 0.0642921, 0.0641278, 0.0633855", \
-            "0.0812712, 0.0814177, 0.0815056, 0.0816147, 0.0817263, 0.0817376, 0.0813281", \
-            "0.115577, 0.115586, 0.115663, 0.115719, 0.115814, 0.115912, 0.115873", \
-            "0.185741, 0.185616, 0.185614, 0.185558, 0.185492, 0.18558, 0.185634" \
+            "0.0498983, 0.0502356, 0.0503683, 0.0504459, 0.0503341, 0.0498443, 0.0487345", \
+            "0.0518345, 0.0521579, 0.0522901, 0.0523944, 0.0523519, 0.0519554, 0.0509329", \
+            "0.0554265, 0.0557191, 0.0558449, 0.0559626, 0.0559725, 0.0556626, 0.0547327", \
+            "0.063748, 0.0639812, 0.0640937, 0.064216, 0.0642899, 0.0641256, 0.0633832", \
+            "0.081269, 0.0814155, 0.0815035, 0.0816125, 0.0817241, 0.0817355, 0.0813259", \
+            "0.115574, 0.115584, 0.115661, 0.115717, 0.115811, 0.11591, 0.115871", \
+            "0.185739, 0.185614, 0.185612, 0.185556, 0.185489, 0.185577, 0.185632" \
           );
         }
         fall_power (power_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0807865, 0.0810779, 0.0812079, 0.0813421, 0.0814677, 0.081575, 0.0816599", \
-            "0.0808774, 0.0811348, 0.0812624, 0.0813931, 0.0815135, 0.0816176, 0.0817082", \
-            "0.0814398, 0.0817102, 0.0818383, 0.0819661, 0.0820819, 0.0821817, 0.082272", \
-            "0.0834152, 0.0837262, 0.083857, 0.083982, 0.0840931, 0.0841845, 0.084268", \
-            "0.0884775, 0.0887978, 0.088945, 0.0890684, 0.0891756, 0.0892612, 0.0893343", \
-            "0.0982179, 0.098557, 0.0986452, 0.0988166, 0.0989234, 0.099022, 0.0990851", \
-            "0.115773, 0.116102, 0.116227, 0.116344, 0.116309, 0.116398, 0.116524" \
+            "0.0807852, 0.0810766, 0.0812066, 0.0813408, 0.0814664, 0.0815737, 0.0816586", \
+            "0.0808761, 0.0811335, 0.0812611, 0.0813918, 0.0815122, 0.0816163, 0.0817069", \
+            "0.0814384, 0.0817089, 0.081837, 0.0819648, 0.0820806, 0.0821804, 0.0822708", \
+            "0.083414, 0.083725, 0.0838558, 0.0839808, 0.084092, 0.0841833, 0.0842668", \
+            "0.0884766, 0.0887968, 0.0889439, 0.0890673, 0.0891746, 0.0892602, 0.0893332", \
+            "0.0982168, 0.0985559, 0.0986441, 0.0988154, 0.0989223, 0.0990209, 0.099084", \
+            "0.115772, 0.116101, 0.116226, 0.116343, 0.116308, 0.116397, 0.116523" \
           );
         }
       }
@@ -400,26 +400,26 @@ library (itsel_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0421366, 0.0425477, 0.0426941, 0.0427848, 0.0426971, 0.0422408, 0.0411631", \
-            "0.0478866, 0.0481922, 0.0483269, 0.0484395, 0.0484162, 0.0480484, 0.0470564", \
-            "0.0546595, 0.054866, 0.0549845, 0.0551027, 0.0551246, 0.0548359, 0.0539297", \
-            "0.0678663, 0.0678994, 0.0679869, 0.0680956, 0.0681678, 0.0680096, 0.0672746", \
-            "0.0916753, 0.0915255, 0.0915556, 0.091623, 0.0917129, 0.0917145, 0.0912932", \
-            "0.135458, 0.134989, 0.135044, 0.135009, 0.135044, 0.135103, 0.135032", \
-            "0.216795, 0.216014, 0.215906, 0.215785, 0.215741, 0.215722, 0.215758" \
+            "0.0421509, 0.042562, 0.0427084, 0.0427991, 0.0427114, 0.0422552, 0.0411774", \
+            "0.0478959, 0.0482015, 0.0483363, 0.0484488, 0.0484256, 0.0480579, 0.047066", \
+            "0.0546748, 0.0548814, 0.0549999, 0.055118, 0.05514, 0.0548513, 0.0539451", \
+            "0.0678779, 0.0679112, 0.0679986, 0.0681073, 0.0681796, 0.0680213, 0.0672864", \
+            "0.0916928, 0.0915429, 0.091573, 0.0916404, 0.0917304, 0.091732, 0.0913106", \
+            "0.135481, 0.135012, 0.135067, 0.135032, 0.135067, 0.135126, 0.135054", \
+            "0.216817, 0.216037, 0.215928, 0.215807, 0.215763, 0.215744, 0.21578" \
           );
         }
         fall_power (power_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0381497, 0.0384038, 0.0385471, 0.0386863, 0.0388014, 0.0388854, 0.0389421", \
-            "0.0443459, 0.0445842, 0.0447214, 0.0448594, 0.0449791, 0.0450704, 0.0451341", \
-            "0.051128, 0.0513452, 0.0514752, 0.0516118, 0.0517356, 0.0518338, 0.0519044", \
-            "0.0642434, 0.0644108, 0.0645267, 0.0646564, 0.0647833, 0.0648894, 0.0649699", \
-            "0.0878, 0.0879872, 0.0880702, 0.0881757, 0.0882929, 0.0884037, 0.0884948", \
-            "0.131152, 0.131263, 0.131448, 0.131478, 0.131554, 0.131641, 0.131733", \
-            "0.211903, 0.211983, 0.212037, 0.212043, 0.212133, 0.212177, 0.212199" \
+            "0.0381636, 0.0384177, 0.038561, 0.0387003, 0.0388153, 0.0388994, 0.0389561", \
+            "0.0443553, 0.0445936, 0.0447308, 0.0448688, 0.0449885, 0.0450798, 0.0451435", \
+            "0.0511437, 0.0513609, 0.0514909, 0.0516275, 0.0517513, 0.0518495, 0.0519201", \
+            "0.0642552, 0.0644227, 0.0645386, 0.0646683, 0.0647952, 0.0649013, 0.0649818", \
+            "0.0878176, 0.0880047, 0.0880878, 0.0881932, 0.0883105, 0.0884213, 0.0885124", \
+            "0.131174, 0.131285, 0.13147, 0.131501, 0.131577, 0.131664, 0.131756", \
+            "0.211925, 0.212005, 0.212058, 0.212065, 0.212154, 0.212199, 0.212221" \
           );
         }
       }

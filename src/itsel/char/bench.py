@@ -46,7 +46,7 @@ def tmax_trial(slew_ns: float) -> float:
     TSTEP_CONS at the fastest slews, following the slowest input edge as
     :func:`tmax_for` does, never over TSTEP_TRIAL_MAX.  No output-edge clamp
     (tmax_for's): a trial reads Q's 50 % crossings only, which a 10 ps step
-    moved by under 1 ps against 4 ps on dice_lat_x1 (typ, trials at input
+    moved by under 1 ps against 4 ps on the DICE latch (typ, trials at input
     slews 0.0186-2.5074 ns), while a 24.6 ns trial ran 2.5 times faster."""
     return min(max(TSTEP_CONS, slew_ns * 1e-9 * TSTEP_PER_SLEW), TSTEP_TRIAL_MAX)
 

@@ -13,9 +13,11 @@ specify, datasheet).
                   # block, the comparison with the kit's cells, the characterizer checked on the kit's cells
     make test     # the same, then every test and damage case (what .ci/run runs)
 
-`make test` takes about 16 minutes on 8 cores from a clean clone (about 105
-CPU-minutes: the upset figures and the three-corner characterization are most
-of it; about an hour on 2 cores). Both install what they use: a Python 3.11 venv `.venv` with the pinned
+`make test` takes about 20 minutes on 8 cores from a clean clone (13 for
+`make`, 6.5 for the tests; about 120 CPU-minutes: the three-corner
+characterization is about half of it, the upset figures and the
+characterizer's check on the kit's cells most of the rest; about an hour on 2
+cores). Both install what they use: a Python 3.11 venv `.venv` with the pinned
 packages of `requirements.txt`, and the Debian packages of any missing tool
 (`scripts/tools.sh`: ngspice, magic, netgen-lvs, klayout, iverilog, yosys;
 OpenROAD/OpenSTA and the kit come with the machine image). `.ci/run` prints
@@ -160,7 +162,7 @@ extracted the same way from the kit's GDS. The table is written by
 | hold, D rise / fall after the falling (closing) edge of G (ns) | -0.212 / -0.243 | -0.108 / -0.036 | -0.294 / -0.345 | -0.164 / -0.060 | -0.171 / -0.182 | -0.073 / -0.025 |
 | minimum G pulse, high / low (ns) | 0.238 / — | 0.201 / — | 0.298 / — | 0.236 / — | 0.205 / — | 0.179 / — |
 | pin capacitance, data pin: D / kit D (fF) | 7.13 | 2.28 | 6.68 | 2.13 | 7.69 | 2.47 |
-| pin capacitance, enable or clock pin: G / kit GATE (fF) | 7.94 | 2.28 | 7.69 | 2.13 | 8.17 | 2.48 |
+| pin capacitance, enable or clock pin: G / kit GATE (fF) | 7.90 | 2.28 | 7.66 | 2.13 | 8.14 | 2.48 |
 | energy per output toggle, incl. the anchor load (fJ) | 63.2 | 30.2 | 47.5 | 23.7 | 87.2 | 37.5 |
 | leakage (pW) | 404.6 | 368.5 | 1900.9 | 1700.6 | 808.3 | 747.9 |
 | pulse shape, double exponential tau_r / tau_f (ps) | 5 / 50 | 5 / 50 | 5 / 50 | 5 / 50 |  |  |
