@@ -65,7 +65,7 @@ kitcheck: $(BUILD)/kitcheck/.ok
 # (each ngspice pool is $(JOBS) wide; three at once keep every core busy)
 test:
 	$(MAKE) -j3 all
-	$(VENV)/bin/pytest -n $(JOBS) -p no:cacheprovider tests
+	$(VENV)/bin/pytest -n $(JOBS) --dist worksteal -p no:cacheprovider tests
 
 clean:
 	rm -rf $(BUILD)

@@ -110,7 +110,14 @@ setup point where the kit's own row dips, 0.1027 / 0.0876 / 0.1019 /
 0.1384 ns over the clock slews, and pin capacitance: the latch's GATE fall,
 1.69 fF in the kit, below any edge we measure, 2.22-2.59 fF; the flop's D and
 RESET_B, whose kit figures are 14-46 % and 22-36 % over what the kit's own
-schematic loads them with; its CLK and the latch's D are within 10 %).
+schematic loads them with; its CLK and the latch's D are within 10 %). The
+same characterizer on the kit cells extracted C-only from the kit's GDS
+(Magic, as ours) gives pin capacitances over the kit's: dlhq D 2.32-2.85,
+GATE 2.57-3.13; dfrbp D 1.41-1.98, CLK 2.93-3.55, RESET_B 6.32-7.26 fF
+against the kit's 2.06-2.47, 1.69-2.81, 1.33-2.65, 2.54-3.17 and
+4.49-6.45 fF. The kit's figures lie between its schematic's and its layout's,
+except two that lie outside both (dlhq GATE fall 1.69 fF, dfrbp D fall
+range top 2.65 fF): no netlist this kit ships reproduces them.
 
 Upset figures, at typ and slow (`src/itsel/sim/`): the hold Qcrit of each
 storage node and value; the pair Qcrit (equal charge on two nodes at once,
