@@ -117,7 +117,7 @@ GATE 2.57-3.13; dfrbp D 1.41-1.98, CLK 2.93-3.55, RESET_B 6.32-7.26 fF
 against the kit's 2.06-2.47, 1.69-2.81, 1.33-2.65, 2.54-3.17 and
 4.49-6.45 fF. The kit's figures lie between its schematic's and its layout's,
 except two that lie outside both (dlhq GATE fall 1.69 fF, dfrbp D fall
-range top 2.65 fF): no netlist this kit ships reproduces them.
+range top 2.65 fF): neither netlist reproduces them.
 
 Upset figures, at typ and slow (`src/itsel/sim/`): the hold Qcrit of each
 storage node and value; the pair Qcrit (equal charge on two nodes at once,
