@@ -23,6 +23,17 @@ from a worktree whose `cells/` held this folder):
   cases and tests, the block. The full upset figures (window scans at 32
   copies per deck) take hours at one job per corner: CI time needs a
   cheaper plan for a 62-transistor cell before it enters `cells/`.
+- Characterization cost (measured 2026-12-17 on this layout, C-only
+  extraction, typ, the build's plan: 7x7 arcs, 4x4 constraints, pulse widths
+  at 4 slews): 1107 s on 6 jobs, about 96 CPU-minutes (constraints 48 %,
+  arcs 27 %, pulse widths 19 %; the single slowest deck is the 1 fF,
+  2.5074 ns arc point, 282 ns stepped at 2 ps, 143 s). Three corners would be
+  about 290 CPU-minutes, more than twice what the whole of `make test` costs
+  today (about 120): the flip-flop enters `cells/` only with a cheaper plan
+  or a cheaper characterizer (the arc sequence's quiet time at small loads,
+  the constraint searches).
+- The clock Metal3 now ends at the tech's CLOCK_END_Y (0.31 um) like
+  dice_lat_x1's G (`g.m3_clear`).
 - `upset_settle_tscale.patch` (src/itsel/sim/storage.py, strike.py,
   tests/test_upset.py): the upset benches waited a fixed 0.5 ns for the
   flop's slave to settle after the master closed and read each copy's
