@@ -19,7 +19,7 @@ starting at the strike time (a breakpoint: the solver lands on it).  The
 largest time step is ``TMAX_PS`` over the whole run.  ngspice's own integral
 of each source must lie in [Q, Q (1 + CHARGE_TOL)] (checked on every run);
 the source carries Q (1 + CHARGE_MARGIN) because the 5 ps steps lose about
-0.2 % of it.  5 ps, not 2: on dice_lat_x1 at slow every hold, pair and
+0.2 % of it.  5 ps, not 2: on the DICE latch at slow every hold, pair and
 window figure came out the same to the bisection's step, in half the time
 (10 ps moved one pair figure by a step).
 
