@@ -16,7 +16,7 @@ from itsel.cells import get_cell
 from itsel.errors import ItselError
 from itsel.layout import build_layout, check_rings, make_context
 from itsel.layout import damage
-from itsel.layout.context import context_cdl
+from itsel.layout.context import context_cdl, under_strap
 from itsel.layout.generator import CellPlan, draw_plan
 from itsel.layout.lvsnames import pin_name_mismatches
 from itsel.layout.primitives import Rules
@@ -262,7 +262,7 @@ def test_clock_pin_beside_the_rail_via_stacks(built, kit, tech, tmp_path, end, f
         src = tmp_path / "pin.gds"
         damage.clock_pin_end(r.gds, r.top, src, end, tech)
     out = tmp_path / "strap.gds"
-    damage.rail_via_pads(src, r.top, out, tech)
+    under_strap(src, r.top, out, tech)
     res = run_drc(kit, out, r.top, tmp_path / "drc")
     if flagged:
         assert res.counts.get("M3.b", 0) >= 1 and not res.clean, res.counts

@@ -64,24 +64,18 @@ def row_plan(spec: BlockSpec, sizes: dict) -> list[Placement]:
     cx0, cy0, cx1, cy1 = spec.core_area
     core_rows = int(round((cy1 - cy0) / spec.site_h))
 
-    def free_x(x: float, width: float) -> float | None:
-        """x, or None when [x, x+width] runs past the core's right edge."""
-        return x if x + width <= cx1 + EPS else None
-
     rows: list[list[tuple[float, int]]] = [[]]  # per row: (x, latches) of each run
     x, in_row = cx0, 0
     for n in runs:
         w = 2 * wt + n * wl
-        xx = free_x(x, w) if in_row + n <= per_row else None
-        if xx is None:
+        if cx0 + w > cx1 + EPS:
+            raise ItselError(f"a run of {n} latches with its tapcaps ({w:.2f} um) fits nowhere in a "
+                             f"core row ({cx1 - cx0:.2f} um)")
+        if in_row + n > per_row or x + w > cx1 + EPS:  # a new row
             rows.append([])
             x, in_row = cx0, 0
-            xx = free_x(x, w)
-            if xx is None:
-                raise ItselError(f"a run of {n} latches with its tapcaps ({w:.2f} um) fits nowhere in a "
-                                 f"core row ({cx1 - cx0:.2f} um)")
-        rows[-1].append((xx, n))
-        x, in_row = xx + w, in_row + n
+        rows[-1].append((x, n))
+        x, in_row = x + w, in_row + n
     r0 = (core_rows - len(rows)) // 2
     if r0 < 0:
         raise ItselError(f"{len(rows)} rows of latches do not fit in {core_rows} core rows")

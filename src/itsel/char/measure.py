@@ -39,9 +39,9 @@ def _hits(a, b, level, rising):
     return np.nonzero((a < level) & (b >= level))[0] if rising else np.nonzero((a > level) & (b <= level))[0]
 
 
-def crossing(t: np.ndarray, v: np.ndarray, level: float, rising: bool, t_from: float = 0.0,
-             t_to: float = math.inf) -> float | None:
-    """First crossing of ``level`` in the given direction in [t_from, t_to],
+def _crossings(t: np.ndarray, v: np.ndarray, level: float, rising: bool, t_from: float,
+               t_to: float) -> list[float]:
+    """Every crossing of ``level`` in the given direction in [t_from, t_to],
     the waveform's segments cut at both ends (a crossing between ``t_from``
     and the next time point counts: at a 10 ps step a fast ramp passes 50 %
     and 80 % within one step)."""
@@ -52,23 +52,22 @@ def crossing(t: np.ndarray, v: np.ndarray, level: float, rising: bool, t_from: f
     if t[0] <= t_to <= t[-1]:
         tt, vv = np.r_[tt, t_to], np.r_[vv, np.interp(t_to, t, v)]
     if len(tt) < 2:
-        return None
-    hit = _hits(vv[:-1], vv[1:], level, rising)
-    if len(hit) == 0:
-        return None
-    k = hit[0]
-    return float(tt[k] + (level - vv[k]) * (tt[k + 1] - tt[k]) / (vv[k + 1] - vv[k]))
+        return []
+    return [float(tt[k] + (level - vv[k]) * (tt[k + 1] - tt[k]) / (vv[k + 1] - vv[k]))
+            for k in _hits(vv[:-1], vv[1:], level, rising)]
+
+
+def crossing(t: np.ndarray, v: np.ndarray, level: float, rising: bool, t_from: float = 0.0,
+             t_to: float = math.inf) -> float | None:
+    """First crossing of ``level`` in the given direction in [t_from, t_to]."""
+    hits = _crossings(t, v, level, rising, t_from, t_to)
+    return hits[0] if hits else None
 
 
 def last_crossing_before(t, v, level, rising, t_end, t_from: float = -math.inf) -> float | None:
-    idx = np.nonzero((t <= t_end) & (t >= t_from))[0]
-    tt = np.r_[t[idx], t_end]
-    vv = np.r_[v[idx], np.interp(t_end, t, v)]
-    hit = _hits(vv[:-1], vv[1:], level, rising)
-    if len(hit) == 0:
-        return None
-    k = hit[-1]
-    return float(tt[k] + (level - vv[k]) * (tt[k + 1] - tt[k]) / (vv[k + 1] - vv[k]))
+    """Last crossing of ``level`` in the given direction in [t_from, t_end]."""
+    hits = _crossings(t, v, level, rising, t_from, t_end)
+    return hits[-1] if hits else None
 
 
 def edge(t, v, vdd: float, rising: bool, t_from: float, t_to: float = math.inf) -> tuple[float, float]:

@@ -157,3 +157,24 @@ def make_context(kind: str, cell_gds: Path, cell: str, tapcap_gds: Path, tech, o
     bb = top.bbox_per_layer(ly.find_layer(*pb))
     return ContextResult(gds=gds, top=top_name, kind=kind, cols=cols, rows=max(rows, 1),
                          width=bb.width() * DBU, height=bb.height() * DBU, tapcap=tapcap)
+
+
+def under_strap(gds_in: Path, top: str, gds_out: Path, tech) -> Path:
+    """A cell (or context) as it sits under a PDN strap: the pads of the
+    platform's rail-to-strap via stacks on the layers a cell draws (the tech's
+    RAIL_VIA_REACH) drawn on every rail (each multiple of the cell height
+    within the layout) across the whole width, a strap anywhere."""
+    ly = db.Layout()
+    ly.read(str(gds_in))
+    c = ly.cell(top)
+    if c is None:
+        raise ItselError(f"{gds_in} has no cell {top}")
+    box = c.bbox()
+    h = int(round(float(tech.CELL_HEIGHT) / ly.dbu))
+    for layer, reach in tech.RAIL_VIA_REACH.items():
+        r = int(round(reach / ly.dbu))
+        li = ly.layer(*tech.layers[layer])
+        for k in range(-(-box.bottom // h), box.top // h + 1):
+            c.shapes(li).insert(db.Box(box.left, k * h - r, box.right, k * h + r))
+    write_gds(ly, Path(gds_out))
+    return Path(gds_out)

@@ -201,25 +201,6 @@ def swap_labels(gds_in: Path, top: str, gds_out: Path, a: str, b: str, tech=None
     return f"swap_labels: {n} labels {a} <-> {b} swapped"
 
 
-def rail_via_pads(gds_in: Path, top: str, gds_out: Path, tech=None) -> str:
-    """Not a damage: a cell (or context) as it sits under a PDN strap.  Draws,
-    on every rail (each multiple of the cell height within the layout), the
-    pads of the platform's rail-to-strap via stacks on the layers a cell uses
-    (the tech's RAIL_VIA_REACH), across the whole width: a strap anywhere."""
-    tech = _tech(tech)
-    ly, c = _open(gds_in, top)
-    box = c.bbox()
-    h = int(round(float(tech.CELL_HEIGHT) / DBU))
-    k0, k1 = -(-box.bottom // h), box.top // h
-    for layer, reach in tech.RAIL_VIA_REACH.items():
-        r = int(round(reach / DBU))
-        li = _li(ly, tech, layer)
-        for k in range(k0, k1 + 1):
-            c.shapes(li).insert(db.Box(box.left, k * h - r, box.right, k * h + r))
-    ly.write(str(gds_out))
-    return f"rail via pads ({', '.join(f'{n} {v} um' for n, v in tech.RAIL_VIA_REACH.items())}) on every rail"
-
-
 def clock_pin_end(gds_in: Path, top: str, gds_out: Path, end: float, tech=None) -> str:
     """Move both ends of every vertical wire on the tech's clock layer to
     ``end`` um from the nearest row edge (the clock pin drawn too far)."""
@@ -241,5 +222,5 @@ def clock_pin_end(gds_in: Path, top: str, gds_out: Path, end: float, tech=None) 
     if not n:
         raise ItselError(f"clock_pin_end: no vertical {tech.CLOCK_LAYER} wire in {top}")
     _replace(c, li, out)
-    ly.write(str(gds_out))
+    _save(ly, gds_out)
     return f"{n} {tech.CLOCK_LAYER} wire(s) ending {end} um from the row edges"
