@@ -2,7 +2,6 @@
 #   make        builds the central cells (tapcap_x1, dice_lat_x1), the routed block and the
 #               comparison with the kit's cells
 #   make test   builds what is missing, then runs every test and gate (what CI runs)
-PY311   ?= python3.11
 VENV    := .venv
 ITSEL   := $(VENV)/bin/itsel
 JOBS    ?= $(shell nproc)
@@ -17,8 +16,10 @@ KITCELLS := sg13g2_dlhq_1
 all: block report kitcheck
 
 venv: $(VENV)/.done
-$(VENV)/.done: requirements.txt pyproject.toml
-	$(PY311) -m venv $(VENV)
+# the venv is made from Python 3.11 (scripts/python311.sh says where it comes from: the
+# machine image's pyenv; Debian 13 packages none); without it this stops, naming what is missing
+$(VENV)/.done: requirements.txt pyproject.toml scripts/python311.sh
+	py="$$(bash scripts/python311.sh)" && echo "venv: $$py" && "$$py" -m venv $(VENV)
 	$(VENV)/bin/pip install --disable-pip-version-check -q -r requirements.txt
 	$(VENV)/bin/pip install --disable-pip-version-check -q --no-deps -e .
 	touch $@

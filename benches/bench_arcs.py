@@ -113,10 +113,16 @@ def measure_arcs(c, chain_pf: float, load_pf: float, T: float, tmax_ps: float, t
     m = c.run(arc_deck(c, chain_pf, load_pf, T, tmax_ps, refs), f"arc_{tag}")
     v = c.vdd
     nan = math.nan
-    g = lambda key: m.get(key, nan)  # noqa: E731
+    g = lambda key: m.get(key, nan)  # noqa: E731  (a missing figure is NaN: its cross-check row fails)
     pin_of = {"data": c.data, "enable": c.enable}
     values, at, states = {}, {}, {}
-    hi = {k: g(f"qa{k}") > 0.5 * v for k in range(1, N_SLOTS + 1)}
+    absent = [f"qa{k}" for k in range(1, N_SLOTS + 1) if f"qa{k}" not in m]
+    if absent:  # the output levels decide the facts (edge, sense): never read a missing one as low
+        from itsel.errors import ItselError
+
+        raise ItselError(f"arc bench {tag}: ngspice measured no {', '.join(absent)} (the output level before "
+                         f"each slot) in {c.run_dir / f'arc_{tag}'}: the facts cannot be decided")
+    hi = {k: m[f"qa{k}"] > 0.5 * v for k in range(1, N_SLOTS + 1)}
     for k, role, lv in EVENTS:
         rel = pin_of[role]
         slew = g(f"s{k}") * 1e9

@@ -12,11 +12,13 @@ Definitions (the Liberty's; offsets and widths measured at the pins):
     (data slew, enable slew) as measured at the pins.
   * min_pulse_width (enable high): the narrowest enable pulse, t50 of its rise
     to t50 of its fall at the pin, after which every storage node of the cell
-    data (when the netlist has their names) and the output are within 10 % of
-    VDD of the new value, and the output's 50 % crossing comes at most
-    MPW_PUSHOUT (20 %) later after the pulse's rise than after a wide pulse
-    (the span); the larger of the write-1 and write-0 figures, the
-    mid-point of the last failing and passing widths.  A pulse that does not
+    data and the output are within 10 % of VDD of the new value, and the
+    output's 50 % crossing comes at most MPW_PUSHOUT (20 %) later after the
+    pulse's rise than after a wide pulse (the span); the larger of the
+    write-1 and write-0 figures, the mid-point of the last failing and
+    passing widths.  A netlist without a storage node's name, a trial without
+    one of its measurements, a reference pulse that does not write, or no
+    bracket raises MpwBenchError: the check is never dropped or left NaN.  A pulse that does not
     reach FULL_SWING of VDD at the pin is no full-swing pulse and fails (the
     kit's figures at slews from 0.5 ns on are the full-swing triangle's width,
     about slew / 0.6).
@@ -27,11 +29,17 @@ import math
 from pathlib import Path
 
 from bench_common import BISECT_STEPS, SRC_RAMP_NS, pwl, template  # loaded by bench.py
+from itsel.errors import ItselError
 
 PUSHOUT = 0.10
 GLITCH = 0.10
 FULL_SWING = 0.90  # an enable pulse must reach this fraction of VDD at the pin
 MPW_PUSHOUT = 0.20  # the output's delay after the pulse's rise, over a wide pulse's
+
+
+class MpwBenchError(ItselError):
+    """The pulse-width bench cannot make its check: a storage node, a
+    measurement, a writing reference pulse or a bracket missing."""
 
 
 def constraint_trial(c, kind: str, d_rise: bool, offset: float, name: str, chain_pf: float, T: float,
@@ -96,16 +104,17 @@ def measure_constraint(c, kind: str, d_rise: bool, chain_pf: float, T: float, sp
 # ---------------------------------------------------------------------------
 def storage_netlist(c) -> tuple[Path, list[str]]:
     """The netlist with the cell's storage nodes as extra wrapper ports (own
-    file), and those nodes; no nodes when the netlist lacks their names."""
-    from itsel.errors import ItselError
+    file), and those nodes.  A netlist that lacks one of them by name (or
+    cannot be wrapped with them) raises MpwBenchError naming it."""
     from itsel.sim.netlist import prepare_netlist
 
     nodes = list(c.cell.storage_nodes)
     inc = c.run_dir / "bench_netlist_storage.spice"
     try:
         text = prepare_netlist(c.netlist, c.cell, expose=nodes)
-    except ItselError:
-        return c.inc, []
+    except ItselError as e:
+        raise MpwBenchError(f"mpw bench: the storage nodes {', '.join(nodes)} of the cell data cannot be "
+                            f"exposed in {c.netlist}: {e}") from e
     if not inc.is_file():
         inc.write_text(text)
     return inc, nodes
@@ -115,14 +124,22 @@ def _store_net(n: str) -> str:
     return "s_" + "".join(ch if ch.isalnum() else "_" for ch in n).lower()
 
 
+def check_measures(m: dict[str, float], keys: list[str], deck_dir: Path) -> None:
+    """Every measurement a pulse-width trial decides on must be there (the
+    output and storage levels before and after, the pulse's peak); one that
+    ngspice did not write raises MpwBenchError naming it and the run."""
+    absent = [k for k in keys if k.lower() not in m]
+    if absent:
+        raise MpwBenchError(f"mpw bench: ngspice measured no {', '.join(absent)} in {deck_dir}: the check "
+                            f"cannot run")
+
+
 def mpw_trial(c, new: int, width_ns: float, name: str, chain_pf: float, T: float,
               tmax_ps: float, d_ref: float | None = None) -> tuple[bool, float | None, float | None, float]:
     """One enable pulse (width at the source) writing ``new``; returns (pass,
     pulse width at the pin or None, enable rise 20-80 % at the pin, the
     output's delay from the pulse's rise in ns, inf when it does not cross).
     With ``d_ref`` (ns) the delay must also be at most (1 + MPW_PUSHOUT) x it."""
-    from itsel.errors import ItselError
-
     v, r = c.vdd, SRC_RAMP_NS
     tg0, td0, tp0 = 0.3 * T, 0.6 * T, 1.0 * T
     w = max(width_ns, 0.0)
@@ -151,11 +168,13 @@ def mpw_trial(c, new: int, width_ns: float, name: str, chain_pf: float, T: float
               "QDIR": "rise" if new else "fall"})
     m = c.run(template("mpw.sp").substitute(s), name)
     want = {"q": new} | {_store_net(n): (new if pol[n] == 1 else 1 - new) for n in nodes}
+    check_measures(m, [f"{n}_{when}" for n in want for when in ("pre", "end")] + ["g_peak"],
+                   c.run_dir / name)
     for n, lv in want.items():
         if (m[f"{n}_pre"] > 0.5 * v) == bool(lv):
-            raise ItselError(f"mpw bench {name}: {n} already at the new value before the pulse")
+            raise MpwBenchError(f"mpw bench {name}: {n} already at the new value before the pulse")
     ok = all((m[f"{n}_end"] >= (1 - GLITCH) * v) if lv else (m[f"{n}_end"] <= GLITCH * v) for n, lv in want.items())
-    ok = ok and m.get("g_peak", 0.0) >= FULL_SWING * v
+    ok = ok and m["g_peak"] >= FULL_SWING * v
     width = (m["tgf"] - m["tgr"]) * 1e9 if "tgr" in m and "tgf" in m else None
     slew = m["g_slew"] * 1e9 if "g_slew" in m else None
     delay = (m["tq50"] - m["tgr"]) * 1e9 if "tq50" in m and "tgr" in m else math.inf
@@ -170,7 +189,8 @@ def measure_mpw(c, new: int, chain_pf: float, T: float, span: float, tmax_ps: fl
     new value: BISECT_STEPS trials on the source width over [0, span]."""
     ref = mpw_trial(c, new, span, f"{tag}_mpw_{new}_ref", chain_pf, T, tmax_ps)
     if not ref[0] or not math.isfinite(ref[3]):
-        return math.nan, math.nan
+        raise MpwBenchError(f"mpw bench: the reference pulse ({span:g} ns at the source) does not write {new} "
+                            f"({c.run_dir / f'{tag}_mpw_{new}_ref'})")
     lo, hi = 0.0, span
     last_pass = last_fail = None
     for k in range(BISECT_STEPS):
@@ -181,6 +201,9 @@ def measure_mpw(c, new: int, chain_pf: float, T: float, span: float, tmax_ps: fl
         else:
             lo, last_fail = mid, res
     if last_pass is None or last_fail is None or last_pass[1] is None:
-        return math.nan, math.nan
+        what = ("no trial passed" if last_pass is None else "no trial failed" if last_fail is None
+                else "the last passing pulse has no 50 % width at the pin")
+        raise MpwBenchError(f"mpw bench: no pulse-width bracket for writing {new} over [0, {span:g}] ns "
+                            f"({what}; trials {c.run_dir}/{tag}_mpw_{new}_*)")
     wp, wf = last_pass[1], last_fail[1]
     return (wp if wf is None else 0.5 * (wp + wf)), last_pass[2]

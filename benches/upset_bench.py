@@ -109,6 +109,9 @@ class Bench:
         """The enable's falling 50 % time (ns) in this bench (a probe run, no hit)."""
         if stored not in self._g50:
             h = self._run(stored, {}, HOLD_HIT_NS, f"probe{stored}")
+            if h.g50_ns is None:
+                raise ValueError(f"bench probe (stored {stored}): ngspice measured no falling 50 % time of the "
+                                 f"enable (g50) under {self.run_dir}")
             want = {n: stored if p else 1 - stored for n, p in self.polarity.items()}
             if any(h.pre[n] != want[n] for n in self.nodes):
                 raise ValueError(f"bench probe: storage levels {h.pre} do not match the data's polarity")

@@ -71,7 +71,8 @@ def tapcap_build(kit) -> Path:
 
 @pytest.fixture(scope="session")
 def extracted(dice_build) -> Path:
-    """The main job's extracted dice_lat_x1 (Magic, R and C): read only."""
+    """The main job's extracted dice_lat_x1 (Magic, C only: grounded and coupling
+    capacitors, no resistors): read only."""
     return dice_build / "pex" / "dice_lat_x1.pex.spice"
 
 

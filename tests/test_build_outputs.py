@@ -12,10 +12,9 @@ from pathlib import Path
 
 import pytest
 
-from conftest import REPO
+from conftest import REPO, load_case
 
 from itsel.cells import get_cell
-from itsel.layout import damage
 from itsel.pex import run_pex
 from itsel.signoff import run_lvs
 from itsel.sim.upset import check_upsets
@@ -101,12 +100,12 @@ def test_committed_lef_that_differs_fails(dice_build, tmp_path, dy):
 
 @pytest.fixture(scope="module")
 def interlock_cut(dice_build, kit, tech, tmp_path_factory):
-    """One DICE interlock wire cut in a copy of the built layout, extracted."""
+    """One DICE interlock wire cut in a copy of the built layout, extracted
+    (tests/cases/faults/layout.py finds the wire in the cell's layout plan)."""
+    faults = load_case("faults/layout.py")
     root = tmp_path_factory.mktemp("interlock_cut")
     gds = root / "dice_lat_x1.gds"
-    shutil.copy(dice_build / "dice_lat_x1.nets.json", root / "dice_lat_x1.nets.json")
-    desc = damage.cut_interlock(dice_build / "dice_lat_x1.gds", "dice_lat_x1", gds, tech=tech,
-                                nets_json=root / "dice_lat_x1.nets.json")
+    desc = faults.cut_interlock(dice_build / "dice_lat_x1.gds", "dice_lat_x1", gds, tech=tech)
     pex = run_pex(kit, gds, "dice_lat_x1", root / "pex")
     return {"gds": gds, "desc": desc, "netlist": pex.netlist, "root": root}
 

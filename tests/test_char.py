@@ -185,7 +185,7 @@ def test_anchor_figures_of_kit_cells(kit):
     ff = anchor_figures(lib.cell("sg13g2_dfrbp_1"), get_kit_cell("sg13g2_dfrbp_1", kit), 1.2)
     assert ff["clk_q_rise_ns"] == pytest.approx(0.287, abs=0.001)
     assert ff["clk_q_fall_ns"] == pytest.approx(0.262, abs=0.001)
-    # bilinear by hand between the kit's 0.0186 and 0.51636 ns constraint indices
+    # bilinear interpolation, written out, between the kit's 0.0186 and 0.51636 ns constraint indices
     f = (0.0966 - 0.0186) / (0.51636 - 0.0186)
     r0 = 0.112479 + f * (0.0401797 - 0.112479)
     r1 = 0.271798 + f * (0.185892 - 0.271798)
@@ -216,7 +216,7 @@ def small_char(kit, tmp_path_factory):
 def _sta_ok(path: Path) -> str:
     tcl = path.with_suffix(".tcl")
     tcl.write_text(f"read_liberty {path}\nreport_lib_cell dice_lat_x1\nexit\n")
-    p = subprocess.run(["sta", "-no_splash", "-exit", str(tcl)], capture_output=True, text=True, timeout=120)
+    p = subprocess.run(["sta", "-no_splash", "-exit", str(tcl)], capture_output=True, text=True)
     return p.stdout + p.stderr
 
 

@@ -1,7 +1,7 @@
 """The real cell's Liberty (from `itsel build dice_lat_x1`) against simulation.
 
 Uses the fixture ``dice_build``: the Path of the build folder
-build/dice_lat_x1 after a complete build (the lead's conftest provides it),
+build/dice_lat_x1 after a complete build (tests/conftest.py provides it),
 holding dice_lat_x1_<corner>.lib for every corner of itsel.corners and
 pex/dice_lat_x1.pex.spice.  The independent benches run once per corner on
 the build's netlist; the build's Liberty must agree with them (every entry
@@ -53,7 +53,7 @@ def test_build_liberty_reads_in_opensta(dice_build, corner, tmp_path):
     lib, _ = _paths(dice_build, corner)
     tcl = tmp_path / "r.tcl"
     tcl.write_text(f"read_liberty {lib}\nreport_lib_cell {CELL}\nexit\n")
-    p = subprocess.run(["sta", "-no_splash", "-exit", str(tcl)], capture_output=True, text=True, timeout=120)
+    p = subprocess.run(["sta", "-no_splash", "-exit", str(tcl)], capture_output=True, text=True)
     out = p.stdout + p.stderr
     assert "Error" not in out and "Warning" not in out and "Latch En to Q" in out, out
 

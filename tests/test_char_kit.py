@@ -1,4 +1,4 @@
-"""The characterizer checked against the kit (issue 5): run on the kit's own
+"""The characterizer checked against the kit: run on the kit's own
 cells at typ (targets.json "kit_reproduction"), it must reproduce the kit's
 Liberty within 10 % on every entry type it writes for them.  The run is the
 main job's (`itsel kitcheck` in `make`: build/kitcheck/summary.json and the
@@ -13,8 +13,10 @@ GAPS.md row (the one list of figures not met), not a skipped test.
       own Liberty with the kit's, and each type is within tolerance or a
       GAPS.md row with the same worst figure -- a failing type without a row,
       or a passing type with one, fails;
-  (c) one independent spot re-measurement: GATE->Q of the kit latch at the
-      anchor on a fresh bench agrees with the record within 5 %;
+  (c) one spot re-measurement: GATE->Q of the kit latch at the anchor on a
+      fresh bench agrees with the record within 5 % (the same characterizer's
+      code, itsel.char, run again: it shows the record is fresh, it is not a
+      second method);
   and why the comparison runs on the schematic netlist (the kit cell extracted
   by Magic is slower than the kit's Liberty).
 """
@@ -244,7 +246,7 @@ def test_old_definitions_are_off(record, kit):
 
 
 # ---------------------------------------------------------------------------
-# (c) an independent spot re-measurement, and why the schematic
+# (c) a spot re-measurement by the same code, and why the schematic
 # ---------------------------------------------------------------------------
 def _gate_q(kit, netlist: Path, tmp_path) -> dict[str, float]:
     from itsel.char import make_bench, point_figures

@@ -15,7 +15,11 @@ from itsel.cells import get_cell, get_kit_cell
 from itsel.errors import ItselError
 from itsel.sim.func import (FLOP_STIMULUS, LATCH_STIMULUS, bench_net, check_function, driven_input, dut_line,
                             logic, run_verilog, spice_deck, stimulus_for, verilog_testbench)
-from itsel.sim.netlist import DRIVER_NAME, prepare_netlist, swap_nets
+from itsel.sim.netlist import DRIVER_NAME, prepare_netlist
+
+from conftest import load_case
+
+swap_nets = load_case("faults/netlist.py").swap_nets  # a planted netlist fault
 
 CELL = "dice_lat_x1"
 KIT_LATCH, KIT_FLOP = "sg13g2_dlhq_1", "sg13g2_dfrbp_1"

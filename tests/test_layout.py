@@ -15,13 +15,15 @@ import pytest
 from itsel.cells import get_cell
 from itsel.errors import ItselError
 from itsel.layout import build_layout, check_rings, make_context
-from itsel.layout import damage
 from itsel.layout.context import context_cdl, under_strap
 from itsel.layout.generator import CellPlan, draw_plan
 from itsel.layout.lvsnames import pin_name_mismatches
 from itsel.layout.primitives import Rules
 from itsel.signoff import run_drc, run_lvs
 
+from conftest import load_case
+
+faults = load_case("faults/layout.py")  # the planted layout faults (tests/cases/faults/)
 CASES = Path(__file__).resolve().parent / "cases" / "layout"
 EXPECTED = json.loads((CASES / "expected.json").read_text())
 EPS = 1e-6
@@ -146,6 +148,7 @@ def test_internal_labels(built, tech):
         assert not (regs["Metal1"] & db.Region(p)).is_empty(), f"label {net} not on Metal1"
     nets = json.loads(r.nets_json.read_text())
     assert set(EXPECTED["dice_lat_x1"]["internal_labels"]) <= set(nets["labels"])
+    assert "interlocks" not in nets  # nothing in the product exists only for the planted faults
 
 
 def test_poly_straight_gates_horizontal_routes(built, tech):
@@ -216,7 +219,7 @@ def test_rings_tapcap_alone(built, tech):
 def test_ring_gap_caught(built, tech, tmp_path, key):
     r = built[key]
     out = tmp_path / "gap.gds"
-    desc = damage.ring_gap(r.gds, r.top, out, tech)
+    desc = faults.ring_gap(r.gds, r.top, out, tech)
     assert "0.005 um gap" in desc
     res = check_rings(out, r.top, tech)
     assert not res.ok and any("holds 2" in p for p in res.problems), res
@@ -225,7 +228,7 @@ def test_ring_gap_caught(built, tech, tmp_path, key):
 def test_ring_notch_just_inside_passes(built, tech, tmp_path):
     r = built["single"]
     out = tmp_path / "notch.gds"
-    damage.ring_gap(r.gds, r.top, out, tech, leave=tech.GRID)
+    faults.ring_gap(r.gds, r.top, out, tech, leave=tech.GRID)
     res = check_rings(out, r.top, tech)
     assert res.ok, res.problems
 
@@ -242,7 +245,7 @@ def test_drc_clean(built, kit, tmp_path, key):
 def test_drc_spacing_cut(built, kit, tech, tmp_path, below, flagged):
     r = built["single"]
     out = tmp_path / "cut.gds"
-    damage.spacing_cut(r.gds, r.top, out, rule="M1.b", tech=tech, below=below)
+    faults.spacing_cut(r.gds, r.top, out, rule="M1.b", tech=tech, below=below)
     res = run_drc(kit, out, r.top, tmp_path / "drc")
     if flagged:
         assert res.counts.get("M1.b", 0) >= 1 and not res.clean, res.counts
@@ -250,17 +253,27 @@ def test_drc_spacing_cut(built, kit, tech, tmp_path, below, flagged):
         assert res.clean, res.counts
 
 
-@pytest.mark.parametrize("end,flagged", [(None, False), (0.105, True)])
-def test_clock_pin_beside_the_rail_via_stacks(built, kit, tech, tmp_path, end, flagged):
+@pytest.mark.parametrize("past,flagged", [(0.0, False), (0.005, True)])
+def test_clock_pin_beside_the_rail_via_stacks(built, kit, tech, tmp_path, past, flagged):
     """The latch under a PDN strap: the via stacks' pads (the tech's
-    RAIL_VIA_REACH) on both rails across the whole row.  The G Metal3 pin as
-    drawn (CLOCK_END_Y = 0.31 um from the edges) is DRC-clean beside them;
-    ending 0.105 um from the edges, where it ended before, M3.b flags it."""
+    RAIL_VIA_REACH) on both rails across the whole row.  The G Metal3 pin
+    ending exactly CLOCK_END_Y (RAIL_VIA_REACH["Metal3"] + M3.b = 0.31 um)
+    from the edges, where it is drawn, is DRC-clean beside them; ending 5 nm
+    nearer the edges (0.305 um), M3.b flags it."""
+    from conftest import load_case
+
+    faults = load_case("faults/layout.py")
     r = built["single"]
-    src = r.gds
-    if end is not None:
-        src = tmp_path / "pin.gds"
-        damage.clock_pin_end(r.gds, r.top, src, end, tech)
+    src = tmp_path / "pin.gds"
+    faults.clock_pin_end(r.gds, r.top, src, tech.CLOCK_END_Y - past, tech)
+    if not past:  # at the limit: the pin as drawn
+        m3 = []
+        for g in (r.gds, src):
+            ly = db.Layout()
+            ly.read(str(g))
+            li = ly.find_layer(*tech.layers[tech.CLOCK_LAYER])
+            m3.append(db.Region(ly.cell(r.top).begin_shapes_rec(li)).merged())
+        assert (m3[0] ^ m3[1]).is_empty()
     out = tmp_path / "strap.gds"
     under_strap(src, r.top, out, tech)
     res = run_drc(kit, out, r.top, tmp_path / "drc")
@@ -295,12 +308,12 @@ def test_lvs_catches(built, kit, tech, tmp_path, fault):
     nets = r.nets_json
     if fault == "remove_node_contact":
         node = get_cell("dice_lat_x1").storage_nodes[0]  # the callers name the node from the cell data
-        desc = damage.remove_node_contact(r.gds, r.top, out, node, tech=tech, nets_json=nets)
+        desc = faults.remove_node_contact(r.gds, r.top, out, node, tech=tech, nets_json=nets)
     elif fault == "cut_interlock":
-        desc = damage.cut_interlock(r.gds, r.top, out, tech=tech, nets_json=nets)
+        desc = faults.cut_interlock(r.gds, r.top, out, tech=tech)  # finds the wire in the cell's plan
     else:
         cell = get_cell("dice_lat_x1")  # ... and the pins from their roles
-        desc = damage.swap_labels(r.gds, r.top, out, cell.pin_by_role("data"), cell.pin_by_role("enable"))
+        desc = faults.swap_labels(r.gds, r.top, out, cell.pin_by_role("data"), cell.pin_by_role("enable"))
     assert desc.startswith(fault)
     res = run_lvs(kit, out, get_cell("dice_lat_x1").cdl, r.top, tmp_path / "lvs")
     verdict = res.match  # run_lvs folds in the pin/net name check

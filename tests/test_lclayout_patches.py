@@ -1,6 +1,8 @@
 """Each ITSEL patch to lclayout 0.0.18: the unpatched behaviour fails, the patched one works.
 
 Fast: small in-process cases and inverter runs (~2-4 s each, in a worker process).
+The runs with a patch left off come from tests/cases/faults/lclayout.py (the
+product's run_lclayout always applies every patch).
 """
 from __future__ import annotations
 
@@ -16,6 +18,8 @@ from itsel.cells import CellSpec
 from itsel.lclayout_patches import DEFAULT_PATCHES, PATCHES, OrderedSet, _NxOrderedSubgraphs, patched
 from itsel.lclayout_run import run_lclayout
 
+from conftest import load_case
+
 REPO = Path(__file__).resolve().parents[1]
 TECH = REPO / "tech" / "sg13g2_slice.py"
 INV_CDL = REPO / "tests" / "cases" / "lclayout" / "inv_x1.cdl"
@@ -27,7 +31,14 @@ def _all_but(name):
 
 
 def _run_inv(tmp_path, patches):
-    return run_lclayout(INV, TECH, tmp_path, placement_only=False, patches=patches, cdl=INV_CDL)
+    """The inverter routed with only ``patches`` applied (a test-side run)."""
+    faults = load_case("faults/lclayout.py")
+    return faults.run_lclayout_with(INV, TECH, tmp_path, patches, placement_only=False, cdl=INV_CDL)
+
+
+def _run_inv_product(tmp_path):
+    """The inverter routed by the product's run_lclayout (every patch)."""
+    return run_lclayout(INV, TECH, tmp_path, placement_only=False, cdl=INV_CDL)
 
 
 # ---- 1. Region += shape (klayout 0.30) -----------------------------------
@@ -42,10 +53,12 @@ def test_klayout_refuses_region_iadd_shape():
 
 def test_unpatched_notch_fill_crashes_patched_completes(tmp_path):
     bad = _run_inv(tmp_path / "unpatched", _all_but("region_iadd_shape"))
+    assert bad.patches == _all_but("region_iadd_shape")  # what its worker applied
     assert not bad.ok and bad.stage == "post"
     assert "conversion constructors" in bad.failure
     assert bad.placement is not None  # the placement is reported even so
-    good = _run_inv(tmp_path / "patched", list(DEFAULT_PATCHES))
+    good = _run_inv_product(tmp_path / "patched")
+    assert good.patches == list(DEFAULT_PATCHES)
     assert good.ok and good.gds and good.gds.is_file(), good.failure
     assert good.routed and good.lclayout_lvs is True
 
@@ -67,7 +80,7 @@ def test_rail_pins_move_to_metal1_pin(tmp_path):
     assert bad.ok, bad.failure
     assert _full_width_pins(bad.gds, (10, 2)) == 2  # rails as Metal2 pins: wrong
     assert _full_width_pins(bad.gds, (8, 2)) == 0
-    good = _run_inv(tmp_path / "patched", list(DEFAULT_PATCHES))
+    good = _run_inv_product(tmp_path / "patched")
     assert _full_width_pins(good.gds, (10, 2)) == 0
     assert _full_width_pins(good.gds, (8, 2)) == 2  # VDD and VSS on Metal1.pin
 

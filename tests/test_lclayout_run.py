@@ -70,9 +70,19 @@ def test_dice_route_is_bounded_by_iterations_and_keeps_placement(tmp_path):
 def test_bad_arguments(tmp_path):
     with pytest.raises(ItselError, match="max_router_iterations"):
         run_lclayout(DICE, TECH, tmp_path, max_router_iterations=0)
-    with pytest.raises(ItselError, match="unknown lclayout patch"):
-        run_lclayout(DICE, TECH, tmp_path, patches=["no_such_patch"])
     with pytest.raises(ItselError, match="tech file not found"):
         run_lclayout(DICE, tmp_path / "none.py", tmp_path)
     with pytest.raises(ItselError, match="CDL file not found"):
         run_lclayout(CellSpec("nocell", "latch", ()), TECH, tmp_path, cdl=tmp_path / "none.cdl")
+
+
+def test_every_patch_is_applied_and_none_can_be_left_off(tmp_path):
+    """The product runs lclayout with all of itsel.lclayout_patches and has no
+    option to leave one off (that run lives in tests/cases/faults/lclayout.py)."""
+    import inspect
+
+    from itsel.lclayout_patches import PATCHES
+
+    assert "patches" not in inspect.signature(run_lclayout).parameters
+    res = run_lclayout(DICE, TECH, tmp_path)
+    assert res.ok and res.patches == list(PATCHES)

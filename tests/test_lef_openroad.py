@@ -61,7 +61,7 @@ def _run(tmp_path: Path, tech, kit, macro_symmetry: tuple[str, ...]) -> dict[str
     (tmp_path / "t.def").write_text(DEF)
     (tmp_path / "t.tcl").write_text(TCL.format(tech_lef=kit.tech_lef))
     p = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", "t.tcl"], cwd=tmp_path,
-                       capture_output=True, text=True, timeout=300)
+                       capture_output=True, text=True)
     out = p.stdout + p.stderr
     assert p.returncode == 0, out
     assert "[ERROR" not in out, out

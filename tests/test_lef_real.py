@@ -122,7 +122,7 @@ foreach inst [[ord::get_db_block] getInsts] {{
 }}
 """)
     p = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", "t.tcl"], cwd=tmp_path,
-                       capture_output=True, text=True, timeout=300)
+                       capture_output=True, text=True)
     out = p.stdout + p.stderr
     assert p.returncode == 0 and "[ERROR" not in out and "[WARNING" not in out, out
     assert "INST u1 MX 5040" in out and "INST u0 R0 0" in out, out

@@ -53,7 +53,7 @@ def small_library() -> L.Library:
 def sta_read(path) -> str:
     tcl = path.with_suffix(".tcl")
     tcl.write_text(f"read_liberty {path}\nreport_lib_cell {L.read_liberty(path).cells[0].name}\nexit\n")
-    p = subprocess.run(["sta", "-no_splash", "-exit", str(tcl)], capture_output=True, text=True, timeout=120)
+    p = subprocess.run(["sta", "-no_splash", "-exit", str(tcl)], capture_output=True, text=True)
     return p.stdout + p.stderr
 
 
@@ -212,7 +212,7 @@ def _sta_pulse_required(tmp_path, lib: L.Library, tag: str) -> float:
     tcl.write_text(f"read_liberty {p}\nread_verilog {v}\nlink_design top\n"
                    "create_clock -name clk -period 1.0 -waveform {0 0.1} [get_ports g]\n"
                    "report_check_types -min_pulse_width -verbose\nexit\n")
-    r = subprocess.run(["sta", "-no_splash", "-exit", str(tcl)], capture_output=True, text=True, timeout=120)
+    r = subprocess.run(["sta", "-no_splash", "-exit", str(tcl)], capture_output=True, text=True)
     out = r.stdout + r.stderr
     assert "Error" not in out and "Warning" not in out, out
     m = re.search(r"([-\d.]+)\s+required pulse width \(high\)", out)

@@ -17,10 +17,13 @@ import pytest
 from itsel.cdl import logical_lines
 from itsel.cells import get_cell
 from itsel.errors import ItselError
-from itsel.pex import (FLOOR_FF, check_caps, double_coupling, lvs_netlist, net_caps, netgen_lvs,
-                       run_pex)
+from itsel.pex import FLOOR_FF, check_caps, lvs_netlist, net_caps, netgen_lvs, run_pex
 from itsel.sim.netlist import (count_parasitics, prepare_netlist, read_subckts, require_parasitics,
                                schematic_subckt, wrapper_name)
+
+from conftest import load_case
+
+double_coupling = load_case("faults/pex.py").double_coupling  # a planted parasitics fault
 
 CELL = "dice_lat_x1"
 CASES = Path(__file__).resolve().parent / "cases" / "sim"
@@ -83,7 +86,7 @@ def test_run_pex_c_only_keeps_pins_and_labelled_nets(extracted):
 
 
 def test_run_pex_refuses_rc(kit, gds, tmp_path):
-    with pytest.raises(ItselError, match="#550"):
+    with pytest.raises(ItselError, match="R\\+C extraction is not offered"):
         run_pex(kit, gds, CELL, tmp_path / "rc", resistance=True)
 
 

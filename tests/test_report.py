@@ -283,7 +283,7 @@ def test_the_fake_build_meets_every_target(build, kit, tmp_path):
     from itsel.report import crosscheck_gap_rows
 
     assert build_gap_rows(build, kit) == []
-    text = gaps_text(build, kit)
+    text = gaps_text(build, kit, with_release=False)  # the release-1 rows: tests/test_gaps.py
     assert "Targets met by this build" in text
     # the only rows: the open cross-check rows of targets.json (they do not depend on the build)
     assert ([ln for ln in text.splitlines() if ln.startswith("| ") and "figure" not in ln]
@@ -399,7 +399,7 @@ def test_kitcheck_rows_follow_the_targets_rows(tmp_path, kit):
     assert got[2].measured == "not measured" and got[2].target == "within 10 % on every entry type"
     from itsel.report import crosscheck_gap_rows
 
-    text = gaps_text(root, kit)
+    text = gaps_text(root, kit, with_release=False)
     assert ([ln for ln in text.splitlines() if ln.startswith("| ") and "figure" not in ln]
             == [r.markdown() for r in got + crosscheck_gap_rows()])
 

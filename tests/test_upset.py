@@ -16,10 +16,9 @@ from pathlib import Path
 
 import pytest
 
-from conftest import CASES, REPO
+from conftest import CASES, REPO, load_case
 from itsel.cells import get_cell, get_kit_cell, load_spec
 from itsel.errors import ItselError
-from itsel.sim.netlist import open_gate
 from itsel.sim.qcrit import Qcrit, bisect_many, min_figure, pairs_of, same_value
 from itsel.sim.strike import (CHARGE_TOL, Outcome, Probe, Strike, StrikeSession, plan_cell, pulse_amplitude)
 from itsel.sim.upset import check_upsets, qcrit_search
@@ -32,6 +31,9 @@ STEP = 200.0 / 2 ** 8  # the figures' bisection step
 
 def kit_spice(kit) -> Path:
     return kit.stdcell / "spice" / "sg13g2_stdcell.spice"
+
+
+open_gate = load_case("faults/netlist.py").open_gate  # a planted netlist fault
 
 
 def cut_interlock(src, dst):
@@ -130,7 +132,10 @@ class FakeSession:
 
     def run(self, strikes, tag):
         self.calls.append((tag, [s.tag for s in strikes]))
-        return [Outcome(s, min(q for _, q in s.hits) >= self.thresholds[s.tag], {}, {}) for s in strikes]
+        # a closing-edge strike tagged "<node>/<stored>@<t ps>" carries the edge it was timed from
+        return [Outcome(s, min(q for _, q in s.hits) >= self.thresholds[s.tag], {}, {},
+                        edge_ns=s.t_ns - float(s.tag.split("@")[1]) * 1e-3 if "@" in s.tag else None)
+                for s in strikes]
 
 
 def _maker(key):

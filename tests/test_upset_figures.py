@@ -14,10 +14,9 @@ from pathlib import Path
 
 import pytest
 
-from conftest import REPO
+from conftest import REPO, load_case
 from itsel.cells import get_cell, get_kit_cell
 from itsel.pex import run_pex
-from itsel.sim.netlist import open_gate
 from itsel.sim.upset import check_upsets, upset_figures
 
 sys.path.insert(0, str(REPO / "benches"))
@@ -27,6 +26,7 @@ CELL = "dice_lat_x1"
 TYP, SLOW = "typ_1p20V_25C", "slow_1p08V_125C"
 STEP = 200.0 / 2 ** 8  # the figures' bisection step (top 200 fC, 8 steps)
 WORKERS = 2
+open_gate = load_case("faults/netlist.py").open_gate  # a planted netlist fault
 
 
 def kit_spice(kit) -> Path:

@@ -166,9 +166,6 @@ def plan(g):
     labels = tuple((net, "Metal1.text", x, y) for net, x, y in
                    (("X0", A[8], t[6]), ("X1", A[2], t[10]), ("X2", B[10], t[1]), ("X3", B[6], t[10]),
                     ("DN", B[4], t[2]), ("DB", A[6], t[7]), ("DI", B[0], t[3])))
-    # the Metal1 joining X0 (its via on t6) to the gate contact of MN3 (NMOS of X3)
-    cut_y = snap((n_hi + t[6] - vh) / 2)
-    interlocks = {"X0-MN3.gate": (snap(B[7] - 0.15), snap(cut_y - 0.1), snap(B[7] + 0.15), snap(cut_y + 0.1))}
     notes = (f"dice_lat_x1: {width:.2f} x {g.height:.2f} um = {width * g.height:.2f} um2, "
              f"2 NMOS islands in ptap rings (X3,X2 | X1,X0), gate pitch {pitch:.2f} um",
              f"same-value DICE nodes on separate islands: NMOS drains X0-X2 {A[8] - B[10]:.2f} um apart, "
@@ -177,4 +174,4 @@ def plan(g):
                     notes=notes,
                     m1=tuple((n, x, snap(y1), snap(y2)) for n, x, y1, y2 in m1),
                     via1=via1, m2=tuple((n, y, snap(x1), snap(x2)) for n, y, x1, x2 in m2),
-                    via2=via2, m3=m3, pins=pins, labels=labels, interlocks=interlocks)
+                    via2=via2, m3=m3, pins=pins, labels=labels)

@@ -1,8 +1,10 @@
 """`itsel build CELL`: one cell from its hand schematic through every gate.
 
 Order (stops at the first gate that misses, naming it):
-  inputs -> layout (klayout.db) -> kit XOR -> ring closure
-  -> kit DRC (cell in context, abutment array, end-cap alone) -> kit LVS
+  inputs -> layout (klayout.db) -> kit XOR -> ring closure (each context's
+     NMOS island count against the cells' data)
+  -> kit DRC (cell in context, the same under a PDN strap with the rail via
+     stacks beside it, abutment array, end-cap alone) -> kit LVS
   -> netgen LVS -> extraction (Magic, C only) and the parasitics gate
   -> per corner, corners in parallel: function; upset gate and figures (the
      upset corners); characterization -> views (CDL, LEF, Liberty, Verilog,
@@ -144,6 +146,10 @@ def check_inputs(cell_name: str, tech_path: Path, cells_dir: Path | None = None)
     load_cell_cdl(cell.cdl, cell.name, cell.pin_names)
     tech = load_tech(tech_path)
     kit = Kit.find()
+    for c in _context_cells(cell, cells_dir):
+        if c.nmos_islands is None:
+            raise ItselError(f"{c.data_file}: no 'nmos_islands' (the NMOS islands its layout draws; the "
+                             f"ring-closure gate compares the count found in each context with it)")
     return cell, tech, kit
 
 
@@ -207,7 +213,8 @@ def _line(run: _Run, cell: CellSpec, tech: Tech, kit: Kit, jobs: int, cells_dir:
           build_root: Path) -> None:
     from .layout import build_layout, check_rings, make_context
     from .layout.context import context_cdl
-    from .signoff import run_drc, run_lvs
+    from .layout.rings import expected_islands, island_count_problems
+    from .signoff import run_lvs
     from .xor import xor_against_kit
 
     out = run.out
@@ -240,25 +247,30 @@ def _line(run: _Run, cell: CellSpec, tech: Tech, kit: Kit, jobs: int, cells_dir:
     run.res.paths["context_single"] = single.gds
     run.res.paths["context_array"] = array.gds
 
-    rings = [check_rings(c.gds, c.top, tech) for c in (single, array)]
-    run.gate("ring_closure", all(r.ok for r in rings),
-             "; ".join(p for r in rings for p in r.problems)[:400] or
-             f"{rings[0].islands} NMOS island(s) in end-cap|{inner.top}|end-cap, {rings[1].islands} in the "
-             f"array, each in its own closed ptap ring", t0,
-             islands=[r.islands for r in rings])
+    # the NMOS islands each context must hold, from the cells' data: the
+    # inner cell's count per copy, the end-cap's per row end
+    ctxs = {"single": single, "array": array}
+    expected = {k: expected_islands(inner_cell.nmos_islands, cap.nmos_islands, c.cols, c.rows)
+                for k, c in ctxs.items()}
+    try:
+        rings = {k: check_rings(c.gds, c.top, tech, expect_islands=expected[k]) for k, c in ctxs.items()}
+    except ItselError as e:  # a layer the check needs is missing: it cannot pass
+        run.gate("ring_closure", False, str(e)[:400], t0)  # raises GateFailed
+        raise
+    found = {k: r.islands for k, r in rings.items()}
+    problems = island_count_problems(expected, found) + [p for r in rings.values() for p in r.problems]
+    run.gate("ring_closure", not problems, "; ".join(problems)[:400] or
+             f"{found['single']} NMOS island(s) in end-cap|{inner.top}|end-cap, {found['array']} in the "
+             f"{array.cols}x{array.rows} array, as the cell data expect, each in its own closed ptap ring", t0,
+             islands=[found[k] for k in ctxs], expected_islands=[expected[k] for k in ctxs])
 
     t0 = time.monotonic()
-    drc_runs = {"single": (single.gds, single.top), "array": (array.gds, array.top),
-                "cell": (lay.gds, lay.top)}
-    if cell.kind != "tapcap":
-        drc_runs.pop("cell")  # a tapless cell is checked between tap cells
-    with ThreadPoolExecutor(max_workers=max(1, min(jobs, len(drc_runs)))) as ex:
-        futs = {k: ex.submit(run_drc, kit, g, t, out / "drc" / k) for k, (g, t) in drc_runs.items()}
-        drc = {k: f.result() for k, f in futs.items()}
-    counts = {k: r.counts for k, r in drc.items()}
-    run.gate("kit_drc", all(r.clean for r in drc.values()),
-             "clean: " + ", ".join(drc) if all(r.clean for r in drc.values()) else f"violations {counts}",
-             t0, violations=counts)
+    others = {"array": (array.gds, array.top)}
+    if cell.kind == "tapcap":
+        others["cell"] = (lay.gds, lay.top)  # a tapless cell is checked between tap cells only
+    dg = kit_drc_runs(kit, tech, (single.gds, single.top), out / "drc", others=others, jobs=jobs)
+    run.res.paths["context_under_strap"] = dg.strap_gds
+    run.gate("kit_drc", dg.ok, dg.brief, t0, violations=dg.counts, run_time_s=dg.times)
 
     t0 = time.monotonic()
     if cell.kind == "tapcap":
@@ -271,7 +283,7 @@ def _line(run: _Run, cell: CellSpec, tech: Tech, kit: Kit, jobs: int, cells_dir:
     else:
         lvs = run_lvs(kit, lay.gds, out / f"{cell.name}.cdl", cell.name, out / "lvs")
     run.gate("kit_lvs", lvs.match, "match" if lvs.match else "; ".join(lvs.mismatches[:8]), t0,
-             lvsdb=str(lvs.lvsdb))
+             lvsdb=str(lvs.lvsdb), kit_outcome=lvs.kit_outcome, terms=lvs.terms)
 
     if not cell.is_storage:
         from .views.verilog import write_verilog
@@ -371,6 +383,62 @@ def _corner(run: _Run, cell: CellSpec, kit: Kit, netlist: Path, corner: str, job
     return lib
 
 
+@dataclass
+class DrcRuns:
+    """The kit DRC runs of the kit_drc gate: run name -> result and wall time."""
+    results: dict
+    times: dict
+    strap_gds: Path
+
+    @property
+    def ok(self) -> bool:
+        return all(r.clean for r in self.results.values())
+
+    @property
+    def counts(self) -> dict:
+        return {k: r.counts for k, r in self.results.items()}
+
+    @property
+    def brief(self) -> str:
+        if self.ok:
+            return "clean: " + ", ".join(self.results)
+        return "violations " + str({k: c for k, c in self.counts.items() if c})
+
+
+def kit_drc_runs(kit: Kit, tech: Tech, single: tuple[Path, str], run_dir: Path,
+                 others: dict | None = None, jobs: int = 1) -> DrcRuns:
+    """The kit DRC of the kit_drc gate on given GDS files (GDS, top cell):
+    the cell between end-caps (``single``) as it is ('single') and as it sits
+    under a PDN strap ('under_strap': the pads of the platform's rail-to-strap
+    via stacks, the tech's RAIL_VIA_REACH, on both rails across the row; a
+    clock pin that ends nearer the row edge than CLOCK_END_Y meets them),
+    then each of ``others`` (name -> (GDS, top)) as it is.  ``jobs`` runs at
+    a time, each in run_dir/<name>; the strap copy is written beside them."""
+    from .layout.context import under_strap
+    from .signoff import run_drc
+
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    gds, top = single
+    strap = under_strap(Path(gds), top, run_dir / f"{top}_under_strap.gds", tech)
+    runs = {"single": (Path(gds), top), "under_strap": (strap, top)}
+    for k, v in (others or {}).items():
+        if k in runs:
+            raise ItselError(f"kit DRC run name {k!r} is taken")
+        runs[k] = (Path(v[0]), v[1])
+
+    def one(k):
+        t = time.monotonic()
+        r = run_drc(kit, runs[k][0], runs[k][1], run_dir / k)
+        return r, round(time.monotonic() - t, 1)
+
+    with ThreadPoolExecutor(max_workers=max(1, min(jobs, len(runs)))) as ex:
+        futs = {k: ex.submit(one, k) for k in runs}
+        done = {k: f.result() for k, f in futs.items()}
+    return DrcRuns(results={k: v[0] for k, v in done.items()}, times={k: v[1] for k, v in done.items()},
+                   strap_gds=strap)
+
+
 # ---------------------------------------------------------------------------
 # lclayout beside the line
 # ---------------------------------------------------------------------------
@@ -427,11 +495,15 @@ def _try_lclayout(cell: CellSpec, tech: Tech, kit: Kit, out_dir: Path) -> dict:
                          if r.placement else None),
            "gds": str(r.gds) if r.gds else None, "gates": {}, "used": False}
     if r.routed and r.gds:
-        rings = check_rings(r.gds, cell.name, tech)
+        try:
+            rings = check_rings(r.gds, cell.name, tech)
+            ring_rec = {"ok": rings.ok, "islands": rings.islands, "problems": rings.problems[:4]}
+        except ItselError as e:  # e.g. a layer the check needs is not drawn
+            ring_rec = {"ok": False, "islands": None, "problems": [str(e)]}
         drc = run_drc(kit, r.gds, cell.name, out_dir / "drc")
         lvs = run_lvs(kit, r.gds, cell.cdl, cell.name, out_dir / "lvs")
         rec["gates"] = {
-            "ring_closure": {"ok": rings.ok, "islands": rings.islands, "problems": rings.problems[:4]},
+            "ring_closure": ring_rec,
             "kit_drc": {"ok": drc.clean, "total": drc.total, "counts": drc.counts},
             "kit_lvs": {"ok": lvs.match, "mismatches": lvs.mismatches[:4]}}
     failed = [g for g, v in rec["gates"].items() if not v["ok"]]

@@ -4,7 +4,10 @@ Each ITSEL cell is a folder ``cells/<name>/`` holding its sources (hand CDL,
 Verilog model, layout plan) and ONE data file, ``cell.json``: the pins with
 their direction, use and role, the cell's kind and function, its storage
 nodes (per latch: polarity and the DICE's sensitive pairs) and its device
-groups (CDL instance names; widths are always read from the CDL).
+groups (CDL instance names; widths are always read from the CDL).  A cell
+ITSEL draws also states ``nmos_islands``: how many NMOS islands (merged n+
+Activ, each in its own ptap ring) its layout has; the ring-closure gate
+compares the count it finds in every context with it.
 
 The kit's cells that ITSEL compares itself with are described the same way in
 ``kitcells/<name>.json`` (pins and roles, storage nodes by the kit schematic's
@@ -77,6 +80,7 @@ class CellSpec:
     internal_nets: tuple[str, ...] = ()
     liberty: tuple[tuple[str, object], ...] = ()  # Liberty facts (state variables, footprint)
     source: str = "itsel"  # itsel | kit
+    nmos_islands: int | None = None  # NMOS islands its layout draws (None: not stated)
 
     # ---- files -----------------------------------------------------------
     @property
@@ -216,10 +220,14 @@ def load_spec(path: Path, base: Path | None = None, source: str = "itsel") -> Ce
         raise _err(path, f"a {d['kind']} needs storage nodes")
     groups = tuple((k, tuple(v)) for k, v in (d.get("device_groups") or {}).items() if not k.startswith("_"))
     lib = tuple((k, tuple(v) if isinstance(v, list) else v) for k, v in (d.get("liberty") or {}).items())
+    islands = d.get("nmos_islands")
+    if islands is not None and (isinstance(islands, bool) or not isinstance(islands, int) or islands < 0):
+        raise _err(path, f"nmos_islands must be a count (0 or more), not {islands!r}")
     return CellSpec(name=d["name"], kind=d["kind"], pins=tuple(pins),
                     base=Path(base) if base is not None else path.parent.parent,
                     function=d.get("function", ""), storage=tuple(storage), device_groups=groups,
-                    internal_nets=tuple(d.get("internal_nets", ())), liberty=lib, source=source)
+                    internal_nets=tuple(d.get("internal_nets", ())), liberty=lib, source=source,
+                    nmos_islands=islands)
 
 
 def cell_names(cells_dir: Path | None = None) -> list[str]:

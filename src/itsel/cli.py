@@ -81,7 +81,12 @@ def _cmd_kitcheck(a) -> int:
     from .kitcheck import run_kitcheck
 
     res = run_kitcheck(Kit.find(), Path(a.build), jobs=a.jobs)
-    print(res.text() if hasattr(res, "text") else res)
+    print(res.text())
+    if res.crashed:  # a crashed record is never a pass (entries outside tolerance are GAPS rows)
+        for name, err in res.crashed.items():
+            print(f"itsel: error: kitcheck: the characterizer crashed on {name}: {err} (record {res.path})",
+                  file=sys.stderr)
+        return 1
     return 0
 
 
@@ -155,7 +160,9 @@ def parser() -> argparse.ArgumentParser:
                    help="kit cells (comma-separated) to set each built storage cell beside, at each corner")
     r.add_argument("--readme-table", action="store_true",
                    help="the README's table: each built storage cell beside the kit cell of its kind")
-    r.add_argument("--gaps", action="store_true", help="GAPS.md: the targets of targets.json the build misses")
+    r.add_argument("--gaps", action="store_true",
+                   help="GAPS.md: the targets of targets.json the build misses and the release-1 items of "
+                        "release.json that do not exist yet")
     r.add_argument("--write", action="store_true", help="with --readme-table / --gaps: rewrite README.md / GAPS.md")
     r.add_argument("--jobs", type=int, default=2, help="ngspice runs at a time for the kit cells' upset figures")
     r.add_argument("--run-dir", default=None, help="where the kit cells' upset runs go (default <build>/kit/<name>/run)")

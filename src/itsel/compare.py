@@ -55,16 +55,37 @@ class Side:
         return self.spec.name
 
 
+def read_summary(path: Path, stage: str = "compare") -> dict:
+    """A cell's build/<cell>/summary.json as a dict; a missing file, one that
+    is not JSON, not an object or has no "status" raises ItselError naming
+    ``stage`` and the file (never read as 'not built')."""
+    path = Path(path)
+    if not path.is_file():
+        raise ItselError(f"{stage}: no {path}")
+    try:
+        s = json.loads(path.read_text())
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as e:
+        raise ItselError(f"{stage}: {path} is not readable JSON ({e}); rebuild the cell or remove the folder") from e
+    if not isinstance(s, dict) or "status" not in s:
+        raise ItselError(f"{stage}: {path} is not a build summary (no \"status\"); rebuild the cell")
+    return s
+
+
 def built_cells(build_root: Path, cells_dir: Path | None = None) -> list[str]:
-    """ITSEL storage cells built under ``build_root`` with every gate passed."""
+    """ITSEL storage cells built under ``build_root`` with every gate passed.
+    Folders not named after a cell of ``cells_dir`` (the block, the kit
+    cache, kitcheck) are not cells; a cell's summary.json that cannot be
+    read raises (read_summary)."""
+    from .cells import cell_names
+
+    known = set(cell_names(cells_dir))
     out = []
     for p in sorted(Path(build_root).glob("*/summary.json")):
-        try:
-            s = json.loads(p.read_text())
-            spec = get_cell(p.parent.name, cells_dir)
-        except (ItselError, json.JSONDecodeError):
-            continue  # the block, a kit cache, ...
-        if s.get("status") == "pass" and spec.is_storage:
+        if p.parent.name not in known:
+            continue
+        s = read_summary(p, "compare (built cells)")
+        spec = get_cell(p.parent.name, cells_dir)
+        if s["status"] == "pass" and spec.is_storage:
             out.append(spec.name)
     return out
 
@@ -78,8 +99,8 @@ def our_side(build_root: Path, name: str, corners=None, cells_dir: Path | None =
     d = Path(build_root) / name
     sp = d / "summary.json"
     if not sp.is_file():
-        raise ItselError(f"{name} is not built under {build_root} (no summary.json): run `itsel build {name}`")
-    s = json.loads(sp.read_text())
+        raise ItselError(f"compare: {name} is not built under {build_root} (no {sp}): run `itsel build {name}`")
+    s = read_summary(sp, f"compare ({name})")
     figs = s.get("figures") or {}
     side = Side(spec, area_um2=figs.get("area_um2"),
                 size_um=(figs["width_um"], figs["height_um"]) if "width_um" in figs and "height_um" in figs

@@ -8,19 +8,32 @@ from __future__ import annotations
 
 import json
 import os
-import shutil
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from .errors import NoKit
+from .errors import ItselError, NoKit
 
 KIT_NAME = "ihp-sg13g2"
+
+
+def runner_python() -> str:
+    """The Python that runs the kit's run_drc.py and run_lvs.py: the one ITSEL
+    runs in (the project's venv, which has the pinned klayout module), never
+    one the machine happens to have ($PYTHON_EXE, python3 on PATH).  Without
+    the klayout module the runners cannot start: that is an error here."""
+    import importlib.util
+
+    if importlib.util.find_spec("klayout") is None:
+        raise ItselError(f"{sys.executable} has no klayout module, which the kit's run_drc.py and "
+                         f"run_lvs.py need (install requirements.txt into the venv: `make venv`)")
+    return sys.executable
 
 
 @dataclass(frozen=True)
 class Kit:
     root: Path  # $PDK_ROOT/ihp-sg13g2
-    python_exe: str  # python with the klayout module for run_drc.py/run_lvs.py
+    python_exe: str  # the Python that runs the kit's run_drc.py/run_lvs.py: ITSEL's own (venv)
 
     # ---- construction -------------------------------------------------
     @classmethod
@@ -34,8 +47,7 @@ class Kit:
         probe = root / "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
         if not probe.is_file():
             raise NoKit(f"nokit: {root} does not look like {KIT_NAME} (no {probe.name})")
-        py = os.environ.get("PYTHON_EXE") or shutil.which("python3") or "python3"
-        return cls(root=root, python_exe=py)
+        return cls(root=root, python_exe=runner_python())
 
     # ---- files --------------------------------------------------------
     @property

@@ -52,6 +52,13 @@ kit's files for the cell (its schematic subcircuit, the Liberty at the
 corner, the models), the characterizer's code, this module, the cell's role
 data, the plan and the corner -- is unchanged and its Liberty file is there;
 the comparison itself is always redone from that file.
+
+A characterizer that raises on a cell (any exception, ItselError or not) is
+a crashed record: its error is written in summary.json (the GAPS row says
+"not measured" with it), every other cell is still run, and
+:attr:`KitCheck.crashed` names it, so `itsel kitcheck` exits non-zero and
+`make` stops.  A summary.json that cannot be read raises (never read as
+"no record").
 """
 from __future__ import annotations
 
@@ -61,6 +68,7 @@ import math
 import re
 import shutil
 import time
+import traceback
 from collections import defaultdict
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
@@ -350,6 +358,11 @@ class KitCheck:
     cells: dict[str, CellRecord]
     path: Path
 
+    @property
+    def crashed(self) -> dict[str, str]:
+        """Cells whose characterization raised: name -> error."""
+        return {n: c.error for n, c in self.cells.items() if c.error}
+
     def text(self) -> str:
         out = [f"kitcheck at {self.corner}, within {self.tolerance * 100:g} % (floors {FLOORS} ns): {self.path}"]
         for n, c in self.cells.items():
@@ -361,12 +374,20 @@ class KitCheck:
 
 
 def _load_summary(path: Path) -> dict:
+    """The record ({} when there is no file); a file that is not a JSON object
+    with a "cells" object raises ItselError naming it."""
     if not path.is_file():
         return {}
     try:
-        return json.loads(path.read_text())
-    except json.JSONDecodeError:
-        return {}
+        d = json.loads(path.read_text())
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as e:
+        raise ItselError(f"kitcheck: record {path} is not readable JSON ({e}); remove it and run "
+                         f"`itsel kitcheck` again") from e
+    if (not isinstance(d, dict) or not isinstance(d.get("cells"), dict)
+            or not all(isinstance(c, dict) and isinstance(c.get("rows", []), list) for c in d["cells"].values())):
+        raise ItselError(f"kitcheck: record {path} is not a kitcheck record (a \"cells\" object of cell records "
+                         f"with \"rows\" lists); remove it and run `itsel kitcheck` again")
+    return d
 
 
 def run_kitcheck(kit: Kit, build_root: Path, jobs: int = 4, targets: dict | None = None) -> KitCheck:
@@ -408,8 +429,11 @@ def run_kitcheck(kit: Kit, build_root: Path, jobs: int = 4, targets: dict | None
                 lc = characterize(kit, net, spec, sec.corner, run_dir, jobs=jobs, plan=plan, area=kc.area,
                                   allow_schematic=True)  # the kit's Liberty is its schematic's (module doc)
                 L.write_liberty(make_library([lc], sec.corner), lib_path)
-            except ItselError as e:
-                rec.error, rec.lib = str(e), None
+            except Exception as e:  # noqa: BLE001 -- every crash is a record (module doc), never a pass
+                rec.error = str(e) if isinstance(e, ItselError) else f"{type(e).__name__}: {e}"
+                rec.lib = None
+                run_dir.mkdir(parents=True, exist_ok=True)
+                (run_dir / "error.txt").write_text(traceback.format_exc())
             rec.runtime_s = time.monotonic() - t0
         if rec.error is None:
             ours = L.read_liberty(lib_path).cell(name)
@@ -454,7 +478,13 @@ def kitcheck_gap_rows(build_root: Path, targets: dict | None = None) -> list:
                                f"within {sec.tolerance * 100:g} % on every entry type", f"not measured{why}", where))
             continue
         for d in c["rows"]:
-            r = TypeRow.from_dict(d)
+            try:
+                r = TypeRow.from_dict(d)
+                if r.type not in LABELS:
+                    raise KeyError(f"unknown type {r.type!r}")
+            except (TypeError, KeyError, AttributeError) as e:
+                raise ItselError(f"kitcheck: record {build_root / DIR / SUMMARY}: {name}: a row that is not a "
+                                 f"type row ({d!r}: {e})") from e
             if r.within:
                 continue
             rows.append(GapRow(f"characterizer on the kit's {name} netlist vs its Liberty: {LABELS[r.type]} ({short})",

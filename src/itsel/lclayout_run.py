@@ -80,7 +80,7 @@ class LclayoutResult:
     placement: Placement | None
     runtime_s: float
     failure: str | None
-    patches: list[str]
+    patches: list[str]  # the patches the worker applied (all of itsel.lclayout_patches)
     stage: str = ""  # last stage reached: netlist | place | route | post | write | done
     routed: bool = False
     lclayout_lvs: bool | None = None  # lclayout's own netlist comparison (not sign-off)
@@ -145,22 +145,16 @@ def _no_aslr_prefix() -> list[str]:
 
 def run_lclayout(cell, tech_path: Path, out_dir: Path,
                  max_router_iterations: int = DEFAULT_MAX_ROUTER_ITERATIONS,
-                 *, placement_only: bool = DEFAULT_PLACEMENT_ONLY, patches=None, seed: int = DEFAULT_SEED,
+                 *, placement_only: bool = DEFAULT_PLACEMENT_ONLY, seed: int = DEFAULT_SEED,
                  place_max_candidates: int = 1, cdl: Path | None = None) -> LclayoutResult:
-    """Run lclayout on ``cell`` (a CellSpec, or anything with .name and .cdl).
+    """Run lclayout on ``cell`` (a CellSpec, or anything with .name and .cdl)
+    with every fix in itsel.lclayout_patches applied.
 
-    ``placement_only`` stops after lclayout's placer (no routing).  ``patches``
-    names the fixes to apply (default: all in itsel.lclayout_patches.PATCHES;
-    ``[]`` runs lclayout unpatched).  ``cdl`` overrides the cell's netlist.
+    ``placement_only`` stops after lclayout's placer (no routing).  ``cdl``
+    overrides the cell's netlist.
     """
-    from .lclayout_patches import DEFAULT_PATCHES, PATCHES
-
     if max_router_iterations < 1:
         raise ItselError(f"max_router_iterations must be >= 1, got {max_router_iterations}")
-    patches = list(DEFAULT_PATCHES if patches is None else patches)
-    unknown = [p for p in patches if p not in PATCHES]
-    if unknown:
-        raise ItselError(f"unknown lclayout patch(es): {', '.join(unknown)}")
     tech_path = Path(tech_path).resolve()
     if not tech_path.is_file():
         raise ItselError(f"tech file not found: {tech_path}")
@@ -178,7 +172,7 @@ def run_lclayout(cell, tech_path: Path, out_dir: Path,
 
     job = {"cell": cell.name, "netlist": str(netlist), "tech": str(tech_path), "out_dir": str(out_dir),
            "max_router_iterations": int(max_router_iterations), "placement_only": bool(placement_only),
-           "patches": patches, "seed": int(seed), "place_max_candidates": int(place_max_candidates)}
+           "seed": int(seed), "place_max_candidates": int(place_max_candidates)}
     job_file = out_dir / "job.json"
     job_file.write_text(json.dumps(job, indent=1))
     env = dict(os.environ)
@@ -211,7 +205,7 @@ def run_lclayout(cell, tech_path: Path, out_dir: Path,
         ok = bool(res.get("ok")) and gds.is_file()
     return LclayoutResult(
         ok=ok, gds=gds if gds.is_file() else None, placement=placement, runtime_s=round(runtime, 2),
-        failure=failure, patches=patches, stage=res.get("stage", ""), routed=bool(res.get("routed")),
+        failure=failure, patches=list(res.get("patches", [])), stage=res.get("stage", ""), routed=bool(res.get("routed")),
         lclayout_lvs=res.get("lclayout_lvs"), router_iterations=res.get("router_iterations"),
         placement_only=placement_only, log=log, netlist=netlist, repeatable=bool(deterministic))
 
@@ -260,7 +254,8 @@ def _worker(job_file: str) -> int:
 
     logging.getLogger("lclayout.graphrouter.pathfinder").addHandler(_IterCounter())
 
-    with patched(job["patches"]):
+    with patched() as applied:
+        result["patches"] = list(applied)
         try:
             tech = tech_util.load_tech_file(job["tech"])
             layout = pya.Layout()

@@ -13,19 +13,15 @@ ground net (the NMOS bulk, VSS through the ptaps).
 
 Why no R: Magic's ``extresist`` (``extract do resistance``, ``extresist all``,
 ``ext2spice extresist on``) adds every coupling capacitance of a net to that
-net's grounded capacitance AND keeps the coupling capacitor (Magic issue #550,
-open: ResReadCapacitor() "moves the capacitance to the substrate", and
-ext2spice keeps the original coupling capacitor).  On ITSEL's DICE latch
-(11.04 x 5.04 um) a storage node carried 3.78 fF to ground instead of 0.23 fF
-beside 3.55 fF of coupling, every net's total came out x1.76-1.96, and the
-enable->output delay 19 % (rise) / 25 % (fall) slow.  With that double count
-removed by hand (each net's grounded C scaled down by its coupling) the R+C
-netlist gives enable->output 240.8 / 295.7 ps against 237.8 / 292.4 ps C-only
-(+1.3 % / +1.1 %; typ, 23.4 fF load, inputs through the bench driver): on
-cells of this size the wires add at most 58 ohm between a net's pin or label
-and any gate or source/drain terminal, against 2.4-3.3 kohm of on-resistance
-of its transistors (W 0.55-1.12 um at |Vgs| 1.2 V, |Vds| 0.6 V, typ).  So cells are extracted C-only, and ``resistance=True`` is
-refused rather than offered half right.
+net's grounded capacitance AND keeps the coupling capacitor (an open report
+on Magic's own tracker: ResReadCapacitor() "moves the capacitance to the
+substrate", and ext2spice keeps the original coupling capacitor).  On ITSEL's
+DICE latch each net's grounded capacitance comes out as the C-only grounded
+capacitance plus its coupling, within 2 % (tests/test_pex.py runs that
+extraction on the build's GDS, checks this on X0 and shows the gate refusing
+every net).  The wire resistance these cells would add is not measured by
+any command of this repository: cells are extracted C-only, and
+``resistance=True`` is refused rather than offered half right.
 
 The parasitic gate (``net_caps``, ``check_caps``)
 --------------------------------------------------
@@ -38,9 +34,7 @@ value counts for both nets).  Magic's extresist pieces ``NET.t0``,
 extraction of the same layout: the gate fails when a net is missing on one
 side or its total differs by more than ``tol`` (5 %) of the reference total;
 for a net whose reference total is below ``FLOOR_FF`` (0.05 fF) the limit is
-the absolute ``tol x FLOOR_FF`` (2.5 aF) instead.  ``double_coupling`` is the
-damage case the gate must refuse (what extresist does: every net's coupling
-added to its grounded capacitance once more).
+the absolute ``tol x FLOOR_FF`` (2.5 aF) instead.
 
 netgen
 ------
@@ -144,13 +138,13 @@ def run_pex(kit: Kit, gds: Path, top: str, run_dir: Path, resistance: bool = Fal
     emptied first.  ``require_nets``: ports or labelled internal nets that the
     netlist must have (e.g. the cell's pins and storage nodes); a missing one
     is an ItselError.  ``resistance=True`` is refused (see the module doc:
-    Magic's extresist counts coupling twice, issue #550)."""
+    Magic's extresist counts coupling twice)."""
     from .sim.netlist import read_subckts
 
     if resistance:
         raise ItselError("R+C extraction is not offered: Magic's extresist adds each net's coupling "
-                         "to its grounded capacitance while keeping the coupling capacitors (Magic "
-                         "issue #550); wire R on these cells is ~1 % of delay. Use resistance=False.")
+                         "to its grounded capacitance while keeping the coupling capacitors. "
+                         "Use resistance=False.")
     gds = Path(gds).resolve()
     if not gds.is_file():
         raise ItselError(f"GDS not found: {gds}")
@@ -359,45 +353,6 @@ def check_caps(netlist: Path, reference: Path, top: str, tol: float = 0.05,
     brief = (f"{len(rows)} nets, total C within {tol:.0%} of a C-only extraction; {w}" if ok else
              f"{len(bad)} of {len(rows)} nets off by more than {tol:.0%} (or missing); {w}")
     return CapCheck(ok=ok, rows=rows, worst=worst, brief=brief, tol=tol)
-
-
-def double_coupling(src: Path, dst: Path, ground: Sequence[str] | None = None) -> Path:
-    """Damage: a copy of ``src`` in which every net's coupling capacitance is
-    added to its grounded capacitance once more (Magic extresist's double
-    count), in every subcircuit: one extra capacitor per net, from a node of
-    the net to the ground net."""
-    from .cdl import logical_lines
-    from .sim.netlist import read_subckts
-
-    src, dst = Path(src), Path(dst)
-    if not src.is_file():
-        raise ItselError(f"netlist not found: {src}")
-    text = src.read_text()
-    subs = read_subckts(text)
-    extra: dict[str, list[str]] = {}
-    for name, sub in subs.items():
-        gset = set(ground) if ground is not None else ground_nets(sub)
-        gnode = sorted(g for g in gset if g != "0")[0] if len(gset) > 1 else "0"
-        nodes = sorted(sub.nets())
-        k = 0
-        for net, c in _caps_of(sub, gset).items():
-            if c.coupling <= 0:
-                continue
-            node = net if net in nodes else next(n for n in nodes if net_of(n) == net)
-            extra.setdefault(name, []).append(f"CDBL{k} {node} {gnode} {c.coupling:.6g}f")
-            k += 1
-    out: list[str] = []
-    cur = None
-    for ln in logical_lines(text):
-        low = ln.strip().lower()
-        if low.startswith(".subckt"):
-            cur = ln.split()[1]
-        elif low.startswith(".ends") and cur is not None:
-            out += extra.get(cur, [])
-            cur = None
-        out.append(ln)
-    dst.write_text("\n".join(out) + "\n")
-    return dst
 
 
 def lvs_netlist(kit: Kit, gds: Path, top: str, run_dir: Path) -> Path:

@@ -9,7 +9,8 @@
     write_readme_table(readme, table)          put it between the README's markers
     gap_rows(build_root, kit)                  the targets of targets.json not met by the build,
                                                then the kit-reproduction rows (itsel.kitcheck)
-    gaps_text(build_root, kit)                 GAPS.md, written from those rows
+    gaps_text(build_root, kit)                 GAPS.md, written from those rows and the
+                                               release-1 items missing (release.json, itsel.release)
 
 Every timing/capacitance/energy/leakage figure is itsel.char.anchor_figures of
 a Liberty cell, ours and the kit's alike; the kit's Qcrit is ITSEL's upset
@@ -29,9 +30,16 @@ from .errors import ItselError
 
 
 def load_summaries(build_root: Path) -> dict[str, dict]:
+    """Every build/<name>/summary.json (cells, the block, kitcheck); one that is
+    not readable JSON raises, naming the file (never skipped)."""
     out = {}
     for p in sorted(Path(build_root).glob("*/summary.json")):
-        out[p.parent.name] = json.loads(p.read_text())
+        try:
+            out[p.parent.name] = json.loads(p.read_text())
+        except (OSError, UnicodeDecodeError, json.JSONDecodeError) as e:
+            raise ItselError(f"report: {p} is not readable JSON ({e})") from e
+        if not isinstance(out[p.parent.name], dict):
+            raise ItselError(f"report: {p} is not a summary (not a JSON object)")
     if not out:
         raise ItselError(f"nothing built under {build_root}: run `itsel build CELL` first")
     return out
@@ -52,7 +60,15 @@ def _brief_figures(figs: dict) -> str:
 def report(build_root: Path) -> str:
     lines = []
     for name, s in load_summaries(build_root).items():
-        status = s.get("status") or ("pass" if s.get("ok") else "fail")
+        if "status" in s:
+            status = s["status"]
+        elif "ok" in s:  # the block
+            status = "pass" if s["ok"] else "fail"
+        elif isinstance(s.get("cells"), dict):  # kitcheck: every kit cell's record, crashed or not
+            bad = [c for c, r in s["cells"].items() if not isinstance(r, dict) or r.get("error")]
+            status = "pass" if not bad else "fail (crashed: " + ", ".join(bad) + ")"
+        else:
+            raise ItselError(f"report: {build_root}/{name}/summary.json has no status, ok or cells")
         lines.append(f"{name}: {status}" + (f" (failed gate {s['failed_gate']})" if s.get("failed_gate") else ""))
         if "generator" in s:
             lc = s.get("lclayout", {})
@@ -267,7 +283,7 @@ def evaluate_targets(build_root: Path, kit, targets: dict | None = None,
             (f" ({_unit(key)})" if _unit(key) else "") + f", {corners_mod.short(corner)}"
         if cell not in sides:
             s = build_root / cell / "summary.json"
-            status = json.loads(s.read_text()).get("status") if s.is_file() else None
+            status = cmp.read_summary(s, "report --gaps").get("status") if s.is_file() else None
             sides[cell] = (cmp.our_side(build_root, cell, corners_mod.names(), cells_dir) if status == "pass"
                            else f"not built (status {status or 'none'})")
         side = sides[cell]
@@ -342,32 +358,73 @@ def gap_rows(build_root: Path, kit, targets: dict | None = None, cells_dir: Path
             + kitcheck_gap_rows(build_root, targets) + crosscheck_gap_rows(targets))
 
 
-GAPS_HEAD = """# GAPS: figures not yet met
+GAPS_HEAD = """# GAPS: what release 1 does not meet yet
 
-The one list of figures ITSEL does not meet yet. `.ci/run` prints it; no release
-is cut while it holds a row. Each row: figure, target, measured, where.
-Written by `itsel report --gaps` from the build and the targets in `targets.json`;
-figures at the kit's anchor point are itsel.char.anchor_figures of the Liberty files;
-the characterizer's rows compare it, run on the kit's own cells, with the kit's Liberty
-(`itsel kitcheck`, build/kitcheck/summary.json); the cross-check rows are those of a
-built Liberty against the independent benches that targets.json lists as open.
+The one list of what is not met: every figure not yet met, and every cell, command,
+corner, view, fault case and proof of release 1 that is not built yet. `.ci/run` prints
+it; no release is cut while it holds a row. Written by `itsel report --gaps` from the
+build, the targets in `targets.json` and the release-1 items of `release.json`.
+
+## Figures not yet met
+
+Each row: figure, target, measured, where. Figures at the kit's anchor point are
+itsel.char.anchor_figures of the Liberty files; the characterizer's rows compare it, run
+on the kit's own cells, with the kit's Liberty (`itsel kitcheck`,
+build/kitcheck/summary.json); the cross-check rows are those of a built Liberty against
+the benches of benches/ that targets.json lists as open.
+"""
+
+RELEASE_INTRO = """## Release-1 items not built yet
+
+Each row: the item (release.json), its kind, what its probe did not find, and why it is
+missing. Probes: a cell is its cells/<cell>/cell.json and a passing build
+(build/<cell>/summary.json); a view, its files in the build and in lib/; a corner, the
+cell's gates at that corner passed and its Liberty there; a command, the argparse parser
+of itsel.cli accepting the arguments (parsed, not run); a fault case or proof, the named
+test function defined in tests/ (read, not run).
 """
 
 
-def gaps_text(build_root: Path, kit, targets: dict | None = None, cells_dir: Path | None = None) -> str:
+def figure_reason_lines(rows: list[GapRow], release: dict | None) -> list[str]:
+    """Why each open figure row that release.json's figure_reasons names stays open."""
+    reasons = (release or {}).get("figure_reasons") or {}
+    if not isinstance(reasons, dict):
+        raise ItselError("release.json: figure_reasons must map a GAPS figure to its reason")
+    out = [f"- {r.figure}: {reasons[r.figure]}" for r in rows if not r.met and r.figure in reasons]
+    return (["Why these rows stay open:", ""] + out) if out else []
+
+
+def gaps_text(build_root: Path, kit, targets: dict | None = None, cells_dir: Path | None = None,
+              release: dict | None = None, with_release: bool = True, repo: Path | None = None) -> str:
+    """GAPS.md: the figure rows (targets.json, the characterizer on the kit's
+    cells, the open cross-check rows), then, unless ``with_release`` is off,
+    one row per release-1 item of release.json (``release``, default the
+    repository's) whose probe finds it missing (itsel.release)."""
     from .kitcheck import kitcheck_gap_rows
+    from .release import RELEASE_HEAD, evaluate, load_release, release_rows
 
     rows = (evaluate_targets(build_root, kit, targets, cells_dir) + kitcheck_gap_rows(build_root, targets)
             + crosscheck_gap_rows(targets))
+    rel = (release if release is not None else load_release()) if with_release else None
     out = [GAPS_HEAD, "| figure | target | measured | where |", "|---|---|---|---|"]
     out += [r.markdown() for r in rows if not r.met]
     met = [r for r in rows if r.met]
     out.append("")
     if not any(not r.met for r in rows):
         out.append("(No row: every target of targets.json is met by the current build.)")
+    reasons = figure_reason_lines(rows, rel)
+    if reasons:
+        out += ([""] if out[-1] else []) + reasons
     if met:
         out += ["", "Targets met by this build: " + "; ".join(f"{r.figure} {r.target} ({r.measured})"
                                                           for r in met) + "."]
+    if rel is not None:
+        found = evaluate(build_root, rel, repo)
+        missing = release_rows(found)
+        out += ([""] if out[-1] else []) + [RELEASE_INTRO, RELEASE_HEAD, "|---|---|---|---|"] + missing + [""]
+        if not missing:
+            out.append("(No row: every release-1 item of release.json exists.)")
+        out.append(f"Release-1 items present: {sum(f.present for f in found)} of {len(found)}.")
     return "\n".join(out) + "\n"
 
 

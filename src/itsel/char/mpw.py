@@ -12,8 +12,10 @@ Criterion (written down): a pulse of width W (50 % to 50 % at the pin)
 PASSES when, in every copy, the pulse is complete -- the pin reaches within
 MPW_LEVEL x VDD of the active rail (the kit's figures are those of complete
 pulses: at long slews they are the width of two full edges back to back,
-1.65 x the slew) -- and Q (and Q_N, and, when the netlist has them by name,
-the nodes of every storage latch that holds in the state around the pulse),
+1.65 x the slew) -- and Q (and Q_N, and the nodes of every storage latch
+that holds in the state around the pulse; a netlist wrapped without every
+storage node of the cell data, or a waveform without one of them, raises:
+that check is never dropped),
 which still show the old value before the pulse, end within
 MPW_LEVEL x VDD of the new value MPW_SETTLE (x tscale) after it, and Q's 50 %
 crossing to the new value comes at most (1 + MPW_PUSHOUT) x its delay after a
@@ -135,8 +137,22 @@ class MpwCopy:
         return self.t_q - edge
 
 
+def storage_check(b: Bench, spec: PulseSpec, slew: float) -> None:
+    """Every storage node of the cell data must be a wrapper port of the
+    bench (make_bench exposes them only when the netlist has them all by
+    name): without them the storage-node check of the pulse cannot run."""
+    have = {n for n, _ in b.storage}
+    missing = [n for n in b.cell.storage_polarity() if n not in have]
+    if missing:
+        raise ItselError(f"min pulse width ({spec.pin}, {slew} ns) of {b.cell.name}: storage node(s) "
+                         f"{', '.join(missing)} of the cell data are not exposed in the bench's netlist "
+                         f"{b.include} (the netlist must name every storage node of the cell data): the "
+                         f"storage-node check cannot run")
+
+
 def pulse_trial(b: Bench, spec: PulseSpec, gd: Driver, other: dict[str, Driver], top: float,
                 run_dir: Path) -> list[MpwCopy]:
+    storage_check(b, spec, gd.slew)
     deck, t_pulse, t_end = pulse_deck(b, spec, gd, other, top)
     w = run(b, deck, run_dir)
     vdd = b.vdd
@@ -156,6 +172,10 @@ def pulse_trial(b: Bench, spec: PulseSpec, gd: Driver, other: dict[str, Driver],
         want |= {f"v({b.node_net(nd, sfx)})": (new if pol else 1 - new) for nd, pol in b.storage
                  if b.holding(nd, s.inputs)}
         t_pre = t_pulse - 0.05e-9
+        absent = [vec for vec in want if vec.lower() not in w.v]
+        if absent:
+            raise ItselError(f"min pulse width ({spec.pin}, {gd.slew} ns): no {', '.join(absent)} in the "
+                             f"waveform of {run_dir} (state {s.when(roles)}): the check cannot run")
         for vec, v_new in want.items():
             if (w.at(vec, t_pre) > 0.5 * vdd) == bool(v_new):
                 raise ItselError(f"pulse-width bench ({run_dir}): {vec} already at the new value before "

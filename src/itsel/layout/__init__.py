@@ -1,10 +1,10 @@
-"""ITSEL layout: deterministic klayout.db generator, contexts, ring check, damage.
+"""ITSEL layout: deterministic klayout.db generator, contexts, ring check.
 
     build_layout(cell, tech, out_dir) -> LayoutResult
         draws cells/<cell>/layout.py's plan(g) (explicit placement and routing
         as data; every device width from the cell's CDL) into
         out_dir/<cell>.gds (top cell = cell name) and out_dir/<cell>.nets.json
-        (labels, pins, diffusion contacts, interlock cut boxes, devices).
+        (labels, pins, diffusion contacts, Metal2 neighbours, devices).
     make_context(kind, cell_gds, cell, tapcap_gds, tech, out_dir, cols=2, rows=2,
                  flat=False, tapcap=None)
         kind 'single' (tapcap | cell | tapcap, pin labels on top), 'array'
@@ -13,7 +13,6 @@
         the tapcap is the one top cell of tapcap_gds unless named.
     context.context_cdl(cell_cdl, tapcap_cdl, cell, top, pins, tapcap=None)
     check_rings(gds, top, tech) -> RingResult(ok, islands, problems)
-    damage.ring_gap / spacing_cut / remove_node_contact / cut_interlock / swap_labels
     lvsnames.pin_name_mismatches(lvsdb): names the kit comparer lets through.
     generator.m2_adjacency(plan, track) -> [(net, net, overlap um)]: Metal2
         wires side by side on neighbouring tracks (also in <cell>.nets.json).

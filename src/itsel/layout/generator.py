@@ -291,7 +291,6 @@ def build_layout(cell, tech, out_dir: Path, kit_rules: dict | None = None) -> La
         "labels": {k: labels[k] for k in sorted(labels)},
         "pins": {k: {"layer": v[0], "box": list(v[1])} for k, v in sorted(pins.items())},
         "sd_contacts": {k: meta["sd_contacts"][k] for k in sorted(meta["sd_contacts"])},
-        "interlocks": {k: list(v) for k, v in sorted(plan.interlocks.items())},
         "m2_adjacent": [list(x) for x in m2_adjacency(plan, geom.track)],
         "devices": meta["devices"],
     }

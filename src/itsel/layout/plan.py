@@ -13,7 +13,7 @@ cannot hold, and itsel.layout.plancheck one that the plan's routing cannot
 from __future__ import annotations
 
 import runpy
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from ..errors import ItselError
@@ -51,7 +51,6 @@ class CellPlan:
     m3: tuple = ()  # (net, x, y1, y2): vertical Metal3 lines (metal extents)
     pins: tuple = ()  # (net, layer, x1, y1, x2, y2)
     labels: tuple = ()  # (net, text layer, x, y) for internal nets
-    interlocks: dict = field(default_factory=dict)  # name -> cut box (damage tests)
     notes: tuple = ()
 
 

@@ -35,8 +35,13 @@ class SimResult:
     stdout: str = ""
 
 
-_MEAS = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)", re.M)
-_MEAS_FAIL = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*failed", re.M | re.I)
+# a measure's value line: "name = 1.05e-09" (a TRIG/TARG measure goes on with "targ= ... trig= ...");
+# the number must end where the field ends, so a garbled "1.2x3e-09" is not read as 1.2
+_MEAS = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?=\s|$)", re.M)
+# a measure ngspice could not evaluate: ngspice-45 writes "meas tran NAME ... failed!" (after
+# "Error: measure  NAME  ...: out of interval"); older versions "NAME = failed"
+_MEAS_FAIL = re.compile(r"^\s*(?:\.?meas(?:ure)?\s+\w+\s+([A-Za-z_][\w.]*)\b.*\bfailed!?\s*$"
+                        r"|([A-Za-z_][\w.]*)\s*=\s*failed\b)", re.M | re.I)
 
 
 def run_deck(kit: Kit, deck: str, run_dir: Path, name: str = "deck", allow_abort: bool = False) -> SimResult:
@@ -62,5 +67,5 @@ def run_deck(kit: Kit, deck: str, run_dir: Path, name: str = "deck", allow_abort
         tail = "\n".join(out.strip().splitlines()[-15:])
         raise ItselError(f"ngspice aborted the run of {sp}:\n{tail}")
     meas = {m.group(1).lower(): float(m.group(2)) for m in _MEAS.finditer(out)}
-    failed = [m.group(1).lower() for m in _MEAS_FAIL.finditer(out)]
+    failed = [(m.group(1) or m.group(2)).lower() for m in _MEAS_FAIL.finditer(out)]
     return SimResult(deck=sp, measures=meas, failed=failed, stdout=out)

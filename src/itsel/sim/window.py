@@ -13,7 +13,8 @@ The data pin carries the stored value all along; strike times are offsets
 from the edge's 50 % time at the control pin, measured through the same
 driver in the probe run (no hit; a hit before the edge couples into the pin
 and moves its crossing by a few ps, recorded as ``edge_shift_ps``; a hit
-after it must find the edge where the probe did, within ``EDGE_TOL_PS``):
+after it must find the edge where the probe did, within ``EDGE_TOL_PS``;
+every strike's run must measure that edge, or the window raises):
 ``FROM_PS`` .. ``TO_PS`` in ``STEP_PS`` steps,
 every storage node of the latch, both stored values, ``charge_fc`` each.
 A strike *flips* when q/qn or any storage node ends at the wrong value after
@@ -112,8 +113,10 @@ def closing_window(session: StrikeSession, pr: Probe, latch: str, charge_fc: flo
         wf.simulated += len(strikes)
         outs = session.run(strikes, name)
         for (n, s, t), o in zip(pts, outs):
-            if o.edge_ns is None:
-                continue
+            if o.edge_ns is None:  # no edge: neither the landing check nor the offset can be trusted
+                raise ItselError(f"closing-edge window of latch {latch} ({session.cell.name}): ngspice measured "
+                                 f"no closing edge of the {lp.control_pin} pin for strike {n}/{s} at {t} ps "
+                                 f"(its edge measurement is missing or failed); see {o.deck}")
             err = (o.strike.t_ns - o.edge_ns) * 1e3 - t
             if t > 0:  # the edge was over before the hit: it must be where the probe saw it
                 wf.edge_error_ps = max(wf.edge_error_ps, abs(err))

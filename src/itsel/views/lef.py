@@ -213,6 +213,20 @@ def write_site_lef(tech: Tech, path: Path) -> Path:
 # --------------------------------------------------------------------------
 # Reader (our own subset; also reads the kit's cell LEF)
 # --------------------------------------------------------------------------
+# Every statement the reader meets is either read or named below as known and
+# ignored (what the kit's cell LEF and our writer use); anything else raises,
+# naming the file, the place and the statement.  Ignored: the header
+# statements, the property and tech blocks (a combined LEF), a macro's
+# PROPERTY, a pin's NETEXPR and its antenna figures.
+TOP_IGNORED = ("VERSION", "BUSBITCHARS", "DIVIDERCHAR")
+TOP_BLOCKS = ("UNITS", "PROPERTYDEFINITIONS")  # closed by END <keyword>
+TOP_NAMED_BLOCKS = ("LAYER", "VIA", "VIARULE", "NONDEFAULTRULE")  # closed by END <name>
+MACRO_IGNORED = ("PROPERTY",)
+PIN_IGNORED = ("NETEXPR", "ANTENNAGATEAREA", "ANTENNADIFFAREA", "ANTENNAMODEL", "ANTENNAPARTIALMETALAREA",
+               "ANTENNAPARTIALMETALSIDEAREA", "ANTENNAPARTIALCUTAREA", "ANTENNAMAXAREACAR",
+               "ANTENNAMAXSIDEAREACAR", "ANTENNAMAXCUTCAR")
+GEOMETRY_UNSUPPORTED = ("POLYGON", "VIA", "PATH", "WIDTH", "CLASS")
+
 _TOKEN = re.compile(r'"[^"]*"|;|[^\s;]+')
 
 
@@ -258,6 +272,23 @@ def _num(tok: str, where: str) -> float:
         raise ItselError(f"{where}: expected a number, got {tok!r}") from None
 
 
+def _unknown(where: str, tok: str, args: list[str], known) -> ItselError:
+    return ItselError(f"{where}: unknown LEF statement {' '.join([tok] + args)!r} "
+                      f"(read or ignored here: {', '.join(known)})")
+
+
+def _args(where: str, tok: str, args: list[str], n: int) -> list[str]:
+    if len(args) != n:
+        raise ItselError(f"{where}: {tok} needs {n} value(s), got {' '.join([tok] + args)!r}")
+    return args
+
+
+def _size(where: str, args: list[str]) -> tuple[float, float]:
+    if len(args) != 3 or args[1] != "BY":
+        raise ItselError(f"{where}: bad SIZE {' '.join(args)!r} (expected 'SIZE w BY h')")
+    return _num(args[0], where), _num(args[2], where)
+
+
 def _read_geometry(s: _Stream, where: str) -> list[LayerGeometry]:
     """PORT or OBS body up to its END."""
     geoms: list[LayerGeometry] = []
@@ -267,22 +298,24 @@ def _read_geometry(s: _Stream, where: str) -> list[LayerGeometry]:
             return geoms
         args = s.statement()
         if tok == "LAYER":
-            geoms.append(LayerGeometry(args[0]))
+            geoms.append(LayerGeometry(_args(where, tok, args, 1)[0]))
         elif tok == "RECT":
             if not geoms:
                 raise ItselError(f"{where}: RECT before LAYER")
             if args and args[0] == "MASK":
                 args = args[2:]
-            v = [_num(a, where) for a in args[:4]]
+            v = [_num(a, where) for a in _args(where, tok, args, 4)]
             geoms[-1].rects.append(Rect(min(v[0], v[2]), min(v[1], v[3]),
                                         max(v[0], v[2]), max(v[1], v[3])))
-        elif tok in ("POLYGON", "VIA", "PATH", "WIDTH", "CLASS"):
+        elif tok in GEOMETRY_UNSUPPORTED:
             raise ItselError(f"{where}: LEF {tok} is not supported by the ITSEL reader")
-        # other statements (e.g. DESIGNRULEWIDTH) are ignored
+        else:
+            raise _unknown(where, tok, args, ("LAYER", "RECT"))
 
 
 def _read_pin(s: _Stream, name: str, where: str) -> Pin:
     pin = Pin(name=name, direction="", use="")
+    w = f"{where} pin {name}"
     while True:
         tok = s.next()
         if tok == "END":
@@ -291,16 +324,17 @@ def _read_pin(s: _Stream, name: str, where: str) -> Pin:
                 raise ItselError(f"{where}: PIN {name} closed by END {end}")
             return pin
         if tok == "PORT":
-            pin.ports += _read_geometry(s, f"{where} pin {name}")
+            pin.ports += _read_geometry(s, w)
             continue
         args = s.statement()
         if tok == "DIRECTION":
-            pin.direction = args[0]
+            pin.direction = _args(w, tok, args, 1)[0]
         elif tok == "USE":
-            pin.use = args[0]
+            pin.use = _args(w, tok, args, 1)[0]
         elif tok == "SHAPE":
-            pin.shape = args[0]
-        # ANTENNA*, NETEXPR, ... ignored
+            pin.shape = _args(w, tok, args, 1)[0]
+        elif tok not in PIN_IGNORED:
+            raise _unknown(w, tok, args, ("DIRECTION", "USE", "SHAPE", "PORT") + PIN_IGNORED)
 
 
 def _read_macro(s: _Stream, name: str, where: str) -> Macro:
@@ -324,56 +358,77 @@ def _read_macro(s: _Stream, name: str, where: str) -> Macro:
         if tok == "CLASS":
             m.cls = " ".join(args)
         elif tok == "ORIGIN":
-            m.origin = (_num(args[0], w), _num(args[1], w))
+            a = _args(w, tok, args, 2)
+            m.origin = (_num(a[0], w), _num(a[1], w))
         elif tok == "FOREIGN":
-            if len(args) >= 3:
+            if len(args) >= 3:  # FOREIGN name [x y [orient]]: no offset is 0 0
                 m.foreign = (_num(args[1], w), _num(args[2], w))
         elif tok == "SIZE":
-            if len(args) != 3 or args[1] != "BY":
-                raise ItselError(f"{w}: bad SIZE {' '.join(args)}")
-            m.width, m.height = _num(args[0], w), _num(args[2], w)
+            m.width, m.height = _size(w, args)
         elif tok == "SYMMETRY":
             m.symmetry = tuple(args)
         elif tok == "SITE":
-            m.site = args[0]
+            m.site = _args(w, tok, args, 1)[0]
+        elif tok not in MACRO_IGNORED:
+            raise _unknown(w, tok, args, ("CLASS", "ORIGIN", "FOREIGN", "SIZE", "SYMMETRY", "SITE", "PIN", "OBS")
+                           + MACRO_IGNORED)
+
+
+def _read_site(s: _Stream, name: str, where: str) -> Site:
+    site = Site(name=name, width=0.0, height=0.0, symmetry=())
+    w = f"{where} site {name}"
+    while True:
+        t = s.next()
+        if t == "END":
+            end = s.next()
+            if end != name:
+                raise ItselError(f"{w}: closed by END {end}")
+            return site
+        args = s.statement()
+        if t == "CLASS":
+            site.cls = _args(w, t, args, 1)[0]
+        elif t == "SYMMETRY":
+            site.symmetry = tuple(args)
+        elif t == "SIZE":
+            site.width, site.height = _size(w, args)
+        else:
+            raise _unknown(w, t, args, ("CLASS", "SYMMETRY", "SIZE"))
 
 
 def read_lef(path: Path) -> LefLibrary:
+    """Sites and macros of a LEF file; any statement not read and not listed
+    as known (TOP_IGNORED, MACRO_IGNORED, PIN_IGNORED, ...) raises ItselError
+    naming the file and where."""
     path = Path(path)
+    where = f"LEF reader: {path}"
     if not path.is_file():
-        raise ItselError(f"LEF not found: {path}")
-    s = _Stream(_tokens(path.read_text()), str(path))
+        raise ItselError(f"{where}: LEF not found")
+    s = _Stream(_tokens(path.read_text()), where)
     lib = LefLibrary()
     while s.peek() is not None:
         tok = s.next()
         if tok == "MACRO":
             name = s.next()
-            lib.macros[name] = _read_macro(s, name, str(path))
+            lib.macros[name] = _read_macro(s, name, where)
         elif tok == "SITE":
             name = s.next()
-            site = Site(name=name, width=0.0, height=0.0, symmetry=())
-            while True:
-                t = s.next()
-                if t == "END":
-                    s.next()
-                    break
-                args = s.statement()
-                if t == "CLASS":
-                    site.cls = args[0]
-                elif t == "SYMMETRY":
-                    site.symmetry = tuple(args)
-                elif t == "SIZE":
-                    site.width, site.height = _num(args[0], str(path)), _num(args[2], str(path))
-            lib.sites[name] = site
-        elif tok in ("UNITS", "PROPERTYDEFINITIONS"):
+            lib.sites[name] = _read_site(s, name, where)
+        elif tok in TOP_BLOCKS:
             s.skip_to_end(tok)
-        elif tok == "END":
-            s.next()  # END LIBRARY
-        elif tok in ("LAYER", "VIA", "VIARULE", "NONDEFAULTRULE"):
+        elif tok in TOP_NAMED_BLOCKS:
             name = s.next()
             s.skip_to_end(name)
+        elif tok == "END":
+            end = s.next()
+            if end != "LIBRARY":
+                raise ItselError(f"{where}: END {end} where END LIBRARY was expected")
+            if s.peek() is not None:
+                raise ItselError(f"{where}: statements after END LIBRARY ({s.peek()!r} ...)")
         else:
-            s.statement()
+            args = s.statement()
+            if tok not in TOP_IGNORED:
+                raise _unknown(where, tok, args, ("MACRO", "SITE", "END LIBRARY") + TOP_IGNORED + TOP_BLOCKS
+                               + TOP_NAMED_BLOCKS)
     return lib
 
 

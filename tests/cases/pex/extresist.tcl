@@ -1,5 +1,5 @@
 # Magic R+C extraction with extresist: the set-up ITSEL used before it went to
-# C only (Magic issue #550: each net's grounded C carries its coupling, and the
+# C only (an open report on Magic's tracker: each net's grounded C carries its coupling, and the
 # coupling capacitors are written too).  Filled in by tests/test_pex.py.
 crashbackups stop
 drc off

@@ -1,7 +1,11 @@
-"""Damage functions: each writes a damaged COPY of a layout and returns what
-it did.  Used by the tests to show that each gate catches its fault.
+"""Deliberate test bug: layout faults planted in a COPY of a built layout.
 
-All of them flatten the top cell of the copy first (the input is not touched).
+Not product code.  The tests load this file with conftest's
+load_case("faults/layout.py") to show that each gate catches its fault.
+Each fault function reads a GDS, flattens the top cell of the copy (the input
+is not touched), writes the damaged copy and returns what it did.
+interlock_wires reads no GDS: it finds the DICE interlock wires in the cell's
+layout plan, for cut_interlock.
 """
 from __future__ import annotations
 
@@ -10,8 +14,8 @@ from pathlib import Path
 
 import klayout.db as db
 
-from ..errors import ItselError
-from .primitives import DBU, Rules, make_geometry, write_gds
+from itsel.errors import ItselError
+from itsel.layout.primitives import DBU, Rules, make_geometry, write_gds
 
 REPO = Path(__file__).resolve().parents[3]
 
@@ -19,7 +23,7 @@ REPO = Path(__file__).resolve().parents[3]
 def _tech(tech):
     if tech is not None:
         return tech
-    from ..tech import load_tech
+    from itsel.tech import load_tech
 
     return load_tech(REPO / "tech" / "sg13g2_slice.py")
 
@@ -159,28 +163,109 @@ def remove_node_contact(gds_in: Path, top: str, gds_out: Path, net: str, tech=No
             f"({'N' if grp['kind'] == 'n' else 'P'}MOS diffusion at {grp['box']})")
 
 
-def cut_interlock(gds_in: Path, top: str, gds_out: Path, name: str | None = None, tech=None,
-                  nets_json: Path | None = None) -> str:
-    """Cut one DICE interlock wire (``name``, default: the first the nets
-    file lists, i.e. the cell plan's first interlock); the gate side is left
-    floating, nothing is shorted."""
+def interlock_wires(cell, tech=None) -> list[dict]:
+    """The DICE interlock wires of ``cell`` (a CellSpec), read from the
+    product's own data: the cell's layout plan (loaded and given its CDL
+    widths by itsel.layout.plan, as the generator does), its CDL and its
+    storage nodes.
+
+    An interlock wire is a vertical Metal1 line of the plan on a storage node
+    N that carries the gate contact of a transistor gated by N whose source
+    or drain is another storage node (a DICE core device), and that runs on
+    from that contact to a Via1 pad of N.  For each one the free stretch of
+    the line between the gate contact's Metal1 and the nearest pad or other
+    gate contact's Metal1 on the line (in the direction of a pad) is given.  Order: storage nodes in the cell data's order, then devices by
+    name."""
+    from itsel.cdl import load_cell_cdl
+    from itsel.layout.plan import PlanInput, cdl_devices, fill_widths, load_plan
+    from itsel.layout.primitives import snap
+
     tech = _tech(tech)
-    cuts = _nets(gds_in, nets_json).get("interlocks", {})
-    if not cuts:
-        raise ItselError("cut_interlock: the nets file names no interlock wire")
-    name = name or sorted(cuts)[0]
-    if name not in cuts:
-        raise ItselError(f"cut_interlock: unknown interlock {name}; known: {', '.join(sorted(cuts))}")
-    x1, y1, x2, y2 = cuts[name]
+    geom = make_geometry(tech, Rules(tech))
+    devs = cdl_devices(cell.cdl, cell.name)
+    g = PlanInput(geom, cell.name, devs, cell.pin_by_role("power"), cell.pin_by_role("ground"))
+    plan = fill_widths(load_plan(cell.layout_script, g), devs)
+    placed = {}
+    for isl in plan.islands:
+        for j, item in enumerate(isl.seq):
+            if j % 2:
+                placed[item.name] = (isl.kind, snap(isl.x + j * plan.pitch / 2), item.w)
+    nodes = list(cell.storage_nodes)
+    cdl = sorted(load_cell_cdl(cell.cdl, cell.name).devices, key=lambda d: d.name)
+    vh = geom.v1 / 2 + geom.m1_end  # Via1 pad half height, as the generator draws it
+    eps = 1e-6
+    out = []
+    for node in nodes:
+        for d in cdl:
+            if d.g != node or not ({d.d, d.s} & (set(nodes) - {node})) or d.name not in placed:
+                continue
+            kind, x, w = placed[d.name]
+            lo, hi = geom.gate_metal(kind, w)
+            for net, lx, y1, y2 in plan.m1:
+                if net != node or abs(lx - x) > eps or y1 > hi + eps or y2 < lo - eps:
+                    continue
+                pads = [(vy - vh, vy + vh) for vnet, vx, vy in plan.via1
+                        if vnet == node and abs(vx - x) < eps and y1 - eps <= vy <= y2 + eps]
+                gates = [geom.gate_metal(k2, w2) for n2, (k2, x2, w2) in placed.items()
+                         if n2 != d.name and abs(x2 - x) < eps]
+                gates = [(a, b) for a, b in gates if a <= y2 + eps and b >= y1 - eps]
+                # the stretch ends at the nearest pad or other gate contact on the line
+                if any(p0 >= hi - eps for p0, _ in pads):
+                    span = (hi, min(a for a, _ in pads + gates if a >= hi - eps))
+                elif any(p1 <= lo + eps for _, p1 in pads):
+                    span = (max(b for _, b in pads + gates if b <= lo + eps), lo)
+                else:
+                    continue
+                if span[1] - span[0] > eps:
+                    out.append({"name": f"{node}-{d.name}.gate", "node": node, "device": d.name,
+                                "x": x, "span": span, "m1_w": geom.m1_w, "m1_sp": geom.m1_sp})
+    return out
+
+
+def cut_interlock(gds_in: Path, top: str, gds_out: Path, name: str | None = None, tech=None,
+                  cell=None) -> str:
+    """Cut one DICE interlock wire in the middle of its free stretch: a slot
+    one Metal1 spacing (M1.b) high, or the whole stretch if shorter, across
+    the line (and no wider than the line plus half a spacing each side, so
+    no neighbour is touched).  ``name`` ("<node>-<device>.gate") picks one of
+    :func:`interlock_wires`; the default is the first it lists.  ``cell`` is
+    the CellSpec (default: the product cell named ``top``).  The gate side is
+    left floating, nothing is shorted; the copy is checked to have the gate
+    contact's Metal1 no longer joined to the via pad."""
+    from itsel.cells import get_cell
+    from itsel.layout.primitives import snap
+
+    tech = _tech(tech)
+    cell = cell or get_cell(top)
+    wires = interlock_wires(cell, tech)
+    if not wires:
+        raise ItselError(f"cut_interlock: the plan of {cell.name} has no interlock wire")
+    by_name = {w["name"]: w for w in wires}
+    name = name or wires[0]["name"]
+    if name not in by_name:
+        raise ItselError(f"cut_interlock: unknown interlock {name}; known: {', '.join(by_name)}")
+    w = by_name[name]
+    y0, y1 = w["span"]
+    h = min(w["m1_sp"], y1 - y0)
+    ym = snap((y0 + y1) / 2)
+    half = w["m1_w"] / 2 + w["m1_sp"] / 2
+    box = db.Box(int(round((w["x"] - half) / DBU)), int(round((ym - h / 2) / DBU)),
+                 int(round((w["x"] + half) / DBU)), int(round((ym + h / 2) / DBU)))
     ly, c = _open(gds_in, top)
     li = _li(ly, tech, "Metal1")
-    box = db.Box(int(round(x1 / DBU)), int(round(y1 / DBU)), int(round(x2 / DBU)), int(round(y2 / DBU)))
     m1 = db.Region(c.shapes(li))
     if (m1 & db.Region(box)).is_empty():
-        raise ItselError(f"cut_interlock: no Metal1 in {cuts[name]}")
+        raise ItselError(f"cut_interlock: no Metal1 of {name} at {box}")
+    cut = (m1 - db.Region(box)).merged()
+    xd = int(round(w["x"] / DBU))
+    below = db.Region(db.Box(xd - 1, box.bottom - 2, xd + 1, box.bottom - 1))
+    above = db.Region(db.Box(xd - 1, box.top + 1, xd + 1, box.top + 2))
+    if not (cut.interacting(below) & cut.interacting(above)).is_empty():
+        raise ItselError(f"cut_interlock: Metal1 of {name} still joined across {box}")
     _replace(c, li, m1 - db.Region(box))
     _save(ly, gds_out)
-    return f"cut_interlock: Metal1 of {name} removed in {cuts[name]}"
+    b = [_um(v) for v in (box.left, box.bottom, box.right, box.top)]
+    return f"cut_interlock: Metal1 of {name} removed in {b}"
 
 
 def swap_labels(gds_in: Path, top: str, gds_out: Path, a: str, b: str, tech=None) -> str:

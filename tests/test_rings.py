@@ -1,0 +1,149 @@
+"""Ring closure can fail: a layer the check needs and cannot see is an error
+(never 0 islands and a pass), and the island count found in each context is
+compared with the count the cells' data expect (cell.json "nmos_islands").
+"""
+from __future__ import annotations
+
+import json
+import shutil
+from dataclasses import replace
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from itsel.build import check_inputs
+from itsel.cells import get_cell, load_spec
+from itsel.errors import ItselError
+from itsel.layout.rings import check_rings, expected_islands, island_count_problems
+
+REPO = Path(__file__).resolve().parents[1]
+TECH = REPO / "tech" / "sg13g2_slice.py"
+
+
+@pytest.fixture(scope="module")
+def single(dice_build) -> tuple[Path, str]:
+    """The build's end-cap | dice_lat_x1 | end-cap (read only)."""
+    gds = sorted((dice_build / "context" / "single").glob("*.gds"))
+    assert len(gds) == 1, gds
+    return gds[0], gds[0].stem
+
+
+def _without(gds: Path, top: str, tech, layer: str, out: Path) -> Path:
+    """A copy of ``gds`` with every shape of ``layer`` deleted (in every cell)."""
+    ly = db.Layout()
+    ly.read(str(gds))
+    li = ly.find_layer(*tech.layers[layer])
+    assert li is not None, f"{gds} has no {layer} to delete"
+    ly.delete_layer(li)
+    ly.write(str(out))
+    return out
+
+
+# ------------------------------------------------------------ layers it needs
+@pytest.mark.parametrize("layer", ["Activ", "pSD", "NWell"])
+def test_layer_map_without_a_needed_layer_raises(single, tech, layer):
+    short = replace(tech, layers={k: v for k, v in tech.layers.items() if k != layer})
+    with pytest.raises(ItselError, match=rf"layer map has no {layer} layer"):
+        check_rings(*single, short)
+    with pytest.raises(ItselError, match=rf"layer map has no {layer} layer"):
+        check_rings(*single, short, expect_islands=0)
+
+
+@pytest.mark.parametrize("layer", ["pSD", "NWell"])
+def test_gds_without_a_needed_layer_raises(single, tech, tmp_path, layer):
+    gds, top = single
+    bad = _without(gds, top, tech, layer, tmp_path / "bad.gds")
+    for expect in (None, 0, 2):
+        with pytest.raises(ItselError, match=rf"has no {layer} \(GDS layer"):
+            check_rings(bad, top, tech, expect_islands=expect)
+
+
+def test_gds_without_activ(single, tech, tmp_path):
+    """No Activ at all: an error, unless 0 NMOS islands are expected (a cell
+    without diffusion has nothing to ring)."""
+    gds, top = single
+    bad = _without(gds, top, tech, "Activ", tmp_path / "bad.gds")
+    for expect in (None, 1, 2):
+        with pytest.raises(ItselError, match=r"has no Activ \(GDS layer"):
+            check_rings(bad, top, tech, expect_islands=expect)
+    r = check_rings(bad, top, tech, expect_islands=0)
+    assert r.ok and r.islands == 0
+
+
+def test_intact_context(single, tech):
+    r = check_rings(*single, tech)
+    assert r.ok and r.islands == get_cell("dice_lat_x1").nmos_islands, r.problems
+
+
+# ------------------------------------------------------------ the count against the data
+def test_expected_islands():
+    assert expected_islands(2, 0) == 2
+    assert expected_islands(2, 0, cols=2, rows=2) == 8
+    assert expected_islands(4, 1, cols=2, rows=3) == 30  # each row: 2 cells and 2 end-caps
+    for bad in ((-1, 0), (2, True), (2.0, 0)):
+        with pytest.raises(ItselError):
+            expected_islands(*bad)
+
+
+def test_island_count_problems_canned():
+    assert island_count_problems({"single": 2, "array": 8}, {"single": 2, "array": 8}) == []
+    more = island_count_problems({"single": 3, "array": 12}, {"single": 2, "array": 8})
+    assert more == ["single: 3 NMOS island(s) expected from the cell data, 2 found",
+                    "array: 12 NMOS island(s) expected from the cell data, 8 found"]
+    fewer = island_count_problems({"single": 1, "array": 8}, {"single": 2, "array": 8})
+    assert fewer == ["single: 1 NMOS island(s) expected from the cell data, 2 found"]
+    assert island_count_problems({"single": 2}, {}) == ["single: 2 NMOS island(s) expected, none counted"]
+    assert island_count_problems({}, {"array": 8}) == ["array: 8 NMOS island(s) found, no count expected"]
+
+
+def _data_copy(tmp_path: Path, name: str, islands) -> Path:
+    d = json.loads(get_cell(name).data_file.read_text())
+    if islands is None:
+        d.pop("nmos_islands")
+    else:
+        d["nmos_islands"] = islands
+    out = tmp_path / "cells" / name
+    out.mkdir(parents=True)
+    (out / "cell.json").write_text(json.dumps(d, indent=1))
+    shutil.copy(get_cell(name).cdl, out / f"{name}.cdl")
+    return out / "cell.json"
+
+
+@pytest.mark.parametrize("delta", [-1, 0, 1])
+def test_count_against_cell_data_on_the_built_context(single, tech, tmp_path, delta):
+    """The ring gate's comparison on the build's single context: the count
+    the cell data state passes, one more and one fewer fail, with a brief
+    naming expected and found."""
+    true = get_cell("dice_lat_x1").nmos_islands
+    spec = load_spec(_data_copy(tmp_path, "dice_lat_x1", true + delta))
+    cap = get_cell("tapcap_x1")
+    want = expected_islands(spec.nmos_islands, cap.nmos_islands)
+    r = check_rings(*single, tech, expect_islands=want)
+    assert r.ok and r.islands == true, r.problems
+    problems = island_count_problems({"single": want}, {"single": r.islands})
+    if delta == 0:
+        assert problems == []
+    else:
+        assert problems == [f"single: {true + delta} NMOS island(s) expected from the cell data, {true} found"]
+
+
+# ------------------------------------------------------------ the data field
+@pytest.mark.parametrize("value", ["2", -1, True, 2.0])
+def test_nmos_islands_must_be_a_count(tmp_path, value):
+    with pytest.raises(ItselError, match="nmos_islands must be a count"):
+        load_spec(_data_copy(tmp_path, "dice_lat_x1", value))
+
+
+def test_cells_state_their_islands():
+    assert get_cell("dice_lat_x1").nmos_islands == 2
+    assert get_cell("tapcap_x1").nmos_islands == 0
+    assert load_spec(REPO / "wip" / "dice_dffr_x1" / "cell.json").nmos_islands == 4
+
+
+def test_build_refuses_a_cell_without_the_count(kit, tmp_path):
+    """Bad input, found before any file is written."""
+    _data_copy(tmp_path, "dice_lat_x1", None)
+    with pytest.raises(ItselError, match="no 'nmos_islands'"):
+        check_inputs("dice_lat_x1", TECH, tmp_path / "cells")
+    assert check_inputs("dice_lat_x1", TECH)[0].nmos_islands == 2

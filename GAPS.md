@@ -1,12 +1,17 @@
-# GAPS: figures not yet met
+# GAPS: what release 1 does not meet yet
 
-The one list of figures ITSEL does not meet yet. `.ci/run` prints it; no release
-is cut while it holds a row. Each row: figure, target, measured, where.
-Written by `itsel report --gaps` from the build and the targets in `targets.json`;
-figures at the kit's anchor point are itsel.char.anchor_figures of the Liberty files;
-the characterizer's rows compare it, run on the kit's own cells, with the kit's Liberty
-(`itsel kitcheck`, build/kitcheck/summary.json); the cross-check rows are those of a
-built Liberty against the independent benches that targets.json lists as open.
+The one list of what is not met: every figure not yet met, and every cell, command,
+corner, view, fault case and proof of release 1 that is not built yet. `.ci/run` prints
+it; no release is cut while it holds a row. Written by `itsel report --gaps` from the
+build, the targets in `targets.json` and the release-1 items of `release.json`.
+
+## Figures not yet met
+
+Each row: figure, target, measured, where. Figures at the kit's anchor point are
+itsel.char.anchor_figures of the Liberty files; the characterizer's rows compare it, run
+on the kit's own cells, with the kit's Liberty (`itsel kitcheck`,
+build/kitcheck/summary.json); the cross-check rows are those of a built Liberty against
+the benches of benches/ that targets.json lists as open.
 
 | figure | target | measured | where |
 |---|---|---|---|
@@ -18,5 +23,104 @@ built Liberty against the independent benches that targets.json lists as open.
 | characterizer on the kit's sg13g2_dlhq_1 netlist vs its Liberty: pin capacitance (typ) | within 10 % | 43.6 % (GATE fall_capacitance: ours 0.002423 vs kit 0.001688 pF; 2 of 14 entries outside) | build/kitcheck/summary.json |
 | characterizer on the kit's sg13g2_dfrbp_1 netlist vs its Liberty: pin capacitance (typ) | within 10 % | 46.6 % (D fall_capacitance_range max: ours 0.001415 vs kit 0.002652 pF; 14 of 21 entries outside) | build/kitcheck/summary.json |
 
+Why these rows stay open:
+
+- characterizer on the kit's sg13g2_dlhq_1 netlist vs its Liberty: setup (typ): one point where the kit's own setup row dips: 0.1027 / 0.0876 / 0.1019 / 0.1384 ns over the clock slews 0.0186 / 0.51636 / 1.263 / 2.5074 ns, where the characterizer on the kit's schematic gives 0.102 ns, between that row's neighbours (README, Characterization)
+- characterizer on the kit's sg13g2_dlhq_1 netlist vs its Liberty: pin capacitance (typ): the kit's GATE fall capacitance, 1.69 fF, lies outside what both of the kit's shipped netlists give: below any edge the characterizer measures on its schematic netlist (2.22-2.59 fF) and on its layout extracted C-only (2.57-3.13 fF); neither netlist reproduces it (README, Characterization)
+- characterizer on the kit's sg13g2_dfrbp_1 netlist vs its Liberty: pin capacitance (typ): the kit's D and RESET_B figures are 14-46 % and 22-36 % over what its schematic netlist loads them with, and lie between the schematic's and the C-only layout extraction's, except D's fall range top, 2.65 fF, which lies outside what both of the kit's shipped netlists give: neither reproduces it (README, Characterization)
 
 Targets met by this build: dice_lat_x1 G->Q delay, Q rising (ns), typ <= 0.276 (1.1 x sg13g2_dlhq_1's 0.2509) (0.2741).
+
+## Release-1 items not built yet
+
+Each row: the item (release.json), its kind, what its probe did not find, and why it is
+missing. Probes: a cell is its cells/<cell>/cell.json and a passing build
+(build/<cell>/summary.json); a view, its files in the build and in lib/; a corner, the
+cell's gates at that corner passed and its Liberty there; a command, the argparse parser
+of itsel.cli accepting the arguments (parsed, not run); a fault case or proof, the named
+test function defined in tests/ (read, not run).
+
+| release-1 item | kind | missing | reason |
+|---|---|---|---|
+| dice_dffr_x1 (DICE flip-flop with clear) | cell | cells/dice_dffr_x1/cell.json absent | work in progress under wip/dice_dffr_x1, kept out of cells/ and not built by make: with the build's plan its characterization costs about 96 CPU-minutes at typ alone, about 290 at three corners, more than twice what make test costs today; it enters cells/ with a cheaper plan or characterizer (wip/dice_dffr_x1/README.md) |
+| dice_dffr_x1 CDL | view | build/dice_dffr_x1/summary.json absent | as for the cell dice_dffr_x1: its row says why |
+| dice_dffr_x1 layout script | view | cells/dice_dffr_x1/layout.py absent | the layout script is in wip/dice_dffr_x1/layout.py, not in cells/ (the cell is work in progress) |
+| dice_dffr_x1 LEF | view | build/dice_dffr_x1/summary.json absent | as for the cell dice_dffr_x1: its row says why |
+| dice_dffr_x1 Verilog with specify | view | build/dice_dffr_x1/summary.json absent | as for the cell dice_dffr_x1: its row says why |
+| dice_dffr_x1 Liberty at every corner | view | build/dice_dffr_x1/summary.json absent | as for the cell dice_dffr_x1: its row says why |
+| dice_dffr_x1 datasheet | view | build/dice_dffr_x1/summary.json absent | as for the cell dice_dffr_x1: its row says why |
+| dice_dffr_x1 at typ_1p20V_25C | corner | build/dice_dffr_x1/summary.json absent | as for the cell dice_dffr_x1: its row says why |
+| dice_dffr_x1 at slow_1p08V_125C | corner | build/dice_dffr_x1/summary.json absent | as for the cell dice_dffr_x1: its row says why |
+| dice_dffr_x1 at fast_1p32V_m40C | corner | build/dice_dffr_x1/summary.json absent | as for the cell dice_dffr_x1: its row says why |
+| clkbuf_x4 (clock buffer) | cell | cells/clkbuf_x4/cell.json absent | not drawn: no cells/clkbuf_x4 (schematic, cell data, layout plan); the characterizer handles the kinds latch and flop only, not a buffer (kind comb; itsel.char.roles) |
+| clkbuf_x4 CDL | view | build/clkbuf_x4/summary.json absent | as for the cell clkbuf_x4: its row says why |
+| clkbuf_x4 layout script | view | cells/clkbuf_x4/layout.py absent | as for the cell clkbuf_x4: its row says why |
+| clkbuf_x4 LEF | view | build/clkbuf_x4/summary.json absent | as for the cell clkbuf_x4: its row says why |
+| clkbuf_x4 Verilog with specify | view | build/clkbuf_x4/summary.json absent | as for the cell clkbuf_x4: its row says why |
+| clkbuf_x4 Liberty at every corner | view | build/clkbuf_x4/summary.json absent | as for the cell clkbuf_x4: its row says why |
+| clkbuf_x4 datasheet | view | build/clkbuf_x4/summary.json absent | as for the cell clkbuf_x4: its row says why |
+| clkbuf_x4 at typ_1p20V_25C | corner | build/clkbuf_x4/summary.json absent | as for the cell clkbuf_x4: its row says why |
+| clkbuf_x4 at slow_1p08V_125C | corner | build/clkbuf_x4/summary.json absent | as for the cell clkbuf_x4: its row says why |
+| clkbuf_x4 at fast_1p32V_m40C | corner | build/clkbuf_x4/summary.json absent | as for the cell clkbuf_x4: its row says why |
+| tapcap_x1 Liberty at every corner | view | build/tapcap_x1/tapcap_x1_typ_1p20V_25C.lib, build/tapcap_x1/tapcap_x1_slow_1p08V_125C.lib, build/tapcap_x1/tapcap_x1_fast_1p32V_m40C.lib, lib/tapcap_x1_typ_1p20V_25C.lib, lib/tapcap_x1_slow_1p08V_125C.lib, lib/tapcap_x1_fast_1p32V_m40C.lib absent | itsel build stops after the physical views and a Verilog module for a cell without storage (src/itsel/build.py): no Liberty (area, leakage, power pins) is written for a cell of kind tapcap yet |
+| tapcap_x1 datasheet | view | build/tapcap_x1/datasheet.md absent | itsel build stops after the physical views and a Verilog module for a cell without storage (src/itsel/build.py): no datasheet is written for a cell of kind tapcap yet |
+| tapcap_x1 at typ_1p20V_25C | corner | build/tapcap_x1/tapcap_x1_typ_1p20V_25C.lib absent | itsel build writes no Liberty for a cell of kind tapcap yet (src/itsel/build.py stops after its physical views), so no corner of it has one |
+| tapcap_x1 at slow_1p08V_125C | corner | build/tapcap_x1/tapcap_x1_slow_1p08V_125C.lib absent | itsel build writes no Liberty for a cell of kind tapcap yet (src/itsel/build.py stops after its physical views), so no corner of it has one |
+| tapcap_x1 at fast_1p32V_m40C | corner | build/tapcap_x1/tapcap_x1_fast_1p32V_m40C.lib absent | itsel build writes no Liberty for a cell of kind tapcap yet (src/itsel/build.py stops after its physical views), so no corner of it has one |
+| reg4c (4-bit register slice) | cell | cells/reg4c/cell.json absent | not made: no cells/reg4c and no build of it; itsel slice prints the slice the tech file defines and takes no slice name or --bits (src/itsel/cli.py) |
+| reg4c CDL | view | build/reg4c/summary.json absent | as for the cell reg4c: its row says why |
+| reg4c layout script | view | cells/reg4c/layout.py absent | as for the cell reg4c: its row says why |
+| reg4c LEF | view | build/reg4c/summary.json absent | as for the cell reg4c: its row says why |
+| reg4c Verilog with specify | view | build/reg4c/summary.json absent | as for the cell reg4c: its row says why |
+| reg4c Liberty at every corner | view | build/reg4c/summary.json absent | as for the cell reg4c: its row says why |
+| reg4c datasheet | view | build/reg4c/summary.json absent | as for the cell reg4c: its row says why |
+| reg4c at typ_1p20V_25C | corner | build/reg4c/summary.json absent | as for the cell reg4c: its row says why |
+| reg4c at slow_1p08V_125C | corner | build/reg4c/summary.json absent | as for the cell reg4c: its row says why |
+| reg4c at fast_1p32V_m40C | corner | build/reg4c/summary.json absent | as for the cell reg4c: its row says why |
+| ms_dffr_x1 (guard-ringed reference flip-flop) | cell | cells/ms_dffr_x1/cell.json absent | not drawn: no cells/ms_dffr_x1; the flip-flop compared with today is the kit's sg13g2_dfrbp_1 (targets.json compare_with) |
+| ms_dffr_x1 CDL | view | build/ms_dffr_x1/summary.json absent | as for the cell ms_dffr_x1: its row says why |
+| ms_dffr_x1 layout script | view | cells/ms_dffr_x1/layout.py absent | as for the cell ms_dffr_x1: its row says why |
+| ms_dffr_x1 LEF | view | build/ms_dffr_x1/summary.json absent | as for the cell ms_dffr_x1: its row says why |
+| ms_dffr_x1 Verilog with specify | view | build/ms_dffr_x1/summary.json absent | as for the cell ms_dffr_x1: its row says why |
+| ms_dffr_x1 Liberty at every corner | view | build/ms_dffr_x1/summary.json absent | as for the cell ms_dffr_x1: its row says why |
+| ms_dffr_x1 datasheet | view | build/ms_dffr_x1/summary.json absent | as for the cell ms_dffr_x1: its row says why |
+| ms_dffr_x1 at typ_1p20V_25C | corner | build/ms_dffr_x1/summary.json absent | as for the cell ms_dffr_x1: its row says why |
+| ms_dffr_x1 at slow_1p08V_125C | corner | build/ms_dffr_x1/summary.json absent | as for the cell ms_dffr_x1: its row says why |
+| ms_dffr_x1 at fast_1p32V_m40C | corner | build/ms_dffr_x1/summary.json absent | as for the cell ms_dffr_x1: its row says why |
+| itsel size dice_dffr_x1 --objective fmax --qcrit-min 1.5 --area-max 2.0 | command | the itsel parser refuses it: itsel: error: unrecognized arguments: --objective fmax --qcrit-min 1.5 --area-max 2.0 | no sizing loop: itsel size prints the device sizes of the cell's CDL and takes no --objective, --qcrit-min or --area-max (src/itsel/cli.py); its limits are relative to ms_dffr_x1, which is not drawn |
+| itsel slice reg4c --bits 4 | command | the itsel parser refuses it: itsel: error: unrecognized arguments: --bits 4 | itsel slice prints the slice the tech file defines; it takes no slice name or --bits (src/itsel/cli.py), and reg4c is not made |
+| itsel chain dice_lat_x1 --stages 8 --corner slow | command | the itsel parser refuses it: itsel: error: unrecognized arguments: dice_lat_x1 --stages 8 --corner slow | itsel chain places and routes the one block of block/ (8 latches, every corner) and takes no cell, --stages or --corner (src/itsel/cli.py, itsel.block) |
+| LVS alone catches one device's W just past the LVS setup's tolerance | fault | tests/test_lvs_tolerance.py absent | no such test: test_lvs_catches_stale_layout (tests/test_layout.py) changes one width of the CDL with no tie to the LVS setup's tolerance and does not show that every other gate passes |
+| LVS alone catches one device's L just past the LVS setup's tolerance | fault | tests/test_lvs_tolerance.py absent | no such test: no test changes a device's L |
+| LVS catches two ports swapped in the .subckt line | fault | tests/test_lvs_tolerance.py absent | no such test: the LVS damage cases swap two pin labels in the layout (test_lvs_catches, swap_labels), never the order of the ports in the CDL's .subckt line |
+| damage cases of dice_dffr_x1, each caught by its gate | fault | tests/test_damage_cells.py absent | dice_dffr_x1 is not built (its cell row): its damage cases are made from its build |
+| damage cases of clkbuf_x4, each caught by its gate | fault | tests/test_damage_cells.py absent | clkbuf_x4 is not drawn (its cell row): its damage cases are made from its build |
+| damage cases of reg4c, each caught by its gate | fault | tests/test_damage_cells.py absent | reg4c is not made (its cell row): its damage cases are made from its build |
+| damage cases of ms_dffr_x1, each caught by its gate | fault | tests/test_damage_cells.py absent | ms_dffr_x1 is not drawn (its cell row): its damage cases are made from its build |
+| one corner's Liberty damaged, the other two intact: caught, that corner named | fault | tests/test_single_faults.py absent | no such test: the Liberty damage cases (tests/test_char_build.py) damage one Liberty and check that one; none damages one corner among the three and checks that the corner is named |
+| one pin's capacitance off, the other pins intact: caught, that pin named | fault | tests/test_single_faults.py absent | no such test: no damage case changes one pin's capacitance alone |
+| one net's capacitance 6 % off, every other net intact: the parasitics gate names that net | fault | tests/test_single_faults.py absent | no such test: the parasitics damage cases (tests/test_pex.py) scale every capacitor, add every net's coupling once more or rename one net; none changes one net's capacitance with the others intact |
+| parasitics gate: the worst net found with the worst net first and last | fault | tests/test_worst_orders.py absent | no such test: test_check_caps_limit_edges scales every capacitor alike, so the order of the nets is never tried |
+| characterizer on the kit's cells: the worst entry found with the worst entry first and last | fault | tests/test_worst_orders.py absent | no such test: test_worst_entry_is_the_one_furthest_out_and_a_missing_type_fails (tests/test_char_kit.py) plants the worst entry in one place only |
+| hold Qcrit: the weakest node and value found first and last | fault | tests/test_worst_orders.py absent | no such test: the Qcrit figure tests read one recorded set of nodes in one order |
+| pair Qcrit: the weakest pair found first and last | fault | tests/test_worst_orders.py absent | no such test: the Qcrit figure tests read one recorded set of pairs in one order |
+| closing-edge Qcrit: the weakest strike time found first and last | fault | tests/test_worst_orders.py absent | no such test: the window tests read one recorded scan in one order |
+| pin capacitance range: the extreme edge found first and last | fault | tests/test_worst_orders.py absent | no such test: no test orders the edges of a pin's capacitance measurement |
+| gate layout: an input removed is an error or a failed gate, never a pass | fault | tests/test_gate_inputs.py absent | no such test: tests/test_cli_inputs.py covers an unknown cell, a CDL that does not parse or lacks a pin, a tech file missing a value and no kit; none removes one input file of the layout gate (the CDL, cell.json or layout.py of a known cell) |
+| gate kit_xor: an input removed is an error or a failed gate, never a pass | fault | tests/test_gate_inputs.py absent | no such test: test_empty_cell_is_an_error (tests/test_xor.py) gives the XOR an empty cell, not a removed file |
+| gate kit_xor: an input garbled is an error or a failed gate, never a pass | fault | tests/test_gate_inputs.py absent | no such test: no test gives the XOR a GDS that does not read |
+| gate kit_drc: its report removed is an error or a failed gate, never a pass | fault | tests/test_gate_inputs.py absent | no such test: the DRC tests read reports the kit's run wrote; none removes the report before it is read |
+| gate kit_drc: its report garbled is an error or a failed gate, never a pass | fault | tests/test_gate_inputs.py absent | no such test: no test gives the DRC verdict a report that does not parse |
+| gate netgen_lvs: its report removed is an error or a failed gate, never a pass | fault | tests/test_gate_inputs.py absent | no such test: test_netgen_second_opinion (tests/test_pex.py) runs netgen as it is; none removes its report |
+| gate netgen_lvs: its report garbled is an error or a failed gate, never a pass | fault | tests/test_gate_inputs.py absent | no such test: no test gives the netgen verdict a report that does not parse |
+| gate extraction: an input removed is an error or a failed gate, never a pass | fault | tests/test_gate_inputs.py absent | no such test: test_run_pex_unknown_top_cell_fails and test_run_pex_missing_net_fails (tests/test_pex.py) name a cell or net the layout lacks; none removes the layout or Magic's output |
+| gate extraction: an input garbled is an error or a failed gate, never a pass | fault | tests/test_gate_inputs.py absent | no such test: no test gives the extraction a layout or a Magic output that does not read |
+| gate parasitics: an input removed is an error or a failed gate, never a pass | fault | tests/test_gate_inputs.py absent | no such test: the parasitics tests rename one net or drop the parasitic elements; none removes the netlist or the second extraction |
+| gate parasitics: an input garbled is an error or a failed gate, never a pass | fault | tests/test_gate_inputs.py absent | no such test: no test gives the parasitics gate a netlist that does not parse |
+| gate function: an input removed is an error or a failed gate, never a pass | fault | tests/test_gate_inputs.py absent | no such test: the function tests refuse a netlist without parasitics; none removes the netlist or the simulator's output |
+| gate function: an input garbled is an error or a failed gate, never a pass | fault | tests/test_gate_inputs.py absent | no such test: no test gives the function gate a simulator output that does not parse |
+| sizing loop: the sized cell meets --qcrit-min and --area-max on its own build | proof | tests/test_size.py absent | no sizing loop (see the itsel size command row) |
+| sizing loop: limits no size meets are refused, naming the limit | proof | tests/test_size.py absent | no sizing loop (see the itsel size command row) |
+| sizing loop: the sized cell's fmax is no lower than the starting sizes' | proof | tests/test_size.py absent | no sizing loop (see the itsel size command row) |
+
+Release-1 items present: 29 of 109.

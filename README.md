@@ -13,15 +13,18 @@ specify, datasheet).
                   # block, the comparison with the kit's cells, the characterizer checked on the kit's cells
     make test     # the same, then every test and damage case (what .ci/run runs)
 
-`make test` takes about 20 minutes on 8 cores from a clean clone (13 for
-`make`, 6.5 for the tests; about 120 CPU-minutes: the three-corner
-characterization is about half of it, the upset figures and the
-characterizer's check on the kit's cells most of the rest; about an hour on 2
-cores). Both install what they use: a Python 3.11 venv `.venv` with the pinned
-packages of `requirements.txt`, and the Debian packages of any missing tool
-(`scripts/tools.sh`: ngspice, magic, netgen-lvs, klayout, iverilog, yosys;
-OpenROAD/OpenSTA and the kit come with the machine image). `.ci/run` prints
-`GAPS.md` (the one list of figures not yet met) and runs `make test`.
+Both install what they use: a Python 3.11 venv `.venv` with the pinned
+packages of `requirements.txt`, made from the Python 3.11 that
+`scripts/python311.sh` finds (Debian 13 packages no python3.11; the machine
+image's pyenv has it under `$PYENV_ROOT/versions/3.11.*`, or `PY311` names
+one; without it the set-up stops with that message and takes no other
+version), and the Debian packages of any missing tool (`scripts/tools.sh`:
+ngspice, magic, netgen-lvs, klayout, iverilog, yosys; OpenROAD/OpenSTA and
+the kit come with the machine image). The kit's `run_drc.py` and
+`run_lvs.py` run under the venv's Python (it has the pinned klayout module),
+not under `$PYTHON_EXE` or another Python of the machine. `.ci/run` prints
+`GAPS.md`, makes the venv and runs `make test`; its time on a clean clone is
+in "CI time" below.
 
 Packages: every package named is served at its pinned version
 (klayout 0.30.12, lclayout 0.0.18, pytest 9.2.0, ...), so no substitute was
@@ -37,7 +40,7 @@ needed. klayout-pex (its own Python 3.12 venv) is not used: Magic extracts.
     itsel chain                             # 8-latch two-phase shift chain, placed and routed
     itsel report                            # gates and figures of what is built
     itsel report --against sg13g2_dlhq_1,sg13g2_dfrbp_1   # each built cell beside each kit cell, each corner
-    itsel report --gaps                     # the targets the build misses (GAPS.md)
+    itsel report --gaps                     # GAPS.md: figures not met, release-1 items not built
     itsel kitcheck                          # the characterizer run on the kit's cells, against the kit's Liberty
 
 `itsel build CELL` stops at the first failing gate, names it, and writes
@@ -61,7 +64,8 @@ A cell is a folder `cells/<cell>/`: hand CDL, Verilog model, layout plan
 file, `cell.json`: pins with direction, use and role (data, enable, clock,
 clear, q, qn, power, ground), kind (latch, flop, comb, tapcap), function,
 storage nodes per storage latch with their polarity, the DICE's sensitive
-pairs and when the latch holds, and the device groups. The kit cells ITSEL
+pairs and when the latch holds, the device groups, and the number of NMOS
+islands its layout draws (`nmos_islands`). The kit cells ITSEL
 compares itself with are described the same way in `kitcells/`. Every stage
 reads kinds and roles, never a name (`tests/test_no_names.py` scans
 `src/` for any cell, pin or storage-node name as a string). The corners are
@@ -74,10 +78,10 @@ targets (which kit cell each kind is set beside; the GAPS targets) are
 ## Gates of `itsel build`, in order
 
 1. layout (ITSEL's klayout.db generator), and the XOR of Activ/GatPoly/Metal1 against every kit cell;
-2. ring closure: every NMOS island inside its own closed ptap ring, in context (between end-caps, and in a 2x2 mirrored array);
-3. kit DRC (`run_drc.py --no_density`, extra rules on): the cell between end-caps, the array, the end-cap alone;
-4. kit LVS (`run_lvs.py --run_mode=deep`, verdict read from the .lvsdb, pin and net names checked too) against the hand CDL (the end-cap, which has no devices, flat around the latch it closes); Magic + netgen as a second opinion;
-5. extraction (Magic, C only: see Parasitics) and the parasitics gate: each net's total capacitance (grounded + coupling) in the simulated netlist within 5 % of a second, independent C-only extraction of the same layout; the simulators refuse a netlist without parasitic elements;
+2. ring closure: every NMOS island inside its own closed ptap ring, in context (between end-caps, and in a 2x2 mirrored array), and as many islands in each context as the cells' data state (`nmos_islands`: 2 for dice_lat_x1, 0 for tapcap_x1, times the copies in the array); a layer the check needs (Activ, pSD, NWell) missing from the tech's layer map or from the layout is an error, never 0 islands and a pass;
+3. kit DRC (`run_drc.py --no_density`, extra rules on): the cell between end-caps, the same under a PDN strap (the platform's rail via stacks drawn on both rails across the row, the tech's RAIL_VIA_REACH: a clock pin ending closer to the row edge than CLOCK_END_Y, 0.31 um, gets M3.b there), the array, the end-cap alone;
+4. kit LVS (`run_lvs.py --run_mode=deep`, run by the venv's Python): a match only when the kit's own outcome in its log is a match (a log with neither of its two signatures is undecided, never a pass), the .lvsdb cross-reference lists no pair that is not Match, every schematic pin and device has a layout partner (a deleted pin shows in the cross-reference as a Match pair with an empty layout side), and the pin and net names agree, against the hand CDL (the end-cap, which has no devices, flat around the latch it closes); Magic + netgen as a second opinion;
+5. extraction (Magic, C only: see Parasitics) and the parasitics gate: each net's total capacitance (grounded + coupling) in the simulated netlist within 5 % of a second C-only extraction of the same layout (the same Magic deck run again); the simulators refuse a netlist without parasitic elements;
 6. per corner, the three corners in parallel: function (the extracted netlist and the Verilog model on one stimulus written on roles); at typ and slow the single-node upset gate (50 fC double exponential, tau_r 5 ps, tau_f 50 ps, on each storage node, both stored values, in hold; the charge ngspice really injects is measured) and the upset figures (below); characterization (below);
 7. the views: CDL, LEF (checked against the GDS), Liberty at the three corners, Verilog with specify from the Liberty, datasheet.
 
@@ -105,10 +109,10 @@ kit's own sg13g2_dlhq_1 and sg13g2_dfrbp_1 netlists at typ (every slew of
 the index, two loads, constraints at 0.0186 and 0.51636 ns) and compares
 every entry type it writes with the kit's Liberty (10 %, 10 ps on
 constraints, 2 ps on delays and transitions); the entry types it does not yet
-reproduce are rows of `GAPS.md` (see there and the closing notes: one latch
+reproduce are rows of `GAPS.md` (see there: one latch
 setup point where the kit's own row dips, 0.1027 / 0.0876 / 0.1019 /
 0.1384 ns over the clock slews, and pin capacitance: the latch's GATE fall,
-1.69 fF in the kit, below any edge we measure, 2.22-2.59 fF; the flop's D and
+1.69 fF in the kit, below any edge the characterizer measures, 2.22-2.59 fF; the flop's D and
 RESET_B, whose kit figures are 14-46 % and 22-36 % over what the kit's own
 schematic loads them with; its CLK and the latch's D are within 10 %). The
 same characterizer on the kit cells extracted C-only from the kit's GDS
@@ -135,15 +139,18 @@ Magic with the kit's magicrc, `extract all` and `ext2spice cthresh 0`: C only
 (grounded and coupling capacitors, no resistors). Magic's `extresist` (R and
 C) writes each net's grounded capacitance as its real grounded capacitance
 plus the sum of its coupling capacitances, and the coupling capacitors too,
-so coupling is counted twice (Magic's tracker, issue #550, open): on
-dice_lat_x1 every net's total came out 1.76-1.96 x the C-only one, G->Q
-12-26 % slow and the input capacitance about 60 % high. On these cells the
-wire resistance is negligible: the largest from a pin or label to a device
-terminal is 58 ohm against 2.4-3.3 kohm of device on-resistance, and an R+C
-netlist with the double count removed by hand gives G->Q 1.1-1.3 % slower
-than the C-only one. The parasitics gate compares every net's total with an
-independent C-only extraction; the damage case that adds each net's coupling
-to ground once more (what extresist does) is refused.
+so coupling is counted twice (an open report on Magic's own tracker):
+`tests/test_pex.py` makes that extraction from the build's GDS in every
+`make test` and shows it on dice_lat_x1 (X0's grounded capacitance equals the
+C-only grounded plus coupling within 2 %) and the parasitics gate refusing
+every net of it. The wire resistance left out by the C-only extraction is not
+measured by any command of this repository; that omission is a stated
+assumption, not a checked one. The parasitics gate compares every net's
+total with a second C-only extraction of the same layout by the same Magic
+deck (a repeat run, not a second extractor: it catches a netlist that is not
+that extraction, such as the double count, but not an error of Magic
+itself); the damage case that adds each net's coupling to ground once more
+(what extresist does) is refused.
 
 ## dice_lat_x1 beside the kit's sg13g2_dlhq_1
 
@@ -272,6 +279,7 @@ cell `nokit`, fails clearly.
 | `cells/<cell>/` | `cell.json` (pins and roles, kind, storage nodes, device groups), hand CDL, Verilog model, layout plan (placement; widths from the CDL) |
 | `kitcells/` | the kit cells ITSEL compares itself with, described the same way |
 | `targets.json` | which kit cell each kind is set beside, the GAPS targets, the kit-reproduction check |
+| `release.json` | every release-1 cell, view, corner, command and fault case, each with a probe that tells whether it exists and the reason it is a GAPS.md row while it does not |
 | `lib/` | committed LEF and Liberty (regenerated by the build, compared by the tests) |
 | `block/` | the block's netlist and spec |
 | `benches/` | independent SPICE benches |

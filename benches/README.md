@@ -13,7 +13,7 @@ Corners come from `itsel.corners`.
 |---|---|
 | `arc.sp` + `bench_arcs.py` | 13 input events (enable falls, data rises while it is low, enable rises and the output rises, ...): enable->q and data->q delays (50-50 %), output transitions (20-80 %), input slews, the output before every event (edge, sense, hold facts), the energy of every event, and, at the anchor, the delay-equivalent pin capacitance (copies of the driver chain driving plain capacitors 0-22 fF beside the pins) |
 | `constraint.sp` + `bench_timing.py` | one setup/hold trial: data switches some offset before/after the enable falls; `.meas` of the crossing times, the output at the end, its excursion |
-| `mpw.sp` + `bench_timing.py` | one enable high pulse (minimum pulse width): data switched while the enable is low, then a pulse of a given width; its 50 % width, 20-80 % rise and peak at the pin; the cell's storage nodes (when the netlist carries their names) and the output before and after |
+| `mpw.sp` + `bench_timing.py` | one enable high pulse (minimum pulse width): data switched while the enable is low, then a pulse of a given width; its 50 % width, 20-80 % rise and peak at the pin; the cell's storage nodes and the output before and after (a netlist without a storage node's name, or a trial without one of these measurements, raises `MpwBenchError`) |
 | `leakage.sp` + `bench_leakage.py` | a DC sweep that walks the six (data, enable, q) states of the Liberty's `leakage_power` groups; supply and input-source currents in each |
 | `bench_common.py` | context (roles -> nets, corner, wrapper), `BenchFigures`, the fixed chain's capacitors, loads, periods |
 | `bench.py` | `measure_all`: every bench of one cell at one corner over a thread pool; command line; `upset_bench` (one hit on one storage node in hold, with `upset.sp`) |
@@ -42,7 +42,9 @@ Definitions (the kit Liberty's):
   the pin, that reaches 90 % of VDD and after which the storage nodes and the
   output are within 10 % of VDD of the new value (larger of write 1 and write
   0).  At slews from 0.5 ns the kit's figures are the full-swing triangle
-  (about slew / 0.6): the 90 % swing requirement gives that.
+  (about slew / 0.6): the 90 % swing requirement gives that.  A reference
+  pulse that does not write, or a bisection without both a passing and a
+  failing trial, raises `MpwBenchError` (never a NaN figure).
 - pin capacitance: the delay-equivalent capacitor (the plain capacitor on the
   same chain with the same 50 % time at the driven node); rise/fall: mean over
   the pin's rising/falling edges; capacitance: their mean.

@@ -1,4 +1,4 @@
-# dice_dffr_x1 — work in progress (issue 6), not built by `make`
+# dice_dffr_x1 — work in progress, not built by `make`
 
 Kept out of `cells/` until it passes every gate: a cell in `cells/` changes
 the end-cap's context and is built and tested by CI.
@@ -19,7 +19,7 @@ from a worktree whose `cells/` held this folder):
   setup 0.3-0.5 ns typ (the kit flop: 0.113 ns); hold Qcrit over 200 fC on
   every node; pair Qcrit (typ, partial bisection) master opposite-value
   12.5-15.6 fC, slave opposite-value 9.4-12.5 fC, same-value 19-47 fC.
-- Not done: characterization at three corners, views, the issue's damage
+- Not done: characterization at three corners, views, the flip-flop's damage
   cases and tests, the block. The full upset figures (window scans at 32
   copies per deck) take hours at one job per corner: CI time needs a
   cheaper plan for a 62-transistor cell before it enters `cells/`.
