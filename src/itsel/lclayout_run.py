@@ -143,16 +143,28 @@ def _no_aslr_prefix() -> list[str]:
     return pre if ok else []
 
 
-def run_lclayout(cell, tech_path: Path, out_dir: Path,
-                 max_router_iterations: int = DEFAULT_MAX_ROUTER_ITERATIONS,
-                 *, placement_only: bool = DEFAULT_PLACEMENT_ONLY, seed: int = DEFAULT_SEED,
-                 place_max_candidates: int = 1, cdl: Path | None = None) -> LclayoutResult:
-    """Run lclayout on ``cell`` (a CellSpec, or anything with .name and .cdl)
-    with every fix in itsel.lclayout_patches applied.
+@dataclass
+class LclayoutJob:
+    """One lclayout run prepared in its folder: the job file the worker reads,
+    and what reading its result back needs."""
+    cell: str
+    out_dir: Path
+    job_file: Path
+    netlist: Path
+    log: Path
+    seed: int
+    placement_only: bool
+    channels: dict
+    widths: dict
+    pitch: float
 
-    ``placement_only`` stops after lclayout's placer (no routing).  ``cdl``
-    overrides the cell's netlist.
-    """
+
+def prepare_job(cell, tech_path: Path, out_dir: Path,
+                max_router_iterations: int = DEFAULT_MAX_ROUTER_ITERATIONS,
+                *, placement_only: bool = DEFAULT_PLACEMENT_ONLY, seed: int = DEFAULT_SEED,
+                place_max_candidates: int = 1, cdl: Path | None = None) -> LclayoutJob:
+    """Write lclayout's netlist and the worker's job file into ``out_dir``
+    (old results removed)."""
     if max_router_iterations < 1:
         raise ItselError(f"max_router_iterations must be >= 1, got {max_router_iterations}")
     tech_path = Path(tech_path).resolve()
@@ -175,39 +187,62 @@ def run_lclayout(cell, tech_path: Path, out_dir: Path,
            "seed": int(seed), "place_max_candidates": int(place_max_candidates)}
     job_file = out_dir / "job.json"
     job_file.write_text(json.dumps(job, indent=1))
+    return LclayoutJob(cell=cell.name, out_dir=out_dir, job_file=job_file, netlist=netlist,
+                       log=out_dir / "lclayout.log", seed=int(seed), placement_only=bool(placement_only),
+                       channels=channels, widths=widths, pitch=pitch)
+
+
+def run_job(job: LclayoutJob, worker: list[str]) -> LclayoutResult:
+    """Run ``worker`` (the argv after the Python interpreter) on the job, in
+    its folder, with address randomisation off where the machine allows it,
+    and read its result back."""
     env = dict(os.environ)
-    env["PYTHONHASHSEED"] = str(seed)
-    log = out_dir / "lclayout.log"
+    env["PYTHONHASHSEED"] = str(job.seed)
     t0 = time.perf_counter()
-    cmd = [sys.executable, "-m", "itsel.lclayout_run", str(job_file)]
     # lclayout's results depend on set/dict order of objects hashed by address
     # (e.g. hash(None) in Python 3.11): with address randomisation off, a run is
     # repeatable.  PYTHONHASHSEED alone is not enough.
     deterministic = _no_aslr_prefix()
-    with open(log, "w") as lf:
-        p = subprocess.run(deterministic + cmd,
-                           stdout=lf, stderr=subprocess.STDOUT, env=env, cwd=out_dir)
+    with open(job.log, "w") as lf:
+        p = subprocess.run(deterministic + [sys.executable] + list(worker),
+                           stdout=lf, stderr=subprocess.STDOUT, env=env, cwd=job.out_dir)
     runtime = time.perf_counter() - t0
-    res_file = out_dir / "result.json"
+    res_file = job.out_dir / "result.json"
     res = json.loads(res_file.read_text()) if res_file.is_file() else {}
     placement = None
-    pfile = out_dir / "placement.json"
+    pfile = job.out_dir / "placement.json"
     if pfile.is_file():
-        placement = _placement_from_file(pfile, channels, widths, pitch)
-    gds = out_dir / f"{cell.name}.gds"
+        placement = _placement_from_file(pfile, job.channels, job.widths, job.pitch)
+    gds = job.out_dir / f"{job.cell}.gds"
     failure = res.get("failure")
     if not res:
-        tail = log.read_text().strip().splitlines()[-3:] if log.is_file() else []
+        tail = job.log.read_text().strip().splitlines()[-3:] if job.log.is_file() else []
         failure = f"lclayout worker exited {p.returncode} without a result: " + " | ".join(tail)
-    if placement_only:
+    if job.placement_only:
         ok = bool(res.get("ok")) and placement is not None
     else:
         ok = bool(res.get("ok")) and gds.is_file()
     return LclayoutResult(
         ok=ok, gds=gds if gds.is_file() else None, placement=placement, runtime_s=round(runtime, 2),
-        failure=failure, patches=list(res.get("patches", [])), stage=res.get("stage", ""), routed=bool(res.get("routed")),
-        lclayout_lvs=res.get("lclayout_lvs"), router_iterations=res.get("router_iterations"),
-        placement_only=placement_only, log=log, netlist=netlist, repeatable=bool(deterministic))
+        failure=failure, patches=list(res.get("patches", [])), stage=res.get("stage", ""),
+        routed=bool(res.get("routed")), lclayout_lvs=res.get("lclayout_lvs"),
+        router_iterations=res.get("router_iterations"), placement_only=job.placement_only, log=job.log,
+        netlist=job.netlist, repeatable=bool(deterministic))
+
+
+def run_lclayout(cell, tech_path: Path, out_dir: Path,
+                 max_router_iterations: int = DEFAULT_MAX_ROUTER_ITERATIONS,
+                 *, placement_only: bool = DEFAULT_PLACEMENT_ONLY, seed: int = DEFAULT_SEED,
+                 place_max_candidates: int = 1, cdl: Path | None = None) -> LclayoutResult:
+    """Run lclayout on ``cell`` (a CellSpec, or anything with .name and .cdl)
+    with every fix in itsel.lclayout_patches applied, in its own process.
+
+    ``placement_only`` stops after lclayout's placer (no routing).  ``cdl``
+    overrides the cell's netlist.
+    """
+    job = prepare_job(cell, tech_path, out_dir, max_router_iterations, placement_only=placement_only,
+                      seed=seed, place_max_candidates=place_max_candidates, cdl=cdl)
+    return run_job(job, ["-m", "itsel.lclayout_run", str(job.job_file)])
 
 
 # --------------------------------------------------------------------------

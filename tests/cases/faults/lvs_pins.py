@@ -15,27 +15,27 @@ from pathlib import Path
 import klayout.db as db
 
 from itsel.errors import ItselError
-from itsel.layout.primitives import write_gds
 
 
-def _open(gds_in: Path, top: str) -> tuple[db.Layout, db.Cell]:
-    ly = db.Layout()
-    ly.read(str(gds_in))
-    c = ly.cell(top)
-    if c is None:
-        raise ItselError(f"{gds_in} has no cell {top}")
-    c.flatten(-1, True)
-    return ly, c
+def _sibling(name: str):
+    """The layout-fault module beside this file (its _open and _save)."""
+    import importlib.util
+
+    path = Path(__file__).with_name(name)
+    spec = importlib.util.spec_from_file_location("faults_" + path.stem, path)
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+_layout = _sibling("layout.py")
+_open, _save = _layout._open, _layout._save
+
 
 
 def _li(ly: db.Layout, tech, name: str) -> int | None:
     ln, dt = tech.layers[name]
     return ly.find_layer(ln, dt)
-
-
-def _save(ly: db.Layout, gds_out: Path) -> None:
-    Path(gds_out).parent.mkdir(parents=True, exist_ok=True)
-    write_gds(ly, gds_out)
 
 
 def _labels(ly: db.Layout, c: db.Cell, tech, pin: str) -> list[tuple[str, db.Shape]]:

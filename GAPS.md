@@ -25,9 +25,9 @@ the benches of benches/ that targets.json lists as open.
 
 Why these rows stay open:
 
-- characterizer on the kit's sg13g2_dlhq_1 netlist vs its Liberty: setup (typ): one point where the kit's own setup row dips: 0.1027 / 0.0876 / 0.1019 / 0.1384 ns over the clock slews 0.0186 / 0.51636 / 1.263 / 2.5074 ns, where the characterizer on the kit's schematic gives 0.102 ns, between that row's neighbours (README, Characterization)
-- characterizer on the kit's sg13g2_dlhq_1 netlist vs its Liberty: pin capacitance (typ): the kit's GATE fall capacitance, 1.69 fF, lies outside what both of the kit's shipped netlists give: below any edge the characterizer measures on its schematic netlist (2.22-2.59 fF) and on its layout extracted C-only (2.57-3.13 fF); neither netlist reproduces it (README, Characterization)
-- characterizer on the kit's sg13g2_dfrbp_1 netlist vs its Liberty: pin capacitance (typ): the kit's D and RESET_B figures are 14-46 % and 22-36 % over what its schematic netlist loads them with, and lie between the schematic's and the C-only layout extraction's, except D's fall range top, 2.65 fF, which lies outside what both of the kit's shipped netlists give: neither reproduces it (README, Characterization)
+- characterizer on the kit's sg13g2_dlhq_1 netlist vs its Liberty: setup (typ): one point where the kit's own setup row dips: 0.1027 / 0.0876 / 0.1019 / 0.1384 ns over the clock slews 0.0186 / 0.51636 / 1.263 / 2.5074 ns (the kit's typ Liberty), where the characterizer on the kit's schematic gives 0.102 ns (itsel kitcheck, build/kitcheck/summary.json), in line with that row's neighbours; the 10 % comparison stays, no bracket replaces it
+- characterizer on the kit's sg13g2_dlhq_1 netlist vs its Liberty: pin capacitance (typ): the kit's GATE fall capacitance, 1.69 fF, lies outside what both of the kit's shipped netlists give: below every GATE fall edge the characterizer measures on the kit's schematic netlist (fall_capacitance_range 2.22-2.59 fF, itsel kitcheck, build/kitcheck/sg13g2_dlhq_1_typ_1p20V_25C.lib), and, by an earlier probe not kept as a command, below its layout extracted C-only; the 10 % comparison stays, no bracket replaces it
+- characterizer on the kit's sg13g2_dfrbp_1 netlist vs its Liberty: pin capacitance (typ): the kit's D and RESET_B figures lie above what the kit's schematic netlist loads them with (itsel kitcheck, build/kitcheck/sg13g2_dfrbp_1_typ_1p20V_25C.lib), and D's fall range top, 2.65 fF, also above the kit's layout extracted C-only (an earlier probe, not kept as a command): outside what both of the kit's shipped netlists give; the 10 % comparison stays, no bracket replaces it
 
 Targets met by this build: dice_lat_x1 G->Q delay, Q rising (ns), typ <= 0.276 (1.1 x sg13g2_dlhq_1's 0.2509) (0.2741).
 
@@ -87,7 +87,7 @@ test function defined in tests/ (read, not run).
 | ms_dffr_x1 at typ_1p20V_25C | corner | build/ms_dffr_x1/summary.json absent | as for the cell ms_dffr_x1: its row says why |
 | ms_dffr_x1 at slow_1p08V_125C | corner | build/ms_dffr_x1/summary.json absent | as for the cell ms_dffr_x1: its row says why |
 | ms_dffr_x1 at fast_1p32V_m40C | corner | build/ms_dffr_x1/summary.json absent | as for the cell ms_dffr_x1: its row says why |
-| itsel size dice_dffr_x1 --objective fmax --qcrit-min 1.5 --area-max 2.0 | command | the itsel parser refuses it: itsel: error: unrecognized arguments: --objective fmax --qcrit-min 1.5 --area-max 2.0 | no sizing loop: itsel size prints the device sizes of the cell's CDL and takes no --objective, --qcrit-min or --area-max (src/itsel/cli.py); its limits are relative to ms_dffr_x1, which is not drawn |
+| itsel size dice_dffr_x1 --objective fmax --qcrit-min 0.9 --area-max 1.3 | command | the itsel parser refuses it: itsel: error: unrecognized arguments: --objective fmax --qcrit-min 0.9 --area-max 1.3 | no sizing loop: itsel size prints the device sizes of the cell's CDL and takes no --objective, --qcrit-min or --area-max (src/itsel/cli.py); its limits are relative to ms_dffr_x1, which is not drawn |
 | itsel slice reg4c --bits 4 | command | the itsel parser refuses it: itsel: error: unrecognized arguments: --bits 4 | itsel slice prints the slice the tech file defines; it takes no slice name or --bits (src/itsel/cli.py), and reg4c is not made |
 | itsel chain dice_lat_x1 --stages 8 --corner slow | command | the itsel parser refuses it: itsel: error: unrecognized arguments: dice_lat_x1 --stages 8 --corner slow | itsel chain places and routes the one block of block/ (8 latches, every corner) and takes no cell, --stages or --corner (src/itsel/cli.py, itsel.block) |
 | LVS alone catches one device's W just past the LVS setup's tolerance | fault | tests/test_lvs_tolerance.py absent | no such test: test_lvs_catches_stale_layout (tests/test_layout.py) changes one width of the CDL with no tie to the LVS setup's tolerance and does not show that every other gate passes |

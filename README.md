@@ -93,9 +93,11 @@ max_transition and max_capacitance at the table bounds. For delays,
 transitions, power and pin capacitance the inputs are driven through a
 kit-model inverter calibrated per slew; the constraint trials drive linear
 ramps on the pins (20-80 % = the index slew, 50 % where the calibrated
-driver's is): on the kit's sg13g2_dfrbp_1 the kit's setup, hold, recovery and
-removal at clock slews of 0.5-2.5 ns are those of a linear clock ramp (within
-1-6 ps), where the inverter's waveform gave 5-14 ps off. Definitions as the
+driver's is): with them, `itsel kitcheck` reproduces the setup, hold,
+recovery and removal of the kit's sg13g2_dfrbp_1 within its 10 % / 10 ps
+tolerance (build/kitcheck/summary.json; an earlier probe, not kept as a
+command, found the calibrated inverter's waveform further off at clock slews
+of 0.5-2.5 ns). Definitions as the
 kit's: pin capacitance is the delay-equivalent capacitor (the plain capacitor
 that gives the same 50 % time on the same driver), its rise/fall value the
 mean and its range the extremes over every edge of the pin in the arc
@@ -103,25 +105,27 @@ sequence at every slew of the index; leakage is the total static power
 including the gate leakage fed by high inputs; a minimum pulse width is the
 narrowest complete pulse after which the outputs (and the storage nodes of
 the latch that holds) reach the new value and Q's delay from its pulse edge
-is at most 20 % over a wide pulse's (without that pushout the kit's widths
-came 4-12 % over ours). `itsel kitcheck` runs the same characterizer on the
+is at most 20 % over a wide pulse's (an earlier probe, not kept as a
+command, found the kit's widths above ours without that pushout criterion;
+with it `itsel kitcheck` reproduces them within tolerance). `itsel kitcheck`
+runs the same characterizer on the
 kit's own sg13g2_dlhq_1 and sg13g2_dfrbp_1 netlists at typ (every slew of
 the index, two loads, constraints at 0.0186 and 0.51636 ns) and compares
 every entry type it writes with the kit's Liberty (10 %, 10 ps on
 constraints, 2 ps on delays and transitions); the entry types it does not yet
-reproduce are rows of `GAPS.md` (see there: one latch
-setup point where the kit's own row dips, 0.1027 / 0.0876 / 0.1019 /
-0.1384 ns over the clock slews, and pin capacitance: the latch's GATE fall,
-1.69 fF in the kit, below any edge the characterizer measures, 2.22-2.59 fF; the flop's D and
-RESET_B, whose kit figures are 14-46 % and 22-36 % over what the kit's own
-schematic loads them with; its CLK and the latch's D are within 10 %). The
-same characterizer on the kit cells extracted C-only from the kit's GDS
-(Magic, as ours) gives pin capacitances over the kit's: dlhq D 2.32-2.85,
-GATE 2.57-3.13; dfrbp D 1.41-1.98, CLK 2.93-3.55, RESET_B 6.32-7.26 fF
-against the kit's 2.06-2.47, 1.69-2.81, 1.33-2.65, 2.54-3.17 and
-4.49-6.45 fF. The kit's figures lie between its schematic's and its layout's,
-except two that lie outside both (dlhq GATE fall 1.69 fF, dfrbp D fall
-range top 2.65 fF): neither netlist reproduces them.
+reproduce are rows of `GAPS.md`, each with its reason (see there): one latch
+setup point where the kit's own row dips (0.1027 / 0.0876 / 0.1019 /
+0.1384 ns over the clock slews in the kit's typ Liberty), and pin
+capacitance: the latch's GATE fall, 1.69 fF in the kit's Liberty, below every
+GATE fall edge the characterizer measures on the kit's schematic
+(fall_capacitance_range 2.22-2.59 fF in build/kitcheck/sg13g2_dlhq_1_typ_1p20V_25C.lib,
+written by `itsel kitcheck` in `make`), and the flop's D and RESET_B, whose
+kit figures lie above what the kit's schematic netlist loads them with (the
+GAPS rows give the worst entry); its CLK and the latch's D are within 10 %.
+An earlier probe, not kept as a command, ran the same characterizer on the
+kit cells extracted C-only from the kit's GDS (Magic, as ours) and found
+pin capacitances above the kit's; its figures are not quoted here, and no
+test of this repository reproduces that comparison.
 
 Upset figures, at typ and slow (`src/itsel/sim/`): the hold Qcrit of each
 storage node and value; the pair Qcrit (equal charge on two nodes at once,
@@ -163,7 +167,9 @@ on the Magic-extracted netlist (C only), at the kit's Liberty anchor point
 (input slew 0.0966 ns, load 0.0234 pF); the kit's figures from its Liberty
 (rev 0.1.4); the kit's upset figures from the same bench on sg13g2_dlhq_1
 extracted the same way from the kit's GDS. The table is written by
-`itsel report --readme-table` from the build; a test keeps it in step.
+`itsel report --readme-table` from the build of the commit that holds this
+README (`make`); tests/test_build_outputs.py fails when it differs from that
+build.
 
 <!-- figures: begin (itsel report --readme-table) -->
 | figure | dice_lat_x1 typ | sg13g2_dlhq_1 typ | dice_lat_x1 slow | sg13g2_dlhq_1 slow | dice_lat_x1 fast | sg13g2_dlhq_1 fast |
@@ -194,13 +200,15 @@ the DICE is built for, and the only one where it is far ahead. Two nodes
 struck together are another matter: two same-value nodes (a DICE's sensitive
 pair) flip it at 17 fC (14 fC slow), two opposite-value nodes at 7.8 fC
 (6.3 fC slow), no better than the kit latch's 8.6 fC; and one node struck
-while the latch closes flips it from 54 fC (40 fC slow, 90-190 ps before G
-falls), because X0 and X2 are written from one shared net and X1 and X3 from
+while the latch closes flips it from 54 fC (40 fC slow, at strike times
+90-190 ps before G falls: the window's flip span in build/dice_lat_x1/summary.json),
+because X0 and X2 are written from one shared net and X1 and X3 from
 another. It costs 1.8x the area, 9-31 % more G->Q delay, twice the setup,
 3.2-3.5x the input capacitance and 2.1x the energy per output toggle (ours
 counts the switching input's own internal energy in the output arc; the kit's
-output arcs appear to leave it out: on the kit latch, subtracting it brings
-ours within 4-10 % of the kit's, so part of that factor is definition).
+output arcs appear to leave it out, so part of that factor may be definition:
+an earlier probe, not kept as a command, suggested so on the kit latch; no
+test of this repository settles it).
 (`build/dice_lat_x1/datasheet.md` has the full sheet; `itsel report` prints
 the gates and figures.)
 
@@ -208,14 +216,15 @@ the gates and figures.)
 
 | cell | lclayout 0.0.18 | drawn by |
 |---|---|---|
-| dice_lat_x1 | places and routes the 20 transistors in about 90 s (57 router iterations, fixed seed, run beside the line in its own thread); its layout then goes through ITSEL's gates as it stands and fails all three: ring closure (4 NMOS islands, none in a ptap ring; its placement also shares one diffusion between the NMOS of X0 and X2, and of X1 and X3), kit DRC (110: pSD.c, Cnt.g2, pSD.i, LU.a/b, M1.b, M1.d ...), kit LVS (no ties: floating bulks). Not used; recorded in summary.json. | ITSEL's klayout.db generator, from the explicit placement in `cells/dice_lat_x1/layout.py` |
+| dice_lat_x1 | places and routes the 20 transistors (57 router iterations, fixed seed, run beside the line in its own thread; its wall time is in summary.json and depends on the machine's load); its layout then goes through ITSEL's gates as it stands and fails all three: ring closure (4 NMOS islands, none in a ptap ring; its placement also shares one diffusion between the NMOS of X0 and X2, and of X1 and X3), kit DRC (110: pSD.c, Cnt.g2, pSD.i, LU.a/b, M1.b, M1.d ...), kit LVS (no ties: floating bulks). Not used; recorded in summary.json. | ITSEL's klayout.db generator, from the explicit placement in `cells/dice_lat_x1/layout.py` |
 | tapcap_x1 | not run (no transistors) | ITSEL's klayout.db generator (`cells/tapcap_x1/layout.py`) |
 
 The lclayout fixes ITSEL needs live in one module, `src/itsel/lclayout_patches.py`
 (applied at run time, never in site-packages), each with a test that shows the
 bug: klayout 0.30 `Region += shape`, rail pins on Metal2, the crash in the
 per-net clean-up after routing, run-to-run placement changes (`hash(None)`),
-and a placer that costed every group ordering (54 s -> 2 s, same result).
+and a placer that costed every group ordering (the patch keeps lclayout's
+placement and drops the repeated costing).
 
 Slice: 5.04 um high (12 tracks of 0.42), columns 0.48, VDD/VSS Metal1 rails
 0.44 centred on the cell edges (mirrored rows share them), D on Metal2 at the
@@ -239,6 +248,10 @@ periods, I/O delays, limits, derates and corner/RC pairs; its max_transition
 and max_capacitance are the Liberty tables' bounds, 2.5074 ns and 0.3 pF).
 See `block/README.md`.
 
+The table is written from build/block/summary.json of the build of the
+commit that holds this README (`make`, which runs `itsel chain`);
+tests/test_build_outputs.py fails when it differs from that build.
+
 | block figure (itsel_chain8, PHI1/PHI2 period 4 ns) | typ | slow | fast |
 |---|---|---|---|
 | worst setup slack (ns) | 0.65 | 0.51 | 0.73 |
@@ -249,26 +262,59 @@ See `block/README.md`.
 ## Tests
 
 `make test` (= `.ci/run`) runs the main job and then `pytest -n $(nproc)`.
-Every gate has its damage case, made at test time from the fresh build: a
-ring gap of one grid step; a spacing 5 nm under M1.b; the only contact of one
-node removed; one DICE interlock wire cut (LVS, and the 50 fC pulse the intact
-cell survives now flips it); D and G labels swapped; a width changed in the CDL
-while the old layout is kept (LVS); a LEF pin moved off its shape; every net's
-coupling added to ground once more, and every capacitor 6 % off (parasitics
-gate; 4 % passes); a Liberty delay halved, a timing sense flipped, rise and
-fall swapped, a setup halved, another corner's Liberty (min for max); a
-Liberty figure 1.1 % off (0.9 % passes) and a committed LEF that differs; a
-netlist without parasitics; a tech value loosened by 5 nm; a layout equal to
-a kit cell (XOR); a cell data file with a node's polarity wrong; a name of a
-cell or pin planted in src/. Each Liberty entry type, at the anchor and at
-the large end of the tables, and each upset figure (hold, pair, window), is
-re-measured by the independent benches in `benches/`; no cross-check row is
-open (the one that was, the fast corner's setup at a 0.9 ns data slew, 12.5 %
-apart, is 6.5 % since the constraint trials use linear ramps), and the test
-fails unless the open rows are exactly those `targets.json` lists. A width change in a
+Every gate has its damage case, made at test time from the fresh build by a
+function in `tests/cases/faults/` (each file's first lines say it is a
+deliberate test bug; `tests/test_no_damage_in_src.py` fails if such a
+function, or data or an option that serves only it, is in `src/`): a ring
+gap of one grid step; a layer missing from the tech's layer map or from the
+layout (the ring check raises); a cell data island count one more or one
+fewer than drawn; a spacing 5 nm under M1.b; a clock pin ending 0.305 um from
+the row edge, 5 nm past CLOCK_END_Y (the build's DRC gate flags M3.b under
+the strap; 0.31 um passes); the only contact of one node removed; one DICE
+interlock wire cut (LVS, and the 50 fC pulse the intact cell survives now
+flips it); D and G labels swapped; the clock wire deleted, and each pin
+deleted alone (LVS: the kit's outcome and the partner term fail, although
+the cross-reference lists every pair as Match); each term of the LVS verdict
+failing alone on canned inputs; a width changed in the CDL while the old
+layout is kept (LVS); a LEF pin moved off its shape; every net's coupling
+added to ground once more, and every capacitor 6 % off (parasitics gate; 4 %
+passes); a Liberty delay halved, a timing sense flipped, rise and fall
+swapped, a setup halved, another corner's Liberty (min for max); a Liberty
+figure 1.1 % off (0.9 % passes) and a committed LEF that differs; a netlist
+without parasitics; a tech value loosened by 5 nm; a layout equal to a kit
+cell (XOR); a cell data file with a node's polarity wrong; a name of a cell
+or pin planted in src/. Paths that used to pass silently now fail, each with
+a removed and a garbled input (`tests/test_silent_paths.py`): a closing-edge
+strike whose edge ngspice did not measure; a crashed characterizer record in
+`itsel kitcheck` (non-zero exit, so `make` does not mark it done); an
+unreadable summary.json in `itsel report` and the comparison; an unknown or
+garbled LEF statement; a pulse-width bench without a storage node or one of
+its measurements; a garbled ngspice measure value. No test decides on
+seconds (no `timeout=`); a hung tool is ended by CI's own limit and fails the
+run.
+
+Each Liberty entry type, at the anchor and at the large end of the tables,
+is re-measured by the benches in `benches/` (hand-written decks and `.meas`:
+a second method of stimulus and measurement, sharing only the netlist
+wrapper, the model lines and the deck runner with the product); the test
+fails unless the open cross-check rows are exactly those `targets.json`
+lists (none today). The upset figures are re-measured by
+`benches/upset_bench.py` only in part: the hold gate and the hold Qcrit of 4
+of the 8 node/value pairs (X1/0, X1/1, X2/1, X3/0) at typ and slow; at slow,
+the weakest same-value pair within one bisection step, one strike time inside
+and one outside the window's flip span, the window Qcrit, and one node at the
+top charge in hold. Not re-measured: the other 4 hold node/values, the
+opposite-value pairs, and the typ pair and window figures. A width change in a
 copy of the CDL gives a layout that is DRC- and LVS-clean. The README tables
-and `GAPS.md` are compared with the build. A missing kit, or the made-up kit
-cell `nokit`, fails clearly.
+and `GAPS.md` are compared with the build; `tests/test_gaps.py` fails when a
+GAPS.md row names a release-1 item that exists, or a missing one has no row.
+A missing kit, or the made-up kit cell `nokit`, fails clearly.
+
+## CI time
+
+`.ci/run` on a clean clone with an empty HOME, on this 8-core machine:
+see the closing line of the session that landed this README (the figure is
+written here once measured on the commit that holds it).
 
 ## Layout of the tree
 

@@ -63,8 +63,7 @@ per-slew calibrated inverter, a different event sequence and energy window,
 DC leakage.
 
 Run: `python benches/bench.py LIB NETLIST CORNER RUN_DIR [CELL | kit:CELL]`
-(prints the table; exit 1 on any mismatch).  About 110 ngspice runs: 40-50 s
-wall on 3 threads, about 60 s on 2.
+(prints the table; exit 1 on any mismatch).  About 110 ngspice runs.
 
 Tolerances (in `itsel/libcheck.py`): delays and transitions 5 % or 3 ps;
 setup/hold 10 % or 10 ps; min pulse width 10 % or 10 ps (and the arc must be
