@@ -66,7 +66,7 @@ kitcheck: $(BUILD)/kitcheck/.ok
 # (each ngspice pool is $(JOBS) wide; three at once keep every core busy)
 test:
 	$(MAKE) -j3 all
-	$(VENV)/bin/pytest -n $(JOBS) --dist worksteal -p no:cacheprovider tests
+	$(VENV)/bin/pytest -n $(JOBS) --dist worksteal -p no:cacheprovider --durations=30 tests
 
 clean:
 	rm -rf $(BUILD)

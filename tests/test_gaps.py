@@ -39,7 +39,7 @@ def _figure_rows(text: str) -> list[str]:
 def test_release_data_holds_every_kind_of_item():
     rel = load_release()
     its = items(rel)
-    assert {i.kind for i in its} == {"cell", "view", "corner", "command", "fault", "proof"}
+    assert {i.kind for i in its} == {"cell", "view", "corner", "command", "fault", "proof", "budget"}
     assert {c["cell"] for c in rel["cells"]} == {"dice_lat_x1", "dice_dffr_x1", "clkbuf_x4", "tapcap_x1", "reg4c",
                                                   "ms_dffr_x1"}
     for c in rel["cells"]:
@@ -322,6 +322,8 @@ UNRUNNABLE = {
     "node naming no test": ({"type": "test", "node": "tests/test_x.py::helper"}, "not a test function"),
     "argv not a list": ({"type": "argv", "argv": "report --gaps"}, "argv"),
     "argv exiting without error": ({"type": "argv", "argv": ["report", "-h"]}, "exited without an error"),
+    "record_max without max": ({"type": "record_max", "file": "rec.json", "key": "seconds"}, "needs 'max'"),
+    "record_max without key": ({"type": "record_max", "file": "rec.json", "max": 1}, "needs 'file' and 'key'"),
 }
 
 
@@ -374,3 +376,46 @@ def test_figure_reasons_only_for_rows_that_are_there():
     assert figure_reason_lines(rows, {}) == []
     with pytest.raises(ItselError, match="figure_reasons"):
         figure_reason_lines(rows, {"figure_reasons": ["f1"]})
+
+
+# ---------------------------------------------------------------------------
+# a budget: a measured figure kept in a committed record, at most its limit
+# ---------------------------------------------------------------------------
+BUDGET = {"type": "record_max", "file": "rec.json", "key": "seconds", "max": 1800}
+
+
+@pytest.mark.parametrize("seconds,present", [(1800, True), (1800.5, False), (1200, True), (2372, False)])
+def test_a_budget_just_inside_and_just_past_its_limit(canned, seconds, present):
+    repo, build = canned
+    (repo / "rec.json").write_text(json.dumps({"seconds": seconds, "run": "clean clone of abc"}))
+    f = probe(Item("ci time", "budget", (BUDGET,), "r"), build, repo)
+    assert f.present is present
+    if not present:
+        assert f.missing == [f"seconds {seconds:g} > 1800 in rec.json (clean clone of abc)"]
+
+
+@pytest.mark.parametrize("text,msg", [(None, None), ("{not json", "not readable JSON"),
+                                      ('{"seconds": "fast"}', "no number 'seconds'"),
+                                      ('{"run": "x"}', "no number 'seconds'")])
+def test_a_budget_record_removed_or_garbled(canned, text, msg):
+    """No record: the budget is missing (a row); a record that does not read or
+    holds no number: an error, never 'present'."""
+    repo, build = canned
+    it = Item("ci time", "budget", (BUDGET,), "r")
+    if text is None:
+        f = probe(it, build, repo)
+        assert not f.present and f.missing == ["rec.json absent"]
+        return
+    (repo / "rec.json").write_text(text)
+    with pytest.raises(ItselError, match=msg):
+        probe(it, build, repo)
+
+
+def test_the_ci_time_budget_reads_the_committed_record():
+    """release.json's budget item reads ci_time.json at the repository root, and
+    ci_time.json names the run that measured it."""
+    rel = json.loads((REPO / "release.json").read_text())
+    b = rel["budgets"][0]
+    assert b["probes"][0]["file"] == "ci_time.json" and b["probes"][0]["max"] == 1800
+    rec = json.loads((REPO / "ci_time.json").read_text())
+    assert isinstance(rec["seconds"], (int, float)) and rec["run"] and rec["commit"] and rec["cores"] == 8

@@ -32,9 +32,9 @@ from .errors import ItselError
 REPO = Path(__file__).resolve().parents[2]
 RELEASE_JSON = REPO / "release.json"
 
-KINDS = ("cell", "view", "corner", "command", "fault", "proof")
+KINDS = ("cell", "view", "corner", "command", "fault", "proof", "budget")
 TEST_KINDS = ("fault", "proof")
-PROBE_TYPES = ("cell_data", "built", "gates", "files", "argv", "test")
+PROBE_TYPES = ("cell_data", "built", "gates", "files", "argv", "test", "record_max")
 BUILD_PREFIX = "{build}/"
 _NODE = re.compile(r"^tests/[A-Za-z0-9_/]+\.py::[A-Za-z_][A-Za-z0-9_]*(::[A-Za-z_][A-Za-z0-9_]*)?$")
 
@@ -175,6 +175,11 @@ def items(release: dict) -> list[Item]:
             raise _err(where, f"kind {kind!r} is not one of {', '.join(TEST_KINDS)}")
         node = _str(t, "node", where)
         out.append(Item(_str(t, "id", where), kind, ({"type": "test", "node": node},), _str(t, "reason", where)))
+    for k, b in enumerate(release.get("budgets") or []):
+        where = f"budgets[{k}]"
+        if not isinstance(b, dict):
+            raise _err(where, "not an object")
+        out.append(Item(_str(b, "id", where), "budget", _probes(b.get("probes"), where), _str(b, "reason", where)))
     seen: set[str] = set()
     for it in out:
         if it.id in seen:
@@ -328,6 +333,31 @@ def _test(item: Item, p: dict, repo: Path) -> str | None:
     return None
 
 
+def _record_max(item: Item, p: dict, build_root: Path, repo: Path) -> str | None:
+    """A measured figure kept in a committed record (a JSON object: the
+    number under ``key`` and the ``run`` that measured it) is at most ``max``.
+    A missing record is missing; an unreadable one, or no number, is an error."""
+    f, key, mx = p.get("file"), p.get("key"), p.get("max")
+    if not isinstance(f, str) or not f or not isinstance(key, str) or not key:
+        raise _err(item.id, "a 'record_max' probe needs 'file' and 'key'")
+    if isinstance(mx, bool) or not isinstance(mx, (int, float)):
+        raise _err(item.id, "a 'record_max' probe needs 'max', a number")
+    path, shown = _path(f, build_root, repo, item.id)
+    if not path.is_file():
+        return f"{shown} absent"
+    try:
+        rec = json.loads(path.read_text())
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as e:
+        raise ItselError(f"release probe {item.id!r}: {shown} is not readable JSON ({e})") from e
+    v = rec.get(key) if isinstance(rec, dict) else None
+    if isinstance(v, bool) or not isinstance(v, (int, float)):
+        raise ItselError(f"release probe {item.id!r}: {shown} has no number {key!r}")
+    if v > mx:
+        run = rec.get("run")
+        return f"{key} {v:g} > {mx:g} in {shown}" + (f" ({run})" if run else "")
+    return None
+
+
 def probe(item: Item, build_root: Path, repo: Path | None = None) -> Found:
     """Run every probe of the item (all of them, so a malformed one is found
     even after another has failed); present only if none finds anything missing."""
@@ -348,6 +378,8 @@ def probe(item: Item, build_root: Path, repo: Path | None = None) -> Found:
             why = _argv(item, p)
         elif t == "test":
             why = _test(item, p, repo)
+        elif t == "record_max":
+            why = _record_max(item, p, build_root, repo)
         else:
             raise _err(item.id, f"unknown probe type {t!r} (known: {', '.join(PROBE_TYPES)})")
         if why:

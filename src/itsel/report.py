@@ -381,7 +381,8 @@ missing. Probes: a cell is its cells/<cell>/cell.json and a passing build
 (build/<cell>/summary.json); a view, its files in the build and in lib/; a corner, the
 cell's gates at that corner passed and its Liberty there; a command, the argparse parser
 of itsel.cli accepting the arguments (parsed, not run); a fault case or proof, the named
-test function defined in tests/ (read, not run).
+test function defined in tests/ (read, not run); a budget, the measured figure of its
+committed record (with the run that measured it) within its limit.
 """
 
 

@@ -38,7 +38,8 @@ missing. Probes: a cell is its cells/<cell>/cell.json and a passing build
 (build/<cell>/summary.json); a view, its files in the build and in lib/; a corner, the
 cell's gates at that corner passed and its Liberty there; a command, the argparse parser
 of itsel.cli accepting the arguments (parsed, not run); a fault case or proof, the named
-test function defined in tests/ (read, not run).
+test function defined in tests/ (read, not run); a budget, the measured figure of its
+committed record (with the run that measured it) within its limit.
 
 | release-1 item | kind | missing | reason |
 |---|---|---|---|
@@ -122,5 +123,6 @@ test function defined in tests/ (read, not run).
 | sizing loop: the sized cell meets --qcrit-min and --area-max on its own build | proof | tests/test_size.py absent | no sizing loop (see the itsel size command row) |
 | sizing loop: limits no size meets are refused, naming the limit | proof | tests/test_size.py absent | no sizing loop (see the itsel size command row) |
 | sizing loop: the sized cell's fmax is no lower than the starting sizes' | proof | tests/test_size.py absent | no sizing loop (see the itsel size command row) |
+| .ci/run on a clean clone with an empty HOME ends within 30 minutes on 8 cores | budget | seconds 2372 > 1800 in ci_time.json (clean clone of 26fcef1, empty HOME, 8 cores, 2026-12-17: 641 passed; make (the builds) about 27 min, pytest 12.2 min) | the three-corner characterization and the upset figures of dice_lat_x1 and the characterizer's check on the kit's cells take most of the time (build/*/summary.json gate times); ci_time.json holds the last clean-clone measurement; cheaper characterization and upset figures are the next step |
 
-Release-1 items present: 29 of 109.
+Release-1 items present: 29 of 110.
