@@ -12,7 +12,10 @@
         cells and tapcaps inside the row) -> ContextResult(gds, top, ...);
         the tapcap is the one top cell of tapcap_gds unless named.
     context.context_cdl(cell_cdl, tapcap_cdl, cell, top, pins, tapcap=None)
-    check_rings(gds, top, tech) -> RingResult(ok, islands, problems)
+    check_rings(gds, top, tech, expect_islands=None) -> RingResult(ok, islands, problems)
+        (a layer the check needs missing from the tech or the layout raises);
+        rings.expected_islands / island_count_problems: the count each context
+        must hold, from the cells' data (nmos_islands).
     lvsnames.pin_name_mismatches(lvsdb): names the kit comparer lets through.
     generator.m2_adjacency(plan, track) -> [(net, net, overlap um)]: Metal2
         wires side by side on neighbouring tracks (also in <cell>.nets.json).
