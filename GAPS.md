@@ -123,6 +123,6 @@ committed record (with the run that measured it) within its limit.
 | sizing loop: the sized cell meets --qcrit-min and --area-max on its own build | proof | tests/test_size.py absent | no sizing loop (see the itsel size command row) |
 | sizing loop: limits no size meets are refused, naming the limit | proof | tests/test_size.py absent | no sizing loop (see the itsel size command row) |
 | sizing loop: the sized cell's fmax is no lower than the starting sizes' | proof | tests/test_size.py absent | no sizing loop (see the itsel size command row) |
-| .ci/run on a clean clone with an empty HOME ends within 30 minutes on 8 cores | budget | seconds 2372 > 1800 in ci_time.json (clean clone of 26fcef1, empty HOME, 8 cores, 2026-12-17: 641 passed; make (the builds) about 27 min, pytest 12.2 min) | the three-corner characterization and the upset figures of dice_lat_x1 and the characterizer's check on the kit's cells take most of the time (build/*/summary.json gate times); ci_time.json holds the last clean-clone measurement; cheaper characterization and upset figures are the next step |
+| .ci/run on a clean clone with an empty HOME ends within 30 minutes on 8 cores | budget | seconds 2157 > 1800 in ci_time.json (clean clone of 41a0407, empty HOME, 8 cores, 2026-12-17: 652 passed; make (the builds) about 24 min, pytest 10.4 min) | the three-corner characterization and the upset figures of dice_lat_x1 and the characterizer's check on the kit's cells take most of the time (build/*/summary.json gate times); ci_time.json holds the last clean-clone measurement; cheaper characterization and upset figures are the next step |
 
 Release-1 items present: 29 of 110.

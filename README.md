@@ -313,15 +313,18 @@ A missing kit, or the made-up kit cell `nokit`, fails clearly.
 ## CI time
 
 `.ci/run` on a clean clone (`git clone` into a new folder,
-`HOME=$(mktemp -d) CI=true bash .ci/run`) of commit 26fcef1 on this 8-core
-machine: 2372 s (39.5 min), 641 passed: the builds (`make -j3 all`) about
-27 min, pytest 12.2 min. The same on d255a86, with other test runs sharing
-the machine, took about 32 min of which the builds about 20. Both are over
-the 30 minutes the project allows on 8 cores: `ci_time.json` keeps the last
-measurement, and GAPS.md holds a row while it is over. Most of the time is
-the three-corner characterization and the upset figures of dice_lat_x1 and
-the characterizer's check on the kit's cells (the gate times are in each
-build/*/summary.json; pytest prints its 30 slowest tests).
+`HOME=$(mktemp -d) CI=true bash .ci/run`) on this 8-core machine: 2157 s
+(36 min) on commit 41a0407, 652 passed (the builds, `make -j3 all`, about
+24 min; pytest 10.4 min); 2372 s on 26fcef1, with the same code paths. Both
+are over the 30 minutes the project allows on 8 cores: `ci_time.json` keeps
+the last measurement, and GAPS.md holds a row while it is over. The
+dice_lat_x1 build took 1344 s in the first of these runs and 1223 s in the
+second (build/dice_lat_x1/summary.json time_s), beside `itsel kitcheck`
+(about 1580 and 1450 s for the two kit cells). Most of the time is the
+three-corner characterization and the upset figures of dice_lat_x1 and the
+characterizer's check on the kit's cells (the gate times are in each
+build/*/summary.json; pytest prints its 30 slowest tests, the longest the
+Liberty cross-checks against the benches, 2-3 minutes each).
 
 ## Layout of the tree
 
