@@ -1,4 +1,4 @@
-"""GAPS.md's release-1 rows (release.json, itsel.release): a row for every
+"""GAPS.md's release-1 rows (targets.json's release section, itsel.release): a row for every
 release-1 item whose probe finds it missing, none for an item that exists,
 checked on the repository as it stands and on canned data; a probe that
 cannot run is an error, never "present"."""
@@ -62,7 +62,7 @@ def test_release_data_holds_every_kind_of_item():
 # ---------------------------------------------------------------------------
 def test_committed_gaps_rows_are_the_probes(dice_build, tapcap_build):
     """Every release row of the committed GAPS.md names an item whose probe
-    finds it missing, with release.json's reason; every missing item has its row."""
+    finds it missing, with the release data's reason; every missing item has its row."""
     text = (REPO / "GAPS.md").read_text()
     found = evaluate(dice_build.parent)
     assert gaps_problems(text, found) == []
@@ -82,7 +82,7 @@ def test_committed_gaps_is_the_generated_one(dice_build, kit):
 
 
 def test_every_characterizer_row_states_why_it_stays(dice_build, kit):
-    """The kit-reproduction rows of GAPS.md each carry their reason (release.json figure_reasons)."""
+    """The kit-reproduction rows of GAPS.md each carry their reason (targets.json release figure_reasons)."""
     text = (REPO / "GAPS.md").read_text()
     rows = [r.split(" | ")[0].lstrip("| ") for r in _figure_rows(text) if r.startswith("| characterizer on the kit")]
     assert rows
@@ -216,12 +216,12 @@ def test_canned_gaps_rows_both_directions(canned):
     dropped = text.replace(miss.row() + "\n", "")
     assert gaps_problems(dropped, found) == [
         "'missing case' is missing (no test test_not_here in tests/test_x.py) but has no row"]
-    # a row for an item release.json does not hold, a row twice, another reason: caught
+    # a row for an item the release data does not hold, a row twice, another reason: caught
     odd = text.replace(miss.row(), miss.row() + "\n| no such item | fault | x | y |\n" + miss.row())
-    assert gaps_problems(odd, found) == ["row 'no such item': no such release-1 item in release.json",
+    assert gaps_problems(odd, found) == ["row 'no such item': no such release-1 item in targets.json release",
                                          "row 'missing case': twice"]
     assert gaps_problems(text.replace("| r4 |", "| another |"), found) == [
-        "row 'missing case': reason is not release.json's"]
+        "row 'missing case': reason is not the release data's"]
 
 
 def test_the_state_moves_with_the_repository(canned):
@@ -249,7 +249,7 @@ def test_no_missing_item_says_so(canned):
     rel = {**CANNED, "cells": CANNED["cells"][:1], "commands": CANNED["commands"][:1],
            "tests": CANNED["tests"][:2]}
     text = gaps_text(build, None, targets=NO_TARGETS, release=rel, repo=repo)
-    assert parse_release_rows(text) == [] and "(No row: every release-1 item of release.json exists.)" in text
+    assert parse_release_rows(text) == [] and "(No row: every release-1 item of targets.json's release section exists.)" in text
 
 
 def test_an_argv_probe_parses_and_never_runs(canned, monkeypatch):
@@ -363,6 +363,10 @@ def test_load_release_refuses_what_is_not_release_data(tmp_path):
     with pytest.raises(ItselError, match="not JSON"):
         load_release(tmp_path / "r.json")
     (tmp_path / "r.json").write_text(json.dumps({"views": {}, "corner": {}, "cell_probes": [{"type": "built"}]}))
+    with pytest.raises(ItselError, match="no release section"):
+        load_release(tmp_path / "r.json")
+    (tmp_path / "r.json").write_text(json.dumps({"release": {"views": {}, "corner": {},
+                                                             "cell_probes": [{"type": "built"}]}}))
     with pytest.raises(ItselError, match="no item"):
         load_release(tmp_path / "r.json")
 
@@ -412,9 +416,9 @@ def test_a_budget_record_removed_or_garbled(canned, text, msg):
 
 
 def test_the_ci_time_budget_reads_the_committed_record():
-    """release.json's budget item reads ci_time.json at the repository root, and
-    ci_time.json names the run that measured it."""
-    rel = json.loads((REPO / "release.json").read_text())
+    """The release data's budget item reads ci_time.json at the repository root,
+    and ci_time.json names the run that measured it."""
+    rel = load_release()
     b = rel["budgets"][0]
     assert b["probes"][0]["file"] == "ci_time.json" and b["probes"][0]["max"] == 1800
     rec = json.loads((REPO / "ci_time.json").read_text())

@@ -1,14 +1,14 @@
 """Release 1 as data: every cell, command, corner, view, fault case and proof
-it holds (release.json at the repository root), each with a mechanical probe
+it holds (the 'release' section of targets.json), each with a mechanical probe
 that says whether it exists, and the reason it is missing when it is.
 
-    load_release(path)                 release.json, checked for shape
+    load_release(path)                 targets.json's release section, checked for shape
     items(release)                     the items: cells, their views and corners, commands, tests
     probe(item, build_root, repo)      Found: present or not, and what is missing
     evaluate(build_root, release)      every item probed
     release_rows(found)                the GAPS.md rows of the items that are missing
     gaps_problems(text, found)         a GAPS.md release row for an item that exists, for an
-                                       item release.json does not hold, or a missing item
+                                       item the release data does not hold, or a missing item
                                        without its row
 
 A probe either finds the item or names what it did not find; a probe that
@@ -30,7 +30,7 @@ from . import corners as corners_mod
 from .errors import ItselError
 
 REPO = Path(__file__).resolve().parents[2]
-RELEASE_JSON = REPO / "release.json"
+TARGETS_JSON = REPO / "targets.json"  # its "release" section
 
 KINDS = ("cell", "view", "corner", "command", "fault", "proof", "budget")
 TEST_KINDS = ("fault", "proof")
@@ -71,22 +71,25 @@ def _md(s: str) -> str:
 
 
 def _err(where: str, msg: str) -> ItselError:
-    return ItselError(f"release.json: {where}: {msg}")
+    return ItselError(f"targets.json release: {where}: {msg}")
 
 
 # ---------------------------------------------------------------------------
 # the data
 # ---------------------------------------------------------------------------
 def load_release(path: Path | None = None) -> dict:
-    p = Path(path) if path is not None else RELEASE_JSON
+    """The "release" section of targets.json (or of the data file ``path``)."""
+    p = Path(path) if path is not None else TARGETS_JSON
     if not p.is_file():
         raise ItselError(f"no release data {p}")
     try:
         d = json.loads(p.read_text())
     except json.JSONDecodeError as e:
         raise ItselError(f"{p}: not JSON ({e})") from e
-    items(d)  # shape checked here: a malformed entry is an error at load
-    return d
+    if not isinstance(d, dict) or not isinstance(d.get("release"), dict):
+        raise ItselError(f"{p}: no release section (an object under 'release')")
+    items(d["release"])  # shape checked here: a malformed entry is an error at load
+    return d["release"]
 
 
 def _str(d: dict, key: str, where: str) -> str:
@@ -425,7 +428,7 @@ def parse_release_rows(text: str) -> list[list[str]]:
 
 def gaps_problems(text: str, found: list[Found]) -> list[str]:
     """What is wrong with GAPS.md's release table against the probes: a row
-    for an item that exists, a row for an item release.json does not hold, a
+    for an item that exists, a row for an item the release data does not hold, a
     row twice, a missing item without its row, or a row whose reason is not the data's."""
     by_id = {f.item.id: f for f in found}
     probs, seen = [], set()
@@ -436,13 +439,13 @@ def gaps_problems(text: str, found: list[Found]) -> list[str]:
             continue
         f = by_id.get(iid)
         if f is None:
-            probs.append(f"row {iid!r}: no such release-1 item in release.json")
+            probs.append(f"row {iid!r}: no such release-1 item in targets.json release")
         elif f.present:
             probs.append(f"row {iid!r}: the item exists (its probe finds it), yet it has a row")
         elif iid in seen:
             probs.append(f"row {iid!r}: twice")
         elif cells[3] != f.item.reason.replace("\n", " "):
-            probs.append(f"row {iid!r}: reason is not release.json's")
+            probs.append(f"row {iid!r}: reason is not the release data's")
         seen.add(iid)
     for f in found:
         if not f.present and f.item.id not in seen:

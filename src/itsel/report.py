@@ -10,7 +10,7 @@
     gap_rows(build_root, kit)                  the targets of targets.json not met by the build,
                                                then the kit-reproduction rows (itsel.kitcheck)
     gaps_text(build_root, kit)                 GAPS.md, written from those rows and the
-                                               release-1 items missing (release.json, itsel.release)
+                                               release-1 items missing (targets.json release, itsel.release)
 
 Every timing/capacitance/energy/leakage figure is itsel.char.anchor_figures of
 a Liberty cell, ours and the kit's alike; the kit's Qcrit is ITSEL's upset
@@ -363,7 +363,8 @@ GAPS_HEAD = """# GAPS: what release 1 does not meet yet
 The one list of what is not met: every figure not yet met, and every cell, command,
 corner, view, fault case and proof of release 1 that is not built yet. `.ci/run` prints
 it; no release is cut while it holds a row. Written by `itsel report --gaps` from the
-build, the targets in `targets.json` and the release-1 items of `release.json`.
+build and the one data file `targets.json`: its figure targets and the release-1 items of
+its release section.
 
 ## Figures not yet met
 
@@ -376,7 +377,7 @@ the benches of benches/ that targets.json lists as open.
 
 RELEASE_INTRO = """## Release-1 items not built yet
 
-Each row: the item (release.json), its kind, what its probe did not find, and why it is
+Each row: the item (targets.json release), its kind, what its probe did not find, and why it is
 missing. Probes: a cell is its cells/<cell>/cell.json and a passing build
 (build/<cell>/summary.json); a view, its files in the build and in lib/; a corner, the
 cell's gates at that corner passed and its Liberty there; a command, the argparse parser
@@ -387,10 +388,10 @@ committed record (with the run that measured it) within its limit.
 
 
 def figure_reason_lines(rows: list[GapRow], release: dict | None) -> list[str]:
-    """Why each open figure row that release.json's figure_reasons names stays open."""
+    """Why each open figure row that targets.json's release figure_reasons names stays open."""
     reasons = (release or {}).get("figure_reasons") or {}
     if not isinstance(reasons, dict):
-        raise ItselError("release.json: figure_reasons must map a GAPS figure to its reason")
+        raise ItselError("targets.json release: figure_reasons must map a GAPS figure to its reason")
     out = [f"- {r.figure}: {reasons[r.figure]}" for r in rows if not r.met and r.figure in reasons]
     return (["Why these rows stay open:", ""] + out) if out else []
 
@@ -399,7 +400,7 @@ def gaps_text(build_root: Path, kit, targets: dict | None = None, cells_dir: Pat
               release: dict | None = None, with_release: bool = True, repo: Path | None = None) -> str:
     """GAPS.md: the figure rows (targets.json, the characterizer on the kit's
     cells, the open cross-check rows), then, unless ``with_release`` is off,
-    one row per release-1 item of release.json (``release``, default the
+    one row per release-1 item of targets.json's release section (``release``, default the
     repository's) whose probe finds it missing (itsel.release)."""
     from .kitcheck import kitcheck_gap_rows
     from .release import RELEASE_HEAD, evaluate, load_release, release_rows
@@ -424,7 +425,7 @@ def gaps_text(build_root: Path, kit, targets: dict | None = None, cells_dir: Pat
         missing = release_rows(found)
         out += ([""] if out[-1] else []) + [RELEASE_INTRO, RELEASE_HEAD, "|---|---|---|---|"] + missing + [""]
         if not missing:
-            out.append("(No row: every release-1 item of release.json exists.)")
+            out.append("(No row: every release-1 item of targets.json's release section exists.)")
         out.append(f"Release-1 items present: {sum(f.present for f in found)} of {len(found)}.")
     return "\n".join(out) + "\n"
 

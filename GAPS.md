@@ -3,7 +3,8 @@
 The one list of what is not met: every figure not yet met, and every cell, command,
 corner, view, fault case and proof of release 1 that is not built yet. `.ci/run` prints
 it; no release is cut while it holds a row. Written by `itsel report --gaps` from the
-build, the targets in `targets.json` and the release-1 items of `release.json`.
+build and the one data file `targets.json`: its figure targets and the release-1 items of
+its release section.
 
 ## Figures not yet met
 
@@ -33,7 +34,7 @@ Targets met by this build: dice_lat_x1 G->Q delay, Q rising (ns), typ <= 0.276 (
 
 ## Release-1 items not built yet
 
-Each row: the item (release.json), its kind, what its probe did not find, and why it is
+Each row: the item (targets.json release), its kind, what its probe did not find, and why it is
 missing. Probes: a cell is its cells/<cell>/cell.json and a passing build
 (build/<cell>/summary.json); a view, its files in the build and in lib/; a corner, the
 cell's gates at that corner passed and its Liberty there; a command, the argparse parser
