@@ -14,7 +14,7 @@ from itsel.views import lef
 fake_cell = load_case("views/fake_cell.py")
 
 # two rows: R0 at y=0 and FS at y=5.04; u1 starts between them and must be
-# legalised into a row; u2 (the second LEF's cell) is placed FS by hand.
+# legalised into a row; u2 (the second LEF's cell) is PLACED FS at y=5.04 in the DEF below.
 DEF = """VERSION 5.8 ;
 DIVIDERCHAR "/" ;
 BUSBITCHARS "[]" ;

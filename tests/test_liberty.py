@@ -13,7 +13,7 @@ from itsel.views import liberty as L
 
 
 def small_library() -> L.Library:
-    """A latch cell with 2x2 tables, written by hand (figures do not matter)."""
+    """A latch cell with 2x2 tables, its values written out here (figures do not matter)."""
     s, c = [0.0186, 0.0966], [0.001, 0.0234]
 
     def t(tpl, a, b, i1=s, i2=c):

@@ -139,7 +139,7 @@ def test_kit_columns_are_the_kit_liberty(build, kit):
         assert _row(md, "area")[i] == "30.84 (8.16 x 3.78)"
         # ours is the same Liberty cell renamed: the same figures
         assert _row(md, "G->Q delay")[_col(md, "dice_lat_x1", c)] == _row(md, "G->Q delay")[i]
-    assert _row(md, "G->Q delay")[_col(md, KIT_LATCH, TYP)] == "0.251 / 0.252"  # tool-facts.md anchor
+    assert _row(md, "G->Q delay")[_col(md, KIT_LATCH, TYP)] == "0.251 / 0.252"  # the kit's typ Liberty at its anchor
     assert "the kit's GATE is our G" in md
 
 

@@ -54,3 +54,14 @@ def test_ci_makes_the_venv_and_runs_make_test():
 
 def test_this_venv_is_311():
     assert sys.version_info[:2] == (3, 11)
+
+
+def test_an_interpreter_that_does_not_run_is_an_error(tmp_path):
+    """The interpreter found is the one: one that fails to run stops the
+    set-up with its name, and no later candidate is tried instead."""
+    fake = tmp_path / "python3.11"
+    fake.write_text("#!/bin/sh\nexit 3\n")
+    fake.chmod(0o755)
+    p = _run({"PATH": f"{tmp_path}:/usr/bin:/bin", "PY311": str(fake), "PYENV_ROOT": str(tmp_path / "none")})
+    assert p.returncode != 0
+    assert "does not run" in p.stderr and str(fake) in p.stderr

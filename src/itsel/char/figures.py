@@ -1,7 +1,8 @@
 """The figures at the kit's anchor (slew 0.0966 ns, load 0.0234 pF): THE one
 computation, for any Liberty cell (ours or the kit's) with its CellSpec
 (pins found by role).  Tables are interpolated bilinearly (extrapolated
-linearly beyond an index, as STA does).  Keys (itsel CONTRACT.md):
+linearly beyond an index, as STA does).  Keys (the readers of these
+figures, itsel.compare, itsel.report and the datasheet, use these names):
 
   clk_q_rise_ns, clk_q_fall_ns, clk_q_rise_tran_ns, clk_q_fall_tran_ns
                       enable/clock -> q edge arc

@@ -180,7 +180,7 @@ class UpsetFigures:
         return all(lf.gate_ok for lf in self.latches.values())
 
     def as_dict(self) -> dict:
-        """The figures (CONTRACT.md): flat for a cell with one storage latch,
+        """The figures as summary.json stores them: flat for a cell with one storage latch,
         under each latch's name for a cell with several (a flip-flop)."""
         top = {"tau_r_ps": self.tau_r_ps, "tau_f_ps": self.tau_f_ps, "gate_charge_fc": self.gate_charge_fc}
         info = {"cell": self.cell, "corner": self.corner, "netlist": str(self.netlist),
