@@ -344,7 +344,7 @@ def test_an_unreadable_input_is_an_error_not_a_verdict(canned):
         evaluate(build, CANNED, repo)
     (repo / "tests" / "test_x.py").write_text("def test_here():\n    pass\n")
     (build / "alpha" / "summary.json").write_text("{status")
-    with pytest.raises(ItselError, match="not JSON"):
+    with pytest.raises(ItselError, match="summary.json is not readable JSON"):
         evaluate(build, CANNED, repo)
 
 
@@ -357,16 +357,17 @@ def test_a_malformed_probe_after_a_miss_is_still_an_error(canned):
 
 
 def test_load_release_refuses_what_is_not_release_data(tmp_path):
-    with pytest.raises(ItselError, match="no release data"):
+    with pytest.raises(ItselError, match="unreadable targets"):
         load_release(tmp_path / "none.json")
     (tmp_path / "r.json").write_text("{")
-    with pytest.raises(ItselError, match="not JSON"):
+    with pytest.raises(ItselError, match="unreadable targets"):
         load_release(tmp_path / "r.json")
-    (tmp_path / "r.json").write_text(json.dumps({"views": {}, "corner": {}, "cell_probes": [{"type": "built"}]}))
+    shape = {"compare_with": {}, "targets": []}
+    (tmp_path / "r.json").write_text(json.dumps(shape))
     with pytest.raises(ItselError, match="no release section"):
         load_release(tmp_path / "r.json")
-    (tmp_path / "r.json").write_text(json.dumps({"release": {"views": {}, "corner": {},
-                                                             "cell_probes": [{"type": "built"}]}}))
+    (tmp_path / "r.json").write_text(json.dumps({**shape, "release": {"views": {}, "corner": {},
+                                                                      "cell_probes": [{"type": "built"}]}}))
     with pytest.raises(ItselError, match="no item"):
         load_release(tmp_path / "r.json")
 

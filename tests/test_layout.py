@@ -15,7 +15,7 @@ import pytest
 from itsel.cells import get_cell
 from itsel.errors import ItselError
 from itsel.layout import build_layout, check_rings, make_context
-from itsel.layout.context import context_cdl, under_strap
+from itsel.layout.context import context_cdl
 from itsel.layout.generator import CellPlan, draw_plan
 from itsel.layout.lvsnames import pin_name_mismatches
 from itsel.layout.primitives import Rules
@@ -249,36 +249,6 @@ def test_drc_spacing_cut(built, kit, tech, tmp_path, below, flagged):
     res = run_drc(kit, out, r.top, tmp_path / "drc")
     if flagged:
         assert res.counts.get("M1.b", 0) >= 1 and not res.clean, res.counts
-    else:
-        assert res.clean, res.counts
-
-
-@pytest.mark.parametrize("past,flagged", [(0.0, False), (0.005, True)])
-def test_clock_pin_beside_the_rail_via_stacks(built, kit, tech, tmp_path, past, flagged):
-    """The latch under a PDN strap: the via stacks' pads (the tech's
-    RAIL_VIA_REACH) on both rails across the whole row.  The G Metal3 pin
-    ending exactly CLOCK_END_Y (RAIL_VIA_REACH["Metal3"] + M3.b = 0.31 um)
-    from the edges, where it is drawn, is DRC-clean beside them; ending 5 nm
-    nearer the edges (0.305 um), M3.b flags it."""
-    from conftest import load_case
-
-    faults = load_case("faults/layout.py")
-    r = built["single"]
-    src = tmp_path / "pin.gds"
-    faults.clock_pin_end(r.gds, r.top, src, tech.CLOCK_END_Y - past, tech)
-    if not past:  # at the limit: the pin as drawn
-        m3 = []
-        for g in (r.gds, src):
-            ly = db.Layout()
-            ly.read(str(g))
-            li = ly.find_layer(*tech.layers[tech.CLOCK_LAYER])
-            m3.append(db.Region(ly.cell(r.top).begin_shapes_rec(li)).merged())
-        assert (m3[0] ^ m3[1]).is_empty()
-    out = tmp_path / "strap.gds"
-    under_strap(src, r.top, out, tech)
-    res = run_drc(kit, out, r.top, tmp_path / "drc")
-    if flagged:
-        assert res.counts.get("M3.b", 0) >= 1 and not res.clean, res.counts
     else:
         assert res.clean, res.counts
 

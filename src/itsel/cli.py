@@ -162,7 +162,7 @@ def parser() -> argparse.ArgumentParser:
                    help="the README's table: each built storage cell beside the kit cell of its kind")
     r.add_argument("--gaps", action="store_true",
                    help="GAPS.md: the targets of targets.json the build misses and the release-1 items of "
-                        "release section of targets.json that do not exist yet")
+                        "its release section that do not exist yet")
     r.add_argument("--write", action="store_true", help="with --readme-table / --gaps: rewrite README.md / GAPS.md")
     r.add_argument("--jobs", type=int, default=2, help="ngspice runs at a time for the kit cells' upset figures")
     r.add_argument("--run-dir", default=None, help="where the kit cells' upset runs go (default <build>/kit/<name>/run)")

@@ -78,15 +78,13 @@ def _err(where: str, msg: str) -> ItselError:
 # the data
 # ---------------------------------------------------------------------------
 def load_release(path: Path | None = None) -> dict:
-    """The "release" section of targets.json (or of the data file ``path``)."""
+    """The "release" section of targets.json (or of the targets file ``path``),
+    read by the one reader of that file (itsel.kitfigures.load_targets)."""
+    from .kitfigures import load_targets
+
     p = Path(path) if path is not None else TARGETS_JSON
-    if not p.is_file():
-        raise ItselError(f"no release data {p}")
-    try:
-        d = json.loads(p.read_text())
-    except json.JSONDecodeError as e:
-        raise ItselError(f"{p}: not JSON ({e})") from e
-    if not isinstance(d, dict) or not isinstance(d.get("release"), dict):
+    d = load_targets(p)
+    if not isinstance(d.get("release"), dict):
         raise ItselError(f"{p}: no release section (an object under 'release')")
     items(d["release"])  # shape checked here: a malformed entry is an error at load
     return d["release"]
@@ -197,16 +195,12 @@ def items(release: dict) -> list[Item]:
 # the probes
 # ---------------------------------------------------------------------------
 def _summary(build_root: Path, cell: str) -> dict | None:
+    """A cell's summary.json (None: not built); one that does not read is an
+    error (itsel.compare.read_summary)."""
+    from .compare import read_summary
+
     p = Path(build_root) / cell / "summary.json"
-    if not p.is_file():
-        return None
-    try:
-        d = json.loads(p.read_text())
-    except json.JSONDecodeError as e:
-        raise ItselError(f"{p}: not JSON ({e}): the probe cannot read it") from e
-    if not isinstance(d, dict):
-        raise ItselError(f"{p}: not a summary object")
-    return d
+    return read_summary(p, "release probe") if p.is_file() else None
 
 
 def _need_cell(item: Item, ptype: str) -> str:
@@ -215,7 +209,7 @@ def _need_cell(item: Item, ptype: str) -> str:
     return item.cell
 
 
-def _built(item: Item, build_root: Path) -> str | None:
+def _built(item: Item, p: dict, build_root: Path, repo: Path) -> str | None:
     cell = _need_cell(item, "built")
     s = _summary(build_root, cell)
     shown = f"{Path(build_root).name}/{cell}/summary.json"
@@ -227,7 +221,7 @@ def _built(item: Item, build_root: Path) -> str | None:
     return None
 
 
-def _gates(item: Item, p: dict, build_root: Path) -> str | None:
+def _gates(item: Item, p: dict, build_root: Path, repo: Path) -> str | None:
     cell = _need_cell(item, "gates")
     if "gates" in p:
         gl = p["gates"]
@@ -238,7 +232,7 @@ def _gates(item: Item, p: dict, build_root: Path) -> str | None:
         gl = list(item.gates)
     else:
         raise _err(item.id, "a 'gates' probe outside a corner item needs its list of gates")
-    why = _built(item, build_root)
+    why = _built(item, p, build_root, repo)
     if why:
         return why
     got = {g.get("gate"): g.get("ok") for g in _summary(build_root, cell).get("gates", []) if isinstance(g, dict)}
@@ -291,7 +285,7 @@ def _files(item: Item, p: dict, build_root: Path, repo: Path) -> str | None:
     return "; ".join(parts) or None
 
 
-def _argv(item: Item, p: dict) -> str | None:
+def _argv(item: Item, p: dict, build_root: Path, repo: Path) -> str | None:
     from . import cli
 
     argv = p.get("argv")
@@ -310,7 +304,7 @@ def _argv(item: Item, p: dict) -> str | None:
     return None
 
 
-def _test(item: Item, p: dict, repo: Path) -> str | None:
+def _test(item: Item, p: dict, build_root: Path, repo: Path) -> str | None:
     node = p.get("node")
     if not isinstance(node, str) or not _NODE.match(node):
         raise _err(item.id, f"node {node!r} is not tests/<file>.py::<function> (or ::<class>::<function>, "
@@ -361,6 +355,24 @@ def _record_max(item: Item, p: dict, build_root: Path, repo: Path) -> str | None
     return None
 
 
+def _cell_data(item: Item, p: dict, build_root: Path, repo: Path) -> str | None:
+    cell = _need_cell(item, "cell_data")
+    return None if (repo / "cells" / cell / "cell.json").is_file() else f"cells/{cell}/cell.json absent"
+
+
+# probe type -> (item, probe, build root, repository) -> what it did not find, or None
+_PROBES = {
+    "cell_data": _cell_data,
+    "built": _built,
+    "gates": _gates,
+    "files": _files,
+    "argv": _argv,
+    "test": _test,
+    "record_max": _record_max,
+}
+assert tuple(_PROBES) == PROBE_TYPES
+
+
 def probe(item: Item, build_root: Path, repo: Path | None = None) -> Found:
     """Run every probe of the item (all of them, so a malformed one is found
     even after another has failed); present only if none finds anything missing."""
@@ -368,23 +380,9 @@ def probe(item: Item, build_root: Path, repo: Path | None = None) -> Found:
     missing: list[str] = []
     for p in item.probes:
         t = p.get("type") if isinstance(p, dict) else None
-        if t == "cell_data":
-            cell = _need_cell(item, t)
-            why = None if (repo / "cells" / cell / "cell.json").is_file() else f"cells/{cell}/cell.json absent"
-        elif t == "built":
-            why = _built(item, build_root)
-        elif t == "gates":
-            why = _gates(item, p, build_root)
-        elif t == "files":
-            why = _files(item, p, build_root, repo)
-        elif t == "argv":
-            why = _argv(item, p)
-        elif t == "test":
-            why = _test(item, p, repo)
-        elif t == "record_max":
-            why = _record_max(item, p, build_root, repo)
-        else:
+        if t not in _PROBES:
             raise _err(item.id, f"unknown probe type {t!r} (known: {', '.join(PROBE_TYPES)})")
+        why = _PROBES[t](item, p, Path(build_root), repo)
         if why:
             missing.append(why)
     return Found(item, not missing, missing)

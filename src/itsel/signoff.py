@@ -139,16 +139,25 @@ def _name(obj) -> str:
     return n() if callable(n) else str(n)
 
 
-def read_lvsdb(path: Path) -> tuple[bool, dict[str, str], list[str]]:
-    """Walk the cross-reference of a .lvsdb: every circuit, net, device and
-    pin pair must be Match or MatchWithWarning."""
+NO_XREF = "no cross-reference in lvsdb"
+
+
+def open_lvsdb(path: Path):
+    """(LayoutVsSchematic, its cross-reference or None) of a .lvsdb.  Keep the
+    first alive while the second is used: the cross-reference belongs to it."""
     import klayout.db as db
 
     lvs = db.LayoutVsSchematic()
     lvs.read(str(path))
-    xref = lvs.xref()
+    return lvs, lvs.xref()
+
+
+def read_lvsdb(path: Path) -> tuple[bool, dict[str, str], list[str]]:
+    """Walk the cross-reference of a .lvsdb: every circuit, net, device and
+    pin pair must be Match or MatchWithWarning."""
+    lvs, xref = open_lvsdb(path)
     if xref is None:
-        return False, {}, ["no cross-reference in lvsdb"]
+        return False, {}, [NO_XREF]
     circuits: dict[str, str] = {}
     bad: list[str] = []
 
@@ -276,13 +285,9 @@ def partner_mismatches(pairs: list[dict]) -> list[str]:
 
 def read_partners(path: Path) -> list[str]:
     """:func:`partner_mismatches` of a .lvsdb."""
-    import klayout.db as db
-
-    lvs = db.LayoutVsSchematic()
-    lvs.read(str(path))
-    xref = lvs.xref()
+    lvs, xref = open_lvsdb(path)
     if xref is None:
-        return ["no cross-reference in lvsdb"]
+        return [NO_XREF]
     pairs = xref_partners(xref)  # plain data: nothing refers to lvs once it is gone
     return partner_mismatches(pairs)
 

@@ -6,13 +6,9 @@ from pathlib import Path
 
 
 def pin_name_mismatches(lvsdb: Path) -> list[str]:
-    import klayout.db as db
+    from ..signoff import NO_XREF, name_mismatches, open_lvsdb
 
-    from ..signoff import name_mismatches
-
-    lvs = db.LayoutVsSchematic()
-    lvs.read(str(lvsdb))
-    xref = lvs.xref()
+    lvs, xref = open_lvsdb(lvsdb)  # lvs kept alive while xref is read
     if xref is None:
-        return ["no cross-reference in lvsdb"]
+        return [NO_XREF]
     return name_mismatches(xref)
