@@ -171,7 +171,7 @@ def upset_bench(kit, netlist: Path, cell, corner: str, run_dir: Path, node: str,
     levels before and after, Q, the injected charge as integrated by ngspice
     and ``flipped``.  Nodes and their polarity come from the cell's data."""
     from itsel.sim.netlist import prepare_netlist, wrapper_name, wrapper_ports
-    from itsel.sim.ngspice import corner as corner_info, model_lines, run_deck
+    from itsel.sim.ngspice import corner as corner_info, kit_lib_lines, run_deck
 
     _, vdd, _ = corner_info(corner)
     storage = [n for s in cell.storage for n, _ in s.nodes]
@@ -190,7 +190,7 @@ def upset_bench(kit, netlist: Path, cell, corner: str, run_dir: Path, node: str,
         meas += [f".meas tran {x.lower()}_pre find v({nets[x]}) at=3.9n",
                  f".meas tran {x.lower()}_end find v({nets[x]}) at=10n"]
     text = _template("upset.sp").substitute(
-        MODELS=model_lines(kit, corner), NETLIST=str(inc.resolve()), VDD=f"{vdd:g}",
+        MODELS=kit_lib_lines(kit, corner), NETLIST=str(inc.resolve()), VDD=f"{vdd:g}",
         D_LEVEL=f"{vdd if stored else 0:g}", DUT_NETS=" ".join(nets[p] for p in wrapper_ports(cell, storage)),
         WRAPPER=wrapper_name(cell), STORED=stored, NODE=node, CHARGE_FC=f"{charge_fc:g}",
         TAU_R_PS=f"{tau_r_ps:g}", TAU_F_PS=f"{tau_f_ps:g}", TAU_R=f"{tau_r_ps * 1e-12:g}",

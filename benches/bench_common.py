@@ -62,7 +62,7 @@ class Ctx:
         from itsel import corners
         from itsel.errors import ItselError
         from itsel.sim.netlist import prepare_netlist, wrapper_name
-        from itsel.sim.ngspice import model_lines
+        from itsel.sim.ngspice import kit_lib_lines
 
         if cell.kind != "latch":
             raise ItselError(f"the independent benches measure latches; {cell.name} is a {cell.kind}")
@@ -71,7 +71,7 @@ class Ctx:
         self.netlist = Path(netlist)
         self.corner = corners.get(corner).name
         self.vdd = corners.get(corner).vdd
-        self.models = model_lines(kit, self.corner)
+        self.models = kit_lib_lines(kit, self.corner)
         self.run_dir = Path(run_dir)
         self.run_dir.mkdir(parents=True, exist_ok=True)
         self.role_pin = {r: cell.pin_by_role(r) for r in LATCH_NETS}

@@ -42,13 +42,13 @@ class Hit:
 class Bench:
     def __init__(self, kit, netlist: Path, cell, corner: str, run_dir: Path):
         from itsel.sim.netlist import prepare_netlist, wrapper_name, wrapper_ports
-        from itsel.sim.ngspice import corner as corner_info, model_lines
+        from itsel.sim.ngspice import corner as corner_info, kit_lib_lines
 
         if cell.kind != "latch":
             raise ValueError(f"the independent upset bench drives latch cells only ({cell.name} is a {cell.kind})")
         self.kit, self.cell, self.corner = kit, cell, corner
         _, self.vdd, _ = corner_info(corner)
-        self.models = model_lines(kit, corner)
+        self.models = kit_lib_lines(kit, corner)
         self.run_dir = Path(run_dir)
         self.run_dir.mkdir(parents=True, exist_ok=True)
         self.nodes = [n for s in cell.storage for n, _ in s.nodes]

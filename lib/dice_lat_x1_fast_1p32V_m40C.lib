@@ -92,12 +92,12 @@ library (itsel_fast_1p32V_m40C) {
     }
     pin (D) {
       direction : input;
-      capacitance : 0.00768519;
-      rise_capacitance : 0.00776974;
-      fall_capacitance : 0.00760064;
+      capacitance : 0.00767402;
+      rise_capacitance : 0.00775712;
+      fall_capacitance : 0.00759092;
       max_transition : 2.5074;
-      rise_capacitance_range (0.00673932, 0.00859466);
-      fall_capacitance_range (0.00671091, 0.00875593);
+      rise_capacitance_range (0.00670373, 0.00860914);
+      fall_capacitance_range (0.0066994, 0.00875938);
       timing () {
         related_pin : "G";
         sdf_edges : both_edges;
@@ -106,20 +106,20 @@ library (itsel_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.115343, 0.451853, 0.990396, 1.89504", \
-            "0.307935, 0.618104, 1.12813, 1.97581", \
-            "0.529847, 0.835445, 1.36917, 2.26216", \
-            "0.852439, 1.16082, 1.6968, 2.62927" \
+            "0.11539, 0.450675, 0.992166, 1.89633", \
+            "0.308746, 0.617886, 1.12789, 1.97504", \
+            "0.528608, 0.833801, 1.36783, 2.26524", \
+            "0.854517, 1.15926, 1.70004, 2.62782" \
           );
         }
         fall_constraint (constraint_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.131802, 0.471704, 1.00761, 1.89504", \
-            "0.268234, 0.570958, 1.05926, 1.86568", \
-            "0.366287, 0.654669, 1.14104, 1.9391", \
-            "0.4633, 0.74965, 1.24158, 2.05657" \
+            "0.131452, 0.471943, 1.00568, 1.89479", \
+            "0.267607, 0.571492, 1.05805, 1.86314", \
+            "0.364403, 0.65699, 1.14057, 1.94088", \
+            "0.464783, 0.752809, 1.24446, 2.0602" \
           );
         }
       }
@@ -131,20 +131,20 @@ library (itsel_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.101416, -0.345156, -0.658972, -1.14613", \
-            "-0.295529, -0.558552, -0.900008, -1.41045", \
-            "-0.516934, -0.805315, -1.22713, -1.81428", \
-            "-0.845097, -1.14613, -1.63806, -2.35027" \
+            "-0.101002, -0.344535, -0.658821, -1.14964", \
+            "-0.296334, -0.558513, -0.899807, -1.41018", \
+            "-0.515632, -0.804438, -1.22652, -1.81305", \
+            "-0.843544, -1.14542, -1.64038, -2.34833" \
           );
         }
         fall_constraint (constraint_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.121673, -0.367488, -0.684798, -1.1755", \
-            "-0.26079, -0.506443, -0.826837, -1.32235", \
-            "-0.357679, -0.611627, -0.955963, -1.46919", \
-            "-0.4633, -0.72028, -1.10208, -1.66009" \
+            "-0.12199, -0.367468, -0.684263, -1.17694", \
+            "-0.2615, -0.505827, -0.826087, -1.32145", \
+            "-0.359184, -0.612291, -0.953822, -1.46893", \
+            "-0.459984, -0.723769, -1.09865, -1.65843" \
           );
         }
       }
@@ -153,7 +153,7 @@ library (itsel_fast_1p32V_m40C) {
         rise_power (passive_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.0111593, 0.010644, 0.0115875, 0.0144959, 0.0212899, 0.035607, 0.0657234" \
+            "0.0111621, 0.0106476, 0.0115899, 0.0144971, 0.0212913, 0.035622, 0.0658438" \
           );
         }
       }
@@ -162,7 +162,7 @@ library (itsel_fast_1p32V_m40C) {
         fall_power (passive_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.0316842, 0.0315398, 0.0326901, 0.0357237, 0.0423527, 0.0571431, 0.0873665" \
+            "0.0316827, 0.0315432, 0.0326935, 0.0357272, 0.0423541, 0.0571541, 0.0874906" \
           );
         }
       }
@@ -170,13 +170,13 @@ library (itsel_fast_1p32V_m40C) {
         rise_power (passive_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.0111593, 0.010644, 0.0115875, 0.0144959, 0.0212899, 0.035607, 0.0657234" \
+            "0.0111621, 0.0106476, 0.0115899, 0.0144971, 0.0212913, 0.035622, 0.0658438" \
           );
         }
         fall_power (passive_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.0316842, 0.0315398, 0.0326901, 0.0357237, 0.0423527, 0.0571431, 0.0873665" \
+            "0.0316827, 0.0315432, 0.0326935, 0.0357272, 0.0423541, 0.0571541, 0.0874906" \
           );
         }
       }
@@ -184,19 +184,19 @@ library (itsel_fast_1p32V_m40C) {
     pin (G) {
       direction : input;
       clock : true;
-      capacitance : 0.00813809;
-      rise_capacitance : 0.0077316;
-      fall_capacitance : 0.00854457;
+      capacitance : 0.00812792;
+      rise_capacitance : 0.00772047;
+      fall_capacitance : 0.00853537;
       max_transition : 2.5074;
-      rise_capacitance_range (0.00712996, 0.00795745);
-      fall_capacitance_range (0.00795538, 0.0086999);
+      rise_capacitance_range (0.00711179, 0.00795304);
+      fall_capacitance_range (0.00794528, 0.00869698);
       timing () {
         related_pin : "G";
         timing_type : min_pulse_width;
         rise_constraint (mpw_constraint_4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.0903229, 0.822477, 1.97241, 3.88239" \
+            "0.0906767, 0.82122, 1.97164, 3.88507" \
           );
         }
       }
@@ -205,13 +205,13 @@ library (itsel_fast_1p32V_m40C) {
         rise_power (passive_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00653075, -0.00653159, -0.00653015, -0.0064996, -0.00653044, -0.00652621, -0.00652007" \
+            "-0.00653044, -0.00653152, -0.00653034, -0.00650027, -0.00653045, -0.00652621, -0.00652007" \
           );
         }
         fall_power (passive_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00653173, 0.0065317, 0.00653148, 0.00652195, 0.00653148, 0.00653056, 0.00652882" \
+            "0.00653162, 0.00653167, 0.00653155, 0.00652234, 0.00653152, 0.00653056, 0.00652879" \
           );
         }
       }
@@ -220,13 +220,13 @@ library (itsel_fast_1p32V_m40C) {
         rise_power (passive_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00502607, -0.00502686, -0.00502574, -0.00500233, -0.00502594, -0.00502264, -0.00501786" \
+            "-0.00502545, -0.00502678, -0.00502587, -0.00500286, -0.00502594, -0.00502265, -0.00501786" \
           );
         }
         fall_power (passive_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00502694, 0.00502693, 0.00502676, 0.00501979, 0.00502676, 0.00502608, 0.00502476" \
+            "0.00502732, 0.00502693, 0.00502679, 0.00502002, 0.0050268, 0.00502608, 0.00502472" \
           );
         }
       }
@@ -234,13 +234,13 @@ library (itsel_fast_1p32V_m40C) {
         rise_power (passive_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00577841, -0.00577922, -0.00577794, -0.00575096, -0.00577819, -0.00577442, -0.00576897" \
+            "-0.00577795, -0.00577915, -0.0057781, -0.00575156, -0.0057782, -0.00577443, -0.00576896" \
           );
         }
         fall_power (passive_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00577934, 0.00577932, 0.00577912, 0.00577087, 0.00577912, 0.00577832, 0.00577679" \
+            "0.00577947, 0.0057793, 0.00577917, 0.00577118, 0.00577916, 0.00577832, 0.00577676" \
           );
         }
       }
@@ -258,52 +258,52 @@ library (itsel_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.129909, 0.178668, 0.206646, 0.252077, 0.327722, 0.453592, 0.663227", \
-            "0.171316, 0.220084, 0.248046, 0.293468, 0.369123, 0.495011, 0.704665", \
-            "0.208296, 0.257449, 0.285398, 0.330809, 0.406464, 0.532362, 0.74203", \
-            "0.273328, 0.323275, 0.35119, 0.396563, 0.472208, 0.598122, 0.807813", \
-            "0.380276, 0.431375, 0.459269, 0.504527, 0.58011, 0.706031, 0.915749", \
-            "0.557409, 0.609899, 0.637663, 0.682643, 0.75809, 0.883895, 1.09358", \
-            "0.879422, 0.933292, 0.960927, 1.00531, 1.07911, 1.2046, 1.4141" \
+            "0.129919, 0.178669, 0.206651, 0.25208, 0.327725, 0.453594, 0.663229", \
+            "0.171304, 0.220074, 0.24804, 0.293461, 0.369116, 0.495003, 0.704657", \
+            "0.208277, 0.257424, 0.285376, 0.330788, 0.406442, 0.532341, 0.74201", \
+            "0.273303, 0.323196, 0.351117, 0.396488, 0.472135, 0.598057, 0.807744", \
+            "0.380253, 0.431331, 0.459187, 0.504437, 0.580042, 0.705951, 0.915547", \
+            "0.557372, 0.609646, 0.637084, 0.682517, 0.757819, 0.883578, 1.09317", \
+            "0.879381, 0.93298, 0.960131, 1.00515, 1.07911, 1.2046, 1.4141" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0224088, 0.0723491, 0.110297, 0.175094, 0.285104, 0.469333, 0.776675", \
-            "0.0224776, 0.0723898, 0.110328, 0.175099, 0.2851, 0.469329, 0.776673", \
-            "0.023259, 0.0726803, 0.110462, 0.17516, 0.285123, 0.469336, 0.776675", \
-            "0.0247327, 0.0733139, 0.110777, 0.175292, 0.2852, 0.469392, 0.776702", \
-            "0.0268901, 0.0745482, 0.111356, 0.175529, 0.285322, 0.469462, 0.776771", \
-            "0.0293992, 0.0757532, 0.112593, 0.176179, 0.285525, 0.469627, 0.776841", \
-            "0.0318984, 0.0769654, 0.113293, 0.176218, 0.286868, 0.469708, 0.777245" \
+            "0.0223969, 0.072379, 0.110315, 0.175104, 0.285117, 0.469344, 0.776686", \
+            "0.0225048, 0.072423, 0.110339, 0.175115, 0.285111, 0.469343, 0.776684", \
+            "0.0232699, 0.072727, 0.110488, 0.175189, 0.285146, 0.469355, 0.776691", \
+            "0.0248408, 0.0732997, 0.110849, 0.175333, 0.285224, 0.469416, 0.776738", \
+            "0.0268779, 0.0748353, 0.111517, 0.175545, 0.285388, 0.469616, 0.776845", \
+            "0.0294503, 0.0756138, 0.112174, 0.176008, 0.285567, 0.469592, 0.77696", \
+            "0.0319147, 0.0767957, 0.113428, 0.176404, 0.286868, 0.469708, 0.777245" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.183505, 0.233907, 0.259351, 0.298685, 0.362644, 0.468299, 0.64394", \
-            "0.217932, 0.268355, 0.293786, 0.333109, 0.397062, 0.502714, 0.678353", \
-            "0.244084, 0.294563, 0.319984, 0.359298, 0.423243, 0.528894, 0.704531", \
-            "0.285729, 0.33626, 0.361688, 0.400986, 0.46491, 0.570555, 0.746195", \
-            "0.342736, 0.393328, 0.418759, 0.458025, 0.521933, 0.627545, 0.803192", \
-            "0.421935, 0.472442, 0.497994, 0.537307, 0.601142, 0.706725, 0.882333", \
-            "0.523139, 0.573544, 0.599118, 0.638376, 0.702067, 0.807596, 0.983037" \
+            "0.183505, 0.233909, 0.259352, 0.298687, 0.362645, 0.468301, 0.643941", \
+            "0.217918, 0.268347, 0.293778, 0.333101, 0.397054, 0.502707, 0.678345", \
+            "0.24406, 0.294533, 0.319962, 0.359275, 0.423223, 0.528873, 0.704509", \
+            "0.285703, 0.33621, 0.361638, 0.400946, 0.464874, 0.570513, 0.746156", \
+            "0.34271, 0.39329, 0.418722, 0.458021, 0.521896, 0.627512, 0.803204", \
+            "0.42191, 0.472353, 0.497854, 0.537407, 0.601176, 0.706623, 0.88221", \
+            "0.523088, 0.573273, 0.598763, 0.638238, 0.702067, 0.807596, 0.983037" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0270508, 0.0686232, 0.0975253, 0.147163, 0.232922, 0.378316, 0.622083", \
-            "0.0270103, 0.0685732, 0.097498, 0.147158, 0.232926, 0.378321, 0.622084", \
-            "0.02694, 0.068569, 0.097476, 0.147156, 0.232926, 0.378327, 0.622087", \
-            "0.0268004, 0.0686052, 0.0975014, 0.147187, 0.232924, 0.378325, 0.622098", \
-            "0.0266309, 0.0689565, 0.0977348, 0.147301, 0.232971, 0.378365, 0.622112", \
-            "0.0264958, 0.0687545, 0.0985375, 0.147977, 0.233093, 0.378471, 0.622013", \
-            "0.026413, 0.0689338, 0.0981948, 0.148244, 0.234321, 0.379085, 0.622421" \
+            "0.0270554, 0.0686567, 0.0975379, 0.147175, 0.232932, 0.378326, 0.622093", \
+            "0.0270485, 0.0686071, 0.0975114, 0.147176, 0.232939, 0.378333, 0.622096", \
+            "0.0269427, 0.0686119, 0.0975228, 0.147176, 0.232942, 0.378346, 0.622104", \
+            "0.0268055, 0.0687671, 0.097565, 0.1472, 0.232962, 0.378376, 0.622119", \
+            "0.0266666, 0.069309, 0.0976234, 0.1474, 0.233173, 0.378478, 0.622162", \
+            "0.0265195, 0.0701352, 0.0987021, 0.148287, 0.233696, 0.378841, 0.622376", \
+            "0.0264665, 0.069628, 0.0983985, 0.148177, 0.234321, 0.379085, 0.622421" \
           );
         }
       }
@@ -316,52 +316,52 @@ library (itsel_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.104805, 0.153733, 0.181741, 0.227174, 0.302804, 0.428652, 0.638267", \
-            "0.154712, 0.204295, 0.232264, 0.277674, 0.353316, 0.479199, 0.688853", \
-            "0.200572, 0.250981, 0.278897, 0.32425, 0.39987, 0.525763, 0.735438", \
-            "0.284158, 0.335832, 0.363631, 0.408839, 0.484371, 0.610245, 0.81994", \
-            "0.433921, 0.487158, 0.514733, 0.559694, 0.635004, 0.760756, 0.970437", \
-            "0.708538, 0.763345, 0.790578, 0.834957, 0.909994, 1.03546, 1.24497", \
-            "1.22155, 1.27778, 1.30451, 1.34802, 1.4208, 1.54575, 1.75488" \
+            "0.104802, 0.15373, 0.18174, 0.227171, 0.302801, 0.428648, 0.638263", \
+            "0.154694, 0.204284, 0.232256, 0.277663, 0.353306, 0.479189, 0.688842", \
+            "0.200554, 0.250959, 0.278874, 0.324226, 0.399848, 0.525738, 0.735414", \
+            "0.284129, 0.335759, 0.363552, 0.408766, 0.484308, 0.610175, 0.819869", \
+            "0.43389, 0.486992, 0.514575, 0.559486, 0.634845, 0.760578, 0.970258", \
+            "0.708507, 0.76306, 0.790183, 0.834925, 0.909939, 1.03539, 1.24491", \
+            "1.22151, 1.27756, 1.30378, 1.34757, 1.4208, 1.54575, 1.75488" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0223236, 0.0723345, 0.110297, 0.175092, 0.285103, 0.469332, 0.776674", \
-            "0.0240182, 0.0730221, 0.110632, 0.175217, 0.285133, 0.469335, 0.776674", \
-            "0.0260795, 0.0738411, 0.111042, 0.175394, 0.285206, 0.469363, 0.776684", \
-            "0.0293828, 0.0751445, 0.111689, 0.17565, 0.285346, 0.469463, 0.776742", \
-            "0.0337302, 0.0772899, 0.112619, 0.176021, 0.285516, 0.469607, 0.776893", \
-            "0.0386003, 0.0794376, 0.113937, 0.176844, 0.285835, 0.469801, 0.777038", \
-            "0.0432935, 0.0813121, 0.115266, 0.177574, 0.286255, 0.470272, 0.777194" \
+            "0.0223574, 0.0723713, 0.110309, 0.175105, 0.285116, 0.469345, 0.776686", \
+            "0.0240773, 0.0730379, 0.110647, 0.175228, 0.285144, 0.469349, 0.776686", \
+            "0.0260782, 0.0738679, 0.111053, 0.175427, 0.285221, 0.46938, 0.7767", \
+            "0.0293779, 0.0752115, 0.111717, 0.175701, 0.285404, 0.4695, 0.776778", \
+            "0.0337569, 0.077563, 0.113014, 0.17615, 0.285608, 0.469687, 0.776941", \
+            "0.0386229, 0.0788928, 0.113956, 0.176715, 0.285761, 0.470041, 0.777058", \
+            "0.0432805, 0.081427, 0.114871, 0.178709, 0.286255, 0.470272, 0.777194" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.135292, 0.185752, 0.211218, 0.250554, 0.314499, 0.420132, 0.595752", \
-            "0.18992, 0.240135, 0.265562, 0.304888, 0.368846, 0.474505, 0.650148", \
-            "0.238756, 0.288793, 0.314174, 0.353456, 0.417394, 0.523055, 0.698713", \
-            "0.325476, 0.375373, 0.400712, 0.439949, 0.503827, 0.609439, 0.785079", \
-            "0.477553, 0.527438, 0.552751, 0.591949, 0.655775, 0.761329, 0.936896", \
-            "0.753408, 0.803238, 0.828537, 0.867715, 0.931452, 1.03695, 1.21244", \
-            "1.2666, 1.31639, 1.34157, 1.38025, 1.44321, 1.54853, 1.72399" \
+            "0.135293, 0.185758, 0.211228, 0.250563, 0.314508, 0.420153, 0.595761", \
+            "0.189913, 0.240126, 0.26556, 0.304888, 0.368844, 0.474504, 0.650147", \
+            "0.238738, 0.28877, 0.314154, 0.353443, 0.417382, 0.523039, 0.698697", \
+            "0.325459, 0.375317, 0.400673, 0.439895, 0.503776, 0.609395, 0.78503", \
+            "0.477515, 0.527294, 0.552636, 0.591878, 0.655665, 0.761227, 0.9368", \
+            "0.75337, 0.803069, 0.828593, 0.867538, 0.931244, 1.03673, 1.21221", \
+            "1.26653, 1.31612, 1.3413, 1.37997, 1.44321, 1.54853, 1.72399" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0270613, 0.0686053, 0.0974989, 0.147152, 0.232916, 0.378315, 0.622082", \
-            "0.0269071, 0.0685621, 0.0974755, 0.147134, 0.232909, 0.378313, 0.622083", \
-            "0.0268305, 0.0685393, 0.0974172, 0.147067, 0.232842, 0.378271, 0.622063", \
-            "0.0267917, 0.0686291, 0.0974794, 0.147015, 0.232737, 0.378144, 0.621962", \
-            "0.0268552, 0.0691585, 0.0978454, 0.147106, 0.232749, 0.377972, 0.621691", \
-            "0.0270153, 0.0695038, 0.098739, 0.147872, 0.233104, 0.378237, 0.621671", \
-            "0.0272168, 0.0692714, 0.0988289, 0.149058, 0.233784, 0.378845, 0.62229" \
+            "0.0270713, 0.0686296, 0.0975106, 0.147167, 0.232928, 0.378325, 0.622092", \
+            "0.0269159, 0.0685713, 0.097502, 0.147144, 0.232919, 0.378325, 0.622093", \
+            "0.0268628, 0.0685401, 0.0974424, 0.1471, 0.232863, 0.378284, 0.622079", \
+            "0.0268307, 0.06867, 0.0975525, 0.147044, 0.232811, 0.378166, 0.621987", \
+            "0.0268938, 0.0690903, 0.0978928, 0.147391, 0.232778, 0.378056, 0.62187", \
+            "0.0270102, 0.069246, 0.0990495, 0.148155, 0.233091, 0.378357, 0.621963", \
+            "0.0272106, 0.0699444, 0.0998998, 0.148064, 0.233784, 0.378845, 0.62229" \
           );
         }
       }
@@ -371,26 +371,26 @@ library (itsel_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0646925, 0.0648759, 0.0650296, 0.0651912, 0.0653314, 0.0654363, 0.0654869", \
-            "0.0705204, 0.0706736, 0.0708149, 0.0709721, 0.0711182, 0.0712311, 0.0713002", \
-            "0.0789018, 0.0789833, 0.0791074, 0.0792561, 0.0794046, 0.0795269, 0.0796082", \
-            "0.0968069, 0.0967506, 0.0968462, 0.0969745, 0.0971178, 0.09725, 0.0973489", \
-            "0.13161, 0.131356, 0.131404, 0.131495, 0.131615, 0.13175, 0.131866", \
-            "0.198894, 0.198373, 0.198246, 0.198276, 0.198324, 0.198425, 0.198557", \
-            "0.338742, 0.338002, 0.337806, 0.3374, 0.336773, 0.336865, 0.337026" \
+            "0.0647006, 0.0648835, 0.0650396, 0.0652002, 0.0653388, 0.0654379, 0.0654927", \
+            "0.070528, 0.0706816, 0.0708227, 0.0709797, 0.0711256, 0.0712375, 0.0713046", \
+            "0.0789082, 0.0789882, 0.0791165, 0.079264, 0.0794119, 0.0795335, 0.0796121", \
+            "0.0968112, 0.0967574, 0.0968509, 0.0969785, 0.0971215, 0.097252, 0.0973453", \
+            "0.131612, 0.131365, 0.13141, 0.131493, 0.131613, 0.131741, 0.131826", \
+            "0.19889, 0.198334, 0.198203, 0.19813, 0.19819, 0.198288, 0.198391", \
+            "0.33875, 0.337964, 0.337713, 0.337554, 0.336773, 0.336865, 0.337026" \
           );
         }
         fall_power (power_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.101126, 0.101096, 0.101227, 0.101377, 0.101522, 0.101636, 0.101726", \
-            "0.102518, 0.102526, 0.102658, 0.102803, 0.102942, 0.103056, 0.103141", \
-            "0.105001, 0.10505, 0.105185, 0.105331, 0.105466, 0.105573, 0.10566", \
-            "0.111128, 0.111246, 0.111386, 0.111526, 0.11165, 0.111762, 0.111844", \
-            "0.123018, 0.123129, 0.123282, 0.123432, 0.123558, 0.123665, 0.123748", \
-            "0.14599, 0.146109, 0.146223, 0.146294, 0.146454, 0.146568, 0.146643", \
-            "0.18808, 0.188157, 0.188264, 0.188196, 0.188088, 0.188058, 0.187894" \
+            "0.101127, 0.101097, 0.101226, 0.101376, 0.101521, 0.101639, 0.101725", \
+            "0.102518, 0.102526, 0.102657, 0.102802, 0.102942, 0.103056, 0.10314", \
+            "0.105004, 0.105056, 0.105189, 0.105332, 0.105466, 0.105577, 0.10566", \
+            "0.111131, 0.111249, 0.111387, 0.111529, 0.111658, 0.111765, 0.111846", \
+            "0.123018, 0.123163, 0.123318, 0.123464, 0.123591, 0.123696, 0.123788", \
+            "0.14599, 0.146074, 0.146212, 0.145959, 0.146109, 0.146216, 0.146293", \
+            "0.188094, 0.188149, 0.188203, 0.188361, 0.188088, 0.188058, 0.187894" \
           );
         }
       }
@@ -400,26 +400,26 @@ library (itsel_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0556568, 0.055925, 0.0560982, 0.0562632, 0.0563929, 0.0564805, 0.0565287", \
-            "0.0689938, 0.0690051, 0.0691303, 0.0692814, 0.0694288, 0.0695459, 0.0696196", \
-            "0.0828807, 0.0826605, 0.0827374, 0.0828579, 0.0829987, 0.0831275, 0.0832198", \
-            "0.109087, 0.108495, 0.108493, 0.108549, 0.108653, 0.108777, 0.108886", \
-            "0.156819, 0.155803, 0.155675, 0.155619, 0.155638, 0.155716, 0.155819", \
-            "0.245121, 0.243517, 0.243171, 0.243008, 0.242872, 0.242836, 0.242876", \
-            "0.410625, 0.408475, 0.407959, 0.407302, 0.406483, 0.406367, 0.406266" \
+            "0.0556577, 0.0559246, 0.056097, 0.0562611, 0.0563914, 0.0564793, 0.056525", \
+            "0.0689956, 0.0690072, 0.0691318, 0.0692821, 0.0694294, 0.0695461, 0.0696175", \
+            "0.0828817, 0.0826635, 0.0827397, 0.0828589, 0.0829997, 0.0831255, 0.0832147", \
+            "0.109086, 0.108485, 0.108482, 0.108539, 0.108643, 0.108763, 0.108868", \
+            "0.156816, 0.155782, 0.155648, 0.15559, 0.155609, 0.155685, 0.155779", \
+            "0.245113, 0.243456, 0.243122, 0.242904, 0.24277, 0.242728, 0.242756", \
+            "0.410661, 0.408471, 0.407863, 0.407281, 0.406483, 0.406367, 0.406266" \
           );
         }
         fall_power (power_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0509112, 0.0508915, 0.051041, 0.0512002, 0.0513382, 0.0514426, 0.0515186", \
-            "0.0646217, 0.064573, 0.0647047, 0.0648582, 0.0650058, 0.0651264, 0.0652149", \
-            "0.0783358, 0.0782514, 0.078369, 0.0785152, 0.078664, 0.0787935, 0.0788929", \
-            "0.104098, 0.103943, 0.104038, 0.104167, 0.10431, 0.104447, 0.104559", \
-            "0.151016, 0.150871, 0.15092, 0.151011, 0.15113, 0.151262, 0.151382", \
-            "0.238114, 0.237867, 0.237823, 0.237952, 0.237994, 0.238087, 0.238199", \
-            "0.402025, 0.401708, 0.401636, 0.401414, 0.400987, 0.401169, 0.401284" \
+            "0.0509087, 0.050894, 0.0510424, 0.0512008, 0.0513401, 0.0514411, 0.0515199", \
+            "0.0646245, 0.0645745, 0.0647065, 0.0648599, 0.0650074, 0.0651281, 0.0652165", \
+            "0.0783366, 0.0782533, 0.0783698, 0.0785149, 0.078664, 0.0787935, 0.0788929", \
+            "0.104099, 0.103936, 0.104032, 0.10416, 0.104303, 0.104439, 0.104551", \
+            "0.151011, 0.150848, 0.150898, 0.150995, 0.15111, 0.151242, 0.151362", \
+            "0.238106, 0.237837, 0.237806, 0.237832, 0.237891, 0.237988, 0.238103", \
+            "0.402063, 0.401714, 0.401635, 0.401423, 0.400987, 0.401169, 0.401284" \
           );
         }
       }

@@ -92,12 +92,12 @@ library (itsel_slow_1p08V_125C) {
     }
     pin (D) {
       direction : input;
-      capacitance : 0.00668062;
-      rise_capacitance : 0.00677343;
-      fall_capacitance : 0.0065878;
+      capacitance : 0.00667032;
+      rise_capacitance : 0.0067661;
+      fall_capacitance : 0.00657454;
       max_transition : 2.5074;
-      rise_capacitance_range (0.00598178, 0.00740376);
-      fall_capacitance_range (0.00591119, 0.00722459);
+      rise_capacitance_range (0.00598901, 0.00739163);
+      fall_capacitance_range (0.00588855, 0.0072152);
       timing () {
         related_pin : "G";
         sdf_edges : both_edges;
@@ -106,20 +106,20 @@ library (itsel_slow_1p08V_125C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.255476, 0.563216, 1.09318, 2.01017", \
-            "0.487287, 0.773138, 1.27137, 2.1159", \
-            "0.806521, 1.06994, 1.55803, 2.39344", \
-            "1.24364, 1.49474, 1.97052, 2.84279" \
+            "0.255953, 0.56138, 1.09629, 2.00414", \
+            "0.487027, 0.774626, 1.27388, 2.11208", \
+            "0.807379, 1.07173, 1.55876, 2.39455", \
+            "1.24286, 1.49407, 1.97654, 2.8468" \
           );
         }
         fall_constraint (constraint_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.296497, 0.612347, 1.13966, 2.0366", \
-            "0.49622, 0.795471, 1.30236, 2.14233", \
-            "0.705803, 0.984715, 1.45732, 2.24806", \
-            "0.92645, 1.19077, 1.65333, 2.43308" \
+            "0.296316, 0.610156, 1.14151, 2.03142", \
+            "0.496892, 0.797688, 1.29908, 2.13813", \
+            "0.705904, 0.983736, 1.45621, 2.25059", \
+            "0.930432, 1.19224, 1.65183, 2.43259" \
           );
         }
       }
@@ -131,20 +131,20 @@ library (itsel_slow_1p08V_125C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.216733, -0.469421, -0.822015, -1.36258", \
-            "-0.456022, -0.706142, -1.06219, -1.60047", \
-            "-0.767783, -1.02345, -1.41858, -1.99696", \
-            "-1.20399, -1.4551, -1.89123, -2.57846" \
+            "-0.216895, -0.470651, -0.825545, -1.36129", \
+            "-0.453876, -0.706575, -1.06102, -1.59886", \
+            "-0.770917, -1.02211, -1.41598, -1.99626", \
+            "-1.20337, -1.45591, -1.89417, -2.5819" \
           );
         }
         fall_constraint (constraint_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.271429, -0.536418, -0.891742, -1.42866", \
-            "-0.478354, -0.741874, -1.10093, -1.64012", \
-            "-0.690308, -0.945978, -1.30237, -1.85157", \
-            "-0.913235, -1.16434, -1.53439, -2.10268" \
+            "-0.272284, -0.536232, -0.891557, -1.42911", \
+            "-0.479845, -0.740907, -1.09762, -1.63392", \
+            "-0.689941, -0.942437, -1.305, -1.84926", \
+            "-0.914604, -1.16276, -1.5409, -2.10854" \
           );
         }
       }
@@ -153,7 +153,7 @@ library (itsel_slow_1p08V_125C) {
         rise_power (passive_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00861307, 0.0076779, 0.00749498, 0.00751678, 0.00804005, 0.00960297, 0.0133246" \
+            "0.00861158, 0.00767856, 0.00749557, 0.00751685, 0.00804014, 0.00960339, 0.0133363" \
           );
         }
       }
@@ -162,7 +162,7 @@ library (itsel_slow_1p08V_125C) {
         fall_power (passive_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.0213548, 0.0204774, 0.0203304, 0.0203869, 0.0208997, 0.0224221, 0.026089" \
+            "0.0213577, 0.020478, 0.0203313, 0.0203882, 0.0208998, 0.022422, 0.0260982" \
           );
         }
       }
@@ -170,13 +170,13 @@ library (itsel_slow_1p08V_125C) {
         rise_power (passive_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00861307, 0.0076779, 0.00749498, 0.00751678, 0.00804005, 0.00960297, 0.0133246" \
+            "0.00861158, 0.00767856, 0.00749557, 0.00751685, 0.00804014, 0.00960339, 0.0133363" \
           );
         }
         fall_power (passive_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.0213548, 0.0204774, 0.0203304, 0.0203869, 0.0208997, 0.0224221, 0.026089" \
+            "0.0213577, 0.020478, 0.0203313, 0.0203882, 0.0208998, 0.022422, 0.0260982" \
           );
         }
       }
@@ -184,19 +184,19 @@ library (itsel_slow_1p08V_125C) {
     pin (G) {
       direction : input;
       clock : true;
-      capacitance : 0.00765796;
-      rise_capacitance : 0.00729675;
-      fall_capacitance : 0.00801916;
+      capacitance : 0.00764865;
+      rise_capacitance : 0.0072904;
+      fall_capacitance : 0.00800691;
       max_transition : 2.5074;
-      rise_capacitance_range (0.00648796, 0.00757655);
-      fall_capacitance_range (0.00713231, 0.00825323);
+      rise_capacitance_range (0.00650273, 0.00757239);
+      fall_capacitance_range (0.00710754, 0.00824584);
       timing () {
         related_pin : "G";
         timing_type : min_pulse_width;
         rise_constraint (mpw_constraint_4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.193278, 0.863852, 2.03661, 3.99858" \
+            "0.192498, 0.862453, 2.03659, 3.98779" \
           );
         }
       }
@@ -205,13 +205,13 @@ library (itsel_slow_1p08V_125C) {
         rise_power (passive_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00430366, -0.00430428, -0.00430429, -0.00430344, -0.00428413, -0.00430373, -0.00430196" \
+            "-0.00430529, -0.00430432, -0.00430429, -0.00430362, -0.00428432, -0.00430374, -0.00430198" \
           );
         }
         fall_power (passive_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.0043047, 0.00430437, 0.00430436, 0.00430431, 0.00430048, 0.00430431, 0.00430412" \
+            "0.00430635, 0.00430441, 0.00430438, 0.0043045, 0.0043006, 0.00430431, 0.00430412" \
           );
         }
       }
@@ -220,13 +220,13 @@ library (itsel_slow_1p08V_125C) {
         rise_power (passive_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00329626, -0.0032969, -0.00329691, -0.0032963, -0.0032816, -0.00329648, -0.00329513" \
+            "-0.00329769, -0.00329694, -0.00329691, -0.00329645, -0.00328177, -0.00329649, -0.00329514" \
           );
         }
         fall_power (passive_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00329732, 0.00329698, 0.00329698, 0.00329694, 0.00329412, 0.00329693, 0.00329679" \
+            "0.00329648, 0.00329701, 0.00329699, 0.00329712, 0.00329417, 0.00329693, 0.00329678" \
           );
         }
       }
@@ -234,13 +234,13 @@ library (itsel_slow_1p08V_125C) {
         rise_power (passive_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00379996, -0.00380059, -0.0038006, -0.00379987, -0.00378287, -0.00380011, -0.00379855" \
+            "-0.00380149, -0.00380063, -0.0038006, -0.00380003, -0.00378305, -0.00380011, -0.00379856" \
           );
         }
         fall_power (passive_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00380101, 0.00380067, 0.00380067, 0.00380062, 0.0037973, 0.00380062, 0.00380045" \
+            "0.00380142, 0.00380071, 0.00380068, 0.00380081, 0.00379739, 0.00380062, 0.00380045" \
           );
         }
       }
@@ -258,52 +258,52 @@ library (itsel_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.293063, 0.413063, 0.481903, 0.593827, 0.780478, 1.09124, 1.60893", \
-            "0.346501, 0.466424, 0.535236, 0.647152, 0.833814, 1.14459, 1.6623", \
-            "0.392668, 0.512707, 0.581507, 0.693421, 0.880093, 1.19089, 1.70862", \
-            "0.480417, 0.601344, 0.670107, 0.782002, 0.968685, 1.27952, 1.79728", \
-            "0.636968, 0.760258, 0.828971, 0.940796, 1.12747, 1.43834, 1.95616", \
-            "0.900354, 1.02774, 1.09646, 1.2082, 1.39479, 1.70566, 2.22354", \
-            "1.33838, 1.47142, 1.54, 1.65144, 1.83777, 2.14861, 2.66646" \
+            "0.293042, 0.413045, 0.481885, 0.593812, 0.780461, 1.09122, 1.60897", \
+            "0.346505, 0.46643, 0.535245, 0.647162, 0.833822, 1.1446, 1.66235", \
+            "0.392651, 0.512702, 0.581504, 0.693414, 0.880088, 1.19088, 1.70866", \
+            "0.480402, 0.601293, 0.670065, 0.781956, 0.968643, 1.27947, 1.79726", \
+            "0.636941, 0.760218, 0.82892, 0.940728, 1.1274, 1.43828, 1.95612", \
+            "0.90033, 1.02761, 1.09627, 1.20795, 1.39456, 1.70545, 2.22334", \
+            "1.33834, 1.47125, 1.5397, 1.65129, 1.83777, 2.14861, 2.66646" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0529022, 0.175217, 0.266507, 0.422637, 0.688, 1.13235, 1.8735", \
-            "0.0526554, 0.175169, 0.266475, 0.422612, 0.687989, 1.13235, 1.8735", \
-            "0.0529842, 0.175299, 0.266534, 0.422632, 0.687989, 1.13235, 1.8735", \
-            "0.0546202, 0.175861, 0.266775, 0.422724, 0.688015, 1.13235, 1.8735", \
-            "0.0585877, 0.177268, 0.267423, 0.422973, 0.688121, 1.13242, 1.87354", \
-            "0.0652955, 0.179486, 0.268563, 0.423402, 0.688324, 1.13261, 1.87368", \
-            "0.0742835, 0.182488, 0.269824, 0.423905, 0.688988, 1.13283, 1.87398" \
+            "0.05291, 0.175232, 0.266524, 0.42265, 0.688013, 1.13246, 1.8736", \
+            "0.0526711, 0.17519, 0.26649, 0.422626, 0.688, 1.1326, 1.87366", \
+            "0.0529992, 0.175319, 0.266554, 0.422651, 0.688008, 1.13258, 1.87366", \
+            "0.0546565, 0.17587, 0.266811, 0.42277, 0.688042, 1.13261, 1.87368", \
+            "0.0585897, 0.177346, 0.267386, 0.423108, 0.688181, 1.13257, 1.87367", \
+            "0.0652902, 0.179441, 0.269059, 0.423511, 0.688606, 1.13272, 1.8738", \
+            "0.0743074, 0.18247, 0.269786, 0.423965, 0.688988, 1.13283, 1.87398" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.44255, 0.564009, 0.626482, 0.724131, 0.884035, 1.14879, 1.58907", \
-            "0.489331, 0.610806, 0.673272, 0.770914, 0.930812, 1.19556, 1.63586", \
-            "0.528174, 0.649661, 0.712119, 0.809751, 0.969638, 1.23438, 1.67468", \
-            "0.595498, 0.717067, 0.779511, 0.877113, 1.03698, 1.30172, 1.74202", \
-            "0.705903, 0.827577, 0.890002, 0.98758, 1.14741, 1.41213, 1.85242", \
-            "0.87117, 0.992734, 1.0553, 1.1529, 1.3127, 1.57736, 2.01765", \
-            "1.09647, 1.21796, 1.28048, 1.37814, 1.53815, 1.80273, 2.24303" \
+            "0.44253, 0.564022, 0.626495, 0.724146, 0.884049, 1.1488, 1.58913", \
+            "0.489327, 0.610803, 0.673272, 0.770916, 0.930812, 1.19556, 1.6359", \
+            "0.528154, 0.649652, 0.712114, 0.809747, 0.969635, 1.23438, 1.6747", \
+            "0.59547, 0.717037, 0.779481, 0.877091, 1.03696, 1.30169, 1.74201", \
+            "0.70588, 0.827501, 0.889933, 0.987506, 1.14734, 1.41206, 1.85237", \
+            "0.87114, 0.992613, 1.05514, 1.15294, 1.31266, 1.57735, 2.01766", \
+            "1.09642, 1.21784, 1.28033, 1.37804, 1.53815, 1.80273, 2.24303" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0649013, 0.164499, 0.23498, 0.356119, 0.564839, 0.91759, 1.50792", \
-            "0.0648799, 0.164503, 0.23499, 0.356129, 0.564847, 0.917592, 1.50792", \
-            "0.0648482, 0.164476, 0.234979, 0.35613, 0.56485, 0.917596, 1.50792", \
-            "0.0647676, 0.164445, 0.234971, 0.356127, 0.564856, 0.9176, 1.50793", \
-            "0.064531, 0.164484, 0.235029, 0.356143, 0.564882, 0.917619, 1.50794", \
-            "0.0641478, 0.164465, 0.235066, 0.356266, 0.564907, 0.91767, 1.50795", \
-            "0.0638115, 0.16437, 0.23505, 0.356639, 0.565091, 0.917825, 1.5075" \
+            "0.0649037, 0.164518, 0.234998, 0.35613, 0.564847, 0.917598, 1.5081", \
+            "0.0648919, 0.164517, 0.235002, 0.356141, 0.564855, 0.9176, 1.50802", \
+            "0.0648692, 0.164493, 0.235002, 0.356147, 0.564862, 0.917606, 1.50814", \
+            "0.0647892, 0.16447, 0.234985, 0.356174, 0.564876, 0.917627, 1.50813", \
+            "0.0645228, 0.16463, 0.235015, 0.356184, 0.564914, 0.917657, 1.50814", \
+            "0.0641504, 0.164496, 0.235204, 0.35661, 0.564931, 0.917717, 1.5081", \
+            "0.0638108, 0.16454, 0.235029, 0.356648, 0.565091, 0.917825, 1.5075" \
           );
         }
       }
@@ -316,52 +316,52 @@ library (itsel_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.234939, 0.355308, 0.424194, 0.536097, 0.722686, 1.03338, 1.55102", \
-            "0.2838, 0.404555, 0.473423, 0.585338, 0.771969, 1.08271, 1.60039", \
-            "0.33579, 0.457218, 0.526081, 0.637988, 0.824645, 1.13543, 1.65315", \
-            "0.434918, 0.558096, 0.626929, 0.738779, 0.925431, 1.23626, 1.75405", \
-            "0.61512, 0.741433, 0.810165, 0.921829, 1.10842, 1.41928, 1.93712", \
-            "0.936393, 1.06737, 1.13588, 1.24719, 1.4335, 1.74431, 2.26222", \
-            "1.5185, 1.65558, 1.72363, 1.83445, 2.02017, 2.33071, 2.8485" \
+            "0.234908, 0.355291, 0.424173, 0.536076, 0.722664, 1.03336, 1.55105", \
+            "0.283789, 0.404551, 0.47342, 0.585332, 0.771964, 1.08271, 1.60044", \
+            "0.335771, 0.457212, 0.526072, 0.637976, 0.824642, 1.13542, 1.65318", \
+            "0.434901, 0.55806, 0.626894, 0.738739, 0.925389, 1.23622, 1.75405", \
+            "0.6151, 0.741349, 0.810048, 0.921743, 1.10834, 1.41919, 1.93704", \
+            "0.936358, 1.0672, 1.13565, 1.24703, 1.43334, 1.74411, 2.26205", \
+            "1.51844, 1.65538, 1.72339, 1.83431, 2.02017, 2.33071, 2.8485" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0525727, 0.175158, 0.266486, 0.422634, 0.688, 1.13235, 1.8735", \
-            "0.053411, 0.175567, 0.266669, 0.422678, 0.688003, 1.13235, 1.8735", \
-            "0.0549596, 0.176231, 0.266996, 0.422787, 0.688022, 1.13235, 1.8735", \
-            "0.0587718, 0.177795, 0.267795, 0.423093, 0.688117, 1.13237, 1.87351", \
-            "0.0658555, 0.180431, 0.269174, 0.423666, 0.688379, 1.13253, 1.87358", \
-            "0.0761542, 0.183974, 0.271094, 0.424478, 0.68881, 1.13286, 1.87383", \
-            "0.0882633, 0.188311, 0.272869, 0.425234, 0.689332, 1.13326, 1.87422" \
+            "0.052584, 0.175187, 0.266502, 0.422649, 0.688012, 1.13259, 1.87362", \
+            "0.0534245, 0.175589, 0.266684, 0.42269, 0.688014, 1.13246, 1.87361", \
+            "0.0549756, 0.17625, 0.267013, 0.422803, 0.688038, 1.13261, 1.87367", \
+            "0.0587721, 0.177826, 0.267842, 0.423116, 0.688142, 1.13265, 1.87363", \
+            "0.0658563, 0.180652, 0.269301, 0.423701, 0.688444, 1.13273, 1.87377", \
+            "0.0761661, 0.184209, 0.271421, 0.424457, 0.688839, 1.13292, 1.87397", \
+            "0.0882739, 0.188262, 0.272761, 0.425375, 0.689332, 1.13326, 1.87422" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.320097, 0.441741, 0.504279, 0.601934, 0.761794, 1.02649, 1.46674", \
-            "0.375075, 0.496637, 0.559158, 0.656815, 0.816689, 1.0814, 1.52167", \
-            "0.430972, 0.55238, 0.614873, 0.712528, 0.872419, 1.13715, 1.57745", \
-            "0.536292, 0.657465, 0.719892, 0.817501, 0.977393, 1.24216, 1.6825", \
-            "0.723724, 0.844733, 0.907062, 1.00456, 1.16435, 1.42906, 1.86941", \
-            "1.05131, 1.17233, 1.23468, 1.33209, 1.49175, 1.75633, 2.19652", \
-            "1.63835, 1.75952, 1.82185, 1.91928, 2.0789, 2.34336, 2.7834" \
+            "0.320075, 0.441724, 0.504264, 0.60192, 0.761781, 1.02647, 1.46676", \
+            "0.375069, 0.496644, 0.559166, 0.656825, 0.816697, 1.08141, 1.52172", \
+            "0.430961, 0.552385, 0.614879, 0.71254, 0.87243, 1.13717, 1.5775", \
+            "0.536275, 0.657444, 0.719872, 0.817487, 0.977376, 1.24214, 1.6825", \
+            "0.723704, 0.844678, 0.906988, 1.0045, 1.1643, 1.42901, 1.86936", \
+            "1.05128, 1.17221, 1.23455, 1.33207, 1.49164, 1.75622, 2.19646", \
+            "1.63828, 1.75934, 1.82164, 1.91913, 2.0789, 2.34336, 2.7834" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0648322, 0.164408, 0.234908, 0.356083, 0.564828, 0.917588, 1.50792", \
-            "0.0647883, 0.164428, 0.234931, 0.356101, 0.564839, 0.917591, 1.50792", \
-            "0.0646884, 0.164406, 0.234918, 0.356094, 0.564838, 0.917593, 1.50792", \
-            "0.0645792, 0.164363, 0.23487, 0.356017, 0.564773, 0.917558, 1.50791", \
-            "0.0646199, 0.164501, 0.234761, 0.355848, 0.564518, 0.917336, 1.50778", \
-            "0.064973, 0.164665, 0.235109, 0.355892, 0.564342, 0.916927, 1.50736", \
-            "0.0656567, 0.164871, 0.23522, 0.35602, 0.56477, 0.9171, 1.50667" \
+            "0.0648422, 0.164427, 0.234921, 0.356093, 0.564838, 0.917597, 1.50806", \
+            "0.0647985, 0.16444, 0.234943, 0.356112, 0.564849, 0.917599, 1.508", \
+            "0.0646837, 0.164441, 0.234941, 0.356113, 0.564849, 0.917604, 1.50799", \
+            "0.0645839, 0.1644, 0.234918, 0.356058, 0.564797, 0.917579, 1.50814", \
+            "0.0646181, 0.164472, 0.234922, 0.355888, 0.564546, 0.917373, 1.50801", \
+            "0.0649806, 0.164946, 0.235128, 0.356229, 0.56431, 0.917018, 1.50741", \
+            "0.0656562, 0.165054, 0.235265, 0.356388, 0.56477, 0.9171, 1.50667" \
           );
         }
       }
@@ -371,26 +371,26 @@ library (itsel_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0399613, 0.0402583, 0.0403409, 0.0401118, 0.0405462, 0.0405308, 0.0402759", \
-            "0.0401508, 0.0404469, 0.0405394, 0.0404134, 0.0407373, 0.040749, 0.040552", \
-            "0.0415131, 0.0417937, 0.0418905, 0.0418444, 0.0420861, 0.042119, 0.0419736", \
-            "0.0450984, 0.0453562, 0.0454516, 0.0454911, 0.0456459, 0.0457052, 0.0456387", \
-            "0.0533297, 0.053538, 0.053624, 0.0537093, 0.0535626, 0.0538921, 0.0539119", \
-            "0.0703534, 0.070517, 0.0705787, 0.0706544, 0.0707207, 0.0708264, 0.0708952", \
-            "0.10462, 0.104673, 0.104721, 0.104803, 0.104821, 0.104874, 0.104964" \
+            "0.0399617, 0.0402584, 0.0403425, 0.0401178, 0.0405463, 0.0405297, 0.040274", \
+            "0.040155, 0.0404518, 0.0405452, 0.040422, 0.0407417, 0.0407526, 0.0405548", \
+            "0.0415132, 0.0417976, 0.0418953, 0.0418515, 0.0420895, 0.0421212, 0.0419746", \
+            "0.0450998, 0.0453585, 0.0454542, 0.0454948, 0.0456468, 0.0457043, 0.0456352", \
+            "0.0533292, 0.0535429, 0.0536271, 0.0537135, 0.0535669, 0.0538899, 0.0539044", \
+            "0.0703537, 0.0705191, 0.0705759, 0.0706493, 0.0707146, 0.0708129, 0.070873", \
+            "0.104624, 0.104676, 0.104719, 0.104814, 0.104821, 0.104874, 0.104964" \
           );
         }
         fall_power (power_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0642506, 0.0644683, 0.0645696, 0.06468, 0.0647716, 0.0648488, 0.0649065", \
-            "0.0640744, 0.0642918, 0.0643923, 0.064499, 0.0645918, 0.0646678, 0.0647255", \
-            "0.0642671, 0.0644901, 0.0645905, 0.0646947, 0.0647869, 0.0648615, 0.0649182", \
-            "0.06492, 0.0651615, 0.0652629, 0.0653644, 0.065454, 0.065526, 0.0655802", \
-            "0.0669798, 0.0672561, 0.0673587, 0.0674565, 0.0675456, 0.067612, 0.067663", \
-            "0.0719293, 0.0721898, 0.0723112, 0.0724181, 0.0725046, 0.072573, 0.0726218", \
-            "0.0811864, 0.081474, 0.0815782, 0.0816216, 0.0817335, 0.0818306, 0.0818377" \
+            "0.0642495, 0.0644709, 0.0645721, 0.0646825, 0.0647746, 0.0648513, 0.0649093", \
+            "0.0640753, 0.064292, 0.0643924, 0.0644991, 0.0645918, 0.0646678, 0.0647256", \
+            "0.0642664, 0.0644898, 0.0645902, 0.0646947, 0.0647865, 0.0648612, 0.0649177", \
+            "0.0649191, 0.0651614, 0.0652632, 0.0653639, 0.0654537, 0.0655256, 0.0655798", \
+            "0.0669793, 0.0672557, 0.0673576, 0.0674563, 0.0675443, 0.0676106, 0.0676616", \
+            "0.0719285, 0.0721931, 0.0723126, 0.0724141, 0.0725004, 0.0725671, 0.0726158", \
+            "0.0811897, 0.081479, 0.0815764, 0.0816345, 0.0817335, 0.0818306, 0.0818377" \
           );
         }
       }
@@ -400,26 +400,26 @@ library (itsel_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0329199, 0.0332755, 0.0333773, 0.0332381, 0.0335616, 0.0335448, 0.0332999", \
-            "0.0350781, 0.035392, 0.0354955, 0.0354354, 0.0356869, 0.0357005, 0.0355147", \
-            "0.038352, 0.0386195, 0.0387202, 0.0387112, 0.0389178, 0.0389553, 0.0388204", \
-            "0.0450587, 0.0452507, 0.0453404, 0.0453886, 0.0455379, 0.045605, 0.0455492", \
-            "0.0577423, 0.0578106, 0.0578777, 0.0579526, 0.0578071, 0.0581427, 0.0581742", \
-            "0.0807859, 0.0807509, 0.080772, 0.0808157, 0.0808584, 0.0809654, 0.0810438", \
-            "0.122995, 0.122736, 0.122736, 0.122821, 0.122802, 0.122809, 0.122905" \
+            "0.0329192, 0.033275, 0.0333775, 0.0332413, 0.0335605, 0.0335427, 0.0332975", \
+            "0.0350787, 0.0353928, 0.0354966, 0.0354389, 0.0356871, 0.0356997, 0.0355134", \
+            "0.0383525, 0.0386215, 0.0387215, 0.0387142, 0.0389185, 0.0389541, 0.0388182", \
+            "0.045058, 0.0452507, 0.0453404, 0.0453898, 0.0455366, 0.0456018, 0.0455432", \
+            "0.0577422, 0.0578073, 0.0578744, 0.0579492, 0.0578039, 0.0581335, 0.0581594", \
+            "0.0807842, 0.0807458, 0.0807666, 0.0808063, 0.0808475, 0.0809466, 0.0810175", \
+            "0.123006, 0.122744, 0.122735, 0.122829, 0.122802, 0.122809, 0.122905" \
           );
         }
         fall_power (power_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.029627, 0.0298528, 0.0299679, 0.0300783, 0.03017, 0.0302367, 0.0302818", \
-            "0.032167, 0.0323934, 0.0325053, 0.0326148, 0.0327079, 0.0327774, 0.0328252", \
-            "0.0355001, 0.0357171, 0.0358246, 0.0359331, 0.0360283, 0.0361015, 0.036153", \
-            "0.0422133, 0.0424124, 0.0425125, 0.042619, 0.0427169, 0.0427961, 0.042854", \
-            "0.0548378, 0.0549987, 0.0550852, 0.0551821, 0.0552792, 0.0553649, 0.0554312", \
-            "0.077706, 0.0779156, 0.0779697, 0.0780369, 0.0781161, 0.0781968, 0.0782701", \
-            "0.119647, 0.119777, 0.119841, 0.120003, 0.120006, 0.120051, 0.120103" \
+            "0.0296264, 0.0298519, 0.0299672, 0.0300775, 0.0301691, 0.0302358, 0.0302809", \
+            "0.0321678, 0.0323948, 0.0325067, 0.0326162, 0.0327093, 0.0327787, 0.0328265", \
+            "0.0354997, 0.035718, 0.0358255, 0.0359341, 0.0360293, 0.0361024, 0.0361541", \
+            "0.0422128, 0.0424139, 0.0425141, 0.0426197, 0.0427179, 0.042797, 0.0428549", \
+            "0.054836, 0.0549972, 0.0550828, 0.0551805, 0.0552776, 0.0553627, 0.0554287", \
+            "0.0777048, 0.0779132, 0.0779634, 0.0780276, 0.0781066, 0.078187, 0.0782599", \
+            "0.119658, 0.119785, 0.119841, 0.120013, 0.120006, 0.120051, 0.120103" \
           );
         }
       }

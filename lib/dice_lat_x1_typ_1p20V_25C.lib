@@ -92,12 +92,12 @@ library (itsel_typ_1p20V_25C) {
     }
     pin (D) {
       direction : input;
-      capacitance : 0.0071295;
-      rise_capacitance : 0.0072233;
-      fall_capacitance : 0.0070357;
+      capacitance : 0.00711655;
+      rise_capacitance : 0.00721149;
+      fall_capacitance : 0.00702161;
       max_transition : 2.5074;
-      rise_capacitance_range (0.00633271, 0.00794481);
-      fall_capacitance_range (0.00628156, 0.0078683);
+      rise_capacitance_range (0.00631062, 0.00794493);
+      fall_capacitance_range (0.00627461, 0.00786132);
       timing () {
         related_pin : "G";
         sdf_edges : both_edges;
@@ -106,20 +106,20 @@ library (itsel_typ_1p20V_25C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.160923, 0.48411, 1.02483, 1.92441", \
-            "0.379894, 0.672693, 1.16687, 1.98315", \
-            "0.641756, 0.921529, 1.42942, 2.28418", \
-            "1.00663, 1.28564, 1.7996, 2.7027" \
+            "0.160787, 0.483465, 1.02263, 1.92608", \
+            "0.380788, 0.673456, 1.16455, 1.98529", \
+            "0.642057, 0.921878, 1.42997, 2.28598", \
+            "1.01011, 1.28417, 1.79863, 2.69896" \
           );
         }
         fall_constraint (constraint_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.190044, 0.51885, 1.05065, 1.93176", \
-            "0.360044, 0.660287, 1.14535, 1.95378", \
-            "0.504022, 0.783795, 1.24865, 2.02721", \
-            "0.64686, 0.918525, 1.38843, 2.16671" \
+            "0.189542, 0.518538, 1.05008, 1.92808", \
+            "0.361097, 0.660095, 1.14586, 1.95135", \
+            "0.503317, 0.781676, 1.24952, 2.02601", \
+            "0.649213, 0.918327, 1.38662, 2.16479" \
           );
         }
       }
@@ -131,20 +131,20 @@ library (itsel_typ_1p20V_25C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.138133, -0.384857, -0.70632, -1.20487", \
-            "-0.360043, -0.61066, -0.94305, -1.45451", \
-            "-0.620235, -0.887095, -1.28308, -1.85099", \
-            "-0.991945, -1.26361, -1.72617, -2.41635" \
+            "-0.138319, -0.384804, -0.708677, -1.20339", \
+            "-0.360427, -0.610385, -0.945138, -1.45106", \
+            "-0.62026, -0.885239, -1.28407, -1.85363", \
+            "-0.988689, -1.26144, -1.72601, -2.4126" \
           );
         }
         fall_constraint (constraint_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.176117, -0.427041, -0.749361, -1.24893", \
-            "-0.350119, -0.598254, -0.925833, -1.42514", \
-            "-0.495413, -0.740753, -1.08079, -1.59401", \
-            "-0.63952, -0.889155, -1.25627, -1.79959" \
+            "-0.1758, -0.427111, -0.751434, -1.25001", \
+            "-0.35128, -0.598271, -0.924875, -1.42384", \
+            "-0.494457, -0.741063, -1.08119, -1.59301", \
+            "-0.640338, -0.891182, -1.25549, -1.79731" \
           );
         }
       }
@@ -153,7 +153,7 @@ library (itsel_typ_1p20V_25C) {
         rise_power (passive_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00988545, 0.00890003, 0.00888763, 0.00944169, 0.0112572, 0.015637, 0.0253467" \
+            "0.00988515, 0.00890092, 0.00888915, 0.00944214, 0.0112583, 0.0156409, 0.0253868" \
           );
         }
       }
@@ -162,7 +162,7 @@ library (itsel_typ_1p20V_25C) {
         fall_power (passive_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.0261714, 0.0253282, 0.025424, 0.0260777, 0.027987, 0.0324651, 0.0424892" \
+            "0.0261717, 0.0253296, 0.0254259, 0.0260793, 0.0279871, 0.032448, 0.0425255" \
           );
         }
       }
@@ -170,13 +170,13 @@ library (itsel_typ_1p20V_25C) {
         rise_power (passive_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00988545, 0.00890003, 0.00888763, 0.00944169, 0.0112572, 0.015637, 0.0253467" \
+            "0.00988515, 0.00890092, 0.00888915, 0.00944214, 0.0112583, 0.0156409, 0.0253868" \
           );
         }
         fall_power (passive_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.0261714, 0.0253282, 0.025424, 0.0260777, 0.027987, 0.0324651, 0.0424892" \
+            "0.0261717, 0.0253296, 0.0254259, 0.0260793, 0.0279871, 0.032448, 0.0425255" \
           );
         }
       }
@@ -184,19 +184,19 @@ library (itsel_typ_1p20V_25C) {
     pin (G) {
       direction : input;
       clock : true;
-      capacitance : 0.00790156;
-      rise_capacitance : 0.00750269;
-      fall_capacitance : 0.00830042;
+      capacitance : 0.00788885;
+      rise_capacitance : 0.00749124;
+      fall_capacitance : 0.00828646;
       max_transition : 2.5074;
-      rise_capacitance_range (0.00681379, 0.00776342);
-      fall_capacitance_range (0.00759491, 0.00847891);
+      rise_capacitance_range (0.00679212, 0.00775964);
+      fall_capacitance_range (0.00758385, 0.00847198);
       timing () {
         related_pin : "G";
         timing_type : min_pulse_width;
         rise_constraint (mpw_constraint_4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.123942, 0.849518, 2.0198, 3.94694" \
+            "0.123196, 0.850468, 2.01612, 3.94909" \
           );
         }
       }
@@ -205,13 +205,13 @@ library (itsel_typ_1p20V_25C) {
         rise_power (passive_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00535856, -0.00535919, -0.00535808, -0.0053346, -0.00535846, -0.00535582, -0.00535177" \
+            "-0.00535835, -0.00535912, -0.0053582, -0.00533518, -0.00535848, -0.00535582, -0.0053518" \
           );
         }
         fall_power (passive_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00535956, 0.0053593, 0.00535923, 0.00535449, 0.00535922, 0.00535885, 0.00535813" \
+            "0.00535935, 0.0053593, 0.00535927, 0.00535488, 0.00535926, 0.00535885, 0.0053581" \
           );
         }
       }
@@ -220,13 +220,13 @@ library (itsel_typ_1p20V_25C) {
         rise_power (passive_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00411485, -0.00411559, -0.00411476, -0.00409693, -0.00411503, -0.00411297, -0.00410984" \
+            "-0.00411443, -0.00411553, -0.00411485, -0.00409739, -0.00411505, -0.00411298, -0.00410986" \
           );
         }
         fall_power (passive_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00411603, 0.00411566, 0.00411564, 0.00411223, 0.00411561, 0.00411534, 0.00411479" \
+            "0.00411561, 0.0041157, 0.0041156, 0.00411238, 0.00411565, 0.00411533, 0.00411479" \
           );
         }
       }
@@ -234,13 +234,13 @@ library (itsel_typ_1p20V_25C) {
         rise_power (passive_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00473671, -0.00473739, -0.00473642, -0.00471576, -0.00473674, -0.00473439, -0.00473081" \
+            "-0.00473639, -0.00473733, -0.00473653, -0.00471629, -0.00473676, -0.0047344, -0.00473083" \
           );
         }
         fall_power (passive_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00473779, 0.00473748, 0.00473743, 0.00473336, 0.00473741, 0.00473709, 0.00473646" \
+            "0.00473748, 0.0047375, 0.00473744, 0.00473363, 0.00473746, 0.00473709, 0.00473645" \
           );
         }
       }
@@ -258,52 +258,52 @@ library (itsel_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.184139, 0.259718, 0.303657, 0.375166, 0.494346, 0.692706, 1.0231", \
-            "0.231538, 0.307026, 0.350944, 0.422446, 0.541642, 0.740025, 1.07044", \
-            "0.27393, 0.349771, 0.393668, 0.465165, 0.584367, 0.782769, 1.11321", \
-            "0.350367, 0.427241, 0.471108, 0.54257, 0.66178, 0.860205, 1.19068", \
-            "0.480909, 0.559721, 0.603521, 0.674923, 0.794091, 0.992537, 1.32305", \
-            "0.694131, 0.77563, 0.819407, 0.890659, 1.00968, 1.2081, 1.53864", \
-            "1.06134, 1.14595, 1.1896, 1.26047, 1.37885, 1.57699, 1.90743" \
+            "0.184141, 0.259714, 0.303654, 0.375163, 0.494343, 0.692703, 1.0231", \
+            "0.231531, 0.307021, 0.350944, 0.422445, 0.54164, 0.740011, 1.07044", \
+            "0.273925, 0.349759, 0.39366, 0.465152, 0.58434, 0.782754, 1.11319", \
+            "0.350345, 0.427191, 0.47107, 0.542524, 0.66173, 0.860159, 1.19063", \
+            "0.480882, 0.559565, 0.603408, 0.674779, 0.793943, 0.992397, 1.3229", \
+            "0.69409, 0.775433, 0.819204, 0.890467, 1.00944, 1.20791, 1.53844", \
+            "1.0613, 1.14579, 1.18922, 1.26066, 1.37885, 1.57699, 1.90743" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0330577, 0.112083, 0.171585, 0.272909, 0.444702, 0.732201, 1.21173", \
-            "0.0328972, 0.112067, 0.171582, 0.2729, 0.444692, 0.732198, 1.21172", \
-            "0.0336199, 0.112302, 0.171684, 0.272937, 0.444702, 0.732199, 1.21172", \
-            "0.0354583, 0.112951, 0.171984, 0.273063, 0.444751, 0.732222, 1.21173", \
-            "0.0387333, 0.11425, 0.172496, 0.273256, 0.4449, 0.732324, 1.21179", \
-            "0.0432392, 0.11561, 0.173666, 0.273591, 0.445121, 0.7325, 1.21195", \
-            "0.0483341, 0.117715, 0.174443, 0.274366, 0.445895, 0.732768, 1.21222" \
+            "0.0330673, 0.112104, 0.171599, 0.272923, 0.444716, 0.732213, 1.21194", \
+            "0.0329106, 0.11208, 0.171594, 0.27291, 0.444703, 0.732211, 1.21193", \
+            "0.0336177, 0.112343, 0.171711, 0.272963, 0.444718, 0.732215, 1.21183", \
+            "0.0354685, 0.113025, 0.172045, 0.273098, 0.444782, 0.732254, 1.21199", \
+            "0.0387489, 0.11417, 0.17281, 0.273463, 0.444915, 0.732392, 1.21184", \
+            "0.0432522, 0.115953, 0.173496, 0.273739, 0.445083, 0.732492, 1.212", \
+            "0.0483406, 0.117737, 0.175302, 0.274031, 0.445895, 0.732768, 1.21222" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.276496, 0.352182, 0.390299, 0.449245, 0.545113, 0.703467, 0.966657", \
-            "0.318287, 0.393981, 0.43209, 0.491027, 0.586892, 0.745256, 1.00848", \
-            "0.350398, 0.426131, 0.464232, 0.523155, 0.619012, 0.777377, 1.04062", \
-            "0.404802, 0.480601, 0.518691, 0.577587, 0.67343, 0.83179, 1.09505", \
-            "0.487584, 0.563438, 0.601517, 0.660408, 0.756224, 0.914558, 1.17783", \
-            "0.60036, 0.676139, 0.714376, 0.773305, 0.869044, 1.02739, 1.29061", \
-            "0.749719, 0.825419, 0.86363, 0.922723, 1.01868, 1.17687, 1.44008" \
+            "0.276491, 0.352179, 0.390297, 0.449243, 0.545111, 0.703465, 0.966655", \
+            "0.318277, 0.393971, 0.432082, 0.49102, 0.586885, 0.745248, 1.00847", \
+            "0.350389, 0.426117, 0.464218, 0.523144, 0.619001, 0.777365, 1.0406", \
+            "0.404788, 0.480566, 0.518656, 0.577554, 0.673404, 0.831761, 1.09502", \
+            "0.487572, 0.563405, 0.60142, 0.660334, 0.756197, 0.914548, 1.1778", \
+            "0.600329, 0.676059, 0.714217, 0.773424, 0.869059, 1.02744, 1.29065", \
+            "0.749688, 0.825308, 0.863421, 0.922525, 1.01868, 1.17687, 1.44008" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0403767, 0.101402, 0.143704, 0.216235, 0.341447, 0.553664, 0.909398", \
-            "0.0403168, 0.101381, 0.143699, 0.216239, 0.341456, 0.553669, 0.909398", \
-            "0.0402754, 0.101346, 0.143679, 0.216236, 0.34146, 0.553675, 0.909401", \
-            "0.0401691, 0.101356, 0.143695, 0.21623, 0.341456, 0.553681, 0.909411", \
-            "0.0399417, 0.101477, 0.14379, 0.216261, 0.341513, 0.553704, 0.909416", \
-            "0.0397667, 0.101457, 0.144027, 0.216413, 0.341575, 0.553706, 0.909415", \
-            "0.0395699, 0.101401, 0.144267, 0.216888, 0.341998, 0.554264, 0.909788" \
+            "0.040395, 0.101428, 0.143723, 0.216247, 0.341456, 0.553674, 0.909405", \
+            "0.0403566, 0.101388, 0.143712, 0.216256, 0.341467, 0.553677, 0.909407", \
+            "0.0402774, 0.101388, 0.143713, 0.216249, 0.341471, 0.553688, 0.909413", \
+            "0.0401664, 0.101425, 0.143714, 0.216262, 0.341483, 0.553705, 0.909435", \
+            "0.039956, 0.101467, 0.143918, 0.216309, 0.341573, 0.55373, 0.90946", \
+            "0.0397806, 0.101438, 0.144338, 0.216752, 0.341683, 0.553886, 0.909658", \
+            "0.0396067, 0.101626, 0.144571, 0.21653, 0.341998, 0.554264, 0.909788" \
           );
         }
       }
@@ -316,52 +316,52 @@ library (itsel_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.147513, 0.223337, 0.267308, 0.338809, 0.457955, 0.656273, 0.986633", \
-            "0.197728, 0.27412, 0.318074, 0.389573, 0.508757, 0.707128, 1.03753", \
-            "0.246289, 0.323607, 0.367533, 0.439009, 0.558196, 0.756597, 1.08704", \
-            "0.336171, 0.415175, 0.459034, 0.530415, 0.649573, 0.847997, 1.17849", \
-            "0.494189, 0.5757, 0.61938, 0.690563, 0.809579, 1.00797, 1.33851", \
-            "0.780445, 0.865187, 0.908575, 0.979451, 1.09814, 1.29637, 1.62688", \
-            "1.30886, 1.3972, 1.4402, 1.51044, 1.62819, 1.82617, 2.15644" \
+            "0.147513, 0.223342, 0.267316, 0.338814, 0.457959, 0.656276, 0.986637", \
+            "0.197714, 0.274113, 0.318067, 0.389566, 0.50875, 0.707121, 1.03752", \
+            "0.246279, 0.323588, 0.367515, 0.438989, 0.558177, 0.756578, 1.08702", \
+            "0.336151, 0.415131, 0.458982, 0.530373, 0.649531, 0.847961, 1.17844", \
+            "0.494155, 0.575543, 0.619283, 0.690424, 0.809431, 1.00783, 1.33834", \
+            "0.780414, 0.865038, 0.908567, 0.979105, 1.09782, 1.29607, 1.62658", \
+            "1.30879, 1.39695, 1.43983, 1.51017, 1.62819, 1.82617, 2.15644" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0328082, 0.112048, 0.171578, 0.27291, 0.444703, 0.732201, 1.21172", \
-            "0.0341164, 0.112616, 0.171842, 0.272989, 0.444712, 0.7322, 1.21173", \
-            "0.0361548, 0.113419, 0.172237, 0.273144, 0.444758, 0.73221, 1.21173", \
-            "0.040112, 0.114899, 0.172964, 0.273451, 0.444892, 0.732271, 1.21175", \
-            "0.0460102, 0.117192, 0.173997, 0.273816, 0.445132, 0.732454, 1.21188", \
-            "0.0533812, 0.119539, 0.175613, 0.274234, 0.445417, 0.732686, 1.21213", \
-            "0.0609754, 0.122607, 0.17681, 0.275137, 0.445473, 0.733038, 1.21234" \
+            "0.0328029, 0.112077, 0.171594, 0.272922, 0.444714, 0.732213, 1.2119", \
+            "0.034127, 0.112644, 0.171859, 0.273002, 0.444725, 0.732212, 1.21179", \
+            "0.0361885, 0.11344, 0.172249, 0.273157, 0.444772, 0.732225, 1.21187", \
+            "0.0400967, 0.114894, 0.173014, 0.273509, 0.444923, 0.732302, 1.21202", \
+            "0.0460219, 0.117127, 0.174188, 0.273918, 0.445201, 0.732549, 1.21213", \
+            "0.0533696, 0.11989, 0.17595, 0.275097, 0.445389, 0.732785, 1.21215", \
+            "0.0609617, 0.12262, 0.177061, 0.275591, 0.445473, 0.733038, 1.21234" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.199053, 0.274849, 0.313001, 0.371948, 0.467794, 0.626135, 0.889379", \
-            "0.254642, 0.330289, 0.368422, 0.427372, 0.523239, 0.681605, 0.944869", \
-            "0.306981, 0.382449, 0.420547, 0.479479, 0.575351, 0.733737, 0.997021", \
-            "0.401704, 0.476995, 0.51503, 0.5739, 0.669718, 0.828085, 1.09138", \
-            "0.564093, 0.639361, 0.67736, 0.736164, 0.831908, 0.990185, 1.25341", \
-            "0.853646, 0.928949, 0.967008, 1.02579, 1.12149, 1.27968, 1.54283", \
-            "1.38423, 1.4596, 1.49762, 1.55635, 1.65183, 1.80993, 2.07301" \
+            "0.199063, 0.274861, 0.313015, 0.371962, 0.467809, 0.62615, 0.889393", \
+            "0.254645, 0.330291, 0.368426, 0.427378, 0.523245, 0.68161, 0.944874", \
+            "0.306977, 0.382441, 0.42054, 0.479476, 0.575347, 0.733732, 0.997018", \
+            "0.401692, 0.476972, 0.515008, 0.573878, 0.669706, 0.828067, 1.09137", \
+            "0.564067, 0.63926, 0.677256, 0.73609, 0.831808, 0.990086, 1.25331", \
+            "0.853616, 0.928796, 0.966837, 1.02559, 1.12128, 1.27948, 1.54261", \
+            "1.38417, 1.4594, 1.49734, 1.5561, 1.65183, 1.80993, 2.07301" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0403446, 0.10136, 0.143664, 0.216211, 0.341439, 0.553663, 0.909397", \
-            "0.0402509, 0.101346, 0.143665, 0.216221, 0.341447, 0.553667, 0.909398", \
-            "0.0401464, 0.101314, 0.143619, 0.216175, 0.341415, 0.553652, 0.909395", \
-            "0.0401069, 0.101319, 0.143577, 0.216053, 0.341255, 0.553531, 0.909336", \
-            "0.0401865, 0.101599, 0.143712, 0.216069, 0.341078, 0.553298, 0.909102", \
-            "0.0404852, 0.101832, 0.144373, 0.216386, 0.341208, 0.553245, 0.908677", \
-            "0.0409161, 0.102004, 0.144605, 0.216847, 0.341672, 0.553808, 0.909157" \
+            "0.0403547, 0.101369, 0.143675, 0.216221, 0.341449, 0.553672, 0.909407", \
+            "0.0402452, 0.101357, 0.143681, 0.216229, 0.341459, 0.553675, 0.909407", \
+            "0.0401627, 0.101336, 0.143636, 0.216186, 0.341426, 0.553668, 0.909407", \
+            "0.0401304, 0.101321, 0.143584, 0.216074, 0.341283, 0.55357, 0.909356", \
+            "0.0402283, 0.1019, 0.143931, 0.216072, 0.341127, 0.553385, 0.909156", \
+            "0.0405012, 0.101828, 0.144584, 0.216959, 0.341188, 0.553473, 0.908864", \
+            "0.0409302, 0.102111, 0.144755, 0.21691, 0.341672, 0.553808, 0.909157" \
           );
         }
       }
@@ -371,26 +371,26 @@ library (itsel_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0498983, 0.0502356, 0.0503683, 0.0504459, 0.0503341, 0.0498443, 0.0487345", \
-            "0.0518345, 0.0521579, 0.0522901, 0.0523944, 0.0523519, 0.0519554, 0.0509329", \
-            "0.0554265, 0.0557191, 0.0558449, 0.0559626, 0.0559725, 0.0556626, 0.0547327", \
-            "0.063748, 0.0639812, 0.0640937, 0.064216, 0.0642899, 0.0641256, 0.0633832", \
-            "0.081269, 0.0814155, 0.0815035, 0.0816125, 0.0817241, 0.0817355, 0.0813259", \
-            "0.115574, 0.115584, 0.115661, 0.115717, 0.115811, 0.11591, 0.115871", \
-            "0.185739, 0.185614, 0.185612, 0.185556, 0.185489, 0.185577, 0.185632" \
+            "0.0498999, 0.0502363, 0.0503711, 0.0504512, 0.0503413, 0.0498515, 0.0487376", \
+            "0.0518397, 0.052165, 0.0522956, 0.0524009, 0.0523599, 0.051962, 0.0509387", \
+            "0.0554306, 0.0557243, 0.0558503, 0.0559682, 0.0559782, 0.0556694, 0.0547367", \
+            "0.0637512, 0.0639823, 0.0641001, 0.0642183, 0.0642921, 0.0641255, 0.0633798", \
+            "0.0812663, 0.0814069, 0.0814954, 0.0816028, 0.0817138, 0.0817194, 0.0813025", \
+            "0.115572, 0.115582, 0.115649, 0.115697, 0.115791, 0.115884, 0.115831", \
+            "0.185744, 0.185611, 0.185597, 0.185607, 0.185489, 0.185577, 0.185632" \
           );
         }
         fall_power (power_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0807852, 0.0810766, 0.0812066, 0.0813408, 0.0814664, 0.0815737, 0.0816586", \
-            "0.0808761, 0.0811335, 0.0812611, 0.0813918, 0.0815122, 0.0816163, 0.0817069", \
-            "0.0814384, 0.0817089, 0.081837, 0.0819648, 0.0820806, 0.0821804, 0.0822708", \
-            "0.083414, 0.083725, 0.0838558, 0.0839808, 0.084092, 0.0841833, 0.0842668", \
-            "0.0884766, 0.0887968, 0.0889439, 0.0890673, 0.0891746, 0.0892602, 0.0893332", \
-            "0.0982168, 0.0985559, 0.0986441, 0.0988154, 0.0989223, 0.0990209, 0.099084", \
-            "0.115772, 0.116101, 0.116226, 0.116343, 0.116308, 0.116397, 0.116523" \
+            "0.0807842, 0.0810776, 0.0812056, 0.0813397, 0.0814647, 0.0815712, 0.0816572", \
+            "0.0808777, 0.0811332, 0.0812607, 0.0813913, 0.0815117, 0.0816158, 0.0817063", \
+            "0.0814395, 0.0817078, 0.0818361, 0.0819641, 0.0820799, 0.0821796, 0.0822699", \
+            "0.0834148, 0.0837268, 0.0838562, 0.0839815, 0.0840907, 0.0841828, 0.0842674", \
+            "0.0884765, 0.0887984, 0.088958, 0.0890655, 0.0891714, 0.0892563, 0.0893286", \
+            "0.0982151, 0.0985587, 0.0986123, 0.0987717, 0.0988911, 0.0989759, 0.0990377", \
+            "0.115778, 0.116107, 0.116235, 0.116367, 0.116308, 0.116397, 0.116523" \
           );
         }
       }
@@ -400,26 +400,26 @@ library (itsel_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0421509, 0.042562, 0.0427084, 0.0427991, 0.0427114, 0.0422552, 0.0411774", \
-            "0.0478959, 0.0482015, 0.0483363, 0.0484488, 0.0484256, 0.0480579, 0.047066", \
-            "0.0546748, 0.0548814, 0.0549999, 0.055118, 0.05514, 0.0548513, 0.0539451", \
-            "0.0678779, 0.0679112, 0.0679986, 0.0681073, 0.0681796, 0.0680213, 0.0672864", \
-            "0.0916928, 0.0915429, 0.091573, 0.0916404, 0.0917304, 0.091732, 0.0913106", \
-            "0.135481, 0.135012, 0.135067, 0.135032, 0.135067, 0.135126, 0.135054", \
-            "0.216817, 0.216037, 0.215928, 0.215807, 0.215763, 0.215744, 0.21578" \
+            "0.0421537, 0.0425635, 0.0427118, 0.0428037, 0.0427173, 0.0422608, 0.0411807", \
+            "0.0478972, 0.0482027, 0.0483377, 0.0484512, 0.0484292, 0.0480615, 0.0470674", \
+            "0.0546744, 0.0548821, 0.0550003, 0.0551191, 0.0551421, 0.0548534, 0.0539442", \
+            "0.067877, 0.0679074, 0.067995, 0.0681035, 0.0681762, 0.0680172, 0.0672765", \
+            "0.0916912, 0.0915244, 0.091554, 0.0916323, 0.0917088, 0.0917102, 0.0912786", \
+            "0.135476, 0.135001, 0.135044, 0.135004, 0.135032, 0.135089, 0.135003", \
+            "0.216837, 0.216034, 0.215919, 0.215829, 0.215763, 0.215744, 0.21578" \
           );
         }
         fall_power (power_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0381636, 0.0384177, 0.038561, 0.0387003, 0.0388153, 0.0388994, 0.0389561", \
-            "0.0443553, 0.0445936, 0.0447308, 0.0448688, 0.0449885, 0.0450798, 0.0451435", \
-            "0.0511437, 0.0513609, 0.0514909, 0.0516275, 0.0517513, 0.0518495, 0.0519201", \
-            "0.0642552, 0.0644227, 0.0645386, 0.0646683, 0.0647952, 0.0649013, 0.0649818", \
-            "0.0878176, 0.0880047, 0.0880878, 0.0881932, 0.0883105, 0.0884213, 0.0885124", \
-            "0.131174, 0.131285, 0.13147, 0.131501, 0.131577, 0.131664, 0.131756", \
-            "0.211925, 0.212005, 0.212058, 0.212065, 0.212154, 0.212199, 0.212221" \
+            "0.0381655, 0.0384183, 0.038563, 0.038702, 0.0388168, 0.0389008, 0.0389576", \
+            "0.0443573, 0.0445953, 0.0447327, 0.0448707, 0.0449904, 0.0450816, 0.0451452", \
+            "0.0511453, 0.0513626, 0.0514927, 0.0516292, 0.0517529, 0.0518511, 0.0519217", \
+            "0.0642556, 0.0644214, 0.0645374, 0.0646669, 0.0647928, 0.0648992, 0.0649796", \
+            "0.0878142, 0.0879878, 0.0880706, 0.0881813, 0.0882943, 0.0884048, 0.0884953", \
+            "0.131176, 0.131279, 0.131463, 0.131458, 0.131529, 0.131623, 0.131716", \
+            "0.211945, 0.212011, 0.212054, 0.212118, 0.212154, 0.212199, 0.212221" \
           );
         }
       }

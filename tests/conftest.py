@@ -81,3 +81,17 @@ def kit_dlhq():
     from itsel.cells import get_kit_cell
 
     return get_kit_cell("sg13g2_dlhq_1")
+
+
+# the longest tests first (pytest --durations of the full run), so that the workers (pytest -n,
+# --dist worksteal) start them early instead of ending on them; the order within a file is kept
+LONG_FIRST = ("test_char_fast.py", "test_upset_fast.py", "test_char_build.py", "test_char.py",
+              "test_char_search.py", "test_block_flow.py", "test_upset_figures.py", "test_cli_inputs.py")
+
+
+def pytest_collection_modifyitems(session, config, items):
+    def rank(item):
+        name = item.path.name
+        return LONG_FIRST.index(name) if name in LONG_FIRST else len(LONG_FIRST)
+
+    items.sort(key=rank)

@@ -424,3 +424,33 @@ def test_the_ci_time_budget_reads_the_committed_record():
     assert b["probes"][0]["file"] == "ci_time.json" and b["probes"][0]["max"] == 1800
     rec = json.loads((REPO / "ci_time.json").read_text())
     assert isinstance(rec["seconds"], (int, float)) and rec["run"] and rec["commit"] and rec["cores"] == 8
+
+
+NESTED = {"type": "record_max", "file": "bench.json", "key": "dice_lat_x1/typ_1p20V_25C/liberty_cpu_min", "max": 3}
+
+
+@pytest.mark.parametrize("value,present", [(3, True), (3.01, False)])
+def test_a_nested_budget_key_just_inside_and_just_past(canned, value, present):
+    """A budget read under a path of keys (the bench record of `itsel bench char --write`):
+    at the limit present; just past it missing, with the run written beside the number."""
+    repo, build = canned
+    rec = {"dice_lat_x1": {"typ_1p20V_25C": {"liberty_cpu_min": value, "run": "itsel bench char x (commit abc)"},
+                           "slow_1p08V_125C": {"liberty_cpu_min": 1.0, "run": "y"}}}
+    (repo / "bench.json").write_text(json.dumps(rec))
+    f = probe(Item("bench", "budget", (NESTED,), "r"), build, repo)
+    assert f.present is present
+    if not present:
+        assert f.missing == [f"dice_lat_x1/typ_1p20V_25C/liberty_cpu_min {value:g} > 3 in bench.json "
+                             "(itsel bench char x (commit abc))"]
+
+
+def test_a_nested_budget_key_not_measured_or_garbled(canned):
+    """A cell-corner not measured yet is missing (a row); a value that is not a number is an error."""
+    repo, build = canned
+    it = Item("bench", "budget", (NESTED,), "r")
+    (repo / "bench.json").write_text(json.dumps({"dice_lat_x1": {"slow_1p08V_125C": {"liberty_cpu_min": 1.0}}}))
+    f = probe(it, build, repo)
+    assert not f.present and f.missing == ["no 'dice_lat_x1/typ_1p20V_25C/liberty_cpu_min' in bench.json"]
+    (repo / "bench.json").write_text(json.dumps({"dice_lat_x1": {"typ_1p20V_25C": {"liberty_cpu_min": "2.1"}}}))
+    with pytest.raises(ItselError, match="no number"):
+        probe(it, build, repo)

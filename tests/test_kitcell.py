@@ -142,7 +142,7 @@ def test_renamed_netlist_simulates_and_holds(kit_extracted, kit, name, tmp_path)
         lines.append(f"meas tran vq_{k} find v(out_{q}) at={t}n")
         for n in nodes:
             lines.append(f"meas tran v{k}_{n.lower()} find v(s_{n}) at={t}n")
-    lines += [".endc", ".end"]
+    lines += ["quit", ".endc", ".end"]
     res = run_deck(kit, "\n".join(lines) + "\n", tmp_path, "hold")
     assert not res.failed, res.failed
     for k, (t, stored, holding) in enumerate(samples):

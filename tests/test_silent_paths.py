@@ -437,7 +437,7 @@ def test_char_mpw_waveform_without_a_storage_node_raises(kit, tmp_path, monkeypa
     from itsel.char.drivers import Driver
 
     b, spec = _bench(kit, tmp_path, kit_schematic(kit, KIT_LATCH, tmp_path / "net"), get_kit_cell(KIT_LATCH, kit))
-    monkeypatch.setattr(mpw, "run", wave_without_storage)
+    monkeypatch.setattr(mpw, "run_fixed", wave_without_storage)
     drv = {r: Driver(r, 0.0186, 0.84, 0.42, 0.0, 20e-12) for r in b.roles.inputs}
     with pytest.raises(ItselError, match=r"^min pulse width \(enable, 0.0186 ns\): no v\(s_qint_0\), v\(s_qint_b_0\) "
                                          rf"in the waveform of {re.escape(str(tmp_path / 'w'))}"):

@@ -354,6 +354,7 @@ def _corner(run: _Run, cell: CellSpec, kit: Kit, netlist: Path, corner: str, job
 
     out = run.out
     c = corner_table.get(corner)
+    cost: dict = {}  # stage -> ngspice runs, time points, CPU seconds (summary.json: figures.cost.<corner>)
     t0 = time.monotonic()
     fr = check_function(kit, netlist, cell, corner, out / "sim" / corner / "func")
     run.gate(f"function_{corner}", fr.ok,
@@ -367,6 +368,7 @@ def _corner(run: _Run, cell: CellSpec, kit: Kit, netlist: Path, corner: str, job
                            gate_charge_fc=UPSET["charge_fc"], tau_r_ps=UPSET["tau_r_ps"],
                            tau_f_ps=UPSET["tau_f_ps"])
         d = uf.as_dict()
+        cost.update(uf.cost)
         run.figure("upset", d, corner)
         flips = [f for k in ([None] + list(d.get("latches", []))) for f in
                  ((d if k is None else d[k]).get("gate_flips") or [])]
@@ -378,6 +380,8 @@ def _corner(run: _Run, cell: CellSpec, kit: Kit, netlist: Path, corner: str, job
     t0 = time.monotonic()
     lc = characterize(kit, netlist, cell, corner, out / "char" / corner, jobs=jobs)
     lib = make_library([lc], corner)
+    cost.update(lc.char_log.cost)
+    run.figure("cost", dict(sorted(cost.items())), corner)
     run.figure("char", anchor_figures(lc, cell, c.vdd), corner)
     run.gate(f"characterization_{corner}", True, f"Liberty cell {lc.name} at {corner}", t0)
     return lib

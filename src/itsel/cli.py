@@ -45,6 +45,21 @@ def _cmd_build(a) -> int:
     return 0
 
 
+def _cmd_bench_char(a) -> int:
+    from .benchchar import bench_char, bench_table
+
+    rec = bench_char(a.cell, a.corner, Path(a.build), Path(a.tech), jobs=a.jobs,
+                     cells_dir=Path(a.cells) if a.cells else None, upset=not a.no_upset)
+    print(bench_table(rec), end="")
+    print(f"record: {rec['record']}")
+    if a.write:
+        from .benchchar import BENCH_RECORD, write_record
+
+        write_record(rec)
+        print(f"written into {BENCH_RECORD}")
+    return 0
+
+
 def _cmd_size(a) -> int:
     from .cdl import load_cell_cdl
     from .cells import get_cell
@@ -135,6 +150,20 @@ def parser() -> argparse.ArgumentParser:
     b.add_argument("--jobs", type=int, default=4)
     b.add_argument("--cells", default=None, help="folder with <cell>/<cell>.cdl (default: cells/)")
     b.set_defaults(func=_cmd_build)
+
+    be = sub.add_parser("bench", help="benchmarks (CPU is measured here, never gated)")
+    bsub = be.add_subparsers(dest="bcmd", required=True)
+    bc = bsub.add_parser("char", help="ngspice runs, time points and CPU per stage of one cell-corner's "
+                                      "characterization and upset figures")
+    bc.add_argument("cell")
+    bc.add_argument("--corner", required=True)
+    bc.add_argument("--cells", default=None, help="folder with <cell>/cell.json (default: cells/), e.g. wip")
+    bc.add_argument("--build", default=str(DEFAULT_BUILD))
+    bc.add_argument("--tech", default=str(DEFAULT_TECH))
+    bc.add_argument("--jobs", type=int, default=4)
+    bc.add_argument("--no-upset", action="store_true", help="the characterization alone")
+    bc.add_argument("--write", action="store_true", help="keep the figures in bench_char.json (committed)")
+    bc.set_defaults(func=_cmd_bench_char)
 
     s = sub.add_parser("size", help="device sizes of a cell")
     s.add_argument("cell")

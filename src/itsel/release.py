@@ -332,8 +332,10 @@ def _test(item: Item, p: dict, build_root: Path, repo: Path) -> str | None:
 
 def _record_max(item: Item, p: dict, build_root: Path, repo: Path) -> str | None:
     """A measured figure kept in a committed record (a JSON object: the
-    number under ``key`` and the ``run`` that measured it) is at most ``max``.
-    A missing record is missing; an unreadable one, or no number, is an error."""
+    number under ``key`` -- a path of keys joined by '/' for a nested one --
+    and the ``run`` that measured it, beside the number or at the top) is at
+    most ``max``.  A missing record is missing; an unreadable one, or no
+    number, is an error."""
     f, key, mx = p.get("file"), p.get("key"), p.get("max")
     if not isinstance(f, str) or not f or not isinstance(key, str) or not key:
         raise _err(item.id, "a 'record_max' probe needs 'file' and 'key'")
@@ -346,11 +348,20 @@ def _record_max(item: Item, p: dict, build_root: Path, repo: Path) -> str | None
         rec = json.loads(path.read_text())
     except (OSError, UnicodeDecodeError, json.JSONDecodeError) as e:
         raise ItselError(f"release probe {item.id!r}: {shown} is not readable JSON ({e})") from e
-    v = rec.get(key) if isinstance(rec, dict) else None
+    parts = key.split("/")
+    parent = rec
+    for k in parts[:-1]:
+        parent = parent.get(k) if isinstance(parent, dict) else None
+    if parent is None and len(parts) > 1:
+        return f"no {key!r} in {shown}"
+    v = parent.get(parts[-1]) if isinstance(parent, dict) else None
+    if v is None and len(parts) > 1 and isinstance(parent, dict):
+        return f"no {key!r} in {shown}"
     if isinstance(v, bool) or not isinstance(v, (int, float)):
         raise ItselError(f"release probe {item.id!r}: {shown} has no number {key!r}")
     if v > mx:
-        run = rec.get("run")
+        run = (parent.get("run") if isinstance(parent, dict) else None) or \
+            (rec.get("run") if isinstance(rec, dict) else None)
         return f"{key} {v:g} > {mx:g} in {shown}" + (f" ({run})" if run else "")
     return None
 

@@ -12,8 +12,11 @@ The energy's quiescent share is the mean supply current over 88-98 % of the
 window: the window must end after the driver's tail and the output's RC tail
 (10 time constants of the load) have died out.  A settle check compares that
 mean with the one over 78-88 %: a drift (as energy over the window) over
-SETTLE_PJ and over SETTLE_REL of the event's energy reruns the point with a
-window SETTLE_GROW x longer (at most SETTLE_RERUNS times), then fails.
+SETTLE_PJ and over SETTLE_REL of the event's energy, or an output or an
+exposed storage node not within SETTLE_V x VDD of a rail at the window's end,
+reruns the point with a window SETTLE_GROW x longer (at most SETTLE_RERUNS
+times), then fails.  The time steps follow the events (itsel.char.bench.run):
+fine where a node moves, coarse in the quiet tail of each window.
 (Measured on the dice latch, typ, 1.263 ns,
 0.3 pF: with the old 8 ns/pF and 1.5 slews the Q rise energy was 5 % (25 % of
 the internal share) low; the passive ones at 2.5 ns 15-25 % low.)"""
@@ -35,6 +38,7 @@ SETTLE_PJ = 2e-4  # pJ: largest drift of the quiescent current (78-88 % vs 88-98
 SETTLE_REL = 0.01  # ... or this fraction of the event's energy, whichever is larger (the drift is about
 #                    6x the error it leaves at a 0.5 ns tail: 1.263 ns, 0.3 pF, drift 0.0012 pJ, energy
 #                    0.567 pJ within 0.04 % of a 3x longer window's)
+SETTLE_V = 0.02  # ... and every output and exposed storage node within this fraction of VDD of a rail
 SETTLE_GROW = 1.6  # window factor of a rerun when an event has not settled
 SETTLE_RERUNS = 2
 
@@ -52,6 +56,7 @@ class EventResult:
     when: str = ""  # the condition of a passive event ('' when outputs switch)
     pin_charge: float = 0.0  # C through the pin probe over the window
     drift: float = 0.0  # pJ: settle_drift of the window (the energy's quiescent share is good to about this)
+    unsettled: tuple[str, ...] = ()  # outputs / storage nodes not within SETTLE_V x VDD of a rail at the window's end
 
     @property
     def drv_delay(self) -> float:
@@ -80,7 +85,7 @@ def settle_drift(t, i, t_a: float, t_b: float, vdd: float) -> float:
 
 
 def settled(r: EventResult) -> bool:
-    return r.drift <= max(SETTLE_PJ, SETTLE_REL * abs(r.energy))
+    return r.drift <= max(SETTLE_PJ, SETTLE_REL * abs(r.energy)) and not r.unsettled
 
 
 def arc_deck(b: Bench, drivers: dict[str, Driver], load: float, events: list[Event], grow: float = 1.0
@@ -97,6 +102,7 @@ def arc_deck(b: Bench, drivers: dict[str, Driver], load: float, events: list[Eve
         deck += driver_lines(r, b.net(r), drivers[r], ev, start[r], b.vdd)
     deck += b.dut("dut") + b.loads("", load)
     vecs = [f"v({b.net(r)})" for r in b.roles.inputs + b.roles.outputs] + ["i(vvdd)"]
+    vecs += [f"v({b.node_net(n)})" for n, _ in b.storage]
     vecs += [f"i(v{r}_probe)" for r in b.roles.inputs]
     t_end = times[-1] + after
     return deck + control(t_end, vecs, tmax_for(slew, load_pf=load)), times, (before, after)
@@ -131,6 +137,9 @@ def analyse_arcs(b: Bench, w, events: list[Event], times: list[float], win: tupl
                                      f"output {b.roles.pin(o)}: {x}") from x
                 r.outs[o] = (sw[o], (o50 - t50) * 1e9, osl * 1e9)
         r.drift = settle_drift(w.t, ivdd, t_a, t_b, vdd)
+        ends = {b.roles.pin(o): w.at(f"v({b.net(o)})", t_b) for o in b.roles.outputs}
+        ends |= {n: w.at(f"v({b.node_net(n)})", t_b) for n, _ in b.storage}
+        r.unsettled = tuple(n for n, v in ends.items() if min(v, vdd - v) > SETTLE_V * vdd)
         i_q = mean(w.t, ivdd, t_b - 0.12 * (t_b - t_a), t_b - 0.02 * (t_b - t_a))
         r.energy = vdd * (integral(w.t, ivdd, t_a, t_b) - i_q * (t_b - t_a)) * 1e12
         r.pin_charge = integral(w.t, w[f"i(v{e.role}_probe)"], t_a, t_b)
@@ -153,12 +162,17 @@ def run_arc_point(b: Bench, drivers: dict[str, Driver], load: float, run_dir: Pa
     for n in range(SETTLE_RERUNS + 1):
         d = run_dir if n == 0 else run_dir / f"grow{n}"
         deck, times, win = arc_deck(b, drivers, load, events, grow)
-        res = analyse_arcs(b, run(b, deck, d), events, times, win, f" ({d})")
+        slew = max(dv.slew for dv in drivers.values())
+        res = analyse_arcs(b, run(b, deck, d, slew_ns=slew), events, times, win, f" ({d})")
         bad = [r for r in res if not settled(r)]
         if not bad:
             return res
         grow *= SETTLE_GROW
     r = max(bad, key=lambda x: x.drift)
+    if r.unsettled:
+        raise ItselError(f"arc bench ({run_dir}): event {r.k} ({b.roles.pin(r.role)}): {', '.join(r.unsettled)} not "
+                         f"within {SETTLE_V:.0%} of VDD of a rail at the end of its window after {SETTLE_RERUNS} "
+                         f"longer reruns")
     raise ItselError(f"arc bench ({run_dir}): event {r.k} ({b.roles.pin(r.role)}) has not settled: the supply "
                      f"current drifts by {r.drift:.2g} pJ over its window (limit {SETTLE_PJ:g} pJ or {SETTLE_REL:.0%}) after "
                      f"{SETTLE_RERUNS} longer reruns")

@@ -6,16 +6,18 @@ from __future__ import annotations
 import math
 import re
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Callable, Sequence
+
+import numpy as np
 
 from .. import corners
 from ..cells import CellSpec
 from ..errors import ItselError
 from ..kit import Kit
 from ..sim.netlist import load_core, prepare_netlist, spice_safe, wrapper_name, wrapper_ports
-from ..sim.ngspice import model_lines, run_deck
+from ..sim.ngspice import Ledger, model_lines, run_deck
 from .measure import Wave, read_wave
 from .roles import CellRoles, roles_of
 
@@ -24,6 +26,17 @@ TSTEP_PER_SLEW = 1 / 60  # ... and at longer slews: this fraction of the slowest
 TSTEP_CONS = 4e-12  # s: largest step of the pass/fail trials at the fastest slews
 TSTEP_TRIAL_MAX = 10e-12  # s: ... and at most this at any slew (tmax_trial)
 RETRY_TMAX = (1.0, 0.93, 0.81)  # max-step factors tried in turn when ngspice aborts
+# time steps that follow the events (run(), steps "events")
+QUIET_TMAX = 40e-12  # s: largest step of the quiet time of the run itself
+PILOT_TMAX = 200e-12  # s: largest step of the pilot run (it only finds where nodes move)
+EVENT_DV = 0.02  # a node moving faster than this fraction of VDD per QUIET_TMAX is moving
+EVENT_HALF = 100e-12  # s (x tscale): the fine stretch reaches this far before and after the moving one ...
+EVENT_HALF_PER_SLEW = 0.2  # ... plus this many of the deck's slowest input slew
+EVENT_HALF_UNKNOWN = 600e-12  # s: ... or this far when the caller does not give that slew
+BP_PER_TMAX = 3  # breakpoints every this many of the deck's own largest step over a moving stretch
+# the stages of a characterization, by the run folder each writes under the characterization's folder
+STAGES = {"cal": "drivers", "cal_pre": "drivers", "arc": "arcs", "cons": "constraints", "mpw": "pulse_widths",
+          "pincap": "pin_capacitance", "leak": "leakage"}
 
 
 OUT_EDGE = (0.012e-9, 3.5e-9)  # estimate of an output's 20-80 % time: s + s/pF x load
@@ -64,6 +77,17 @@ class Bench:
     tscale: float  # 1 at typ and fast; longer windows at the slow corner
     storage: tuple[tuple[str, int], ...] = ()  # storage nodes exposed as wrapper ports (node, polarity)
     holds: tuple[tuple[str, tuple[tuple[str, int], ...]], ...] = ()  # node -> (role, value) when its latch holds
+    root: Path | None = None  # the run folder of the characterization: a run's stage is its first sub-folder
+    ledger: Ledger = field(default_factory=Ledger)  # ngspice runs, time points and CPU per stage
+    steps: str = "events"  # time steps: "events" (follow the events) or "dense" (the reference); run()
+
+    def stage_of(self, run_dir: Path) -> str:
+        """The stage a run folder belongs to (STAGES of its first sub-folder under ``root``)."""
+        try:
+            first = Path(run_dir).resolve().relative_to(Path(self.root).resolve()).parts[0]
+        except (ValueError, IndexError, TypeError):
+            return "other"
+        return STAGES.get(first, first)
 
     def holding(self, node: str, inputs: dict[str, int]) -> bool:
         """Whether the storage latch of ``node`` holds (is not transparent) at these inputs."""
@@ -102,24 +126,110 @@ class Bench:
 
 def control(t_stop: float, vectors: Sequence[str], tmax: float = TSTEP, out: str = "wave.txt",
             options: str = "") -> str:
+    """The deck's tail: the transient, and only ``vectors`` kept and written
+    (``.save``: keeping every node of an extracted netlist costs about 15 %
+    more CPU)."""
     return (f".option minbreak=1e-14 {options}\n.tran {tmax:.3g} {t_stop:.6e} 0 {tmax:.3g}\n"
+            f".save {' '.join(vectors)}\n"
             ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption numdgt=10\n"
             f"run\nwrdata {out} {' '.join(vectors)}\nquit\n.endc\n.end\n")
 
 
-def run(b: Bench, deck: str, run_dir: Path, name: str = "deck") -> Wave:
-    """Run a deck; when ngspice aborts ('timestep too small' at a breakpoint,
-    seen with the PSP models) or stops short, rerun with a slightly smaller
-    maximum step (count-bounded: len(RETRY_TMAX) runs)."""
+def run(b: Bench, deck: str, run_dir: Path, name: str = "deck", slew_ns: float | None = None,
+        spans: Sequence[tuple[float, float]] | None = None, bp_per_tmax: float = BP_PER_TMAX) -> Wave:
+    """Run a deck with the bench's time steps (``b.steps``):
+
+    * "dense" (the reference): the deck's own largest step over the whole run;
+    * "events": time steps that follow the events.  A pilot run at
+      PILOT_TMAX finds where any saved node voltage moves (faster than
+      EVENT_DV x VDD per QUIET_TMAX between two pilot points); the run
+      itself then keeps QUIET_TMAX in quiet time and puts a
+      breakpoint every ``bp_per_tmax`` (BP_PER_TMAX) x the deck's own step
+      over each moving
+      stretch, widened on both sides by EVENT_HALF (x tscale) plus
+      EVENT_HALF_PER_SLEW x the deck's slowest input slew ``slew_ns`` (a slow
+      input moves the cell's inner nodes, which no saved vector shows, well
+      before its output edge; without ``slew_ns``: EVENT_HALF_UNKNOWN) (ngspice lands a time
+      point on every breakpoint and restarts small after it, so the steps
+      there come out finer than the breakpoint spacing).  Input ramps are
+      source corners, themselves breakpoints.  A deck whose own step is
+      already QUIET_TMAX or more runs once, as dense; a pilot in which no
+      saved node moves that fast (slow input ramps alone, no output edge) is
+      the run.  ``spans`` (s): the caller knows where the deck moves (a
+      pass/fail trial's test events): no pilot, fine steps over them.
+    """
+    m = re.search(r"^\.tran (\S+) (\S+) 0 (\S+)$", deck, re.M)
+    if not m:
+        raise ItselError("deck without a '.tran step stop 0 tmax' line")
+    tmax = float(m.group(3))
+    if b.steps == "dense" or tmax >= QUIET_TMAX:
+        return run_fixed(b, deck, run_dir, name)
+    if b.steps != "events":
+        raise ItselError(f"unknown time-step method {b.steps!r} (dense, events)")
+    if spans is None:
+        pilot = deck.replace(m.group(0), f".tran {m.group(1)} {m.group(2)} 0 {PILOT_TMAX:.4g}")
+        w = run_fixed(b, pilot, Path(run_dir) / "pilot", name)
+        half = (EVENT_HALF * b.tscale + EVENT_HALF_PER_SLEW * slew_ns * 1e-9 if slew_ns is not None
+                else EVENT_HALF_UNKNOWN)
+        spans = moving_spans(w, b.vdd, half)
+        if not spans:  # nothing moves faster than the pilot's steps follow: the pilot is the run
+            return w
+    elif not spans or any(not (0 <= a < c) for a, c in spans):
+        raise ItselError(f"{run_dir}: fine-step spans must be non-empty intervals (got {spans})")
+    final = deck.replace(m.group(0), f".tran {m.group(1)} {m.group(2)} 0 {QUIET_TMAX:.4g}")
+    bp = breakpoint_source(spans, bp_per_tmax * tmax, float(m.group(2)))
+    final = final.replace("\n.control\n", "\n" + bp + ".control\n", 1)
+    return run_fixed(b, final, run_dir, name)
+
+
+def moving_spans(w: Wave, vdd: float, half: float) -> list[tuple[float, float]]:
+    """Merged time spans, widened by ``half`` on each side, over which some
+    saved node voltage of the wave moves faster than EVENT_DV x VDD per
+    QUIET_TMAX between two consecutive points."""
+    t = w.t
+    act = np.zeros(len(t) - 1, dtype=bool)
+    dt = np.diff(t)
+    for k, v in w.v.items():
+        if k.startswith("v("):
+            act |= np.abs(np.diff(v)) >= EVENT_DV * vdd * np.maximum(dt, 1e-15) / QUIET_TMAX
+    spans: list[list[float]] = []
+    for i in np.nonzero(act)[0]:
+        a, c = t[i] - half, t[i + 1] + half
+        if spans and a <= spans[-1][1]:
+            spans[-1][1] = max(spans[-1][1], c)
+        else:
+            spans.append([a, c])
+    return [(max(0.0, a), c) for a, c in spans]
+
+
+def breakpoint_source(spans: list[tuple[float, float]], dt: float, t_stop: float) -> str:
+    """A source alone on its node (``brk``) whose PWL corners lie every ``dt``
+    over each span: each corner is a breakpoint of the run."""
+    ts: list[float] = []
+    for a, c in spans:
+        n = int(math.ceil((min(c, t_stop) - a) / dt - 1e-9))
+        ts += [a + k * dt for k in range(n + 1)]
+    ts = sorted({round(x, 15) for x in ts if 0.0 < x < t_stop})
+    pts = ["0 0"] + [f"{x:.9e} 0" for x in ts]
+    lines = [" ".join(pts[i:i + 8]) for i in range(0, len(pts), 8)]
+    return "Vbrk brk 0 PWL(" + "\n+ ".join(lines) + ")\n"
+
+
+def run_fixed(b: Bench, deck: str, run_dir: Path, name: str = "deck") -> Wave:
+    """Run a deck at its own largest step; when ngspice aborts ('timestep too
+    small' at a breakpoint, seen with the PSP models) or stops short, rerun
+    with a slightly smaller maximum step (count-bounded: len(RETRY_TMAX) runs)."""
     m = re.search(r"^\.tran (\S+) (\S+) 0 (\S+)$", deck, re.M)
     if not m:
         raise ItselError("deck without a '.tran step stop 0 tmax' line")
     t_stop = float(m.group(2))
+    run_dir = Path(run_dir)
     why = ""
     for f in RETRY_TMAX:
         tmax = float(m.group(3)) * f
         d = deck if f == 1.0 else deck.replace(m.group(0), f".tran {m.group(1)} {m.group(2)} 0 {tmax:.4g}")
-        r = run_deck(b.kit, d, run_dir, name, allow_abort=True)
+        (run_dir / "wave.txt").unlink(missing_ok=True)
+        r = run_deck(b.kit, d, run_dir, name, allow_abort=True, ledger=b.ledger, stage=b.stage_of(run_dir))
         if "aborted" not in r.stdout.lower() and (run_dir / "wave.txt").is_file():
             w = read_wave(run_dir / "wave.txt")
             if w.t[-1] >= t_stop * (1 - 1e-6):
@@ -156,7 +266,7 @@ def make_bench(kit: Kit, netlist: Path, cell: CellSpec, corner: str, run_dir: Pa
     inc.write_text(prepare_netlist(netlist, cell, expose=[n for n, _ in storage]))
     holds = tuple((n, s.holds_when) for s in cell.storage for n in s.node_names)
     return Bench(kit, corner, c.vdd, cell, roles, inc.resolve(), wrapper_name(cell), tscale_for(corner),
-                 storage, holds)
+                 storage, holds, run_dir.resolve())
 
 
 def fmt_time(t: float) -> str:

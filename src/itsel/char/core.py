@@ -30,10 +30,10 @@ from ..views import liberty as lib
 from .arcs import run_arc_point
 from .assemble import assemble_cell
 from .bench import make_bench, pmap
-from .constraints import GLITCH, ConsPoint, bisect
+from .constraints import GLITCH, ConsPoint, bisect, root_search
 from .drivers import calibrate_all, calibrate_gate_driven
 from .leakage import leakage, leakage_groups
-from .mpw import MPW_LEVEL, MPW_PUSHOUT, MPW_SETTLE, MpwPoint, bisect_mpw
+from .mpw import MPW_LEVEL, MPW_PUSHOUT, MPW_SETTLE, MpwPoint, bisect_mpw, root_search_mpw
 from .pincap import CapTarget, equivalent_caps
 from .plan import CharPlan
 from .stimuli import HOLD_PUSHOUT, SETUP_PUSHOUT, arc_events, constraint_specs, pulse_specs
@@ -49,6 +49,7 @@ class CharLog:
     mpw: list[MpwPoint] = field(default_factory=list)
     caps: list[CapTarget] = field(default_factory=list)
     leakage: list = field(default_factory=list)
+    cost: dict = field(default_factory=dict)  # stage -> {runs, points, cpu_s} (Bench.ledger)
 
 
 def area_from_build(netlist: Path, cell: str) -> float:
@@ -83,6 +84,7 @@ def characterize(kit: Kit, netlist: Path, cell: CellSpec, corner: str, run_dir: 
         require_parasitics(netlist)
     run_dir = Path(run_dir)
     b = make_bench(kit, netlist, cell, corner, run_dir)
+    b.steps = plan.steps
     roles = b.roles
     if area is None:
         area = area_from_build(netlist, cell.name)
@@ -90,14 +92,30 @@ def characterize(kit: Kit, netlist: Path, cell: CellSpec, corner: str, run_dir: 
     fastest = min(plan.all_slews)
     # 1. drivers
     drv = calibrate_all(b, plan.all_slews, run_dir, jobs)
-    # 2. everything else in one pool, the longest chains first
+    # 2. everything else in one pool, the longest chains first.  With the root
+    #    search (plan.search "root") each table runs as one chain, row by row
+    #    (related slew, then the constrained pin's; pulse widths along the
+    #    slew), each point started from the points of that table already
+    #    found (constraints.predict); the bisection ("bisect", the dense
+    #    reference) runs every point on its own.
+    root = plan.search == "root"
     tasks: list[tuple[str, object]] = []
     for spec in pulse_specs(roles):
-        for s in sorted(cs, reverse=True):
-            tasks.append(("mpw", (spec, s)))
+        chain = sorted(cs)
+        if root:
+            tasks.append(("mpw", (spec, tuple(chain))))
+        else:
+            tasks += [("mpw", (spec, (s,))) for s in sorted(cs, reverse=True)]
     cons = [ConsPoint(spec, sp, sr) for spec in constraint_specs(roles) for sp in cs for sr in cs]
-    tasks += [("cons", (k, pt)) for k, pt in sorted(enumerate(cons), key=lambda kp: -max(kp[1].pin_slew,
-                                                                                          kp[1].rel_slew))]
+    if root:  # one chain per table (spec), row by row
+        tables: dict = defaultdict(list)
+        for k, pt in enumerate(cons):
+            tables[id(pt.spec)].append((k, pt))
+        chains = [tuple(sorted(r, key=lambda kp: (kp[1].rel_slew, kp[1].pin_slew))) for r in tables.values()]
+    else:
+        chains = [((k, pt),) for k, pt in enumerate(cons)]
+    tasks += [("cons", ch) for ch in sorted(chains, key=lambda ch: -sum(max(p.pin_slew, p.rel_slew)
+                                                                             for _, p in ch))]
     arc_items = sorted(((i, j) for i in range(len(slews)) for j in range(len(loads))),
                        key=lambda ij: -(slews[ij[0]] + 8 * loads[ij[1]]))
     tasks += [("arc", ij) for ij in arc_items] + [("leak", None)]
@@ -117,22 +135,38 @@ def characterize(kit: Kit, netlist: Path, cell: CellSpec, corner: str, run_dir: 
         if kind == "leak":
             return leakage(b, netlist, run_dir / "leak")
         if kind == "cons":
-            k, pt = it
-            d = others({pt.spec.pin: pt.pin_slew, pt.spec.related: pt.rel_slew})
-            return bisect(b, pt, d, plan.constraint_load, plan.bisect_steps, run_dir / "cons" / f"c{k:03d}")
-        spec, s = it
-        tag = f"{spec.pin}_{'high' if spec.high else 'low'}_{s:g}"
-        with locks[(spec.pin, s)]:  # one gate-driven driver per (pin, slew), shared by its pulses
-            if (spec.pin, s) not in pulse_drv:
-                pulse_drv[(spec.pin, s)] = calibrate_gate_driven(b, spec.pin, s,
-                                                                 run_dir / "cal_pre" / f"{spec.pin}_{s:g}")
-        return bisect_mpw(b, spec, pulse_drv[(spec.pin, s)], others({}), plan.mpw_steps, run_dir / "mpw" / tag)
+            out = []
+            for k, pt in it:
+                d = others({pt.spec.pin: pt.pin_slew, pt.spec.related: pt.rel_slew})
+                where = run_dir / "cons" / f"c{k:03d}"
+                if root:
+                    out.append((k, root_search(b, pt, d, plan.constraint_load, where,
+                                               guess=[q for _, q in out] or None)))
+                else:
+                    out.append((k, bisect(b, pt, d, plan.constraint_load, plan.bisect_steps, where)))
+            return out
+        spec, chain = it
+        out = []
+        for s in chain:
+            tag = f"{spec.pin}_{'high' if spec.high else 'low'}_{s:g}"
+            with locks[(spec.pin, s)]:  # one gate-driven driver per (pin, slew), shared by its pulses
+                if (spec.pin, s) not in pulse_drv:
+                    pulse_drv[(spec.pin, s)] = calibrate_gate_driven(b, spec.pin, s,
+                                                                     run_dir / "cal_pre" / f"{spec.pin}_{s:g}")
+            if root:
+                out.append(root_search_mpw(b, spec, pulse_drv[(spec.pin, s)], others({}), run_dir / "mpw" / tag,
+                                           guess=out or None))
+            else:
+                out.append(bisect_mpw(b, spec, pulse_drv[(spec.pin, s)], others({}), plan.mpw_steps,
+                                      run_dir / "mpw" / tag))
+        return out
 
     done = pmap(jobs, do, tasks)
     arcs = {it: o for (k, it), o in zip(tasks, done) if k == "arc"}
     leak = next(o for (k, _), o in zip(tasks, done) if k == "leak")
-    cons_done = [o for (k, _), o in zip(tasks, done) if k == "cons"]
-    mpw = [o for (k, _), o in zip(tasks, done) if k == "mpw"]
+    cons_done = [pt for _, pt in sorted((kp for (k, _), o in zip(tasks, done) if k == "cons" for kp in o),
+                                         key=lambda kp: kp[0])]
+    mpw = [pt for (k, _), o in zip(tasks, done) if k == "mpw" for pt in o]
     # 3. pin capacitance (delay-equivalent): every input edge of the arc sequence at every slew
     #    of the plan, smallest load
     events = arc_events(roles)
@@ -144,9 +178,9 @@ def characterize(kit: Kit, netlist: Path, cell: CellSpec, corner: str, run_dir: 
     # 4. the Liberty cell
     total, states = leakage_groups(leak)
     out = assemble_cell(cell, roles, plan, b.vdd, events, arcs, caps, total, states, cons_done, mpw, area)
-    log = CharLog(time.monotonic() - t_start, sum(1 for _ in run_dir.rglob("*.out.log")), jobs,
+    log = CharLog(time.monotonic() - t_start, b.ledger.total().runs, jobs,
                   list(drv.values()) + list(pulse_drv.values()), cons_done, mpw,
-                  targets, leak)
+                  targets, leak, b.ledger.as_dict())
     write_log(run_dir / "char_log.json", log, corner, plan)
     out.char_log = log  # type: ignore[attr-defined]
     return out
@@ -177,7 +211,7 @@ def write_log(path: Path, log: CharLog, corner: str, plan: CharPlan) -> None:
                 "trials": c.steps, "ref_delay_ns": c.ref_delay}
 
     data = {"corner": corner, "runtime_s": round(log.runtime_s, 1), "decks": log.n_decks, "jobs": log.jobs,
-            "plan": asdict(plan),
+            "plan": asdict(plan), "cost": log.cost,
             "drivers": [d.__dict__ for d in log.drivers],
             "constraints": [pt(c) for c in log.cons],
             "min_pulse_width": [{"pin": m.spec.pin, "table": m.spec.table, "slew": m.slew, "value_ns": m.value,

@@ -1,5 +1,8 @@
 """Input drivers: a kit-model inverter per (pin, slew), calibrated on the cell.
 
+Calibration runs at the deck's own steps in every plan (bench.run_fixed): its
+decks are two input edges with nothing quiet to skip.
+
 Inputs are driven through a real gate: an inverter whose PMOS and NMOS widths
 are calibrated (a sweep of three sizes, then at most CAL_ROUNDS Newton steps on
 log slew vs log W) so that the 20-80 % rise and fall times at the pin are
@@ -21,7 +24,7 @@ from typing import Sequence
 import numpy as np
 
 from ..errors import ItselError
-from .bench import Bench, control, pmap, run, tmax_for
+from .bench import Bench, control, pmap, run_fixed, tmax_for
 from .measure import edge
 
 CAL_ROUNDS = 6
@@ -68,14 +71,19 @@ def ramp_points(events: Sequence[tuple[float, int]], v0: int, t_ramp: float,
                 centre=lambda t, v: t) -> list[tuple[float, int]]:
     """(time, logic level) corners of a waveform that starts at ``v0`` and, at
     each event (time, new value) that changes it, ramps over ``t_ramp`` centred
-    on ``centre(time, value)``; the one ramp shape of every ideal source."""
+    on ``centre(time, value)``; the one ramp shape of every ideal source.  An
+    event (time, new value, ramp) ramps over its own 0-100 % time, centred on
+    its time itself."""
     pts = [(0.0, v0)]
     cur = v0
-    for t, val in events:
+    for ev in events:
+        t, val = ev[0], ev[1]
+        ramp = ev[2] if len(ev) > 2 else t_ramp
         if val == cur:
             continue
-        t0 = max(centre(t, val) - t_ramp / 2, pts[-1][0] + 1e-13)
-        pts += [(t0, cur), (t0 + t_ramp, val)]
+        mid = t if len(ev) > 2 else centre(t, val)
+        t0 = max(mid - ramp / 2, pts[-1][0] + 1e-13)
+        pts += [(t0, cur), (t0 + ramp, val)]
         cur = val
     return pts
 
@@ -132,7 +140,9 @@ def ramp_lines(tag: str, pin_net: str, drv: Driver, events, v0: int, vdd: float)
     the calibrated inverter's waveform (same 20-80 % time, a real gate's tails)
     gives figures 5-14 ps off (its steeper middle crosses the cell's clock
     threshold sooner); the data pin's shape does not move the figures, which
-    are measured 50 % to 50 % at the pins."""
+    are measured 50 % to 50 % at the pins.  An event (time, value, ramp) has
+    its own 0-100 % ramp, centred on its time (a trial's walk to its initial
+    state)."""
     pts = ramp_points(events, v0, drv.slew * 1e-9 / 0.6, lambda t, v: t + drv.delay(v == 1))
     return f"V{tag}_ramp {pin_net} 0 {pwl(pts, vdd)}\n"
 
@@ -206,7 +216,7 @@ def calibrate(b: Bench, role: str, slew: float, run_dir: Path, pre_fo: float = 0
     base = 1.0 if slew < 0.5 else 0.5
     sizes = [(base * s, 0.6 * base * s) for s in scales]
     deck, times = _cal_deck(b, role, slew, sizes, pre_fo)
-    sweep = _cal_measure(b, run(b, deck, run_dir / "r0"), times)
+    sweep = _cal_measure(b, run_fixed(b, deck, run_dir / "r0"), times)
     target = slew
     wp, bp = _loglog_solve([x[0] for x in sizes], [m[0] for m in sweep], target)
     wn, bn = _loglog_solve([x[1] for x in sizes], [m[1] for m in sweep], target)
@@ -217,7 +227,7 @@ def calibrate(b: Bench, role: str, slew: float, run_dir: Path, pre_fo: float = 0
         wp = min(max(wp, W_RANGE[0]), W_RANGE[1])
         wn = min(max(wn, W_RANGE[0]), W_RANGE[1])
         deck, times = _cal_deck(b, role, slew, [(wp, wn)], pre_fo)
-        sr, sf, dr, df = _cal_measure(b, run(b, deck, run_dir / f"r{r}"), times)[0]
+        sr, sf, dr, df = _cal_measure(b, run_fixed(b, deck, run_dir / f"r{r}"), times)[0]
         e = max(abs(sr - target), abs(sf - target))
         if best is None or e < best[0]:
             best = (e, Driver(role, slew, float(wp), float(wn), cx_for(slew), slew * 1e-9 / 0.6,

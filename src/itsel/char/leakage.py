@@ -96,7 +96,7 @@ def leakage(b: Bench, netlist: Path, run_dir: Path) -> list[LeakState]:
         prints += [f"v({b.net('q', sfx)})", f"i(vvdd{sfx})"] + [f"i(v{r}{sfx})" for r in roles.inputs]
     deck += (".control\nset num_threads=1\noption numdgt=10\nop\n"
              + "".join(f"print {p}\n" for p in prints) + "quit\n.endc\n.end\n")
-    r = run_deck(b.kit, deck, run_dir / "op", "op")
+    r = run_deck(b.kit, deck, run_dir / "op", "op", ledger=b.ledger, stage=b.stage_of(run_dir / "op"))
     vals = {m.group(1).lower(): float(m.group(2)) for m in
             re.finditer(r"^\s*([vi]\([^)]+\))\s*=\s*([-+0-9.eE]+)", r.stdout, re.M)}
     out = []

@@ -30,7 +30,9 @@ low 0.1247 vs 0.1311, clear 0.0987 vs 0.1118 ns); with 20 % they are within
 -6 to +7 % (0.0770, 0.1070, 0.1395, 0.1054 ns); with 10 % the clock-low
 width is 11 % over (0.1460).  A bisection on the flat top of the source's
 pulse (``steps`` trials) gives the mid-point of the widths of the last
-failing and passing trials.
+failing and passing trials (:func:`bisect_mpw`, the dense reference);
+:func:`root_search_mpw` (the plan's default) searches the same criterion on
+the worst copy's margin and stops once those widths are at most 1 ps apart.
 """
 from __future__ import annotations
 
@@ -39,8 +41,8 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 
 from ..errors import ItselError
-from .bench import Bench, control, run, tmax_trial
-from .constraints import pre_step, settle
+from .bench import Bench, control, run_fixed, tmax_trial
+from .constraints import MAX_TRIALS, RESOLUTION, Probe, find_boundary, informative, predict, pre_step, settle
 from .drivers import Driver, driver_lines, pwl, ramp_points
 from .measure import crossing
 from .roles import State
@@ -62,6 +64,8 @@ class MpwPoint:
     steps: int = 0
     driver: Driver | None = None
     shape_limited: bool = False  # bound by the pulse's completeness, not by the cell
+    top: float = math.nan  # ns: flat top of the source's pulse at the boundary (root search: the mid-point)
+    seeds: tuple[tuple[float, float], ...] = ()  # (slew, top) that started a root search
 
 
 def window(b: Bench, slew: float) -> float:
@@ -128,6 +132,8 @@ class MpwCopy:
     t_lead: float | None = None  # s: the pulse's 50 % crossings at the pin
     t_trail: float | None = None
     t_q: float | None = None  # s: Q's 50 % crossing to the new value (None: none)
+    peak: float | None = None  # V: the pin's level farthest towards the active rail during the pulse
+    written: bool = True  # the outputs and held storage nodes end at the new value (``ok`` = this and complete)
 
     def delay_from(self, leading: bool) -> float:
         """s from the leading or trailing pulse edge to Q's crossing (inf: no crossing)."""
@@ -154,7 +160,7 @@ def pulse_trial(b: Bench, spec: PulseSpec, gd: Driver, other: dict[str, Driver],
                 run_dir: Path) -> list[MpwCopy]:
     storage_check(b, spec, gd.slew)
     deck, t_pulse, t_end = pulse_deck(b, spec, gd, other, top)
-    w = run(b, deck, run_dir)
+    w = run_fixed(b, deck, run_dir)  # the deck's own steps in every plan, as a constraint trial
     vdd = b.vdd
     roles = b.roles
     out = []
@@ -180,11 +186,13 @@ def pulse_trial(b: Bench, spec: PulseSpec, gd: Driver, other: dict[str, Driver],
             if (w.at(vec, t_pre) > 0.5 * vdd) == bool(v_new):
                 raise ItselError(f"pulse-width bench ({run_dir}): {vec} already at the new value before "
                                  f"the pulse (state {s.when(roles)})")
-        ok = complete and all((w[vec][-1] >= (1 - MPW_LEVEL) * vdd) if v else (w[vec][-1] <= MPW_LEVEL * vdd)
-                              for vec, v in want.items())
+        written = all((w[vec][-1] >= (1 - MPW_LEVEL) * vdd) if v else (w[vec][-1] <= MPW_LEVEL * vdd)
+                      for vec, v in want.items())
+        ok = complete and written
         q_new = roles.out_value("q", new)
         t_q = crossing(w.t, w[f"v({b.net('q', sfx)})"], 0.5 * vdd, q_new == 1, t_from)
-        out.append(MpwCopy(s, ok, width, bool(complete), a, z, t_q))
+        peak = float(vp[mm].max() if spec.high else vp[mm].min())
+        out.append(MpwCopy(s, bool(ok), width, bool(complete), a, z, t_q, peak, bool(written)))
     return out
 
 
@@ -209,6 +217,27 @@ def pushed_out(res: list[MpwCopy], ref: list[tuple[bool, float]]) -> list[MpwCop
             for r, (lead, d) in zip(res, ref)]
 
 
+def figure(pt: MpwPoint, last_pass: list[MpwCopy], last_fail: list[MpwCopy], run_dir: Path) -> MpwPoint:
+    """The figure from the last passing and failing trials: per copy that
+    fails, the mid-point of its widths (the passing width when the failing
+    pulse has none); the largest binds (value, bracket, binding,
+    shape_limited)."""
+    best = None
+    for rp, rf in zip(last_pass, last_fail):
+        if rf.ok:
+            continue
+        if rp.width is None:
+            raise ItselError(f"pulse-width bench ({run_dir}): a passing pulse without a 50 % width")
+        v = rp.width if rf.width is None else 0.5 * (rp.width + rf.width)
+        why = f"write {1 - rp.write.q}" + ("" if rf.complete else " (incomplete pulse)")
+        if best is None or v > best[0]:
+            best = (v, (rf.width if rf.width is not None else math.nan, rp.width), why)
+    assert best is not None
+    pt.value, pt.bracket, pt.binding = best
+    pt.shape_limited = "incomplete" in best[2]
+    return pt
+
+
 def bisect_mpw(b: Bench, spec: PulseSpec, gd: Driver, other: dict[str, Driver], steps: int,
                run_dir: Path) -> MpwPoint:
     pt = MpwPoint(spec, gd.slew, driver=gd)
@@ -228,20 +257,8 @@ def bisect_mpw(b: Bench, spec: PulseSpec, gd: Driver, other: dict[str, Driver], 
             else:
                 a, last_fail = mid, res
         if last_pass is not None and last_fail is not None:
-            best = None
-            for rp, rf in zip(last_pass, last_fail):
-                if rf.ok:
-                    continue
-                if rp.width is None:
-                    raise ItselError(f"pulse-width bench ({run_dir}): a passing pulse without a 50 % width")
-                v = rp.width if rf.width is None else 0.5 * (rp.width + rf.width)
-                why = f"write {1 - rp.write.q}" + ("" if rf.complete else " (incomplete pulse)")
-                if best is None or v > best[0]:
-                    best = (v, (rf.width if rf.width is not None else math.nan, rp.width), why)
-            assert best is not None
-            pt.value, pt.bracket, pt.binding = best
+            figure(pt, last_pass, last_fail, run_dir)
             pt.steps = n
-            pt.shape_limited = "incomplete" in best[2]
             return pt
         if last_pass is not None:
             raise ItselError(f"min pulse width ({spec.pin}, {gd.slew} ns): the shortest flat top tried "
@@ -249,3 +266,73 @@ def bisect_mpw(b: Bench, spec: PulseSpec, gd: Driver, other: dict[str, Driver], 
         lo, hi = hi, hi + 2 * R
     raise ItselError(f"min pulse width ({spec.pin}, {gd.slew} ns): no pulse up to a flat top of "
                      f"{hi * 1e9:.3f} ns writes the cell ({n} trials)")
+
+
+def copy_margin(b: Bench, spec: PulseSpec, r: MpwCopy, lead: bool, d: float) -> float | None:
+    """A copy's margin, each part over its far value: min(completeness
+    (the pin's peak past (1 - MPW_LEVEL) x VDD) / MPW_LEVEL, pushout
+    ((1 + MPW_PUSHOUT) - delay / reference) / MPW_PUSHOUT); None when the copy
+    is not written or Q does not cross (no continuous measure)."""
+    if not r.written or r.t_q is None or r.peak is None or r.t_lead is None:
+        return None
+    vdd = b.vdd
+    comp = ((r.peak - (1 - MPW_LEVEL) * vdd) if spec.high else (MPW_LEVEL * vdd - r.peak)) / vdd
+    push = (1 + MPW_PUSHOUT) - r.delay_from(lead) / d
+    return min(comp / MPW_LEVEL, push / MPW_PUSHOUT)
+
+
+def root_search_mpw(b: Bench, spec: PulseSpec, gd: Driver, other: dict[str, Driver], run_dir: Path,
+                    guess: "MpwPoint | list[MpwPoint] | None" = None, resolution_ns: float = RESOLUTION,
+                    max_trials: int = MAX_TRIALS) -> MpwPoint:
+    """The minimum pulse width on the criteria of :func:`bisect_mpw` (the same
+    reference, trials and figure), searched on the flat top with
+    :func:`itsel.char.constraints.find_boundary` on the worst copy's margin
+    (:func:`copy_margin`) until, for every copy that fails in the last
+    failing trial, its widths in the last failing and passing trials are at
+    most ``resolution_ns`` apart (the flat tops, when the failing pulse has no
+    50 % width).  ``guess``: finished points of the same spec at other slews
+    (their ``top``; a point carries its seeds, so a chain extrapolates).
+    ``max_trials`` counts every trial, the reference included; reaching it
+    raises ItselError."""
+    pt = MpwPoint(spec, gd.slew, driver=gd)
+    R = window(b, gd.slew)
+    ref = reference(b, spec, gd, other, 2 * R, run_dir / "ref")
+    n = 1
+
+    def probe(x_ns: float, k: int) -> Probe:
+        res = pushed_out(pulse_trial(b, spec, gd, other, x_ns * 1e-9, run_dir / f"t{n + k:02d}"), ref)
+        ok = all(r.ok for r in res)
+        ms = [copy_margin(b, spec, r, lead, d) for r, (lead, d) in zip(res, ref)]
+        m = None if any(v is None for v in ms) else min(ms)
+        if m is not None and (m >= 0) != ok:  # a part of the criterion the margin does not see
+            m = None
+        widths = [r.width for r in res]
+        meas = sum(widths) / len(widths) if all(v is not None for v in widths) else math.nan
+        return Probe(x_ns, ok, informative(m, 1.0) if m is not None else None, meas, res)
+
+    def done(a: Probe, c: Probe) -> bool:
+        for rf, rp in zip(a.data, c.data):
+            if rf.ok:
+                continue
+            if rp.width is None:
+                return False
+            if (rp.width - rf.width if rf.width is not None else c.x - a.x) > resolution_ns:
+                return False
+        return True
+
+    seeds: dict[tuple[float], float] = {}
+    for g in ([] if guess is None else list(guess) if isinstance(guess, (list, tuple)) else [guess]):
+        if g.spec != spec:
+            raise ItselError(f"root_search_mpw: a guess of {g.spec.pin} {g.spec.table} for {spec.pin} {spec.table}")
+        seeds |= {(s[0],): s[1] for s in g.seeds}
+        if math.isfinite(g.top):
+            seeds[(g.slew,)] = g.top
+    start = predict((gd.slew,), seeds)
+    label = f"min pulse width ({spec.pin}, {gd.slew} ns, {run_dir})"
+    a, c, k = find_boundary(probe, 0.0, R * 1e9, 2 * R * 1e9, resolution_ns, max_trials - n, start, floor=0.0,
+                            done=done, label=label)
+    figure(pt, c.data, a.data, run_dir)
+    pt.steps = n + k
+    pt.top = 0.5 * (a.x + c.x)
+    pt.seeds = tuple(sorted((s, v) for (s,), v in seeds.items()))
+    return pt

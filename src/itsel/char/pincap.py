@@ -20,7 +20,7 @@ from typing import Sequence
 
 import numpy as np
 
-from .bench import Bench, control, run, tmax_for
+from .bench import Bench, control, run_fixed, tmax_for
 from .drivers import Driver, driver_lines
 from .measure import crossing
 
@@ -59,8 +59,10 @@ def _deck(b: Bench, items: Sequence[tuple[Driver, bool, float]]) -> tuple[str, f
 
 
 def _delays(b: Bench, items, run_dir: Path) -> list[float]:
+    """The 50 % delays of the items' drivers (the deck's own steps in every plan: bench.run_fixed;
+    the decks are one edge each, nothing quiet to skip)."""
     deck, _ = _deck(b, items)
-    w = run(b, deck, run_dir)
+    w = run_fixed(b, deck, run_dir)
     out = []
     for k, (drv, rising, _) in enumerate(items):
         t0 = max(T_EDGE, 0.6 * drv.t_in + 0.05e-9)

@@ -5,7 +5,9 @@ loads for delay, transition and power tables; its 4 constraint slews 0.0186,
 0.51636, 1.263, 2.5074 ns for the constraint and pulse-width tables: with 3
 of them, 0.0186 / 0.51636 / 2.5074, STA's interpolation near 1 ns was 11 %
 off a direct measurement of the setup at the fast corner).  Tests pass
-smaller plans (subsets of the same points).
+smaller plans (subsets of the same points).  ``CharPlan()`` is the fast method
+the build uses; ``CharPlan.dense()`` the dense reference it is checked against
+(tests/test_char_fast.py).
 """
 from __future__ import annotations
 
@@ -35,8 +37,20 @@ class CharPlan:
     cap_steps: int = CAP_STEPS
     constraint_load: float = CONSTRAINT_LOAD
     cap_slew: float = ANCHOR_SLEW  # pin capacitance at the plan slew nearest to this
+    steps: str = "events"  # arc benches (and the leakage walk): "events", time steps that follow the events
+    #                        (bench.run); "dense": the deck's own step throughout.  Trials, driver
+    #                        calibration and pin capacitance run at their own steps in both
+    search: str = "root"  # constraints and pulse widths: "root" search on the margin from the neighbouring
+    #                       points; "bisect": pass/fail bisection with a fixed count of trials
+
+    @classmethod
+    def dense(cls, **kw) -> "CharPlan":
+        """The reference method: fixed steps over every run, pass/fail bisections (the same points)."""
+        return cls(**{"steps": "dense", "search": "bisect", **kw})
 
     def __post_init__(self):
+        if self.steps not in ("events", "dense") or self.search not in ("root", "bisect"):
+            raise ValueError(f"CharPlan: steps must be events|dense, search root|bisect: {self.steps}, {self.search}")
         for name in ("slews", "loads"):
             v = tuple(getattr(self, name))
             if len(v) < 1 or list(v) != sorted(set(v)) or v[0] <= 0:

@@ -271,7 +271,7 @@ def spice_deck(kit: Kit, netlist_text: str, cell: CellSpec, corner_name: str, st
     for i, (t, _) in enumerate(stim.checks):
         for role, _ in outputs(cell):
             lines.append(f".meas tran {_meas_name(role, i)} find v({bench_net(role)}) at={t:g}n")
-    lines += [".control", "set num_threads=1", "run", ".endc", ".end"]
+    lines += [".control", "set num_threads=1", "run", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 

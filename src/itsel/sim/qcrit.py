@@ -15,6 +15,17 @@ skip the simulations they decide.
 
 A pair hit puts the same charge on two nodes of one latch at once, each
 pushed toward the opposite of its own value.
+
+Two searches give the same figures (``UpsetPlan`` in :mod:`itsel.sim.upset`
+picks one): :func:`bisect_many` (the reference: ``steps`` halvings of
+[0, top]) and :func:`bisect_lattice`, which finds the same smallest charge of
+the lattice top / 2**steps that flips (so the same [lo, hi]) from a smaller
+bracket where one is offered and verified: a guess for the upper end is
+simulated first and used only if it flips, else the key is searched on
+[0, top] like the reference.  The pair search (:func:`pair_guesses`) offers
+the lower of the two nodes' own hold figures (a pair hit is the single-node
+hit plus a second one pushing the latch the same way; the simulation
+decides).
 """
 from __future__ import annotations
 
@@ -125,6 +136,68 @@ def bisect_many(session: StrikeSession, makers: dict[str, Callable[[float], Stri
             br[k][1 if f else 0] = mids[k]
     return {k: Qcrit(k, br[k][0] if k in br else top_fc, br[k][1] if k in br else None, top_fc, steps,
                      resolution_fc) for k in makers}
+
+
+def bisect_lattice(session: StrikeSession, makers: dict[str, Callable[[float], Strike]], tag: str,
+                   top_fc: float = TOP_FC, steps: int = STEPS, guesses: dict[str, float] | None = None,
+                   known: dict[str, dict[float, bool]] | None = None,
+                   resolution_fc: float = RESOLUTION_FC) -> dict[str, Qcrit]:
+    """The figures of :func:`bisect_many` on [0, top_fc]: per key the smallest
+    charge k * top_fc / 2**steps (0 < k <= 2**steps) that flips, by bisection
+    on k.  ``guesses[key]`` (fC): an upper end tried first (rounded up to the
+    lattice); a guess that does not flip is dropped and the key starts from
+    the top like the reference.  ``known`` outcomes are not simulated."""
+    if steps < 0:
+        raise ItselError("a bisection needs a non-negative number of steps")
+    unit = top_fc / 2 ** steps
+    k_top = 2 ** steps
+    kn = {k: _Known((known or {}).get(k)) for k in makers}
+
+    def ask(pending: dict[str, int], name: str) -> dict[str, bool]:
+        out: dict[str, bool] = {}
+        sim = []
+        for k, i in pending.items():
+            d = kn[k].decide(i * unit)
+            if d is None:
+                sim.append(k)
+            else:
+                out[k] = d
+        for k, o in zip(sim, session.run([makers[k](pending[k] * unit) for k in sim], name) if sim else []):
+            out[k] = o.flipped
+            kn[k].facts[pending[k] * unit] = o.flipped
+        return out
+
+    guess = {k: min(k_top, max(1, math.ceil(g / unit - 1e-9))) for k, g in (guesses or {}).items()
+             if k in makers and g is not None and g < top_fc}
+    br: dict[str, list[int]] = {}
+    for k, f in ask(guess, f"{tag}_guess").items():
+        if f:
+            br[k] = [0, guess[k]]
+    rest = [k for k in makers if k not in br]
+    for k, f in ask({k: k_top for k in rest}, f"{tag}_top").items():
+        if f:
+            br[k] = [0, k_top]
+    i = 0
+    while any(hi - lo > 1 for lo, hi in br.values()):
+        i += 1
+        mids = {k: (lo + hi) // 2 for k, (lo, hi) in br.items() if hi - lo > 1}
+        for k, f in ask(mids, f"{tag}_s{i:02d}").items():
+            br[k][1 if f else 0] = mids[k]
+    return {k: Qcrit(k, br[k][0] * unit if k in br else top_fc, br[k][1] * unit if k in br else None, top_fc,
+                     steps, resolution_fc) for k in makers}
+
+
+def pair_guesses(plan: CellPlan, latch: str, hold: dict[str, Qcrit]) -> dict[str, float]:
+    """Pair key -> the lower of its two nodes' hold figures (upper ends) for the
+    same stored value; pairs whose nodes do not flip up to the top get none."""
+    out = {}
+    for s in (0, 1):
+        for a, b in pairs_of(plan, latch):
+            ups = [q.hi_fc for q in (hold.get(node_key(a, s)), hold.get(node_key(b, s)))
+                   if q is not None and q.hi_fc is not None]
+            if ups:
+                out[pair_key(a, b, s)] = min(ups)
+    return out
 
 
 # ---------------------------------------------------------------------------

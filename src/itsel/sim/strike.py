@@ -15,13 +15,32 @@ that the netlist agrees).  The current is
 
     I(t) = I0 (exp(-t/tau_f) - exp(-t/tau_r)),  charge Q = I0 (tau_f - tau_r),
 
-starting at the strike time (a breakpoint: the solver lands on it).  The
-largest time step is ``TMAX_PS`` over the whole run.  ngspice's own integral
-of each source must lie in [Q, Q (1 + CHARGE_TOL)] (checked on every run);
-the source carries Q (1 + CHARGE_MARGIN) because the 5 ps steps lose about
-0.2 % of it.  5 ps, not 2: on the DICE latch at slow every hold, pair and
-window figure came out the same to the bisection's step, in half the time
-(10 ps moved one pair figure by a step).
+starting at the strike time (a breakpoint: the solver lands on it).  Two
+time-step schemes (``StrikeSession(timestep=...)``):
+
+* ``"fixed"`` (the reference): the largest time step is ``TMAX_PS`` (5 ps)
+  over the whole run.  The source carries Q (1 + CHARGE_MARGIN) because the
+  5 ps steps lose about 0.2 % of it (ngspice's integral comes out about
+  0.3 % over Q).  5 ps, not 2: on the DICE latch at slow every hold, pair and
+  window figure came out the same to the bisection's step, in half the time
+  (10 ps moved one pair figure by a step).
+* ``"events"``: small steps only where something moves.  The largest step is
+  ``QUIET_PS`` (50 ps); one PWL source of no consequence puts breakpoints
+  (ngspice lands on every PWL corner and, after each, restarts with a tenth
+  of the gap to the next one and grows from there) at ``HIT_MARKS`` after
+  each strike (1-4 tau_r over the rise, 0.6-6.4 tau_f over the decay) and at
+  ``EDGE_MARKS_PS`` after each edge of a control source (the driver and the
+  latch switching).  Measured on the DICE extraction (typ and slow; pairs a
+  bisection step either side of their Qcrit, closing-edge strikes a step
+  either side of the window's Qcrit, 200 fC hits): every flip judged as with
+  ``"fixed"``, the control pin's 50 % time within 0.3 ps, a third to a half
+  of the time points; ngspice's integral of each hit 0.45-0.65 % over Q with
+  the same CHARGE_MARGIN (the rise is resolved finer than at 5 ps, the decay
+  coarser: -0.05 to +0.15 % against the source's own charge), inside
+  [Q, Q (1 + CHARGE_TOL)] with room on both sides, so CHARGE_MARGIN is kept.
+
+ngspice's own integral of each source must lie in [Q, Q (1 + CHARGE_TOL)]
+(checked on every run, both schemes).
 
 A copy *flips* when, ``settle_ns`` after its strike, any storage node of any
 latch, q or qn is not at the logic level the state implies (between 20 % and
@@ -29,9 +48,9 @@ latch, q or qn is not at the logic level the state implies (between 20 % and
 
 The run starts from the DC state with the control pin at its first level, so
 each copy has its own closing time (``Strike.close_ns``): a strike lands
-shortly after t = 0 and decks stay short (the whole run is stepped at
-``TMAX_PS``; the device evaluations, not the number of processes, set the
-cost).  Data and clear pins are constant and tied to the rails; only the
+shortly after t = 0 and decks stay short (the device evaluations, not the
+number of processes, set the cost; each copy also costs its set-up, about a
+quarter to a third of its share).  Data and clear pins are constant and tied to the rails; only the
 control pin, whose edge matters, is driven through a gate.
 """
 from __future__ import annotations
@@ -50,19 +69,26 @@ from .func import logic
 from .netlist import (DRIVER_NAME, bench_header, count_parasitics, is_schematic, load_core, prepare_netlist,
                       pwl, require_parasitics, spice_safe, wrapper_name, wrapper_ports)
 from .ngspice import corner as corner_info
-from .ngspice import run_deck
+from .ngspice import Ledger, run_deck
 from .storage import CAPTURE_LEAD_NS, FIRST_EDGE_NS, HOLD_AFTER_NS, CellPlan, LatchPlan, plan_cell  # noqa: F401
 
 TAU_R_PS = 5.0
 TAU_F_PS = 50.0
-TMAX_PS = 5.0          # largest time step, whole run (the stated charge is then injected)
+TMAX_PS = 5.0          # "fixed": largest time step, whole run (the stated charge is then injected)
 STEP_PS = 5.0
+QUIET_PS = 50.0        # "events": largest time step; breakpoints make it small where something moves
+HIT_MARKS = ((1.0, 2.0, 3.0, 4.0),                          # "events": after each strike, in tau_r ...
+             (0.6, 0.8, 1.2, 1.6, 2.4, 3.2, 4.8, 6.4))       # ... and in tau_f
+EDGE_MARKS_PS = (10.0, 20.0, 40.0, 80.0, 160.0)  # "events": after the end of each control source edge
+MARK_MERGE_PS = 1.0    # "events": breakpoints closer than this to the previous one are dropped
+TIMESTEPS = ("fixed", "events")
 SETTLE_NS = 1.0        # a copy is checked max(SETTLE_NS, 20 tau_f) after its strike
 EDGE_PS = 20.0         # edge of the ideal source in front of the control pin's driver
 LOAD_FF = 5.0          # on each q / qn output
 OPEN_BEFORE_NS = 0.5   # the probe reads an open latch this long before its closing edge
 CHARGE_TOL = 0.01      # ngspice's integral of a hit must lie in [Q, Q (1 + CHARGE_TOL)]
 CHARGE_MARGIN = 0.005  # the source carries Q (1 + CHARGE_MARGIN): the 5 ps trapezoid loses about 0.2 %
+                       # ("events": -0.05 .. +0.15 %, measured; see the module doc)
 PRE_PS = 10.0          # levels read this long before a copy's strike
 MAX_COPIES = 32        # copies per ngspice deck
 MIN_COPIES = 4         # a round is split over the workers down to this many copies per deck
@@ -158,8 +184,12 @@ class StrikeSession:
 
     def __init__(self, kit: Kit, netlist: Path, cell: CellSpec, corner: str, run_dir: Path,
                  workers: int = 2, allow_schematic: bool = False, tau_r_ps: float = TAU_R_PS,
-                 tau_f_ps: float = TAU_F_PS, max_copies: int = MAX_COPIES, tmax_ps: float = TMAX_PS):
+                 tau_f_ps: float = TAU_F_PS, max_copies: int = MAX_COPIES, tmax_ps: float = TMAX_PS,
+                 timestep: str = "fixed"):
         pulse_amplitude(1.0, tau_r_ps, tau_f_ps)
+        if timestep not in TIMESTEPS:
+            raise ItselError(f"time-step scheme {timestep!r}: one of {', '.join(TIMESTEPS)}")
+        self.timestep = timestep
         self.kit, self.cell, self.corner = kit, cell, corner
         self.netlist = Path(netlist)
         self.parasitics, self.schematic = check_netlist(self.netlist, allow_schematic)
@@ -178,6 +208,7 @@ class StrikeSession:
         self._lock = threading.Lock()
         self.decks = 0
         self.copies = 0
+        self.ledger = Ledger()  # ngspice runs, time points and CPU per stage (stage_of the round's tag)
 
     # -- deck text ------------------------------------------------------------
     @property
@@ -195,6 +226,7 @@ class StrikeSession:
         sources: dict[tuple, str] = {}
         e = EDGE_PS * 1e-12
         saves: list[str] = []
+        edges: set[float] = set()  # control source edges (ns)
         ports = wrapper_ports(self.cell, plan.nodes)
         watch = list(plan.nodes) + [pin for pin, _ in plan.outputs]
         for k, s in enumerate(strikes):
@@ -214,6 +246,7 @@ class StrikeSession:
             for n in plan.nodes:
                 nets[n] = f"c{k}_n_{spice_safe(n)}"
             wave = lp.control_wave(s.close_ns)
+            edges.update(t for t, _ in wave[1:])
             if wave not in sources:
                 src = f"src{len(sources)}"
                 pts: list[tuple[float, float]] = [(0.0, wave[0][1] * vdd)]
@@ -247,19 +280,43 @@ class StrikeSession:
                 lines.append(f".meas tran c{k}_q{j} integ @ihit{k}_{j}[current] from={s.t_ns:.6g}n "
                              f"to={check:.6g}n")
                 saves.append(f"@ihit{k}_{j}[current]")
-        # a breakpoint at each strike start: the solver lands on it and resolves the 5 ps rise
-        for i, t in enumerate(sorted({s.t_ns for s in strikes if s.hits})):
-            lines.append(f"Vbp{i} bp{i} 0 PWL(0 0 {t * 1e-9:.9g} 0 {t * 1e-9 + 1e-13:.9g} 1)")
-        lines.append(f".tran {STEP_PS:g}p {end:.6g}n 0 {self.tmax_ps:g}p")
+        starts = sorted({s.t_ns for s in strikes if s.hits})
+        if self.timestep == "events":
+            lines.append(f"Vbp bp 0 {pwl(self.marks(starts, edges))}")
+            lines.append(f".tran {STEP_PS:g}p {end:.6g}n 0 {QUIET_PS:g}p")
+        else:
+            # a breakpoint at each strike start: the solver lands on it and resolves the 5 ps rise
+            for i, t in enumerate(starts):
+                lines.append(f"Vbp{i} bp{i} 0 PWL(0 0 {t * 1e-9:.9g} 0 {t * 1e-9 + 1e-13:.9g} 1)")
+            lines.append(f".tran {STEP_PS:g}p {end:.6g}n 0 {self.tmax_ps:g}p")
         lines.append(".save " + " ".join(saves))
-        lines += [".control", "set num_threads=1", "run", ".endc", ".end"]
+        lines += [".control", "set num_threads=1", "run", "quit", ".endc", ".end"]
         return "\n".join(lines) + "\n"
+
+    def marks(self, starts: Sequence[float], edges: Sequence[float]) -> list[tuple[float, float]]:
+        """("events") PWL points (s, V) of the breakpoint source: each strike
+        start (ns) and HIT_MARKS after it, EDGE_MARKS_PS after the end of each
+        control source edge (ns); marks closer than MARK_MERGE_PS to the
+        previous one are dropped (the source's own corners already land)."""
+        ps: set[float] = set()
+        for t in starts:
+            ps.add(t * 1e3)
+            ps.update(t * 1e3 + k * self.tau_r_ps for k in HIT_MARKS[0])
+            ps.update(t * 1e3 + k * self.tau_f_ps for k in HIT_MARKS[1])
+        for t in edges:
+            ps.update(t * 1e3 + EDGE_PS + k for k in EDGE_MARKS_PS)
+        kept: list[float] = []
+        for t in sorted(ps):
+            if t > 0 and (not kept or t - kept[-1] >= MARK_MERGE_PS):
+                kept.append(t)
+        return [(0.0, 0.0)] + [(t * 1e-12, float(i % 2)) for i, t in enumerate(kept, 1)]
 
     # -- running ---------------------------------------------------------------
     def _run_chunk(self, strikes: Sequence[Strike], name: str) -> list[Outcome]:
         text = self.deck(strikes, name)
         with self._slots:
-            sim = run_deck(self.kit, text, self.run_dir / name, name="strike")
+            sim = run_deck(self.kit, text, self.run_dir / name, name="strike", ledger=self.ledger,
+                           stage=stage_of(name))
         with self._lock:
             self.decks += 1
             self.copies += len(strikes)
@@ -307,6 +364,13 @@ class StrikeSession:
                 for i, o in zip(ch, f.result()):
                     results[i] = o
         return results  # type: ignore[return-value]
+
+
+def stage_of(name: str) -> str:
+    """The upset stage of a round by its tag: gate, probe, hold, pair, window."""
+    head = name.split("_", 1)[0]
+    return {"win": "upset_window", "hold": "upset_hold", "pair": "upset_pair", "gate": "upset_gate",
+            "probe": "upset_probe"}.get(head, "upset_" + head)
 
 
 # ---------------------------------------------------------------------------

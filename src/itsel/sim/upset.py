@@ -17,6 +17,18 @@ storage nodes, polarities and pairs from the cell's data.
 A DICE survives any single node in hold but not a pair of same-value nodes,
 nor one node struck while it closes (its write nets are shared): the three
 figures measure different things and are reported side by side.
+
+How the figures are searched is an :class:`UpsetPlan`, an argument of
+:func:`upset_figures` (not a product option): ``UpsetPlan()`` ("fast", the
+default) steps time by the events (strike.py, ``timestep="events"``), brackets
+each pair from its nodes' hold figures (qcrit.bisect_lattice, every guess
+verified by a simulation) and finds the closing-edge window by a coarse scan,
+bisection on the strike time and a local charge search
+(window.closing_window_fast); ``UpsetPlan.dense()`` is the reference: 5 ps
+steps over the whole run, [0, top] bisections, every grid point of the window
+(window.closing_window_dense).  Both give the same kinds of figures; the
+fast one agrees with the reference within the reference's own resolution
+(tests/test_upset_fast.py).
 """
 from __future__ import annotations
 
@@ -29,15 +41,51 @@ from typing import Sequence
 from ..cells import CellSpec
 from ..errors import ItselError
 from ..kit import Kit
-from .qcrit import (RESOLUTION_FC, STEPS, TOP_FC, Qcrit, QcritResult, bisect_many, hold_makers, min_figure,
-                    node_key, pair_makers, pairs_of, qcrit, qcrit_search, same_value)
+from .qcrit import (RESOLUTION_FC, STEPS, TOP_FC, Qcrit, QcritResult, bisect_lattice, bisect_many, hold_makers,
+                    min_figure, node_key, pair_guesses, pair_makers, pairs_of, qcrit, qcrit_search, same_value)
 from .strike import MAX_COPIES, TAU_F_PS, TAU_R_PS, StrikeSession, probe, pulse_amplitude
-from .window import CHARGE_FC, FROM_PS, STEP_PS, TO_PS, WindowFigures, closing_window
+from .window import (CHARGE_FC, EDGE_RES_PS, FROM_PS, GALLOP, REFINE_FC, STEP_PS, STRIDE, TO_PS, WindowFigures,
+                     closing_window_dense, closing_window_fast)
 
 GATE_CHARGE_FC = 50.0
 
-__all__ = ["GATE_CHARGE_FC", "QcritResult", "UpsetFigures", "UpsetResult", "UpsetRow", "check_upsets",
-           "pulse_amplitude", "qcrit", "qcrit_search", "upset_figures"]
+FAST_COPIES = 8  # fast plan: copies per deck (with event steps a deck steps finely at every copy's events)
+
+__all__ = ["GATE_CHARGE_FC", "QcritResult", "UpsetFigures", "UpsetPlan", "UpsetResult", "UpsetRow",
+           "check_upsets", "pulse_amplitude", "qcrit", "qcrit_search", "upset_figures"]
+
+
+@dataclass(frozen=True)
+class UpsetPlan:
+    """How :func:`upset_figures` searches (not what it reports).
+
+    ``method``: "fast" (pairs bracketed from the hold figures, the window by
+    closing_window_fast) or "dense" (the reference searches);
+    ``timestep``: "events" or "fixed" (StrikeSession); ``max_copies``: copies
+    per ngspice deck; ``stride``, ``edge_ps``, ``refine_fc``, ``gallop``: the
+    fast window's (window.closing_window_fast)."""
+    method: str = "fast"
+    timestep: str = "events"
+    max_copies: int = FAST_COPIES
+    stride: int = STRIDE
+    edge_ps: int = EDGE_RES_PS
+    refine_fc: float = REFINE_FC
+    gallop: int = GALLOP
+
+    def __post_init__(self):
+        if self.method not in ("fast", "dense"):
+            raise ItselError(f"upset plan method {self.method!r}: fast or dense")
+
+    @classmethod
+    def dense(cls, **kw) -> "UpsetPlan":
+        """The reference: 5 ps steps over every run, [0, top] bisections, every window grid point."""
+        return cls(**{"method": "dense", "timestep": "fixed", "max_copies": MAX_COPIES, **kw})
+
+    def as_dict(self) -> dict:
+        d = {"method": self.method, "timestep": self.timestep, "max_copies": self.max_copies}
+        if self.method == "fast":
+            d.update(stride=self.stride, edge_ps=self.edge_ps, refine_fc=self.refine_fc, gallop=self.gallop)
+        return d
 
 
 # ---------------------------------------------------------------------------
@@ -174,6 +222,8 @@ class UpsetFigures:
     copies: int = 0
     seconds: float = 0.0
     workers: int = 0
+    cost: dict = field(default_factory=dict)  # stage -> {runs, points, cpu_s} (StrikeSession.ledger)
+    plan: dict = field(default_factory=dict)  # UpsetPlan.as_dict()
 
     @property
     def gate_ok(self) -> bool:
@@ -186,7 +236,7 @@ class UpsetFigures:
         info = {"cell": self.cell, "corner": self.corner, "netlist": str(self.netlist),
                 "schematic": self.schematic,
                 "run": {"decks": self.decks, "copies": self.copies, "workers": self.workers,
-                        "seconds": round(self.seconds, 1)}}
+                        "seconds": round(self.seconds, 1), "cost": dict(self.cost), "plan": dict(self.plan)}}
         if len(self.latches) == 1:
             (name, lf), = self.latches.items()
             return {**lf.as_dict(top), "latch": name, **info}
@@ -202,16 +252,23 @@ def upset_figures(kit: Kit, netlist: Path, cell: CellSpec, corner: str, run_dir:
                   steps: int = STEPS, resolution_fc: float = RESOLUTION_FC,
                   window_charge_fc: float = CHARGE_FC,
                   window_ps: tuple[int, int, int] = (FROM_PS, TO_PS, STEP_PS),
-                  max_copies: int = MAX_COPIES) -> UpsetFigures:
+                  max_copies: int | None = None, plan: UpsetPlan | None = None) -> UpsetFigures:
     """Hold gate, hold Qcrit per node and value, pair Qcrit and the
     closing-edge window of every storage latch of ``cell`` at ``corner``;
-    at most ``workers`` ngspice processes at a time."""
+    at most ``workers`` ngspice processes at a time.  ``plan``: how
+    (default ``UpsetPlan()``, the fast plan); ``max_copies`` overrides the
+    plan's copies per deck."""
     t0 = time.monotonic()
+    how = plan if plan is not None else UpsetPlan()
     sess = StrikeSession(kit, netlist, cell, corner, run_dir, workers=workers, allow_schematic=allow_schematic,
-                         tau_r_ps=tau_r_ps, tau_f_ps=tau_f_ps, max_copies=max_copies)
+                         tau_r_ps=tau_r_ps, tau_f_ps=tau_f_ps,
+                         max_copies=how.max_copies if max_copies is None else max_copies, timestep=how.timestep)
     plan = sess.plan
     pr = probe(sess)
     gate = _gate_rows(sess, pr, gate_charge_fc)
+
+    fast = how.method == "fast"
+    holds: dict = {}
 
     def hold(latch: str) -> dict[str, Qcrit]:
         known = {node_key(r.node, r.stored): {gate_charge_fc: r.flipped} for r in gate if r.latch == latch}
@@ -219,17 +276,29 @@ def upset_figures(kit: Kit, netlist: Path, cell: CellSpec, corner: str, run_dir:
                            known=known, resolution_fc=resolution_fc)
 
     def pair(latch: str) -> dict[str, Qcrit]:
+        if fast:  # bracketed from the hold figures (each guess simulated before use)
+            return bisect_lattice(sess, pair_makers(plan, pr, latch), f"pair_{latch}", top_fc, steps,
+                                  guesses=pair_guesses(plan, latch, holds[latch].result()),
+                                  resolution_fc=resolution_fc)
         return bisect_many(sess, pair_makers(plan, pr, latch), f"pair_{latch}", top_fc, steps,
                            resolution_fc=resolution_fc)
 
     def window(latch: str) -> WindowFigures:
         f, t, s = window_ps
-        return closing_window(sess, pr, latch, window_charge_fc, f, t, s, top_fc, steps, resolution_fc)
+        if fast:
+            return closing_window_fast(sess, pr, latch, window_charge_fc, f, t, s, top_fc, steps, resolution_fc,
+                                       stride=how.stride, edge_ps=how.edge_ps, refine_fc=how.refine_fc,
+                                       gallop=how.gallop)
+        return closing_window_dense(sess, pr, latch, window_charge_fc, f, t, s, top_fc, steps, resolution_fc)
 
     names = [lp.name for lp in plan.latches]
     with ThreadPoolExecutor(max_workers=3 * len(names)) as ex:
-        futs = {(kind, n): ex.submit(fn, n) for n in names for kind, fn in
-                (("window", window), ("pair", pair), ("hold", hold))}
+        futs = {}
+        for n in names:
+            futs[("window", n)] = ex.submit(window, n)
+            futs[("hold", n)] = holds[n] = ex.submit(hold, n)
+        for n in names:
+            futs[("pair", n)] = ex.submit(pair, n)
         res = {k: f.result() for k, f in futs.items()}
     latches = {}
     for n in names:
@@ -238,4 +307,5 @@ def upset_figures(kit: Kit, netlist: Path, cell: CellSpec, corner: str, run_dir:
         latches[n] = LatchFigures(n, [r for r in gate if r.latch == n], res[("hold", n)], res[("pair", n)],
                                   same, [tuple(p) for p in plan.latch(n).latch.pairs], res[("window", n)])
     return UpsetFigures(cell.name, corner, Path(netlist), sess.schematic, tau_r_ps, tau_f_ps, gate_charge_fc,
-                        latches, sess.run_dir, sess.decks, sess.copies, time.monotonic() - t0, workers)
+                        latches, sess.run_dir, sess.decks, sess.copies, time.monotonic() - t0, workers,
+                        sess.ledger.as_dict(), how.as_dict())

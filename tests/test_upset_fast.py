@@ -1,0 +1,226 @@
+"""The fast upset plan (UpsetPlan(), the product's default) against the dense
+reference (UpsetPlan.dense(): 5 ps steps over every run, [0, top]
+bisections, every grid point of the closing-edge window).
+
+Agreement, as checked by :func:`problems` (the same for every case):
+
+* gate_ok, and every hold and pair Qcrit (per node or pair and stored value)
+  and the pair same-/opposite-value minima: both "no flip up to the top" or
+  within one bisection step (top 200 fC / 2**8);
+* the window's lowest Qcrit within one bisection step;
+* the window's flip span: both none, or each end of the fast span (its
+  edges bisected to 1 ps) within the dense scan's step of the dense end, on
+  the side the grids allow (a dense end is a grid point that flips, so it
+  lies at most one step inside the fast end and never outside it).
+
+Compared subset (the dense window scan is the expensive part; both plans get
+exactly the same inputs, only the plan differs): the whole upset_figures
+(gate, probe, hold and pair Qcrit with top 200 fC and 8 steps) with the
+window reduced to a fixed grid per cell: dice_lat_x1 (the main build's
+extraction) -200..-40 ps by 10 ps (its flip span at slow and its weakest
+window point at typ lie inside), the kit's sg13g2_dlhq_1 (the kit's
+schematic SPICE netlist, allow_schematic) -400..100 ps by 20 ps (its span's
+lower end and its hold flips at the upper end lie inside); at typ_1p20V_25C
+and slow_1p08V_125C (CI runs dice_lat_x1 at slow and sg13g2_dlhq_1 at both;
+dice_lat_x1 at typ is a GAPS.md row: about 5.5 minutes of one worker, over
+what .ci/run's 30 minutes on 8 cores leave).  The fast window keeps its
+defaults (every 4th grid point scanned, span ends to 1 ps).
+
+The planted bug (tests/cases/faults/upset_fast.py): a window bisection that
+keeps the wrong half of its bracket, put in the place of
+itsel.sim.window.bisect_edges for one test, must make the check fail, on a
+made-up cell and on dice_lat_x1's simulation at slow (window alone, the
+grid above).
+
+Every run: at most one ngspice process per test (workers=1), counts only.
+"""
+from __future__ import annotations
+
+from pathlib import Path
+
+import pytest
+
+from conftest import load_case
+from itsel.cells import get_cell, get_kit_cell
+from itsel.sim.qcrit import bisect_lattice, bisect_many
+from itsel.sim.strike import Outcome, Probe, Strike, StrikeSession, plan_cell, probe
+from itsel.sim.upset import UpsetPlan, upset_figures
+from itsel.sim.window import closing_window_dense, closing_window_fast
+
+CELL = "dice_lat_x1"
+KIT_LATCH = "sg13g2_dlhq_1"
+TYP, SLOW = "typ_1p20V_25C", "slow_1p08V_125C"
+TOP, STEPS = 200.0, 8
+UNIT = TOP / 2 ** STEPS  # one bisection step
+WINDOWS = {CELL: (-200, -40, 10), KIT_LATCH: (-400, 100, 20)}
+fault = load_case("faults/upset_fast.py")  # a deliberate test bug
+
+
+def kit_spice(kit) -> Path:
+    return kit.stdcell / "spice" / "sg13g2_stdcell.spice"
+
+
+# ---------------------------------------------------------------------------
+# the check
+# ---------------------------------------------------------------------------
+def _q_problem(what: str, d, f) -> list[str]:
+    """Figures: float, None (no flip up to the top) or [lo, hi] (bracket)."""
+    if d is None or f is None:
+        return [] if d is None and f is None else [f"{what}: dense {d}, fast {f}"]
+    dh, fh = (d[1] if isinstance(d, list) else d), (f[1] if isinstance(f, list) else f)
+    return [] if abs(dh - fh) <= UNIT + 1e-9 else [f"{what}: dense {d}, fast {f} (more than {UNIT} fC apart)"]
+
+
+def window_problems(d: dict, f: dict) -> list[str]:
+    out = _q_problem("window qcrit_min_fc", d["qcrit_min_fc"], f["qcrit_min_fc"])
+    ds, fs, step = d["flip_span_ps"], f["flip_span_ps"], d["step_ps"]
+    edge = f.get("edge_ps", 1)
+    if (ds is None) != (fs is None):
+        return out + [f"window flip span: dense {ds}, fast {fs}"]
+    if ds is not None:
+        (dlo, dhi), (flo, fhi) = ds, fs
+        if not (flo - edge < dlo < flo + step):
+            out.append(f"window span start: dense {dlo} ps, fast {flo} ps (dense step {step} ps)")
+        if not (fhi - step < dhi < fhi + edge):
+            out.append(f"window span end: dense {dhi} ps, fast {fhi} ps (dense step {step} ps)")
+    return out
+
+
+def problems(d: dict, f: dict) -> list[str]:
+    """Every disagreement between dense and fast figures (as_dict of one latch)."""
+    out = [] if d["gate_ok"] == f["gate_ok"] else [f"gate_ok: dense {d['gate_ok']}, fast {f['gate_ok']}"]
+    for kind in ("hold", "pair"):
+        if set(d[kind]["qcrit_fc"]) != set(f[kind]["qcrit_fc"]):
+            out.append(f"{kind}: keys differ")
+            continue
+        for k, v in d[kind]["qcrit_fc"].items():
+            out += _q_problem(f"{kind} {k}", v, f[kind]["qcrit_fc"][k])
+    for k in ("same_min_fc", "opposite_min_fc"):
+        out += _q_problem(f"pair {k}", d["pair"][k], f["pair"][k])
+    return out + window_problems(d["window"], f["window"])
+
+
+# ---------------------------------------------------------------------------
+# made-up cells (no simulation): a strike flips when its charge reaches fn(node, stored, t)
+# ---------------------------------------------------------------------------
+class MadeUp:
+    def __init__(self, plan, fn):
+        self.plan, self.cell, self.fn, self.calls = plan, plan.cell, fn, 0
+
+    def run(self, strikes, tag):
+        self.calls += len(strikes)
+        out = []
+        for s in strikes:
+            n, rest = s.tag.split("/")
+            st, t = rest.split("@") if "@" in rest else (rest, None)
+            q = min(q for _, q in s.hits)
+            if t is None:
+                out.append(Outcome(s, q >= self.fn(n, int(st), None), {}, {}))
+            else:
+                out.append(Outcome(s, q >= self.fn(n, int(st), float(t)), {}, {},
+                                   edge_ns=s.t_ns - float(t) * 1e-3))
+        return out
+
+
+VALLEYS = {
+    "valley": lambda n, s, t: 30.0 + abs(t + 130) * 0.5 + (7 if n in ("X1", "X3") else 0),
+    "above the charge": lambda n, s, t: 60.0 + abs(t + 133) * 0.3 + (7 if n in ("X1", "X3") else 0) + 2 * s,
+    "hold": lambda n, s, t: 10.0 + max(0.0, -t) * 0.2 + (3 if n == "X2" else 0),
+    "none": lambda n, s, t: 500.0,
+    "quadratic": lambda n, s, t: 40.0 + 0.004 * (t + 117) ** 2 + (1.0 if s else 0) + (0.5 if n == "X2" else 0),
+    # one point flips at 50 fC, between two coarse points: found through the weakest point
+    "narrow": lambda n, s, t: 49.0 + abs(t + 130) * 0.5 + (0 if (n, s) == ("X2", 1) else 7),
+}
+
+
+def _made_up_windows(fn):
+    plan = plan_cell(get_cell(CELL))
+    pr = Probe({("main", 0): 0.1, ("main", 1): 0.1}, {}, {})
+    dense, fast = MadeUp(plan, fn), MadeUp(plan, fn)
+    return (closing_window_dense(dense, pr, "main").as_dict(), closing_window_fast(fast, pr, "main").as_dict(),
+            dense.calls, fast.calls)
+
+
+@pytest.mark.parametrize("case", list(VALLEYS))
+def test_fast_window_agrees_on_made_up_cells(case):
+    d, f, nd, nf = _made_up_windows(VALLEYS[case])
+    assert window_problems(d, f) == []
+    assert f["method"] == "fast" and d["method"] == "dense" and (f["step_ps"], f["edge_ps"]) == (10, 1)
+    assert nf < nd, (nf, nd)
+
+
+def test_planted_wrong_side_window_bisection_is_caught_on_a_made_up_cell(monkeypatch):
+    monkeypatch.setattr("itsel.sim.window.bisect_edges", fault.wrong_side_edges)
+    d, f, _, _ = _made_up_windows(VALLEYS["valley"])
+    assert any("span" in p for p in window_problems(d, f)), (d["flip_span_ps"], f["flip_span_ps"])
+
+
+def test_lattice_bisection_same_figures_and_guesses_verified():
+    """bisect_lattice gives bisect_many's figures; a guess that flips shortens
+    the search, one that does not (or a made-up one above the real figure
+    that does) never changes the figure."""
+    plan = plan_cell(get_cell(CELL))
+    thr = {"a": 17.3, "b": 250.0, "c": 3.1, "d": 120.0}
+    fake = MadeUp(plan, lambda n, s, t: thr[n])
+
+    def maker(k):
+        return lambda q: Strike("main", 0, 0.1, 0.5, (("X0", q),), f"{k}/0")
+    makers = {k: maker(k) for k in thr}
+    ref = {k: q.figure for k, q in bisect_many(fake, makers, "pair_t", TOP, STEPS).items()}
+    fake.calls = 0
+    bisect_many(fake, makers, "pair_t", TOP, STEPS)
+    n_ref = fake.calls
+    fake.calls = 0
+    got = bisect_lattice(fake, makers, "pair_t", TOP, STEPS, guesses={"a": 20.0, "c": 1.0, "d": 150.0})
+    assert {k: q.figure for k, q in got.items()} == ref
+    assert fake.calls < n_ref
+    # a guess that does not flip (c: 1 fC) was simulated, then the key started from the top
+    assert got["c"].figure == ref["c"] and 0 <= got["c"].hi_fc - 3.1 < UNIT
+
+
+# ---------------------------------------------------------------------------
+# ngspice: dense against fast
+# ---------------------------------------------------------------------------
+def _cell_and_netlist(kit, which: str, request):
+    if which == CELL:
+        return get_cell(CELL), request.getfixturevalue("extracted"), False
+    return get_kit_cell(KIT_LATCH, kit), kit_spice(kit), True
+
+
+# dice_lat_x1 at typ (no flip in its window at 50 fC; hold and pair figures) is a GAPS.md row: about
+# 5.5 minutes of one worker, over what .ci/run's 30 minutes on 8 cores leave
+@pytest.mark.parametrize("which,corner", [(CELL, SLOW), (KIT_LATCH, TYP), (KIT_LATCH, SLOW)])
+def test_fast_agrees_with_dense(kit, which, corner, tmp_path, request):
+    cell, netlist, sch = _cell_and_netlist(kit, which, request)
+    runs = {}
+    for name, plan in (("dense", UpsetPlan.dense()), ("fast", UpsetPlan())):
+        runs[name] = upset_figures(kit, netlist, cell, corner, tmp_path / name, workers=1, allow_schematic=sch,
+                                   top_fc=TOP, steps=STEPS, window_ps=WINDOWS[which], plan=plan).as_dict()
+    d, f = runs["dense"], runs["fast"]
+    assert problems(d, f) == [], (d["window"], f["window"])
+    assert d["run"]["plan"]["method"] == "dense" and f["run"]["plan"]["method"] == "fast"
+    assert f["window"]["simulated"] < d["window"]["simulated"]
+    cost = {k: sum(v["cpu_s"] for v in r["run"]["cost"].values()) for k, r in runs.items()}
+    assert set(f["run"]["cost"]) == {"upset_probe", "upset_gate", "upset_hold", "upset_pair", "upset_window"}
+    assert cost["fast"] < cost["dense"], cost
+
+
+def test_planted_wrong_side_window_bisection_is_caught_on_the_dice(kit, extracted, tmp_path, monkeypatch):
+    """dice_lat_x1 at slow, the window alone (the same reduced grid): the
+    dense reference and the fast search with the planted wrong-side
+    bisection disagree on the span."""
+    cell = get_cell(CELL)
+    f0, t0, s0 = WINDOWS[CELL]
+    out = {}
+    for name, plan in (("dense", UpsetPlan.dense()), ("fast", UpsetPlan())):
+        sess = StrikeSession(kit, extracted, cell, SLOW, tmp_path / name, workers=1, max_copies=plan.max_copies,
+                             timestep=plan.timestep)
+        pr = probe(sess)
+        if name == "dense":
+            out[name] = closing_window_dense(sess, pr, "main", 50.0, f0, t0, s0, TOP, STEPS).as_dict()
+        else:
+            monkeypatch.setattr("itsel.sim.window.bisect_edges", fault.wrong_side_edges)
+            out[name] = closing_window_fast(sess, pr, "main", 50.0, f0, t0, s0, TOP, STEPS).as_dict()
+    found = window_problems(out["dense"], out["fast"])
+    assert out["dense"]["flip_span_ps"] is not None
+    assert any("span" in p for p in found), (out["dense"]["flip_span_ps"], out["fast"]["flip_span_ps"])

@@ -17,12 +17,12 @@ the benches of benches/ that targets.json lists as open.
 | figure | target | measured | where |
 |---|---|---|---|
 | dice_lat_x1 G->Q delay, Q falling (ns), typ | <= 0.2768 (1.1 x sg13g2_dlhq_1's 0.2516) | 0.3303 | build/dice_lat_x1/dice_lat_x1_typ_1p20V_25C.lib at the kit anchor (0.0966 ns, 23.4 fF); sg13g2_dlhq_1 from the kit's Liberty |
-| dice_lat_x1 D pin capacitance (fF), typ | <= 4.565 (2 x sg13g2_dlhq_1's 2.283) | 7.13 | build/dice_lat_x1/dice_lat_x1_typ_1p20V_25C.lib at the kit anchor (0.0966 ns, 23.4 fF); sg13g2_dlhq_1 from the kit's Liberty |
-| dice_lat_x1 G pin capacitance (fF), typ | <= 4.567 (2 x sg13g2_dlhq_1's 2.283) | 7.902 | build/dice_lat_x1/dice_lat_x1_typ_1p20V_25C.lib at the kit anchor (0.0966 ns, 23.4 fF); sg13g2_dlhq_1 from the kit's Liberty |
+| dice_lat_x1 D pin capacitance (fF), typ | <= 4.565 (2 x sg13g2_dlhq_1's 2.283) | 7.117 | build/dice_lat_x1/dice_lat_x1_typ_1p20V_25C.lib at the kit anchor (0.0966 ns, 23.4 fF); sg13g2_dlhq_1 from the kit's Liberty |
+| dice_lat_x1 G pin capacitance (fF), typ | <= 4.567 (2 x sg13g2_dlhq_1's 2.283) | 7.889 | build/dice_lat_x1/dice_lat_x1_typ_1p20V_25C.lib at the kit anchor (0.0966 ns, 23.4 fF); sg13g2_dlhq_1 from the kit's Liberty |
 | dice_lat_x1 Qcrit, one storage node struck while the latch closes, weakest time (fC), slow | >= 50 | 39.84 (X2/1 at -130 ps) | build/dice_lat_x1/summary.json figures.upset.slow_1p08V_125C |
-| characterizer on the kit's sg13g2_dlhq_1 netlist vs its Liberty: setup (typ) | within 10 % (floor 10 ps) | 16.4 % (D<-GATE setup_falling rise_constraint [0.0186, 0.51636]: ours 0.102 vs kit 0.0876 ns; 1 of 8 entries outside) | build/kitcheck/summary.json |
-| characterizer on the kit's sg13g2_dlhq_1 netlist vs its Liberty: pin capacitance (typ) | within 10 % | 43.6 % (GATE fall_capacitance: ours 0.002423 vs kit 0.001688 pF; 2 of 14 entries outside) | build/kitcheck/summary.json |
-| characterizer on the kit's sg13g2_dfrbp_1 netlist vs its Liberty: pin capacitance (typ) | within 10 % | 46.6 % (D fall_capacitance_range max: ours 0.001415 vs kit 0.002652 pF; 14 of 21 entries outside) | build/kitcheck/summary.json |
+| characterizer on the kit's sg13g2_dlhq_1 netlist vs its Liberty: setup (typ) | within 10 % (floor 10 ps) | 15.6 % (D<-GATE setup_falling rise_constraint [0.0186, 0.51636]: ours 0.1013 vs kit 0.0876 ns; 1 of 8 entries outside) | build/kitcheck/summary.json |
+| characterizer on the kit's sg13g2_dlhq_1 netlist vs its Liberty: pin capacitance (typ) | within 10 % | 42.9 % (GATE fall_capacitance: ours 0.002411 vs kit 0.001688 pF; 2 of 14 entries outside) | build/kitcheck/summary.json |
+| characterizer on the kit's sg13g2_dfrbp_1 netlist vs its Liberty: pin capacitance (typ) | within 10 % | 46.8 % (D fall_capacitance_range max: ours 0.001411 vs kit 0.002652 pF; 14 of 21 entries outside) | build/kitcheck/summary.json |
 
 Why these rows stay open:
 
@@ -124,6 +124,19 @@ committed record (with the run that measured it) within its limit.
 | sizing loop: the sized cell meets --qcrit-min and --area-max on its own build | proof | tests/test_size.py absent | no sizing loop (see the itsel size command row) |
 | sizing loop: limits no size meets are refused, naming the limit | proof | tests/test_size.py absent | no sizing loop (see the itsel size command row) |
 | sizing loop: the sized cell's fmax is no lower than the starting sizes' | proof | tests/test_size.py absent | no sizing loop (see the itsel size command row) |
-| .ci/run on a clean clone with an empty HOME ends within 30 minutes on 8 cores | budget | seconds 2157 > 1800 in ci_time.json (clean clone of 41a0407, empty HOME, 8 cores, 2026-12-17: 652 passed; make (the builds) about 24 min, pytest 10.4 min) | the three-corner characterization and the upset figures of dice_lat_x1 and the characterizer's check on the kit's cells take most of the time (build/*/summary.json gate times); ci_time.json holds the last clean-clone measurement; cheaper characterization and upset figures are the next step |
+| characterizer, fast against dense, on sg13g2_dfrbp_1 (schematic) at typ and slow: the anchor and the four corners of every table type | proof | no test test_fast_agrees_with_dense_on_the_kit_flop in tests/test_char_fast.py | not in CI: one pytest worker took 469 s (anchor, typ), 428 s (anchor, slow) and 1406 s (four corners, typ) on the working tree that added the fast method, and the corners at slow did not finish in 20 minutes (pytest --durations, 2026-12-17; the ones that finished passed); with them .ci/run would pass its 30 minutes on 8 cores. The flop's pulse widths cost most (three kinds, copies per write, walks at the slow driver's pace) |
+| characterizer, fast against dense, at the four table corners at slow (dice_lat_x1, sg13g2_dlhq_1) and on sg13g2_dlhq_1 at typ | proof | no test test_fast_agrees_with_dense_at_every_corner in tests/test_char_fast.py | not in CI: one pytest worker took 399 s (dice_lat_x1, slow), 487 s (sg13g2_dlhq_1, slow) and 428 s (sg13g2_dlhq_1, typ) on the working tree that added the fast method, and they passed (pytest --durations, 2026-12-17); with them .ci/run would pass its 30 minutes on 8 cores. CI runs dice_lat_x1 at typ on the corners and the anchor, and both cells' anchors at typ and slow |
+| upset figures, fast against dense, on dice_lat_x1 at typ | proof | no test test_fast_agrees_with_dense_dice_typ in tests/test_upset_fast.py | not in CI: one pytest worker took 336 s on the working tree that added the fast method, and it passed (pytest --durations, 2026-12-17); with it .ci/run would pass its 30 minutes on 8 cores. CI runs dice_lat_x1 at slow (where its window flips) and sg13g2_dlhq_1 at typ and slow |
+| .ci/run on a clean clone with an empty HOME ends within 30 minutes on 8 cores | budget | seconds 2157 > 1800 in ci_time.json (clean clone of 41a0407, empty HOME, 8 cores, 2026-12-17: 652 passed; make (the builds) about 24 min, pytest 10.4 min; make_test_seconds: the sum of the two parts that run reported (24 min + 10.4 min), .ci/run did not print it yet) | the three-corner characterization and the upset figures of dice_lat_x1 and the characterizer's check on the kit's cells take most of the time (build/*/summary.json gate times); ci_time.json holds the last clean-clone measurement; cheaper characterization and upset figures are the next step |
+| dice_lat_x1 Liberty at typ_1p20V_25C: at most 3 CPU-minutes (itsel bench char, one core) | budget | bench_char.json absent | the fast method (time steps that follow the events, root searches started from the neighbouring point) is not yet ten times cheaper than the dense one on this cell; bench_char.json holds the last `itsel bench char` figures with the command and commit |
+| dice_lat_x1 Liberty at slow_1p08V_125C: at most 3 CPU-minutes (itsel bench char, one core) | budget | bench_char.json absent | the fast method (time steps that follow the events, root searches started from the neighbouring point) is not yet ten times cheaper than the dense one on this cell; bench_char.json holds the last `itsel bench char` figures with the command and commit |
+| dice_lat_x1 Liberty at fast_1p32V_m40C: at most 3 CPU-minutes (itsel bench char, one core) | budget | bench_char.json absent | the fast method (time steps that follow the events, root searches started from the neighbouring point) is not yet ten times cheaper than the dense one on this cell; bench_char.json holds the last `itsel bench char` figures with the command and commit |
+| dice_dffr_x1 (wip) Liberty at typ_1p20V_25C: at most 10 CPU-minutes (itsel bench char --cells wip, one core) | budget | bench_char.json absent | the 62-transistor flip-flop's characterization is not yet under 10 CPU-minutes per corner with the fast method; bench_char.json holds the last `itsel bench char dice_dffr_x1 --cells wip` figures with the command and commit |
+| dice_dffr_x1 (wip) Liberty at slow_1p08V_125C: at most 10 CPU-minutes (itsel bench char --cells wip, one core) | budget | bench_char.json absent | the 62-transistor flip-flop's characterization is not yet under 10 CPU-minutes per corner with the fast method; bench_char.json holds the last `itsel bench char dice_dffr_x1 --cells wip` figures with the command and commit |
+| dice_dffr_x1 (wip) Liberty at fast_1p32V_m40C: at most 10 CPU-minutes (itsel bench char --cells wip, one core) | budget | bench_char.json absent | the 62-transistor flip-flop's characterization is not yet under 10 CPU-minutes per corner with the fast method; bench_char.json holds the last `itsel bench char dice_dffr_x1 --cells wip` figures with the command and commit |
+| dice_dffr_x1 (wip) upset figures at typ_1p20V_25C (hold, pairs, closing-edge window): at most 10 CPU-minutes (itsel bench char --cells wip, one core) | budget | bench_char.json absent | the flip-flop's upset figures are not yet under 10 CPU-minutes per corner with the fast method; bench_char.json holds the last `itsel bench char dice_dffr_x1 --cells wip` figures with the command and commit |
+| dice_dffr_x1 (wip) upset figures at slow_1p08V_125C (hold, pairs, closing-edge window): at most 10 CPU-minutes (itsel bench char --cells wip, one core) | budget | bench_char.json absent | the flip-flop's upset figures are not yet under 10 CPU-minutes per corner with the fast method; bench_char.json holds the last `itsel bench char dice_dffr_x1 --cells wip` figures with the command and commit |
+| dice_dffr_x1 (wip) upset figures at fast_1p32V_m40C (hold, pairs, closing-edge window): at most 10 CPU-minutes (itsel bench char --cells wip, one core) | budget | bench_char.json absent | the flip-flop's upset figures are not yet under 10 CPU-minutes per corner with the fast method; bench_char.json holds the last `itsel bench char dice_dffr_x1 --cells wip` figures with the command and commit |
+| make test on 8 cores ends within 12 minutes | budget | make_test_seconds 2064 > 720 in ci_time.json (clean clone of 41a0407, empty HOME, 8 cores, 2026-12-17: 652 passed; make (the builds) about 24 min, pytest 10.4 min; make_test_seconds: the sum of the two parts that run reported (24 min + 10.4 min), .ci/run did not print it yet) | the builds (the three-corner characterization and upset figures of dice_lat_x1, the characterizer's check on the kit's cells) and the dense-versus-fast agreement test take longer; ci_time.json holds the last clean-clone measurement (.ci/run prints the time of make test) |
 
-Release-1 items present: 29 of 110.
+Release-1 items present: 29 of 123.

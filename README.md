@@ -42,6 +42,8 @@ needed. klayout-pex (its own Python 3.12 venv) is not used: Magic extracts.
     itsel report --against sg13g2_dlhq_1,sg13g2_dfrbp_1   # each built cell beside each kit cell, each corner
     itsel report --gaps                     # GAPS.md: figures not met, release-1 items not built
     itsel kitcheck                          # the characterizer run on the kit's cells, against the kit's Liberty
+    itsel bench char dice_lat_x1 --corner typ_1p20V_25C             # ngspice runs, time points, CPU per stage
+    itsel bench char dice_dffr_x1 --cells wip --corner typ_1p20V_25C --write   # ... kept in bench_char.json
 
 `itsel build CELL` stops at the first failing gate, names it, and writes
 `build/CELL/summary.json` (paths, what lclayout did, which generator drew the
@@ -138,6 +140,55 @@ window). A single-node hold figure of "no flip up to 200 fC" is never set
 beside the kit latch's single-node Qcrit as if they measured the same thing:
 the table below gives hold, pair and window figures side by side.
 
+## The fast method and its dense reference
+
+Every ngspice run records its CPU (user + system of the process) and its
+time points (ngspice's own "No. of Data Rows"); `build/CELL/summary.json`
+keeps them per corner and stage (figures.cost: drivers, arcs, constraints,
+pulse_widths, pin_capacitance, leakage, upset_probe, upset_gate, upset_hold,
+upset_pair, upset_window). What every run now does alike:
+
+- the models come from a copy of the corner's section of the kit's
+  cornerMOSlv.lib (`itsel.sim.ngspice.section_file`, written once into the
+  system's temporary folder): ngspice reads every section of a library named
+  in a `.lib` line, about 0.2 s of CPU per run; the one section alone, about
+  0.02 s, with the same waveform point for point (tests/test_ngspice_runs.py);
+- the strike decks and the function deck end their control block with
+  `quit`: without it batch-mode ngspice ran each of them twice; `run_deck`
+  now refuses a deck without it and an output with more analyses than asked;
+- a characterization deck keeps only the vectors it writes (`.save`).
+
+The build's plans (`CharPlan()`, `UpsetPlan()`) and the dense references
+(`CharPlan.dense()`, `UpsetPlan.dense()`), chosen by the plan, never by the
+command line:
+
+| | fast (the build's) | dense (the reference) |
+|---|---|---|
+| arc benches | time steps that follow the events: a pilot run at 200 ps finds where a saved node moves, the run keeps 40 ps in quiet time and breakpoints every 3 deck steps over the moving stretches (`itsel.char.bench.run`) | the deck's own step throughout |
+| constraints, pulse widths | root search on the margin (Illinois regula falsi where it is continuous, bisection where it jumps), started from the points of the same table already found, until the last failing and passing offsets are at most 1 ps apart | pass/fail bisection, a fixed count of trials |
+| upset: window | a coarse scan of the window, its span's edges bisected on the strike time to 1 ps, the lowest Qcrit searched from the coarse points | every grid point at 50 fC, then a bisection on charge |
+| upset: pairs | bracketed from the hold figures (a guess is simulated before it is used) | [0, 200 fC] bisection |
+| upset steps | breakpoints after each strike and control edge, 50 ps elsewhere | 5 ps throughout |
+
+Trials, driver calibration and pin capacitance run at the deck's own steps in
+both plans: steps that follow the events moved one setup figure of dice_lat_x1
+(typ, 0.0186 / 2.5074 ns) by 12 ps where the dense bracket is 7 ps. Both
+plans share the decks; a constraint trial's walk to its initial state ramps at
+the fastest driver's slew, and the trial ends 0.8 ns (x the corner's time
+scale) after its later test ramp.
+
+Same results: `tests/test_char_fast.py` runs both characterizations on the
+kit's sg13g2_dlhq_1 and sg13g2_dfrbp_1 schematic netlists and on dice_lat_x1's
+extraction, at typ and slow, on the anchor and the four corners of every table
+type (delays, transitions and pin capacitance within 1 % or 0.5 ps, power
+within 1 % or the arc bench's own settle bound, leakage 1 %, constraints and
+pulse widths within the dense bracket plus 1 ps); `tests/test_upset_fast.py`
+the upset figures on dice_lat_x1 and sg13g2_dlhq_1 (Qcrit within one bisection
+step, the window's span within the dense scan step, on a fixed reduced
+window); `tests/test_char_search.py` the searches point by point. Each has
+planted faults that must fail it. `tests/test_char_budget.py` bounds the runs
+and time points of each dice_lat_x1 corner (targets.json char_budgets).
+
 ## Parasitics
 
 Magic with the kit's magicrc, `extract all` and `ext2spice cthresh 0`: C only
@@ -179,11 +230,11 @@ build.
 | G->Q delay, Q rise / fall (ns) | 0.274 / 0.330 | 0.251 / 0.252 | 0.405 / 0.497 | 0.377 / 0.385 | 0.204 / 0.240 | 0.170 / 0.174 |
 | G->Q transition, Q rise / fall (ns) | 0.113 / 0.101 | 0.103 / 0.079 | 0.176 / 0.164 | 0.159 / 0.129 | 0.073 / 0.069 | 0.066 / 0.054 |
 | D->Q delay (transparent), Q rise / fall (ns) | 0.307 / 0.394 | 0.277 / 0.246 | 0.466 / 0.611 | 0.417 / 0.373 | 0.220 / 0.268 | 0.187 / 0.170 |
-| setup, D rise / fall to the falling (closing) edge of G (ns) | 0.245 / 0.268 | 0.118 / 0.045 | 0.340 / 0.377 | 0.179 / 0.074 | 0.198 / 0.205 | 0.080 / 0.030 |
-| hold, D rise / fall after the falling (closing) edge of G (ns) | -0.212 / -0.243 | -0.108 / -0.036 | -0.294 / -0.345 | -0.164 / -0.060 | -0.171 / -0.182 | -0.073 / -0.025 |
-| minimum G pulse, high / low (ns) | 0.238 / — | 0.201 / — | 0.298 / — | 0.236 / — | 0.205 / — | 0.179 / — |
-| pin capacitance, data pin: D / kit D (fF) | 7.13 | 2.28 | 6.68 | 2.13 | 7.69 | 2.47 |
-| pin capacitance, enable or clock pin: G / kit GATE (fF) | 7.90 | 2.28 | 7.66 | 2.13 | 8.14 | 2.48 |
+| setup, D rise / fall to the falling (closing) edge of G (ns) | 0.245 / 0.267 | 0.118 / 0.045 | 0.340 / 0.377 | 0.179 / 0.074 | 0.198 / 0.205 | 0.080 / 0.030 |
+| hold, D rise / fall after the falling (closing) edge of G (ns) | -0.212 / -0.243 | -0.108 / -0.036 | -0.294 / -0.346 | -0.164 / -0.060 | -0.170 / -0.182 | -0.073 / -0.025 |
+| minimum G pulse, high / low (ns) | 0.237 / — | 0.201 / — | 0.297 / — | 0.236 / — | 0.205 / — | 0.179 / — |
+| pin capacitance, data pin: D / kit D (fF) | 7.12 | 2.28 | 6.67 | 2.13 | 7.67 | 2.47 |
+| pin capacitance, enable or clock pin: G / kit GATE (fF) | 7.89 | 2.28 | 7.65 | 2.13 | 8.13 | 2.48 |
 | energy per output toggle, incl. the anchor load (fJ) | 63.2 | 30.2 | 47.5 | 23.7 | 87.2 | 37.5 |
 | leakage (pW) | 404.6 | 368.5 | 1900.9 | 1700.6 | 808.3 | 747.9 |
 | pulse shape, double exponential tau_r / tau_f (ps) | 5 / 50 | 5 / 50 | 5 / 50 | 5 / 50 |  |  |
@@ -191,7 +242,7 @@ build.
 | Qcrit, one storage node struck in hold, weakest node/value (fC) | no flip up to 200 fC | 10.16 (qint/1) | no flip up to 200 fC | 8.59 (qint/1) |  |  |
 | Qcrit, two same-value storage nodes struck together in hold (fC) | 17.19 (X0+X2/1) | none struck | 14.06 (X0+X2/1) | none struck |  |  |
 | Qcrit, two opposite-value storage nodes struck together in hold (fC) | 7.81 (X2+X3/0) | 8.59 (qint+qint_b/1) | 6.25 (X0+X3/1) | 6.25 (qint+qint_b/1) |  |  |
-| Qcrit, one storage node struck while the latch closes, weakest time (fC) | 53.91 (X2/1 at -100 ps) | 8.59 (qint/1 at 20 ps) | 39.84 (X2/1 at -130 ps) | 7.03 (qint/1 at 30 ps) |  |  |
+| Qcrit, one storage node struck while the latch closes, weakest time (fC) | 53.91 (X2/1 at -100 ps) | 8.59 (qint/1 at 20 ps) | 39.84 (X2/1 at -130 ps) | 7.03 (qint/1 at 60 ps) |  |  |
 <!-- figures: end -->
 
 What the hardening buys and costs, read from the table (typ unless said):
@@ -256,7 +307,7 @@ tests/test_build_outputs.py fails when it differs from that build.
 | block figure (itsel_chain8, PHI1/PHI2 period 4 ns) | typ | slow | fast |
 |---|---|---|---|
 | worst setup slack (ns) | 0.65 | 0.51 | 0.73 |
-| worst hold slack (ns) | 0.79 | 0.88 | 0.70 |
+| worst hold slack (ns) | 0.78 | 0.88 | 0.69 |
 | kit DRC violations / LVS | 0 / match | | |
 | router violations | 0 | | |
 
@@ -297,7 +348,10 @@ run.
 Each Liberty entry type, at the anchor and at the large end of the tables,
 is re-measured by the benches in `benches/` (hand-written decks and `.meas`:
 a second method of stimulus and measurement, sharing only the netlist
-wrapper, the model lines and the deck runner with the product); the test
+wrapper and the deck runner with the product; they read the models through
+the kit's own `.lib FILE SECTION` line, where the product includes a copy of
+that one section, which `tests/test_ngspice_runs.py` shows gives the same
+waveform point for point); the test
 fails unless the open cross-check rows are exactly those `targets.json`
 lists (none today). The upset figures are re-measured by
 `benches/upset_bench.py` only in part: the hold gate and the hold Qcrit of 4

@@ -10,5 +10,10 @@ parsing (`run_deck`) and the real callers read them without a simulation.
 | `window_strike_edge_failed.ngspice.txt` | the same deck with its edge measurement asking for a rising GATE crossing (none after the closing edge): ngspice reports `c0_edge` out of interval and writes no value |
 | `mpw_trial_intact.ngspice.txt` | `benches/bench_timing.py` `mpw_trial` on the same kit cell and corner: write 1, a 1.5 ns enable pulse at the source, the chain's fastest edge (no chain capacitor), trial slot 3 ns, 5 ps largest step; the storage nodes `qint`, `qint_b` and q measured before and after |
 
+The two window files were recorded again once the strike decks ended their
+control block with `quit` (before, batch mode ran each analysis twice and the
+outputs held both; run_deck now refuses that): one analysis each, the same
+values as the first analysis of the earlier recording.
+
 The removed and garbled cases are written by the tests into their tmp_path
 from these files (a measurement line deleted, or its value replaced by text).
