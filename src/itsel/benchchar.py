@@ -28,12 +28,18 @@ REPO = Path(__file__).resolve().parents[2]
 
 
 def _commit() -> str:
+    """The commit of the checkout, "-dirty" when a tracked file other than the
+    bench record itself (bench_char.json) differs from it."""
     try:
-        r = subprocess.run(["git", "-C", str(REPO), "describe", "--always", "--dirty"], capture_output=True,
-                           text=True)
+        r = subprocess.run(["git", "-C", str(REPO), "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
+        d = subprocess.run(["git", "-C", str(REPO), "diff", "--quiet", "HEAD", "--", ".", ":!bench_char.json"],
+                           capture_output=True, text=True)
     except OSError:
         return "unknown"
-    return r.stdout.strip() or "unknown"
+    head = r.stdout.strip()
+    if r.returncode != 0 or not head:
+        return "unknown"
+    return head + ("-dirty" if d.returncode != 0 else "")
 
 
 def bench_netlist(kit: Kit, cell: CellSpec, build_root: Path, tech_path: Path) -> tuple[Path, str]:
