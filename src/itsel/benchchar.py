@@ -47,9 +47,9 @@ def bench_netlist(kit: Kit, cell: CellSpec, build_root: Path, tech_path: Path) -
     built = build_root / cell.name / "pex" / f"{cell.name}.pex.spice"
     summ = build_root / cell.name / "summary.json"
     if built.is_file() and summ.is_file():
-        gates = json.loads(summ.read_text()).get("gates", {})
-        g = gates.get("extraction") if isinstance(gates, dict) else None
-        if isinstance(g, dict) and g.get("ok"):
+        gates = json.loads(summ.read_text()).get("gates", [])
+        g = next((x for x in gates if isinstance(x, dict) and x.get("gate") == "extraction"), None)
+        if g is not None and g.get("ok") is True:
             return built, f"the build's extraction ({built})"
     from .layout import build_layout
     from .pex import run_pex
