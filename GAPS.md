@@ -44,7 +44,7 @@ committed record (with the run that measured it) within its limit.
 
 | release-1 item | kind | missing | reason |
 |---|---|---|---|
-| dice_dffr_x1 (DICE flip-flop with clear) | cell | cells/dice_dffr_x1/cell.json absent | work in progress under wip/dice_dffr_x1, kept out of cells/ and not built by make: with the build's plan its characterization costs about 96 CPU-minutes at typ alone, about 290 at three corners, more than twice what make test costs today; it enters cells/ with a cheaper plan or characterizer (wip/dice_dffr_x1/README.md) |
+| dice_dffr_x1 (DICE flip-flop with clear) | cell | cells/dice_dffr_x1/cell.json absent | work in progress under wip/dice_dffr_x1, kept out of cells/ and not built by make: with the build's plan and the fast method its characterization costs about 70 CPU-minutes at typ and its upset figures about 21 (itsel bench char, bench_char.json), and at slow the characterization stops at the calibration of RESET_B's driver at 0.0186 ns; it enters cells/ with a cheaper plan or characterizer (wip/dice_dffr_x1/README.md) |
 | dice_dffr_x1 CDL | view | build/dice_dffr_x1/summary.json absent | as for the cell dice_dffr_x1: its row says why |
 | dice_dffr_x1 layout script | view | cells/dice_dffr_x1/layout.py absent | the layout script is in wip/dice_dffr_x1/layout.py, not in cells/ (the cell is work in progress) |
 | dice_dffr_x1 LEF | view | build/dice_dffr_x1/summary.json absent | as for the cell dice_dffr_x1: its row says why |
@@ -128,15 +128,15 @@ committed record (with the run that measured it) within its limit.
 | characterizer, fast against dense, at the four table corners at slow (dice_lat_x1, sg13g2_dlhq_1) and on sg13g2_dlhq_1 at typ | proof | no test test_fast_agrees_with_dense_at_every_corner in tests/test_char_fast.py | not in CI: one pytest worker took 399 s (dice_lat_x1, slow), 487 s (sg13g2_dlhq_1, slow) and 428 s (sg13g2_dlhq_1, typ) on the working tree that added the fast method, and they passed (pytest --durations, 2026-12-17); with them .ci/run would pass its 30 minutes on 8 cores. CI runs dice_lat_x1 at typ on the corners and the anchor, and both cells' anchors at typ and slow |
 | upset figures, fast against dense, on dice_lat_x1 at typ | proof | no test test_fast_agrees_with_dense_dice_typ in tests/test_upset_fast.py | not in CI: one pytest worker took 336 s on the working tree that added the fast method, and it passed (pytest --durations, 2026-12-17); with it .ci/run would pass its 30 minutes on 8 cores. CI runs dice_lat_x1 at slow (where its window flips) and sg13g2_dlhq_1 at typ and slow |
 | .ci/run on a clean clone with an empty HOME ends within 30 minutes on 8 cores | budget | seconds 2157 > 1800 in ci_time.json (clean clone of 41a0407, empty HOME, 8 cores, 2026-12-17: 652 passed; make (the builds) about 24 min, pytest 10.4 min; make_test_seconds: the sum of the two parts that run reported (24 min + 10.4 min), .ci/run did not print it yet) | the three-corner characterization and the upset figures of dice_lat_x1 and the characterizer's check on the kit's cells take most of the time (build/*/summary.json gate times); ci_time.json holds the last clean-clone measurement; cheaper characterization and upset figures are the next step |
-| dice_lat_x1 Liberty at typ_1p20V_25C: at most 3 CPU-minutes (itsel bench char, one core) | budget | bench_char.json absent | the fast method (time steps that follow the events, root searches started from the neighbouring point) is not yet ten times cheaper than the dense one on this cell; bench_char.json holds the last `itsel bench char` figures with the command and commit |
-| dice_lat_x1 Liberty at slow_1p08V_125C: at most 3 CPU-minutes (itsel bench char, one core) | budget | bench_char.json absent | the fast method (time steps that follow the events, root searches started from the neighbouring point) is not yet ten times cheaper than the dense one on this cell; bench_char.json holds the last `itsel bench char` figures with the command and commit |
-| dice_lat_x1 Liberty at fast_1p32V_m40C: at most 3 CPU-minutes (itsel bench char, one core) | budget | bench_char.json absent | the fast method (time steps that follow the events, root searches started from the neighbouring point) is not yet ten times cheaper than the dense one on this cell; bench_char.json holds the last `itsel bench char` figures with the command and commit |
-| dice_dffr_x1 (wip) Liberty at typ_1p20V_25C: at most 10 CPU-minutes (itsel bench char --cells wip, one core) | budget | bench_char.json absent | the 62-transistor flip-flop's characterization is not yet under 10 CPU-minutes per corner with the fast method; bench_char.json holds the last `itsel bench char dice_dffr_x1 --cells wip` figures with the command and commit |
-| dice_dffr_x1 (wip) Liberty at slow_1p08V_125C: at most 10 CPU-minutes (itsel bench char --cells wip, one core) | budget | bench_char.json absent | the 62-transistor flip-flop's characterization is not yet under 10 CPU-minutes per corner with the fast method; bench_char.json holds the last `itsel bench char dice_dffr_x1 --cells wip` figures with the command and commit |
-| dice_dffr_x1 (wip) Liberty at fast_1p32V_m40C: at most 10 CPU-minutes (itsel bench char --cells wip, one core) | budget | bench_char.json absent | the 62-transistor flip-flop's characterization is not yet under 10 CPU-minutes per corner with the fast method; bench_char.json holds the last `itsel bench char dice_dffr_x1 --cells wip` figures with the command and commit |
-| dice_dffr_x1 (wip) upset figures at typ_1p20V_25C (hold, pairs, closing-edge window): at most 10 CPU-minutes (itsel bench char --cells wip, one core) | budget | bench_char.json absent | the flip-flop's upset figures are not yet under 10 CPU-minutes per corner with the fast method; bench_char.json holds the last `itsel bench char dice_dffr_x1 --cells wip` figures with the command and commit |
-| dice_dffr_x1 (wip) upset figures at slow_1p08V_125C (hold, pairs, closing-edge window): at most 10 CPU-minutes (itsel bench char --cells wip, one core) | budget | bench_char.json absent | the flip-flop's upset figures are not yet under 10 CPU-minutes per corner with the fast method; bench_char.json holds the last `itsel bench char dice_dffr_x1 --cells wip` figures with the command and commit |
-| dice_dffr_x1 (wip) upset figures at fast_1p32V_m40C (hold, pairs, closing-edge window): at most 10 CPU-minutes (itsel bench char --cells wip, one core) | budget | bench_char.json absent | the flip-flop's upset figures are not yet under 10 CPU-minutes per corner with the fast method; bench_char.json holds the last `itsel bench char dice_dffr_x1 --cells wip` figures with the command and commit |
+| dice_lat_x1 Liberty at typ_1p20V_25C: at most 3 CPU-minutes (itsel bench char, one core) | budget | dice_lat_x1/typ_1p20V_25C/liberty_cpu_min 11.88 > 3 in bench_char.json (itsel bench char dice_lat_x1 --corner typ_1p20V_25C --jobs 8 (commit 5ae61be, 8 jobs; netlist: generated and extracted for the bench (/work/main/build/bench/dice_lat_x1/pex/dice_lat_x1.pex.spice; no sign-off))) | the fast method (time steps that follow the events, root searches started from the neighbouring point) is not yet ten times cheaper than the dense one on this cell; bench_char.json holds the last `itsel bench char` figures with the command and commit |
+| dice_lat_x1 Liberty at slow_1p08V_125C: at most 3 CPU-minutes (itsel bench char, one core) | budget | dice_lat_x1/slow_1p08V_125C/liberty_cpu_min 14.41 > 3 in bench_char.json (itsel bench char dice_lat_x1 --corner slow_1p08V_125C --jobs 8 (commit 5ae61be, 8 jobs; netlist: generated and extracted for the bench (/work/main/build/bench/dice_lat_x1/pex/dice_lat_x1.pex.spice; no sign-off))) | the fast method (time steps that follow the events, root searches started from the neighbouring point) is not yet ten times cheaper than the dense one on this cell; bench_char.json holds the last `itsel bench char` figures with the command and commit |
+| dice_lat_x1 Liberty at fast_1p32V_m40C: at most 3 CPU-minutes (itsel bench char, one core) | budget | dice_lat_x1/fast_1p32V_m40C/liberty_cpu_min 12.87 > 3 in bench_char.json (itsel bench char dice_lat_x1 --corner fast_1p32V_m40C --jobs 8 (commit aa4efdb, 8 jobs; netlist: the build's extraction (/work/main/build/dice_lat_x1/pex/dice_lat_x1.pex.spice))) | the fast method (time steps that follow the events, root searches started from the neighbouring point) is not yet ten times cheaper than the dense one on this cell; bench_char.json holds the last `itsel bench char` figures with the command and commit |
+| dice_dffr_x1 (wip) Liberty at typ_1p20V_25C: at most 10 CPU-minutes (itsel bench char --cells wip, one core) | budget | dice_dffr_x1/typ_1p20V_25C/liberty_cpu_min 69.53 > 10 in bench_char.json (itsel bench char dice_dffr_x1 --corner typ_1p20V_25C --cells wip --jobs 8 (commit aa4efdb, 8 jobs; netlist: generated and extracted for the bench (/work/main/build/bench/dice_dffr_x1/pex/dice_dffr_x1.pex.spice; no sign-off))) | the 62-transistor flip-flop's characterization is not yet under 10 CPU-minutes per corner with the fast method; bench_char.json holds the last `itsel bench char dice_dffr_x1 --cells wip` figures with the command and commit |
+| dice_dffr_x1 (wip) Liberty at slow_1p08V_125C: at most 10 CPU-minutes (itsel bench char --cells wip, one core) | budget | no 'dice_dffr_x1/slow_1p08V_125C/liberty_cpu_min' in bench_char.json | not measured: `itsel bench char dice_dffr_x1 --cells wip --corner slow_1p08V_125C` stops at the driver calibration (RESET_B at 0.0186 ns: the calibrated inverter reaches 0.0214 / 0.0219 ns after 6 rounds, outside 2 % or 0.5 ps), 2026-12-17; at typ the Liberty took 69.5 CPU-minutes (bench_char.json) |
+| dice_dffr_x1 (wip) Liberty at fast_1p32V_m40C: at most 10 CPU-minutes (itsel bench char --cells wip, one core) | budget | dice_dffr_x1/fast_1p32V_m40C/liberty_cpu_min 53.51 > 10 in bench_char.json (itsel bench char dice_dffr_x1 --corner fast_1p32V_m40C --cells wip --jobs 8 (commit aa4efdb-dirty, 8 jobs; netlist: generated and extracted for the bench (/work/main/build/bench/dice_dffr_x1/pex/dice_dffr_x1.pex.spice; no sign-off))) | the 62-transistor flip-flop's characterization is not yet under 10 CPU-minutes per corner with the fast method; bench_char.json holds the last `itsel bench char dice_dffr_x1 --cells wip` figures with the command and commit |
+| dice_dffr_x1 (wip) upset figures at typ_1p20V_25C (hold, pairs, closing-edge window): at most 10 CPU-minutes (itsel bench char --cells wip, one core) | budget | dice_dffr_x1/typ_1p20V_25C/upset_cpu_min 20.8 > 10 in bench_char.json (itsel bench char dice_dffr_x1 --corner typ_1p20V_25C --cells wip --jobs 8 (commit aa4efdb, 8 jobs; netlist: generated and extracted for the bench (/work/main/build/bench/dice_dffr_x1/pex/dice_dffr_x1.pex.spice; no sign-off))) | the flip-flop's upset figures are not yet under 10 CPU-minutes per corner with the fast method; bench_char.json holds the last `itsel bench char dice_dffr_x1 --cells wip` figures with the command and commit |
+| dice_dffr_x1 (wip) upset figures at slow_1p08V_125C (hold, pairs, closing-edge window): at most 10 CPU-minutes (itsel bench char --cells wip, one core) | budget | no 'dice_dffr_x1/slow_1p08V_125C/upset_cpu_min' in bench_char.json | not measured: the bench at slow stops at the characterization's driver calibration before the upset figures (see the Liberty row at slow); at typ the upset figures took 20.8 CPU-minutes (bench_char.json) |
+| dice_dffr_x1 (wip) upset figures at fast_1p32V_m40C (hold, pairs, closing-edge window): at most 10 CPU-minutes (itsel bench char --cells wip, one core) | budget | dice_dffr_x1/fast_1p32V_m40C/upset_cpu_min 18.14 > 10 in bench_char.json (itsel bench char dice_dffr_x1 --corner fast_1p32V_m40C --cells wip --jobs 8 (commit aa4efdb-dirty, 8 jobs; netlist: generated and extracted for the bench (/work/main/build/bench/dice_dffr_x1/pex/dice_dffr_x1.pex.spice; no sign-off))) | the flip-flop's upset figures are not yet under 10 CPU-minutes per corner with the fast method; bench_char.json holds the last `itsel bench char dice_dffr_x1 --cells wip` figures with the command and commit |
 | make test on 8 cores ends within 12 minutes | budget | make_test_seconds 2064 > 720 in ci_time.json (clean clone of 41a0407, empty HOME, 8 cores, 2026-12-17: 652 passed; make (the builds) about 24 min, pytest 10.4 min; make_test_seconds: the sum of the two parts that run reported (24 min + 10.4 min), .ci/run did not print it yet) | the builds (the three-corner characterization and upset figures of dice_lat_x1, the characterizer's check on the kit's cells) and the dense-versus-fast agreement test take longer; ci_time.json holds the last clean-clone measurement (.ci/run prints the time of make test) |
 
 Release-1 items present: 29 of 123.

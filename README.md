@@ -133,10 +133,12 @@ test of this repository reproduces that comparison.
 Upset figures, at typ and slow (`src/itsel/sim/`): the hold Qcrit of each
 storage node and value; the pair Qcrit (equal charge on two nodes at once,
 each two-node combination, by bisection; same-value pairs are the DICE's
-sensitive pairs); the closing-edge window (50 fC on each storage node at 10 ps
-steps from 500 ps before to 100 ps after the enable's closing edge: the span
-of strike times that flips the latch, and the lowest single-node Qcrit over the
-window). A single-node hold figure of "no flip up to 200 fC" is never set
+sensitive pairs); the closing-edge window (50 fC on each storage node, strike
+times from 500 ps before to 100 ps after the enable's closing edge on a 10 ps
+grid: the span of strike times that flips the latch, and the lowest
+single-node Qcrit over the window; the build's fast plan scans every 4th grid
+time and bisects the span's ends to 1 ps, the dense reference strikes every
+grid time). A single-node hold figure of "no flip up to 200 fC" is never set
 beside the kit latch's single-node Qcrit as if they measured the same thing:
 the table below gives hold, pair and window figures side by side.
 
@@ -188,6 +190,41 @@ step, the window's span within the dense scan step, on a fixed reduced
 window); `tests/test_char_search.py` the searches point by point. Each has
 planted faults that must fail it. `tests/test_char_budget.py` bounds the runs
 and time points of each dice_lat_x1 corner (targets.json char_budgets).
+
+## Characterization cost (`itsel bench char`)
+
+One cell-corner's characterization (the build's plan: 7 x 7 arcs, 4 x 4
+constraints, pulse widths at 4 slews) and upset figures, CPU of one core
+summed over the runs, as `itsel bench char CELL --corner C --jobs 8 --write`
+measured them on this 8-core machine with nothing else running
+(bench_char.json keeps each record with its command, commit and stages):
+
+| cell | corner | Liberty: runs / time points / CPU-minutes | upset figures: runs / time points / CPU-minutes | command (commit) |
+|---|---|---|---|---|
+| dice_lat_x1 | typ_1p20V_25C | 777 / 902188 / 11.9 | 64 / 7835 / 1.3 | `itsel bench char dice_lat_x1 --corner typ_1p20V_25C --jobs 8` (5ae61be) |
+| dice_lat_x1 | slow_1p08V_125C | 822 / 1218920 / 14.4 | 73 / 10462 / 1.2 | `itsel bench char dice_lat_x1 --corner slow_1p08V_125C --jobs 8` (5ae61be) |
+| dice_lat_x1 | fast_1p32V_m40C | 775 / 878842 / 12.9 | 112 / 14445 / 2.1 | `itsel bench char dice_lat_x1 --corner fast_1p32V_m40C --jobs 8` (aa4efdb) |
+| dice_dffr_x1 (wip) | typ_1p20V_25C | 1190 / 1743554 / 69.5 | 240 / 37198 / 20.8 | `itsel bench char dice_dffr_x1 --corner typ_1p20V_25C --cells wip --jobs 8` (aa4efdb) |
+| dice_dffr_x1 (wip) | slow_1p08V_125C | not measured: the characterization stops at the calibration of RESET_B's driver at 0.0186 ns | not measured | `itsel bench char dice_dffr_x1 --cells wip --corner slow_1p08V_125C --jobs 8` |
+| dice_dffr_x1 (wip) | fast_1p32V_m40C | 1197 / 1623281 / 53.5 | 240 / 37178 / 18.1 | `itsel bench char dice_dffr_x1 --corner fast_1p32V_m40C --cells wip --jobs 8` (aa4efdb-dirty) |
+
+(aa4efdb-dirty: the working tree differed from commit aa4efdb in text only,
+targets.json's reasons and the READMEs, while that run went.)
+
+For comparison, an earlier probe (not kept as a command; the same machine,
+4 jobs beside another 4-job run) measured dice_lat_x1's Liberty at typ at
+1241 CPU-s with the method as it was (the kit's `.lib` line, the dense steps
+and bisections), and, on an earlier state of this work, 1016 CPU-s with the
+dense reference and 736 CPU-s with the fast plan (the pair side by side);
+its upset
+figures at about 780 CPU-s as they were (each strike deck simulated twice)
+against 64-81 CPU-s with the fast plan. The budget rows of GAPS.md (dice_lat_x1
+Liberty <= 3 CPU-minutes per corner, the flip-flop's Liberty and upset figures
+<= 10 each, `make test` <= 12 minutes) stay open: what is left of a run's cost
+is mostly the per-instance set-up of the kit's transistor model (each
+sg13_lv_nmos/pmos instance builds its own PSP model cards: a dice_lat_x1 deck
+stopped after its first step costs 0.12-0.16 s for its 20 transistors, of a
+trial's 0.3-0.6 s) and the trials themselves, which keep the dense steps.
 
 ## Parasitics
 

@@ -32,6 +32,14 @@ from a worktree whose `cells/` held this folder):
   today (about 120): the flip-flop enters `cells/` only with a cheaper plan
   or a cheaper characterizer (the arc sequence's quiet time at small loads,
   the constraint searches).
+- With the fast method (`itsel bench char dice_dffr_x1 --cells wip --corner
+  C --jobs 8 --write`, figures with command and commit in bench_char.json,
+  2026-12-17): typ Liberty 69.5 CPU-minutes (arcs, constraints and pulse
+  widths about 20 each; pulse-width decks cost about 12 s each: one copy per
+  write state, walked at the slow driver's pace), upset figures 20.8
+  CPU-minutes. At slow the characterization stops: the calibrated driver of
+  RESET_B does not reach 0.0186 ns (0.0214 / 0.0219 ns after 6 rounds, the
+  tolerance is 2 % or 0.5 ps).
 - The clock Metal3 now ends at the tech's CLOCK_END_Y (0.31 um) like
   dice_lat_x1's G (`g.m3_clear`).
 - `upset_settle_tscale.patch` (src/itsel/sim/storage.py, strike.py,
