@@ -12,8 +12,9 @@ sg13g2_dfrbp_1 on their schematic netlists and dice_lat_x1 on its extraction
 dice_lat_x1 at typ on both plans below, dice_lat_x1 and sg13g2_dlhq_1 at typ
 and slow on the anchor plan.  The rest (the corner plan at slow and on
 sg13g2_dlhq_1, and sg13g2_dfrbp_1 on both plans) are GAPS.md rows: one
-worker's 7-23 minutes each (measured once with pytest --durations, when they
-passed), over what .ci/run's 30 minutes on 8 cores leave.  Points (a fixed
+worker's 7 to over 20 minutes each (measured once with pytest --durations;
+those that finished passed), beside .ci/run's 25 minutes without them
+(ci_time.json).  Points (a fixed
 subset): the four corners
 of every table type -- slews 0.0186 / 2.5074 ns x loads 0.001 / 0.3 pF for
 delays, transitions and power, constrained x related slews 0.0186 / 2.5074 ns
@@ -144,7 +145,7 @@ def disagreements(fast: L.Cell, dense: L.Cell, fast_log, dense_log) -> list[str]
 # the runs (one per cell, corner, plan, method)
 # ---------------------------------------------------------------------------
 # the cases CI runs (cell, corner, points); the others of the module doc are GAPS.md rows (targets.json,
-# release tests: their cost would put .ci/run over its 30 minutes on 8 cores)
+# release tests: one worker's 7 to over 20 minutes each)
 CASES = [("dice_lat_x1", TYP, "corners"), ("dice_lat_x1", TYP, "anchor"), ("dice_lat_x1", SLOW, "anchor"),
          ("sg13g2_dlhq_1", TYP, "anchor"), ("sg13g2_dlhq_1", SLOW, "anchor")]
 

@@ -22,8 +22,7 @@ window point at typ lie inside), the kit's sg13g2_dlhq_1 (the kit's
 schematic SPICE netlist, allow_schematic) -400..100 ps by 20 ps (its span's
 lower end and its hold flips at the upper end lie inside); at typ_1p20V_25C
 and slow_1p08V_125C (CI runs dice_lat_x1 at slow and sg13g2_dlhq_1 at both;
-dice_lat_x1 at typ is a GAPS.md row: about 5.5 minutes of one worker, over
-what .ci/run's 30 minutes on 8 cores leave).  The fast window keeps its
+dice_lat_x1 at typ is a GAPS.md row: about 5.5 minutes of one worker).  The fast window keeps its
 defaults (every 4th grid point scanned, span ends to 1 ps).
 
 The planted bug (tests/cases/faults/upset_fast.py): a window bisection that
@@ -188,7 +187,7 @@ def _cell_and_netlist(kit, which: str, request):
 
 
 # dice_lat_x1 at typ (no flip in its window at 50 fC; hold and pair figures) is a GAPS.md row: about
-# 5.5 minutes of one worker, over what .ci/run's 30 minutes on 8 cores leave
+# 5.5 minutes of one worker
 @pytest.mark.parametrize("which,corner", [(CELL, SLOW), (KIT_LATCH, TYP), (KIT_LATCH, SLOW)])
 def test_fast_agrees_with_dense(kit, which, corner, tmp_path, request):
     cell, netlist, sch = _cell_and_netlist(kit, which, request)

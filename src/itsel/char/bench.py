@@ -135,28 +135,25 @@ def control(t_stop: float, vectors: Sequence[str], tmax: float = TSTEP, out: str
             f"run\nwrdata {out} {' '.join(vectors)}\nquit\n.endc\n.end\n")
 
 
-def run(b: Bench, deck: str, run_dir: Path, name: str = "deck", slew_ns: float | None = None,
-        spans: Sequence[tuple[float, float]] | None = None, bp_per_tmax: float = BP_PER_TMAX) -> Wave:
+def run(b: Bench, deck: str, run_dir: Path, name: str = "deck", slew_ns: float | None = None) -> Wave:
     """Run a deck with the bench's time steps (``b.steps``):
 
     * "dense" (the reference): the deck's own largest step over the whole run;
     * "events": time steps that follow the events.  A pilot run at
       PILOT_TMAX finds where any saved node voltage moves (faster than
-      EVENT_DV x VDD per QUIET_TMAX between two pilot points); the run
-      itself then keeps QUIET_TMAX in quiet time and puts a
-      breakpoint every ``bp_per_tmax`` (BP_PER_TMAX) x the deck's own step
-      over each moving
-      stretch, widened on both sides by EVENT_HALF (x tscale) plus
-      EVENT_HALF_PER_SLEW x the deck's slowest input slew ``slew_ns`` (a slow
-      input moves the cell's inner nodes, which no saved vector shows, well
-      before its output edge; without ``slew_ns``: EVENT_HALF_UNKNOWN) (ngspice lands a time
-      point on every breakpoint and restarts small after it, so the steps
-      there come out finer than the breakpoint spacing).  Input ramps are
-      source corners, themselves breakpoints.  A deck whose own step is
-      already QUIET_TMAX or more runs once, as dense; a pilot in which no
-      saved node moves that fast (slow input ramps alone, no output edge) is
-      the run.  ``spans`` (s): the caller knows where the deck moves (a
-      pass/fail trial's test events): no pilot, fine steps over them.
+      EVENT_DV x VDD per QUIET_TMAX between two pilot points).  The run itself
+      keeps QUIET_TMAX in quiet time and puts a breakpoint every BP_PER_TMAX
+      x the deck's own step over each moving stretch, widened on both sides
+      by EVENT_HALF (x tscale) plus EVENT_HALF_PER_SLEW x the deck's slowest
+      input slew ``slew_ns`` (a slow input moves the cell's inner nodes, which
+      no saved vector shows, well before its output edge; without
+      ``slew_ns``: EVENT_HALF_UNKNOWN).  ngspice lands a time point on every
+      breakpoint and restarts small after it, so the steps there come out
+      finer than the breakpoint spacing (about five points per spacing).
+      Input ramps are source corners, themselves breakpoints.  A deck whose
+      own step is already QUIET_TMAX or more runs once, as dense; a pilot in
+      which no saved node moves that fast (slow input ramps alone, no output
+      edge) is the run.
     """
     m = re.search(r"^\.tran (\S+) (\S+) 0 (\S+)$", deck, re.M)
     if not m:
@@ -166,18 +163,15 @@ def run(b: Bench, deck: str, run_dir: Path, name: str = "deck", slew_ns: float |
         return run_fixed(b, deck, run_dir, name)
     if b.steps != "events":
         raise ItselError(f"unknown time-step method {b.steps!r} (dense, events)")
-    if spans is None:
-        pilot = deck.replace(m.group(0), f".tran {m.group(1)} {m.group(2)} 0 {PILOT_TMAX:.4g}")
-        w = run_fixed(b, pilot, Path(run_dir) / "pilot", name)
-        half = (EVENT_HALF * b.tscale + EVENT_HALF_PER_SLEW * slew_ns * 1e-9 if slew_ns is not None
-                else EVENT_HALF_UNKNOWN)
-        spans = moving_spans(w, b.vdd, half)
-        if not spans:  # nothing moves faster than the pilot's steps follow: the pilot is the run
-            return w
-    elif not spans or any(not (0 <= a < c) for a, c in spans):
-        raise ItselError(f"{run_dir}: fine-step spans must be non-empty intervals (got {spans})")
+    pilot = deck.replace(m.group(0), f".tran {m.group(1)} {m.group(2)} 0 {PILOT_TMAX:.4g}")
+    w = run_fixed(b, pilot, Path(run_dir) / "pilot", name)
+    half = (EVENT_HALF * b.tscale + EVENT_HALF_PER_SLEW * slew_ns * 1e-9 if slew_ns is not None
+            else EVENT_HALF_UNKNOWN)
+    spans = moving_spans(w, b.vdd, half)
+    if not spans:  # nothing moves faster than the pilot's steps follow: the pilot is the run
+        return w
     final = deck.replace(m.group(0), f".tran {m.group(1)} {m.group(2)} 0 {QUIET_TMAX:.4g}")
-    bp = breakpoint_source(spans, bp_per_tmax * tmax, float(m.group(2)))
+    bp = breakpoint_source(spans, BP_PER_TMAX * tmax, float(m.group(2)))
     final = final.replace("\n.control\n", "\n" + bp + ".control\n", 1)
     return run_fixed(b, final, run_dir, name)
 

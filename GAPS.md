@@ -124,10 +124,9 @@ committed record (with the run that measured it) within its limit.
 | sizing loop: the sized cell meets --qcrit-min and --area-max on its own build | proof | tests/test_size.py absent | no sizing loop (see the itsel size command row) |
 | sizing loop: limits no size meets are refused, naming the limit | proof | tests/test_size.py absent | no sizing loop (see the itsel size command row) |
 | sizing loop: the sized cell's fmax is no lower than the starting sizes' | proof | tests/test_size.py absent | no sizing loop (see the itsel size command row) |
-| characterizer, fast against dense, on sg13g2_dfrbp_1 (schematic) at typ and slow: the anchor and the four corners of every table type | proof | no test test_fast_agrees_with_dense_on_the_kit_flop in tests/test_char_fast.py | not in CI: one pytest worker took 469 s (anchor, typ), 428 s (anchor, slow) and 1406 s (four corners, typ) on the working tree that added the fast method, and the corners at slow did not finish in 20 minutes (pytest --durations, 2026-12-17; the ones that finished passed); with them .ci/run would pass its 30 minutes on 8 cores. The flop's pulse widths cost most (three kinds, copies per write, walks at the slow driver's pace) |
-| characterizer, fast against dense, at the four table corners at slow (dice_lat_x1, sg13g2_dlhq_1) and on sg13g2_dlhq_1 at typ | proof | no test test_fast_agrees_with_dense_at_every_corner in tests/test_char_fast.py | not in CI: one pytest worker took 399 s (dice_lat_x1, slow), 487 s (sg13g2_dlhq_1, slow) and 428 s (sg13g2_dlhq_1, typ) on the working tree that added the fast method, and they passed (pytest --durations, 2026-12-17); with them .ci/run would pass its 30 minutes on 8 cores. CI runs dice_lat_x1 at typ on the corners and the anchor, and both cells' anchors at typ and slow |
-| upset figures, fast against dense, on dice_lat_x1 at typ | proof | no test test_fast_agrees_with_dense_dice_typ in tests/test_upset_fast.py | not in CI: one pytest worker took 336 s on the working tree that added the fast method, and it passed (pytest --durations, 2026-12-17); with it .ci/run would pass its 30 minutes on 8 cores. CI runs dice_lat_x1 at slow (where its window flips) and sg13g2_dlhq_1 at typ and slow |
-| .ci/run on a clean clone with an empty HOME ends within 30 minutes on 8 cores | budget | seconds 2157 > 1800 in ci_time.json (clean clone of 41a0407, empty HOME, 8 cores, 2026-12-17: 652 passed; make (the builds) about 24 min, pytest 10.4 min; make_test_seconds: the sum of the two parts that run reported (24 min + 10.4 min), .ci/run did not print it yet) | the three-corner characterization and the upset figures of dice_lat_x1 and the characterizer's check on the kit's cells take most of the time (build/*/summary.json gate times); ci_time.json holds the last clean-clone measurement; cheaper characterization and upset figures are the next step |
+| characterizer, fast against dense, on sg13g2_dfrbp_1 (schematic) at typ and slow: the anchor and the four corners of every table type | proof | no test test_fast_agrees_with_dense_on_the_kit_flop in tests/test_char_fast.py | not in CI: one pytest worker took 469 s (anchor, typ), 428 s (anchor, slow) and 1406 s (four corners, typ) on the working tree that added the fast method, and the corners at slow did not finish in 20 minutes (pytest --durations, 2026-12-17; the ones that finished passed); .ci/run took 25 minutes without them (ci_time.json), within the 30 it may take on 8 cores. The flop's pulse widths cost most (three kinds, copies per write, walks at the slow driver's pace) |
+| characterizer, fast against dense, at the four table corners at slow (dice_lat_x1, sg13g2_dlhq_1) and on sg13g2_dlhq_1 at typ | proof | no test test_fast_agrees_with_dense_at_every_corner in tests/test_char_fast.py | not in CI: one pytest worker took 399 s (dice_lat_x1, slow), 487 s (sg13g2_dlhq_1, slow) and 428 s (sg13g2_dlhq_1, typ) on the working tree that added the fast method, and they passed (pytest --durations, 2026-12-17); .ci/run took 25 minutes without them (ci_time.json), within the 30 it may take on 8 cores. CI runs dice_lat_x1 at typ on the corners and the anchor, and both cells' anchors at typ and slow |
+| upset figures, fast against dense, on dice_lat_x1 at typ | proof | no test test_fast_agrees_with_dense_dice_typ in tests/test_upset_fast.py | not in CI: one pytest worker took 336 s on the working tree that added the fast method, and it passed (pytest --durations, 2026-12-17); .ci/run took 25 minutes without it (ci_time.json), within the 30 it may take on 8 cores. CI runs dice_lat_x1 at slow (where its window flips) and sg13g2_dlhq_1 at typ and slow |
 | dice_lat_x1 Liberty at typ_1p20V_25C: at most 3 CPU-minutes (itsel bench char, one core) | budget | dice_lat_x1/typ_1p20V_25C/liberty_cpu_min 11.88 > 3 in bench_char.json (itsel bench char dice_lat_x1 --corner typ_1p20V_25C --jobs 8 (commit 5ae61be, 8 jobs; netlist: generated and extracted for the bench (/work/main/build/bench/dice_lat_x1/pex/dice_lat_x1.pex.spice; no sign-off))) | the fast method (time steps that follow the events, root searches started from the neighbouring point) is not yet ten times cheaper than the dense one on this cell; bench_char.json holds the last `itsel bench char` figures with the command and commit |
 | dice_lat_x1 Liberty at slow_1p08V_125C: at most 3 CPU-minutes (itsel bench char, one core) | budget | dice_lat_x1/slow_1p08V_125C/liberty_cpu_min 14.41 > 3 in bench_char.json (itsel bench char dice_lat_x1 --corner slow_1p08V_125C --jobs 8 (commit 5ae61be, 8 jobs; netlist: generated and extracted for the bench (/work/main/build/bench/dice_lat_x1/pex/dice_lat_x1.pex.spice; no sign-off))) | the fast method (time steps that follow the events, root searches started from the neighbouring point) is not yet ten times cheaper than the dense one on this cell; bench_char.json holds the last `itsel bench char` figures with the command and commit |
 | dice_lat_x1 Liberty at fast_1p32V_m40C: at most 3 CPU-minutes (itsel bench char, one core) | budget | dice_lat_x1/fast_1p32V_m40C/liberty_cpu_min 12.87 > 3 in bench_char.json (itsel bench char dice_lat_x1 --corner fast_1p32V_m40C --jobs 8 (commit aa4efdb, 8 jobs; netlist: the build's extraction (/work/main/build/dice_lat_x1/pex/dice_lat_x1.pex.spice))) | the fast method (time steps that follow the events, root searches started from the neighbouring point) is not yet ten times cheaper than the dense one on this cell; bench_char.json holds the last `itsel bench char` figures with the command and commit |
@@ -137,6 +136,6 @@ committed record (with the run that measured it) within its limit.
 | dice_dffr_x1 (wip) upset figures at typ_1p20V_25C (hold, pairs, closing-edge window): at most 10 CPU-minutes (itsel bench char --cells wip, one core) | budget | dice_dffr_x1/typ_1p20V_25C/upset_cpu_min 20.8 > 10 in bench_char.json (itsel bench char dice_dffr_x1 --corner typ_1p20V_25C --cells wip --jobs 8 (commit aa4efdb, 8 jobs; netlist: generated and extracted for the bench (/work/main/build/bench/dice_dffr_x1/pex/dice_dffr_x1.pex.spice; no sign-off))) | the flip-flop's upset figures are not yet under 10 CPU-minutes per corner with the fast method; bench_char.json holds the last `itsel bench char dice_dffr_x1 --cells wip` figures with the command and commit |
 | dice_dffr_x1 (wip) upset figures at slow_1p08V_125C (hold, pairs, closing-edge window): at most 10 CPU-minutes (itsel bench char --cells wip, one core) | budget | no 'dice_dffr_x1/slow_1p08V_125C/upset_cpu_min' in bench_char.json | not measured: the bench at slow stops at the characterization's driver calibration before the upset figures (see the Liberty row at slow); at typ the upset figures took 20.8 CPU-minutes (bench_char.json) |
 | dice_dffr_x1 (wip) upset figures at fast_1p32V_m40C (hold, pairs, closing-edge window): at most 10 CPU-minutes (itsel bench char --cells wip, one core) | budget | dice_dffr_x1/fast_1p32V_m40C/upset_cpu_min 18.14 > 10 in bench_char.json (itsel bench char dice_dffr_x1 --corner fast_1p32V_m40C --cells wip --jobs 8 (commit aa4efdb-dirty, 8 jobs; netlist: generated and extracted for the bench (/work/main/build/bench/dice_dffr_x1/pex/dice_dffr_x1.pex.spice; no sign-off))) | the flip-flop's upset figures are not yet under 10 CPU-minutes per corner with the fast method; bench_char.json holds the last `itsel bench char dice_dffr_x1 --cells wip` figures with the command and commit |
-| make test on 8 cores ends within 12 minutes | budget | make_test_seconds 2064 > 720 in ci_time.json (clean clone of 41a0407, empty HOME, 8 cores, 2026-12-17: 652 passed; make (the builds) about 24 min, pytest 10.4 min; make_test_seconds: the sum of the two parts that run reported (24 min + 10.4 min), .ci/run did not print it yet) | the builds (the three-corner characterization and upset figures of dice_lat_x1, the characterizer's check on the kit's cells) and the dense-versus-fast agreement test take longer; ci_time.json holds the last clean-clone measurement (.ci/run prints the time of make test) |
+| make test on 8 cores ends within 12 minutes | budget | make_test_seconds 1416 > 720 in ci_time.json (clean clone of 39e0d22, empty HOME, 8 cores, 2026-12-18: 696 passed; make test 1416 s as .ci/run printed it (the builds, make -j3 all, about 11 min; pytest 753 s); .ci/run 1477 s from its start to the log's last line) | the builds (make -j3 all: the three-corner characterization and upset figures of dice_lat_x1 beside the characterizer's check on the kit's cells) take about 11 minutes and pytest about 12.5, its longest tests the dense-versus-fast agreement and the Liberty cross-checks against the benches (pytest --durations); ci_time.json holds the last clean-clone measurement (.ci/run prints the time of make test) |
 
-Release-1 items present: 29 of 123.
+Release-1 items present: 30 of 123.

@@ -405,18 +405,17 @@ A missing kit, or the made-up kit cell `nokit`, fails clearly.
 ## CI time
 
 `.ci/run` on a clean clone (`git clone` into a new folder,
-`HOME=$(mktemp -d) CI=true bash .ci/run`) on this 8-core machine: 2157 s
-(36 min) on commit 41a0407, 652 passed (the builds, `make -j3 all`, about
-24 min; pytest 10.4 min); 2372 s on 26fcef1, with the same code paths. Both
-are over the 30 minutes the project allows on 8 cores: `ci_time.json` keeps
-the last measurement, and GAPS.md holds a row while it is over. The
-dice_lat_x1 build took 1344 s in the first of these runs and 1223 s in the
-second (build/dice_lat_x1/summary.json time_s), beside `itsel kitcheck`
-(about 1580 and 1450 s for the two kit cells). Most of the time is the
-three-corner characterization and the upset figures of dice_lat_x1 and the
-characterizer's check on the kit's cells (the gate times are in each
-build/*/summary.json; pytest prints its 30 slowest tests, the longest the
-Liberty cross-checks against the benches, 2-3 minutes each).
+`HOME=$(mktemp -d) bash .ci/run`) on this 8-core machine: 1477 s (25 min)
+on commit 39e0d22, 696 passed; `make test` 1416 s as `.ci/run` printed it:
+the builds (`make -j3 all`) about 11 minutes, pytest 753 s. The runs before
+the fast method took 2157 s (41a0407: the builds about 24 minutes, pytest
+10.4). `ci_time.json` keeps the last measurement; GAPS.md holds a row while
+`.ci/run` is over 30 minutes or `make test` over 12. The longest tests
+(pytest prints its 30 slowest) are the dense-versus-fast agreement of
+dice_lat_x1 at typ (about 8 minutes of one worker), the upset agreement and
+the Liberty cross-checks against the benches (2-4 minutes each); the
+agreement cases GAPS.md lists as not in CI would add 7-23 minutes of one
+worker each.
 
 ## Layout of the tree
 
