@@ -43,7 +43,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import REPO, load_case
+from conftest import load_case
 
 from itsel.cells import get_cell, get_kit_cell
 from itsel.char import characterize

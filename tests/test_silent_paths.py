@@ -76,13 +76,13 @@ PROBE_DELAY_NS = 0.0562  # the canned run's probe delay (tests/cases/silent/READ
 
 def _window(kit, tmp_path):
     from itsel.sim.strike import Probe, StrikeSession
-    from itsel.sim.window import closing_window
+    from itsel.sim.window import closing_window_dense
 
     cell = get_kit_cell(KIT_LATCH, kit)
     sess = StrikeSession(kit, kit_spice(kit), cell, TYP, tmp_path / "run", workers=1, allow_schematic=True,
                          max_copies=1)
     pr = Probe({("main", 0): PROBE_DELAY_NS, ("main", 1): PROBE_DELAY_NS}, {}, {})
-    return closing_window(sess, pr, "main", from_ps=50, to_ps=50, step_ps=10, steps=0)
+    return closing_window_dense(sess, pr, "main", from_ps=50, to_ps=50, step_ps=10, steps=0)
 
 
 def test_window_intact_edge_passes(kit, tmp_path, replay):

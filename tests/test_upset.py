@@ -22,7 +22,7 @@ from itsel.errors import ItselError
 from itsel.sim.qcrit import Qcrit, bisect_many, min_figure, pairs_of, same_value
 from itsel.sim.strike import (CHARGE_TOL, Outcome, Probe, Strike, StrikeSession, plan_cell, pulse_amplitude)
 from itsel.sim.upset import check_upsets, qcrit_search
-from itsel.sim.window import closing_window, window_points
+from itsel.sim.window import closing_window_dense, window_points
 
 CELL = "dice_lat_x1"
 TYP, SLOW = "typ_1p20V_25C", "slow_1p08V_125C"
@@ -163,14 +163,14 @@ def test_window_search_restricted_and_exact(kit):
     qc = {f"{n}/{s}@{t}": (30.0 + abs(t + 130) * 0.5 + (7 if n in ("X1", "X3") else 0)) for n, s, t in pts}
     fake = FakeSession(plan, qc)
     pr = Probe({("main", 0): 0.1, ("main", 1): 0.1}, {}, {})
-    wf = closing_window(fake, pr, "main")
+    wf = closing_window_dense(fake, pr, "main")
     assert wf.flip_span_ps == [-170, -90] and 0 <= wf.qcrit_figure - 30.0 < STEP
     assert wf.at == ("X0", 0, -130)
     first = [len(t) for _, t in fake.calls]
     assert first[0] == len(pts) and all(n <= len(wf.flips) for n in first[1:])
     # nothing flips at 50 fC: the next charge is scanned over the whole window
     fake2 = FakeSession(plan, {k: v + 30.0 for k, v in qc.items()})
-    wf2 = closing_window(fake2, pr, "main")
+    wf2 = closing_window_dense(fake2, pr, "main")
     assert wf2.flip_span_ps is None and 0 <= wf2.qcrit_figure - 60.0 < STEP
     assert [len(t) for _, t in fake2.calls][:2] == [len(pts), len(pts)]
 
@@ -196,11 +196,11 @@ def test_window_strikes_after_the_edge_land_where_stated(err, ok):
     plan = plan_cell(get_cell(CELL))
     pr = Probe({("main", 0): 0.1, ("main", 1): 0.1}, {}, {})
     if ok:
-        wf = closing_window(ShiftedEdge(plan, err), pr, "main", steps=0)
+        wf = closing_window_dense(ShiftedEdge(plan, err), pr, "main", steps=0)
         assert wf.edge_error_ps == pytest.approx(abs(err), abs=1e-6) and wf.qcrit_figure is None
     else:
         with pytest.raises(ItselError, match="after the closing edge landed"):
-            closing_window(ShiftedEdge(plan, err), pr, "main", steps=0)
+            closing_window_dense(ShiftedEdge(plan, err), pr, "main", steps=0)
 
 
 # ---------------------------------------------------------------------------

@@ -20,11 +20,11 @@ import subprocess
 import time
 from pathlib import Path
 
-from .cells import CellSpec, get_cell
+from .cells import REPO, CellSpec, get_cell
+from .char.bench import STAGES as _CHAR_STAGES
 from .errors import ItselError
 from .kit import Kit
-
-REPO = Path(__file__).resolve().parents[2]
+from .sim.strike import STAGES as _UPSET_STAGES
 
 
 def _commit() -> str:
@@ -52,14 +52,13 @@ def bench_netlist(kit: Kit, cell: CellSpec, build_root: Path, tech_path: Path) -
         if g is not None and g.get("ok") is True:
             return built, f"the build's extraction ({built})"
     from .layout import build_layout
-    from .pex import run_pex
+    from .pex import extract_cell
     from .sim.netlist import require_parasitics
     from .tech import load_tech
 
     out = build_root / "bench" / cell.name
     lay = build_layout(cell, load_tech(tech_path), out)
-    nets = cell.pin_names + cell.storage_nodes + list(cell.internal_nets)
-    pex = run_pex(kit, lay.gds, cell.name, out / "pex", resistance=False, require_nets=nets)
+    pex = extract_cell(kit, lay.gds, cell, out / "pex")
     require_parasitics(pex.netlist)
     return pex.netlist, f"generated and extracted for the bench ({pex.netlist}; no sign-off)"
 
@@ -148,8 +147,8 @@ def bench_table(rec: dict) -> str:
 # budgets by count (targets.json "char_budgets"): ngspice runs and simulated
 # time points per cell-corner, from the build's summary.json (figures.cost)
 # ---------------------------------------------------------------------------
-LIBERTY_STAGES = ("drivers", "arcs", "constraints", "pulse_widths", "pin_capacitance", "leakage")
-UPSET_STAGES = ("upset_probe", "upset_gate", "upset_hold", "upset_pair", "upset_window")
+LIBERTY_STAGES = tuple(dict.fromkeys(_CHAR_STAGES.values()))
+UPSET_STAGES = tuple(_UPSET_STAGES.values())
 
 
 def load_budgets(targets: dict | None = None) -> dict:

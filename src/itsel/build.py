@@ -295,7 +295,7 @@ def _line(run: _Run, cell: CellSpec, tech: Tech, kit: Kit, jobs: int, cells_dir:
         return
 
     # -- second opinion: Magic extraction + netgen ------------------------------
-    from .pex import check_caps, lvs_netlist, netgen_lvs, run_pex
+    from .pex import check_caps, extract_cell, lvs_netlist, netgen_lvs
 
     t0 = time.monotonic()
     ng_ok, ng_summary = netgen_lvs(kit, lvs_netlist(kit, lay.gds, cell.name, out / "netgen"),
@@ -306,14 +306,13 @@ def _line(run: _Run, cell: CellSpec, tech: Tech, kit: Kit, jobs: int, cells_dir:
     from .sim.netlist import require_parasitics
 
     t0 = time.monotonic()
-    nets = cell.pin_names + cell.storage_nodes + list(cell.internal_nets)
-    pex = run_pex(kit, lay.gds, cell.name, out / "pex", resistance=False, require_nets=nets)
+    pex = extract_cell(kit, lay.gds, cell, out / "pex")
     require_parasitics(pex.netlist)
     run.res.paths["pex"] = pex.netlist
     run.gate("extraction", pex.n_caps > 0, f"{pex.tool}: {pex.n_caps} C, {pex.n_res} R", t0,
              n_caps=pex.n_caps, n_res=pex.n_res, tool=pex.tool)
     t0 = time.monotonic()
-    ref = run_pex(kit, lay.gds, cell.name, out / "pex_ref", resistance=False, require_nets=nets)
+    ref = extract_cell(kit, lay.gds, cell, out / "pex_ref")
     cc = check_caps(pex.netlist, ref.netlist, cell.name, tol=CAP_TOL)
     run.gate("parasitics", cc.ok, cc.brief, t0, worst=cc.as_dict().get("worst"))
 

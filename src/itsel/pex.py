@@ -183,6 +183,13 @@ FLOOR_FF = 0.05  # nets below this reference total are compared with an absolute
 _CAP_UNIT = {"": 1e15, "a": 1e-3, "f": 1.0, "p": 1e3, "n": 1e6, "u": 1e9, "m": 1e12, "meg": 1e21}
 
 
+def extract_cell(kit: Kit, gds: Path, cell, run_dir: Path):
+    """The build's extraction of a cell (C only): every pin, storage node and
+    labelled internal net of its data must come out by name."""
+    nets = cell.pin_names + cell.storage_nodes + list(cell.internal_nets)
+    return run_pex(kit, gds, cell.name, run_dir, resistance=False, require_nets=nets)
+
+
 def cap_ff(tok: str) -> float:
     """A SPICE capacitor value in fF: '0.2684f', '50.4f', '1.2e-15', '3fF', '0'."""
     m = re.fullmatch(r"([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[afpnum])?f?",

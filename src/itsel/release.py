@@ -348,20 +348,21 @@ def _record_max(item: Item, p: dict, build_root: Path, repo: Path) -> str | None
         rec = json.loads(path.read_text())
     except (OSError, UnicodeDecodeError, json.JSONDecodeError) as e:
         raise ItselError(f"release probe {item.id!r}: {shown} is not readable JSON ({e})") from e
-    parts = key.split("/")
+    *levels, last = key.split("/")
     parent = rec
-    for k in parts[:-1]:
-        parent = parent.get(k) if isinstance(parent, dict) else None
-    if parent is None and len(parts) > 1:
-        return f"no {key!r} in {shown}"
-    v = parent.get(parts[-1]) if isinstance(parent, dict) else None
-    if v is None and len(parts) > 1 and isinstance(parent, dict):
+    for k in levels:  # a level not there yet: not measured (a row); one that is no object: unreadable
+        if not isinstance(parent, dict):
+            break
+        parent = parent.get(k)
+        if parent is None:
+            return f"no {key!r} in {shown}"
+    v = parent.get(last) if isinstance(parent, dict) else None
+    if v is None and levels and isinstance(parent, dict):
         return f"no {key!r} in {shown}"
     if isinstance(v, bool) or not isinstance(v, (int, float)):
         raise ItselError(f"release probe {item.id!r}: {shown} has no number {key!r}")
     if v > mx:
-        run = (parent.get("run") if isinstance(parent, dict) else None) or \
-            (rec.get("run") if isinstance(rec, dict) else None)
+        run = parent.get("run") or rec.get("run")
         return f"{key} {v:g} > {mx:g} in {shown}" + (f" ({run})" if run else "")
     return None
 

@@ -159,10 +159,10 @@ def run_arc_point(b: Bench, drivers: dict[str, Driver], load: float, run_dir: Pa
         events = arc_prefix(b.roles, events)
     run_dir = Path(run_dir)
     grow = 1.0
+    slew = max(dv.slew for dv in drivers.values())
     for n in range(SETTLE_RERUNS + 1):
         d = run_dir if n == 0 else run_dir / f"grow{n}"
         deck, times, win = arc_deck(b, drivers, load, events, grow)
-        slew = max(dv.slew for dv in drivers.values())
         res = analyse_arcs(b, run(b, deck, d, slew_ns=slew), events, times, win, f" ({d})")
         bad = [r for r in res if not settled(r)]
         if not bad:

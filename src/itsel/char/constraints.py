@@ -70,7 +70,6 @@ class ConsPoint:
     bracket: tuple[float, float] = (math.nan, math.nan)  # measured (fail, pass) offsets, ns
     steps: int = 0  # trials, the reference included
     ref_delay: float = math.nan  # ns (pushout criteria)
-    seeds: tuple[tuple[float, float, float], ...] = ()  # (pin_slew, rel_slew, value) that started a root search
 
 
 def pre_step(b: Bench, drv: dict[str, Driver]) -> float:
@@ -426,7 +425,7 @@ def predict(pt_slews: tuple[float, ...], known: dict[tuple[float, ...], float]) 
     return known[k1], max(H_MIN, 0.25 * dist(k1))
 
 
-def _guesses(guess) -> list:
+def guess_list(guess) -> list:
     if guess is None:
         return []
     return list(guess) if isinstance(guess, (list, tuple)) else [guess]
@@ -441,9 +440,9 @@ def root_search(b: Bench, pt: ConsPoint, drv: dict[str, Driver], load: float, ru
     offsets at most ``resolution_ns`` apart; the figure is their mid-point.
 
     ``guess``: finished points of the same spec (the neighbour in the table,
-    or several: with the previous row's two points the start is planar,
-    :func:`predict`; a point carries the values it was seeded with in
-    ``seeds``, so a chain along a row extrapolates).  Without a bracket
+    or all of the table found so far, as characterize passes them: with the
+    previous row's two points the start is planar, :func:`predict`).
+    Without a bracket
     around the guess after WIDEN doublings, or without a guess, the search
     starts from bisect's window.  ``max_trials`` counts every trial,
     the reference included; reaching it raises ItselError."""
@@ -466,14 +465,13 @@ def root_search(b: Bench, pt: ConsPoint, drv: dict[str, Driver], load: float, ru
         m, meas, _ = trial(b, pt, drv, lead_of(x_ns * 1e-9), load, ref, run_dir / f"t{n + k:02d}")
         return Probe(x_ns, m >= 0, informative(m, sat), meas)
 
-    seeds: dict[tuple[float, float], float] = {}
-    for g in _guesses(guess):
+    known: dict[tuple[float, float], float] = {}
+    for g in guess_list(guess):
         if g.spec != spec:
             raise ItselError(f"root_search: a guess of {g.spec.timing_type} {g.spec.table} for "
                              f"{spec.timing_type} {spec.table}")
-        seeds |= {(s[0], s[1]): s[2] for s in g.seeds}
-        seeds[(g.pin_slew, g.rel_slew)] = g.value
-    start = predict((pt.pin_slew, pt.rel_slew), seeds)
+        known[(g.pin_slew, g.rel_slew)] = g.value
+    start = predict((pt.pin_slew, pt.rel_slew), known)
     lo, hi = (-0.25 * R, R) if spec.before else (-R, 0.25 * R)
     label = f"{spec.timing_type} {spec.table} ({pt.pin_slew} / {pt.rel_slew} ns, {run_dir})"
     a, c, k = find_boundary(probe, lo * 1e9, hi * 1e9, 2 * R * 1e9, resolution_ns, max_trials - n, start,
@@ -481,5 +479,4 @@ def root_search(b: Bench, pt: ConsPoint, drv: dict[str, Driver], load: float, ru
     pt.value = 0.5 * (a.meas + c.meas)
     pt.bracket = (a.meas, c.meas)
     pt.steps = n + k
-    pt.seeds = tuple(sorted((p, r, v) for (p, r), v in seeds.items()))
     return pt

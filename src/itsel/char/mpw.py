@@ -42,7 +42,8 @@ from pathlib import Path
 
 from ..errors import ItselError
 from .bench import Bench, control, run_fixed, tmax_trial
-from .constraints import MAX_TRIALS, RESOLUTION, Probe, find_boundary, informative, predict, pre_step, settle
+from .constraints import (MAX_TRIALS, RESOLUTION, Probe, guess_list, find_boundary, informative, predict, pre_step,
+                          settle)
 from .drivers import Driver, driver_lines, pwl, ramp_points
 from .measure import crossing
 from .roles import State
@@ -65,7 +66,6 @@ class MpwPoint:
     driver: Driver | None = None
     shape_limited: bool = False  # bound by the pulse's completeness, not by the cell
     top: float = math.nan  # ns: flat top of the source's pulse at the boundary (root search: the mid-point)
-    seeds: tuple[tuple[float, float], ...] = ()  # (slew, top) that started a root search
 
 
 def window(b: Bench, slew: float) -> float:
@@ -291,7 +291,7 @@ def root_search_mpw(b: Bench, spec: PulseSpec, gd: Driver, other: dict[str, Driv
     failing trial, its widths in the last failing and passing trials are at
     most ``resolution_ns`` apart (the flat tops, when the failing pulse has no
     50 % width).  ``guess``: finished points of the same spec at other slews
-    (their ``top``; a point carries its seeds, so a chain extrapolates).
+    (their ``top``: characterize passes every one found so far).
     ``max_trials`` counts every trial, the reference included; reaching it
     raises ItselError."""
     pt = MpwPoint(spec, gd.slew, driver=gd)
@@ -320,19 +320,17 @@ def root_search_mpw(b: Bench, spec: PulseSpec, gd: Driver, other: dict[str, Driv
                 return False
         return True
 
-    seeds: dict[tuple[float], float] = {}
-    for g in ([] if guess is None else list(guess) if isinstance(guess, (list, tuple)) else [guess]):
+    known: dict[tuple[float], float] = {}
+    for g in guess_list(guess):
         if g.spec != spec:
             raise ItselError(f"root_search_mpw: a guess of {g.spec.pin} {g.spec.table} for {spec.pin} {spec.table}")
-        seeds |= {(s[0],): s[1] for s in g.seeds}
         if math.isfinite(g.top):
-            seeds[(g.slew,)] = g.top
-    start = predict((gd.slew,), seeds)
+            known[(g.slew,)] = g.top
+    start = predict((gd.slew,), known)
     label = f"min pulse width ({spec.pin}, {gd.slew} ns, {run_dir})"
     a, c, k = find_boundary(probe, 0.0, R * 1e9, 2 * R * 1e9, resolution_ns, max_trials - n, start, floor=0.0,
                             done=done, label=label)
     figure(pt, c.data, a.data, run_dir)
     pt.steps = n + k
     pt.top = 0.5 * (a.x + c.x)
-    pt.seeds = tuple(sorted((s, v) for (s,), v in seeds.items()))
     return pt

@@ -48,7 +48,7 @@ def section_text(lib: Path, section: str) -> str:
     with every ``.include``/``.lib`` path made absolute (relative to ``lib``'s
     folder).  ngspice reads every section of a library named in a ``.lib``
     line, with their includes, on each run: for the kit's cornerMOSlv.lib that
-    is about 0.2 s of CPU per run, against 0.03 s for the one section alone
+    is about 0.2 s of CPU per run, against 0.02 s for the one section alone
     (measured on this machine, ngspice-45; the waveforms are identical)."""
     lib = Path(lib)
     lines = lib.read_text().splitlines()
@@ -131,14 +131,6 @@ class Ledger:
             c.runs += 1
             c.points += r.points
             c.cpu_s += r.cpu_s
-
-    def merge(self, other: "Ledger", prefix: str = "") -> None:
-        with self._lock:
-            for k, v in other.stages.items():
-                c = self.stages.setdefault(prefix + k, Cost())
-                c.runs += v.runs
-                c.points += v.points
-                c.cpu_s += v.cpu_s
 
     def total(self) -> Cost:
         with self._lock:

@@ -366,11 +366,15 @@ class StrikeSession:
         return results  # type: ignore[return-value]
 
 
+# the stages of the upset figures, by the first word of a round's tag
+STAGES = {"probe": "upset_probe", "gate": "upset_gate", "hold": "upset_hold", "pair": "upset_pair",
+          "win": "upset_window"}
+
+
 def stage_of(name: str) -> str:
     """The upset stage of a round by its tag: gate, probe, hold, pair, window."""
     head = name.split("_", 1)[0]
-    return {"win": "upset_window", "hold": "upset_hold", "pair": "upset_pair", "gate": "upset_gate",
-            "probe": "upset_probe"}.get(head, "upset_" + head)
+    return STAGES.get(head, "upset_" + head)
 
 
 # ---------------------------------------------------------------------------

@@ -167,6 +167,12 @@ class _Strikes:
             self.seen[((n, s, t), q)] = o.flipped
         return [p for p in pts if self.seen[(p, q)]]
 
+    def flips_at(self, q: float) -> list[Point]:
+        """Every simulated point that flipped at charge ``q``, by (node, stored) as the data list them, then time."""
+        names = self.lp.latch.node_names
+        return sorted({p for (p, c), f in self.seen.items() if f and c == q},
+                      key=lambda p: (p[1], names.index(p[0]), p[2]))
+
     def weakest(self, pts: list[Point]) -> Point:
         names = self.lp.latch.node_names
         return sorted(pts, key=lambda p: (names.index(p[0]), p[1], p[2]))[0]
@@ -221,9 +227,6 @@ def closing_window_dense(session: StrikeSession, pr: Probe, latch: str, charge_f
     wf.lo_fc, wf.hi_fc = lo, hi
     wf.at = run.weakest(S)
     return wf
-
-
-closing_window = closing_window_dense  # the reference search under its former name
 
 
 def _lattice_min(run: _Strikes, points: list[Point], k_top: int, unit: float, tag: str,
@@ -330,9 +333,7 @@ def closing_window_fast(session: StrikeSession, pr: Probe, latch: str, charge_fc
             if ts and ts[-1] == last and last != coarse_t[-1]:
                 open_.append([n, s, last, coarse_t[coarse_t.index(last) + 1]])
     bisect_edges(run, open_, charge_fc, edge_ps, f"{tag}_edge")
-    order = {c: k for k, c in enumerate(combos)}
-    wf.flips = sorted({p for (p, q), f in run.seen.items() if f and q == charge_fc},
-                      key=lambda p: (order[(p[0], p[1])], p[2]))
+    wf.flips = run.flips_at(charge_fc)
 
     # 3. the lowest Qcrit over the grid, on the bisection's charge lattice
     unit = top_fc / 2 ** steps
@@ -388,6 +389,5 @@ def closing_window_fast(session: StrikeSession, pr: Probe, latch: str, charge_fc
             if above and (span is None or t > span[1]) and not run.seen[((n, s, above[0]), charge_fc)]:
                 more.append([n, s, t, above[0]])
             bisect_edges(run, more, charge_fc, edge_ps, f"{tag}_edge_at")
-            wf.flips = sorted({p for (p, q), f in run.seen.items() if f and q == charge_fc},
-                              key=lambda p: (order[(p[0], p[1])], p[2]))
+            wf.flips = run.flips_at(charge_fc)
     return wf

@@ -8,16 +8,24 @@ the wrong half of its bracket.
 """
 from __future__ import annotations
 
+from itsel.sim import window
 
-def wrong_side_edges(run, brackets, charge_fc, edge_ps, tag):
-    """itsel.sim.window.bisect_edges with the sides swapped: a midpoint that
-    flips replaces the end that holds, one that holds replaces the end that
-    flips (the bracket no longer straddles the span's edge)."""
-    i = 0
-    while any(abs(e[2] - e[3]) > edge_ps for e in brackets):
-        i += 1
-        ask = [e for e in brackets if abs(e[2] - e[3]) > edge_ps]
-        mids = [(e[0], e[1], (e[2] + e[3]) // 2) for e in ask]
-        got = set(run.flipped(mids, charge_fc, f"{tag}_s{i:02d}"))
-        for e, m in zip(ask, mids):
-            e[3 if m in got else 2] = m[2]  # the bug: the other end
+
+class _Swapped:
+    """A strike runner whose answers are the other way round: the points that
+    hold are reported as flipped and those that flip as held (the runner's
+    own record of outcomes stays true)."""
+
+    def __init__(self, run):
+        self.run = run
+
+    def flipped(self, pts, charge_fc, name):
+        got = set(self.run.flipped(pts, charge_fc, name))
+        return [p for p in pts if p not in got]
+
+
+def wrong_side_edges(run, brackets, charge_fc, edge_ps, tag, _bisect=window.bisect_edges):
+    """itsel.sim.window.bisect_edges fed swapped answers: a midpoint that flips
+    replaces the end that holds, one that holds replaces the end that flips
+    (the bracket no longer straddles the span's edge)."""
+    _bisect(_Swapped(run), brackets, charge_fc, edge_ps, tag)

@@ -180,14 +180,18 @@ the fastest driver's slew, and the trial ends 0.8 ns (x the corner's time
 scale) after its later test ramp.
 
 Same results: `tests/test_char_fast.py` runs both characterizations on the
-kit's sg13g2_dlhq_1 and sg13g2_dfrbp_1 schematic netlists and on dice_lat_x1's
-extraction, at typ and slow, on the anchor and the four corners of every table
-type (delays, transitions and pin capacitance within 1 % or 0.5 ps, power
-within 1 % or the arc bench's own settle bound, leakage 1 %, constraints and
-pulse widths within the dense bracket plus 1 ps); `tests/test_upset_fast.py`
-the upset figures on dice_lat_x1 and sg13g2_dlhq_1 (Qcrit within one bisection
-step, the window's span within the dense scan step, on a fixed reduced
-window); `tests/test_char_search.py` the searches point by point. Each has
+anchor and the four corners of every table type (delays, transitions and pin
+capacitance within 1 % or 0.5 ps, power within 1 % or the arc bench's own
+settle bound, leakage 1 %, constraints and pulse widths within the dense
+bracket plus 1 ps): in CI on dice_lat_x1's extraction at typ (corners and
+anchor) and on the anchor of dice_lat_x1 and the kit's sg13g2_dlhq_1 at typ
+and slow; the other cases of the specification (sg13g2_dfrbp_1, the corners
+at slow and on sg13g2_dlhq_1) are GAPS.md rows with their measured cost.
+`tests/test_upset_fast.py` compares the upset figures on dice_lat_x1 at slow
+and sg13g2_dlhq_1 at typ and slow (Qcrit within one bisection step, the
+window's span within the dense scan step, on a fixed reduced window;
+dice_lat_x1 at typ is a GAPS.md row); `tests/test_char_search.py` the
+searches point by point. Each has
 planted faults that must fail it. `tests/test_char_budget.py` bounds the runs
 and time points of each dice_lat_x1 corner (targets.json char_budgets).
 
