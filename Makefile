@@ -1,15 +1,19 @@
 # ITSEL -- the two commands of a fresh machine:
-#   make        builds the central cells (tapcap_x1, dice_lat_x1), the routed block and the
-#               comparison with the kit's cells
-#   make test   builds what is missing, then runs every test and gate (what CI runs)
+#   make        builds the central cells (tapcap_x1, dice_lat_x1, dice_dffr_x1), the routed block
+#               and the comparison with the kit's cells
+#   make test   builds what is missing and runs every test and gate (what CI runs), the tests
+#               that need neither dice_dffr_x1 nor the block while dice_dffr_x1 builds
 VENV    := .venv
 ITSEL   := $(VENV)/bin/itsel
 JOBS    ?= $(shell nproc)
 BUILD   := build
-# the kit cells the main job sets the built cells beside (the latch's figures are
-# computed by the latch's build; `itsel report --against sg13g2_dlhq_1,sg13g2_dfrbp_1`
-# adds the kit's flip-flop, whose upset figures take about 25 CPU-minutes once, then cached)
-KITCELLS := sg13g2_dlhq_1
+# the kit cells the main job sets the built cells beside (their upset figures on ITSEL's
+# bench are computed by the build of the cell of the same kind and cached in build/kit/)
+KITCELLS := sg13g2_dfrbp_1,sg13g2_dlhq_1
+# the cells `make` builds; each is judged beside the others (end-cap contexts, the mixed
+# array of every storage cell), so a cell depends on every cell's folder
+CELLS   := tapcap_x1 dice_lat_x1 dice_dffr_x1
+OKS     := $(CELLS:%=$(BUILD)/%/.ok)
 
 .PHONY: all venv tools cells block report kitcheck test clean
 
@@ -29,26 +33,22 @@ tools:
 
 # shared code and data: every cell depends on it
 SHARED := $(shell find src tech kitcells -type f -not -name '*.pyc' 2>/dev/null)
-# a cell depends on its own folder, the shared code and the cell it is judged
-# beside (the end-cap for a storage cell; the end-cap is judged around the latch),
-# so an edit to one cell does not rebuild another
-ctx = $(if $(filter tapcap_x1,$(1)),dice_lat_x1,tapcap_x1)
+CELLSRC := $(shell find $(CELLS:%=cells/%) -type f 2>/dev/null)
 
-.SECONDEXPANSION:
 # a cell counts as built only when every gate passed (.ok is written after that)
-$(BUILD)/%/.ok: $$(shell find cells/$$* cells/$$(call ctx,$$*) -type f 2>/dev/null) $(SHARED) | venv tools
+$(BUILD)/%/.ok: $(CELLSRC) $(SHARED) | venv tools
 	$(ITSEL) build $* --jobs $(JOBS)
 	touch $@
 
-cells: $(BUILD)/tapcap_x1/.ok $(BUILD)/dice_lat_x1/.ok
+cells: $(OKS)
 
-$(BUILD)/block/.ok: $(BUILD)/tapcap_x1/.ok $(BUILD)/dice_lat_x1/.ok $(shell find block -type f)
+$(BUILD)/block/.ok: $(OKS) $(shell find block -type f)
 	$(ITSEL) chain --jobs $(JOBS)
 	touch $@
 
 block: $(BUILD)/block/.ok
 
-$(BUILD)/report.txt: $(BUILD)/tapcap_x1/.ok $(BUILD)/dice_lat_x1/.ok targets.json
+$(BUILD)/report.txt: $(OKS) targets.json
 	$(ITSEL) report --against $(KITCELLS) --jobs $(JOBS) > $@.part
 	mv $@.part $@
 	cat $@
@@ -62,11 +62,23 @@ $(BUILD)/kitcheck/.ok: $(SHARED) targets.json | venv tools
 
 kitcheck: $(BUILD)/kitcheck/.ok
 
-# the cells, the block and the characterizer's check on the kit's cells build side by side
-# (each ngspice pool is $(JOBS) wide; three at once keep every core busy)
-test:
-	$(MAKE) -j3 all
-	$(VENV)/bin/pytest -n $(JOBS) --dist worksteal -p no:cacheprovider --durations=30 tests
+# `make test`: the flip-flop, the longest build, starts at once; the other cells and the
+# characterizer's check on the kit's cells build beside it, then the tests that need neither
+# the flip-flop nor the block (pytest --phase early, tests/conftest.py) run while it builds;
+# then the block and the report, then the other tests (--phase late).  Every phase runs
+# whatever the one before gave; the target fails if any failed.
+PYTEST := $(VENV)/bin/pytest -n $(JOBS) --dist worksteal -p no:cacheprovider --durations=30
+FLOP   := $(BUILD)/dice_dffr_x1/.ok
+
+test: venv tools
+	@mkdir -p $(BUILD); rm -f $(BUILD)/.test_rc
+	( $(MAKE) $(FLOP) > $(BUILD)/flop_make.log 2>&1; echo "flop build $$?" >> $(BUILD)/.test_rc ) & \
+	$(MAKE) -j3 $(BUILD)/tapcap_x1/.ok $(BUILD)/dice_lat_x1/.ok kitcheck; echo "early cells $$?" >> $(BUILD)/.test_rc; \
+	$(PYTEST) --phase early tests; echo "early tests $$?" >> $(BUILD)/.test_rc; \
+	wait; echo "== the flip-flop's build (make $(FLOP)) =="; cat $(BUILD)/flop_make.log
+	$(MAKE) -j3 all; echo "all $$?" >> $(BUILD)/.test_rc
+	$(PYTEST) --phase late tests; echo "late tests $$?" >> $(BUILD)/.test_rc
+	@cat $(BUILD)/.test_rc; ! grep -qv ' 0$$' $(BUILD)/.test_rc
 
 clean:
 	rm -rf $(BUILD)

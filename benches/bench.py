@@ -1,4 +1,4 @@
-"""Independent re-measurement of a latch cell's Liberty figures.
+"""Independent re-measurement of a latch cell's or a flip-flop's Liberty figures.
 
 This is a separate code path from itsel.char: hand-written SPICE templates
 (arc.sp, constraint.sp, mpw.sp, leakage.sp beside this file) filled with
@@ -9,8 +9,9 @@ ngspice runner (itsel.sim.ngspice.run_deck: PDK, .spiceinit, num_threads=1),
 the by-name wrapper of the netlist (itsel.sim.netlist.prepare_netlist) and the
 corner table (itsel.corners).
 
-Role-based: pins are found by their roles in the cell data (data, enable, q);
-figure keys carry the cell's own pin names.  Two operating points: the anchor
+Role-based: pins are found by their roles in the cell data (latch: data,
+enable, q; flop: data, clock, clear, q, qn); figure keys carry the cell's own
+pin names.  Two operating points: the anchor
 (chain edge near 0.1 ns, load 23.4 fF) and the large end (chain edge of about
 1.3-2.5 ns, load 0.3 pF).  The modules:
 
@@ -18,6 +19,9 @@ figure keys carry the cell's own pin names.  Two operating points: the anchor
   bench_arcs.py     arc.sp: delays, transitions, energies, facts, pin capacitance
   bench_leakage.py  leakage.sp: leakage per state
   bench_timing.py   constraint.sp, mpw.sp: setup/hold and enable pulse width
+  bench_flop_arcs.py, bench_flop_leakage.py, bench_flop_timing.py
+                    the same for a flip-flop with an active-low clear
+                    (flop_arc.sp, flop_leakage.sp, flop_trial.sp)
 
     python benches/bench.py LIB NETLIST CORNER RUN_DIR [CELL|kit:CELL]   # prints the cross-check
 """
@@ -51,6 +55,9 @@ common = _sibling("bench_common")
 arcs = _sibling("bench_arcs")
 leakage = _sibling("bench_leakage")
 timing = _sibling("bench_timing")
+flop_arcs = _sibling("bench_flop_arcs")
+flop_leakage = _sibling("bench_flop_leakage")
+flop_timing = _sibling("bench_flop_timing")
 BenchFigures = common.BenchFigures
 
 # the operating points: chain capacitor (pF), load (pF), trial slot (ns), arc
@@ -65,6 +72,11 @@ POINTS = {
                   T_arc=common.PERIOD_LARGE_ARC_NS, tmax=10.0, span=4.0, mpw_span=8.0),
 }
 MPW_POINTS = ("fast", "large")  # the pulse width: near the kit's first index point, and the large end
+# largest time step (ps) of a flop's constraint and pulse trials: most of a trial's time points are the
+# flat stretches between its events, capped by this step (measured on the kit flop, typ: 10 ps at the
+# anchor and 20 ps at the large end moved its setup, hold and recovery figures by under 1 ps and its removal by
+# one bisection step, 3 ps, for 23 % / 37 % less CPU than 5 / 10 ps); the pulses of the fast point keep 5 ps
+FLOP_TRIAL_TMAX = {"anchor": 10.0, "fast": 5.0, "large": 20.0}
 
 
 def _template(name: str) -> Template:
@@ -89,6 +101,8 @@ def measure_all(kit, netlist: Path, cell, corner: str, run_dir: Path, jobs: int 
     with '@large' at the large end (not the capacitances and leakage)."""
     c = common.Ctx(kit, Path(netlist), cell, corner, Path(run_dir))
     timing.storage_netlist(c)  # written once, before the threads
+    if c.kind == "flop":
+        return _measure_flop(c, jobs)
     d, g, q = c.data, c.enable, c.q
     tasks = []
     for point in ("large", "anchor"):  # the longest runs first
@@ -141,6 +155,95 @@ def measure_all(kit, netlist: Path, cell, corner: str, run_dir: Path, jobs: int 
         key = f"{g}<-{g}.min_pulse_width.rise_constraint{_suffix(point)}"
         bf.values[key], bf.slews[key] = val, (sl,)
     del q
+    bf.extra["cost"] = c.ledger.as_dict()
+    return bf
+
+
+# the pulses of a flip-flop: pulse -> (pulsed role, Liberty table)
+FLOP_PULSES = {"clock_high": ("clock", "rise_constraint"), "clock_low": ("clock", "fall_constraint"),
+               "clear_low": ("clear", "fall_constraint")}
+
+
+def _measure_flop(c, jobs: int) -> BenchFigures:
+    """Every bench of a flip-flop with an active-low clear (about 270 ngspice
+    runs); figure keys (pins by the cell's names, q/d/c/r here):
+
+      q<-c.cell_rise, q<-c.rise_transition, q<-c.rise_power (and _fall)
+      q<-r.cell_fall, q<-r.fall_transition, q<-r.fall_power (the clear arc)
+      d<-c.setup_rising.rise_constraint ... hold_rising.fall_constraint
+      r<-c.recovery_rising.rise_constraint, r<-c.removal_rising.rise_constraint
+      c<-c.min_pulse_width.rise_constraint (high) / .fall_constraint (low),
+      r<-r.min_pulse_width.fall_constraint (low)
+      c.capacitance, c.rise_capacitance, c.fall_capacitance (and d.*, r.*;
+      with _min/_max: the extremes over the pin's edges)
+      c.rise_power@<slot> ... (input-pin energies, with .states), leakage@<state>
+
+    each at the anchor (the pulse widths at the chain's fastest edge); the
+    same with '@large' at the large end (not the capacitances and leakage)."""
+    d, ck, r = c.data, c.clock, c.clear
+    pin_of = {"data": d, "clear": r, "clock": ck}
+    tasks = []
+    for point in ("large", "anchor"):  # the longest runs first
+        tasks += [("mpw", point, (pulse, w)) for pulse, ws in flop_timing.PULSES.items() for w in ws
+                  if point in MPW_POINTS]
+        tasks += [("cons", point, kn) for kn in flop_timing.CONSTRAINTS]
+    tasks += [("mpw", "fast", (pulse, w)) for pulse, ws in flop_timing.PULSES.items() for w in ws]
+    tasks += [("arcs", "anchor", True), ("arcs", "large", False), ("leak", None, None)]
+
+    def do(t):
+        kind, point, arg = t
+        p = POINTS.get(point, {})
+        if kind == "arcs":
+            return flop_arcs.measure_arcs(c, p["chain"], p["load"], p["T_arc"], p["tmax"], point, refs=arg)
+        if kind == "leak":
+            return flop_leakage.measure_leakage(c)
+        tmax = FLOP_TRIAL_TMAX[point]
+        if kind == "mpw":
+            return flop_timing.measure_mpw(c, arg[0], arg[1], p["chain"], p["T"], p["mpw_span"], tmax, point,
+                                           chain_m=flop_timing.FAST_CHAIN_M if point == "fast" else (1, 1))
+        return flop_timing.measure_constraint(c, arg[0], arg[1], p["chain"], p["T"], p["span"], tmax, point)
+
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
+        outs = dict(zip(tasks, ex.map(do, tasks)))
+    bf = BenchFigures(c.corner, pins=dict(c.role_pin), vdd=c.vdd)
+    for t, out in outs.items():
+        kind, point, arg = t
+        sfx = _suffix(point) if point else ""
+        if kind == "arcs":
+            for key, val in out["values"].items():
+                bf.values[key + sfx] = val
+                if key in out["at"]:
+                    bf.slews[key + sfx] = out["at"][key]
+                if key in out["states"]:
+                    bf.states[key + sfx] = out["states"][key]
+            bf.extra.update({k + sfx: v for k, v in out["extra"].items()})
+            if point == "anchor":
+                bf.facts.update(out["facts"])
+                bf.extra["cap_edges"] = out["raw"].get("cap_edges", [])
+            else:
+                bf.facts.update({f"{k}{sfx}": v for k, v in out["facts"].items()})
+        elif kind == "leak":
+            vals, states, vdd_only = out
+            bf.values.update(vals)
+            bf.states.update(states)
+            bf.extra["leakage_vdd_only"] = vdd_only
+        elif kind == "cons":
+            ctype, new = arg
+            pin = pin_of["data" if ctype in ("setup", "hold") else "clear"]
+            key = f"{pin}<-{ck}.{ctype}_rising.{'rise' if new else 'fall'}_constraint{sfx}"
+            bf.values[key], bf.slews[key] = out
+    # pulse widths: the largest of each pulse's writes, at that write's slew
+    for point in MPW_POINTS:
+        for pulse, (role, table) in FLOP_PULSES.items():
+            mp = [(outs[t], t[2][1]) for t in tasks if t[0] == "mpw" and t[1] == point and t[2][0] == pulse]
+            (val, sl), w = max(mp, key=lambda x: x[0][0] if math.isfinite(x[0][0]) else math.inf)
+            pin = pin_of[role]
+            key = f"{pin}<-{pin}.min_pulse_width.{table}{_suffix(point)}"
+            bf.values[key], bf.slews[key] = val, (sl,)
+            bf.extra[f"{key}.writes"] = {wr: v for (v, _), wr in mp}
+    if c.has("qn"):
+        bf.extra["qn_load_pf"] = common.QN_LOAD_PF
+    bf.extra["cost"] = c.ledger.as_dict()
     return bf
 
 

@@ -94,10 +94,10 @@ def _state_before(k: int) -> dict[str, int]:
     return st
 
 
-def delay_equivalent(t_pin: float, t_refs: list[float]) -> float:
+def delay_equivalent(t_pin: float, t_refs: list[float], refs_ff=REF_FF) -> float:
     """Capacitor (fF, on top of the chain's) whose 50 % time equals the pin's:
-    piecewise-linear interpolation in the references (nan outside them)."""
-    pts = [(cf, t) for cf, t in zip(REF_FF, t_refs) if t is not None and math.isfinite(t)]
+    piecewise-linear interpolation in the references ``refs_ff`` (nan outside them)."""
+    pts = [(cf, t) for cf, t in zip(refs_ff, t_refs) if t is not None and math.isfinite(t)]
     for (c0, t0), (c1, t1) in zip(pts, pts[1:]):
         if min(t0, t1) <= t_pin <= max(t0, t1) and t1 != t0:
             return c0 + (t_pin - t0) * (c1 - c0) / (t1 - t0)

@@ -1,10 +1,11 @@
 """Plumbing of the independent benches: one context per (netlist, cell, corner).
 
-Role-based: the bench templates use their own net names (d, g, q, vdd, 0) and
-the wrapper made by itsel.sim.netlist.prepare_netlist takes the cell's pins in
-the CellSpec's order; which pin gets which bench net is read from the pins'
-roles (data -> d, enable -> g, q -> q, power -> vdd, ground -> 0).  No pin or
-cell name is written here.
+Role-based: the bench templates use their own net names (d, g, q, vdd, 0; a
+flop's c, r, qn) and the wrapper made by itsel.sim.netlist.prepare_netlist
+takes the cell's pins in the CellSpec's order; which pin gets which bench net
+is read from the pins' roles (data -> d, enable -> g, clock -> c, clear -> r,
+q -> q, qn -> qn, power -> vdd, ground -> 0).  No pin or cell name is written
+here.
 
 The one driver of every input is a fixed chain of two kit-model inverters
 (x1 sizes, then a weaker 0.84u/0.42u stage) whose output node carries a fixed
@@ -23,8 +24,13 @@ from string import Template
 
 HERE = Path(__file__).resolve().parent
 
-# bench net of each pin role of a latch
+# bench net of each pin role of a latch, and of a flip-flop (its clear, active
+# low, is required: the flop benches measure the clear's arcs and checks; a
+# second output, the complement, is optional and carries QN_LOAD_PF)
 LATCH_NETS = {"data": "d", "enable": "g", "q": "q", "power": "vdd", "ground": "0"}
+FLOP_NETS = {"data": "d", "clock": "c", "clear": "r", "q": "q", "qn": "qn", "power": "vdd", "ground": "0"}
+NETS = {"latch": LATCH_NETS, "flop": FLOP_NETS}
+OPTIONAL_ROLES = ("qn",)
 
 CHAIN_ANCHOR_PF = 0.012  # fixed capacitor at the chain's output: edge near 0.1 ns
 CHAIN_FAST_PF = 0.0  # none: the chain's fastest edge, near the kit's smallest slew (0.0186 ns)
@@ -35,6 +41,7 @@ CONS_LOAD_PF = 0.0048  # load on the output while checking setup/hold (the const
 PERIOD_ANCHOR_NS = 3.0  # one event slot of the anchor decks (long enough at every kit corner)
 PERIOD_LARGE_NS = 9.0  # one trial slot of the large-end setup/hold and pulse-width decks
 PERIOD_LARGE_ARC_NS = 12.0  # one event slot of the large-end arc deck (energy window)
+QN_LOAD_PF = 0.001  # on a flop's complementary output: the kit's smallest load index
 BISECT_STEPS = 10
 SRC_RAMP_NS = 0.04  # 0-100 % ramp of the ideal source in front of each chain
 
@@ -62,10 +69,13 @@ class Ctx:
         from itsel import corners
         from itsel.errors import ItselError
         from itsel.sim.netlist import prepare_netlist, wrapper_name
-        from itsel.sim.ngspice import kit_lib_lines
+        from itsel.sim.ngspice import Ledger, kit_lib_lines
 
-        if cell.kind != "latch":
-            raise ItselError(f"the independent benches measure latches; {cell.name} is a {cell.kind}")
+        if cell.kind not in NETS:
+            raise ItselError(f"the independent benches measure {' and '.join(NETS)} cells; {cell.name} is a "
+                             f"{cell.kind}")
+        self.kind = cell.kind
+        nets = NETS[cell.kind]
         self.kit = kit
         self.cell = cell
         self.netlist = Path(netlist)
@@ -74,17 +84,22 @@ class Ctx:
         self.models = kit_lib_lines(kit, self.corner)
         self.run_dir = Path(run_dir)
         self.run_dir.mkdir(parents=True, exist_ok=True)
-        self.role_pin = {r: cell.pin_by_role(r) for r in LATCH_NETS}
+        self.role_pin = {r: cell.pin_by_role(r) for r in nets
+                         if r not in OPTIONAL_ROLES or cell.has_role(r)}
         self.net_of_pin = {}
         for p in cell.pins:
-            if p.role not in LATCH_NETS:
-                raise ItselError(f"{cell.name}: pin {p.name} has role {p.role!r}, which a latch bench "
-                                 f"cannot drive (roles {', '.join(LATCH_NETS)})")
-            self.net_of_pin[p.name] = LATCH_NETS[p.role]
+            if p.role not in nets:
+                raise ItselError(f"{cell.name}: pin {p.name} has role {p.role!r}, which a {cell.kind} bench "
+                                 f"cannot drive (roles {', '.join(nets)})")
+            self.net_of_pin[p.name] = nets[p.role]
         self.inc = self.run_dir / "bench_netlist.spice"
         self.inc.write_text(prepare_netlist(netlist, cell))
         self.wrapper = wrapper_name(cell)
         self.dut_nets = " ".join(self.net_of_pin[p] for p in cell.pin_names)
+        self.ledger = Ledger()  # runs, time points and CPU of every deck of this context
+
+    def has(self, role: str) -> bool:
+        return role in self.role_pin
 
     @property
     def data(self) -> str:
@@ -98,6 +113,14 @@ class Ctx:
     def q(self) -> str:
         return self.role_pin["q"]
 
+    @property
+    def clock(self) -> str:
+        return self.role_pin["clock"]
+
+    @property
+    def clear(self) -> str:
+        return self.role_pin["clear"]
+
     def common(self) -> dict:
         v = self.vdd
         return {"MODELS": self.models, "NETLIST": str(self.inc.resolve()), "VDD": f"{v:g}",
@@ -108,7 +131,7 @@ class Ctx:
         from itsel.errors import ItselError
         from itsel.sim.ngspice import run_deck
 
-        r = run_deck(self.kit, text, self.run_dir / name, "bench")
+        r = run_deck(self.kit, text, self.run_dir / name, "bench", ledger=self.ledger, stage=name.split("_")[0])
         if "aborted" in r.stdout.lower():
             raise ItselError(f"bench {name}: ngspice aborted")
         return r.measures

@@ -65,6 +65,14 @@ def dice_build(kit) -> Path:
 
 
 @pytest.fixture(scope="session")
+def flop_build(kit, request) -> Path:
+    """build/dice_dffr_x1 from the main job (read only: copy before damaging);
+    a test of the early phase that asks for it fails (it is built meanwhile)."""
+    _not_early(request, "build/dice_dffr_x1")
+    return _built("dice_dffr_x1")
+
+
+@pytest.fixture(scope="session")
 def tapcap_build(kit) -> Path:
     return _built("tapcap_x1")
 
@@ -83,6 +91,38 @@ def kit_dlhq():
     return get_kit_cell("sg13g2_dlhq_1")
 
 
+# Two phases (`make test` runs them in turn; pytest alone runs both): "early" runs while the
+# flip-flop, the longest build, is still being built; "late" holds the tests that read it, the
+# block (built from it) or the whole build folder.  A test is late when it asks for one of
+# LATE_FIXTURES, carries the mark "late", or sits in one of LATE_MODULES; an early test that
+# asks for a late fixture anyway fails (never a silent read of a build in progress).
+LATE_FIXTURES = ("flop_build", "block_build")
+LATE_MODULES = ("test_build_outputs.py", "test_gaps.py")  # read every cell's build and the block
+PHASES = ("all", "early", "late")
+
+
+def pytest_addoption(parser):
+    parser.addoption("--phase", choices=PHASES, default="all",
+                     help="early: the tests that need neither dice_dffr_x1's build nor the block; "
+                          "late: the others; all (default): both")
+
+
+def pytest_configure(config):
+    config.addinivalue_line("markers", "late: the test reads a build made after the early phase "
+                                       "(dice_dffr_x1, the block, the whole build folder)")
+
+
+def is_late(item) -> bool:
+    return (item.path.name in LATE_MODULES or item.get_closest_marker("late") is not None
+            or any(f in getattr(item, "fixturenames", ()) for f in LATE_FIXTURES))
+
+
+def _not_early(request, what: str) -> None:
+    if request.config.getoption("--phase") == "early":
+        pytest.fail(f"{request.node.nodeid} reads {what} in the early phase, while it is being built: "
+                    f"mark it late (tests/conftest.py)", pytrace=False)
+
+
 # the longest tests first (pytest --durations of the full run), so that the workers (pytest -n,
 # --dist worksteal) start them early instead of ending on them; the order within a file is kept
 LONG_FIRST = ("test_char_fast.py", "test_upset_fast.py", "test_char_build.py", "test_char.py",
@@ -90,6 +130,14 @@ LONG_FIRST = ("test_char_fast.py", "test_upset_fast.py", "test_char_build.py", "
 
 
 def pytest_collection_modifyitems(session, config, items):
+    phase = config.getoption("--phase")
+    if phase != "all":
+        keep = [it for it in items if is_late(it) == (phase == "late")]
+        drop = [it for it in items if is_late(it) != (phase == "late")]
+        if drop:
+            config.hook.pytest_deselected(items=drop)
+        items[:] = keep
+
     def rank(item):
         name = item.path.name
         return LONG_FIRST.index(name) if name in LONG_FIRST else len(LONG_FIRST)

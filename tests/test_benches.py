@@ -29,6 +29,7 @@ KIT_CELL = "sg13g2_dlhq_1"
 TYP = corners.TYP
 SLOW = next(c.name for c in corners.CORNERS if c.section == "mos_ss")
 syn = load_case("benches/synthetic.py")
+shared = load_case("benches/shared.py")
 
 
 @pytest.fixture(scope="module")
@@ -248,7 +249,8 @@ def test_range_check(kit, klib, kcell):
 def kit_netlist_bench(kit, kcell, tmp_path_factory):
     """The benches on the kit's own netlist of its latch (libs.ref spice), typ."""
     net = kit.stdcell / "spice" / "sg13g2_stdcell.spice"
-    return bench_measure(kit, net, kcell, TYP, tmp_path_factory.mktemp("kit_net_bench"), jobs=2)
+    with shared.ngspice_slot(tmp_path_factory):  # one bench of tests/test_benches*.py at a time
+        return bench_measure(kit, net, kcell, TYP, tmp_path_factory.mktemp("kit_net_bench"), jobs=2)
 
 
 def test_kit_latch_timing_on_kit_netlist(kit, klib, klib_slow, kcell, kit_netlist_bench):

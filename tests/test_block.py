@@ -1,5 +1,7 @@
 """Block flow, the cheap parts: spec, SDC written from it and parsed back,
-the chain netlist check, the placement-gap check, the STA report parsers."""
+the block netlist check (chain and read-out), the row plan and the
+placement-gap check, the STA report parsers and the sta gate's per-check,
+per-corner verdict."""
 from __future__ import annotations
 
 import json
@@ -9,8 +11,9 @@ from pathlib import Path
 import pytest
 
 from itsel import corners
-from itsel.block import (DEFAULT_SPEC, _worst_limit, cell_views_from_build, chain_pins, check_chain_netlist,
-                         check_limits, compare_sdc, liberty_cells, load_spec, narrow_gaps, run_chain, write_sdc)
+from itsel.block import (CHECKS, DEFAULT_SPEC, _worst_limit, block_order, cell_views_from_build, chain_pins,
+                         check_block_netlist, check_limits, compare_sdc, flop_pins, liberty_cells, load_spec,
+                         narrow_gaps, parse_sdc, run_chain, write_sdc)
 from itsel.cells import REPO, cell_names, get_cell, get_kit_cell, kit_cell_names
 from itsel.errors import ItselError
 
@@ -41,8 +44,12 @@ def spec_copy(tmp_path: Path, edit) -> Path:
 
 def test_spec_loads():
     s = load_spec()
-    assert s.design == "itsel_chain8" and s.n_latches >= 8
-    assert [c.name for c in s.clocks] == ["PHI1", "PHI2"]
+    assert s.design == "itsel_chain8" and s.n_latches >= 8 and s.n_flops >= 1
+    assert s.phases == ("PHI1", "PHI2") and s.flop_clock == "RCLK"
+    assert [c.name for c in s.clocks] == ["PHI1", "PHI2", "RCLK"]
+    assert s.cells == (s.latch, s.flop, s.tapcap)
+    assert get_cell(s.flop).kind == "flop"
+    assert s.io_delay(s.clear_in).clock == s.flop_clock
     assert {c.name: c.liberty for c in s.corners} == {corners.short(n): n for n in corners.names()}
     assert s.derate_early < 1 < s.derate_late
 
@@ -95,6 +102,12 @@ def test_spec_cells_by_kind(tmp_path):
     with pytest.raises(ItselError, match="cells.latch"):
         load_spec(spec_copy(tmp_path, swap))
 
+    def flop_is_latch(raw):
+        raw["cells"]["flop"] = raw["cells"]["latch"]
+
+    with pytest.raises(ItselError, match="cells.flop"):
+        load_spec(spec_copy(tmp_path, flop_is_latch))
+
 
 def test_chain_pins_come_from_the_roles():
     s = load_spec()
@@ -102,6 +115,15 @@ def test_chain_pins_come_from_the_roles():
     p = chain_pins(s)
     assert (p.data, p.enable, p.q) == (lat.pin_by_role("data"), lat.pin_by_role("enable"), lat.pin_by_role("q"))
     assert (p.power, p.ground) == (lat.pin_by_role("power"), lat.pin_by_role("ground"))
+
+
+def test_flop_pins_come_from_the_roles():
+    s = load_spec()
+    ff = get_cell(s.flop)
+    p = flop_pins(s)
+    assert (p.data, p.clock, p.clear, p.q) == tuple(ff.pin_by_role(r) for r in ("data", "clock", "clear", "q"))
+    assert (p.power, p.ground) == (chain_pins(s).power, chain_pins(s).ground)
+    assert p.every == set(ff.pin_names)
 
 
 def test_sdc_from_spec_agrees():
@@ -116,7 +138,7 @@ SDC_EDITS = [
     (r"(create_clock -name PHI1 -period )[0-9.]+", r"\g<1>4.1"),
     (r"(-waveform \{2 )3.6", r"\g<1>3.5"),
     (r"(set_input_delay -clock PHI2 -max )[0-9.]+", r"\g<1>1.1"),
-    (r"(set_output_delay -clock PHI1 -min )[-0-9.]+", r"\g<1>-0.3"),
+    (r"(set_output_delay -clock RCLK -min )[-0-9.]+", r"\g<1>-0.3"),
     (r"(set_max_transition )[0-9.]+", r"\g<1>0.41"),
     (r"(set_max_capacitance )[0-9.]+", r"\g<1>0.051"),
     (r"(set_load )[0-9.]+", r"\g<1>0.006"),
@@ -124,6 +146,19 @@ SDC_EDITS = [
     (r"set_input_delay -clock PHI2 -min", "set_input_delay -clock PHI1 -min"),
     (r"set_timing_derate -late [0-9.]+\n", ""),
     (r"$", "set_max_fanout 4 [current_design]\n"),
+    # the read-out's entries: its clock, the clear's delays and edge, the output's clock
+    (r"(create_clock -name RCLK -period )[0-9.]+", r"\g<1>4.1"),
+    (r"(create_clock -name RCLK -period 4 -waveform \{0 )2\}", r"\g<1>2.1}"),
+    (r"create_clock -name RCLK [^\n]*\n", ""),
+    (r"(set_input_delay -clock RCLK -clock_fall -max )[0-9.]+", r"\g<1>1.1"),
+    (r"(set_input_delay -clock RCLK -clock_fall -min )[0-9.]+", r"\g<1>0.1"),
+    (r"set_input_delay -clock RCLK -clock_fall -max", "set_input_delay -clock RCLK -max"),
+    (r"set_input_delay -clock RCLK -clock_fall -min [^\n]*\n", ""),
+    (r"set_input_delay -clock RCLK -clock_fall -max", "set_input_delay -clock PHI1 -clock_fall -max"),
+    (r"set_input_delay -clock PHI2 -max", "set_input_delay -clock PHI2 -clock_fall -max"),
+    (r"set_output_delay -clock RCLK -max", "set_output_delay -clock PHI1 -max"),
+    (r"\{DIN RST_N PHI1 PHI2 RCLK\}", "{DIN PHI1 PHI2 RCLK}"),
+    (r"\{DOUT\}", "{DOUT RST_N}"),
 ]
 
 
@@ -134,6 +169,90 @@ def test_sdc_one_value_changed_fails(pat, rep):
     bad = re.sub(pat, rep, sdc, count=1)
     assert bad != sdc
     assert compare_sdc(s, bad), f"edit {pat!r} went unnoticed"
+
+
+def test_sdc_new_values_are_the_spec_values():
+    """The read-out's constraints in the SDC written from the spec: the flop
+    clock's period and waveform, the clear's input delays (clock, edge, max,
+    min), the output's delays on the flop clock -- read back from the SDC text
+    and set beside the spec FILE's own numbers (not the loaded spec's)."""
+    raw = json.loads(DEFAULT_SPEC.read_text())
+    s = load_spec()
+    got = parse_sdc(write_sdc(s))
+    fc = raw["flop_clock"]
+    assert got["clocks"][fc] == {"period": raw["clocks"][fc]["period"], "waveform": raw["clocks"][fc]["waveform"],
+                                 "port": fc}
+    clr = raw["ports"]["clear"]
+    want = raw["input_delays"][clr]
+    assert got["input_delays"][clr] == {"clock": want["clock"], "edge": want.get("edge", "rise"),
+                                        "max": want["max"], "min": want["min"]}
+    assert want["clock"] == fc
+    out = raw["ports"]["data_out"]
+    want = raw["output_delays"][out]
+    assert got["output_delays"][out] == {"clock": want["clock"], "edge": want.get("edge", "rise"),
+                                         "max": want["max"], "min": want["min"]}
+    for p in (clr, fc):
+        assert got["input_transition"][p] == raw["input_transition"]
+    assert got["unknown"] == []
+
+
+def _no_phase(raw):
+    raw["phases"] = ["PHI1"]
+
+
+def _unknown_flop_clock(raw):
+    raw["flop_clock"] = "CK"
+
+
+def _unused_clock(raw):
+    raw["clocks"]["CK2"] = dict(raw["clocks"]["RCLK"])
+
+
+def _flop_clock_period(raw):
+    raw["clocks"]["RCLK"]["period"] = 8.0
+
+
+def _clear_on_a_phase(raw):
+    raw["input_delays"]["RST_N"]["clock"] = "PHI1"
+
+
+def _clear_without_delay(raw):
+    raw["input_delays"].pop("RST_N")
+
+
+def _bad_edge(raw):
+    raw["input_delays"]["RST_N"]["edge"] = "falling"
+
+
+def _no_flops(raw):
+    raw["n_flops"] = 0
+
+
+def _clear_is_a_clock(raw):
+    raw["ports"]["clear"] = "RCLK"
+
+
+@pytest.mark.parametrize("edit,msg", [
+    (_no_phase, "exactly two phases"), (_unknown_flop_clock, "not a clock"), (_unused_clock, "drive nothing"),
+    (_flop_clock_period, "same period"), (_clear_on_a_phase, "clocked by RCLK"),
+    (_clear_without_delay, "input_delays"), (_bad_edge, "edge"), (_no_flops, "n_flops"),
+    (_clear_is_a_clock, "distinct")])
+def test_spec_readout_damage_is_refused(tmp_path, edit, msg):
+    with pytest.raises(ItselError, match=msg):
+        load_spec(spec_copy(tmp_path, edit))
+
+
+def test_flop_clock_may_be_a_phase(tmp_path):
+    """The read-out may run on a phase instead of a clock of its own."""
+    def on_phi1(raw):
+        del raw["clocks"]["RCLK"]
+        raw["flop_clock"] = "PHI1"
+        raw["input_delays"]["RST_N"]["clock"] = "PHI1"
+        raw["output_delays"]["DOUT"]["clock"] = "PHI1"
+
+    s = load_spec(spec_copy(tmp_path, on_phi1))
+    assert s.flop_clock == "PHI1" and [c.name for c in s.clocks] == ["PHI1", "PHI2"]
+    assert compare_sdc(s, write_sdc(s)) == []
 
 
 def test_spec_clocks_must_not_overlap(tmp_path):
@@ -178,16 +297,30 @@ def test_spec_needs_eight_latches(tmp_path):
         load_spec(spec_copy(tmp_path, six))
 
 
-def test_committed_netlist_is_the_chain():
+def test_committed_netlist_is_the_block():
     s = load_spec()
-    assert check_chain_netlist(s, s.netlist.read_text()) == []
+    text = s.netlist.read_text()
+    assert check_block_netlist(s, text) == []
+    order = block_order(s, text)
+    assert [m for _i, m in order] == [s.latch] * s.n_latches + [s.flop] * s.n_flops
+    assert [i for i, _m in order] == [f"l{i}" for i in range(s.n_latches)] + [f"f{j}" for j in range(s.n_flops)]
 
 
 NETLIST_EDITS = [
     (r"l3 \(\.D\(q2\),  \.G\(PHI2\)", "l3 (.D(q2),  .G(PHI1)"),  # wrong phase
     (r"l4 \(\.D\(q3\)", "l4 (.D(q2)"),  # broken chain
     (r"  dice_lat_x1 l7 [^\n]*\n", ""),  # seven latches
-    (r"\.Q\(DOUT\)", ".Q(q7)"),  # output not driven by the last latch
+    (r"\.Q\(DOUT\)", ".Q(r1)"),  # output not driven by the last flop
+    (r"l7 \(\.D\(q6\),  \.G\(PHI2\), \.Q\(q7\)", "l7 (.D(q6),  .G(PHI2), .Q(DOUT)"),  # DOUT driven twice
+    (r"f1 \(\.D\(r0\), \.CLK\(RCLK\)", "f1 (.D(r0), .CLK(PHI1)"),  # flop on a phase, not RCLK
+    (r"\.RESET_B\(RST_N\), \.Q\(DOUT\)", ".RESET_B(RCLK), .Q(DOUT)"),  # clear from the clock
+    (r"f0 \(\.D\(q7\)", "f0 (.D(q6)"),  # the read-out skips the last latch
+    (r"  dice_dffr_x1 f1 [^\n]*\n", ""),  # one flop
+    (r"(  dice_dffr_x1 f1 [^\n]*\n)", r"\1  dice_dffr_x1 f2 (.D(r0), .CLK(RCLK), .RESET_B(RST_N), .Q(r2));\n"),
+    (r"(  dice_dffr_x1 f1 [^\n]*\n)", r"\1  buf_x1 b0 (.A(r0), .Y(r3));\n"),  # another master
+    (r"(  dice_dffr_x1 f1 [^\n]*\n)", r"\1  assign r4 = r0;\n"),  # a statement the check cannot read
+    (r"  input RST_N;\n", ""),  # the clear is no port
+    (r"\.RESET_B\(RST_N\), \.Q\(r0\)", ".Q(r0)"),  # a flop without its clear pin
 ]
 
 
@@ -197,7 +330,7 @@ def test_netlist_damage_is_found(pat, rep):
     text = s.netlist.read_text()
     bad = re.sub(pat, rep, text, count=1)
     assert bad != text
-    assert check_chain_netlist(s, bad)
+    assert check_block_netlist(s, bad)
 
 
 def _def(gap_sites: int) -> str:
@@ -236,6 +369,8 @@ def test_limit_report_parser():
 
 
 def test_missing_views_are_named(kit, tmp_path):
+    """Every cell of the spec needs its views: the latch's first, each corner's
+    Liberty in the table's order, then the flop's, then the tapcap's."""
     s = load_spec()
     with pytest.raises(ItselError, match=f"{s.latch}: gds view not found"):
         run_chain(kit, {s.latch: {}}, tmp_path / "run", DEFAULT_SPEC)
@@ -249,16 +384,27 @@ def test_missing_views_are_named(kit, tmp_path):
             run_chain(kit, {s.latch: lat}, tmp_path / "run", DEFAULT_SPEC)
         lat["lib"][name] = tmp_path / f"{s.latch}_{name}.lib"
         lat["lib"][name].write_text("x")
-    with pytest.raises(ItselError, match=f"no entry for {s.tapcap}"):
+    with pytest.raises(ItselError, match=f"no entry for {s.flop}"):
         run_chain(kit, {s.latch: lat}, tmp_path / "run", DEFAULT_SPEC)
+    ff = {k: tmp_path / f"{s.flop}.{k}" for k in ("gds", "lef", "cdl")}
+    for p in ff.values():
+        p.write_text("x")
+    ff["lib"] = {name: lat["lib"][name] for name in corners.names()[:-1]}
+    with pytest.raises(ItselError, match=f"{s.flop}: Liberty for corner {corners.names()[-1]}"):
+        run_chain(kit, {s.latch: lat, s.flop: ff}, tmp_path / "run", DEFAULT_SPEC)
+    ff["lib"] = dict(lat["lib"])
+    with pytest.raises(ItselError, match=f"no entry for {s.tapcap}"):
+        run_chain(kit, {s.latch: lat, s.flop: ff}, tmp_path / "run", DEFAULT_SPEC)
 
 
 def test_views_from_build_every_corner(tmp_path):
     s = load_spec()
     v = cell_views_from_build(tmp_path, s)
     assert set(v) == set(s.cells)
-    assert liberty_cells(s) == [s.latch]
-    assert list(v[s.latch]["lib"]) == list(corners.names())
+    assert liberty_cells(s) == [s.latch, s.flop]
+    for cell in (s.latch, s.flop):
+        assert list(v[cell]["lib"]) == list(corners.names())
+        assert v[cell]["lib"][corners.TYP] == tmp_path / cell / f"{cell}_{corners.TYP}.lib"
     assert "lib" not in v[s.tapcap]
 
 
@@ -325,11 +471,14 @@ def test_limits_within_the_delay_tables(tmp_path, old, new, ok):
     assert ok or all("extrapolated" in b for b in bad)
 
 
-def test_spec_limits_within_the_built_liberty(dice_build):
+def test_spec_limits_within_the_built_liberty(dice_build, flop_build):
     """The spec's limits are within (or at) the max_transition / max_capacitance
-    of the built Liberty of every cell used, at every corner."""
+    of the built Liberty of every cell used (the latch and the flop), at every
+    corner."""
     s = load_spec()
+    assert dice_build.parent == flop_build.parent
     v = cell_views_from_build(dice_build.parent, s)
+    assert set(liberty_cells(s)) == {s.latch, s.flop}
     assert check_limits(s, {c: v[c]["lib"] for c in liberty_cells(s)}) == []
 
 
@@ -392,35 +541,58 @@ def _rows(plan):
     return {y: sorted(ps, key=lambda p: p.x) for y, ps in rows.items()}
 
 
-@pytest.mark.parametrize("w_lat,w_tap,run_max", [(4.8, 0.48, 4), (11.04, 0.48, 3), (11.52, 1.44, 3)])
-def test_row_plan_abuts_and_snakes(w_lat, w_tap, run_max):
+@pytest.mark.parametrize("w_lat,w_tap,run_max,w_ff,ff_run_max", [
+    (4.8, 0.48, 4, 7.2, 5), (11.04, 0.48, 3, 30.72, 1), (11.52, 1.44, 3, 30.72, 1), (11.04, 0.48, 3, 18.24, 2)])
+def test_row_plan_abuts_and_snakes(w_lat, w_tap, run_max, w_ff, ff_run_max):
+    """Runs of one master between a tapcap as drawn and a mirrored one, the
+    latches' rows first, then the flops' rows of their own; the data order
+    (chain, then read-out) snakes from row to row."""
     from itsel.block import row_plan
 
     s = load_spec()
-    sizes = {s.latch: (w_lat, 5.04), s.tapcap: (w_tap, 5.04)}
+    sizes = {s.latch: (w_lat, 5.04), s.tapcap: (w_tap, 5.04), s.flop: (w_ff, 5.04)}
     plan = row_plan(s, sizes)
     lat = {p.inst: p for p in plan if p.master == s.latch}
+    ff = {p.inst: p for p in plan if p.master == s.flop}
     assert sorted(lat) == sorted(f"l{i}" for i in range(s.n_latches))
+    assert sorted(ff) == sorted(f"f{j}" for j in range(s.n_flops))
+    assert max(p.y for p in lat.values()) < min(p.y for p in ff.values())  # flops in rows of their own
     for y, ps in _rows(plan).items():
         flip = round((y - s.core_area[1]) / s.site_h) % 2 == 1
         assert sum(p.master == s.latch for p in ps) <= s.latches_per_row
+        assert len({p.master for p in ps if p.master != s.tapcap}) == 1
         run = 0
         for a, b in zip(ps, ps[1:]):
-            if a.master == s.latch or b.master == s.latch:  # a run is abutted
+            if a.master != s.tapcap or b.master != s.tapcap:  # a run is abutted
                 assert abs(a.x + sizes[a.master][0] - b.x) < 1e-6, (a, b)
             else:
                 assert a.x + w_tap <= b.x + 1e-6
-        for p in ps:  # runs of latches: at most run_max, tapcap left as drawn, right mirrored
-            run = run + 1 if p.master == s.latch else 0
-            assert run <= run_max
+        for p in ps:  # runs: at most run_max, tapcap left as drawn, right mirrored
+            run = run + 1 if p.master != s.tapcap else 0
+            assert run <= (run_max if p.master == s.latch else ff_run_max)
         taps = [p for p in ps if p.master == s.tapcap]
         assert [p.orient for p in taps] == (["MX", "R180"] if flip else ["R0", "MY"]) * (len(taps) // 2)
-        for p in ps:  # on the site grid
+        for p in ps:  # on the site grid, inside the core
             assert abs((p.x - s.core_area[0]) / s.site_w - round((p.x - s.core_area[0]) / s.site_w)) < 1e-6
             assert p.orient in (("MX", "R180") if flip else ("R0", "MY"))
-    for i in range(s.n_latches - 1):  # the chain snakes: consecutive latches are neighbours
-        a, b = lat[f"l{i}"], lat[f"l{i + 1}"]
-        assert abs(a.x - b.x) <= w_lat + 2 * w_tap + 1e-6 and abs(a.y - b.y) <= s.site_h + 1e-6
+            assert s.core_area[0] - 1e-6 <= p.x and p.x + sizes[p.master][0] <= s.core_area[2] + 1e-6
+    order = [lat[f"l{i}"] for i in range(s.n_latches)] + [ff[f"f{j}"] for j in range(s.n_flops)]
+    for a, b in zip(order, order[1:]):  # the data order snakes: consecutive cells are neighbours
+        w = max(sizes[a.master][0], sizes[b.master][0])
+        assert abs(a.x - b.x) <= w + 2 * w_tap + 1e-6 and abs(a.y - b.y) <= s.site_h + 1e-6, (a, b)
+
+
+def test_row_plan_takes_the_netlist_order():
+    """The plan places the instances the netlist names, in its data order."""
+    from itsel.block import row_plan
+
+    s = load_spec()
+    sizes = {s.latch: (11.04, 5.04), s.tapcap: (0.48, 5.04), s.flop: (30.72, 5.04)}
+    order = [(f"chain_{i}", s.latch) for i in range(s.n_latches)] + [(f"ro_{j}", s.flop) for j in range(s.n_flops)]
+    names = [p.inst for p in row_plan(s, sizes, order) if p.master != s.tapcap]
+    assert sorted(names) == sorted(i for i, _m in order)
+    with pytest.raises(ItselError, match="no LEF size"):
+        row_plan(s, sizes, order + [("x0", "nosuchcell")])
 
 
 def test_row_plan_refuses_overflow(tmp_path):
@@ -428,9 +600,13 @@ def test_row_plan_refuses_overflow(tmp_path):
 
     s = load_spec()
     with pytest.raises(ItselError, match="fits nowhere"):
-        row_plan(s, {s.latch: (60.0, 5.04), s.tapcap: (0.48, 5.04)})
+        row_plan(s, {s.latch: (60.0, 5.04), s.tapcap: (0.48, 5.04), s.flop: (30.72, 5.04)})
+    with pytest.raises(ItselError, match="fits nowhere"):
+        row_plan(s, {s.latch: (11.04, 5.04), s.tapcap: (0.48, 5.04), s.flop: (57.6, 5.04)})
     with pytest.raises(ItselError, match="5.04 um high"):
-        row_plan(s, {s.latch: (4.8, 3.78), s.tapcap: (0.48, 5.04)})
+        row_plan(s, {s.latch: (4.8, 3.78), s.tapcap: (0.48, 5.04), s.flop: (30.72, 5.04)})
+    with pytest.raises(ItselError, match="5.04 um high"):
+        row_plan(s, {s.latch: (4.8, 5.04), s.tapcap: (0.48, 5.04), s.flop: (30.72, 3.78)})
 
 
 def test_pdn_straps_and_latches_under_them():
@@ -486,3 +662,148 @@ def test_sta_needs_every_corner(tmp_path):
     assert not StaResult(**dict(full, hold=hold), **base).ok
     hold = dict(full["hold"], **{names[-1]: 0.0})
     assert StaResult(**dict(full, hold=hold), **base).ok
+
+
+def _sta_full(tmp_path, value=0.1):
+    from itsel.block import StaResult
+
+    names = tuple(corners.short(n) for n in corners.names())
+    lim = ("p", 1.0, 0.5, 0.5)
+    kw = {k: {n: value for n in names} for k in CHECKS}
+    return StaResult(script=tmp_path, log=tmp_path, exit_code=0, corners=names, checks=CHECKS,
+                     slew={n: lim for n in names}, cap={n: lim for n in names}, **kw), names
+
+
+def test_sta_gate_asks_the_block_for_every_check():
+    """The block's sta gate asks every corner for setup, hold, recovery and
+    removal (its flip-flops have a clear)."""
+    from itsel.block import required_checks
+
+    assert required_checks(load_spec()) == CHECKS == ("setup", "hold", "recovery", "removal")
+
+
+@pytest.mark.parametrize("check", CHECKS)
+@pytest.mark.parametrize("corner", [corners.short(n) for n in corners.names()])
+def test_sta_one_check_at_one_corner(tmp_path, check, corner):
+    """One check at one corner just past zero fails the gate and the
+    failures name that check at that corner only; at zero it passes; the
+    same check not reported at that corner fails."""
+    import dataclasses
+
+    full, names = _sta_full(tmp_path)
+    assert full.ok and full.failures() == []
+    bad = dataclasses.replace(full, **{check: dict(full.slacks(check), **{corner: -0.0001})})
+    assert not bad.ok
+    assert bad.failures() == [f"{corner} {check}: slack -0.0001 ns"]
+    assert bad.summary()[f"{check}_ns"][corner] == -0.0001 and bad.summary()["ok"] is False
+    at = dataclasses.replace(full, **{check: dict(full.slacks(check), **{corner: 0.0})})
+    assert at.ok
+    gone = dataclasses.replace(full, **{check: {n: v for n, v in full.slacks(check).items() if n != corner}})
+    assert gone.failures() == [f"{corner} {check}: not reported"]
+
+
+def test_sta_recovery_needed_only_when_asked(tmp_path):
+    """A result without recovery/removal passes only when they are not asked
+    for (a block without a clear); asked for, their absence fails."""
+    import dataclasses
+
+    full, names = _sta_full(tmp_path)
+    none = dataclasses.replace(full, recovery={}, removal={})
+    assert not none.ok
+    assert dataclasses.replace(none, checks=CHECKS[:2]).ok
+
+
+STA_JSON = """ITSEL-BEGIN typ max
+{"checks": [
+{"type": "check", "path_group": "asynchronous", "path_type": "max", "endpoint": "f0/RB", "slack": 2.5e-09},
+{"type": "check", "path_group": "RCLK", "path_type": "max", "endpoint": "f1/DD", "slack": 1.25e-09},
+{"type": "output_delay", "path_group": "PHI1", "path_type": "max", "endpoint": "OUTP", "slack": 6.5e-10}
+]
+}
+ITSEL-END typ max
+ITSEL-BEGIN typ min
+{"checks": [
+{"type": "check", "path_group": "asynchronous", "path_type": "min", "endpoint": "f1/RB", "slack": -1.0e-11},
+{"type": "check", "path_group": "RCLK", "path_type": "min", "endpoint": "f1/DD", "slack": 3.0e-10}
+]
+}
+ITSEL-END typ min
+ITSEL-BEGIN typ limits
+ITSEL-END typ limits
+"""
+
+
+def test_sta_json_sorted_by_check(tmp_path, monkeypatch):
+    """OpenSTA's asynchronous path group holds recovery (max) and removal (min),
+    the clocks' groups setup (max) and hold (min): each gets its worst path."""
+    import subprocess
+
+    from itsel.block import sta as sta_mod
+
+    spec = load_spec()
+    typ = spec.corner(corners.short(corners.TYP))
+
+    def fake_run(cmd, cwd, log, env=None):
+        log.write_text(STA_JSON)
+        return subprocess.CompletedProcess(cmd, 0, "", "")
+
+    monkeypatch.setattr(sta_mod, "run_tool", fake_run)
+    monkeypatch.setattr(sta_mod, "tool", lambda name: name)
+    libs = {c.liberty: [] for c in spec.corners}
+    spef = {c.name: tmp_path / "x.spef" for c in spec.corners}
+    r = sta_mod.run_sta(spec, libs, tmp_path / "n.v", tmp_path / "s.sdc", spef, tmp_path / "sta")
+    assert r.setup == {typ.name: 0.65} and r.recovery == {typ.name: 2.5}
+    assert r.hold == {typ.name: 0.3} and r.removal == {typ.name: -0.01}
+    assert r.endpoints[typ.name] == {"setup": "OUTP", "recovery": "f0/RB", "hold": "f1/DD", "removal": "f1/RB"}
+    assert not r.ok  # removal below zero, other corners and the limits not reported
+    assert f"{typ.name} removal: slack -0.01 ns" in r.failures()
+
+
+ABSTRACT_LEF = """VERSION 5.8 ;
+MACRO cellx
+  CLASS CORE ;
+  SIZE 4.8 BY 5.04 ;
+  PIN A
+    DIRECTION INPUT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.1 0.1 0.3 0.3 ;
+    END
+  END A
+  OBS
+    LAYER Metal1 ;
+      RECT 0.5 0.5 1.0 1.0 ;
+      RECT 1.5 0.5 2.0 1.0 ;
+    LAYER Metal2 ;
+      RECT 2.5 0.5 3.0 1.0 ;
+  END
+END cellx
+"""
+
+
+def test_routing_abstract_drops_only_obstructions_below_the_routing_layers(tmp_path):
+    """OpenROAD reads each cell's LEF without the obstructions on layers below
+    route.min_layer (it never draws there); pins and the other layers'
+    obstructions stay; a LEF with nothing to drop is used as it is."""
+    from itsel.block import platform_dir
+    from itsel.block.views import routing_abstract
+
+    tech = platform_dir() / "lef/sg13g2_tech.lef"
+    src = tmp_path / "cellx.lef"
+    src.write_text(ABSTRACT_LEF)
+    out, dropped = routing_abstract(src, tech, "Metal2", tmp_path / "abs.lef")
+    assert dropped == ["Metal1"] and out == tmp_path / "abs.lef"
+    text = out.read_text()
+    assert "RECT 0.1 0.1 0.3 0.3" in text  # the Metal1 pin stays
+    assert "RECT 0.5 0.5 1.0 1.0" not in text and "RECT 1.5 0.5 2.0 1.0" not in text
+    assert "LAYER Metal2 ;\n      RECT 2.5 0.5 3.0 1.0" in text
+    assert re.search(r"^  OBS$", text, re.M) and text.rstrip().endswith("END cellx")
+    only_m1 = tmp_path / "m1.lef"
+    only_m1.write_text(re.sub(r"    LAYER Metal2 ;\n      RECT 2.5 0.5 3.0 1.0 ;\n", "", ABSTRACT_LEF))
+    out, dropped = routing_abstract(only_m1, tech, "Metal2", tmp_path / "abs_m1.lef")
+    assert dropped == ["Metal1"] and "OBS" not in out.read_text().split("\n", 1)[1]
+    assert "END A" in out.read_text()
+    out, dropped = routing_abstract(src, tech, "Metal1", tmp_path / "abs1.lef")  # nothing below Metal1 here
+    assert (out, dropped) == (src, [])
+    with pytest.raises(ItselError, match="no layer"):
+        routing_abstract(src, tech, "Metal9", tmp_path / "x.lef")

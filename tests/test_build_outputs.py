@@ -37,9 +37,18 @@ def _summary(d: Path) -> dict:
     return json.loads((d / "summary.json").read_text())
 
 
-@pytest.mark.parametrize("name,gates", [("dice_lat_x1", LATCH_GATES), ("tapcap_x1", TAPCAP_GATES)])
-def test_summary_every_gate_in_order(name, gates, dice_build, tapcap_build):
-    d = {"dice_lat_x1": dice_build, "tapcap_x1": tapcap_build}[name]
+BUILDS = {"dice_lat_x1": "dice_build", "dice_dffr_x1": "flop_build", "tapcap_x1": "tapcap_build"}
+
+
+def _build(request, name: str) -> Path:
+    """The main job's build of ``name`` (its fixture: fails when not built)."""
+    return request.getfixturevalue(BUILDS[name])
+
+
+@pytest.mark.parametrize("name,gates", [("dice_lat_x1", LATCH_GATES), ("dice_dffr_x1", LATCH_GATES),
+                                        ("tapcap_x1", TAPCAP_GATES)])
+def test_summary_every_gate_in_order(name, gates, request):
+    d = _build(request, name)
     s = _summary(d)
     assert s["status"] == "pass" and s["failed_gate"] is None
     assert [g["gate"] for g in s["gates"]] == gates
@@ -51,7 +60,9 @@ def test_summary_every_gate_in_order(name, gates, dice_build, tapcap_build):
     assert "lclayout" in s and "ran" in s["lclayout"]
     drc = next(g for g in s["gates"] if g["gate"] == "kit_drc")
     assert all(c == {} for c in drc["violations"].values())
-    assert set(drc["violations"]) >= {"single", "array"}
+    assert set(drc["violations"]) >= {"single", "array", "mixed"}
+    ring = next(g for g in s["gates"] if g["gate"] == "ring_closure")
+    assert len(ring["islands"]) == 3 and ring["islands"] == ring["expected_islands"]
 
 
 def test_summary_paths_and_figures(dice_build):
@@ -79,9 +90,9 @@ def test_summary_paths_and_figures(dice_build):
     assert up["charge_fc"] >= 50.0
 
 
-@pytest.mark.parametrize("name", ["dice_lat_x1", "tapcap_x1"])
-def test_committed_lef_is_the_regenerated_one(name, dice_build, tapcap_build):
-    d = {"dice_lat_x1": dice_build, "tapcap_x1": tapcap_build}[name]
+@pytest.mark.parametrize("name", list(BUILDS))
+def test_committed_lef_is_the_regenerated_one(name, request):
+    d = _build(request, name)
     r = compare_lef(REPO / "lib" / f"{name}.lef", d / f"{name}.lef")
     assert r.ok, r.problems
 
@@ -241,13 +252,13 @@ def test_block_constraints_one_value_changed_fails(block_build, tmp_path, pat, r
     assert check_constraints(load_spec(DEFAULT_SPEC), sdc, tmp_path / "pnr.tcl", tmp_path / "sta.tcl")
 
 
-def test_itsel_report_lists_gates_and_lclayout(dice_build, tapcap_build):
+def test_itsel_report_lists_gates_and_lclayout(dice_build, flop_build, tapcap_build):
     import subprocess
 
     p = subprocess.run([sys.executable, "-m", "itsel.cli", "report", "--build", str(dice_build.parent)],
                        capture_output=True, text=True)
     assert p.returncode == 0, p.stderr
-    assert "dice_lat_x1: pass" in p.stdout and "tapcap_x1: pass" in p.stdout
+    assert "dice_lat_x1: pass" in p.stdout and "tapcap_x1: pass" in p.stdout and "dice_dffr_x1: pass" in p.stdout
     assert "drawn by klayout.db; lclayout:" in p.stdout
     for g in LATCH_GATES:
         assert g in p.stdout
@@ -277,14 +288,14 @@ def test_built_verilog_specify_is_the_built_liberty(dice_build, tmp_path):
     assert p.returncode == 0, p.stderr
 
 
-@pytest.mark.parametrize("name", ["dice_lat_x1", "tapcap_x1"])
-def test_metal1_stays_inside_the_cell(name, dice_build, tapcap_build, tech):
+@pytest.mark.parametrize("name", list(BUILDS))
+def test_metal1_stays_inside_the_cell(name, request, tech):
     """Metal1 apart from the rails lies inside the cell, at least half an M1.b
     from the left and right edges (abutted cells never meet in Metal1 but on
     the rails); the rails run the full width and stop at the boundary."""
     import klayout.db as db
 
-    d = {"dice_lat_x1": dice_build, "tapcap_x1": tapcap_build}[name]
+    d = _build(request, name)
     ly = db.Layout()
     ly.read(str(d / f"{name}.gds"))
     top = ly.cell(name)
@@ -346,12 +357,14 @@ def test_readme_check_catches_a_changed_figure(dice_build, kit, factor, caught):
 def test_readme_block_figures_are_the_builds(block_build):
     s = _summary(block_build)["sta"]
     readme = (REPO / "README.md").read_text()
-    for label, key in (("worst setup slack (ns)", "setup_ns"), ("worst hold slack (ns)", "hold_ns")):
+    for label, keys in (("worst setup slack (ns)", ("setup_ns",)), ("worst hold slack (ns)", ("hold_ns",)),
+                        ("worst recovery / removal slack (ns)", ("recovery_ns", "removal_ns"))):
         row = next(r for r in readme.splitlines() if r.startswith(f"| {label} |"))
         shown = _numbers(row.split("|", 2)[2])
-        assert len(shown) == len(ALL), row
-        for v, c in zip(shown, ALL):
-            assert abs(v - s[key][corners.short(c)]) <= 0.01, (row, c)
+        assert len(shown) == len(ALL) * len(keys), row
+        want = [s[k][corners.short(c)] for c in ALL for k in keys]
+        for v, w in zip(shown, want):
+            assert abs(v - w) <= 0.01, (row, v, w)
 
 
 def _gap_lines(text: str) -> list[str]:

@@ -1,9 +1,11 @@
-"""The real cell's Liberty (from `itsel build dice_lat_x1`) against simulation.
+"""The real cells' Liberty (from `itsel build dice_lat_x1` and `itsel build
+dice_dffr_x1`) against simulation and the committed lib/.
 
-Uses the fixture ``dice_build``: the Path of the build folder
-build/dice_lat_x1 after a complete build (tests/conftest.py provides it),
-holding dice_lat_x1_<corner>.lib for every corner of itsel.corners and
-pex/dice_lat_x1.pex.spice.  The independent benches run once per corner on
+Uses the fixtures ``dice_build`` and ``flop_build``: the Path of the build
+folder build/<cell> after a complete build (tests/conftest.py provides them),
+holding <cell>_<corner>.lib for every corner of itsel.corners and
+pex/<cell>.pex.spice.  The latch's cross-check is here; the flip-flop's is in
+tests/test_benches_flop.py.  The independent benches run once per corner on
 the build's netlist; the build's Liberty must agree with them (every entry
 type, anchor and large end, ranges at the kit's bounds), and damaged copies
 of it (a delay halved, a timing sense flipped, rise and fall swapped, a setup
@@ -48,14 +50,21 @@ def benches(kit, dice_build, cell, tmp_path_factory):
     return get
 
 
+# cell -> (fixture of its build, what OpenSTA's report_lib_cell shows of its edge arc)
+BUILT = {CELL: ("dice_build", "Latch En to Q"), "dice_dffr_x1": ("flop_build", "Reg Clk to Q")}
+CELL_PARAMS = [CELL, pytest.param("dice_dffr_x1", marks=pytest.mark.late)]  # the flop's build: late phase
+
+
+@pytest.mark.parametrize("name", CELL_PARAMS)
 @pytest.mark.parametrize("corner", CORNERS)
-def test_build_liberty_reads_in_opensta(dice_build, corner, tmp_path):
-    lib, _ = _paths(dice_build, corner)
+def test_build_liberty_reads_in_opensta(name, corner, request, tmp_path):
+    fixture, arc = BUILT[name]
+    lib = request.getfixturevalue(fixture) / f"{name}_{corner}.lib"
     tcl = tmp_path / "r.tcl"
-    tcl.write_text(f"read_liberty {lib}\nreport_lib_cell {CELL}\nexit\n")
+    tcl.write_text(f"read_liberty {lib}\nreport_lib_cell {name}\nexit\n")
     p = subprocess.run(["sta", "-no_splash", "-exit", str(tcl)], capture_output=True, text=True)
     out = p.stdout + p.stderr
-    assert "Error" not in out and "Warning" not in out and "Latch En to Q" in out, out
+    assert "Error" not in out and "Warning" not in out and arc in out, out
 
 
 def _open_rows(corner):
@@ -144,10 +153,11 @@ def test_build_liberty_resim(kit, dice_build, cell, tmp_path):
     assert r.ok, r.table()
 
 
+@pytest.mark.parametrize("name", CELL_PARAMS)
 @pytest.mark.parametrize("corner", CORNERS)
-def test_committed_liberty_matches_build(dice_build, corner):
-    committed = REPO / "lib" / f"{CELL}_{corner}.lib"
-    lib, _ = _paths(dice_build, corner)
+def test_committed_liberty_matches_build(name, corner, request):
+    committed = REPO / "lib" / f"{name}_{corner}.lib"
+    lib = request.getfixturevalue(BUILT[name][0]) / f"{name}_{corner}.lib"
     r = regen_check(committed, lib)
     assert r.ok, "\n".join(f"{x.entry}: committed {x.lib} build {x.bench}" for x in r.failed[:20])
 
@@ -168,3 +178,68 @@ def test_build_liberty_has_mpw_and_verilog_width(dice_build, cell, corner):
     assert v[-1] < 1.2 * tab.index_1[-1] / 0.6, v
     text = (dice_build / f"{CELL}.v").read_text()
     assert f"$width(posedge {g}, " in text and "not written" not in text
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_flop_liberty_has_pulse_widths_and_verilog_width(flop_build, corner):
+    """The built flip-flop's Liberty carries min_pulse_width of the clock high
+    and low and of the clear low in the kit's form (1-D over the constraint
+    slews, positive, at most the full-swing triangle plus 20 % at the largest
+    slew), and the built Verilog model checks each ($width)."""
+    cell = get_cell("dice_dffr_x1")
+    lc = L.read_liberty(flop_build / f"dice_dffr_x1_{corner}.lib").cell("dice_dffr_x1")
+    clk, clr = cell.pin_by_role("clock"), cell.pin_by_role("clear")
+    text = (flop_build / "dice_dffr_x1.v").read_text()
+    for pin, tables, edges in ((clk, ["rise_constraint", "fall_constraint"], ["posedge", "negedge"]),
+                               (clr, ["fall_constraint"], ["negedge"])):
+        t = lc.pin(pin).timing(pin, "min_pulse_width")
+        assert sorted(t.tables) == sorted(tables), (pin, list(t.tables))
+        for name in tables:
+            tab = t.tables[name]
+            assert tab.index_2 is None and len(tab.index_1) >= 3
+            v = [r[0] for r in tab.values]
+            assert all(x > 0 for x in v) and v[-1] < 1.2 * tab.index_1[-1] / 0.6, (pin, name, v)
+        for e in edges:
+            assert f"$width({e} {pin}, " in text, (pin, e)
+    assert "not written" not in text
+
+
+def _flop_sim_from(lib_cell, cell, i, j):
+    """The re-simulation's figures as the Liberty itself states them at (i, j):
+    an ideal bench for resim_arcs_check (no simulation)."""
+    q = cell.pin_by_role("q")
+    out = {}
+    for t in lib_cell.pin(q).timings:
+        for e in ("rise", "fall"):
+            if f"cell_{e}" in t.tables:
+                out[f"{t.related_pin}->{q}.{e}"] = {"delay": t.tables[f"cell_{e}"].values[i][j],
+                                                    "out_slew": t.tables[f"{e}_transition"].values[i][j]}
+    return out
+
+
+FLOP_RESIM_DAMAGES = {  # deliberate test bugs on a copy of the built Liberty
+    "clock_delay_x2": lambda c, k: _scale(_arc(c, k, "clock").tables["cell_fall"], 2.0),
+    "clock_rise_fall_swapped": lambda c, k: _swap(_arc(c, k, "clock"), "cell_rise", "cell_fall"),
+    "clear_transition_halved": lambda c, k: _scale(_arc(c, k, "clear").tables["fall_transition"], 0.5),
+    "clear_arc_missing": lambda c, k: c.pin(k.pin_by_role("q")).timings.remove(_arc(c, k, "clear")),
+}
+
+
+@pytest.mark.late
+@pytest.mark.parametrize("name", [None] + list(FLOP_RESIM_DAMAGES))
+def test_flop_resim_check_catches_damaged_copies(flop_build, name, tmp_path):
+    """resim_arcs_check against figures that are the built Liberty's own at the
+    middle point: the intact copy passes, each damaged one fails."""
+    from itsel.libcheck import resim_arcs_check
+
+    cell = get_cell("dice_dffr_x1")
+    path = flop_build / f"dice_dffr_x1_{corners.TYP}.lib"
+    lib = copy.deepcopy(L.read_liberty(path))
+    lc = lib.cell("dice_dffr_x1")
+    tab = _arc(lc, cell, "clock").tables["cell_rise"]
+    i, j = len(tab.index_1) // 2, len(tab.index_2) // 2
+    sim = _flop_sim_from(lc, cell, i, j)
+    if name:
+        FLOP_RESIM_DAMAGES[name](lc, cell)
+    r = resim_arcs_check(None, lib, None, cell, corners.TYP, tmp_path, sim=sim)
+    assert r.ok == (name is None), r.table()

@@ -63,3 +63,24 @@ def test_build_drc_gate_beside_the_rail_via_stacks(single, kit, tech, tmp_path, 
         assert "under_strap" in dg.brief and "M3.b" in dg.brief
     else:
         assert dg.ok and dg.brief == "clean: single, under_strap", dg.counts
+
+
+@pytest.mark.parametrize("end,shorts", [(None, 0), (0.0, 1), (0.10, 1), (0.105, 0)],
+                         ids=["intact", "to_the_edge", "touching_the_pad", "5nm_clear_of_the_pad"])
+def test_strap_shorts_a_pin_on_the_pads(single, tech, tmp_path, end, shorts):
+    """A clock pin drawn onto the rail via stacks' pads merges with them: a
+    short to the rail that no spacing rule sees in the under-strap copy; the
+    gate counts it (layout.context.strap_shorts).  Touching the pad counts; a
+    pin 5 nm clear of it does not (the kit's M3.b judges that one)."""
+    from itsel.build import STRAP_SHORT
+    from itsel.layout.context import strap_shorts
+
+    gds, top = single
+    if end is not None:
+        faults = load_case("faults/layout.py")
+        gds = tmp_path / "pin" / gds.name
+        gds.parent.mkdir()
+        faults.clock_pin_end(single[0], top, gds, end, tech)
+    got = strap_shorts(gds, top, tech)
+    assert got == ({tech.CLOCK_LAYER: shorts} if shorts else {}), got
+    assert STRAP_SHORT == "short_to_rail_via_pad"

@@ -86,3 +86,32 @@ def test_every_patch_is_applied_and_none_can_be_left_off(tmp_path):
     assert "patches" not in inspect.signature(run_lclayout).parameters
     res = run_lclayout(DICE, TECH, tmp_path)
     assert res.ok and res.patches == list(PATCHES)
+
+
+def test_worker_past_its_memory_is_a_recorded_failure(tmp_path):
+    """The worker's data segment is bounded (WORKER_MEMORY_BYTES); a run past
+    the bound ends with its failure recorded, never ok and never a silent
+    empty verdict.  Here the bound is made small enough that the latch's
+    placement passes it."""
+    import json
+
+    job = lr.prepare_job(get_cell("dice_lat_x1"), TECH, tmp_path / "small", placement_only=True)
+    d = json.loads(job.job_file.read_text())
+    assert d["memory_bytes"] == lr.WORKER_MEMORY_BYTES
+    d["memory_bytes"] = 150 << 20
+    job.job_file.write_text(json.dumps(d))
+    r = lr.run_job(job, ["-m", "itsel.lclayout_run", str(job.job_file)])
+    assert not r.ok and r.failure and ("MemoryError" in r.failure or "exited" in r.failure), r.failure
+
+
+def test_worker_ended_without_a_failure_is_named(tmp_path):
+    """A worker that ends (killed, say) after writing a result with no failure
+    in it is reported as such, with its exit status and stage."""
+    job = lr.prepare_job(get_cell("dice_lat_x1"), TECH, tmp_path / "killed", placement_only=True)
+    script = tmp_path / "die.py"
+    script.write_text("import json, os, sys\n"
+                      f"open({str(job.out_dir / 'result.json')!r}, 'w').write(json.dumps("
+                      "{'ok': False, 'stage': 'place', 'routed': False, 'failure': None}))\n"
+                      "os._exit(137)\n")
+    r = lr.run_job(job, [str(script)])
+    assert not r.ok and "exited 137 in stage 'place'" in r.failure, r.failure

@@ -7,6 +7,7 @@ from __future__ import annotations
 import json
 import sys
 import types
+from pathlib import Path
 
 import pytest
 
@@ -16,6 +17,7 @@ from itsel import corners
 from itsel import kitfigures as kf
 from itsel import qcritfigures as qf
 from itsel.cells import get_cell, get_kit_cell
+from itsel.views import liberty as L
 from itsel.errors import ItselError
 from itsel.report import (TABLE_BEGIN, TABLE_END, evaluate_targets, gap_rows, gaps_text, readme_table,
                           report_against, write_gaps, write_readme_table)
@@ -32,11 +34,38 @@ ANCHOR = (0.0966, 0.0234)  # the kit's anchor point: slew ns, load pF
 
 def build_gap_rows(root, kit):
     """gap_rows of a (fake) build, less the cross-check rows targets.json lists
-    (those do not depend on the build; tests/test_char_build.py checks them)."""
+    (those do not depend on the build; tests/test_char_build.py checks them)
+    and the rows of cells the fake build does not hold (a test of one cell's
+    targets makes that cell alone)."""
+    from itsel.cells import cell_names
     from itsel.report import crosscheck_gap_rows
 
     open_rows = crosscheck_gap_rows()
-    return [r for r in gap_rows(root, kit) if r not in open_rows]
+    made = {p.name for p in Path(root).iterdir() if (p / "summary.json").is_file()}
+    absent = set(cell_names()) - made
+    return [r for r in gap_rows(root, kit) if r not in open_rows and r.figure.split(" ")[0] not in absent]
+
+
+KIT_FLOP_CELL = "sg13g2_dfrbp_1"
+
+
+def flop_upset(window_fc: float | None = None) -> dict:
+    """Upset figures of a fake dice_dffr_x1 at each upset corner: flop_upset.json with the
+    master's closing-edge window at ``window_fc`` (None: no flip up to its top)."""
+    f = fb.load("flop_upset.json")
+    w = f["master"]["window"]
+    if window_fc is None:
+        w.update(flips=[], qcrit_min_fc=None, qcrit_min_at=None)
+    else:
+        w.update(flips=[["X1", 0, -50]], qcrit_min_fc=window_fc,
+                 qcrit_min_at={"node": "X1", "stored": 0, "t_ps": -50})
+    return {c: f for c in corners.upset_names()}
+
+
+def make_flop(root, kit, **kw):
+    """A fake build of dice_dffr_x1: the kit flop's Liberty under its pin names."""
+    kw.setdefault("upset", flop_upset())
+    return fb.make_build(root, kit, kll, cell="dice_dffr_x1", kit_cell=KIT_FLOP_CELL, **kw)
 
 
 def _cache_kit(kit, root, name=KIT_LATCH, data="kit_latch_upset.json"):
@@ -49,6 +78,14 @@ def _cache_kit(kit, root, name=KIT_LATCH, data="kit_latch_upset.json"):
 def build(tmp_path, kit):
     root = fb.make_build(tmp_path / "build", kit, kll)
     _cache_kit(kit, root)
+    return root
+
+
+@pytest.fixture
+def both(tmp_path, kit):
+    """A fake build of both storage cells (the latch, then the flop)."""
+    root = fb.make_build(tmp_path / "both", kit, kll)
+    make_flop(root, kit)
     return root
 
 
@@ -278,15 +315,20 @@ def test_readme_table_is_written_between_the_markers(build, kit, tmp_path):
 # ---------------------------------------------------------------------------
 # GAPS
 # ---------------------------------------------------------------------------
-def test_the_fake_build_meets_every_target(build, kit, tmp_path):
-    """Our cell = the kit latch, no flip at 50 fC while closing at slow: no row."""
+def test_the_fake_build_meets_every_target(both, kit, tmp_path):
+    """Our cells = the kit's latch and flop, no flip at 50 fC while closing at
+    slow, area within 2 x the kit flop's: no row."""
     from itsel.report import crosscheck_gap_rows
 
+    build = both
     assert build_gap_rows(build, kit) == []
+    assert gap_rows(build, kit) == crosscheck_gap_rows()  # no cell left out
     text = gaps_text(build, kit, with_release=False)  # the release-1 rows: tests/test_gaps.py
     assert "Targets met by this build" in text
-    # the only rows: the open cross-check rows of targets.json (they do not depend on the build)
-    assert ([ln for ln in text.splitlines() if ln.startswith("| ") and "figure" not in ln]
+    # the only rows of the figure table: the open cross-check rows of targets.json (they do not
+    # depend on the build); the listed misses follow in their own section
+    figures = text.split("## Listed misses")[0]
+    assert ([ln for ln in figures.splitlines() if ln.startswith("| ") and "figure" not in ln]
             == [r.markdown() for r in crosscheck_gap_rows()])
     from itsel.kitfigures import load_targets
 
@@ -315,6 +357,37 @@ def test_a_figure_just_past_its_target_is_a_gap(tmp_path, kit, figure, past):
     root = fb.make_build(tmp_path / "build", kit, kll, **_nudged(GAP_CASES[figure], 1 + EPS if past else 1 - EPS))
     rows = build_gap_rows(root, kit)
     assert [r.figure.split(" ", 1)[1].split(" (")[0] for r in rows] == ([figure] if past else [])
+
+
+FLOP_GAP_CASES = {  # dice_dffr_x1's targets (targets.json), each made to sit on its limit x (1 +- EPS)
+    "CLK->Q delay, Q rising": {"scale": {(TYP, "rising_edge", "cell_rise"): 1.10}},
+    "CLK->Q delay, Q falling": {"scale": {(TYP, "rising_edge", "cell_fall"): 1.10}},
+    "CLK pin capacitance": {"caps": {(TYP, "clock"): 2.0}},
+    "D pin capacitance": {"caps": {(TYP, "data"): 2.0}},
+}
+
+
+@pytest.mark.parametrize("past", [True, False], ids=["just-past", "just-inside"])
+@pytest.mark.parametrize("figure", list(FLOP_GAP_CASES) + ["area"])
+def test_a_flop_figure_just_past_its_target_is_a_gap(tmp_path, kit, figure, past):
+    f = 1 + EPS if past else 1 - EPS
+    if figure == "area":
+        kit_area = L.read_liberty(kit.stdcell_lib(TYP)).cell(KIT_FLOP_CELL).area
+        root = make_flop(tmp_path / "build", kit, area=round(2.0 * kit_area * f, 4))
+    else:
+        root = make_flop(tmp_path / "build", kit, **_nudged(FLOP_GAP_CASES[figure], f))
+    rows = build_gap_rows(root, kit)
+    assert [r.figure.split(" ", 1)[1].split(" (")[0] for r in rows] == ([figure] if past else [])
+    assert all(r.figure.startswith("dice_dffr_x1 ") for r in rows)
+
+
+@pytest.mark.parametrize("past", [True, False], ids=["just-past", "just-inside"])
+def test_flop_closing_edge_qcrit_just_under_50_fc_is_a_gap(tmp_path, kit, past):
+    rows = build_gap_rows(make_flop(tmp_path / "build", kit, upset=flop_upset(50 * (1 - EPS if past else 1 + EPS))),
+                          kit)
+    assert [r.measured.split(" (")[0] for r in rows] == (["49.95"] if past else [])
+    if past:
+        assert rows[0].target == ">= 50" and "slow" in rows[0].figure and rows[0].figure.startswith("dice_dffr_x1")
 
 
 @pytest.mark.parametrize("past", [True, False], ids=["just-past", "just-inside"])
@@ -399,7 +472,8 @@ def test_kitcheck_rows_follow_the_targets_rows(tmp_path, kit):
     assert got[2].measured == "not measured" and got[2].target == "within 10 % on every entry type"
     from itsel.report import crosscheck_gap_rows
 
-    text = gaps_text(root, kit, with_release=False)
+    make_flop(root, kit, kitcheck=rows)  # the flop's targets met: only the rows above remain
+    text = gaps_text(root, kit, with_release=False).split("## Listed misses")[0]
     assert ([ln for ln in text.splitlines() if ln.startswith("| ") and "figure" not in ln]
             == [r.markdown() for r in got + crosscheck_gap_rows()])
 

@@ -138,7 +138,7 @@ def test_nmos_islands_must_be_a_count(tmp_path, value):
 def test_cells_state_their_islands():
     assert get_cell("dice_lat_x1").nmos_islands == 2
     assert get_cell("tapcap_x1").nmos_islands == 0
-    assert load_spec(REPO / "wip" / "dice_dffr_x1" / "cell.json").nmos_islands == 4
+    assert load_spec(REPO / "cells" / "dice_dffr_x1" / "cell.json").nmos_islands == 4
 
 
 def test_build_refuses_a_cell_without_the_count(kit, tmp_path):
@@ -147,3 +147,33 @@ def test_build_refuses_a_cell_without_the_count(kit, tmp_path):
     with pytest.raises(ItselError, match="no 'nmos_islands'"):
         check_inputs("dice_lat_x1", TECH, tmp_path / "cells")
     assert check_inputs("dice_lat_x1", TECH)[0].nmos_islands == 2
+
+
+# ------------------------------------------------------------ the mixed array
+@pytest.mark.parametrize("n", [1, 2, 3])
+def test_mixed_pattern_places_every_cell_both_ways(n):
+    from itsel.layout.context import mixed_pattern
+
+    for row in (0, 1):
+        p = mixed_pattern(n, row)
+        assert len(p) == 2 * n
+        for k in range(n):
+            assert sorted(my for c, my in p if c == k) == [False, True], (n, row, p)
+        assert p[0][0] == row % n  # odd rows start with the next cell: other neighbours across the rail
+
+
+def test_mixed_array_islands_from_the_cells_data(tech, tmp_path):
+    """The mixed array of every storage cell holds, per row, each cell's
+    islands twice; the ring check counts that many, each closed."""
+    from itsel.cells import cells_of_kind
+    from itsel.layout import build_layout, make_mixed_context
+
+    cells = sorted((c for k in ("latch", "flop") for c in cells_of_kind(k)), key=lambda c: c.name)
+    assert [c.name for c in cells] == ["dice_dffr_x1", "dice_lat_x1"]
+    cap = get_cell("tapcap_x1")
+    gds = [(build_layout(c, tech, tmp_path / c.name).gds, c.name) for c in cells]
+    m = make_mixed_context(gds, build_layout(cap, tech, tmp_path / cap.name).gds, tech, tmp_path / "mixed")
+    r = check_rings(m.gds, m.top, tech)
+    want = m.rows * sum(expected_islands(c.nmos_islands, 0, 2, 1) for c in cells) \
+        + expected_islands(0, cap.nmos_islands, 0, m.rows)
+    assert r.ok and r.islands == want == 24, (r.islands, want, r.problems)

@@ -60,6 +60,13 @@ def test_plan_from_roles(kit):
     # a hold strike waits for the latch that opens at the same edge
     assert master.hold_after_ns > lp.hold_after_ns and slave.hold_after_ns == master.hold_after_ns
     assert flop.expected(0)["Q_N"] == 1
+    # at a slow corner the waits for the other latch stretch by the characterizer's time scale;
+    # a latch cell's stimulus does not move
+    ts = 1.8
+    m2, s2 = plan_cell(get_kit_cell("sg13g2_dfrbp_1", kit), ts).latches
+    assert m2.hold_after_ns - lp.hold_after_ns == pytest.approx(ts * (master.hold_after_ns - lp.hold_after_ns))
+    assert s2.lead_ns == pytest.approx(ts * slave.lead_ns) and m2.lead_ns == 0.0
+    assert plan_cell(get_cell(CELL), ts).latches == dice.latches
 
 
 def test_plan_refuses_what_it_cannot_drive(tmp_path):

@@ -4,11 +4,12 @@ Order (stops at the first gate that misses, naming it):
   inputs -> layout (klayout.db) -> kit XOR -> ring closure (each context's
      NMOS island count against the cells' data)
   -> kit DRC (cell in context, the same under a PDN strap with the rail via
-     stacks beside it, abutment array, end-cap alone) -> kit LVS
+     stacks beside it, abutment array, mixed array of every storage cell in R0
+     and MY, end-cap alone) -> kit LVS
   -> netgen LVS -> extraction (Magic, C only) and the parasitics gate
-  -> per corner, corners in parallel: function; upset gate and figures (the
-     upset corners); characterization -> views (CDL, LEF, Liberty, Verilog,
-     datasheet)
+  -> per corner, corners in parallel: function; then, side by side, the
+     upset gate and figures (the upset corners) and the characterization
+  -> views (CDL, LEF, Liberty, Verilog, datasheet)
 
 Every stage reads the cell's data (cells/<cell>/cell.json): its kind decides
 which stages run, roles name the pins; corners come from itsel.corners.
@@ -44,6 +45,7 @@ from .tech import Tech, load_tech
 # the single-event gate: charge and pulse shape (double exponential)
 UPSET = {"charge_fc": 50.0, "tau_r_ps": 5.0, "tau_f_ps": 50.0}
 CAP_TOL = 0.05  # parasitics gate: each net's total C within 5 % of a C-only extraction
+STRAP_SHORT = "short_to_rail_via_pad"  # under_strap: a cell shape touching a rail via stack's pad
 
 # the order gates are listed in summary.json (corner gates in the table's order)
 STATIC_GATES = ("layout", "kit_xor", "ring_closure", "kit_drc", "kit_lvs", "netgen_lvs",
@@ -209,9 +211,18 @@ def _context_cells(cell: CellSpec, cells_dir: Path | None) -> tuple[CellSpec, Ce
     return caps[0], cell
 
 
+def _mixed_cells(cell: CellSpec, cells_dir: Path | None) -> list[CellSpec]:
+    """The storage cells of the mixed array (every latch and flop of cells/,
+    and ``cell`` itself when it is one), by name."""
+    out = {c.name: c for k in ("latch", "flop") for c in cells_of_kind(k)}
+    if cell.is_storage:
+        out[cell.name] = cell
+    return [out[n] for n in sorted(out)]
+
+
 def _line(run: _Run, cell: CellSpec, tech: Tech, kit: Kit, jobs: int, cells_dir: Path | None,
           build_root: Path) -> None:
-    from .layout import build_layout, check_rings, make_context
+    from .layout import build_layout, check_rings, make_context, make_mixed_context
     from .layout.context import context_cdl
     from .layout.rings import expected_islands, island_count_problems
     from .signoff import run_lvs
@@ -244,14 +255,25 @@ def _line(run: _Run, cell: CellSpec, tech: Tech, kit: Kit, jobs: int, cells_dir:
         tap_gds, inner = build_layout(cap, tech, ctx_dir / cap.name).gds, lay
     single = make_context("single", inner.gds, inner.top, tap_gds, tech, ctx_dir / "single")
     array = make_context("array", inner.gds, inner.top, tap_gds, tech, ctx_dir / "array")
+    # every storage cell side by side in R0 and MY, two rows mirrored about the rail
+    mixed_specs = _mixed_cells(cell, cells_dir)
+    mixed_gds = {inner_cell.name: inner.gds}
+    for mc in mixed_specs:
+        if mc.name not in mixed_gds:
+            mixed_gds[mc.name] = build_layout(mc, tech, ctx_dir / mc.name).gds
+    mixed = make_mixed_context([(mixed_gds[mc.name], mc.name) for mc in mixed_specs], tap_gds, tech,
+                               ctx_dir / "mixed")
     run.res.paths["context_single"] = single.gds
     run.res.paths["context_array"] = array.gds
+    run.res.paths["context_mixed"] = mixed.gds
 
     # the NMOS islands each context must hold, from the cells' data: the
     # inner cell's count per copy, the end-cap's per row end
-    ctxs = {"single": single, "array": array}
+    ctxs = {"single": single, "array": array, "mixed": mixed}
     expected = {k: expected_islands(inner_cell.nmos_islands, cap.nmos_islands, c.cols, c.rows)
-                for k, c in ctxs.items()}
+                for k, c in ctxs.items() if k != "mixed"}
+    expected["mixed"] = mixed.rows * sum(expected_islands(mc.nmos_islands, 0, 2, 1) for mc in mixed_specs) \
+        + expected_islands(0, cap.nmos_islands, 0, mixed.rows)
     try:
         rings = {k: check_rings(c.gds, c.top, tech, expect_islands=expected[k]) for k, c in ctxs.items()}
     except ItselError as e:  # a layer the check needs is missing: it cannot pass
@@ -261,11 +283,13 @@ def _line(run: _Run, cell: CellSpec, tech: Tech, kit: Kit, jobs: int, cells_dir:
     problems = island_count_problems(expected, found) + [p for r in rings.values() for p in r.problems]
     run.gate("ring_closure", not problems, "; ".join(problems)[:400] or
              f"{found['single']} NMOS island(s) in end-cap|{inner.top}|end-cap, {found['array']} in the "
-             f"{array.cols}x{array.rows} array, as the cell data expect, each in its own closed ptap ring", t0,
+             f"{array.cols}x{array.rows} array, {found['mixed']} in the mixed array "
+             f"({', '.join(mc.name for mc in mixed_specs)}, R0 and MY, {mixed.rows} rows), as the cell data "
+             f"expect, each in its own closed ptap ring", t0,
              islands=[found[k] for k in ctxs], expected_islands=[expected[k] for k in ctxs])
 
     t0 = time.monotonic()
-    others = {"array": (array.gds, array.top)}
+    others = {"array": (array.gds, array.top), "mixed": (mixed.gds, mixed.top)}
     if cell.kind == "tapcap":
         others["cell"] = (lay.gds, lay.top)  # a tapless cell is checked between tap cells only
     dg = kit_drc_runs(kit, tech, (single.gds, single.top), out / "drc", others=others, jobs=jobs)
@@ -359,7 +383,9 @@ def _corner(run: _Run, cell: CellSpec, kit: Kit, netlist: Path, corner: str, job
     run.gate(f"function_{corner}", fr.ok,
              f"{len(fr.checks)} check points match the Verilog model" if fr.ok else f"mismatches {fr.mismatches}",
              t0)
-    if c.upset:
+    upset_cost: dict = {}
+
+    def upset() -> None:
         from .sim.upset import upset_figures
 
         t0 = time.monotonic()
@@ -367,7 +393,7 @@ def _corner(run: _Run, cell: CellSpec, kit: Kit, netlist: Path, corner: str, job
                            gate_charge_fc=UPSET["charge_fc"], tau_r_ps=UPSET["tau_r_ps"],
                            tau_f_ps=UPSET["tau_f_ps"])
         d = uf.as_dict()
-        cost.update(uf.cost)
+        upset_cost.update(uf.cost)
         run.figure("upset", d, corner)
         flips = [f for k in ([None] + list(d.get("latches", []))) for f in
                  ((d if k is None else d[k]).get("gate_flips") or [])]
@@ -376,9 +402,22 @@ def _corner(run: _Run, cell: CellSpec, kit: Kit, netlist: Path, corner: str, job
                  f"storage node in hold, both values: " + ("none flipped" if uf.gate_ok else
                                                             f"flipped (node, stored) {flips}"),
                  t0, **UPSET)
-    t0 = time.monotonic()
-    lc = characterize(kit, netlist, cell, corner, out / "char" / corner, jobs=jobs)
+
+    # the upset figures and the characterization are independent: side by side
+    with ThreadPoolExecutor(max_workers=1) as ex:
+        up = ex.submit(upset) if c.upset else None
+        t0 = time.monotonic()
+        char_error = None
+        try:
+            lc = characterize(kit, netlist, cell, corner, out / "char" / corner, jobs=jobs)
+        except (GateFailed, ItselError) as e:
+            char_error = e
+        if up is not None:
+            up.result()  # a failed upset gate is reported first (GateFailed)
+    if char_error is not None:
+        raise char_error
     lib = make_library([lc], corner)
+    cost.update(upset_cost)
     cost.update(lc.char_log.cost)
     run.figure("cost", dict(sorted(cost.items())), corner)
     run.figure("char", anchor_figures(lc, cell, c.vdd), corner)
@@ -415,9 +454,11 @@ def kit_drc_runs(kit: Kit, tech: Tech, single: tuple[Path, str], run_dir: Path,
     under a PDN strap ('under_strap': the pads of the platform's rail-to-strap
     via stacks, the tech's RAIL_VIA_REACH, on both rails across the row; a
     clock pin that ends nearer the row edge than CLOCK_END_Y meets them),
-    then each of ``others`` (name -> (GDS, top)) as it is.  ``jobs`` runs at
+    then each of ``others`` (name -> (GDS, top)) as it is.  The under-strap
+    run also counts, as ``STRAP_SHORT.<layer>``, each cell shape that touches
+    a pad (layout.context.strap_shorts): a short to the rail.  ``jobs`` runs at
     a time, each in run_dir/<name>; the strap copy is written beside them."""
-    from .layout.context import under_strap
+    from .layout.context import strap_shorts, under_strap
     from .signoff import run_drc
 
     run_dir = Path(run_dir)
@@ -438,6 +479,10 @@ def kit_drc_runs(kit: Kit, tech: Tech, single: tuple[Path, str], run_dir: Path,
     with ThreadPoolExecutor(max_workers=max(1, min(jobs, len(runs)))) as ex:
         futs = {k: ex.submit(one, k) for k in runs}
         done = {k: f.result() for k, f in futs.items()}
+    # the pads are the rail's net: a cell shape that reaches them merges with them, a short no
+    # spacing rule of the kit sees any more; counted as violations of the under-strap run
+    for layer, n in strap_shorts(Path(gds), top, tech).items():
+        done["under_strap"][0].counts[f"{STRAP_SHORT}.{layer}"] = n
     return DrcRuns(results={k: v[0] for k, v in done.items()}, times={k: v[1] for k, v in done.items()},
                    strap_gds=strap)
 

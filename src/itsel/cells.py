@@ -4,7 +4,10 @@ Each ITSEL cell is a folder ``cells/<name>/`` holding its sources (hand CDL,
 Verilog model, layout plan) and ONE data file, ``cell.json``: the pins with
 their direction, use and role, the cell's kind and function, its storage
 nodes (per latch: polarity and the DICE's sensitive pairs) and its device
-groups (CDL instance names; widths are always read from the CDL).  A cell
+groups (CDL instance names; widths are always read from the CDL), and, where
+they are not the kit's own, the indices of its Liberty tables
+(``characterization``: slews, loads, constraint_slews, each a part of the
+kit's index that keeps both of its ends).  A cell
 ITSEL draws also states ``nmos_islands``: how many NMOS islands (merged n+
 Activ, each in its own ptap ring) its layout has; the ring-closure gate
 compares the count it finds in every context with it.
@@ -41,6 +44,7 @@ KINDS = ("latch", "flop", "comb", "tapcap")
 STORAGE_KINDS = ("latch", "flop")
 ROLES = ("data", "enable", "clock", "clear", "q", "qn", "in", "out", "power", "ground")
 DIRECTIONS = ("input", "output", "inout")
+CHAR_KEYS = ("slews", "loads", "constraint_slews")  # cell.json "characterization": its table indices
 USES = ("signal", "clock", "power", "ground")
 
 
@@ -81,6 +85,9 @@ class CellSpec:
     liberty: tuple[tuple[str, object], ...] = ()  # Liberty facts (state variables, footprint)
     source: str = "itsel"  # itsel | kit
     nmos_islands: int | None = None  # NMOS islands its layout draws (None: not stated)
+    characterization: tuple[tuple[str, tuple[float, ...]], ...] = ()  # the cell's table indices
+    #   (slews, loads, constraint_slews), each a part of the kit's (itsel.char.plan.CharPlan.for_cell);
+    #   () = the kit's own indices
 
     # ---- files -----------------------------------------------------------
     @property
@@ -223,11 +230,21 @@ def load_spec(path: Path, base: Path | None = None, source: str = "itsel") -> Ce
     islands = d.get("nmos_islands")
     if islands is not None and (isinstance(islands, bool) or not isinstance(islands, int) or islands < 0):
         raise _err(path, f"nmos_islands must be a count (0 or more), not {islands!r}")
+    char = []
+    for k, v in (d.get("characterization") or {}).items():
+        if k.startswith("_"):
+            continue
+        if k not in CHAR_KEYS:
+            raise _err(path, f"characterization: unknown key {k!r} (known: {', '.join(CHAR_KEYS)})")
+        if not isinstance(v, list) or not v or any(isinstance(x, bool) or not isinstance(x, (int, float))
+                                                    for x in v):
+            raise _err(path, f"characterization.{k} must be a list of numbers, not {v!r}")
+        char.append((k, tuple(float(x) for x in v)))
     return CellSpec(name=d["name"], kind=d["kind"], pins=tuple(pins),
                     base=Path(base) if base is not None else path.parent.parent,
                     function=d.get("function", ""), storage=tuple(storage), device_groups=groups,
                     internal_nets=tuple(d.get("internal_nets", ())), liberty=lib, source=source,
-                    nmos_islands=islands)
+                    nmos_islands=islands, characterization=tuple(char))
 
 
 def cell_names(cells_dir: Path | None = None) -> list[str]:

@@ -33,6 +33,11 @@ from .errors import ItselError
 DEFAULT_PLACEMENT_ONLY = True
 DEFAULT_MAX_ROUTER_ITERATIONS = 200
 DEFAULT_SEED = 1
+# The worker's data segment (RLIMIT_DATA: heap and private maps): past it, lclayout's
+# allocations fail (MemoryError, recorded as the run's failure) instead of taking the
+# machine's memory.  On the 62-transistor dice_dffr_x1, lclayout's placer (the meta placer
+# counting Euler tours) grew to 18.7 GB in 510 s before its process ended without a result.
+WORKER_MEMORY_BYTES = 4 << 30
 
 
 @dataclass
@@ -184,7 +189,8 @@ def prepare_job(cell, tech_path: Path, out_dir: Path,
 
     job = {"cell": cell.name, "netlist": str(netlist), "tech": str(tech_path), "out_dir": str(out_dir),
            "max_router_iterations": int(max_router_iterations), "placement_only": bool(placement_only),
-           "seed": int(seed), "place_max_candidates": int(place_max_candidates)}
+           "seed": int(seed), "place_max_candidates": int(place_max_candidates),
+           "memory_bytes": WORKER_MEMORY_BYTES}
     job_file = out_dir / "job.json"
     job_file.write_text(json.dumps(job, indent=1))
     return LclayoutJob(cell=cell.name, out_dir=out_dir, job_file=job_file, netlist=netlist,
@@ -215,9 +221,11 @@ def run_job(job: LclayoutJob, worker: list[str]) -> LclayoutResult:
         placement = _placement_from_file(pfile, job.channels, job.widths, job.pitch)
     gds = job.out_dir / f"{job.cell}.gds"
     failure = res.get("failure")
-    if not res:
+    if not res or (p.returncode != 0 and not failure) or (not res.get("ok") and not failure):
         tail = job.log.read_text().strip().splitlines()[-3:] if job.log.is_file() else []
-        failure = f"lclayout worker exited {p.returncode} without a result: " + " | ".join(tail)
+        failure = (f"lclayout worker exited {p.returncode} " +
+                   (f"in stage {res.get('stage')!r} without a failure recorded: " if res else "without a result: ")
+                   + " | ".join(tail))
     if job.placement_only:
         ok = bool(res.get("ok")) and placement is not None
     else:
@@ -253,9 +261,13 @@ def _worker(job_file: str) -> int:
     import random
     import traceback
 
+    import resource
+
     job = json.loads(Path(job_file).read_text())
     out_dir = Path(job["out_dir"])
     result = {"ok": False, "stage": "start", "routed": False, "failure": None}
+    limit = int(job.get("memory_bytes", WORKER_MEMORY_BYTES))
+    resource.setrlimit(resource.RLIMIT_DATA, (limit, limit))
 
     def save():
         (out_dir / "result.json").write_text(json.dumps(result, indent=1))

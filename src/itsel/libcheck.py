@@ -2,14 +2,17 @@
 
 * :func:`crosscheck` re-measures one point near the kit's anchor (slew about
   0.1 ns, 23.4 fF) and one at the large end (slew about 1.3-2.5 ns, 0.3 pF) of
-  every Liberty entry type with the independent benches in ``benches/``
+  every Liberty entry type of a latch or of a flip-flop with an active-low
+  clear with the independent benches in ``benches/``
   (hand-written SPICE templates, ngspice ``.meas``, a fixed two-inverter
   driver chain) and compares them with the Liberty looked up at the bench's own
   measured slews (as STA would).  It also checks what the Liberty says about
   the arcs' kind (the data->q timing sense, the enable->q edge, the edge of the
-  setup/hold checks, the enable's min_pulse_width arc), and the ranges: every
-  delay, transition and power table spans the kit's slew and load index (at
-  least MIN_POINTS a side), every constraint table at least MIN_CONS_POINTS x
+  setup/hold checks, the enable's min_pulse_width arc; a flop's clock->q
+  edge, its clear arc's type and sense, its ff group, the edges of setup/hold
+  and recovery/removal, the clock's and clear's pulse-width arcs), and the
+  ranges: every delay, transition and power table spans the kit's slew and
+  load index (at least MIN_POINTS a side), every constraint table at least MIN_CONS_POINTS x
   MIN_CONS_POINTS over the kit's slews, each input's max_transition and the
   output's max_capacitance at those bounds.  Pins are found by their roles in
   the cell data, never by name.
@@ -210,8 +213,50 @@ def _at(slew) -> str:
 # ---------------------------------------------------------------------------
 def compare_bench(lib, bf, cell: CellSpec) -> CheckResult:
     """Liberty (a Library, or a Cell when no templates are needed) vs the
-    independent bench figures (BenchFigures) of ``cell``."""
+    independent bench figures (BenchFigures) of ``cell`` (a latch or a
+    flip-flop with an active-low clear)."""
     lib = lib if isinstance(lib, L.Library) else L.Library("single", 0.0, 0.0, cells=[lib])
+    if cell.kind == "flop":
+        return _compare_flop(lib, bf, cell)
+    if cell.kind != "latch":
+        raise ItselError(f"the cross-check compares latches and flip-flops; {cell.name} is a {cell.kind}")
+    return _compare_latch(lib, bf, cell)
+
+
+def _leakage_rows(lc: L.Cell, bf, rows: list) -> None:
+    """Every state the bench takes against the one leakage_power group of that
+    state, and cell_leakage_power against the mean of the states."""
+    lk = [(parse_when(s.when), s) for s in lc.leakage]
+    bench_states = {k: v for k, v in bf.values.items() if k.startswith("leakage@")}
+    for k, bv in bench_states.items():
+        st = bf.states[k]
+        hit = [s for w, s in lk if w and _consistent(w, st) and set(w) >= set(st)]
+        label = "&".join(("" if v else "!") + n for n, v in st.items())
+        _num_row(rows, f"leakage_power when {label}" + (f" ({hit[0].when})" if hit else " (no such state)"),
+                 hit[0].value if len(hit) == 1 else None, bv, TOL_LEAK, "leakage")
+    _num_row(rows, "cell_leakage_power (mean of states)", lc.cell_leakage_power,
+             sum(bench_states.values()) / len(bench_states) if bench_states else None, TOL_LEAK, "leakage")
+
+
+def _passive_rows(lib: L.Library, lc: L.Cell, bf, rows: list) -> None:
+    """Input-pin (passive) power: each bench event against the most specific
+    when-group of that pin consistent with the event's state."""
+    for key in sorted(k for k in bf.values if re.match(r"^[^<]+\.(rise|fall)_power@\d+", k)):
+        name, rest = key.split(".", 1)
+        e = rest.split("_", 1)[0]
+        p = _pin(lc, name)
+        st = bf.states[key]
+        cands = [(len(parse_when(x.when)), x) for x in (p.internal_power if p else [])
+                 if x.related_pin in (None, "", name) and _consistent(parse_when(x.when), st)
+                 and getattr(x, f"{e}_power") is not None]
+        ip = max(cands, key=lambda c: c[0])[1] if cands else None
+        at = bf.slews[key]
+        lv = _lookup(lib, getattr(ip, f"{e}_power") if ip else None, {"input_transition_time": at[0]})
+        _num_row(rows, f"{key} when {ip.when if ip else 'missing'} @ {at[0]:.4g}", lv, bf.values[key], TOL_POWER,
+                 "power")
+
+
+def _compare_latch(lib: L.Library, bf, cell: CellSpec) -> CheckResult:
     lc = lib.cell(cell.name)
     d, g, q = cell.pin_by_role("data"), cell.pin_by_role("enable"), cell.pin_by_role("q")
     if bf.pins and (bf.pins.get("data"), bf.pins.get("enable"), bf.pins.get("q")) != (d, g, q):
@@ -281,17 +326,7 @@ def compare_bench(lib, bf, cell: CellSpec) -> CheckResult:
         for attr in ("capacitance", "rise_capacitance", "fall_capacitance"):
             _num_row(rows, f"{name} {attr}", getattr(p, attr) if p else None,
                      bf.values[f"{name}.{attr}"], TOL_CAP, "cap")
-    # --- leakage: every state the bench takes, and the cell total as their mean
-    lk = [(parse_when(s.when), s) for s in lc.leakage]
-    bench_states = {k: v for k, v in bf.values.items() if k.startswith("leakage@")}
-    for k, bv in bench_states.items():
-        st = bf.states[k]
-        hit = [s for w, s in lk if w and _consistent(w, st) and set(w) >= set(st)]
-        label = "&".join(("" if v else "!") + n for n, v in st.items())
-        _num_row(rows, f"leakage_power when {label}" + (f" ({hit[0].when})" if hit else " (no such state)"),
-                 hit[0].value if len(hit) == 1 else None, bv, TOL_LEAK, "leakage")
-    _num_row(rows, "cell_leakage_power (mean of states)", lc.cell_leakage_power,
-             sum(bench_states.values()) / len(bench_states), TOL_LEAK, "leakage")
+    _leakage_rows(lc, bf, rows)
     # --- internal power of the output arcs, both points
     for rel in (g, d):
         ip = next((x for x in (qp.internal_power if qp else []) if x.related_pin == rel), None)
@@ -302,20 +337,152 @@ def compare_bench(lib, bf, cell: CellSpec) -> CheckResult:
                 at = bf.slews[key]
                 _num_row(rows, f"{q} internal {key} @ {_at(at)}", _lookup(lib, tab, _delay_point(*at)),
                          bf.values[key], TOL_POWER, "power")
-    # --- input-pin (passive) power: each bench event against the most specific
-    #     when-group of that pin consistent with the event's state
-    for key in sorted(k for k in bf.values if re.match(r"^[^<]+\.(rise|fall)_power@\d+", k)):
-        name, rest = key.split(".", 1)
-        e = rest.split("_", 1)[0]
-        p = _pin(lc, name)
-        st = bf.states[key]
-        cands = [(len(parse_when(x.when)), x) for x in (p.internal_power if p else [])
-                 if x.related_pin in (None, "", name) and _consistent(parse_when(x.when), st)
-                 and getattr(x, f"{e}_power") is not None]
-        ip = max(cands, key=lambda c: c[0])[1] if cands else None
-        at = bf.slews[key]
-        lv = _lookup(lib, getattr(ip, f"{e}_power") if ip else None, {"input_transition_time": at[0]})
-        _num_row(rows, f"{key} when {ip.when if ip else 'missing'} @ {at[0]:.4g}", lv, bf.values[key], TOL_POWER, "power")
+    _passive_rows(lib, lc, bf, rows)
+    return CheckResult(rows, "crosscheck")
+
+
+def _expr(text: str | None) -> str:
+    """A Liberty Boolean expression without blanks and outer parentheses."""
+    t = re.sub(r"\s+", "", text or "")
+    while t.startswith("(") and t.endswith(")"):
+        t = t[1:-1]
+    return t
+
+
+def _range_row(rows: list, entry: str, rng, lo_b: float, hi_b: float) -> None:
+    """A Liberty capacitance range must hold every edge the bench measured
+    (within TOL_CAP of its ends); a missing range fails."""
+    if rng is None or not all(math.isfinite(x) for x in (lo_b, hi_b)):
+        rows.append(CheckRow(entry, "missing" if rng is None else f"({rng[0]:.6g}, {rng[1]:.6g})",
+                             f"({lo_b:.6g}, {hi_b:.6g})", "holds", False, "cap"))
+        return
+    lo, hi = rng
+    ok = (lo_b >= lo or _within(lo_b, lo, TOL_CAP)) and (hi_b <= hi or _within(hi_b, hi, TOL_CAP)) and lo <= hi
+    rows.append(CheckRow(entry, f"({lo:.6g}, {hi:.6g})", f"({lo_b:.6g}, {hi_b:.6g})",
+                         f"holds ({_tol_text(TOL_CAP)})", ok, "cap"))
+
+
+def _compare_flop(lib: L.Library, bf, cell: CellSpec) -> CheckResult:
+    """A flip-flop with an active-low clear: the clock->q edge arc, the
+    clear->q arc, setup/hold of the data and recovery/removal of the clear
+    against the clock's capturing edge, the pulse widths of the clock (high,
+    low) and of the clear (low), pin capacitances (with their ranges),
+    leakage and internal power.  Entries of a complementary output are not
+    re-measured; its internal power counts in the sum STA takes for an event
+    (the bench's energy of an event that moves both outputs)."""
+    lc = lib.cell(cell.name)
+    d, ck, r, q = (cell.pin_by_role(x) for x in ("data", "clock", "clear", "q"))
+    qn = cell.pin_by_role("qn") if cell.has_role("qn") else None
+    if bf.pins and tuple(bf.pins.get(x) for x in ("data", "clock", "clear", "q")) != (d, ck, r, q):
+        raise ItselError(f"bench figures are for pins {bf.pins}, not those of {cell.name}")
+    rows: list[CheckRow] = []
+    qp, qnp, dp, cp, rp = _pin(lc, q), _pin(lc, qn) if qn else None, _pin(lc, d), _pin(lc, ck), _pin(lc, r)
+    f = bf.facts
+    # --- structural facts
+    c_arc = _timing(qp, ck, ("rising_edge", "falling_edge", "combinational"))
+    r_arc = _timing(qp, r, ("clear", "preset", "combinational"))
+    lib_type = c_arc.timing_type if c_arc else "missing"
+    rows.append(CheckRow(f"{q}<-{ck} timing_type", lib_type, f["clock.timing_type"], "equal",
+                         lib_type == f["clock.timing_type"], "fact"))
+    d_arcs = [t.timing_type for t in (qp.timings if qp else []) if t.related_pin == d]
+    have = ",".join(d_arcs) or "none"
+    rows.append(CheckRow(f"{q}<-{d} arcs", have, f["data.arc"], "equal", have == f["data.arc"], "fact"))
+    lib_type = r_arc.timing_type if r_arc else "missing"
+    rows.append(CheckRow(f"{q}<-{r} timing_type", lib_type, f["clear.timing_type"], "equal",
+                         lib_type == f["clear.timing_type"], "fact"))
+    lib_sense = (r_arc.timing_sense or "missing") if r_arc else "missing"
+    rows.append(CheckRow(f"{q}<-{r} timing_sense", lib_sense, f["clear.timing_sense"], "equal",
+                         lib_sense == f["clear.timing_sense"], "fact"))
+    rows.append(CheckRow("function (q after every slot of the arc bench)", "flip-flop with clear", f["function"],
+                         "as expected", f["function"] == "as expected", "fact"))
+    rows.append(CheckRow(f"{r} low holds {q} at 0 against a capturing {ck} edge", "yes", f["clear.overrides_clock"],
+                         "equal", f["clear.overrides_clock"] == "yes", "fact"))
+    edge = f["constraint_edge"]
+    want_ff = {"clocked_on": {"rising": ck, "falling": f"!{ck}"}.get(edge, "?"), "next_state": d,
+               "clear": f"!{r}" if f["clear.timing_type"] == "clear" else "?"}
+    for attr, want in want_ff.items():
+        have = _expr(getattr(lc.ff, attr)) if lc.ff else "missing"
+        rows.append(CheckRow(f"ff {attr}", have or "missing", want, "equal", have == want, "fact"))
+    for pin, p, kinds in ((d, dp, ("setup", "hold")), (r, rp, ("recovery", "removal"))):
+        for kind in kinds:
+            have = sorted(t.timing_type for t in (p.timings if p else [])
+                          if t.related_pin == ck and t.timing_type.startswith(kind))
+            want = f"{kind}_{edge}"
+            rows.append(CheckRow(f"{pin}<-{ck} {kind} timing_type", ",".join(have) or "missing", want, "equal",
+                                 have == [want], "fact"))
+    fact_keys = ("clock.timing_type", "data.arc", "clear.timing_type", "clear.timing_sense", "constraint_edge",
+                 "function", "clear.overrides_clock")
+    for sfx in POINTS[1:]:  # the same facts at the large end
+        same = all(f.get(k + sfx) == f[k] for k in fact_keys)
+        rows.append(CheckRow(f"arc facts {sfx} as at the anchor", "-", "same" if same else "differ", "equal", same,
+                             "fact"))
+    # --- delays and transitions, both points: the clock's edge arc (q rises and falls), the clear (q falls)
+    for rel, arc, names in ((ck, c_arc, ("cell_rise", "cell_fall", "rise_transition", "fall_transition")),
+                            (r, r_arc, ("cell_fall", "fall_transition"))):
+        for name in names:
+            for sfx in POINTS:
+                key = f"{q}<-{rel}.{name}{sfx}"
+                at = bf.slews[key]
+                lv = _lookup(lib, arc.tables.get(name) if arc else None, _delay_point(*at))
+                _num_row(rows, f"{key} @ {_at(at)}", lv, bf.values[key], TOL_DELAY, "delay")
+    # --- setup/hold of the data, recovery/removal of the clear, against the capturing edge, both points
+    for pin, p, kind, tables in ((d, dp, "setup", ("rise", "fall")), (d, dp, "hold", ("rise", "fall")),
+                                 (r, rp, "recovery", ("rise",)), (r, rp, "removal", ("rise",))):
+        t = _timing(p, ck, (f"{kind}_{edge}",))
+        for e in tables:
+            for sfx in POINTS:
+                key = f"{pin}<-{ck}.{kind}_rising.{e}_constraint{sfx}"
+                at = bf.slews[key]
+                lv = _lookup(lib, t.tables.get(f"{e}_constraint") if t else None, _cons_point(*at))
+                _num_row(rows, f"{key} @ {pin} {at[0]:.4g}, {ck} {at[1]:.4g}", lv, bf.values[key],
+                         TOL_CONSTRAINT, "constraint")
+    # --- minimum pulse widths: the clock high (rise_constraint) and low (fall_constraint), the clear low;
+    #     1-D tables over the pin's own slew, on the pin with related_pin itself
+    have = []
+    for p in lc.pins:
+        for t in p.timings:
+            if t.timing_type == "min_pulse_width":
+                shape = "1-dim" if all(tb.index_2 is None for tb in t.tables.values()) else "2-dim"
+                have.append(f"{p.name}<-{t.related_pin}:{','.join(sorted(t.tables))}:{shape}")
+    want = sorted([f"{ck}<-{ck}:fall_constraint,rise_constraint:1-dim", f"{r}<-{r}:fall_constraint:1-dim"])
+    rows.append(CheckRow(f"{ck}, {r} min_pulse_width arcs (pin<-related:tables:shape)",
+                         ";".join(sorted(have)) or "missing", ";".join(want), "equal", sorted(have) == want, "fact"))
+    for pin, p, table in ((ck, cp, "rise_constraint"), (ck, cp, "fall_constraint"), (r, rp, "fall_constraint")):
+        t = _timing(p, pin, ("min_pulse_width",))
+        for sfx in POINTS:
+            key = f"{pin}<-{pin}.min_pulse_width.{table}{sfx}"
+            sl = bf.slews[key]
+            lv = _lookup(lib, t.tables.get(table) if t else None, {"constrained_pin_transition": sl[0]})
+            _num_row(rows, f"{key} @ {pin} {sl[0]:.4g}", lv, bf.values[key], TOL_MPW, "mpw")
+    # --- pin capacitance (delay-equivalent): rise, fall, their mean, and the ranges hold every edge
+    for name, p in ((ck, cp), (d, dp), (r, rp)):
+        for attr in ("capacitance", "rise_capacitance", "fall_capacitance"):
+            _num_row(rows, f"{name} {attr}", getattr(p, attr) if p else None,
+                     bf.values[f"{name}.{attr}"], TOL_CAP, "cap")
+        for e in ("rise", "fall"):
+            _range_row(rows, f"{name} {e}_capacitance_range holds the bench's {e} edges",
+                       getattr(p, f"{e}_capacitance_range") if p else None,
+                       bf.values[f"{name}.{e}_capacitance_min"], bf.values[f"{name}.{e}_capacitance_max"])
+    _leakage_rows(lc, bf, rows)
+    # --- internal power of the output events, both points: the sum over the outputs that switch
+    qn_load = bf.extra.get("qn_load_pf") if qn else None
+    for rel, edges in ((ck, ("rise", "fall")), (r, ("fall",))):
+        ip = next((x for x in (qp.internal_power if qp else []) if x.related_pin == rel), None)
+        ipn = next((x for x in (qnp.internal_power if qnp else []) if x.related_pin == rel), None)
+        for e in edges:
+            for sfx in POINTS:
+                key = f"{q}<-{rel}.{e}_power{sfx}"
+                at = bf.slews[key]
+                lv = _lookup(lib, getattr(ip, f"{e}_power") if ip else None, _delay_point(*at))
+                label = f"{q} internal {key} @ {_at(at)}"
+                if qn is not None:  # the complementary output switches the other way
+                    ne = "fall" if e == "rise" else "rise"
+                    lvn = (_lookup(lib, getattr(ipn, f"{ne}_power") if ipn else None,
+                                   _delay_point(at[0], qn_load)) if qn_load is not None else None)
+                    lv = lv + lvn if lv is not None and lvn is not None else None
+                    label += f" + {qn} {ne}_power @ {qn_load}"
+                _num_row(rows, label, lv, bf.values[key], TOL_POWER, "power")
+    _passive_rows(lib, lc, bf, rows)
     return CheckResult(rows, "crosscheck")
 
 
@@ -374,6 +541,14 @@ def range_check(lib, cell: CellSpec, bounds: dict[str, tuple[float, float]]) -> 
                     continue
                 n_tables += 1
                 base = f"{p.name}.{e}<-{ip.related_pin or p.name}[{ip.when or ''}]"
+                if tab.template == "scalar":
+                    # one number for every slew and load: only the 0 of an event that cannot happen
+                    # (the kit writes its clear's q rise power and the clock's power in a state
+                    # where its edge moves q so)
+                    vals = tab.flat()
+                    rows.append(CheckRow(f"{base} scalar", ",".join(f"{v:g}" for v in vals), "0", "equal",
+                                         all(v == 0 for v in vals), "range"))
+                    continue
                 _span_row(rows, f"{base} index_1", tab.index_1, s, MIN_POINTS)
                 if tab.index_2 is not None or ip.related_pin:
                     _span_row(rows, f"{base} index_2", tab.index_2, c, MIN_POINTS)
@@ -429,6 +604,63 @@ def resim_check(kit: Kit, lib_path, netlist: Path, cell: CellSpec, corner: str, 
             lv = t.tables[name].values[i][j] if t and name in t.tables else None
             _num_row(rows, f"{q}<-{pin}.{name} [{slew} ns, {load} pF]", lv, getattr(sim[label], attr), RESIM_TOL)
     return CheckResult(rows, "resim")
+
+
+def resim_arcs_check(kit: Kit, lib_path, netlist: Path, cell: CellSpec, corner: str, run_dir: Path,
+                     slew_index: int | None = None, load_index: int | None = None, sim=None) -> CheckResult:
+    """Re-simulate every arc of the cell to its outputs (a flip-flop: the
+    clock's rising_edge arc, Q rising and falling, and the clear arc) at one
+    table point with the characterizer's own bench (itsel.char.point_figures,
+    any kind); each delay and transition the Liberty holds there within 5 %
+    or 2 ps.  An arc the bench makes switch and the Liberty lacks fails, and
+    so does one of the Liberty's arcs the bench never switches.  ``sim``
+    (from :func:`resim_arcs_point`) reuses a simulation already made."""
+    lc = _library(lib_path).cell(cell.name)
+    outs = [p.name for p in cell.outputs]
+    arcs = [(o, t) for o in outs for t in _pin(lc, o).timings
+            if t.timing_type in ("rising_edge", "falling_edge", "combinational", "clear", "preset")]
+    if not arcs:
+        raise ItselError(f"{lc.name}: no arc to an output in the Liberty")
+    tab = arcs[0][1].tables["cell_rise" if "cell_rise" in arcs[0][1].tables else "cell_fall"]
+    i = len(tab.index_1) // 2 if slew_index is None else slew_index
+    j = len(tab.index_2 or [0]) // 2 if load_index is None else load_index
+    slew, load = tab.index_1[i], (tab.index_2 or [0.0])[j]
+    if sim is None:
+        sim = resim_arcs_point(kit, netlist, cell, corner, run_dir, slew, load)
+    rows: list = []
+    seen = set()
+    for o, t in arcs:
+        for edge in ("rise", "fall"):
+            if f"cell_{edge}" not in t.tables:
+                continue
+            key = f"{t.related_pin}->{o}.{edge}"
+            seen.add(key)
+            m = sim.get(key)
+            for name, attr in ((f"cell_{edge}", "delay"), (f"{edge}_transition", "out_slew")):
+                if name not in t.tables:
+                    continue
+                tb = t.tables[name]
+                if tb.index_1[i] != slew or (tb.index_2 or [0.0])[j] != load:
+                    raise ItselError(f"{lc.name}: {o}<-{t.related_pin}.{name} is not on the index of the other arcs")
+                _num_row(rows, f"{o}<-{t.related_pin}.{name} [{slew} ns, {load} pF]", tb.values[i][j],
+                         m[attr] if m else None, RESIM_TOL)
+    for key in sorted(set(sim) - seen):
+        if key.split("->")[1].split(".")[0] in outs:
+            rows.append(CheckRow(f"{key} [{slew} ns, {load} pF]", "missing", sim[key]["delay"], "present", False))
+    return CheckResult(rows, "resim")
+
+
+def resim_arcs_point(kit: Kit, netlist: Path, cell: CellSpec, corner: str, run_dir: Path, slew: float,
+                     load: float) -> dict:
+    """{'<in>-><out>.<rise|fall>': {'delay', 'out_slew', 'in_slew'}} of the
+    characterizer's arc bench at one (slew, load), every input driven by its
+    calibrated driver at that slew."""
+    from . import char
+
+    char.require_parasitics(netlist)
+    b = char.make_bench(kit, Path(netlist), cell, corner, Path(run_dir))
+    drv = char.calibrate_all(b, [slew], Path(run_dir), jobs=2)
+    return char.point_figures(b, {r: drv[(r, slew)] for r in b.roles.inputs}, load, Path(run_dir) / "arc")
 
 
 def resim_point(kit: Kit, netlist: Path, cell: CellSpec, corner: str, run_dir: Path, slew: float,

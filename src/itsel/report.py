@@ -229,9 +229,10 @@ KEY_LABELS = {
     "recovery_ns": "recovery of {clr}", "removal_ns": "removal of {clr}", "clear_q_ns": "{clr}->{q} delay",
     "mpw_high_ns": "minimum {clk} high pulse", "mpw_low_ns": "minimum {clk} low pulse",
     "energy_toggle_fJ": "energy per output toggle", "leakage_pW": "leakage", "cap_fF": "{pin} pin capacitance",
+    "area_um2": "area",
     **qf.UPSET_LABELS,
 }
-UNITS = {"_ns": "ns", "_fF": "fF", "_fJ": "fJ", "_pW": "pW", "_fc": "fC"}
+UNITS = {"_ns": "ns", "_fF": "fF", "_fJ": "fJ", "_pW": "pW", "_fc": "fC", "_um2": "um2"}
 
 
 def _unit(key: str) -> str:
@@ -248,6 +249,14 @@ class GapRow:
 
     def markdown(self) -> str:
         return f"| {self.figure} | {self.target} | {self.measured} | {self.where} |"
+
+
+def _side_value(side, corner: str, key: str, spec, role: str | None):
+    """A figure of one side (ours or the kit's): area from the cell, the rest
+    at the anchor of the corner's Liberty."""
+    if key == "area_um2":
+        return side.area_um2
+    return _anchor_value(side.anchor.get(corner), key, spec, role)
 
 
 def _anchor_value(a: dict | None, key: str, spec, role: str | None):
@@ -303,19 +312,20 @@ def evaluate_targets(build_root: Path, kit, targets: dict | None = None,
                 raise ItselError(f"targets.json: {cell} {key} needs 'min' or 'max'")
             rows.append(GapRow(figure, target, measured, where, met))
             continue
-        v = _anchor_value(side.anchor.get(corner), key, spec, role) if isinstance(side, cmp.Side) else None
-        where = f"{lib} at {anchor_short()}"
+        v = _side_value(side, corner, key, spec, role) if isinstance(side, cmp.Side) else None
+        where = (f"{build_root.name}/{cell}/summary.json figures.area_um2 (the cell's boundary)"
+                 if key == "area_um2" else f"{lib} at {anchor_short()}")
         if "max_x_kit" in t:
             kname = compare_with(spec.kind, d)
             if (kname, corner) not in kits:
                 kits[(kname, corner)] = cmp.kit_side(kit, get_kit_cell(kname, kit), [corner])
             ks = kits[(kname, corner)]
-            kv = _anchor_value(ks.anchor[corner], key, ks.spec, role)
+            kv = _side_value(ks, corner, key, ks.spec, role)
             if kv is None:
                 raise ItselError(f"targets.json: the kit's {kname} has no {key} at {corner}")
             limit = float(t["max_x_kit"]) * kv
             target = f"<= {limit:.4g} ({t['max_x_kit']:g} x {kname}'s {kv:.4g})"
-            where += f"; {kname} from the kit's Liberty"
+            where += f"; {kname} from the kit's Liberty" + (" (area)" if key == "area_um2" else "")
             met = v is not None and v <= limit
         elif "max" in t:
             target, met = f"<= {t['max']:g}", v is not None and v <= float(t["max"])
@@ -345,6 +355,29 @@ def crosscheck_gap_rows(targets: dict | None = None) -> list[GapRow]:
             f"{dev:.1%} (Liberty {r['liberty']:.4g} vs bench {r['bench']:.4g} {r['unit']} at {r['at']})",
             "tests/test_char_build.py (targets.json crosscheck_open)", False))
     return rows
+
+
+MISSES_INTRO = """## Listed misses
+
+Test cases that stay in although they do not catch or do not agree yet (targets.json
+listed_misses): each test asserts that its case still misses, with the reason below, and
+fails once it no longer does (the row then goes).
+"""
+
+
+def listed_miss_lines(targets: dict | None = None) -> list[str]:
+    """GAPS.md rows of targets.json's listed_misses: test, case, why."""
+    from .kitfigures import load_targets
+
+    d = targets if targets is not None else load_targets()
+    rows = (d.get("listed_misses") or {}).get("rows", [])
+    out = []
+    for r in rows:
+        for k in ("test", "case", "why"):
+            if not isinstance(r.get(k), str) or not r[k]:
+                raise ItselError(f"targets.json listed_misses: a row without {k!r}: {r}")
+        out.append(f"| {r['test']} | {r['case']} | {r['why']} |")
+    return out
 
 
 def gap_rows(build_root: Path, kit, targets: dict | None = None, cells_dir: Path | None = None) -> list[GapRow]:
@@ -420,6 +453,10 @@ def gaps_text(build_root: Path, kit, targets: dict | None = None, cells_dir: Pat
     if met:
         out += ["", "Targets met by this build: " + "; ".join(f"{r.figure} {r.target} ({r.measured})"
                                                           for r in met) + "."]
+    misses = listed_miss_lines(targets)
+    if misses:
+        out += ([""] if out[-1] else []) + [MISSES_INTRO, "| test | case | why it misses |", "|---|---|---|"] \
+            + misses
     if rel is not None:
         found = evaluate(build_root, rel, repo)
         missing = release_rows(found)

@@ -1,6 +1,7 @@
-"""The whole block: spec -> SDC -> OpenROAD -> merged GDS -> kit DRC, kit
-LVS, OpenSTA at every corner of the spec (= the corner table), and the gates
-(:data:`GATES`) in one :class:`ChainResult`."""
+"""The whole block (the latch chain and its flip-flop read-out): spec -> SDC ->
+OpenROAD -> merged GDS -> kit DRC, kit LVS, OpenSTA at every corner of the
+spec (= the corner table), and the gates (:data:`GATES`) in one
+:class:`ChainResult`."""
 from __future__ import annotations
 
 import json
@@ -14,11 +15,11 @@ from ..errors import GateFailed, ItselError
 from ..kit import Kit
 from .constraints import check_constraints
 from .gds import lvs_cdl, merge_gds, pins_to_pin_purpose
-from .netlist import check_chain_netlist
+from .netlist import check_block_netlist
 from .pnr import PnrResult, run_pnr
 from .sdc import write_sdc
 from .spec import DEFAULT_SPEC, BlockSpec, load_spec
-from .sta import StaResult, run_sta
+from .sta import CHECKS, StaResult, run_sta
 from .views import cell_views_from_build, check_views, liberty_cells
 
 GATES = ("netlist", "constraints", "route", "drc", "lvs", "sta")
@@ -88,9 +89,9 @@ def _why(r: ChainResult, g: str) -> str:
         return f"kit LVS mismatch {r.lvs.mismatches[:5]}; see {r.lvs.lvsdb}"
     if g == "sta":
         s = r.sta
-        return (f"OpenSTA exit {s.exit_code} {'; '.join(s.problems)}; "
-                f"worst slack (ns) setup {s.setup} hold {s.hold}; worst max-slew check {s.slew}, "
-                f"max-capacitance check {s.cap}; see {s.log}")
+        return (f"{'; '.join(s.failures() + s.problems)}; worst slack (ns) "
+                + "; ".join(f"{k} {s.slacks(k)}" for k in CHECKS)
+                + f"; worst max-slew check {s.slew}, max-capacitance check {s.cap}; see {s.log}")
     return "?"
 
 
@@ -117,7 +118,7 @@ def run_chain(kit: Kit, cell_views: dict, out_dir: Path, spec_path: Path = DEFAU
         (out / "summary.json").write_text(json.dumps(res.summary(), indent=2) + "\n")
         return res
 
-    res.netlist_problems = check_chain_netlist(spec, spec.netlist.read_text())
+    res.netlist_problems = check_block_netlist(spec, spec.netlist.read_text())
     res.gates["netlist"] = not res.netlist_problems
     res.sdc = out / f"{spec.design}.sdc"
     res.sdc.write_text(write_sdc(spec))
@@ -128,7 +129,7 @@ def run_chain(kit: Kit, cell_views: dict, out_dir: Path, spec_path: Path = DEFAU
     res.gates["route"] = res.pnr.ok
     if res.pnr.exit_code != 0:
         return done()
-    routed_problems = check_chain_netlist(spec, res.pnr.netlist.read_text(), supplies=True)
+    routed_problems = check_block_netlist(spec, res.pnr.netlist.read_text(), supplies=True)
     if routed_problems:
         res.netlist_problems += [f"routed netlist: {p}" for p in routed_problems]
         res.gates["netlist"] = False
@@ -168,15 +169,16 @@ def _report(res: ChainResult) -> str:
         v = res.gates.get(g)
         lines.append(f"  {g:12s} {'pass' if v else ('FAIL' if v is False else 'not reached')}"
                      + ("" if v else f"  {_why(res, g)}"))
-    if res.sta and res.sta.setup:
+    if res.sta:
         for c in res.spec.corners:
-            lines.append(f"  {c.name:5s} setup {res.sta.setup.get(c.name)} ns  hold {res.sta.hold.get(c.name)} ns")
+            lines.append(f"  {c.name:5s} " + "  ".join(f"{k} {res.sta.slacks(k).get(c.name)}" for k in CHECKS)
+                         + " ns")
     return "\n".join(lines)
 
 
 def main_chain(build_root: Path, jobs: int = 4, spec_path: Path = DEFAULT_SPEC,
                out_dir: Path | None = None) -> int:
-    """``itsel chain``: the block from the cells in build_root (build/CELL/...),
+    """``itsel chain``: the block (the chain and its read-out) from the cells in build_root (build/CELL/...),
     into build_root/block; prints the gates, returns 0 when all pass."""
     build_root = Path(build_root)
     try:
@@ -194,7 +196,7 @@ def main_chain(build_root: Path, jobs: int = 4, spec_path: Path = DEFAULT_SPEC,
 def main(argv=None) -> int:
     import argparse
 
-    ap = argparse.ArgumentParser(prog="python -m itsel.block", description="place, route and sign off the ITSEL chain")
+    ap = argparse.ArgumentParser(prog="python -m itsel.block", description="place, route and sign off the ITSEL block (chain and read-out)")
     ap.add_argument("--build", default=str(REPO / "build"), help="build tree with build/CELL/ views")
     ap.add_argument("--out", default=None, help="run folder (default BUILD/block)")
     ap.add_argument("--spec", default=str(DEFAULT_SPEC))

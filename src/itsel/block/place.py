@@ -1,6 +1,6 @@
-"""Placement of the chain: the 'rows' plan (abutted runs of latches between
-tapcaps) and what is read off the placed DEF (narrow gaps; the latches under
-the PDN straps, recorded)."""
+"""Placement of the block: the 'rows' plan (abutted runs of latches, then of
+flip-flops, between tapcaps) and what is read off the placed DEF (narrow
+gaps; the cells under the PDN straps, recorded)."""
 from __future__ import annotations
 
 import re
@@ -40,60 +40,86 @@ class Placement:
     orient: str  # R0 | MX | MY | R180
 
 
-def row_plan(spec: BlockSpec, sizes: dict) -> list[Placement]:
-    """'rows' placement: the chain in abutted runs of latches, each run
-    between two tapcaps -- the left one as drawn (it closes the ring of the
-    cell on its right), the right one mirrored (row end).  A run holds at most
-    floor(2 x tap distance / latch width) latches (its middle is then within
-    the tap distance of a tap) and at most place.latches_per_row; the runs are
-    balanced and packed into rows left to right, at most latches_per_row
-    latches per row, under the PDN's straps as anywhere else (a cell's Metal3
-    clock pin ends clear of the straps' rail via stacks: the tech's
-    CLOCK_END_Y).  The chain snakes (even
-    rows left to right, odd rows right to left).  Rows alternate R0 / MX from
-    the core's bottom row (as initialize_floorplan makes them)."""
-    wl, hl = sizes[spec.latch]
+def default_order(spec: BlockSpec) -> list[tuple[str, str]]:
+    """(instance, master) in data order under the default names: latches
+    l0.., then flops f0.. (the committed netlist's; run_pnr reads the order
+    off the netlist itself, :func:`itsel.block.netlist.block_order`)."""
+    return ([(f"l{i}", spec.latch) for i in range(spec.n_latches)]
+            + [(f"f{j}", spec.flop) for j in range(spec.n_flops)])
+
+
+def _runs(n: int, run_max: int) -> list[int]:
+    n_runs = -(-n // run_max)
+    return [n // n_runs + (1 if k < n % n_runs else 0) for k in range(n_runs)]
+
+
+def row_plan(spec: BlockSpec, sizes: dict, order: list[tuple[str, str]] | None = None) -> list[Placement]:
+    """'rows' placement: the instances in data order (``order``: (instance,
+    master) pairs, default :func:`default_order`), cut into groups of one
+    master (the chain's latches, the read-out's flops), each group in abutted
+    runs, each run between two tapcaps -- the left one as drawn (it closes
+    the ring of the cell on its right), the right one mirrored (row end).  A
+    run holds at most floor(2 x tap distance / cell width) cells (its middle
+    is then within the tap distance of a tap), a latch run at most
+    place.latches_per_row; a group's runs are balanced and packed into rows
+    of their own left to right (at most latches_per_row latches per row),
+    under the PDN's straps as anywhere else (a cell's Metal3 clock pin ends
+    clear of the straps' rail via stacks: the tech's CLOCK_END_Y).  The data
+    order snakes (even rows left to right, odd rows right to left).  Rows
+    alternate R0 / MX from the core's bottom row (as initialize_floorplan
+    makes them)."""
+    order = list(order) if order is not None else default_order(spec)
     wt, ht = sizes[spec.tapcap]
-    if abs(hl - spec.site_h) > EPS or abs(ht - spec.site_h) > EPS:
-        raise ItselError(f"cells must be {spec.site_h} um high (the {spec.site} site): "
-                         f"{spec.latch} {hl}, {spec.tapcap} {ht}")
-    per_row = spec.latches_per_row
-    run_max = min(per_row, max(1, int((2 * spec.tap_distance + EPS) // wl)))
-    n_runs = -(-spec.n_latches // run_max)
-    runs = [spec.n_latches // n_runs + (1 if k < spec.n_latches % n_runs else 0) for k in range(n_runs)]
+    for master in sorted({m for _i, m in order} | {spec.tapcap}):
+        if master not in sizes:
+            raise ItselError(f"no LEF size for {master}")
+        if abs(sizes[master][1] - spec.site_h) > EPS:
+            raise ItselError(f"cells must be {spec.site_h} um high (the {spec.site} site): "
+                             f"{master} {sizes[master][1]}")
+    groups: list[tuple[str, list[str]]] = []  # consecutive instances of one master
+    for inst, master in order:
+        if groups and groups[-1][0] == master:
+            groups[-1][1].append(inst)
+        else:
+            groups.append((master, [inst]))
     cx0, cy0, cx1, cy1 = spec.core_area
     core_rows = int(round((cy1 - cy0) / spec.site_h))
 
-    rows: list[list[tuple[float, int]]] = [[]]  # per row: (x, latches) of each run
-    x, in_row = cx0, 0
-    for n in runs:
-        w = 2 * wt + n * wl
-        if cx0 + w > cx1 + EPS:
-            raise ItselError(f"a run of {n} latches with its tapcaps ({w:.2f} um) fits nowhere in a "
-                             f"core row ({cx1 - cx0:.2f} um)")
-        if in_row + n > per_row or x + w > cx1 + EPS:  # a new row
-            rows.append([])
-            x, in_row = cx0, 0
-        rows[-1].append((x, n))
-        x, in_row = x + w, in_row + n
+    rows: list[tuple[str, list[tuple[float, int]], list[str]]] = []  # (master, runs (x, n), instances)
+    for master, insts in groups:
+        w = sizes[master][0]
+        per_row = spec.latches_per_row if master == spec.latch else len(insts)
+        run_max = min(per_row, max(1, int((2 * spec.tap_distance + EPS) // w)))
+        x, in_row, k = cx0, 0, 0
+        rows.append((master, [], []))
+        for n in _runs(len(insts), run_max):
+            rw = 2 * wt + n * w
+            if cx0 + rw > cx1 + EPS:
+                raise ItselError(f"a run of {n} {master} with its tapcaps ({rw:.2f} um) fits nowhere in a "
+                                 f"core row ({cx1 - cx0:.2f} um)")
+            if in_row + n > per_row or x + rw > cx1 + EPS:  # a new row
+                rows.append((master, [], []))
+                x, in_row = cx0, 0
+            rows[-1][1].append((x, n))
+            rows[-1][2].extend(insts[k:k + n])
+            x, in_row, k = x + rw, in_row + n, k + n
     r0 = (core_rows - len(rows)) // 2
     if r0 < 0:
-        raise ItselError(f"{len(rows)} rows of latches do not fit in {core_rows} core rows")
+        raise ItselError(f"{len(rows)} rows of cells do not fit in {core_rows} core rows")
     out: list[Placement] = []
-    idx = 0
-    for r, row_runs in enumerate(rows):
+    for r, (master, row_runs, insts) in enumerate(rows):
         row = r0 + r
         y = round(cy0 + row * spec.site_h, 6)
         flip = row % 2 == 1
         o_tap, o_end = ("MX", "R180") if flip else ("R0", "MY")
+        w = sizes[master][0]
         xs = []
         for k, (x, n) in enumerate(row_runs):
             out.append(Placement(f"tapcap_r{r}_{k}a", spec.tapcap, round(x, 6), y, o_tap))
-            xs += [round(x + wt + j * wl, 6) for j in range(n)]
-            out.append(Placement(f"tapcap_r{r}_{k}b", spec.tapcap, round(x + wt + n * wl, 6), y, o_end))
-        for xx in (xs if r % 2 == 0 else xs[::-1]):
-            out.append(Placement(f"l{idx}", spec.latch, xx, y, "MX" if flip else "R0"))
-            idx += 1
+            xs += [round(x + wt + j * w, 6) for j in range(n)]
+            out.append(Placement(f"tapcap_r{r}_{k}b", spec.tapcap, round(x + wt + n * w, 6), y, o_end))
+        for inst, xx in zip(insts, xs if r % 2 == 0 else xs[::-1]):
+            out.append(Placement(inst, master, xx, y, "MX" if flip else "R0"))
     return out
 
 

@@ -23,12 +23,11 @@ def write_sdc(spec: BlockSpec) -> str:
     L.append("set_propagated_clock [all_clocks]")
     L.append(f"set_clock_uncertainty -setup {_f(spec.uncertainty_setup)} [all_clocks]")
     L.append(f"set_clock_uncertainty -hold {_f(spec.uncertainty_hold)} [all_clocks]")
-    for d in spec.input_delays:
-        L.append(f"set_input_delay -clock {d.clock} -max {_f(d.max)} [get_ports {d.port}]")
-        L.append(f"set_input_delay -clock {d.clock} -min {_f(d.min)} [get_ports {d.port}]")
-    for d in spec.output_delays:
-        L.append(f"set_output_delay -clock {d.clock} -max {_f(d.max)} [get_ports {d.port}]")
-        L.append(f"set_output_delay -clock {d.clock} -min {_f(d.min)} [get_ports {d.port}]")
+    for kind, delays in (("input", spec.input_delays), ("output", spec.output_delays)):
+        for d in delays:
+            fall = " -clock_fall" if d.edge == "fall" else ""
+            L.append(f"set_{kind}_delay -clock {d.clock}{fall} -max {_f(d.max)} [get_ports {d.port}]")
+            L.append(f"set_{kind}_delay -clock {d.clock}{fall} -min {_f(d.min)} [get_ports {d.port}]")
     ins = " ".join([d.port for d in spec.input_delays] + [c.name for c in spec.clocks])
     L.append(f"set_input_transition {_f(spec.input_transition)} [get_ports {{{ins}}}]")
     outs = " ".join(d.port for d in spec.output_delays)
@@ -62,14 +61,14 @@ def parse_sdc(text: str) -> dict:
         if m:
             out["uncertainty"][m.group(1)] = float(m.group(2))
             continue
-        m = re.fullmatch(r"set_(input|output)_delay -clock (\S+) -(max|min) " + _NUM + r" \[get_ports (\S+)\]", s)
+        m = re.fullmatch(r"set_(input|output)_delay -clock (\S+)( -clock_fall)? -(max|min) " + _NUM
+                         + r" \[get_ports (\S+)\]", s)
         if m:
-            d = out[f"{m.group(1)}_delays"].setdefault(m.group(5), {})
-            if "clock" in d and d["clock"] != m.group(2):
-                d["clock"] = "CONFLICT"
-            else:
-                d["clock"] = m.group(2)
-            d[m.group(3)] = float(m.group(4))
+            d = out[f"{m.group(1)}_delays"].setdefault(m.group(6), {})
+            edge = "fall" if m.group(3) else "rise"
+            for key, v in (("clock", m.group(2)), ("edge", edge)):  # max and min lines must agree
+                d[key] = "CONFLICT" if key in d and d[key] != v else v
+            d[m.group(4)] = float(m.group(5))
             continue
         m = re.fullmatch(r"set_input_transition " + _NUM + r" \[get_ports \{([^}]*)\}\]", s)
         if m:
@@ -127,6 +126,8 @@ def compare_sdc(spec: BlockSpec, sdc_text: str) -> list[str]:
             g = got[kind].get(d.port, {})
             if g.get("clock") != d.clock:
                 bad.append(f"{kind} {d.port} clock: SDC {g.get('clock')} != spec {d.clock}")
+            if g.get("edge") != d.edge:
+                bad.append(f"{kind} {d.port} clock edge: SDC {g.get('edge')} != spec {d.edge}")
             eq(f"{kind} {d.port} max", g.get("max"), d.max)
             eq(f"{kind} {d.port} min", g.get("min"), d.min)
     ins = [d.port for d in spec.input_delays] + [c.name for c in spec.clocks]
@@ -134,6 +135,8 @@ def compare_sdc(spec: BlockSpec, sdc_text: str) -> list[str]:
         bad.append(f"input_transition ports: SDC {sorted(got['input_transition'])} != spec {sorted(ins)}")
     for p in ins:
         eq(f"input_transition {p}", got["input_transition"].get(p), spec.input_transition)
+    if set(got["load"]) != {d.port for d in spec.output_delays}:
+        bad.append(f"load ports: SDC {sorted(got['load'])} != spec {sorted(d.port for d in spec.output_delays)}")
     for d in spec.output_delays:
         eq(f"load {d.port}", got["load"].get(d.port), spec.output_load)
     eq("max_transition", got.get("max_transition"), spec.max_transition)

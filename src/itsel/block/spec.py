@@ -1,11 +1,13 @@
 """The block's spec file (block/spec.json): the ONE source of its constraints.
 
 :func:`load_spec` reads and checks it.  The cells the block is made of are
-named in the spec (``cells``: latch, tapcap) and read as data
+named in the spec (``cells``: latch, flop, tapcap) and read as data
 (:func:`itsel.cells.get_cell`); their pins are taken by role
-(:func:`chain_pins`).  The spec's ``corners`` are the corners of
-:mod:`itsel.corners` (each OpenSTA corner is the table's short name, paired
-with one RC setting).
+(:func:`chain_pins` for the latch, :func:`flop_pins` for the flip-flop).
+The clocks are the chain's two phases (``phases``) and the read-out
+pipeline's clock (``flop_clock``: a clock of its own or one of the phases).
+The spec's ``corners`` are the corners of :mod:`itsel.corners` (each OpenSTA
+corner is the table's short name, paired with one RC setting).
 """
 from __future__ import annotations
 
@@ -47,12 +49,18 @@ class Clock:
     fall: float
 
 
+EDGES = ("rise", "fall")
+# OpenSTA's path group of recovery/removal checks: no clock may take its name
+ASYNC_GROUP = "asynchronous"
+
+
 @dataclass(frozen=True)
 class IoDelay:
     port: str
     clock: str
     max: float
     min: float
+    edge: str = "rise"  # the clock edge the delay is counted from (SDC -clock_fall for "fall")
 
 
 @dataclass(frozen=True)
@@ -68,17 +76,35 @@ class ChainPins:
 
 
 @dataclass(frozen=True)
+class FlopPins:
+    """Pin names of the read-out flip-flop taken from its roles."""
+    data: str
+    clock: str
+    clear: str
+    q: str
+    power: str
+    ground: str
+    signal: frozenset  # signal pins of the flop
+    every: frozenset  # every pin of the flop
+
+
+@dataclass(frozen=True)
 class BlockSpec:
     path: Path
     raw: dict
     design: str
     netlist: Path
     n_latches: int
+    n_flops: int  # the read-out pipeline: flip-flops after the chain's last latch
     latch: str
+    flop: str
     tapcap: str
     data_in: str
     data_out: str
+    clear_in: str  # input port driving every flop's clear (active low)
     clocks: tuple[Clock, ...]
+    phases: tuple[str, ...]  # the chain's two non-overlapping phases (latch i: phases[i % 2])
+    flop_clock: str  # the read-out clock (its own, or one of the phases)
     site: str
     site_w: float
     site_h: float
@@ -121,9 +147,20 @@ class BlockSpec:
         raise ItselError(f"{self.path}: no clock {name}")
 
     @property
-    def cells(self) -> tuple[str, str]:
-        """The block's cell masters (latch, tapcap)."""
-        return (self.latch, self.tapcap)
+    def cells(self) -> tuple[str, str, str]:
+        """The block's cell masters (latch, flop, tapcap)."""
+        return (self.latch, self.flop, self.tapcap)
+
+    @property
+    def inputs(self) -> tuple[str, ...]:
+        """The block's input ports: data, clear, then the clocks."""
+        return (self.data_in, self.clear_in) + tuple(c.name for c in self.clocks)
+
+    def io_delay(self, port: str) -> IoDelay:
+        for d in self.input_delays + self.output_delays:
+            if d.port == port:
+                return d
+        raise ItselError(f"{self.path}: no input or output delay on {port}")
 
     def corner(self, name: str) -> Corner:
         for c in self.corners:
@@ -166,15 +203,17 @@ def load_spec(path: Path | str = DEFAULT_SPEC) -> BlockSpec:
             if c["rc"] not in rcs:
                 raise ItselError(f"{w}: corner {n} names unknown RC setting {c['rc']!r}")
             corners.append(Corner(n, c["liberty"], rcs[c["rc"]]))
-        io_in = tuple(IoDelay(p, d["clock"], _num(d, "max", p), _num(d, "min", p))
+        io_in = tuple(IoDelay(p, d["clock"], _num(d, "max", p), _num(d, "min", p), d.get("edge", "rise"))
                       for p, d in raw["input_delays"].items())
-        io_out = tuple(IoDelay(p, d["clock"], _num(d, "max", p), _num(d, "min", p))
+        io_out = tuple(IoDelay(p, d["clock"], _num(d, "max", p), _num(d, "min", p), d.get("edge", "rise"))
                        for p, d in raw["output_delays"].items())
         fp, tr = raw["floorplan"], raw["tracks"]
         spec = BlockSpec(
             path=path, raw=raw, design=raw["design"], netlist=(path.parent / raw["netlist"]).resolve(),
-            n_latches=int(raw["n_latches"]), latch=raw["cells"]["latch"], tapcap=raw["cells"]["tapcap"],
-            data_in=raw["ports"]["data_in"], data_out=raw["ports"]["data_out"], clocks=clocks,
+            n_latches=int(raw["n_latches"]), n_flops=int(raw["n_flops"]), latch=raw["cells"]["latch"],
+            flop=raw["cells"]["flop"], tapcap=raw["cells"]["tapcap"],
+            data_in=raw["ports"]["data_in"], data_out=raw["ports"]["data_out"], clear_in=raw["ports"]["clear"],
+            clocks=clocks, phases=tuple(raw["phases"]), flop_clock=raw["flop_clock"],
             site=raw["site"]["name"], site_w=_num(raw["site"], "width", "site"),
             site_h=_num(raw["site"], "height", "site"),
             die_area=tuple(float(v) for v in fp["die_area"]),
@@ -223,16 +262,27 @@ def check_corners(spec: BlockSpec) -> list[str]:
     return bad
 
 
-def _check_spec(s: BlockSpec) -> None:
+def _check_clocks(s: BlockSpec) -> None:
+    """The two phases: same period, pulses within the period, never high
+    together; the read-out clock: a clock of the spec at the phases' period;
+    no clock that drives nothing."""
     p = s.path
-    if s.n_latches < 8 or s.n_latches % 2:
-        raise ItselError(f"{p}: n_latches must be even and >= 8, got {s.n_latches}")
-    if len(s.clocks) != 2:
-        raise ItselError(f"{p}: a two-phase chain needs exactly two clocks")
-    a, b = s.clocks
-    if abs(a.period - b.period) > EPS:
-        raise ItselError(f"{p}: clocks {a.name} and {b.name} must have the same period")
+    names = [c.name for c in s.clocks]
+    if len(s.phases) != 2 or len(set(s.phases)) != 2:
+        raise ItselError(f"{p}: a two-phase chain needs exactly two phases, got {list(s.phases)}")
+    for n in s.phases + (s.flop_clock,):
+        if n not in names:
+            raise ItselError(f"{p}: {n} is not a clock of the spec ({', '.join(names)})")
+    unused = [n for n in names if n not in s.phases and n != s.flop_clock]
+    if unused:
+        raise ItselError(f"{p}: clock(s) {', '.join(unused)} drive nothing (neither a phase nor the flop clock)")
+    if ASYNC_GROUP in names:
+        raise ItselError(f"{p}: a clock may not be named {ASYNC_GROUP} (OpenSTA's recovery/removal group)")
+    a, b = s.clock(s.phases[0]), s.clock(s.phases[1])
     for c in s.clocks:
+        if abs(c.period - a.period) > EPS:
+            raise ItselError(f"{p}: clocks {a.name} and {c.name} must have the same period "
+                             "(the read-out captures once per chain period)")
         if not (0 <= c.rise < c.fall <= c.rise + c.period):
             raise ItselError(f"{p}: clock {c.name} waveform {c.rise} {c.fall} is not a pulse within the period")
     # non-overlap: the high phases of the two clocks must not intersect (mod period)
@@ -242,12 +292,42 @@ def _check_spec(s: BlockSpec) -> None:
         if lo < hi - EPS:
             raise ItselError(f"{p}: {a.name} and {b.name} overlap ({lo:.3f}..{hi:.3f} ns): "
                              "two-phase clocks must be non-overlapping")
+
+
+def _check_ports(s: BlockSpec) -> None:
+    """Ports distinct; each data / clear input has an input delay, the output an
+    output delay, on a clock of the spec; the clear's is on the flop clock (its
+    recovery and removal are checked against that clock)."""
+    p = s.path
+    ports = [s.data_in, s.clear_in, s.data_out] + [c.name for c in s.clocks]
+    if len(set(ports)) != len(ports):
+        raise ItselError(f"{p}: ports and clocks must be distinct: {ports}")
     names = {c.name for c in s.clocks}
+    for kind, got, want in (("input", s.input_delays, [s.data_in, s.clear_in]),
+                            ("output", s.output_delays, [s.data_out])):
+        if sorted(d.port for d in got) != sorted(want):
+            raise ItselError(f"{p}: {kind}_delays are on {sorted(d.port for d in got)}, "
+                             f"the block's {kind}s are {sorted(want)}")
     for d in s.input_delays + s.output_delays:
         if d.clock not in names:
             raise ItselError(f"{p}: delay on {d.port} names unknown clock {d.clock}")
         if d.min > d.max:
             raise ItselError(f"{p}: delay on {d.port}: min {d.min} > max {d.max}")
+        if d.edge not in EDGES:
+            raise ItselError(f"{p}: delay on {d.port}: edge must be one of {EDGES}, got {d.edge!r}")
+    if s.io_delay(s.clear_in).clock != s.flop_clock:
+        raise ItselError(f"{p}: the clear {s.clear_in} is timed against {s.io_delay(s.clear_in).clock}, "
+                         f"its flip-flops are clocked by {s.flop_clock}")
+
+
+def _check_spec(s: BlockSpec) -> None:
+    p = s.path
+    if s.n_latches < 8 or s.n_latches % 2:
+        raise ItselError(f"{p}: n_latches must be even and >= 8, got {s.n_latches}")
+    if s.n_flops < 1:
+        raise ItselError(f"{p}: n_flops must be >= 1 (the read-out pipeline), got {s.n_flops}")
+    _check_clocks(s)
+    _check_ports(s)
     for key in ("max_transition", "max_capacitance", "input_transition", "derate_early", "derate_late"):
         if getattr(s, key) <= 0:
             raise ItselError(f"{p}: {key} must be positive")
@@ -262,11 +342,12 @@ def _check_spec(s: BlockSpec) -> None:
     bad = check_corners(s)
     if bad:
         raise ItselError(f"{p}: " + "; ".join(bad))
-    for role, name in (("latch", s.latch), ("tapcap", s.tapcap)):
+    for role, name in (("latch", s.latch), ("flop", s.flop), ("tapcap", s.tapcap)):
         kind = get_cell(name).kind
         if kind != role:
             raise ItselError(f"{p}: cells.{role} is {name}, a {kind} cell (needs a {role})")
     chain_pins(s)  # the latch has the roles the chain needs
+    flop_pins(s)  # the flop has the roles the read-out needs
     dx0, dy0, dx1, dy1 = s.die_area
     cx0, cy0, cx1, cy1 = s.core_area
     if not (dx0 <= cx0 < cx1 <= dx1 and dy0 <= cy0 < cy1 <= dy1):
@@ -295,3 +376,16 @@ def chain_pins(spec: BlockSpec) -> ChainPins:
     return ChainPins(data=lat.pin_by_role("data"), enable=lat.pin_by_role("enable"), q=lat.pin_by_role("q"),
                      power=power, ground=ground, signal=frozenset(p.name for p in lat.signal_pins),
                      every=frozenset(lat.pin_names))
+
+
+def flop_pins(spec: BlockSpec) -> FlopPins:
+    """The flip-flop's pins by role (data, clock, clear, q, power, ground); its
+    supplies must be the latch's (the rails abut and are one net)."""
+    ff, lat = get_cell(spec.flop), chain_pins(spec)
+    power, ground = ff.pin_by_role("power"), ff.pin_by_role("ground")
+    if (power, ground) != (lat.power, lat.ground):
+        raise ItselError(f"{spec.path}: supplies of {spec.flop} ({power}, {ground}) are not those of "
+                         f"{spec.latch} ({lat.power}, {lat.ground})")
+    return FlopPins(data=ff.pin_by_role("data"), clock=ff.pin_by_role("clock"), clear=ff.pin_by_role("clear"),
+                    q=ff.pin_by_role("q"), power=power, ground=ground,
+                    signal=frozenset(p.name for p in ff.signal_pins), every=frozenset(ff.pin_names))

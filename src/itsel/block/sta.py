@@ -1,6 +1,9 @@
 """OpenSTA on the routed block: one corner per spec corner (its Liberty and
-its SPEF, define_corners / -corner), worst setup and hold slack and the worst
-max-slew / max-capacitance check per corner."""
+its SPEF, define_corners / -corner), the worst slack of each timing check per
+corner -- setup and hold (the latches' and flip-flops' data, the output),
+recovery and removal (the flip-flops' clear against their clock: OpenSTA's
+"asynchronous" path group) -- and the worst max-slew / max-capacitance check
+per corner."""
 from __future__ import annotations
 
 import json
@@ -9,8 +12,18 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .sdc import _NUM
-from .spec import BlockSpec
+from .spec import ASYNC_GROUP, BlockSpec
 from .tools import run_tool, tool
+
+# the timing checks; (report_checks -path_delay, OpenSTA's asynchronous group?) -> check
+CHECKS = ("setup", "hold", "recovery", "removal")
+_KIND = {("max", False): "setup", ("min", False): "hold", ("max", True): "recovery", ("min", True): "removal"}
+
+
+def required_checks(spec: BlockSpec) -> tuple[str, ...]:
+    """The checks every corner must report: setup and hold; recovery and
+    removal too when the block has flip-flops with a clear (it always has)."""
+    return CHECKS if spec.n_flops > 0 else CHECKS[:2]
 
 
 @dataclass
@@ -20,27 +33,61 @@ class StaResult:
     exit_code: int
     setup: dict = field(default_factory=dict)  # corner -> worst setup slack (ns)
     hold: dict = field(default_factory=dict)  # corner -> worst hold slack (ns)
+    recovery: dict = field(default_factory=dict)  # corner -> worst recovery slack (ns)
+    removal: dict = field(default_factory=dict)  # corner -> worst removal slack (ns)
     slew: dict = field(default_factory=dict)  # corner -> (pin, limit, value, slack) of the worst max-slew check
     cap: dict = field(default_factory=dict)  # corner -> (pin, limit, value, slack) of the worst max-cap check
-    endpoints: dict = field(default_factory=dict)  # corner -> {setup/hold: endpoint of worst path}
+    endpoints: dict = field(default_factory=dict)  # corner -> {check: endpoint of its worst path}
     problems: list = field(default_factory=list)  # e.g. Liberty units that differ from the SDC's (ns, pF)
     corners: tuple = ()  # the corners that must all be reported (the spec's)
+    checks: tuple = CHECKS[:2]  # the timing checks every corner must report
+
+    def slacks(self, check: str) -> dict:
+        """corner -> worst slack (ns) of a timing check."""
+        if check not in CHECKS:
+            raise ValueError(f"no timing check {check!r} (checks: {', '.join(CHECKS)})")
+        return getattr(self, check)
+
+    def failures(self) -> list[str]:
+        """What keeps the gate shut: each check of each corner that is
+        missing or below zero, each limit check missing or violated.
+        Empty: the gate passes."""
+        bad = []
+        if self.exit_code != 0:
+            bad.append(f"OpenSTA exit {self.exit_code}")
+        names = set(self.corners)
+        for k in CHECKS:
+            names |= set(self.slacks(k))
+        names |= set(self.slew) | set(self.cap)
+        if not names:
+            bad.append("no corner reported")
+        for k in CHECKS:
+            d = self.slacks(k)
+            for n in sorted(names):
+                if n not in d:
+                    if k in self.checks:
+                        bad.append(f"{n} {k}: not reported")
+                elif d[n] < 0:
+                    bad.append(f"{n} {k}: slack {d[n]} ns")
+        for title, d in (("max slew", self.slew), ("max capacitance", self.cap)):
+            for n in sorted(names):
+                if n not in d:
+                    bad.append(f"{n} {title}: not reported")
+                elif d[n][3] < 0:
+                    bad.append(f"{n} {title}: {d[n][0]} slack {d[n][3]}")
+        return bad
 
     @property
     def ok(self) -> bool:
-        if self.exit_code != 0 or not self.setup or not self.hold:
-            return False
-        names = set(self.setup) | set(self.hold) | set(self.slew) | set(self.cap) | set(self.corners)
-        if not all(n in d for n in names for d in (self.setup, self.hold, self.slew, self.cap)):
-            return False
-        return (all(v >= 0 for v in self.setup.values()) and all(v >= 0 for v in self.hold.values())
-                and all(v[3] >= 0 for v in self.slew.values()) and all(v[3] >= 0 for v in self.cap.values()))
+        return not self.failures()
 
     def summary(self) -> dict:
-        return {"ok": self.ok, "setup_ns": self.setup, "hold_ns": self.hold,
-                "max_slew": self.slew, "max_capacitance": self.cap,
-                "endpoints": self.endpoints, "problems": self.problems, "exit_code": self.exit_code,
-                "log": str(self.log)}
+        out = {"ok": self.ok, "failures": self.failures()}
+        out.update({f"{k}_ns": self.slacks(k) for k in CHECKS})
+        out.update({"checks": list(self.checks), "max_slew": self.slew, "max_capacitance": self.cap,
+                    "endpoints": self.endpoints, "problems": self.problems, "exit_code": self.exit_code,
+                    "log": str(self.log)})
+        return out
 
 
 def sta_script(spec: BlockSpec, libs: dict, netlist: Path, sdc: Path, spef: dict) -> str:
@@ -50,14 +97,16 @@ def sta_script(spec: BlockSpec, libs: dict, netlist: Path, sdc: Path, spef: dict
     for c in spec.corners:
         files = libs[c.liberty]
         L += [f"read_liberty -corner {c.name} {f}" for f in (files if isinstance(files, (list, tuple)) else [files])]
-    L += [f"read_verilog {netlist}", f"link_design {spec.design}", f"read_sdc {sdc}"]
+    L += [f"read_verilog {netlist}", f"link_design {spec.design}",
+          "set sta_recovery_removal_checks_enabled 1",  # the clear's checks (OpenSTA's default, stated)
+          f"read_sdc {sdc}"]
     for c in spec.corners:
         L.append(f"read_spef -corner {c.name} {spef[c.name]}")
     for c in spec.corners:
-        for kind, pd in (("setup", "max"), ("hold", "min")):
-            L += [f"puts \"ITSEL-BEGIN {c.name} {kind}\"",
+        for pd in ("max", "min"):  # setup and recovery; hold and removal
+            L += [f"puts \"ITSEL-BEGIN {c.name} {pd}\"",
                   f"report_checks -scenes {c.name} -path_delay {pd} -group_path_count 1 -format json",
-                  f"puts \"ITSEL-END {c.name} {kind}\""]
+                  f"puts \"ITSEL-END {c.name} {pd}\""]
         L += [f"puts \"ITSEL-BEGIN {c.name} limits\"",
               f"report_check_types -scenes {c.name} -max_slew -max_capacitance -digits 6",
               f"puts \"ITSEL-END {c.name} limits\""]
@@ -84,7 +133,8 @@ def run_sta(spec: BlockSpec, libs: dict, netlist: Path, sdc: Path, spef: dict, o
     log = out / f"{name}.log"
     p = run_tool([tool("sta"), "-no_init", "-no_splash", "-exit", str(script)], out, log)
     text = log.read_text()
-    res = StaResult(script=script, log=log, exit_code=p.returncode, corners=tuple(c.name for c in spec.corners))
+    res = StaResult(script=script, log=log, exit_code=p.returncode, corners=tuple(c.name for c in spec.corners),
+                    checks=required_checks(spec))
     if re.search(r"^Error", text, re.M):
         res.exit_code = res.exit_code or 1
     res.problems = re.findall(r"^Warning.*does not match library.*$", text, re.M)  # SDC units != Liberty units
@@ -92,21 +142,25 @@ def run_sta(spec: BlockSpec, libs: dict, netlist: Path, sdc: Path, spef: dict, o
         res.exit_code = res.exit_code or 1
     sec = _sections(text)
     for c in spec.corners:
-        for kind in ("setup", "hold"):
-            body = sec.get((c.name, kind))
+        for pd in ("max", "min"):
+            body = sec.get((c.name, pd))
             if body is None:
                 continue
             try:
-                js = json.loads(body[body.index("{"):])
+                paths = json.loads(body[body.index("{"):]).get("checks", [])
             except (ValueError, json.JSONDecodeError):
                 res.exit_code = res.exit_code or 1
                 continue
-            paths = js.get("checks", [])
-            if not paths:
-                continue  # unconstrained: leaves the corner without a slack -> not ok
-            worst = min(paths, key=lambda q: q["slack"])
-            getattr(res, kind)[c.name] = round(float(worst["slack"]) * 1e9, 6)  # json times are in seconds
-            res.endpoints.setdefault(c.name, {})[kind] = worst.get("endpoint")
+            # one worst path per path group: the clocks' groups hold setup / hold
+            # checks, OpenSTA's asynchronous group the recovery / removal checks
+            # (unconstrained: no path, the corner has no slack -> not ok)
+            for q in paths:
+                kind = _KIND[(pd, q.get("path_group") == ASYNC_GROUP)]
+                slack = round(float(q["slack"]) * 1e9, 6)  # json times are in seconds
+                d = res.slacks(kind)
+                if c.name not in d or slack < d[c.name]:
+                    d[c.name] = slack
+                    res.endpoints.setdefault(c.name, {})[kind] = q.get("endpoint")
         lim = sec.get((c.name, "limits"), "")
         for title, d in (("max slew", res.slew), ("max capacitance", res.cap)):
             w = _worst_limit(lim, title)

@@ -1,5 +1,6 @@
 """The cells' views the block is built from (GDS, LEF, CDL; Liberty per
-corner of :mod:`itsel.corners` for cells with signal pins), and what the
+corner of :mod:`itsel.corners` for cells with signal pins: the latch and the
+flip-flop), the routing abstract OpenROAD reads for each LEF, and what the
 block asks of their Liberty: the corner it was made at, and pin limits at or
 above the spec's max_transition / max_capacitance."""
 from __future__ import annotations
@@ -68,6 +69,47 @@ def site_lef(spec: BlockSpec) -> str:
 
 def lef_defines_site(path: Path, site: str) -> bool:
     return re.search(rf"^\s*SITE\s+{re.escape(site)}\s*$", Path(path).read_text(), re.M) is not None
+
+
+def tech_layers(tech_lef: Path) -> list[str]:
+    """The layers of a technology LEF, bottom to top (its LAYER order)."""
+    return re.findall(r"^LAYER\s+(\S+)\s*$", Path(tech_lef).read_text(), re.M)
+
+
+def routing_abstract(lef: Path, tech_lef: Path, min_layer: str, out: Path) -> tuple[Path, list[str]]:
+    """The cell's LEF as OpenROAD's router needs it: the obstructions (OBS)
+    on layers below ``min_layer`` -- layers the router never draws on --
+    dropped, pins and everything else as they are.  (The detailed router's
+    pin access checks every access point against every obstruction of the
+    instance, whatever its layer: hundreds of Metal1 rectangles cost it a
+    minute per flip-flop, for nothing it may route on.)  Returns (the LEF to
+    read, the layers dropped); the cell's own LEF when nothing is dropped.
+    The merged GDS and the kit's DRC and LVS use the cells' own layout."""
+    order = tech_layers(tech_lef)
+    if min_layer not in order:
+        raise ItselError(f"{tech_lef}: no layer {min_layer}")
+    below = set(order[:order.index(min_layer)])
+    text = Path(lef).read_text()
+    dropped: list[str] = []
+
+    def obs(m: re.Match) -> str:
+        sections = re.split(r"(?=^\s*LAYER\s)", m.group(2), flags=re.M)
+        keep = []
+        for sec in sections:
+            ml = re.match(r"\s*LAYER\s+(\S+)", sec)
+            if ml and ml.group(1) in below:
+                dropped.append(ml.group(1))
+            elif sec.strip():
+                keep.append(sec)
+        return f"{m.group(1)}{''.join(keep)}{m.group(3)}" if keep else ""
+
+    new = re.sub(r"(^\s*OBS\s*\n)(.*?)(^\s*END\s*\n)", obs, text, flags=re.M | re.S)
+    if not dropped:
+        return Path(lef), []
+    out = Path(out)
+    out.write_text(f"# routing abstract of {Path(lef).name}: OBS on {', '.join(sorted(set(dropped)))} "
+                   f"(below {min_layer}) dropped by itsel.block.views.routing_abstract\n" + new)
+    return out, sorted(set(dropped))
 
 
 def check_liberty_corner(path: Path, corner: str) -> list[str]:

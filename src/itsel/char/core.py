@@ -78,7 +78,7 @@ def characterize(kit: Kit, netlist: Path, cell: CellSpec, corner: str, run_dir: 
     which reproduces the kit's Liberty from the kit's schematic netlist
     because the kit cell extracted by Magic is 15-30 % slower than it."""
     t_start = time.monotonic()
-    plan = plan or CharPlan()
+    plan = plan or CharPlan.for_cell(cell)
     netlist = Path(netlist)
     if not allow_schematic:
         require_parasitics(netlist)

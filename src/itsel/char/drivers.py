@@ -10,7 +10,10 @@ within 2 % (or 0.5 ps) of the table's slew, with the cell itself as load (its
 other inputs held at the level that lets the pin act: data 1, enable 1,
 clock 0, clear 1).  The inverter's own input is an ideal ramp of
 slew / 0.6 (0-100 %) centred on the event time, so the 50 % point of that
-ramp is the event time.  A driver may have a pre-stage (an inverter of
+ramp is the event time.  The inverter (and its pre-stage) has one gate
+finger, or FINGERS[-1] where one finger cannot reach the slew (its own drain
+capacitance).  A driver
+may have a pre-stage (an inverter of
 (wp + wn) / fanout, fed by a ramp twice as steep): then the pin waveform has
 a real gate's tails near the rails (used for pulses).
 """
@@ -34,6 +37,10 @@ W_RANGE = (0.15, 60.0)  # um
 PRE_FANOUTS = (2.0, 1.0, 0.5)  # pre-stage of 1/2 the calibrated inverter's width; stronger
 #                                when that cannot reach the slew (fast slews at the slow corner)
 PRE_MIN_W = 0.15  # um, the kit's minimum width
+FINGERS = (1, 4)  # gate fingers of the calibrated inverter: one, then, where one finger cannot reach the
+#                   slew, four (a quarter of the drain area per width: a heavy pin at the fastest slew of
+#                   the slow corner, RESET_B of dice_dffr_x1, reached 0.0214 ns for 0.0186 at best with one
+#                   finger, its rise slower again at larger widths, the input ramp's own time no matter)
 CAL_LOAD = 0.001  # pF on the outputs while calibrating
 T_CAL = 0.3e-9  # s: start of a calibration deck before the first ramp
 SENSITIZE = {"data": 1, "enable": 1, "clock": 0, "clear": 1}  # other inputs while a pin is calibrated
@@ -51,6 +58,7 @@ class Driver:
     rise: float = 0.0  # achieved 20-80 % at the pin, ns
     fall: float = 0.0
     pre_fo: float = 0.0  # fanout of a pre-stage inverter (0: none)
+    ng: int = 1  # gate fingers of the inverter (FINGERS)
     d_rise: float = 0.0  # s: 50 % at the pin minus the event time, rising pin (cell as load)
     d_fall: float = 0.0  # s: same, falling pin
 
@@ -116,14 +124,14 @@ def driver_lines(tag: str, pin_net: str, drv: Driver, events, v0: int, vdd: floa
     s = ""
     if drv.pre:
         wt = (drv.wp + drv.wn) / drv.pre_fo
-        wpp, wnp = max(PRE_MIN_W, 0.6 * wt), max(PRE_MIN_W, 0.4 * wt)
+        wpp, wnp = max(PRE_MIN_W * drv.ng, 0.6 * wt), max(PRE_MIN_W * drv.ng, 0.4 * wt)
         s += (f"V{tag}_src {tag}_src 0 {src}\n"
-              f"XP{tag}_pre {tag}_in {tag}_src vdd_drv vdd_drv sg13_lv_pmos w={wpp:.4g}u l=0.13u ng=1 m=1\n"
-              f"XN{tag}_pre {tag}_in {tag}_src 0 0 sg13_lv_nmos w={wnp:.4g}u l=0.13u ng=1 m=1\n")
+              f"XP{tag}_pre {tag}_in {tag}_src vdd_drv vdd_drv sg13_lv_pmos w={wpp:.4g}u l=0.13u ng={drv.ng} m=1\n"
+              f"XN{tag}_pre {tag}_in {tag}_src 0 0 sg13_lv_nmos w={wnp:.4g}u l=0.13u ng={drv.ng} m=1\n")
     else:
         s += f"V{tag}_in {tag}_in 0 {src}\n"
-    s += (f"XP{tag} {out} {tag}_in vdd_drv vdd_drv sg13_lv_pmos w={drv.wp:.4g}u l=0.13u ng=1 m=1\n"
-          f"XN{tag} {out} {tag}_in 0 0 sg13_lv_nmos w={drv.wn:.4g}u l=0.13u ng=1 m=1\n"
+    s += (f"XP{tag} {out} {tag}_in vdd_drv vdd_drv sg13_lv_pmos w={drv.wp:.4g}u l=0.13u ng={drv.ng} m=1\n"
+          f"XN{tag} {out} {tag}_in 0 0 sg13_lv_nmos w={drv.wn:.4g}u l=0.13u ng={drv.ng} m=1\n"
           f"C{tag}_x {out} 0 {drv.cx:.6g}\n")
     if probe:
         s += f"V{tag}_probe {out} {pin_net} 0\n"
@@ -156,7 +164,7 @@ def cal_period(b: Bench, slew: float) -> float:
 
 
 def _cal_deck(b: Bench, role: str, slew: float, sizes: Sequence[tuple[float, float]],
-              pre_fo: float = 0.0) -> tuple[str, tuple[float, float]]:
+              pre_fo: float = 0.0, ng: int = 1) -> tuple[str, tuple[float, float]]:
     """Copies of (driver -> cell pin), the other inputs held by ideal sources."""
     T = cal_period(b, slew)
     t_in = slew * 1e-9 / 0.6
@@ -167,7 +175,7 @@ def _cal_deck(b: Bench, role: str, slew: float, sizes: Sequence[tuple[float, flo
     vecs = []
     for k, (wp, wn) in enumerate(sizes):
         sfx = f"_{k}"
-        drv = Driver(role, slew, wp, wn, cx_for(slew), t_in, pre_fo=pre_fo)
+        drv = Driver(role, slew, wp, wn, cx_for(slew), t_in, pre_fo=pre_fo, ng=ng)
         deck += driver_lines(f"c{k}", b.net(role, sfx), drv, [(t1, 1), (t1 + T, 0)], 0, b.vdd,
                              probe=False)
         for r in b.roles.inputs:
@@ -207,15 +215,15 @@ def _loglog_solve(ws: Sequence[float], ss: Sequence[float], target: float) -> tu
     return float(math.exp(lw[k] + (lt - ls[k]) / beta)), beta
 
 
-def calibrate(b: Bench, role: str, slew: float, run_dir: Path, pre_fo: float = 0.0) -> Driver:
+def calibrate(b: Bench, role: str, slew: float, run_dir: Path, pre_fo: float = 0.0, ng: int = 1) -> Driver:
     """The driver inverter's (wp, wn) for a 20-80 % rise/fall of ``slew`` at
     the pin: one sweep of three sizes, then at most CAL_ROUNDS Newton steps on
     log(slew) vs log(W), each step at most x2; the best round is kept and must
-    be within CAL_TOL."""
+    be within CAL_TOL.  ``ng``: the inverter's gate fingers."""
     scales = (0.5, 2.0, 8.0)
-    base = 1.0 if slew < 0.5 else 0.5
+    base = (1.0 if slew < 0.5 else 0.5) * ng  # each finger as wide as one alone would be
     sizes = [(base * s, 0.6 * base * s) for s in scales]
-    deck, times = _cal_deck(b, role, slew, sizes, pre_fo)
+    deck, times = _cal_deck(b, role, slew, sizes, pre_fo, ng)
     sweep = _cal_measure(b, run_fixed(b, deck, run_dir / "r0"), times)
     target = slew
     wp, bp = _loglog_solve([x[0] for x in sizes], [m[0] for m in sweep], target)
@@ -224,14 +232,14 @@ def calibrate(b: Bench, role: str, slew: float, run_dir: Path, pre_fo: float = 0
     last = None
     tol = max(CAL_TOL[0] * target, CAL_TOL[1])
     for r in range(1, CAL_ROUNDS + 1):
-        wp = min(max(wp, W_RANGE[0]), W_RANGE[1])
-        wn = min(max(wn, W_RANGE[0]), W_RANGE[1])
-        deck, times = _cal_deck(b, role, slew, [(wp, wn)], pre_fo)
+        wp = min(max(wp, W_RANGE[0] * ng), W_RANGE[1])
+        wn = min(max(wn, W_RANGE[0] * ng), W_RANGE[1])
+        deck, times = _cal_deck(b, role, slew, [(wp, wn)], pre_fo, ng)
         sr, sf, dr, df = _cal_measure(b, run_fixed(b, deck, run_dir / f"r{r}"), times)[0]
         e = max(abs(sr - target), abs(sf - target))
         if best is None or e < best[0]:
             best = (e, Driver(role, slew, float(wp), float(wn), cx_for(slew), slew * 1e-9 / 0.6,
-                              float(sr), float(sf), pre_fo=pre_fo, d_rise=float(dr), d_fall=float(df)))
+                              float(sr), float(sf), pre_fo=pre_fo, ng=ng, d_rise=float(dr), d_fall=float(df)))
         if e <= 0.25 * tol:
             break
         if last is not None:
@@ -254,18 +262,34 @@ def calibrate(b: Bench, role: str, slew: float, run_dir: Path, pre_fo: float = 0
 
 def calibrate_gate_driven(b: Bench, role: str, slew: float, run_dir: Path) -> Driver:
     """A driver with a pre-stage: fanout PRE_FANOUTS[0] first, a stronger
-    pre-stage when the slew cannot be reached (count-bounded)."""
+    pre-stage when the slew cannot be reached, then the same with each larger
+    count of FINGERS (count-bounded)."""
     err = None
-    for fo in PRE_FANOUTS:
+    for ng in FINGERS:
+        for fo in PRE_FANOUTS:
+            try:
+                return calibrate(b, role, slew, run_dir / (f"fo{fo:g}" if ng == 1 else f"fo{fo:g}_ng{ng}"),
+                                 pre_fo=fo, ng=ng)
+            except ItselError as e:
+                err = e
+    raise ItselError(f"gate-driven {err}; also with {FINGERS[-1]} gate fingers")
+
+
+def calibrate_fingered(b: Bench, role: str, slew: float, run_dir: Path) -> Driver:
+    """calibrate() with one gate finger, then with each larger count of
+    FINGERS while the slew is missed (count-bounded)."""
+    err = None
+    for k, ng in enumerate(FINGERS):
         try:
-            return calibrate(b, role, slew, run_dir / f"fo{fo:g}", pre_fo=fo)
+            return calibrate(b, role, slew, run_dir if k == 0 else run_dir / f"ng{ng}", ng=ng)
         except ItselError as e:
             err = e
-    raise ItselError(f"gate-driven {err}")
+    raise ItselError(f"{err}; also with {FINGERS[-1]} gate fingers")
 
 
 def calibrate_all(b: Bench, slews: Sequence[float], run_dir: Path, jobs: int) -> dict[tuple[str, float], Driver]:
     """One driver per (input role, slew); keys (role, slew)."""
     items = [(r, s) for s in slews for r in b.roles.inputs]
-    drivers = pmap(jobs, lambda it: calibrate(b, it[0], it[1], run_dir / "cal" / f"{it[0]}_{it[1]:g}"), items)
+    drivers = pmap(jobs, lambda it: calibrate_fingered(b, it[0], it[1], run_dir / "cal" / f"{it[0]}_{it[1]:g}"),
+                   items)
     return {(d.pin, d.slew): d for d in drivers}

@@ -5,13 +5,16 @@ loads for delay, transition and power tables; its 4 constraint slews 0.0186,
 0.51636, 1.263, 2.5074 ns for the constraint and pulse-width tables: with 3
 of them, 0.0186 / 0.51636 / 2.5074, STA's interpolation near 1 ns was 11 %
 off a direct measurement of the setup at the fast corner).  Tests pass
-smaller plans (subsets of the same points).  ``CharPlan()`` is the fast method
-the build uses; ``CharPlan.dense()`` the dense reference it is checked against
+smaller plans (subsets of the same points), and so may a cell's data
+(``CharPlan.for_cell``: the build's plan of that cell).  ``CharPlan()`` is the
+fast method the build uses; ``CharPlan.dense()`` the dense reference it is checked against
 (tests/test_char_fast.py).
 """
 from __future__ import annotations
 
 from dataclasses import dataclass
+
+from ..errors import ItselError
 
 # the kit Liberty's indices (libs.ref/sg13g2_stdcell/lib/*.lib, rev 0.1.4): ns, pF
 KIT_SLEWS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
@@ -58,6 +61,27 @@ class CharPlan:
             object.__setattr__(self, name, tuple(float(x) for x in v))
         if self.c_slews is not None:
             object.__setattr__(self, "c_slews", tuple(float(x) for x in sorted(set(self.c_slews))))
+
+    @classmethod
+    def for_cell(cls, cell, **kw) -> "CharPlan":
+        """The build's plan for a cell: the kit's indices, or the parts of them
+        its cell data name (``characterization``: slews, loads,
+        constraint_slews), each keeping both ends of the kit's range (a
+        Liberty over the kit's index range)."""
+        given = dict(getattr(cell, "characterization", ()) or ())
+        args = {}
+        for key, arg, kit_ix in (("slews", "slews", KIT_SLEWS), ("loads", "loads", KIT_LOADS),
+                                 ("constraint_slews", "c_slews", BUILD_CONS_SLEWS)):
+            if key not in given:
+                continue
+            v = tuple(sorted(set(float(x) for x in given[key])))
+            stray = [x for x in v if not any(abs(x - k) <= 1e-9 for k in kit_ix)]
+            if stray or len(v) < 2 or abs(v[0] - kit_ix[0]) > 1e-9 or abs(v[-1] - kit_ix[-1]) > 1e-9:
+                raise ItselError(f"cell {cell.name}: characterization.{key} {list(v)} must be a part of the "
+                                 f"kit's index {list(kit_ix)} with both of its ends"
+                                 + (f" ({stray} not in it)" if stray else ""))
+            args[arg] = v
+        return cls(**{**args, **kw})
 
     @property
     def cons_slews(self) -> tuple[float, ...]:

@@ -11,6 +11,9 @@
         (cols x rows, mirrored rows, tapcaps at both ends) or 'row' (flipped
         cells and tapcaps inside the row) -> ContextResult(gds, top, ...);
         the tapcap is the one top cell of tapcap_gds unless named.
+    make_mixed_context(cells, tapcap_gds, tech, out_dir, rows=2) -> ContextResult:
+        rows of different cells ((GDS, top) each, every one in R0 and MY,
+        context.mixed_pattern) between end-caps, rows mirrored.
     context.context_cdl(cell_cdl, tapcap_cdl, cell, top, pins, tapcap=None)
     check_rings(gds, top, tech, expect_islands=None) -> RingResult(ok, islands, problems)
         (a layer the check needs missing from the tech or the layout raises);
@@ -31,9 +34,9 @@ straddling the cell edges); PMOS in the NWell band under one pSD band; straight
 vertical gates, gate contacts above the NMOS / below the PMOS islands; Metal1
 vertical, Metal2 horizontal on the 0.42 tracks, clock on Metal3.
 """
-from .context import ContextResult, make_context
+from .context import ContextResult, make_context, make_mixed_context
 from .generator import CellPlan, Island, LayoutResult, Mos, build_layout
 from .rings import RingResult, check_rings
 
-__all__ = ["build_layout", "make_context", "check_rings", "LayoutResult", "ContextResult",
+__all__ = ["build_layout", "make_context", "make_mixed_context", "check_rings", "LayoutResult", "ContextResult",
            "RingResult", "CellPlan", "Island", "Mos"]

@@ -1,4 +1,5 @@
-"""Contexts a cell is used in: tapcap | cell | tapcap, and mirrored arrays.
+"""Contexts a cell is used in: tapcap | cell | tapcap, mirrored arrays, and
+mixed arrays of different cells in R0 and MY (make_mixed_context).
 
 Rows are mirrored about their shared rails (row r > 0 odd: mirrored about
 y = (r+1) H); every row starts and ends with a tapcap cell.  The tapcap is
@@ -159,22 +160,117 @@ def make_context(kind: str, cell_gds: Path, cell: str, tapcap_gds: Path, tech, o
                          width=bb.width() * DBU, height=bb.height() * DBU, tapcap=tapcap)
 
 
+def mixed_pattern(n_cells: int, row: int) -> list[tuple[int, bool]]:
+    """(cell index, mirrored about its vertical axis) from left to right of
+    row ``row`` of a mixed array of ``n_cells`` different cells: every cell
+    twice, once as drawn (R0) and once mirrored (MY), alternating, so each
+    cell meets every other one on both of its sides in both orientations;
+    odd rows start with the next cell (different neighbours across the rail)."""
+    if n_cells < 1:
+        raise ItselError("a mixed array needs at least one cell")
+    order = [(k + row) % n_cells for k in range(n_cells)]
+    seq = order + order
+    # orientations alternate along the row; with an even count the second
+    # pass starts on the other one, so every cell is placed R0 once and MY once
+    return [(k, (j + (j // n_cells if n_cells % 2 == 0 else 0)) % 2 == 1) for j, k in enumerate(seq)]
+
+
+def make_mixed_context(cells: list[tuple[Path, str]], tapcap_gds: Path, tech, out_dir: Path,
+                       rows: int = 2, tapcap: str | None = None, name: str = "mixed") -> ContextResult:
+    """Rows of different cells (``cells``: (GDS, top cell)) between end-caps:
+    each row is end-cap | the cells of mixed_pattern() in R0 and MY | end-cap
+    (MY), rows mirrored about their shared rails as in make_context's arrays.
+    ``cols`` of the result is the number of cell instances per row."""
+    if rows < 1:
+        raise ItselError("a mixed array needs at least one row")
+    out_dir = Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    ly = db.Layout()
+    ly.dbu = DBU
+    top = ly.create_cell(name)
+    pb = tech.layers["prBoundary"]
+    cs = [_read_cell(ly, Path(g), n) for g, n in cells]
+    tapcap = tapcap or _one_top(Path(tapcap_gds))
+    t = _read_cell(ly, Path(tapcap_gds), tapcap)
+    tw, th = _width(t, ly, pb)
+    widths = []
+    for (g, n), c in zip(cells, cs):
+        w, h = _width(c, ly, pb)
+        if h != th:
+            raise ItselError(f"{n} is {h * DBU} um high but {tapcap} is {th * DBU} um")
+        widths.append(w)
+    n_inst = 0
+    for r in range(rows):
+        y, ymir = (r * th, False) if r % 2 == 0 else ((r + 1) * th, True)
+        top.insert(db.CellInstArray(t.cell_index(), db.Trans(db.Trans.M0 if ymir else db.Trans.R0, -tw, y)))
+        x = 0
+        pattern = mixed_pattern(len(cs), r)
+        for k, my in pattern:
+            w = widths[k]
+            if my:  # mirrored about its vertical axis (and about the rail in odd rows)
+                tr = db.Trans(db.Trans.R180 if ymir else db.Trans.M90, x + w, y)
+            else:
+                tr = db.Trans(db.Trans.M0 if ymir else db.Trans.R0, x, y)
+            top.insert(db.CellInstArray(cs[k].cell_index(), tr))
+            x += w
+        top.insert(db.CellInstArray(t.cell_index(), db.Trans(db.Trans.R180 if ymir else db.Trans.M90, x + tw, y)))
+        n_inst = len(pattern)
+    gds = out_dir / f"{name}.gds"
+    write_gds(ly, gds)
+    bb = top.bbox_per_layer(ly.find_layer(*pb))
+    return ContextResult(gds=gds, top=name, kind="mixed", cols=n_inst, rows=rows,
+                         width=bb.width() * DBU, height=bb.height() * DBU, tapcap=tapcap)
+
+
+def _read_top(gds: Path, top: str) -> tuple[db.Layout, db.Cell]:
+    ly = db.Layout()
+    ly.read(str(gds))
+    c = ly.cell(top)
+    if c is None:
+        raise ItselError(f"{gds} has no cell {top}")
+    return ly, c
+
+
+def _strap_pads(box: db.Box, dbu: float, tech, reach: float) -> db.Region:
+    """The pads of the rail-to-strap via stacks on one layer: a band of
+    ``reach`` on each side of every rail (each multiple of the cell height)
+    across the whole width of ``box``."""
+    h = int(round(float(tech.CELL_HEIGHT) / dbu))
+    r = int(round(reach / dbu))
+    pads = db.Region()
+    for k in range(-(-box.bottom // h), box.top // h + 1):
+        pads.insert(db.Box(box.left, k * h - r, box.right, k * h + r))
+    return pads
+
+
+def strap_shorts(gds_in: Path, top: str, tech) -> dict[str, int]:
+    """Per layer of the tech's RAIL_VIA_REACH: the cell's shapes (merged) that
+    touch or overlap the pads of the rail via stacks.  The pads are the
+    rail's net; a signal shape that reaches them merges with them, a short
+    the kit's spacing rules no longer see in the under-strap copy.  Empty
+    when nothing touches."""
+    ly, c = _read_top(gds_in, top)
+    box = c.bbox()
+    out = {}
+    for layer, reach in tech.RAIL_VIA_REACH.items():
+        li = ly.find_layer(*tech.layers[layer])
+        if li is None:
+            continue
+        shapes = db.Region(c.begin_shapes_rec(li)).merged()
+        n = shapes.interacting(_strap_pads(box, ly.dbu, tech, reach)).count()
+        if n:
+            out[layer] = n
+    return out
+
+
 def under_strap(gds_in: Path, top: str, gds_out: Path, tech) -> Path:
     """A cell (or context) as it sits under a PDN strap: the pads of the
     platform's rail-to-strap via stacks on the layers a cell draws (the tech's
     RAIL_VIA_REACH) drawn on every rail (each multiple of the cell height
     within the layout) across the whole width, a strap anywhere."""
-    ly = db.Layout()
-    ly.read(str(gds_in))
-    c = ly.cell(top)
-    if c is None:
-        raise ItselError(f"{gds_in} has no cell {top}")
+    ly, c = _read_top(gds_in, top)
     box = c.bbox()
-    h = int(round(float(tech.CELL_HEIGHT) / ly.dbu))
     for layer, reach in tech.RAIL_VIA_REACH.items():
-        r = int(round(reach / ly.dbu))
-        li = ly.layer(*tech.layers[layer])
-        for k in range(-(-box.bottom // h), box.top // h + 1):
-            c.shapes(li).insert(db.Box(box.left, k * h - r, box.right, k * h + r))
+        c.shapes(ly.layer(*tech.layers[layer])).insert(_strap_pads(box, ly.dbu, tech, reach))
     write_gds(ly, Path(gds_out))
     return Path(gds_out)

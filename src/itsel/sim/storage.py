@@ -10,7 +10,17 @@ moves to L's hold value at ``close_ns`` (the closing edge, source time):
   * role ``clock`` (flop, rising edge): 0 from t = 0 (the master is
     transparent).  A latch holding while the clock is high (the master) closes
     at the rising edge; a latch holding while it is low (the slave) is written
-    at a rising edge ``CAPTURE_LEAD_NS`` earlier and closes at the falling edge.
+    at a rising edge ``CAPTURE_LEAD_NS`` (x the corner's time scale) earlier
+    and closes at the falling edge.
+
+Times that wait for another latch of the cell (the slave written from the
+master: ``CAPTURE_LEAD_NS``, ``DOWNSTREAM_NS``) are set at typ and multiplied
+by the corner's time scale, the one the characterizer scales its windows by
+(:func:`itsel.char.bench.tscale_for`: 1.8 at low supply or high temperature).
+A latch cell has neither, so its stimulus is the same at every corner.
+Every copy is read ``hold_after_ns`` after its closing edge at the earliest
+(:meth:`LatchPlan.settled_ns`): by then, without a hit, every node and output
+must be at its level, and the benches check it.
 
 In every state the benches use, each latch of the cell carries ``s`` (the
 others are open or were written before), so every storage node and output
@@ -26,9 +36,11 @@ from ..errors import ItselError
 
 FIRST_EDGE_NS = 0.1    # first edge of the control source (the run starts from the DC state)
 CAPTURE_LEAD_NS = 1.1  # a latch holding while the clock is low: rising edge this much before closing
+                       # (at typ; x the corner's time scale: the slave is written from the master)
 HOLD_AFTER_NS = 0.4    # hold strikes: this long after the closing edge (source time) ...
-DOWNSTREAM_NS = 0.5    # ... and this much more when another latch opens at that edge (a flop's
-                       # slave after the master closes: its output must settle first)
+DOWNSTREAM_NS = 0.5    # ... and this much more (at typ; x the corner's time scale) when another
+                       # latch opens at that edge (a flop's slave after the master closes: its
+                       # output must settle first)
 CONTROL_ROLES = ("enable", "clock")
 
 
@@ -46,6 +58,11 @@ class LatchPlan:
     @property
     def name(self) -> str:
         return self.latch.name
+
+    def settled_ns(self, close_ns: float) -> float:
+        """Time (source) by which, without a hit, every node and output has
+        settled after this latch's closing edge at ``close_ns``."""
+        return close_ns + self.hold_after_ns
 
     @property
     def min_close_ns(self) -> float:
@@ -97,7 +114,7 @@ class CellPlan:
         return out
 
 
-def plan_cell(cell: CellSpec) -> CellPlan:
+def plan_cell(cell: CellSpec, tscale: float = 1.0) -> CellPlan:
     """Roles -> stimulus of each storage latch; refuses what the benches cannot drive.
 
     role ``enable`` (latch, transparent high): 1 from t = 0, falls at the
@@ -106,7 +123,14 @@ def plan_cell(cell: CellSpec) -> CellPlan:
     closes at the rising (capturing) edge; a latch holding while it is low
     (the slave) starts closed with the clock low, opens at a rising edge
     ``CAPTURE_LEAD_NS`` before its closing (falling) edge.
+
+    ``tscale``: the corner's time scale (:func:`itsel.char.bench.tscale_for`);
+    it stretches only the waits for another latch (``CAPTURE_LEAD_NS``,
+    ``DOWNSTREAM_NS``), never ``HOLD_AFTER_NS``: a latch cell's stimulus does
+    not depend on it.
     """
+    if not tscale >= 1.0:
+        raise ItselError(f"cell {cell.name}: time scale {tscale} (must be >= 1)")
     if cell.kind not in ("latch", "flop") or not cell.storage:
         raise ItselError(f"cell {cell.name}: upset benches need a latch or flop with storage nodes "
                          f"(kind {cell.kind}, {len(cell.storage)} storage latches)")
@@ -146,8 +170,8 @@ def plan_cell(cell: CellSpec) -> CellPlan:
         if control_role == "enable" and h != 0:
             raise ItselError(f"cell {cell.name}: latch {s.name} holds while enable={h}, but enable "
                              f"is transparent high")
-        lead = CAPTURE_LEAD_NS if (control_role == "clock" and h == 0) else 0.0
+        lead = CAPTURE_LEAD_NS * tscale if (control_role == "clock" and h == 0) else 0.0
         opens_other = any(dict(o.holds_when).get(control_role) == 1 - h for o in cell.storage if o is not s)
-        after = HOLD_AFTER_NS + (DOWNSTREAM_NS if opens_other else 0.0)
+        after = HOLD_AFTER_NS + (DOWNSTREAM_NS * tscale if opens_other else 0.0)
         latches.append(LatchPlan(s, control_role, control_pin, h, lead, "rise" if h == 1 else "fall", after))
     return CellPlan(cell, data_pin, clear_pin, outputs, tuple(latches))

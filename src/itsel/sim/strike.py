@@ -42,9 +42,12 @@ time-step schemes (``StrikeSession(timestep=...)``):
 ngspice's own integral of each source must lie in [Q, Q (1 + CHARGE_TOL)]
 (checked on every run, both schemes).
 
-A copy *flips* when, ``settle_ns`` after its strike, any storage node of any
-latch, q or qn is not at the logic level the state implies (between 20 % and
-80 % of VDD counts as wrong).
+A copy *flips* when, ``settle_ns`` after its strike (and no earlier than
+its latch's ``LatchPlan.settled_ns``: a flop's slave written at the master's
+closing edge must have settled first), any storage node of any latch, q or qn
+is not at the logic level the state implies (between 20 % and 80 % of VDD
+counts as wrong).  The stimulus times that wait for another latch are scaled
+by the corner (:func:`itsel.sim.storage.plan_cell`, ``tscale``).
 
 The run starts from the DC state with the control pin at its first level, so
 each copy has its own closing time (``Strike.close_ns``): a strike lands
@@ -193,7 +196,10 @@ class StrikeSession:
         self.kit, self.cell, self.corner = kit, cell, corner
         self.netlist = Path(netlist)
         self.parasitics, self.schematic = check_netlist(self.netlist, allow_schematic)
-        self.plan = plan_cell(cell)
+        from ..char.bench import tscale_for  # the characterizer's time scale of the corner
+
+        self.tscale = tscale_for(corner)
+        self.plan = plan_cell(cell, self.tscale)
         _, self.vdd, _ = corner_info(corner)
         self.tau_r_ps, self.tau_f_ps = float(tau_r_ps), float(tau_f_ps)
         self.tmax_ps = float(tmax_ps)
@@ -215,10 +221,14 @@ class StrikeSession:
     def settle_ns(self) -> float:
         return max(SETTLE_NS, 20 * self.tau_f_ps * 1e-3)
 
+    def check_ns(self, s: Strike) -> float:
+        """When a copy is read: ``settle_ns`` after its strike, and not before
+        its latch's no-hit state has settled (``LatchPlan.settled_ns``)."""
+        return max(s.t_ns + self.settle_ns, self.plan.latch(s.latch).settled_ns(s.close_ns))
+
     def deck(self, strikes: Sequence[Strike], title: str = "") -> str:
         plan, vdd = self.plan, self.vdd
-        settle = self.settle_ns
-        end = max(s.t_ns for s in strikes) + settle + 0.01
+        end = max(self.check_ns(s) for s in strikes) + 0.01
         lines = [bench_header(self.kit, self.corner, f"ITSEL strike deck {self.cell.name} {self.corner} "
                                                      f"tau_r={self.tau_r_ps:g}ps tau_f={self.tau_f_ps:g}ps {title}"),
                  f".include {self.include}",
@@ -262,7 +272,7 @@ class StrikeSession:
             for pin, _ in plan.outputs:
                 lines.append(f"Cload{k}_{spice_safe(pin)} {nets[pin]} 0 {LOAD_FF:g}f")
             pre_t = s.t_ns - PRE_PS * 1e-3
-            check = s.t_ns + settle
+            check = self.check_ns(s)
             for j, n in enumerate(watch):
                 lines.append(f".meas tran c{k}_pre{j} find v({nets[n]}) at={pre_t:.6g}n")
                 lines.append(f".meas tran c{k}_end{j} find v({nets[n]}) at={check:.6g}n")

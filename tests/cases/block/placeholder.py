@@ -1,17 +1,21 @@
-"""PLACEHOLDER views of dice_lat_x1 and tapcap_x1 for the block flow.
+"""PLACEHOLDER views of dice_lat_x1, dice_dffr_x1 and tapcap_x1 for the block flow.
 
 Not the real cells: a 4.80 um wide 'latch' made of two inverters (D->Q and
-G->GN) on the 5.04 um slice, with its own NWell/substrate taps, and a 0.48 um
-tap cell.  They have the slice's pin placement (VDD/VSS Metal1 rails on the
-edges, D and Q on Metal2 at the left/right edges, G on a vertical Metal3
-track), so the block flow (place, route, merge, DRC, LVS, STA) runs end to
-end before the real views exist.  Written with klayout.db (GDS) and small
-text writers (LEF, CDL, Liberty).
+G->GN) on the 5.04 um slice, with its own NWell/substrate taps, a 7.20 um
+wide 'flip-flop' made of three inverters (D->Q, CLK->CN, RESET_B->RN), and a
+0.48 um tap cell.  They have the slice's pin placement (VDD/VSS Metal1 rails
+on the edges, D and Q on Metal2 at the left/right edges, the clock -- G, CLK
+-- on a vertical Metal3 track, RESET_B on a Metal2 pad), so the block flow
+(place, route, merge, DRC, LVS, STA) runs end to end before the real views
+exist.  Written with klayout.db (GDS) and small text writers (LEF, CDL,
+Liberty).
 
 The placeholder Liberty exists at every corner of itsel.corners (voltage and
-temperature from the table, delays scaled per model section); its tables
-span the characterisation index (slews 0.0186-2.5074 ns, loads 0.001-0.3 pF)
-with max_transition / max_capacitance at the bounds.
+temperature from the table, delays scaled per model section), one library
+per cell (<cell>_<corner>.lib, as the build writes them); its tables span the
+characterisation index (slews 0.0186-2.5074 ns, loads 0.001-0.3 pF) with
+max_transition / max_capacitance at the bounds.  The flip-flop's states
+setup / hold of D and recovery / removal of RESET_B against CLK's rising edge.
 :func:`stand_in_liberty` makes a stand-in Liberty of another corner from a
 built one (delays scaled) until the characterizer writes that corner.
 """
@@ -147,6 +151,61 @@ def latch_model() -> CellModel:
     return CellModel("dice_lat_x1", w, s, pins, labels, obs, cdl)
 
 
+def flop_model() -> CellModel:
+    """Three inverters: D -> Q (Metal2 in and out as the latch's), CLK -> CN
+    (Metal3 clock pin on the track x = 3.12, as the latch's G), RESET_B -> RN
+    (a Metal2 pad over the third inverter's gate landing)."""
+    w = 7.20
+    s: list = []
+    _taps(w, s, 0.24)
+    s.append(Shape("pSD", (0, 2.70, w, 4.42)))
+    _inverter(1.00, s)  # D -> Q
+    _inverter(3.07, s)  # CLK -> CN
+    _inverter(5.14, s)  # RESET_B -> RN
+    d_box = (0.0, 2.21, 1.20, 2.41)
+    s.append(Shape("Metal2", d_box))
+    _via("Via1", 1.05, 2.31, s)
+    q_box = (1.51, 1.37, w, 1.57)
+    s.append(Shape("Metal2", q_box))
+    _via("Via1", 1.66, 1.47, s)
+    gx = 3.12
+    s.append(Shape("Metal2", (gx - 0.13, 2.01, gx + 0.13, 2.61)))
+    _via("Via1", gx, 2.31, s)
+    _via("Via2", gx, 2.31, s)
+    ck_box = (gx - 0.10, 0.60, gx + 0.10, 4.40)
+    s.append(Shape("Metal3", ck_box))
+    rx = 5.19
+    r_box = (rx - 0.13, 2.01, rx + 0.13, 2.61)
+    s.append(Shape("Metal2", r_box))
+    _via("Via1", rx, 2.31, s)
+    pins = {
+        "CLK": ("Metal3", ck_box, "CLOCK", "INPUT"),
+        "D": ("Metal2", d_box, "SIGNAL", "INPUT"),
+        "RESET_B": ("Metal2", r_box, "SIGNAL", "INPUT"),
+        "Q": ("Metal2", q_box, "SIGNAL", "OUTPUT"),
+        "VDD": ("Metal1", (0, H - 0.22, w, H + 0.22), "POWER", "INOUT"),
+        "VSS": ("Metal1", (0, -0.22, w, 0.22), "GROUND", "INOUT"),
+    }
+    labels = {"D": ("Metal2.text", 0.30, 2.31), "Q": ("Metal2.text", 6.90, 1.47),
+              "CLK": ("Metal3.text", gx, 3.50), "RESET_B": ("Metal2.text", rx, 2.31),
+              "VDD": ("Metal1.text", 3.60, H), "VSS": ("Metal1.text", 3.60, 0.0),
+              "CN": ("Metal1.text", 3.73, 3.50), "RN": ("Metal1.text", 5.80, 3.50)}
+    obs = [("Metal1", (0.3, 0.3, w - 0.3, H - 0.3)), ("Metal2", (1.3, 2.0, 1.9, 2.7)),
+           ("Metal2", (gx - 0.13, 2.01, gx + 0.13, 2.61))]
+    cdl = (
+        "* PLACEHOLDER dice_dffr_x1 (three inverters), not the real flip-flop\n"
+        ".SUBCKT dice_dffr_x1 CLK D Q RESET_B VDD VSS\n"
+        "*.PININFO CLK:I D:I Q:O RESET_B:I VDD:B VSS:B\n"
+        "MN0 Q D VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1\n"
+        "MP0 Q D VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1\n"
+        "MN1 CN CLK VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1\n"
+        "MP1 CN CLK VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1\n"
+        "MN2 RN RESET_B VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1\n"
+        "MP2 RN RESET_B VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1\n"
+        ".ENDS dice_dffr_x1\n")
+    return CellModel("dice_dffr_x1", w, s, pins, labels, obs, cdl)
+
+
 def tapcap_model() -> CellModel:
     """One column: full-width tap strips with one contact each on the
     half-site grid; NWell and pSD reach 0.24 / 0.03 past both edges (NW.e,
@@ -217,7 +276,8 @@ def corner_factor(corner: str) -> float:
     return SECTION_FACTOR[corner_table.get(corner).section]
 
 
-def lib_text(corner: str) -> str:
+def lib_text(corner: str, cell: str = "dice_lat_x1") -> str:
+    """The placeholder Liberty of ``cell`` (the latch or the flip-flop) at ``corner``."""
     c = corner_table.get(corner)
     v, t, k = c.vdd, c.temp, corner_factor(corner)
     f = lambda x: "%.4f" % (x * k)  # noqa: E731
@@ -229,21 +289,61 @@ def lib_text(corner: str) -> str:
                 f"          values (\"{f(vals[0])}, {f(vals[1])}\", "
                 f"\"{f(vals[2])}, {f(vals[3])}\");\n        }}\n")
 
-    def arc(rel, ttype, sense, d):
+    def arc(rel, ttype, sense, d, kinds=("rise", "fall")):
         s = f"      timing () {{\n        related_pin : \"{rel}\";\n        timing_type : {ttype};\n"
         if sense:
             s += f"        timing_sense : {sense};\n"
-        s += tbl("cell_rise", d) + tbl("cell_fall", d) + tbl("rise_transition", (0.05, 1.60, 1.10, 2.40))
-        s += tbl("fall_transition", (0.04, 1.20, 1.00, 2.00)) + "      }\n"
+        if "rise" in kinds:
+            s += tbl("cell_rise", d) + tbl("rise_transition", (0.05, 1.60, 1.10, 2.40))
+        if "fall" in kinds:
+            s += tbl("cell_fall", d) + tbl("fall_transition", (0.04, 1.20, 1.00, 2.00))
+        s += "      }\n"
         return s
 
-    def con(ttype, val):
-        return (f"      timing () {{\n        related_pin : \"G\";\n        timing_type : {ttype};\n"
-                f"        rise_constraint (scalar) {{ values (\"{f(val)}\"); }}\n"
-                f"        fall_constraint (scalar) {{ values (\"{f(val)}\"); }}\n      }}\n")
+    def con(rel, ttype, val, edges=("rise", "fall")):
+        s = f"      timing () {{\n        related_pin : \"{rel}\";\n        timing_type : {ttype};\n"
+        for e in edges:
+            s += f"        {e}_constraint (scalar) {{ values (\"{f(val)}\"); }}\n"
+        return s + "      }\n"
 
-    return f"""/* PLACEHOLDER Liberty for dice_lat_x1 ({corner}); not characterised */
-library (dice_lat_x1_{corner}) {{
+    pin_attrs = f"max_transition : {SLEWS[-1]}; related_power_pin : VDD; related_ground_pin : VSS;"
+    if cell == "dice_lat_x1":
+        body = f"""    area : 24.192;
+    pg_pin (VDD) {{ pg_type : primary_power; voltage_name : VDD; }}
+    pg_pin (VSS) {{ pg_type : primary_ground; voltage_name : VSS; }}
+    latch (IQ, IQN) {{ enable : "G"; data_in : "D"; }}
+    pin (D) {{
+      direction : input; capacitance : 0.0020; {pin_attrs}
+{con("G", "setup_falling", 0.10)}{con("G", "hold_falling", 0.02)}    }}
+    pin (G) {{
+      direction : input; clock : true; capacitance : 0.0020; {pin_attrs}
+    }}
+    pin (Q) {{
+      direction : output; function : "IQ"; max_capacitance : {LOADS[-1]}; related_power_pin : VDD; related_ground_pin : VSS;
+{arc("G", "rising_edge", "", (0.20, 2.00, 0.60, 2.40))}{arc("D", "combinational", "positive_unate", (0.18, 1.98, 0.58, 2.38))}    }}
+"""
+    elif cell == "dice_dffr_x1":
+        body = f"""    area : 36.288;
+    pg_pin (VDD) {{ pg_type : primary_power; voltage_name : VDD; }}
+    pg_pin (VSS) {{ pg_type : primary_ground; voltage_name : VSS; }}
+    ff (IQ, IQN) {{ clocked_on : "CLK"; next_state : "D"; clear : "!RESET_B"; }}
+    pin (CLK) {{
+      direction : input; clock : true; capacitance : 0.0020; {pin_attrs}
+    }}
+    pin (D) {{
+      direction : input; capacitance : 0.0020; {pin_attrs}
+{con("CLK", "setup_rising", 0.12)}{con("CLK", "hold_rising", 0.03)}    }}
+    pin (RESET_B) {{
+      direction : input; capacitance : 0.0020; {pin_attrs}
+{con("CLK", "recovery_rising", 0.15, ("rise",))}{con("CLK", "removal_rising", 0.08, ("rise",))}    }}
+    pin (Q) {{
+      direction : output; function : "IQ"; max_capacitance : {LOADS[-1]}; related_power_pin : VDD; related_ground_pin : VSS;
+{arc("CLK", "rising_edge", "", (0.30, 2.10, 0.70, 2.50))}{arc("RESET_B", "clear", "positive_unate", (0.16, 1.96, 0.56, 2.36), ("fall",))}    }}
+"""
+    else:
+        raise ValueError(f"no placeholder Liberty for {cell}")
+    return f"""/* PLACEHOLDER Liberty for {cell} ({corner}); not characterised */
+library ({cell}_{corner}) {{
   delay_model : table_lookup;
   time_unit : "1ns";
   voltage_unit : "1V";
@@ -268,21 +368,8 @@ library (dice_lat_x1_{corner}) {{
     index_1 ("{idx1}");
     index_2 ("{idx2}");
   }}
-  cell (dice_lat_x1) {{
-    area : 24.192;
-    pg_pin (VDD) {{ pg_type : primary_power; voltage_name : VDD; }}
-    pg_pin (VSS) {{ pg_type : primary_ground; voltage_name : VSS; }}
-    latch (IQ, IQN) {{ enable : "G"; data_in : "D"; }}
-    pin (D) {{
-      direction : input; capacitance : 0.0020; max_transition : {SLEWS[-1]}; related_power_pin : VDD; related_ground_pin : VSS;
-{con("setup_falling", 0.10)}{con("hold_falling", 0.02)}    }}
-    pin (G) {{
-      direction : input; clock : true; capacitance : 0.0020; max_transition : {SLEWS[-1]}; related_power_pin : VDD; related_ground_pin : VSS;
-    }}
-    pin (Q) {{
-      direction : output; function : "IQ"; max_capacitance : {LOADS[-1]}; related_power_pin : VDD; related_ground_pin : VSS;
-{arc("G", "rising_edge", "", (0.20, 2.00, 0.60, 2.40))}{arc("D", "combinational", "positive_unate", (0.18, 1.98, 0.58, 2.38))}    }}
-  }}
+  cell ({cell}) {{
+{body}  }}
 }}
 """
 
@@ -311,22 +398,22 @@ def stand_in_liberty(src: Path, dst: Path, corner: str, factor: float | None = N
 
 
 def write_views(out: Path) -> dict:
-    """Write both placeholder cells under out/CELL/ in the build-tree layout;
+    """Write the placeholder cells under out/CELL/ in the build-tree layout;
     return the cell_views dict that itsel.block.run_chain takes."""
     out = Path(out)
     views = {}
-    for m, cls in ((latch_model(), "CORE"), (tapcap_model(), "CORE WELLTAP")):
+    for m, cls in ((latch_model(), "CORE"), (flop_model(), "CORE"), (tapcap_model(), "CORE WELLTAP")):
         d = out / m.name
         d.mkdir(parents=True, exist_ok=True)
         write_gds(m, d / f"{m.name}.gds")
         (d / f"{m.name}.lef").write_text(lef_text(m, cls))
         (d / f"{m.name}.cdl").write_text(m.cdl)
         v = {"gds": d / f"{m.name}.gds", "lef": d / f"{m.name}.lef", "cdl": d / f"{m.name}.cdl"}
-        if m.name == "dice_lat_x1":
+        if m.name != "tapcap_x1":
             v["lib"] = {}
             for c in corner_table.names():
                 p = d / f"{m.name}_{c}.lib"
-                p.write_text(lib_text(c))
+                p.write_text(lib_text(c, m.name))
                 v["lib"][c] = p
         views[m.name] = v
     return views

@@ -25,23 +25,24 @@ def load(name: str) -> dict:
 
 def make_build(root: Path, kit, kll, cell: str = CELL, scale: dict | None = None, caps: dict | None = None,
                upset: dict | None = None, corner_names=None, status: str = "pass",
-               kitcheck: dict | None = None) -> Path:
+               kitcheck: dict | None = None, kit_cell: str | None = None, area: float = 55.6416) -> Path:
     """scale: {(corner, timing_type, table kind): factor} on every arc of the
     q pin of that type; caps: {(corner, role): factor} on that pin's capacitance.
     upset: corner -> as_dict() (default dice_upset.json); None values drop a corner.
     kitcheck: kit cell -> rows of the kitcheck record (default kitcheck_rows.json);
-    a None value drops the cell's record."""
+    a None value drops the cell's record.  kit_cell: the kit cell whose Liberty
+    stands for the cell (default the kit latch); area: the summary's area."""
     spec = get_cell(cell)
     d = Path(root) / cell
     d.mkdir(parents=True, exist_ok=True)
     up = load("dice_upset.json") if upset is None else upset
     summary = {"cell": cell, "status": status, "failed_gate": None, "gates": [], "paths": {},
-               "figures": {"width_um": 11.04, "height_um": 5.04, "area_um2": 55.6416,
+               "figures": {"width_um": round(area / 5.04, 4), "height_um": 5.04, "area_um2": area,
                            "upset": {c: v for c, v in up.items() if v is not None}}}
     (d / "summary.json").write_text(json.dumps(summary, indent=1))
     q = spec.pin_by_role("q")
     for c in corner_names if corner_names is not None else corners.names():
-        lib = kll.kit_cell_as(kit, c, kll.KIT_LATCH, spec)
+        lib = kll.kit_cell_as(kit, c, kit_cell or kll.KIT_LATCH, spec)
         lc = lib.cell(cell)
         for (sc, ttype, kind), f in (scale or {}).items():
             if sc != c:

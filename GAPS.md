@@ -20,6 +20,10 @@ the benches of benches/ that targets.json lists as open.
 | dice_lat_x1 D pin capacitance (fF), typ | <= 4.565 (2 x sg13g2_dlhq_1's 2.283) | 7.117 | build/dice_lat_x1/dice_lat_x1_typ_1p20V_25C.lib at the kit anchor (0.0966 ns, 23.4 fF); sg13g2_dlhq_1 from the kit's Liberty |
 | dice_lat_x1 G pin capacitance (fF), typ | <= 4.567 (2 x sg13g2_dlhq_1's 2.283) | 7.889 | build/dice_lat_x1/dice_lat_x1_typ_1p20V_25C.lib at the kit anchor (0.0966 ns, 23.4 fF); sg13g2_dlhq_1 from the kit's Liberty |
 | dice_lat_x1 Qcrit, one storage node struck while the latch closes, weakest time (fC), slow | >= 50 | 39.84 (X2/1 at -130 ps) | build/dice_lat_x1/summary.json figures.upset.slow_1p08V_125C |
+| dice_dffr_x1 CLK->Q delay, Q falling (ns), typ | <= 0.2878 (1.1 x sg13g2_dfrbp_1's 0.2616) | 0.337 | build/dice_dffr_x1/dice_dffr_x1_typ_1p20V_25C.lib at the kit anchor (0.0966 ns, 23.4 fF); sg13g2_dfrbp_1 from the kit's Liberty |
+| dice_dffr_x1 CLK pin capacitance (fF), typ | <= 5.593 (2 x sg13g2_dfrbp_1's 2.796) | 14.24 | build/dice_dffr_x1/dice_dffr_x1_typ_1p20V_25C.lib at the kit anchor (0.0966 ns, 23.4 fF); sg13g2_dfrbp_1 from the kit's Liberty |
+| dice_dffr_x1 D pin capacitance (fF), typ | <= 3.099 (2 x sg13g2_dfrbp_1's 1.55) | 12 | build/dice_dffr_x1/dice_dffr_x1_typ_1p20V_25C.lib at the kit anchor (0.0966 ns, 23.4 fF); sg13g2_dfrbp_1 from the kit's Liberty |
+| dice_dffr_x1 area (um2), typ | <= 105.2 (2 x sg13g2_dfrbp_1's 52.62) | 154.8 | build/dice_dffr_x1/summary.json figures.area_um2 (the cell's boundary); sg13g2_dfrbp_1 from the kit's Liberty (area) |
 | characterizer on the kit's sg13g2_dlhq_1 netlist vs its Liberty: setup (typ) | within 10 % (floor 10 ps) | 15.6 % (D<-GATE setup_falling rise_constraint [0.0186, 0.51636]: ours 0.1013 vs kit 0.0876 ns; 1 of 8 entries outside) | build/kitcheck/summary.json |
 | characterizer on the kit's sg13g2_dlhq_1 netlist vs its Liberty: pin capacitance (typ) | within 10 % | 42.9 % (GATE fall_capacitance: ours 0.002411 vs kit 0.001688 pF; 2 of 14 entries outside) | build/kitcheck/summary.json |
 | characterizer on the kit's sg13g2_dfrbp_1 netlist vs its Liberty: pin capacitance (typ) | within 10 % | 46.8 % (D fall_capacitance_range max: ours 0.001411 vs kit 0.002652 pF; 14 of 21 entries outside) | build/kitcheck/summary.json |
@@ -30,7 +34,32 @@ Why these rows stay open:
 - characterizer on the kit's sg13g2_dlhq_1 netlist vs its Liberty: pin capacitance (typ): the kit's GATE fall capacitance, 1.69 fF, lies outside what both of the kit's shipped netlists give: below every GATE fall edge the characterizer measures on the kit's schematic netlist (fall_capacitance_range 2.22-2.59 fF, itsel kitcheck, build/kitcheck/sg13g2_dlhq_1_typ_1p20V_25C.lib), and, by an earlier probe not kept as a command, below its layout extracted C-only; the 10 % comparison stays, no bracket replaces it
 - characterizer on the kit's sg13g2_dfrbp_1 netlist vs its Liberty: pin capacitance (typ): the kit's D and RESET_B figures lie above what the kit's schematic netlist loads them with (itsel kitcheck, build/kitcheck/sg13g2_dfrbp_1_typ_1p20V_25C.lib), and D's fall range top, 2.65 fF, also above the kit's layout extracted C-only (an earlier probe, not kept as a command): outside what both of the kit's shipped netlists give; the 10 % comparison stays, no bracket replaces it
 
-Targets met by this build: dice_lat_x1 G->Q delay, Q rising (ns), typ <= 0.276 (1.1 x sg13g2_dlhq_1's 0.2509) (0.2741).
+Targets met by this build: dice_lat_x1 G->Q delay, Q rising (ns), typ <= 0.276 (1.1 x sg13g2_dlhq_1's 0.2509) (0.2741); dice_dffr_x1 CLK->Q delay, Q rising (ns), typ <= 0.3153 (1.1 x sg13g2_dfrbp_1's 0.2866) (0.2579); dice_dffr_x1 Qcrit, one storage node struck while the latch closes, weakest time (fC), slow >= 50 (no flip up to 200 fC, -500 to 100 ps from the closing edge).
+
+## Listed misses
+
+Test cases that stay in although they do not catch or do not agree yet (targets.json
+listed_misses): each test asserts that its case still misses, with the reason below, and
+fails once it no longer does (the row then goes).
+
+| test | case | why it misses |
+|---|---|---|
+| tests/test_benches_flop.py::test_kit_flop_on_kit_netlist | cap data | the kit's D capacitances (1.42/1.68 fF rise/fall) lie above the delay-equivalent capacitor the kit's schematic netlist gives on the fixed chain (about 1.19/1.05 fF); the project's own characterizer finds the same (GAPS.md) |
+| tests/test_benches_flop.py::test_kit_flop_on_kit_netlist | cap clear | the kit's RESET_B capacitances (5.21/5.07 fF) lie above what the kit's schematic netlist loads the pin with (about 3.6/3.8 fF), as for the characterizer (GAPS.md) |
+| tests/test_benches_flop.py::test_kit_flop_on_kit_netlist | power all | the kit flop's internal power follows another convention: its clock->Q and RESET_B->Q energies grow by 0.74-0.75 pJ/pF of load (VDD^2/2) on both edges (the load's energy is not taken out), the same event energy stands under Q and under Q_N (Q rise 0.03007, Q_N fall 0.03009 pJ at 0.0186 ns, 1 fF), and its clock-pin energies split an edge pair differently between rise and fall (with D, RESET_B, Q at 0, 1, 0: 0.0105 + 0.0104 pJ, the bench 0.0070 + 0.0125 pJ, a sum 7 % apart); the benches use the characterizer's convention (the supply energy less C_load VDD^2 for a rising output) |
+| tests/test_benches_flop.py::test_dice_flop_built[typ_1p20V_25C] | uncovered passive | input-pin energies in states without a when-group (UNCOVERED_PASSIVE) |
+| tests/test_benches_flop.py::test_dice_flop_built[slow_1p08V_125C] | uncovered passive | input-pin energies in states without a when-group (UNCOVERED_PASSIVE) |
+| tests/test_benches_flop.py::test_dice_flop_built[slow_1p08V_125C] | {clock}<-{clock}.min_pulse_width.rise_constraint@large | the characterizer's clock-high width at the large end, 3.486 ns at 2.198 ns (1.59 x the slew), is 10.005 % of the bench's under its full-swing pulse, 3.873 ns ((2.198 + 2.450) / 1.2 from its two edges), the kit's convention (its flop: about slew / 0.6); at typ the large-end widths sit 6.5 % (clock high), 9.999 % (clock low) and 9.1 % (clear low) under the bench's, within the 10 % |
+| tests/test_benches_flop.py::test_fault_caught_on_kit_flop | setup_rise_fall_swapped | the kit's setup rise and fall tables differ by under 10 ps at the benches' points (0.121 / 0.119 ns at the anchor, 0.251 / 0.256 ns at the large end) |
+| tests/test_benches_flop.py::test_fault_caught_on_kit_flop | clock_cap_min_for_max | the kit's CLK ranges start within 0.2 fF (the absolute tolerance) of the bench's edges (rise 2.72 fF vs 2.74-2.75 fF, fall 2.54 fF vs 2.65 fF) |
+| tests/test_benches_flop.py::test_fault_caught_on_kit_flop | clear_cap_x2 | RESET_B's capacitances already miss on the kit (KIT_MISSES) |
+| tests/test_benches_flop.py::test_fault_caught_on_kit_flop | clear_cap_rise_fall_swapped | RESET_B's capacitances already miss on the kit (KIT_MISSES) |
+| tests/test_benches_flop.py::test_fault_caught_on_kit_flop | clear_cap_min_for_max | RESET_B's capacitances already miss on the kit (KIT_MISSES) |
+| tests/test_benches_flop.py::test_fault_caught_on_dice_flop | setup_rise_fall_swapped | dice_dffr_x1's setup rise and fall tables differ by under 10 % at the benches' points (0.518 / 0.532 ns at the anchor, 0.707 / 0.772 ns at the large end): swapped, each stays within 10 % of the bench's (0.518 / 0.532, 0.745 / 0.788 ns) |
+| tests/test_benches_flop.py::test_fault_caught_on_dice_flop | clock_cap_rise_fall_swapped | its CLK rise and fall capacitances differ by 6 % (13.8 / 14.6 fF) |
+| tests/test_benches_flop.py::test_fault_caught_on_dice_flop | clock_cap_min_for_max | its CLK ranges start 9 % and 8 % under the values (12.6 / 13.5 fF against 13.8 / 14.6 fF; the bench's edges 13.8-13.9 / 14.8 fF) |
+| tests/test_benches_flop.py::test_fault_caught_on_dice_flop | clear_cap_rise_fall_swapped | its RESET_B rise and fall capacitances differ by 5 % (23.1 / 22.0 fF) |
+| tests/test_benches_flop.py::test_fault_caught_on_dice_flop | clear_cap_min_for_max | its RESET_B ranges start 7 % and 6 % under the values (21.5 / 20.8 fF against 23.1 / 22.0 fF; the bench's edges 22.8-22.9 / 22.0-22.1 fF) |
 
 ## Release-1 items not built yet
 
@@ -44,16 +73,6 @@ committed record (with the run that measured it) within its limit.
 
 | release-1 item | kind | missing | reason |
 |---|---|---|---|
-| dice_dffr_x1 (DICE flip-flop with clear) | cell | cells/dice_dffr_x1/cell.json absent | work in progress under wip/dice_dffr_x1, kept out of cells/ and not built by make: with the build's plan and the fast method its characterization costs about 70 CPU-minutes at typ and its upset figures about 21 (itsel bench char, bench_char.json), and at slow the characterization stops at the calibration of RESET_B's driver at 0.0186 ns; it enters cells/ with a cheaper plan or characterizer (wip/dice_dffr_x1/README.md) |
-| dice_dffr_x1 CDL | view | build/dice_dffr_x1/summary.json absent | as for the cell dice_dffr_x1: its row says why |
-| dice_dffr_x1 layout script | view | cells/dice_dffr_x1/layout.py absent | the layout script is in wip/dice_dffr_x1/layout.py, not in cells/ (the cell is work in progress) |
-| dice_dffr_x1 LEF | view | build/dice_dffr_x1/summary.json absent | as for the cell dice_dffr_x1: its row says why |
-| dice_dffr_x1 Verilog with specify | view | build/dice_dffr_x1/summary.json absent | as for the cell dice_dffr_x1: its row says why |
-| dice_dffr_x1 Liberty at every corner | view | build/dice_dffr_x1/summary.json absent | as for the cell dice_dffr_x1: its row says why |
-| dice_dffr_x1 datasheet | view | build/dice_dffr_x1/summary.json absent | as for the cell dice_dffr_x1: its row says why |
-| dice_dffr_x1 at typ_1p20V_25C | corner | build/dice_dffr_x1/summary.json absent | as for the cell dice_dffr_x1: its row says why |
-| dice_dffr_x1 at slow_1p08V_125C | corner | build/dice_dffr_x1/summary.json absent | as for the cell dice_dffr_x1: its row says why |
-| dice_dffr_x1 at fast_1p32V_m40C | corner | build/dice_dffr_x1/summary.json absent | as for the cell dice_dffr_x1: its row says why |
 | clkbuf_x4 (clock buffer) | cell | cells/clkbuf_x4/cell.json absent | not drawn: no cells/clkbuf_x4 (schematic, cell data, layout plan); the characterizer handles the kinds latch and flop only, not a buffer (kind comb; itsel.char.roles) |
 | clkbuf_x4 CDL | view | build/clkbuf_x4/summary.json absent | as for the cell clkbuf_x4: its row says why |
 | clkbuf_x4 layout script | view | cells/clkbuf_x4/layout.py absent | as for the cell clkbuf_x4: its row says why |
@@ -95,7 +114,6 @@ committed record (with the run that measured it) within its limit.
 | LVS alone catches one device's W just past the LVS setup's tolerance | fault | tests/test_lvs_tolerance.py absent | no such test: test_lvs_catches_stale_layout (tests/test_layout.py) changes one width of the CDL with no tie to the LVS setup's tolerance and does not show that every other gate passes |
 | LVS alone catches one device's L just past the LVS setup's tolerance | fault | tests/test_lvs_tolerance.py absent | no such test: no test changes a device's L |
 | LVS catches two ports swapped in the .subckt line | fault | tests/test_lvs_tolerance.py absent | no such test: the LVS damage cases swap two pin labels in the layout (test_lvs_catches, swap_labels), never the order of the ports in the CDL's .subckt line |
-| damage cases of dice_dffr_x1, each caught by its gate | fault | tests/test_damage_cells.py absent | dice_dffr_x1 is not built (its cell row): its damage cases are made from its build |
 | damage cases of clkbuf_x4, each caught by its gate | fault | tests/test_damage_cells.py absent | clkbuf_x4 is not drawn (its cell row): its damage cases are made from its build |
 | damage cases of reg4c, each caught by its gate | fault | tests/test_damage_cells.py absent | reg4c is not made (its cell row): its damage cases are made from its build |
 | damage cases of ms_dffr_x1, each caught by its gate | fault | tests/test_damage_cells.py absent | ms_dffr_x1 is not drawn (its cell row): its damage cases are made from its build |
@@ -130,12 +148,12 @@ committed record (with the run that measured it) within its limit.
 | dice_lat_x1 Liberty at typ_1p20V_25C: at most 3 CPU-minutes (itsel bench char, one core) | budget | dice_lat_x1/typ_1p20V_25C/liberty_cpu_min 11.88 > 3 in bench_char.json (itsel bench char dice_lat_x1 --corner typ_1p20V_25C --jobs 8 (commit 5ae61be, 8 jobs; netlist: generated and extracted for the bench (/work/main/build/bench/dice_lat_x1/pex/dice_lat_x1.pex.spice; no sign-off))) | the fast method (time steps that follow the events, root searches started from the neighbouring point) is not yet ten times cheaper than the dense one on this cell; bench_char.json holds the last `itsel bench char` figures with the command and commit |
 | dice_lat_x1 Liberty at slow_1p08V_125C: at most 3 CPU-minutes (itsel bench char, one core) | budget | dice_lat_x1/slow_1p08V_125C/liberty_cpu_min 14.41 > 3 in bench_char.json (itsel bench char dice_lat_x1 --corner slow_1p08V_125C --jobs 8 (commit 5ae61be, 8 jobs; netlist: generated and extracted for the bench (/work/main/build/bench/dice_lat_x1/pex/dice_lat_x1.pex.spice; no sign-off))) | the fast method (time steps that follow the events, root searches started from the neighbouring point) is not yet ten times cheaper than the dense one on this cell; bench_char.json holds the last `itsel bench char` figures with the command and commit |
 | dice_lat_x1 Liberty at fast_1p32V_m40C: at most 3 CPU-minutes (itsel bench char, one core) | budget | dice_lat_x1/fast_1p32V_m40C/liberty_cpu_min 12.87 > 3 in bench_char.json (itsel bench char dice_lat_x1 --corner fast_1p32V_m40C --jobs 8 (commit aa4efdb, 8 jobs; netlist: the build's extraction (/work/main/build/dice_lat_x1/pex/dice_lat_x1.pex.spice))) | the fast method (time steps that follow the events, root searches started from the neighbouring point) is not yet ten times cheaper than the dense one on this cell; bench_char.json holds the last `itsel bench char` figures with the command and commit |
-| dice_dffr_x1 (wip) Liberty at typ_1p20V_25C: at most 10 CPU-minutes (itsel bench char --cells wip, one core) | budget | dice_dffr_x1/typ_1p20V_25C/liberty_cpu_min 69.53 > 10 in bench_char.json (itsel bench char dice_dffr_x1 --corner typ_1p20V_25C --cells wip --jobs 8 (commit aa4efdb, 8 jobs; netlist: generated and extracted for the bench (/work/main/build/bench/dice_dffr_x1/pex/dice_dffr_x1.pex.spice; no sign-off))) | the 62-transistor flip-flop's characterization is not yet under 10 CPU-minutes per corner with the fast method; bench_char.json holds the last `itsel bench char dice_dffr_x1 --cells wip` figures with the command and commit |
-| dice_dffr_x1 (wip) Liberty at slow_1p08V_125C: at most 10 CPU-minutes (itsel bench char --cells wip, one core) | budget | no 'dice_dffr_x1/slow_1p08V_125C/liberty_cpu_min' in bench_char.json | not measured: `itsel bench char dice_dffr_x1 --cells wip --corner slow_1p08V_125C` stops at the driver calibration (RESET_B at 0.0186 ns: the calibrated inverter reaches 0.0214 / 0.0219 ns after 6 rounds, outside 2 % or 0.5 ps), 2026-12-17; at typ the Liberty took 69.5 CPU-minutes (bench_char.json) |
-| dice_dffr_x1 (wip) Liberty at fast_1p32V_m40C: at most 10 CPU-minutes (itsel bench char --cells wip, one core) | budget | dice_dffr_x1/fast_1p32V_m40C/liberty_cpu_min 53.51 > 10 in bench_char.json (itsel bench char dice_dffr_x1 --corner fast_1p32V_m40C --cells wip --jobs 8 (commit aa4efdb-dirty, 8 jobs; netlist: generated and extracted for the bench (/work/main/build/bench/dice_dffr_x1/pex/dice_dffr_x1.pex.spice; no sign-off))) | the 62-transistor flip-flop's characterization is not yet under 10 CPU-minutes per corner with the fast method; bench_char.json holds the last `itsel bench char dice_dffr_x1 --cells wip` figures with the command and commit |
-| dice_dffr_x1 (wip) upset figures at typ_1p20V_25C (hold, pairs, closing-edge window): at most 10 CPU-minutes (itsel bench char --cells wip, one core) | budget | dice_dffr_x1/typ_1p20V_25C/upset_cpu_min 20.8 > 10 in bench_char.json (itsel bench char dice_dffr_x1 --corner typ_1p20V_25C --cells wip --jobs 8 (commit aa4efdb, 8 jobs; netlist: generated and extracted for the bench (/work/main/build/bench/dice_dffr_x1/pex/dice_dffr_x1.pex.spice; no sign-off))) | the flip-flop's upset figures are not yet under 10 CPU-minutes per corner with the fast method; bench_char.json holds the last `itsel bench char dice_dffr_x1 --cells wip` figures with the command and commit |
-| dice_dffr_x1 (wip) upset figures at slow_1p08V_125C (hold, pairs, closing-edge window): at most 10 CPU-minutes (itsel bench char --cells wip, one core) | budget | no 'dice_dffr_x1/slow_1p08V_125C/upset_cpu_min' in bench_char.json | not measured: the bench at slow stops at the characterization's driver calibration before the upset figures (see the Liberty row at slow); at typ the upset figures took 20.8 CPU-minutes (bench_char.json) |
-| dice_dffr_x1 (wip) upset figures at fast_1p32V_m40C (hold, pairs, closing-edge window): at most 10 CPU-minutes (itsel bench char --cells wip, one core) | budget | dice_dffr_x1/fast_1p32V_m40C/upset_cpu_min 18.14 > 10 in bench_char.json (itsel bench char dice_dffr_x1 --corner fast_1p32V_m40C --cells wip --jobs 8 (commit aa4efdb-dirty, 8 jobs; netlist: generated and extracted for the bench (/work/main/build/bench/dice_dffr_x1/pex/dice_dffr_x1.pex.spice; no sign-off))) | the flip-flop's upset figures are not yet under 10 CPU-minutes per corner with the fast method; bench_char.json holds the last `itsel bench char dice_dffr_x1 --cells wip` figures with the command and commit |
+| dice_dffr_x1 Liberty at typ_1p20V_25C: at most 10 CPU-minutes (itsel bench char, one core) | budget | dice_dffr_x1/typ_1p20V_25C/liberty_cpu_min 69.53 > 10 in bench_char.json (itsel bench char dice_dffr_x1 --corner typ_1p20V_25C --cells wip --jobs 8 (commit aa4efdb, 8 jobs; netlist: generated and extracted for the bench (/work/main/build/bench/dice_dffr_x1/pex/dice_dffr_x1.pex.spice; no sign-off))) | the 62-transistor flip-flop's characterization is not under 10 CPU-minutes per corner with the fast method; bench_char.json holds the last `itsel bench char dice_dffr_x1` figures with the command and commit (the kit's full 7 x 7 index, before the cell's tables became 5 x 5; the build's ledger, build/dice_dffr_x1/summary.json figures.cost, gives 32-44 CPU-minutes per corner with them, measured under the load of other runs) |
+| dice_dffr_x1 Liberty at slow_1p08V_125C: at most 10 CPU-minutes (itsel bench char, one core) | budget | no 'dice_dffr_x1/slow_1p08V_125C/liberty_cpu_min' in bench_char.json | not measured by `itsel bench char` since the driver calibration reaches the slow corner's 0.0186 ns on RESET_B and CLK (four gate fingers where one cannot): the build's own ledger (build/dice_dffr_x1/summary.json figures.cost, 5 x 5 tables) gives about 56 CPU-minutes for the characterization and the upset figures at slow together, measured under the load of other runs |
+| dice_dffr_x1 Liberty at fast_1p32V_m40C: at most 10 CPU-minutes (itsel bench char, one core) | budget | dice_dffr_x1/fast_1p32V_m40C/liberty_cpu_min 53.51 > 10 in bench_char.json (itsel bench char dice_dffr_x1 --corner fast_1p32V_m40C --cells wip --jobs 8 (commit aa4efdb-dirty, 8 jobs; netlist: generated and extracted for the bench (/work/main/build/bench/dice_dffr_x1/pex/dice_dffr_x1.pex.spice; no sign-off))) | the 62-transistor flip-flop's characterization is not under 10 CPU-minutes per corner with the fast method; bench_char.json holds the last `itsel bench char dice_dffr_x1` figures with the command and commit (the kit's full 7 x 7 index, before the cell's tables became 5 x 5; the build's ledger, build/dice_dffr_x1/summary.json figures.cost, gives 32-44 CPU-minutes per corner with them, measured under the load of other runs) |
+| dice_dffr_x1 upset figures at typ_1p20V_25C (hold, pairs, closing-edge window): at most 10 CPU-minutes (itsel bench char, one core) | budget | dice_dffr_x1/typ_1p20V_25C/upset_cpu_min 20.8 > 10 in bench_char.json (itsel bench char dice_dffr_x1 --corner typ_1p20V_25C --cells wip --jobs 8 (commit aa4efdb, 8 jobs; netlist: generated and extracted for the bench (/work/main/build/bench/dice_dffr_x1/pex/dice_dffr_x1.pex.spice; no sign-off))) | the flip-flop's upset figures are not under 10 CPU-minutes per corner with the fast method (the closing-edge windows of both latches, where nothing flips up to 200 fC, are scanned at that top charge); bench_char.json holds the last `itsel bench char dice_dffr_x1` figures with the command and commit |
+| dice_dffr_x1 upset figures at slow_1p08V_125C (hold, pairs, closing-edge window): at most 10 CPU-minutes (itsel bench char, one core) | budget | no 'dice_dffr_x1/slow_1p08V_125C/upset_cpu_min' in bench_char.json | not measured by `itsel bench char` (see the Liberty row at slow); the build's ledger (build/dice_dffr_x1/summary.json figures.cost) gives about 12 CPU-minutes for the upset figures at slow |
+| dice_dffr_x1 upset figures at fast_1p32V_m40C (hold, pairs, closing-edge window): at most 10 CPU-minutes (itsel bench char, one core) | budget | dice_dffr_x1/fast_1p32V_m40C/upset_cpu_min 18.14 > 10 in bench_char.json (itsel bench char dice_dffr_x1 --corner fast_1p32V_m40C --cells wip --jobs 8 (commit aa4efdb-dirty, 8 jobs; netlist: generated and extracted for the bench (/work/main/build/bench/dice_dffr_x1/pex/dice_dffr_x1.pex.spice; no sign-off))) | the flip-flop's upset figures are not under 10 CPU-minutes per corner with the fast method (the closing-edge windows of both latches, where nothing flips up to 200 fC, are scanned at that top charge); bench_char.json holds the last `itsel bench char dice_dffr_x1` figures with the command and commit |
 | make test on 8 cores ends within 12 minutes | budget | make_test_seconds 1416 > 720 in ci_time.json (clean clone of 39e0d22, empty HOME, 8 cores, 2026-12-18: 696 passed; make test 1416 s as .ci/run printed it (the builds, make -j3 all, about 11 min; pytest 753 s); .ci/run 1477 s from its start to the log's last line) | the builds (make -j3 all: the three-corner characterization and upset figures of dice_lat_x1 beside the characterizer's check on the kit's cells) take about 11 minutes and pytest about 12.5, its longest tests the dense-versus-fast agreement and the Liberty cross-checks against the benches (pytest --durations); ci_time.json holds the last clean-clone measurement (.ci/run prints the time of make test) |
 
-Release-1 items present: 30 of 123.
+Release-1 items present: 45 of 127.

@@ -9,9 +9,11 @@ specify, datasheet).
 
 ## The two commands (fresh machine)
 
-    make          # main job: venv, tapcap_x1, dice_lat_x1 (every gate, three corners), the routed
-                  # block, the comparison with the kit's cells, the characterizer checked on the kit's cells
-    make test     # the same, then every test and damage case (what .ci/run runs)
+    make          # main job: venv, tapcap_x1, dice_lat_x1, dice_dffr_x1 (every gate, three corners),
+                  # the routed block, the comparison with the kit's cells, the characterizer checked
+                  # on the kit's cells
+    make test     # the same, and every test and damage case (what .ci/run runs): the tests that
+                  # need neither dice_dffr_x1 nor the block run while dice_dffr_x1 builds
 
 Both install what they use: a Python 3.11 venv `.venv` with the pinned
 packages of `requirements.txt`, made from the Python 3.11 that
@@ -34,16 +36,17 @@ needed. klayout-pex (its own Python 3.12 venv) is not used: Magic extracts.
 
     itsel tech check tech/sg13g2_slice.py   # every rule value probed against the kit DRC
     itsel build dice_lat_x1                 # schematic -> layout -> gates -> views, three corners
+    itsel build dice_dffr_x1                # the DICE flip-flop with clear, the same way
     itsel build tapcap_x1                   # ring end-cap / tap cell
     itsel size dice_lat_x1                  # device sizes (no sizing loop yet)
     itsel slice                             # the slice the tech file defines
-    itsel chain                             # 8-latch two-phase shift chain, placed and routed
+    itsel chain                             # 8-latch two-phase chain with a 2-flip-flop read-out, placed and routed
     itsel report                            # gates and figures of what is built
     itsel report --against sg13g2_dlhq_1,sg13g2_dfrbp_1   # each built cell beside each kit cell, each corner
     itsel report --gaps                     # GAPS.md: figures not met, release-1 items not built
     itsel kitcheck                          # the characterizer run on the kit's cells, against the kit's Liberty
     itsel bench char dice_lat_x1 --corner typ_1p20V_25C             # ngspice runs, time points, CPU per stage
-    itsel bench char dice_dffr_x1 --cells wip --corner typ_1p20V_25C --write   # ... kept in bench_char.json
+    itsel bench char dice_dffr_x1 --corner typ_1p20V_25C --write    # ... kept in bench_char.json
 
 `itsel build CELL` stops at the first failing gate, names it, and writes
 `build/CELL/summary.json` (paths, what lclayout did, which generator drew the
@@ -66,8 +69,10 @@ A cell is a folder `cells/<cell>/`: hand CDL, Verilog model, layout plan
 file, `cell.json`: pins with direction, use and role (data, enable, clock,
 clear, q, qn, power, ground), kind (latch, flop, comb, tapcap), function,
 storage nodes per storage latch with their polarity, the DICE's sensitive
-pairs and when the latch holds, the device groups, and the number of NMOS
-islands its layout draws (`nmos_islands`). The kit cells ITSEL
+pairs and when the latch holds, the device groups, the number of NMOS
+islands its layout draws (`nmos_islands`), and, where they are not the kit's
+own, its Liberty's table indices (`characterization`: parts of the kit's
+index keeping both ends, `itsel.char.plan.CharPlan.for_cell`). The kit cells ITSEL
 compares itself with are described the same way in `kitcells/`. Every stage
 reads kinds and roles, never a name (`tests/test_no_names.py` scans
 `src/` for any cell, pin or storage-node name as a string). The corners are
@@ -81,8 +86,8 @@ data file GAPS.md is written from.
 ## Gates of `itsel build`, in order
 
 1. layout (ITSEL's klayout.db generator), and the XOR of Activ/GatPoly/Metal1 against every kit cell;
-2. ring closure: every NMOS island inside its own closed ptap ring, in context (between end-caps, and in a 2x2 mirrored array), and as many islands in each context as the cells' data state (`nmos_islands`: 2 for dice_lat_x1, 0 for tapcap_x1, times the copies in the array); a layer the check needs (Activ, pSD, NWell) missing from the tech's layer map or from the layout is an error, never 0 islands and a pass;
-3. kit DRC (`run_drc.py --no_density`, extra rules on): the cell between end-caps, the same under a PDN strap (the platform's rail via stacks drawn on both rails across the row, the tech's RAIL_VIA_REACH: a clock pin ending closer to the row edge than CLOCK_END_Y, 0.31 um, gets M3.b there), the array, the end-cap alone;
+2. ring closure: every NMOS island inside its own closed ptap ring, in context (between end-caps, in a 2x2 mirrored array, and in a mixed array: two rows mirrored about their shared rail, each end-cap | every storage cell of `cells/` twice, once R0 and once MY | end-cap MY), and as many islands in each context as the cells' data state (`nmos_islands`: 2 for dice_lat_x1, 4 for dice_dffr_x1, 0 for tapcap_x1, times the copies); a layer the check needs (Activ, pSD, NWell) missing from the tech's layer map or from the layout is an error, never 0 islands and a pass;
+3. kit DRC (`run_drc.py --no_density`, extra rules on): the cell between end-caps, the same under a PDN strap (the platform's rail via stacks drawn on both rails across the row, the tech's RAIL_VIA_REACH: a clock pin ending closer to the row edge than CLOCK_END_Y, 0.31 um, gets M3.b there), the array, the mixed array, the end-cap alone;
 4. kit LVS (`run_lvs.py --run_mode=deep`, run by the venv's Python): a match only when the kit's own outcome in its log is a match (a log with neither of its two signatures is undecided, never a pass), the .lvsdb cross-reference lists no pair that is not Match, every schematic pin and device has a layout partner (a deleted pin shows in the cross-reference as a Match pair with an empty layout side), and the pin and net names agree, against the hand CDL (the end-cap, which has no devices, flat around the latch it closes); Magic + netgen as a second opinion;
 5. extraction (Magic, C only: see Parasitics) and the parasitics gate: each net's total capacitance (grounded + coupling) in the simulated netlist within 5 % of a second C-only extraction of the same layout (the same Magic deck run again); the simulators refuse a netlist without parasitic elements;
 6. per corner, the three corners in parallel: function (the extracted netlist and the Verilog model on one stimulus written on roles); at typ and slow the single-node upset gate (50 fC double exponential, tau_r 5 ps, tau_f 50 ps, on each storage node, both stored values, in hold; the charge ngspice really injects is measured) and the upset figures (below); characterization (below);
@@ -90,11 +95,15 @@ data file GAPS.md is written from.
 
 Characterization (`src/itsel/char/`, by kind and roles: latch, and flop with
 clear): delay, transition and internal-power tables 7 x 7 over the kit's own
-index (slews 0.0186-2.5074 ns, loads 0.001-0.3 pF), constraint and
+index (slews 0.0186-2.5074 ns, loads 0.001-0.3 pF), or a part of it that keeps
+both ends which the cell's data name (`characterization` in cell.json:
+dice_dffr_x1's are 5 x 5 with the anchor point, see its README), constraint and
 pulse-width tables over the kit's 0.0186 / 0.51636 / 1.263 / 2.5074 ns,
 max_transition and max_capacitance at the table bounds. For delays,
 transitions, power and pin capacitance the inputs are driven through a
-kit-model inverter calibrated per slew; the constraint trials drive linear
+kit-model inverter calibrated per slew (one gate finger, or four where one
+finger's own drain capacitance keeps the pin from the slew: RESET_B and CLK of
+dice_dffr_x1 at 0.0186 ns, slow corner); the constraint trials drive linear
 ramps on the pins (20-80 % = the index slew, 50 % where the calibrated
 driver's is): with them, `itsel kitcheck` reproduces the setup, hold,
 recovery and removal of the kit's sg13g2_dfrbp_1 within its 10 % / 10 ps
@@ -249,22 +258,48 @@ that extraction, such as the double count, but not an error of Magic
 itself); the damage case that adds each net's coupling to ground once more
 (what extresist does) is refused.
 
-## dice_lat_x1 beside the kit's sg13g2_dlhq_1
+## The storage cells beside the kit's (sg13g2_dlhq_1, sg13g2_dfrbp_1)
 
-Transparent-high latch (Q follows D while G is high), DICE storage: four
+dice_lat_x1 beside sg13g2_dlhq_1, then dice_dffr_x1 beside sg13g2_dfrbp_1.
+dice_lat_x1: transparent-high latch (Q follows D while G is high), DICE storage: four
 nodes X0, X2 (= D) and X1, X3 (= !D), each node driven by a PMOS gated by the
 previous node and an NMOS gated by the next, written through NMOS pass gates
 on all four nodes; 20 transistors (`cells/dice_lat_x1/dice_lat_x1.cdl`, hand
-written, never derived from the layout). Figures from ITSEL's own ngspice runs
-on the Magic-extracted netlist (C only), at the kit's Liberty anchor point
-(input slew 0.0966 ns, load 0.0234 pF); the kit's figures from its Liberty
-(rev 0.1.4); the kit's upset figures from the same bench on sg13g2_dlhq_1
-extracted the same way from the kit's GDS. The table is written by
+written, never derived from the layout). dice_dffr_x1: positive-edge D
+flip-flop with active-low clear, master and slave both DICE, each storage
+node written from its own net, each with its own clear transistor; 62
+transistors (`cells/dice_dffr_x1/`, its README says why). Figures from
+ITSEL's own ngspice runs on the Magic-extracted netlist (C only), at the
+kit's Liberty anchor point (input slew 0.0966 ns, load 0.0234 pF); the kit's
+figures from its Liberty (rev 0.1.4); the kit's upset figures from the same
+bench on the kit cell extracted the same way from the kit's GDS. The table is written by
 `itsel report --readme-table` from the build of the commit that holds this
 README (`make`); tests/test_build_outputs.py fails when it differs from that
 build.
 
 <!-- figures: begin (itsel report --readme-table) -->
+| figure | dice_dffr_x1 typ | sg13g2_dfrbp_1 typ | dice_dffr_x1 slow | sg13g2_dfrbp_1 slow | dice_dffr_x1 fast | sg13g2_dfrbp_1 fast |
+|---|---|---|---|---|---|---|
+| area, width x height (um2) | 154.83 (30.72 x 5.04) | 52.62 (13.92 x 3.78) | 154.83 (30.72 x 5.04) | 52.62 (13.92 x 3.78) | 154.83 (30.72 x 5.04) | 52.62 (13.92 x 3.78) |
+| CLK->Q delay, Q rise / fall (ns) | 0.258 / 0.337 | 0.287 / 0.262 | 0.378 / 0.510 | 0.429 / 0.398 | 0.189 / 0.238 | 0.195 / 0.182 |
+| CLK->Q transition, Q rise / fall (ns) | 0.116 / 0.105 | 0.103 / 0.079 | 0.180 / 0.170 | 0.160 / 0.130 | 0.076 / 0.071 | 0.067 / 0.054 |
+| setup, D rise / fall to the rising edge of CLK (ns) | 0.524 / 0.539 | 0.126 / 0.123 | 0.864 / 0.867 | 0.205 / 0.191 | 0.349 / 0.350 | 0.084 / 0.075 |
+| hold, D rise / fall after the rising edge of CLK (ns) | -0.148 / -0.245 | -0.069 / -0.041 | -0.220 / -0.363 | -0.109 / -0.055 | -0.123 / -0.170 | -0.049 / -0.027 |
+| minimum CLK pulse, high / low (ns) | 0.222 / 0.544 | 0.228 / 0.244 | 0.276 / 0.818 | 0.282 / 0.314 | 0.194 / 0.393 | 0.198 / 0.206 |
+| RESET_B->Q delay (ns) | 0.365 | 0.337 | 0.551 | 0.508 | 0.251 | 0.234 |
+| recovery / removal of RESET_B (ns) | 0.527 / -0.280 | 0.132 / -0.116 | 0.866 / -0.446 | 0.216 / -0.187 | 0.349 / -0.202 | 0.088 / -0.079 |
+| pin capacitance, data pin: D / kit D (fF) | 12.00 | 1.55 | 11.55 | 1.46 | 12.56 | 1.65 |
+| pin capacitance, enable or clock pin: CLK / kit CLK (fF) | 14.24 | 2.80 | 13.78 | 2.61 | 14.72 | 3.02 |
+| pin capacitance, clear pin: RESET_B / kit RESET_B (fF) | 22.57 | 5.13 | 21.73 | 4.78 | 23.60 | 5.52 |
+| energy per output toggle, incl. the anchor load (fJ) | 70.3 | 63.8 | 53.9 | 51.2 | 92.6 | 78.6 |
+| leakage (pW) | 1064.5 | 567.0 | 4609.0 | 2633.7 | 2359.0 | 1160.7 |
+| pulse shape, double exponential tau_r / tau_f (ps) | 5 / 50 | 5 / 50 | 5 / 50 | 5 / 50 |  |  |
+| hold, one storage node struck, every node and value (gate) | no flip at 50 fC | FLIPS at 50 fC | no flip at 50 fC | FLIPS at 50 fC |  |  |
+| Qcrit, one storage node struck in hold, weakest node/value (fC) | no flip up to 200 fC | 11.72 (master:net6/0) | no flip up to 200 fC | 9.38 (master:net6/0) |  |  |
+| Qcrit, two same-value storage nodes struck together in hold (fC) | 21.09 (slave:Y0+Y2/1) | none struck | 16.41 (slave:Y1+Y3/0) | none struck |  |  |
+| Qcrit, two opposite-value storage nodes struck together in hold (fC) | 10.16 (slave:Y0+Y3/1) | 7.03 (slave:net5+net2/1) | 7.81 (slave:Y0+Y3/1) | 5.47 (slave:net5+net2/0) |  |  |
+| Qcrit, one storage node struck while the latch closes, weakest time (fC) | no flip up to 200 fC, -500 to 100 ps from the closing edge | 7.03 (master:net6/1 at 20 ps) | no flip up to 200 fC, -500 to 100 ps from the closing edge | 6.25 (master:net6/0 at 60 ps) |  |  |
+
 | figure | dice_lat_x1 typ | sg13g2_dlhq_1 typ | dice_lat_x1 slow | sg13g2_dlhq_1 slow | dice_lat_x1 fast | sg13g2_dlhq_1 fast |
 |---|---|---|---|---|---|---|
 | area, width x height (um2) | 55.64 (11.04 x 5.04) | 30.84 (8.16 x 3.78) | 55.64 (11.04 x 5.04) | 30.84 (8.16 x 3.78) | 55.64 (11.04 x 5.04) | 30.84 (8.16 x 3.78) |
@@ -302,14 +337,29 @@ counts the switching input's own internal energy in the output arc; the kit's
 output arcs appear to leave it out, so part of that factor may be definition:
 an earlier probe, not kept as a command, suggested so on the kit latch; no
 test of this repository settles it).
-(`build/dice_lat_x1/datasheet.md` has the full sheet; `itsel report` prints
-the gates and figures.)
+The flip-flop, read the same way (typ unless said): no single node of either
+latch flips in hold up to 200 fC, and none struck while either latch closes
+(the capturing edge, CLK rising, and the slave's, CLK falling) flips it up to
+200 fC, at typ and at slow, where the kit flop flips at 7.0 fC (6.3 fC slow)
+at its capturing edge and at 11.7 fC (9.4 fC slow) in hold: giving each
+storage node its own write net is what took the closing-edge figure from the
+latch's 40 fC (slow) past the 50 fC target (`cells/dice_dffr_x1/write_path.md`:
+the same cell with the latch's shared write nets flips at 26.6 fC, slow, at
+schematic level). Two nodes struck together still flip it: same-value pairs at
+32.0 fC (master) and 21.1 fC (slave), opposite-value pairs at 15.6 / 10.2 fC
+(11.7 / 7.8 fC slow). It costs 2.9x the area (154.83 against 52.62 um2),
+4.2-4.4x the setup, 4.4-7.7x the input capacitance (D 12.0, CLK 14.2,
+RESET_B 22.6 fF), 1.9x the leakage and 1.1x the energy per output toggle;
+CLK->Q is 10 % faster rising and 29 % slower falling.
+(`build/dice_lat_x1/datasheet.md` and `build/dice_dffr_x1/datasheet.md` have
+the full sheets; `itsel report` prints the gates and figures.)
 
 ## Layout: what lclayout did, which generator drew each cell
 
 | cell | lclayout 0.0.18 | drawn by |
 |---|---|---|
 | dice_lat_x1 | places and routes the 20 transistors (57 router iterations, fixed seed, run beside the line in its own thread; its wall time is in summary.json and depends on the machine's load); its layout then goes through ITSEL's gates as it stands and fails all three: ring closure (4 NMOS islands, none in a ptap ring; its placement also shares one diffusion between the NMOS of X0 and X2, and of X1 and X3), kit DRC (110: pSD.c, Cnt.g2, pSD.i, LU.a/b, M1.b, M1.d ...), kit LVS (no ties: floating bulks). Not used; recorded in summary.json. | ITSEL's klayout.db generator, from the explicit placement in `cells/dice_lat_x1/layout.py` |
+| dice_dffr_x1 | its placer stops at the memory the build gives lclayout's worker (4 GB, `WORKER_MEMORY_BYTES`): with the 62 transistors its meta placer, counting Euler tours, grew to 18.7 GB in 510 s before its process ended without a result, so the bound was set; the record says `place: MemoryError`. Not used. | ITSEL's klayout.db generator, from the explicit placement and routing in `cells/dice_dffr_x1/layout.py` |
 | tapcap_x1 | not run (no transistors) | ITSEL's klayout.db generator (`cells/tapcap_x1/layout.py`) |
 
 The lclayout fixes ITSEL needs live in one module, `src/itsel/lclayout_patches.py`
@@ -326,13 +376,18 @@ NMOS islands, each inside its own closed ptap ring (X0/X2 and X1/X3 never
 share an island); ring segments at the cell edges are 0.30 um wide and
 straddle the boundary so neighbours merge them; `tapcap_x1` (one column, NWell
 and substrate ties) closes the rings at the row ends and serves as the tap.
-Poly runs only horizontally outside the gates and never crosses a ring; Metal1
-verticals stay inside the cell.
+dice_dffr_x1 has the same slice with four NMOS islands (no two same-value
+nodes of either latch on one island), D on Metal2 at the left edge, Q on
+Metal2 at the right edge, RESET_B on a Metal2 track that runs across the cell
+(1.5-28.5 um; the pin is that wire, not an edge pin), CLK on a vertical Metal3
+column that ends CLOCK_END_Y from both edges. Poly runs only horizontally outside the gates and
+never crosses a ring; Metal1 verticals stay inside the cell.
 
 ## The block
 
 `itsel chain`: `block/itsel_chain8.v`, 8 `dice_lat_x1` in a two-phase shift
-chain (PHI1/PHI2) with `tapcap_x1` end-caps, placed and routed by OpenROAD on
+chain (PHI1/PHI2) read out by 2 `dice_dffr_x1` on RCLK with their clear on
+RST_N, with `tapcap_x1` end-caps, placed and routed by OpenROAD on
 the `itsel_slice` site with the ihp-sg13g2 platform's power grid; the merged
 GDS is clean in the kit DRC and matches the kit LVS against the CDL written
 from the routed netlist; OpenSTA reads the Liberty of every corner (typ, slow,
@@ -345,17 +400,24 @@ The table is written from build/block/summary.json of the build of the
 commit that holds this README (`make`, which runs `itsel chain`);
 tests/test_build_outputs.py fails when it differs from that build.
 
-| block figure (itsel_chain8, PHI1/PHI2 period 4 ns) | typ | slow | fast |
+| block figure (itsel_chain8, PHI1/PHI2/RCLK period 4 ns) | typ | slow | fast |
 |---|---|---|---|
-| worst setup slack (ns) | 0.65 | 0.51 | 0.73 |
-| worst hold slack (ns) | 0.78 | 0.88 | 0.69 |
+| worst setup slack (ns) | 0.95 | 0.59 | 0.95 |
+| worst hold slack (ns) | 0.18 | 0.26 | 0.13 |
+| worst recovery / removal slack (ns) | 0.42 / 2.46 | 0.09 / 2.63 | 0.60 / 2.38 |
 | kit DRC violations / LVS | 0 / match | | |
 | router violations | 0 | | |
 
 ## Tests
 
-`make test` (= `.ci/run`) runs the main job and then `pytest -n $(nproc)`.
-Every gate has its damage case, made at test time from the fresh build by a
+`make test` (= `.ci/run`) runs the main job and `pytest -n $(nproc)` in two
+phases: dice_dffr_x1's build (the longest) starts first; the other cells and
+`itsel kitcheck` build beside it, then the tests that need neither the
+flip-flop nor the block run (`--phase early`) while it builds; then the block
+and the report, then the rest (`--phase late`: the tests that ask for the
+flip-flop's or the block's build, carry the mark `late`, or read the whole
+build folder; `tests/conftest.py`; an early test that asks for a late build
+fails instead of reading one in progress). Every gate has its damage case, made at test time from the fresh build by a
 function in `tests/cases/faults/` (each file's first lines say it is a
 deliberate test bug; `tests/test_no_damage_in_src.py` fails if such a
 function, or data or an option that serves only it, is in `src/`): a ring
@@ -373,7 +435,18 @@ layout is kept (LVS); a LEF pin moved off its shape; every net's coupling
 added to ground once more, and every capacitor 6 % off (parasitics gate; 4 %
 passes); a Liberty delay halved, a timing sense flipped, rise and fall
 swapped, a setup halved, another corner's Liberty (min for max); a Liberty
-figure 1.1 % off (0.9 % passes) and a committed LEF that differs; a netlist
+figure 1.1 % off (0.9 % passes) and a committed LEF that differs; for
+dice_dffr_x1 (`tests/test_dffr_damage.py`): one interlock wire of the slave
+cut (kit LVS, and the build's 50 fC upset gate, which the intact cell passes,
+flips it), the clear cut from one storage node (the function check and the
+upset gate pass it, since the other three cleared nodes complete the clear
+through the interlock, later; the re-simulation of the clear arc against the
+build's Liberty fails it, 0.667 against 0.569 ns at typ), D and RESET_B labels
+swapped (kit LVS, pin names), the clock's Metal3 drawn onto the rail via
+stacks' pads (the DRC gate's under-strap run counts a cell shape touching a
+pad as a short to the rail, which the kit's spacing rules cannot see once
+the shapes merge), and a Liberty recovery halved
+(`tests/test_benches_flop.py`, the independent benches); a netlist
 without parasitics; a tech value loosened by 5 nm; a layout equal to a kit
 cell (XOR); a cell data file with a node's polarity wrong; a name of a cell
 or pin planted in src/. Paths that used to pass silently now fail, each with
@@ -394,7 +467,15 @@ the kit's own `.lib FILE SECTION` line, where the product includes a copy of
 that one section, which `tests/test_ngspice_runs.py` shows gives the same
 waveform point for point); the test
 fails unless the open cross-check rows are exactly those `targets.json`
-lists (none today). The upset figures are re-measured by
+lists (none today for dice_lat_x1). The flip-flop's entries (CLK->Q, the
+clear arc, setup/hold and recovery/removal on the rising edge, the three
+pulse widths, pin capacitance, leakage, internal power) are re-measured the
+same way (`tests/test_benches_flop.py`, benches/README.md), first on the
+kit's sg13g2_dfrbp_1 against its own Liberty; the cases that do not agree or
+that a planted fault cannot be caught in (a swap of two values closer than
+the tolerance) are GAPS.md's listed misses, each asserted to still miss.
+One arc of each built flip-flop is re-simulated with the characterizer's own
+bench (`itsel.libcheck.resim_arcs_check`, 5 % or 2 ps). The upset figures are re-measured by
 `benches/upset_bench.py` only in part: the hold gate and the hold Qcrit of 4
 of the 8 node/value pairs (X1/0, X1/1, X2/1, X3/0) at typ and slow; at slow,
 the weakest same-value pair within one bisection step, one strike time inside
@@ -427,7 +508,7 @@ worker each.
 |---|---|
 | `src/itsel/` | the package: `kit`, `corners` (the one table), `cells` (cell data), `tech`, `techcheck`, `cdl`, `build`, `signoff` (run_drc, run_lvs), `pex` (Magic C only, the parasitics gate), `kitcell` (kit cells extracted with the schematic's net names), `layout/`, `lclayout_run`/`lclayout_patches`, `sim/` (ngspice, func, strike/upset/qcrit/window), `char/` (characterizer), `kitcheck`, `libcheck`, `views/` (lef, liberty, verilog, datasheet), `compare`/`kitfigures`/`qcritfigures`/`report`, `xor`, `block/`, `cli` |
 | `tech/sg13g2_slice.py` | the technology file (ITSEL's and lclayout's) |
-| `cells/<cell>/` | `cell.json` (pins and roles, kind, storage nodes, device groups), hand CDL, Verilog model, layout plan (placement; widths from the CDL) |
+| `cells/<cell>/` | `cell.json` (pins and roles, kind, storage nodes, device groups, table indices), hand CDL, Verilog model, layout plan (placement; widths from the CDL): tapcap_x1, dice_lat_x1, dice_dffr_x1 |
 | `kitcells/` | the kit cells ITSEL compares itself with, described the same way |
 | `targets.json` | the one data file GAPS.md is written from: which kit cell each kind is set beside, the figure targets, the kit-reproduction check, and the release section (every release-1 cell, view, corner, command, fault case and budget, each with a probe that tells whether it exists and the reason it is a GAPS.md row while it does not) |
 | `ci_time.json` | the last clean-clone measurement of `.ci/run` (read by the CI-time budget of targets.json's release section) |
