@@ -64,7 +64,8 @@ kitcheck: $(BUILD)/kitcheck/.ok
 
 # `make test`: the flip-flop, the longest build, starts at once; the other cells and the
 # characterizer's check on the kit's cells build beside it, then the tests that need neither
-# the flip-flop nor the block (pytest --phase early, tests/conftest.py) run while it builds;
+# the flip-flop nor the block (pytest --phase early, tests/conftest.py) run while it builds, at
+# a lower priority (nice), so that the flip-flop, the longest part, keeps its pace;
 # then the block and the report, then the other tests (--phase late).  Every phase runs
 # whatever the one before gave; the target fails if any failed.
 PYTEST := $(VENV)/bin/pytest -n $(JOBS) --dist worksteal -p no:cacheprovider --durations=30
@@ -74,7 +75,7 @@ test: venv tools
 	@mkdir -p $(BUILD); rm -f $(BUILD)/.test_rc
 	( $(MAKE) $(FLOP) > $(BUILD)/flop_make.log 2>&1; echo "flop build $$?" >> $(BUILD)/.test_rc ) & \
 	$(MAKE) -j3 $(BUILD)/tapcap_x1/.ok $(BUILD)/dice_lat_x1/.ok kitcheck; echo "early cells $$?" >> $(BUILD)/.test_rc; \
-	$(PYTEST) --phase early tests; echo "early tests $$?" >> $(BUILD)/.test_rc; \
+	nice -n 10 $(PYTEST) --phase early tests; echo "early tests $$?" >> $(BUILD)/.test_rc; \
 	wait; echo "== the flip-flop's build (make $(FLOP)) =="; cat $(BUILD)/flop_make.log
 	$(MAKE) -j3 all; echo "all $$?" >> $(BUILD)/.test_rc
 	$(PYTEST) --phase late tests; echo "late tests $$?" >> $(BUILD)/.test_rc

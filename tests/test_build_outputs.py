@@ -320,7 +320,10 @@ def _table_differences(shown: list[str], built: list[str]) -> list[str]:
     """Rows of the README table that are not the build's: labels and layout
     exact, numbers to display rounding or the 1 % the regeneration check allows."""
     bad = []
-    if [r.split("|")[1].strip() for r in shown] != [r.split("|")[1].strip() for r in built]:
+    def labels(rows):  # a cell's table after another's: a blank line between them
+        return [r.split("|")[1].strip() if "|" in r else r.strip() for r in rows]
+
+    if labels(shown) != labels(built):
         return ["the rows differ"]
     for a, b in zip(shown[2:], built[2:]):
         na, nb = _numbers(a), _numbers(b)

@@ -17,7 +17,7 @@ import pickle
 from contextlib import contextmanager
 from pathlib import Path
 
-JOBS = 3  # ngspice runs at once of the one bench that runs
+JOBS = 6  # ngspice runs at once of the one bench that runs
 
 
 def _root(tmp_path_factory) -> Path:
