@@ -249,7 +249,7 @@ def test_range_check(kit, klib, kcell):
 def kit_netlist_bench(kit, kcell, tmp_path_factory):
     """The benches on the kit's own netlist of its latch (libs.ref spice), typ."""
     net = kit.stdcell / "spice" / "sg13g2_stdcell.spice"
-    with shared.ngspice_slot(tmp_path_factory):  # one bench of tests/test_benches*.py at a time
+    with shared.ngspice_slot(tmp_path_factory):  # at most shared.SLOTS benches of tests/test_benches*.py at once
         return bench_measure(kit, net, kcell, TYP, tmp_path_factory.mktemp("kit_net_bench"), jobs=2)
 
 

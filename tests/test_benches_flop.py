@@ -19,7 +19,7 @@ and the Liberty cross-check of their entries (itsel.libcheck).
   bench's) or on an entry that already misses there are listed with why.
 
 One bench run per cell and corner serves every test of this file, also
-across pytest-xdist workers, and the benches run one at a time
+across pytest-xdist workers, and at most two benches run at once
 (tests/cases/benches/shared.py).
 """
 from __future__ import annotations
@@ -84,7 +84,7 @@ def _miss_key(row, cell) -> tuple[str, str | None] | None:
 
 # ---------------------------------------------------------------------------
 # one bench per cell and corner, shared by the tests and the xdist workers
-# (tests/cases/benches/shared.py: one bench at a time, over shared.JOBS runs)
+# (tests/cases/benches/shared.py: at most shared.SLOTS benches at a time, each over shared.JOBS runs)
 # ---------------------------------------------------------------------------
 @pytest.fixture(scope="module")
 def kcell(kit):

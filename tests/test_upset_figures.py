@@ -130,14 +130,15 @@ def test_kit_dlhq_typ_figures(kit, dice_build, tmp_path):
 
 def test_kit_dfrbp_figures_per_latch(kit, tmp_path):
     """A flip-flop: every figure sits under its latch's name; the master
-    closes at the rising clock edge, the slave at the falling one.  With 3
-    steps the bisections cannot resolve: brackets, never numbers."""
+    closes at the rising clock edge, the capturing one, and only its window
+    is swept (the slave's is None).  With 3 steps the bisections cannot
+    resolve: brackets, never numbers."""
     cell = get_kit_cell("sg13g2_dfrbp_1", kit)
     f = upset_figures(kit, kit_spice(kit), cell, TYP, tmp_path / "fig", workers=WORKERS, allow_schematic=True,
                       steps=3, window_ps=(-100, 100, 100))
     d = f.as_dict()
     assert d["latches"] == ["master", "slave"] and d["gate_ok"] is False
-    assert d["master"]["window"]["edge"] == "CLK rise" and d["slave"]["window"]["edge"] == "CLK fall"
+    assert d["master"]["window"]["edge"] == "CLK rise" and d["slave"]["window"] is None
     assert set(d["master"]["hold"]["qcrit_fc"]) == {"net4/0", "net4/1", "net6/0", "net6/1"}
     assert set(d["slave"]["pair"]["qcrit_fc"]) == {"net5+net2/0", "net5+net2/1"}
     for name in ("master", "slave"):

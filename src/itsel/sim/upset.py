@@ -184,7 +184,7 @@ class LatchFigures:
     pair: dict[str, Qcrit]
     pair_same: dict[str, bool]           # key -> same-value pair
     listed_pairs: list[tuple[str, str]]
-    window: WindowFigures
+    window: WindowFigures | None  # None: a latch that does not close at the capturing edge (window_latches)
 
     @property
     def gate_ok(self) -> bool:
@@ -204,7 +204,7 @@ class LatchFigures:
                          "top_fc": any_q.top_fc, "steps": any_q.steps,
                          "same_value": [k for k in self.pair if self.pair_same[k]],
                          "listed": [list(p) for p in self.listed_pairs]},
-                "window": self.window.as_dict()}
+                "window": self.window.as_dict() if self.window is not None else None}
 
 
 @dataclass
@@ -246,6 +246,14 @@ class UpsetFigures:
         return out
 
 
+def window_latches(plan) -> list[str]:
+    """The latches whose closing-edge window is swept: a latch's one latch
+    (it closes when its enable falls) and a flip-flop's latch that closes at
+    the capturing (rising) clock edge, the master; the slave closes at the
+    falling edge, which captures nothing."""
+    return [lp.name for lp in plan.latches if lp.control_role != "clock" or lp.close_dir == "rise"]
+
+
 def upset_figures(kit: Kit, netlist: Path, cell: CellSpec, corner: str, run_dir: Path, workers: int = 4,
                   allow_schematic: bool = False, gate_charge_fc: float = GATE_CHARGE_FC,
                   tau_r_ps: float = TAU_R_PS, tau_f_ps: float = TAU_F_PS, top_fc: float = TOP_FC,
@@ -253,8 +261,9 @@ def upset_figures(kit: Kit, netlist: Path, cell: CellSpec, corner: str, run_dir:
                   window_charge_fc: float = CHARGE_FC,
                   window_ps: tuple[int, int, int] = (FROM_PS, TO_PS, STEP_PS),
                   max_copies: int | None = None, plan: UpsetPlan | None = None) -> UpsetFigures:
-    """Hold gate, hold Qcrit per node and value, pair Qcrit and the
-    closing-edge window of every storage latch of ``cell`` at ``corner``;
+    """Hold gate, hold Qcrit per node and value and pair Qcrit of every
+    storage latch of ``cell`` at ``corner``, and the closing-edge window
+    around the capturing edge (window_latches);
     at most ``workers`` ngspice processes at a time.  ``plan``: how
     (default ``UpsetPlan()``, the fast plan); ``max_copies`` overrides the
     plan's copies per deck."""
@@ -292,10 +301,12 @@ def upset_figures(kit: Kit, netlist: Path, cell: CellSpec, corner: str, run_dir:
         return closing_window_dense(sess, pr, latch, window_charge_fc, f, t, s, top_fc, steps, resolution_fc)
 
     names = [lp.name for lp in plan.latches]
+    swept = window_latches(plan)
     with ThreadPoolExecutor(max_workers=3 * len(names)) as ex:
         futs = {}
         for n in names:
-            futs[("window", n)] = ex.submit(window, n)
+            if n in swept:
+                futs[("window", n)] = ex.submit(window, n)
             futs[("hold", n)] = holds[n] = ex.submit(hold, n)
         for n in names:
             futs[("pair", n)] = ex.submit(pair, n)
@@ -305,7 +316,7 @@ def upset_figures(kit: Kit, netlist: Path, cell: CellSpec, corner: str, run_dir:
         pairs = pairs_of(plan, n)
         same = {f"{a}+{b}/{s}": same_value(plan, a, b) for s in (0, 1) for a, b in pairs}
         latches[n] = LatchFigures(n, [r for r in gate if r.latch == n], res[("hold", n)], res[("pair", n)],
-                                  same, [tuple(p) for p in plan.latch(n).latch.pairs], res[("window", n)])
+                                  same, [tuple(p) for p in plan.latch(n).latch.pairs], res.get(("window", n)))
     return UpsetFigures(cell.name, corner, Path(netlist), sess.schematic, tau_r_ps, tau_f_ps, gate_charge_fc,
                         latches, sess.run_dir, sess.decks, sess.copies, time.monotonic() - t0, workers,
                         sess.ledger.as_dict(), how.as_dict())

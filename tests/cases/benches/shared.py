@@ -5,9 +5,9 @@ workers, and one bench at a time.
 test session: the first worker that asks runs it under a file lock and
 pickles the figures into the session's shared temporary folder, the others
 read them.  A failure is not stored (each worker that asks raises it again).
-``ngspice_slot(tmp_path_factory)`` is held while a bench runs: the benches of
-tests/test_benches*.py run one after the other, each over JOBS ngspice runs at
-once, so that together they never start more than JOBS.
+``ngspice_slot(tmp_path_factory)`` is held while a bench runs: at most SLOTS
+benches of tests/test_benches*.py run at once, each over JOBS ngspice runs at
+once, so that together they never start more than SLOTS x JOBS.
 """
 from __future__ import annotations
 
@@ -17,7 +17,8 @@ import pickle
 from contextlib import contextmanager
 from pathlib import Path
 
-JOBS = 6  # ngspice runs at once of the one bench that runs
+JOBS = 4  # ngspice runs at once of each bench that runs
+SLOTS = 2  # benches that run at once (the flop's two corners side by side)
 
 
 def _root(tmp_path_factory) -> Path:
@@ -27,9 +28,25 @@ def _root(tmp_path_factory) -> Path:
 
 @contextmanager
 def ngspice_slot(tmp_path_factory):
-    with open(_root(tmp_path_factory) / "benches_ngspice.lock", "w") as fh:
-        fcntl.flock(fh, fcntl.LOCK_EX)
+    """One of SLOTS slots: the first free one, else wait for one."""
+    root = _root(tmp_path_factory)
+    fhs = [open(root / f"benches_ngspice_{k}.lock", "w") for k in range(SLOTS)]
+    try:
+        held = None
+        for fh in fhs:
+            try:
+                fcntl.flock(fh, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                held = fh
+                break
+            except BlockingIOError:
+                continue
+        if held is None:
+            held = fhs[os.getpid() % SLOTS]
+            fcntl.flock(held, fcntl.LOCK_EX)
         yield
+    finally:
+        for fh in fhs:
+            fh.close()
 
 
 def shared(tmp_path_factory, name: str, make):

@@ -147,7 +147,8 @@ times from 500 ps before to 100 ps after the enable's closing edge on a 10 ps
 grid: the span of strike times that flips the latch, and the lowest
 single-node Qcrit over the window; the build's fast plan scans every 4th grid
 time and bisects the span's ends to 1 ps, the dense reference strikes every
-grid time). A single-node hold figure of "no flip up to 200 fC" is never set
+grid time; of a flip-flop, the window around the capturing edge, where its
+master closes). A single-node hold figure of "no flip up to 200 fC" is never set
 beside the kit latch's single-node Qcrit as if they measured the same thing:
 the table below gives hold, pair and window figures side by side.
 
@@ -338,10 +339,12 @@ output arcs appear to leave it out, so part of that factor may be definition:
 an earlier probe, not kept as a command, suggested so on the kit latch; no
 test of this repository settles it).
 The flip-flop, read the same way (typ unless said): no single node of either
-latch flips in hold up to 200 fC, and none struck while either latch closes
-(the capturing edge, CLK rising, and the slave's, CLK falling) flips it up to
-200 fC, at typ and at slow, where the kit flop flips at 7.0 fC (6.3 fC slow)
-at its capturing edge and at 11.7 fC (9.4 fC slow) in hold: giving each
+latch flips in hold up to 200 fC, and none struck while the master closes at
+the capturing edge (CLK rising; the build sweeps that edge's window only) flips
+it up to 200 fC, at typ and at slow, where the kit flop flips at 7.0 fC
+(6.3 fC slow) at its capturing edge and at 11.7 fC (9.4 fC slow) in hold (at
+schematic level the slave's closing edge, CLK falling, does not flip up to
+200 fC either: `cells/dice_dffr_x1/write_path.md`): giving each
 storage node its own write net is what took the closing-edge figure from the
 latch's 40 fC (slow) past the 50 fC target (`cells/dice_dffr_x1/write_path.md`:
 the same cell with the latch's shared write nets flips at 26.6 fC, slow, at
@@ -490,17 +493,22 @@ A missing kit, or the made-up kit cell `nokit`, fails clearly.
 ## CI time
 
 `.ci/run` on a clean clone (`git clone` into a new folder,
-`HOME=$(mktemp -d) bash .ci/run`) on this 8-core machine: 1477 s (25 min)
-on commit 39e0d22, 696 passed; `make test` 1416 s as `.ci/run` printed it:
-the builds (`make -j3 all`) about 11 minutes, pytest 753 s. The runs before
-the fast method took 2157 s (41a0407: the builds about 24 minutes, pytest
-10.4). `ci_time.json` keeps the last measurement; GAPS.md holds a row while
-`.ci/run` is over 30 minutes or `make test` over 12. The longest tests
-(pytest prints its 30 slowest) are the dense-versus-fast agreement of
-dice_lat_x1 at typ (about 8 minutes of one worker), the upset agreement and
-the Liberty cross-checks against the benches (2-4 minutes each); the
-agreement cases GAPS.md lists as not in CI would add 7-23 minutes of one
-worker each.
+`HOME=$(mktemp -d) bash .ci/run`) on this 8-core machine: 1899 s (31.7 min)
+on commit 7dd552c, 902 tests passed (747 early, 155 late); `make test` 1871 s
+as `.ci/run` printed it. dice_dffr_x1's build took 1488 s beside the other
+cells, `itsel kitcheck` and the early tests (873 s at nice 10); then the block
+and the report; then the late tests, 191 s. That is over the 30 minutes `.ci/run`
+may take on 8 cores (a GAPS.md row): the flip-flop's characterization costs
+25-35 CPU-minutes per corner and its upset figures about 10 at typ and at
+slow (its build's ledger, summary.json figures.cost), on top of everything
+the run did before it, and the cores are busy throughout. Before
+dice_dffr_x1 entered `cells/`, `.ci/run` took 1477 s (39e0d22). `ci_time.json`
+keeps the last measurement; GAPS.md holds a row while `.ci/run` is over 30
+minutes or `make test` over 12. The longest tests (pytest prints its 30
+slowest per phase) are the dense-versus-fast agreement of dice_lat_x1 at typ
+(about 10 minutes of one worker), the benches on the kit's cells and the
+Liberty cross-checks against the benches; the agreement cases GAPS.md lists
+as not in CI would add 7-23 minutes of one worker each.
 
 ## Layout of the tree
 

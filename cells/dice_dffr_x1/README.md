@@ -51,10 +51,14 @@ Delay, transition and power tables are 5 x 5 over the kit's index range
 (slews 0.0186 / 0.0966 / 0.3294 / 1.263 / 2.5074 ns, loads 0.001 / 0.0234 /
 0.0648 / 0.18 / 0.3 pF, the anchor point among them; `cell.json`
 `characterization`); constraint and pulse-width tables use the kit's four
-slews. The characterization of a 62-transistor cell at the kit's full index
-costs about 34 CPU-minutes per corner (the build's cost figures, typ), and CI
-time needs less. With three constraint slews (0.0186 / 0.51636 / 2.5074 ns)
+slews. The characterization of this 62-transistor cell at the kit's full
+index cost about 35 CPU-minutes at typ (the build's ledger, summary.json
+figures.cost, under the load of other runs), with these tables 25-35 per
+corner; CI time needs less (GAPS.md). With three constraint slews (0.0186 / 0.51636 / 2.5074 ns)
 the setup re-interpolated at 1.263 ns came 51 ps (24 %) off the measured one
-at typ (build/dice_dffr_x1/char/typ_1p20V_25C/char_log.json of the build with
-the kit's full index, re-interpolated), outside the cross-check's 10 % /
-10 ps, so the constraint index stays the kit's.
+at typ (the constraint records, char_log.json, of `itsel build dice_dffr_x1`
+with the kit's full index on the working tree of 2026-12-18 before cell.json
+named its indices, re-interpolated by a probe not kept as a command), outside
+the cross-check's 10 % / 10 ps, so the constraint index stays the kit's. The
+same probe on dice_lat_x1's built 7 x 7 tables found these 5 x 5 points
+re-interpolating the others within 3.8 % (the cross-check allows 5 %).
