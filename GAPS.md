@@ -145,16 +145,15 @@ committed record (with the run that measured it) within its limit.
 | characterizer, fast against dense, on sg13g2_dfrbp_1 (schematic) at typ and slow: the anchor and the four corners of every table type | proof | no test test_fast_agrees_with_dense_on_the_kit_flop in tests/test_char_fast.py | not in CI: one pytest worker took 469 s (anchor, typ), 428 s (anchor, slow) and 1406 s (four corners, typ) on the working tree that added the fast method, and the corners at slow did not finish in 20 minutes (pytest --durations, 2026-12-17; the ones that finished passed); .ci/run took 25 minutes without them (ci_time.json), within the 30 it may take on 8 cores. The flop's pulse widths cost most (three kinds, copies per write, walks at the slow driver's pace) |
 | characterizer, fast against dense, at the four table corners at slow (dice_lat_x1, sg13g2_dlhq_1) and on sg13g2_dlhq_1 at typ | proof | no test test_fast_agrees_with_dense_at_every_corner in tests/test_char_fast.py | not in CI: one pytest worker took 399 s (dice_lat_x1, slow), 487 s (sg13g2_dlhq_1, slow) and 428 s (sg13g2_dlhq_1, typ) on the working tree that added the fast method, and they passed (pytest --durations, 2026-12-17); .ci/run took 25 minutes without them (ci_time.json), within the 30 it may take on 8 cores. CI runs dice_lat_x1 at typ on the corners and the anchor, and both cells' anchors at typ and slow |
 | upset figures, fast against dense, on dice_lat_x1 at typ | proof | no test test_fast_agrees_with_dense_dice_typ in tests/test_upset_fast.py | not in CI: one pytest worker took 336 s on the working tree that added the fast method, and it passed (pytest --durations, 2026-12-17); .ci/run took 25 minutes without it (ci_time.json), within the 30 it may take on 8 cores. CI runs dice_lat_x1 at slow (where its window flips) and sg13g2_dlhq_1 at typ and slow |
-| .ci/run on a clean clone with an empty HOME ends within 30 minutes on 8 cores | budget | seconds 1899 > 1800 in ci_time.json (clean clone of 7dd552c, empty HOME, 8 cores, 2026-12-18: 747 early and 155 late tests passed; make test 1871 s as .ci/run printed it (dice_dffr_x1's build 1488 s beside the other cells, itsel kitcheck and, at nice 10, the early tests, pytest --phase early 873 s; then the block and the report; pytest --phase late 191 s); .ci/run 1899 s from its start to the log's last line) | dice_dffr_x1's build (its characterization 25-35 CPU-minutes per corner and its upset figures about 10 at typ and at slow, build/dice_dffr_x1/summary.json figures.cost) runs beside the other builds and the early tests, which keep every core busy; the cheaper characterizer the flip-flop needs is not there yet; ci_time.json holds the last clean-clone measurement |
 | dice_lat_x1 Liberty at typ_1p20V_25C: at most 3 CPU-minutes (itsel bench char, one core) | budget | dice_lat_x1/typ_1p20V_25C/liberty_cpu_min 11.88 > 3 in bench_char.json (itsel bench char dice_lat_x1 --corner typ_1p20V_25C --jobs 8 (commit 5ae61be, 8 jobs; netlist: generated and extracted for the bench (/work/main/build/bench/dice_lat_x1/pex/dice_lat_x1.pex.spice; no sign-off))) | the fast method (time steps that follow the events, root searches started from the neighbouring point) is not yet ten times cheaper than the dense one on this cell; bench_char.json holds the last `itsel bench char` figures with the command and commit |
 | dice_lat_x1 Liberty at slow_1p08V_125C: at most 3 CPU-minutes (itsel bench char, one core) | budget | dice_lat_x1/slow_1p08V_125C/liberty_cpu_min 14.41 > 3 in bench_char.json (itsel bench char dice_lat_x1 --corner slow_1p08V_125C --jobs 8 (commit 5ae61be, 8 jobs; netlist: generated and extracted for the bench (/work/main/build/bench/dice_lat_x1/pex/dice_lat_x1.pex.spice; no sign-off))) | the fast method (time steps that follow the events, root searches started from the neighbouring point) is not yet ten times cheaper than the dense one on this cell; bench_char.json holds the last `itsel bench char` figures with the command and commit |
 | dice_lat_x1 Liberty at fast_1p32V_m40C: at most 3 CPU-minutes (itsel bench char, one core) | budget | dice_lat_x1/fast_1p32V_m40C/liberty_cpu_min 12.87 > 3 in bench_char.json (itsel bench char dice_lat_x1 --corner fast_1p32V_m40C --jobs 8 (commit aa4efdb, 8 jobs; netlist: the build's extraction (/work/main/build/dice_lat_x1/pex/dice_lat_x1.pex.spice))) | the fast method (time steps that follow the events, root searches started from the neighbouring point) is not yet ten times cheaper than the dense one on this cell; bench_char.json holds the last `itsel bench char` figures with the command and commit |
-| dice_dffr_x1 Liberty at typ_1p20V_25C: at most 10 CPU-minutes (itsel bench char, one core) | budget | dice_dffr_x1/typ_1p20V_25C/liberty_cpu_min 69.53 > 10 in bench_char.json (itsel bench char dice_dffr_x1 --corner typ_1p20V_25C --cells wip --jobs 8 (commit aa4efdb, 8 jobs; netlist: generated and extracted for the bench (/work/main/build/bench/dice_dffr_x1/pex/dice_dffr_x1.pex.spice; no sign-off))) | the 62-transistor flip-flop's characterization is not under 10 CPU-minutes per corner with the fast method; bench_char.json holds the last `itsel bench char dice_dffr_x1` figures with the command and commit (the kit's full 7 x 7 index, before the cell's tables became 5 x 5; the build's ledger, build/dice_dffr_x1/summary.json figures.cost, gives 32-44 CPU-minutes per corner with them, measured under the load of other runs) |
-| dice_dffr_x1 Liberty at slow_1p08V_125C: at most 10 CPU-minutes (itsel bench char, one core) | budget | no 'dice_dffr_x1/slow_1p08V_125C/liberty_cpu_min' in bench_char.json | not measured by `itsel bench char` since the driver calibration reaches the slow corner's 0.0186 ns on RESET_B and CLK (four gate fingers where one cannot): the build's own ledger (build/dice_dffr_x1/summary.json figures.cost, 5 x 5 tables) gives about 56 CPU-minutes for the characterization and the upset figures at slow together, measured under the load of other runs |
-| dice_dffr_x1 Liberty at fast_1p32V_m40C: at most 10 CPU-minutes (itsel bench char, one core) | budget | dice_dffr_x1/fast_1p32V_m40C/liberty_cpu_min 53.51 > 10 in bench_char.json (itsel bench char dice_dffr_x1 --corner fast_1p32V_m40C --cells wip --jobs 8 (commit aa4efdb-dirty, 8 jobs; netlist: generated and extracted for the bench (/work/main/build/bench/dice_dffr_x1/pex/dice_dffr_x1.pex.spice; no sign-off))) | the 62-transistor flip-flop's characterization is not under 10 CPU-minutes per corner with the fast method; bench_char.json holds the last `itsel bench char dice_dffr_x1` figures with the command and commit (the kit's full 7 x 7 index, before the cell's tables became 5 x 5; the build's ledger, build/dice_dffr_x1/summary.json figures.cost, gives 32-44 CPU-minutes per corner with them, measured under the load of other runs) |
+| dice_dffr_x1 Liberty at typ_1p20V_25C: at most 10 CPU-minutes (itsel bench char, one core) | budget | dice_dffr_x1/typ_1p20V_25C/liberty_cpu_min 69.53 > 10 in bench_char.json (itsel bench char dice_dffr_x1 --corner typ_1p20V_25C --cells wip --jobs 8 (commit aa4efdb, 8 jobs; netlist: generated and extracted for the bench (/work/main/build/bench/dice_dffr_x1/pex/dice_dffr_x1.pex.spice; no sign-off))) | the 62-transistor flip-flop's characterization is not under 10 CPU-minutes per corner with the fast method; bench_char.json holds the last `itsel bench char dice_dffr_x1` figures with the command and commit (the kit's full 7 x 7 index, before the cell's tables became 5 x 5; the build's ledger, build/dice_dffr_x1/summary.json figures.cost, gives 26-37 CPU-minutes per corner with them in the clean-clone run of 3b28f48, measured under the load of other runs) |
+| dice_dffr_x1 Liberty at slow_1p08V_125C: at most 10 CPU-minutes (itsel bench char, one core) | budget | no 'dice_dffr_x1/slow_1p08V_125C/liberty_cpu_min' in bench_char.json | not measured by `itsel bench char` since the driver calibration reaches the slow corner's 0.0186 ns on RESET_B and CLK (four gate fingers where one cannot): the build's own ledger (build/dice_dffr_x1/summary.json figures.cost, 5 x 5 tables) gives about 37 CPU-minutes for the characterization at slow (the clean-clone run of 3b28f48), measured under the load of other runs |
+| dice_dffr_x1 Liberty at fast_1p32V_m40C: at most 10 CPU-minutes (itsel bench char, one core) | budget | dice_dffr_x1/fast_1p32V_m40C/liberty_cpu_min 53.51 > 10 in bench_char.json (itsel bench char dice_dffr_x1 --corner fast_1p32V_m40C --cells wip --jobs 8 (commit aa4efdb-dirty, 8 jobs; netlist: generated and extracted for the bench (/work/main/build/bench/dice_dffr_x1/pex/dice_dffr_x1.pex.spice; no sign-off))) | the 62-transistor flip-flop's characterization is not under 10 CPU-minutes per corner with the fast method; bench_char.json holds the last `itsel bench char dice_dffr_x1` figures with the command and commit (the kit's full 7 x 7 index, before the cell's tables became 5 x 5; the build's ledger, build/dice_dffr_x1/summary.json figures.cost, gives 26-37 CPU-minutes per corner with them in the clean-clone run of 3b28f48, measured under the load of other runs) |
 | dice_dffr_x1 upset figures at typ_1p20V_25C (hold, pairs, closing-edge window): at most 10 CPU-minutes (itsel bench char, one core) | budget | dice_dffr_x1/typ_1p20V_25C/upset_cpu_min 20.8 > 10 in bench_char.json (itsel bench char dice_dffr_x1 --corner typ_1p20V_25C --cells wip --jobs 8 (commit aa4efdb, 8 jobs; netlist: generated and extracted for the bench (/work/main/build/bench/dice_dffr_x1/pex/dice_dffr_x1.pex.spice; no sign-off))) | the flip-flop's upset figures are not under 10 CPU-minutes per corner with the fast method (the closing-edge window around the capturing edge, where nothing flips up to 200 fC, is scanned at that top charge); bench_char.json holds the last `itsel bench char dice_dffr_x1` figures with the command and commit |
-| dice_dffr_x1 upset figures at slow_1p08V_125C (hold, pairs, closing-edge window): at most 10 CPU-minutes (itsel bench char, one core) | budget | no 'dice_dffr_x1/slow_1p08V_125C/upset_cpu_min' in bench_char.json | not measured by `itsel bench char` (see the Liberty row at slow); the build's ledger (build/dice_dffr_x1/summary.json figures.cost) gives about 12 CPU-minutes for the upset figures at slow |
+| dice_dffr_x1 upset figures at slow_1p08V_125C (hold, pairs, closing-edge window): at most 10 CPU-minutes (itsel bench char, one core) | budget | no 'dice_dffr_x1/slow_1p08V_125C/upset_cpu_min' in bench_char.json | not measured by `itsel bench char` (see the Liberty row at slow); the build's ledger (build/dice_dffr_x1/summary.json figures.cost) gives about 5 CPU-minutes for the upset figures at slow (the clean-clone run of 3b28f48) |
 | dice_dffr_x1 upset figures at fast_1p32V_m40C (hold, pairs, closing-edge window): at most 10 CPU-minutes (itsel bench char, one core) | budget | dice_dffr_x1/fast_1p32V_m40C/upset_cpu_min 18.14 > 10 in bench_char.json (itsel bench char dice_dffr_x1 --corner fast_1p32V_m40C --cells wip --jobs 8 (commit aa4efdb-dirty, 8 jobs; netlist: generated and extracted for the bench (/work/main/build/bench/dice_dffr_x1/pex/dice_dffr_x1.pex.spice; no sign-off))) | the flip-flop's upset figures are not under 10 CPU-minutes per corner with the fast method (the closing-edge window around the capturing edge, where nothing flips up to 200 fC, is scanned at that top charge); bench_char.json holds the last `itsel bench char dice_dffr_x1` figures with the command and commit |
-| make test on 8 cores ends within 12 minutes | budget | make_test_seconds 1871 > 720 in ci_time.json (clean clone of 7dd552c, empty HOME, 8 cores, 2026-12-18: 747 early and 155 late tests passed; make test 1871 s as .ci/run printed it (dice_dffr_x1's build 1488 s beside the other cells, itsel kitcheck and, at nice 10, the early tests, pytest --phase early 873 s; then the block and the report; pytest --phase late 191 s); .ci/run 1899 s from its start to the log's last line) | the builds and the tests share the cores: dice_dffr_x1's build (about 25 minutes of the run) beside the other cells, the characterizer's check on the kit's cells and the early tests; then the block and the late tests (README, CI time); ci_time.json holds the last clean-clone measurement (.ci/run prints the time of make test) |
+| make test on 8 cores ends within 12 minutes | budget | make_test_seconds 1714 > 720 in ci_time.json (clean clone of 3b28f48, empty HOME, 8 cores, 2026-12-18: 747 early and 155 late tests passed; make test 1714 s as .ci/run printed it (dice_dffr_x1's build 1270 s beside the other cells, itsel kitcheck and, at nice 10, the early tests, pytest --phase early 847 s; then the block and the report; pytest --phase late 239 s); .ci/run 1739 s from its start to the log's last line (7dd552c, before the flip-flop's window was swept at its capturing edge only: 1899 s)) | the builds and the tests share the cores: dice_dffr_x1's build (about 25 minutes of the run) beside the other cells, the characterizer's check on the kit's cells and the early tests; then the block and the late tests (README, CI time); ci_time.json holds the last clean-clone measurement (.ci/run prints the time of make test) |
 
-Release-1 items present: 44 of 127.
+Release-1 items present: 45 of 127.

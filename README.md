@@ -493,22 +493,22 @@ A missing kit, or the made-up kit cell `nokit`, fails clearly.
 ## CI time
 
 `.ci/run` on a clean clone (`git clone` into a new folder,
-`HOME=$(mktemp -d) bash .ci/run`) on this 8-core machine: 1899 s (31.7 min)
-on commit 7dd552c, 902 tests passed (747 early, 155 late); `make test` 1871 s
-as `.ci/run` printed it. dice_dffr_x1's build took 1488 s beside the other
-cells, `itsel kitcheck` and the early tests (873 s at nice 10); then the block
-and the report; then the late tests, 191 s. That is over the 30 minutes `.ci/run`
-may take on 8 cores (a GAPS.md row): the flip-flop's characterization costs
-25-35 CPU-minutes per corner and its upset figures about 10 at typ and at
-slow (its build's ledger, summary.json figures.cost), on top of everything
-the run did before it, and the cores are busy throughout. Before
-dice_dffr_x1 entered `cells/`, `.ci/run` took 1477 s (39e0d22). `ci_time.json`
-keeps the last measurement; GAPS.md holds a row while `.ci/run` is over 30
-minutes or `make test` over 12. The longest tests (pytest prints its 30
-slowest per phase) are the dense-versus-fast agreement of dice_lat_x1 at typ
-(about 10 minutes of one worker), the benches on the kit's cells and the
-Liberty cross-checks against the benches; the agreement cases GAPS.md lists
-as not in CI would add 7-23 minutes of one worker each.
+`HOME=$(mktemp -d) bash .ci/run`) on this 8-core machine: 1739 s (29.0 min)
+on commit 3b28f48, 902 tests passed (747 early, 155 late); `make test` 1714 s
+as `.ci/run` printed it. dice_dffr_x1's build took 1270 s beside the other
+cells, `itsel kitcheck` and the early tests (847 s at nice 10); then the block
+and the report; then the late tests, 239 s. The run before it, on 7dd552c,
+took 1899 s: there the flip-flop's upset figures swept the slave's closing
+edge too. The margin is small: the flip-flop's characterization costs 26-37
+CPU-minutes per corner and its upset figures about 5 at typ and at slow
+(its build's ledger, summary.json figures.cost), and the cores are busy
+throughout. Before dice_dffr_x1 entered `cells/`, `.ci/run` took 1477 s
+(39e0d22). `ci_time.json` keeps the last measurement; GAPS.md holds a row
+while `.ci/run` is over 30 minutes or `make test` over 12. The longest tests
+(pytest prints its 30 slowest per phase) are the dense-versus-fast agreement
+of dice_lat_x1 at typ (about 10 minutes of one worker), the benches on the
+kit's cells and the Liberty cross-checks against the benches; the agreement
+cases GAPS.md lists as not in CI would add 7-23 minutes of one worker each.
 
 ## Layout of the tree
 
