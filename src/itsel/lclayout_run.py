@@ -35,7 +35,7 @@ DEFAULT_MAX_ROUTER_ITERATIONS = 200
 DEFAULT_SEED = 1
 # The worker's data segment (RLIMIT_DATA: heap and private maps): past it, lclayout's
 # allocations fail (MemoryError, recorded as the run's failure) instead of taking the
-# machine's memory.  On the 62-transistor dice_dffr_x1, lclayout's placer (the meta placer
+# machine's memory.  On the 62-transistor DICE flip-flop, lclayout's placer (the meta placer
 # counting Euler tours) grew to 18.7 GB in 510 s before its process ended without a result.
 WORKER_MEMORY_BYTES = 4 << 30
 

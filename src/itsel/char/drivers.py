@@ -39,7 +39,7 @@ PRE_FANOUTS = (2.0, 1.0, 0.5)  # pre-stage of 1/2 the calibrated inverter's widt
 PRE_MIN_W = 0.15  # um, the kit's minimum width
 FINGERS = (1, 4)  # gate fingers of the calibrated inverter: one, then, where one finger cannot reach the
 #                   slew, four (a quarter of the drain area per width: a heavy pin at the fastest slew of
-#                   the slow corner, RESET_B of dice_dffr_x1, reached 0.0214 ns for 0.0186 at best with one
+#                   the slow corner, the 62-transistor flip-flop's clear, reached 0.0214 ns for 0.0186 at best with one
 #                   finger, its rise slower again at larger widths, the input ramp's own time no matter)
 CAL_LOAD = 0.001  # pF on the outputs while calibrating
 T_CAL = 0.3e-9  # s: start of a calibration deck before the first ramp
