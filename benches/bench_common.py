@@ -57,6 +57,58 @@ class BenchFigures:
     vdd: float = math.nan
     extra: dict = field(default_factory=dict)  # for the record (per-edge capacitances, VDD-only leakage)
 
+    def to_dict(self) -> dict:
+        """The figures as JSON data (:func:`to_json`), every field: read back
+        by :meth:`from_dict` with the same types, values and key order."""
+        return {"bench_figures": FIGURES_FORMAT,
+                "fields": {f: to_json(getattr(self, f)) for f in FIELDS}}
+
+    @classmethod
+    def from_dict(cls, data: dict) -> "BenchFigures":
+        """The figures :meth:`to_dict` gave (also after a JSON text round trip)."""
+        if data.get("bench_figures") != FIGURES_FORMAT or set(data.get("fields", ())) != set(FIELDS):
+            raise ValueError(f"not bench figures of format {FIGURES_FORMAT}: {sorted(data)}")
+        return cls(**{f: from_json(data["fields"][f]) for f in FIELDS})
+
+
+FIELDS = ("corner", "values", "slews", "facts", "states", "pins", "vdd", "extra")
+FIGURES_FORMAT = 1
+
+
+def to_json(v):
+    """``v`` as JSON data that keep what the JSON text would lose: a dict
+    becomes {"~keys": [...], "~values": [...]} (its key order and non-string
+    keys kept, also when the text is written with sorted keys), a tuple
+    {"~tuple": [...]}, a NaN or infinite float {"~float": "nan" | "inf" |
+    "-inf"}; str, int, bool, finite float and None stay as they are.  Any
+    other type is refused (TypeError)."""
+    if v is None or isinstance(v, (str, bool, int)):
+        return v
+    if isinstance(v, float):
+        return float(v) if math.isfinite(v) else {"~float": repr(float(v))}
+    if isinstance(v, tuple):
+        return {"~tuple": [to_json(x) for x in v]}
+    if isinstance(v, list):
+        return [to_json(x) for x in v]
+    if isinstance(v, dict):
+        return {"~keys": [to_json(k) for k in v], "~values": [to_json(x) for x in v.values()]}
+    raise TypeError(f"bench figures hold a {type(v).__name__} ({v!r}), which to_json does not keep")
+
+
+def from_json(v):
+    """The value :func:`to_json` was given."""
+    if isinstance(v, list):
+        return [from_json(x) for x in v]
+    if not isinstance(v, dict):
+        return v
+    if set(v) == {"~keys", "~values"}:
+        return dict(zip((from_json(k) for k in v["~keys"]), (from_json(x) for x in v["~values"]), strict=True))
+    if set(v) == {"~tuple"}:
+        return tuple(from_json(x) for x in v["~tuple"])
+    if set(v) == {"~float"} and v["~float"] in ("nan", "inf", "-inf"):
+        return float(v["~float"])
+    raise ValueError(f"not data of to_json: an object with keys {sorted(v)}")
+
 
 def template(name: str) -> Template:
     return Template((HERE / name).read_text())

@@ -105,6 +105,9 @@ def pytest_addoption(parser):
     parser.addoption("--phase", choices=PHASES, default="all",
                      help="early: the tests that need neither dice_dffr_x1's build nor the block; "
                           "late: the others; all (default): both")
+    parser.addoption("--remake-refs", default="", metavar="NAME[,NAME]",
+                     help="remake the committed references so named ('all': every one the tests run "
+                          "reach) instead of reading them (tests/reference.py)")
 
 
 def pytest_configure(config):

@@ -7,11 +7,16 @@
   power and pulse width 12 % off, the slow Liberty for the typical one) fails
   and the same change just inside the tolerance passes; the range check
   passes the kit's tables and fails one point short of the kit's bounds.
-* Benches (ngspice): the kit's latch, extracted C-only from the kit's GDS,
-  re-measured and compared with the kit's Liberty at typ (every entry type);
-  and the kit's latch on the kit's own netlist, where the timing, pulse width,
-  leakage and ranges are compared, and the slow Liberty (min for max) and a
-  halved delay fail against the typical bench.
+* Bench figures: the benches' figures of the kit's latch on the kit's own
+  netlist at typ, against which the kit's timing, pulse width, leakage and
+  ranges are compared, and the slow Liberty (min for max) and a halved delay
+  fail.  A test run does not simulate them: it reads them from the committed
+  reference tests/cases/refs/bench_sg13g2_dlhq_1-typ_1p20V_25C.json
+  (tests/cases/benches/figures.py), bound to the netlist's text, the cell's
+  data, the corner's models, the bench code and the product code the benches
+  run on.  When one of these changes the test fails (stale reference) and
+  names the command that remakes it: the test run with --remake-refs and the
+  reference's name, which runs the benches with ngspice and writes the file.
 """
 from __future__ import annotations
 
@@ -21,15 +26,14 @@ from conftest import load_case
 from itsel import corners
 from itsel.cells import get_kit_cell
 from itsel.errors import ItselError
-from itsel.libcheck import (bench_measure, compare_bench, crosscheck, kit_bounds, parse_when,
-                            range_check)
+from itsel.libcheck import compare_bench, crosscheck, kit_bounds, parse_when, range_check
 from itsel.views import liberty as L
 
 KIT_CELL = "sg13g2_dlhq_1"
 TYP = corners.TYP
 SLOW = next(c.name for c in corners.CORNERS if c.section == "mos_ss")
 syn = load_case("benches/synthetic.py")
-shared = load_case("benches/shared.py")
+figs = load_case("benches/figures.py")
 
 
 @pytest.fixture(scope="module")
@@ -241,16 +245,18 @@ def test_range_check(kit, klib, kcell):
 
 
 # ---------------------------------------------------------------------------
-# with simulation (on the kit's own netlist: the kit's Liberty matches it,
-# not a Magic extraction of the kit's GDS, whose delays are 15-22 % longer:
+# bench figures from the committed reference (simulated on the kit's own
+# netlist: the kit's Liberty matches it, not a Magic extraction of the kit's
+# GDS, whose delays are 15-22 % longer:
 # tests/test_char_kit.py::test_extracted_kit_cell_is_slower)
 # ---------------------------------------------------------------------------
-@pytest.fixture(scope="module")
-def kit_netlist_bench(kit, kcell, tmp_path_factory):
-    """The benches on the kit's own netlist of its latch (libs.ref spice), typ."""
+@pytest.fixture
+def kit_netlist_bench(kit, kcell, request, tmp_path_factory):
+    """The benches' figures on the kit's own netlist of its latch (libs.ref
+    spice), typ: the committed reference bench_sg13g2_dlhq_1-typ_1p20V_25C
+    (tests/cases/benches/figures.py; remade with 2 ngspice runs at once)."""
     net = kit.stdcell / "spice" / "sg13g2_stdcell.spice"
-    with shared.ngspice_slot(tmp_path_factory):  # at most shared.SLOTS benches of tests/test_benches*.py at once
-        return bench_measure(kit, net, kcell, TYP, tmp_path_factory.mktemp("kit_net_bench"), jobs=2)
+    return figs.figures(request, kit, net, kcell, TYP, lambda: tmp_path_factory.mktemp("kit_net_bench"), jobs=2)
 
 
 def test_kit_latch_timing_on_kit_netlist(kit, klib, klib_slow, kcell, kit_netlist_bench):

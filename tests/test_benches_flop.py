@@ -18,9 +18,17 @@ and the Liberty cross-check of their entries (itsel.libcheck).
   the tolerance cannot see on a bench (a value within tolerance of the
   bench's) or on an entry that already misses there are listed with why.
 
-One bench run per cell and corner serves every test of this file, also
-across pytest-xdist workers, and at most two benches run at once
-(tests/cases/benches/shared.py).
+The bench figures are not simulated in a test run: they are read from
+committed references (tests/cases/benches/figures.py, tests/reference.py):
+tests/cases/refs/bench_sg13g2_dfrbp_1-typ_1p20V_25C.json on the kit's
+netlist, and bench_dice_dffr_x1-<corner>.json on the build's extraction, each
+bound to the netlist as a circuit (its capacitors sorted: Magic writes them
+in another order and under other names from one extraction to the next), the
+cell's data, the corner's models, the bench code and the product code the
+benches run on.  When one of these changes the tests that read it fail
+(stale reference) and name the command that remakes it: a test run with
+--remake-refs and the reference's name, which runs the benches with ngspice
+and writes the file.
 """
 from __future__ import annotations
 
@@ -33,7 +41,7 @@ from conftest import load_case
 from itsel import corners
 from itsel.cells import get_cell, get_kit_cell
 from itsel.errors import ItselError
-from itsel.libcheck import bench_measure, compare_bench, crosscheck
+from itsel.libcheck import compare_bench, crosscheck
 from itsel.views import liberty as L
 
 KIT_FLOP = "sg13g2_dfrbp_1"
@@ -42,7 +50,7 @@ SLOW = next(c.name for c in corners.CORNERS if c.section == "mos_ss")
 FAST = next(c.name for c in corners.CORNERS if c.section == "mos_ff")
 syn = load_case("benches/synthetic.py")
 faults = load_case("benches/flop_faults.py")
-shared = load_case("benches/shared.py")
+figs = load_case("benches/figures.py")
 
 # rows of the kit flop's cross-check allowed to fail, by (row kind, pin role or None), with the reason;
 # each must still fail somewhere (a listed miss that passes everywhere is taken off the list)
@@ -83,8 +91,7 @@ def _miss_key(row, cell) -> tuple[str, str | None] | None:
 
 
 # ---------------------------------------------------------------------------
-# one bench per cell and corner, shared by the tests and the xdist workers
-# (tests/cases/benches/shared.py: at most shared.SLOTS benches at a time, each over shared.JOBS runs)
+# the bench figures from their committed references (remade over figs.JOBS ngspice runs at once)
 # ---------------------------------------------------------------------------
 @pytest.fixture(scope="module")
 def kcell(kit):
@@ -101,33 +108,39 @@ def klib(kit):
     return syn.only_cell(L.read_liberty(kit.stdcell_lib(TYP)), KIT_FLOP)
 
 
-@pytest.fixture(scope="session")
-def kit_flop_bench(kit, tmp_path_factory):
-    """The benches on the kit's own schematic netlist of its flop, typ (about
-    270 ngspice runs)."""
+@pytest.fixture
+def kit_flop_bench(kit, kcell, request, tmp_path_factory):
+    """The benches' figures on the kit's own schematic netlist of its flop,
+    typ: the committed reference bench_sg13g2_dfrbp_1-typ_1p20V_25C
+    (tests/cases/benches/figures.py; remade with about 270 ngspice runs,
+    figs.JOBS at once)."""
     net = kit.stdcell / "spice" / "sg13g2_stdcell.spice"
-    cell = get_kit_cell(KIT_FLOP, kit)
-    return shared.shared(tmp_path_factory, "kit_flop_typ",
-                         lambda d: bench_measure(kit, net, cell, TYP, d, jobs=shared.JOBS))
+    return figs.figures(request, kit, net, kcell, TYP, lambda: tmp_path_factory.mktemp("kit_flop_bench"),
+                        jobs=figs.JOBS)
 
 
-def _dice_bench(kit, flop_build, tmp_path_factory, corner: str):
+def _dice_bench(kit, flop_build, request, tmp_path_factory, corner: str):
+    """The benches' figures on the built dice_dffr_x1's extraction: the committed
+    reference bench_dice_dffr_x1-<corner>, bound to that netlist as a circuit
+    (tests/reference.py: Magic writes its capacitors in another order from run
+    to run) (tests/cases/benches/figures.py; remade with about 270 ngspice runs,
+    figs.JOBS at once)."""
     cell = get_cell("dice_dffr_x1")
     pex = flop_build / "pex" / "dice_dffr_x1.pex.spice"
-    return shared.shared(tmp_path_factory, f"dice_flop_{corner}",
-                         lambda d: bench_measure(kit, pex, cell, corner, d, jobs=shared.JOBS))
+    return figs.figures(request, kit, pex, cell, corner, lambda: tmp_path_factory.mktemp(f"dice_flop_{corner}"),
+                        jobs=figs.JOBS)
 
 
-@pytest.fixture(scope="session")
-def dice_flop_bench(kit, flop_build, tmp_path_factory):
-    """The benches on the built dice_dffr_x1 (extracted), typ (about 270 ngspice runs)."""
-    return _dice_bench(kit, flop_build, tmp_path_factory, TYP)
+@pytest.fixture
+def dice_flop_bench(kit, flop_build, request, tmp_path_factory):
+    """The benches on the built dice_dffr_x1 (extracted), typ."""
+    return _dice_bench(kit, flop_build, request, tmp_path_factory, TYP)
 
 
-@pytest.fixture(scope="session")
-def dice_flop_bench_slow(kit, flop_build, tmp_path_factory):
+@pytest.fixture
+def dice_flop_bench_slow(kit, flop_build, request, tmp_path_factory):
     """The same at the slow corner."""
-    return _dice_bench(kit, flop_build, tmp_path_factory, SLOW)
+    return _dice_bench(kit, flop_build, request, tmp_path_factory, SLOW)
 
 
 # ---------------------------------------------------------------------------

@@ -29,7 +29,7 @@ from itsel.char import CharPlan, anchor_figures, characterize, check_index_range
 from itsel.char.roles import roles_of
 from itsel.char.stimuli import arc_events, arc_prefix, constraint_specs, leakage_states, pulse_specs
 from itsel.errors import ItselError
-from itsel.libcheck import TOL_MPW, CheckResult, bench_measure, crosscheck, resim_check, resim_point
+from itsel.libcheck import TOL_MPW, CheckResult, crosscheck, resim_check, resim_point
 from itsel.sim.netlist import require_parasitics
 from itsel.views import liberty as L
 
@@ -315,15 +315,18 @@ def _anchor_rows(r: CheckResult) -> CheckResult:
     return CheckResult([x for x in r.rows if x.kind != "range" and "@large" not in x.entry], r.name)
 
 
-def test_crosscheck_catches_damaged_copies(kit, small_char, tmp_path):
+def test_crosscheck_catches_damaged_copies(kit, small_char, tmp_path, request):
     """The independent benches (benches/, itsel.libcheck) against the fresh
     Liberty: it passes, damaged copies fail (at the anchor point: the small
-    plan's tables stop short of the large end and of the kit's index)."""
+    plan's tables stop short of the large end and of the kit's index).  The
+    benches' figures on the schematic stand-in are the committed reference
+    bench_dice_lat_x1-typ_1p20V_25C-schematic_caps (tests/cases/benches/figures.py)."""
     lc, net, _ = small_char
     cell = get_cell("dice_lat_x1")
     lib = make_library([lc], CORNER)
     fresh = _write(lib, tmp_path / "fresh.lib")
-    bench = bench_measure(kit, net, cell, CORNER, tmp_path / "bench", jobs=2)
+    bench = load_case("benches/figures.py").figures(request, kit, net, cell, CORNER, lambda: tmp_path / "bench",
+                                                   jobs=2, tag="schematic_caps")
     base = _anchor_rows(crosscheck(kit, fresh, net, cell, CORNER, tmp_path, bench=bench))
     assert base.ok, base.table()
 

@@ -33,16 +33,23 @@ def _cost(cell: str) -> dict:
 
 def test_budgets_name_built_cells_and_every_corner():
     budgets = load_budgets()
-    assert "dice_lat_x1" in budgets
+    assert {"dice_lat_x1", "dice_dffr_x1"} <= set(budgets)
     for cell, per in budgets.items():
         assert set(per) == set(corners.names()), f"{cell}: budgets for {sorted(per)}, corners {corners.names()}"
 
 
+# cell -> the fixture of its build (the flip-flop's: the late phase)
+BUILT = {"dice_lat_x1": "dice_build", "dice_dffr_x1": "flop_build"}
+CELL_PARAMS = ["dice_lat_x1", pytest.param("dice_dffr_x1", marks=pytest.mark.late)]
+
+
+@pytest.mark.parametrize("cell", CELL_PARAMS)
 @pytest.mark.parametrize("corner", corners.names())
-def test_dice_lat_x1_within_its_budget(dice_build, corner):
-    budget = load_budgets()["dice_lat_x1"][corner]
-    cost = _cost("dice_lat_x1").get(corner)
-    assert cost, f"build/dice_lat_x1/summary.json has no cost record at {corner}"
+def test_built_cell_within_its_budget(cell, corner, request):
+    request.getfixturevalue(BUILT[cell])
+    budget = load_budgets()[cell][corner]
+    cost = _cost(cell).get(corner)
+    assert cost, f"build/{cell}/summary.json has no cost record at {corner}"
     assert not budget_problems(cost, budget, corner), budget_problems(cost, budget, corner)
 
 
@@ -86,6 +93,10 @@ def test_missing_stage_garbled_count_or_no_record_fails():
     assert any("not a count" in p for p in budget_problems(garbled, budget, "x"))
     assert budget_problems({}, budget, "x") == ["x: no cost record"]
     assert budget_problems(None, budget, "x") == ["x: no cost record"]
+    # a run under a stage no budget group counts (the ledger's "other") would escape every budget
+    stray = copy.deepcopy(rec)
+    stray["other"] = {"runs": 1, "points": 10, "cpu_s": 0.1}
+    assert any("other" in p and "no budget group" in p for p in budget_problems(stray, budget, "x"))
 
 
 def test_bench_record_keeps_cpu_minutes_and_the_run(tmp_path):

@@ -5,8 +5,11 @@ Uses the fixtures ``dice_build`` and ``flop_build``: the Path of the build
 folder build/<cell> after a complete build (tests/conftest.py provides them),
 holding <cell>_<corner>.lib for every corner of itsel.corners and
 pex/<cell>.pex.spice.  The latch's cross-check is here; the flip-flop's is in
-tests/test_benches_flop.py.  The independent benches run once per corner on
-the build's netlist; the build's Liberty must agree with them (every entry
+tests/test_benches_flop.py.  The independent benches' figures on the build's
+netlist, per corner, are committed references (bench_dice_lat_x1-<corner>,
+tests/cases/benches/figures.py, bound to that netlist as a circuit and to the
+bench code: a stale one fails and names the command that remakes it); the
+build's Liberty must agree with them (every entry
 type, anchor and large end, ranges at the kit's bounds), and damaged copies
 of it (a delay halved, a timing sense flipped, rise and fall swapped, a setup
 halved, another corner's Liberty) must not.
@@ -18,11 +21,13 @@ import subprocess
 
 import pytest
 
-from conftest import REPO
+from conftest import REPO, load_case
 from itsel import corners
 from itsel.cells import get_cell
-from itsel.libcheck import bench_measure, crosscheck, regen_check, resim_check
+from itsel.libcheck import crosscheck, regen_check, resim_check
 from itsel.views import liberty as L
+
+figs = load_case("benches/figures.py")
 
 CELL = "dice_lat_x1"
 CORNERS = corners.names()
@@ -37,16 +42,15 @@ def cell():
     return get_cell(CELL)
 
 
-@pytest.fixture(scope="module")
-def benches(kit, dice_build, cell, tmp_path_factory):
-    """corner -> the independent benches' figures on the build's netlist (run once)."""
-    out = {}
-
+@pytest.fixture
+def benches(kit, dice_build, cell, request, tmp_path_factory):
+    """corner -> the independent benches' figures on the build's netlist: the
+    committed reference bench_dice_lat_x1-<corner> (tests/cases/benches/figures.py),
+    bound to that netlist as a circuit (tests/reference.py)."""
     def get(corner):
-        if corner not in out:
-            _, pex = _paths(dice_build, corner)
-            out[corner] = bench_measure(kit, pex, cell, corner, tmp_path_factory.mktemp(f"bench_{corner}"), jobs=2)
-        return out[corner]
+        _, pex = _paths(dice_build, corner)
+        return figs.figures(request, kit, pex, cell, corner, lambda: tmp_path_factory.mktemp(f"bench_{corner}"),
+                            jobs=2)
     return get
 
 

@@ -11,16 +11,21 @@ sg13g2_dfrbp_1 on their schematic netlists and dice_lat_x1 on its extraction
 (build/dice_lat_x1), at typ_1p20V_25C and slow_1p08V_125C.  CI runs CASES:
 dice_lat_x1 at typ on both plans below, dice_lat_x1 and sg13g2_dlhq_1 at typ
 and slow on the anchor plan.  The rest (the corner plan at slow and on
-sg13g2_dlhq_1, and sg13g2_dfrbp_1 on both plans) are GAPS.md rows: one
-worker's 7 to over 20 minutes each (measured once with pytest --durations;
-those that finished passed), beside .ci/run's 25 minutes without them
-(ci_time.json).  Points (a fixed
-subset): the four corners
+sg13g2_dlhq_1, and sg13g2_dfrbp_1 on both plans) are GAPS.md rows.  Points
+(a fixed subset): the four corners
 of every table type -- slews 0.0186 / 2.5074 ns x loads 0.001 / 0.3 pF for
 delays, transitions and power, constrained x related slews 0.0186 / 2.5074 ns
 for the constraints, 0.0186 / 2.5074 ns for the pulse widths -- as one plan,
 and the anchor (0.0966 ns, 0.0234 pF; constraints and pulse widths at
 0.0966 ns) as a second plan; pin capacitance and leakage come with each.
+
+The dense result of each case is a committed reference
+(tests/cases/refs/char_dense-*.json, tests/reference.py), bound by hashes to
+the netlist, the cell's data, the corner's models, the dense plan and the
+characterizer's code (its syntax tree, docstrings aside): the fast method runs
+in every CI run, the dense one when the reference is remade (the test run
+with --remake-refs NAME; a stale or edited reference fails and names that
+command).
 
 Agreement (the tolerances of the specification):
   * delays and transitions: within 1 % or 0.5 ps, whichever is larger;
@@ -39,10 +44,12 @@ on the corner points, must each be found.
 from __future__ import annotations
 
 import math
+from dataclasses import asdict
 from pathlib import Path
 
 import pytest
 
+import reference
 from conftest import load_case
 
 from itsel.cells import get_cell, get_kit_cell
@@ -142,12 +149,14 @@ def disagreements(fast: L.Cell, dense: L.Cell, fast_log, dense_log) -> list[str]
 
 
 # ---------------------------------------------------------------------------
-# the runs (one per cell, corner, plan, method)
+# the runs (one per cell, corner, plan, method); the dense reference is committed
 # ---------------------------------------------------------------------------
 # the cases CI runs (cell, corner, points); the others of the module doc are GAPS.md rows (targets.json,
 # release tests: one worker's 7 to over 20 minutes each)
 CASES = [("dice_lat_x1", TYP, "corners"), ("dice_lat_x1", TYP, "anchor"), ("dice_lat_x1", SLOW, "anchor"),
          ("sg13g2_dlhq_1", TYP, "anchor"), ("sg13g2_dlhq_1", SLOW, "anchor")]
+# the code of the characterizer: what the dense reference depends on besides its netlist, models and plan
+METHOD_CODE = ("char/*.py", "sim/netlist.py", "sim/ngspice.py", "views/liberty.py", "corners.py", "cells.py")
 
 
 def _netlist(kit: Kit, name: str, tmp: Path, request) -> tuple[Path, object, bool]:
@@ -162,12 +171,52 @@ def _run(kit, netlist, spec, corner, plan, run_dir, schematic):
     return lc, lc.char_log
 
 
+def record(cell: L.Cell, log, corner: str) -> dict:
+    """What a committed dense reference keeps: its Liberty cell as text, the
+    search records of its constraints and pulse widths, its cost."""
+    from itsel.char import make_library
+
+    return {"liberty": L.liberty_text(make_library([cell], corner)),
+            "cons": [{"timing_type": c.spec.timing_type, "table": c.spec.table, "pin_slew": c.pin_slew,
+                      "rel_slew": c.rel_slew, "value": c.value, "bracket": list(c.bracket)} for c in log.cons],
+            "mpw": [{"pin": m.spec.pin, "table": m.spec.table, "slew": m.slew, "value": m.value,
+                     "bracket": list(m.bracket)} for m in log.mpw],
+            "cost": log.cost}
+
+
+def from_record(rec: dict):
+    """(Liberty cell, run log) of a committed reference, in the shape :func:`disagreements` reads."""
+    from types import SimpleNamespace as NS
+
+    lib = L.parse_liberty(rec["liberty"])
+    cons = [NS(spec=NS(timing_type=c["timing_type"], table=c["table"]), pin_slew=c["pin_slew"],
+               rel_slew=c["rel_slew"], value=c["value"], bracket=tuple(c["bracket"])) for c in rec["cons"]]
+    mpw = [NS(spec=NS(pin=m["pin"], table=m["table"]), slew=m["slew"], value=m["value"],
+              bracket=tuple(m["bracket"])) for m in rec["mpw"]]
+    return lib.cells[0], NS(cons=cons, mpw=mpw, cost=rec["cost"])
+
+
+def dense_reference(kit, name, corner, points, netlist, spec, schematic, run_dir, request):
+    """The dense method's result on this case: committed (tests/reference.py),
+    bound to the netlist, the cell's data, the corner's models, the plan and the
+    characterizer's code."""
+    pts = CORNERS_PLAN if points == "corners" else ANCHOR_PLAN
+    plan = CharPlan.dense(**pts)
+    inputs = {"netlist": reference.netlist(netlist), "cell": reference.cell_data(spec), "models": reference.models(kit, corner),
+              "corner": corner, "plan": asdict(plan), "code": reference.code(*METHOD_CODE)}
+
+    def make():
+        return record(*_run(kit, netlist, spec, corner, plan, run_dir, schematic), corner)
+
+    return from_record(reference.reference(request, f"char_dense-{name}-{corner}-{points}", inputs, make))
+
+
 @pytest.mark.parametrize("name,corner,points", CASES, ids=[f"{c}-{k.split('_')[0]}-{p}" for c, k, p in CASES])
 def test_fast_agrees_with_dense(kit, name, corner, points, tmp_path, request):
     netlist, spec, schematic = _netlist(kit, name, tmp_path, request)
     pts = CORNERS_PLAN if points == "corners" else ANCHOR_PLAN
+    dense, dlog = dense_reference(kit, name, corner, points, netlist, spec, schematic, tmp_path / "dense", request)
     fast, flog = _run(kit, netlist, spec, corner, CharPlan(**pts), tmp_path / "fast", schematic)
-    dense, dlog = _run(kit, netlist, spec, corner, CharPlan.dense(**pts), tmp_path / "dense", schematic)
     assert flog.cost and dlog.cost
     bad = disagreements(fast, dense, flog, dlog)
     assert not bad, f"{name} {corner} ({points}): fast and dense disagree:\n  " + "\n  ".join(bad)

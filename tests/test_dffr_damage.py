@@ -100,7 +100,7 @@ def test_intact_build_passes(build, kit, tech, tmp_path, check):
     else:
         top = build["single"].stem
         dg = kit_drc_runs(kit, tech, (build["single"], top), tmp_path / "drc", jobs=1)
-        assert set(dg.results) == {"single", "under_strap"}
+        assert set(dg.results) == {"single", "under_strap"} and dg.kit_runs == 1
         assert dg.ok, dg.counts
 
 
@@ -183,7 +183,7 @@ def test_clock_onto_rail_vias_fails_drc_under_strap(build, kit, tech, tmp_path):
     gds = tmp_path / "pin" / build["single"].name
     desc = faults.clock_onto_rail_vias(build["single"], top, gds, tech)
     dg = kit_drc_runs(kit, tech, (gds, top), tmp_path / "drc", jobs=1)
-    assert set(dg.results) == {"single", "under_strap"}
+    assert set(dg.results) == {"single", "under_strap"} and dg.kit_runs == 1
     assert not dg.ok, (
         f"{desc}: the kit DRC gate is clean ({dg.brief}): under the strap the clock's "
         f"{tech.CLOCK_LAYER} overlaps the rail via pads on that layer and merges with them (a short of the "

@@ -1,6 +1,7 @@
 """The build's kit DRC gate judges the cell beside the platform's rail via
 stacks: itsel.build.kit_drc_runs (the gate's DRC runs, on given GDS files)
-runs end-cap | cell | end-cap as it is and under a PDN strap.  A clock pin
+runs end-cap | cell | end-cap as it is and under a PDN strap (both in one kit
+DRC run, each given the items of its own run: signoff.run_drc_many).  A clock pin
 ending 5 nm nearer the row edge than the tech's CLOCK_END_Y fails the gate
 (M3.b, only under the strap); the intact cell passes.  The damaged copy is
 made by the deliberate test bug clock_pin_end (tests/cases/faults/layout.py).
@@ -56,6 +57,7 @@ def test_build_drc_gate_beside_the_rail_via_stacks(single, kit, tech, tmp_path, 
         assert {e for e in _clock_ends(gds, top, tech)} == {(round(end, 4), round(end, 4))}
     dg = kit_drc_runs(kit, tech, (gds, top), tmp_path / "drc", jobs=2)
     assert set(dg.results) == {"single", "under_strap"}
+    assert dg.kit_runs == 1  # both in one kit DRC run (signoff.run_drc_many)
     assert dg.results["single"].clean, dg.counts  # alone, the pin end is no violation
     if damaged:
         strap = dg.results["under_strap"].counts

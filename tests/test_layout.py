@@ -1,8 +1,9 @@
 """Layout generator: geometry, pins, poly style, determinism, ring closure,
 kit DRC in context, kit LVS, and the damage cases each gate must catch.
 
-One build per xdist worker (session fixture); kit DRC/LVS runs are separate
-tests so xdist spreads them over the workers.
+One build per xdist worker (session fixture); kit LVS runs are separate
+tests so xdist spreads them over the workers; the kit DRC tests read two kit
+runs of several layouts each (module fixtures drc_built and drc_widths).
 """
 from __future__ import annotations
 
@@ -19,7 +20,7 @@ from itsel.layout.context import context_cdl
 from itsel.layout.generator import CellPlan, draw_plan
 from itsel.layout.lvsnames import pin_name_mismatches
 from itsel.layout.primitives import Rules
-from itsel.signoff import run_drc, run_lvs
+from itsel.signoff import run_drc_many, run_lvs
 
 from conftest import load_case
 
@@ -234,19 +235,38 @@ def test_ring_notch_just_inside_passes(built, tech, tmp_path):
 
 
 # ------------------------------------------------------------ kit DRC
+# The layouts below go into one kit DRC run (itsel.signoff.run_drc_many: each
+# gets the items of its own run; tests/test_drc_many.py proves it): the cell,
+# its contexts and the spacing copies in one, the width copies in another.
+CUTS = {"cut_below": None, "cut_at_rule": 0.0}  # spacing_cut's ``below``: one grid step under M1.b, at it
+
+
+@pytest.fixture(scope="module")
+def drc_built(built, kit, tech, tmp_path_factory) -> dict:
+    """Kit DRC of tap, single, array, row and the two M1.b spacing copies of
+    single (faults/layout.py spacing_cut), in one kit run."""
+    d = tmp_path_factory.mktemp("drc_built")
+    runs = {k: (built[k].gds, built[k].top) for k in ("tap", "single", "array", "row")}
+    r = built["single"]
+    for name, below in CUTS.items():
+        out = d / name / "cut.gds"
+        out.parent.mkdir()
+        faults.spacing_cut(r.gds, r.top, out, rule="M1.b", tech=tech, below=below)
+        runs[name] = (out, r.top)
+    res = run_drc_many(kit, runs, d / "drc")
+    assert len({x.joint for x in res.values()}) == 1 and not any(x.alone for x in res.values())
+    return res
+
+
 @pytest.mark.parametrize("key", ["tap", "single", "array", "row"])
-def test_drc_clean(built, kit, tmp_path, key):
-    r = built[key]
-    res = run_drc(kit, r.gds, r.top, tmp_path / "drc")
+def test_drc_clean(drc_built, key):
+    res = drc_built[key]
     assert res.clean, res.counts
 
 
 @pytest.mark.parametrize("below,flagged", [(None, True), (0.0, False)])
-def test_drc_spacing_cut(built, kit, tech, tmp_path, below, flagged):
-    r = built["single"]
-    out = tmp_path / "cut.gds"
-    faults.spacing_cut(r.gds, r.top, out, rule="M1.b", tech=tech, below=below)
-    res = run_drc(kit, out, r.top, tmp_path / "drc")
+def test_drc_spacing_cut(drc_built, below, flagged):
+    res = drc_built[next(k for k, v in CUTS.items() if v == below)]
     if flagged:
         assert res.counts.get("M1.b", 0) >= 1 and not res.clean, res.counts
     else:
@@ -407,10 +427,18 @@ def test_width_follows_cdl(width_builds, tech, key):
     assert res.ok and res.islands == EXPECTED["dice_lat_x1"]["nmos_islands"], res.problems
 
 
+@pytest.fixture(scope="module")
+def drc_widths(width_builds, kit, tmp_path_factory) -> dict:
+    """Kit DRC of every width copy's context, in one kit run."""
+    res = run_drc_many(kit, {k: (b["ctx"].gds, b["ctx"].top) for k, b in width_builds.items()},
+                       tmp_path_factory.mktemp("drc_widths"))
+    assert len({x.joint for x in res.values()}) == 1 and not any(x.alone for x in res.values())
+    return res
+
+
 @pytest.mark.parametrize("key", sorted(WIDTH_CASES))
-def test_width_change_drc_clean(width_builds, kit, tmp_path, key):
-    ctx = width_builds[key]["ctx"]
-    res = run_drc(kit, ctx.gds, ctx.top, tmp_path / "drc")
+def test_width_change_drc_clean(drc_widths, key):
+    res = drc_widths[key]
     assert res.clean, res.counts
 
 

@@ -130,3 +130,27 @@ def test_breakpoint_source_covers_each_span_at_its_spacing():
     assert text.startswith("Vbrk brk 0 PWL(0 0")
     assert len(ts) == 11 + 6 and all(1e-9 <= x <= 1.1e-9 + 1e-15 or 2e-9 <= x <= 2.05e-9 + 1e-15 for x in ts)
     assert max(np.diff(sorted(ts))[:10]) <= 10e-12 * (1 + 1e-9)
+
+
+def test_a_run_whose_output_counts_no_time_points_fails(kit, tmp_path, monkeypatch):
+    """A run whose output has no 'No. of Data Rows' line for its analysis (here: ngspice's
+    output with that line taken out, a deliberate test bug on the output) is an error, never
+    a run of 0 points in the ledger."""
+    import subprocess
+
+    from itsel.errors import ItselError
+    from itsel.sim.ngspice import Ledger, run_deck
+
+    deck = ("* rc\nV1 a 0 PWL(0 0 1n 1.2)\nR1 a b 1k\nC1 b 0 1p\n.tran 10p 2n\n.control\nset num_threads=1\n"
+            "run\nquit\n.endc\n.end\n")
+    led = Ledger()
+    r = run_deck(kit, deck, tmp_path / "ok", ledger=led, stage="arcs")
+    assert r.points > 0 and led.total().points == r.points
+    real = subprocess.Popen
+
+    def drop_rows(args, **kw):  # the deliberate bug: ngspice's output loses its data-rows line
+        return real(["sh", "-c", " ".join(args) + " | grep -v 'Data Rows'"], **kw)
+
+    monkeypatch.setattr("itsel.sim.ngspice.subprocess.Popen", drop_rows)
+    with pytest.raises(ItselError, match="how many time points"):
+        run_deck(kit, deck, tmp_path / "garbled", ledger=Ledger(), stage="arcs")

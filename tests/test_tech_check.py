@@ -1,9 +1,11 @@
 """`itsel tech check`: every stated value proven on the kit DRC (probe pairs).
 
-Three kit-DRC checks (two DRC runs each, ~20 s wall, ~30 s CPU each): the real
-file passes; a copy with M1.b loosened by 5 nm fails on M1.b (its at-value probe
-is flagged); a copy with Gat.b 5 nm stricter fails on Gat.b (its past probe,
-now at the kit value, is clean).  The damaged copies are written at test time
+Three kit-DRC checks, made together by check_techs: the probe layouts of all
+three side by side in one kit DRC run (itsel.signoff.run_drc_many, each
+layout given the items of its own run).  The real file passes; a copy with
+M1.b loosened by 5 nm fails on M1.b (its at-value probe is flagged); a copy
+with Gat.b 5 nm stricter fails on Gat.b (its past probe, now at the kit
+value, is clean).  The damaged copies are written at test time
 by tests/cases/tech/edit_tech.py.
 """
 from __future__ import annotations
@@ -15,7 +17,7 @@ import pytest
 
 from itsel.errors import ItselError
 from itsel.tech import load_tech
-from itsel.techcheck import _json_key, check_tech, format_table
+from itsel.techcheck import _json_key, check_tech, check_techs, format_table
 
 REPO = Path(__file__).resolve().parents[1]
 TECH = REPO / "tech" / "sg13g2_slice.py"
@@ -26,8 +28,21 @@ def _row(res, name):
     return next(r for r in res.rows if r.name == name)
 
 
-def test_real_tech_file_passes(kit, tmp_path):
-    res = check_tech(TECH, kit, tmp_path)
+@pytest.fixture(scope="module")
+def checks(kit, tmp_path_factory) -> dict:
+    """The check of the real file, of a copy with M1.b loosened by 5 nm and of
+    one with Gat.b 5 nm stricter, in one kit DRC run."""
+    d = tmp_path_factory.mktemp("tech_checks")
+    loose, strict = d / "loose.py", d / "strict.py"
+    loose.write_text(EDIT["set_rule"](TECH.read_text(), "M1.b", 0.175))
+    strict.write_text(EDIT["set_rule"](TECH.read_text(), "Gat.b", 0.185))
+    res = check_techs([TECH, loose, strict], kit, d / "run")
+    assert all(r.drc_runs == 1 for r in res)  # six probe layouts, one kit DRC run
+    return dict(zip(("real", "loose", "strict"), res))
+
+
+def test_real_tech_file_passes(checks):
+    res = checks["real"]
     table = format_table(res)
     assert res.ok, table
     assert not res.at_counts, res.at_counts  # every at-value probe clean
@@ -45,10 +60,8 @@ def test_real_tech_file_passes(kit, tmp_path):
     assert "OK" in table.splitlines()[-1]
 
 
-def test_loosened_value_fails_and_is_named(kit, tmp_path):
-    bad = tmp_path / "loose.py"
-    bad.write_text(EDIT["set_rule"](TECH.read_text(), "M1.b", 0.175))
-    res = check_tech(bad, kit, tmp_path / "run")
+def test_loosened_value_fails_and_is_named(checks):
+    res = checks["loose"]
     assert not res.ok
     assert [r.name for r in res.failed] == ["M1.b"]
     row = _row(res, "M1.b")
@@ -58,10 +71,8 @@ def test_loosened_value_fails_and_is_named(kit, tmp_path):
     assert "FAIL" in line and "FAILED" in table.splitlines()[-1]
 
 
-def test_stricter_value_fails(kit, tmp_path):
-    bad = tmp_path / "strict.py"
-    bad.write_text(EDIT["set_rule"](TECH.read_text(), "Gat.b", 0.185))
-    res = check_tech(bad, kit, tmp_path / "run")
+def test_stricter_value_fails(checks):
+    res = checks["strict"]
     assert [r.name for r in res.failed] == ["Gat.b"]
     row = _row(res, "Gat.b")
     assert row.at_result == "clean" and row.past_result == "not flagged"

@@ -20,10 +20,14 @@ window reduced to a fixed grid per cell: dice_lat_x1 (the main build's
 extraction) -200..-40 ps by 10 ps (its flip span at slow and its weakest
 window point at typ lie inside), the kit's sg13g2_dlhq_1 (the kit's
 schematic SPICE netlist, allow_schematic) -400..100 ps by 20 ps (its span's
-lower end and its hold flips at the upper end lie inside); at typ_1p20V_25C
-and slow_1p08V_125C (CI runs dice_lat_x1 at slow and sg13g2_dlhq_1 at both;
-dice_lat_x1 at typ is a GAPS.md row: about 5.5 minutes of one worker).  The fast window keeps its
-defaults (every 4th grid point scanned, span ends to 1 ps).
+lower end and its hold flips at the upper end lie inside); each at
+typ_1p20V_25C and slow_1p08V_125C.  The fast window keeps its defaults (every
+4th grid point scanned, span ends to 1 ps).  The dense figures are committed
+references (tests/cases/refs/upset_dense*.json, tests/reference.py), bound
+by hashes to the netlist, the cell's data, the corner's models, the plan, the
+arguments and the code of itsel.sim (docstrings aside); the fast figures are
+simulated in every run.  The fast plan must cost fewer time points than the
+dense one (counts, never CPU seconds).
 
 The planted bug (tests/cases/faults/upset_fast.py): a window bisection that
 keeps the wrong half of its bracket, put in the place of
@@ -31,7 +35,7 @@ itsel.sim.window.bisect_edges for one test, must make the check fail, on a
 made-up cell and on dice_lat_x1's simulation at slow (window alone, the
 grid above).
 
-Every run: at most one ngspice process per test (workers=1), counts only.
+Every run: at most one ngspice process per test (workers=1).
 """
 from __future__ import annotations
 
@@ -186,40 +190,91 @@ def _cell_and_netlist(kit, which: str, request):
     return get_kit_cell(KIT_LATCH, kit), kit_spice(kit), True
 
 
-# dice_lat_x1 at typ (no flip in its window at 50 fC; hold and pair figures) is a GAPS.md row: about
-# 5.5 minutes of one worker
+# the code of the upset figures: what a dense reference depends on besides its netlist, models and plan
+METHOD_CODE = ("sim/*.py", "char/bench.py", "corners.py", "cells.py")
+
+
+def _inputs(kit, cell, netlist, corner, plan_dict, extra) -> dict:
+    import reference
+
+    return {"netlist": reference.netlist(netlist), "cell": reference.cell_data(cell), "models": reference.models(kit, corner),
+            "corner": corner, "plan": plan_dict, "arguments": extra, "code": reference.code(*METHOD_CODE)}
+
+
 @pytest.mark.parametrize("which,corner", [(CELL, SLOW), (KIT_LATCH, TYP), (KIT_LATCH, SLOW)])
 def test_fast_agrees_with_dense(kit, which, corner, tmp_path, request):
+    """The dense figures are a committed reference (tests/reference.py), bound
+    to the netlist, the cell's data, the corner's models, the plan, the
+    arguments and the code of itsel.sim; the fast figures are simulated."""
+    agreement(kit, which, corner, tmp_path, request)
+
+
+def test_fast_agrees_with_dense_dice_typ(kit, tmp_path, request):
+    """dice_lat_x1 at typ: no flip in its reduced window at 50 fC; hold and pair figures."""
+    agreement(kit, CELL, TYP, tmp_path, request)
+
+
+def agreement(kit, which, corner, tmp_path, request):
+    import reference
+
     cell, netlist, sch = _cell_and_netlist(kit, which, request)
-    runs = {}
-    for name, plan in (("dense", UpsetPlan.dense()), ("fast", UpsetPlan())):
-        runs[name] = upset_figures(kit, netlist, cell, corner, tmp_path / name, workers=1, allow_schematic=sch,
-                                   top_fc=TOP, steps=STEPS, window_ps=WINDOWS[which], plan=plan).as_dict()
-    d, f = runs["dense"], runs["fast"]
+    args = dict(top_fc=TOP, steps=STEPS, window_ps=list(WINDOWS[which]))
+
+    def run(name, plan):
+        return upset_figures(kit, netlist, cell, corner, tmp_path / name, workers=1, allow_schematic=sch,
+                             top_fc=TOP, steps=STEPS, window_ps=WINDOWS[which], plan=plan).as_dict()
+
+    dense_plan = UpsetPlan.dense()
+    d = reference.reference(request, f"upset_dense-{which}-{corner}",
+                            _inputs(kit, cell, netlist, corner, dense_plan.as_dict(), args),
+                            lambda: json_safe(run("dense", dense_plan)))
+    f = json_safe(run("fast", UpsetPlan()))
     assert problems(d, f) == [], (d["window"], f["window"])
     assert d["run"]["plan"]["method"] == "dense" and f["run"]["plan"]["method"] == "fast"
     assert f["window"]["simulated"] < d["window"]["simulated"]
-    cost = {k: sum(v["cpu_s"] for v in r["run"]["cost"].values()) for k, r in runs.items()}
     assert set(f["run"]["cost"]) == {"upset_probe", "upset_gate", "upset_hold", "upset_pair", "upset_window"}
-    assert cost["fast"] < cost["dense"], cost
+    # cheaper in counts (time points and runs), not in CPU seconds (a benchmark, never a test)
+    cost = {k: (sum(v["points"] for v in r["run"]["cost"].values()), sum(v["runs"] for v in r["run"]["cost"].values()))
+            for k, r in (("dense", d), ("fast", f))}
+    assert cost["fast"][0] < cost["dense"][0], cost
 
 
-def test_planted_wrong_side_window_bisection_is_caught_on_the_dice(kit, extracted, tmp_path, monkeypatch):
+def json_safe(d):
+    """The figures as they read back from JSON (tuples become lists, keys strings),
+    without the netlist's path (a path of the machine that ran them)."""
+    import json
+
+    out = json.loads(json.dumps(d, default=float))
+    if isinstance(out, dict):
+        out.pop("netlist", None)
+    return out
+
+
+def test_planted_wrong_side_window_bisection_is_caught_on_the_dice(kit, extracted, tmp_path, monkeypatch, request):
     """dice_lat_x1 at slow, the window alone (the same reduced grid): the
-    dense reference and the fast search with the planted wrong-side
-    bisection disagree on the span."""
+    dense reference (committed, as above) and the fast search with the
+    planted wrong-side bisection disagree on the span."""
+    import reference
+
     cell = get_cell(CELL)
     f0, t0, s0 = WINDOWS[CELL]
-    out = {}
-    for name, plan in (("dense", UpsetPlan.dense()), ("fast", UpsetPlan())):
-        sess = StrikeSession(kit, extracted, cell, SLOW, tmp_path / name, workers=1, max_copies=plan.max_copies,
-                             timestep=plan.timestep)
-        pr = probe(sess)
-        if name == "dense":
-            out[name] = closing_window_dense(sess, pr, "main", 50.0, f0, t0, s0, TOP, STEPS).as_dict()
-        else:
-            monkeypatch.setattr("itsel.sim.window.bisect_edges", fault.wrong_side_edges)
-            out[name] = closing_window_fast(sess, pr, "main", 50.0, f0, t0, s0, TOP, STEPS).as_dict()
-    found = window_problems(out["dense"], out["fast"])
-    assert out["dense"]["flip_span_ps"] is not None
-    assert any("span" in p for p in found), (out["dense"]["flip_span_ps"], out["fast"]["flip_span_ps"])
+    dense_plan = UpsetPlan.dense()
+
+    def dense_window():
+        sess = StrikeSession(kit, extracted, cell, SLOW, tmp_path / "dense", workers=1,
+                             max_copies=dense_plan.max_copies, timestep=dense_plan.timestep)
+        return json_safe(closing_window_dense(sess, probe(sess), "main", 50.0, f0, t0, s0, TOP, STEPS).as_dict())
+
+    dense = reference.reference(request, f"upset_dense_window-{CELL}-{SLOW}",
+                                _inputs(kit, cell, extracted, SLOW, dense_plan.as_dict(),
+                                        dict(charge_fc=50.0, window_ps=[f0, t0, s0], top_fc=TOP, steps=STEPS)),
+                                dense_window)
+    plan = UpsetPlan()
+    sess = StrikeSession(kit, extracted, cell, SLOW, tmp_path / "fast", workers=1, max_copies=plan.max_copies,
+                         timestep=plan.timestep)
+    pr = probe(sess)
+    monkeypatch.setattr("itsel.sim.window.bisect_edges", fault.wrong_side_edges)
+    fast = json_safe(closing_window_fast(sess, pr, "main", 50.0, f0, t0, s0, TOP, STEPS).as_dict())
+    found = window_problems(dense, fast)
+    assert dense["flip_span_ps"] is not None
+    assert any("span" in p for p in found), (dense["flip_span_ps"], fast["flip_span_ps"])

@@ -169,6 +169,9 @@ def budget_problems(cost: dict, budget: dict, where: str = "") -> list[str]:
     out: list[str] = []
     if not isinstance(cost, dict) or not cost:
         return [f"{where}: no cost record"]
+    unknown = sorted(set(cost) - set(LIBERTY_STAGES) - set(UPSET_STAGES))
+    if unknown:  # a run under a stage no budget counts would escape every budget
+        out.append(f"{where}: stage(s) {', '.join(unknown)} in the cost record belong to no budget group")
     for group, stages in (("liberty", LIBERTY_STAGES), ("upset", UPSET_STAGES)):
         lim = budget.get(group)
         if lim is None:

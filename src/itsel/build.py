@@ -427,10 +427,17 @@ def _corner(run: _Run, cell: CellSpec, kit: Kit, netlist: Path, corner: str, job
 
 @dataclass
 class DrcRuns:
-    """The kit DRC runs of the kit_drc gate: run name -> result and wall time."""
+    """The kit DRC of the kit_drc gate: layout name -> result and the wall
+    time of the kit run that judged it (the joint run's for every layout
+    judged in it; signoff.run_drc_many)."""
     results: dict
     times: dict
     strap_gds: Path
+
+    @property
+    def kit_runs(self) -> int:
+        """How many kit DRC runs judged the layouts."""
+        return len({r.joint or r.run_dir for r in self.results.values()})
 
     @property
     def ok(self) -> bool:
@@ -455,11 +462,14 @@ def kit_drc_runs(kit: Kit, tech: Tech, single: tuple[Path, str], run_dir: Path,
     via stacks, the tech's RAIL_VIA_REACH, on both rails across the row; a
     clock pin that ends nearer the row edge than CLOCK_END_Y meets them),
     then each of ``others`` (name -> (GDS, top)) as it is.  The under-strap
-    run also counts, as ``STRAP_SHORT.<layer>``, each cell shape that touches
-    a pad (layout.context.strap_shorts): a short to the rail.  ``jobs`` runs at
-    a time, each in run_dir/<name>; the strap copy is written beside them."""
+    result also counts, as ``STRAP_SHORT.<layer>``, each cell shape that touches
+    a pad (layout.context.strap_shorts): a short to the rail.  All of them
+    go into one kit DRC run where the rules allow (signoff.run_drc_many, in
+    run_dir/joint; each name gets the result of its own run); a layout that
+    needs a run of its own has it in run_dir/<name>, ``jobs`` kit runs at a
+    time.  The strap copy is written beside them."""
     from .layout.context import strap_shorts, under_strap
-    from .signoff import run_drc
+    from .signoff import run_drc_many
 
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
@@ -471,20 +481,12 @@ def kit_drc_runs(kit: Kit, tech: Tech, single: tuple[Path, str], run_dir: Path,
             raise ItselError(f"kit DRC run name {k!r} is taken")
         runs[k] = (Path(v[0]), v[1])
 
-    def one(k):
-        t = time.monotonic()
-        r = run_drc(kit, runs[k][0], runs[k][1], run_dir / k)
-        return r, round(time.monotonic() - t, 1)
-
-    with ThreadPoolExecutor(max_workers=max(1, min(jobs, len(runs)))) as ex:
-        futs = {k: ex.submit(one, k) for k in runs}
-        done = {k: f.result() for k, f in futs.items()}
+    done = run_drc_many(kit, runs, run_dir, jobs=jobs)
     # the pads are the rail's net: a cell shape that reaches them merges with them, a short no
     # spacing rule of the kit sees any more; counted as violations of the under-strap run
     for layer, n in strap_shorts(Path(gds), top, tech).items():
-        done["under_strap"][0].counts[f"{STRAP_SHORT}.{layer}"] = n
-    return DrcRuns(results={k: v[0] for k, v in done.items()}, times={k: v[1] for k, v in done.items()},
-                   strap_gds=strap)
+        done["under_strap"].counts[f"{STRAP_SHORT}.{layer}"] = n
+    return DrcRuns(results=done, times={k: r.wall_s for k, r in done.items()}, strap_gds=strap)
 
 
 # ---------------------------------------------------------------------------

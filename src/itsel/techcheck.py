@@ -9,10 +9,13 @@ constants (SLICE_CHECKS) a probe pair is drawn:
 
 All at-value probes go into one GDS and all past-value probes into another,
 each probe in its own slot (SLOT_PITCH apart, with its own substrate tie and,
-where p+ Activ sits in NWell, an NWell tie), so the kit DRC runs twice in all.
-Violations are attributed to probes by location (the report database items
-carry their geometry).  Each stated value is also compared with the kit's DRC
-JSON.  Any disagreement makes the result not ok.
+where p+ Activ sits in NWell, an NWell tie).  The two probe layouts go into
+one kit DRC run side by side (itsel.signoff.run_drc_many: each gets the items
+of its own run), so the kit DRC runs once per check (check_techs: once for
+the checks of several tech files).  Violations are attributed to the layouts
+and then to probes by location (the report database items carry their
+geometry).  Each stated value is also compared with the kit's DRC JSON.  Any
+disagreement makes the result not ok.
 """
 from __future__ import annotations
 
@@ -66,6 +69,7 @@ class TechCheckResult:
     at_counts: dict[str, int] = field(default_factory=dict)
     past_counts: dict[str, int] = field(default_factory=dict)
     stray: list[str] = field(default_factory=list)  # violations outside every probe slot
+    drc_runs: int = 0  # kit DRC runs behind at_counts and past_counts
 
     @property
     def ok(self) -> bool:
@@ -469,51 +473,25 @@ def _write_gds(path: Path, tech: Tech, probes: list[_Probe], ctx: Ctx, past: boo
     ly.write(str(path))
 
 
-def _violations_by_slot(report: Path, n: int) -> tuple[dict[int, set[str]], list[str], dict[str, int]]:
-    import klayout.rdb as rdb
-
-    db_ = rdb.ReportDatabase("drc")
-    db_.load(str(report))
+def _violations_by_slot(markers, n: int) -> tuple[dict[int, set[str]], list[str]]:
+    """The items of a probe layout's kit DRC (signoff.DrcMarker, boxes in the
+    layout's coordinates) by probe slot: slot -> rules; items outside every
+    slot are stray."""
     by_slot: dict[int, set[str]] = {}
     stray: list[str] = []
-    counts: dict[str, int] = {}
-    for item in db_.each_item():
-        rule = db_.category_by_id(item.category_id()).name()
-        counts[rule] = counts.get(rule, 0) + 1
-        boxes = []
-        for v in item.each_value():
-            for getter in ("polygon", "edge_pair", "box", "edge", "path"):
-                is_ = getattr(v, "is_" + getter, None)
-                if is_ is not None and is_():
-                    g = getattr(v, getter)()
-                    boxes.append(g.bbox())
-                    break
-        if not boxes:
-            stray.append(f"{rule} (no geometry)")
+    for m in markers:
+        if not m.boxes:
+            stray.append(f"{m.rule} (no geometry)")
             continue
-        bb = boxes[0]
-        for b in boxes[1:]:
-            bb = bb + b
-        cx, cy = bb.center().x * 1000, bb.center().y * 1000
-        col, row = int(cx // SLOT_PITCH), int(cy // SLOT_PITCH)
-        i = row * SLOT_COLS + col
-        if 0 <= col < SLOT_COLS and 0 <= i < n:
-            by_slot.setdefault(i, set()).add(rule)
-        else:
-            stray.append(f"{rule} at ({cx / 1000:.3f}, {cy / 1000:.3f})")
-    return by_slot, stray, counts
-
-
-def _all_reports(drc, n: int) -> tuple[dict[int, set[str]], list[str]]:
-    """Violations of every report database the kit DRC wrote, by probe slot."""
-    slots: dict[int, set[str]] = {}
-    stray: list[str] = []
-    for rep in sorted(Path(drc.run_dir).glob("*_full.lyrdb")):
-        s, st, _ = _violations_by_slot(rep, n)
-        for k, v in s.items():
-            slots.setdefault(k, set()).update(v)
-        stray += st
-    return slots, stray
+        for bb in m.boxes:
+            cx, cy = bb.center().x * 1000, bb.center().y * 1000
+            col, row = int(cx // SLOT_PITCH), int(cy // SLOT_PITCH)
+            i = row * SLOT_COLS + col
+            if 0 <= col < SLOT_COLS and 0 <= i < n:
+                by_slot.setdefault(i, set()).add(m.rule)
+            else:
+                stray.append(f"{m.rule} at ({cx / 1000:.3f}, {cy / 1000:.3f})")
+    return by_slot, stray
 
 
 def _json_key(rule: str) -> str:
@@ -576,27 +554,52 @@ def layer_rows(tech: Tech, kit: Kit) -> list[TechCheckRow]:
 
 
 def check_tech(tech_path: Path | str, kit: Kit, run_dir: Path | str) -> TechCheckResult:
-    """Probe every stated value of the tech file on the kit DRC (two DRC runs)."""
-    from .signoff import run_drc
+    """Probe every stated value of the tech file on the kit DRC (one DRC run
+    of both probe layouts)."""
+    return check_techs([tech_path], kit, run_dir)[0]
+
+
+def check_techs(tech_paths: list, kit: Kit, run_dir: Path | str) -> list[TechCheckResult]:
+    """check_tech of several tech files (each in run_dir/<k>, k = 0, 1, ...),
+    the probe layouts of all of them in one kit DRC run
+    (signoff.run_drc_many: each layout gets the items of its own run, in its
+    own coordinates; should they need runs of their own, two at a time)."""
+    from .signoff import run_drc_many
 
     t0 = time.perf_counter()
-    tech = load_tech(tech_path)
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
-    ctx = Ctx(tech)
-    probes, rows = _probes(tech)
     kit_rules = kit.drc_rules()
-    at_gds, past_gds = run_dir / "probes_at.gds", run_dir / "probes_past.gds"
-    _write_gds(at_gds, tech, probes, ctx, past=False)
-    _write_gds(past_gds, tech, probes, ctx, past=True)
-    from concurrent.futures import ThreadPoolExecutor
+    setups = []
+    layouts = {}
+    for k, tech_path in enumerate(tech_paths):
+        tech = load_tech(tech_path)
+        d = run_dir / str(k) if len(tech_paths) > 1 else run_dir
+        d.mkdir(parents=True, exist_ok=True)
+        ctx = Ctx(tech)
+        probes, rows = _probes(tech)
+        at_gds, past_gds = d / "probes_at.gds", d / "probes_past.gds"
+        _write_gds(at_gds, tech, probes, ctx, past=False)
+        _write_gds(past_gds, tech, probes, ctx, past=True)
+        layouts[f"{k}_at"], layouts[f"{k}_past"] = (at_gds, TOP), (past_gds, TOP)
+        setups.append((tech_path, tech, probes, rows, at_gds, past_gds))
+    drc = run_drc_many(kit, layouts, run_dir / "drc", jobs=2)
+    out = []
+    for k, (tech_path, tech, probes, rows, at_gds, past_gds) in enumerate(setups):
+        at, past = drc[f"{k}_at"], drc[f"{k}_past"]
+        res = _verdicts(tech_path, tech, kit, kit_rules, probes, rows, at, past)
+        res.at_gds, res.past_gds = at_gds, past_gds
+        res.drc_runs = len({r.joint or r.run_dir for r in drc.values()})
+        res.runtime_s = time.perf_counter() - t0
+        out.append(res)
+    return out
 
-    with ThreadPoolExecutor(max_workers=2) as pool:  # two kit DRC processes at once
-        f_at = pool.submit(run_drc, kit, at_gds, TOP, run_dir / "drc_at")
-        f_past = pool.submit(run_drc, kit, past_gds, TOP, run_dir / "drc_past")
-        at, past = f_at.result(), f_past.result()
-    at_slots, at_stray = _all_reports(at, len(probes))
-    past_slots, past_stray = _all_reports(past, len(probes))
+
+def _verdicts(tech_path, tech: Tech, kit: Kit, kit_rules: dict, probes: list, rows: list, at, past
+              ) -> TechCheckResult:
+    """The rows of one tech file from its probe layouts' kit DRC results."""
+    at_slots, at_stray = _violations_by_slot(at.markers, len(probes))
+    past_slots, past_stray = _violations_by_slot(past.markers, len(probes))
 
     for i, p in enumerate(probes):
         j, src = kit_rule_value(kit, kit_rules, p.kit_rule)
@@ -631,8 +634,6 @@ def check_tech(tech_path: Path | str, kit: Kit, run_dir: Path | str) -> TechChec
         rows.append(TechCheckRow(label, None, "arithmetic", None, "-", "-", bool(holds),
                                  "" if holds else f"does not hold: {why}"))
 
-    res = TechCheckResult(tech_path=Path(tech_path), rows=rows, at_gds=at_gds, past_gds=past_gds,
-                          at_counts=dict(at.counts), past_counts=dict(past.counts),
-                          stray=[f"at: {s}" for s in at_stray] + [f"past: {s}" for s in past_stray])
-    res.runtime_s = time.perf_counter() - t0
-    return res
+    return TechCheckResult(tech_path=Path(tech_path), rows=rows, at_counts=dict(at.counts),
+                           past_counts=dict(past.counts),
+                           stray=[f"at: {s}" for s in at_stray] + [f"past: {s}" for s in past_stray])

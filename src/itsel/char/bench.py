@@ -34,6 +34,9 @@ EVENT_HALF = 100e-12  # s (x tscale): the fine stretch reaches this far before a
 EVENT_HALF_PER_SLEW = 0.2  # ... plus this many of the deck's slowest input slew
 EVENT_HALF_UNKNOWN = 600e-12  # s: ... or this far when the caller does not give that slew
 BP_PER_TMAX = 3  # breakpoints every this many of the deck's own largest step over a moving stretch
+STATE_LEVEL = 0.02  # a deck started in a state (Bench.state_ic): its outputs and held storage nodes
+#                     within this fraction of VDD of their rails before the first test event
+STATE_LEAD = 0.05e-9  # s (x tscale): from the start of such a deck to the first test ramp's start
 # the stages of a characterization, by the run folder each writes under the characterization's folder
 STAGES = {"cal": "drivers", "cal_pre": "drivers", "arc": "arcs", "cons": "constraints", "mpw": "pulse_widths",
           "pincap": "pin_capacitance", "leak": "leakage"}
@@ -93,6 +96,53 @@ class Bench:
         """Whether the storage latch of ``node`` holds (is not transparent) at these inputs."""
         cond = dict(self.holds).get(node, ())
         return all(inputs.get(r) == v for r, v in cond)
+
+    def can_start_in(self, state) -> bool:
+        """Whether a deck can start in ``state`` itself (:meth:`state_ic`):
+        every storage node of the cell data is a wrapper port and the state's Q is known."""
+        return bool(self.storage) and state.q is not None
+
+    def state_ic(self, state, sfx: str = "") -> str:
+        """``.ic`` of every storage node whose latch holds in ``state``, at the
+        level the stored Q gives it (polarity 1: Q, 0: its complement): the
+        operating point the transient starts from is solved with those nodes
+        held there (no ``uic``), so it is the cell settled in that state, with
+        its inputs at the state's levels (no walk to it).  (A ``.nodeset`` is
+        only the solver's first guess: on dice_dffr_x1 the operating point
+        came out at the held latch's metastable point, every node of it at
+        0.58 V.)  The nodes of a transparent latch follow the inputs and are
+        left to the solver; a deck that reads the state checks it before its
+        test events (:meth:`state_problems`)."""
+        if not self.can_start_in(state):
+            raise ItselError(f"a deck cannot start in state {state.when(self.roles)}: storage nodes not "
+                             f"exposed or Q unknown")
+        ins = state.inputs
+        sets = [f"v({self.node_net(n, sfx)})={self.vdd * (state.q if pol else 1 - state.q):g}"
+                for n, pol in self.storage if self.holding(n, ins)]
+        return f".ic {' '.join(sets)}\n" if sets else ""
+
+    def state_vectors(self, state, sfx: str = "") -> dict[str, int]:
+        """Vector -> logic level that ``state`` implies: the outputs, and the
+        storage nodes of every latch that holds in it."""
+        want = {f"v({self.net(o, sfx)})": self.roles.out_value(o, state.q) for o in self.roles.outputs}
+        want |= {f"v({self.node_net(n, sfx)})": (state.q if pol else 1 - state.q) for n, pol in self.storage
+                 if self.holding(n, state.inputs)}
+        return want
+
+    def state_problems(self, w, state, t: float, sfx: str = "") -> list[str]:
+        """The vectors of :meth:`state_vectors` that are not within STATE_LEVEL
+        x VDD of their rail at time ``t`` of the wave (a vector the wave lacks
+        is a problem too): a deck started in ``state`` holds it until its first
+        test event."""
+        out = []
+        for vec, v in self.state_vectors(state, sfx).items():
+            if vec.lower() not in w.v:
+                out.append(f"{vec} not in the wave")
+                continue
+            x = w.at(vec, t)
+            if not (x >= (1 - STATE_LEVEL) * self.vdd if v else x <= STATE_LEVEL * self.vdd):
+                out.append(f"{vec} = {x:.3f} V at {t * 1e9:.4f} ns, not {v}")
+        return out
 
     @property
     def pins(self):

@@ -52,7 +52,7 @@ from pathlib import Path
 import numpy as np
 
 from ..errors import ItselError
-from .bench import Bench, control, run_fixed, tmax_trial
+from .bench import STATE_LEAD, Bench, control, run_fixed, tmax_trial
 from .drivers import Driver, ramp_lines
 from .measure import crossing, edge
 from .stimuli import ConsSpec
@@ -105,27 +105,42 @@ def trial_deck(b: Bench, pt: ConsPoint, drv: dict[str, Driver], lead: float, loa
     their own slews."""
     spec = pt.spec
     slew = max(pt.pin_slew, pt.rel_slew, max(d.slew for d in drv.values()))
-    fast = min(drv.values(), key=lambda d: d.t_in)
-    t0 = 0.15e-9 * b.tscale + 0.6 * fast.t_in
-    evs, t_pre = walk(b, spec.init, t0, pre_step(b, {"walk": fast}))
-    evs = [(t, r, v, fast.t_in) for t, r, v in evs]  # centred on t (ramp_points)
+    if b.can_start_in(spec.init):  # the operating point is the initial state: no walk
+        evs, start = [], spec.init.inputs
+        t_first = first_event(b, [drv[spec.pin], drv[spec.related]])
+    else:
+        fast = min(drv.values(), key=lambda d: d.t_in)
+        t0 = 0.15e-9 * b.tscale + 0.6 * fast.t_in
+        evs, t_pre = walk(b, spec.init, t0, pre_step(b, {"walk": fast}))
+        evs = [(t, r, v, fast.t_in) for t, r, v in evs]  # centred on t (ramp_points)
+        start = b.roles.start().inputs
+        t_first = t_pre + 0.3e-9 * b.tscale + 0.6 * max(drv[spec.pin].t_in, drv[spec.related].t_in)
     n_walk = len(evs)
-    t_first = t_pre + 0.3e-9 * b.tscale + 0.6 * max(drv[spec.pin].t_in, drv[spec.related].t_in)
     tc, tr = (t_first, t_first + lead) if lead >= 0 else (t_first - lead, t_first)
     evs += [(tc, spec.pin, spec.new, drv[spec.pin].t_in), (tr, spec.related, spec.rel_value, drv[spec.related].t_in)]
     # the end: TRIAL_TAIL (x tscale) after the later test ramp has reached its rail
     t_end = max(tc + drv[spec.pin].delay(spec.new == 1) + 0.5 * drv[spec.pin].t_in,
                 tr + drv[spec.related].delay(spec.rel_value == 1) + 0.5 * drv[spec.related].t_in) \
         + TRIAL_TAIL * b.tscale
-    start = b.roles.start().inputs
     deck = b.header(f"{spec.timing_type} {spec.table} lead {lead * 1e9:.4f} ns")
+    if b.can_start_in(spec.init):
+        deck += b.state_ic(spec.init)
     for r in b.roles.inputs:
         ev = sorted(((t, v, ramp) if k < n_walk else (t, v)) for k, (t, rr, v, ramp) in enumerate(evs)
                     if rr == r)
         deck += ramp_lines(r, b.net(r), drv[r], ev, start[r], b.vdd)
     deck += b.dut("dut") + b.loads("", load)
     vecs = [f"v({b.net(spec.pin)})", f"v({b.net(spec.related)})", f"v({b.net('q')})"]
+    if b.can_start_in(spec.init):
+        vecs += [v for v in b.state_vectors(spec.init) if v not in vecs]
     return deck + control(t_end, vecs, tmax_trial(slew)), t_first
+
+
+def first_event(b: Bench, drivers) -> float:
+    """Time of the first test event of a deck that starts in its state: every
+    test ramp (a linear ramp on the pin, centred where the calibrated driver's
+    50 % point is) starts STATE_LEAD (x tscale) or later."""
+    return b.tscale * STATE_LEAD + max(0.0, *(d.slew * 1e-9 / 1.2 - min(d.d_rise, d.d_fall) for d in drivers))
 
 
 def trial(b: Bench, pt: ConsPoint, drv: dict[str, Driver], lead: float, load: float, ref: float,
@@ -138,6 +153,11 @@ def trial(b: Bench, pt: ConsPoint, drv: dict[str, Driver], lead: float, load: fl
     # picosecond near the boundary, and steps that follow the events moved a setup figure of the
     # DICE latch (typ, 0.0186 / 2.5074 ns) by 12 ps where the dense bisection's bracket is 7 ps
     w = run_fixed(b, deck, run_dir)
+    if b.can_start_in(spec.init):
+        bad = b.state_problems(w, spec.init, 0.5 * STATE_LEAD * b.tscale)
+        if bad:
+            raise ItselError(f"{spec.timing_type} {spec.table} ({run_dir}): the deck does not start in its "
+                             f"state {spec.init.when(b.roles)}: {'; '.join(bad)}")
     t_from = t_first - 0.6 * max(drv[spec.pin].t_in, drv[spec.related].t_in) - 0.05e-9  # the earlier test ramp
     vdd = b.vdd
     tc, _ = edge(w.t, w[f"v({b.net(spec.pin)})"], vdd, spec.new == 1, t_from)

@@ -41,7 +41,7 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 
 from ..errors import ItselError
-from .bench import Bench, control, run_fixed, tmax_trial
+from .bench import STATE_LEAD, Bench, control, run_fixed, tmax_trial
 from .constraints import (MAX_TRIALS, RESOLUTION, Probe, guess_list, find_boundary, informative, predict, pre_step,
                           settle)
 from .drivers import Driver, driver_lines, pwl, ramp_points
@@ -92,6 +92,7 @@ def pulse_deck(b: Bench, spec: PulseSpec, gd: Driver, other: dict[str, Driver], 
     slew = max([gd.slew] + [d.slew for d in other.values()])
     t0 = 0.15e-9 * b.tscale + 0.6 * max([gd.t_in] + [d.t_in for d in other.values()])
     step = pre_step(b, dict(other, pulse=gd))
+    in_state = all(b.can_start_in(s) for s in spec.writes)  # each copy starts in its state: no walks
     walks = []
     for s in spec.writes:
         path = []
@@ -100,16 +101,18 @@ def pulse_deck(b: Bench, spec: PulseSpec, gd: Driver, other: dict[str, Driver], 
             path = [(roles.gate, 0), (roles.gate, 1)]
             for r, v in path:
                 cur = roles.step(cur, r, v)
-        walks.append(path + roles.path(cur, s))
+        walks.append([] if in_state else path + roles.path(cur, s))
     n = max(len(p) for p in walks)
-    t_pulse = t0 + n * step + 0.3e-9 * b.tscale + 0.5 * gd.t_in
+    t_pulse = (STATE_LEAD * b.tscale if in_state else t0 + n * step + 0.3e-9 * b.tscale + 0.5 * gd.t_in)
     t_end = t_pulse + 2 * gd.t_src + top + settle(gd) + MPW_SETTLE * b.tscale
-    start = roles.start().inputs
     deck = b.header(f"min pulse width {roles.pin(spec.pin)} {'high' if spec.high else 'low'}, "
                     f"slew {gd.slew} ns, flat top {top * 1e9:.4f} ns")
     vecs = []
     for k, path in enumerate(walks):
         sfx = f"_{k}"
+        start = spec.writes[k].inputs if in_state else roles.start().inputs
+        if in_state:
+            deck += b.state_ic(spec.writes[k], sfx)
         for r in roles.inputs:
             ev = [(t0 + j * step, v) for j, (rr, v) in enumerate(path) if rr == r]
             if r == spec.pin:
@@ -182,6 +185,11 @@ def pulse_trial(b: Bench, spec: PulseSpec, gd: Driver, other: dict[str, Driver],
         if absent:
             raise ItselError(f"min pulse width ({spec.pin}, {gd.slew} ns): no {', '.join(absent)} in the "
                              f"waveform of {run_dir} (state {s.when(roles)}): the check cannot run")
+        if all(b.can_start_in(x) for x in spec.writes):  # the copy started in its state (pulse_deck)
+            bad = b.state_problems(w, s, 0.5 * t_pulse, sfx)
+            if bad:
+                raise ItselError(f"pulse-width bench ({run_dir}): copy {k} does not start in its state "
+                                 f"{s.when(roles)}: {'; '.join(bad)}")
         for vec, v_new in want.items():
             if (w.at(vec, t_pre) > 0.5 * vdd) == bool(v_new):
                 raise ItselError(f"pulse-width bench ({run_dir}): {vec} already at the new value before "

@@ -191,6 +191,11 @@ def run_deck(kit: Kit, deck: str, run_dir: Path, name: str = "deck", allow_abort
         raise ItselError(f"ngspice aborted the run of {sp}:\n{tail}")
     if res.analyses > max(1, len(re.findall(r"^(?:run|op|tran\s.*)\s*$", deck, re.M | re.I))):
         raise ItselError(f"ngspice ran {res.analyses} analyses of {sp}, more than its control block asks for")
+    if "aborted" not in out.lower():
+        rows = [int(m.group(1)) for m in _ROWS.finditer(out)]
+        if res.analyses == 0 or len(rows) != res.analyses or min(rows) <= 0:
+            raise ItselError(f"ngspice's output of {sp} does not say how many time points each analysis had "
+                             f"({res.analyses} analyses, data rows {rows}): its cost cannot be counted")
     res.measures = {m.group(1).lower(): float(m.group(2)) for m in _MEAS.finditer(out)}
     res.failed = [(m.group(1) or m.group(2)).lower() for m in _MEAS_FAIL.finditer(out)]
     return res

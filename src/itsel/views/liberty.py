@@ -621,6 +621,10 @@ def figures(cell: Cell) -> dict[str, float]:
             v = getattr(p, k)
             if v is not None:
                 out[f"{p.name}.{k}"] = v
+        for k in ("rise_capacitance_range", "fall_capacitance_range"):
+            r = getattr(p, k)
+            if r is not None:
+                out[f"{p.name}.{k}.min"], out[f"{p.name}.{k}.max"] = r
         for t in p.timings:
             for kind, tab in t.tables.items():
                 _tab_figs(out, f"{p.name}<-{t.related_pin}.{t.timing_type}.{t.timing_sense}.{kind}", tab)

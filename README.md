@@ -87,7 +87,7 @@ data file GAPS.md is written from.
 
 1. layout (ITSEL's klayout.db generator), and the XOR of Activ/GatPoly/Metal1 against every kit cell;
 2. ring closure: every NMOS island inside its own closed ptap ring, in context (between end-caps, in a 2x2 mirrored array, and in a mixed array: two rows mirrored about their shared rail, each end-cap | every storage cell of `cells/` twice, once R0 and once MY | end-cap MY), and as many islands in each context as the cells' data state (`nmos_islands`: 2 for dice_lat_x1, 4 for dice_dffr_x1, 0 for tapcap_x1, times the copies); a layer the check needs (Activ, pSD, NWell) missing from the tech's layer map or from the layout is an error, never 0 islands and a pass;
-3. kit DRC (`run_drc.py --no_density`, extra rules on): the cell between end-caps, the same under a PDN strap (the platform's rail via stacks drawn on both rails across the row, the tech's RAIL_VIA_REACH: a clock pin ending closer to the row edge than CLOCK_END_Y, 0.31 um, gets M3.b there), the array, the mixed array, the end-cap alone;
+3. kit DRC (`run_drc.py --no_density`, extra rules on): the cell between end-caps, the same under a PDN strap (the platform's rail via stacks drawn on both rails across the row, the tech's RAIL_VIA_REACH: a clock pin ending closer to the row edge than CLOCK_END_Y, 0.31 um, gets M3.b there), the array, the mixed array, the end-cap alone, all in one run of the kit's DRC (`itsel.signoff.run_drc_many`: the layouts placed 200 um apart, more than the longest reach of any rule of the main and maximal decks, LBE.d's 150 um, each marker given to the layout whose box, grown by 50 um, holds it; a marker in no box or in two is an error; a layout that draws a layer a whole-chip rule judges (EdgeSeal, dfpad, nBuLay) or whose edge PWell is not one net runs alone; tests/test_drc_many.py compares the joint run with separate runs, layout by layout);
 4. kit LVS (`run_lvs.py --run_mode=deep`, run by the venv's Python): a match only when the kit's own outcome in its log is a match (a log with neither of its two signatures is undecided, never a pass), the .lvsdb cross-reference lists no pair that is not Match, every schematic pin and device has a layout partner (a deleted pin shows in the cross-reference as a Match pair with an empty layout side), and the pin and net names agree, against the hand CDL (the end-cap, which has no devices, flat around the latch it closes); Magic + netgen as a second opinion;
 5. extraction (Magic, C only: see Parasitics) and the parasitics gate: each net's total capacitance (grounded + coupling) in the simulated netlist within 5 % of a second C-only extraction of the same layout (the same Magic deck run again); the simulators refuse a netlist without parasitic elements;
 6. per corner, the three corners in parallel: function (the extracted netlist and the Verilog model on one stimulus written on roles); at typ and slow the single-node upset gate (50 fC double exponential, tau_r 5 ps, tau_f 50 ps, on each storage node, both stored values, in hold; the charge ngspice really injects is measured) and the upset figures (below); characterization (below);
@@ -185,25 +185,50 @@ command line:
 Trials, driver calibration and pin capacitance run at the deck's own steps in
 both plans: steps that follow the events moved one setup figure of dice_lat_x1
 (typ, 0.0186 / 2.5074 ns) by 12 ps where the dense bracket is 7 ps. Both
-plans share the decks; a constraint trial's walk to its initial state ramps at
-the fastest driver's slew, and the trial ends 0.8 ns (x the corner's time
-scale) after its later test ramp.
+plans share the decks. A constraint trial and a pulse-width deck start in
+their state: the operating point is solved with the storage nodes of every
+latch that holds there set by `.ic` to the levels the stored Q gives them
+(no `uic`) and the inputs at the state's levels, so the cell sits settled in
+that state at time 0 (`itsel.char.bench.Bench.state_ic`), and the first test
+ramp starts 50 ps (x the corner's time scale) later. Before any figure is
+read, the deck's outputs and held storage nodes must be within 2 % of VDD of
+their rails; a deck that is not in its state raises (a `.nodeset` instead
+put dice_dffr_x1's held slave at its metastable point, every node at 0.58 V,
+and was refused so). Where the netlist does not name every storage node of
+the cell data, the deck walks the cell to its state from the DC start as
+before. A trial ends 0.8 ns (x the time scale) after its later test ramp.
+Starting in the state cut the constraint trials' time points by 42 % and the
+pulse widths' by 62-70 % on dice_lat_x1 and dice_dffr_x1 at typ, with the
+same runs and the same Liberty: every entry within 1 % or 0.5 ps of lib/,
+capacitance ranges included (the build's extraction of 6eb2fcd, one corner
+characterized beside the other runs of this work; tests/test_char_state.py
+compares both starts point by point).
 
-Same results: `tests/test_char_fast.py` runs both characterizations on the
+Same results: `tests/test_char_fast.py` compares both characterizations on the
 anchor and the four corners of every table type (delays, transitions and pin
 capacitance within 1 % or 0.5 ps, power within 1 % or the arc bench's own
 settle bound, leakage 1 %, constraints and pulse widths within the dense
 bracket plus 1 ps): in CI on dice_lat_x1's extraction at typ (corners and
 anchor) and on the anchor of dice_lat_x1 and the kit's sg13g2_dlhq_1 at typ
 and slow; the other cases of the specification (sg13g2_dfrbp_1, the corners
-at slow and on sg13g2_dlhq_1) are GAPS.md rows with their measured cost.
-`tests/test_upset_fast.py` compares the upset figures on dice_lat_x1 at slow
-and sg13g2_dlhq_1 at typ and slow (Qcrit within one bisection step, the
-window's span within the dense scan step, on a fixed reduced window;
-dice_lat_x1 at typ is a GAPS.md row); `tests/test_char_search.py` the
-searches point by point. Each has
-planted faults that must fail it. `tests/test_char_budget.py` bounds the runs
-and time points of each dice_lat_x1 corner (targets.json char_budgets).
+at slow and on sg13g2_dlhq_1) are GAPS.md rows.
+`tests/test_upset_fast.py` compares the upset figures on dice_lat_x1 and
+sg13g2_dlhq_1 at typ and slow (Qcrit within one bisection step, the window's
+span within the dense scan step, on a fixed reduced window);
+`tests/test_char_search.py` the searches point by point. Each has planted
+faults that must fail it. `tests/test_char_budget.py` bounds the runs and
+time points of each corner of dice_lat_x1 and dice_dffr_x1 (targets.json
+char_budgets).
+
+The dense side of these comparisons, and the benches' figures on the kit's
+cells and on the built cells, are computed once and committed
+(`tests/cases/refs/*.json`, `tests/reference.py`): each file holds the hashes
+of everything it was made from (the netlist's text, the cell's data, the
+corner's models, the plan, the method's code as its syntax tree without
+docstrings) and of its own data. A test reads it only while every hash still
+holds; a missing, stale or edited file fails and names the command that
+remakes it (the test run with `--remake-refs NAME`). The fast side is
+simulated in every run.
 
 ## Characterization cost (`itsel bench char`)
 
@@ -470,7 +495,12 @@ the kit's own `.lib FILE SECTION` line, where the product includes a copy of
 that one section, which `tests/test_ngspice_runs.py` shows gives the same
 waveform point for point); the test
 fails unless the open cross-check rows are exactly those `targets.json`
-lists (none today for dice_lat_x1). The flip-flop's entries (CLK->Q, the
+lists (none today for dice_lat_x1). The benches' figures are committed
+references, one per cell, corner and netlist (`tests/cases/refs/bench_*.json`,
+see "The fast method and its dense reference"): CI does not run the benches;
+a change of the netlist (as a circuit), the cell's data, the models, the
+bench code or the product code they run on makes the reference stale, and
+the tests that read it fail until it is remade. The flip-flop's entries (CLK->Q, the
 clear arc, setup/hold and recovery/removal on the rising edge, the three
 pulse widths, pin capacitance, leakage, internal power) are re-measured the
 same way (`tests/test_benches_flop.py`, benches/README.md), first on the
