@@ -421,7 +421,7 @@ def test_the_ci_time_budget_reads_the_committed_record():
     and ci_time.json names the run that measured it."""
     rel = load_release()
     b = rel["budgets"][0]
-    assert b["probes"][0]["file"] == "ci_time.json" and b["probes"][0]["max"] == 1800
+    assert b["probes"][0]["file"] == "ci_time.json" and b["probes"][0]["max"] == 1200  # 20 minutes
     rec = json.loads((REPO / "ci_time.json").read_text())
     assert isinstance(rec["seconds"], (int, float)) and rec["run"] and rec["commit"] and rec["cores"] == 8
 

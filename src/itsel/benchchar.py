@@ -50,7 +50,7 @@ def bench_netlist(kit: Kit, cell: CellSpec, build_root: Path, tech_path: Path) -
         gates = json.loads(summ.read_text()).get("gates", [])
         g = next((x for x in gates if isinstance(x, dict) and x.get("gate") == "extraction"), None)
         if g is not None and g.get("ok") is True:
-            return built, f"the build's extraction ({built})"
+            return built, f"the build's extraction ({_shown(built, build_root)})"
     from .layout import build_layout
     from .pex import extract_cell
     from .sim.netlist import require_parasitics
@@ -60,7 +60,16 @@ def bench_netlist(kit: Kit, cell: CellSpec, build_root: Path, tech_path: Path) -
     lay = build_layout(cell, load_tech(tech_path), out)
     pex = extract_cell(kit, lay.gds, cell, out / "pex")
     require_parasitics(pex.netlist)
-    return pex.netlist, f"generated and extracted for the bench ({pex.netlist}; no sign-off)"
+    return pex.netlist, f"generated and extracted for the bench ({_shown(pex.netlist, build_root)}; no sign-off)"
+
+
+def _shown(path: Path, build_root: Path) -> str:
+    """A path as a record names it: relative to the repository, or under build/."""
+    path = Path(path).resolve()
+    for base, head in ((REPO, ""), (Path(build_root).resolve(), "build/")):
+        if path.is_relative_to(base):
+            return head + str(path.relative_to(base))
+    return path.name
 
 
 def bench_char(cell_name: str, corner: str, build_root: Path, tech_path: Path, jobs: int = 4,
@@ -97,7 +106,7 @@ def bench_char(cell_name: str, corner: str, build_root: Path, tech_path: Path, j
     out = Path(build_root) / "bench" / f"{cell.name}_{corner}.json"
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps(rec, indent=1) + "\n")
-    rec["record"] = str(out)
+    rec["record"] = _shown(out, build_root)
     return rec
 
 
