@@ -422,3 +422,48 @@ def test_lclayout_verdict_cached_by_content(dice_build, tech, tmp_path):
     other = dataclasses.replace(cell, base=copy.parent)
     assert other.cdl.read_text() != cell.cdl.read_text()
     assert _lclayout_key(other, tech) != key
+
+
+@pytest.mark.parametrize("name", ["dice_lat_x1", "dice_dffr_x1"])
+def test_committed_lclayout_record_is_current(name, tech):
+    """cells/<cell>/lclayout.json, the verdict the build uses instead of running
+    lclayout again, carries the cell's current key (the CDL, the tech file,
+    ITSEL's lclayout code) and names no path of this machine; a stale one
+    would make every build run lclayout again."""
+    from itsel.build import _lclayout_key, lclayout_record
+
+    cell = get_cell(name)
+    data = lclayout_record(cell)
+    assert data is not None, f"cells/{name}/lclayout.json is missing"
+    key = _lclayout_key(cell, tech)
+    assert data["cache_key"] == key, (
+        f"cells/{name}/lclayout.json is stale (key {data['cache_key']}, now {key}): replace its record with "
+        f"build/.cache/lclayout/{name}_{key}.json of a build that ran lclayout")
+    text = json.dumps(data)
+    assert str(REPO) not in text and "/tmp/" not in text
+
+
+def test_a_stale_committed_lclayout_record_is_not_used(tech, tmp_path, monkeypatch):
+    """A committed record whose key is not the cell's current one is not taken:
+    lclayout runs (here a stand-in that records the call)."""
+    import dataclasses
+
+    from itsel import build
+
+    cell = get_cell("dice_lat_x1")
+    copy = tmp_path / "cells" / "dice_lat_x1"
+    shutil.copytree(cell.dir, copy)
+    rec = json.loads((copy / "lclayout.json").read_text())
+    rec["cache_key"] = "0" * 20
+    (copy / "lclayout.json").write_text(json.dumps(rec))
+    other = dataclasses.replace(cell, base=copy.parent)
+    calls = []
+    monkeypatch.setattr(build, "_try_lclayout", lambda *a: calls.append(a) or {"ran": True, "ok": False})
+    got = build._lclayout_verdict(other, tech, None, tmp_path / "lcl", tmp_path / "cache")
+    assert calls and not got["cached"]
+    # with the current key it is taken, and no run
+    rec["cache_key"] = build._lclayout_key(other, tech)
+    (copy / "lclayout.json").write_text(json.dumps(rec))
+    calls.clear()
+    got = build._lclayout_verdict(other, tech, None, tmp_path / "lcl2", tmp_path / "cache2")
+    assert not calls and got["cached"] and got["record"] == "cells/dice_lat_x1/lclayout.json"

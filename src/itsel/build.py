@@ -503,11 +503,38 @@ def _lclayout_key(cell: CellSpec, tech: Tech) -> str:
     return h.hexdigest()[:20]
 
 
+LCLAYOUT_RECORD = "lclayout.json"  # cells/<cell>/: the verdict of lclayout's last run on the cell, committed
+
+
+def lclayout_record(cell: CellSpec) -> dict | None:
+    """The committed verdict of lclayout on ``cell`` (cells/<cell>/lclayout.json:
+    {"cache_key", "record"}), or None when the cell has none.  A record whose
+    key is not the cell's current one (:func:`_lclayout_key`) is not used:
+    lclayout runs again (tests/test_build_outputs.py fails on such a stale
+    record, naming the file the build wrote to take its place)."""
+    p = cell.dir / LCLAYOUT_RECORD
+    if not p.is_file():
+        return None
+    data = json.loads(p.read_text())
+    if not isinstance(data, dict) or not isinstance(data.get("record"), dict) or "cache_key" not in data:
+        raise ItselError(f"{p}: not an lclayout record ({{'cache_key': ..., 'record': {{...}}}})")
+    return data
+
+
 def _lclayout_verdict(cell: CellSpec, tech: Tech, kit: Kit, out_dir: Path, cache_dir: Path) -> dict:
+    """lclayout's verdict on the cell: from the build's cache, else from the
+    cell's committed record when its key is the current one (lclayout took
+    983 s on dice_lat_x1 in a clean-clone run, and the latch's build waited
+    for it), else from a run of lclayout."""
     if not cell.is_storage and cell.kind != "comb":
         return {"ran": False, "reason": "no transistors: drawn by the klayout.db generator"}
     key = _lclayout_key(cell, tech)
     cached = cache_dir / f"{cell.name}_{key}.json"
+    committed = lclayout_record(cell)
+    if not cached.is_file() and committed is not None and committed["cache_key"] == key:
+        cache_dir.mkdir(parents=True, exist_ok=True)
+        _atomic_write(cached, json.dumps(dict(committed["record"], record=f"cells/{cell.name}/{LCLAYOUT_RECORD}"),
+                                         indent=1, default=str))
     if cached.is_file():
         rec = json.loads(cached.read_text())
         rec["cached"] = True

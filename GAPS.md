@@ -48,8 +48,9 @@ fails once it no longer does (the row then goes).
 | tests/test_benches_flop.py::test_kit_flop_on_kit_netlist | cap clear | the kit's RESET_B capacitances (5.21/5.07 fF) lie above what the kit's schematic netlist loads the pin with (about 3.6/3.8 fF), as for the characterizer (GAPS.md) |
 | tests/test_benches_flop.py::test_kit_flop_on_kit_netlist | power all | the kit flop's internal power follows another convention: its clock->Q and RESET_B->Q energies grow by 0.74-0.75 pJ/pF of load (VDD^2/2) on both edges (the load's energy is not taken out), the same event energy stands under Q and under Q_N (Q rise 0.03007, Q_N fall 0.03009 pJ at 0.0186 ns, 1 fF), and its clock-pin energies split an edge pair differently between rise and fall (with D, RESET_B, Q at 0, 1, 0: 0.0105 + 0.0104 pJ, the bench 0.0070 + 0.0125 pJ, a sum 7 % apart); the benches use the characterizer's convention (the supply energy less C_load VDD^2 for a rising output) |
 | tests/test_benches_flop.py::test_dice_flop_built[typ_1p20V_25C] | uncovered passive | input-pin energies in states without a when-group (UNCOVERED_PASSIVE) |
+| tests/test_benches_flop.py::test_dice_flop_built[typ_1p20V_25C] | {clock}<-{clock}.min_pulse_width.fall_constraint@large | the characterizer's clock-low width at the large end, 2.1733 ns at 1.472 ns, is 10.03 % under the bench's 2.4156 ns under its full-swing pulse, the kit's convention (its flop: about slew / 0.6); with the trials walked to their state it was 2.1740 ns, 9.999 % under (the trials start in their state since, README: the figure moved by 0.03 %, within the 1 % of the Liberty's own comparison) |
 | tests/test_benches_flop.py::test_dice_flop_built[slow_1p08V_125C] | uncovered passive | input-pin energies in states without a when-group (UNCOVERED_PASSIVE) |
-| tests/test_benches_flop.py::test_dice_flop_built[slow_1p08V_125C] | {clock}<-{clock}.min_pulse_width.rise_constraint@large | the characterizer's clock-high width at the large end, 3.486 ns at 2.198 ns (1.59 x the slew), is 10.005 % of the bench's under its full-swing pulse, 3.873 ns ((2.198 + 2.450) / 1.2 from its two edges), the kit's convention (its flop: about slew / 0.6); at typ the large-end widths sit 6.5 % (clock high), 9.999 % (clock low) and 9.1 % (clear low) under the bench's, within the 10 % |
+| tests/test_benches_flop.py::test_dice_flop_built[slow_1p08V_125C] | {clock}<-{clock}.min_pulse_width.rise_constraint@large | the characterizer's clock-high width at the large end, 3.486 ns at 2.198 ns (1.59 x the slew), is 10.005 % of the bench's under its full-swing pulse, 3.873 ns ((2.198 + 2.450) / 1.2 from its two edges), the kit's convention (its flop: about slew / 0.6); at typ the large-end widths sit 6.5 % (clock high) and 9.1 % (clear low) under the bench's, within the 10 %, and the clock-low width 10.03 % (its own row) |
 | tests/test_benches_flop.py::test_fault_caught_on_kit_flop | setup_rise_fall_swapped | the kit's setup rise and fall tables differ by under 10 ps at the benches' points (0.121 / 0.119 ns at the anchor, 0.251 / 0.256 ns at the large end) |
 | tests/test_benches_flop.py::test_fault_caught_on_kit_flop | clock_cap_min_for_max | the kit's CLK ranges start within 0.2 fF (the absolute tolerance) of the bench's edges (rise 2.72 fF vs 2.74-2.75 fF, fall 2.54 fF vs 2.65 fF) |
 | tests/test_benches_flop.py::test_fault_caught_on_kit_flop | clear_cap_x2 | RESET_B's capacitances already miss on the kit (KIT_MISSES) |
@@ -142,18 +143,18 @@ committed record (with the run that measured it) within its limit.
 | sizing loop: the sized cell meets --qcrit-min and --area-max on its own build | proof | tests/test_size.py absent | no sizing loop (see the itsel size command row) |
 | sizing loop: limits no size meets are refused, naming the limit | proof | tests/test_size.py absent | no sizing loop (see the itsel size command row) |
 | sizing loop: the sized cell's fmax is no lower than the starting sizes' | proof | tests/test_size.py absent | no sizing loop (see the itsel size command row) |
-| characterizer, fast against dense, on sg13g2_dfrbp_1 (schematic) at typ and slow: the anchor and the four corners of every table type | proof | no test test_fast_agrees_with_dense_on_the_kit_flop in tests/test_char_fast.py | not in CI: one pytest worker took 469 s (anchor, typ), 428 s (anchor, slow) and 1406 s (four corners, typ) on the working tree that added the fast method, and the corners at slow did not finish in 20 minutes (pytest --durations, 2026-12-17; the ones that finished passed); .ci/run took 25 minutes without them (ci_time.json), within the 30 it may take on 8 cores. The flop's pulse widths cost most (three kinds, copies per write, walks at the slow driver's pace) |
-| characterizer, fast against dense, at the four table corners at slow (dice_lat_x1, sg13g2_dlhq_1) and on sg13g2_dlhq_1 at typ | proof | no test test_fast_agrees_with_dense_at_every_corner in tests/test_char_fast.py | not in CI: one pytest worker took 399 s (dice_lat_x1, slow), 487 s (sg13g2_dlhq_1, slow) and 428 s (sg13g2_dlhq_1, typ) on the working tree that added the fast method, and they passed (pytest --durations, 2026-12-17); .ci/run took 25 minutes without them (ci_time.json), within the 30 it may take on 8 cores. CI runs dice_lat_x1 at typ on the corners and the anchor, and both cells' anchors at typ and slow |
-| upset figures, fast against dense, on dice_lat_x1 at typ | proof | no test test_fast_agrees_with_dense_dice_typ in tests/test_upset_fast.py | not in CI: one pytest worker took 336 s on the working tree that added the fast method, and it passed (pytest --durations, 2026-12-17); .ci/run took 25 minutes without it (ci_time.json), within the 30 it may take on 8 cores. CI runs dice_lat_x1 at slow (where its window flips) and sg13g2_dlhq_1 at typ and slow |
-| dice_lat_x1 Liberty at typ_1p20V_25C: at most 3 CPU-minutes (itsel bench char, one core) | budget | dice_lat_x1/typ_1p20V_25C/liberty_cpu_min 11.88 > 3 in bench_char.json (itsel bench char dice_lat_x1 --corner typ_1p20V_25C --jobs 8 (commit 5ae61be, 8 jobs; netlist: generated and extracted for the bench (/work/main/build/bench/dice_lat_x1/pex/dice_lat_x1.pex.spice; no sign-off))) | the fast method (time steps that follow the events, root searches started from the neighbouring point) is not yet ten times cheaper than the dense one on this cell; bench_char.json holds the last `itsel bench char` figures with the command and commit |
-| dice_lat_x1 Liberty at slow_1p08V_125C: at most 3 CPU-minutes (itsel bench char, one core) | budget | dice_lat_x1/slow_1p08V_125C/liberty_cpu_min 14.41 > 3 in bench_char.json (itsel bench char dice_lat_x1 --corner slow_1p08V_125C --jobs 8 (commit 5ae61be, 8 jobs; netlist: generated and extracted for the bench (/work/main/build/bench/dice_lat_x1/pex/dice_lat_x1.pex.spice; no sign-off))) | the fast method (time steps that follow the events, root searches started from the neighbouring point) is not yet ten times cheaper than the dense one on this cell; bench_char.json holds the last `itsel bench char` figures with the command and commit |
-| dice_lat_x1 Liberty at fast_1p32V_m40C: at most 3 CPU-minutes (itsel bench char, one core) | budget | dice_lat_x1/fast_1p32V_m40C/liberty_cpu_min 12.87 > 3 in bench_char.json (itsel bench char dice_lat_x1 --corner fast_1p32V_m40C --jobs 8 (commit aa4efdb, 8 jobs; netlist: the build's extraction (/work/main/build/dice_lat_x1/pex/dice_lat_x1.pex.spice))) | the fast method (time steps that follow the events, root searches started from the neighbouring point) is not yet ten times cheaper than the dense one on this cell; bench_char.json holds the last `itsel bench char` figures with the command and commit |
-| dice_dffr_x1 Liberty at typ_1p20V_25C: at most 10 CPU-minutes (itsel bench char, one core) | budget | dice_dffr_x1/typ_1p20V_25C/liberty_cpu_min 69.53 > 10 in bench_char.json (itsel bench char dice_dffr_x1 --corner typ_1p20V_25C --cells wip --jobs 8 (commit aa4efdb, 8 jobs; netlist: generated and extracted for the bench (/work/main/build/bench/dice_dffr_x1/pex/dice_dffr_x1.pex.spice; no sign-off))) | the 62-transistor flip-flop's characterization is not under 10 CPU-minutes per corner with the fast method; bench_char.json holds the last `itsel bench char dice_dffr_x1` figures with the command and commit (the kit's full 7 x 7 index, before the cell's tables became 5 x 5; the build's ledger, build/dice_dffr_x1/summary.json figures.cost, gives 26-37 CPU-minutes per corner with them in the clean-clone run of 3b28f48, measured under the load of other runs) |
-| dice_dffr_x1 Liberty at slow_1p08V_125C: at most 10 CPU-minutes (itsel bench char, one core) | budget | no 'dice_dffr_x1/slow_1p08V_125C/liberty_cpu_min' in bench_char.json | not measured by `itsel bench char` since the driver calibration reaches the slow corner's 0.0186 ns on RESET_B and CLK (four gate fingers where one cannot): the build's own ledger (build/dice_dffr_x1/summary.json figures.cost, 5 x 5 tables) gives about 37 CPU-minutes for the characterization at slow (the clean-clone run of 3b28f48), measured under the load of other runs |
-| dice_dffr_x1 Liberty at fast_1p32V_m40C: at most 10 CPU-minutes (itsel bench char, one core) | budget | dice_dffr_x1/fast_1p32V_m40C/liberty_cpu_min 53.51 > 10 in bench_char.json (itsel bench char dice_dffr_x1 --corner fast_1p32V_m40C --cells wip --jobs 8 (commit aa4efdb-dirty, 8 jobs; netlist: generated and extracted for the bench (/work/main/build/bench/dice_dffr_x1/pex/dice_dffr_x1.pex.spice; no sign-off))) | the 62-transistor flip-flop's characterization is not under 10 CPU-minutes per corner with the fast method; bench_char.json holds the last `itsel bench char dice_dffr_x1` figures with the command and commit (the kit's full 7 x 7 index, before the cell's tables became 5 x 5; the build's ledger, build/dice_dffr_x1/summary.json figures.cost, gives 26-37 CPU-minutes per corner with them in the clean-clone run of 3b28f48, measured under the load of other runs) |
-| dice_dffr_x1 upset figures at typ_1p20V_25C (hold, pairs, closing-edge window): at most 10 CPU-minutes (itsel bench char, one core) | budget | dice_dffr_x1/typ_1p20V_25C/upset_cpu_min 20.8 > 10 in bench_char.json (itsel bench char dice_dffr_x1 --corner typ_1p20V_25C --cells wip --jobs 8 (commit aa4efdb, 8 jobs; netlist: generated and extracted for the bench (/work/main/build/bench/dice_dffr_x1/pex/dice_dffr_x1.pex.spice; no sign-off))) | the flip-flop's upset figures are not under 10 CPU-minutes per corner with the fast method (the closing-edge window around the capturing edge, where nothing flips up to 200 fC, is scanned at that top charge); bench_char.json holds the last `itsel bench char dice_dffr_x1` figures with the command and commit |
-| dice_dffr_x1 upset figures at slow_1p08V_125C (hold, pairs, closing-edge window): at most 10 CPU-minutes (itsel bench char, one core) | budget | no 'dice_dffr_x1/slow_1p08V_125C/upset_cpu_min' in bench_char.json | not measured by `itsel bench char` (see the Liberty row at slow); the build's ledger (build/dice_dffr_x1/summary.json figures.cost) gives about 5 CPU-minutes for the upset figures at slow (the clean-clone run of 3b28f48) |
-| dice_dffr_x1 upset figures at fast_1p32V_m40C (hold, pairs, closing-edge window): at most 10 CPU-minutes (itsel bench char, one core) | budget | dice_dffr_x1/fast_1p32V_m40C/upset_cpu_min 18.14 > 10 in bench_char.json (itsel bench char dice_dffr_x1 --corner fast_1p32V_m40C --cells wip --jobs 8 (commit aa4efdb-dirty, 8 jobs; netlist: generated and extracted for the bench (/work/main/build/bench/dice_dffr_x1/pex/dice_dffr_x1.pex.spice; no sign-off))) | the flip-flop's upset figures are not under 10 CPU-minutes per corner with the fast method (the closing-edge window around the capturing edge, where nothing flips up to 200 fC, is scanned at that top charge); bench_char.json holds the last `itsel bench char dice_dffr_x1` figures with the command and commit |
-| make test on 8 cores ends within 12 minutes | budget | make_test_seconds 1714 > 720 in ci_time.json (clean clone of 3b28f48, empty HOME, 8 cores, 2026-12-18: 747 early and 155 late tests passed; make test 1714 s as .ci/run printed it (dice_dffr_x1's build 1270 s beside the other cells, itsel kitcheck and, at nice 10, the early tests, pytest --phase early 847 s; then the block and the report; pytest --phase late 239 s); .ci/run 1739 s from its start to the log's last line (7dd552c, before the flip-flop's window was swept at its capturing edge only: 1899 s)) | the builds and the tests share the cores: dice_dffr_x1's build (about 25 minutes of the run) beside the other cells, the characterizer's check on the kit's cells and the early tests; then the block and the late tests (README, CI time); ci_time.json holds the last clean-clone measurement (.ci/run prints the time of make test) |
+| characterizer, fast against dense, on sg13g2_dfrbp_1 (schematic) at typ and slow: the anchor and the four corners of every table type | proof | no test test_fast_agrees_with_dense_on_the_kit_flop in tests/test_char_fast.py | not in CI: one pytest worker took 469 s (anchor, typ), 428 s (anchor, slow) and 1406 s (four corners, typ) for both methods on the working tree that added the fast method, and the corners at slow did not finish in 20 minutes (pytest --durations, 2026-12-17; the ones that finished passed). With the dense result committed (tests/reference.py) CI would run the fast method alone; its cost on this flop has not been measured beside the 20 minutes .ci/run may take on 8 cores, and the dense references of these cases are not made |
+| characterizer, fast against dense, at the four table corners at slow (dice_lat_x1, sg13g2_dlhq_1) and on sg13g2_dlhq_1 at typ | proof | no test test_fast_agrees_with_dense_at_every_corner in tests/test_char_fast.py | not in CI: one pytest worker took 399 s (dice_lat_x1, slow), 487 s (sg13g2_dlhq_1, slow) and 428 s (sg13g2_dlhq_1, typ) for both methods on the working tree that added the fast method, and they passed (pytest --durations, 2026-12-17). The dense references of these cases are not made (tests/reference.py); CI runs dice_lat_x1 at typ on the corners and the anchor, and both cells' anchors at typ and slow, against committed dense references |
+| .ci/run on a clean clone with an empty HOME ends within 20 minutes on 8 cores | budget | seconds 2148 > 1200 in ci_time.json (clean clone of 546c7ef, empty HOME, 8 cores, 2026-12-18: .ci/run 2148 s (`time`: 249.5 CPU-minutes user, 5.1 system, 7.1 cores busy on average); dice_dffr_x1's build 1730 s beside the other cells, itsel kitcheck and the early tests (pytest --phase early 791 s, 802 of 803 passed), then the block and the report, then pytest --phase late (120 s, 150 of 158 passed): the failures were this commit's unset budgets and records (the flip-flop's count budgets, GAPS.md, ci_time.json's limit) and one bench row at its limit (now a listed miss), mended in the next commit; make test was not timed apart, as it failed and .ci/run stopped: its time is at most the run's) | .ci/run took 2148 s on 546c7ef (ci_time.json) with 7.1 of the 8 cores busy on average, 254.6 CPU-minutes in all: dice_dffr_x1's characterization and upset figures at three corners are about 60 % of that CPU (151 CPU-minutes in its build's ledger: arc benches 27 %, constraint trials 28 %, pulse widths 15 %, driver calibrations 14 %, upset figures 14 %), dice_lat_x1's 13 %, the tests and the other builds the rest; within 20 minutes the run's CPU must come down by about half again (README, CI time) |
+| dice_lat_x1 Liberty at typ_1p20V_25C: at most 3 CPU-minutes (itsel bench char, one core) | budget | dice_lat_x1/typ_1p20V_25C/liberty_cpu_min 6.89 > 3 in bench_char.json (itsel bench char dice_lat_x1 --corner typ_1p20V_25C --jobs 8 (commit 9529763, 8 jobs; netlist: the build's extraction (build/dice_lat_x1/pex/dice_lat_x1.pex.spice))) | not under 3 CPU-minutes: the arc benches and the constraint trials keep most of the cost (the trials started in their state cut their time points by 42 %); the build's ledger in the clean-clone run of 546c7ef gives 9.0 CPU-minutes, under the load of the whole run; bench_char.json holds the last `itsel bench char` record, with its command and commit |
+| dice_lat_x1 Liberty at slow_1p08V_125C: at most 3 CPU-minutes (itsel bench char, one core) | budget | dice_lat_x1/slow_1p08V_125C/liberty_cpu_min 8.71 > 3 in bench_char.json (itsel bench char dice_lat_x1 --corner slow_1p08V_125C --jobs 8 (commit 9529763-dirty, 8 jobs; netlist: the build's extraction (build/dice_lat_x1/pex/dice_lat_x1.pex.spice))) | not under 3 CPU-minutes: the arc benches and the constraint trials keep most of the cost (the trials started in their state cut their time points by 42 %); the build's ledger in the clean-clone run of 546c7ef gives 11.9 CPU-minutes, under the load of the whole run; bench_char.json holds the last `itsel bench char` record, with its command and commit |
+| dice_lat_x1 Liberty at fast_1p32V_m40C: at most 3 CPU-minutes (itsel bench char, one core) | budget | dice_lat_x1/fast_1p32V_m40C/liberty_cpu_min 6.37 > 3 in bench_char.json (itsel bench char dice_lat_x1 --corner fast_1p32V_m40C --jobs 8 (commit 9529763-dirty, 8 jobs; netlist: the build's extraction (build/dice_lat_x1/pex/dice_lat_x1.pex.spice))) | not under 3 CPU-minutes: the arc benches and the constraint trials keep most of the cost (the trials started in their state cut their time points by 42 %); the build's ledger in the clean-clone run of 546c7ef gives 8.8 CPU-minutes, under the load of the whole run; bench_char.json holds the last `itsel bench char` record, with its command and commit |
+| dice_dffr_x1 Liberty at typ_1p20V_25C: at most 10 CPU-minutes (itsel bench char, one core) | budget | dice_dffr_x1/typ_1p20V_25C/liberty_cpu_min 31.08 > 10 in bench_char.json (itsel bench char dice_dffr_x1 --corner typ_1p20V_25C --jobs 8 (commit 9529763-dirty, 8 jobs; netlist: the build's extraction (build/dice_dffr_x1/pex/dice_dffr_x1.pex.spice))) | the 62-transistor flip-flop's characterization is not under 10 CPU-minutes per corner: its build's ledger in the clean-clone run of 546c7ef (build/dice_dffr_x1/summary.json figures.cost, 5 x 5 tables, the trials started in their state) gives 40 (1.01 million time points) CPU-minutes here, measured under the load of the whole run; bench_char.json holds the last `itsel bench char` record, with its command and commit |
+| dice_dffr_x1 Liberty at slow_1p08V_125C: at most 10 CPU-minutes (itsel bench char, one core) | budget | dice_dffr_x1/slow_1p08V_125C/liberty_cpu_min 40.75 > 10 in bench_char.json (itsel bench char dice_dffr_x1 --corner slow_1p08V_125C --jobs 8 (commit 9529763-dirty, 8 jobs; netlist: the build's extraction (build/dice_dffr_x1/pex/dice_dffr_x1.pex.spice))) | the 62-transistor flip-flop's characterization is not under 10 CPU-minutes per corner: its build's ledger in the clean-clone run of 546c7ef (build/dice_dffr_x1/summary.json figures.cost, 5 x 5 tables, the trials started in their state) gives 53 (1.45 million) CPU-minutes here, measured under the load of the whole run; bench_char.json holds the last `itsel bench char` record, with its command and commit |
+| dice_dffr_x1 Liberty at fast_1p32V_m40C: at most 10 CPU-minutes (itsel bench char, one core) | budget | dice_dffr_x1/fast_1p32V_m40C/liberty_cpu_min 27.11 > 10 in bench_char.json (itsel bench char dice_dffr_x1 --corner fast_1p32V_m40C --jobs 8 (commit 9529763-dirty, 8 jobs; netlist: the build's extraction (build/dice_dffr_x1/pex/dice_dffr_x1.pex.spice))) | the 62-transistor flip-flop's characterization is not under 10 CPU-minutes per corner: its build's ledger in the clean-clone run of 546c7ef (build/dice_dffr_x1/summary.json figures.cost, 5 x 5 tables, the trials started in their state) gives 36.5 (0.92 million) CPU-minutes here, measured under the load of the whole run; bench_char.json holds the last `itsel bench char` record, with its command and commit |
+| dice_dffr_x1 upset figures at typ_1p20V_25C (hold, pairs, closing-edge window): at most 3 CPU-minutes (itsel bench char, one core) | budget | dice_dffr_x1/typ_1p20V_25C/upset_cpu_min 8.26 > 3 in bench_char.json (itsel bench char dice_dffr_x1 --corner typ_1p20V_25C --jobs 8 (commit 9529763-dirty, 8 jobs; netlist: the build's extraction (build/dice_dffr_x1/pex/dice_dffr_x1.pex.spice))) | not under 3 CPU-minutes per corner: 8.26 in the last `itsel bench char` record (bench_char.json), most of it the closing-edge window around the capturing edge, where nothing flips up to 200 fC, scanned with eight copies of the 62-transistor cell a deck, and the pair searches |
+| dice_dffr_x1 upset figures at slow_1p08V_125C (hold, pairs, closing-edge window): at most 3 CPU-minutes (itsel bench char, one core) | budget | dice_dffr_x1/slow_1p08V_125C/upset_cpu_min 8.9 > 3 in bench_char.json (itsel bench char dice_dffr_x1 --corner slow_1p08V_125C --jobs 8 (commit 9529763-dirty, 8 jobs; netlist: the build's extraction (build/dice_dffr_x1/pex/dice_dffr_x1.pex.spice))) | not under 3 CPU-minutes per corner: 8.90 in the last `itsel bench char` record (bench_char.json), most of it the closing-edge window around the capturing edge, where nothing flips up to 200 fC, scanned with eight copies of the 62-transistor cell a deck, and the pair searches |
+| dice_dffr_x1 upset figures at fast_1p32V_m40C (hold, pairs, closing-edge window): at most 3 CPU-minutes (itsel bench char, one core) | budget | dice_dffr_x1/fast_1p32V_m40C/upset_cpu_min 8.9 > 3 in bench_char.json (itsel bench char dice_dffr_x1 --corner fast_1p32V_m40C --jobs 8 (commit 9529763-dirty, 8 jobs; netlist: the build's extraction (build/dice_dffr_x1/pex/dice_dffr_x1.pex.spice))) | not under 3 CPU-minutes per corner: 8.90 in the last `itsel bench char` record (bench_char.json), most of it the closing-edge window around the capturing edge, where nothing flips up to 200 fC, scanned with eight copies of the 62-transistor cell a deck, and the pair searches; the build makes no upset figures at this corner |
+| make test on 8 cores ends within 12 minutes | budget | make_test_seconds 2148 > 720 in ci_time.json (clean clone of 546c7ef, empty HOME, 8 cores, 2026-12-18: .ci/run 2148 s (`time`: 249.5 CPU-minutes user, 5.1 system, 7.1 cores busy on average); dice_dffr_x1's build 1730 s beside the other cells, itsel kitcheck and the early tests (pytest --phase early 791 s, 802 of 803 passed), then the block and the report, then pytest --phase late (120 s, 150 of 158 passed): the failures were this commit's unset budgets and records (the flip-flop's count budgets, GAPS.md, ci_time.json's limit) and one bench row at its limit (now a listed miss), mended in the next commit; make test was not timed apart, as it failed and .ci/run stopped: its time is at most the run's) | the builds and the tests share the cores and keep them busy: dice_dffr_x1's build (1730 s of the run on 546c7ef) beside the other cells, the characterizer's check on the kit's cells and the early tests; then the block and the late tests (README, CI time); ci_time.json holds the last clean-clone measurement |
 
 Release-1 items present: 45 of 127.

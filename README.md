@@ -232,38 +232,46 @@ simulated in every run.
 
 ## Characterization cost (`itsel bench char`)
 
-One cell-corner's characterization (the build's plan: 7 x 7 arcs, 4 x 4
-constraints, pulse widths at 4 slews) and upset figures, CPU of one core
-summed over the runs, as `itsel bench char CELL --corner C --jobs 8 --write`
-measured them on this 8-core machine with nothing else running
-(bench_char.json keeps each record with its command, commit and stages):
+One cell-corner's characterization (the build's plan: dice_lat_x1 7 x 7 arcs,
+dice_dffr_x1 5 x 5; 4 x 4 constraints; pulse widths at 4 slews) and upset
+figures, CPU of one core summed over the runs, as
+`itsel bench char CELL --corner C --jobs 8 --write` measured them on this
+8-core machine with nothing else running but the benchmark's own 8 jobs, on
+the extraction of the clean-clone build of 546c7ef (bench_char.json keeps
+each record with its command, commit, netlist and stages):
 
 | cell | corner | Liberty: runs / time points / CPU-minutes | upset figures: runs / time points / CPU-minutes | command (commit) |
 |---|---|---|---|---|
-| dice_lat_x1 | typ_1p20V_25C | 777 / 902188 / 11.9 | 64 / 7835 / 1.3 | `itsel bench char dice_lat_x1 --corner typ_1p20V_25C --jobs 8` (5ae61be) |
-| dice_lat_x1 | slow_1p08V_125C | 822 / 1218920 / 14.4 | 73 / 10462 / 1.2 | `itsel bench char dice_lat_x1 --corner slow_1p08V_125C --jobs 8` (5ae61be) |
-| dice_lat_x1 | fast_1p32V_m40C | 775 / 878842 / 12.9 | 112 / 14445 / 2.1 | `itsel bench char dice_lat_x1 --corner fast_1p32V_m40C --jobs 8` (aa4efdb) |
-| dice_dffr_x1 (wip) | typ_1p20V_25C | 1190 / 1743554 / 69.5 | 240 / 37198 / 20.8 | `itsel bench char dice_dffr_x1 --corner typ_1p20V_25C --cells wip --jobs 8` (aa4efdb) |
-| dice_dffr_x1 (wip) | slow_1p08V_125C | not measured: the characterization stops at the calibration of RESET_B's driver at 0.0186 ns | not measured | `itsel bench char dice_dffr_x1 --cells wip --corner slow_1p08V_125C --jobs 8` |
-| dice_dffr_x1 (wip) | fast_1p32V_m40C | 1197 / 1623281 / 53.5 | 240 / 37178 / 18.1 | `itsel bench char dice_dffr_x1 --corner fast_1p32V_m40C --cells wip --jobs 8` (aa4efdb-dirty) |
+| dice_lat_x1 | typ_1p20V_25C | 777 / 688066 / 6.89 | 64 / 7835 / 0.86 | `itsel bench char dice_lat_x1 --corner typ_1p20V_25C --jobs 8` (9529763) |
+| dice_lat_x1 | slow_1p08V_125C | 822 / 955987 / 8.71 | 73 / 10462 / 0.92 | `itsel bench char dice_lat_x1 --corner slow_1p08V_125C --jobs 8` (9529763-dirty) |
+| dice_lat_x1 | fast_1p32V_m40C | 775 / 670882 / 6.37 | 112 / 14445 / 1.67 | `itsel bench char dice_lat_x1 --corner fast_1p32V_m40C --jobs 8` (9529763-dirty) |
+| dice_dffr_x1 | typ_1p20V_25C | 1098 / 1011600 / 31.08 | 144 / 20970 / 8.26 | `itsel bench char dice_dffr_x1 --corner typ_1p20V_25C --jobs 8` (9529763-dirty) |
+| dice_dffr_x1 | slow_1p08V_125C | 1118 / 1451724 / 40.75 | 144 / 22330 / 8.9 | `itsel bench char dice_dffr_x1 --corner slow_1p08V_125C --jobs 8` (9529763-dirty) |
+| dice_dffr_x1 | fast_1p32V_m40C | 1106 / 920882 / 27.11 | 144 / 20682 / 8.9 | `itsel bench char dice_dffr_x1 --corner fast_1p32V_m40C --jobs 8` (9529763-dirty) |
 
-(aa4efdb-dirty: the working tree differed from commit aa4efdb in text only,
-targets.json's reasons and the READMEs, while that run went.)
+(9529763-dirty: the working tree differed from commit 9529763 in README.md's
+text and in `itsel build`'s use of the committed lclayout record, neither of
+which `itsel bench char` runs.)
 
-For comparison, an earlier probe (not kept as a command; the same machine,
-4 jobs beside another 4-job run) measured dice_lat_x1's Liberty at typ at
-1241 CPU-s with the method as it was (the kit's `.lib` line, the dense steps
-and bisections), and, on an earlier state of this work, 1016 CPU-s with the
-dense reference and 736 CPU-s with the fast plan (the pair side by side);
-its upset
-figures at about 780 CPU-s as they were (each strike deck simulated twice)
-against 64-81 CPU-s with the fast plan. The budget rows of GAPS.md (dice_lat_x1
-Liberty <= 3 CPU-minutes per corner, the flip-flop's Liberty and upset figures
-<= 10 each, `make test` <= 12 minutes) stay open: what is left of a run's cost
-is mostly the per-instance set-up of the kit's transistor model (each
-sg13_lv_nmos/pmos instance builds its own PSP model cards: a dice_lat_x1 deck
-stopped after its first step costs 0.12-0.16 s for its 20 transistors, of a
-trial's 0.3-0.6 s) and the trials themselves, which keep the dense steps.
+The same counts as the clean-clone run's ledgers (the trials started in
+their state). Against the records they replace (dice_lat_x1 at 5ae61be and
+aa4efdb: 777 runs, 0.90 million points, 11.9 CPU-minutes at typ; dice_dffr_x1
+from wip/ at aa4efdb, 7 x 7 tables: 1.74 million points, 69.5 CPU-minutes at
+typ): dice_lat_x1's time points are 24 % fewer at typ, and dice_dffr_x1's
+Liberty costs 1.01 million points at typ. CPU per time point moves with
+the machine's load from one run to the next (one flip-flop arc deck took
+6.0 s of CPU alone and 9.0 s alone twenty minutes later, while this benchmark
+ran), so the counts are what the budgets hold (targets.json char_budgets,
+`tests/test_char_budget.py`), and CPU minutes are a benchmark.
+
+The budget rows of GAPS.md that stay open: dice_lat_x1's Liberty <= 3
+CPU-minutes per corner (6.4-8.7), dice_dffr_x1's <= 10 (27-41) and its upset
+figures <= 3 (8.3-8.9), `.ci/run` <= 20 minutes and `make test` <= 12. What
+is left of a characterization's cost: the arc benches (fine steps around
+every moving stretch, 2 ps at the small loads), the constraint trials (about
+800 a corner for the flip-flop), the driver calibrations (a sweep deck with
+three copies of the cell per driver) and the pulse-width decks (one copy of
+the cell per write state).
 
 ## Parasitics
 
@@ -310,10 +318,10 @@ build.
 | CLK->Q delay, Q rise / fall (ns) | 0.258 / 0.337 | 0.287 / 0.262 | 0.378 / 0.510 | 0.429 / 0.398 | 0.189 / 0.238 | 0.195 / 0.182 |
 | CLK->Q transition, Q rise / fall (ns) | 0.116 / 0.105 | 0.103 / 0.079 | 0.180 / 0.170 | 0.160 / 0.130 | 0.076 / 0.071 | 0.067 / 0.054 |
 | setup, D rise / fall to the rising edge of CLK (ns) | 0.524 / 0.539 | 0.126 / 0.123 | 0.864 / 0.867 | 0.205 / 0.191 | 0.349 / 0.350 | 0.084 / 0.075 |
-| hold, D rise / fall after the rising edge of CLK (ns) | -0.148 / -0.245 | -0.069 / -0.041 | -0.220 / -0.363 | -0.109 / -0.055 | -0.123 / -0.170 | -0.049 / -0.027 |
+| hold, D rise / fall after the rising edge of CLK (ns) | -0.148 / -0.244 | -0.069 / -0.041 | -0.220 / -0.363 | -0.109 / -0.055 | -0.123 / -0.170 | -0.049 / -0.027 |
 | minimum CLK pulse, high / low (ns) | 0.222 / 0.544 | 0.228 / 0.244 | 0.276 / 0.818 | 0.282 / 0.314 | 0.194 / 0.393 | 0.198 / 0.206 |
 | RESET_B->Q delay (ns) | 0.365 | 0.337 | 0.551 | 0.508 | 0.251 | 0.234 |
-| recovery / removal of RESET_B (ns) | 0.527 / -0.280 | 0.132 / -0.116 | 0.866 / -0.446 | 0.216 / -0.187 | 0.349 / -0.202 | 0.088 / -0.079 |
+| recovery / removal of RESET_B (ns) | 0.528 / -0.281 | 0.132 / -0.116 | 0.867 / -0.448 | 0.216 / -0.187 | 0.349 / -0.203 | 0.088 / -0.079 |
 | pin capacitance, data pin: D / kit D (fF) | 12.00 | 1.55 | 11.55 | 1.46 | 12.56 | 1.65 |
 | pin capacitance, enable or clock pin: CLK / kit CLK (fF) | 14.24 | 2.80 | 13.78 | 2.61 | 14.72 | 3.02 |
 | pin capacitance, clear pin: RESET_B / kit RESET_B (fF) | 22.57 | 5.13 | 21.73 | 4.78 | 23.60 | 5.52 |
@@ -389,6 +397,15 @@ the full sheets; `itsel report` prints the gates and figures.)
 | dice_lat_x1 | places and routes the 20 transistors (57 router iterations, fixed seed, run beside the line in its own thread; its wall time is in summary.json and depends on the machine's load); its layout then goes through ITSEL's gates as it stands and fails all three: ring closure (4 NMOS islands, none in a ptap ring; its placement also shares one diffusion between the NMOS of X0 and X2, and of X1 and X3), kit DRC (110: pSD.c, Cnt.g2, pSD.i, LU.a/b, M1.b, M1.d ...), kit LVS (no ties: floating bulks). Not used; recorded in summary.json. | ITSEL's klayout.db generator, from the explicit placement in `cells/dice_lat_x1/layout.py` |
 | dice_dffr_x1 | its placer stops at the memory the build gives lclayout's worker (4 GB, `WORKER_MEMORY_BYTES`): with the 62 transistors its meta placer, counting Euler tours, grew to 18.7 GB in 510 s before its process ended without a result, so the bound was set; the record says `place: MemoryError`. Not used. | ITSEL's klayout.db generator, from the explicit placement and routing in `cells/dice_dffr_x1/layout.py` |
 | tapcap_x1 | not run (no transistors) | ITSEL's klayout.db generator (`cells/tapcap_x1/layout.py`) |
+
+lclayout's verdict on each storage cell is kept in `cells/<cell>/lclayout.json`
+(the record its last run wrote, in the clean-clone run of 546c7ef, with the
+key of what it was made from: the CDL, the tech file, ITSEL's lclayout code).
+`itsel build` takes it while the key is the cell's current one instead of
+running lclayout again: the run took 983 s of one core on dice_lat_x1 in that
+CI run, and the latch's build, which the early tests wait for, waited for it.
+A stale record is not used (lclayout runs) and fails
+`tests/test_build_outputs.py`, which names the build's new record to commit.
 
 The lclayout fixes ITSEL needs live in one module, `src/itsel/lclayout_patches.py`
 (applied at run time, never in site-packages), each with a test that shows the
@@ -523,22 +540,39 @@ A missing kit, or the made-up kit cell `nokit`, fails clearly.
 ## CI time
 
 `.ci/run` on a clean clone (`git clone` into a new folder,
-`HOME=$(mktemp -d) bash .ci/run`) on this 8-core machine: 1739 s (29.0 min)
-on commit 3b28f48, 902 tests passed (747 early, 155 late); `make test` 1714 s
-as `.ci/run` printed it. dice_dffr_x1's build took 1270 s beside the other
-cells, `itsel kitcheck` and the early tests (847 s at nice 10); then the block
-and the report; then the late tests, 239 s. The run before it, on 7dd552c,
-took 1899 s: there the flip-flop's upset figures swept the slave's closing
-edge too. The margin is small: the flip-flop's characterization costs 26-37
-CPU-minutes per corner and its upset figures about 5 at typ and at slow
-(its build's ledger, summary.json figures.cost), and the cores are busy
-throughout. Before dice_dffr_x1 entered `cells/`, `.ci/run` took 1477 s
-(39e0d22). `ci_time.json` keeps the last measurement; GAPS.md holds a row
-while `.ci/run` is over 30 minutes or `make test` over 12. The longest tests
-(pytest prints its 30 slowest per phase) are the dense-versus-fast agreement
-of dice_lat_x1 at typ (about 10 minutes of one worker), the benches on the
-kit's cells and the Liberty cross-checks against the benches; the agreement
-cases GAPS.md lists as not in CI would add 7-23 minutes of one worker each.
+`HOME=$(mktemp -d) bash .ci/run`):
+
+| commit | cores | `.ci/run` | what the run did |
+|---|---|---|---|
+| 546c7ef | 8 | 2148 s (35.8 min; 254.6 CPU-minutes, 7.1 cores busy on average) | 802 of 803 early and 150 of 158 late tests passed; the failures were the commit's own unset records (the flip-flop's count budgets, GAPS.md, ci_time.json's limit) and one bench row at its limit, mended in 9529763 |
+| 3b28f48 | 8 | 1739 s (29.0 min) | 747 early and 155 late tests passed |
+| 2 cores (`taskset -c 0,1`) | 2 | not run | at the 254.6 CPU-minutes of 546c7ef's run, two cores need over two hours, past the 120 minutes CI allows there |
+
+What 546c7ef's run spent its CPU on: dice_dffr_x1's characterization and
+upset figures at three corners are about 60 % of it (151 CPU-minutes in its
+build's ledger, build/dice_dffr_x1/summary.json figures.cost: arc benches
+27 %, constraint trials 28 %, pulse widths 15 %, driver calibrations 14 %,
+upset figures 14 %), dice_lat_x1's 13 %, the tests, `itsel kitcheck`, the
+kit's DRC and LVS and the block the rest. The flip-flop's build took 1730 s
+beside everything else. The run's time points were 30 % fewer than 3b28f48's
+for the flip-flop at typ (1.03 million against 1.45), yet the run took longer:
+each ngspice run's CPU per time point was higher (1.7 ms against 1.1 ms for
+the flip-flop's arcs at typ, under the same load of the whole run), and the
+tests grew by 56 (the joint DRC run's proof, the trials' start state, the
+committed references' checks). One deck of the flip-flop's arc bench
+measured alone on this machine took 6.0 s of CPU, 7.6 s when eight copies ran
+at once and 7.1-7.2 s each with 16 or 32 at once: running more processes
+than cores does not cost CPU by itself here; eight at once cost about a
+quarter more each.
+
+`ci_time.json` keeps the last measurement; GAPS.md holds a row while
+`.ci/run` is over 20 minutes or `make test` over 12. Within 20 minutes the
+run's CPU must come down by about half again, mostly the flip-flop's:
+its arc benches (fine time steps around every output edge, 2 ps at the small
+loads), its constraint trials (about 800 per corner, each ending 0.8 ns after
+its later ramp), its driver calibrations at the slow corner (a failed
+one-finger calibration runs all its rounds before four fingers are tried)
+and its upset window (eight copies a deck).
 
 ## Layout of the tree
 
