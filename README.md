@@ -544,9 +544,10 @@ A missing kit, or the made-up kit cell `nokit`, fails clearly.
 
 | commit | cores | `.ci/run` | what the run did |
 |---|---|---|---|
+| 3e7fcda | 8 | 1764 s (29.4 min; 208.8 CPU-minutes, 7.1 cores busy on average) | 803 early and 161 late tests passed; `make test` 1724 s; dice_dffr_x1's build 1412 s, dice_lat_x1's 666 s (lclayout's verdict read from its committed record), the early tests 900 s beside the flip-flop's build, the late tests 110 s |
 | 546c7ef | 8 | 2148 s (35.8 min; 254.6 CPU-minutes, 7.1 cores busy on average) | 802 of 803 early and 150 of 158 late tests passed; the failures were the commit's own unset records (the flip-flop's count budgets, GAPS.md, ci_time.json's limit) and one bench row at its limit, mended in 9529763 |
 | 3b28f48 | 8 | 1739 s (29.0 min) | 747 early and 155 late tests passed |
-| 2 cores (`taskset -c 0,1`) | 2 | not run | at the 254.6 CPU-minutes of 546c7ef's run, two cores need over two hours, past the 120 minutes CI allows there |
+| 2 cores (`taskset -c 0,1`) | 2 | not run | at the 209 CPU-minutes of 3e7fcda's run, two cores need at least 105 minutes, with the serial parts of the run about the 120 minutes CI allows there; this session had no room for such a run |
 
 What 546c7ef's run spent its CPU on: dice_dffr_x1's characterization and
 upset figures at three corners are about 60 % of it (151 CPU-minutes in its
@@ -565,9 +566,15 @@ at once and 7.1-7.2 s each with 16 or 32 at once: running more processes
 than cores does not cost CPU by itself here; eight at once cost about a
 quarter more each.
 
+On 3e7fcda the latch's build no longer waited for lclayout (983 s of one core
+on 546c7ef; its verdict is now read from `cells/<cell>/lclayout.json`), the
+early tests started that much sooner, and the run took 1764 s: as long as
+3b28f48's with 62 more tests and the dense references no longer run, on a
+machine whose CPU per time point was higher than that run's (the flip-flop at typ: 1.5 ms per time point of its arc benches, against 1.1 ms per time point of its whole characterization in 3b28f48's run, 1634 CPU-s for 1.45 million).
+
 `ci_time.json` keeps the last measurement; GAPS.md holds a row while
 `.ci/run` is over 20 minutes or `make test` over 12. Within 20 minutes the
-run's CPU must come down by about half again, mostly the flip-flop's:
+run's CPU must come down by about a third again, mostly the flip-flop's:
 its arc benches (fine time steps around every output edge, 2 ps at the small
 loads), its constraint trials (about 800 per corner, each ending 0.8 ns after
 its later ramp), its driver calibrations at the slow corner (a failed
