@@ -1,13 +1,13 @@
 #!/usr/bin/env bash
 # Print the path of the Python 3.11 interpreter that ITSEL's venv is made from.
 # Debian 13 packages no python3.11; the machine image's pyenv has it
-# ($PYENV_ROOT/versions/3.11.*, /root/.pyenv by default). PY311 names another
+# ($PYENV_ROOT/versions/3.11.*; without PYENV_ROOT, the root `pyenv root` names). PY311 names another
 # one. The first of PY311, pyenv's 3.11 and python3.11 on PATH that exists is
 # the one: if it does not run or does not report 3.11, that is an error (no
 # other interpreter is tried in its place).
 set -euo pipefail
 want=3.11
-root="${PYENV_ROOT:-/root/.pyenv}"
+root="${PYENV_ROOT:-$(pyenv root 2>/dev/null || true)}"
 py=""
 if [ -n "${PY311:-}" ]; then
   py="$PY311"

@@ -233,10 +233,9 @@ def agreement(kit, which, corner, tmp_path, request):
     assert d["run"]["plan"]["method"] == "dense" and f["run"]["plan"]["method"] == "fast"
     assert f["window"]["simulated"] < d["window"]["simulated"]
     assert set(f["run"]["cost"]) == {"upset_probe", "upset_gate", "upset_hold", "upset_pair", "upset_window"}
-    # cheaper in counts (time points and runs), not in CPU seconds (a benchmark, never a test)
-    cost = {k: (sum(v["points"] for v in r["run"]["cost"].values()), sum(v["runs"] for v in r["run"]["cost"].values()))
-            for k, r in (("dense", d), ("fast", f))}
-    assert cost["fast"][0] < cost["dense"][0], cost
+    # cheaper in simulated time points, counted by ngspice (never in CPU seconds, a benchmark)
+    points = {k: sum(v["points"] for v in r["run"]["cost"].values()) for k, r in (("dense", d), ("fast", f))}
+    assert points["fast"] < points["dense"], points
 
 
 def json_safe(d):

@@ -1,6 +1,6 @@
 """dice_dffr_x1 layout: explicit placement; routing computed here as data (itsel.layout).
 
-62 transistors (hand CDL: 35 NMOS, 27 PMOS).  Positions are half pitches
+62 transistors (schematic CDL: 35 NMOS, 27 PMOS).  Positions are half pitches
 (0.37 um: a source/drain column or a gate column); the NMOS and PMOS rows share
 them, so a gate or a drain that is on both rows at one position is one straight
 Metal1 column.  Four NMOS islands, each in its own ptap ring hole (a ring

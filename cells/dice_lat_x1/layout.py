@@ -1,6 +1,6 @@
 """dice_lat_x1 layout: explicit placement and routing (data for itsel.layout).
 
-20 transistors (hand CDL: input inverters D->DN and D->DI->DB, four pass
+20 transistors (schematic CDL: input inverters D->DN and D->DI->DB, four pass
 gates, the DICE core X0..X3 and the Q inverter on X1).
 
 Columns: in every island, source/drain columns and gates alternate at half the

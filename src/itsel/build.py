@@ -1,4 +1,4 @@
-"""`itsel build CELL`: one cell from its hand schematic through every gate.
+"""`itsel build CELL`: one cell from its schematic through every gate.
 
 Order (stops at the first gate that misses, naming it):
   inputs -> layout (klayout.db) -> kit XOR -> ring closure (each context's
@@ -524,8 +524,8 @@ def lclayout_record(cell: CellSpec) -> dict | None:
 def _lclayout_verdict(cell: CellSpec, tech: Tech, kit: Kit, out_dir: Path, cache_dir: Path) -> dict:
     """lclayout's verdict on the cell: from the build's cache, else from the
     cell's committed record when its key is the current one (lclayout took
-    983 s on dice_lat_x1 in a clean-clone run, and the latch's build waited
-    for it), else from a run of lclayout."""
+    983 s on the 20-transistor latch in a clean-clone run, and that cell's build
+    waited for it), else from a run of lclayout."""
     if not cell.is_storage and cell.kind != "comb":
         return {"ran": False, "reason": "no transistors: drawn by the klayout.db generator"}
     key = _lclayout_key(cell, tech)

@@ -1,6 +1,6 @@
 """A small CDL/SPICE subcircuit model: parse, check, write.
 
-Used for the hand-written schematic (pins, devices) and to turn the kit-style
+Used for the schematic (pins, devices) and to turn the kit-style
 ``M`` device lines into ``X`` instances for ngspice (the kit models are
 subcircuits).
 """

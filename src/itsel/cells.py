@@ -1,6 +1,6 @@
 """Cells as data.
 
-Each ITSEL cell is a folder ``cells/<name>/`` holding its sources (hand CDL,
+Each ITSEL cell is a folder ``cells/<name>/`` holding its sources (schematic CDL,
 Verilog model, layout plan) and ONE data file, ``cell.json``: the pins with
 their direction, use and role, the cell's kind and function, its storage
 nodes (per latch: polarity and the DICE's sensitive pairs) and its device

@@ -70,7 +70,7 @@ def _cmd_size(a) -> int:
     print(f"  {'device':<6} {'model':<13} {'drain':<6} {'gate':<6} {'source':<6} {'W/um':>6} {'L/um':>6}")
     for d in sub.devices:
         print(f"  {d.name:<6} {d.model:<13} {d.d:<6} {d.g:<6} {d.s:<6} {d.w * 1e6:6.2f} {d.l * 1e6:6.2f}")
-    print("  (no sizing loop yet: the sizes are the hand schematic's)")
+    print("  (no sizing loop yet: the sizes are the schematic's)")
     return 0
 
 

@@ -4,7 +4,7 @@
   0.1 ns, 23.4 fF) and one at the large end (slew about 1.3-2.5 ns, 0.3 pF) of
   every Liberty entry type of a latch or of a flip-flop with an active-low
   clear with the independent benches in ``benches/``
-  (hand-written SPICE templates, ngspice ``.meas``, a fixed two-inverter
+  (SPICE templates written for the benches, ngspice ``.meas``, a fixed two-inverter
   driver chain) and compares them with the Liberty looked up at the bench's own
   measured slews (as STA would).  It also checks what the Liberty says about
   the arcs' kind (the data->q timing sense, the enable->q edge, the edge of the

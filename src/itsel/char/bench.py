@@ -108,7 +108,7 @@ class Bench:
         operating point the transient starts from is solved with those nodes
         held there (no ``uic``), so it is the cell settled in that state, with
         its inputs at the state's levels (no walk to it).  (A ``.nodeset`` is
-        only the solver's first guess: on dice_dffr_x1 the operating point
+        only the solver's first guess: on the 62-transistor flip-flop the operating point
         came out at the held latch's metastable point, every node of it at
         0.58 V.)  The nodes of a transparent latch follow the inputs and are
         left to the solver; a deck that reads the state checks it before its

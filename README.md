@@ -64,7 +64,7 @@ lacks (`nokit`) is an error before anything runs.
 
 ## Cells and corners as data
 
-A cell is a folder `cells/<cell>/`: hand CDL, Verilog model, layout plan
+A cell is a folder `cells/<cell>/`: schematic CDL, Verilog model, layout plan
 (`layout.py`, placement only: every width is read from the CDL) and one data
 file, `cell.json`: pins with direction, use and role (data, enable, clock,
 clear, q, qn, power, ground), kind (latch, flop, comb, tapcap), function,
@@ -88,7 +88,7 @@ data file GAPS.md is written from.
 1. layout (ITSEL's klayout.db generator), and the XOR of Activ/GatPoly/Metal1 against every kit cell;
 2. ring closure: every NMOS island inside its own closed ptap ring, in context (between end-caps, in a 2x2 mirrored array, and in a mixed array: two rows mirrored about their shared rail, each end-cap | every storage cell of `cells/` twice, once R0 and once MY | end-cap MY), and as many islands in each context as the cells' data state (`nmos_islands`: 2 for dice_lat_x1, 4 for dice_dffr_x1, 0 for tapcap_x1, times the copies); a layer the check needs (Activ, pSD, NWell) missing from the tech's layer map or from the layout is an error, never 0 islands and a pass;
 3. kit DRC (`run_drc.py --no_density`, extra rules on): the cell between end-caps, the same under a PDN strap (the platform's rail via stacks drawn on both rails across the row, the tech's RAIL_VIA_REACH: a clock pin ending closer to the row edge than CLOCK_END_Y, 0.31 um, gets M3.b there), the array, the mixed array, the end-cap alone, all in one run of the kit's DRC (`itsel.signoff.run_drc_many`: the layouts placed 200 um apart, more than the longest reach of any rule of the main and maximal decks, LBE.d's 150 um, each marker given to the layout whose box, grown by 50 um, holds it; a marker in no box or in two is an error; a layout that draws a layer a whole-chip rule judges (EdgeSeal, dfpad, nBuLay) or whose edge PWell is not one net runs alone; tests/test_drc_many.py compares the joint run with separate runs, layout by layout);
-4. kit LVS (`run_lvs.py --run_mode=deep`, run by the venv's Python): a match only when the kit's own outcome in its log is a match (a log with neither of its two signatures is undecided, never a pass), the .lvsdb cross-reference lists no pair that is not Match, every schematic pin and device has a layout partner (a deleted pin shows in the cross-reference as a Match pair with an empty layout side), and the pin and net names agree, against the hand CDL (the end-cap, which has no devices, flat around the latch it closes); Magic + netgen as a second opinion;
+4. kit LVS (`run_lvs.py --run_mode=deep`, run by the venv's Python): a match only when the kit's own outcome in its log is a match (a log with neither of its two signatures is undecided, never a pass), the .lvsdb cross-reference lists no pair that is not Match, every schematic pin and device has a layout partner (a deleted pin shows in the cross-reference as a Match pair with an empty layout side), and the pin and net names agree, against the schematic CDL (the end-cap, which has no devices, flat around the latch it closes); Magic + netgen as a second opinion;
 5. extraction (Magic, C only: see Parasitics) and the parasitics gate: each net's total capacitance (grounded + coupling) in the simulated netlist within 5 % of a second C-only extraction of the same layout (the same Magic deck run again); the simulators refuse a netlist without parasitic elements;
 6. per corner, the three corners in parallel: function (the extracted netlist and the Verilog model on one stimulus written on roles); at typ and slow the single-node upset gate (50 fC double exponential, tau_r 5 ps, tau_f 50 ps, on each storage node, both stored values, in hold; the charge ngspice really injects is measured) and the upset figures (below); characterization (below);
 7. the views: CDL, LEF (checked against the GDS), Liberty at the three corners, Verilog with specify from the Liberty, datasheet.
@@ -298,8 +298,8 @@ dice_lat_x1 beside sg13g2_dlhq_1, then dice_dffr_x1 beside sg13g2_dfrbp_1.
 dice_lat_x1: transparent-high latch (Q follows D while G is high), DICE storage: four
 nodes X0, X2 (= D) and X1, X3 (= !D), each node driven by a PMOS gated by the
 previous node and an NMOS gated by the next, written through NMOS pass gates
-on all four nodes; 20 transistors (`cells/dice_lat_x1/dice_lat_x1.cdl`, hand
-written, never derived from the layout). dice_dffr_x1: positive-edge D
+on all four nodes; 20 transistors (`cells/dice_lat_x1/dice_lat_x1.cdl`, the
+schematic, never derived from the layout). dice_dffr_x1: positive-edge D
 flip-flop with active-low clear, master and slave both DICE, each storage
 node written from its own net, each with its own clear transistor; 62
 transistors (`cells/dice_dffr_x1/`, its README says why). Figures from
@@ -505,7 +505,7 @@ seconds (no `timeout=`); a hung tool is ended by CI's own limit and fails the
 run.
 
 Each Liberty entry type, at the anchor and at the large end of the tables,
-is re-measured by the benches in `benches/` (hand-written decks and `.meas`:
+is re-measured by the benches in `benches/` (decks written for the benches and `.meas`:
 a second method of stimulus and measurement, sharing only the netlist
 wrapper and the deck runner with the product; they read the models through
 the kit's own `.lib FILE SECTION` line, where the product includes a copy of
@@ -587,7 +587,7 @@ and its upset window (eight copies a deck).
 |---|---|
 | `src/itsel/` | the package: `kit`, `corners` (the one table), `cells` (cell data), `tech`, `techcheck`, `cdl`, `build`, `signoff` (run_drc, run_lvs), `pex` (Magic C only, the parasitics gate), `kitcell` (kit cells extracted with the schematic's net names), `layout/`, `lclayout_run`/`lclayout_patches`, `sim/` (ngspice, func, strike/upset/qcrit/window), `char/` (characterizer), `kitcheck`, `libcheck`, `views/` (lef, liberty, verilog, datasheet), `compare`/`kitfigures`/`qcritfigures`/`report`, `xor`, `block/`, `cli` |
 | `tech/sg13g2_slice.py` | the technology file (ITSEL's and lclayout's) |
-| `cells/<cell>/` | `cell.json` (pins and roles, kind, storage nodes, device groups, table indices), hand CDL, Verilog model, layout plan (placement; widths from the CDL): tapcap_x1, dice_lat_x1, dice_dffr_x1 |
+| `cells/<cell>/` | `cell.json` (pins and roles, kind, storage nodes, device groups, table indices), schematic CDL, Verilog model, layout plan (placement; widths from the CDL): tapcap_x1, dice_lat_x1, dice_dffr_x1 |
 | `kitcells/` | the kit cells ITSEL compares itself with, described the same way |
 | `targets.json` | the one data file GAPS.md is written from: which kit cell each kind is set beside, the figure targets, the kit-reproduction check, and the release section (every release-1 cell, view, corner, command, fault case and budget, each with a probe that tells whether it exists and the reason it is a GAPS.md row while it does not) |
 | `ci_time.json` | the last clean-clone measurement of `.ci/run` (read by the CI-time budget of targets.json's release section) |

@@ -122,7 +122,7 @@ Definitions, flop (a rising-edge flip-flop with an active-low clear; in
   `internal_power` of that related pin (STA's sum).  Input-pin energies:
   every event that moves no output.
 
-What differs from the characterizer on purpose: hand-written decks, `.meas`
+What differs from the characterizer on purpose: decks written for the benches, `.meas`
 instead of numpy waveform analysis, one fixed driver chain instead of a
 per-slew calibrated inverter, a different event sequence and energy window,
 DC leakage.

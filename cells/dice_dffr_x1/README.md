@@ -10,7 +10,7 @@ in `build/dice_dffr_x1/` (CDL, Verilog with specify, datasheet).
 
 | file | what |
 |---|---|
-| `dice_dffr_x1.cdl` | the hand schematic in the kit's device names (62 transistors); its header explains every part |
+| `dice_dffr_x1.cdl` | the schematic in the kit's device names (62 transistors); its header explains every part |
 | `cell.json` | pins and roles, storage nodes and sensitive pairs, device groups, NMOS islands, the Liberty's table indices |
 | `dice_dffr_x1.v` | the Verilog model the function gate compares the extracted cell with |
 | `layout.py` | the layout plan (placement and routing as data; widths read from the CDL), drawn by ITSEL's klayout.db generator; it carries its own small deterministic maze router (Metal1 vertical, Metal2 horizontal, rules kept by construction) |

@@ -1,6 +1,6 @@
 # dice_dffr_x1: what its write path costs and what it buys (schematic level)
 
-Every figure here is measured on the hand-written schematics alone, not on
+Every figure here is measured on the schematic netlists alone, not on
 an extraction. The CDL transistors carry their own model capacitances, and the
 netlists have no wiring capacitance and no resistance. Extracted figures will
 differ. The closing-edge Qcrit of dice_lat_x1 (README, upset table: 53.91 fC typ,
@@ -23,7 +23,7 @@ differ. The closing-edge Qcrit of dice_lat_x1 (README, upset table: 53.91 fC typ
   cell, so it is the stronger of the two variants.
 
 ## Table
-Command: `.venv/bin/python scripts/write_path_study.py /tmp/h4/run1`. Commit:
+Command: `.venv/bin/python scripts/write_path_study.py build/write_path/run1` (any run folder). Commit:
 `efd3f89-dirty`. The tree held other uncommitted work. That work includes the
 settle waits scaled by corner in `src/itsel/sim/storage.py` and `strike.py`, which
 the upset benches below ran with. The tree also held this study's three new files.
