@@ -141,3 +141,63 @@ def test_pulse_width_root_search_agrees_with_bisection(bench, slew):
         with pytest.raises(ItselError, match=r"after 1 trials \(count bound"):
             root_search_mpw(b, spec, gd, other, out / "bound", max_trials=2)
     print(row)
+
+
+# ---------------------------------------------------------------------------
+# seeds (itsel.char.seeds): a start, never a result
+# ---------------------------------------------------------------------------
+def test_a_seeded_constraint_search_finds_the_same_boundary(bench):
+    """Seeded at the figure an unseeded search found, a root search takes
+    fewer trials and finds the figure again (both resolved, within the
+    resolution of each other); seeded 30 ps off, it still finds it.  The
+    unseeded search is compared with the dense bisection above."""
+    b, drv, run = bench
+    spec = _spec(b, SPECS[0])
+    p = POINTS[0]
+    d = _drivers(b, drv, spec, p)
+    base = root_search(b, ConsPoint(spec, *p), d, CONSTRAINT_LOAD, run / "seed" / "none")
+    rows = [f"no seed {base.value:.5f} ns ({base.steps} trials)"]
+    for name, seed in (("on", base.value), ("30 ps over", base.value + 0.030), ("30 ps under", base.value - 0.030)):
+        got = root_search(b, ConsPoint(spec, *p), d, CONSTRAINT_LOAD, run / "seed" / name.replace(" ", "_"),
+                          seed=seed)
+        rows.append(f"seed {name}: {got.value:.5f} ns ({got.steps} trials)")
+        assert resolved(got), rows
+        assert abs(got.value - base.value) <= RESOLUTION + 1e-9, rows
+        if name == "on":
+            assert got.steps <= 4 and got.steps < base.steps, rows
+    print("\n".join(rows))
+
+
+def test_a_seeded_pulse_width_search_finds_the_same_width(bench):
+    b, drv, run = bench
+    spec = pulse_specs(b.roles)[0]
+    out = run / "seed_mpw"
+    gd = calibrate_gate_driven(b, spec.pin, FAST, out / "cal_pre")
+    other = {r: drv[(r, FAST)] for r in b.roles.inputs}
+    base = root_search_mpw(b, spec, gd, other, out / "none")
+    rows = [f"no seed {base.value:.5f} ns ({base.steps} trials)"]
+    for name, seed in (("on", base.top), ("20 ps over", base.top + 0.020)):
+        got = root_search_mpw(b, spec, gd, other, out / name.replace(" ", "_"), seed=seed)
+        rows.append(f"seed {name}: {got.value:.5f} ns ({got.steps} trials)")
+        assert resolved(got), rows
+        assert abs(got.value - base.value) <= RESOLUTION + 1e-9, rows
+        if name == "on":
+            assert got.steps <= 4 and got.steps < base.steps, rows
+    print("\n".join(rows))
+
+
+def test_a_seeded_driver_calibration_lands_in_tolerance(bench, tmp_path):
+    """A driver seeded with the widths a calibration found takes one run and
+    lands within the tolerance; a seed four times too wide still lands, or
+    the calibration starts again without it."""
+    from itsel.char.drivers import CAL_TOL, calibrate_fingered
+
+    b, drv, run = bench
+    ref = drv[("data", SLOW)]
+    seed = {"wp": ref.wp, "wn": ref.wn, "ng": ref.ng, "pre_fo": ref.pre_fo}
+    tol = max(CAL_TOL[0] * SLOW, CAL_TOL[1])
+    on = calibrate_fingered(b, "data", SLOW, tmp_path / "on", seed)
+    assert sorted(p.name for p in (tmp_path / "on").rglob("r*") if p.is_dir()) == ["r1"]
+    off = calibrate_fingered(b, "data", SLOW, tmp_path / "off", dict(seed, wp=4 * ref.wp, wn=4 * ref.wn))
+    for d in (on, off):
+        assert abs(d.rise - SLOW) <= tol and abs(d.fall - SLOW) <= tol, (d.rise, d.fall)

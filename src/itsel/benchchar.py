@@ -78,7 +78,7 @@ def bench_char(cell_name: str, corner: str, build_root: Path, tech_path: Path, j
     cell at one corner; returns the record written to
     ``<build>/bench/<cell>_<corner>.json``."""
     from . import corners
-    from .char import characterize
+    from .char import characterize, seeds
     from .sim.upset import upset_figures
 
     corners.get(corner)
@@ -93,7 +93,9 @@ def bench_char(cell_name: str, corner: str, build_root: Path, tech_path: Path, j
                             + (f" --cells {cells_dir}" if cells_dir else "") + f" --jobs {jobs}",
                  "stages": {}}
     t0 = time.monotonic()
-    lc = characterize(kit, netlist, cell, corner, run_dir / "char", jobs=jobs, area=1.0)
+    sd = seeds.load(cell.dir, corner)
+    rec["seeds"] = sd.source if sd is not None else None
+    lc = characterize(kit, netlist, cell, corner, run_dir / "char", jobs=jobs, area=1.0, seeds=sd)
     rec["stages"].update(lc.char_log.cost)
     rec["liberty_wall_s"] = round(time.monotonic() - t0, 1)
     if upset:
@@ -198,5 +200,7 @@ def budget_problems(cost: dict, budget: dict, where: str = "") -> list[str]:
             if not isinstance(lim.get(k), int):
                 out.append(f"{where}: the {group} budget has no count {k!r}")
             elif total > lim[k]:
-                out.append(f"{where}: {group} {k} {total} over the budget {lim[k]}")
+                out.append(f"{where}: {group} {k} {total} over the budget {lim[k]}"
+                           + (" (a build whose searches started from stale seeds costs more: `itsel seeds CELL` "
+                              "writes them from its build)" if group == "liberty" else ""))
     return out

@@ -372,7 +372,7 @@ def _line(run: _Run, cell: CellSpec, tech: Tech, kit: Kit, jobs: int, cells_dir:
 def _corner(run: _Run, cell: CellSpec, kit: Kit, netlist: Path, corner: str, jobs: int):
     """Function, upset (at the upset corners) and characterization at one
     corner; returns the Liberty library of the cell at that corner."""
-    from .char import anchor_figures, characterize, make_library
+    from .char import anchor_figures, characterize, make_library, seeds
     from .sim.func import check_function
 
     out = run.out
@@ -409,7 +409,8 @@ def _corner(run: _Run, cell: CellSpec, kit: Kit, netlist: Path, corner: str, job
         t0 = time.monotonic()
         char_error = None
         try:
-            lc = characterize(kit, netlist, cell, corner, out / "char" / corner, jobs=jobs)
+            lc = characterize(kit, netlist, cell, corner, out / "char" / corner, jobs=jobs,
+                              seeds=seeds.load(cell.dir, corner))
         except (GateFailed, ItselError) as e:
             char_error = e
         if up is not None:

@@ -105,6 +105,28 @@ def _cmd_kitcheck(a) -> int:
     return 0
 
 
+def _cmd_seeds(a) -> int:
+    from .cells import get_cell, get_kit_cell, kit_cell_names
+    from .char import seeds
+
+    if a.cell in kit_cell_names():  # a kit cell: its `itsel kitcheck` run
+        cell = get_kit_cell(a.cell)
+        log = Path(a.build) / "kitcheck" / cell.name / "char_log.json"
+        logs = {json.loads(log.read_text())["corner"]: log} if log.is_file() else {}
+        where = f"build/kitcheck/{cell.name}/char_log.json"
+    else:
+        cell = get_cell(a.cell)
+        base = Path(a.build) / cell.name / "char"
+        logs = {d.name: d / "char_log.json" for d in sorted(base.glob("*")) if (d / "char_log.json").is_file()}
+        where = f"build/{cell.name}/char/<corner>/char_log.json"
+    if not logs:
+        raise ItselError(f"seeds: no {where} (build {cell.name} first)")
+    cell.dir.mkdir(exist_ok=True)
+    path = seeds.write(cell.dir, logs, f"Written by `itsel seeds {cell.name}` from {where} ({', '.join(logs)}).")
+    print(f"{path.relative_to(REPO) if path.is_relative_to(REPO) else path}: seeds of {', '.join(logs)}")
+    return 0
+
+
 def _cmd_report(a) -> int:
     from .report import gaps_text, readme_table, report, report_against, write_gaps, write_readme_table
 
@@ -164,6 +186,12 @@ def parser() -> argparse.ArgumentParser:
     bc.add_argument("--no-upset", action="store_true", help="the characterization alone")
     bc.add_argument("--write", action="store_true", help="keep the figures in bench_char.json (committed)")
     bc.set_defaults(func=_cmd_bench_char)
+
+    sd = sub.add_parser("seeds", help="cells/CELL/char_seeds.json, where the characterization's searches "
+                                      "start, from the build's char_log.json of each corner")
+    sd.add_argument("cell")
+    sd.add_argument("--build", default=str(DEFAULT_BUILD))
+    sd.set_defaults(func=_cmd_seeds)
 
     s = sub.add_parser("size", help="device sizes of a cell")
     s.add_argument("cell")

@@ -395,7 +395,7 @@ def run_kitcheck(kit: Kit, build_root: Path, jobs: int = 4, targets: dict | None
     schematic netlist into build/kitcheck/<name>_<corner>.lib (unless its
     record is up to date), compare it with the kit's Liberty and write
     build/kitcheck/summary.json."""
-    from .char import characterize, make_library
+    from .char import characterize, make_library, seeds
     from .kitcell import kit_schematic
     from .kitfigures import kit_lib_cell
 
@@ -427,7 +427,8 @@ def run_kitcheck(kit: Kit, build_root: Path, jobs: int = 4, targets: dict | None
             try:
                 net = kit_schematic(kit, name, run_dir / "netlist")
                 lc = characterize(kit, net, spec, sec.corner, run_dir, jobs=jobs, plan=plan, area=kc.area,
-                                  allow_schematic=True)  # the kit's Liberty is its schematic's (module doc)
+                                  allow_schematic=True,  # the kit's Liberty is its schematic's (module doc)
+                                  seeds=seeds.load(spec.dir, sec.corner))
                 L.write_liberty(make_library([lc], sec.corner), lib_path)
             except Exception as e:  # noqa: BLE001 -- every crash is a record (module doc), never a pass
                 rec.error = str(e) if isinstance(e, ItselError) else f"{type(e).__name__}: {e}"

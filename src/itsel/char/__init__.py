@@ -18,6 +18,7 @@ Modules, by concern:
   leakage      static power per state (DC operating points)
   constraints  setup/hold/recovery/removal bisections
   mpw          minimum pulse widths
+  seeds        where the searches start: an earlier run's figures (a start, never a result)
   assemble     the Liberty cell, the library, the index-range rule
   figures      anchor_figures
   core         characterize()

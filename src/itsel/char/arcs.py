@@ -57,6 +57,7 @@ class EventResult:
     pin_charge: float = 0.0  # C through the pin probe over the window
     drift: float = 0.0  # pJ: settle_drift of the window (the energy's quiescent share is good to about this)
     unsettled: tuple[str, ...] = ()  # outputs / storage nodes not within SETTLE_V x VDD of a rail at the window's end
+    reruns: int = 0  # the window of the run that settled: SETTLE_GROW ** reruns
 
     @property
     def drv_delay(self) -> float:
@@ -150,24 +151,30 @@ def analyse_arcs(b: Bench, w, events: list[Event], times: list[float], win: tupl
 
 
 def run_arc_point(b: Bench, drivers: dict[str, Driver], load: float, run_dir: Path,
-                  full: bool = True) -> list[EventResult]:
+                  full: bool = True, reruns: int = 0) -> list[EventResult]:
     """The arc sequence at one (slew, load): ``drivers`` maps each input role
     to its driver (all at the same slew); ``full=False``: only its prefix
-    that makes every arc switch once (:func:`arc_prefix`)."""
+    that makes every arc switch once (:func:`arc_prefix`).  ``reruns``: where
+    the runs start among the SETTLE_RERUNS + 1 windows (a seed,
+    :mod:`itsel.char.seeds`: the window an earlier run settled at; the longer
+    windows after it as without one, the longest the same)."""
     events = arc_events(b.roles)
     if not full:
         events = arc_prefix(b.roles, events)
     run_dir = Path(run_dir)
-    grow = 1.0
+    if not (isinstance(reruns, int) and 0 <= reruns <= SETTLE_RERUNS):
+        raise ItselError(f"arc bench ({run_dir}): start at window {reruns!r} (0 to {SETTLE_RERUNS})")
     slew = max(dv.slew for dv in drivers.values())
-    for n in range(SETTLE_RERUNS + 1):
+    for n in range(reruns, SETTLE_RERUNS + 1):
+        grow = SETTLE_GROW ** n
         d = run_dir if n == 0 else run_dir / f"grow{n}"
         deck, times, win = arc_deck(b, drivers, load, events, grow)
         res = analyse_arcs(b, run(b, deck, d, slew_ns=slew), events, times, win, f" ({d})")
         bad = [r for r in res if not settled(r)]
         if not bad:
+            for r in res:
+                r.reruns = n
             return res
-        grow *= SETTLE_GROW
     r = max(bad, key=lambda x: x.drift)
     if r.unsettled:
         raise ItselError(f"arc bench ({run_dir}): event {r.k} ({b.roles.pin(r.role)}): {', '.join(r.unsettled)} not "

@@ -55,6 +55,7 @@ from ..errors import ItselError
 from .bench import STATE_LEAD, Bench, control, run_fixed, tmax_trial
 from .drivers import Driver, ramp_lines
 from .measure import crossing, edge
+from .seeds import SEED_H
 from .stimuli import ConsSpec
 
 GLITCH = 0.10  # hold / removal: Q moves by at most 10 % of VDD
@@ -445,6 +446,13 @@ def predict(pt_slews: tuple[float, ...], known: dict[tuple[float, ...], float]) 
     return known[k1], max(H_MIN, 0.25 * dist(k1))
 
 
+def seeded(seed: float, resolution_ns: float) -> tuple[float, float]:
+    """(x0, h) ns of a search started from a seed (:mod:`itsel.char.seeds`)."""
+    if not math.isfinite(seed):
+        raise ItselError(f"a seed of {seed!r} ns")
+    return float(seed), SEED_H * resolution_ns
+
+
 def guess_list(guess) -> list:
     if guess is None:
         return []
@@ -453,7 +461,7 @@ def guess_list(guess) -> list:
 
 def root_search(b: Bench, pt: ConsPoint, drv: dict[str, Driver], load: float, run_dir: Path,
                 guess: "ConsPoint | list[ConsPoint] | None" = None, resolution_ns: float = RESOLUTION,
-                max_trials: int = MAX_TRIALS) -> ConsPoint:
+                max_trials: int = MAX_TRIALS, seed: float | None = None) -> ConsPoint:
     """The smallest passing offset (at the pins) on the criteria of
     :func:`bisect` (the same trials, margins and reference), searched on the
     continuous margin (:func:`find_boundary`) down to measured fail and pass
@@ -462,7 +470,9 @@ def root_search(b: Bench, pt: ConsPoint, drv: dict[str, Driver], load: float, ru
     ``guess``: finished points of the same spec (the neighbour in the table,
     or all of the table found so far, as characterize passes them: with the
     previous row's two points the start is planar, :func:`predict`).
-    Without a bracket
+    ``seed``: an earlier run's figure at this point (:mod:`itsel.char.seeds`):
+    the start instead of the guess, with a half-bracket of SEED_H x the
+    resolution.  Without a bracket
     around the guess after WIDEN doublings, or without a guess, the search
     starts from bisect's window.  ``max_trials`` counts every trial,
     the reference included; reaching it raises ItselError."""
@@ -491,7 +501,7 @@ def root_search(b: Bench, pt: ConsPoint, drv: dict[str, Driver], load: float, ru
             raise ItselError(f"root_search: a guess of {g.spec.timing_type} {g.spec.table} for "
                              f"{spec.timing_type} {spec.table}")
         known[(g.pin_slew, g.rel_slew)] = g.value
-    start = predict((pt.pin_slew, pt.rel_slew), known)
+    start = predict((pt.pin_slew, pt.rel_slew), known) if seed is None else seeded(seed, resolution_ns)
     lo, hi = (-0.25 * R, R) if spec.before else (-R, 0.25 * R)
     label = f"{spec.timing_type} {spec.table} ({pt.pin_slew} / {pt.rel_slew} ns, {run_dir})"
     a, c, k = find_boundary(probe, lo * 1e9, hi * 1e9, 2 * R * 1e9, resolution_ns, max_trials - n, start,

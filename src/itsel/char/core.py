@@ -36,6 +36,7 @@ from .leakage import leakage, leakage_groups
 from .mpw import MPW_LEVEL, MPW_PUSHOUT, MPW_SETTLE, MpwPoint, bisect_mpw, root_search_mpw
 from .pincap import CapTarget, equivalent_caps
 from .plan import CharPlan
+from .seeds import Seeds
 from .stimuli import HOLD_PUSHOUT, SETUP_PUSHOUT, arc_events, constraint_specs, pulse_specs
 
 
@@ -50,6 +51,8 @@ class CharLog:
     caps: list[CapTarget] = field(default_factory=list)
     leakage: list = field(default_factory=list)
     cost: dict = field(default_factory=dict)  # stage -> {runs, points, cpu_s} (Bench.ledger)
+    seeds: str = ""  # where the searches started (itsel.char.seeds; "": from nothing)
+    arc_windows: list = field(default_factory=list)  # per (slew, load): the arc bench's window (reruns)
 
 
 def area_from_build(netlist: Path, cell: str) -> float:
@@ -71,12 +74,14 @@ def area_from_build(netlist: Path, cell: str) -> float:
 
 def characterize(kit: Kit, netlist: Path, cell: CellSpec, corner: str, run_dir: Path, jobs: int = 4,
                  plan: CharPlan | None = None, area: float | None = None,
-                 allow_schematic: bool = False) -> lib.Cell:
+                 allow_schematic: bool = False, seeds: Seeds | None = None) -> lib.Cell:
     """Characterize one latch or flip-flop at one corner (itsel.corners);
     returns the Liberty cell.  Refuses a netlist without parasitics, unless
     ``allow_schematic`` -- used by itsel.kitcheck.run_kitcheck (`itsel kitcheck`) alone,
     which reproduces the kit's Liberty from the kit's schematic netlist
-    because the kit cell extracted by Magic is 15-30 % slower than it."""
+    because the kit cell extracted by Magic is 15-30 % slower than it.
+    ``seeds``: where the driver calibrations and the root searches start
+    (:mod:`itsel.char.seeds`; None: from nothing)."""
     t_start = time.monotonic()
     plan = plan or CharPlan.for_cell(cell)
     netlist = Path(netlist)
@@ -91,7 +96,7 @@ def characterize(kit: Kit, netlist: Path, cell: CellSpec, corner: str, run_dir: 
     slews, loads, cs = plan.slews, plan.loads, plan.cons_slews
     fastest = min(plan.all_slews)
     # 1. drivers
-    drv = calibrate_all(b, plan.all_slews, run_dir, jobs)
+    drv = calibrate_all(b, plan.all_slews, run_dir, jobs, seeds)
     # 2. everything else in one pool, the longest chains first.  With the root
     #    search (plan.search "root") each table runs as one chain, row by row
     #    (related slew, then the constrained pin's; pulse widths along the
@@ -131,7 +136,8 @@ def characterize(kit: Kit, netlist: Path, cell: CellSpec, corner: str, run_dir: 
         if kind == "arc":
             i, j = it
             return run_arc_point(b, others({r: slews[i] for r in roles.inputs}), loads[j],
-                                 run_dir / "arc" / f"s{i}_l{j}", full=(j == 0))
+                                 run_dir / "arc" / f"s{i}_l{j}", full=(j == 0),
+                                 reruns=0 if seeds is None else seeds.arc(slews[i], loads[j]))
         if kind == "leak":
             return leakage(b, netlist, run_dir / "leak")
         if kind == "cons":
@@ -140,8 +146,10 @@ def characterize(kit: Kit, netlist: Path, cell: CellSpec, corner: str, run_dir: 
                 d = others({pt.spec.pin: pt.pin_slew, pt.spec.related: pt.rel_slew})
                 where = run_dir / "cons" / f"c{k:03d}"
                 if root:
+                    seed = None if seeds is None else seeds.constraint(pt.spec.timing_type, pt.spec.table,
+                                                                       pt.pin_slew, pt.rel_slew)
                     out.append((k, root_search(b, pt, d, plan.constraint_load, where,
-                                               guess=[q for _, q in out] or None)))
+                                               guess=[q for _, q in out] or None, seed=seed)))
                 else:
                     out.append((k, bisect(b, pt, d, plan.constraint_load, plan.bisect_steps, where)))
             return out
@@ -151,11 +159,13 @@ def characterize(kit: Kit, netlist: Path, cell: CellSpec, corner: str, run_dir: 
             tag = f"{spec.pin}_{'high' if spec.high else 'low'}_{s:g}"
             with locks[(spec.pin, s)]:  # one gate-driven driver per (pin, slew), shared by its pulses
                 if (spec.pin, s) not in pulse_drv:
-                    pulse_drv[(spec.pin, s)] = calibrate_gate_driven(b, spec.pin, s,
-                                                                     run_dir / "cal_pre" / f"{spec.pin}_{s:g}")
+                    pulse_drv[(spec.pin, s)] = calibrate_gate_driven(
+                        b, spec.pin, s, run_dir / "cal_pre" / f"{spec.pin}_{s:g}",
+                        None if seeds is None else seeds.driver(spec.pin, s, gate_driven=True))
             if root:
                 out.append(root_search_mpw(b, spec, pulse_drv[(spec.pin, s)], others({}), run_dir / "mpw" / tag,
-                                           guess=out or None))
+                                           guess=out or None,
+                                           seed=None if seeds is None else seeds.pulse(spec.pin, spec.table, s)))
             else:
                 out.append(bisect_mpw(b, spec, pulse_drv[(spec.pin, s)], others({}), plan.mpw_steps,
                                       run_dir / "mpw" / tag))
@@ -180,7 +190,8 @@ def characterize(kit: Kit, netlist: Path, cell: CellSpec, corner: str, run_dir: 
     out = assemble_cell(cell, roles, plan, b.vdd, events, arcs, caps, total, states, cons_done, mpw, area)
     log = CharLog(time.monotonic() - t_start, b.ledger.total().runs, jobs,
                   list(drv.values()) + list(pulse_drv.values()), cons_done, mpw,
-                  targets, leak, b.ledger.as_dict())
+                  targets, leak, b.ledger.as_dict(), "" if seeds is None else seeds.source,
+                  [{"slew": slews[i], "load": loads[j], "reruns": res[0].reruns} for (i, j), res in sorted(arcs.items())])
     write_log(run_dir / "char_log.json", log, corner, plan)
     out.char_log = log  # type: ignore[attr-defined]
     return out
@@ -211,11 +222,12 @@ def write_log(path: Path, log: CharLog, corner: str, plan: CharPlan) -> None:
                 "trials": c.steps, "ref_delay_ns": c.ref_delay}
 
     data = {"corner": corner, "runtime_s": round(log.runtime_s, 1), "decks": log.n_decks, "jobs": log.jobs,
-            "plan": asdict(plan), "cost": log.cost,
+            "plan": asdict(plan), "cost": log.cost, "seeds": log.seeds or None,
             "drivers": [d.__dict__ for d in log.drivers],
             "constraints": [pt(c) for c in log.cons],
             "min_pulse_width": [{"pin": m.spec.pin, "table": m.spec.table, "slew": m.slew, "value_ns": m.value,
-                                 "bracket_ns": list(m.bracket), "binding": m.binding, "trials": m.steps,
+                                 "bracket_ns": list(m.bracket), "top_ns": m.top, "binding": m.binding,
+                                 "trials": m.steps,
                                  "shape_limited": m.shape_limited} for m in log.mpw],
             "pin_capacitance": [{"role": t.role, "rising": t.rising, "slew": t.slew, "when": t.when,
                                  "c_pf": t.c * 1e12, "charge_pf": t.charge_c * 1e12,
@@ -223,6 +235,7 @@ def write_log(path: Path, log: CharLog, corner: str, plan: CharPlan) -> None:
                                 for t in log.caps],
             "leakage": [{"when": s.when, "power_pw": s.power_pw, "vdd_only_pw": s.vdd_only_pw}
                         for s in log.leakage],
+            "arc_windows": log.arc_windows,
             "criteria": {
                 "setup_recovery": f"Q captures; delay <= {1 + SETUP_PUSHOUT:g} x the reference delay",
                 "hold_flop": f"Q takes the old D; delay <= {1 + HOLD_PUSHOUT:g} x the reference delay",

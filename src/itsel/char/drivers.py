@@ -43,6 +43,8 @@ FINGERS = (1, 4)  # gate fingers of the calibrated inverter: one, then, where on
 #                   finger, its rise slower again at larger widths, the input ramp's own time no matter)
 CAL_LOAD = 0.001  # pF on the outputs while calibrating
 T_CAL = 0.3e-9  # s: start of a calibration deck before the first ramp
+SEED_SLOPE = -0.7  # d log(slew) / d log(W) of a seeded calibration's first Newton step, a guess (with
+#                   no sweep there is no measured one); from the second step on, the two rounds give it
 SENSITIZE = {"data": 1, "enable": 1, "clock": 0, "clear": 1}  # other inputs while a pin is calibrated
 
 
@@ -215,19 +217,25 @@ def _loglog_solve(ws: Sequence[float], ss: Sequence[float], target: float) -> tu
     return float(math.exp(lw[k] + (lt - ls[k]) / beta)), beta
 
 
-def calibrate(b: Bench, role: str, slew: float, run_dir: Path, pre_fo: float = 0.0, ng: int = 1) -> Driver:
+def calibrate(b: Bench, role: str, slew: float, run_dir: Path, pre_fo: float = 0.0, ng: int = 1,
+              seed: dict | None = None) -> Driver:
     """The driver inverter's (wp, wn) for a 20-80 % rise/fall of ``slew`` at
     the pin: one sweep of three sizes, then at most CAL_ROUNDS Newton steps on
     log(slew) vs log(W), each step at most x2; the best round is kept and must
-    be within CAL_TOL.  ``ng``: the inverter's gate fingers."""
-    scales = (0.5, 2.0, 8.0)
-    base = (1.0 if slew < 0.5 else 0.5) * ng  # each finger as wide as one alone would be
-    sizes = [(base * s, 0.6 * base * s) for s in scales]
-    deck, times = _cal_deck(b, role, slew, sizes, pre_fo, ng)
-    sweep = _cal_measure(b, run_fixed(b, deck, run_dir / "r0"), times)
+    be within CAL_TOL.  ``ng``: the inverter's gate fingers.  ``seed``
+    (:mod:`itsel.char.seeds`, its widths): the Newton steps start there, with
+    the slope SEED_SLOPE, instead of after the sweep."""
     target = slew
-    wp, bp = _loglog_solve([x[0] for x in sizes], [m[0] for m in sweep], target)
-    wn, bn = _loglog_solve([x[1] for x in sizes], [m[1] for m in sweep], target)
+    if seed is None:
+        scales = (0.5, 2.0, 8.0)
+        base = (1.0 if slew < 0.5 else 0.5) * ng  # each finger as wide as one alone would be
+        sizes = [(base * s, 0.6 * base * s) for s in scales]
+        deck, times = _cal_deck(b, role, slew, sizes, pre_fo, ng)
+        sweep = _cal_measure(b, run_fixed(b, deck, run_dir / "r0"), times)
+        wp, bp = _loglog_solve([x[0] for x in sizes], [m[0] for m in sweep], target)
+        wn, bn = _loglog_solve([x[1] for x in sizes], [m[1] for m in sweep], target)
+    else:
+        wp, wn, bp, bn = float(seed["wp"]), float(seed["wn"]), SEED_SLOPE, SEED_SLOPE
     best = None
     last = None
     tol = max(CAL_TOL[0] * target, CAL_TOL[1])
@@ -260,10 +268,30 @@ def calibrate(b: Bench, role: str, slew: float, run_dir: Path, pre_fo: float = 0
     return best[1]
 
 
-def calibrate_gate_driven(b: Bench, role: str, slew: float, run_dir: Path) -> Driver:
+def from_seed(b: Bench, role: str, slew: float, run_dir: Path, seed: dict | None, gate_driven: bool = False
+              ) -> Driver | None:
+    """calibrate() from a seed (its widths, fingers and pre-stage), or None
+    when there is no seed or it does not land within the tolerance (the
+    caller then calibrates without it)."""
+    if seed is None:
+        return None
+    ng = int(seed["ng"])
+    if ng not in FINGERS or gate_driven != (float(seed["pre_fo"]) > 0):
+        return None
+    try:
+        return calibrate(b, role, slew, run_dir / "seeded", pre_fo=float(seed["pre_fo"]), ng=ng, seed=seed)
+    except ItselError:
+        return None
+
+
+def calibrate_gate_driven(b: Bench, role: str, slew: float, run_dir: Path, seed: dict | None = None) -> Driver:
     """A driver with a pre-stage: fanout PRE_FANOUTS[0] first, a stronger
     pre-stage when the slew cannot be reached, then the same with each larger
-    count of FINGERS (count-bounded)."""
+    count of FINGERS (count-bounded); from ``seed`` first where one is given
+    (:func:`from_seed`)."""
+    got = from_seed(b, role, slew, run_dir, seed, gate_driven=True)
+    if got is not None:
+        return got
     err = None
     for ng in FINGERS:
         for fo in PRE_FANOUTS:
@@ -275,9 +303,13 @@ def calibrate_gate_driven(b: Bench, role: str, slew: float, run_dir: Path) -> Dr
     raise ItselError(f"gate-driven {err}; also with {FINGERS[-1]} gate fingers")
 
 
-def calibrate_fingered(b: Bench, role: str, slew: float, run_dir: Path) -> Driver:
+def calibrate_fingered(b: Bench, role: str, slew: float, run_dir: Path, seed: dict | None = None) -> Driver:
     """calibrate() with one gate finger, then with each larger count of
-    FINGERS while the slew is missed (count-bounded)."""
+    FINGERS while the slew is missed (count-bounded); from ``seed`` first
+    where one is given (:func:`from_seed`)."""
+    got = from_seed(b, role, slew, run_dir, seed)
+    if got is not None:
+        return got
     err = None
     for k, ng in enumerate(FINGERS):
         try:
@@ -287,9 +319,12 @@ def calibrate_fingered(b: Bench, role: str, slew: float, run_dir: Path) -> Drive
     raise ItselError(f"{err}; also with {FINGERS[-1]} gate fingers")
 
 
-def calibrate_all(b: Bench, slews: Sequence[float], run_dir: Path, jobs: int) -> dict[tuple[str, float], Driver]:
-    """One driver per (input role, slew); keys (role, slew)."""
+def calibrate_all(b: Bench, slews: Sequence[float], run_dir: Path, jobs: int, seeds=None
+                  ) -> dict[tuple[str, float], Driver]:
+    """One driver per (input role, slew); keys (role, slew).  ``seeds``: an
+    :class:`itsel.char.seeds.Seeds` (None: none)."""
     items = [(r, s) for s in slews for r in b.roles.inputs]
-    drivers = pmap(jobs, lambda it: calibrate_fingered(b, it[0], it[1], run_dir / "cal" / f"{it[0]}_{it[1]:g}"),
+    drivers = pmap(jobs, lambda it: calibrate_fingered(b, it[0], it[1], run_dir / "cal" / f"{it[0]}_{it[1]:g}",
+                                                       None if seeds is None else seeds.driver(it[0], it[1])),
                    items)
     return {(d.pin, d.slew): d for d in drivers}

@@ -43,7 +43,7 @@ from pathlib import Path
 from ..errors import ItselError
 from .bench import STATE_LEAD, Bench, control, run_fixed, tmax_trial
 from .constraints import (MAX_TRIALS, RESOLUTION, Probe, guess_list, find_boundary, informative, predict, pre_step,
-                          settle)
+                          seeded, settle)
 from .drivers import Driver, driver_lines, pwl, ramp_points
 from .measure import crossing
 from .roles import State
@@ -291,7 +291,7 @@ def copy_margin(b: Bench, spec: PulseSpec, r: MpwCopy, lead: bool, d: float) -> 
 
 def root_search_mpw(b: Bench, spec: PulseSpec, gd: Driver, other: dict[str, Driver], run_dir: Path,
                     guess: "MpwPoint | list[MpwPoint] | None" = None, resolution_ns: float = RESOLUTION,
-                    max_trials: int = MAX_TRIALS) -> MpwPoint:
+                    max_trials: int = MAX_TRIALS, seed: float | None = None) -> MpwPoint:
     """The minimum pulse width on the criteria of :func:`bisect_mpw` (the same
     reference, trials and figure), searched on the flat top with
     :func:`itsel.char.constraints.find_boundary` on the worst copy's margin
@@ -300,6 +300,9 @@ def root_search_mpw(b: Bench, spec: PulseSpec, gd: Driver, other: dict[str, Driv
     most ``resolution_ns`` apart (the flat tops, when the failing pulse has no
     50 % width).  ``guess``: finished points of the same spec at other slews
     (their ``top``: characterize passes every one found so far).
+    ``seed``: an earlier run's flat top at this point (:mod:`itsel.char.seeds`),
+    the start instead of the guess, as in
+    :func:`itsel.char.constraints.root_search`.
     ``max_trials`` counts every trial, the reference included; reaching it
     raises ItselError."""
     pt = MpwPoint(spec, gd.slew, driver=gd)
@@ -334,7 +337,7 @@ def root_search_mpw(b: Bench, spec: PulseSpec, gd: Driver, other: dict[str, Driv
             raise ItselError(f"root_search_mpw: a guess of {g.spec.pin} {g.spec.table} for {spec.pin} {spec.table}")
         if math.isfinite(g.top):
             known[(g.slew,)] = g.top
-    start = predict((gd.slew,), known)
+    start = predict((gd.slew,), known) if seed is None else seeded(seed, resolution_ns)
     label = f"min pulse width ({spec.pin}, {gd.slew} ns, {run_dir})"
     a, c, k = find_boundary(probe, 0.0, R * 1e9, 2 * R * 1e9, resolution_ns, max_trials - n, start, floor=0.0,
                             done=done, label=label)

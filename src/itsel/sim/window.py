@@ -37,10 +37,11 @@ picks one; both take the same grid ``FROM_PS``..``TO_PS`` by ``STEP_PS``):
   (flips and span: the simulated points that flipped; span ends to
   ``edge_ps`` instead of ``STEP_PS``).  The lowest Qcrit:
   the same smallest charge of the bisection's lattice (top / 2**steps) that
-  flips some grid point, found (a) over the coarse points, moving up from
-  ``charge_fc`` in growing steps when nothing flips there (cheaper than
-  simulating every point at the top's half) or down from it when something
-  does, then bisecting, each step simulating only the points that flipped at
+  flips some grid point, found (a) over the coarse points, down from
+  ``charge_fc`` in growing steps when something flips there, else with the
+  top first (every coarse point at the top: when none flips, there is no
+  Qcrit up to the top; else up from ``charge_fc`` in growing steps over the
+  points that flipped at the top, the only ones that can flip below it), then bisecting, each step simulating only the points that flipped at
   the current upper bound; (b) over the grid points between the coarse
   neighbours of every coarse point not known to hold at ``hi + refine_fc``,
   the same way down from (a)'s bracket (a coarse point not yet seen to
@@ -344,9 +345,15 @@ def closing_window_fast(session: StrikeSession, pr: Probe, latch: str, charge_fc
         lo, hi, S = _lattice_min(run, coarse, k_top, unit, f"{tag}_q", 0, math.ceil(kc - 1e-9), S0, gallop)
     elif not S0 and kc >= k_top:  # nothing flips at or below charge_fc >= top
         lo, hi, S = k_top, None, []
-    else:                    # nothing flips at or below charge_fc (or nothing is known below the top)
+    else:                    # nothing flips at or below charge_fc (or nothing is known below the top):
+        # the top first; nothing flips there: none up to the top, else upward from charge_fc over the
+        # points that flipped at the top (monotone in charge: no other can flip below it)
         k0 = math.floor(kc + 1e-9) if not S0 else 0
-        lo, hi, S = _lattice_min(run, coarse, k_top, unit, f"{tag}_q", max(0, k0), None, None, gallop)
+        S_top = run.flipped(coarse, top_fc, f"{tag}_top")
+        if not S_top:
+            lo, hi, S = k_top, None, []
+        else:
+            lo, hi, S = _lattice_min(run, S_top, k_top, unit, f"{tag}_q", max(0, k0), None, None, gallop)
     if hi is None:
         wf.lo_fc, wf.hi_fc = top_fc, None
         return wf

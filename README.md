@@ -47,6 +47,7 @@ needed. klayout-pex (its own Python 3.12 venv) is not used: Magic extracts.
     itsel kitcheck                          # the characterizer run on the kit's cells, against the kit's Liberty
     itsel bench char dice_lat_x1 --corner typ_1p20V_25C             # ngspice runs, time points, CPU per stage
     itsel bench char dice_dffr_x1 --corner typ_1p20V_25C --write    # ... kept in bench_char.json
+    itsel seeds dice_dffr_x1                # cells/dice_dffr_x1/char_seeds.json from the build: where its searches start
 
 `itsel build CELL` stops at the first failing gate, names it, and writes
 `build/CELL/summary.json` (paths, what lclayout did, which generator drew the
@@ -177,10 +178,29 @@ command line:
 | | fast (the build's) | dense (the reference) |
 |---|---|---|
 | arc benches | time steps that follow the events: a pilot run at 200 ps finds where a saved node moves, the run keeps 40 ps in quiet time and breakpoints every 3 deck steps over the moving stretches (`itsel.char.bench.run`) | the deck's own step throughout |
-| constraints, pulse widths | root search on the margin (Illinois regula falsi where it is continuous, bisection where it jumps), started from the points of the same table already found, until the last failing and passing offsets are at most 1 ps apart | pass/fail bisection, a fixed count of trials |
-| upset: window | a coarse scan of the window, its span's edges bisected on the strike time to 1 ps, the lowest Qcrit searched from the coarse points | every grid point at 50 fC, then a bisection on charge |
+| constraints, pulse widths | root search on the margin (Illinois regula falsi where it is continuous, bisection where it jumps), started from the cell's seed (below) or else from the points of the same table already found, until the last failing and passing offsets are at most 1 ps apart | pass/fail bisection, a fixed count of trials |
+| upset: window | a coarse scan of the window, its span's edges bisected on the strike time to 1 ps, the lowest Qcrit searched from the coarse points (where none flips at 50 fC, every coarse point at the top, 200 fC, first: none flips there on dice_dffr_x1's capturing edge, one round instead of five upward ones; where some flip there, the upward steps simulate only those) | every grid point at 50 fC, then a bisection on charge |
 | upset: pairs | bracketed from the hold figures (a guess is simulated before it is used) | [0, 200 fC] bisection |
 | upset steps | breakpoints after each strike and control edge, 50 ps elsewhere | 5 ps throughout |
+
+The build's searches start from seeds (`itsel.char.seeds`): the figures the
+last build found, committed per cell in `cells/<cell>/char_seeds.json` and,
+for `itsel kitcheck`, in `kitcells/<name>/char_seeds.json` (`itsel seeds
+NAME` writes them from the build's char_log.json of each corner). A seed is a
+start, never a result: a driver calibration's Newton steps start at the
+seed's widths, fingers and pre-stage instead of after a sweep of three sizes
+(the same tolerance; a seed that does not land in CAL_ROUNDS steps is dropped
+and the calibration runs as without one); a constraint or pulse-width search
+tries the seed's offset first and brackets it 0.6 ps either side, doubling
+as without a seed, to the same 1 ps resolution, then falls back to its
+window; an arc bench point starts at the window (of the three) its last run
+settled at, the longest window the same. `tests/test_char_search.py` runs
+seeded searches on the figure and 20-30 ps off it, and a driver seeded four
+times too wide, against the unseeded ones. A netlist that changed leaves the
+seeds a little off: its searches widen from them, the count budgets
+(`tests/test_char_budget.py`) then fail and name the seeds to write again.
+The kit cells' benches in the tests and the fast-against-dense comparisons
+run without seeds.
 
 Trials, driver calibration and pin capacitance run at the deck's own steps in
 both plans: steps that follow the events moved one setup figure of dice_lat_x1
@@ -237,41 +257,48 @@ dice_dffr_x1 5 x 5; 4 x 4 constraints; pulse widths at 4 slews) and upset
 figures, CPU of one core summed over the runs, as
 `itsel bench char CELL --corner C --jobs 8 --write` measured them on this
 8-core machine with nothing else running but the benchmark's own 8 jobs, on
-the extraction of the clean-clone build of 546c7ef (bench_char.json keeps
+the extraction of the clean-clone build of d4e7363 (bench_char.json keeps
 each record with its command, commit, netlist and stages):
 
 | cell | corner | Liberty: runs / time points / CPU-minutes | upset figures: runs / time points / CPU-minutes | command (commit) |
 |---|---|---|---|---|
-| dice_lat_x1 | typ_1p20V_25C | 777 / 688066 / 6.89 | 64 / 7835 / 0.86 | `itsel bench char dice_lat_x1 --corner typ_1p20V_25C --jobs 8` (9529763) |
-| dice_lat_x1 | slow_1p08V_125C | 822 / 955987 / 8.71 | 73 / 10462 / 0.92 | `itsel bench char dice_lat_x1 --corner slow_1p08V_125C --jobs 8` (9529763-dirty) |
-| dice_lat_x1 | fast_1p32V_m40C | 775 / 670882 / 6.37 | 112 / 14445 / 1.67 | `itsel bench char dice_lat_x1 --corner fast_1p32V_m40C --jobs 8` (9529763-dirty) |
-| dice_dffr_x1 | typ_1p20V_25C | 1098 / 1011600 / 31.08 | 144 / 20970 / 8.26 | `itsel bench char dice_dffr_x1 --corner typ_1p20V_25C --jobs 8` (9529763-dirty) |
-| dice_dffr_x1 | slow_1p08V_125C | 1118 / 1451724 / 40.75 | 144 / 22330 / 8.9 | `itsel bench char dice_dffr_x1 --corner slow_1p08V_125C --jobs 8` (9529763-dirty) |
-| dice_dffr_x1 | fast_1p32V_m40C | 1106 / 920882 / 27.11 | 144 / 20682 / 8.9 | `itsel bench char dice_dffr_x1 --corner fast_1p32V_m40C --jobs 8` (9529763-dirty) |
+| dice_lat_x1 | typ_1p20V_25C | 318 / 395082 / 3.55 | 70 / 8591 / 0.99 | `itsel bench char dice_lat_x1 --corner typ_1p20V_25C --jobs 8` (d4e7363-dirty) |
+| dice_lat_x1 | slow_1p08V_125C | 318 / 498087 / 4.2 | 73 / 10462 / 0.78 | `itsel bench char dice_lat_x1 --corner slow_1p08V_125C --jobs 8` (d4e7363-dirty) |
+| dice_lat_x1 | fast_1p32V_m40C | 320 / 382354 / 3.51 | 92 / 11987 / 1.1 | `itsel bench char dice_lat_x1 --corner fast_1p32V_m40C --jobs 8` (d4e7363-dirty) |
+| dice_dffr_x1 | typ_1p20V_25C | 405 / 487280 / 14.04 | 80 / 12188 / 4.11 | `itsel bench char dice_dffr_x1 --corner typ_1p20V_25C --jobs 8` (d4e7363-dirty) |
+| dice_dffr_x1 | slow_1p08V_125C | 405 / 635894 / 16.15 | 80 / 13190 / 3.39 | `itsel bench char dice_dffr_x1 --corner slow_1p08V_125C --jobs 8` (d4e7363-dirty) |
+| dice_dffr_x1 | fast_1p32V_m40C | 405 / 465948 / 14.17 | 80 / 12131 / 4.3 | `itsel bench char dice_dffr_x1 --corner fast_1p32V_m40C --jobs 8` (d4e7363-dirty) |
 
-(9529763-dirty: the working tree differed from commit 9529763 in README.md's
-text and in `itsel build`'s use of the committed lclayout record, neither of
-which `itsel bench char` runs.)
+(d4e7363-dirty: the working tree of the commit that added the seeds, with
+the seeds it commits. The flip-flop's records were made before the window's
+upward steps were limited to the points that flip at the top; nothing flips
+at its top, so those steps never run there and its counts are the same.)
 
-The same counts as the clean-clone run's ledgers (the trials started in
-their state). Against the records they replace (dice_lat_x1 at 5ae61be and
-aa4efdb: 777 runs, 0.90 million points, 11.9 CPU-minutes at typ; dice_dffr_x1
-from wip/ at aa4efdb, 7 x 7 tables: 1.74 million points, 69.5 CPU-minutes at
-typ): dice_lat_x1's time points are 24 % fewer at typ, and dice_dffr_x1's
-Liberty costs 1.01 million points at typ. CPU per time point moves with
-the machine's load from one run to the next (one flip-flop arc deck took
-6.0 s of CPU alone and 9.0 s alone twenty minutes later, while this benchmark
-ran), so the counts are what the budgets hold (targets.json char_budgets,
-`tests/test_char_budget.py`), and CPU minutes are a benchmark.
+Against the records of 9529763 they replace (the same extraction's cell,
+without seeds and with the window's upward steps from 50 fC): dice_lat_x1
+6.89 / 8.71 / 6.37 CPU-minutes of Liberty, dice_dffr_x1 31.08 / 40.75 /
+27.11 and 8.26 / 8.90 / 8.90 of upset figures (typ / slow / fast). The
+seeded searches and calibrations took a third of their runs (the
+flip-flop's constraint trials 798 to 272 at typ, its driver calibrations 105
+to 26, its pulse-width trials 99 to 36, its arc benches 73 to 48 runs), with
+every constraint within 0.6 ps and every pulse width within 0.4 ps of the
+unseeded clean-clone build of d4e7363 at all three corners (both cells; the
+searches' resolution is 1 ps), and the calibrated drivers' slews within
+0.2 ps of its.
+
+CPU per time point moves with the machine's load from one run to the next
+(one flip-flop arc deck took 6.0 s of CPU alone and 9.0 s alone twenty
+minutes later), so the counts are what the budgets hold (targets.json
+char_budgets, `tests/test_char_budget.py`), and CPU minutes are a benchmark.
 
 The budget rows of GAPS.md that stay open: dice_lat_x1's Liberty <= 3
-CPU-minutes per corner (6.4-8.7), dice_dffr_x1's <= 10 (27-41) and its upset
-figures <= 3 (8.3-8.9), `.ci/run` <= 20 minutes and `make test` <= 12. What
-is left of a characterization's cost: the arc benches (fine steps around
-every moving stretch, 2 ps at the small loads), the constraint trials (about
-800 a corner for the flip-flop), the driver calibrations (a sweep deck with
-three copies of the cell per driver) and the pulse-width decks (one copy of
-the cell per write state).
+CPU-minutes per corner (3.5-4.2), dice_dffr_x1's <= 10 (14.0-16.2) and its
+upset figures <= 3 (3.4-4.3), and the CI time rows below. What is left of a
+characterization's cost: the arc benches (a pilot run and a run with fine
+steps around every moving stretch, 2 ps at the small loads, per point: 60 %
+of the latch's, 45 % of the flip-flop's), the constraint trials (a reference
+trial per point of a pushout criterion, and two or three from the seed) and
+the pulse-width decks (one copy of the cell per write state).
 
 ## Parasitics
 
