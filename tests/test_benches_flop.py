@@ -227,17 +227,17 @@ UNCOVERED_PASSIVE = (("clock", "fall", 7), ("clock", "fall", 15), ("clock", "fal
 DICE_OPEN = {
     TYP: {"uncovered passive": "input-pin energies in states without a when-group (UNCOVERED_PASSIVE)",
           "{clock}<-{clock}.min_pulse_width.fall_constraint@large":
-              "the characterizer's clock-low width at the large end, 2.1733 ns at 1.472 ns, is 10.03 % under the "
+              "the characterizer's clock-low width at the large end, 2.1737 ns at 1.472 ns, is 10.01 % under the "
               "bench's 2.4156 ns under its full-swing pulse, the kit's convention (its flop: about slew / 0.6); "
               "with the trials walked to their state it was 2.1740 ns, 9.999 % under (the trials start in their "
-              "state since, README: the figure moved by 0.03 %, within the 1 % of the Liberty's own comparison)"},
+              "state since, README: the figure moved by 0.03 %, within the 1 % of the Liberty's own comparison; "
+              "2.1733 ns, 10.03 %, before the searches started from their seeds)"},
     SLOW: {"uncovered passive": "input-pin energies in states without a when-group (UNCOVERED_PASSIVE)",
-           "{clock}<-{clock}.min_pulse_width.rise_constraint@large":
-               "the characterizer's clock-high width at the large end, 3.486 ns at 2.198 ns (1.59 x the "
-               "slew), is 10.005 % of the bench's under its full-swing pulse, 3.873 ns ((2.198 + 2.450) / "
-               "1.2 from its two edges), the kit's convention (its flop: about slew / 0.6); at typ the "
-               "large-end widths sit 6.5 % (clock high) and 9.1 % (clear low) under the bench's, within the "
-               "10 %, and the clock-low width 10.03 % (its own row)"},
+           # the clock-high width at the large end (3.4863 ns at 2.198 ns against the bench's 3.8734 ns
+           # under its full-swing pulse) is 9.995 % under, inside the 10 %, since the searches start from
+           # their seeds; it was 10.005 % under before (3.486 ns), a listed miss then: both within the
+           # search's 1 ps resolution of the limit (README, Tests)
+           },
 }
 
 

@@ -24,7 +24,7 @@ the benches of benches/ that targets.json lists as open.
 | dice_dffr_x1 CLK pin capacitance (fF), typ | <= 5.593 (2 x sg13g2_dfrbp_1's 2.796) | 14.24 | build/dice_dffr_x1/dice_dffr_x1_typ_1p20V_25C.lib at the kit anchor (0.0966 ns, 23.4 fF); sg13g2_dfrbp_1 from the kit's Liberty |
 | dice_dffr_x1 D pin capacitance (fF), typ | <= 3.099 (2 x sg13g2_dfrbp_1's 1.55) | 12 | build/dice_dffr_x1/dice_dffr_x1_typ_1p20V_25C.lib at the kit anchor (0.0966 ns, 23.4 fF); sg13g2_dfrbp_1 from the kit's Liberty |
 | dice_dffr_x1 area (um2), typ | <= 105.2 (2 x sg13g2_dfrbp_1's 52.62) | 154.8 | build/dice_dffr_x1/summary.json figures.area_um2 (the cell's boundary); sg13g2_dfrbp_1 from the kit's Liberty (area) |
-| characterizer on the kit's sg13g2_dlhq_1 netlist vs its Liberty: setup (typ) | within 10 % (floor 10 ps) | 15.6 % (D<-GATE setup_falling rise_constraint [0.0186, 0.51636]: ours 0.1013 vs kit 0.0876 ns; 1 of 8 entries outside) | build/kitcheck/summary.json |
+| characterizer on the kit's sg13g2_dlhq_1 netlist vs its Liberty: setup (typ) | within 10 % (floor 10 ps) | 15.9 % (D<-GATE setup_falling rise_constraint [0.0186, 0.51636]: ours 0.1016 vs kit 0.0876 ns; 1 of 8 entries outside) | build/kitcheck/summary.json |
 | characterizer on the kit's sg13g2_dlhq_1 netlist vs its Liberty: pin capacitance (typ) | within 10 % | 42.9 % (GATE fall_capacitance: ours 0.002411 vs kit 0.001688 pF; 2 of 14 entries outside) | build/kitcheck/summary.json |
 | characterizer on the kit's sg13g2_dfrbp_1 netlist vs its Liberty: pin capacitance (typ) | within 10 % | 46.8 % (D fall_capacitance_range max: ours 0.001411 vs kit 0.002652 pF; 14 of 21 entries outside) | build/kitcheck/summary.json |
 
@@ -48,9 +48,8 @@ fails once it no longer does (the row then goes).
 | tests/test_benches_flop.py::test_kit_flop_on_kit_netlist | cap clear | the kit's RESET_B capacitances (5.21/5.07 fF) lie above what the kit's schematic netlist loads the pin with (about 3.6/3.8 fF), as for the characterizer (GAPS.md) |
 | tests/test_benches_flop.py::test_kit_flop_on_kit_netlist | power all | the kit flop's internal power follows another convention: its clock->Q and RESET_B->Q energies grow by 0.74-0.75 pJ/pF of load (VDD^2/2) on both edges (the load's energy is not taken out), the same event energy stands under Q and under Q_N (Q rise 0.03007, Q_N fall 0.03009 pJ at 0.0186 ns, 1 fF), and its clock-pin energies split an edge pair differently between rise and fall (with D, RESET_B, Q at 0, 1, 0: 0.0105 + 0.0104 pJ, the bench 0.0070 + 0.0125 pJ, a sum 7 % apart); the benches use the characterizer's convention (the supply energy less C_load VDD^2 for a rising output) |
 | tests/test_benches_flop.py::test_dice_flop_built[typ_1p20V_25C] | uncovered passive | input-pin energies in states without a when-group (UNCOVERED_PASSIVE) |
-| tests/test_benches_flop.py::test_dice_flop_built[typ_1p20V_25C] | {clock}<-{clock}.min_pulse_width.fall_constraint@large | the characterizer's clock-low width at the large end, 2.1733 ns at 1.472 ns, is 10.03 % under the bench's 2.4156 ns under its full-swing pulse, the kit's convention (its flop: about slew / 0.6); with the trials walked to their state it was 2.1740 ns, 9.999 % under (the trials start in their state since, README: the figure moved by 0.03 %, within the 1 % of the Liberty's own comparison) |
+| tests/test_benches_flop.py::test_dice_flop_built[typ_1p20V_25C] | {clock}<-{clock}.min_pulse_width.fall_constraint@large | the characterizer's clock-low width at the large end, 2.1737 ns at 1.472 ns, is 10.01 % under the bench's 2.4156 ns under its full-swing pulse, the kit's convention (its flop: about slew / 0.6); with the trials walked to their state it was 2.1740 ns, 9.999 % under (the trials start in their state since, README: the figure moved by 0.03 %, within the 1 % of the Liberty's own comparison; 2.1733 ns, 10.03 %, before the searches started from their seeds) |
 | tests/test_benches_flop.py::test_dice_flop_built[slow_1p08V_125C] | uncovered passive | input-pin energies in states without a when-group (UNCOVERED_PASSIVE) |
-| tests/test_benches_flop.py::test_dice_flop_built[slow_1p08V_125C] | {clock}<-{clock}.min_pulse_width.rise_constraint@large | the characterizer's clock-high width at the large end, 3.486 ns at 2.198 ns (1.59 x the slew), is 10.005 % of the bench's under its full-swing pulse, 3.873 ns ((2.198 + 2.450) / 1.2 from its two edges), the kit's convention (its flop: about slew / 0.6); at typ the large-end widths sit 6.5 % (clock high) and 9.1 % (clear low) under the bench's, within the 10 %, and the clock-low width 10.03 % (its own row) |
 | tests/test_benches_flop.py::test_fault_caught_on_kit_flop | setup_rise_fall_swapped | the kit's setup rise and fall tables differ by under 10 ps at the benches' points (0.121 / 0.119 ns at the anchor, 0.251 / 0.256 ns at the large end) |
 | tests/test_benches_flop.py::test_fault_caught_on_kit_flop | clock_cap_min_for_max | the kit's CLK ranges start within 0.2 fF (the absolute tolerance) of the bench's edges (rise 2.72 fF vs 2.74-2.75 fF, fall 2.54 fF vs 2.65 fF) |
 | tests/test_benches_flop.py::test_fault_caught_on_kit_flop | clear_cap_x2 | RESET_B's capacitances already miss on the kit (KIT_MISSES) |

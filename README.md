@@ -551,6 +551,12 @@ same way (`tests/test_benches_flop.py`, benches/README.md), first on the
 kit's sg13g2_dfrbp_1 against its own Liberty; the cases that do not agree or
 that a planted fault cannot be caught in (a swap of two values closer than
 the tolerance) are GAPS.md's listed misses, each asserted to still miss.
+Two of dice_dffr_x1's pulse widths at the large end sit at the 10 %: at typ
+the clock-low width, 2.1737 ns against the bench's 2.4156 ns (10.01 % under,
+a listed miss); at slow the clock-high width, 3.4863 ns against 3.8734 ns
+(9.995 % under, within the tolerance since the searches start from their
+seeds, a listed miss at 10.005 % before): each is within the searches' 1 ps
+resolution of the limit.
 One arc of each built flip-flop is re-simulated with the characterizer's own
 bench (`itsel.libcheck.resim_arcs_check`, 5 % or 2 ps). The upset figures are re-measured by
 `benches/upset_bench.py` only in part: the hold gate and the hold Qcrit of 4
