@@ -144,7 +144,6 @@ committed record (with the run that measured it) within its limit.
 | sizing loop: the sized cell's fmax is no lower than the starting sizes' | proof | tests/test_size.py absent | no sizing loop (see the itsel size command row) |
 | characterizer, fast against dense, on sg13g2_dfrbp_1 (schematic) at typ and slow: the anchor and the four corners of every table type | proof | no test test_fast_agrees_with_dense_on_the_kit_flop in tests/test_char_fast.py | not in CI: one pytest worker took 469 s (anchor, typ), 428 s (anchor, slow) and 1406 s (four corners, typ) for both methods on the working tree that added the fast method, and the corners at slow did not finish in 20 minutes (pytest --durations, 2026-12-17; the ones that finished passed). With the dense result committed (tests/reference.py) CI would run the fast method alone; its cost on this flop has not been measured beside the 20 minutes .ci/run may take on 8 cores, and the dense references of these cases are not made |
 | characterizer, fast against dense, at the four table corners at slow (dice_lat_x1, sg13g2_dlhq_1) and on sg13g2_dlhq_1 at typ | proof | no test test_fast_agrees_with_dense_at_every_corner in tests/test_char_fast.py | not in CI: one pytest worker took 399 s (dice_lat_x1, slow), 487 s (sg13g2_dlhq_1, slow) and 428 s (sg13g2_dlhq_1, typ) for both methods on the working tree that added the fast method, and they passed (pytest --durations, 2026-12-17). The dense references of these cases are not made (tests/reference.py); CI runs dice_lat_x1 at typ on the corners and the anchor, and both cells' anchors at typ and slow, against committed dense references |
-| .ci/run on a clean clone with an empty HOME ends within 20 minutes on 8 cores | budget | seconds 1764 > 1200 in ci_time.json (clean clone of 3e7fcda, empty HOME, 8 cores, 2026-12-18: .ci/run 1764 s (`time`: 204.9 CPU-minutes user, 3.9 system, 7.1 cores busy on average); 803 early and 161 late tests passed; make test 1724 s as .ci/run printed it (dice_dffr_x1's build 1412 s beside the other cells, itsel kitcheck and, at nice 10, the early tests, pytest --phase early 900 s; dice_lat_x1's build 666 s with lclayout's verdict read from its committed record; then the block and the report; pytest --phase late 110 s); 546c7ef before it: 2148 s) | .ci/run took 1764 s on 3e7fcda (ci_time.json) with 7.1 of the 8 cores busy on average, 209 CPU-minutes in all; dice_dffr_x1's characterization and upset figures at three corners are the largest part (in 546c7ef's run about 60 % of the CPU: arc benches 27 %, constraint trials 28 %, pulse widths 15 %, driver calibrations 14 %, upset figures 14 % of its ledger), dice_lat_x1's next; within 20 minutes the run's CPU must come down by about a third again (README, CI time) |
 | dice_lat_x1 Liberty at typ_1p20V_25C: at most 3 CPU-minutes (itsel bench char, one core) | budget | dice_lat_x1/typ_1p20V_25C/liberty_cpu_min 3.55 > 3 in bench_char.json (itsel bench char dice_lat_x1 --corner typ_1p20V_25C --jobs 8 (commit d4e7363-dirty, 8 jobs; netlist: the build's extraction (build/dice_lat_x1/pex/dice_lat_x1.pex.spice))) | not under 3 CPU-minutes: the arc benches (7 x 7 points, each a pilot run and a run whose time steps follow the events) keep about 60 % of the cost; the searches and the driver calibrations start from the committed seeds (cells/dice_lat_x1/char_seeds.json) and cost about a third of what they did; bench_char.json holds the last `itsel bench char` record, with its command and commit |
 | dice_lat_x1 Liberty at slow_1p08V_125C: at most 3 CPU-minutes (itsel bench char, one core) | budget | dice_lat_x1/slow_1p08V_125C/liberty_cpu_min 4.2 > 3 in bench_char.json (itsel bench char dice_lat_x1 --corner slow_1p08V_125C --jobs 8 (commit d4e7363-dirty, 8 jobs; netlist: the build's extraction (build/dice_lat_x1/pex/dice_lat_x1.pex.spice))) | not under 3 CPU-minutes: the arc benches (7 x 7 points, each a pilot run and a run whose time steps follow the events) keep about 60 % of the cost; the searches and the driver calibrations start from the committed seeds (cells/dice_lat_x1/char_seeds.json) and cost about a third of what they did; bench_char.json holds the last `itsel bench char` record, with its command and commit |
 | dice_lat_x1 Liberty at fast_1p32V_m40C: at most 3 CPU-minutes (itsel bench char, one core) | budget | dice_lat_x1/fast_1p32V_m40C/liberty_cpu_min 3.51 > 3 in bench_char.json (itsel bench char dice_lat_x1 --corner fast_1p32V_m40C --jobs 8 (commit d4e7363-dirty, 8 jobs; netlist: the build's extraction (build/dice_lat_x1/pex/dice_lat_x1.pex.spice))) | not under 3 CPU-minutes: the arc benches (7 x 7 points, each a pilot run and a run whose time steps follow the events) keep about 60 % of the cost; the searches and the driver calibrations start from the committed seeds (cells/dice_lat_x1/char_seeds.json) and cost about a third of what they did; bench_char.json holds the last `itsel bench char` record, with its command and commit |
@@ -154,6 +153,6 @@ committed record (with the run that measured it) within its limit.
 | dice_dffr_x1 upset figures at typ_1p20V_25C (hold, pairs, closing-edge window): at most 3 CPU-minutes (itsel bench char, one core) | budget | dice_dffr_x1/typ_1p20V_25C/upset_cpu_min 4.11 > 3 in bench_char.json (itsel bench char dice_dffr_x1 --corner typ_1p20V_25C --jobs 8 (commit d4e7363-dirty, 8 jobs; netlist: the build's extraction (build/dice_dffr_x1/pex/dice_dffr_x1.pex.spice))) | not under 3 CPU-minutes per corner: 3.4-4.3 in the last `itsel bench char` records (bench_char.json), against 8.3-8.9 before the window's top was simulated first (nothing flips there up to 200 fC: two rounds of the coarse grid where there were six); the window's two rounds, with eight copies of the 62-transistor cell a deck, and the pair searches keep it |
 | dice_dffr_x1 upset figures at slow_1p08V_125C (hold, pairs, closing-edge window): at most 3 CPU-minutes (itsel bench char, one core) | budget | dice_dffr_x1/slow_1p08V_125C/upset_cpu_min 3.39 > 3 in bench_char.json (itsel bench char dice_dffr_x1 --corner slow_1p08V_125C --jobs 8 (commit d4e7363-dirty, 8 jobs; netlist: the build's extraction (build/dice_dffr_x1/pex/dice_dffr_x1.pex.spice))) | not under 3 CPU-minutes per corner: 3.4-4.3 in the last `itsel bench char` records (bench_char.json), against 8.3-8.9 before the window's top was simulated first (nothing flips there up to 200 fC: two rounds of the coarse grid where there were six); the window's two rounds, with eight copies of the 62-transistor cell a deck, and the pair searches keep it |
 | dice_dffr_x1 upset figures at fast_1p32V_m40C (hold, pairs, closing-edge window): at most 3 CPU-minutes (itsel bench char, one core) | budget | dice_dffr_x1/fast_1p32V_m40C/upset_cpu_min 4.3 > 3 in bench_char.json (itsel bench char dice_dffr_x1 --corner fast_1p32V_m40C --jobs 8 (commit d4e7363-dirty, 8 jobs; netlist: the build's extraction (build/dice_dffr_x1/pex/dice_dffr_x1.pex.spice))) | not under 3 CPU-minutes per corner: 3.4-4.3 in the last `itsel bench char` records (bench_char.json), against 8.3-8.9 before the window's top was simulated first (nothing flips there up to 200 fC: two rounds of the coarse grid where there were six); the window's two rounds, with eight copies of the 62-transistor cell a deck, and the pair searches keep it; the build makes no upset figures at this corner |
-| make test on 8 cores ends within 12 minutes | budget | make_test_seconds 1724 > 720 in ci_time.json (clean clone of 3e7fcda, empty HOME, 8 cores, 2026-12-18: .ci/run 1764 s (`time`: 204.9 CPU-minutes user, 3.9 system, 7.1 cores busy on average); 803 early and 161 late tests passed; make test 1724 s as .ci/run printed it (dice_dffr_x1's build 1412 s beside the other cells, itsel kitcheck and, at nice 10, the early tests, pytest --phase early 900 s; dice_lat_x1's build 666 s with lclayout's verdict read from its committed record; then the block and the report; pytest --phase late 110 s); 546c7ef before it: 2148 s) | the builds and the tests share the cores and keep them busy: dice_dffr_x1's build (1412 s of the run on 3e7fcda) beside the other cells, the characterizer's check on the kit's cells and the early tests (900 s); then the block and the late tests (README, CI time); ci_time.json holds the last clean-clone measurement |
+| make test on 8 cores ends within 12 minutes | budget | make_test_seconds 900 > 720 in ci_time.json (clean clone of 6cc35fb, empty HOME, 8 cores, 2026-12-18: .ci/run 937 s (`time`: 99.4 CPU-minutes user, 1.9 system, 6.5 cores busy on average); 816 early and 161 late tests passed; make test 900 s as .ci/run printed it (dice_dffr_x1's build 568 s beside the other cells, itsel kitcheck and, at nice 10, the early tests; dice_lat_x1's build 340 s, then pytest --phase early 418 s; then the block and the report; pytest --phase late 93 s); 3e7fcda before the seeds: 1764 s) | the builds and the tests share the cores: dice_lat_x1's build (340 s of the run on 6cc35fb) and then the early tests (418 s) beside dice_dffr_x1's build (568 s) and the characterizer's check on the kit's cells; then the block, the report and the late tests (93 s) (README, CI time); ci_time.json holds the last clean-clone measurement |
 
-Release-1 items present: 45 of 127.
+Release-1 items present: 46 of 127.

@@ -344,14 +344,14 @@ build.
 | area, width x height (um2) | 154.83 (30.72 x 5.04) | 52.62 (13.92 x 3.78) | 154.83 (30.72 x 5.04) | 52.62 (13.92 x 3.78) | 154.83 (30.72 x 5.04) | 52.62 (13.92 x 3.78) |
 | CLK->Q delay, Q rise / fall (ns) | 0.258 / 0.337 | 0.287 / 0.262 | 0.378 / 0.510 | 0.429 / 0.398 | 0.189 / 0.238 | 0.195 / 0.182 |
 | CLK->Q transition, Q rise / fall (ns) | 0.116 / 0.105 | 0.103 / 0.079 | 0.180 / 0.170 | 0.160 / 0.130 | 0.076 / 0.071 | 0.067 / 0.054 |
-| setup, D rise / fall to the rising edge of CLK (ns) | 0.524 / 0.539 | 0.126 / 0.123 | 0.864 / 0.867 | 0.205 / 0.191 | 0.349 / 0.350 | 0.084 / 0.075 |
-| hold, D rise / fall after the rising edge of CLK (ns) | -0.148 / -0.244 | -0.069 / -0.041 | -0.220 / -0.363 | -0.109 / -0.055 | -0.123 / -0.170 | -0.049 / -0.027 |
+| setup, D rise / fall to the rising edge of CLK (ns) | 0.524 / 0.540 | 0.126 / 0.123 | 0.864 / 0.867 | 0.205 / 0.191 | 0.349 / 0.349 | 0.084 / 0.075 |
+| hold, D rise / fall after the rising edge of CLK (ns) | -0.148 / -0.244 | -0.069 / -0.041 | -0.220 / -0.362 | -0.109 / -0.055 | -0.123 / -0.170 | -0.049 / -0.027 |
 | minimum CLK pulse, high / low (ns) | 0.222 / 0.544 | 0.228 / 0.244 | 0.276 / 0.818 | 0.282 / 0.314 | 0.194 / 0.393 | 0.198 / 0.206 |
 | RESET_B->Q delay (ns) | 0.365 | 0.337 | 0.551 | 0.508 | 0.251 | 0.234 |
-| recovery / removal of RESET_B (ns) | 0.528 / -0.281 | 0.132 / -0.116 | 0.867 / -0.448 | 0.216 / -0.187 | 0.349 / -0.203 | 0.088 / -0.079 |
+| recovery / removal of RESET_B (ns) | 0.527 / -0.281 | 0.132 / -0.116 | 0.867 / -0.448 | 0.216 / -0.187 | 0.349 / -0.202 | 0.088 / -0.079 |
 | pin capacitance, data pin: D / kit D (fF) | 12.00 | 1.55 | 11.55 | 1.46 | 12.56 | 1.65 |
 | pin capacitance, enable or clock pin: CLK / kit CLK (fF) | 14.24 | 2.80 | 13.78 | 2.61 | 14.72 | 3.02 |
-| pin capacitance, clear pin: RESET_B / kit RESET_B (fF) | 22.57 | 5.13 | 21.73 | 4.78 | 23.60 | 5.52 |
+| pin capacitance, clear pin: RESET_B / kit RESET_B (fF) | 22.57 | 5.13 | 21.74 | 4.78 | 23.60 | 5.52 |
 | energy per output toggle, incl. the anchor load (fJ) | 70.3 | 63.8 | 53.9 | 51.2 | 92.6 | 78.6 |
 | leakage (pW) | 1064.5 | 567.0 | 4609.0 | 2633.7 | 2359.0 | 1160.7 |
 | pulse shape, double exponential tau_r / tau_f (ps) | 5 / 50 | 5 / 50 | 5 / 50 | 5 / 50 |  |  |
@@ -367,9 +367,9 @@ build.
 | G->Q delay, Q rise / fall (ns) | 0.274 / 0.330 | 0.251 / 0.252 | 0.405 / 0.497 | 0.377 / 0.385 | 0.204 / 0.240 | 0.170 / 0.174 |
 | G->Q transition, Q rise / fall (ns) | 0.113 / 0.101 | 0.103 / 0.079 | 0.176 / 0.164 | 0.159 / 0.129 | 0.073 / 0.069 | 0.066 / 0.054 |
 | D->Q delay (transparent), Q rise / fall (ns) | 0.307 / 0.394 | 0.277 / 0.246 | 0.466 / 0.611 | 0.417 / 0.373 | 0.220 / 0.268 | 0.187 / 0.170 |
-| setup, D rise / fall to the falling (closing) edge of G (ns) | 0.245 / 0.267 | 0.118 / 0.045 | 0.340 / 0.377 | 0.179 / 0.074 | 0.198 / 0.205 | 0.080 / 0.030 |
-| hold, D rise / fall after the falling (closing) edge of G (ns) | -0.212 / -0.243 | -0.108 / -0.036 | -0.294 / -0.346 | -0.164 / -0.060 | -0.170 / -0.182 | -0.073 / -0.025 |
-| minimum G pulse, high / low (ns) | 0.237 / — | 0.201 / — | 0.297 / — | 0.236 / — | 0.205 / — | 0.179 / — |
+| setup, D rise / fall to the falling (closing) edge of G (ns) | 0.245 / 0.268 | 0.118 / 0.045 | 0.340 / 0.377 | 0.179 / 0.074 | 0.198 / 0.205 | 0.080 / 0.030 |
+| hold, D rise / fall after the falling (closing) edge of G (ns) | -0.211 / -0.242 | -0.108 / -0.036 | -0.294 / -0.346 | -0.164 / -0.060 | -0.170 / -0.182 | -0.073 / -0.025 |
+| minimum G pulse, high / low (ns) | 0.237 / — | 0.201 / — | 0.298 / — | 0.236 / — | 0.205 / — | 0.179 / — |
 | pin capacitance, data pin: D / kit D (fF) | 7.12 | 2.28 | 6.67 | 2.13 | 7.67 | 2.47 |
 | pin capacitance, enable or clock pin: G / kit GATE (fF) | 7.89 | 2.28 | 7.65 | 2.13 | 8.13 | 2.48 |
 | energy per output toggle, incl. the anchor load (fJ) | 63.2 | 30.2 | 47.5 | 23.7 | 87.2 | 37.5 |
@@ -577,42 +577,34 @@ A missing kit, or the made-up kit cell `nokit`, fails clearly.
 
 | commit | cores | `.ci/run` | what the run did |
 |---|---|---|---|
+| 6cc35fb | 8 | 937 s (15.6 min; 101.3 CPU-minutes, 6.5 cores busy on average) | 816 early and 161 late tests passed; `make test` 900 s; dice_dffr_x1's build 568 s beside dice_lat_x1's (340 s), `itsel kitcheck` and the early tests (418 s, after the latch's build); then the block, the report and the late tests (93 s) |
+| 62d0569 | 8 | 1072 s (17.9 min; 119.5 CPU-minutes) | 815 of 816 early and 159 of 161 late tests passed; the failures were the commit's own records (GAPS.md's kitcheck row and a listed miss now within its tolerance), mended in 6cc35fb |
 | 3e7fcda | 8 | 1764 s (29.4 min; 208.8 CPU-minutes, 7.1 cores busy on average) | 803 early and 161 late tests passed; `make test` 1724 s; dice_dffr_x1's build 1412 s, dice_lat_x1's 666 s (lclayout's verdict read from its committed record), the early tests 900 s beside the flip-flop's build, the late tests 110 s |
 | 546c7ef | 8 | 2148 s (35.8 min; 254.6 CPU-minutes, 7.1 cores busy on average) | 802 of 803 early and 150 of 158 late tests passed; the failures were the commit's own unset records (the flip-flop's count budgets, GAPS.md, ci_time.json's limit) and one bench row at its limit, mended in 9529763 |
-| 3b28f48 | 8 | 1739 s (29.0 min) | 747 early and 155 late tests passed |
-| 2 cores (`taskset -c 0,1`) | 2 | not run | at the 209 CPU-minutes of 3e7fcda's run, two cores need at least 105 minutes, with the serial parts of the run about the 120 minutes CI allows there; this session had no room for such a run |
+| 2 cores (`taskset -c 0,1`) | 2 | not run | at the 101 CPU-minutes of 6cc35fb's run, two cores need at least 51 minutes |
 
-What 546c7ef's run spent its CPU on: dice_dffr_x1's characterization and
-upset figures at three corners are about 60 % of it (151 CPU-minutes in its
-build's ledger, build/dice_dffr_x1/summary.json figures.cost: arc benches
-27 %, constraint trials 28 %, pulse widths 15 %, driver calibrations 14 %,
-upset figures 14 %), dice_lat_x1's 13 %, the tests, `itsel kitcheck`, the
-kit's DRC and LVS and the block the rest. The flip-flop's build took 1730 s
-beside everything else. The run's time points were 30 % fewer than 3b28f48's
-for the flip-flop at typ (1.03 million against 1.45), yet the run took longer:
-each ngspice run's CPU per time point was higher (1.7 ms against 1.1 ms for
-the flip-flop's arcs at typ, under the same load of the whole run), and the
-tests grew by 56 (the joint DRC run's proof, the trials' start state, the
-committed references' checks). One deck of the flip-flop's arc bench
-measured alone on this machine took 6.0 s of CPU, 7.6 s when eight copies ran
-at once and 7.1-7.2 s each with 16 or 32 at once: running more processes
-than cores does not cost CPU by itself here; eight at once cost about a
-quarter more each.
+What changed between 3e7fcda and 6cc35fb: the characterization's searches
+start from the committed seeds (see "The fast method and its dense
+reference"), and the flip-flop's closing-edge window tries its top first.
+dice_dffr_x1's build went from 1412 s to 568 s and its ngspice CPU (the
+build's ledger, build/dice_dffr_x1/summary.json figures.cost) from 130 to 46
+CPU-minutes; dice_lat_x1's from 24 to 12; the whole run from 209
+to 101 CPU-minutes. The flip-flop's build is no longer the longest part of
+the run: dice_lat_x1's build and then the early tests, which need it, are
+(758 s together), so `make test` stays over the 12 minutes of its GAPS.md
+row.
 
-On 3e7fcda the latch's build no longer waited for lclayout (983 s of one core
-on 546c7ef; its verdict is now read from `cells/<cell>/lclayout.json`), the
-early tests started that much sooner, and the run took 1764 s: as long as
-3b28f48's with 62 more tests and the dense references no longer run, on a
-machine whose CPU per time point was higher than that run's (the flip-flop at typ: 1.5 ms per time point of its arc benches, against 1.1 ms per time point of its whole characterization in 3b28f48's run, 1634 CPU-s for 1.45 million).
+Before that, in 546c7ef's run, dice_dffr_x1's characterization and upset
+figures at three corners were about 60 % of the CPU (arc benches 27 %,
+constraint trials 28 %, pulse widths 15 %, driver calibrations 14 %, upset
+figures 14 % of its ledger). One deck of the flip-flop's arc bench measured
+alone on this machine took 6.0 s of CPU, 7.6 s when eight copies ran at once
+and 7.1-7.2 s each with 16 or 32 at once: running more processes than cores
+does not cost CPU by itself here; eight at once cost about a quarter more
+each.
 
 `ci_time.json` keeps the last measurement; GAPS.md holds a row while
-`.ci/run` is over 20 minutes or `make test` over 12. Within 20 minutes the
-run's CPU must come down by about a third again, mostly the flip-flop's:
-its arc benches (fine time steps around every output edge, 2 ps at the small
-loads), its constraint trials (about 800 per corner, each ending 0.8 ns after
-its later ramp), its driver calibrations at the slow corner (a failed
-one-finger calibration runs all its rounds before four fingers are tried)
-and its upset window (eight copies a deck).
+`.ci/run` is over 20 minutes or `make test` over 12.
 
 ## Layout of the tree
 
