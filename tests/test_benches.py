@@ -1,5 +1,9 @@
 """The independent benches (benches/) and the Liberty cross-check (itsel.libcheck).
 
+Holds deliberate test bugs: the damaged copies of the kit's Liberty made below
+(each a change on a copy at test time) are planted faults, not product
+behaviour.
+
 * Comparator (no simulation): the kit's own Liberty of its latch compared with
   an 'ideal bench' made from itself passes; each damage (a delay halved or 6 %
   off, the timing sense flipped, the edge changed, rise and fall swapped, a
@@ -17,6 +21,9 @@
   run on.  When one of these changes the test fails (stale reference) and
   names the command that remakes it: the test run with --remake-refs and the
   reference's name, which runs the benches with ngspice and writes the file.
+  The kit latch's pin capacitances and internal power do not agree with the
+  benches: every failing row of those kinds is one of KIT_LATCH_MISSES (each
+  still failing, with its reason; targets.json listed_misses, GAPS.md).
 """
 from __future__ import annotations
 
@@ -280,3 +287,86 @@ def test_kit_latch_timing_on_kit_netlist(kit, klib, klib_slow, kcell, kit_netlis
     dam = compare_bench(syn.damaged(klib, lambda c: syn.scale_table(_arc(c, kcell, "enable").tables["cell_rise"],
                                                                    0.5)), bf, kcell).of_kind("delay")
     assert [x.entry.split(" ")[0] for x in dam.failed] == [f"{q}<-{g}.cell_rise", f"{q}<-{g}.cell_rise@large"]
+
+
+# rows of the kit latch's cross-check on its own netlist allowed to fail, by row kind, with the
+# reason; each kind must still fail (a listed miss that passes is taken off the list)
+KIT_LATCH_MISSES = {
+    "cap": "the kit latch's D capacitance (2.28 fF; rise / fall 2.31 / 2.25) lies 14 % above the "
+           "delay-equivalent capacitor the benches' fixed chain finds on the kit's schematic netlist (2.00; "
+           "2.03 / 1.98 fF), GATE's rise (2.58 fF) 13 % above the bench's 2.28 and its fall (1.69 fF) 28 % "
+           "below the bench's 2.33; the cause is not measured",
+    "power": "the kit latch's internal power follows another convention than the benches' (the "
+             "characterizer's: the supply energy less C_load VDD^2 for a rising output): Q's energies from "
+             "GATE and D lie 19-42 % under the bench's (GATE rising Q at the large end 0.0121 against 0.0210 "
+             "pJ), GATE's input-pin energies 32-60 % over, D's -32 % to +146 %; not resolved further",
+}
+
+# their failing rows by name (the entry before ' @ ' / ' when ', pins by role): asserted to be exactly these
+KIT_LATCH_MISS_ENTRIES = {
+    'cap': frozenset({
+        '{data} capacitance',
+        '{data} fall_capacitance',
+        '{data} rise_capacitance',
+        '{enable} fall_capacitance',
+        '{enable} rise_capacitance',
+    }),
+    'power': frozenset({
+        '{data}.fall_power@7',
+        '{data}.fall_power@7@large',
+        '{data}.rise_power@2',
+        '{data}.rise_power@2@large',
+        '{enable}.fall_power@1',
+        '{enable}.fall_power@12',
+        '{enable}.fall_power@12@large',
+        '{enable}.fall_power@1@large',
+        '{enable}.fall_power@6',
+        '{enable}.fall_power@6@large',
+        '{enable}.fall_power@9',
+        '{enable}.fall_power@9@large',
+        '{enable}.rise_power@10',
+        '{enable}.rise_power@10@large',
+        '{enable}.rise_power@13',
+        '{enable}.rise_power@13@large',
+        '{q} internal {q}<-{data}.fall_power',
+        '{q} internal {q}<-{data}.fall_power@large',
+        '{q} internal {q}<-{data}.rise_power@large',
+        '{q} internal {q}<-{enable}.fall_power',
+        '{q} internal {q}<-{enable}.fall_power@large',
+        '{q} internal {q}<-{enable}.rise_power',
+        '{q} internal {q}<-{enable}.rise_power@large',
+    }),
+}
+
+def test_kit_latch_cap_and_power_on_kit_netlist(kit, klib, kcell, kit_netlist_bench):
+    """The kit latch's capacitance and power rows against the benches on its own
+    netlist: each failing row is of a kind KIT_LATCH_MISSES lists, each listed
+    kind still fails, the failing rows are exactly those KIT_LATCH_MISS_ENTRIES
+    names, and every pin's capacitance and both Q arcs' power are compared
+    (rows exist for them)."""
+    r = crosscheck(kit, klib, None, kcell, TYP, None, bench=kit_netlist_bench).of_kind("cap", "power")
+    unlisted = [x for x in r.failed if x.kind not in KIT_LATCH_MISSES]
+    assert not unlisted, r.table()
+    assert {x.kind for x in r.failed} == set(KIT_LATCH_MISSES), f"listed misses that no longer miss:\n{r.table()}"
+    assert set(KIT_LATCH_MISS_ENTRIES) == set(KIT_LATCH_MISSES)
+    d, g, q = _pins(kcell)
+    want = {e.format(data=d, enable=g, q=q) for es in KIT_LATCH_MISS_ENTRIES.values() for e in es}
+    got = {x.entry.split(" @ ")[0].split(" when ")[0] for x in r.failed}
+    assert got == want, f"failing rows not listed: {sorted(got - want)}; listed rows that pass: {sorted(want - got)}"
+    names = " ".join(x.entry for x in r.rows)
+    for want in (f"{d} capacitance", f"{g} rise_capacitance", f"{g} fall_capacitance", f"{q}<-{g}.rise_power",
+                 f"{q}<-{d}.fall_power"):
+        assert want in names, (want, r.table())
+
+
+def test_listed_misses_are_the_gaps_rows():
+    """Every case this file lets miss (KIT_LATCH_MISSES) is a row of
+    targets.json's listed_misses with the same reason, and no row of this
+    file's tests is listed there without a case here."""
+    from itsel.kitfigures import load_targets
+
+    t = "tests/test_benches.py::test_kit_latch_cap_and_power_on_kit_netlist"
+    here = {(t, k, w) for k, w in KIT_LATCH_MISSES.items()}
+    rows = {(x["test"], x["case"], x["why"]) for x in load_targets()["listed_misses"]["rows"]
+            if x["test"].startswith("tests/test_benches.py::")}
+    assert rows == here, rows ^ here

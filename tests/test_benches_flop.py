@@ -69,6 +69,68 @@ KIT_MISSES = {
                      "convention (the supply energy less C_load VDD^2 for a rising output)",
 }
 
+# the failing rows of each listed miss, by name (the entry before ' @ ' / ' when ', pins by role): the
+# test asserts that the kit flop's failing rows are exactly these
+KIT_MISS_ENTRIES = {
+    ('cap', 'data'): frozenset({
+        '{data} capacitance',
+        '{data} fall_capacitance',
+        "{data} fall_capacitance_range holds the bench's fall edges",
+        '{data} rise_capacitance',
+    }),
+    ('cap', 'clear'): frozenset({
+        '{clear} capacitance',
+        '{clear} fall_capacitance',
+        "{clear} fall_capacitance_range holds the bench's fall edges",
+        '{clear} rise_capacitance',
+        "{clear} rise_capacitance_range holds the bench's rise edges",
+    }),
+    ('power', None): frozenset({
+        '{clear}.fall_power@25',
+        '{clear}.fall_power@25@large',
+        '{clear}.rise_power@1',
+        '{clear}.rise_power@18',
+        '{clear}.rise_power@18@large',
+        '{clear}.rise_power@1@large',
+        '{clear}.rise_power@24',
+        '{clear}.rise_power@24@large',
+        '{clock}.fall_power@12',
+        '{clock}.fall_power@12@large',
+        '{clock}.fall_power@15',
+        '{clock}.fall_power@15@large',
+        '{clock}.fall_power@19',
+        '{clock}.fall_power@19@large',
+        '{clock}.fall_power@22',
+        '{clock}.fall_power@22@large',
+        '{clock}.fall_power@5',
+        '{clock}.fall_power@5@large',
+        '{clock}.fall_power@7',
+        '{clock}.fall_power@7@large',
+        '{clock}.rise_power@13',
+        '{clock}.rise_power@13@large',
+        '{clock}.rise_power@16',
+        '{clock}.rise_power@16@large',
+        '{clock}.rise_power@8',
+        '{clock}.rise_power@8@large',
+        '{data}.fall_power@17@large',
+        '{data}.fall_power@26',
+        '{data}.fall_power@26@large',
+        '{data}.fall_power@4',
+        '{data}.fall_power@4@large',
+        '{data}.rise_power@2',
+        '{data}.rise_power@20',
+        '{data}.rise_power@20@large',
+        '{data}.rise_power@2@large',
+        '{data}.rise_power@9',
+        '{data}.rise_power@9@large',
+        '{q} internal {q}<-{clear}.fall_power',
+        '{q} internal {q}<-{clear}.fall_power@large',
+        '{q} internal {q}<-{clock}.fall_power',
+        '{q} internal {q}<-{clock}.fall_power@large',
+        '{q} internal {q}<-{clock}.rise_power',
+        '{q} internal {q}<-{clock}.rise_power@large',
+    }),
+}
 
 def _pins(cell) -> dict[str, str]:
     return {r: cell.pin_by_role(r) for r in ("data", "clock", "clear", "q")}
@@ -192,13 +254,19 @@ def test_faults_plant_and_change_the_text(kit_lib_text, kcell):
 # ---------------------------------------------------------------------------
 def test_kit_flop_on_kit_netlist(kit, kcell, kit_flop_bench):
     """Every row within tolerance but the listed misses; each listed miss
-    still misses; the anchor is near the kit's anchor, the large end large."""
+    still misses, its failing rows exactly those KIT_MISS_ENTRIES names; the
+    anchor is near the kit's anchor, the large end large."""
     bf = kit_flop_bench
     r = crosscheck(kit, kit.stdcell_lib(TYP), None, kcell, TYP, None, bench=bf)
     unlisted = [x for x in r.failed if _miss_key(x, kcell) is None]
     assert not unlisted, "\n".join(f"{x.entry}: {x.lib} vs {x.bench}" for x in unlisted) + "\n" + r.table()
     missing = {k for k in KIT_MISSES if not any(_miss_key(x, kcell) == k for x in r.failed)}
     assert not missing, f"listed misses that no longer miss: {missing}"
+    assert set(KIT_MISS_ENTRIES) == set(KIT_MISSES)
+    p = _pins(kcell)
+    want = {e.format(**p) for es in KIT_MISS_ENTRIES.values() for e in es}
+    got = {_entry(x) for x in r.failed}
+    assert got == want, f"failing rows not listed: {sorted(got - want)}; listed rows that pass: {sorted(want - got)}"
     agreed = [x for x in r.rows if x.ok]
     assert {"fact", "delay", "constraint", "mpw", "cap", "leakage", "range"} <= {x.kind for x in agreed}
     # clock->q 4 x 2 points, clear->q 2 x 2, setup/hold 4 x 2, recovery and removal 2 x 2, pulse widths 3 x 2

@@ -62,7 +62,8 @@ def test_summary_every_gate_in_order(name, gates, request):
     assert all(c == {} for c in drc["violations"].values())
     assert set(drc["violations"]) >= {"single", "array", "mixed"}
     ring = next(g for g in s["gates"] if g["gate"] == "ring_closure")
-    assert len(ring["islands"]) == 3 and ring["islands"] == ring["expected_islands"]
+    # the single, array and mixed contexts, and a storage cell alone (build.RINGS_CLOSE_ALONE)
+    assert len(ring["islands"]) == (3 if name == "tapcap_x1" else 4) and ring["islands"] == ring["expected_islands"]
 
 
 def test_summary_paths_and_figures(dice_build):
@@ -143,7 +144,8 @@ def test_upset_gate_against_independent_bench(dice_build, kit, tmp_path, corner)
     """The reported hold figures re-measured by benches/upset.sp on the built
     netlist: no flip at the 50 fC gate charge; where the hold Qcrit is
     reported as no flip up to the bisection's top, none at the top either;
-    where it is a number, no flip one resolution step below it and a flip at it."""
+    where it is a number, no flip one resolution step below it and a flip at it;
+    where it is a bracket, a flip at its top and none at its bottom."""
     s = _summary(dice_build)
     assert next(g for g in s["gates"] if g["gate"] == f"upset_{corner}")["ok"]
     hold = s["figures"]["upset"][corner]["hold"]
@@ -154,8 +156,12 @@ def test_upset_gate_against_independent_bench(dice_build, kit, tmp_path, corner)
         trials = [(50.0, False)]
         if q is None:
             trials.append((hold["top_fc"], False))
-        elif isinstance(q, (int, float)):
+        elif isinstance(q, (int, float)) and not isinstance(q, bool):
             trials += [(q, True), (q - hold["resolution_fc"], False)]
+        elif isinstance(q, list) and len(q) == 2 and all(isinstance(x, (int, float)) for x in q):
+            trials += [(q[1], True), (q[0], False)]  # a bracket: a flip at its top, none at its bottom
+        else:
+            pytest.fail(f"hold Qcrit of {node}/{stored} at {corner} is {q!r}: not a number, a bracket or none")
         for charge, flips in trials:
             r = upset_bench(kit, netlist, cell, corner, tmp_path / f"{node}{stored}_{charge:g}", node, stored,
                             charge)

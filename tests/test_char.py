@@ -1,6 +1,10 @@
 """Characterizer checks on small plans, the derived stimuli, the index-range
 rule and the anchor figures.
 
+Holds deliberate test bugs: the damaged copies of the fresh Liberty made
+below (each a change on a copy at test time) are planted faults, not product
+behaviour.
+
 The netlist of the simulated tests is the cell's schematic
 (cells/dice_lat_x1/dice_lat_x1.cdl) as ngspice X instances plus 0.2 fF on every
 net as stand-in parasitics, made at test time.  The figures do not matter

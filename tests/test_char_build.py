@@ -1,6 +1,10 @@
 """The real cells' Liberty (from `itsel build dice_lat_x1` and `itsel build
 dice_dffr_x1`) against simulation and the committed lib/.
 
+Holds deliberate test bugs: the damaged copies of the built Liberty made
+below (_damage, each a change on a copy at test time) are planted faults,
+not product behaviour.
+
 Uses the fixtures ``dice_build`` and ``flop_build``: the Path of the build
 folder build/<cell> after a complete build (tests/conftest.py provides them),
 holding <cell>_<corner>.lib for every corner of itsel.corners and

@@ -21,7 +21,11 @@ for it:
 4. the clock's Metal3 drawn out to the top and bottom row edges, over the
    Metal3 pads of the platform's rail via stacks: the build's kit DRC gate
    (itsel.build.kit_drc_runs: the cell between end-caps, as it is and under
-   a PDN strap, extra rules on) must fail.
+   a PDN strap, extra rules on) must fail, on the short it is there to catch;
+5. the Activ of the ring's left-edge segment removed: the cell between
+   end-caps still passes the ring judgement (the end-cap draws the same
+   piece), the cell alone (itsel.build.ring_judgement, as the ring_closure
+   gate judges it) must fail.
 
 test_intact_build_passes runs the same four checks on the intact build, so
 that a failure above is the damage's.  Each ngspice and DRC call here uses
@@ -35,7 +39,7 @@ import pytest
 
 from conftest import load_case
 from itsel import corners
-from itsel.build import UPSET, kit_drc_runs
+from itsel.build import STRAP_SHORT, UPSET, kit_drc_runs
 from itsel.cells import get_cell
 from itsel.pex import extract_cell
 from itsel.sim.func import check_function
@@ -188,3 +192,30 @@ def test_clock_onto_rail_vias_fails_drc_under_strap(build, kit, tech, tmp_path):
         f"{desc}: the kit DRC gate is clean ({dg.brief}): under the strap the clock's "
         f"{tech.CLOCK_LAYER} overlaps the rail via pads on that layer and merges with them (a short of the "
         f"clock to both rails), which no spacing rule sees")
+    key = f"{STRAP_SHORT}.{tech.CLOCK_LAYER}"
+    assert dg.results["under_strap"].counts.get(key, 0) >= 1, (
+        f"{desc}: the gate fails ({dg.brief}) but not on the short it is meant to catch: no {key} under the strap")
+    assert dg.results["single"].clean, f"{desc}: the cell alone is not clean ({dg.brief}): the case is not the short alone"
+
+
+def test_left_ring_segment_lost_fails_ring_closure_alone(build, tech, tmp_path):
+    """The Activ of the cell's left ring segment removed: between end-caps the
+    ring still closes (the end-cap draws the same piece), so the contexts pass;
+    judged alone (itsel.build.ring_judgement, the gate's own verdict) the cell
+    fails, its islands no longer each in a closed ring."""
+    from itsel.build import ring_judgement
+    from itsel.layout import make_context
+
+    cell = get_cell(CELL)
+    gds = tmp_path / f"{CELL}.gds"
+    desc = faults.left_ring_activ_removed(build["gds"], CELL, gds, tech)
+    tap = build["gds"].parent / "context" / "tapcap_x1" / "tapcap_x1.gds"
+    single = make_context("single", gds, CELL, tap, tech, tmp_path / "single")
+    cap = get_cell("tapcap_x1")
+    expected = {"single": cell.nmos_islands + 2 * cap.nmos_islands, "cell": cell.nmos_islands}
+    ctx, _ = ring_judgement(tech, {"single": (single.gds, single.top)}, {"single": expected["single"]})
+    assert not ctx, f"{desc}: the context already fails ({ctx}): the case is not the one the cell alone catches"
+    alone, found = ring_judgement(tech, {"cell": (gds, CELL)}, {"cell": expected["cell"]})
+    assert alone, f"{desc}: the cell alone passes the ring judgement ({found})"
+    intact, _ = ring_judgement(tech, {"cell": (build["gds"], CELL)}, {"cell": expected["cell"]})
+    assert not intact, intact

@@ -3,8 +3,10 @@ netgen second opinion and require_parasitics.
 
 Extraction runs on the build's GDS (build/dice_lat_x1/dice_lat_x1.gds),
 copied to tmp_path: ``extracted`` is the netlist the build makes
-(run_pex(..., resistance=False)), ``reference`` a second, independent C-only
-extraction in another folder.
+(run_pex(..., resistance=False)), ``reference`` a second C-only extraction
+of the same GDS by the same tool (Magic) in another folder: not an
+independent one, it shows the build's netlist is what Magic gives, not that
+Magic extracts right.
 """
 from __future__ import annotations
 
@@ -103,7 +105,7 @@ def test_run_pex_unknown_top_cell_fails(kit, gds, tmp_path):
 # ---------------------------------------------------------------------------
 # the parasitic gate
 # ---------------------------------------------------------------------------
-def test_check_caps_build_netlist_vs_independent_extraction(extracted, reference):
+def test_check_caps_build_netlist_vs_a_second_extraction(extracted, reference):
     chk = check_caps(extracted.netlist, reference, CELL)
     assert chk.ok, chk.brief
     assert {r.net for r in chk.rows} >= set(get_cell(CELL).storage_nodes)

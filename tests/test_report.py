@@ -246,7 +246,7 @@ def test_report_computes_a_kit_cell_not_yet_cached(build, kit, spy):
     k = _col(flop, KIT_FLOP, TYP)
     assert _row(flop, "Qcrit, one storage node struck in hold")[k] == "9.50 (slave:net5/0)"
     assert _row(flop, "Qcrit, one storage node struck while the latch closes")[k] == \
-        "6.00 (master:net4/1 at -30 ps)"
+        "6.00 (master:net4/1 at -30 ps; closing edges swept: master, slave)"
     assert _row(flop, "pin capacitance, enable or clock")[k] == \
         f"{kf.kit_lib_cell(kit, TYP, KIT_FLOP).pin('CLK').capacitance * 1000:.2f}"
     assert _row(flop, "pin capacitance, clear")[_col(flop, "dice_lat_x1", TYP)] == "—"

@@ -1,5 +1,10 @@
 """Gates that can fail: every path that used to skip silently now raises.
 
+Holds deliberate test bugs: the stand-in ngspice, the crashing or
+wrong characterizers and the waveforms without a storage node defined below
+replace product functions in one test each (monkeypatch); they are planted
+faults, not product behaviour.
+
 For each stage, its input removed and its input garbled each fail with an
 error naming the stage and the input; the intact input passes:
 

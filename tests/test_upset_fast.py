@@ -133,6 +133,9 @@ VALLEYS = {
     "quadratic": lambda n, s, t: 40.0 + 0.004 * (t + 117) ** 2 + (1.0 if s else 0) + (0.5 if n == "X2" else 0),
     # one point flips at 50 fC, between two coarse points: found through the weakest point
     "narrow": lambda n, s, t: 49.0 + abs(t + 130) * 0.5 + (0 if (n, s) == ("X2", 1) else 7),
+    # nothing flips at 50 fC nor at any coarse point up to the top; one grid time between two coarse
+    # points flips at 150 fC: "none up to the top" would be wrong
+    "missed valley": lambda n, s, t: 150.0 if (n, s, t) == ("X1", 0, -130.0) else 500.0,
 }
 
 

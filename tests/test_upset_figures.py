@@ -2,9 +2,11 @@
 independent simulation (benches/upset_bench.py + benches/upset_hit.sp).
 
 dice_lat_x1 is simulated on a C-only extraction of the main build's GDS
-(run_pex(..., resistance=False)); the kit cells on the kit's schematic SPICE
-netlist (allow_schematic) until the kit GDS extraction exists.  One test per
-figure run (each run takes minutes): every assertion on that run sits in it.
+(run_pex(..., resistance=False)); the kit latch's figures are the main job's
+(build/kit: the kit cell extracted C-only from the kit's GDS); the kit
+flip-flop is simulated on the kit's schematic SPICE netlist
+(allow_schematic) with 3 bisection steps, for the shape of a flip-flop's
+figures.  One test per figure run: every assertion on that run sits in it.
 """
 from __future__ import annotations
 

@@ -174,9 +174,36 @@ def build_cell(cell_name: str, tech_path: Path, build_root: Path, jobs: int = 4,
         run.info["error"] = str(e)
         run.save()
         raise
+    except BaseException as e:  # a crash (a bug, an interrupt): recorded as one, never left at "running"
+        run.info["error"] = f"{type(e).__name__}: {e}"
+        run.save()
+        raise
     run.res.ok = True
     run.save()
     return run.res
+
+
+# A storage cell of the slice draws the whole ptap ring of each of its NMOS islands (the segments at
+# its left and right edges straddle the cell boundary and the neighbour draws the same piece), so its
+# rings close on their own: the ring_closure gate judges the cell alone as well as in its contexts,
+# where a segment the cell lost is drawn again by its neighbour or end-cap (measured on dice_lat_x1
+# and dice_dffr_x1: 2 and 4 islands alone, each in its own closed ring).
+RINGS_CLOSE_ALONE = ("latch", "flop")
+
+
+def ring_judgement(tech: Tech, layouts: dict, expected: dict) -> tuple[list[str], dict]:
+    """The ring_closure gate's verdict on layouts {name: (GDS, top)}: every
+    NMOS island in its own closed ptap ring (itsel.layout.check_rings) and
+    the count of islands each layout holds equal to ``expected`` (from the
+    cells' data).  Returns (problems, islands found per layout); a layer the
+    check needs that is missing raises ItselError."""
+    from .layout import check_rings
+    from .layout.rings import island_count_problems
+
+    rings = {k: check_rings(g, top, tech, expect_islands=expected.get(k)) for k, (g, top) in layouts.items()}
+    found = {k: r.islands for k, r in rings.items()}
+    problems = island_count_problems(expected, found) + [f"{k}: {p}" for k, r in rings.items() for p in r.problems]
+    return problems, found
 
 
 def _pipeline(run: _Run, cell: CellSpec, tech: Tech, kit: Kit, jobs: int, build_root: Path,
@@ -274,19 +301,21 @@ def _line(run: _Run, cell: CellSpec, tech: Tech, kit: Kit, jobs: int, cells_dir:
                 for k, c in ctxs.items() if k != "mixed"}
     expected["mixed"] = mixed.rows * sum(expected_islands(mc.nmos_islands, 0, 2, 1) for mc in mixed_specs) \
         + expected_islands(0, cap.nmos_islands, 0, mixed.rows)
+    layouts = {k: (c.gds, c.top) for k, c in ctxs.items()}
+    if cell.kind in RINGS_CLOSE_ALONE:  # its rings close on their own: judged alone too
+        layouts["cell"], expected["cell"] = (lay.gds, lay.top), cell.nmos_islands
     try:
-        rings = {k: check_rings(c.gds, c.top, tech, expect_islands=expected[k]) for k, c in ctxs.items()}
+        problems, found = ring_judgement(tech, layouts, expected)
     except ItselError as e:  # a layer the check needs is missing: it cannot pass
         run.gate("ring_closure", False, str(e)[:400], t0)  # raises GateFailed
         raise
-    found = {k: r.islands for k, r in rings.items()}
-    problems = island_count_problems(expected, found) + [p for r in rings.values() for p in r.problems]
     run.gate("ring_closure", not problems, "; ".join(problems)[:400] or
-             f"{found['single']} NMOS island(s) in end-cap|{inner.top}|end-cap, {found['array']} in the "
+             (f"{found['cell']} NMOS island(s) in the cell alone, " if "cell" in found else "") +
+             f"{found['single']} in end-cap|{inner.top}|end-cap, {found['array']} in the "
              f"{array.cols}x{array.rows} array, {found['mixed']} in the mixed array "
              f"({', '.join(mc.name for mc in mixed_specs)}, R0 and MY, {mixed.rows} rows), as the cell data "
              f"expect, each in its own closed ptap ring", t0,
-             islands=[found[k] for k in ctxs], expected_islands=[expected[k] for k in ctxs])
+             islands=[found[k] for k in layouts], expected_islands=[expected[k] for k in layouts])
 
     t0 = time.monotonic()
     others = {"array": (array.gds, array.top), "mixed": (mixed.gds, mixed.top)}
@@ -373,6 +402,7 @@ def _corner(run: _Run, cell: CellSpec, kit: Kit, netlist: Path, corner: str, job
     """Function, upset (at the upset corners) and characterization at one
     corner; returns the Liberty library of the cell at that corner."""
     from .char import anchor_figures, characterize, make_library, seeds
+    from .libcheck import characterization_gate
     from .sim.func import check_function
 
     out = run.out
@@ -422,7 +452,9 @@ def _corner(run: _Run, cell: CellSpec, kit: Kit, netlist: Path, corner: str, job
     cost.update(lc.char_log.cost)
     run.figure("cost", dict(sorted(cost.items())), corner)
     run.figure("char", anchor_figures(lc, cell, c.vdd), corner)
-    run.gate(f"characterization_{corner}", True, f"Liberty cell {lc.name} at {corner}", t0)
+    ok, brief, probs = characterization_gate(kit, lib, netlist, cell, corner, out / "char" / corner / "check")
+    run.gate(f"characterization_{corner}", ok, f"Liberty cell {lc.name} at {corner}: {brief}", t0,
+             problems=probs)
     return lib
 
 
@@ -463,7 +495,7 @@ def kit_drc_runs(kit: Kit, tech: Tech, single: tuple[Path, str], run_dir: Path,
     via stacks, the tech's RAIL_VIA_REACH, on both rails across the row; a
     clock pin that ends nearer the row edge than CLOCK_END_Y meets them),
     then each of ``others`` (name -> (GDS, top)) as it is.  The under-strap
-    result also counts, as ``STRAP_SHORT.<layer>``, each cell shape that touches
+    result also counts, as ``short_to_rail_via_pad.<layer>`` (STRAP_SHORT), each cell shape that touches
     a pad (layout.context.strap_shorts): a short to the rail.  All of them
     go into one kit DRC run where the rules allow (signoff.run_drc_many, in
     run_dir/joint; each name gets the result of its own run); a layout that

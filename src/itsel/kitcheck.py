@@ -139,7 +139,7 @@ class Entry:
 
 
 def _timing_entries(ours: L.Cell, kit: L.Cell):
-    """(name, ours, kit) of every timing table point we write, at our index points."""
+    """(name, ours, kit) of every timing table point the characterizer writes, at its index points."""
     for p in ours.pins:
         kp = kit.pin(p.name)
         for t in p.timings:
@@ -162,7 +162,7 @@ def _timing_entries(ours: L.Cell, kit: L.Cell):
 
 
 def compare_entries(ours: L.Cell, kit: L.Cell, tol: float, floors: dict | None = None) -> list[Entry]:
-    """Every figure we write that the kit has, one Entry each (internal power excluded)."""
+    """Every figure the characterizer writes that the kit has, one Entry each (internal power excluded)."""
     floors = FLOORS if floors is None else floors
     out: list[Entry] = []
 

@@ -184,13 +184,21 @@ def _variables(lib: L.Library, tab: L.Table) -> list[str]:
 def _lookup(lib: L.Library, tab: L.Table | None, by_var: dict[str, float]) -> float | None:
     """Table value at the point given per template variable (the Liberty's own
     order of index_1/index_2), e.g. {'constrained_pin_transition': 0.1,
-    'related_pin_transition': 0.2}; without a template: the order given."""
+    'related_pin_transition': 0.2}; without a template: the order given.  A
+    template the library lacks raises; a variable of it not given (a table of
+    another shape than the caller's) gives NaN, which fails the row."""
     if tab is None:
         return None
     names = _variables(lib, tab)
     vals = list(by_var.values())
-    if names and all(n in by_var for n in names[:1 + (tab.index_2 is not None)]):
-        vals = [by_var[n] for n in names]
+    if tab.template and tab.template != "scalar" and not names:
+        raise ItselError(f"Liberty table of template {tab.template!r}: the library has no such template, so "
+                         f"its index variables are unknown")
+    if names:
+        want = names[:1 + (tab.index_2 is not None)]
+        if any(n not in by_var for n in want):  # a table of another shape than asked for: no value (the
+            return math.nan                       # row fails), never one read in the caller's order
+        vals = [by_var[n] for n in want]
     if any(not math.isfinite(x) for x in vals[:1 + (tab.index_2 is not None)]):
         return None
     return tab.lookup(vals[0], vals[1] if tab.index_2 is not None and len(vals) > 1 else None)
@@ -706,3 +714,88 @@ def regen_check(committed, regenerated, tol: tuple[float, float] = REGEN_TOL) ->
 def _within_regen(a: float, b: float, tol) -> bool:
     # relative to the committed figure; exact zeros must stay zero
     return abs(a - b) <= max(tol[0] * abs(a), tol[1]) + 1e-15
+
+
+# ---------------------------------------------------------------------------
+# the build's characterization gate: the Liberty it wrote, judged
+# ---------------------------------------------------------------------------
+POSITIVE_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+def liberty_problems(lib: L.Library) -> list[str]:
+    """What is wrong with a characterized Liberty on its own (empty: nothing):
+    the tables' reach (:func:`itsel.char.check_index_range`); every table
+    value finite; delays, transitions and pulse widths above zero; every
+    input pin's capacitances above zero and inside its rise/fall ranges (low
+    end above zero, not above the high end); every leakage finite and not
+    below zero."""
+    from .char import check_index_range
+
+    bad = list(check_index_range(lib))
+    for c in lib.cells:
+        if not (math.isfinite(c.cell_leakage_power) and c.cell_leakage_power >= 0):
+            bad.append(f"{c.name}: cell_leakage_power {c.cell_leakage_power!r}")
+        bad += [f"{c.name}: leakage when {s.when}: {s.value!r}" for s in c.leakage
+                if not (math.isfinite(s.value) and s.value >= 0)]
+        for p in c.pins:
+            tabs = [(f"{t.related_pin} {t.timing_type} {k}", k, t.timing_type, tb)
+                    for t in p.timings for k, tb in t.tables.items()]
+            tabs += [(f"internal_power {ip.related_pin} {ip.when or ''} {k}".replace("  ", " "), k, "power", tb)
+                     for ip in p.internal_power for k, tb in (("rise_power", ip.rise_power),
+                                                              ("fall_power", ip.fall_power)) if tb]
+            for where, kind, ttype, tb in tabs:
+                vals = [v for row in tb.values for v in row]
+                if any(not math.isfinite(v) for v in vals):
+                    bad.append(f"{c.name}/{p.name} {where}: a value that is not a number")
+                elif (kind in POSITIVE_TABLES or ttype == "min_pulse_width") and min(vals) <= 0:
+                    bad.append(f"{c.name}/{p.name} {where}: {min(vals)!r} <= 0")
+            if p.direction != "input":
+                continue
+            caps = {"capacitance": p.capacitance, "rise_capacitance": p.rise_capacitance,
+                    "fall_capacitance": p.fall_capacitance}
+            for k, v in caps.items():
+                if v is None or not math.isfinite(v) or v <= 0:
+                    bad.append(f"{c.name}/{p.name} {k}: {v!r}")
+            for k, rng, v in (("rise", p.rise_capacitance_range, p.rise_capacitance),
+                              ("fall", p.fall_capacitance_range, p.fall_capacitance)):
+                if rng is None:
+                    bad.append(f"{c.name}/{p.name} {k}_capacitance_range missing")
+                elif not (0 < rng[0] <= rng[1]) or (v is not None and not rng[0] <= v <= rng[1]):
+                    bad.append(f"{c.name}/{p.name} {k}_capacitance_range {rng!r} with {k}_capacitance {v!r}")
+    return bad
+
+
+def check_point(lib: L.Library, cell: CellSpec) -> tuple[int, int]:
+    """(slew index, load index) where the characterization gate re-simulates:
+    the second slew and the second-largest load of the first output arc's
+    table, off its diagonal, so that a table written transposed is seen."""
+    lc = lib.cell(cell.name)
+    outs = [p.name for p in cell.outputs]
+    tab = next((tb for o in outs for t in _pin(lc, o).timings for k, tb in t.tables.items()
+                if k in ("cell_rise", "cell_fall") and tb.index_2), None)
+    if tab is None:
+        raise ItselError(f"{lc.name}: no 2-D delay table to an output in the Liberty")
+    if len(tab.index_1) < 3 or len(tab.index_2) < 3:
+        raise ItselError(f"{lc.name}: delay tables of {len(tab.index_1)} x {len(tab.index_2)}: under 3 x 3")
+    return 1, len(tab.index_2) - 2
+
+
+def characterization_gate(kit: Kit, lib: L.Library, netlist: Path, cell: CellSpec, corner: str, run_dir: Path,
+                          sim=None) -> tuple[bool, str, list[str]]:
+    """The build's characterization gate on the Liberty it wrote: (ok, brief,
+    problems).  :func:`liberty_problems`, then every arc to an output
+    re-simulated at :func:`check_point` with the characterizer's own arc
+    bench and drivers calibrated again (:func:`resim_arcs_check`, 5 % or
+    2 ps).  ``sim``: a simulation of that point already made."""
+    probs = liberty_problems(lib)
+    i, j = check_point(lib, cell)
+    rc = resim_arcs_check(kit, lib, netlist, cell, corner, run_dir, slew_index=i, load_index=j, sim=sim)
+    probs += [f"{r.entry}: Liberty {r.lib} vs re-simulated {r.bench} ({r.tol})" for r in rc.failed]
+    if not rc.rows:
+        probs.append("no arc re-simulated")
+    n = sum(len(row) for c in lib.cells for p in c.pins for t in p.timings for tb in t.tables.values()
+            for row in tb.values)
+    if probs:
+        return False, f"{len(probs)} problem(s): " + "; ".join(probs[:3]), probs
+    return True, (f"tables reach the kit's index range, {n} timing values finite with their signs, "
+                  f"{len(rc.rows)} arc entries re-simulated within 5 % or 2 ps"), []

@@ -7,13 +7,17 @@ polarity in the cell's data), and one node struck while the latch closes
 (the window).  A figure is a float, a [lo, hi] bracket the bisection left, or
 null (no flip up to the top charge): :class:`Qcrit` keeps which, and its text
 says a bound as a bound.  A flip-flop's figures sit under each storage
-latch's name; the weakest over its latches is taken (named latch:node).
+latch's name; the weakest over its latches is taken (named latch:node); a
+record without one of the cell's latches is an error, and the window figure
+of a flip-flop says which latches and edges it covers (its slave's window is
+not swept: itsel.sim.upset.window_latches).
 """
 from __future__ import annotations
 
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 from .cells import CellSpec
+from .errors import ItselError
 
 MISSING = "—"
 
@@ -76,7 +80,11 @@ def _latches(d: dict | None, spec: CellSpec) -> list[tuple[str, dict]]:
         return []
     if "hold" in d or "window" in d or "pair" in d:
         return [("", d)]
-    return [(s.name, d[s.name]) for s in spec.storage if isinstance(d.get(s.name), dict)]
+    missing = [s.name for s in spec.storage if not isinstance(d.get(s.name), dict)]
+    if missing:  # a figure over the latches is never taken over some of them without a word
+        raise ItselError(f"{spec.name}: the upset record has no figures of storage latch(es) "
+                         f"{', '.join(missing)}")
+    return [(s.name, d[s.name]) for s in spec.storage]
 
 
 def _pfx(name: str, many: bool) -> str:
@@ -138,6 +146,8 @@ def window_qcrit(d: dict | None, spec: CellSpec) -> Qcrit:
     lowest Qcrit over its strike points (bisected up to top_fc)."""
     ls = _latches(d, spec)
     best, flips, none = None, None, None
+    swept = [(name, (f.get("window") or {}).get("edge", "")) for name, f in ls if f.get("window")]
+    unswept = [name or "the latch" for name, f in ls if not f.get("window")]
     for name, f in ls:
         w = f.get("window")
         if not w:
@@ -157,7 +167,12 @@ def window_qcrit(d: dict | None, spec: CellSpec) -> Qcrit:
         elif w.get("charge_fc") is not None:
             q = Qcrit("none", top=float(w["charge_fc"]), at=span, single=True)
             none = q if none is None or q.top < none.top else none
-    return best or flips or none or Qcrit("missing")
+    q = best or flips or none or Qcrit("missing")
+    if q.state != "missing" and len(ls) > 1:  # say which latches and edges the figure covers
+        cover = "closing edges swept: " + ", ".join(f"{n} ({e})" if e else n for n, e in swept) + \
+            (f"; not swept: {', '.join(unswept)}" if unswept else "")
+        q = replace(q, at=f"{q.at}; {cover}" if q.at else cover)
+    return q
 
 
 def gate_text(d: dict | None, spec: CellSpec) -> str:
@@ -189,5 +204,6 @@ UPSET_LABELS = {
     "hold_qcrit_fc": "Qcrit, one storage node struck in hold, weakest node/value",
     "pair_same_qcrit_fc": "Qcrit, two same-value storage nodes struck together in hold",
     "pair_opposite_qcrit_fc": "Qcrit, two opposite-value storage nodes struck together in hold",
-    "window_qcrit_fc": "Qcrit, one storage node struck while the latch closes, weakest time",
+    "window_qcrit_fc": "Qcrit, one storage node struck while the latch closes, weakest time (over the latches "
+                       "whose closing edge is swept: a flip-flop's master at its capturing edge)",
 }

@@ -7,7 +7,10 @@ to the latch's hold value (``holds_when`` in the data):
   * a latch cell: the enable's falling edge;
   * a flip-flop: the master (holding while the clock is high) closes at the
     rising clock edge, the capturing edge; the slave (holding while the clock
-    is low) closes at the falling edge.  Each latch has its own window.
+    is low) closes at the falling edge.  Each latch has its own window; the
+    upset figures sweep those of :func:`itsel.sim.upset.window_latches` (a
+    flip-flop's master alone, at the capturing edge: the slave's window at
+    the falling edge is not swept).
 
 The data pin carries the stored value all along; strike times are offsets
 from the edge's 50 % time at the control pin, measured through the same
@@ -39,9 +42,10 @@ picks one; both take the same grid ``FROM_PS``..``TO_PS`` by ``STEP_PS``):
   the same smallest charge of the bisection's lattice (top / 2**steps) that
   flips some grid point, found (a) over the coarse points, down from
   ``charge_fc`` in growing steps when something flips there, else with the
-  top first (every coarse point at the top: when none flips, there is no
-  Qcrit up to the top; else up from ``charge_fc`` in growing steps over the
-  points that flipped at the top, the only ones that can flip below it), then bisecting, each step simulating only the points that flipped at
+  top first (every coarse point at the top, and when none flips there every
+  other grid point at the top: when none flips, there is no Qcrit up to the
+  top; else up from ``charge_fc`` in growing steps over the points that
+  flipped at the top, the only ones that can flip below it), then bisecting, each step simulating only the points that flipped at
   the current upper bound; (b) over the grid points between the coarse
   neighbours of every coarse point not known to hold at ``hi + refine_fc``,
   the same way down from (a)'s bracket (a coarse point not yet seen to
@@ -350,6 +354,9 @@ def closing_window_fast(session: StrikeSession, pr: Probe, latch: str, charge_fc
         # points that flipped at the top (monotone in charge: no other can flip below it)
         k0 = math.floor(kc + 1e-9) if not S0 else 0
         S_top = run.flipped(coarse, top_fc, f"{tag}_top")
+        if not S_top:  # every other grid time at the top too (a valley narrower than the coarse step)
+            S_top = run.flipped([(n, s, t) for n, s in combos for t in grid if (n, s, t) not in in_coarse],
+                                top_fc, f"{tag}_top_grid")
         if not S_top:
             lo, hi, S = k_top, None, []
         else:

@@ -24,9 +24,9 @@ Conventions (see the ITSEL slice in tech/sg13g2_slice.py):
     ``write_site_lef(tech, path)``.
   * Macro SYMMETRY is ``X`` only: rows alternate R0 / MX (mirrored about X), which
     needs X (OpenROAD's detailed_placement keeps a macro with SYMMETRY Y only
-    out of FS rows; tests/test_lef_openroad.py shows both).  Y is not stated: our cells are not left/right symmetric (D at the
+    out of FS rows; tests/test_lef_openroad.py shows both).  Y is not stated: ITSEL's cells are not left/right symmetric (D at the
     left edge, Q at the right edge, the G track off centre) and their edge
-    clearances are only signed off in the R0/MX arrays we check, so the placer
+    clearances are only signed off in the R0/MX arrays the build checks, so the placer
     must not flip them about Y.  The SITE states ``SYMMETRY Y`` like the kit's
     CoreSite (OpenROAD builds and fills FS rows of it).
 """

@@ -18,7 +18,9 @@ the nodes and pins (from the cell data where a role names them).
 * swap_pin_labels: two pin labels exchanged (faults/layout.py swap_labels);
 * clock_onto_rail_vias: the vertical clock wire drawn out to the top and
   bottom edges of the row, over the pads of the platform's rail via stacks
-  (faults/layout.py clock_pin_end with end 0).
+  (faults/layout.py clock_pin_end with end 0);
+* left_ring_activ_removed: the Activ of the left-edge segment of the cell's
+  ptap ring removed (a neighbour or end-cap draws the same piece again).
 """
 from __future__ import annotations
 
@@ -171,3 +173,20 @@ def clock_onto_rail_vias(gds_in: Path, top: str, gds_out: Path, tech) -> str:
             raise ItselError(f"clock_onto_rail_vias: wire {lo:.3f}..{hi:.3f} um does not reach the "
                              f"rail via pads ({reach} um from each row edge)")
     return f"clock_onto_rail_vias: {desc}, over the rail via pads ({reach} um from each edge)"
+
+
+def left_ring_activ_removed(gds_in: Path, top: str, gds_out: Path, tech) -> str:
+    """Deliberate test bug: the Activ of the left-edge segment of the cell's ptap ring removed
+    (x -0.15..0.15 um, y 0.15..1.66 um: a damage drawn at random).  Between end-caps or
+    neighbours the ring still closes, because each of them draws the same piece."""
+    ly = db.Layout()
+    ly.read(str(gds_in))
+    c = ly.cell(top)
+    ln, dt = tech.layers["Activ"]
+    li = ly.layer(ln, dt)
+    c.flatten(True)
+    keep = db.Region(c.shapes(li)) - db.Region(db.DBox(-0.15, 0.15, 0.15, 1.66).to_itype(ly.dbu))
+    c.shapes(li).clear()
+    c.shapes(li).insert(keep)
+    ly.write(str(gds_out))
+    return "Activ of the ring's left-edge segment removed (x -0.15..0.15 um, y 0.15..1.66 um)"

@@ -19,7 +19,7 @@ the benches of benches/ that targets.json lists as open.
 | dice_lat_x1 G->Q delay, Q falling (ns), typ | <= 0.2768 (1.1 x sg13g2_dlhq_1's 0.2516) | 0.3303 | build/dice_lat_x1/dice_lat_x1_typ_1p20V_25C.lib at the kit anchor (0.0966 ns, 23.4 fF); sg13g2_dlhq_1 from the kit's Liberty |
 | dice_lat_x1 D pin capacitance (fF), typ | <= 4.565 (2 x sg13g2_dlhq_1's 2.283) | 7.117 | build/dice_lat_x1/dice_lat_x1_typ_1p20V_25C.lib at the kit anchor (0.0966 ns, 23.4 fF); sg13g2_dlhq_1 from the kit's Liberty |
 | dice_lat_x1 G pin capacitance (fF), typ | <= 4.567 (2 x sg13g2_dlhq_1's 2.283) | 7.889 | build/dice_lat_x1/dice_lat_x1_typ_1p20V_25C.lib at the kit anchor (0.0966 ns, 23.4 fF); sg13g2_dlhq_1 from the kit's Liberty |
-| dice_lat_x1 Qcrit, one storage node struck while the latch closes, weakest time (fC), slow | >= 50 | 39.84 (X2/1 at -130 ps) | build/dice_lat_x1/summary.json figures.upset.slow_1p08V_125C |
+| dice_lat_x1 Qcrit, one storage node struck while the latch closes, weakest time (over the latches whose closing edge is swept: a flip-flop's master at its capturing edge) (fC), slow | >= 50 | 39.84 (X2/1 at -130 ps) | build/dice_lat_x1/summary.json figures.upset.slow_1p08V_125C |
 | dice_dffr_x1 CLK->Q delay, Q falling (ns), typ | <= 0.2878 (1.1 x sg13g2_dfrbp_1's 0.2616) | 0.337 | build/dice_dffr_x1/dice_dffr_x1_typ_1p20V_25C.lib at the kit anchor (0.0966 ns, 23.4 fF); sg13g2_dfrbp_1 from the kit's Liberty |
 | dice_dffr_x1 CLK pin capacitance (fF), typ | <= 5.593 (2 x sg13g2_dfrbp_1's 2.796) | 14.24 | build/dice_dffr_x1/dice_dffr_x1_typ_1p20V_25C.lib at the kit anchor (0.0966 ns, 23.4 fF); sg13g2_dfrbp_1 from the kit's Liberty |
 | dice_dffr_x1 D pin capacitance (fF), typ | <= 3.099 (2 x sg13g2_dfrbp_1's 1.55) | 12 | build/dice_dffr_x1/dice_dffr_x1_typ_1p20V_25C.lib at the kit anchor (0.0966 ns, 23.4 fF); sg13g2_dfrbp_1 from the kit's Liberty |
@@ -34,7 +34,7 @@ Why these rows stay open:
 - characterizer on the kit's sg13g2_dlhq_1 netlist vs its Liberty: pin capacitance (typ): the kit's GATE fall capacitance, 1.69 fF, lies outside what both of the kit's shipped netlists give: below every GATE fall edge the characterizer measures on the kit's schematic netlist (fall_capacitance_range 2.22-2.59 fF, itsel kitcheck, build/kitcheck/sg13g2_dlhq_1_typ_1p20V_25C.lib), and, by an earlier probe not kept as a command, below its layout extracted C-only; the 10 % comparison stays, no bracket replaces it
 - characterizer on the kit's sg13g2_dfrbp_1 netlist vs its Liberty: pin capacitance (typ): the kit's D and RESET_B figures lie above what the kit's schematic netlist loads them with (itsel kitcheck, build/kitcheck/sg13g2_dfrbp_1_typ_1p20V_25C.lib), and D's fall range top, 2.65 fF, also above the kit's layout extracted C-only (an earlier probe, not kept as a command): outside what both of the kit's shipped netlists give; the 10 % comparison stays, no bracket replaces it
 
-Targets met by this build: dice_lat_x1 G->Q delay, Q rising (ns), typ <= 0.276 (1.1 x sg13g2_dlhq_1's 0.2509) (0.2741); dice_dffr_x1 CLK->Q delay, Q rising (ns), typ <= 0.3153 (1.1 x sg13g2_dfrbp_1's 0.2866) (0.2579); dice_dffr_x1 Qcrit, one storage node struck while the latch closes, weakest time (fC), slow >= 50 (no flip up to 200 fC, -500 to 100 ps from the closing edge).
+Targets met by this build: dice_lat_x1 G->Q delay, Q rising (ns), typ <= 0.276 (1.1 x sg13g2_dlhq_1's 0.2509) (0.2741); dice_dffr_x1 CLK->Q delay, Q rising (ns), typ <= 0.3153 (1.1 x sg13g2_dfrbp_1's 0.2866) (0.2579); dice_dffr_x1 Qcrit, one storage node struck while the latch closes, weakest time (over the latches whose closing edge is swept: a flip-flop's master at its capturing edge) (fC), slow >= 50 (no flip up to 200 fC, -500 to 100 ps from the closing edge; closing edges swept: master (CLK rise); not swept: slave).
 
 ## Listed misses
 
@@ -44,6 +44,8 @@ fails once it no longer does (the row then goes).
 
 | test | case | why it misses |
 |---|---|---|
+| tests/test_benches.py::test_kit_latch_cap_and_power_on_kit_netlist | cap | the kit latch's D capacitance (2.28 fF; rise / fall 2.31 / 2.25) lies 14 % above the delay-equivalent capacitor the benches' fixed chain finds on the kit's schematic netlist (2.00; 2.03 / 1.98 fF), GATE's rise (2.58 fF) 13 % above the bench's 2.28 and its fall (1.69 fF) 28 % below the bench's 2.33; the cause is not measured |
+| tests/test_benches.py::test_kit_latch_cap_and_power_on_kit_netlist | power | the kit latch's internal power follows another convention than the benches' (the characterizer's: the supply energy less C_load VDD^2 for a rising output): Q's energies from GATE and D lie 19-42 % under the bench's (GATE rising Q at the large end 0.0121 against 0.0210 pJ), GATE's input-pin energies 32-60 % over, D's -32 % to +146 %; not resolved further |
 | tests/test_benches_flop.py::test_kit_flop_on_kit_netlist | cap data | the kit's D capacitances (1.42/1.68 fF rise/fall) lie above the delay-equivalent capacitor the kit's schematic netlist gives on the fixed chain (about 1.19/1.05 fF); the project's own characterizer finds the same (GAPS.md) |
 | tests/test_benches_flop.py::test_kit_flop_on_kit_netlist | cap clear | the kit's RESET_B capacitances (5.21/5.07 fF) lie above what the kit's schematic netlist loads the pin with (about 3.6/3.8 fF), as for the characterizer (GAPS.md) |
 | tests/test_benches_flop.py::test_kit_flop_on_kit_netlist | power all | the kit flop's internal power follows another convention: its clock->Q and RESET_B->Q energies grow by 0.74-0.75 pJ/pF of load (VDD^2/2) on both edges (the load's energy is not taken out), the same event energy stands under Q and under Q_N (Q rise 0.03007, Q_N fall 0.03009 pJ at 0.0186 ns, 1 fF), and its clock-pin energies split an edge pair differently between rise and fall (with D, RESET_B, Q at 0, 1, 0: 0.0105 + 0.0104 pJ, the bench 0.0070 + 0.0125 pJ, a sum 7 % apart); the benches use the characterizer's convention (the supply energy less C_load VDD^2 for a rising output) |
@@ -118,7 +120,7 @@ committed record (with the run that measured it) within its limit.
 | damage cases of reg4c, each caught by its gate | fault | tests/test_damage_cells.py absent | reg4c is not made (its cell row): its damage cases are made from its build |
 | damage cases of ms_dffr_x1, each caught by its gate | fault | tests/test_damage_cells.py absent | ms_dffr_x1 is not drawn (its cell row): its damage cases are made from its build |
 | one corner's Liberty damaged, the other two intact: caught, that corner named | fault | tests/test_single_faults.py absent | no such test: the Liberty damage cases (tests/test_char_build.py) damage one Liberty and check that one; none damages one corner among the three and checks that the corner is named |
-| one pin's capacitance off, the other pins intact: caught, that pin named | fault | tests/test_single_faults.py absent | no such test: no damage case changes one pin's capacitance alone |
+| one pin's capacitance off, the other pins intact: caught, that pin named | fault | tests/test_single_faults.py absent | no test in the form the item names: the flip-flop's bench faults (tests/cases/benches/flop_faults.py: clock_cap_x2 and the clock's and the clear pin's other capacitance faults) change one pin's capacitances and must add a failing row that names that pin (tests/test_benches_flop.py), but none asserts that no other pin's row fails with it, and tests/test_single_faults.py does not exist |
 | one net's capacitance 6 % off, every other net intact: the parasitics gate names that net | fault | tests/test_single_faults.py absent | no such test: the parasitics damage cases (tests/test_pex.py) scale every capacitor, add every net's coupling once more or rename one net; none changes one net's capacitance with the others intact |
 | parasitics gate: the worst net found with the worst net first and last | fault | tests/test_worst_orders.py absent | no such test: test_check_caps_limit_edges scales every capacitor alike, so the order of the nets is never tried |
 | characterizer on the kit's cells: the worst entry found with the worst entry first and last | fault | tests/test_worst_orders.py absent | no such test: test_worst_entry_is_the_one_furthest_out_and_a_missing_type_fails (tests/test_char_kit.py) plants the worst entry in one place only |
@@ -147,12 +149,12 @@ committed record (with the run that measured it) within its limit.
 | dice_lat_x1 Liberty at typ_1p20V_25C: at most 3 CPU-minutes (itsel bench char, one core) | budget | dice_lat_x1/typ_1p20V_25C/liberty_cpu_min 3.55 > 3 in bench_char.json (itsel bench char dice_lat_x1 --corner typ_1p20V_25C --jobs 8 (commit d4e7363-dirty, 8 jobs; netlist: the build's extraction (build/dice_lat_x1/pex/dice_lat_x1.pex.spice))) | not under 3 CPU-minutes: the arc benches (7 x 7 points, each a pilot run and a run whose time steps follow the events) keep about 60 % of the cost; the searches and the driver calibrations start from the committed seeds (cells/dice_lat_x1/char_seeds.json) and cost about a third of what they did; bench_char.json holds the last `itsel bench char` record, with its command and commit |
 | dice_lat_x1 Liberty at slow_1p08V_125C: at most 3 CPU-minutes (itsel bench char, one core) | budget | dice_lat_x1/slow_1p08V_125C/liberty_cpu_min 4.2 > 3 in bench_char.json (itsel bench char dice_lat_x1 --corner slow_1p08V_125C --jobs 8 (commit d4e7363-dirty, 8 jobs; netlist: the build's extraction (build/dice_lat_x1/pex/dice_lat_x1.pex.spice))) | not under 3 CPU-minutes: the arc benches (7 x 7 points, each a pilot run and a run whose time steps follow the events) keep about 60 % of the cost; the searches and the driver calibrations start from the committed seeds (cells/dice_lat_x1/char_seeds.json) and cost about a third of what they did; bench_char.json holds the last `itsel bench char` record, with its command and commit |
 | dice_lat_x1 Liberty at fast_1p32V_m40C: at most 3 CPU-minutes (itsel bench char, one core) | budget | dice_lat_x1/fast_1p32V_m40C/liberty_cpu_min 3.51 > 3 in bench_char.json (itsel bench char dice_lat_x1 --corner fast_1p32V_m40C --jobs 8 (commit d4e7363-dirty, 8 jobs; netlist: the build's extraction (build/dice_lat_x1/pex/dice_lat_x1.pex.spice))) | not under 3 CPU-minutes: the arc benches (7 x 7 points, each a pilot run and a run whose time steps follow the events) keep about 60 % of the cost; the searches and the driver calibrations start from the committed seeds (cells/dice_lat_x1/char_seeds.json) and cost about a third of what they did; bench_char.json holds the last `itsel bench char` record, with its command and commit |
-| dice_dffr_x1 Liberty at typ_1p20V_25C: at most 10 CPU-minutes (itsel bench char, one core) | budget | dice_dffr_x1/typ_1p20V_25C/liberty_cpu_min 14.04 > 10 in bench_char.json (itsel bench char dice_dffr_x1 --corner typ_1p20V_25C --jobs 8 (commit d4e7363-dirty, 8 jobs; netlist: the build's extraction (build/dice_dffr_x1/pex/dice_dffr_x1.pex.spice))) | the 62-transistor flip-flop's characterization is not under 10 CPU-minutes per corner: 14-16 CPU-minutes in the last `itsel bench char` records (bench_char.json), against 27-41 before the seeds; the arc benches (48 runs, about 45 %), the constraint trials (272, about 30 %: a reference trial and two or three trials from the seed per point) and the pulse widths (about 18 %) keep it |
-| dice_dffr_x1 Liberty at slow_1p08V_125C: at most 10 CPU-minutes (itsel bench char, one core) | budget | dice_dffr_x1/slow_1p08V_125C/liberty_cpu_min 16.15 > 10 in bench_char.json (itsel bench char dice_dffr_x1 --corner slow_1p08V_125C --jobs 8 (commit d4e7363-dirty, 8 jobs; netlist: the build's extraction (build/dice_dffr_x1/pex/dice_dffr_x1.pex.spice))) | the 62-transistor flip-flop's characterization is not under 10 CPU-minutes per corner: 14-16 CPU-minutes in the last `itsel bench char` records (bench_char.json), against 27-41 before the seeds; the arc benches (48 runs, about 45 %), the constraint trials (272, about 30 %: a reference trial and two or three trials from the seed per point) and the pulse widths (about 18 %) keep it |
-| dice_dffr_x1 Liberty at fast_1p32V_m40C: at most 10 CPU-minutes (itsel bench char, one core) | budget | dice_dffr_x1/fast_1p32V_m40C/liberty_cpu_min 14.17 > 10 in bench_char.json (itsel bench char dice_dffr_x1 --corner fast_1p32V_m40C --jobs 8 (commit d4e7363-dirty, 8 jobs; netlist: the build's extraction (build/dice_dffr_x1/pex/dice_dffr_x1.pex.spice))) | the 62-transistor flip-flop's characterization is not under 10 CPU-minutes per corner: 14-16 CPU-minutes in the last `itsel bench char` records (bench_char.json), against 27-41 before the seeds; the arc benches (48 runs, about 45 %), the constraint trials (272, about 30 %: a reference trial and two or three trials from the seed per point) and the pulse widths (about 18 %) keep it |
-| dice_dffr_x1 upset figures at typ_1p20V_25C (hold, pairs, closing-edge window): at most 3 CPU-minutes (itsel bench char, one core) | budget | dice_dffr_x1/typ_1p20V_25C/upset_cpu_min 4.11 > 3 in bench_char.json (itsel bench char dice_dffr_x1 --corner typ_1p20V_25C --jobs 8 (commit d4e7363-dirty, 8 jobs; netlist: the build's extraction (build/dice_dffr_x1/pex/dice_dffr_x1.pex.spice))) | not under 3 CPU-minutes per corner: 3.4-4.3 in the last `itsel bench char` records (bench_char.json), against 8.3-8.9 before the window's top was simulated first (nothing flips there up to 200 fC: two rounds of the coarse grid where there were six); the window's two rounds, with eight copies of the 62-transistor cell a deck, and the pair searches keep it |
-| dice_dffr_x1 upset figures at slow_1p08V_125C (hold, pairs, closing-edge window): at most 3 CPU-minutes (itsel bench char, one core) | budget | dice_dffr_x1/slow_1p08V_125C/upset_cpu_min 3.39 > 3 in bench_char.json (itsel bench char dice_dffr_x1 --corner slow_1p08V_125C --jobs 8 (commit d4e7363-dirty, 8 jobs; netlist: the build's extraction (build/dice_dffr_x1/pex/dice_dffr_x1.pex.spice))) | not under 3 CPU-minutes per corner: 3.4-4.3 in the last `itsel bench char` records (bench_char.json), against 8.3-8.9 before the window's top was simulated first (nothing flips there up to 200 fC: two rounds of the coarse grid where there were six); the window's two rounds, with eight copies of the 62-transistor cell a deck, and the pair searches keep it |
-| dice_dffr_x1 upset figures at fast_1p32V_m40C (hold, pairs, closing-edge window): at most 3 CPU-minutes (itsel bench char, one core) | budget | dice_dffr_x1/fast_1p32V_m40C/upset_cpu_min 4.3 > 3 in bench_char.json (itsel bench char dice_dffr_x1 --corner fast_1p32V_m40C --jobs 8 (commit d4e7363-dirty, 8 jobs; netlist: the build's extraction (build/dice_dffr_x1/pex/dice_dffr_x1.pex.spice))) | not under 3 CPU-minutes per corner: 3.4-4.3 in the last `itsel bench char` records (bench_char.json), against 8.3-8.9 before the window's top was simulated first (nothing flips there up to 200 fC: two rounds of the coarse grid where there were six); the window's two rounds, with eight copies of the 62-transistor cell a deck, and the pair searches keep it; the build makes no upset figures at this corner |
+| dice_dffr_x1 Liberty at typ_1p20V_25C: at most 10 CPU-minutes (itsel bench char, one core) | budget | dice_dffr_x1/typ_1p20V_25C/liberty_cpu_min 12.71 > 10 in bench_char.json (itsel bench char dice_dffr_x1 --corner typ_1p20V_25C --jobs 8 (commit a27fcc6-dirty, 8 jobs; netlist: the build's extraction (build/dice_dffr_x1/pex/dice_dffr_x1.pex.spice))) | the 62-transistor flip-flop's characterization is not under 10 CPU-minutes per corner: 11.5-14.9 CPU-minutes in the last `itsel bench char` records (bench_char.json), against 27-41 before the seeds; the arc benches (48 runs, about 45 %), the constraint trials (272, about 30 %: a reference trial and two or three trials from the seed per point) and the pulse widths (about 18 %) keep it |
+| dice_dffr_x1 Liberty at slow_1p08V_125C: at most 10 CPU-minutes (itsel bench char, one core) | budget | dice_dffr_x1/slow_1p08V_125C/liberty_cpu_min 14.9 > 10 in bench_char.json (itsel bench char dice_dffr_x1 --corner slow_1p08V_125C --jobs 8 (commit a27fcc6-dirty, 8 jobs; netlist: the build's extraction (build/dice_dffr_x1/pex/dice_dffr_x1.pex.spice))) | the 62-transistor flip-flop's characterization is not under 10 CPU-minutes per corner: 11.5-14.9 CPU-minutes in the last `itsel bench char` records (bench_char.json), against 27-41 before the seeds; the arc benches (48 runs, about 45 %), the constraint trials (272, about 30 %: a reference trial and two or three trials from the seed per point) and the pulse widths (about 18 %) keep it |
+| dice_dffr_x1 Liberty at fast_1p32V_m40C: at most 10 CPU-minutes (itsel bench char, one core) | budget | dice_dffr_x1/fast_1p32V_m40C/liberty_cpu_min 11.51 > 10 in bench_char.json (itsel bench char dice_dffr_x1 --corner fast_1p32V_m40C --jobs 8 (commit a27fcc6-dirty, 8 jobs; netlist: the build's extraction (build/dice_dffr_x1/pex/dice_dffr_x1.pex.spice))) | the 62-transistor flip-flop's characterization is not under 10 CPU-minutes per corner: 11.5-14.9 CPU-minutes in the last `itsel bench char` records (bench_char.json), against 27-41 before the seeds; the arc benches (48 runs, about 45 %), the constraint trials (272, about 30 %: a reference trial and two or three trials from the seed per point) and the pulse widths (about 18 %) keep it |
+| dice_dffr_x1 upset figures at typ_1p20V_25C (hold, pairs, closing-edge window): at most 3 CPU-minutes (itsel bench char, one core) | budget | dice_dffr_x1/typ_1p20V_25C/upset_cpu_min 6.79 > 3 in bench_char.json (itsel bench char dice_dffr_x1 --corner typ_1p20V_25C --jobs 8 (commit a27fcc6-dirty, 8 jobs; netlist: the build's extraction (build/dice_dffr_x1/pex/dice_dffr_x1.pex.spice))) | not under 3 CPU-minutes per corner: 6.8-7.2 in the last `itsel bench char` records (bench_char.json), most of it the closing-edge window at the capturing edge, where nothing flips up to 200 fC: every one of its 61 grid times, both stored values and four nodes, struck at 200 fC before the window says so (77 runs, eight copies of the 62-transistor cell a deck), and the pair searches |
+| dice_dffr_x1 upset figures at slow_1p08V_125C (hold, pairs, closing-edge window): at most 3 CPU-minutes (itsel bench char, one core) | budget | dice_dffr_x1/slow_1p08V_125C/upset_cpu_min 7.19 > 3 in bench_char.json (itsel bench char dice_dffr_x1 --corner slow_1p08V_125C --jobs 8 (commit a27fcc6-dirty, 8 jobs; netlist: the build's extraction (build/dice_dffr_x1/pex/dice_dffr_x1.pex.spice))) | not under 3 CPU-minutes per corner: 6.8-7.2 in the last `itsel bench char` records (bench_char.json), most of it the closing-edge window at the capturing edge, where nothing flips up to 200 fC: every one of its 61 grid times, both stored values and four nodes, struck at 200 fC before the window says so (77 runs, eight copies of the 62-transistor cell a deck), and the pair searches |
+| dice_dffr_x1 upset figures at fast_1p32V_m40C (hold, pairs, closing-edge window): at most 3 CPU-minutes (itsel bench char, one core) | budget | dice_dffr_x1/fast_1p32V_m40C/upset_cpu_min 6.88 > 3 in bench_char.json (itsel bench char dice_dffr_x1 --corner fast_1p32V_m40C --jobs 8 (commit a27fcc6-dirty, 8 jobs; netlist: the build's extraction (build/dice_dffr_x1/pex/dice_dffr_x1.pex.spice))) | not under 3 CPU-minutes per corner: 6.8-7.2 in the last `itsel bench char` records (bench_char.json), most of it the closing-edge window at the capturing edge, where nothing flips up to 200 fC: every one of its 61 grid times, both stored values and four nodes, struck at 200 fC before the window says so (77 runs, eight copies of the 62-transistor cell a deck), and the pair searches; the build makes no upset figures at this corner |
 | make test on 8 cores ends within 12 minutes | budget | make_test_seconds 900 > 720 in ci_time.json (clean clone of 6cc35fb, empty HOME, 8 cores, 2026-12-18: .ci/run 937 s (`time`: 99.4 CPU-minutes user, 1.9 system, 6.5 cores busy on average); 816 early and 161 late tests passed; make test 900 s as .ci/run printed it (dice_dffr_x1's build 568 s beside the other cells, itsel kitcheck and, at nice 10, the early tests; dice_lat_x1's build 340 s, then pytest --phase early 418 s; then the block and the report; pytest --phase late 93 s); 3e7fcda before the seeds: 1764 s) | the builds and the tests share the cores: dice_lat_x1's build (340 s of the run on 6cc35fb) and then the early tests (418 s) beside dice_dffr_x1's build (568 s) and the characterizer's check on the kit's cells; then the block, the report and the late tests (93 s) (README, CI time); ci_time.json holds the last clean-clone measurement |
 
 Release-1 items present: 46 of 127.

@@ -87,7 +87,7 @@ data file GAPS.md is written from.
 ## Gates of `itsel build`, in order
 
 1. layout (ITSEL's klayout.db generator), and the XOR of Activ/GatPoly/Metal1 against every kit cell;
-2. ring closure: every NMOS island inside its own closed ptap ring, in context (between end-caps, in a 2x2 mirrored array, and in a mixed array: two rows mirrored about their shared rail, each end-cap | every storage cell of `cells/` twice, once R0 and once MY | end-cap MY), and as many islands in each context as the cells' data state (`nmos_islands`: 2 for dice_lat_x1, 4 for dice_dffr_x1, 0 for tapcap_x1, times the copies); a layer the check needs (Activ, pSD, NWell) missing from the tech's layer map or from the layout is an error, never 0 islands and a pass;
+2. ring closure: every NMOS island inside its own closed ptap ring, in the storage cell alone (its rings close on their own: a segment it lost would be drawn again by a neighbour or end-cap in every context; `itsel.build.RINGS_CLOSE_ALONE`) and in context (between end-caps, in a 2x2 mirrored array, and in a mixed array: two rows mirrored about their shared rail, each end-cap | every storage cell of `cells/` twice, once R0 and once MY | end-cap MY), and as many islands in each context as the cells' data state (`nmos_islands`: 2 for dice_lat_x1, 4 for dice_dffr_x1, 0 for tapcap_x1, times the copies); a layer the check needs (Activ, pSD, NWell) missing from the tech's layer map or from the layout is an error, never 0 islands and a pass;
 3. kit DRC (`run_drc.py --no_density`, extra rules on): the cell between end-caps, the same under a PDN strap (the platform's rail via stacks drawn on both rails across the row, the tech's RAIL_VIA_REACH: a clock pin ending closer to the row edge than CLOCK_END_Y, 0.31 um, gets M3.b there), the array, the mixed array, the end-cap alone, all in one run of the kit's DRC (`itsel.signoff.run_drc_many`: the layouts placed 200 um apart, more than the longest reach of any rule of the main and maximal decks, LBE.d's 150 um, each marker given to the layout whose box, grown by 50 um, holds it; a marker in no box or in two is an error; a layout that draws a layer a whole-chip rule judges (EdgeSeal, dfpad, nBuLay) or whose edge PWell is not one net runs alone; tests/test_drc_many.py compares the joint run with separate runs, layout by layout);
 4. kit LVS (`run_lvs.py --run_mode=deep`, run by the venv's Python): a match only when the kit's own outcome in its log is a match (a log with neither of its two signatures is undecided, never a pass), the .lvsdb cross-reference lists no pair that is not Match, every schematic pin and device has a layout partner (a deleted pin shows in the cross-reference as a Match pair with an empty layout side), and the pin and net names agree, against the schematic CDL (the end-cap, which has no devices, flat around the latch it closes); Magic + netgen as a second opinion;
 5. extraction (Magic, C only: see Parasitics) and the parasitics gate: each net's total capacitance (grounded + coupling) in the simulated netlist within 5 % of a second C-only extraction of the same layout (the same Magic deck run again); the simulators refuse a netlist without parasitic elements;
@@ -100,7 +100,13 @@ index (slews 0.0186-2.5074 ns, loads 0.001-0.3 pF), or a part of it that keeps
 both ends which the cell's data name (`characterization` in cell.json:
 dice_dffr_x1's are 5 x 5 with the anchor point, see its README), constraint and
 pulse-width tables over the kit's 0.0186 / 0.51636 / 1.263 / 2.5074 ns,
-max_transition and max_capacitance at the table bounds. For delays,
+max_transition and max_capacitance at the table bounds. The
+characterization gate judges the Liberty it wrote (`itsel.libcheck.characterization_gate`):
+the tables reach the kit's index range, every value is finite, delays,
+transitions and pulse widths above zero, each input's capacitances above
+zero and inside their ranges, leakage not below zero, and every arc to an
+output re-simulated at one point off the tables' diagonal (the second slew,
+the second-largest load) with drivers calibrated again, within 5 % or 2 ps. For delays,
 transitions, power and pin capacitance the inputs are driven through a
 kit-model inverter calibrated per slew (one gate finger, or four where one
 finger's own drain capacitance keeps the pin from the slew: RESET_B and CLK of
@@ -179,7 +185,7 @@ command line:
 |---|---|---|
 | arc benches | time steps that follow the events: a pilot run at 200 ps finds where a saved node moves, the run keeps 40 ps in quiet time and breakpoints every 3 deck steps over the moving stretches (`itsel.char.bench.run`) | the deck's own step throughout |
 | constraints, pulse widths | root search on the margin (Illinois regula falsi where it is continuous, bisection where it jumps), started from the cell's seed (below) or else from the points of the same table already found, until the last failing and passing offsets are at most 1 ps apart | pass/fail bisection, a fixed count of trials |
-| upset: window | a coarse scan of the window, its span's edges bisected on the strike time to 1 ps, the lowest Qcrit searched from the coarse points (where none flips at 50 fC, every coarse point at the top, 200 fC, first: none flips there on dice_dffr_x1's capturing edge, one round instead of five upward ones; where some flip there, the upward steps simulate only those) | every grid point at 50 fC, then a bisection on charge |
+| upset: window | a coarse scan of the window, its span's edges bisected on the strike time to 1 ps, the lowest Qcrit searched from the coarse points (where none flips at 50 fC, every coarse point at the top, 200 fC, first, and where none flips there every other grid time at the top, so that "none up to 200 fC" rests on every grid time struck at 200 fC, as in the dense search: on dice_dffr_x1's capturing edge none flips; where some flip at the top, the upward steps simulate only those) | every grid point at 50 fC, then a bisection on charge |
 | upset: pairs | bracketed from the hold figures (a guess is simulated before it is used) | [0, 200 fC] bisection |
 | upset steps | breakpoints after each strike and control edge, 50 ps elsewhere | 5 ps throughout |
 
@@ -265,14 +271,16 @@ each record with its command, commit, netlist and stages):
 | dice_lat_x1 | typ_1p20V_25C | 318 / 395082 / 3.55 | 70 / 8591 / 0.99 | `itsel bench char dice_lat_x1 --corner typ_1p20V_25C --jobs 8` (d4e7363-dirty) |
 | dice_lat_x1 | slow_1p08V_125C | 318 / 498087 / 4.2 | 73 / 10462 / 0.78 | `itsel bench char dice_lat_x1 --corner slow_1p08V_125C --jobs 8` (d4e7363-dirty) |
 | dice_lat_x1 | fast_1p32V_m40C | 320 / 382354 / 3.51 | 92 / 11987 / 1.1 | `itsel bench char dice_lat_x1 --corner fast_1p32V_m40C --jobs 8` (d4e7363-dirty) |
-| dice_dffr_x1 | typ_1p20V_25C | 405 / 487280 / 14.04 | 80 / 12188 / 4.11 | `itsel bench char dice_dffr_x1 --corner typ_1p20V_25C --jobs 8` (d4e7363-dirty) |
-| dice_dffr_x1 | slow_1p08V_125C | 405 / 635894 / 16.15 | 80 / 13190 / 3.39 | `itsel bench char dice_dffr_x1 --corner slow_1p08V_125C --jobs 8` (d4e7363-dirty) |
-| dice_dffr_x1 | fast_1p32V_m40C | 405 / 465948 / 14.17 | 80 / 12131 / 4.3 | `itsel bench char dice_dffr_x1 --corner fast_1p32V_m40C --jobs 8` (d4e7363-dirty) |
+| dice_dffr_x1 | typ_1p20V_25C | 405 / 487280 / 12.71 | 125 / 18339 / 6.79 | `itsel bench char dice_dffr_x1 --corner typ_1p20V_25C --jobs 8` (a27fcc6-dirty) |
+| dice_dffr_x1 | slow_1p08V_125C | 405 / 635894 / 14.9 | 125 / 19554 / 7.19 | `itsel bench char dice_dffr_x1 --corner slow_1p08V_125C --jobs 8` (a27fcc6-dirty) |
+| dice_dffr_x1 | fast_1p32V_m40C | 405 / 465948 / 11.51 | 125 / 18182 / 6.88 | `itsel bench char dice_dffr_x1 --corner fast_1p32V_m40C --jobs 8` (a27fcc6-dirty) |
 
 (d4e7363-dirty: the working tree of the commit that added the seeds, with
-the seeds it commits. The flip-flop's records were made before the window's
-upward steps were limited to the points that flip at the top; nothing flips
-at its top, so those steps never run there and its counts are the same.)
+the seeds it commits. a27fcc6-dirty: the working tree of the commit after
+a27fcc6, whose closing-edge window strikes every grid time at 200 fC before
+it says that nothing flips up to 200 fC: dice_dffr_x1's window went from 32
+to 77 runs a corner, its upset figures from 3.4-4.3 to 6.8-7.2 CPU-minutes;
+its Liberty is the same code as at d4e7363-dirty, measured again.)
 
 Against the records of 9529763 they replace (the same extraction's cell,
 without seeds and with the window's upward steps from 50 fC): dice_lat_x1
@@ -292,8 +300,8 @@ minutes later), so the counts are what the budgets hold (targets.json
 char_budgets, `tests/test_char_budget.py`), and CPU minutes are a benchmark.
 
 The budget rows of GAPS.md that stay open: dice_lat_x1's Liberty <= 3
-CPU-minutes per corner (3.5-4.2), dice_dffr_x1's <= 10 (14.0-16.2) and its
-upset figures <= 3 (3.4-4.3), and the CI time rows below. What is left of a
+CPU-minutes per corner (3.5-4.2), dice_dffr_x1's <= 10 (11.5-14.9) and its
+upset figures <= 3 (6.8-7.2), and the CI time rows below. What is left of a
 characterization's cost: the arc benches (a pilot run and a run with fine
 steps around every moving stretch, 2 ps at the small loads, per point: 60 %
 of the latch's, 45 % of the flip-flop's), the constraint trials (a reference
@@ -359,7 +367,7 @@ build.
 | Qcrit, one storage node struck in hold, weakest node/value (fC) | no flip up to 200 fC | 11.72 (master:net6/0) | no flip up to 200 fC | 9.38 (master:net6/0) |  |  |
 | Qcrit, two same-value storage nodes struck together in hold (fC) | 21.09 (slave:Y0+Y2/1) | none struck | 16.41 (slave:Y1+Y3/0) | none struck |  |  |
 | Qcrit, two opposite-value storage nodes struck together in hold (fC) | 10.16 (slave:Y0+Y3/1) | 7.03 (slave:net5+net2/1) | 7.81 (slave:Y0+Y3/1) | 5.47 (slave:net5+net2/0) |  |  |
-| Qcrit, one storage node struck while the latch closes, weakest time (fC) | no flip up to 200 fC, -500 to 100 ps from the closing edge | 7.03 (master:net6/1 at 20 ps) | no flip up to 200 fC, -500 to 100 ps from the closing edge | 6.25 (master:net6/0 at 60 ps) |  |  |
+| Qcrit, one storage node struck while the latch closes, weakest time (over the latches whose closing edge is swept: a flip-flop's master at its capturing edge) (fC) | no flip up to 200 fC, -500 to 100 ps from the closing edge; closing edges swept: master (CLK rise); not swept: slave | 7.03 (master:net6/1 at 20 ps; closing edges swept: master (CLK rise); not swept: slave) | no flip up to 200 fC, -500 to 100 ps from the closing edge; closing edges swept: master (CLK rise); not swept: slave | 6.25 (master:net6/0 at 60 ps; closing edges swept: master (CLK rise); not swept: slave) |  |  |
 
 | figure | dice_lat_x1 typ | sg13g2_dlhq_1 typ | dice_lat_x1 slow | sg13g2_dlhq_1 slow | dice_lat_x1 fast | sg13g2_dlhq_1 fast |
 |---|---|---|---|---|---|---|
@@ -379,7 +387,7 @@ build.
 | Qcrit, one storage node struck in hold, weakest node/value (fC) | no flip up to 200 fC | 10.16 (qint/1) | no flip up to 200 fC | 8.59 (qint/1) |  |  |
 | Qcrit, two same-value storage nodes struck together in hold (fC) | 17.19 (X0+X2/1) | none struck | 14.06 (X0+X2/1) | none struck |  |  |
 | Qcrit, two opposite-value storage nodes struck together in hold (fC) | 7.81 (X2+X3/0) | 8.59 (qint+qint_b/1) | 6.25 (X0+X3/1) | 6.25 (qint+qint_b/1) |  |  |
-| Qcrit, one storage node struck while the latch closes, weakest time (fC) | 53.91 (X2/1 at -100 ps) | 8.59 (qint/1 at 20 ps) | 39.84 (X2/1 at -130 ps) | 7.03 (qint/1 at 60 ps) |  |  |
+| Qcrit, one storage node struck while the latch closes, weakest time (over the latches whose closing edge is swept: a flip-flop's master at its capturing edge) (fC) | 53.91 (X2/1 at -100 ps) | 8.59 (qint/1 at 20 ps) | 39.84 (X2/1 at -130 ps) | 7.03 (qint/1 at 60 ps) |  |  |
 <!-- figures: end -->
 
 What the hardening buys and costs, read from the table (typ unless said):
@@ -493,7 +501,9 @@ fails instead of reading one in progress). Every gate has its damage case, made 
 function in `tests/cases/faults/` (each file's first lines say it is a
 deliberate test bug; `tests/test_no_damage_in_src.py` fails if such a
 function, or data or an option that serves only it, is in `src/`): a ring
-gap of one grid step; a layer missing from the tech's layer map or from the
+gap of one grid step; dice_dffr_x1's ring losing the Activ of its left-edge
+segment (x -0.15..0.15, y 0.15..1.66 um: between end-caps the ring still
+closes, alone it does not); a layer missing from the tech's layer map or from the
 layout (the ring check raises); a cell data island count one more or one
 fewer than drawn; a spacing 5 nm under M1.b; a clock pin ending 0.305 um from
 the row edge, 5 nm past CLOCK_END_Y (the build's DRC gate flags M3.b under
@@ -506,7 +516,14 @@ failing alone on canned inputs; a width changed in the CDL while the old
 layout is kept (LVS); a LEF pin moved off its shape; every net's coupling
 added to ground once more, and every capacitor 6 % off (parasitics gate; 4 %
 passes); a Liberty delay halved, a timing sense flipped, rise and fall
-swapped, a setup halved, another corner's Liberty (min for max); a Liberty
+swapped, a setup halved, another corner's Liberty (min for max); for the
+characterization gate (`tests/test_char_gate.py`, on the Liberty the build
+wrote for dice_lat_x1 at typ): a delay not a number, a transition 0 (1e-6 ns
+passes), a pin capacitance 0 or above its range, a leakage below 0 (0
+passes), every table of the Q arcs one slew short of the kit's index, a
+delay table written transposed, the delay at the re-simulated point 5.4 %
+over or 5.1 % under the re-simulation (5.2 % over and 4.9 % under pass: 5 %
+of the larger value); a Liberty
 figure 1.1 % off (0.9 % passes) and a committed LEF that differs; for
 dice_dffr_x1 (`tests/test_dffr_damage.py`): one interlock wire of the slave
 cut (kit LVS, and the build's 50 fC upset gate, which the intact cell passes,
@@ -533,8 +550,10 @@ run.
 
 Each Liberty entry type, at the anchor and at the large end of the tables,
 is re-measured by the benches in `benches/` (decks written for the benches and `.meas`:
-a second method of stimulus and measurement, sharing only the netlist
-wrapper and the deck runner with the product; they read the models through
+a second method of stimulus and measurement; they share with the product
+the netlist wrapper, the deck runner and the corner table, and the Liberty
+they are compared with is read with the product's reader and table lookup
+(`itsel.views.liberty`, `itsel.libcheck`); they read the models through
 the kit's own `.lib FILE SECTION` line, where the product includes a copy of
 that one section, which `tests/test_ngspice_runs.py` shows gives the same
 waveform point for point); the test
@@ -558,8 +577,9 @@ a listed miss); at slow the clock-high width, 3.4863 ns against 3.8734 ns
 seeds, a listed miss at 10.005 % before): each is within the searches' 1 ps
 resolution of the limit.
 One arc of each built flip-flop is re-simulated with the characterizer's own
-bench (`itsel.libcheck.resim_arcs_check`, 5 % or 2 ps). The upset figures are re-measured by
-`benches/upset_bench.py` only in part: the hold gate and the hold Qcrit of 4
+bench (`itsel.libcheck.resim_arcs_check`, 5 % or 2 ps). The upset figures of dice_lat_x1 are re-measured by
+`benches/upset_bench.py` only in part (dice_dffr_x1's hold, pair and window
+figures by no bench at all): the hold gate and the hold Qcrit of 4
 of the 8 node/value pairs (X1/0, X1/1, X2/1, X3/0) at typ and slow; at slow,
 the weakest same-value pair within one bisection step, one strike time inside
 and one outside the window's flip span, the window Qcrit, and one node at the
@@ -581,7 +601,7 @@ A missing kit, or the made-up kit cell `nokit`, fails clearly.
 | 62d0569 | 8 | 1072 s (17.9 min; 119.5 CPU-minutes) | 815 of 816 early and 159 of 161 late tests passed; the failures were the commit's own records (GAPS.md's kitcheck row and a listed miss now within its tolerance), mended in 6cc35fb |
 | 3e7fcda | 8 | 1764 s (29.4 min; 208.8 CPU-minutes, 7.1 cores busy on average) | 803 early and 161 late tests passed; `make test` 1724 s; dice_dffr_x1's build 1412 s, dice_lat_x1's 666 s (lclayout's verdict read from its committed record), the early tests 900 s beside the flip-flop's build, the late tests 110 s |
 | 546c7ef | 8 | 2148 s (35.8 min; 254.6 CPU-minutes, 7.1 cores busy on average) | 802 of 803 early and 150 of 158 late tests passed; the failures were the commit's own unset records (the flip-flop's count budgets, GAPS.md, ci_time.json's limit) and one bench row at its limit, mended in 9529763 |
-| 2 cores (`taskset -c 0,1`) | 2 | not run | at the 101 CPU-minutes of 6cc35fb's run, two cores need at least 51 minutes |
+| a27fcc6 | 2 (`taskset -c 0,1`) | 3114 s (51.9 min; 100.1 CPU-minutes) | 816 early and 161 late tests passed; `make test` 3078 s; dice_dffr_x1's build 2166 s, dice_lat_x1's 1293 s, the early tests 1509 s, the late tests 222 s; within the 120 minutes CI allows on 2 cores. The machine's other six cores ran this work's tests and benchmarks meanwhile (pinned to cores 4-7), so the figure may be a little high |
 
 What changed between 3e7fcda and 6cc35fb: the characterization's searches
 start from the committed seeds (see "The fast method and its dense
