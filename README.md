@@ -597,6 +597,7 @@ A missing kit, or the made-up kit cell `nokit`, fails clearly.
 
 | commit | cores | `.ci/run` | what the run did |
 |---|---|---|---|
+| 398aa49 | 8 | 1014 s (16.9 min; 112.2 CPU-minutes, 6.6 cores busy on average) | 839 early and 162 late tests passed; `make test` 980 s; dice_dffr_x1's build 725 s beside dice_lat_x1's (450 s), `itsel kitcheck` and the early tests (397 s, after the latch's build); then the block, the report and the late tests (91 s). Against 6cc35fb: the characterization gate's re-simulation (about 30 CPU-s a cell-corner), the flip-flop's window struck at every grid time at 200 fC (about 2.5 CPU-minutes at typ and at slow) and 24 more tests |
 | 6cc35fb | 8 | 937 s (15.6 min; 101.3 CPU-minutes, 6.5 cores busy on average) | 816 early and 161 late tests passed; `make test` 900 s; dice_dffr_x1's build 568 s beside dice_lat_x1's (340 s), `itsel kitcheck` and the early tests (418 s, after the latch's build); then the block, the report and the late tests (93 s) |
 | 62d0569 | 8 | 1072 s (17.9 min; 119.5 CPU-minutes) | 815 of 816 early and 159 of 161 late tests passed; the failures were the commit's own records (GAPS.md's kitcheck row and a listed miss now within its tolerance), mended in 6cc35fb |
 | 3e7fcda | 8 | 1764 s (29.4 min; 208.8 CPU-minutes, 7.1 cores busy on average) | 803 early and 161 late tests passed; `make test` 1724 s; dice_dffr_x1's build 1412 s, dice_lat_x1's 666 s (lclayout's verdict read from its committed record), the early tests 900 s beside the flip-flop's build, the late tests 110 s |
