@@ -7,7 +7,10 @@
 # other interpreter is tried in its place).
 set -euo pipefail
 want=3.11
-root="${PYENV_ROOT:-$(pyenv root 2>/dev/null || true)}"
+root="${PYENV_ROOT:-}"
+if [ -z "$root" ] && command -v pyenv >/dev/null 2>&1; then
+  root="$(pyenv root)"  # pyenv is there: its root must print, or this fails
+fi
 py=""
 if [ -n "${PY311:-}" ]; then
   py="$PY311"

@@ -6,7 +6,7 @@ Usage (from the repository, with ITSEL's venv):
     .venv/bin/python scripts/write_path_study.py RUN_DIR [--corners typ_1p20V_25C slow_1p08V_125C]
                                                  [--variants drawn shared shared_w2] [--jobs 2]
 
-Netlists (schematic only: the hand CDLs, no wiring capacitance, no extraction):
+Netlists (schematic only: the schematic CDLs, no wiring capacitance, no extraction):
 
 * ``drawn``: cells/dice_dffr_x1/dice_dffr_x1.cdl, a driver per master node and
   a slave inverter per slave node, each from a different master node;

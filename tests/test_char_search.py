@@ -146,6 +146,21 @@ def test_pulse_width_root_search_agrees_with_bisection(bench, slew):
 # ---------------------------------------------------------------------------
 # seeds (itsel.char.seeds): a start, never a result
 # ---------------------------------------------------------------------------
+def _seeded_agree(search, base, seeds: dict[str, float]) -> list[str]:
+    """``search(name, seed)`` at each seed agrees with the unseeded ``base``:
+    resolved, within the resolution of it; seeded on its own figure it takes
+    at most 4 trials, and fewer than ``base``."""
+    rows = [f"no seed {base.value:.5f} ns ({base.steps} trials)"]
+    for name, seed in seeds.items():
+        got = search(name.replace(" ", "_"), seed)
+        rows.append(f"seed {name}: {got.value:.5f} ns ({got.steps} trials)")
+        assert resolved(got), rows
+        assert abs(got.value - base.value) <= RESOLUTION + 1e-9, rows
+        if name == "on":
+            assert got.steps <= 4 and got.steps < base.steps, rows
+    return rows
+
+
 def test_a_seeded_constraint_search_finds_the_same_boundary(bench):
     """Seeded at the figure an unseeded search found, a root search takes
     fewer trials and finds the figure again (both resolved, within the
@@ -156,33 +171,23 @@ def test_a_seeded_constraint_search_finds_the_same_boundary(bench):
     p = POINTS[0]
     d = _drivers(b, drv, spec, p)
     base = root_search(b, ConsPoint(spec, *p), d, CONSTRAINT_LOAD, run / "seed" / "none")
-    rows = [f"no seed {base.value:.5f} ns ({base.steps} trials)"]
-    for name, seed in (("on", base.value), ("30 ps over", base.value + 0.030), ("30 ps under", base.value - 0.030)):
-        got = root_search(b, ConsPoint(spec, *p), d, CONSTRAINT_LOAD, run / "seed" / name.replace(" ", "_"),
-                          seed=seed)
-        rows.append(f"seed {name}: {got.value:.5f} ns ({got.steps} trials)")
-        assert resolved(got), rows
-        assert abs(got.value - base.value) <= RESOLUTION + 1e-9, rows
-        if name == "on":
-            assert got.steps <= 4 and got.steps < base.steps, rows
+    rows = _seeded_agree(lambda name, seed: root_search(b, ConsPoint(spec, *p), d, CONSTRAINT_LOAD,
+                                                         run / "seed" / name, seed=seed),
+                         base, {"on": base.value, "30 ps over": base.value + 0.030,
+                                "30 ps under": base.value - 0.030})
     print("\n".join(rows))
 
 
 def test_a_seeded_pulse_width_search_finds_the_same_width(bench):
+    """The same for the enable's pulse width, seeded on its flat top and 20 ps over it."""
     b, drv, run = bench
     spec = pulse_specs(b.roles)[0]
     out = run / "seed_mpw"
     gd = calibrate_gate_driven(b, spec.pin, FAST, out / "cal_pre")
     other = {r: drv[(r, FAST)] for r in b.roles.inputs}
     base = root_search_mpw(b, spec, gd, other, out / "none")
-    rows = [f"no seed {base.value:.5f} ns ({base.steps} trials)"]
-    for name, seed in (("on", base.top), ("20 ps over", base.top + 0.020)):
-        got = root_search_mpw(b, spec, gd, other, out / name.replace(" ", "_"), seed=seed)
-        rows.append(f"seed {name}: {got.value:.5f} ns ({got.steps} trials)")
-        assert resolved(got), rows
-        assert abs(got.value - base.value) <= RESOLUTION + 1e-9, rows
-        if name == "on":
-            assert got.steps <= 4 and got.steps < base.steps, rows
+    rows = _seeded_agree(lambda name, seed: root_search_mpw(b, spec, gd, other, out / name, seed=seed),
+                         base, {"on": base.top, "20 ps over": base.top + 0.020})
     print("\n".join(rows))
 
 

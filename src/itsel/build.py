@@ -186,8 +186,8 @@ def build_cell(cell_name: str, tech_path: Path, build_root: Path, jobs: int = 4,
 # A storage cell of the slice draws the whole ptap ring of each of its NMOS islands (the segments at
 # its left and right edges straddle the cell boundary and the neighbour draws the same piece), so its
 # rings close on their own: the ring_closure gate judges the cell alone as well as in its contexts,
-# where a segment the cell lost is drawn again by its neighbour or end-cap (measured on dice_lat_x1
-# and dice_dffr_x1: 2 and 4 islands alone, each in its own closed ring).
+# where a segment the cell lost is drawn again by its neighbour or end-cap (measured on the latch and
+# the flip-flop of cells/: every island of each, alone, in its own closed ring).
 RINGS_CLOSE_ALONE = ("latch", "flop")
 
 
@@ -249,9 +249,9 @@ def _mixed_cells(cell: CellSpec, cells_dir: Path | None) -> list[CellSpec]:
 
 def _line(run: _Run, cell: CellSpec, tech: Tech, kit: Kit, jobs: int, cells_dir: Path | None,
           build_root: Path) -> None:
-    from .layout import build_layout, check_rings, make_context, make_mixed_context
+    from .layout import build_layout, make_context, make_mixed_context
     from .layout.context import context_cdl
-    from .layout.rings import expected_islands, island_count_problems
+    from .layout.rings import expected_islands
     from .signoff import run_lvs
     from .xor import xor_against_kit
 

@@ -1,4 +1,4 @@
-* hand-written extraction-style netlist for the wiring-capacitance check:
+* an extraction-style netlist written for the wiring-capacitance check:
 * X1 (pieces X1, X1.t0, X1.n1) carries 2.5f + 1500a + 0.7f + 0.3f = 5.000 fF,
 * X0 1.5f + 0.7f = 2.200 fF; the X1.t0-X1.n1 capacitor is inside one net.
 .subckt wirecap_case VDD VSS D Q G
