@@ -1,13 +1,15 @@
-"""Independent re-measurement of a latch cell's or a flip-flop's Liberty figures.
+"""Separate re-measurement of a latch cell's or a flip-flop's Liberty figures.
 
-This is a separate code path from itsel.char: hand-written SPICE templates
+This is a separate code path from itsel.char: SPICE templates of its own
 (arc.sp, constraint.sp, mpw.sp, leakage.sp beside this file) filled with
 string.Template, measured with ngspice ``.meas`` statements (char.py analyses
 waveforms with numpy), inputs through a fixed two-inverter kit-model chain
-(char.py calibrates an inverter per slew).  Only the plumbing is shared: the
+(char.py calibrates an inverter per slew).  Shared with the product: the
 ngspice runner (itsel.sim.ngspice.run_deck: PDK, .spiceinit, num_threads=1),
-the by-name wrapper of the netlist (itsel.sim.netlist.prepare_netlist) and the
-corner table (itsel.corners).
+the by-name wrapper of the netlist (itsel.sim.netlist.prepare_netlist), the
+corner table (itsel.corners), the cell data (itsel.cells) and, for the
+comparison with a Liberty file, ITSEL's Liberty reader and its bilinear table
+lookup (itsel.libcheck.crosscheck, itsel.views.liberty).
 
 Role-based: pins are found by their roles in the cell data (latch: data,
 enable, q; flop: data, clock, clear, q, qn); figure keys carry the cell's own

@@ -1,4 +1,4 @@
-"""Plumbing of the independent benches: one context per (netlist, cell, corner).
+"""Plumbing of the separate benches: one context per (netlist, cell, corner).
 
 Role-based: the bench templates use their own net names (d, g, q, vdd, 0; a
 flop's c, r, qn) and the wrapper made by itsel.sim.netlist.prepare_netlist
@@ -124,7 +124,7 @@ class Ctx:
         from itsel.sim.ngspice import Ledger, kit_lib_lines
 
         if cell.kind not in NETS:
-            raise ItselError(f"the independent benches measure {' and '.join(NETS)} cells; {cell.name} is a "
+            raise ItselError(f"the separate benches measure {' and '.join(NETS)} cells; {cell.name} is a "
                              f"{cell.kind}")
         self.kind = cell.kind
         nets = NETS[cell.kind]

@@ -19,8 +19,10 @@ Definitions (the kit Liberty's, as in bench_arcs.py for the latch):
     over the outputs that switch of their internal_power entries of that
     related pin (STA's sum); input-pin (passive) energies: no output moves.
   * pin capacitance: the delay-equivalent capacitor (bench_arcs.py, with two
-    more references up to 40 fF), over every edge of the pin in the
-    sequence; the extremes over the edges are kept (_min, _max) for the
+    more references up to 40 fF); rise/fall: the mean over the pin's edges
+    in operation (a pin other than the clear: its edges with the clear
+    released; the clear: all its edges); the extremes over every edge of the
+    pin in the sequence, in clear too, are kept (_min, _max) for the
     Liberty's capacitance ranges.
 """
 from __future__ import annotations
@@ -167,12 +169,16 @@ def measure_arcs(c, chain_pf: float, load_pf: float, T: float, tmax_ps: float, t
     raw = {"m": m, "hi": hi}
     if refs:
         caps: dict[tuple[str, str], list[float]] = {}
+        in_op: dict[tuple[str, str], list[float]] = {}  # the edges with the clear released (module doc)
         for k, role, lv in EVENTS:
             cf = bench_arcs.delay_equivalent(g(f"p{k}"), [g(f"r{k}_{j}") for j in range(len(REF_FF))], REF_FF)
             caps.setdefault((pin_of[role], "rise" if lv else "fall"), []).append(cf)
+            if role == "clear" or _state_before(k)["clear"] == 1:
+                in_op.setdefault((pin_of[role], "rise" if lv else "fall"), []).append(cf)
             raw.setdefault("cap_edges", []).append((k, pin_of[role], lv, cf))
         for (pin, e), xs in caps.items():
-            values[f"{pin}.{e}_capacitance"] = sum(xs) / len(xs) * 1e-3  # pF (NaN if an edge has none)
+            ys = in_op.get((pin, e), [nan])
+            values[f"{pin}.{e}_capacitance"] = sum(ys) / len(ys) * 1e-3  # pF (NaN if an edge has none)
             values[f"{pin}.{e}_capacitance_min"] = min(xs) * 1e-3 if all(map(math.isfinite, xs)) else nan
             values[f"{pin}.{e}_capacitance_max"] = max(xs) * 1e-3 if all(map(math.isfinite, xs)) else nan
         for pin in pin_of.values():

@@ -101,9 +101,12 @@ def _deck(c, what: str, levels: dict[str, tuple[int, list]], chain_pf: float, lo
 # setup / hold / recovery / removal
 # ---------------------------------------------------------------------------
 def constraint_trial(c, kind: str, new: int, offset: float, name: str, chain_pf: float, T: float, span: float,
-                     tmax_ps: float, load_pf: float = 0.0048) -> dict[str, float]:
+                     tmax_ps: float, load_pf: float = 0.0048, chain_m: tuple[int, int] = (1, 1)
+                     ) -> dict[str, float]:
     """One trial; ``offset`` (ns, at the sources): setup/recovery = how long the
-    constrained pin switches before the clock rises; hold/removal = after."""
+    constrained pin switches before the clock rises; hold/removal = after;
+    ``chain_m``: the multipliers of the chains' two stages (FAST_CHAIN_M: the
+    fastest edges)."""
     v, r = c.vdd, SRC_RAMP_NS
     te = EDGE_SLOT * T
     tx = te - offset if kind in ("setup", "recovery") else te + offset
@@ -139,16 +142,18 @@ def constraint_trial(c, kind: str, new: int, offset: float, name: str, chain_pf:
         meas.append(f".meas tran tq50 when v(q)=$VH td={t_win:.6g}n {qdir}=1")
     s = c.common()
     meas = [ln.replace("$VH", s["VH"]).replace("$VL", s["VL"]).replace("$VU", s["VU"]) for ln in meas]
-    m = c.run(_deck(c, f"{kind} trial, {pin} to {new}", levels, chain_pf, load_pf, tend, tmax_ps, meas, timeline),
-              name)
+    m = c.run(_deck(c, f"{kind} trial, {pin} to {new}", levels, chain_pf, load_pf, tend, tmax_ps, meas, timeline,
+                    chain_m=chain_m), name)
     m["q0"], m["q_pass"] = q0, q_pass
     return m
 
 
-def _passes(c, kind: str, m: dict, d_ref: float | None) -> tuple[bool, float, float | None]:
+def _passes(c, kind: str, m: dict, d_ref: float | None, pushout: float = PUSHOUT
+            ) -> tuple[bool, float, float | None]:
     """(pass, the offset measured at the pins in ns, the delay margin in ns:
-    the allowed clock->q delay minus the trial's, when q ends at the right
-    level and crosses; None otherwise and for the removal)."""
+    the allowed clock->q delay ((1 + ``pushout``) x the reference's) minus the
+    trial's, when q ends at the right level and crosses; None otherwise and
+    for the removal)."""
     from itsel.errors import ItselError
 
     v = c.vdd
@@ -166,24 +171,29 @@ def _passes(c, kind: str, m: dict, d_ref: float | None) -> tuple[bool, float, fl
         return end_ok, off, None
     if not end_ok or "tq50" not in m:
         return False, off, None
-    margin = (1 + PUSHOUT) * d_ref - (m["tq50"] - m["tc50"]) * 1e9
+    margin = (1 + pushout) * d_ref - (m["tq50"] - m["tc50"]) * 1e9
     return margin >= 0, off, margin
 
 
 def measure_constraint(c, kind: str, new: int, chain_pf: float, T: float, span: float, tmax_ps: float,
-                       tag: str) -> tuple[float, tuple]:
+                       tag: str, chain_m: tuple[int, int] = (1, 1), pushout: float = PUSHOUT
+                       ) -> tuple[float, tuple]:
     """(figure ns, (constrained pin slew, clock slew) ns): a reference trial
     (the constrained event ``span`` away, for the delay criteria) and
     BISECT_STEPS trials on the source offset over [-span, span] ns.  The
     figure is the offset at the pins where the delay margin of the last
     passing and failing trials interpolates to 0 when both have one (the
     delay criteria near the boundary), else their mid-point; NaN without a
-    passing and a failing trial (its cross-check row fails)."""
+    passing and a failing trial (its cross-check row fails).  ``chain_m``:
+    the chains' stage multipliers; ``pushout``: the delay criterion's allowed
+    increase (PUSHOUT, the definition's, unless a study asks for another:
+    scripts/hold_study.py)."""
     from itsel.errors import ItselError
 
     d_ref = None
     if kind != "removal":
-        ref = constraint_trial(c, kind, new, span, f"{tag}_{kind}_{new}_ref", chain_pf, T, span, tmax_ps)
+        ref = constraint_trial(c, kind, new, span, f"{tag}_{kind}_{new}_ref", chain_pf, T, span, tmax_ps,
+                               chain_m=chain_m)
         ok, _, _ = _passes(c, kind, ref, None)
         if not ok or "tq50" not in ref:
             raise ItselError(f"flop constraint bench: the reference {kind} trial ({span:g} ns) does not move q to "
@@ -194,8 +204,9 @@ def measure_constraint(c, kind: str, new: int, chain_pf: float, T: float, span: 
     slews = (math.nan, math.nan)
     for k in range(BISECT_STEPS):
         mid = 0.5 * (lo + hi)
-        m = constraint_trial(c, kind, new, mid, f"{tag}_{kind}_{new}_{k:02d}", chain_pf, T, span, tmax_ps)
-        ok, off, margin = _passes(c, kind, m, d_ref)
+        m = constraint_trial(c, kind, new, mid, f"{tag}_{kind}_{new}_{k:02d}", chain_pf, T, span, tmax_ps,
+                             chain_m=chain_m)
+        ok, off, margin = _passes(c, kind, m, d_ref, pushout)
         slews = (m.get("x_slew", math.nan) * 1e9, m.get("c_slew", math.nan) * 1e9)
         if ok:
             hi, last_pass = mid, (off, margin)

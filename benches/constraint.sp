@@ -1,4 +1,4 @@
-* ITSEL independent setup/hold trial (hand-written).  Bench nets: d (data pin),
+* ITSEL separate setup/hold trial (a template of its own).  Bench nets: d (data pin),
 * g (enable pin), q (output pin).  g high, d at $DOLD V; the source of g falls
 * at ${TG0} ns and that of d switches to $DNEW V at ${TD0} ns, each through the
 * fixed two-inverter chain (output node loaded by $CHAIN_PF pF).  q loaded by

@@ -1,5 +1,5 @@
-* ITSEL independent leakage bench of a flip-flop with an active-low clear
-* (hand-written).  A DC sweep of the control voltage s walks the cell through
+* ITSEL separate leakage bench of a flip-flop with an active-low clear
+* (a template of its own).  A DC sweep of the control voltage s walks the cell through
 * the twelve states of its Liberty's leakage_power groups; each DC point starts
 * from the previous one, so the cell keeps its value (steps of $STEP of s).  The
 * clock only falls with d equal to q (a DC clock edge opens both latches at

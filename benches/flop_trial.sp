@@ -1,5 +1,5 @@
-* ITSEL independent trial deck of a flip-flop with an active-low clear
-* (hand-written; not itsel.char): one constraint trial (setup/hold of the data
+* ITSEL separate trial deck of a flip-flop with an active-low clear
+* (a template of its own; not itsel.char): one constraint trial (setup/hold of the data
 * pin, recovery/removal of the clear pin against the clock's capturing edge)
 * or one minimum-pulse-width trial (a clock or clear pulse), as $WHAT.
 * Bench nets: c (clock pin), d (data pin), r (clear pin), q (output pin), qn

@@ -1,4 +1,4 @@
-* ITSEL independent leakage bench (hand-written).  A DC sweep of the control
+* ITSEL separate leakage bench (a template of its own).  A DC sweep of the control
 * voltage s walks the latch through six states; each DC point starts from the
 * previous one, so the latch keeps its value while the enable is low (steps of
 * $STEP of s).  DC, not a transient: stacked internal nodes that float in a state

@@ -1,4 +1,4 @@
-* ITSEL independent minimum-pulse-width trial (hand-written; not itsel.char).
+* ITSEL separate minimum-pulse-width trial (a template of its own; not itsel.char).
 * Bench nets: d (data pin), g (enable pin), q (output pin); the storage nodes of
 * the cell data are extra wrapper ports ($STORE_NETS).  g is high at DC with d
 * at $DOLD V, so the cell holds the old value; g falls; d switches to $DNEW V

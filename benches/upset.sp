@@ -1,4 +1,4 @@
-* ITSEL independent single-node upset bench (hand-written; not itsel.sim.upset).
+* ITSEL separate single-node upset bench (a template of its own; not itsel.sim.upset).
 * Ideal D and G sources write D=$STORED while G is high (0..2 ns), G falls at
 * 2 ns (hold).  At 4 ns a double-exponential current pulse of $CHARGE_FC fC
 * (tau_r $TAU_R_PS ps, tau_f $TAU_F_PS ps) enters node $NODE: out of it when

@@ -1,16 +1,17 @@
-"""Independent re-measurement of the upset figures of a latch cell.
+"""Separate re-measurement of the upset figures of a latch cell.
 
 A second code path, separate from itsel.sim.strike / qcrit / window: one
-hand-written SPICE template (upset_hit.sp beside this file) filled with
+SPICE template of its own (upset_hit.sp beside this file) filled with
 string.Template, ONE copy of the cell per ngspice run, a 1 ps largest time
 step (the figures use 5 ps), the enable pin driven by an inverter pair
 written in the template, the closing edge found by this bench's own probe
 run, and its own flip criterion: some storage node or q ends (1.5 ns after
 the hit; the figures wait 1.0 ns) at another level than it had 10 ps before
-the hit.  Only the plumbing is shared: the ngspice runner
-(itsel.sim.ngspice.run_deck) and the by-name wrapper
-(itsel.sim.netlist.prepare_netlist).  Storage nodes and pins come from the
-cell's data (roles), so it runs on any latch cell (kind ``latch``).
+the hit.  Shared with the product: the ngspice runner and the corner's
+model lines (itsel.sim.ngspice), the by-name wrapper and the netlist reader
+(itsel.sim.netlist.prepare_netlist, load_core) and the cell data
+(itsel.cells): storage nodes and pins come from the cell's data (roles), so
+it runs on any latch cell (kind ``latch``).
 
     python benches/upset_bench.py CELL NETLIST CORNER RUN_DIR   # prints one point of each kind
 """
@@ -45,7 +46,7 @@ class Bench:
         from itsel.sim.ngspice import corner as corner_info, kit_lib_lines
 
         if cell.kind != "latch":
-            raise ValueError(f"the independent upset bench drives latch cells only ({cell.name} is a {cell.kind})")
+            raise ValueError(f"the separate upset bench drives latch cells only ({cell.name} is a {cell.kind})")
         self.kit, self.cell, self.corner = kit, cell, corner
         _, self.vdd, _ = corner_info(corner)
         self.models = kit_lib_lines(kit, corner)

@@ -117,9 +117,9 @@ library (itsel_fast_1p32V_m40C) {
     }
     pin (D) {
       direction : input;
-      capacitance : 0.0125571;
-      rise_capacitance : 0.0127438;
-      fall_capacitance : 0.0123705;
+      capacitance : 0.0130949;
+      rise_capacitance : 0.0131418;
+      fall_capacitance : 0.013048;
       max_transition : 2.5074;
       rise_capacitance_range (0.0109445, 0.0151937);
       fall_capacitance_range (0.0102645, 0.014084);
@@ -131,20 +131,20 @@ library (itsel_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.346082, 0.180549, 0.170551, 0.212992", \
-            "0.532668, 0.364774, 0.332143, 0.359184", \
-            "0.755965, 0.590985, 0.567939, 0.594611", \
-            "1.03814, 0.872711, 0.86806, 0.923337" \
+            "0.346082, 0.181148, 0.170551, 0.212991", \
+            "0.53207, 0.364174, 0.332144, 0.359183", \
+            "0.756564, 0.591585, 0.567939, 0.59461", \
+            "1.03874, 0.872711, 0.86806, 0.922735" \
           );
         }
         fall_constraint (constraint_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.342133, 0.20874, 0.211632, 0.251202", \
-            "0.527013, 0.383479, 0.380495, 0.418217", \
-            "0.708324, 0.55488, 0.545829, 0.584843", \
-            "0.903955, 0.742628, 0.729318, 0.769766" \
+            "0.341533, 0.20874, 0.211631, 0.251199", \
+            "0.527013, 0.384079, 0.380496, 0.418217", \
+            "0.708324, 0.55488, 0.54583, 0.584843", \
+            "0.903355, 0.742028, 0.729319, 0.769766" \
           );
         }
       }
@@ -156,20 +156,20 @@ library (itsel_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.086363, -0.138891, -0.170451, -0.21853", \
-            "-0.271013, -0.315457, -0.332141, -0.365314", \
-            "-0.464307, -0.543743, -0.570265, -0.603067", \
-            "-0.695816, -0.825994, -0.871489, -0.93112" \
+            "-0.0863627, -0.138891, -0.171051, -0.21793", \
+            "-0.270414, -0.314857, -0.33214, -0.365314", \
+            "-0.463707, -0.543743, -0.570261, -0.603063", \
+            "-0.695815, -0.825993, -0.871483, -0.931112" \
           );
         }
         fall_constraint (constraint_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.13649, -0.177213, -0.212062, -0.256076", \
-            "-0.311495, -0.349108, -0.380953, -0.42312", \
-            "-0.456372, -0.514607, -0.546002, -0.589459", \
-            "-0.613607, -0.696538, -0.729177, -0.774064" \
+            "-0.136488, -0.177213, -0.212061, -0.256673", \
+            "-0.311495, -0.349108, -0.380952, -0.423118", \
+            "-0.45637, -0.514607, -0.546001, -0.589456", \
+            "-0.613008, -0.697138, -0.729176, -0.774062" \
           );
         }
       }
@@ -251,13 +251,13 @@ library (itsel_fast_1p32V_m40C) {
         rise_constraint (mpw_constraint_4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.0794158, 0.8075, 1.96031, 3.86973" \
+            "0.079731, 0.807886, 1.96069, 3.86931" \
           );
         }
         fall_constraint (mpw_constraint_4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.322231, 0.773585, 1.87214, 3.69653" \
+            "0.32193, 0.773986, 1.87254, 3.69693" \
           );
         }
       }
@@ -334,10 +334,10 @@ library (itsel_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.347721, 0.201659, 0.234565, 0.321544", \
-            "0.500711, 0.344731, 0.347673, 0.416625", \
-            "0.686938, 0.530508, 0.522546, 0.575924", \
-            "0.930032, 0.772251, 0.775088, 0.839121" \
+            "0.348359, 0.202155, 0.235372, 0.321836", \
+            "0.501023, 0.34498, 0.347745, 0.417192", \
+            "0.686895, 0.530403, 0.522476, 0.576361", \
+            "0.930594, 0.772152, 0.775262, 0.838853" \
           );
         }
       }
@@ -349,10 +349,10 @@ library (itsel_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.178965, -0.175562, -0.232329, -0.321398", \
-            "-0.331113, -0.310118, -0.34376, -0.416461", \
-            "-0.509857, -0.491376, -0.51737, -0.576237", \
-            "-0.744051, -0.732523, -0.770198, -0.838941" \
+            "-0.179598, -0.176195, -0.232962, -0.322029", \
+            "-0.331146, -0.310751, -0.34355, -0.417066", \
+            "-0.509597, -0.491104, -0.517421, -0.575996", \
+            "-0.74378, -0.732971, -0.770248, -0.838698" \
           );
         }
       }
@@ -362,7 +362,7 @@ library (itsel_fast_1p32V_m40C) {
         fall_constraint (mpw_constraint_4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.131057, 0.806089, 1.8784, 3.70793" \
+            "0.13076, 0.806488, 1.8788, 3.70832" \
           );
         }
       }

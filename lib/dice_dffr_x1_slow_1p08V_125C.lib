@@ -117,12 +117,12 @@ library (itsel_slow_1p08V_125C) {
     }
     pin (D) {
       direction : input;
-      capacitance : 0.0115451;
-      rise_capacitance : 0.0116146;
-      fall_capacitance : 0.0114755;
+      capacitance : 0.011866;
+      rise_capacitance : 0.0117768;
+      fall_capacitance : 0.0119553;
       max_transition : 2.5074;
-      rise_capacitance_range (0.010353, 0.0131089);
-      fall_capacitance_range (0.00963709, 0.0127602);
+      rise_capacitance_range (0.0103565, 0.0131089);
+      fall_capacitance_range (0.00964464, 0.0127602);
       timing () {
         related_pin : "CLK";
         sdf_edges : both_edges;
@@ -131,20 +131,20 @@ library (itsel_slow_1p08V_125C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.879816, 0.572799, 0.386986, 0.345395", \
-            "1.08338, 0.77681, 0.577684, 0.51898", \
-            "1.40276, 1.09942, 0.889462, 0.794617", \
-            "1.86052, 1.56, 1.35229, 1.24788" \
+            "0.879816, 0.572798, 0.386986, 0.345395", \
+            "1.08338, 0.77681, 0.577082, 0.51958", \
+            "1.40276, 1.09942, 0.889464, 0.794018", \
+            "1.86112, 1.56, 1.35229, 1.24788" \
           );
         }
         fall_constraint (constraint_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.87465, 0.603187, 0.48826, 0.461512", \
-            "1.09857, 0.826661, 0.705756, 0.675787", \
-            "1.41235, 1.13555, 0.998816, 0.967497", \
-            "1.81526, 1.53801, 1.38199, 1.34276" \
+            "0.874051, 0.603188, 0.48826, 0.461511", \
+            "1.09917, 0.826661, 0.705756, 0.675787", \
+            "1.41235, 1.13555, 0.999416, 0.967497", \
+            "1.81525, 1.53801, 1.38199, 1.34276" \
           );
         }
       }
@@ -156,20 +156,20 @@ library (itsel_slow_1p08V_125C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.17941, -0.230825, -0.275022, -0.31876", \
-            "-0.387437, -0.4194, -0.453686, -0.491312", \
-            "-0.696548, -0.716111, -0.740617, -0.758523", \
-            "-1.0926, -1.13135, -1.18097, -1.20372" \
+            "-0.179321, -0.230824, -0.275025, -0.31876", \
+            "-0.387433, -0.418875, -0.453684, -0.49131", \
+            "-0.695942, -0.71611, -0.74062, -0.758527", \
+            "-1.0926, -1.13135, -1.18096, -1.20371" \
           );
         }
         fall_constraint (constraint_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.324995, -0.344767, -0.385453, -0.429057", \
-            "-0.54851, -0.562503, -0.601212, -0.643439", \
-            "-0.842792, -0.857235, -0.894635, -0.935644", \
-            "-1.17861, -1.22547, -1.26736, -1.31062" \
+            "-0.324047, -0.344774, -0.385573, -0.429054", \
+            "-0.5479, -0.561893, -0.601175, -0.642814", \
+            "-0.842785, -0.857228, -0.894037, -0.93624", \
+            "-1.17861, -1.22547, -1.26796, -1.31061" \
           );
         }
       }
@@ -184,7 +184,7 @@ library (itsel_slow_1p08V_125C) {
         fall_power (passive_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           values ( \
-            "0.00851583, 0.00852282, 0.00852648, 0.00853189, 0.00853402" \
+            "0.00851582, 0.00852282, 0.00852648, 0.00853189, 0.00853402" \
           );
         }
       }
@@ -208,7 +208,7 @@ library (itsel_slow_1p08V_125C) {
         rise_power (passive_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           values ( \
-            "0.0113593, 0.0104114, 0.0100043, 0.0116226, 0.0149989" \
+            "0.0113594, 0.0104114, 0.0100043, 0.0116226, 0.0149989" \
           );
         }
       }
@@ -217,7 +217,7 @@ library (itsel_slow_1p08V_125C) {
         fall_power (passive_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           values ( \
-            "0.0313651, 0.030177, 0.0297878, 0.0315741, 0.035103" \
+            "0.0313649, 0.030177, 0.0297878, 0.0315741, 0.035103" \
           );
         }
       }
@@ -225,7 +225,7 @@ library (itsel_slow_1p08V_125C) {
         rise_power (passive_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           values ( \
-            "0.0274328, 0.0268435, 0.0271915, 0.03218, 0.0397882" \
+            "0.0274329, 0.0268435, 0.0271915, 0.03218, 0.0397882" \
           );
         }
         fall_power (passive_5) {
@@ -239,25 +239,25 @@ library (itsel_slow_1p08V_125C) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.0137811;
-      rise_capacitance : 0.0134133;
-      fall_capacitance : 0.0141489;
+      capacitance : 0.0137823;
+      rise_capacitance : 0.0134135;
+      fall_capacitance : 0.0141511;
       max_transition : 2.5074;
-      rise_capacitance_range (0.0121602, 0.0141043);
-      fall_capacitance_range (0.0128328, 0.0147209);
+      rise_capacitance_range (0.0121691, 0.0141043);
+      fall_capacitance_range (0.0128413, 0.0147209);
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (mpw_constraint_4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.166839, 0.866321, 2.02033, 3.97154" \
+            "0.166542, 0.865904, 2.02073, 3.97193" \
           );
         }
         fall_constraint (mpw_constraint_4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.824073, 0.782668, 1.91052, 3.70432" \
+            "0.824374, 0.783059, 1.91093, 3.70391" \
           );
         }
       }
@@ -266,7 +266,7 @@ library (itsel_slow_1p08V_125C) {
         rise_power (passive_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           values ( \
-            "-0.00163945, -0.00189668, -0.00203565, -0.00156345, -0.000444194" \
+            "-0.0016384, -0.00189668, -0.00203565, -0.00156345, -0.000444194" \
           );
         }
       }
@@ -275,7 +275,7 @@ library (itsel_slow_1p08V_125C) {
         fall_power (passive_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           values ( \
-            "0.0995785, 0.0992601, 0.100008, 0.105492, 0.112254" \
+            "0.0995773, 0.0992601, 0.100008, 0.105492, 0.112254" \
           );
         }
       }
@@ -284,7 +284,7 @@ library (itsel_slow_1p08V_125C) {
         fall_power (passive_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           values ( \
-            "0.107574, 0.107204, 0.107913, 0.113367, 0.120223" \
+            "0.107573, 0.107204, 0.107913, 0.113367, 0.120223" \
           );
         }
       }
@@ -293,13 +293,13 @@ library (itsel_slow_1p08V_125C) {
         rise_power (passive_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           values ( \
-            "-0.00183709, -0.00209791, -0.00223364, -0.00175996, -0.000640438" \
+            "-0.00183603, -0.00209791, -0.00223364, -0.00175996, -0.000640438" \
           );
         }
         fall_power (passive_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           values ( \
-            "0.0176749, 0.0173079, 0.0172302, 0.017765, 0.0188801" \
+            "0.0176735, 0.0173079, 0.0172302, 0.017765, 0.0188801" \
           );
         }
       }
@@ -307,25 +307,25 @@ library (itsel_slow_1p08V_125C) {
         rise_power (passive_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           values ( \
-            "-0.00173827, -0.00199729, -0.00213464, -0.00166171, -0.000542316" \
+            "-0.00173721, -0.00199729, -0.00213464, -0.00166171, -0.000542316" \
           );
         }
         fall_power (passive_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           values ( \
-            "0.0762751, 0.0759147, 0.076368, 0.0801874, 0.0851139" \
+            "0.0762738, 0.0759147, 0.076368, 0.0801874, 0.0851139" \
           );
         }
       }
     }
     pin (RESET_B) {
       direction : input;
-      capacitance : 0.0217349;
-      rise_capacitance : 0.0222201;
-      fall_capacitance : 0.0212497;
+      capacitance : 0.0217358;
+      rise_capacitance : 0.02222;
+      fall_capacitance : 0.0212516;
       max_transition : 2.5074;
-      rise_capacitance_range (0.0208457, 0.0236435);
-      fall_capacitance_range (0.0200488, 0.0220675);
+      rise_capacitance_range (0.0208441, 0.0236435);
+      fall_capacitance_range (0.0200524, 0.0220675);
       timing () {
         related_pin : "CLK";
         sdf_edges : both_edges;
@@ -334,10 +334,10 @@ library (itsel_slow_1p08V_125C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.883086, 0.579586, 0.473443, 0.536693", \
-            "1.07595, 0.773529, 0.643252, 0.685718", \
-            "1.35591, 1.05517, 0.891543, 0.882929", \
-            "1.76196, 1.46217, 1.28351, 1.232" \
+            "0.884694, 0.581076, 0.474678, 0.537423", \
+            "1.07787, 0.775333, 0.645266, 0.688035", \
+            "1.35722, 1.05632, 0.89259, 0.884414", \
+            "1.7627, 1.46285, 1.28462, 1.23258" \
           );
         }
       }
@@ -349,10 +349,10 @@ library (itsel_slow_1p08V_125C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.427256, -0.354828, -0.416364, -0.51692", \
-            "-0.619263, -0.540535, -0.577986, -0.664652", \
-            "-0.895742, -0.80535, -0.805148, -0.855966", \
-            "-1.28139, -1.19009, -1.17396, -1.1951" \
+            "-0.428965, -0.355938, -0.418073, -0.518629", \
+            "-0.620972, -0.542844, -0.580218, -0.66684", \
+            "-0.896888, -0.806257, -0.806177, -0.857846", \
+            "-1.28265, -1.19112, -1.1745, -1.19538" \
           );
         }
       }
@@ -362,7 +362,7 @@ library (itsel_slow_1p08V_125C) {
         fall_constraint (mpw_constraint_4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.314539, 0.786115, 1.92996, 3.71934" \
+            "0.314839, 0.785722, 1.93037, 3.71892" \
           );
         }
       }
@@ -380,13 +380,13 @@ library (itsel_slow_1p08V_125C) {
         rise_power (passive_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           values ( \
-            "0.0925845, 0.0922162, 0.0938959, 0.106456, 0.12608" \
+            "0.0925846, 0.0922162, 0.0938959, 0.106456, 0.12608" \
           );
         }
         fall_power (passive_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           values ( \
-            "0.150174, 0.150104, 0.152787, 0.163093, 0.175354" \
+            "0.150173, 0.150104, 0.152787, 0.163093, 0.175354" \
           );
         }
       }
@@ -395,7 +395,7 @@ library (itsel_slow_1p08V_125C) {
         rise_power (passive_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           values ( \
-            "0.00595739, 0.00510064, 0.00453171, 0.0056678, 0.00915279" \
+            "0.00595745, 0.00510064, 0.00453171, 0.0056678, 0.00915279" \
           );
         }
       }
@@ -403,13 +403,13 @@ library (itsel_slow_1p08V_125C) {
         rise_power (passive_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           values ( \
-            "0.0462193, 0.0457455, 0.0463788, 0.0530147, 0.0639496" \
+            "0.0462194, 0.0457455, 0.0463788, 0.0530147, 0.0639496" \
           );
         }
         fall_power (passive_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           values ( \
-            "0.150174, 0.150104, 0.152787, 0.163093, 0.175354" \
+            "0.150173, 0.150104, 0.152787, 0.163093, 0.175354" \
           );
         }
       }
@@ -428,7 +428,7 @@ library (itsel_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.195214, 0.320885, 0.50395, 1.00109, 1.51867", \
+            "0.195077, 0.320749, 0.503815, 1.00095, 1.51853", \
             "0.251706, 0.377681, 0.560887, 1.05817, 1.57581", \
             "0.391701, 0.521765, 0.705484, 1.20292, 1.72063", \
             "0.826978, 0.972558, 1.1574, 1.65442, 2.17213", \
@@ -439,7 +439,7 @@ library (itsel_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0524826, 0.179853, 0.425341, 1.13263, 1.8735", \
+            "0.0524768, 0.179855, 0.42534, 1.13254, 1.87353", \
             "0.0538415, 0.180348, 0.425433, 1.13268, 1.87354", \
             "0.0609171, 0.183844, 0.426452, 1.13264, 1.87355", \
             "0.0834461, 0.19575, 0.430169, 1.1333, 1.87392", \
@@ -450,7 +450,7 @@ library (itsel_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.319493, 0.451357, 0.615385, 1.04064, 1.48092", \
+            "0.319357, 0.451222, 0.615249, 1.04051, 1.4808", \
             "0.378039, 0.509834, 0.673889, 1.0992, 1.53951", \
             "0.531272, 0.662743, 0.826728, 1.25215, 1.69251", \
             "0.995924, 1.12756, 1.29144, 1.71639, 2.15663", \
@@ -461,7 +461,7 @@ library (itsel_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0677993, 0.170359, 0.358708, 0.916281, 1.50622", \
+            "0.0678052, 0.170359, 0.358706, 0.916281, 1.50624", \
             "0.0677095, 0.17043, 0.358773, 0.916291, 1.5062", \
             "0.0676281, 0.170504, 0.358822, 0.916321, 1.50623", \
             "0.0687268, 0.171353, 0.359039, 0.915768, 1.50563", \
@@ -478,7 +478,7 @@ library (itsel_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.398483, 0.500914, 0.655114, 1.07827, 1.51832", \
+            "0.398486, 0.500914, 0.655115, 1.07827, 1.51833", \
             "0.448592, 0.551213, 0.705456, 1.1286, 1.56864", \
             "0.577169, 0.680304, 0.834584, 1.25771, 1.69774", \
             "0.935696, 1.04387, 1.19916, 1.62247, 2.06222", \
@@ -489,7 +489,7 @@ library (itsel_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0418523, 0.141791, 0.340361, 0.906436, 1.4973", \
+            "0.0418624, 0.141794, 0.340362, 0.906435, 1.49727", \
             "0.0420407, 0.141928, 0.340426, 0.90644, 1.49737", \
             "0.0426253, 0.142327, 0.340595, 0.906498, 1.49727", \
             "0.0491648, 0.14633, 0.342349, 0.907399, 1.49788", \
@@ -503,7 +503,7 @@ library (itsel_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0391962, 0.0395736, 0.0395394, 0.0397617, 0.0395143", \
+            "0.0391928, 0.0395704, 0.0395367, 0.0397585, 0.0395111", \
             "0.0414832, 0.0417933, 0.0418354, 0.0420433, 0.0418538", \
             "0.0497696, 0.0499418, 0.0500782, 0.0502551, 0.0501908", \
             "0.0792885, 0.079154, 0.0792596, 0.0793801, 0.0794399", \
@@ -514,7 +514,7 @@ library (itsel_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0362577, 0.0364618, 0.0366663, 0.0368092, 0.0368496", \
+            "0.0362545, 0.0364586, 0.036663, 0.0368058, 0.0368464", \
             "0.0385926, 0.0387929, 0.0389935, 0.039142, 0.039186", \
             "0.0469482, 0.0471228, 0.0473098, 0.0474723, 0.0475255", \
             "0.0764747, 0.0765937, 0.0767595, 0.0769061, 0.0769738", \
@@ -528,7 +528,7 @@ library (itsel_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.215379, 0.215704, 0.215842, 0.216171, 0.216274", \
+            "0.215379, 0.215703, 0.215842, 0.216172, 0.216275", \
             "0.213988, 0.214411, 0.214537, 0.21487, 0.214972", \
             "0.21599, 0.216409, 0.216495, 0.216847, 0.216946", \
             "0.238729, 0.239119, 0.239118, 0.239563, 0.239649", \

@@ -117,9 +117,9 @@ library (itsel_typ_1p20V_25C) {
     }
     pin (D) {
       direction : input;
-      capacitance : 0.0120045;
-      rise_capacitance : 0.0121155;
-      fall_capacitance : 0.0118934;
+      capacitance : 0.0124166;
+      rise_capacitance : 0.0123699;
+      fall_capacitance : 0.0124632;
       max_transition : 2.5074;
       rise_capacitance_range (0.0106513, 0.0140064);
       fall_capacitance_range (0.00992643, 0.0133324);
@@ -131,9 +131,9 @@ library (itsel_typ_1p20V_25C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.529816, 0.292659, 0.217074, 0.228416", \
-            "0.729961, 0.490369, 0.391206, 0.388505", \
-            "1.0064, 0.767562, 0.660195, 0.630145", \
+            "0.529818, 0.29266, 0.217074, 0.228415", \
+            "0.72996, 0.490369, 0.391205, 0.388505", \
+            "1.0064, 0.767562, 0.660195, 0.630146", \
             "1.36374, 1.12535, 1.02834, 1.00878" \
           );
         }
@@ -141,9 +141,9 @@ library (itsel_typ_1p20V_25C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.538993, 0.332402, 0.296702, 0.304589", \
-            "0.749902, 0.537931, 0.495719, 0.502256", \
-            "1.00096, 0.782572, 0.728964, 0.735951", \
+            "0.538994, 0.333003, 0.296702, 0.30399", \
+            "0.749903, 0.537932, 0.495719, 0.502257", \
+            "1.00156, 0.782573, 0.728964, 0.735951", \
             "1.28707, 1.06224, 0.996175, 1.00181" \
           );
         }
@@ -156,20 +156,20 @@ library (itsel_typ_1p20V_25C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.109042, -0.161305, -0.192408, -0.230837", \
-            "-0.309212, -0.342851, -0.36099, -0.390541", \
-            "-0.55718, -0.602688, -0.620051, -0.633861", \
-            "-0.853211, -0.95116, -0.989293, -1.0155" \
+            "-0.109556, -0.161307, -0.1924, -0.230818", \
+            "-0.308612, -0.342886, -0.360388, -0.390527", \
+            "-0.557179, -0.602688, -0.620306, -0.633787", \
+            "-0.853209, -0.950559, -0.989265, -1.01508" \
           );
         }
         fall_constraint (constraint_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.207536, -0.237296, -0.269628, -0.307126", \
-            "-0.415523, -0.437288, -0.468414, -0.504343", \
-            "-0.629299, -0.669926, -0.699939, -0.738313", \
-            "-0.85875, -0.930702, -0.964692, -1.00348" \
+            "-0.207131, -0.237237, -0.26906, -0.306962", \
+            "-0.414954, -0.437262, -0.467827, -0.504679", \
+            "-0.629292, -0.669328, -0.700521, -0.738246", \
+            "-0.858749, -0.931302, -0.964689, -1.00403" \
           );
         }
       }
@@ -251,13 +251,13 @@ library (itsel_typ_1p20V_25C) {
         rise_constraint (mpw_constraint_4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.107872, 0.836638, 1.99953, 3.9378" \
+            "0.107403, 0.83704, 1.99992, 3.93811" \
           );
         }
         fall_constraint (mpw_constraint_4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.500247, 0.77724, 1.86957, 3.68238" \
+            "0.500547, 0.777625, 1.86912, 3.68277" \
           );
         }
       }
@@ -334,10 +334,10 @@ library (itsel_typ_1p20V_25C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.534088, 0.310614, 0.30515, 0.382385", \
-            "0.710284, 0.482678, 0.440532, 0.499169", \
-            "0.944641, 0.713725, 0.640908, 0.665517", \
-            "1.25952, 1.02643, 0.949738, 0.95586" \
+            "0.534517, 0.312183, 0.306617, 0.383077", \
+            "0.711307, 0.483604, 0.44186, 0.501286", \
+            "0.945136, 0.714098, 0.641372, 0.666033", \
+            "1.25967, 1.02655, 0.949837, 0.955282" \
           );
         }
       }
@@ -349,10 +349,10 @@ library (itsel_typ_1p20V_25C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.256831, -0.231069, -0.289336, -0.37924", \
-            "-0.432311, -0.387629, -0.419966, -0.496398", \
-            "-0.657744, -0.603552, -0.611259, -0.660492", \
-            "-0.958248, -0.907344, -0.912678, -0.949195" \
+            "-0.258097, -0.232335, -0.289998, -0.379723", \
+            "-0.433577, -0.388895, -0.421607, -0.49776", \
+            "-0.657982, -0.603833, -0.611357, -0.661122", \
+            "-0.957846, -0.906977, -0.91308, -0.949174" \
           );
         }
       }
@@ -362,7 +362,7 @@ library (itsel_typ_1p20V_25C) {
         fall_constraint (mpw_constraint_4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.201444, 0.818522, 1.88796, 3.69278" \
+            "0.201743, 0.818929, 1.88837, 3.69318" \
           );
         }
       }

@@ -1,4 +1,4 @@
-"""The independent benches (benches/) and the Liberty cross-check (itsel.libcheck).
+"""The separate benches (benches/) and the Liberty cross-check (itsel.libcheck).
 
 Holds deliberate test bugs: the damaged copies of the kit's Liberty made below
 (each a change on a copy at test time) are planted faults, not product

@@ -1,4 +1,4 @@
-"""The independent benches (benches/) on flip-flops with an active-low clear,
+"""The separate benches (benches/) on flip-flops with an active-low clear,
 and the Liberty cross-check of their entries (itsel.libcheck).
 
 * Comparator (no simulation): the kit flop's own typ Liberty against an
@@ -56,10 +56,10 @@ figs = load_case("benches/figures.py")
 # each must still fail somewhere (a listed miss that passes everywhere is taken off the list)
 KIT_MISSES = {
     ("cap", "data"): "the kit's D capacitances (1.42/1.68 fF rise/fall) lie above the delay-equivalent capacitor "
-                     "the kit's schematic netlist gives on the fixed chain (about 1.19/1.05 fF); the project's "
-                     "own characterizer finds the same (GAPS.md)",
+                     "the kit's schematic netlist gives on the fixed chain (about 1.19/1.24 fF with the clear "
+                     "released); the project's own characterizer finds the same (GAPS, Figures not yet met)",
     ("cap", "clear"): "the kit's RESET_B capacitances (5.21/5.07 fF) lie above what the kit's schematic netlist "
-                      "loads the pin with (about 3.6/3.8 fF), as for the characterizer (GAPS.md)",
+                      "loads the pin with (about 3.6/3.8 fF), as for the characterizer (GAPS, Figures not yet met)",
     ("power", None): "the kit flop's internal power follows another convention: its clock->Q and RESET_B->Q "
                      "energies grow by 0.74-0.75 pJ/pF of load (VDD^2/2) on both edges (the load's energy is "
                      "not taken out), the same event energy stands under Q and under Q_N (Q rise 0.03007, Q_N "

@@ -21,7 +21,7 @@ from itsel.sim.upset import check_upsets
 from itsel.views.lef import compare_lef
 
 sys.path.insert(0, str(REPO / "benches"))
-from bench import upset_bench  # noqa: E402  (the independent upset bench)
+from bench import upset_bench  # noqa: E402  (the separate upset bench)
 
 from itsel import corners
 
@@ -62,7 +62,7 @@ def test_summary_every_gate_in_order(name, gates, request):
     assert all(c == {} for c in drc["violations"].values())
     assert set(drc["violations"]) >= {"single", "array", "mixed"}
     ring = next(g for g in s["gates"] if g["gate"] == "ring_closure")
-    # the single, array and mixed contexts, and a storage cell alone (build.RINGS_CLOSE_ALONE)
+    # the single, array and mixed contexts, and a storage cell alone (cell.json rings_close_alone)
     assert len(ring["islands"]) == (3 if name == "tapcap_x1" else 4) and ring["islands"] == ring["expected_islands"]
 
 
@@ -140,7 +140,7 @@ def test_interlock_cut_now_flips_with_the_same_pulse(interlock_cut, dice_build, 
 
 
 @pytest.mark.parametrize("corner", [TYP, SLOW])
-def test_upset_gate_against_independent_bench(dice_build, kit, tmp_path, corner):
+def test_upset_gate_against_separate_bench(dice_build, kit, tmp_path, corner):
     """The reported hold figures re-measured by benches/upset.sp on the built
     netlist: no flip at the 50 fC gate charge; where the hold Qcrit is
     reported as no flip up to the bisection's top, none at the top either;
@@ -169,7 +169,7 @@ def test_upset_gate_against_independent_bench(dice_build, kit, tmp_path, corner)
             assert r["flipped"] == flips, (node, stored, charge, r)
 
 
-def test_independent_bench_sees_the_cut_flip(interlock_cut, kit, tmp_path):
+def test_separate_bench_sees_the_cut_flip(interlock_cut, kit, tmp_path):
     """The bench is not blind: on the cut cell (X3's NMOS gate floating) a
     50 fC hit on X3 holding 0 (stored D=1) flips it."""
     r = upset_bench(kit, interlock_cut["netlist"], get_cell("dice_lat_x1"), TYP, tmp_path / "cut", "X3", 1, 50.0)
@@ -342,7 +342,7 @@ def _table_differences(shown: list[str], built: list[str]) -> list[str]:
 def test_readme_figures_are_the_builds(dice_build, kit):
     """The README's table (every figure reported beside the kit's latch) is the
     one `itsel report --readme-table` writes from this build's Liberty and
-    summary (whose entries the independent benches re-measure)."""
+    summary (whose entries the separate benches re-measure)."""
     from itsel.report import TABLE_BEGIN, TABLE_END, readme_table
 
     readme = (REPO / "README.md").read_text()

@@ -38,7 +38,7 @@ from itsel.sim.netlist import require_parasitics
 from itsel.views import liberty as L
 
 CORNER = "typ_1p20V_25C"
-# small tables: the independent bench's anchor decks drive at ~0.1-0.12 ns into 0.0234 pF (its
+# small tables: the separate bench's anchor decks drive at ~0.1-0.12 ns into 0.0234 pF (its
 # pulse-width deck at ~0.03 ns): the constraint/pulse index brackets both
 SMALL = CharPlan(slews=(0.05, 0.08), loads=(0.01, 0.0234), c_slews=(0.03, 0.12))
 AREA = 30.24
@@ -320,7 +320,7 @@ def _anchor_rows(r: CheckResult) -> CheckResult:
 
 
 def test_crosscheck_catches_damaged_copies(kit, small_char, tmp_path, request):
-    """The independent benches (benches/, itsel.libcheck) against the fresh
+    """The separate benches (benches/, itsel.libcheck) against the fresh
     Liberty: it passes, damaged copies fail (at the anchor point: the small
     plan's tables stop short of the large end and of the kit's index).  The
     benches' figures on the schematic stand-in are the committed reference

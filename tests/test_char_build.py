@@ -9,7 +9,7 @@ Uses the fixtures ``dice_build`` and ``flop_build``: the Path of the build
 folder build/<cell> after a complete build (tests/conftest.py provides them),
 holding <cell>_<corner>.lib for every corner of itsel.corners and
 pex/<cell>.pex.spice.  The latch's cross-check is here; the flip-flop's is in
-tests/test_benches_flop.py.  The independent benches' figures on the build's
+tests/test_benches_flop.py.  The separate benches' figures on the build's
 netlist, per corner, are committed references (bench_dice_lat_x1-<corner>,
 tests/cases/benches/figures.py, bound to that netlist as a circuit and to the
 bench code: a stale one fails and names the command that remakes it); the
@@ -48,7 +48,7 @@ def cell():
 
 @pytest.fixture
 def benches(kit, dice_build, cell, request, tmp_path_factory):
-    """corner -> the independent benches' figures on the build's netlist: the
+    """corner -> the separate benches' figures on the build's netlist: the
     committed reference bench_dice_lat_x1-<corner> (tests/cases/benches/figures.py),
     bound to that netlist as a circuit (tests/reference.py)."""
     def get(corner):

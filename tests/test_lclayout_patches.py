@@ -15,25 +15,26 @@ import networkx
 import pytest
 
 from itsel.cells import CellSpec
-from itsel.lclayout_patches import DEFAULT_PATCHES, PATCHES, OrderedSet, _NxOrderedSubgraphs, patched
+from itsel.lclayout_patches import PATCHES, OrderedSet, _NxOrderedSubgraphs, patched
 from itsel.lclayout_run import run_lclayout
 
 from conftest import load_case
 
 REPO = Path(__file__).resolve().parents[1]
+FAULTS = load_case("faults/lclayout.py")  # only_patches: a subset of the patches (deliberate test bug)
+ALL_PATCHES = tuple(PATCHES)
 TECH = REPO / "tech" / "sg13g2_slice.py"
 INV_CDL = REPO / "tests" / "cases" / "lclayout" / "inv_x1.cdl"
 INV = CellSpec("inv_x1", "latch", ())
 
 
 def _all_but(name):
-    return [p for p in DEFAULT_PATCHES if p != name]
+    return [p for p in ALL_PATCHES if p != name]
 
 
 def _run_inv(tmp_path, patches):
     """The inverter routed with only ``patches`` applied (a test-side run)."""
-    faults = load_case("faults/lclayout.py")
-    return faults.run_lclayout_with(INV, TECH, tmp_path, patches, placement_only=False, cdl=INV_CDL)
+    return FAULTS.run_lclayout_with(INV, TECH, tmp_path, patches, placement_only=False, cdl=INV_CDL)
 
 
 def _run_inv_product(tmp_path):
@@ -58,7 +59,7 @@ def test_unpatched_notch_fill_crashes_patched_completes(tmp_path):
     assert "conversion constructors" in bad.failure
     assert bad.placement is not None  # the placement is reported even so
     good = _run_inv_product(tmp_path / "patched")
-    assert good.patches == list(DEFAULT_PATCHES)
+    assert good.patches == list(ALL_PATCHES)
     assert good.ok and good.gds and good.gds.is_file(), good.failure
     assert good.routed and good.lclayout_lvs is True
 
@@ -105,7 +106,7 @@ def test_reroute_without_path_keeps_previous_route():
     _route(r, g)
     with pytest.raises(AssertionError):
         _route(r, blocked)  # unpatched: the whole layout run dies here
-    with patched(["keep_route_when_reroute_fails"]):
+    with FAULTS.only_patches(["keep_route_when_reroute_fails"]):
         r2 = DijkstraRouter()
         first = _route(r2, g)
         again = _route(r2, blocked)
@@ -118,11 +119,12 @@ def test_reroute_without_path_keeps_previous_route():
 _HASH = """
 import sys
 from lclayout.data_types import Transistor, ChannelType
-from itsel.lclayout_patches import patched
+from itsel.lclayout_patches import PATCHES
 t = Transistor(ChannelType.NMOS, "VSS", "A", "Y", channel_width=740, name="N0")
 if sys.argv[1] == "patched":
-    with patched(["deterministic_transistor_hash"]):
-        print(hash(t))
+    undo = PATCHES["deterministic_transistor_hash"].apply()  # this one patch alone
+    print(hash(t))
+    undo()
 else:
     print(hash(t))
 """
@@ -176,7 +178,7 @@ def test_patches_are_listed_and_undone():
     from lclayout.standalone import LcLayout
 
     before = LcLayout._09_post_process
-    with patched(DEFAULT_PATCHES) as names:
+    with patched() as names:
         assert set(names) == set(PATCHES)
         assert LcLayout._09_post_process is not before
     assert LcLayout._09_post_process is before
@@ -215,9 +217,9 @@ def _place_counting(ts, monkeypatch):
 
 def test_subcell_search_is_not_factorial_and_finds_the_same_placement(tmp_path, monkeypatch):
     ts = _dice18_transistors(tmp_path)
-    with patched(["deterministic_transistor_hash"]):
+    with FAULTS.only_patches(["deterministic_transistor_hash"]):
         n_slow, slow = _place_counting(ts, monkeypatch)
-    with patched(["deterministic_transistor_hash", "fast_subcell_search"]):
+    with FAULTS.only_patches(["deterministic_transistor_hash", "fast_subcell_search"]):
         n_fast, fast = _place_counting(ts, monkeypatch)
     assert n_slow > 30_000  # every (PMOS order, NMOS order) pair costed in Python
     assert n_fast * 10 < n_slow, (n_fast, n_slow)  # what is left: the intra-sub-cell search

@@ -1,5 +1,8 @@
 """The kit LVS verdict (itsel.signoff.run_lvs) sees a missing pin.
 
+Holds deliberate test bugs: the damaged copies of the intact run's reports
+(_damage_reports below) and the damaged layouts of tests/cases/faults/lvs_pins.py.
+
 run_lvs is a match only when all three terms hold (itsel.signoff.LVS_TERMS):
 the kit's own outcome read from its klayout log is a match, the .lvsdb
 cross-reference walk finds no mismatch, and every schematic pin and device
@@ -11,9 +14,13 @@ The intact build matches.  Copies of the build GDS with the clock layer's
 wire removed, or with one pin's label and pin shape removed (each pin of the
 cell data in turn; tests/cases/faults/lvs_pins.py, a deliberate test bug),
 fail, and each case asserts which terms fail.  Each term is also fed canned
-inputs and fails alone while the others hold.
+inputs and fails alone while the others hold.  The intact run's reports,
+copied, with the .lvsdb removed or garbled are an error; with the klayout
+log removed or garbled, no match.
 """
 from __future__ import annotations
+
+import shutil
 
 import klayout.db as db
 import pytest
@@ -23,7 +30,7 @@ from itsel.cells import get_cell
 from itsel.errors import ItselError
 from itsel.signoff import (KIT_MATCH_SIGNATURE, KIT_MISMATCH_SIGNATURE, LVS_TERMS, MATCH, MISMATCH,
                            UNDECIDED, kit_outcome, lvs_verdict, partner_mismatches, read_kit_outcome,
-                           read_lvsdb, read_partners, run_lvs)
+                           read_lvs_reports, read_lvsdb, read_partners, run_lvs)
 
 CELL = get_cell("dice_lat_x1")
 faults = load_case("faults/lvs_pins.py")
@@ -184,3 +191,53 @@ def test_all_terms_hold_is_a_match_and_outcomes_are_known():
         (True, {t: True for t in LVS_TERMS}, [])
     with pytest.raises(ItselError, match="unknown kit outcome 'pass'"):
         lvs_verdict("pass", "", True, [], [])
+
+
+# ------------------------------------------------------------ its reports removed or garbled
+def _damage_reports(run, case: str) -> None:
+    lvsdb, log = run / f"{CELL.name}.lvsdb", run / f"{CELL.name}.log"
+    if case == "lvsdb_removed":
+        lvsdb.unlink()
+    elif case == "lvsdb_not_lvsdb":
+        lvsdb.write_text("this is not a klayout LVS database\n")
+    elif case == "lvsdb_cut_in_half":
+        text = lvsdb.read_text()
+        lvsdb.write_text(text[: len(text) // 2])
+    elif case == "log_removed":
+        log.unlink()
+    elif case == "log_not_klayout":
+        log.write_text("this is not a klayout log\n")
+    else:
+        raise AssertionError(case)
+
+
+@pytest.mark.parametrize("case", ["lvsdb_removed", "lvsdb_not_lvsdb", "lvsdb_cut_in_half"])
+def test_kit_lvs_lvsdb_removed_or_garbled_is_an_error(intact, tmp_path, case):
+    """The intact run's reports copied, its .lvsdb removed, replaced by text
+    that is no LVS database, or cut in half: never a match.  Removed or cut
+    in half, reading the run is an error naming the file; a text klayout
+    reads as a database without a cross-reference fails the xref and
+    partners terms."""
+    run = tmp_path / "lvs"
+    shutil.copytree(intact.run_dir, run)
+    assert read_lvs_reports(intact.gds, intact.cdl, CELL.name, run).match  # the copy reads as the intact run
+    _damage_reports(run, case)
+    if case == "lvsdb_not_lvsdb":
+        res = read_lvs_reports(intact.gds, intact.cdl, CELL.name, run)
+        assert not res.match and res.failed_terms == ["xref", "partners"], res.summary()
+        assert res.mismatches == ["partners: no cross-reference in lvsdb", "xref: no cross-reference in lvsdb"]
+        return
+    with pytest.raises(ItselError, match=rf"{CELL.name}\.lvsdb"):
+        read_lvs_reports(intact.gds, intact.cdl, CELL.name, run)
+
+
+@pytest.mark.parametrize("case", ["log_removed", "log_not_klayout"])
+def test_kit_lvs_log_removed_or_garbled_fails(intact, tmp_path, case):
+    """The klayout log the kit's outcome is read from removed, or text
+    without either outcome: undecided, so no match, on that term alone."""
+    run = tmp_path / "lvs"
+    shutil.copytree(intact.run_dir, run)
+    _damage_reports(run, case)
+    res = read_lvs_reports(intact.gds, intact.cdl, CELL.name, run)
+    assert not res.match and res.kit_outcome == UNDECIDED, res.summary()
+    assert res.failed_terms == ["kit_outcome"], res.summary()

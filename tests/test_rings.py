@@ -1,6 +1,10 @@
 """Ring closure can fail: a layer the check needs and cannot see is an error
 (never 0 islands and a pass), and the island count found in each context is
 compared with the count the cells' data expect (cell.json "nmos_islands").
+
+Holds deliberate test bugs: the copies made below of the build's layout
+without a layer (_without), removed, not GDS or cut in half, and of the cell
+data with a wrong count or field (_data_copy, _rings_copy).
 """
 from __future__ import annotations
 
@@ -56,6 +60,23 @@ def test_gds_without_a_needed_layer_raises(single, tech, tmp_path, layer):
     bad = _without(gds, top, tech, layer, tmp_path / "bad.gds")
     for expect in (None, 0, 2):
         with pytest.raises(ItselError, match=rf"has no {layer} \(GDS layer"):
+            check_rings(bad, top, tech, expect_islands=expect)
+
+
+@pytest.mark.parametrize("case", ["removed", "not_gds", "cut_in_half"])
+def test_gds_removed_or_garbled_raises(single, tech, tmp_path, case):
+    """The layout the check reads is gone, is not GDS at all, or is the
+    context's GDS cut in half: an error naming the file, never islands and a
+    pass, whatever the count expected."""
+    gds, top = single
+    bad = tmp_path / gds.name
+    if case == "not_gds":
+        bad.write_text("this is not a GDS stream\n")
+    elif case == "cut_in_half":
+        data = gds.read_bytes()
+        bad.write_bytes(data[: len(data) // 2])
+    for expect in (None, 0, 2):
+        with pytest.raises(ItselError, match=rf"{bad.name}"):
             check_rings(bad, top, tech, expect_islands=expect)
 
 
@@ -139,6 +160,30 @@ def test_cells_state_their_islands():
     assert get_cell("dice_lat_x1").nmos_islands == 2
     assert get_cell("tapcap_x1").nmos_islands == 0
     assert load_spec(REPO / "cells" / "dice_dffr_x1" / "cell.json").nmos_islands == 4
+    # whether the ring_closure gate judges the cell alone as well (itsel.build): its data say so
+    assert get_cell("dice_lat_x1").rings_close_alone is True
+    assert get_cell("dice_dffr_x1").rings_close_alone is True
+    assert get_cell("tapcap_x1").rings_close_alone is None  # no NMOS island, no ring of its own
+
+
+def _rings_copy(tmp_path: Path, name: str, value) -> Path:
+    p = _data_copy(tmp_path, name, get_cell(name).nmos_islands)
+    d = json.loads(p.read_text())
+    if value is None:
+        d.pop("rings_close_alone")
+    else:
+        d["rings_close_alone"] = value
+    p.write_text(json.dumps(d, indent=1))
+    return p
+
+
+@pytest.mark.parametrize("value", ["yes", 1, 0, None])
+def test_rings_close_alone_must_be_stated_as_true_or_false(tmp_path, value):
+    """A cell with NMOS islands states rings_close_alone, true or false;
+    missing or of another type, its data do not load."""
+    with pytest.raises(ItselError, match="rings_close_alone"):
+        load_spec(_rings_copy(tmp_path, "dice_lat_x1", value))
+    assert load_spec(_rings_copy(tmp_path / "f", "dice_lat_x1", False)).rings_close_alone is False
 
 
 def test_build_refuses_a_cell_without_the_count(kit, tmp_path):

@@ -1,7 +1,10 @@
 """The seed records (itsel.char.seeds): what does not parse is an error, a
 cell without one starts from nothing, and each storage cell of the release
 has its committed seeds at every corner it is characterized at (without
-them its build still passes, only slower: this test says so)."""
+them its build still passes, only slower: this test says so).  A driver's
+seed that misses its slew falls back to a calibration without it; any other
+failure of the seeded run is raised (the stand-in calibrations below are
+deliberate test bugs)."""
 from __future__ import annotations
 
 import json
@@ -75,3 +78,37 @@ def test_seeds_round_trip_and_keys():
     assert s.pulse("clock", "rise_constraint", 1.263) == 1.9
     again = seeds.from_dict(s.as_dict())
     assert again.as_dict() == s.as_dict()
+
+
+# ---------------------------------------------------------------------------
+# a driver's seed: a miss falls back, any other failure is raised
+# ---------------------------------------------------------------------------
+SEED = {"wp": 2.0, "wn": 1.2, "ng": 1, "pre_fo": 0.0}
+
+
+def _calibrate_raising(exc):
+    """DELIBERATE TEST BUG: a calibration that raises ``exc`` (stands in for itsel.char.drivers.calibrate)."""
+    def calibrate(*args, **kw):
+        raise exc
+    return calibrate
+
+
+def test_a_seed_that_misses_falls_back(monkeypatch, tmp_path):
+    """The seeded calibration ran and missed the slew (SlewMissed): from_seed
+    gives None, and the caller calibrates without the seed."""
+    from itsel.char import drivers
+
+    monkeypatch.setattr(drivers, "calibrate", _calibrate_raising(drivers.SlewMissed("planted: missed")))
+    assert drivers.from_seed(None, "data", 0.1, tmp_path, SEED) is None
+
+
+@pytest.mark.parametrize("exc", [ItselError("planted: ngspice measured no edge"), ZeroDivisionError("planted")])
+def test_a_seeded_run_that_fails_otherwise_is_raised(monkeypatch, tmp_path, exc):
+    """Any other failure of the seeded calibration (a simulation or a
+    measurement that failed, a programming error) is raised, never taken for
+    a seed that missed."""
+    from itsel.char import drivers
+
+    monkeypatch.setattr(drivers, "calibrate", _calibrate_raising(exc))
+    with pytest.raises(type(exc), match="planted"):
+        drivers.from_seed(None, "data", 0.1, tmp_path, SEED)

@@ -11,6 +11,9 @@ error naming the stage and the input; the intact input passes:
 * the closing-edge window (itsel.sim.window): ngspice's edge measurement of a
   strike missing, failed or garbled (canned ngspice outputs replayed by a
   stand-in `ngspice` on PATH through the real run_deck and StrikeSession);
+* the upset gate's strikes (itsel.sim.strike.StrikeSession.run, as
+  itsel.sim.upset's gate runs them): a storage node's level, Q's level or the
+  injected charge missing from ngspice's output or garbled;
 * `itsel kitcheck` (itsel.kitcheck, the CLI's kitcheck command): a crashed
   characterizer, its netlist removed or garbled, its record garbled -> exit 1;
 * the comparison's summary.json (itsel.compare) removed or garbled;
@@ -106,6 +109,41 @@ def test_window_without_edge_raises(kit, tmp_path, replay, case):
     with pytest.raises(ItselError, match=r"closing-edge window of latch main .*no closing edge of the GATE pin "
                                          r".*strike\.sp"):
         _window(kit, tmp_path)
+
+
+# ---------------------------------------------------------------------------
+# the upset gate's strikes: ngspice's levels or charge of a strike missing or garbled
+# ---------------------------------------------------------------------------
+def _gate_strike(kit, tmp_path):
+    """One strike of the upset gate (itsel.sim.upset._gate_rows: Probe.hold_strike,
+    then StrikeSession.run): 50 fC on qint storing 1, in hold."""
+    from itsel.sim.strike import Probe, StrikeSession
+
+    cell = get_kit_cell(KIT_LATCH, kit)
+    sess = StrikeSession(kit, kit_spice(kit), cell, TYP, tmp_path / "run", workers=1, allow_schematic=True,
+                         max_copies=1)
+    pr = Probe({("main", 0): PROBE_DELAY_NS, ("main", 1): PROBE_DELAY_NS}, {}, {})
+    return sess.run([pr.hold_strike(sess.plan, "main", 1, (("qint", 50.0),), "gate qint/1")], "gate")[0]
+
+
+def test_gate_strike_intact_passes(kit, tmp_path, replay):
+    replay.write_text((SILENT / "gate_strike_intact.ngspice.txt").read_text())
+    o = _gate_strike(kit, tmp_path)
+    # the kit latch's canned levels: qint, qint_b and Q each end at the other value (it flips at 50 fC)
+    assert o.pre == {"qint": "1", "qint_b": "0", "Q": "1"} and o.end == {"qint": "0", "qint_b": "1", "Q": "0"}
+    assert o.flipped and o.injected_fc["qint"] == pytest.approx(50.1468)
+
+
+@pytest.mark.parametrize("key", ["c0_end0", "c0_pre1", "c0_end2", "c0_q0"])
+@pytest.mark.parametrize("case", ["removed", "garbled"])
+def test_gate_strike_without_a_measurement_raises(kit, tmp_path, replay, key, case):
+    """A storage node's level (before or after the strike), Q's level or the
+    injected charge missing from ngspice's output or garbled in it: an error
+    naming the measurement, never a strike that did not flip."""
+    intact = (SILENT / "gate_strike_intact.ngspice.txt").read_text()
+    replay.write_text(_drop_lines(intact, key) if case == "removed" else _garble(intact, key))
+    with pytest.raises(ItselError, match=key):
+        _gate_strike(kit, tmp_path)
 
 
 # ---------------------------------------------------------------------------

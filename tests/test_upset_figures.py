@@ -1,5 +1,5 @@
 """Upset figures of a DICE and of the kit's cells, each compared with an
-independent simulation (benches/upset_bench.py + benches/upset_hit.sp).
+separate simulation (benches/upset_bench.py + benches/upset_hit.sp).
 
 dice_lat_x1 is simulated on a C-only extraction of the main build's GDS
 (run_pex(..., resistance=False)); the kit latch's figures are the main job's
@@ -22,7 +22,7 @@ from itsel.pex import run_pex
 from itsel.sim.upset import check_upsets, upset_figures
 
 sys.path.insert(0, str(REPO / "benches"))
-from upset_bench import Bench  # noqa: E402  (the independent upset bench)
+from upset_bench import Bench  # noqa: E402  (the separate upset bench)
 
 CELL = "dice_lat_x1"
 TYP, SLOW = "typ_1p20V_25C", "slow_1p08V_125C"
@@ -63,11 +63,11 @@ def _contract(d: dict, nodes: list[str]):
         assert w["flip_span_ps"] is None
 
 
-def test_dice_slow_figures_against_the_independent_bench(kit, dice_build, tmp_path):
+def test_dice_slow_figures_against_the_separate_bench(kit, dice_build, tmp_path):
     """The build's figures at slow (summary.json, made by upset_figures on the
     build's C-only netlist): a DICE survives 200 fC on any single node in
     hold, but not a same-value pair, nor one node hit shortly before G falls;
-    each figure re-measured by the independent bench within one bisection step."""
+    each figure re-measured by the separate bench within one bisection step."""
     import json
 
     cell = get_cell(CELL)
@@ -108,7 +108,7 @@ def test_kit_dlhq_typ_figures(kit, dice_build, tmp_path):
     on sg13g2_dlhq_1 extracted C-only from the kit's GDS, for the datasheet
     and the report): its one pair is an opposite-value pair, a 50 fC hit flips
     it in hold (gate fails) and during the closing edge; the weakest hold
-    figure re-measured by the independent bench on the same netlist."""
+    figure re-measured by the separate bench on the same netlist."""
     import json
 
     cell = get_kit_cell("sg13g2_dlhq_1", kit)

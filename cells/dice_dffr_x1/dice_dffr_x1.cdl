@@ -1,5 +1,5 @@
 * dice_dffr_x1 -- positive-edge D flip-flop with asynchronous active-low clear,
-* master and slave both DICE latches; hand-written schematic (ITSEL).
+* master and slave both DICE latches; schematic (ITSEL), written as CDL.
 *
 * Master (transparent while CLK is low, holds while CLK is high): nodes X0..X3,
 *   X0, X2 hold D (polarity 1), X1, X3 hold !D (polarity 0).  Node Xi: PMOS to

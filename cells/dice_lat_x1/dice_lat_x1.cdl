@@ -1,4 +1,4 @@
-* dice_lat_x1 -- DICE transparent-high latch, hand-written schematic (ITSEL).
+* dice_lat_x1 -- DICE transparent-high latch, schematic (ITSEL), written as CDL.
 * Storage: four nodes X0..X3 in two interlocked pairs (X0,X2 hold D; X1,X3 hold !D).
 * Node Xi: PMOS to VDD gated by X(i-1), NMOS to VSS gated by X(i+1) (Calin DICE).
 * Write: NMOS pass gates on all four nodes, open while G is high

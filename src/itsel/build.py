@@ -183,12 +183,6 @@ def build_cell(cell_name: str, tech_path: Path, build_root: Path, jobs: int = 4,
     return run.res
 
 
-# A storage cell of the slice draws the whole ptap ring of each of its NMOS islands (the segments at
-# its left and right edges straddle the cell boundary and the neighbour draws the same piece), so its
-# rings close on their own: the ring_closure gate judges the cell alone as well as in its contexts,
-# where a segment the cell lost is drawn again by its neighbour or end-cap (measured on the latch and
-# the flip-flop of cells/: every island of each, alone, in its own closed ring).
-RINGS_CLOSE_ALONE = ("latch", "flop")
 
 
 def ring_judgement(tech: Tech, layouts: dict, expected: dict) -> tuple[list[str], dict]:
@@ -302,7 +296,10 @@ def _line(run: _Run, cell: CellSpec, tech: Tech, kit: Kit, jobs: int, cells_dir:
     expected["mixed"] = mixed.rows * sum(expected_islands(mc.nmos_islands, 0, 2, 1) for mc in mixed_specs) \
         + expected_islands(0, cap.nmos_islands, 0, mixed.rows)
     layouts = {k: (c.gds, c.top) for k, c in ctxs.items()}
-    if cell.kind in RINGS_CLOSE_ALONE:  # its rings close on their own: judged alone too
+    # a cell whose data say its rings close on their own (cell.json rings_close_alone: each edge segment
+    # straddles its boundary and a neighbour draws the same piece) is judged alone too, where a segment
+    # it lost is not drawn again by a neighbour or end-cap
+    if cell.rings_close_alone:
         layouts["cell"], expected["cell"] = (lay.gds, lay.top), cell.nmos_islands
     try:
         problems, found = ring_judgement(tech, layouts, expected)

@@ -10,7 +10,11 @@ they are not the kit's own, the indices of its Liberty tables
 kit's index that keeps both of its ends).  A cell
 ITSEL draws also states ``nmos_islands``: how many NMOS islands (merged n+
 Activ, each in its own ptap ring) its layout has; the ring-closure gate
-compares the count it finds in every context with it.
+compares the count it finds in every context with it.  A cell with NMOS
+islands also states ``rings_close_alone``: whether each of its ptap rings is
+closed by the cell's own shapes (then the gate judges the cell alone as well
+as in its contexts) or only once a neighbour or end-cap draws its missing
+segment (in context only).
 
 The kit's cells that ITSEL compares itself with are described the same way in
 ``kitcells/<name>.json`` (pins and roles, storage nodes by the kit schematic's
@@ -85,6 +89,7 @@ class CellSpec:
     liberty: tuple[tuple[str, object], ...] = ()  # Liberty facts (state variables, footprint)
     source: str = "itsel"  # itsel | kit
     nmos_islands: int | None = None  # NMOS islands its layout draws (None: not stated)
+    rings_close_alone: bool | None = None  # its ptap rings closed by its own shapes (None: not stated)
     characterization: tuple[tuple[str, tuple[float, ...]], ...] = ()  # the cell's table indices
     #   (slews, loads, constraint_slews), each a part of the kit's (itsel.char.plan.CharPlan.for_cell);
     #   () = the kit's own indices
@@ -230,6 +235,11 @@ def load_spec(path: Path, base: Path | None = None, source: str = "itsel") -> Ce
     islands = d.get("nmos_islands")
     if islands is not None and (isinstance(islands, bool) or not isinstance(islands, int) or islands < 0):
         raise _err(path, f"nmos_islands must be a count (0 or more), not {islands!r}")
+    alone = d.get("rings_close_alone")
+    if alone is not None and not isinstance(alone, bool):
+        raise _err(path, f"rings_close_alone must be true or false, not {alone!r}")
+    if islands and alone is None:
+        raise _err(path, f"a cell with {islands} NMOS island(s) states rings_close_alone (true or false)")
     char = []
     for k, v in (d.get("characterization") or {}).items():
         if k.startswith("_"):
@@ -244,7 +254,7 @@ def load_spec(path: Path, base: Path | None = None, source: str = "itsel") -> Ce
                     base=Path(base) if base is not None else path.parent.parent,
                     function=d.get("function", ""), storage=tuple(storage), device_groups=groups,
                     internal_nets=tuple(d.get("internal_nets", ())), liberty=lib, source=source,
-                    nmos_islands=islands, characterization=tuple(char))
+                    nmos_islands=islands, rings_close_alone=alone, characterization=tuple(char))
 
 
 def cell_names(cells_dir: Path | None = None) -> list[str]:

@@ -1,7 +1,7 @@
 """Every fix ITSEL makes to LibreCell lclayout 0.0.18, as run-time monkey-patches.
 
 site-packages is never edited.  Each patch is a named entry in PATCHES with the
-bug it fixes; ``patched(names)`` applies a set of them for the duration of a
+bug it fixes; ``patched()`` applies every one of them for the duration of a
 ``with`` block and restores the originals afterwards (the lclayout runner
 applies them inside its own worker process, so nothing leaks into ITSEL).
 Each patch has a test in tests/test_lclayout_patches.py showing the unpatched
@@ -357,20 +357,14 @@ PATCHES: dict[str, Patch] = {
         _apply_fast_subcell_search),
 }
 
-DEFAULT_PATCHES: tuple[str, ...] = tuple(PATCHES)
-
-
 @contextlib.contextmanager
-def patched(names=DEFAULT_PATCHES):
-    """Apply the named patches for the duration of the block."""
+def patched():
+    """Apply every patch of PATCHES for the duration of the block; yields their names."""
     undos = []
     try:
-        for n in names:
-            if n not in PATCHES:
-                from .errors import ItselError
-                raise ItselError(f"unknown lclayout patch {n!r}; known: {', '.join(PATCHES)}")
-            undos.append(PATCHES[n].apply())
-        yield list(names)
+        for p in PATCHES.values():
+            undos.append(p.apply())
+        yield list(PATCHES)
     finally:
         for u in reversed(undos):
             u()

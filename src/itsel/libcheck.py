@@ -3,7 +3,7 @@
 * :func:`crosscheck` re-measures one point near the kit's anchor (slew about
   0.1 ns, 23.4 fF) and one at the large end (slew about 1.3-2.5 ns, 0.3 pF) of
   every Liberty entry type of a latch or of a flip-flop with an active-low
-  clear with the independent benches in ``benches/``
+  clear with the separate benches in ``benches/``
   (SPICE templates written for the benches, ngspice ``.meas``, a fixed two-inverter
   driver chain) and compares them with the Liberty looked up at the bench's own
   measured slews (as STA would).  It also checks what the Liberty says about
@@ -113,7 +113,7 @@ def _num_row(rows: list, entry: str, lib_v, bench_v, tol, kind: str = "") -> Non
 def _load_bench_module():
     path = BENCHES / "bench.py"
     if not path.is_file():
-        raise ItselError(f"independent benches not found: {path}")
+        raise ItselError(f"separate benches not found: {path}")
     name = "itsel_benches"
     if name in sys.modules and getattr(sys.modules[name], "__file__", None) == str(path):
         return sys.modules[name]
@@ -126,7 +126,7 @@ def _load_bench_module():
 
 
 def bench_measure(kit: Kit, netlist: Path, cell: CellSpec, corner: str, run_dir: Path, jobs: int = 4):
-    """Run the independent benches once (the result can be compared with several Liberty files)."""
+    """Run the separate benches once (the result can be compared with several Liberty files)."""
     return _load_bench_module().measure_all(kit, Path(netlist), cell, corners.get(corner).name,
                                             Path(run_dir), jobs=jobs)
 
@@ -221,7 +221,7 @@ def _at(slew) -> str:
 # ---------------------------------------------------------------------------
 def compare_bench(lib, bf, cell: CellSpec) -> CheckResult:
     """Liberty (a Library, or a Cell when no templates are needed) vs the
-    independent bench figures (BenchFigures) of ``cell`` (a latch or a
+    separate bench figures (BenchFigures) of ``cell`` (a latch or a
     flip-flop with an active-low clear)."""
     lib = lib if isinstance(lib, L.Library) else L.Library("single", 0.0, 0.0, cells=[lib])
     if cell.kind == "flop":
@@ -572,7 +572,7 @@ def range_check(lib, cell: CellSpec, bounds: dict[str, tuple[float, float]]) -> 
 
 def crosscheck(kit: Kit, lib_path, netlist: Path, cell: CellSpec, corner: str, run_dir: Path,
                jobs: int = 4, bench=None) -> CheckResult:
-    """Independent benches vs the Liberty file, and its ranges against the
+    """Separate benches vs the Liberty file, and its ranges against the
     kit's.  ``bench`` (from :func:`bench_measure`) skips the simulations."""
     corner = corners.get(corner).name
     lib = _library(lib_path)

@@ -340,7 +340,7 @@ def evaluate_targets(build_root: Path, kit, targets: dict | None = None,
 
 
 def crosscheck_gap_rows(targets: dict | None = None) -> list[GapRow]:
-    """The cross-check rows (a built Liberty against the independent benches)
+    """The cross-check rows (a built Liberty against the separate benches)
     that are not within tolerance yet, as targets.json lists them; the test of
     the cross-check fails unless the list is exactly what it measures."""
     from .kitfigures import load_targets
@@ -350,7 +350,7 @@ def crosscheck_gap_rows(targets: dict | None = None) -> list[GapRow]:
     for r in (d.get("crosscheck_open") or {}).get("rows", []):
         dev = abs(r["liberty"] - r["bench"]) / abs(r["bench"])
         rows.append(GapRow(
-            f"{r['cell']} Liberty vs the independent benches: {r['entry']}, {corners_mod.short(r['corner'])}",
+            f"{r['cell']} Liberty vs the separate benches: {r['entry']}, {corners_mod.short(r['corner'])}",
             f"within {r['tol']}",
             f"{dev:.1%} (Liberty {r['liberty']:.4g} vs bench {r['bench']:.4g} {r['unit']} at {r['at']})",
             "tests/test_char_build.py (targets.json crosscheck_open)", False))

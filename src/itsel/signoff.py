@@ -529,8 +529,14 @@ def open_lvsdb(path: Path):
     first alive while the second is used: the cross-reference belongs to it."""
     import klayout.db as db
 
+    path = Path(path)
+    if not path.is_file():
+        raise ItselError(f"kit LVS: no {path.name} in {path.parent}")
     lvs = db.LayoutVsSchematic()
-    lvs.read(str(path))
+    try:
+        lvs.read(str(path))
+    except RuntimeError as e:
+        raise ItselError(f"kit LVS: {path} is not an LVS database klayout can read ({e})") from e
     return lvs, lvs.xref()
 
 
@@ -705,10 +711,21 @@ def run_lvs(kit: Kit, gds: Path, cdl: Path, top: str, run_dir: Path) -> LvsResul
     p = subprocess.run(cmd, cwd=run_dir, env=kit.env(), capture_output=True, text=True)
     (run_dir / "run_lvs.stdout.log").write_text(p.stdout + p.stderr)
     base = gds.name.split(".")[0]  # run_lvs.py names its outputs so
-    lvsdb = run_dir / f"{base}.lvsdb"
-    if not lvsdb.is_file():
-        raise ItselError(f"kit LVS wrote no {lvsdb.name} in {run_dir} (exit {p.returncode}); "
+    if not (run_dir / f"{base}.lvsdb").is_file():
+        raise ItselError(f"kit LVS wrote no {base}.lvsdb in {run_dir} (exit {p.returncode}); "
                          f"see {run_dir / 'run_lvs.stdout.log'}")
+    return read_lvs_reports(gds, cdl, top, run_dir)
+
+
+def read_lvs_reports(gds: Path, cdl: Path, top: str, run_dir: Path) -> LvsResult:
+    """The verdict (:func:`lvs_verdict`) from the reports a kit LVS run wrote
+    in ``run_dir``: the kit's outcome from its klayout log <gds base>.log (a
+    missing or unreadable log is undecided: no match) and the cross-reference
+    and partners from <gds base>.lvsdb (missing, or not an LVS database:
+    ItselError)."""
+    gds, cdl, run_dir = Path(gds), Path(cdl), Path(run_dir)
+    base = gds.name.split(".")[0]
+    lvsdb = run_dir / f"{base}.lvsdb"
     log = run_dir / f"{base}.log"
     outcome, outcome_text = read_kit_outcome(log)
     xref_ok, circuits, xref_bad = read_lvsdb(lvsdb)

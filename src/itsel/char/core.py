@@ -181,7 +181,8 @@ def characterize(kit: Kit, netlist: Path, cell: CellSpec, corner: str, run_dir: 
     #    of the plan, smallest load
     events = arc_events(roles)
     targets = [CapTarget(r.role, r.rising, r.drv_delay, drv[(r.role, s)], when=events[r.k].before.when(roles),
-                         slew=s, charge_c=abs(r.pin_charge) / b.vdd)
+                         slew=s, charge_c=abs(r.pin_charge) / b.vdd,
+                         cleared=r.role != "clear" and events[r.k].before.inputs.get("clear") == 0)
                for i, s in enumerate(slews) for r in arcs[(i, 0)]]
     equivalent_caps(b, targets, plan.cap_steps, run_dir / "pincap")
     caps = pin_caps(targets, roles.inputs)
@@ -200,16 +201,25 @@ def characterize(kit: Kit, netlist: Path, cell: CellSpec, corner: str, run_dir: 
 def pin_caps(targets: list[CapTarget], inputs) -> dict[str, dict]:
     """Per input role: rise/fall capacitance (pF) = mean of the delay-equivalent
     capacitances of that pin's rising/falling edges in the arc sequence over
-    the plan's slews (the table's range of use), with their (min, max) as the
-    Liberty rise/fall_capacitance_range."""
+    the plan's slews (the table's range of use) in operation: a pin other than
+    the clear, its edges while the clear is not asserted (its edges in clear
+    load it otherwise: dice_dffr_x1's D falls 1.2-2.2 fF lower there, and the
+    mean over both put its fall below its rise at every corner, where in
+    operation its fall lies above its rise at the slews up to 0.33 ns); the
+    (min, max) over every edge, in clear too, is the Liberty
+    rise/fall_capacitance_range."""
     out = {}
     for r in inputs:
         d = {}
         for rising, key in ((True, "rise"), (False, "fall")):
-            cs = [t.c * 1e12 for t in targets if t.role == r and t.rising == rising]
-            if not cs:
+            edges = [t for t in targets if t.role == r and t.rising == rising]
+            if not edges:
                 raise ItselError(f"pin capacitance: no {key} edge of the {r} pin in the arc sequence")
-            d[key] = float(np.mean(cs))
+            run = [t.c * 1e12 for t in edges if not t.cleared]
+            if not run:
+                raise ItselError(f"pin capacitance: no {key} edge of the {r} pin with the clear released")
+            cs = [t.c * 1e12 for t in edges]
+            d[key] = float(np.mean(run))
             d[f"{key}_range"] = (float(min(cs)), float(max(cs)))
         out[r] = d
     return out
@@ -230,7 +240,7 @@ def write_log(path: Path, log: CharLog, corner: str, plan: CharPlan) -> None:
                                  "trials": m.steps,
                                  "shape_limited": m.shape_limited} for m in log.mpw],
             "pin_capacitance": [{"role": t.role, "rising": t.rising, "slew": t.slew, "when": t.when,
-                                 "c_pf": t.c * 1e12, "charge_pf": t.charge_c * 1e12,
+                                 "cleared": t.cleared, "c_pf": t.c * 1e12, "charge_pf": t.charge_c * 1e12,
                                  "driver_delay_ns": t.delay * 1e9, "residual_ps": t.residual * 1e12}
                                 for t in log.caps],
             "leakage": [{"when": s.when, "power_pw": s.power_pw, "vdd_only_pw": s.vdd_only_pw}

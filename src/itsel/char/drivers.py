@@ -217,6 +217,10 @@ def _loglog_solve(ws: Sequence[float], ss: Sequence[float], target: float) -> tu
     return float(math.exp(lw[k] + (lt - ls[k]) / beta)), beta
 
 
+class SlewMissed(ItselError):
+    """A calibration that ran and did not reach the slew within CAL_TOL."""
+
+
 def calibrate(b: Bench, role: str, slew: float, run_dir: Path, pre_fo: float = 0.0, ng: int = 1,
               seed: dict | None = None) -> Driver:
     """The driver inverter's (wp, wn) for a 20-80 % rise/fall of ``slew`` at
@@ -262,7 +266,7 @@ def calibrate(b: Bench, role: str, slew: float, run_dir: Path, pre_fo: float = 0
         wp, wn = wp * fp, wn * fn
     assert best is not None
     if best[0] > tol:
-        raise ItselError(f"driver calibration for {b.roles.pin(role)} at {slew} ns missed: rise "
+        raise SlewMissed(f"driver calibration for {b.roles.pin(role)} at {slew} ns missed: rise "
                          f"{best[1].rise:.4f}, fall {best[1].fall:.4f} ns after {CAL_ROUNDS} rounds "
                          f"(tolerance {CAL_TOL[0]:.0%} or {CAL_TOL[1] * 1e3:g} ps)")
     return best[1]
@@ -271,8 +275,10 @@ def calibrate(b: Bench, role: str, slew: float, run_dir: Path, pre_fo: float = 0
 def from_seed(b: Bench, role: str, slew: float, run_dir: Path, seed: dict | None, gate_driven: bool = False
               ) -> Driver | None:
     """calibrate() from a seed (its widths, fingers and pre-stage), or None
-    when there is no seed or it does not land within the tolerance (the
-    caller then calibrates without it)."""
+    when there is no seed, it is of another kind (finger count, pre-stage) or
+    its calibration does not land within the tolerance (SlewMissed; the caller
+    then calibrates without it).  Any other error of the run (a simulation
+    or a measurement that failed) is raised."""
     if seed is None:
         return None
     ng = int(seed["ng"])
@@ -280,7 +286,7 @@ def from_seed(b: Bench, role: str, slew: float, run_dir: Path, seed: dict | None
         return None
     try:
         return calibrate(b, role, slew, run_dir / "seeded", pre_fo=float(seed["pre_fo"]), ng=ng, seed=seed)
-    except ItselError:
+    except SlewMissed:
         return None
 
 

@@ -39,6 +39,7 @@ class CapTarget:
     when: str = ""
     slew: float = 0.0  # ns
     charge_c: float = float("nan")  # F: whole pin charge / VDD (the old definition, kept for comparison)
+    cleared: bool = False  # the edge comes while the clear is asserted (a pin other than the clear)
 
 
 def _deck(b: Bench, items: Sequence[tuple[Driver, bool, float]]) -> tuple[str, float]:

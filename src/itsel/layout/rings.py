@@ -60,8 +60,13 @@ def check_rings(gds: Path, top: str, tech, expect_islands: int | None = None) ->
     used for one thing only: a layout without Activ is accepted when it is 0.
     Comparing the count found with the data is ``island_count_problems``."""
     layers = {n: _layer(tech, n) for n in NEEDED_LAYERS}
+    if not Path(gds).is_file():
+        raise ItselError(f"ring closure: no layout {gds}")
     ly = db.Layout()
-    ly.read(str(gds))
+    try:
+        ly.read(str(gds))
+    except RuntimeError as e:
+        raise ItselError(f"ring closure: {gds} is not a layout klayout can read ({e})") from e
     c = ly.cell(top)
     if c is None:
         raise ItselError(f"{gds} has no cell {top}")

@@ -1,4 +1,4 @@
-"""Figures of the independent benches (benches/, itsel.libcheck.bench_measure)
+"""Figures of the separate benches (benches/, itsel.libcheck.bench_measure)
 read from a committed reference (tests/reference.py) instead of simulated on
 every test run.
 

@@ -2,7 +2,7 @@
 
 Every function below takes the text of a Liberty file and returns a changed
 copy with one deliberate fault in one entry of one flip-flop cell; the
-cross-check (itsel.libcheck.crosscheck against the independent benches) must
+cross-check (itsel.libcheck.crosscheck against the separate benches) must
 catch it.  Nothing here is used by the product: tests/test_benches_flop.py
 applies the faults to copies of the kit's Liberty and of the built cell's.
 

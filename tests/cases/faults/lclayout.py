@@ -8,10 +8,12 @@ conftest's load_case("faults/lclayout.py") and call
 product's own pieces (prepare_job, run_job and the worker
 itsel.lclayout_run._worker), except that its worker process applies only the
 patches named here: it replaces itsel.lclayout_patches.patched in that
-process before calling the worker.
+process before calling the worker.  :func:`only_patches` does the same in the
+test's own process (the product's ``patched()`` applies them all).
 """
 from __future__ import annotations
 
+import contextlib
 from pathlib import Path
 
 import itsel.lclayout_run as lr
@@ -22,13 +24,42 @@ from itsel.lclayout_patches import PATCHES
 # only the names given on the command line (comma-separated; "" = none).
 _WORKER = """\
 import sys
+import contextlib
 import itsel.lclayout_patches as lp
 import itsel.lclayout_run as lr
 names = [n for n in sys.argv[2].split(",") if n]
-only = lp.patched
-lp.patched = lambda *a, **k: only(names)
+
+@contextlib.contextmanager
+def only():
+    undos = [lp.PATCHES[n].apply() for n in names]
+    try:
+        yield list(names)
+    finally:
+        for u in reversed(undos):
+            u()
+
+lp.patched = only
 sys.exit(lr._worker(sys.argv[1]))
 """
+
+
+@contextlib.contextmanager
+def only_patches(names):
+    """Only the named patches of itsel.lclayout_patches.PATCHES applied for
+    the duration of the block (the product's ``patched()`` applies all);
+    yields their names."""
+    names = list(names)
+    unknown = [n for n in names if n not in PATCHES]
+    if unknown:
+        raise ItselError(f"unknown lclayout patch(es): {', '.join(unknown)}")
+    undos = []
+    try:
+        for n in names:
+            undos.append(PATCHES[n].apply())
+        yield names
+    finally:
+        for u in reversed(undos):
+            u()
 
 
 def run_lclayout_with(cell, tech_path: Path, out_dir: Path, patches,

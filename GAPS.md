@@ -22,7 +22,7 @@ the benches of benches/ that targets.json lists as open.
 | dice_lat_x1 Qcrit, one storage node struck while the latch closes, weakest time (over the latches whose closing edge is swept: a flip-flop's master at its capturing edge) (fC), slow | >= 50 | 39.84 (X2/1 at -130 ps) | build/dice_lat_x1/summary.json figures.upset.slow_1p08V_125C |
 | dice_dffr_x1 CLK->Q delay, Q falling (ns), typ | <= 0.2878 (1.1 x sg13g2_dfrbp_1's 0.2616) | 0.337 | build/dice_dffr_x1/dice_dffr_x1_typ_1p20V_25C.lib at the kit anchor (0.0966 ns, 23.4 fF); sg13g2_dfrbp_1 from the kit's Liberty |
 | dice_dffr_x1 CLK pin capacitance (fF), typ | <= 5.593 (2 x sg13g2_dfrbp_1's 2.796) | 14.24 | build/dice_dffr_x1/dice_dffr_x1_typ_1p20V_25C.lib at the kit anchor (0.0966 ns, 23.4 fF); sg13g2_dfrbp_1 from the kit's Liberty |
-| dice_dffr_x1 D pin capacitance (fF), typ | <= 3.099 (2 x sg13g2_dfrbp_1's 1.55) | 12 | build/dice_dffr_x1/dice_dffr_x1_typ_1p20V_25C.lib at the kit anchor (0.0966 ns, 23.4 fF); sg13g2_dfrbp_1 from the kit's Liberty |
+| dice_dffr_x1 D pin capacitance (fF), typ | <= 3.099 (2 x sg13g2_dfrbp_1's 1.55) | 12.42 | build/dice_dffr_x1/dice_dffr_x1_typ_1p20V_25C.lib at the kit anchor (0.0966 ns, 23.4 fF); sg13g2_dfrbp_1 from the kit's Liberty |
 | dice_dffr_x1 area (um2), typ | <= 105.2 (2 x sg13g2_dfrbp_1's 52.62) | 154.8 | build/dice_dffr_x1/summary.json figures.area_um2 (the cell's boundary); sg13g2_dfrbp_1 from the kit's Liberty (area) |
 | characterizer on the kit's sg13g2_dlhq_1 netlist vs its Liberty: setup (typ) | within 10 % (floor 10 ps) | 15.9 % (D<-GATE setup_falling rise_constraint [0.0186, 0.51636]: ours 0.1016 vs kit 0.0876 ns; 1 of 8 entries outside) | build/kitcheck/summary.json |
 | characterizer on the kit's sg13g2_dlhq_1 netlist vs its Liberty: pin capacitance (typ) | within 10 % | 42.9 % (GATE fall_capacitance: ours 0.002411 vs kit 0.001688 pF; 2 of 14 entries outside) | build/kitcheck/summary.json |
@@ -46,8 +46,8 @@ fails once it no longer does (the row then goes).
 |---|---|---|
 | tests/test_benches.py::test_kit_latch_cap_and_power_on_kit_netlist | cap | the kit latch's D capacitance (2.28 fF; rise / fall 2.31 / 2.25) lies 14 % above the delay-equivalent capacitor the benches' fixed chain finds on the kit's schematic netlist (2.00; 2.03 / 1.98 fF), GATE's rise (2.58 fF) 13 % above the bench's 2.28 and its fall (1.69 fF) 28 % below the bench's 2.33; the cause is not measured |
 | tests/test_benches.py::test_kit_latch_cap_and_power_on_kit_netlist | power | the kit latch's internal power follows another convention than the benches' (the characterizer's: the supply energy less C_load VDD^2 for a rising output): Q's energies from GATE and D lie 19-42 % under the bench's (GATE rising Q at the large end 0.0121 against 0.0210 pJ), GATE's input-pin energies 32-60 % over, D's -32 % to +146 %; not resolved further |
-| tests/test_benches_flop.py::test_kit_flop_on_kit_netlist | cap data | the kit's D capacitances (1.42/1.68 fF rise/fall) lie above the delay-equivalent capacitor the kit's schematic netlist gives on the fixed chain (about 1.19/1.05 fF); the project's own characterizer finds the same (GAPS.md) |
-| tests/test_benches_flop.py::test_kit_flop_on_kit_netlist | cap clear | the kit's RESET_B capacitances (5.21/5.07 fF) lie above what the kit's schematic netlist loads the pin with (about 3.6/3.8 fF), as for the characterizer (GAPS.md) |
+| tests/test_benches_flop.py::test_kit_flop_on_kit_netlist | cap data | the kit's D capacitances (1.42/1.68 fF rise/fall) lie above the delay-equivalent capacitor the kit's schematic netlist gives on the fixed chain (about 1.19/1.24 fF with the clear released); the project's own characterizer finds the same (GAPS, Figures not yet met) |
+| tests/test_benches_flop.py::test_kit_flop_on_kit_netlist | cap clear | the kit's RESET_B capacitances (5.21/5.07 fF) lie above what the kit's schematic netlist loads the pin with (about 3.6/3.8 fF), as for the characterizer (GAPS, Figures not yet met) |
 | tests/test_benches_flop.py::test_kit_flop_on_kit_netlist | power all | the kit flop's internal power follows another convention: its clock->Q and RESET_B->Q energies grow by 0.74-0.75 pJ/pF of load (VDD^2/2) on both edges (the load's energy is not taken out), the same event energy stands under Q and under Q_N (Q rise 0.03007, Q_N fall 0.03009 pJ at 0.0186 ns, 1 fF), and its clock-pin energies split an edge pair differently between rise and fall (with D, RESET_B, Q at 0, 1, 0: 0.0105 + 0.0104 pJ, the bench 0.0070 + 0.0125 pJ, a sum 7 % apart); the benches use the characterizer's convention (the supply energy less C_load VDD^2 for a rising output) |
 | tests/test_benches_flop.py::test_dice_flop_built[typ_1p20V_25C] | uncovered passive | input-pin energies in states without a when-group (UNCOVERED_PASSIVE) |
 | tests/test_benches_flop.py::test_dice_flop_built[typ_1p20V_25C] | {clock}<-{clock}.min_pulse_width.fall_constraint@large | the characterizer's clock-low width at the large end, 2.1737 ns at 1.472 ns, is 10.01 % under the bench's 2.4156 ns under its full-swing pulse, the kit's convention (its flop: about slew / 0.6); with the trials walked to their state it was 2.1740 ns, 9.999 % under (the trials start in their state since, README: the figure moved by 0.03 %, within the 1 % of the Liberty's own comparison; 2.1733 ns, 10.03 %, before the searches started from their seeds) |

@@ -87,7 +87,7 @@ data file GAPS.md is written from.
 ## Gates of `itsel build`, in order
 
 1. layout (ITSEL's klayout.db generator), and the XOR of Activ/GatPoly/Metal1 against every kit cell;
-2. ring closure: every NMOS island inside its own closed ptap ring, in the storage cell alone (its rings close on their own: a segment it lost would be drawn again by a neighbour or end-cap in every context; `itsel.build.RINGS_CLOSE_ALONE`) and in context (between end-caps, in a 2x2 mirrored array, and in a mixed array: two rows mirrored about their shared rail, each end-cap | every storage cell of `cells/` twice, once R0 and once MY | end-cap MY), and as many islands in each context as the cells' data state (`nmos_islands`: 2 for dice_lat_x1, 4 for dice_dffr_x1, 0 for tapcap_x1, times the copies); a layer the check needs (Activ, pSD, NWell) missing from the tech's layer map or from the layout is an error, never 0 islands and a pass;
+2. ring closure: every NMOS island inside its own closed ptap ring, in the storage cell alone where its data say its rings close on their own (cell.json `rings_close_alone`: true for dice_lat_x1 and dice_dffr_x1; in context a segment the cell lost would be drawn again by a neighbour or end-cap) and in context (between end-caps, in a 2x2 mirrored array, and in a mixed array: two rows mirrored about their shared rail, each end-cap | every storage cell of `cells/` twice, once R0 and once MY | end-cap MY), and as many islands in each context as the cells' data state (`nmos_islands`: 2 for dice_lat_x1, 4 for dice_dffr_x1, 0 for tapcap_x1, times the copies); a layer the check needs (Activ, pSD, NWell) missing from the tech's layer map or from the layout is an error, never 0 islands and a pass;
 3. kit DRC (`run_drc.py --no_density`, extra rules on): the cell between end-caps, the same under a PDN strap (the platform's rail via stacks drawn on both rails across the row, the tech's RAIL_VIA_REACH: a clock pin ending closer to the row edge than CLOCK_END_Y, 0.31 um, gets M3.b there), the array, the mixed array, the end-cap alone, all in one run of the kit's DRC (`itsel.signoff.run_drc_many`: the layouts placed 200 um apart, more than the longest reach of any rule of the main and maximal decks, LBE.d's 150 um, each marker given to the layout whose box, grown by 50 um, holds it; a marker in no box or in two is an error; a layout that draws a layer a whole-chip rule judges (EdgeSeal, dfpad, nBuLay) or whose edge PWell is not one net runs alone; tests/test_drc_many.py compares the joint run with separate runs, layout by layout);
 4. kit LVS (`run_lvs.py --run_mode=deep`, run by the venv's Python): a match only when the kit's own outcome in its log is a match (a log with neither of its two signatures is undecided, never a pass), the .lvsdb cross-reference lists no pair that is not Match, every schematic pin and device has a layout partner (a deleted pin shows in the cross-reference as a Match pair with an empty layout side), and the pin and net names agree, against the schematic CDL (the end-cap, which has no devices, flat around the latch it closes); Magic + netgen as a second opinion;
 5. extraction (Magic, C only: see Parasitics) and the parasitics gate: each net's total capacitance (grounded + coupling) in the simulated netlist within 5 % of a second C-only extraction of the same layout (the same Magic deck run again); the simulators refuse a netlist without parasitic elements;
@@ -119,8 +119,14 @@ command, found the calibrated inverter's waveform further off at clock slews
 of 0.5-2.5 ns). Definitions as the
 kit's: pin capacitance is the delay-equivalent capacitor (the plain capacitor
 that gives the same 50 % time on the same driver), its rise/fall value the
-mean and its range the extremes over every edge of the pin in the arc
-sequence at every slew of the index; leakage is the total static power
+mean over the pin's edges in operation (a flip-flop's D and CLK: the edges
+with the clear released; D falls 1.2-2.2 fF lower in clear, and the mean
+over both had put dice_dffr_x1's D fall below its rise) and its range the
+extremes over every edge of the pin in the arc sequence, in clear too, at
+every slew of the index; a flip-flop's hold allows Q's delay 20 % over the
+reference, setup and recovery 10 % (the kit's own hold entries follow 20 %
+at the tables' first slew: *dice_dffr_x1 — DICE D flip-flop with
+asynchronous clear*, Hold: the criterion, beside the kit's); leakage is the total static power
 including the gate leakage fed by high inputs; a minimum pulse width is the
 narrowest complete pulse after which the outputs (and the storage nodes of
 the latch that holds) reach the new value and Q's delay from its pulse edge
@@ -357,7 +363,7 @@ build.
 | minimum CLK pulse, high / low (ns) | 0.222 / 0.544 | 0.228 / 0.244 | 0.276 / 0.818 | 0.282 / 0.314 | 0.194 / 0.393 | 0.198 / 0.206 |
 | RESET_B->Q delay (ns) | 0.365 | 0.337 | 0.551 | 0.508 | 0.251 | 0.234 |
 | recovery / removal of RESET_B (ns) | 0.527 / -0.281 | 0.132 / -0.116 | 0.867 / -0.448 | 0.216 / -0.187 | 0.349 / -0.202 | 0.088 / -0.079 |
-| pin capacitance, data pin: D / kit D (fF) | 12.00 | 1.55 | 11.55 | 1.46 | 12.56 | 1.65 |
+| pin capacitance, data pin: D / kit D (fF) | 12.42 | 1.55 | 11.87 | 1.46 | 13.09 | 1.65 |
 | pin capacitance, enable or clock pin: CLK / kit CLK (fF) | 14.24 | 2.80 | 13.78 | 2.61 | 14.72 | 3.02 |
 | pin capacitance, clear pin: RESET_B / kit RESET_B (fF) | 22.57 | 5.13 | 21.74 | 4.78 | 23.60 | 5.52 |
 | energy per output toggle, incl. the anchor load (fJ) | 70.3 | 63.8 | 53.9 | 51.2 | 92.6 | 78.6 |
@@ -412,9 +418,9 @@ the capturing edge (CLK rising; the build sweeps that edge's window only) flips
 it up to 200 fC, at typ and at slow, where the kit flop flips at 7.0 fC
 (6.3 fC slow) at its capturing edge and at 11.7 fC (9.4 fC slow) in hold (at
 schematic level the slave's closing edge, CLK falling, does not flip up to
-200 fC either: `cells/dice_dffr_x1/write_path.md`): giving each
+200 fC either: *dice_dffr_x1: what its write path costs and what it buys*, Table): giving each
 storage node its own write net is what took the closing-edge figure from the
-latch's 40 fC (slow) past the 50 fC target (`cells/dice_dffr_x1/write_path.md`:
+latch's 40 fC (slow) past the 50 fC target (*dice_dffr_x1: what its write path costs and what it buys*, What it buys:
 the same cell with the latch's shared write nets flips at 26.6 fC, slow, at
 schematic level). Two nodes struck together still flip it: same-value pairs at
 32.0 fC (master) and 21.1 fC (slave), opposite-value pairs at 15.6 / 10.2 fC
@@ -434,11 +440,14 @@ the full sheets; `itsel report` prints the gates and figures.)
 | tapcap_x1 | not run (no transistors) | ITSEL's klayout.db generator (`cells/tapcap_x1/layout.py`) |
 
 lclayout's verdict on each storage cell is kept in `cells/<cell>/lclayout.json`
-(the record its last run wrote, in the clean-clone run of 546c7ef, with the
-key of what it was made from: the CDL, the tech file, ITSEL's lclayout code).
-`itsel build` takes it while the key is the cell's current one instead of
-running lclayout again: the run took 983 s of one core on dice_lat_x1 in that
-CI run, and the latch's build, which the early tests wait for, waited for it.
+(the record its last run wrote, by the build's own step on the working tree
+of the commit after 84fc8cc, with the key of what it was made from: the CDL,
+the tech file, ITSEL's lclayout code). `itsel build` takes it while the key
+is the cell's current one instead of running lclayout again: lclayout took
+983 s of one core on dice_lat_x1 in the clean-clone run of 546c7ef, where the
+latch's build, which the early tests wait for, waited for it (65 s in the run
+that made the present record, the same verdict, 57 router iterations, beside
+other runs: its time varies that much with the machine and its load).
 A stale record is not used (lclayout runs) and fails
 `tests/test_build_outputs.py`, which names the build's new record to commit.
 
@@ -474,7 +483,7 @@ from the routed netlist; OpenSTA reads the Liberty of every corner (typ, slow,
 fast) with the SDC generated from `block/spec.json` (the one file with clock
 periods, I/O delays, limits, derates and corner/RC pairs; its max_transition
 and max_capacitance are the Liberty tables' bounds, 2.5074 ns and 0.3 pF).
-See `block/README.md`.
+See *itsel_chain8 — the ITSEL block* (the notes in block/), sections Flow, Gates and spec.json.
 
 The table is written from build/block/summary.json of the build of the
 commit that holds this README (`make`, which runs `itsel chain`);
@@ -497,7 +506,7 @@ flip-flop nor the block run (`--phase early`) while it builds; then the block
 and the report, then the rest (`--phase late`: the tests that ask for the
 flip-flop's or the block's build, carry the mark `late`, or read the whole
 build folder; `tests/conftest.py`; an early test that asks for a late build
-fails instead of reading one in progress). Every gate has its damage case, made at test time from the fresh build by a
+fails instead of reading one in progress). The gates' damage cases are made at test time from the fresh build by a
 function in `tests/cases/faults/` (each file's first lines say it is a
 deliberate test bug; `tests/test_no_damage_in_src.py` fails if such a
 function, or data or an option that serves only it, is in `src/`): a ring
@@ -535,7 +544,7 @@ swapped (kit LVS, pin names), the clock's Metal3 drawn onto the rail via
 stacks' pads (the DRC gate's under-strap run counts a cell shape touching a
 pad as a short to the rail, which the kit's spacing rules cannot see once
 the shapes merge), and a Liberty recovery halved
-(`tests/test_benches_flop.py`, the independent benches); a netlist
+(`tests/test_benches_flop.py`, the separate benches); a netlist
 without parasitics; a tech value loosened by 5 nm; a layout equal to a kit
 cell (XOR); a cell data file with a node's polarity wrong; a name of a cell
 or pin planted in src/. Paths that used to pass silently now fail, each with
@@ -566,7 +575,7 @@ bench code or the product code they run on makes the reference stale, and
 the tests that read it fail until it is remade. The flip-flop's entries (CLK->Q, the
 clear arc, setup/hold and recovery/removal on the rising edge, the three
 pulse widths, pin capacitance, leakage, internal power) are re-measured the
-same way (`tests/test_benches_flop.py`, benches/README.md), first on the
+same way (`tests/test_benches_flop.py`; *Separate benches for the Liberty cross-check*), first on the
 kit's sg13g2_dfrbp_1 against its own Liberty; the cases that do not agree or
 that a planted fault cannot be caught in (a swap of two values closer than
 the tolerance) are GAPS.md's listed misses, each asserted to still miss.
@@ -639,5 +648,5 @@ each.
 | `ci_time.json` | the last clean-clone measurement of `.ci/run` (read by the CI-time budget of targets.json's release section) |
 | `lib/` | committed LEF and Liberty (regenerated by the build, compared by the tests) |
 | `block/` | the block's netlist and spec |
-| `benches/` | independent SPICE benches |
+| `benches/` | separate SPICE benches |
 | `tests/` | pytest; `cases/` inputs ITSEL writes, `fixtures/` files from elsewhere |

@@ -1,4 +1,4 @@
-# Independent benches for the Liberty cross-check
+# Separate benches for the Liberty cross-check
 
 A second code path, separate from `itsel.char`, that re-measures every kind
 of Liberty entry of a latch cell or of a flip-flop with an active-low clear
@@ -110,10 +110,12 @@ Definitions, flop (a rising-edge flip-flop with an active-low clear; in
   edges end in slow tails, the 90 % swing alone gave 1.37-1.52 x the slew,
   8-17 % under the kit's.  (The latch's enable pulse keeps the 90 % swing
   alone.)
-- pin capacitance: as for the latch, over every edge of the clock, data and
-  clear pins in the arc sequence; besides rise, fall and their mean, each
-  `rise/fall_capacitance_range` must hold every edge the bench measured
-  (within the capacitance tolerance of its ends).
+- pin capacitance: as for the latch, on every edge of the clock, data and
+  clear pins in the arc sequence; rise and fall are the means over the
+  pin's edges with the clear released (the clear's own: all its edges), as
+  the characterizer's; each `rise/fall_capacitance_range` must hold every
+  edge the bench measured, in clear too (within the capacitance tolerance
+  of its ends).
 - leakage per state: as for the latch, the twelve states; cell_leakage_power
   against their mean.
 - internal energy: as for the latch (minus C_load VDD^2 when q rises and

@@ -23,12 +23,13 @@ differ. The closing-edge Qcrit of dice_lat_x1 (README, upset table: 53.91 fC typ
   cell, so it is the stronger of the two variants.
 
 ## Table
-Command: `.venv/bin/python scripts/write_path_study.py build/write_path/run1` (any run folder). Commit:
-`efd3f89-dirty`. The tree held other uncommitted work. That work includes the
-settle waits scaled by corner in `src/itsel/sim/storage.py` and `strike.py`, which
-the upset benches below ran with. The tree also held this study's three new files.
-The run took 1874 s on 2 ngspice jobs: 1479 ngspice runs, 57.4 CPU-minutes. Typ is
-1.20 V, 25 C, mos_tt; slow is 1.08 V, 125 C, mos_ss.
+Command: `.venv/bin/python scripts/write_path_study.py RUN_DIR --jobs 3` (RUN_DIR: any
+folder outside the repository's build/). Commit: `84fc8cc`, a clean checkout of it
+(its own Python tree on the path). The run took 1746 s on 3 ngspice jobs, beside
+other runs on the machine: 1425 ngspice runs, 43.1 CPU-minutes. Every figure below
+is the one an earlier run on a working tree (efd3f89 with uncommitted changes, 2
+jobs, 1479 runs, 57.4 CPU-minutes) gave; only the cost row differs. Typ is 1.20 V,
+25 C, mos_tt; slow is 1.08 V, 125 C, mos_ss.
 
 | figure | drawn typ | drawn slow | shared typ | shared slow | shared_w2 typ | shared_w2 slow |
 |---|---|---|---|---|---|---|
@@ -47,7 +48,7 @@ The run took 1874 s on 2 ngspice jobs: 1479 ngspice runs, 57.4 CPU-minutes. Typ 
 | D -> master write delay r/f (ps, D pin to the last of X0..X3) | 160.8 / 177.7 | 261.3 / 282.6 | 201.0 / 188.5 | 321.9 / 300.9 | 160.5 / 187.5 | 258.1 / 297.6 |
 | setup r/f (ps, at the pins) | 205.8 / 207.9 | 334.9 / 332.1 | 255.4 / 227.0 | 411.2 / 364.1 | 221.0 / 232.6 | 355.0 / 369.9 |
 | CLK -> Q r/f (ps, the setup reference, 5 fF) | 107.1 / 138.3 | 169.9 / 221.4 | 129.4 / 159.3 | 205.7 / 255.4 | 101.9 / 137.3 | 160.9 / 219.3 |
-| ngspice runs, CPU (upset + timing) | 411 runs, 17.5 CPU-min | 411 runs, 18.0 CPU-min | 167 runs, 4.5 CPU-min | 171 runs, 6.0 CPU-min | 169 runs, 5.1 CPU-min | 150 runs, 6.3 CPU-min |
+| ngspice runs, CPU (upset + timing) | 373 runs, 13.1 CPU-min | 373 runs, 13.3 CPU-min | 173 runs, 3.7 CPU-min | 176 runs, 4.5 CPU-min | 176 runs, 4.1 CPU-min | 154 runs, 4.5 CPU-min |
 
 The drawn cell's cost is mostly spent on showing that nothing flips: the charge
 search climbs to 200 fC, and then every 10 ps grid point is simulated at 200 fC.
@@ -89,7 +90,7 @@ The three netlists go through the same benches with the same plan.
   - D and CLK come through the product's bench driver (two x1 inverters) from 20 ps source edges. RESET_B is tied high, Q carries 5 fF, and no step exceeds 2 ps.
   - Write delay: CLK is held low, and the delay runs from the D pin's 50 % point to the last of X0..X3 crossing 50 %.
   - Setup uses the characterizer's criterion. Q must end within 10 % of VDD of the new value. Its 50 % crossing must come at most 1.1 x the reference CLK -> Q after CLK, where the reference has D 2 ns (x the corner's time scale) before the edge. The source offset is bisected to 1 ps, and the result is reported pin to pin at 50 %.
-- **Determinism.** A second run of `--variants shared --corners typ_1p20V_25C` gave the same figures, the same 138 upset runs and the same 25414 time points.
+- **Determinism.** A second run of `--variants shared --corners typ_1p20V_25C` gave the same figures, the same 138 upset runs and the same 25414 time points (on the efd3f89 working tree); the run of 84fc8cc above gave every figure of the earlier run.
 
 ## Not measured
 - **Extracted netlists.** Layout exists only for the drawn cell. Wiring capacitance on the storage and write nets raises Qcrit, and on a shared write net it also sets how far the net is dragged.
