@@ -155,6 +155,5 @@ committed record (with the run that measured it) within its limit.
 | dice_dffr_x1 upset figures at typ_1p20V_25C (hold, pairs, closing-edge window): at most 3 CPU-minutes (itsel bench char, one core) | budget | dice_dffr_x1/typ_1p20V_25C/upset_cpu_min 6.79 > 3 in bench_char.json (itsel bench char dice_dffr_x1 --corner typ_1p20V_25C --jobs 8 (commit a27fcc6-dirty, 8 jobs; netlist: the build's extraction (build/dice_dffr_x1/pex/dice_dffr_x1.pex.spice))) | not under 3 CPU-minutes per corner: 6.8-7.2 in the last `itsel bench char` records (bench_char.json), most of it the closing-edge window at the capturing edge, where nothing flips up to 200 fC: every one of its 61 grid times, both stored values and four nodes, struck at 200 fC before the window says so (77 runs, eight copies of the 62-transistor cell a deck), and the pair searches |
 | dice_dffr_x1 upset figures at slow_1p08V_125C (hold, pairs, closing-edge window): at most 3 CPU-minutes (itsel bench char, one core) | budget | dice_dffr_x1/slow_1p08V_125C/upset_cpu_min 7.19 > 3 in bench_char.json (itsel bench char dice_dffr_x1 --corner slow_1p08V_125C --jobs 8 (commit a27fcc6-dirty, 8 jobs; netlist: the build's extraction (build/dice_dffr_x1/pex/dice_dffr_x1.pex.spice))) | not under 3 CPU-minutes per corner: 6.8-7.2 in the last `itsel bench char` records (bench_char.json), most of it the closing-edge window at the capturing edge, where nothing flips up to 200 fC: every one of its 61 grid times, both stored values and four nodes, struck at 200 fC before the window says so (77 runs, eight copies of the 62-transistor cell a deck), and the pair searches |
 | dice_dffr_x1 upset figures at fast_1p32V_m40C (hold, pairs, closing-edge window): at most 3 CPU-minutes (itsel bench char, one core) | budget | dice_dffr_x1/fast_1p32V_m40C/upset_cpu_min 6.88 > 3 in bench_char.json (itsel bench char dice_dffr_x1 --corner fast_1p32V_m40C --jobs 8 (commit a27fcc6-dirty, 8 jobs; netlist: the build's extraction (build/dice_dffr_x1/pex/dice_dffr_x1.pex.spice))) | not under 3 CPU-minutes per corner: 6.8-7.2 in the last `itsel bench char` records (bench_char.json), most of it the closing-edge window at the capturing edge, where nothing flips up to 200 fC: every one of its 61 grid times, both stored values and four nodes, struck at 200 fC before the window says so (77 runs, eight copies of the 62-transistor cell a deck), and the pair searches; the build makes no upset figures at this corner |
-| make test on 8 cores ends within 12 minutes | budget | make_test_seconds 980 > 720 in ci_time.json (clean clone of 398aa49, empty HOME, 8 cores, 2026-12-18: .ci/run 1014 s (`time`: 110.2 CPU-minutes user, 2.0 system, 6.6 cores busy on average); 839 early and 162 late tests passed; make test 980 s as .ci/run printed it (dice_dffr_x1's build 725 s beside the other cells, itsel kitcheck and, at nice 10, the early tests; dice_lat_x1's build 450 s, then pytest --phase early 397 s; then the block and the report; pytest --phase late 91 s); 6cc35fb before it: 937 s; 3e7fcda before the seeds: 1764 s) | the builds and the tests share the cores: dice_lat_x1's build (450 s of the run on 398aa49) and then the early tests (397 s) beside dice_dffr_x1's build (725 s) and the characterizer's check on the kit's cells; then the block, the report and the late tests (93 s) (README, CI time); ci_time.json holds the last clean-clone measurement |
 
-Release-1 items present: 46 of 127.
+Release-1 items present: 47 of 127.

@@ -606,6 +606,8 @@ A missing kit, or the made-up kit cell `nokit`, fails clearly.
 
 | commit | cores | `.ci/run` | what the run did |
 |---|---|---|---|
+| 68d0992 | 8 | 627 s (10.4 min; 71.3 CPU-minutes, 6.8 cores busy on average) | 863 early and 162 late tests passed; `make test` 601 s; dice_dffr_x1's build 463 s beside dice_lat_x1's (289 s), `itsel kitcheck` and the early tests (234 s, after the latch's build); then the block, the report and the late tests (48 s). The same kind of work as 84fc8cc's run (1182 s, 131.8 CPU-minutes) and 398aa49's (1014 s) took 40 % less CPU: the machine, not the work, changed (lclayout on dice_lat_x1, one process alone, took 983 s in an earlier run and 65 s in this session) |
+| 84fc8cc | 8 | 1182 s (19.7 min; 131.8 CPU-minutes) | 839 early and 162 late tests passed; `make test` 1141 s |
 | 398aa49 | 8 | 1014 s (16.9 min; 112.2 CPU-minutes, 6.6 cores busy on average) | 839 early and 162 late tests passed; `make test` 980 s; dice_dffr_x1's build 725 s beside dice_lat_x1's (450 s), `itsel kitcheck` and the early tests (397 s, after the latch's build); then the block, the report and the late tests (91 s). Against 6cc35fb: the characterization gate's re-simulation (about 30 CPU-s a cell-corner), the flip-flop's window struck at every grid time at 200 fC (about 2.5 CPU-minutes at typ and at slow) and 24 more tests |
 | 6cc35fb | 8 | 937 s (15.6 min; 101.3 CPU-minutes, 6.5 cores busy on average) | 816 early and 161 late tests passed; `make test` 900 s; dice_dffr_x1's build 568 s beside dice_lat_x1's (340 s), `itsel kitcheck` and the early tests (418 s, after the latch's build); then the block, the report and the late tests (93 s) |
 | 62d0569 | 8 | 1072 s (17.9 min; 119.5 CPU-minutes) | 815 of 816 early and 159 of 161 late tests passed; the failures were the commit's own records (GAPS.md's kitcheck row and a listed miss now within its tolerance), mended in 6cc35fb |
@@ -621,8 +623,9 @@ build's ledger, build/dice_dffr_x1/summary.json figures.cost) from 130 to 46
 CPU-minutes; dice_lat_x1's from 24 to 12; the whole run from 209
 to 101 CPU-minutes. The flip-flop's build is no longer the longest part of
 the run: dice_lat_x1's build and then the early tests, which need it, are
-(758 s together), so `make test` stays over the 12 minutes of its GAPS.md
-row.
+(758 s together), so `make test` stayed over the 12 minutes of its GAPS.md
+row in those runs; in 68d0992's run, on a faster machine of the same kind
+(see the table), it took 601 s and the row went.
 
 Before that, in 546c7ef's run, dice_dffr_x1's characterization and upset
 figures at three corners were about 60 % of the CPU (arc benches 27 %,
