@@ -53,17 +53,20 @@ class Bench:
         self.run_dir = Path(run_dir)
         self.run_dir.mkdir(parents=True, exist_ok=True)
         self.nodes = [n for s in cell.storage for n, _ in s.nodes]
-        self.polarity = {n: v for s in cell.storage for n, v in s.nodes}
+        self.writes = [n for s in cell.storage for n, _ in s.write_nets]  # struck like nodes, not watched
+        self.polarity = {n: v for s in cell.storage for n, v in s.nodes + s.write_nets}
         self.inc = self.run_dir / "bench_netlist_upset.spice"
         from itsel.sim.netlist import load_core
 
-        self.inc.write_text(prepare_netlist(load_core(Path(netlist), cell.name), cell, expose=self.nodes))
+        exposed = self.nodes + self.writes
+        self.inc.write_text(prepare_netlist(load_core(Path(netlist), cell.name), cell, expose=exposed))
         self.wrapper = wrapper_name(cell)
         by_role = {"data": "d", "enable": "g", "q": "q", "qn": "qn", "power": "vdd", "ground": "0"}
-        nets = {p.name: by_role[p.role] for p in cell.pins} | {n: f"n_{n}".lower() for n in self.nodes}
-        self.dut = " ".join(nets[p] for p in wrapper_ports(cell, self.nodes))
+        nets = {p.name: by_role[p.role] for p in cell.pins} | {n: f"n_{n}".lower() for n in exposed}
+        self.dut = " ".join(nets[p] for p in wrapper_ports(cell, exposed))
         self.watch = {n: nets[n] for n in self.nodes} | {p.name: nets[p.name] for p in cell.pins
                                                           if p.role in ("q", "qn")}
+        self.hit_net = self.watch | {n: nets[n] for n in self.writes}
         self.loads = "\n".join(f"Cl_{nets[p.name]} {nets[p.name]} 0 5f" for p in cell.pins if p.role in ("q", "qn"))
         self._n = 0
         self._g50: dict[int, float] = {}
@@ -76,7 +79,7 @@ class Bench:
         i0 = {n: q * 1e-15 / ((TAU_F_PS - TAU_R_PS) * 1e-12) for n, q in hits.items()}
         for n, q in hits.items():
             holds_one = (stored if self.polarity[n] else 1 - stored) == 1
-            a, b = (self.watch[n], "0") if holds_one else ("0", self.watch[n])
+            a, b = (self.hit_net[n], "0") if holds_one else ("0", self.hit_net[n])
             lines.append(f"I_{n} {a} {b} EXP(0 {i0[n]:.9g} {t_hit}n {TAU_R_PS}p {t_hit}n {TAU_F_PS}p)")
             meas.append(f".meas tran inj_{n.lower()} integ @i_{n.lower()}[current] from={t_hit}n "
                         f"to={t_hit + SETTLE_NS}n")
@@ -113,7 +116,7 @@ class Bench:
             if h.g50_ns is None:
                 raise ValueError(f"bench probe (stored {stored}): ngspice measured no falling 50 % time of the "
                                  f"enable (g50) under {self.run_dir}")
-            want = {n: stored if p else 1 - stored for n, p in self.polarity.items()}
+            want = {n: stored if p else 1 - stored for n, p in self.polarity.items() if n in self.nodes}
             if any(h.pre[n] != want[n] for n in self.nodes):
                 raise ValueError(f"bench probe: storage levels {h.pre} do not match the data's polarity")
             self._g50[stored] = h.g50_ns
@@ -123,7 +126,8 @@ class Bench:
         return self._run(stored, hits, HOLD_HIT_NS, name)
 
     def edge(self, stored: int, node: str, offset_ps: float, charge_fc: float, name: str = "edge") -> Hit:
-        """``charge_fc`` on ``node`` ``offset_ps`` after the enable's falling 50 % time."""
+        """``charge_fc`` on ``node`` (a storage node or a write net of the cell
+        data) ``offset_ps`` after the enable's falling 50 % time."""
         return self._run(stored, {node: charge_fc}, self.g50(stored) + offset_ps * 1e-3, name)
 
     def bisect(self, stored: int, nodes: list[str], lo: float, hi: float, steps: int) -> tuple[float, float]:

@@ -59,31 +59,31 @@ library (itsel_fast_1p32V_m40C) {
     index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
   }
   cell (dice_lat_x1) {
-    area : 55.6416;
+    area : 70.1568;
     cell_footprint : "dice_lat";
-    cell_leakage_power : 808.266;
+    cell_leakage_power : 881.305;
     leakage_power () {
-      value : 724.349;
+      value : 795.9;
       when : "!D&!G&!Q";
     }
     leakage_power () {
-      value : 664.777;
+      value : 736.329;
       when : "!D&!G&Q";
     }
     leakage_power () {
-      value : 956.859;
+      value : 1028.41;
       when : "!D&G&!Q";
     }
     leakage_power () {
-      value : 822.401;
+      value : 896.929;
       when : "D&!G&!Q";
     }
     leakage_power () {
-      value : 724.349;
+      value : 798.877;
       when : "D&!G&Q";
     }
     leakage_power () {
-      value : 956.859;
+      value : 1031.39;
       when : "D&G&Q";
     }
     latch ("IQ", "IQN") {
@@ -92,12 +92,12 @@ library (itsel_fast_1p32V_m40C) {
     }
     pin (D) {
       direction : input;
-      capacitance : 0.00767402;
-      rise_capacitance : 0.00775712;
-      fall_capacitance : 0.00759092;
+      capacitance : 0.0135934;
+      rise_capacitance : 0.0136827;
+      fall_capacitance : 0.013504;
       max_transition : 2.5074;
-      rise_capacitance_range (0.00670373, 0.00860914);
-      fall_capacitance_range (0.0066994, 0.00875938);
+      rise_capacitance_range (0.0117806, 0.0152863);
+      fall_capacitance_range (0.0120743, 0.0150696);
       timing () {
         related_pin : "G";
         sdf_edges : both_edges;
@@ -106,20 +106,20 @@ library (itsel_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.11539, 0.450675, 0.992166, 1.89633", \
-            "0.308746, 0.617886, 1.12789, 1.97504", \
-            "0.528608, 0.833801, 1.36783, 2.26524", \
-            "0.854517, 1.15926, 1.70004, 2.62782" \
+            "0.10924, 0.443026, 0.979531, 1.87501", \
+            "0.285315, 0.583814, 1.06875, 1.87997", \
+            "0.461294, 0.757321, 1.27068, 2.12632", \
+            "0.700775, 0.997872, 1.53179, 2.44442" \
           );
         }
         fall_constraint (constraint_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.131452, 0.471943, 1.00568, 1.89479", \
-            "0.267607, 0.571492, 1.05805, 1.86314", \
-            "0.364403, 0.65699, 1.14057, 1.94088", \
-            "0.464783, 0.752809, 1.24446, 2.0602" \
+            "0.142038, 0.477895, 1.00943, 1.89314", \
+            "0.28422, 0.582085, 1.05011, 1.8209", \
+            "0.393171, 0.669955, 1.10954, 1.83174", \
+            "0.511426, 0.779375, 1.2093, 1.91611" \
           );
         }
       }
@@ -131,20 +131,20 @@ library (itsel_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.101002, -0.344535, -0.658821, -1.14964", \
-            "-0.296334, -0.558513, -0.899807, -1.41018", \
-            "-0.515632, -0.804438, -1.22652, -1.81305", \
-            "-0.843544, -1.14542, -1.64038, -2.34833" \
+            "-0.0935342, -0.32898, -0.615483, -1.05273", \
+            "-0.269974, -0.516747, -0.824229, -1.28049", \
+            "-0.445361, -0.718456, -1.0878, -1.61088", \
+            "-0.685942, -0.974951, -1.42805, -2.04762" \
           );
         }
         fall_constraint (constraint_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.12199, -0.367468, -0.684263, -1.17694", \
-            "-0.2615, -0.505827, -0.826087, -1.32145", \
-            "-0.359184, -0.612291, -0.953822, -1.46893", \
-            "-0.459984, -0.723769, -1.09865, -1.65843" \
+            "-0.12769, -0.358768, -0.642247, -1.07746", \
+            "-0.273778, -0.500126, -0.78302, -1.21898", \
+            "-0.384954, -0.61319, -0.901866, -1.3409", \
+            "-0.505241, -0.740267, -1.04393, -1.49731" \
           );
         }
       }
@@ -153,7 +153,7 @@ library (itsel_fast_1p32V_m40C) {
         rise_power (passive_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.0111621, 0.0106476, 0.0115899, 0.0144971, 0.0212913, 0.035622, 0.0658438" \
+            "0.00883853, 0.00813686, 0.00924055, 0.0126857, 0.0205667, 0.0381761, 0.0742786" \
           );
         }
       }
@@ -162,7 +162,7 @@ library (itsel_fast_1p32V_m40C) {
         fall_power (passive_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.0316827, 0.0315432, 0.0326935, 0.0357272, 0.0423541, 0.0571541, 0.0874906" \
+            "0.0391963, 0.038978, 0.0404036, 0.0441367, 0.0518054, 0.0698996, 0.107138" \
           );
         }
       }
@@ -170,13 +170,13 @@ library (itsel_fast_1p32V_m40C) {
         rise_power (passive_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.0111621, 0.0106476, 0.0115899, 0.0144971, 0.0212913, 0.035622, 0.0658438" \
+            "0.00883853, 0.00813686, 0.00924055, 0.0126857, 0.0205667, 0.0381761, 0.0742786" \
           );
         }
         fall_power (passive_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.0316827, 0.0315432, 0.0326935, 0.0357272, 0.0423541, 0.0571541, 0.0874906" \
+            "0.0391963, 0.038978, 0.0404036, 0.0441367, 0.0518054, 0.0698996, 0.107138" \
           );
         }
       }
@@ -184,19 +184,19 @@ library (itsel_fast_1p32V_m40C) {
     pin (G) {
       direction : input;
       clock : true;
-      capacitance : 0.00812792;
-      rise_capacitance : 0.00772047;
-      fall_capacitance : 0.00853537;
+      capacitance : 0.00967199;
+      rise_capacitance : 0.00926689;
+      fall_capacitance : 0.0100771;
       max_transition : 2.5074;
-      rise_capacitance_range (0.00711179, 0.00795304);
-      fall_capacitance_range (0.00794528, 0.00869698);
+      rise_capacitance_range (0.00867075, 0.00950941);
+      fall_capacitance_range (0.00950412, 0.0102357);
       timing () {
         related_pin : "G";
         timing_type : min_pulse_width;
         rise_constraint (mpw_constraint_4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.0906767, 0.82122, 1.97164, 3.88507" \
+            "0.0852044, 0.816599, 1.96162, 3.87038" \
           );
         }
       }
@@ -205,13 +205,13 @@ library (itsel_fast_1p32V_m40C) {
         rise_power (passive_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00653044, -0.00653152, -0.00653034, -0.00650027, -0.00653045, -0.00652621, -0.00652007" \
+            "-0.00698465, -0.00698596, -0.00698474, -0.00695788, -0.00698458, -0.00698052, -0.00697373" \
           );
         }
         fall_power (passive_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00653162, 0.00653167, 0.00653155, 0.00652234, 0.00653152, 0.00653056, 0.00652879" \
+            "0.00698606, 0.00698637, 0.00698642, 0.00697887, 0.00698651, 0.00698537, 0.00698336" \
           );
         }
       }
@@ -220,13 +220,13 @@ library (itsel_fast_1p32V_m40C) {
         rise_power (passive_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00502545, -0.00502678, -0.00502587, -0.00500286, -0.00502594, -0.00502265, -0.00501786" \
+            "-0.0048893, -0.00489096, -0.00489005, -0.00487012, -0.00489001, -0.00488703, -0.0048822" \
           );
         }
         fall_power (passive_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00502732, 0.00502693, 0.00502679, 0.00502002, 0.0050268, 0.00502608, 0.00502472" \
+            "0.0048925, 0.00489177, 0.00489171, 0.00488596, 0.0048915, 0.0048907, 0.00488982" \
           );
         }
       }
@@ -234,13 +234,13 @@ library (itsel_fast_1p32V_m40C) {
         rise_power (passive_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00577795, -0.00577915, -0.0057781, -0.00575156, -0.0057782, -0.00577443, -0.00576896" \
+            "-0.00593697, -0.00593846, -0.0059374, -0.005914, -0.0059373, -0.00593377, -0.00592796" \
           );
         }
         fall_power (passive_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00577947, 0.0057793, 0.00577917, 0.00577118, 0.00577916, 0.00577832, 0.00577676" \
+            "0.00593928, 0.00593907, 0.00593907, 0.00593242, 0.00593901, 0.00593804, 0.00593659" \
           );
         }
       }
@@ -258,52 +258,52 @@ library (itsel_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.129919, 0.178669, 0.206651, 0.25208, 0.327725, 0.453594, 0.663229", \
-            "0.171304, 0.220074, 0.24804, 0.293461, 0.369116, 0.495003, 0.704657", \
-            "0.208277, 0.257424, 0.285376, 0.330788, 0.406442, 0.532341, 0.74201", \
-            "0.273303, 0.323196, 0.351117, 0.396488, 0.472135, 0.598057, 0.807744", \
-            "0.380253, 0.431331, 0.459187, 0.504437, 0.580042, 0.705951, 0.915547", \
-            "0.557372, 0.609646, 0.637084, 0.682517, 0.757819, 0.883578, 1.09317", \
-            "0.879381, 0.93298, 0.960131, 1.00515, 1.07911, 1.2046, 1.4141" \
+            "0.126596, 0.178896, 0.207088, 0.252536, 0.328141, 0.453971, 0.663577", \
+            "0.166533, 0.21877, 0.246937, 0.292371, 0.367994, 0.493851, 0.703491", \
+            "0.200491, 0.25324, 0.281371, 0.326804, 0.402436, 0.528304, 0.737953", \
+            "0.258376, 0.312256, 0.340364, 0.385761, 0.461402, 0.587281, 0.796954", \
+            "0.347578, 0.403171, 0.431225, 0.476552, 0.552098, 0.678024, 0.8877", \
+            "0.49237, 0.550417, 0.57883, 0.623775, 0.699233, 0.824998, 1.03469", \
+            "0.7273, 0.787818, 0.815405, 0.860065, 0.934967, 1.06046, 1.26999" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0223969, 0.072379, 0.110315, 0.175104, 0.285117, 0.469344, 0.776686", \
-            "0.0225048, 0.072423, 0.110339, 0.175115, 0.285111, 0.469343, 0.776684", \
-            "0.0232699, 0.072727, 0.110488, 0.175189, 0.285146, 0.469355, 0.776691", \
-            "0.0248408, 0.0732997, 0.110849, 0.175333, 0.285224, 0.469416, 0.776738", \
-            "0.0268779, 0.0748353, 0.111517, 0.175545, 0.285388, 0.469616, 0.776845", \
-            "0.0294503, 0.0756138, 0.112174, 0.176008, 0.285567, 0.469592, 0.77696", \
-            "0.0319147, 0.0767957, 0.113428, 0.176404, 0.286868, 0.469708, 0.777245" \
+            "0.0243954, 0.0742318, 0.111226, 0.175346, 0.285066, 0.469214, 0.776549", \
+            "0.0245447, 0.0742534, 0.111239, 0.175346, 0.285064, 0.469212, 0.776546", \
+            "0.0253895, 0.0746426, 0.111416, 0.175457, 0.285124, 0.469239, 0.776555", \
+            "0.0272165, 0.0754711, 0.111834, 0.175656, 0.285301, 0.469369, 0.77663", \
+            "0.0299382, 0.077269, 0.112796, 0.175938, 0.285529, 0.469544, 0.776816", \
+            "0.0334962, 0.079476, 0.115812, 0.176709, 0.28568, 0.46998, 0.776975", \
+            "0.0371446, 0.0816326, 0.115473, 0.177472, 0.287114, 0.470099, 0.777235" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.183505, 0.233909, 0.259352, 0.298687, 0.362645, 0.468301, 0.643941", \
-            "0.217918, 0.268347, 0.293778, 0.333101, 0.397054, 0.502707, 0.678345", \
-            "0.24406, 0.294533, 0.319962, 0.359275, 0.423223, 0.528873, 0.704509", \
-            "0.285703, 0.33621, 0.361638, 0.400946, 0.464874, 0.570513, 0.746156", \
-            "0.34271, 0.39329, 0.418722, 0.458021, 0.521896, 0.627512, 0.803204", \
-            "0.42191, 0.472353, 0.497854, 0.537407, 0.601176, 0.706623, 0.88221", \
-            "0.523088, 0.573273, 0.598763, 0.638238, 0.702067, 0.807596, 0.983037" \
+            "0.192844, 0.246312, 0.272586, 0.312558, 0.376835, 0.482574, 0.658235", \
+            "0.229105, 0.282608, 0.308881, 0.348857, 0.413141, 0.518885, 0.694549", \
+            "0.255877, 0.309463, 0.335748, 0.37573, 0.440028, 0.545778, 0.721445", \
+            "0.2988, 0.352497, 0.378815, 0.418823, 0.483162, 0.588968, 0.764668", \
+            "0.357601, 0.411401, 0.437688, 0.477691, 0.542035, 0.647902, 0.82372", \
+            "0.449179, 0.502702, 0.529485, 0.56928, 0.63348, 0.739312, 0.91509", \
+            "0.572398, 0.625563, 0.652126, 0.692977, 0.75699, 0.862414, 1.03808" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0270554, 0.0686567, 0.0975379, 0.147175, 0.232932, 0.378326, 0.622093", \
-            "0.0270485, 0.0686071, 0.0975114, 0.147176, 0.232939, 0.378333, 0.622096", \
-            "0.0269427, 0.0686119, 0.0975228, 0.147176, 0.232942, 0.378346, 0.622104", \
-            "0.0268055, 0.0687671, 0.097565, 0.1472, 0.232962, 0.378376, 0.622119", \
-            "0.0266666, 0.069309, 0.0976234, 0.1474, 0.233173, 0.378478, 0.622162", \
-            "0.0265195, 0.0701352, 0.0987021, 0.148287, 0.233696, 0.378841, 0.622376", \
-            "0.0264665, 0.069628, 0.0983985, 0.148177, 0.234321, 0.379085, 0.622421" \
+            "0.0274126, 0.070619, 0.0992598, 0.148272, 0.23323, 0.378001, 0.621496", \
+            "0.0274177, 0.0706178, 0.0992885, 0.148322, 0.233269, 0.378024, 0.621502", \
+            "0.0274359, 0.0706902, 0.0993482, 0.148374, 0.233328, 0.378067, 0.621523", \
+            "0.0273283, 0.0708502, 0.0994849, 0.148547, 0.233511, 0.378264, 0.621649", \
+            "0.0270317, 0.0711893, 0.099655, 0.14881, 0.233653, 0.378582, 0.621943", \
+            "0.0266053, 0.070899, 0.0999462, 0.149454, 0.23379, 0.378718, 0.62233", \
+            "0.0263528, 0.0706403, 0.0998493, 0.148489, 0.235125, 0.378672, 0.622448" \
           );
         }
       }
@@ -316,52 +316,52 @@ library (itsel_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.104802, 0.15373, 0.18174, 0.227171, 0.302801, 0.428648, 0.638263", \
-            "0.154694, 0.204284, 0.232256, 0.277663, 0.353306, 0.479189, 0.688842", \
-            "0.200554, 0.250959, 0.278874, 0.324226, 0.399848, 0.525738, 0.735414", \
-            "0.284129, 0.335759, 0.363552, 0.408766, 0.484308, 0.610175, 0.819869", \
-            "0.43389, 0.486992, 0.514575, 0.559486, 0.634845, 0.760578, 0.970258", \
-            "0.708507, 0.76306, 0.790183, 0.834925, 0.909939, 1.03539, 1.24491", \
-            "1.22151, 1.27756, 1.30378, 1.34757, 1.4208, 1.54575, 1.75488" \
+            "0.100894, 0.153312, 0.181512, 0.226948, 0.302527, 0.428329, 0.637913", \
+            "0.147586, 0.201068, 0.229291, 0.274728, 0.350324, 0.476159, 0.685774", \
+            "0.189898, 0.244767, 0.273011, 0.318417, 0.393994, 0.519838, 0.72947", \
+            "0.263926, 0.320938, 0.34918, 0.394463, 0.469971, 0.59579, 0.805443", \
+            "0.397291, 0.456997, 0.485288, 0.530257, 0.605529, 0.731244, 0.94087", \
+            "0.638193, 0.700976, 0.728804, 0.773325, 0.848244, 0.973627, 1.18312", \
+            "1.08831, 1.15376, 1.18161, 1.22561, 1.29925, 1.42398, 1.63298" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0223574, 0.0723713, 0.110309, 0.175105, 0.285116, 0.469345, 0.776686", \
-            "0.0240773, 0.0730379, 0.110647, 0.175228, 0.285144, 0.469349, 0.776686", \
-            "0.0260782, 0.0738679, 0.111053, 0.175427, 0.285221, 0.46938, 0.7767", \
-            "0.0293779, 0.0752115, 0.111717, 0.175701, 0.285404, 0.4695, 0.776778", \
-            "0.0337569, 0.077563, 0.113014, 0.17615, 0.285608, 0.469687, 0.776941", \
-            "0.0386229, 0.0788928, 0.113956, 0.176715, 0.285761, 0.470041, 0.777058", \
-            "0.0432805, 0.081427, 0.114871, 0.178709, 0.286255, 0.470272, 0.777194" \
+            "0.0242206, 0.0740626, 0.111128, 0.175312, 0.285058, 0.469215, 0.776547", \
+            "0.0261152, 0.0751433, 0.111706, 0.175522, 0.285109, 0.469219, 0.776548", \
+            "0.0284282, 0.076472, 0.112414, 0.17582, 0.285215, 0.469263, 0.776563", \
+            "0.0319791, 0.0786218, 0.113614, 0.176318, 0.285451, 0.469394, 0.776651", \
+            "0.0370139, 0.081737, 0.115615, 0.177085, 0.285798, 0.469579, 0.776798", \
+            "0.0429085, 0.0854989, 0.117591, 0.17811, 0.285975, 0.469946, 0.77694", \
+            "0.0491086, 0.0891321, 0.121357, 0.18075, 0.287713, 0.469819, 0.777021" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.135293, 0.185758, 0.211228, 0.250563, 0.314508, 0.420153, 0.595761", \
-            "0.189913, 0.240126, 0.26556, 0.304888, 0.368844, 0.474504, 0.650147", \
-            "0.238738, 0.28877, 0.314154, 0.353443, 0.417382, 0.523039, 0.698697", \
-            "0.325459, 0.375317, 0.400673, 0.439895, 0.503776, 0.609395, 0.78503", \
-            "0.477515, 0.527294, 0.552636, 0.591878, 0.655665, 0.761227, 0.9368", \
-            "0.75337, 0.803069, 0.828593, 0.867538, 0.931244, 1.03673, 1.21221", \
-            "1.26653, 1.31612, 1.3413, 1.37997, 1.44321, 1.54853, 1.72399" \
+            "0.130591, 0.184225, 0.210517, 0.250476, 0.31472, 0.420423, 0.596052", \
+            "0.183088, 0.236502, 0.262769, 0.30273, 0.366999, 0.472728, 0.648379", \
+            "0.229227, 0.282435, 0.308653, 0.348571, 0.412812, 0.518539, 0.694204", \
+            "0.307206, 0.360284, 0.386463, 0.426311, 0.490476, 0.596138, 0.771765", \
+            "0.443557, 0.496616, 0.52276, 0.56258, 0.626688, 0.732267, 0.907787", \
+            "0.685741, 0.738823, 0.765133, 0.804852, 0.868852, 0.974496, 1.14976", \
+            "1.13504, 1.18802, 1.21424, 1.25404, 1.31773, 1.42326, 1.59863" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0270713, 0.0686296, 0.0975106, 0.147167, 0.232928, 0.378325, 0.622092", \
-            "0.0269159, 0.0685713, 0.097502, 0.147144, 0.232919, 0.378325, 0.622093", \
-            "0.0268628, 0.0685401, 0.0974424, 0.1471, 0.232863, 0.378284, 0.622079", \
-            "0.0268307, 0.06867, 0.0975525, 0.147044, 0.232811, 0.378166, 0.621987", \
-            "0.0268938, 0.0690903, 0.0978928, 0.147391, 0.232778, 0.378056, 0.62187", \
-            "0.0270102, 0.069246, 0.0990495, 0.148155, 0.233091, 0.378357, 0.621963", \
-            "0.0272106, 0.0699444, 0.0998998, 0.148064, 0.233784, 0.378845, 0.62229" \
+            "0.0273343, 0.0704742, 0.0991698, 0.148228, 0.233213, 0.377998, 0.621496", \
+            "0.0272408, 0.0704719, 0.0991816, 0.148242, 0.233231, 0.37801, 0.621499", \
+            "0.0272348, 0.0704649, 0.0991158, 0.148153, 0.233152, 0.377966, 0.621483", \
+            "0.0272961, 0.0705214, 0.0991786, 0.148046, 0.233013, 0.377784, 0.621354", \
+            "0.0274545, 0.0709752, 0.0998605, 0.148427, 0.232938, 0.377578, 0.621141", \
+            "0.0277523, 0.0713594, 0.10068, 0.149346, 0.233436, 0.377651, 0.621179", \
+            "0.0281236, 0.0719777, 0.100288, 0.150198, 0.233832, 0.378587, 0.621394" \
           );
         }
       }
@@ -371,26 +371,26 @@ library (itsel_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0647006, 0.0648835, 0.0650396, 0.0652002, 0.0653388, 0.0654379, 0.0654927", \
-            "0.070528, 0.0706816, 0.0708227, 0.0709797, 0.0711256, 0.0712375, 0.0713046", \
-            "0.0789082, 0.0789882, 0.0791165, 0.079264, 0.0794119, 0.0795335, 0.0796121", \
-            "0.0968112, 0.0967574, 0.0968509, 0.0969785, 0.0971215, 0.097252, 0.0973453", \
-            "0.131612, 0.131365, 0.13141, 0.131493, 0.131613, 0.131741, 0.131826", \
-            "0.19889, 0.198334, 0.198203, 0.19813, 0.19819, 0.198288, 0.198391", \
-            "0.33875, 0.337964, 0.337713, 0.337554, 0.336773, 0.336865, 0.337026" \
+            "0.0695145, 0.0695977, 0.0697408, 0.0698886, 0.0700142, 0.0701008, 0.0701448", \
+            "0.0734502, 0.073494, 0.0736185, 0.0737626, 0.0738991, 0.0740033, 0.074064", \
+            "0.0798731, 0.0798562, 0.0799613, 0.080094, 0.0802319, 0.0803452, 0.0804167", \
+            "0.0939129, 0.0937726, 0.0938467, 0.0939576, 0.094087, 0.094207, 0.0942926", \
+            "0.120782, 0.120435, 0.120468, 0.120542, 0.120647, 0.120761, 0.120855", \
+            "0.174301, 0.173633, 0.173582, 0.173565, 0.173624, 0.173716, 0.173809", \
+            "0.279854, 0.278858, 0.278652, 0.278509, 0.278025, 0.278112, 0.278171" \
           );
         }
         fall_power (power_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.101127, 0.101097, 0.101226, 0.101376, 0.101521, 0.101639, 0.101725", \
-            "0.102518, 0.102526, 0.102657, 0.102802, 0.102942, 0.103056, 0.10314", \
-            "0.105004, 0.105056, 0.105189, 0.105332, 0.105466, 0.105577, 0.10566", \
-            "0.111131, 0.111249, 0.111387, 0.111529, 0.111658, 0.111765, 0.111846", \
-            "0.123018, 0.123163, 0.123318, 0.123464, 0.123591, 0.123696, 0.123788", \
-            "0.14599, 0.146074, 0.146212, 0.145959, 0.146109, 0.146216, 0.146293", \
-            "0.188094, 0.188149, 0.188203, 0.188361, 0.188088, 0.188058, 0.187894" \
+            "0.125995, 0.125881, 0.12599, 0.126128, 0.126267, 0.126383, 0.126468", \
+            "0.127968, 0.127866, 0.127973, 0.128105, 0.12824, 0.128354, 0.128441", \
+            "0.130374, 0.130313, 0.130422, 0.13055, 0.130681, 0.130792, 0.130877", \
+            "0.136074, 0.136102, 0.136216, 0.136341, 0.136464, 0.136571, 0.136654", \
+            "0.147354, 0.147502, 0.147636, 0.147766, 0.147884, 0.147985, 0.148066", \
+            "0.171943, 0.172049, 0.172141, 0.172385, 0.172552, 0.172666, 0.172748", \
+            "0.219129, 0.219215, 0.219262, 0.219504, 0.219453, 0.219602, 0.219717" \
           );
         }
       }
@@ -400,26 +400,26 @@ library (itsel_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0556577, 0.0559246, 0.056097, 0.0562611, 0.0563914, 0.0564793, 0.056525", \
-            "0.0689956, 0.0690072, 0.0691318, 0.0692821, 0.0694294, 0.0695461, 0.0696175", \
-            "0.0828817, 0.0826635, 0.0827397, 0.0828589, 0.0829997, 0.0831255, 0.0832147", \
-            "0.109086, 0.108485, 0.108482, 0.108539, 0.108643, 0.108763, 0.108868", \
-            "0.156816, 0.155782, 0.155648, 0.15559, 0.155609, 0.155685, 0.155779", \
-            "0.245113, 0.243456, 0.243122, 0.242904, 0.24277, 0.242728, 0.242756", \
-            "0.410661, 0.408471, 0.407863, 0.407281, 0.406483, 0.406367, 0.406266" \
+            "0.0601089, 0.0603303, 0.0604899, 0.0606339, 0.0607443, 0.0608162, 0.0608498", \
+            "0.0723, 0.0722492, 0.0723653, 0.0725042, 0.072635, 0.0727352, 0.072793", \
+            "0.0851541, 0.0848515, 0.08492, 0.0850296, 0.0851562, 0.0852665, 0.0853432", \
+            "0.108635, 0.107921, 0.107907, 0.107954, 0.108047, 0.108154, 0.108243", \
+            "0.151807, 0.150574, 0.150417, 0.15034, 0.150344, 0.150405, 0.150481", \
+            "0.230571, 0.228661, 0.228217, 0.228012, 0.227852, 0.227795, 0.227816", \
+            "0.378346, 0.375717, 0.375135, 0.374511, 0.373744, 0.373586, 0.373444" \
           );
         }
         fall_power (power_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0509087, 0.050894, 0.0510424, 0.0512008, 0.0513401, 0.0514411, 0.0515199", \
-            "0.0646245, 0.0645745, 0.0647065, 0.0648599, 0.0650074, 0.0651281, 0.0652165", \
-            "0.0783366, 0.0782533, 0.0783698, 0.0785149, 0.078664, 0.0787935, 0.0788929", \
-            "0.104099, 0.103936, 0.104032, 0.10416, 0.104303, 0.104439, 0.104551", \
-            "0.151011, 0.150848, 0.150898, 0.150995, 0.15111, 0.151242, 0.151362", \
-            "0.238106, 0.237837, 0.237806, 0.237832, 0.237891, 0.237988, 0.238103", \
-            "0.402063, 0.401714, 0.401635, 0.401423, 0.400987, 0.401169, 0.401284" \
+            "0.0566842, 0.0566796, 0.0568187, 0.0569636, 0.0570894, 0.0571845, 0.0572503", \
+            "0.0695414, 0.0694947, 0.0696188, 0.0697605, 0.0698948, 0.0700036, 0.0700828", \
+            "0.0822157, 0.0821256, 0.0822365, 0.0823717, 0.0825082, 0.0826253, 0.0827145", \
+            "0.105091, 0.10493, 0.105021, 0.105142, 0.105275, 0.105399, 0.1055", \
+            "0.147051, 0.146869, 0.146914, 0.146999, 0.147112, 0.147233, 0.147342", \
+            "0.223928, 0.223628, 0.223576, 0.223628, 0.223678, 0.223852, 0.223871", \
+            "0.369038, 0.368661, 0.368599, 0.368502, 0.368148, 0.368237, 0.368271" \
           );
         }
       }

@@ -59,31 +59,31 @@ library (itsel_slow_1p08V_125C) {
     index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
   }
   cell (dice_lat_x1) {
-    area : 55.6416;
+    area : 70.1568;
     cell_footprint : "dice_lat";
-    cell_leakage_power : 1900.86;
+    cell_leakage_power : 2082.79;
     leakage_power () {
-      value : 1730.64;
+      value : 1915.88;
       when : "!D&!G&!Q";
     }
     leakage_power () {
-      value : 1891.88;
+      value : 2077.13;
       when : "!D&!G&Q";
     }
     leakage_power () {
-      value : 1737.65;
+      value : 1922.89;
       when : "!D&G&!Q";
     }
     leakage_power () {
-      value : 2576.67;
+      value : 2755.3;
       when : "D&!G&!Q";
     }
     leakage_power () {
-      value : 1730.64;
+      value : 1909.26;
       when : "D&!G&Q";
     }
     leakage_power () {
-      value : 1737.65;
+      value : 1916.27;
       when : "D&G&Q";
     }
     latch ("IQ", "IQN") {
@@ -92,12 +92,12 @@ library (itsel_slow_1p08V_125C) {
     }
     pin (D) {
       direction : input;
-      capacitance : 0.00667032;
-      rise_capacitance : 0.0067661;
-      fall_capacitance : 0.00657454;
+      capacitance : 0.0121867;
+      rise_capacitance : 0.0122111;
+      fall_capacitance : 0.0121624;
       max_transition : 2.5074;
-      rise_capacitance_range (0.00598901, 0.00739163);
-      fall_capacitance_range (0.00588855, 0.0072152);
+      rise_capacitance_range (0.0107646, 0.0133073);
+      fall_capacitance_range (0.0109126, 0.0131636);
       timing () {
         related_pin : "G";
         sdf_edges : both_edges;
@@ -106,20 +106,20 @@ library (itsel_slow_1p08V_125C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.255953, 0.56138, 1.09629, 2.00414", \
-            "0.487027, 0.774626, 1.27388, 2.11208", \
-            "0.807379, 1.07173, 1.55876, 2.39455", \
-            "1.24286, 1.49407, 1.97654, 2.8468" \
+            "0.248003, 0.554592, 1.08771, 1.99272", \
+            "0.475444, 0.762815, 1.2545, 2.08137", \
+            "0.773064, 1.03231, 1.50083, 2.29285", \
+            "1.15767, 1.39698, 1.86373, 2.68292" \
           );
         }
         fall_constraint (constraint_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.296316, 0.610156, 1.14151, 2.03142", \
-            "0.496892, 0.797688, 1.29908, 2.13813", \
-            "0.705904, 0.983736, 1.45621, 2.25059", \
-            "0.930432, 1.19224, 1.65183, 2.43259" \
+            "0.331862, 0.638307, 1.16613, 2.05261", \
+            "0.540842, 0.833882, 1.33349, 2.16657", \
+            "0.768184, 1.04403, 1.50822, 2.28306", \
+            "1.02267, 1.28112, 1.71928, 2.45179" \
           );
         }
       }
@@ -131,20 +131,20 @@ library (itsel_slow_1p08V_125C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.216895, -0.470651, -0.825545, -1.36129", \
-            "-0.453876, -0.706575, -1.06102, -1.59886", \
-            "-0.770917, -1.02211, -1.41598, -1.99626", \
-            "-1.20337, -1.45591, -1.89417, -2.5819" \
+            "-0.206545, -0.465303, -0.810703, -1.31963", \
+            "-0.440121, -0.694623, -1.03775, -1.54781", \
+            "-0.731196, -0.983535, -1.35125, -1.89037", \
+            "-1.10963, -1.35894, -1.76973, -2.38415" \
           );
         }
         fall_constraint (constraint_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.272284, -0.536232, -0.891557, -1.42911", \
-            "-0.479845, -0.740907, -1.09762, -1.63392", \
-            "-0.689941, -0.942437, -1.305, -1.84926", \
-            "-0.914604, -1.16276, -1.5409, -2.10854" \
+            "-0.294298, -0.553728, -0.895458, -1.39675", \
+            "-0.508816, -0.767499, -1.10798, -1.60856", \
+            "-0.739106, -0.990219, -1.32958, -1.83111", \
+            "-0.996219, -1.24044, -1.58562, -2.09407" \
           );
         }
       }
@@ -153,7 +153,7 @@ library (itsel_slow_1p08V_125C) {
         rise_power (passive_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00861158, 0.00767856, 0.00749557, 0.00751685, 0.00804014, 0.00960339, 0.0133363" \
+            "0.00726842, 0.00605893, 0.00578553, 0.00572872, 0.00624163, 0.00791618, 0.0120212" \
           );
         }
       }
@@ -162,7 +162,7 @@ library (itsel_slow_1p08V_125C) {
         fall_power (passive_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.0213577, 0.020478, 0.0203313, 0.0203882, 0.0208998, 0.022422, 0.0260982" \
+            "0.026456, 0.0252899, 0.0250738, 0.02509, 0.0256325, 0.0273268, 0.0313886" \
           );
         }
       }
@@ -170,13 +170,13 @@ library (itsel_slow_1p08V_125C) {
         rise_power (passive_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00861158, 0.00767856, 0.00749557, 0.00751685, 0.00804014, 0.00960339, 0.0133363" \
+            "0.00726842, 0.00605893, 0.00578553, 0.00572872, 0.00624163, 0.00791618, 0.0120212" \
           );
         }
         fall_power (passive_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.0213577, 0.020478, 0.0203313, 0.0203882, 0.0208998, 0.022422, 0.0260982" \
+            "0.026456, 0.0252899, 0.0250738, 0.02509, 0.0256325, 0.0273268, 0.0313886" \
           );
         }
       }
@@ -184,19 +184,19 @@ library (itsel_slow_1p08V_125C) {
     pin (G) {
       direction : input;
       clock : true;
-      capacitance : 0.00764865;
-      rise_capacitance : 0.0072904;
-      fall_capacitance : 0.00800691;
+      capacitance : 0.00920248;
+      rise_capacitance : 0.00884413;
+      fall_capacitance : 0.00956084;
       max_transition : 2.5074;
-      rise_capacitance_range (0.00650273, 0.00757239);
-      fall_capacitance_range (0.00710754, 0.00824584);
+      rise_capacitance_range (0.00810245, 0.00912311);
+      fall_capacitance_range (0.00874466, 0.0097936);
       timing () {
         related_pin : "G";
         timing_type : min_pulse_width;
         rise_constraint (mpw_constraint_4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.192498, 0.862453, 2.03659, 3.98779" \
+            "0.181913, 0.864424, 2.02885, 3.99831" \
           );
         }
       }
@@ -205,13 +205,13 @@ library (itsel_slow_1p08V_125C) {
         rise_power (passive_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00430529, -0.00430432, -0.00430429, -0.00430362, -0.00428432, -0.00430374, -0.00430198" \
+            "-0.00460955, -0.00460856, -0.00460845, -0.0046077, -0.00458761, -0.0046079, -0.00460603" \
           );
         }
         fall_power (passive_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00430635, 0.00430441, 0.00430438, 0.0043045, 0.0043006, 0.00430431, 0.00430412" \
+            "0.00460966, 0.00460874, 0.00460871, 0.00460888, 0.00460526, 0.00460869, 0.00460841" \
           );
         }
       }
@@ -220,13 +220,13 @@ library (itsel_slow_1p08V_125C) {
         rise_power (passive_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00329769, -0.00329694, -0.00329691, -0.00329645, -0.00328177, -0.00329649, -0.00329514" \
+            "-0.00320685, -0.00320604, -0.00320598, -0.00320553, -0.00319164, -0.00320564, -0.00320433" \
           );
         }
         fall_power (passive_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00329648, 0.00329701, 0.00329699, 0.00329712, 0.00329417, 0.00329693, 0.00329678" \
+            "0.0032075, 0.00320623, 0.00320622, 0.00320641, 0.00320395, 0.00320623, 0.00320602" \
           );
         }
       }
@@ -234,13 +234,13 @@ library (itsel_slow_1p08V_125C) {
         rise_power (passive_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00380149, -0.00380063, -0.0038006, -0.00380003, -0.00378305, -0.00380011, -0.00379856" \
+            "-0.0039082, -0.0039073, -0.00390721, -0.00390662, -0.00388963, -0.00390677, -0.00390518" \
           );
         }
         fall_power (passive_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00380142, 0.00380071, 0.00380068, 0.00380081, 0.00379739, 0.00380062, 0.00380045" \
+            "0.00390858, 0.00390748, 0.00390747, 0.00390765, 0.00390461, 0.00390746, 0.00390722" \
           );
         }
       }
@@ -258,52 +258,52 @@ library (itsel_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.293042, 0.413045, 0.481885, 0.593812, 0.780461, 1.09122, 1.60897", \
-            "0.346505, 0.46643, 0.535245, 0.647162, 0.833822, 1.1446, 1.66235", \
-            "0.392651, 0.512702, 0.581504, 0.693414, 0.880088, 1.19088, 1.70866", \
-            "0.480402, 0.601293, 0.670065, 0.781956, 0.968643, 1.27947, 1.79726", \
-            "0.636941, 0.760218, 0.82892, 0.940728, 1.1274, 1.43828, 1.95612", \
-            "0.90033, 1.02761, 1.09627, 1.20795, 1.39456, 1.70545, 2.22334", \
-            "1.33834, 1.47125, 1.5397, 1.65129, 1.83777, 2.14861, 2.66646" \
+            "0.291297, 0.419801, 0.489095, 0.600991, 0.787506, 1.09816, 1.61578", \
+            "0.347567, 0.476013, 0.545257, 0.657154, 0.843704, 1.15439, 1.67207", \
+            "0.392518, 0.521051, 0.590261, 0.702149, 0.888719, 1.19943, 1.71716", \
+            "0.477891, 0.607504, 0.676646, 0.788502, 0.975083, 1.28583, 1.80355", \
+            "0.625813, 0.758691, 0.827772, 0.939519, 1.12609, 1.43686, 1.95466", \
+            "0.869118, 1.00836, 1.07743, 1.18909, 1.37554, 1.68633, 2.20411", \
+            "1.2545, 1.40377, 1.4727, 1.58394, 1.77033, 2.08104, 2.59889" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.05291, 0.175232, 0.266524, 0.42265, 0.688013, 1.13246, 1.8736", \
-            "0.0526711, 0.17519, 0.26649, 0.422626, 0.688, 1.1326, 1.87366", \
-            "0.0529992, 0.175319, 0.266554, 0.422651, 0.688008, 1.13258, 1.87366", \
-            "0.0546565, 0.17587, 0.266811, 0.42277, 0.688042, 1.13261, 1.87368", \
-            "0.0585897, 0.177346, 0.267386, 0.423108, 0.688181, 1.13257, 1.87367", \
-            "0.0652902, 0.179441, 0.269059, 0.423511, 0.688606, 1.13272, 1.8738", \
-            "0.0743074, 0.18247, 0.269786, 0.423965, 0.688988, 1.13283, 1.87398" \
+            "0.0582959, 0.179793, 0.26873, 0.423156, 0.687839, 1.13226, 1.87334", \
+            "0.0581791, 0.179764, 0.268688, 0.42312, 0.687825, 1.13208, 1.87333", \
+            "0.0585705, 0.17987, 0.268723, 0.423134, 0.687828, 1.13229, 1.87329", \
+            "0.0604603, 0.180501, 0.269002, 0.423265, 0.687882, 1.13208, 1.87336", \
+            "0.0652402, 0.182365, 0.269909, 0.423606, 0.688138, 1.13237, 1.87327", \
+            "0.0741053, 0.185891, 0.271428, 0.424604, 0.688468, 1.13259, 1.8736", \
+            "0.0875579, 0.191341, 0.274092, 0.425085, 0.689019, 1.13307, 1.87377" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.44253, 0.564022, 0.626495, 0.724146, 0.884049, 1.1488, 1.58913", \
-            "0.489327, 0.610803, 0.673272, 0.770916, 0.930812, 1.19556, 1.6359", \
-            "0.528154, 0.649652, 0.712114, 0.809747, 0.969635, 1.23438, 1.6747", \
-            "0.59547, 0.717037, 0.779481, 0.877091, 1.03696, 1.30169, 1.74201", \
-            "0.70588, 0.827501, 0.889933, 0.987506, 1.14734, 1.41206, 1.85237", \
-            "0.87114, 0.992613, 1.05514, 1.15294, 1.31266, 1.57735, 2.01766", \
-            "1.09642, 1.21784, 1.28033, 1.37804, 1.53815, 1.80273, 2.24303" \
+            "0.476104, 0.605703, 0.670019, 0.768916, 0.929319, 1.19417, 1.63451", \
+            "0.52496, 0.654577, 0.718896, 0.817799, 0.978205, 1.24306, 1.68342", \
+            "0.565541, 0.695161, 0.759477, 0.858381, 1.01878, 1.28364, 1.724", \
+            "0.636152, 0.765882, 0.830191, 0.929078, 1.08948, 1.35433, 1.79471", \
+            "0.753465, 0.883437, 0.947854, 1.04674, 1.20717, 1.47204, 1.9124", \
+            "0.933199, 1.06325, 1.12785, 1.22698, 1.38747, 1.65254, 2.09307", \
+            "1.18711, 1.3168, 1.38118, 1.48044, 1.64141, 1.9065, 2.34732" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0649037, 0.164518, 0.234998, 0.35613, 0.564847, 0.917598, 1.5081", \
-            "0.0648919, 0.164517, 0.235002, 0.356141, 0.564855, 0.9176, 1.50802", \
-            "0.0648692, 0.164493, 0.235002, 0.356147, 0.564862, 0.917606, 1.50814", \
-            "0.0647892, 0.16447, 0.234985, 0.356174, 0.564876, 0.917627, 1.50813", \
-            "0.0645228, 0.16463, 0.235015, 0.356184, 0.564914, 0.917657, 1.50814", \
-            "0.0641504, 0.164496, 0.235204, 0.35661, 0.564931, 0.917717, 1.5081", \
-            "0.0638108, 0.16454, 0.235029, 0.356648, 0.565091, 0.917825, 1.5075" \
+            "0.0669406, 0.169171, 0.238636, 0.357989, 0.564813, 0.916305, 1.50642", \
+            "0.0669516, 0.169215, 0.238689, 0.358032, 0.564838, 0.916314, 1.50639", \
+            "0.0669577, 0.169216, 0.238711, 0.358056, 0.564858, 0.916325, 1.50642", \
+            "0.0669598, 0.169295, 0.238757, 0.358117, 0.564905, 0.916364, 1.5064", \
+            "0.0669922, 0.169536, 0.239021, 0.358483, 0.565144, 0.916536, 1.5065", \
+            "0.0667209, 0.169642, 0.239669, 0.359163, 0.565702, 0.917164, 1.50689", \
+            "0.0659483, 0.169519, 0.239343, 0.358721, 0.566153, 0.917837, 1.50765" \
           );
         }
       }
@@ -316,52 +316,52 @@ library (itsel_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.234908, 0.355291, 0.424173, 0.536076, 0.722664, 1.03336, 1.55105", \
-            "0.283789, 0.404551, 0.47342, 0.585332, 0.771964, 1.08271, 1.60044", \
-            "0.335771, 0.457212, 0.526072, 0.637976, 0.824642, 1.13542, 1.65318", \
-            "0.434901, 0.55806, 0.626894, 0.738739, 0.925389, 1.23622, 1.75405", \
-            "0.6151, 0.741349, 0.810048, 0.921743, 1.10834, 1.41919, 1.93704", \
-            "0.936358, 1.0672, 1.13565, 1.24703, 1.43334, 1.74411, 2.26205", \
-            "1.51844, 1.65538, 1.72339, 1.83431, 2.02017, 2.33071, 2.8485" \
+            "0.229338, 0.35787, 0.427109, 0.538932, 0.725362, 1.03593, 1.55352", \
+            "0.278624, 0.407702, 0.47696, 0.588815, 0.775295, 1.08592, 1.60355", \
+            "0.32886, 0.458927, 0.528234, 0.640097, 0.826607, 1.13727, 1.65494", \
+            "0.422968, 0.55576, 0.625191, 0.737026, 0.923534, 1.23424, 1.75197", \
+            "0.591784, 0.729766, 0.799398, 0.911117, 1.09753, 1.40825, 1.92601", \
+            "0.888975, 1.03479, 1.10456, 1.21608, 1.40222, 1.71285, 2.23062", \
+            "1.43038, 1.58644, 1.65631, 1.76733, 1.95316, 2.26339, 2.78114" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.052584, 0.175187, 0.266502, 0.422649, 0.688012, 1.13259, 1.87362", \
-            "0.0534245, 0.175589, 0.266684, 0.42269, 0.688014, 1.13246, 1.87361", \
-            "0.0549756, 0.17625, 0.267013, 0.422803, 0.688038, 1.13261, 1.87367", \
-            "0.0587721, 0.177826, 0.267842, 0.423116, 0.688142, 1.13265, 1.87363", \
-            "0.0658563, 0.180652, 0.269301, 0.423701, 0.688444, 1.13273, 1.87377", \
-            "0.0761661, 0.184209, 0.271421, 0.424457, 0.688839, 1.13292, 1.87397", \
-            "0.0882739, 0.188262, 0.272761, 0.425375, 0.689332, 1.13326, 1.87422" \
+            "0.0575284, 0.179236, 0.268434, 0.423053, 0.687818, 1.13226, 1.87333", \
+            "0.0584831, 0.179841, 0.268718, 0.423136, 0.687829, 1.13227, 1.87332", \
+            "0.0601084, 0.180805, 0.269253, 0.423315, 0.687866, 1.13228, 1.87332", \
+            "0.0642266, 0.183165, 0.270601, 0.423841, 0.688015, 1.13233, 1.87331", \
+            "0.0719248, 0.187444, 0.273151, 0.424818, 0.688424, 1.13235, 1.87343", \
+            "0.0832336, 0.193674, 0.276587, 0.426669, 0.688826, 1.13267, 1.87356", \
+            "0.097153, 0.201541, 0.281142, 0.42757, 0.689423, 1.13295, 1.87392" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.320075, 0.441724, 0.504264, 0.60192, 0.761781, 1.02647, 1.46676", \
-            "0.375069, 0.496644, 0.559166, 0.656825, 0.816697, 1.08141, 1.52172", \
-            "0.430961, 0.552385, 0.614879, 0.71254, 0.87243, 1.13717, 1.5775", \
-            "0.536275, 0.657444, 0.719872, 0.817487, 0.977376, 1.24214, 1.6825", \
-            "0.723704, 0.844678, 0.906988, 1.0045, 1.1643, 1.42901, 1.86936", \
-            "1.05128, 1.17221, 1.23455, 1.33207, 1.49164, 1.75622, 2.19646", \
-            "1.63828, 1.75934, 1.82164, 1.91913, 2.0789, 2.34336, 2.7834" \
+            "0.313993, 0.443992, 0.508355, 0.607222, 0.767537, 1.03229, 1.47258", \
+            "0.370605, 0.500561, 0.564922, 0.663804, 0.824139, 1.08891, 1.52921", \
+            "0.425828, 0.555641, 0.619988, 0.718876, 0.879237, 1.14404, 1.58437", \
+            "0.527757, 0.657301, 0.721576, 0.820417, 0.980771, 1.2456, 1.68596", \
+            "0.705817, 0.835158, 0.89933, 0.998025, 1.15823, 1.42298, 1.86331", \
+            "1.01108, 1.14047, 1.20466, 1.30331, 1.4634, 1.72787, 2.16799", \
+            "1.55804, 1.68771, 1.75192, 1.85056, 2.01087, 2.27528, 2.71518" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0648422, 0.164427, 0.234921, 0.356093, 0.564838, 0.917597, 1.50806", \
-            "0.0647985, 0.16444, 0.234943, 0.356112, 0.564849, 0.917599, 1.508", \
-            "0.0646837, 0.164441, 0.234941, 0.356113, 0.564849, 0.917604, 1.50799", \
-            "0.0645839, 0.1644, 0.234918, 0.356058, 0.564797, 0.917579, 1.50814", \
-            "0.0646181, 0.164472, 0.234922, 0.355888, 0.564546, 0.917373, 1.50801", \
-            "0.0649806, 0.164946, 0.235128, 0.356229, 0.56431, 0.917018, 1.50741", \
-            "0.0656562, 0.165054, 0.235265, 0.356388, 0.56477, 0.9171, 1.50667" \
+            "0.0668374, 0.168954, 0.238483, 0.357912, 0.564787, 0.916301, 1.50636", \
+            "0.0668027, 0.169016, 0.23855, 0.357962, 0.564817, 0.916309, 1.50638", \
+            "0.0667329, 0.169029, 0.238568, 0.357983, 0.564834, 0.91632, 1.50634", \
+            "0.0666902, 0.169031, 0.238526, 0.357903, 0.564777, 0.916296, 1.50641", \
+            "0.0668365, 0.169159, 0.238406, 0.357609, 0.56444, 0.915985, 1.50621", \
+            "0.0673602, 0.169551, 0.23858, 0.357636, 0.564256, 0.915522, 1.50555", \
+            "0.0682273, 0.169762, 0.23926, 0.358303, 0.564384, 0.915187, 1.50483" \
           );
         }
       }
@@ -371,26 +371,26 @@ library (itsel_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0399617, 0.0402584, 0.0403425, 0.0401178, 0.0405463, 0.0405297, 0.040274", \
-            "0.040155, 0.0404518, 0.0405452, 0.040422, 0.0407417, 0.0407526, 0.0405548", \
-            "0.0415132, 0.0417976, 0.0418953, 0.0418515, 0.0420895, 0.0421212, 0.0419746", \
-            "0.0450998, 0.0453585, 0.0454542, 0.0454948, 0.0456468, 0.0457043, 0.0456352", \
-            "0.0533292, 0.0535429, 0.0536271, 0.0537135, 0.0535669, 0.0538899, 0.0539044", \
-            "0.0703537, 0.0705191, 0.0705759, 0.0706493, 0.0707146, 0.0708129, 0.070873", \
-            "0.104624, 0.104676, 0.104719, 0.104814, 0.104821, 0.104874, 0.104964" \
+            "0.0443224, 0.0445709, 0.04465, 0.0444102, 0.0448429, 0.0448185, 0.0445557", \
+            "0.0438948, 0.0441349, 0.0442222, 0.0440878, 0.0444129, 0.0444192, 0.0442163", \
+            "0.0447324, 0.0449582, 0.0450487, 0.0449983, 0.0452371, 0.0452659, 0.0451161", \
+            "0.0472424, 0.0474459, 0.0475317, 0.0475674, 0.0477157, 0.047771, 0.0477003", \
+            "0.0532062, 0.0533736, 0.0534487, 0.0535241, 0.0533832, 0.05369, 0.053703", \
+            "0.0657517, 0.0658759, 0.0659375, 0.0660045, 0.0660613, 0.066151, 0.0662056", \
+            "0.0902855, 0.0902713, 0.0903216, 0.0904308, 0.0904719, 0.0905144, 0.0905974" \
           );
         }
         fall_power (power_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0642495, 0.0644709, 0.0645721, 0.0646825, 0.0647746, 0.0648513, 0.0649093", \
-            "0.0640753, 0.064292, 0.0643924, 0.0644991, 0.0645918, 0.0646678, 0.0647256", \
-            "0.0642664, 0.0644898, 0.0645902, 0.0646947, 0.0647865, 0.0648612, 0.0649177", \
-            "0.0649191, 0.0651614, 0.0652632, 0.0653639, 0.0654537, 0.0655256, 0.0655798", \
-            "0.0669793, 0.0672557, 0.0673576, 0.0674563, 0.0675443, 0.0676106, 0.0676616", \
-            "0.0719285, 0.0721931, 0.0723126, 0.0724141, 0.0725004, 0.0725671, 0.0726158", \
-            "0.0811897, 0.081479, 0.0815764, 0.0816345, 0.0817335, 0.0818306, 0.0818377" \
+            "0.0819097, 0.08212, 0.0822115, 0.0823157, 0.0824068, 0.0824838, 0.082543", \
+            "0.0818261, 0.082007, 0.0820961, 0.0821963, 0.0822882, 0.0823652, 0.0824248", \
+            "0.0822198, 0.0823905, 0.0824787, 0.0825768, 0.0826681, 0.0827447, 0.0828038", \
+            "0.08298, 0.0831605, 0.0832476, 0.0833423, 0.0834318, 0.0835065, 0.0835638", \
+            "0.0846865, 0.0848978, 0.0849969, 0.0850806, 0.0851677, 0.0852365, 0.0852908", \
+            "0.0889314, 0.0891195, 0.0892352, 0.0893529, 0.0894388, 0.0895069, 0.0895579", \
+            "0.0976067, 0.0978415, 0.0979365, 0.0979581, 0.0980929, 0.0981738, 0.0982426" \
           );
         }
       }
@@ -400,26 +400,26 @@ library (itsel_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0329192, 0.033275, 0.0333775, 0.0332413, 0.0335605, 0.0335427, 0.0332975", \
-            "0.0350787, 0.0353928, 0.0354966, 0.0354389, 0.0356871, 0.0356997, 0.0355134", \
-            "0.0383525, 0.0386215, 0.0387215, 0.0387142, 0.0389185, 0.0389541, 0.0388182", \
-            "0.045058, 0.0452507, 0.0453404, 0.0453898, 0.0455366, 0.0456018, 0.0455432", \
-            "0.0577422, 0.0578073, 0.0578744, 0.0579492, 0.0578039, 0.0581335, 0.0581594", \
-            "0.0807842, 0.0807458, 0.0807666, 0.0808063, 0.0808475, 0.0809466, 0.0810175", \
-            "0.123006, 0.122744, 0.122735, 0.122829, 0.122802, 0.122809, 0.122905" \
+            "0.0363892, 0.0367321, 0.0368246, 0.0366738, 0.036983, 0.0369554, 0.036703", \
+            "0.0384514, 0.0387461, 0.0388426, 0.0387735, 0.039013, 0.0390165, 0.0388228", \
+            "0.0415424, 0.0417875, 0.0418819, 0.0418664, 0.0420606, 0.0420883, 0.0419452", \
+            "0.047864, 0.0480259, 0.048111, 0.0481544, 0.0482925, 0.048349, 0.0482833", \
+            "0.0597681, 0.0597915, 0.0598559, 0.0599242, 0.0597826, 0.0600931, 0.060112", \
+            "0.0811747, 0.0810762, 0.081088, 0.0811252, 0.0811642, 0.081255, 0.0813187", \
+            "0.120596, 0.120233, 0.120215, 0.120302, 0.120273, 0.120283, 0.120359" \
           );
         }
         fall_power (power_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0296264, 0.0298519, 0.0299672, 0.0300775, 0.0301691, 0.0302358, 0.0302809", \
-            "0.0321678, 0.0323948, 0.0325067, 0.0326162, 0.0327093, 0.0327787, 0.0328265", \
-            "0.0354997, 0.035718, 0.0358255, 0.0359341, 0.0360293, 0.0361024, 0.0361541", \
-            "0.0422128, 0.0424139, 0.0425141, 0.0426197, 0.0427179, 0.042797, 0.0428549", \
-            "0.054836, 0.0549972, 0.0550828, 0.0551805, 0.0552776, 0.0553627, 0.0554287", \
-            "0.0777048, 0.0779132, 0.0779634, 0.0780276, 0.0781066, 0.078187, 0.0782599", \
-            "0.119658, 0.119785, 0.119841, 0.120013, 0.120006, 0.120051, 0.120103" \
+            "0.0341227, 0.0343462, 0.034453, 0.034554, 0.0346376, 0.0346981, 0.0347388", \
+            "0.0367964, 0.0370162, 0.0371199, 0.0372204, 0.0373057, 0.0373692, 0.037413", \
+            "0.0400331, 0.0402418, 0.0403418, 0.0404416, 0.040529, 0.0405961, 0.0406434", \
+            "0.0464046, 0.0465949, 0.0466882, 0.0467862, 0.0468763, 0.0469489, 0.047002", \
+            "0.058196, 0.0583453, 0.0584283, 0.0585163, 0.0586063, 0.0586845, 0.0587449", \
+            "0.079252, 0.0794455, 0.079493, 0.0795544, 0.0796268, 0.0797017, 0.0797679", \
+            "0.118056, 0.118163, 0.118216, 0.118393, 0.118388, 0.118426, 0.118472" \
           );
         }
       }

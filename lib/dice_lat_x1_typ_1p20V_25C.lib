@@ -59,31 +59,31 @@ library (itsel_typ_1p20V_25C) {
     index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
   }
   cell (dice_lat_x1) {
-    area : 55.6416;
+    area : 70.1568;
     cell_footprint : "dice_lat";
-    cell_leakage_power : 404.614;
+    cell_leakage_power : 450.336;
     leakage_power () {
-      value : 365.043;
+      value : 407.06;
       when : "!D&!G&!Q";
     }
     leakage_power () {
-      value : 400.202;
+      value : 442.218;
       when : "!D&!G&Q";
     }
     leakage_power () {
-      value : 409.728;
+      value : 451.745;
       when : "!D&G&!Q";
     }
     leakage_power () {
-      value : 477.942;
+      value : 527.369;
       when : "D&!G&!Q";
     }
     leakage_power () {
-      value : 365.043;
+      value : 414.47;
       when : "D&!G&Q";
     }
     leakage_power () {
-      value : 409.728;
+      value : 459.155;
       when : "D&G&Q";
     }
     latch ("IQ", "IQN") {
@@ -92,12 +92,12 @@ library (itsel_typ_1p20V_25C) {
     }
     pin (D) {
       direction : input;
-      capacitance : 0.00711655;
-      rise_capacitance : 0.00721149;
-      fall_capacitance : 0.00702161;
+      capacitance : 0.0128066;
+      rise_capacitance : 0.0128509;
+      fall_capacitance : 0.0127623;
       max_transition : 2.5074;
-      rise_capacitance_range (0.00631062, 0.00794493);
-      fall_capacitance_range (0.00627461, 0.00786132);
+      rise_capacitance_range (0.0112196, 0.0141674);
+      fall_capacitance_range (0.0114788, 0.013981);
       timing () {
         related_pin : "G";
         sdf_edges : both_edges;
@@ -106,20 +106,20 @@ library (itsel_typ_1p20V_25C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.160787, 0.483465, 1.02263, 1.92608", \
-            "0.380788, 0.673456, 1.16455, 1.98529", \
-            "0.642057, 0.921878, 1.42997, 2.28598", \
-            "1.01011, 1.28417, 1.79863, 2.69896" \
+            "0.154302, 0.476398, 1.01318, 1.91216", \
+            "0.362663, 0.650107, 1.12512, 1.92066", \
+            "0.592348, 0.861708, 1.34202, 2.14484", \
+            "0.889622, 1.15006, 1.65137, 2.51374" \
           );
         }
         fall_constraint (constraint_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.189542, 0.518538, 1.05008, 1.92808", \
-            "0.361097, 0.660095, 1.14586, 1.95135", \
-            "0.503317, 0.781676, 1.24952, 2.02601", \
-            "0.649213, 0.918327, 1.38662, 2.16479" \
+            "0.210142, 0.533784, 1.06244, 1.94067", \
+            "0.390185, 0.688007, 1.16619, 1.95755", \
+            "0.550942, 0.823588, 1.26667, 1.99779", \
+            "0.722035, 0.979613, 1.40478, 2.10618" \
           );
         }
       }
@@ -131,20 +131,20 @@ library (itsel_typ_1p20V_25C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.138319, -0.384804, -0.708677, -1.20339", \
-            "-0.360427, -0.610385, -0.945138, -1.45106", \
-            "-0.62026, -0.885239, -1.28407, -1.85363", \
-            "-0.988689, -1.26144, -1.72601, -2.4126" \
+            "-0.129769, -0.375654, -0.682656, -1.14165", \
+            "-0.339838, -0.584821, -0.898906, -1.36686", \
+            "-0.566128, -0.822361, -1.18163, -1.70047", \
+            "-0.860732, -1.12373, -1.55033, -2.16129" \
           );
         }
         fall_constraint (constraint_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.1758, -0.427111, -0.751434, -1.25001", \
-            "-0.35128, -0.598271, -0.924875, -1.42384", \
-            "-0.494457, -0.741063, -1.08119, -1.59301", \
-            "-0.640338, -0.891182, -1.25549, -1.79731" \
+            "-0.187136, -0.432209, -0.733459, -1.18954", \
+            "-0.37218, -0.612461, -0.913556, -1.36848", \
+            "-0.535153, -0.770934, -1.07489, -1.53184", \
+            "-0.708364, -0.944089, -1.25939, -1.72657" \
           );
         }
       }
@@ -153,7 +153,7 @@ library (itsel_typ_1p20V_25C) {
         rise_power (passive_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00988515, 0.00890092, 0.00888915, 0.00944214, 0.0112583, 0.0156409, 0.0253868" \
+            "0.00806865, 0.00678966, 0.00670232, 0.0072695, 0.00929683, 0.0142637, 0.025572" \
           );
         }
       }
@@ -162,7 +162,7 @@ library (itsel_typ_1p20V_25C) {
         fall_power (passive_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.0261717, 0.0253296, 0.0254259, 0.0260793, 0.0279871, 0.032448, 0.0425255" \
+            "0.032365, 0.0312472, 0.0313231, 0.032064, 0.0342833, 0.0393225, 0.0510219" \
           );
         }
       }
@@ -170,13 +170,13 @@ library (itsel_typ_1p20V_25C) {
         rise_power (passive_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00988515, 0.00890092, 0.00888915, 0.00944214, 0.0112583, 0.0156409, 0.0253868" \
+            "0.00806865, 0.00678966, 0.00670232, 0.0072695, 0.00929683, 0.0142637, 0.025572" \
           );
         }
         fall_power (passive_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.0261717, 0.0253296, 0.0254259, 0.0260793, 0.0279871, 0.032448, 0.0425255" \
+            "0.032365, 0.0312472, 0.0313231, 0.032064, 0.0342833, 0.0393225, 0.0510219" \
           );
         }
       }
@@ -184,19 +184,19 @@ library (itsel_typ_1p20V_25C) {
     pin (G) {
       direction : input;
       clock : true;
-      capacitance : 0.00788885;
-      rise_capacitance : 0.00749124;
-      fall_capacitance : 0.00828646;
+      capacitance : 0.00943632;
+      rise_capacitance : 0.00903766;
+      fall_capacitance : 0.00983498;
       max_transition : 2.5074;
-      rise_capacitance_range (0.00679212, 0.00775964);
-      fall_capacitance_range (0.00758385, 0.00847198);
+      rise_capacitance_range (0.00836655, 0.00930103);
+      fall_capacitance_range (0.00916927, 0.0100286);
       timing () {
         related_pin : "G";
         timing_type : min_pulse_width;
         rise_constraint (mpw_constraint_4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.123196, 0.850468, 2.01612, 3.94909" \
+            "0.115869, 0.844073, 1.99836, 3.93108" \
           );
         }
       }
@@ -205,13 +205,13 @@ library (itsel_typ_1p20V_25C) {
         rise_power (passive_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00535835, -0.00535912, -0.0053582, -0.00533518, -0.00535848, -0.00535582, -0.0053518" \
+            "-0.0057337, -0.00573466, -0.00573374, -0.00571155, -0.00573392, -0.00573132, -0.00572678" \
           );
         }
         fall_power (passive_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00535935, 0.0053593, 0.00535927, 0.00535488, 0.00535926, 0.00535885, 0.0053581" \
+            "0.0057349, 0.00573501, 0.00573504, 0.00573147, 0.00573516, 0.00573471, 0.00573379" \
           );
         }
       }
@@ -220,13 +220,13 @@ library (itsel_typ_1p20V_25C) {
         rise_power (passive_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00411443, -0.00411553, -0.00411485, -0.00409739, -0.00411505, -0.00411298, -0.00410986" \
+            "-0.00400194, -0.00400328, -0.00400265, -0.00398697, -0.00400276, -0.00400093, -0.00399771" \
           );
         }
         fall_power (passive_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00411561, 0.0041157, 0.0041156, 0.00411238, 0.00411565, 0.00411533, 0.00411479" \
+            "0.00400319, 0.00400367, 0.00400364, 0.00400119, 0.00400375, 0.00400341, 0.00400323" \
           );
         }
       }
@@ -234,13 +234,13 @@ library (itsel_typ_1p20V_25C) {
         rise_power (passive_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00473639, -0.00473733, -0.00473653, -0.00471629, -0.00473676, -0.0047344, -0.00473083" \
+            "-0.00486782, -0.00486897, -0.0048682, -0.00484926, -0.00486834, -0.00486612, -0.00486224" \
           );
         }
         fall_power (passive_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00473748, 0.0047375, 0.00473744, 0.00473363, 0.00473746, 0.00473709, 0.00473645" \
+            "0.00486904, 0.00486934, 0.00486934, 0.00486633, 0.00486945, 0.00486906, 0.00486851" \
           );
         }
       }
@@ -258,52 +258,52 @@ library (itsel_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.184141, 0.259714, 0.303654, 0.375163, 0.494343, 0.692703, 1.0231", \
-            "0.231531, 0.307021, 0.350944, 0.422445, 0.54164, 0.740011, 1.07044", \
-            "0.273925, 0.349759, 0.39366, 0.465152, 0.58434, 0.782754, 1.11319", \
-            "0.350345, 0.427191, 0.47107, 0.542524, 0.66173, 0.860159, 1.19063", \
-            "0.480882, 0.559565, 0.603408, 0.674779, 0.793943, 0.992397, 1.3229", \
-            "0.69409, 0.775433, 0.819204, 0.890467, 1.00944, 1.20791, 1.53844", \
-            "1.0613, 1.14579, 1.18922, 1.26066, 1.37885, 1.57699, 1.90743" \
+            "0.181287, 0.262101, 0.306303, 0.377807, 0.49691, 0.695203, 1.02555", \
+            "0.228676, 0.309308, 0.353462, 0.424963, 0.544098, 0.742431, 1.07281", \
+            "0.269597, 0.350685, 0.394805, 0.466291, 0.585436, 0.783792, 1.1142", \
+            "0.340769, 0.423292, 0.467371, 0.538802, 0.657952, 0.856334, 1.18677", \
+            "0.459545, 0.545015, 0.589074, 0.660342, 0.779493, 0.977877, 1.30835", \
+            "0.644639, 0.734675, 0.778628, 0.84978, 0.968723, 1.16711, 1.49765", \
+            "0.943637, 1.03969, 1.08357, 1.15415, 1.2731, 1.47114, 1.80157" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0330673, 0.112104, 0.171599, 0.272923, 0.444716, 0.732213, 1.21194", \
-            "0.0329106, 0.11208, 0.171594, 0.27291, 0.444703, 0.732211, 1.21193", \
-            "0.0336177, 0.112343, 0.171711, 0.272963, 0.444718, 0.732215, 1.21183", \
-            "0.0354685, 0.113025, 0.172045, 0.273098, 0.444782, 0.732254, 1.21199", \
-            "0.0387489, 0.11417, 0.17281, 0.273463, 0.444915, 0.732392, 1.21184", \
-            "0.0432522, 0.115953, 0.173496, 0.273739, 0.445083, 0.732492, 1.212", \
-            "0.0483406, 0.117737, 0.175302, 0.274031, 0.445895, 0.732768, 1.21222" \
+            "0.0362943, 0.114763, 0.172834, 0.273191, 0.444591, 0.731994, 1.21171", \
+            "0.0361911, 0.114732, 0.172799, 0.273165, 0.44458, 0.731992, 1.21164", \
+            "0.0370417, 0.114985, 0.172921, 0.27321, 0.444598, 0.731998, 1.21175", \
+            "0.0392788, 0.115834, 0.173354, 0.27338, 0.444721, 0.732074, 1.21178", \
+            "0.0435161, 0.117965, 0.174304, 0.273825, 0.445014, 0.732297, 1.21186", \
+            "0.0498906, 0.120714, 0.176091, 0.274348, 0.445218, 0.732516, 1.21216", \
+            "0.0579625, 0.124425, 0.177257, 0.274974, 0.446029, 0.732749, 1.21233" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.276491, 0.352179, 0.390297, 0.449243, 0.545111, 0.703465, 0.966655", \
-            "0.318277, 0.393971, 0.432082, 0.49102, 0.586885, 0.745248, 1.00847", \
-            "0.350389, 0.426117, 0.464218, 0.523144, 0.619001, 0.777365, 1.0406", \
-            "0.404788, 0.480566, 0.518656, 0.577554, 0.673404, 0.831761, 1.09502", \
-            "0.487572, 0.563405, 0.60142, 0.660334, 0.756197, 0.914548, 1.1778", \
-            "0.600329, 0.676059, 0.714217, 0.773424, 0.869059, 1.02744, 1.29065", \
-            "0.749688, 0.825308, 0.863421, 0.922525, 1.01868, 1.17687, 1.44008" \
+            "0.295092, 0.375836, 0.415223, 0.475125, 0.571455, 0.729929, 0.993149", \
+            "0.338857, 0.419612, 0.459001, 0.518908, 0.61525, 0.773737, 1.03699", \
+            "0.373179, 0.45399, 0.493376, 0.55328, 0.649622, 0.808117, 1.07139", \
+            "0.430561, 0.511519, 0.550926, 0.610847, 0.707204, 0.865717, 1.12902", \
+            "0.519915, 0.600994, 0.640474, 0.700354, 0.796858, 0.955457, 1.21885", \
+            "0.64429, 0.725167, 0.764905, 0.8249, 0.921345, 1.08, 1.3436", \
+            "0.823259, 0.903786, 0.943373, 1.00381, 1.10042, 1.25903, 1.5225" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.040395, 0.101428, 0.143723, 0.216247, 0.341456, 0.553674, 0.909405", \
-            "0.0403566, 0.101388, 0.143712, 0.216256, 0.341467, 0.553677, 0.909407", \
-            "0.0402774, 0.101388, 0.143713, 0.216249, 0.341471, 0.553688, 0.909413", \
-            "0.0401664, 0.101425, 0.143714, 0.216262, 0.341483, 0.553705, 0.909435", \
-            "0.039956, 0.101467, 0.143918, 0.216309, 0.341573, 0.55373, 0.90946", \
-            "0.0397806, 0.101438, 0.144338, 0.216752, 0.341683, 0.553886, 0.909658", \
-            "0.0396067, 0.101626, 0.144571, 0.21653, 0.341998, 0.554264, 0.909788" \
+            "0.0413963, 0.104475, 0.146303, 0.217817, 0.341783, 0.553056, 0.90839", \
+            "0.0414131, 0.104493, 0.146352, 0.21786, 0.341817, 0.553074, 0.908393", \
+            "0.0414121, 0.104542, 0.146372, 0.21789, 0.341858, 0.553093, 0.908407", \
+            "0.0414107, 0.104677, 0.146551, 0.218049, 0.341964, 0.553197, 0.908455", \
+            "0.0412536, 0.104794, 0.146912, 0.218294, 0.342332, 0.553522, 0.908722", \
+            "0.0408085, 0.104845, 0.147366, 0.218852, 0.342922, 0.553931, 0.90925", \
+            "0.0402533, 0.104435, 0.14744, 0.218383, 0.343091, 0.553995, 0.909569" \
           );
         }
       }
@@ -316,52 +316,52 @@ library (itsel_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.147513, 0.223342, 0.267316, 0.338814, 0.457959, 0.656276, 0.986637", \
-            "0.197714, 0.274113, 0.318067, 0.389566, 0.50875, 0.707121, 1.03752", \
-            "0.246279, 0.323588, 0.367515, 0.438989, 0.558177, 0.756578, 1.08702", \
-            "0.336151, 0.415131, 0.458982, 0.530373, 0.649531, 0.847961, 1.17844", \
-            "0.494155, 0.575543, 0.619283, 0.690424, 0.809431, 1.00783, 1.33834", \
-            "0.780414, 0.865038, 0.908567, 0.979105, 1.09782, 1.29607, 1.62658", \
-            "1.30879, 1.39695, 1.43983, 1.51017, 1.62819, 1.82617, 2.15644" \
+            "0.143284, 0.224136, 0.268318, 0.339779, 0.458832, 0.657075, 0.987385", \
+            "0.192245, 0.273926, 0.318133, 0.389614, 0.508711, 0.707007, 1.03736", \
+            "0.237592, 0.320666, 0.364919, 0.436395, 0.555497, 0.753819, 1.0842", \
+            "0.32107, 0.406923, 0.451227, 0.522656, 0.641722, 0.84007, 1.1705", \
+            "0.465543, 0.555564, 0.599905, 0.671164, 0.790092, 0.988401, 1.31888", \
+            "0.725417, 0.820893, 0.865348, 0.935962, 1.05458, 1.25272, 1.58319", \
+            "1.20837, 1.30998, 1.35423, 1.42487, 1.54266, 1.74049, 2.0707" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0328029, 0.112077, 0.171594, 0.272922, 0.444714, 0.732213, 1.2119", \
-            "0.034127, 0.112644, 0.171859, 0.273002, 0.444725, 0.732212, 1.21179", \
-            "0.0361885, 0.11344, 0.172249, 0.273157, 0.444772, 0.732225, 1.21187", \
-            "0.0400967, 0.114894, 0.173014, 0.273509, 0.444923, 0.732302, 1.21202", \
-            "0.0460219, 0.117127, 0.174188, 0.273918, 0.445201, 0.732549, 1.21213", \
-            "0.0533696, 0.11989, 0.17595, 0.275097, 0.445389, 0.732785, 1.21215", \
-            "0.0609617, 0.12262, 0.177061, 0.275591, 0.445473, 0.733038, 1.21234" \
+            "0.0358104, 0.114431, 0.172678, 0.273133, 0.44458, 0.731993, 1.2117", \
+            "0.0372292, 0.11526, 0.173095, 0.273263, 0.4446, 0.731994, 1.21173", \
+            "0.0393777, 0.116482, 0.173746, 0.273516, 0.444674, 0.73201, 1.21164", \
+            "0.0435976, 0.118797, 0.175067, 0.274014, 0.444864, 0.732104, 1.2116", \
+            "0.049972, 0.122655, 0.176991, 0.274873, 0.445218, 0.732301, 1.21185", \
+            "0.0582343, 0.12715, 0.180275, 0.276109, 0.44551, 0.732498, 1.21206", \
+            "0.0674272, 0.132963, 0.182497, 0.277618, 0.446065, 0.732721, 1.21218" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.199063, 0.274861, 0.313015, 0.371962, 0.467809, 0.62615, 0.889393", \
-            "0.254645, 0.330291, 0.368426, 0.427378, 0.523245, 0.68161, 0.944874", \
-            "0.306977, 0.382441, 0.42054, 0.479476, 0.575347, 0.733732, 0.997018", \
-            "0.401692, 0.476972, 0.515008, 0.573878, 0.669706, 0.828067, 1.09137", \
-            "0.564067, 0.63926, 0.677256, 0.73609, 0.831808, 0.990086, 1.25331", \
-            "0.853616, 0.928796, 0.966837, 1.02559, 1.12128, 1.27948, 1.54261", \
-            "1.38417, 1.4594, 1.49734, 1.5561, 1.65183, 1.80993, 2.07301" \
+            "0.194441, 0.275423, 0.314826, 0.374697, 0.470974, 0.629407, 0.89266", \
+            "0.249915, 0.330771, 0.370175, 0.430068, 0.526374, 0.684834, 0.948107", \
+            "0.299954, 0.380629, 0.419997, 0.479874, 0.576188, 0.734665, 0.997959", \
+            "0.389607, 0.470073, 0.509373, 0.56917, 0.665415, 0.823859, 1.08716", \
+            "0.539737, 0.620169, 0.659436, 0.719161, 0.815302, 0.973596, 1.23678", \
+            "0.803658, 0.884151, 0.92358, 0.983283, 1.07944, 1.23757, 1.5006", \
+            "1.28831, 1.36896, 1.40827, 1.46817, 1.56442, 1.72256, 1.98554" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0403547, 0.101369, 0.143675, 0.216221, 0.341449, 0.553672, 0.909407", \
-            "0.0402452, 0.101357, 0.143681, 0.216229, 0.341459, 0.553675, 0.909407", \
-            "0.0401627, 0.101336, 0.143636, 0.216186, 0.341426, 0.553668, 0.909407", \
-            "0.0401304, 0.101321, 0.143584, 0.216074, 0.341283, 0.55357, 0.909356", \
-            "0.0402283, 0.1019, 0.143931, 0.216072, 0.341127, 0.553385, 0.909156", \
-            "0.0405012, 0.101828, 0.144584, 0.216959, 0.341188, 0.553473, 0.908864", \
-            "0.0409302, 0.102111, 0.144755, 0.21691, 0.341672, 0.553808, 0.909157" \
+            "0.041284, 0.104301, 0.146187, 0.21775, 0.341761, 0.553053, 0.908389", \
+            "0.0412151, 0.10435, 0.146244, 0.2178, 0.341795, 0.553069, 0.908392", \
+            "0.0411626, 0.104313, 0.146207, 0.217767, 0.341774, 0.553065, 0.908395", \
+            "0.0412097, 0.104308, 0.146143, 0.217623, 0.341577, 0.552918, 0.908325", \
+            "0.0413888, 0.104506, 0.146222, 0.217561, 0.341329, 0.552547, 0.908", \
+            "0.0417926, 0.1051, 0.147123, 0.218079, 0.341813, 0.55234, 0.907583", \
+            "0.0423689, 0.10534, 0.1474, 0.218856, 0.341795, 0.552991, 0.907855" \
           );
         }
       }
@@ -371,26 +371,26 @@ library (itsel_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0498999, 0.0502363, 0.0503711, 0.0504512, 0.0503413, 0.0498515, 0.0487376", \
-            "0.0518397, 0.052165, 0.0522956, 0.0524009, 0.0523599, 0.051962, 0.0509387", \
-            "0.0554306, 0.0557243, 0.0558503, 0.0559682, 0.0559782, 0.0556694, 0.0547367", \
-            "0.0637512, 0.0639823, 0.0641001, 0.0642183, 0.0642921, 0.0641255, 0.0633798", \
-            "0.0812663, 0.0814069, 0.0814954, 0.0816028, 0.0817138, 0.0817194, 0.0813025", \
-            "0.115572, 0.115582, 0.115649, 0.115697, 0.115791, 0.115884, 0.115831", \
-            "0.185744, 0.185611, 0.185597, 0.185607, 0.185489, 0.185577, 0.185632" \
+            "0.0546538, 0.054929, 0.0550579, 0.05513, 0.0550096, 0.0545092, 0.0533865", \
+            "0.0554334, 0.0556813, 0.0558052, 0.0559058, 0.0558615, 0.055462, 0.0544341", \
+            "0.0579478, 0.0581656, 0.0582799, 0.0583919, 0.0584009, 0.0580932, 0.057163", \
+            "0.0639804, 0.0641483, 0.0642468, 0.0643589, 0.06443, 0.0642706, 0.0635368", \
+            "0.0770625, 0.0771557, 0.0772308, 0.0773259, 0.0774281, 0.0774352, 0.0770346", \
+            "0.102434, 0.102379, 0.102467, 0.102526, 0.102607, 0.10269, 0.102642", \
+            "0.152865, 0.152595, 0.152601, 0.152628, 0.15267, 0.152716, 0.152805" \
           );
         }
         fall_power (power_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0807842, 0.0810776, 0.0812056, 0.0813397, 0.0814647, 0.0815712, 0.0816572", \
-            "0.0808777, 0.0811332, 0.0812607, 0.0813913, 0.0815117, 0.0816158, 0.0817063", \
-            "0.0814395, 0.0817078, 0.0818361, 0.0819641, 0.0820799, 0.0821796, 0.0822699", \
-            "0.0834148, 0.0837268, 0.0838562, 0.0839815, 0.0840907, 0.0841828, 0.0842674", \
-            "0.0884765, 0.0887984, 0.088958, 0.0890655, 0.0891714, 0.0892563, 0.0893286", \
-            "0.0982151, 0.0985587, 0.0986123, 0.0987717, 0.0988911, 0.0989759, 0.0990377", \
-            "0.115778, 0.116107, 0.116235, 0.116367, 0.116308, 0.116397, 0.116523" \
+            "0.102611, 0.102771, 0.102886, 0.103013, 0.103136, 0.103244, 0.103332", \
+            "0.102838, 0.103073, 0.103186, 0.103309, 0.103429, 0.103536, 0.10363", \
+            "0.103574, 0.103773, 0.103885, 0.104006, 0.104122, 0.104225, 0.104319", \
+            "0.105301, 0.105538, 0.10565, 0.105767, 0.105876, 0.105971, 0.106059", \
+            "0.109787, 0.110037, 0.110174, 0.110266, 0.11039, 0.110476, 0.110551", \
+            "0.119, 0.119276, 0.119349, 0.119509, 0.119631, 0.119717, 0.119781", \
+            "0.137346, 0.137626, 0.137753, 0.137844, 0.137892, 0.138015, 0.138133" \
           );
         }
       }
@@ -400,26 +400,26 @@ library (itsel_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0421537, 0.0425635, 0.0427118, 0.0428037, 0.0427173, 0.0422608, 0.0411807", \
-            "0.0478972, 0.0482027, 0.0483377, 0.0484512, 0.0484292, 0.0480615, 0.0470674", \
-            "0.0546744, 0.0548821, 0.0550003, 0.0551191, 0.0551421, 0.0548534, 0.0539442", \
-            "0.067877, 0.0679074, 0.067995, 0.0681035, 0.0681762, 0.0680172, 0.0672765", \
-            "0.0916912, 0.0915244, 0.091554, 0.0916323, 0.0917088, 0.0917102, 0.0912786", \
-            "0.135476, 0.135001, 0.135044, 0.135004, 0.135032, 0.135089, 0.135003", \
-            "0.216837, 0.216034, 0.215919, 0.215829, 0.215763, 0.215744, 0.21578" \
+            "0.0462892, 0.0466804, 0.0468174, 0.0468939, 0.046793, 0.0463241, 0.0452351", \
+            "0.0516865, 0.0519624, 0.0520902, 0.0521933, 0.0521595, 0.0517814, 0.0507797", \
+            "0.0579493, 0.0581206, 0.0582329, 0.0583438, 0.0583582, 0.0580625, 0.0571493", \
+            "0.0702199, 0.0702012, 0.0702832, 0.0703854, 0.0704519, 0.0702885, 0.0695507", \
+            "0.0921193, 0.0918818, 0.0919037, 0.0919745, 0.0920462, 0.0920418, 0.0916214", \
+            "0.132134, 0.131544, 0.131566, 0.131521, 0.131542, 0.131596, 0.131516", \
+            "0.206959, 0.205967, 0.20582, 0.205728, 0.205668, 0.205636, 0.205666" \
           );
         }
         fall_power (power_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0381655, 0.0384183, 0.038563, 0.038702, 0.0388168, 0.0389008, 0.0389576", \
-            "0.0443573, 0.0445953, 0.0447327, 0.0448707, 0.0449904, 0.0450816, 0.0451452", \
-            "0.0511453, 0.0513626, 0.0514927, 0.0516292, 0.0517529, 0.0518511, 0.0519217", \
-            "0.0642556, 0.0644214, 0.0645374, 0.0646669, 0.0647928, 0.0648992, 0.0649796", \
-            "0.0878142, 0.0879878, 0.0880706, 0.0881813, 0.0882943, 0.0884048, 0.0884953", \
-            "0.131176, 0.131279, 0.131463, 0.131458, 0.131529, 0.131623, 0.131716", \
-            "0.211945, 0.212011, 0.212054, 0.212118, 0.212154, 0.212199, 0.212221" \
+            "0.043537, 0.0437786, 0.0439129, 0.0440404, 0.0441445, 0.0442205, 0.0442719", \
+            "0.0496163, 0.0498507, 0.0499789, 0.0501062, 0.0502158, 0.0502991, 0.0503571", \
+            "0.0559529, 0.0561613, 0.0562832, 0.0564093, 0.0565228, 0.0566124, 0.0566768", \
+            "0.0680998, 0.0682563, 0.0683658, 0.0684868, 0.0686032, 0.0687006, 0.0687739", \
+            "0.0895755, 0.0897428, 0.0898207, 0.0899195, 0.0900289, 0.0901309, 0.0902137", \
+            "0.128796, 0.128874, 0.12905, 0.129076, 0.12914, 0.129227, 0.129313", \
+            "0.202401, 0.202441, 0.202482, 0.202537, 0.202626, 0.202676, 0.202662" \
           );
         }
       }

@@ -82,11 +82,10 @@ def test_summary_paths_and_figures(dice_build):
         assert {"hold", "pair", "window"} <= set(u)
     assert set(f["char"]) == set(ALL)
     lc = s["lclayout"]
-    assert lc["ran"] and lc["ok"] and lc["placement"]["rows"]["nmos"]
-    # lclayout's routed layout was put through the gates; it fails them, so it is not used
-    assert lc["routed"] and set(lc["gates"]) == {"ring_closure", "kit_drc", "kit_lvs"}
-    assert not lc["gates"]["ring_closure"]["ok"] and lc["gates"]["kit_drc"]["total"] > 0
-    assert not lc["used"] and "fails ring_closure" in lc["why_not_used"]
+    # lclayout's verdict, from the committed record (cells/dice_lat_x1/lclayout.json): its placer's
+    # set-up did not end on the 26 transistors, so no layout of its own; not used
+    assert lc["ran"] and not lc["ok"] and not lc["routed"] and lc["gates"] == {}
+    assert "Initialize placer" in lc["failure"] and not lc["used"] and "no routed layout" in lc["why_not_used"]
     up = next(g for g in s["gates"] if g["gate"] == f"upset_{TYP}")
     assert up["charge_fc"] >= 50.0
 
@@ -113,11 +112,15 @@ def test_committed_lef_that_differs_fails(dice_build, tmp_path, dy):
 @pytest.fixture(scope="module")
 def interlock_cut(dice_build, kit, tech, tmp_path_factory):
     """One DICE interlock wire cut in a copy of the built layout, extracted
-    (tests/cases/faults/layout.py finds the wire in the cell's layout plan)."""
+    (tests/cases/faults/layout.py finds the wire in the cell's layout plan):
+    X3's wire to the gate of MN2, X2's pull-down, which leaves that gate
+    floating and the latch holding both values until a node is struck (the
+    first wire the plan lists, X0's to MN3, leaves it without a stable 1,
+    which the upset benches' probe refuses as an error)."""
     faults = load_case("faults/layout.py")
     root = tmp_path_factory.mktemp("interlock_cut")
     gds = root / "dice_lat_x1.gds"
-    desc = faults.cut_interlock(dice_build / "dice_lat_x1.gds", "dice_lat_x1", gds, tech=tech)
+    desc = faults.cut_interlock(dice_build / "dice_lat_x1.gds", "dice_lat_x1", gds, name="X3-MN2.gate", tech=tech)
     pex = run_pex(kit, gds, "dice_lat_x1", root / "pex")
     return {"gds": gds, "desc": desc, "netlist": pex.netlist, "root": root}
 
@@ -137,6 +140,57 @@ def test_interlock_cut_now_flips_with_the_same_pulse(interlock_cut, dice_build, 
     assert intact.ok, intact.problems
     assert not cut.problems, cut.problems
     assert not cut.ok and any(r.flipped for r in cut.rows)
+
+
+@pytest.fixture(scope="module")
+def driver_cut(dice_build, kit, tech, tmp_path_factory):
+    """X0's write driver's PMOS cut off its write net DB0 in a copy of the
+    built layout (tests/cases/faults/layout.py, a deliberate test bug),
+    extracted."""
+    faults = load_case("faults/layout.py")
+    root = tmp_path_factory.mktemp("driver_cut")
+    gds = root / "dice_lat_x1.gds"
+    desc = faults.disconnect_driver_pmos(dice_build / "dice_lat_x1.gds", "dice_lat_x1", gds, "DB0", tech=tech)
+    pex = run_pex(kit, gds, "dice_lat_x1", root / "pex")
+    return {"gds": gds, "desc": desc, "netlist": pex.netlist, "root": root}
+
+
+def test_write_driver_disconnected_fails_lvs(driver_cut, kit):
+    r = run_lvs(kit, driver_cut["gds"], get_cell("dice_lat_x1").cdl, "dice_lat_x1", driver_cut["root"] / "lvs")
+    assert not r.match, driver_cut["desc"]
+
+
+# cases of this file that do not catch yet (targets.json listed_misses, GAPS.md), with the reason
+DRIVER_CUT_MISSES = {
+    "upset gate": "X0's write driver with its PMOS cut off DB0 (the kit LVS catches it) changes nothing in hold, "
+                  "where the pass gates are off and the DICE holds its nodes itself: 50 fC on every node, both "
+                  "values, flips nothing at typ or slow (nor does the function gate see it: X0 is still written "
+                  "high through the DICE's own PMOS; nor, in a run of the fast closing-edge window at slow "
+                  "on the same netlist not kept as a command, any strike on a node or write net up to 200 fC)",
+}
+
+
+def test_write_driver_disconnected_upset_gate(driver_cut, kit, tmp_path):
+    """A listed miss: the upset gate (50 fC on every storage node in hold)
+    on the damaged netlist still passes at typ and slow; this test fails
+    once it catches the fault (then the row goes)."""
+    cell = get_cell("dice_lat_x1")
+    for corner in (TYP, SLOW):
+        r = check_upsets(kit, driver_cut["netlist"], cell, corner, tmp_path / corner, charge_fc=50.0, workers=2)
+        assert r.rows and r.ok, f"the upset gate now catches it at {corner}: {DRIVER_CUT_MISSES['upset gate']}"
+
+
+def test_listed_misses_are_the_gaps_rows():
+    """Every case this file lets miss is a row of targets.json's
+    listed_misses with the same reason, and no row of this file's tests is
+    listed there without a case here."""
+    from itsel.kitfigures import load_targets
+
+    t = "tests/test_build_outputs.py::test_write_driver_disconnected_upset_gate"
+    here = {(t, k, w) for k, w in DRIVER_CUT_MISSES.items()}
+    rows = {(x["test"], x["case"], x["why"]) for x in load_targets()["listed_misses"]["rows"]
+            if x["test"].startswith("tests/test_build_outputs.py::")}
+    assert rows == here, rows ^ here
 
 
 @pytest.mark.parametrize("corner", [TYP, SLOW])
@@ -170,10 +224,10 @@ def test_upset_gate_against_separate_bench(dice_build, kit, tmp_path, corner):
 
 
 def test_separate_bench_sees_the_cut_flip(interlock_cut, kit, tmp_path):
-    """The bench is not blind: on the cut cell (X3's NMOS gate floating) a
-    50 fC hit on X3 holding 0 (stored D=1) flips it."""
-    r = upset_bench(kit, interlock_cut["netlist"], get_cell("dice_lat_x1"), TYP, tmp_path / "cut", "X3", 1, 50.0)
-    assert r["pre"]["X3"] == 0
+    """The bench is not blind: on the cut cell (MN2's gate, X3, floating) a
+    50 fC hit on X2 holding 0 (stored D=0) flips it."""
+    r = upset_bench(kit, interlock_cut["netlist"], get_cell("dice_lat_x1"), TYP, tmp_path / "cut", "X2", 0, 50.0)
+    assert r["pre"]["X2"] == 0
     assert r["flipped"], r
 
 
@@ -473,3 +527,51 @@ def test_a_stale_committed_lclayout_record_is_not_used(tech, tmp_path, monkeypat
     calls.clear()
     got = build._lclayout_verdict(other, tech, None, tmp_path / "lcl2", tmp_path / "cache2")
     assert not calls and got["cached"] and got["record"] == "cells/dice_lat_x1/lclayout.json"
+
+
+# ---------------------------------------------------------------------------
+# the sensitive pairs of the cell data: the measured ones
+# ---------------------------------------------------------------------------
+def _pairs_below_single(fig: dict) -> dict[str, float]:
+    """{"A+B": the lower pair Qcrit of the two stored values} of every pair
+    that flips below the single-node figure (the weakest hold Qcrit, or the
+    top charge when no single node flips)."""
+    single = fig["hold"]["min_fc"] if fig["hold"]["min_fc"] is not None else fig["hold"]["top_fc"]
+    out: dict[str, float] = {}
+    for key, v in fig["pair"]["qcrit_fc"].items():
+        ab = key.split("/")[0]
+        if v is not None and v < single:
+            out[ab] = min(v, out.get(ab, v))
+    return out
+
+
+@pytest.mark.parametrize("corner", corners.upset_names())
+def test_sensitive_pairs_are_the_measured_ones(dice_build, corner):
+    """dice_lat_x1's data list exactly the pairs whose pair Qcrit lies below
+    the single-node figure in its build, at every upset corner, each with the
+    build's value within one step of the charge lattice."""
+    cell = get_cell("dice_lat_x1")
+    fig = _summary(dice_build)["figures"]["upset"][corner]
+    measured = _pairs_below_single(fig)
+    step = fig["pair"]["top_fc"] / 2 ** fig["pair"]["steps"]
+    (latch,) = cell.storage
+    listed = {f"{a}+{b}" for a, b in latch.pairs}
+    assert listed == set(measured), (sorted(listed), measured)
+    data = {k: dict(v) for k, v in latch.pair_qcrit_fc}
+    assert set(data) == listed
+    for ab, v in measured.items():
+        assert data[ab][corner] == pytest.approx(v, abs=step), (ab, corner, data[ab][corner], v)
+
+
+def test_pairs_below_single_on_canned_figures():
+    """The comparison's own edges: a pair at the single-node figure is not
+    below it, one step under is; the lower of the two stored values counts
+    (in either order); a pair that never flips is not listed."""
+    fig = {"hold": {"min_fc": 40.0, "top_fc": 200.0},
+           "pair": {"qcrit_fc": {"A+B/0": 40.0, "A+B/1": 60.0, "A+C/0": 39.2, "A+C/1": 20.0,
+                                 "B+C/0": 30.0, "B+C/1": 12.0, "C+D/0": None, "C+D/1": None}}}
+    assert _pairs_below_single(fig) == {"A+C": 20.0, "B+C": 12.0}
+    fig["pair"]["qcrit_fc"].update({"B+C/0": 12.0, "B+C/1": 30.0})
+    assert _pairs_below_single(fig)["B+C"] == 12.0
+    fig["hold"]["min_fc"] = None  # no single node flips: below the top charge
+    assert _pairs_below_single(fig) == {"A+B": 40.0, "A+C": 20.0, "B+C": 12.0}

@@ -63,7 +63,7 @@ def test_missing_kit_is_nokit(tmp_path, kit):
 
 def test_size_and_slice_commands():
     p = subprocess.run(ITSEL + ["size", "dice_lat_x1"], capture_output=True, text=True)
-    assert p.returncode == 0 and "20 devices" in p.stdout
+    assert p.returncode == 0 and "26 devices" in p.stdout
     p = subprocess.run(ITSEL + ["slice"], capture_output=True, text=True)
     assert p.returncode == 0 and "5.04 um = 12 tracks of 0.42" in p.stdout
 

@@ -93,7 +93,7 @@ def test_qcrit_rows_hold_pair_window_apart(kit, libs):
 
     assert both("Qcrit, one storage node struck in hold") == ["no flip up to 200 fC", "8.57 (qint/1)"]
     assert both("Qcrit, two same-value") == ["20.40 (X0+X2/1)", "none struck"]
-    assert both("Qcrit, two opposite-value") == ["none struck", "5.20 (qint+qint_b/1)"]
+    assert both("Qcrit, two opposite-value") == ["18.20 (X0+X3/1)", "5.20 (qint+qint_b/1)"]
     assert both("Qcrit, one storage node struck while the latch closes") == \
         ["38.20 (X0/1 at -40 ps)", "4.40 (qint/1 at -20 ps)"]
     assert both("pulse shape") == ["5 / 50", "5 / 50"]

@@ -310,8 +310,8 @@ def test_lvs_catches(built, kit, tech, tmp_path, fault):
     assert not verdict, (desc, res.mismatches)
 
 
-@pytest.mark.parametrize("w,ok", [("0.74u", True), ("0.745u", False)])
-def test_plan_checked_against_cdl(built, tech, tmp_path, w, ok):
+@pytest.mark.parametrize("ok", [True, False])
+def test_plan_checked_against_cdl(built, tech, tmp_path, ok):
     """A plan whose devices carry widths must carry the CDL's: MN8 filled in
     from the cell's CDL passes against a CDL that says the same, and fails
     against one 5 nm off."""
@@ -323,13 +323,14 @@ def test_plan_checked_against_cdl(built, tech, tmp_path, w, ok):
     g = PlanInput(make_geometry(tech, Rules(tech, built["kit_rules"])), cell.name, devs,
                   cell.pin_by_role("power"), cell.pin_by_role("ground"))
     plan = fill_widths(load_plan(cell.layout_script, g), devs)
-    cdl = _edit_cdl(cell.cdl.read_text(), {"MN8": w})
+    w0 = devs["MN8"][1]  # the CDL's own width of MN8 (um)
+    cdl = _edit_cdl(cell.cdl.read_text(), {"MN8": f"{w0 + (0.0 if ok else 0.005):.3f}u"})
     path = tmp_path / "dice_lat_x1.cdl"
     path.write_text(cdl)
     if ok:
         check_plan_against_cdl(plan, path, cell.name, tech.GATE_LENGTH)
     else:
-        with pytest.raises(ItselError, match="MN8: w=0.74 um, CDL says 0.745"):
+        with pytest.raises(ItselError, match=f"MN8: w={w0:g} um, CDL says {w0 + 0.005:.3f}"):
             check_plan_against_cdl(plan, path, cell.name, tech.GATE_LENGTH)
 
 
@@ -389,8 +390,10 @@ WIDTH_CASES = {
     "nmos_storage": {"MN0": "0.60u"},
     "pmos_storage": {"MP0": "0.50u"},
     # just inside every width gate: NMOS band 0.74, one contact row 0.30, on
-    # the 5 nm grid, NWell band 1.73, MP3's gate contact M1.b from X0's wire
-    "limits": {"MN0": "0.74u", "MN1": "0.30u", "MN2": "0.555u", "MP10": "1.73u", "MP3": "1.155u"},
+    # the 5 nm grid, NWell band 1.73 (the routed plan holds every device up to
+    # the bands: MP3, whose gate contact bound the earlier hand-routed plan at
+    # 1.155 um, goes to 1.73 too)
+    "limits": {"MN0": "0.74u", "MN1": "0.30u", "MN2": "0.555u", "MP10": "1.73u", "MP3": "1.73u"},
 }
 
 
@@ -456,7 +459,7 @@ def test_width_change_lvs_match(width_builds, kit, tmp_path, key):
     ({"MN0": "0.553u"}, r"MN0: NMOS w=0.553 um is not on the 0.005 um grid"),
     ({"MP10": "1.735u"}, r"MP10: PMOS w=1.735 um does not fit in the NWell band \(at most 1.73 um\)"),
     ({"MP0": "3u"}, r"MP0: PMOS w=3.0 um does not fit in the NWell band"),
-    ({"MP3": "1.16u"}, r"Metal1 of X0 .* is 0.175 um from Metal1 of X2 \(gate contact of MP3 \(w=1.16\)\)"),
+    ({"MP3": "1.735u"}, r"MP3: PMOS w=1.735 um does not fit in the NWell band \(at most 1.73 um\)"),
 ])
 def test_width_the_slice_cannot_hold(built, tech, tmp_path, widths, msg):
     """Just past each width gate (5 nm, or far past): a clear error naming the
@@ -479,8 +482,10 @@ def test_lvs_catches_stale_layout(built, kit, tmp_path, widths):
 
 # ------------------------------------------------------------ wiring capacitance
 def test_m2_neighbours_planned(built):
-    """X1 and X3 have no Metal2 of another net on the tracks beside them; DB/DN
-    and G/storage nodes are never side by side."""
+    """The enable never runs beside a storage node on Metal2, nor does a
+    storage node beside the other node of its value, nor X0 beside X3 (the
+    layout's itsel.layout.routed apart pairs); nets listed in
+    no_m2_neighbours (none today) have no Metal2 neighbour at all."""
     exp = EXPECTED["dice_lat_x1"]
     adj = json.loads(built["dice"].nets_json.read_text())["m2_adjacent"]
     pairs = {(a, b) for a, b, _ in adj}
@@ -502,7 +507,10 @@ def test_m2_adjacency_edges(tech, x1_end, g_y, flagged):
 
 
 def test_wiring_caps_built(built, kit, tmp_path):
-    """Magic R+C extraction of the built cell: storage-node wiring within the limits."""
+    """Magic R+C extraction of the built cell: storage-node wiring within the
+    limits (tests/cases/layout/expected.json: the routed layout's totals, 4.08
+    / 5.07 / 3.82 / 3.97 fF for X0..X3, about 5 % up; the hand-routed layout
+    of the shared-write design kept 4.2 / 3.6 / 4.5 / 2.4)."""
     from itsel.layout.wirecap import check_wiring_caps, wiring_caps
     from itsel.pex import run_pex
 

@@ -137,13 +137,13 @@ def test_check_caps_limit_edges(extracted, reference, tmp_path, factor, ok):
 def test_check_caps_missing_net_fails(extracted, reference, tmp_path):
     text = extracted.netlist.read_text()
     # an internal net renamed on its capacitors only: one net missing, one extra
-    lines = [re.sub(r"\bDI\b", "DI_RENAMED", ln) if ln.startswith("C") else ln for ln in text.splitlines()]
+    lines = [re.sub(r"\bDI0\b", "DI0_RENAMED", ln) if ln.startswith("C") else ln for ln in text.splitlines()]
     bad = tmp_path / "renamed.spice"
     bad.write_text("\n".join(lines) + "\n")
     chk = check_caps(bad, reference, CELL)
     assert not chk.ok
-    assert "missing" in chk.row("DI_RENAMED").why
-    assert chk.worst.net in ("DI", "DI_RENAMED")
+    assert "missing" in chk.row("DI0_RENAMED").why
+    assert chk.worst.net in ("DI0", "DI0_RENAMED")
 
 
 @pytest.fixture(scope="module")

@@ -32,13 +32,18 @@ SLOW = next(c for c in corners.upset_names() if c != TYP)
 ANCHOR = (0.0966, 0.0234)  # the kit's anchor point: slew ns, load pF
 
 
-def build_gap_rows(root, kit):
+def build_gap_rows(root, kit, cache_kit: bool = True):
     """gap_rows of a (fake) build, less the cross-check rows targets.json lists
     (those do not depend on the build; tests/test_char_build.py checks them)
     and the rows of cells the fake build does not hold (a test of one cell's
-    targets makes that cell alone)."""
+    targets makes that cell alone).  ``cache_kit``: the kit latch's upset
+    figures (kit_latch_upset.json) cached in the build first, as the main
+    job's report leaves them (the pair targets are relative to them)."""
     from itsel.cells import cell_names
     from itsel.report import crosscheck_gap_rows
+
+    if cache_kit:
+        _cache_kit(kit, root)
 
     open_rows = crosscheck_gap_rows()
     made = {p.name for p in Path(root).iterdir() if (p / "summary.json").is_file()}
@@ -81,10 +86,24 @@ def build(tmp_path, kit):
     return root
 
 
+def lat_upset(same: float | None, opposite: float | None) -> dict:
+    """Upset figures of a fake dice_lat_x1 (dice_upset.json) with its typ pair
+    figures set: one same-value and one opposite-value pair at these charges
+    (None: no flip up to the top)."""
+    up = fb.load("dice_upset.json")
+    p = up[TYP]["pair"]
+    p["qcrit_fc"] = {"X0+X2/1": same, "X0+X2/0": None, "X0+X3/1": opposite, "X0+X3/0": None}
+    p["same_value"] = ["X0+X2/1", "X0+X2/0"]
+    p["same_min_fc"], p["opposite_min_fc"] = same, opposite
+    return up
+
+
 @pytest.fixture
 def both(tmp_path, kit):
-    """A fake build of both storage cells (the latch, then the flop)."""
-    root = fb.make_build(tmp_path / "both", kit, kll)
+    """A fake build of both storage cells (the latch, then the flop), the
+    latch's pairs at 20 fC, over twice the kit latch's weakest hold node at
+    typ (8.57 fC, kit_latch_upset.json, which build_gap_rows caches)."""
+    root = fb.make_build(tmp_path / "both", kit, kll, upset=lat_upset(20.0, 20.0))
     make_flop(root, kit)
     return root
 
@@ -207,7 +226,7 @@ def test_qcrit_rows_stay_apart(build, kit):
     same = _row(md, "Qcrit, two same-value")
     assert (same[o], same[k]) == ("20.40 (X0+X2/1)", "none struck")
     opp = _row(md, "Qcrit, two opposite-value")
-    assert (opp[o], opp[k]) == ("none struck", "5.20 (qint+qint_b/1)")
+    assert (opp[o], opp[k]) == ("18.20 (X0+X3/1)", "5.20 (qint+qint_b/1)")
     win = _row(md, "Qcrit, one storage node struck while the latch closes")
     assert (win[o], win[k]) == ("38.20 (X0/1 at -40 ps)", "4.40 (qint/1 at -20 ps)")
     s = _col(md, "dice_lat_x1", SLOW)
@@ -391,16 +410,42 @@ def test_flop_closing_edge_qcrit_just_under_50_fc_is_a_gap(tmp_path, kit, past):
 
 
 @pytest.mark.parametrize("past", [True, False], ids=["just-past", "just-inside"])
-def test_closing_edge_qcrit_just_under_50_fc_is_a_gap(tmp_path, kit, past):
-    up = fb.load("dice_upset.json")
+def test_closing_edge_qcrit_just_under_100_fc_is_a_gap(tmp_path, kit, past):
+    up = lat_upset(20.0, 20.0)
     w = up[SLOW]["window"]
-    w["flips"] = [["X1", 0, -50]]
-    w["qcrit_min_fc"] = 50 * (1 - EPS if past else 1 + EPS)
-    w["qcrit_min_at"] = {"node": "X1", "stored": 0, "t_ps": -50}
+    w["flips"] = [["DB0", 1, -50]]
+    w["qcrit_min_fc"] = 100 * (1 - EPS if past else 1 + EPS)
+    w["qcrit_min_at"] = {"node": "DB0", "stored": 1, "t_ps": -50}
     rows = build_gap_rows(fb.make_build(tmp_path / "build", kit, kll, upset=up), kit)
-    assert [r.measured for r in rows] == (["49.95 (X1/0 at -50 ps)"] if past else [])
+    assert [r.measured for r in rows] == (["99.90 (DB0/1 at -50 ps)"] if past else [])
     if past:
-        assert rows[0].target == ">= 50" and "slow" in rows[0].figure and "closes" in rows[0].figure
+        assert rows[0].target == ">= 100" and "slow" in rows[0].figure and "closes" in rows[0].figure
+
+
+KIT_HOLD_TYP = 8.57  # kit_latch_upset.json: sg13g2_dlhq_1's weakest hold node at typ (qint/1)
+
+
+@pytest.mark.parametrize("past", [True, False], ids=["just-past", "just-inside"])
+@pytest.mark.parametrize("kind", ["same", "opposite"])
+def test_a_pair_just_under_twice_the_kit_hold_is_a_gap(tmp_path, kit, kind, past):
+    """Each pair target (targets.json: at least 2 x the kit latch's weakest
+    hold node on the same bench, at typ), the other pair well above: just
+    under the limit a row naming that kind, just over none."""
+    q = 2 * KIT_HOLD_TYP * (1 - EPS if past else 1 + EPS)
+    up = lat_upset(q if kind == "same" else 40.0, q if kind == "opposite" else 40.0)
+    rows = build_gap_rows(fb.make_build(tmp_path / "build", kit, kll, upset=up), kit)
+    assert [kind + "-value" in r.figure for r in rows] == ([True] if past else []), [r.figure for r in rows]
+    if past:
+        assert rows[0].target == f">= {2 * KIT_HOLD_TYP:.4g} (2 x sg13g2_dlhq_1's hold_qcrit_fc {KIT_HOLD_TYP:.4g})"
+        assert "typ" in rows[0].figure and rows[0].measured.startswith(f"{q:.2f}")
+
+
+def test_a_pair_target_without_the_kit_figure_is_a_gap(tmp_path, kit):
+    """The kit latch's figures not cached in the build: the pair targets have
+    no limit and are rows, never met."""
+    root = fb.make_build(tmp_path / "build", kit, kll, upset=lat_upset(150.0, 150.0))
+    rows = build_gap_rows(root, kit, cache_kit=False)
+    assert len(rows) == 2 and all("no limit" in r.target and "not measured" in r.target for r in rows)
 
 
 def test_a_target_not_measured_is_a_gap(tmp_path, kit):

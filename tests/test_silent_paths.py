@@ -333,7 +333,7 @@ GARBLES = {
                               r"RECT needs 4 value\(s\)"),
     "rect not a number": (lambda t: re.sub(r"RECT (\S+) ", r"RECT 1,5 ", t, count=1),
                           r"expected a number, got '1,5'"),
-    "size without BY": (lambda t: t.replace("SIZE 11.04 BY 5.04", "SIZE 11.04 5.04", 1), r"bad SIZE '11.04 5.04'"),
+    "size without BY": (lambda t: re.sub(r"SIZE (\S+) BY 5.04", r"SIZE \1 5.04", t, count=1), r"bad SIZE '\S+ 5.04'"),
     "layer with extra words": (lambda t: t.replace("LAYER Metal1 ;", "LAYER Metal1 SPACING 0.2 ;", 1),
                                r"LAYER needs 1 value\(s\)"),
     "END LIBRARY garbled": (lambda t: t.replace("END LIBRARY", "END LIBRAY"), r"END LIBRAY where END LIBRARY"),

@@ -106,10 +106,12 @@ def test_charge_check_limits():
 
 
 def test_pairs_from_data(kit):
-    dice = plan_cell(get_cell(CELL))
+    cell = get_cell(CELL)
+    dice = plan_cell(cell)
     pairs = pairs_of(dice, "main")
-    assert pairs[:2] == [("X0", "X2"), ("X1", "X3")] and len(pairs) == 6
-    assert [same_value(dice, a, b) for a, b in pairs] == [True, True, False, False, False, False]
+    listed = [tuple(p) for p in cell.storage[0].pairs]  # the data's pairs first, in their order
+    assert pairs[:len(listed)] == listed and len(pairs) == 6 and len(set(map(frozenset, pairs))) == 6
+    assert sorted(p for p in pairs if same_value(dice, *p)) == [("X0", "X2"), ("X1", "X3")]
     dlhq = plan_cell(get_kit_cell("sg13g2_dlhq_1", kit))
     assert pairs_of(dlhq, "main") == [("qint", "qint_b")] and not same_value(dlhq, "qint", "qint_b")
 

@@ -17,8 +17,9 @@ Compared subset (the dense window scan is the expensive part; both plans get
 exactly the same inputs, only the plan differs): the whole upset_figures
 (gate, probe, hold and pair Qcrit with top 200 fC and 8 steps) with the
 window reduced to a fixed grid per cell: dice_lat_x1 (the main build's
-extraction) -200..-40 ps by 10 ps (its flip span at slow and its weakest
-window point at typ lie inside), the kit's sg13g2_dlhq_1 (the kit's
+extraction) -200..-40 ps by 10 ps (where the earlier design, X0 and X2
+written from one net, flipped; the present one, each storage node and write
+net struck, flips nowhere in it up to 200 fC), the kit's sg13g2_dlhq_1 (the kit's
 schematic SPICE netlist, allow_schematic) -400..100 ps by 20 ps (its span's
 lower end and its hold flips at the upper end lie inside); each at
 typ_1p20V_25C and slow_1p08V_125C.  The fast window keeps its defaults (every
@@ -32,8 +33,8 @@ dense one (counts, never CPU seconds).
 The planted bug (tests/cases/faults/upset_fast.py): a window bisection that
 keeps the wrong half of its bracket, put in the place of
 itsel.sim.window.bisect_edges for one test, must make the check fail, on a
-made-up cell and on dice_lat_x1's simulation at slow (window alone, the
-grid above).
+made-up cell and on sg13g2_dlhq_1's simulation at slow (window alone,
+-370..130 ps by 20 ps: its span's lower edge between two coarse points).
 
 Every run: at most one ngspice process per test (workers=1).
 """
@@ -56,6 +57,11 @@ TYP, SLOW = "typ_1p20V_25C", "slow_1p08V_125C"
 TOP, STEPS = 200.0, 8
 UNIT = TOP / 2 ** STEPS  # one bisection step
 WINDOWS = {CELL: (-200, -40, 10), KIT_LATCH: (-400, 100, 20)}
+# the planted wrong-side bisection's grid on the kit latch at slow: its span's lower edge (about -324 ps,
+# the fast window on a 10 ps grid) falls between two coarse points (-370 and -290: every 4th of this grid),
+# where a bisection that keeps the wrong half ends on the flipping coarse point, inside the dense end
+# (-310); on WINDOWS' grid a coarse point (-320) lies within one step of the edge and the bug hides
+PLANT_WINDOW = (-370, 130, 20)
 fault = load_case("faults/upset_fast.py")  # a deliberate test bug
 
 
@@ -252,28 +258,31 @@ def json_safe(d):
     return out
 
 
-def test_planted_wrong_side_window_bisection_is_caught_on_the_dice(kit, extracted, tmp_path, monkeypatch, request):
-    """dice_lat_x1 at slow, the window alone (the same reduced grid): the
-    dense reference (committed, as above) and the fast search with the
-    planted wrong-side bisection disagree on the span."""
+def test_planted_wrong_side_window_bisection_is_caught_on_the_kit_latch(kit, tmp_path, monkeypatch, request):
+    """sg13g2_dlhq_1 at slow, the window alone (PLANT_WINDOW's grid, the kit's
+    schematic netlist): the dense reference (committed, as above) and the fast
+    search with the planted wrong-side bisection disagree on the span.  A
+    latch whose window flips is needed: dice_lat_x1's, each node written from
+    its own net, flips nowhere in it up to 200 fC."""
     import reference
 
-    cell = get_cell(CELL)
-    f0, t0, s0 = WINDOWS[CELL]
+    cell = get_kit_cell(KIT_LATCH, kit)
+    netlist = kit_spice(kit)
+    f0, t0, s0 = PLANT_WINDOW
     dense_plan = UpsetPlan.dense()
 
     def dense_window():
-        sess = StrikeSession(kit, extracted, cell, SLOW, tmp_path / "dense", workers=1,
+        sess = StrikeSession(kit, netlist, cell, SLOW, tmp_path / "dense", workers=1, allow_schematic=True,
                              max_copies=dense_plan.max_copies, timestep=dense_plan.timestep)
         return json_safe(closing_window_dense(sess, probe(sess), "main", 50.0, f0, t0, s0, TOP, STEPS).as_dict())
 
-    dense = reference.reference(request, f"upset_dense_window-{CELL}-{SLOW}",
-                                _inputs(kit, cell, extracted, SLOW, dense_plan.as_dict(),
+    dense = reference.reference(request, f"upset_dense_window-{KIT_LATCH}-{SLOW}",
+                                _inputs(kit, cell, netlist, SLOW, dense_plan.as_dict(),
                                         dict(charge_fc=50.0, window_ps=[f0, t0, s0], top_fc=TOP, steps=STEPS)),
                                 dense_window)
     plan = UpsetPlan()
-    sess = StrikeSession(kit, extracted, cell, SLOW, tmp_path / "fast", workers=1, max_copies=plan.max_copies,
-                         timestep=plan.timestep)
+    sess = StrikeSession(kit, netlist, cell, SLOW, tmp_path / "fast", workers=1, allow_schematic=True,
+                         max_copies=plan.max_copies, timestep=plan.timestep)
     pr = probe(sess)
     monkeypatch.setattr("itsel.sim.window.bisect_edges", fault.wrong_side_edges)
     fast = json_safe(closing_window_fast(sess, pr, "main", 50.0, f0, t0, s0, TOP, STEPS).as_dict())

@@ -66,8 +66,12 @@ def _contract(d: dict, nodes: list[str]):
 def test_dice_slow_figures_against_the_separate_bench(kit, dice_build, tmp_path):
     """The build's figures at slow (summary.json, made by upset_figures on the
     build's C-only netlist): a DICE survives 200 fC on any single node in
-    hold, but not a same-value pair, nor one node hit shortly before G falls;
-    each figure re-measured by the separate bench within one bisection step."""
+    hold, but not a same-value pair; with each storage node written from its
+    own net, no storage node and no write net struck while G falls flips it
+    up to 200 fC either.  Each figure re-measured by the separate bench: the
+    weakest same-value pair within one bisection step, and 200 fC on a node
+    and on a write net, both values, at two strike times where the earlier
+    design (X0 and X2 written from one net) flipped, none flipping."""
     import json
 
     cell = get_cell(CELL)
@@ -79,9 +83,9 @@ def test_dice_slow_figures_against_the_separate_bench(kit, dice_build, tmp_path)
     p, w = d["pair"], d["window"]
     assert sorted(p["same_value"]) == ["X0+X2/0", "X0+X2/1", "X1+X3/0", "X1+X3/1"]
     assert p["same_min_fc"] < 50.0 and p["opposite_min_fc"] < 50.0
-    lo, hi = w["flip_span_ps"]
-    assert -500 < lo <= hi < 0  # flips only while G is still high
-    assert w["qcrit_min_fc"] < 50.0 and w["edge"] == "G fall"
+    assert w["flips"] == [] and w["flip_span_ps"] is None and w["qcrit_min_fc"] is None and w["edge"] == "G fall"
+    writes = [n for s in cell.storage for n in s.write_net_names]
+    assert writes and w["points"] == 2 * (len(cell.storage_nodes) + len(writes)) * len(range(-500, 101, 10))
 
     b = Bench(kit, netlist, cell, SLOW, tmp_path / "bench")
     # (a) the weakest same-value pair
@@ -89,15 +93,12 @@ def test_dice_slow_figures_against_the_separate_bench(kit, dice_build, tmp_path)
     nodes, stored = key.split("/")[0].split("+"), int(key.split("/")[1])
     blo, bhi = b.bisect(stored, nodes, 0.0, 50.0, 8)
     assert abs(bhi - p["qcrit_fc"][key]) <= STEP, (key, p["qcrit_fc"][key], blo, bhi)
-    # (b) a point inside the span flips, one outside does not; the window Qcrit point
-    at = w["qcrit_min_at"]
-    mine = sorted(t for n, s, t in w["flips"] if (n, s) == (at["node"], at["stored"]))
-    inside = mine[len(mine) // 2]
-    outside = lo - 50 if lo - 50 >= -500 else hi + 50
-    assert b.edge(at["stored"], at["node"], inside, 50.0).flipped
-    assert not b.edge(at["stored"], at["node"], outside, 50.0).flipped
-    assert b.edge(at["stored"], at["node"], at["t_ps"], w["qcrit_min_fc"] + STEP).flipped
-    assert not b.edge(at["stored"], at["node"], at["t_ps"], w["qcrit_min_fc"] - 2 * STEP).flipped
+    # (b) the window: 200 fC on X2 and on its write net DB2 at -130 and -60 ps, both values
+    for net in ("X2", "DB2"):
+        for t in (-130, -60):
+            for s in (0, 1):
+                h = b.edge(s, net, t, w["top_fc"])
+                assert not h.flipped and h.injected_fc[net] == pytest.approx(w["top_fc"], rel=1e-3), (net, t, s, h)
     # (c) hold: no node flips up to the top; the bench agrees on one node at the top
     h = b.hold(1, {"X0": 200.0})
     assert not h.flipped and h.injected_fc["X0"] == pytest.approx(200.0, rel=1e-3)

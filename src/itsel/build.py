@@ -259,6 +259,15 @@ def _line(run: _Run, cell: CellSpec, tech: Tech, kit: Kit, jobs: int, cells_dir:
     run.res.figures["width_um"] = round(lay.width, 3)
     run.res.figures["height_um"] = round(lay.height, 3)
     run.res.figures["area_um2"] = round(lay.width * lay.height, 4)
+    pairs = [p for s in cell.storage for p in s.pairs]
+    if pairs:  # the sensitive pairs' drain spacing, for the datasheet (itsel.layout.spacing)
+        from .layout.spacing import pair_spacings
+
+        try:
+            run.res.figures["pair_spacing_um"] = pair_spacings(
+                json.loads(lay.nets_json.read_text())["sd_contacts"], pairs)
+        except KeyError as e:
+            raise ItselError(f"{cell.name}: a sensitive pair of its data is not in its layout ({e})") from e
     run.gate("layout", lay.gds.is_file(), f"{lay.width:.2f} x {lay.height:.2f} um by {lay.generator}", t0)
 
     t0 = time.monotonic()

@@ -67,10 +67,16 @@ class StorageLatch:
     nodes: tuple[tuple[str, int], ...]  # (net, polarity): 1 holds the stored value, 0 its complement
     pairs: tuple[tuple[str, str], ...] = ()  # sensitive pairs (DICE: same-value nodes)
     holds_when: tuple[tuple[str, int], ...] = ()  # (role, value) at which this latch holds
+    write_nets: tuple[tuple[str, int], ...] = ()  # (net, polarity) of the nets that write its nodes
+    pair_qcrit_fc: tuple[tuple[str, tuple[tuple[str, float], ...]], ...] = ()  # "A+B" -> ((corner, fC), ...)
 
     @property
     def node_names(self) -> list[str]:
         return [n for n, _ in self.nodes]
+
+    @property
+    def write_net_names(self) -> list[str]:
+        return [n for n, _ in self.write_nets]
 
     def polarity(self, node: str) -> int:
         return dict(self.nodes)[node]
@@ -227,7 +233,24 @@ def load_spec(path: Path, base: Path | None = None, source: str = "itsel") -> Ce
         for role, _ in holds:
             if role not in [p.role for p in pins]:
                 raise _err(path, f"storage {s.get('name')}: holds_when names role {role!r} that no pin has")
-        storage.append(StorageLatch(str(s.get("name", f"s{len(storage)}")), nodes, pairs, holds))
+        writes = tuple((str(n), v) for n, v in (s.get("write_nets") or {}).items() if not str(n).startswith("_"))
+        for n, v in writes:
+            if n in dict(nodes) or isinstance(v, bool) or v not in (0, 1):
+                raise _err(path, f"storage {s.get('name')}: write net {n}: a net that is not a storage node, "
+                                 f"with polarity 0 or 1 (got {v!r})")
+        pq = []
+        for key, per in (s.get("pair_qcrit_fc") or {}).items():
+            if key.startswith("_"):
+                continue
+            ab = key.split("+")
+            if len(ab) != 2 or (tuple(ab) not in pairs and tuple(ab[::-1]) not in pairs):
+                raise _err(path, f"pair_qcrit_fc: {key!r} is not a listed pair (A+B)")
+            if not isinstance(per, dict) or not per or any(
+                    isinstance(x, bool) or not isinstance(x, (int, float)) or x <= 0 for x in per.values()):
+                raise _err(path, f"pair_qcrit_fc.{key} must map corners to charges in fC, not {per!r}")
+            pq.append((key, tuple((str(c), float(x)) for c, x in per.items())))
+        storage.append(StorageLatch(str(s.get("name", f"s{len(storage)}")), nodes, pairs, holds,
+                                    tuple((n, int(v)) for n, v in writes), tuple(pq)))
     if d["kind"] in STORAGE_KINDS and not storage:
         raise _err(path, f"a {d['kind']} needs storage nodes")
     groups = tuple((k, tuple(v)) for k, v in (d.get("device_groups") or {}).items() if not k.startswith("_"))

@@ -308,8 +308,12 @@ def evaluate_targets(build_root: Path, kit, targets: dict | None = None,
                 target, met = f">= {t['min']:g}", q.at_least(float(t["min"]))
             elif "max" in t:
                 target, met = f"<= {t['max']:g}", q.at_most(float(t["max"]))
+            elif "min_x_kit" in t:  # {"x": factor, "figure": an upset figure of the kit cell, same bench}
+                target, limit, kwhere = _min_x_kit_upset(t, spec, corner, kit, d, build_root)
+                where += kwhere
+                met = limit is not None and isinstance(side, cmp.Side) and q.at_least(limit)
             else:
-                raise ItselError(f"targets.json: {cell} {key} needs 'min' or 'max'")
+                raise ItselError(f"targets.json: {cell} {key} needs 'min', 'max' or 'min_x_kit'")
             rows.append(GapRow(figure, target, measured, where, met))
             continue
         v = _side_value(side, corner, key, spec, role) if isinstance(side, cmp.Side) else None
@@ -337,6 +341,31 @@ def evaluate_targets(build_root: Path, kit, targets: dict | None = None,
                     side if isinstance(side, str) else "not measured (no Liberty at this corner)")
         rows.append(GapRow(figure, target, measured, where, met))
     return rows
+
+
+def _min_x_kit_upset(t: dict, spec, corner: str, kit, d: dict, build_root: Path) -> tuple[str, float | None, str]:
+    """(target text, the limit in fC or None, where) of an upset target
+    relative to an upset figure of the kit cell of the same kind on the same
+    bench (its cached figures, build/kit; itsel.kitfigures.kit_upsets).  A kit
+    figure not measured, or one that is no value (no flip up to the top
+    charge), gives no limit: the target is not met."""
+    from .kitfigures import compare_with, kit_upsets
+
+    spec_k = t["min_x_kit"]
+    if not isinstance(spec_k, dict) or spec_k.get("figure") not in qf.UPSET_FIGURES or "x" not in spec_k:
+        raise ItselError(f"targets.json: {spec.name} {t['figure']}: min_x_kit needs x and an upset figure "
+                         f"({', '.join(qf.UPSET_FIGURES)}), not {spec_k!r}")
+    x, kfig = float(spec_k["x"]), spec_k["figure"]
+    kname = compare_with(spec.kind, d)
+    kspec = get_kit_cell(kname, kit)
+    kup = kit_upsets(kit, kspec, [corner], build_root, compute=False).get(corner)
+    kq = qf.UPSET_FIGURES[kfig](kup, kspec) if kup else qf.Qcrit("missing")
+    where = f"; {kname}'s {kfig} from the same bench ({build_root.name}/kit, itsel report --against {kname})"
+    if kq.state != "value":
+        text = "not measured" if kq.state == "missing" else kq.text()
+        return f">= {x:g} x {kname}'s {kfig} ({text}: no limit)", None, where
+    limit = x * kq.fc
+    return f">= {limit:.4g} ({x:g} x {kname}'s {kfig} {kq.fc:.4g})", limit, where
 
 
 def crosscheck_gap_rows(targets: dict | None = None) -> list[GapRow]:

@@ -83,6 +83,17 @@ class LatchPlan:
         """Logic value of each of this latch's nodes when it holds ``stored``."""
         return {n: (stored if pol else 1 - stored) for n, pol in self.latch.nodes}
 
+    @property
+    def strike_targets(self) -> list[str]:
+        """The nets a closing-edge strike hits: the storage nodes, then the
+        nets that write them (the cell data's write_nets)."""
+        return self.latch.node_names + self.latch.write_net_names
+
+    def write_levels(self, stored: int) -> dict[str, int]:
+        """Logic value of each write net while the latch is written with
+        ``stored`` (the data pin at ``stored``, as in every state the benches use)."""
+        return {n: (stored if pol else 1 - stored) for n, pol in self.latch.write_nets}
+
 
 @dataclass(frozen=True)
 class CellPlan:
@@ -102,6 +113,18 @@ class CellPlan:
     @property
     def nodes(self) -> list[str]:
         return [n for lp in self.latches for n in lp.latch.node_names]
+
+    @property
+    def strike_nets(self) -> list[str]:
+        """Every net a strike may hit: the storage nodes, then the write nets."""
+        return self.nodes + [n for lp in self.latches for n in lp.latch.write_net_names]
+
+    def levels(self, stored: int) -> dict[str, int]:
+        """:meth:`expected` and the level of every write net (the strikes' polarity)."""
+        out = self.expected(stored)
+        for lp in self.latches:
+            out.update(lp.write_levels(stored))
+        return out
 
     def expected(self, stored: int) -> dict[str, int]:
         """Every storage node and output once ``stored`` has been written (all

@@ -208,7 +208,7 @@ class StrikeSession:
         self.run_dir = Path(run_dir).resolve()
         self.run_dir.mkdir(parents=True, exist_ok=True)
         self.include = self.run_dir / "cell_upset.spice"
-        self.include.write_text(netlist_text(self.netlist, cell, self.plan.nodes))
+        self.include.write_text(netlist_text(self.netlist, cell, self.plan.strike_nets))
         self._slots = threading.Semaphore(self.workers)
         self._count = itertools.count()
         self._lock = threading.Lock()
@@ -237,7 +237,7 @@ class StrikeSession:
         e = EDGE_PS * 1e-12
         saves: list[str] = []
         edges: set[float] = set()  # control source edges (ns)
-        ports = wrapper_ports(self.cell, plan.nodes)
+        ports = wrapper_ports(self.cell, plan.strike_nets)
         watch = list(plan.nodes) + [pin for pin, _ in plan.outputs]
         for k, s in enumerate(strikes):
             lp = plan.latch(s.latch)
@@ -253,7 +253,7 @@ class StrikeSession:
                     nets[p.name] = "vdd"  # inactive (active low)
                 else:
                     nets[p.name] = f"c{k}_{spice_safe(p.name)}"
-            for n in plan.nodes:
+            for n in plan.strike_nets:
                 nets[n] = f"c{k}_n_{spice_safe(n)}"
             wave = lp.control_wave(s.close_ns)
             edges.update(t for t, _ in wave[1:])
@@ -280,7 +280,7 @@ class StrikeSession:
             lines.append(f".meas tran c{k}_edge when v({ctl})={0.5 * vdd:.6g} {lp.close_dir}=1 "
                          f"td={s.close_ns - 0.01:.6g}n")
             saves.append(f"v({ctl})")
-            want = plan.expected(s.stored)
+            want = plan.levels(s.stored)
             for j, (n, q) in enumerate(s.hits):
                 i0 = pulse_amplitude(q * (1 + CHARGE_MARGIN), self.tau_r_ps, self.tau_f_ps)
                 a, b = (nets[n], "0") if want[n] == 1 else ("0", nets[n])

@@ -19,7 +19,9 @@ and moves its crossing by a few ps, recorded as ``edge_shift_ps``; a hit
 after it must find the edge where the probe did, within ``EDGE_TOL_PS``;
 every strike's run must measure that edge, or the window raises):
 ``FROM_PS`` .. ``TO_PS`` in ``STEP_PS`` steps,
-every storage node of the latch, both stored values, ``charge_fc`` each.
+every storage node of the latch and every net that writes one (the cell
+data's ``write_nets``: a strike on a write net while the latch closes can be
+captured as well), both stored values, ``charge_fc`` each.
 A strike *flips* when q/qn or any storage node ends at the wrong value after
 settling.  Reported: every flipping (node, stored, offset), the span of
 flipping offsets, and the lowest single-node critical charge over the window:
@@ -136,7 +138,7 @@ class WindowFigures:
 
 def window_points(plan: CellPlan, latch: str, from_ps: int = FROM_PS, to_ps: int = TO_PS,
                   step_ps: int = STEP_PS) -> list[Point]:
-    nodes = plan.latch(latch).latch.node_names
+    nodes = plan.latch(latch).strike_targets
     return [(n, s, t) for s in (0, 1) for n in nodes for t in range(from_ps, to_ps + 1, step_ps)]
 
 
@@ -173,13 +175,14 @@ class _Strikes:
         return [p for p in pts if self.seen[(p, q)]]
 
     def flips_at(self, q: float) -> list[Point]:
-        """Every simulated point that flipped at charge ``q``, by (node, stored) as the data list them, then time."""
-        names = self.lp.latch.node_names
+        """Every simulated point that flipped at charge ``q``, by (net, stored) as the data list them
+        (storage nodes, then write nets), then time."""
+        names = self.lp.strike_targets
         return sorted({p for (p, c), f in self.seen.items() if f and c == q},
                       key=lambda p: (p[1], names.index(p[0]), p[2]))
 
     def weakest(self, pts: list[Point]) -> Point:
-        names = self.lp.latch.node_names
+        names = self.lp.strike_targets
         return sorted(pts, key=lambda p: (names.index(p[0]), p[1], p[2]))[0]
 
 
@@ -313,7 +316,7 @@ def closing_window_fast(session: StrikeSession, pr: Probe, latch: str, charge_fc
     lp = plan.latch(latch)
     grid = list(range(from_ps, to_ps + 1, step_ps))
     coarse_t = grid[::stride] + ([grid[-1]] if (len(grid) - 1) % stride else [])
-    combos = [(n, s) for s in (0, 1) for n in lp.latch.node_names]
+    combos = [(n, s) for s in (0, 1) for n in lp.strike_targets]
     wf = _new_figures(session, latch, charge_fc, from_ps, to_ps, step_ps, top_fc, steps, resolution_fc,
                       len(grid) * len(combos), "fast")
     wf.scan_step_ps, wf.edge_ps = step_ps * stride, edge_ps

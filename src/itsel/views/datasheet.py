@@ -184,8 +184,51 @@ def datasheet_model(cell: CellSpec, figures: dict, kit: Kit, kit_upset: dict | N
     if not any((kit_upset or {}).get(c) for c in up):
         sec.paragraphs.append(f"The kit's upset figures were not given to this sheet (`itsel report "
                               f"--against {kname}` computes and caches them).")
+    pt = _pairs_table(cell, layout, up)
+    if pt is not None:
+        sec.tables.append(pt)
+        sec.paragraphs.append(
+            "Sensitive pairs (the cell data's): two nodes struck together in hold, the lower pair Qcrit of "
+            "the two stored values, from this build's upset figures; and how far apart the two nodes' "
+            "drains are drawn (itsel.layout.spacing: the nearest centre-to-centre distance between their "
+            "source/drain contact rows, NMOS to NMOS and PMOS to PMOS; \"-\": a node without a row of "
+            "that kind).")
     sheet.sections.append(sec)
     return sheet
+
+
+def _pair_qcrit(upset: dict | None, latch: str, a: str, b: str) -> float | None | str:
+    """The lower pair Qcrit of the two stored values of a+b in one corner's
+    upset figures (None: no flip up to the top charge; "" not swept)."""
+    if not upset:
+        return ""
+    fig = upset[latch] if "latches" in upset else upset
+    q = (fig.get("pair") or {}).get("qcrit_fc") or {}
+    vals = [q.get(f"{x}+{y}/{v}") for x, y in ((a, b), (b, a)) for v in (0, 1) if f"{x}+{y}/{v}" in q]
+    if not vals:
+        return ""
+    found = [v for v in vals if v is not None]
+    return min(found) if found else None
+
+
+def _pairs_table(cell: CellSpec, layout: dict, corners) -> Table | None:
+    spacing = layout.get("pair_spacing_um") or {}
+    rows = []
+    for s in cell.storage:
+        pol = dict(s.nodes)
+        for a, b in s.pairs:
+            sp = spacing.get(f"{a}+{b}") or {}
+            qs = []
+            for c in corners:
+                v = _pair_qcrit((layout.get("upset") or {}).get(c), s.name, a, b)
+                top = (((layout.get("upset") or {}).get(c) or {}).get("pair") or {}).get("top_fc", 200)
+                qs.append(cmp.MISSING if v == "" else f"none up to {top:g}" if v is None else f"{v:.2f}")
+            rows.append([f"{a}+{b}", "same" if pol[a] == pol[b] else "opposite"] + qs +
+                        [cmp._num(sp.get("n"), 2) or "-", cmp._num(sp.get("p"), 2) or "-"])
+    if not rows:
+        return None
+    return Table(["Pair", "Values"] + [f"Pair Qcrit {corners_mod.short(c)} (fC)" for c in corners] +
+                 ["NMOS drains apart (um)", "PMOS drains apart (um)"], rows)
 
 
 def write_datasheet(cell: CellSpec, figures: dict, kit: Kit, path: Path, kit_upset: dict | None = None,

@@ -309,3 +309,55 @@ def clock_pin_end(gds_in: Path, top: str, gds_out: Path, end: float, tech=None) 
     _replace(c, li, out)
     _save(ly, gds_out)
     return f"{n} {tech.CLOCK_LAYER} wire(s) ending {end} um from the row edges"
+
+
+def disconnect_driver_pmos(gds_in: Path, top: str, gds_out: Path, net: str, tech=None, cell=None) -> str:
+    """Deliberate test bug: one write driver's PMOS cut off its write net.
+
+    ``net`` is a write net of the cell data (e.g. DB0) whose NMOS and PMOS
+    source/drain straps are joined by one straight Metal1 column of the
+    layout plan with no Via1 on it (the net's only terminal: the driver's
+    NMOS drain, shared with the pass gate, and the driver's PMOS drain).  A
+    slot one Metal1 spacing (M1.b) high is cut across that column between the
+    two straps (above the net's label, so the NMOS side keeps the net's
+    name), so the PMOS no longer drives the net: the node's driver can pull
+    it down, never up.  Nothing is shorted; the copy is
+    checked to have the two halves apart."""
+    from itsel.cells import get_cell
+    from itsel.layout.plan import PlanInput, cdl_devices, fill_widths, load_plan
+    from itsel.layout.primitives import snap
+
+    tech = _tech(tech)
+    cell = cell or get_cell(top)
+    if net not in [n for s in cell.storage for n in s.write_net_names]:
+        raise ItselError(f"disconnect_driver_pmos: {net} is not a write net of {cell.name}")
+    geom = make_geometry(tech, Rules(tech))
+    devs = cdl_devices(cell.cdl, cell.name)
+    g = PlanInput(geom, cell.name, devs, cell.pin_by_role("power"), cell.pin_by_role("ground"))
+    plan = fill_widths(load_plan(cell.layout_script, g), devs)
+    half = tech.CELL_HEIGHT / 2
+    cols = [(x, y1, y2) for n, x, y1, y2 in plan.m1 if n == net and y1 < half < y2]
+    if len(cols) != 1:
+        raise ItselError(f"disconnect_driver_pmos: {net} has {len(cols)} Metal1 columns across the cell's "
+                         f"middle, not one")
+    x, y1, y2 = cols[0]
+    if any(vn == net and abs(vx - x) < 1e-6 for vn, vx, _ in plan.via1):
+        raise ItselError(f"disconnect_driver_pmos: {net}'s column at x={x} carries a Via1")
+    h = geom.m1_sp
+    ym = snap(y1 + 0.65 * (y2 - y1))  # above the net's label (drawn at the column's middle): the
+    w = geom.m1_w / 2 + geom.m1_sp / 2  # NMOS side keeps the name, the PMOS side is cut off
+    box = db.Box(int(round((x - w) / DBU)), int(round((ym - h / 2) / DBU)),
+                 int(round((x + w) / DBU)), int(round((ym + h / 2) / DBU)))
+    ly, c = _open(gds_in, top)
+    li = _li(ly, tech, "Metal1")
+    m1 = db.Region(c.shapes(li))
+    cut = (m1 - db.Region(box)).merged()
+    xd = int(round(x / DBU))
+    below = db.Region(db.Box(xd - 1, box.bottom - 2, xd + 1, box.bottom - 1))
+    above = db.Region(db.Box(xd - 1, box.top + 1, xd + 1, box.top + 2))
+    if (m1 & db.Region(box)).is_empty() or not (cut.interacting(below) & cut.interacting(above)).is_empty():
+        raise ItselError(f"disconnect_driver_pmos: the cut at {box} does not part {net}'s column")
+    _replace(c, li, cut)
+    _save(ly, gds_out)
+    b = [_um(v) for v in (box.left, box.bottom, box.right, box.top)]
+    return f"disconnect_driver_pmos: Metal1 of {net} removed in {b}"

@@ -16,10 +16,11 @@ the benches of benches/ that targets.json lists as open.
 
 | figure | target | measured | where |
 |---|---|---|---|
-| dice_lat_x1 G->Q delay, Q falling (ns), typ | <= 0.2768 (1.1 x sg13g2_dlhq_1's 0.2516) | 0.3303 | build/dice_lat_x1/dice_lat_x1_typ_1p20V_25C.lib at the kit anchor (0.0966 ns, 23.4 fF); sg13g2_dlhq_1 from the kit's Liberty |
-| dice_lat_x1 D pin capacitance (fF), typ | <= 4.565 (2 x sg13g2_dlhq_1's 2.283) | 7.117 | build/dice_lat_x1/dice_lat_x1_typ_1p20V_25C.lib at the kit anchor (0.0966 ns, 23.4 fF); sg13g2_dlhq_1 from the kit's Liberty |
-| dice_lat_x1 G pin capacitance (fF), typ | <= 4.567 (2 x sg13g2_dlhq_1's 2.283) | 7.889 | build/dice_lat_x1/dice_lat_x1_typ_1p20V_25C.lib at the kit anchor (0.0966 ns, 23.4 fF); sg13g2_dlhq_1 from the kit's Liberty |
-| dice_lat_x1 Qcrit, one storage node struck while the latch closes, weakest time (over the latches whose closing edge is swept: a flip-flop's master at its capturing edge) (fC), slow | >= 50 | 39.84 (X2/1 at -130 ps) | build/dice_lat_x1/summary.json figures.upset.slow_1p08V_125C |
+| dice_lat_x1 G->Q delay, Q falling (ns), typ | <= 0.2768 (1.1 x sg13g2_dlhq_1's 0.2516) | 0.3308 | build/dice_lat_x1/dice_lat_x1_typ_1p20V_25C.lib at the kit anchor (0.0966 ns, 23.4 fF); sg13g2_dlhq_1 from the kit's Liberty |
+| dice_lat_x1 D pin capacitance (fF), typ | <= 4.565 (2 x sg13g2_dlhq_1's 2.283) | 12.81 | build/dice_lat_x1/dice_lat_x1_typ_1p20V_25C.lib at the kit anchor (0.0966 ns, 23.4 fF); sg13g2_dlhq_1 from the kit's Liberty |
+| dice_lat_x1 G pin capacitance (fF), typ | <= 4.567 (2 x sg13g2_dlhq_1's 2.283) | 9.436 | build/dice_lat_x1/dice_lat_x1_typ_1p20V_25C.lib at the kit anchor (0.0966 ns, 23.4 fF); sg13g2_dlhq_1 from the kit's Liberty |
+| dice_lat_x1 Qcrit, two same-value storage nodes struck together in hold (fC), typ | >= 20.31 (2 x sg13g2_dlhq_1's hold_qcrit_fc 10.16) | 18.75 (X0+X2/1) | build/dice_lat_x1/summary.json figures.upset.typ_1p20V_25C; sg13g2_dlhq_1's hold_qcrit_fc from the same bench (build/kit, itsel report --against sg13g2_dlhq_1) |
+| dice_lat_x1 Qcrit, two opposite-value storage nodes struck together in hold (fC), typ | >= 20.31 (2 x sg13g2_dlhq_1's hold_qcrit_fc 10.16) | 9.38 (X0+X3/1) | build/dice_lat_x1/summary.json figures.upset.typ_1p20V_25C; sg13g2_dlhq_1's hold_qcrit_fc from the same bench (build/kit, itsel report --against sg13g2_dlhq_1) |
 | dice_dffr_x1 CLK->Q delay, Q falling (ns), typ | <= 0.2878 (1.1 x sg13g2_dfrbp_1's 0.2616) | 0.337 | build/dice_dffr_x1/dice_dffr_x1_typ_1p20V_25C.lib at the kit anchor (0.0966 ns, 23.4 fF); sg13g2_dfrbp_1 from the kit's Liberty |
 | dice_dffr_x1 CLK pin capacitance (fF), typ | <= 5.593 (2 x sg13g2_dfrbp_1's 2.796) | 14.24 | build/dice_dffr_x1/dice_dffr_x1_typ_1p20V_25C.lib at the kit anchor (0.0966 ns, 23.4 fF); sg13g2_dfrbp_1 from the kit's Liberty |
 | dice_dffr_x1 D pin capacitance (fF), typ | <= 3.099 (2 x sg13g2_dfrbp_1's 1.55) | 12.42 | build/dice_dffr_x1/dice_dffr_x1_typ_1p20V_25C.lib at the kit anchor (0.0966 ns, 23.4 fF); sg13g2_dfrbp_1 from the kit's Liberty |
@@ -27,14 +28,18 @@ the benches of benches/ that targets.json lists as open.
 | characterizer on the kit's sg13g2_dlhq_1 netlist vs its Liberty: setup (typ) | within 10 % (floor 10 ps) | 15.9 % (D<-GATE setup_falling rise_constraint [0.0186, 0.51636]: ours 0.1016 vs kit 0.0876 ns; 1 of 8 entries outside) | build/kitcheck/summary.json |
 | characterizer on the kit's sg13g2_dlhq_1 netlist vs its Liberty: pin capacitance (typ) | within 10 % | 42.9 % (GATE fall_capacitance: ours 0.002411 vs kit 0.001688 pF; 2 of 14 entries outside) | build/kitcheck/summary.json |
 | characterizer on the kit's sg13g2_dfrbp_1 netlist vs its Liberty: pin capacitance (typ) | within 10 % | 46.8 % (D fall_capacitance_range max: ours 0.001411 vs kit 0.002652 pF; 14 of 21 entries outside) | build/kitcheck/summary.json |
+| dice_lat_x1 Liberty vs the separate benches: D<-G.hold_falling.rise_constraint, typ | within 10 % or 10 ps | 11.1% (Liberty -0.2492 vs bench -0.2802 ns at D 0.1745 ns, G 0.1273 ns) | tests/test_char_build.py (targets.json crosscheck_open) |
+| dice_lat_x1 Liberty vs the separate benches: D<-G.hold_falling.rise_constraint, fast | within 10 % or 10 ps | 12.0% (Liberty -0.1598 vs bench -0.1816 ns at D 0.1146 ns, G 0.08607 ns) | tests/test_char_build.py (targets.json crosscheck_open) |
 
 Why these rows stay open:
 
 - characterizer on the kit's sg13g2_dlhq_1 netlist vs its Liberty: setup (typ): one point where the kit's own setup row dips: 0.1027 / 0.0876 / 0.1019 / 0.1384 ns over the clock slews 0.0186 / 0.51636 / 1.263 / 2.5074 ns (the kit's typ Liberty), where the characterizer on the kit's schematic gives 0.102 ns (itsel kitcheck, build/kitcheck/summary.json), in line with that row's neighbours; the 10 % comparison stays, no bracket replaces it
 - characterizer on the kit's sg13g2_dlhq_1 netlist vs its Liberty: pin capacitance (typ): the kit's GATE fall capacitance, 1.69 fF, lies outside what both of the kit's shipped netlists give: below every GATE fall edge the characterizer measures on the kit's schematic netlist (fall_capacitance_range 2.22-2.59 fF, itsel kitcheck, build/kitcheck/sg13g2_dlhq_1_typ_1p20V_25C.lib), and, by an earlier probe not kept as a command, below its layout extracted C-only; the 10 % comparison stays, no bracket replaces it
 - characterizer on the kit's sg13g2_dfrbp_1 netlist vs its Liberty: pin capacitance (typ): the kit's D and RESET_B figures lie above what the kit's schematic netlist loads them with (itsel kitcheck, build/kitcheck/sg13g2_dfrbp_1_typ_1p20V_25C.lib), and D's fall range top, 2.65 fF, also above the kit's layout extracted C-only (an earlier probe, not kept as a command): outside what both of the kit's shipped netlists give; the 10 % comparison stays, no bracket replaces it
+- dice_lat_x1 Liberty vs the separate benches: D<-G.hold_falling.rise_constraint, typ: the Liberty's hold is the less negative one (the safe side) by 31 ps at typ and 22 ps at fast, 3 and 4 ps past the tolerance, since each storage node has its own write driver (X0 and X2 two inverters from D, X1 and X3 one): which nodes a late D edge still reaches now sets the hold, and the characterizer's criterion (Q's pushout) and the bench's (Q moving under 10 % of VDD) part there; which one is nearer the cell's behaviour is not measured; slow agrees
+- dice_lat_x1 Liberty vs the separate benches: D<-G.hold_falling.rise_constraint, fast: the Liberty's hold is the less negative one (the safe side) by 31 ps at typ and 22 ps at fast, 3 and 4 ps past the tolerance, since each storage node has its own write driver (X0 and X2 two inverters from D, X1 and X3 one): which nodes a late D edge still reaches now sets the hold, and the characterizer's criterion (Q's pushout) and the bench's (Q moving under 10 % of VDD) part there; which one is nearer the cell's behaviour is not measured; slow agrees
 
-Targets met by this build: dice_lat_x1 G->Q delay, Q rising (ns), typ <= 0.276 (1.1 x sg13g2_dlhq_1's 0.2509) (0.2741); dice_dffr_x1 CLK->Q delay, Q rising (ns), typ <= 0.3153 (1.1 x sg13g2_dfrbp_1's 0.2866) (0.2579); dice_dffr_x1 Qcrit, one storage node struck while the latch closes, weakest time (over the latches whose closing edge is swept: a flip-flop's master at its capturing edge) (fC), slow >= 50 (no flip up to 200 fC, -500 to 100 ps from the closing edge; closing edges swept: master (CLK rise); not swept: slave).
+Targets met by this build: dice_lat_x1 G->Q delay, Q rising (ns), typ <= 0.276 (1.1 x sg13g2_dlhq_1's 0.2509) (0.2739); dice_lat_x1 Qcrit, one storage node struck while the latch closes, weakest time (over the latches whose closing edge is swept: a flip-flop's master at its capturing edge) (fC), slow >= 100 (no flip up to 200 fC, -500 to 100 ps from the closing edge); dice_dffr_x1 CLK->Q delay, Q rising (ns), typ <= 0.3153 (1.1 x sg13g2_dfrbp_1's 0.2866) (0.2579); dice_dffr_x1 Qcrit, one storage node struck while the latch closes, weakest time (over the latches whose closing edge is swept: a flip-flop's master at its capturing edge) (fC), slow >= 50 (no flip up to 200 fC, -500 to 100 ps from the closing edge; closing edges swept: master (CLK rise); not swept: slave).
 
 ## Listed misses
 
@@ -44,6 +49,7 @@ fails once it no longer does (the row then goes).
 
 | test | case | why it misses |
 |---|---|---|
+| tests/test_build_outputs.py::test_write_driver_disconnected_upset_gate | upset gate | X0's write driver with its PMOS cut off DB0 (the kit LVS catches it) changes nothing in hold, where the pass gates are off and the DICE holds its nodes itself: 50 fC on every node, both values, flips nothing at typ or slow (nor does the function gate see it: X0 is still written high through the DICE's own PMOS; nor, in a run of the fast closing-edge window at slow on the same netlist not kept as a command, any strike on a node or write net up to 200 fC) |
 | tests/test_benches.py::test_kit_latch_cap_and_power_on_kit_netlist | cap | the kit latch's D capacitance (2.28 fF; rise / fall 2.31 / 2.25) lies 14 % above the delay-equivalent capacitor the benches' fixed chain finds on the kit's schematic netlist (2.00; 2.03 / 1.98 fF), GATE's rise (2.58 fF) 13 % above the bench's 2.28 and its fall (1.69 fF) 28 % below the bench's 2.33; the cause is not measured |
 | tests/test_benches.py::test_kit_latch_cap_and_power_on_kit_netlist | power | the kit latch's internal power follows another convention than the benches' (the characterizer's: the supply energy less C_load VDD^2 for a rising output): Q's energies from GATE and D lie 19-42 % under the bench's (GATE rising Q at the large end 0.0121 against 0.0210 pJ), GATE's input-pin energies 32-60 % over, D's -32 % to +146 %; not resolved further |
 | tests/test_benches_flop.py::test_kit_flop_on_kit_netlist | cap data | the kit's D capacitances (1.42/1.68 fF rise/fall) lie above the delay-equivalent capacitor the kit's schematic netlist gives on the fixed chain (about 1.19/1.24 fF with the clear released); the project's own characterizer finds the same (GAPS, Figures not yet met) |

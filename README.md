@@ -69,9 +69,14 @@ A cell is a folder `cells/<cell>/`: schematic CDL, Verilog model, layout plan
 (`layout.py`, placement only: every width is read from the CDL) and one data
 file, `cell.json`: pins with direction, use and role (data, enable, clock,
 clear, q, qn, power, ground), kind (latch, flop, comb, tapcap), function,
-storage nodes per storage latch with their polarity, the DICE's sensitive
-pairs and when the latch holds, the device groups, the number of NMOS
-islands its layout draws (`nmos_islands`), and, where they are not the kit's
+storage nodes per storage latch with their polarity, the nets that write
+them (`write_nets`, with their polarity: the closing-edge window strikes
+them too), its sensitive pairs (dice_lat_x1: every pair whose measured pair
+Qcrit lies below the single-node figure, with the values, `pair_qcrit_fc`,
+checked against the build by `tests/test_build_outputs.py`) and when the
+latch holds, the device groups, the number of NMOS islands its layout draws
+(`nmos_islands`) and whether its rings close on their own
+(`rings_close_alone`), and, where they are not the kit's
 own, its Liberty's table indices (`characterization`: parts of the kit's
 index keeping both ends, `itsel.char.plan.CharPlan.for_cell`). The kit cells ITSEL
 compares itself with are described the same way in `kitcells/`. Every stage
@@ -339,7 +344,9 @@ dice_lat_x1 beside sg13g2_dlhq_1, then dice_dffr_x1 beside sg13g2_dfrbp_1.
 dice_lat_x1: transparent-high latch (Q follows D while G is high), DICE storage: four
 nodes X0, X2 (= D) and X1, X3 (= !D), each node driven by a PMOS gated by the
 previous node and an NMOS gated by the next, written through NMOS pass gates
-on all four nodes; 20 transistors (`cells/dice_lat_x1/dice_lat_x1.cdl`, the
+on all four nodes, each node from its own write driver (X0 and X2 each through
+two inverters from D, X1 and X3 each through one), so that no write net feeds
+two nodes; 26 transistors (`cells/dice_lat_x1/dice_lat_x1.cdl`, the
 schematic, never derived from the layout). dice_dffr_x1: positive-edge D
 flip-flop with active-low clear, master and slave both DICE, each storage
 node written from its own net, each with its own clear transistor; 62
@@ -377,41 +384,88 @@ build.
 
 | figure | dice_lat_x1 typ | sg13g2_dlhq_1 typ | dice_lat_x1 slow | sg13g2_dlhq_1 slow | dice_lat_x1 fast | sg13g2_dlhq_1 fast |
 |---|---|---|---|---|---|---|
-| area, width x height (um2) | 55.64 (11.04 x 5.04) | 30.84 (8.16 x 3.78) | 55.64 (11.04 x 5.04) | 30.84 (8.16 x 3.78) | 55.64 (11.04 x 5.04) | 30.84 (8.16 x 3.78) |
-| G->Q delay, Q rise / fall (ns) | 0.274 / 0.330 | 0.251 / 0.252 | 0.405 / 0.497 | 0.377 / 0.385 | 0.204 / 0.240 | 0.170 / 0.174 |
-| G->Q transition, Q rise / fall (ns) | 0.113 / 0.101 | 0.103 / 0.079 | 0.176 / 0.164 | 0.159 / 0.129 | 0.073 / 0.069 | 0.066 / 0.054 |
-| D->Q delay (transparent), Q rise / fall (ns) | 0.307 / 0.394 | 0.277 / 0.246 | 0.466 / 0.611 | 0.417 / 0.373 | 0.220 / 0.268 | 0.187 / 0.170 |
-| setup, D rise / fall to the falling (closing) edge of G (ns) | 0.245 / 0.268 | 0.118 / 0.045 | 0.340 / 0.377 | 0.179 / 0.074 | 0.198 / 0.205 | 0.080 / 0.030 |
-| hold, D rise / fall after the falling (closing) edge of G (ns) | -0.211 / -0.242 | -0.108 / -0.036 | -0.294 / -0.346 | -0.164 / -0.060 | -0.170 / -0.182 | -0.073 / -0.025 |
-| minimum G pulse, high / low (ns) | 0.237 / — | 0.201 / — | 0.298 / — | 0.236 / — | 0.205 / — | 0.179 / — |
-| pin capacitance, data pin: D / kit D (fF) | 7.12 | 2.28 | 6.67 | 2.13 | 7.67 | 2.47 |
-| pin capacitance, enable or clock pin: G / kit GATE (fF) | 7.89 | 2.28 | 7.65 | 2.13 | 8.13 | 2.48 |
-| energy per output toggle, incl. the anchor load (fJ) | 63.2 | 30.2 | 47.5 | 23.7 | 87.2 | 37.5 |
-| leakage (pW) | 404.6 | 368.5 | 1900.9 | 1700.6 | 808.3 | 747.9 |
+| area, width x height (um2) | 70.16 (13.92 x 5.04) | 30.84 (8.16 x 3.78) | 70.16 (13.92 x 5.04) | 30.84 (8.16 x 3.78) | 70.16 (13.92 x 5.04) | 30.84 (8.16 x 3.78) |
+| G->Q delay, Q rise / fall (ns) | 0.274 / 0.331 | 0.251 / 0.252 | 0.408 / 0.501 | 0.377 / 0.385 | 0.201 / 0.236 | 0.170 / 0.174 |
+| G->Q transition, Q rise / fall (ns) | 0.115 / 0.104 | 0.103 / 0.079 | 0.180 / 0.169 | 0.159 / 0.129 | 0.075 / 0.070 | 0.066 / 0.054 |
+| D->Q delay (transparent), Q rise / fall (ns) | 0.309 / 0.420 | 0.277 / 0.246 | 0.476 / 0.655 | 0.417 / 0.373 | 0.219 / 0.283 | 0.187 / 0.170 |
+| setup, D rise / fall to the falling (closing) edge of G (ns) | 0.237 / 0.288 | 0.118 / 0.045 | 0.331 / 0.412 | 0.179 / 0.074 | 0.188 / 0.216 | 0.080 / 0.030 |
+| hold, D rise / fall after the falling (closing) edge of G (ns) | -0.201 / -0.254 | -0.108 / -0.036 | -0.284 / -0.368 | -0.164 / -0.060 | -0.158 / -0.187 | -0.073 / -0.025 |
+| minimum G pulse, high / low (ns) | 0.230 / — | 0.201 / — | 0.289 / — | 0.236 / — | 0.200 / — | 0.179 / — |
+| pin capacitance, data pin: D / kit D (fF) | 12.81 | 2.28 | 12.19 | 2.13 | 13.59 | 2.47 |
+| pin capacitance, enable or clock pin: G / kit GATE (fF) | 9.44 | 2.28 | 9.20 | 2.13 | 9.67 | 2.48 |
+| energy per output toggle, incl. the anchor load (fJ) | 67.8 | 30.2 | 51.5 | 23.7 | 91.3 | 37.5 |
+| leakage (pW) | 450.3 | 368.5 | 2082.8 | 1700.6 | 881.3 | 747.9 |
 | pulse shape, double exponential tau_r / tau_f (ps) | 5 / 50 | 5 / 50 | 5 / 50 | 5 / 50 |  |  |
 | hold, one storage node struck, every node and value (gate) | no flip at 50 fC | FLIPS at 50 fC | no flip at 50 fC | FLIPS at 50 fC |  |  |
 | Qcrit, one storage node struck in hold, weakest node/value (fC) | no flip up to 200 fC | 10.16 (qint/1) | no flip up to 200 fC | 8.59 (qint/1) |  |  |
-| Qcrit, two same-value storage nodes struck together in hold (fC) | 17.19 (X0+X2/1) | none struck | 14.06 (X0+X2/1) | none struck |  |  |
-| Qcrit, two opposite-value storage nodes struck together in hold (fC) | 7.81 (X2+X3/0) | 8.59 (qint+qint_b/1) | 6.25 (X0+X3/1) | 6.25 (qint+qint_b/1) |  |  |
-| Qcrit, one storage node struck while the latch closes, weakest time (over the latches whose closing edge is swept: a flip-flop's master at its capturing edge) (fC) | 53.91 (X2/1 at -100 ps) | 8.59 (qint/1 at 20 ps) | 39.84 (X2/1 at -130 ps) | 7.03 (qint/1 at 60 ps) |  |  |
+| Qcrit, two same-value storage nodes struck together in hold (fC) | 18.75 (X0+X2/1) | none struck | 14.84 (X0+X2/1) | none struck |  |  |
+| Qcrit, two opposite-value storage nodes struck together in hold (fC) | 9.38 (X0+X3/1) | 8.59 (qint+qint_b/1) | 7.03 (X0+X3/1) | 6.25 (qint+qint_b/1) |  |  |
+| Qcrit, one storage node struck while the latch closes, weakest time (over the latches whose closing edge is swept: a flip-flop's master at its capturing edge) (fC) | no flip up to 200 fC, -500 to 100 ps from the closing edge | 8.59 (qint/1 at 20 ps) | no flip up to 200 fC, -500 to 100 ps from the closing edge | 7.03 (qint/1 at 60 ps) |  |  |
 <!-- figures: end -->
 
 What the hardening buys and costs, read from the table (typ unless said):
 the DICE latch survives any single node struck in hold up to 200 fC, where
-the kit latch flips at about 10 fC (hold, weakest node); that is the figure
-the DICE is built for, and the only one where it is far ahead. Two nodes
-struck together are another matter: two same-value nodes (a DICE's sensitive
-pair) flip it at 17 fC (14 fC slow), two opposite-value nodes at 7.8 fC
-(6.3 fC slow), no better than the kit latch's 8.6 fC; and one node struck
-while the latch closes flips it from 54 fC (40 fC slow, at strike times
-90-190 ps before G falls: the window's flip span in build/dice_lat_x1/summary.json),
-because X0 and X2 are written from one shared net and X1 and X3 from
-another. It costs 1.8x the area, 9-31 % more G->Q delay, twice the setup,
-3.2-3.5x the input capacitance and 2.1x the energy per output toggle (ours
-counts the switching input's own internal energy in the output arc; the kit's
-output arcs appear to leave it out, so part of that factor may be definition:
-an earlier probe, not kept as a command, suggested so on the kit latch; no
-test of this repository settles it).
+the kit latch flips at about 10 fC (hold, weakest node), and, since each of
+its storage nodes is written from its own driver, any single storage node or
+write net struck while it closes, up to 200 fC at typ and slow (the closing-
+edge window, -500 to +100 ps, every node and write net, both values), where
+the kit latch flips from 8.6 fC (7.0 fC slow). Two nodes struck together in
+hold are another matter: two same-value nodes flip it at 18.8 fC (14.8 fC
+slow), two opposite-value nodes at 9.4 fC (7.0 fC slow), about the kit
+latch's 8.6 fC (6.3 fC slow); every one of the six pairs flips below the
+single-node figure and the cell data list them with their values (the
+datasheet adds how far apart each pair's drains are drawn). It costs 2.3x the
+area, 9-31 % more G->Q delay, 2.0x / 6.4x the setup (D rising / falling),
+5.6x the D and 4.1x the G capacitance and 2.2x the energy per output toggle
+(ours counts the switching input's own internal energy in the output arc; the
+kit's output arcs appear to leave it out, so part of that factor may be
+definition: an earlier probe, not kept as a command, suggested so on the kit
+latch; no test of this repository settles it).
+
+dice_lat_x1 before and after a write net per storage node. Before: the
+figures of the README table of 64bbc26 (the build of 68d0992's clean-clone
+run: X0 and X2 written from one net, X1 and X3 from another, 20
+transistors); after: the table above (26 transistors); the kit latch beside
+both. One strike on X0 while the latch closed dragged the shared net and X2
+with it (a two-node upset from one strike): 53.9 fC at typ, 39.8 fC at slow
+(the closing-edge target, 100 fC at slow, was not met); with its own driver
+per node nothing flips up to 200 fC, the write nets struck too. It costs 26
+% more area (70.16 against 55.64 um2), 80 % more D load (12.8 against
+7.1 fF: D drives four inverters, not two), 20 % more G load (9.4 against
+7.9 fF: the enable's longer wire to four pass gates across both islands) and
+7 % more energy per toggle; G->Q stays within 1 % (the new drivers, 0.74 /
+0.55 um, are smaller than the earlier shared ones, 1.12 / 0.74 um: the
+sizing is left to the sizing loop), the falling setup grows by 20 ps. The
+pairs in hold move little (the write path does not act in hold). The other
+choice, the two non-inverting drivers sharing their first inverter (one
+inverter less on D), was measured on this build's extraction with DI2's
+inverter removed and DI2 merged into DI0, through the same closing-edge
+window (`.venv/bin/python scripts/shared_inverter_study.py RUN_DIR --jobs 4`
+on the working tree of the commit that adds this text, after `make`): the
+four-driver cell flips nowhere up to 200 fC at typ and slow; the shared one
+flips when its shared net DI0 is struck while the latch closes, from
+66.4 fC at typ (230 ps before G falls, storing 1) and 71.1 fC at slow
+(320 ps before), under the 100 fC target: that is why the cell keeps four
+drivers from D.
+
+| figure | before, typ | after, typ | before, slow | after, slow | sg13g2_dlhq_1 typ | sg13g2_dlhq_1 slow |
+|---|---|---|---|---|---|---|
+| area, width x height (um2) | 55.64 (11.04 x 5.04) | 70.16 (13.92 x 5.04) | 55.64 (11.04 x 5.04) | 70.16 (13.92 x 5.04) | 30.84 (8.16 x 3.78) | 30.84 (8.16 x 3.78) |
+| G->Q delay, Q rise / fall (ns) | 0.274 / 0.330 | 0.274 / 0.331 | 0.405 / 0.497 | 0.408 / 0.501 | 0.251 / 0.252 | 0.377 / 0.385 |
+| G->Q transition, Q rise / fall (ns) | 0.113 / 0.101 | 0.115 / 0.104 | 0.176 / 0.164 | 0.180 / 0.169 | 0.103 / 0.079 | 0.159 / 0.129 |
+| D->Q delay (transparent), Q rise / fall (ns) | 0.307 / 0.394 | 0.309 / 0.420 | 0.466 / 0.611 | 0.476 / 0.655 | 0.277 / 0.246 | 0.417 / 0.373 |
+| setup, D rise / fall to the falling (closing) edge of G (ns) | 0.245 / 0.268 | 0.237 / 0.288 | 0.340 / 0.377 | 0.331 / 0.412 | 0.118 / 0.045 | 0.179 / 0.074 |
+| hold, D rise / fall after the falling (closing) edge of G (ns) | -0.211 / -0.242 | -0.201 / -0.254 | -0.294 / -0.346 | -0.284 / -0.368 | -0.108 / -0.036 | -0.164 / -0.060 |
+| minimum G pulse, high / low (ns) | 0.237 / — | 0.230 / — | 0.298 / — | 0.289 / — | 0.201 / — | 0.236 / — |
+| pin capacitance, data pin: D / kit D (fF) | 7.12 | 12.81 | 6.67 | 12.19 | 2.28 | 2.13 |
+| pin capacitance, enable or clock pin: G / kit GATE (fF) | 7.89 | 9.44 | 7.65 | 9.20 | 2.28 | 2.13 |
+| energy per output toggle, incl. the anchor load (fJ) | 63.2 | 67.8 | 47.5 | 51.5 | 30.2 | 23.7 |
+| leakage (pW) | 404.6 | 450.3 | 1900.9 | 2082.8 | 368.5 | 1700.6 |
+| Qcrit, one storage node struck in hold, weakest node/value (fC) | no flip up to 200 fC | no flip up to 200 fC | no flip up to 200 fC | no flip up to 200 fC | 10.16 (qint/1) | 8.59 (qint/1) |
+| Qcrit, two same-value storage nodes struck together in hold (fC) | 17.19 (X0+X2/1) | 18.75 (X0+X2/1) | 14.06 (X0+X2/1) | 14.84 (X0+X2/1) | none struck | none struck |
+| Qcrit, two opposite-value storage nodes struck together in hold (fC) | 7.81 (X2+X3/0) | 9.38 (X0+X3/1) | 6.25 (X0+X3/1) | 7.03 (X0+X3/1) | 8.59 (qint+qint_b/1) | 6.25 (qint+qint_b/1) |
+| Qcrit, one storage node struck while the latch closes, weakest time (over the latches whose closing edge is swept: a flip-flop's master at its capturing edge) (fC) | 53.91 (X2/1 at -100 ps) | no flip up to 200 fC, -500 to 100 ps from the closing edge | 39.84 (X2/1 at -130 ps) | no flip up to 200 fC, -500 to 100 ps from the closing edge | 8.59 (qint/1 at 20 ps) | 7.03 (qint/1 at 60 ps) |
+
 The flip-flop, read the same way (typ unless said): no single node of either
 latch flips in hold up to 200 fC, and none struck while the master closes at
 the capturing edge (CLK rising; the build sweeps that edge's window only) flips
@@ -435,19 +489,21 @@ the full sheets; `itsel report` prints the gates and figures.)
 
 | cell | lclayout 0.0.18 | drawn by |
 |---|---|---|
-| dice_lat_x1 | places and routes the 20 transistors (57 router iterations, fixed seed, run beside the line in its own thread; its wall time is in summary.json and depends on the machine's load); its layout then goes through ITSEL's gates as it stands and fails all three: ring closure (4 NMOS islands, none in a ptap ring; its placement also shares one diffusion between the NMOS of X0 and X2, and of X1 and X3), kit DRC (110: pSD.c, Cnt.g2, pSD.i, LU.a/b, M1.b, M1.d ...), kit LVS (no ties: floating bulks). Not used; recorded in summary.json. | ITSEL's klayout.db generator, from the explicit placement in `cells/dice_lat_x1/layout.py` |
-| dice_dffr_x1 | its placer stops at the memory the build gives lclayout's worker (4 GB, `WORKER_MEMORY_BYTES`): with the 62 transistors its meta placer, counting Euler tours, grew to 18.7 GB in 510 s before its process ended without a result, so the bound was set; the record says `place: MemoryError`. Not used. | ITSEL's klayout.db generator, from the explicit placement and routing in `cells/dice_dffr_x1/layout.py` |
+| dice_lat_x1 | its placer did not get past its set-up on the 26 transistors: its complexity estimate, which builds every even-degree graph of the NMOS and the PMOS graphs (`Initialize placer` is its last log line), was still running after 1756 s of wall time (about 14 CPU-minutes, 3.1 GB) in the run of the commit that gave each storage node its own driver, and its worker was ended then; no bound of lclayout's or ITSEL's stops that stage by a count, so the record (`cells/dice_lat_x1/lclayout.json`) says so and the build takes it instead of running lclayout again. Not used. The 20-transistor design before it placed and routed (57 router iterations) and its layout failed ring closure, kit DRC and kit LVS as it stood (lclayout draws no ptap rings or ties). | ITSEL's klayout.db generator, from the explicit placement in `cells/dice_lat_x1/layout.py`, routed by its maze router (`itsel.layout.routed`, the one dice_dffr_x1 uses) |
+| dice_dffr_x1 | its placer stops at the memory the build gives lclayout's worker (4 GB, `WORKER_MEMORY_BYTES`): with the 62 transistors its meta placer, counting Euler tours, grew to 18.7 GB in 510 s before its process ended without a result, so the bound was set; the record says `place: MemoryError`. Not used. | ITSEL's klayout.db generator, from the explicit placement in `cells/dice_dffr_x1/layout.py`, routed by `itsel.layout.routed` |
 | tapcap_x1 | not run (no transistors) | ITSEL's klayout.db generator (`cells/tapcap_x1/layout.py`) |
 
 lclayout's verdict on each storage cell is kept in `cells/<cell>/lclayout.json`
-(the record its last run wrote, by the build's own step on the working tree
-of the commit after 84fc8cc, with the key of what it was made from: the CDL,
-the tech file, ITSEL's lclayout code). `itsel build` takes it while the key
-is the cell's current one instead of running lclayout again: lclayout took
-983 s of one core on dice_lat_x1 in the clean-clone run of 546c7ef, where the
-latch's build, which the early tests wait for, waited for it (65 s in the run
-that made the present record, the same verdict, 57 router iterations, beside
-other runs: its time varies that much with the machine and its load).
+(the record its last run wrote, by the build's own step, with the key of
+what it was made from: the CDL, the tech file, ITSEL's lclayout code:
+dice_dffr_x1's on the working tree of the commit after 84fc8cc, dice_lat_x1's
+on that of the commit that gave each of its nodes its own driver). `itsel
+build` takes it while the key is the cell's current one instead of running
+lclayout again: on the earlier 20-transistor latch lclayout took 983 s of one
+core in the clean-clone run of 546c7ef, where the latch's build, which the
+early tests wait for, waited for it (65 s in a later run, beside other runs:
+its time varies that much with the machine and its load); on the present
+26-transistor latch its placer's set-up did not end in 1756 s.
 A stale record is not used (lclayout runs) and fails
 `tests/test_build_outputs.py`, which names the build's new record to commit.
 
@@ -493,7 +549,7 @@ tests/test_build_outputs.py fails when it differs from that build.
 |---|---|---|---|
 | worst setup slack (ns) | 0.95 | 0.59 | 0.95 |
 | worst hold slack (ns) | 0.18 | 0.26 | 0.13 |
-| worst recovery / removal slack (ns) | 0.42 / 2.46 | 0.09 / 2.63 | 0.60 / 2.38 |
+| worst recovery / removal slack (ns) | 0.42 / 2.46 | 0.08 / 2.63 | 0.60 / 2.38 |
 | kit DRC violations / LVS | 0 / match | | |
 | router violations | 0 | | |
 
@@ -567,7 +623,7 @@ the kit's own `.lib FILE SECTION` line, where the product includes a copy of
 that one section, which `tests/test_ngspice_runs.py` shows gives the same
 waveform point for point); the test
 fails unless the open cross-check rows are exactly those `targets.json`
-lists (none today for dice_lat_x1). The benches' figures are committed
+lists (for dice_lat_x1 today its hold at the anchor at typ and fast, 3-4 ps past the tolerance: GAPS). The benches' figures are committed
 references, one per cell, corner and netlist (`tests/cases/refs/bench_*.json`,
 see "The fast method and its dense reference"): CI does not run the benches;
 a change of the netlist (as a circuit), the cell's data, the models, the
@@ -590,10 +646,12 @@ bench (`itsel.libcheck.resim_arcs_check`, 5 % or 2 ps). The upset figures of dic
 `benches/upset_bench.py` only in part (dice_dffr_x1's hold, pair and window
 figures by no bench at all): the hold gate and the hold Qcrit of 4
 of the 8 node/value pairs (X1/0, X1/1, X2/1, X3/0) at typ and slow; at slow,
-the weakest same-value pair within one bisection step, one strike time inside
-and one outside the window's flip span, the window Qcrit, and one node at the
-top charge in hold. Not re-measured: the other 4 hold node/values, the
-opposite-value pairs, and the typ pair and window figures. A width change in a
+the weakest same-value pair within one bisection step, the window's "no flip
+up to 200 fC" at 200 fC on X2 and on its write net DB2 at two strike times
+(-130 and -60 ps), both values, and one node at the top charge in hold. Not
+re-measured: the other 4 hold node/values, the opposite-value pairs, the
+window's other nodes, write nets and strike times, and the typ pair and
+window figures. A width change in a
 copy of the CDL gives a layout that is DRC- and LVS-clean. The README tables
 and `GAPS.md` are compared with the build; `tests/test_gaps.py` fails when a
 GAPS.md row names a release-1 item that exists, or a missing one has no row.

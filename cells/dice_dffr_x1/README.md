@@ -24,9 +24,10 @@ in `build/dice_dffr_x1/` (CDL, Verilog with specify, datasheet).
   X2 <- DB2, two inverters of DI = NAND(D, RESET_B); X1 <- DN1, X3 <- DN3,
   two NANDs of their own), and each slave node by its own inverter fed by a
   different master node. No write net feeds two storage nodes, so one strike
-  on a write path reaches one node. The latch dice_lat_x1 shares its write
-  nets, and one strike at its closing edge reaches two same-value nodes
-  (39.84 fC at slow: GAPS, Figures not yet met). *dice_dffr_x1: what its write path costs and what it buys* sets this cell beside the
+  on a write path reaches one node. The latch dice_lat_x1 shared its write
+  nets until it too gave each node its own driver (README, The storage cells
+  beside the kit's): one strike at its closing edge then reached two
+  same-value nodes (39.84 fC at slow in the build of 68d0992). *dice_dffr_x1: what its write path costs and what it buys* sets this cell beside the
   same cell with the latch's shared write path, at schematic level: the
   shared write path flips at 26.6 fC (master, CLK rise) and 24.2 fC (slave,
   CLK fall) at slow, 37.5 / 34.4 fC with its shared drivers twice as wide;

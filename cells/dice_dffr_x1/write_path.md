@@ -95,5 +95,5 @@ The three netlists go through the same benches with the same plan.
 ## Not measured
 - **Extracted netlists.** Layout exists only for the drawn cell. Wiring capacitance on the storage and write nets raises Qcrit, and on a shared write net it also sets how far the net is dragged.
 - **Fast corner, hold time, and pair Qcrit.** Pair Qcrit means equal charge on two nodes in hold; no write path is involved there, since the pass gates are off.
-- **Strikes on the write nets themselves** (DB0, DN1, YB0... or DB, DN, YB, YN). The product's benches strike storage nodes only. A strike on a shared write net at the closing edge reaches two same-value nodes directly, so it is likely to be at least as weak as the figures above. A strike on a per-node write net reaches one node.
+- **Strikes on the write nets themselves** (DB0, DN1, YB0... or DB, DN, YB, YN). The product's benches struck storage nodes only at 84fc8cc, the run above (since, they strike the write nets a cell's data list too: dice_lat_x1's; this cell's data list none). A strike on a shared write net at the closing edge reaches two same-value nodes directly, so it is likely to be at least as weak as the figures above. A strike on a per-node write net reaches one node.
 - **The weakest cross-strike point between the 20 ps grid points.**
