@@ -152,8 +152,9 @@ committed record (with the run that measured it) within its limit.
 | sizing loop: the sized cell's fmax is no lower than the starting sizes' | proof | tests/test_size.py absent | no sizing loop (see the itsel size command row) |
 | characterizer, fast against dense, on sg13g2_dfrbp_1 (schematic) at typ and slow: the anchor and the four corners of every table type | proof | no test test_fast_agrees_with_dense_on_the_kit_flop in tests/test_char_fast.py | not in CI: one pytest worker took 469 s (anchor, typ), 428 s (anchor, slow) and 1406 s (four corners, typ) for both methods on the working tree that added the fast method, and the corners at slow did not finish in 20 minutes (pytest --durations, 2026-12-17; the ones that finished passed). With the dense result committed (tests/reference.py) CI would run the fast method alone; its cost on this flop has not been measured beside the 20 minutes .ci/run may take on 8 cores, and the dense references of these cases are not made |
 | characterizer, fast against dense, at the four table corners at slow (dice_lat_x1, sg13g2_dlhq_1) and on sg13g2_dlhq_1 at typ | proof | no test test_fast_agrees_with_dense_at_every_corner in tests/test_char_fast.py | not in CI: one pytest worker took 399 s (dice_lat_x1, slow), 487 s (sg13g2_dlhq_1, slow) and 428 s (sg13g2_dlhq_1, typ) for both methods on the working tree that added the fast method, and they passed (pytest --durations, 2026-12-17). The dense references of these cases are not made (tests/reference.py); CI runs dice_lat_x1 at typ on the corners and the anchor, and both cells' anchors at typ and slow, against committed dense references |
+| dice_lat_x1 Liberty at slow_1p08V_125C: at most 3 CPU-minutes (itsel bench char, one core) | budget | dice_lat_x1/slow_1p08V_125C/liberty_cpu_min 3.04 > 3 in bench_char.json (itsel bench char dice_lat_x1 --corner slow_1p08V_125C --jobs 8 (commit 0c4bdc9, 8 jobs; netlist: the build's extraction (build/dice_lat_x1/pex/dice_lat_x1.pex.spice))) | not under 3 CPU-minutes: 3.04 at slow, 2.40-2.45 at typ and fast, in the `itsel bench char` records of 0c4bdc9 (bench_char.json), the 26-transistor latch whose every node has its own write driver; its arc benches (7 x 7 points, each a pilot run and a run whose time steps follow the events) keep about 60 % of the cost at slow, where the kit's models are slowest; the searches and the driver calibrations start from the committed seeds (cells/dice_lat_x1/char_seeds.json) |
 | dice_dffr_x1 upset figures at typ_1p20V_25C (hold, pairs, closing-edge window): at most 3 CPU-minutes (itsel bench char, one core) | budget | dice_dffr_x1/typ_1p20V_25C/upset_cpu_min 3.68 > 3 in bench_char.json (itsel bench char dice_dffr_x1 --corner typ_1p20V_25C --jobs 8 (commit b5138c2, 8 jobs; netlist: the build's extraction (build/dice_dffr_x1/pex/dice_dffr_x1.pex.spice))) | not under 3 CPU-minutes per corner: 3.7-4.0 in the last `itsel bench char` records (bench_char.json, commit b5138c2; 6.8-7.2 in those of a27fcc6 on a slower machine of the same kind), most of it the closing-edge window at the capturing edge, where nothing flips up to 200 fC: every one of its 61 grid times, both stored values and four nodes, struck at 200 fC before the window says so (77 runs, eight copies of the 62-transistor cell a deck), and the pair searches |
 | dice_dffr_x1 upset figures at slow_1p08V_125C (hold, pairs, closing-edge window): at most 3 CPU-minutes (itsel bench char, one core) | budget | dice_dffr_x1/slow_1p08V_125C/upset_cpu_min 3.99 > 3 in bench_char.json (itsel bench char dice_dffr_x1 --corner slow_1p08V_125C --jobs 8 (commit b5138c2, 8 jobs; netlist: the build's extraction (build/dice_dffr_x1/pex/dice_dffr_x1.pex.spice))) | not under 3 CPU-minutes per corner: 3.7-4.0 in the last `itsel bench char` records (bench_char.json, commit b5138c2; 6.8-7.2 in those of a27fcc6 on a slower machine of the same kind), most of it the closing-edge window at the capturing edge, where nothing flips up to 200 fC: every one of its 61 grid times, both stored values and four nodes, struck at 200 fC before the window says so (77 runs, eight copies of the 62-transistor cell a deck), and the pair searches |
 | dice_dffr_x1 upset figures at fast_1p32V_m40C (hold, pairs, closing-edge window): at most 3 CPU-minutes (itsel bench char, one core) | budget | dice_dffr_x1/fast_1p32V_m40C/upset_cpu_min 3.95 > 3 in bench_char.json (itsel bench char dice_dffr_x1 --corner fast_1p32V_m40C --jobs 8 (commit b5138c2, 8 jobs; netlist: the build's extraction (build/dice_dffr_x1/pex/dice_dffr_x1.pex.spice))) | not under 3 CPU-minutes per corner: 3.7-4.0 in the last `itsel bench char` records (bench_char.json, commit b5138c2; 6.8-7.2 in those of a27fcc6 on a slower machine of the same kind), most of it the closing-edge window at the capturing edge, where nothing flips up to 200 fC: every one of its 61 grid times, both stored values and four nodes, struck at 200 fC before the window says so (77 runs, eight copies of the 62-transistor cell a deck), and the pair searches; the build makes no upset figures at this corner |
 
-Release-1 items present: 53 of 127.
+Release-1 items present: 52 of 127.

@@ -274,26 +274,27 @@ dice_dffr_x1 5 x 5; 4 x 4 constraints; pulse widths at 4 slews) and upset
 figures, CPU of one core summed over the runs, as
 `itsel bench char CELL --corner C --jobs 8 --write` measured them on this
 8-core machine with nothing else running but the benchmark's own 8 jobs, on
-the extraction of the clean-clone build of d4e7363 (bench_char.json keeps
-each record with its command, commit, netlist and stages):
+the extraction of the build of the commit named (bench_char.json keeps each
+record with its command, commit, netlist and stages; dice_dffr_x1's on
+b5138c2, dice_lat_x1's on 0c4bdc9, the latch with a write driver per node,
+whose closing-edge window strikes its six write nets too):
 
 | cell | corner | Liberty: runs / time points / CPU-minutes | upset figures: runs / time points / CPU-minutes | command (commit) |
 |---|---|---|---|---|
-| dice_lat_x1 | typ_1p20V_25C | 318 / 395082 / 3.55 | 70 / 8591 / 0.99 | `itsel bench char dice_lat_x1 --corner typ_1p20V_25C --jobs 8` (d4e7363-dirty) |
-| dice_lat_x1 | slow_1p08V_125C | 318 / 498087 / 4.2 | 73 / 10462 / 0.78 | `itsel bench char dice_lat_x1 --corner slow_1p08V_125C --jobs 8` (d4e7363-dirty) |
-| dice_lat_x1 | fast_1p32V_m40C | 320 / 382354 / 3.51 | 92 / 11987 / 1.1 | `itsel bench char dice_lat_x1 --corner fast_1p32V_m40C --jobs 8` (d4e7363-dirty) |
-| dice_dffr_x1 | typ_1p20V_25C | 405 / 487280 / 12.71 | 125 / 18339 / 6.79 | `itsel bench char dice_dffr_x1 --corner typ_1p20V_25C --jobs 8` (a27fcc6-dirty) |
-| dice_dffr_x1 | slow_1p08V_125C | 405 / 635894 / 14.9 | 125 / 19554 / 7.19 | `itsel bench char dice_dffr_x1 --corner slow_1p08V_125C --jobs 8` (a27fcc6-dirty) |
-| dice_dffr_x1 | fast_1p32V_m40C | 405 / 465948 / 11.51 | 125 / 18182 / 6.88 | `itsel bench char dice_dffr_x1 --corner fast_1p32V_m40C --jobs 8` (a27fcc6-dirty) |
+| dice_lat_x1 | typ_1p20V_25C | 318 / 392254 / 2.45 | 217 / 27344 / 2.75 | `itsel bench char dice_lat_x1 --corner typ_1p20V_25C --jobs 8` (0c4bdc9) |
+| dice_lat_x1 | slow_1p08V_125C | 328 / 509721 / 3.04 | 217 / 27749 / 2.72 | `itsel bench char dice_lat_x1 --corner slow_1p08V_125C --jobs 8` (0c4bdc9) |
+| dice_lat_x1 | fast_1p32V_m40C | 318 / 376395 / 2.4 | 217 / 27389 / 2.68 | `itsel bench char dice_lat_x1 --corner fast_1p32V_m40C --jobs 8` (0c4bdc9) |
+| dice_dffr_x1 | typ_1p20V_25C | 405 / 487280 / 7.97 | 125 / 18339 / 3.68 | `itsel bench char dice_dffr_x1 --corner typ_1p20V_25C --jobs 8` (b5138c2) |
+| dice_dffr_x1 | slow_1p08V_125C | 405 / 635894 / 9.91 | 125 / 19554 / 3.99 | `itsel bench char dice_dffr_x1 --corner slow_1p08V_125C --jobs 8` (b5138c2) |
+| dice_dffr_x1 | fast_1p32V_m40C | 405 / 465948 / 7.86 | 125 / 18182 / 3.95 | `itsel bench char dice_dffr_x1 --corner fast_1p32V_m40C --jobs 8` (b5138c2) |
 
-(d4e7363-dirty: the working tree of the commit that added the seeds, with
-the seeds it commits. a27fcc6-dirty: the working tree of the commit after
-a27fcc6, whose closing-edge window strikes every grid time at 200 fC before
-it says that nothing flips up to 200 fC: dice_dffr_x1's window went from 32
-to 77 runs a corner, its upset figures from 3.4-4.3 to 6.8-7.2 CPU-minutes;
-its Liberty is the same code as at d4e7363-dirty, measured again.)
+(Before these, on a slower machine of the same kind: d4e7363-dirty, the
+working tree of the commit that added the seeds, 3.5-4.2 CPU-minutes of the
+20-transistor latch's Liberty; a27fcc6-dirty, 11.5-14.9 of the flip-flop's
+Liberty and 6.8-7.2 of its upset figures, whose closing-edge window strikes
+every grid time at 200 fC before it says that nothing flips up to 200 fC.)
 
-Against the records of 9529763 they replace (the same extraction's cell,
+Against the records of 9529763 that those replaced (the same extraction's cell,
 without seeds and with the window's upward steps from 50 fC): dice_lat_x1
 6.89 / 8.71 / 6.37 CPU-minutes of Liberty, dice_dffr_x1 31.08 / 40.75 /
 27.11 and 8.26 / 8.90 / 8.90 of upset figures (typ / slow / fast). The
@@ -311,8 +312,9 @@ minutes later), so the counts are what the budgets hold (targets.json
 char_budgets, `tests/test_char_budget.py`), and CPU minutes are a benchmark.
 
 The budget rows of GAPS.md that stay open: dice_lat_x1's Liberty <= 3
-CPU-minutes per corner (3.5-4.2), dice_dffr_x1's <= 10 (11.5-14.9) and its
-upset figures <= 3 (6.8-7.2), and the CI time rows below. What is left of a
+CPU-minutes at slow (3.04), dice_dffr_x1's upset figures <= 3 (3.7-4.0);
+dice_dffr_x1's Liberty (7.9-9.9) and dice_lat_x1's at typ and fast
+(2.40-2.45) are within theirs. What is left of a
 characterization's cost: the arc benches (a pilot run and a run with fine
 steps around every moving stretch, 2 ps at the small loads, per point: 60 %
 of the latch's, 45 % of the flip-flop's), the constraint trials (a reference
@@ -664,6 +666,7 @@ A missing kit, or the made-up kit cell `nokit`, fails clearly.
 
 | commit | cores | `.ci/run` | what the run did |
 |---|---|---|---|
+| 0c4bdc9 | 8 | 712 s (11.9 min; 80.1 CPU-minutes, 6.8 cores busy on average) | 868 early and 168 late tests passed; `make test` 683 s; dice_dffr_x1's build 512 s beside dice_lat_x1's (372 s: its closing-edge window now strikes its six write nets as well as its four nodes, 217 upset runs a corner against 77), `itsel kitcheck` and the early tests (232 s, after the latch's build); then the block, the report and the late tests (51 s) |
 | 68d0992 | 8 | 627 s (10.4 min; 71.3 CPU-minutes, 6.8 cores busy on average) | 863 early and 162 late tests passed; `make test` 601 s; dice_dffr_x1's build 463 s beside dice_lat_x1's (289 s), `itsel kitcheck` and the early tests (234 s, after the latch's build); then the block, the report and the late tests (48 s). The same kind of work as 84fc8cc's run (1182 s, 131.8 CPU-minutes) and 398aa49's (1014 s) took 40 % less CPU: the machine, not the work, changed (lclayout on dice_lat_x1, one process alone, took 983 s in an earlier run and 65 s in this session) |
 | 84fc8cc | 8 | 1182 s (19.7 min; 131.8 CPU-minutes) | 839 early and 162 late tests passed; `make test` 1141 s |
 | 398aa49 | 8 | 1014 s (16.9 min; 112.2 CPU-minutes, 6.6 cores busy on average) | 839 early and 162 late tests passed; `make test` 980 s; dice_dffr_x1's build 725 s beside dice_lat_x1's (450 s), `itsel kitcheck` and the early tests (397 s, after the latch's build); then the block, the report and the late tests (91 s). Against 6cc35fb: the characterization gate's re-simulation (about 30 CPU-s a cell-corner), the flip-flop's window struck at every grid time at 200 fC (about 2.5 CPU-minutes at typ and at slow) and 24 more tests |
