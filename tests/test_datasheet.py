@@ -82,7 +82,8 @@ def test_kit_column_is_the_kit_liberty(tmp_path, kit, libs):
     assert _row(md, "Area")[1:] == ["55.64", "30.84", "um²"]
     assert _row(md, "Size (W × H)")[1:] == ["11.04 × 5.04", "8.16 × 3.78", "um"]
     assert [s.title for s in res.sheet.sections] == [
-        "Function", "Pins", "Area", "Timing and power (from the Liberty files)", "Single-event upset"]
+        "Function", "Pins", "Area", "Timing and power (from the Liberty files)", "Single-event upset",
+        "Before and after"]  # dice_lat_x1 has a before.json
     assert "the kit's GATE is our G" in md
 
 
@@ -147,3 +148,44 @@ def test_tapcap_sheet(tmp_path, kit):
     md = res.path.read_text()
     assert _row(md, "Area")[1] == "4.84"
     assert "Single-event upset" not in md and "Timing" not in md
+
+
+# ---------------------------------------------------------------------------
+# before and after (cells/<cell>/before.json)
+# ---------------------------------------------------------------------------
+def _before_table(md: str) -> list[list[str]]:
+    sec = md.split("## Before and after", 1)[1]
+    return _tables(sec)[0]
+
+
+def test_before_and_after_sets_the_earlier_figures_beside_these(kit, libs):
+    """dice_lat_x1's sheet holds its earlier design's figures
+    (cells/dice_lat_x1/before.json) column by column beside this sheet's own
+    rows: every before entry as the file gives it, every this-build entry as
+    the sheet's own tables above give it."""
+    import json
+
+    before = json.loads((CELL.dir / "before.json").read_text())["figures"]
+    md = datasheet_model(CELL, _figs(libs), kit).render()
+    t = _before_table(md)
+    head = t[0]
+    assert head == ["Figure"] + [f"{w} {corners.short(c)}" for c in CORNERS for w in ("before", "this build")]
+    rows = {r[0]: r for r in t[1:]}
+    assert set(before) <= set(rows)
+    for label, per in before.items():
+        for c in CORNERS:
+            assert rows[label][head.index(f"before {corners.short(c)}")] == per.get(c) or "—"
+    gq = "G->Q delay, Q rise / fall (ns)"
+    assert rows[gq][head.index("this build typ")] == _cell(md.split("## Before and after")[0], "G->Q delay",
+                                                          CELL.name, TYP)
+
+
+@pytest.mark.parametrize("text", ["{not json", '{"build": "x"}', '{"build": "x", "figures": {"a": 1}}'])
+def test_a_garbled_before_file_is_an_error(kit, libs, tmp_path, text):
+    import shutil
+
+    shutil.copytree(CELL.dir, tmp_path / "cells" / CELL.name)
+    cell = get_cell(CELL.name, cells_dir=tmp_path / "cells")
+    (cell.dir / "before.json").write_text(text)
+    with pytest.raises(ItselError, match="before.json: not a before-figures file"):
+        datasheet_model(cell, _figs(libs), kit)

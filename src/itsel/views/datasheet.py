@@ -184,6 +184,7 @@ def datasheet_model(cell: CellSpec, figures: dict, kit: Kit, kit_upset: dict | N
     if not any((kit_upset or {}).get(c) for c in up):
         sec.paragraphs.append(f"The kit's upset figures were not given to this sheet (`itsel report "
                               f"--against {kname}` computes and caches them).")
+    before = _before_section(cell, sides, corners)
     pt = _pairs_table(cell, layout, up)
     if pt is not None:
         sec.tables.append(pt)
@@ -194,7 +195,42 @@ def datasheet_model(cell: CellSpec, figures: dict, kit: Kit, kit_upset: dict | N
             "source/drain contact rows, NMOS to NMOS and PMOS to PMOS; \"-\": a node without a row of "
             "that kind).")
     sheet.sections.append(sec)
+    if before is not None:
+        sheet.sections.append(before)
     return sheet
+
+
+BEFORE_FILE = "before.json"  # cells/<cell>/: the figures of an earlier design of the cell, by label
+
+
+def _before_section(cell: CellSpec, sides: list, corners) -> Section | None:
+    """The cell beside an earlier design of it, where cells/<cell>/before.json
+    holds that design's figures ({"build", "figures": {label: {corner:
+    text}}}, labels and texts as the comparison table writes them): one row
+    per label of either, this build's text from the same rows as the tables
+    above; a label one side lacks shows "—"."""
+    import json
+
+    path = cell.dir / BEFORE_FILE
+    if not path.is_file():
+        return None
+    try:
+        d = json.loads(path.read_text())
+        old, build = d["figures"], str(d["build"])
+        if not isinstance(old, dict) or not all(isinstance(v, dict) for v in old.values()):
+            raise ValueError("figures: label -> {corner: text}")
+    except (OSError, ValueError, KeyError, TypeError) as e:
+        raise ItselError(f"{path}: not a before-figures file ({e})") from e
+    rows = cmp.timing_rows(sides, corners) + cmp.upset_rows(sides, corners)
+    now = {r.label + (f" ({r.unit})" if r.unit else ""): {c: r.text(0, c) for c in corners} for r in rows}
+    labels = list(now) + [k for k in old if k not in now]
+    t = Table(["Figure"] + [f"{w} {corners_mod.short(c)}" for c in corners for w in ("before", "this build")])
+    for k in labels:
+        t.rows.append([k] + [x or "—" for c in corners
+                             for x in ((old.get(k) or {}).get(c, ""), (now.get(k) or {}).get(c, ""))])
+    return Section("Before and after", paragraphs=[
+        f"\"before\" (the build of {build}, cells/{cell.name}/{BEFORE_FILE}): {d.get('_doc', '')}; "
+        f"\"this build\": the figures of the tables above."], tables=[t])
 
 
 def _pair_qcrit(upset: dict | None, latch: str, a: str, b: str) -> float | None | str:

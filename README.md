@@ -424,7 +424,9 @@ kit's output arcs appear to leave it out, so part of that factor may be
 definition: an earlier probe, not kept as a command, suggested so on the kit
 latch; no test of this repository settles it).
 
-dice_lat_x1 before and after a write net per storage node. Before: the
+dice_lat_x1 before and after a write net per storage node (the datasheet,
+build/dice_lat_x1/datasheet.md, sets the same beside each other at all three
+corners, from `cells/dice_lat_x1/before.json`). Before: the
 figures of the README table of 64bbc26 (the build of 68d0992's clean-clone
 run: X0 and X2 written from one net, X1 and X3 from another, 20
 transistors); after: the table above (26 transistors); the kit latch beside
@@ -481,7 +483,7 @@ the same cell with the latch's shared write nets flips at 26.6 fC, slow, at
 schematic level). Two nodes struck together still flip it: same-value pairs at
 32.0 fC (master) and 21.1 fC (slave), opposite-value pairs at 15.6 / 10.2 fC
 (11.7 / 7.8 fC slow). It costs 2.9x the area (154.83 against 52.62 um2),
-4.2-4.4x the setup, 4.4-7.7x the input capacitance (D 12.0, CLK 14.2,
+4.2-4.4x the setup, 4.4-8.0x the input capacitance (D 12.4, CLK 14.2,
 RESET_B 22.6 fF), 1.9x the leakage and 1.1x the energy per output toggle;
 CLK->Q is 10 % faster rising and 29 % slower falling.
 (`build/dice_lat_x1/datasheet.md` and `build/dice_dffr_x1/datasheet.md` have
