@@ -156,6 +156,6 @@ committed record (with the run that measured it) within its limit.
 | dice_dffr_x1 upset figures at typ_1p20V_25C (hold, pairs, closing-edge window): at most 3 CPU-minutes (itsel bench char, one core) | budget | dice_dffr_x1/typ_1p20V_25C/upset_cpu_min 3.68 > 3 in bench_char.json (itsel bench char dice_dffr_x1 --corner typ_1p20V_25C --jobs 8 (commit b5138c2, 8 jobs; netlist: the build's extraction (build/dice_dffr_x1/pex/dice_dffr_x1.pex.spice))) | not under 3 CPU-minutes per corner: 3.7-4.0 in the last `itsel bench char` records (bench_char.json, commit b5138c2; 6.8-7.2 in those of a27fcc6 on a slower machine of the same kind), most of it the closing-edge window at the capturing edge, where nothing flips up to 200 fC: every one of its 61 grid times, both stored values and four nodes, struck at 200 fC before the window says so (77 runs, eight copies of the 62-transistor cell a deck), and the pair searches |
 | dice_dffr_x1 upset figures at slow_1p08V_125C (hold, pairs, closing-edge window): at most 3 CPU-minutes (itsel bench char, one core) | budget | dice_dffr_x1/slow_1p08V_125C/upset_cpu_min 3.99 > 3 in bench_char.json (itsel bench char dice_dffr_x1 --corner slow_1p08V_125C --jobs 8 (commit b5138c2, 8 jobs; netlist: the build's extraction (build/dice_dffr_x1/pex/dice_dffr_x1.pex.spice))) | not under 3 CPU-minutes per corner: 3.7-4.0 in the last `itsel bench char` records (bench_char.json, commit b5138c2; 6.8-7.2 in those of a27fcc6 on a slower machine of the same kind), most of it the closing-edge window at the capturing edge, where nothing flips up to 200 fC: every one of its 61 grid times, both stored values and four nodes, struck at 200 fC before the window says so (77 runs, eight copies of the 62-transistor cell a deck), and the pair searches |
 | dice_dffr_x1 upset figures at fast_1p32V_m40C (hold, pairs, closing-edge window): at most 3 CPU-minutes (itsel bench char, one core) | budget | dice_dffr_x1/fast_1p32V_m40C/upset_cpu_min 3.95 > 3 in bench_char.json (itsel bench char dice_dffr_x1 --corner fast_1p32V_m40C --jobs 8 (commit b5138c2, 8 jobs; netlist: the build's extraction (build/dice_dffr_x1/pex/dice_dffr_x1.pex.spice))) | not under 3 CPU-minutes per corner: 3.7-4.0 in the last `itsel bench char` records (bench_char.json, commit b5138c2; 6.8-7.2 in those of a27fcc6 on a slower machine of the same kind), most of it the closing-edge window at the capturing edge, where nothing flips up to 200 fC: every one of its 61 grid times, both stored values and four nodes, struck at 200 fC before the window says so (77 runs, eight copies of the 62-transistor cell a deck), and the pair searches; the build makes no upset figures at this corner |
-| make test on 8 cores ends within 12 minutes | budget | make_test_seconds 789 > 720 in ci_time.json (clean clone of e4d100c, empty HOME, 8 cores, 2026-12-19: .ci/run 817 s (`time`: 90.1 CPU-minutes user, 2.6 system, 6.8 cores busy on average); 872 early and 168 late tests passed; make test 789 s as .ci/run printed it (dice_dffr_x1's build 593 s beside the other cells, itsel kitcheck and, at nice 10, the early tests; dice_lat_x1's build 424 s, then pytest --phase early 261 s; then the block and the report; pytest --phase late 66 s); 0c4bdc9 before it, the same builds and 4 tests fewer: 712 s (80.1 CPU-minutes, make test 683 s), 944ddcf between them 769 s (a short test run of this work's beside it)) | the builds and the tests share the cores: dice_lat_x1's build (424 s of the run on e4d100c; 372 s on 0c4bdc9; 289 s on 68d0992, before its window struck the write nets) and then the early tests (261 s; 232 s; 234 s) beside dice_dffr_x1's build (593 s; 512 s; 463 s) and the characterizer's check on the kit's cells; then the block, the report and the late tests (66 s; 51 s; 48 s) (README, CI time); ci_time.json holds the last clean-clone measurement |
+| make test on 8 cores ends within 12 minutes | budget | make_test_seconds 955 > 720 in ci_time.json (clean clone of 69e1c29, empty HOME, 8 cores, 2026-12-19: .ci/run 994 s (`time`: 107.2 CPU-minutes user, 3.1 system, 6.7 cores busy on average); 872 early and 168 late tests passed; make test 955 s as .ci/run printed it (dice_dffr_x1's build 702 s beside the other cells, itsel kitcheck and, at nice 10, the early tests; dice_lat_x1's build 513 s, then pytest --phase early 301 s; then the block and the report; pytest --phase late 99 s); the same work as e4d100c's run (817 s, 92.8 CPU-minutes) and 0c4bdc9's (712 s, 80.1), nothing else running: the machine's pace) | the builds and the tests share the cores: dice_lat_x1's build (513 s of the run on 69e1c29; 424 s on e4d100c; 372 s on 0c4bdc9; 289 s on 68d0992, before its window struck the write nets) and then the early tests (301 s; 261 s; 232 s; 234 s) beside dice_dffr_x1's build (702 s; 593 s; 512 s; 463 s) and the characterizer's check on the kit's cells; then the block, the report and the late tests (99 s; 66 s; 51 s; 48 s) (README, CI time); ci_time.json holds the last clean-clone measurement |
 
 Release-1 items present: 51 of 127.

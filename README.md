@@ -668,6 +668,7 @@ A missing kit, or the made-up kit cell `nokit`, fails clearly.
 
 | commit | cores | `.ci/run` | what the run did |
 |---|---|---|---|
+| 69e1c29 | 8 | 994 s (16.6 min; 110.3 CPU-minutes, 6.7 cores busy on average) | 872 early and 168 late tests passed; `make test` 955 s; dice_dffr_x1's build 702 s beside dice_lat_x1's (513 s) and the early tests (301 s); then the block, the report and the late tests (99 s). The same work as e4d100c's and 0c4bdc9's runs, nothing else running: 37 % more CPU than 0c4bdc9's |
 | e4d100c | 8 | 817 s (13.6 min; 92.8 CPU-minutes, 6.8 cores busy on average) | 872 early and 168 late tests passed; `make test` 789 s, over the 12 minutes of its GAPS row again; dice_dffr_x1's build 593 s beside dice_lat_x1's (424 s), `itsel kitcheck` and the early tests (261 s); then the block, the report and the late tests (66 s). The same builds as 0c4bdc9's run took 16 % more CPU here (its builds 512 and 372 s): the machine's pace moves that much from run to run |
 | 0c4bdc9 | 8 | 712 s (11.9 min; 80.1 CPU-minutes, 6.8 cores busy on average) | 868 early and 168 late tests passed; `make test` 683 s; dice_dffr_x1's build 512 s beside dice_lat_x1's (372 s: its closing-edge window now strikes its six write nets as well as its four nodes, 217 upset runs a corner against 77), `itsel kitcheck` and the early tests (232 s, after the latch's build); then the block, the report and the late tests (51 s) |
 | 68d0992 | 8 | 627 s (10.4 min; 71.3 CPU-minutes, 6.8 cores busy on average) | 863 early and 162 late tests passed; `make test` 601 s; dice_dffr_x1's build 463 s beside dice_lat_x1's (289 s), `itsel kitcheck` and the early tests (234 s, after the latch's build); then the block, the report and the late tests (48 s). The same kind of work as 84fc8cc's run (1182 s, 131.8 CPU-minutes) and 398aa49's (1014 s) took 40 % less CPU: the machine, not the work, changed (lclayout on dice_lat_x1, one process alone, took 983 s in an earlier run and 65 s in this session) |
@@ -690,9 +691,11 @@ the run: dice_lat_x1's build and then the early tests, which need it, are
 (758 s together), so `make test` stayed over the 12 minutes of its GAPS.md
 row in those runs; in 68d0992's run, on a faster machine of the same kind
 (see the table), it took 601 s and the row went, and it came back in
-e4d100c's (789 s): dice_lat_x1's closing-edge window strikes its six write
-nets too since 0c4bdc9 (217 upset runs a corner against 77), and that run's
-builds took 16 % more CPU than the same builds in 0c4bdc9's (683 s).
+e4d100c's (789 s) and 69e1c29's (955 s): dice_lat_x1's closing-edge window
+strikes its six write nets too since 0c4bdc9 (217 upset runs a corner
+against 77), and those runs' builds took 16 % and 37 % more CPU than the same
+builds in 0c4bdc9's (683 s): the machine's pace moves that much from run to
+run.
 
 Before that, in 546c7ef's run, dice_dffr_x1's characterization and upset
 figures at three corners were about 60 % of the CPU (arc benches 27 %,
