@@ -12,6 +12,7 @@ from itsel import corners
 from itsel.cells import get_cell, get_kit_cell
 from itsel.errors import ItselError
 from itsel.kitfigures import kit_lib_cell
+from itsel.qcritfigures import MISSING
 from itsel.views.datasheet import datasheet_model, write_datasheet
 
 kll = load_case("views/kit_latch_lib.py")
@@ -174,7 +175,7 @@ def test_before_and_after_sets_the_earlier_figures_beside_these(kit, libs):
     assert set(before) <= set(rows)
     for label, per in before.items():
         for c in CORNERS:
-            assert rows[label][head.index(f"before {corners.short(c)}")] == per.get(c) or "—"
+            assert rows[label][head.index(f"before {corners.short(c)}")] == (per.get(c) or MISSING), (label, c)
     gq = "G->Q delay, Q rise / fall (ns)"
     assert rows[gq][head.index("this build typ")] == _cell(md.split("## Before and after")[0], "G->Q delay",
                                                           CELL.name, TYP)

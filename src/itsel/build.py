@@ -183,8 +183,6 @@ def build_cell(cell_name: str, tech_path: Path, build_root: Path, jobs: int = 4,
     return run.res
 
 
-
-
 def ring_judgement(tech: Tech, layouts: dict, expected: dict) -> tuple[list[str], dict]:
     """The ring_closure gate's verdict on layouts {name: (GDS, top)}: every
     NMOS island in its own closed ptap ring (itsel.layout.check_rings) and

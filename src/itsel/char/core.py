@@ -203,9 +203,9 @@ def pin_caps(targets: list[CapTarget], inputs) -> dict[str, dict]:
     capacitances of that pin's rising/falling edges in the arc sequence over
     the plan's slews (the table's range of use) in operation: a pin other than
     the clear, its edges while the clear is not asserted (its edges in clear
-    load it otherwise: dice_dffr_x1's D falls 1.2-2.2 fF lower there, and the
-    mean over both put its fall below its rise at every corner, where in
-    operation its fall lies above its rise at the slews up to 0.33 ns); the
+    load it otherwise: a flip-flop's data pin can fall 1-2 fF lower there,
+    and a mean over both can put its fall below its rise where in operation
+    it lies above); the
     (min, max) over every edge, in clear too, is the Liberty
     rise/fall_capacitance_range."""
     out = {}

@@ -184,7 +184,6 @@ def datasheet_model(cell: CellSpec, figures: dict, kit: Kit, kit_upset: dict | N
     if not any((kit_upset or {}).get(c) for c in up):
         sec.paragraphs.append(f"The kit's upset figures were not given to this sheet (`itsel report "
                               f"--against {kname}` computes and caches them).")
-    before = _before_section(cell, sides, corners)
     pt = _pairs_table(cell, layout, up)
     if pt is not None:
         sec.tables.append(pt)
@@ -195,6 +194,7 @@ def datasheet_model(cell: CellSpec, figures: dict, kit: Kit, kit_upset: dict | N
             "source/drain contact rows, NMOS to NMOS and PMOS to PMOS; \"-\": a node without a row of "
             "that kind).")
     sheet.sections.append(sec)
+    before = _before_section(cell, sides, corners)
     if before is not None:
         sheet.sections.append(before)
     return sheet
@@ -226,7 +226,7 @@ def _before_section(cell: CellSpec, sides: list, corners) -> Section | None:
     labels = list(now) + [k for k in old if k not in now]
     t = Table(["Figure"] + [f"{w} {corners_mod.short(c)}" for c in corners for w in ("before", "this build")])
     for k in labels:
-        t.rows.append([k] + [x or "—" for c in corners
+        t.rows.append([k] + [x or cmp.MISSING for c in corners
                              for x in ((old.get(k) or {}).get(c, ""), (now.get(k) or {}).get(c, ""))])
     return Section("Before and after", paragraphs=[
         f"\"before\" (the build of {build}, cells/{cell.name}/{BEFORE_FILE}): {d.get('_doc', '')}; "

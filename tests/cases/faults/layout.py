@@ -163,6 +163,16 @@ def remove_node_contact(gds_in: Path, top: str, gds_out: Path, net: str, tech=No
             f"({'N' if grp['kind'] == 'n' else 'P'}MOS diffusion at {grp['box']})")
 
 
+def _plan(cell, tech):
+    """(geometry, the cell's layout plan with its CDL widths), loaded as the generator does."""
+    from itsel.layout.plan import PlanInput, cdl_devices, fill_widths, load_plan
+
+    geom = make_geometry(tech, Rules(tech))
+    devs = cdl_devices(cell.cdl, cell.name)
+    g = PlanInput(geom, cell.name, devs, cell.pin_by_role("power"), cell.pin_by_role("ground"))
+    return geom, fill_widths(load_plan(cell.layout_script, g), devs)
+
+
 def interlock_wires(cell, tech=None) -> list[dict]:
     """The DICE interlock wires of ``cell`` (a CellSpec), read from the
     product's own data: the cell's layout plan (loaded and given its CDL
@@ -177,14 +187,10 @@ def interlock_wires(cell, tech=None) -> list[dict]:
     gate contact's Metal1 on the line (in the direction of a pad) is given.  Order: storage nodes in the cell data's order, then devices by
     name."""
     from itsel.cdl import load_cell_cdl
-    from itsel.layout.plan import PlanInput, cdl_devices, fill_widths, load_plan
     from itsel.layout.primitives import snap
 
     tech = _tech(tech)
-    geom = make_geometry(tech, Rules(tech))
-    devs = cdl_devices(cell.cdl, cell.name)
-    g = PlanInput(geom, cell.name, devs, cell.pin_by_role("power"), cell.pin_by_role("ground"))
-    plan = fill_widths(load_plan(cell.layout_script, g), devs)
+    geom, plan = _plan(cell, tech)
     placed = {}
     for isl in plan.islands:
         for j, item in enumerate(isl.seq):
@@ -324,17 +330,13 @@ def disconnect_driver_pmos(gds_in: Path, top: str, gds_out: Path, net: str, tech
     it down, never up.  Nothing is shorted; the copy is
     checked to have the two halves apart."""
     from itsel.cells import get_cell
-    from itsel.layout.plan import PlanInput, cdl_devices, fill_widths, load_plan
     from itsel.layout.primitives import snap
 
     tech = _tech(tech)
     cell = cell or get_cell(top)
     if net not in [n for s in cell.storage for n in s.write_net_names]:
         raise ItselError(f"disconnect_driver_pmos: {net} is not a write net of {cell.name}")
-    geom = make_geometry(tech, Rules(tech))
-    devs = cdl_devices(cell.cdl, cell.name)
-    g = PlanInput(geom, cell.name, devs, cell.pin_by_role("power"), cell.pin_by_role("ground"))
-    plan = fill_widths(load_plan(cell.layout_script, g), devs)
+    geom, plan = _plan(cell, tech)
     half = tech.CELL_HEIGHT / 2
     cols = [(x, y1, y2) for n, x, y1, y2 in plan.m1 if n == net and y1 < half < y2]
     if len(cols) != 1:
