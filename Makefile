@@ -1,6 +1,6 @@
 # ITSEL -- the two commands of a fresh machine:
-#   make        builds the central cells (tapcap_x1, dice_lat_x1, dice_dffr_x1), the routed block
-#               and the comparison with the kit's cells
+#   make        builds the central cells (tapcap_x1, dice_lat_x1, dice_dffr_x1, ms_dffr_x1), the routed
+#               block, the toggle-rate chains and the comparison with the kit's cells
 #   make test   builds what is missing and runs every test and gate (what CI runs), the tests
 #               that need neither dice_dffr_x1 nor the block while dice_dffr_x1 builds
 VENV    := .venv
@@ -12,12 +12,17 @@ BUILD   := build
 KITCELLS := sg13g2_dfrbp_1,sg13g2_dlhq_1
 # the cells `make` builds; each is judged beside the others (end-cap contexts, the mixed
 # array of every storage cell), so a cell depends on every cell's folder
-CELLS   := tapcap_x1 dice_lat_x1 dice_dffr_x1
+CELLS   := tapcap_x1 dice_lat_x1 dice_dffr_x1 ms_dffr_x1
 OKS     := $(CELLS:%=$(BUILD)/%/.ok)
+# the toggle-rate chains (itsel chain CELL --stages 8 --corner C): every storage cell and the kit's
+# flip-flop, the anchor, at typ and slow; each record is build/chain/<cell>_<corner>_8/chain.json
+CHAIN_CELLS   := dice_lat_x1 dice_dffr_x1 ms_dffr_x1 sg13g2_dfrbp_1
+CHAIN_CORNERS := typ_1p20V_25C slow_1p08V_125C
+CHAINS  := $(foreach c,$(CHAIN_CELLS),$(foreach k,$(CHAIN_CORNERS),$(BUILD)/chain/$(c)_$(k)_8/chain.json))
 
-.PHONY: all venv tools cells block report kitcheck test clean
+.PHONY: all venv tools cells block chains report kitcheck test clean
 
-all: block report kitcheck
+all: block chains report kitcheck
 
 venv: $(VENV)/.done
 # the venv is made from Python 3.11 (scripts/python311.sh says where it comes from: the
@@ -43,10 +48,19 @@ $(BUILD)/%/.ok: $(CELLSRC) $(SHARED) | venv tools
 cells: $(OKS)
 
 $(BUILD)/block/.ok: $(OKS) $(shell find block -type f)
-	$(ITSEL) chain --jobs $(JOBS)
+	$(ITSEL) block --jobs $(JOBS)
 	touch $@
 
 block: $(BUILD)/block/.ok
+
+# a chain of an ITSEL cell waits for that cell's build; the kit's cell is extracted from the kit's GDS
+chain_cell = $(firstword $(subst _typ_, ,$(subst _slow_, ,$(1))))
+$(BUILD)/chain/%/chain.json: $(SHARED) | venv tools
+	$(ITSEL) chain $(call chain_cell,$*) --stages 8 --corner $(patsubst $(call chain_cell,$*)_%_8,%,$*) --jobs 2
+$(foreach c,$(filter-out sg13g2_%,$(CHAIN_CELLS)),$(foreach k,$(CHAIN_CORNERS),\
+  $(eval $(BUILD)/chain/$(c)_$(k)_8/chain.json: $(BUILD)/$(c)/.ok)))
+
+chains: $(CHAINS)
 
 $(BUILD)/report.txt: $(OKS) targets.json
 	$(ITSEL) report --against $(KITCELLS) --jobs $(JOBS) > $@.part
@@ -62,11 +76,12 @@ $(BUILD)/kitcheck/.ok: $(SHARED) targets.json | venv tools
 
 kitcheck: $(BUILD)/kitcheck/.ok
 
-# `make test`: the flip-flop, the longest build, starts at once; the other cells and the
-# characterizer's check on the kit's cells build beside it, then the tests that need neither
-# the flip-flop nor the block (pytest --phase early, tests/conftest.py) run while it builds, at
-# a lower priority (nice), so that the flip-flop, the longest part, keeps its pace;
-# then the block and the report, then the other tests (--phase late).  Every phase runs
+# `make test`: the flip-flop, the longest build, starts at once; the other cells (the latch, the
+# reference flip-flop, the end-cap) and the characterizer's check on the kit's cells build beside
+# it, then the tests that need neither the flip-flop nor the block (pytest --phase early,
+# tests/conftest.py) run while it builds, at a lower priority (nice), so that the flip-flop, the
+# longest part, keeps its pace; then the block, the chains and the report, then the other tests
+# (--phase late).  Every phase runs
 # whatever the one before gave; the target fails if any failed.
 PYTEST := $(VENV)/bin/pytest -n $(JOBS) --dist worksteal -p no:cacheprovider --durations=30
 FLOP   := $(BUILD)/dice_dffr_x1/.ok
@@ -74,7 +89,8 @@ FLOP   := $(BUILD)/dice_dffr_x1/.ok
 test: venv tools
 	@mkdir -p $(BUILD); rm -f $(BUILD)/.test_rc
 	( $(MAKE) $(FLOP) > $(BUILD)/flop_make.log 2>&1; echo "flop build $$?" >> $(BUILD)/.test_rc ) & \
-	$(MAKE) -j3 $(BUILD)/tapcap_x1/.ok $(BUILD)/dice_lat_x1/.ok kitcheck; echo "early cells $$?" >> $(BUILD)/.test_rc; \
+	$(MAKE) -j4 $(BUILD)/tapcap_x1/.ok $(BUILD)/dice_lat_x1/.ok $(BUILD)/ms_dffr_x1/.ok kitcheck; \
+	  echo "early cells $$?" >> $(BUILD)/.test_rc; \
 	nice -n 10 $(PYTEST) --phase early tests; echo "early tests $$?" >> $(BUILD)/.test_rc; \
 	wait; echo "== the flip-flop's build (make $(FLOP)) =="; cat $(BUILD)/flop_make.log
 	$(MAKE) -j3 all; echo "all $$?" >> $(BUILD)/.test_rc

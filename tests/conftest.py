@@ -73,6 +73,13 @@ def flop_build(kit, request) -> Path:
 
 
 @pytest.fixture(scope="session")
+def ms_build(kit) -> Path:
+    """build/ms_dffr_x1, the reference flip-flop, from the main job (read only:
+    copy before damaging); `make test` builds it before the early tests."""
+    return _built("ms_dffr_x1")
+
+
+@pytest.fixture(scope="session")
 def tapcap_build(kit) -> Path:
     return _built("tapcap_x1")
 

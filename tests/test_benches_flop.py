@@ -45,6 +45,7 @@ from itsel.libcheck import compare_bench, crosscheck
 from itsel.views import liberty as L
 
 KIT_FLOP = "sg13g2_dfrbp_1"
+MS_FLOP = "ms_dffr_x1"  # the guard-ringed reference flip-flop
 TYP = corners.TYP
 SLOW = next(c.name for c in corners.CORNERS if c.section == "mos_ss")
 FAST = next(c.name for c in corners.CORNERS if c.section == "mos_ff")
@@ -181,28 +182,40 @@ def kit_flop_bench(kit, kcell, request, tmp_path_factory):
                         jobs=figs.JOBS)
 
 
-def _dice_bench(kit, flop_build, request, tmp_path_factory, corner: str):
-    """The benches' figures on the built dice_dffr_x1's extraction: the committed
-    reference bench_dice_dffr_x1-<corner>, bound to that netlist as a circuit
-    (tests/reference.py: Magic writes its capacitors in another order from run
-    to run) (tests/cases/benches/figures.py; remade with about 270 ngspice runs,
-    figs.JOBS at once)."""
-    cell = get_cell("dice_dffr_x1")
-    pex = flop_build / "pex" / "dice_dffr_x1.pex.spice"
-    return figs.figures(request, kit, pex, cell, corner, lambda: tmp_path_factory.mktemp(f"dice_flop_{corner}"),
+def _built_bench(kit, build: Path, request, tmp_path_factory, corner: str):
+    """The benches' figures on a built flip-flop's extraction (build/<cell>/pex):
+    the committed reference bench_<cell>-<corner>, bound to that netlist as a
+    circuit (tests/reference.py: Magic writes its capacitors in another order
+    from run to run) (tests/cases/benches/figures.py; remade with about 270
+    ngspice runs, figs.JOBS at once)."""
+    cell = get_cell(build.name)
+    pex = build / "pex" / f"{cell.name}.pex.spice"
+    return figs.figures(request, kit, pex, cell, corner, lambda: tmp_path_factory.mktemp(f"{cell.name}_{corner}"),
                         jobs=figs.JOBS)
 
 
 @pytest.fixture
 def dice_flop_bench(kit, flop_build, request, tmp_path_factory):
     """The benches on the built dice_dffr_x1 (extracted), typ."""
-    return _dice_bench(kit, flop_build, request, tmp_path_factory, TYP)
+    return _built_bench(kit, flop_build, request, tmp_path_factory, TYP)
 
 
 @pytest.fixture
 def dice_flop_bench_slow(kit, flop_build, request, tmp_path_factory):
     """The same at the slow corner."""
-    return _dice_bench(kit, flop_build, request, tmp_path_factory, SLOW)
+    return _built_bench(kit, flop_build, request, tmp_path_factory, SLOW)
+
+
+@pytest.fixture
+def ms_flop_bench(kit, ms_build, request, tmp_path_factory):
+    """The benches on the built reference flip-flop ms_dffr_x1 (extracted), typ."""
+    return _built_bench(kit, ms_build, request, tmp_path_factory, TYP)
+
+
+@pytest.fixture
+def ms_flop_bench_slow(kit, ms_build, request, tmp_path_factory):
+    """The same at the slow corner."""
+    return _built_bench(kit, ms_build, request, tmp_path_factory, SLOW)
 
 
 # ---------------------------------------------------------------------------
@@ -313,10 +326,10 @@ def _entry(row) -> str:
     return row.entry.split(" @ ")[0].split(" when ")[0]
 
 
-def _open_entries(cell, corner: str) -> set[str]:
+def _open_entries(cell, corner: str, table: dict | None = None) -> set[str]:
     p = _pins(cell)
     out = set()
-    for key in DICE_OPEN[corner]:
+    for key in (DICE_OPEN if table is None else table)[corner]:
         if key == "uncovered passive":
             out |= {f"{p[r]}.{e}_power@{k}{sfx}" for r, e, k in UNCOVERED_PASSIVE for sfx in ("", "@large")}
         else:
@@ -334,6 +347,31 @@ def test_dice_flop_built(kit, flop_build, corner, request):
     r = crosscheck(kit, flop_build / f"dice_dffr_x1_{corner}.lib", None, cell, corner, None, bench=bf)
     assert {"fact", "delay", "constraint", "mpw", "cap", "leakage", "power", "range"} <= set(r.kinds)
     assert {_entry(x) for x in r.failed} == _open_entries(cell, corner), r.table()
+
+
+# rows of the reference flip-flop's cross-check that fail, per corner, with why (as DICE_OPEN)
+MS_OPEN = {
+    TYP: {"uncovered passive": "input-pin energies in states without a when-group (UNCOVERED_PASSIVE)",
+          "{clock}<-{clock}.min_pulse_width.fall_constraint@large":
+              "the characterizer's clock-low width at the large end, 2.111 ns at 1.424 ns, is 10.2 % under the "
+              "bench's 2.351 ns under its full-swing pulse, the kit's convention (as dice_dffr_x1's, DICE_OPEN)",
+          "{clear}<-{clear}.min_pulse_width.fall_constraint@large":
+              "the characterizer's clear-low width at the large end, 2.177 ns at 1.476 ns, is 10.1 % under the "
+              "bench's 2.422 ns under its full-swing pulse, the kit's convention (as the clock's)"},
+    SLOW: {"uncovered passive": "input-pin energies in states without a when-group (UNCOVERED_PASSIVE)"},
+}
+
+
+@pytest.mark.parametrize("corner", [TYP, SLOW])
+def test_ms_flop_built(kit, ms_build, corner, request):
+    """The built reference flip-flop's Liberty against the benches on its
+    extracted netlist: every row within tolerance but the open ones of
+    MS_OPEN, each of which still fails."""
+    cell = get_cell(MS_FLOP)
+    bf = request.getfixturevalue({TYP: "ms_flop_bench", SLOW: "ms_flop_bench_slow"}[corner])
+    r = crosscheck(kit, ms_build / f"{MS_FLOP}_{corner}.lib", None, cell, corner, None, bench=bf)
+    assert {"fact", "delay", "constraint", "mpw", "cap", "leakage", "power", "range"} <= set(r.kinds)
+    assert {_entry(x) for x in r.failed} == _open_entries(cell, corner, MS_OPEN), r.table()
 
 
 # ---------------------------------------------------------------------------
@@ -398,6 +436,24 @@ def test_fault_caught_on_dice_flop(kit, flop_build, dice_flop_bench, name, tmp_p
     _check_fault(kit, cell, name, texts, dice_flop_bench, base, DICE_NOT_CAUGHT, tmp_path)
 
 
+MS_NOT_CAUGHT = {
+    "clock_cap_rise_fall_swapped": "its CLK rise and fall capacitances differ by 5 % (7.58 / 7.99 fF): swapped, each "
+                                   "stays within 10 % of the bench's (7.40 / 7.94 fF)",
+    "clear_cap_rise_fall_swapped": "its RESET_B rise and fall capacitances differ by 4 % (12.04 / 11.60 fF): swapped,"
+                                   " each stays within 10 % of the bench's (11.73 / 11.43 fF)",
+    "clear_cap_min_for_max": "its RESET_B ranges start 9 % and 8 % under the values (10.98 / 10.70 fF against 12.04 /"
+                             " 11.60 fF), within 10 % of the bench's 11.73 / 11.43 fF",
+}
+
+
+@pytest.mark.parametrize("name", list(faults.FAULTS))
+def test_fault_caught_on_ms_flop(kit, ms_build, ms_flop_bench, name, tmp_path):
+    cell = get_cell(MS_FLOP)
+    texts = {c: (ms_build / f"{MS_FLOP}_{c}.lib").read_text() for c in (TYP, SLOW, FAST)}
+    base = crosscheck(kit, ms_build / f"{MS_FLOP}_{TYP}.lib", None, cell, TYP, None, bench=ms_flop_bench).failed
+    _check_fault(kit, cell, name, texts, ms_flop_bench, base, MS_NOT_CAUGHT, tmp_path)
+
+
 def test_recovery_halved_caught_at_both_points(kit, kcell, kit_lib_text, kit_flop_bench, tmp_path):
     """A Liberty recovery value halved fails against the re-simulation at
     the anchor and at the large end."""
@@ -423,6 +479,8 @@ def test_listed_misses_are_the_gaps_rows():
     here |= {(T + f"test_dice_flop_built[{c}]", k, w) for c, d in DICE_OPEN.items() for k, w in d.items()}
     here |= {(T + "test_fault_caught_on_kit_flop", k, w) for k, w in KIT_NOT_CAUGHT.items()}
     here |= {(T + "test_fault_caught_on_dice_flop", k, w) for k, w in DICE_NOT_CAUGHT.items()}
+    here |= {(T + f"test_ms_flop_built[{c}]", k, w) for c, d in MS_OPEN.items() for k, w in d.items()}
+    here |= {(T + "test_fault_caught_on_ms_flop", k, w) for k, w in MS_NOT_CAUGHT.items()}
     rows = {(r["test"], r["case"], r["why"]) for r in load_targets()["listed_misses"]["rows"]
             if r["test"].startswith(T)}
     assert rows == here, (rows ^ here)

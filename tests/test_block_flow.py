@@ -331,13 +331,13 @@ def block_run(dice_build, flop_build, tapcap_build) -> Path:
     d = REPO / "build" / "block"
     s = d / "summary.json"
     if not s.is_file():
-        pytest.fail("the block is not built: run `make` (itsel chain) before the tests", pytrace=False)
+        pytest.fail("the block is not built: run `make` (itsel block) before the tests", pytrace=False)
     summary = json.loads(s.read_text())
     spec = load_spec()
     flops = ((summary.get("pnr") or {}).get("metrics") or {}).get("flops")
     if flops != spec.n_flops:
         pytest.fail(f"build/block holds {flops} {spec.flop} (spec: {spec.n_flops}): a run from before the "
-                    "read-out; run `make block` (itsel chain) again", pytrace=False)
+                    "read-out; run `make block` (itsel block) again", pytrace=False)
     return d
 
 

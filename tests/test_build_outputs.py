@@ -37,7 +37,8 @@ def _summary(d: Path) -> dict:
     return json.loads((d / "summary.json").read_text())
 
 
-BUILDS = {"dice_lat_x1": "dice_build", "dice_dffr_x1": "flop_build", "tapcap_x1": "tapcap_build"}
+BUILDS = {"dice_lat_x1": "dice_build", "dice_dffr_x1": "flop_build", "tapcap_x1": "tapcap_build",
+          "ms_dffr_x1": "ms_build"}
 
 
 def _build(request, name: str) -> Path:
@@ -46,7 +47,7 @@ def _build(request, name: str) -> Path:
 
 
 @pytest.mark.parametrize("name,gates", [("dice_lat_x1", LATCH_GATES), ("dice_dffr_x1", LATCH_GATES),
-                                        ("tapcap_x1", TAPCAP_GATES)])
+                                        ("ms_dffr_x1", LATCH_GATES), ("tapcap_x1", TAPCAP_GATES)])
 def test_summary_every_gate_in_order(name, gates, request):
     d = _build(request, name)
     s = _summary(d)
@@ -238,7 +239,7 @@ def test_separate_bench_sees_the_cut_flip(interlock_cut, kit, tmp_path):
 def block_build(dice_build, tapcap_build) -> Path:
     d = REPO / "build" / "block"
     if not (d / "summary.json").is_file():
-        pytest.fail("the block is not built: run `make` (itsel chain) before the tests", pytrace=False)
+        pytest.fail("the block is not built: run `make` (itsel block) before the tests", pytrace=False)
     return d
 
 
@@ -484,7 +485,7 @@ def test_lclayout_verdict_cached_by_content(dice_build, tech, tmp_path):
     assert _lclayout_key(other, tech) != key
 
 
-@pytest.mark.parametrize("name", ["dice_lat_x1", "dice_dffr_x1"])
+@pytest.mark.parametrize("name", ["dice_lat_x1", "dice_dffr_x1", "ms_dffr_x1"])
 def test_committed_lclayout_record_is_current(name, tech):
     """cells/<cell>/lclayout.json, the verdict the build uses instead of running
     lclayout again, carries the cell's current key (the CDL, the tech file,

@@ -129,7 +129,7 @@ CANNED = {
          "reasons": {"lef": "beta has no LEF writer"}},
     ],
     "commands": [{"argv": ["report", "--gaps"], "reason": "r1"},
-                 {"argv": ["chain", "alpha", "--stages", "8"], "reason": "no --stages"}],
+                 {"argv": ["chain", "alpha", "--corner", "typ", "--phases", "3"], "reason": "no --phases"}],
     "tests": [{"id": "present case", "kind": "fault", "node": "tests/test_x.py::test_here", "reason": "r2"},
               {"id": "class case", "kind": "fault", "node": "tests/test_x.py::TestK::test_in_class", "reason": "r3"},
               {"id": "missing case", "kind": "fault", "node": "tests/test_x.py::test_not_here", "reason": "r4"},
@@ -170,7 +170,7 @@ def test_canned_probes(canned):
         "alpha": True, "alpha LEF": True, "alpha Verilog with specify": True, "alpha Liberty at every corner": True,
         f"alpha at {corners.TYP}": True, f"alpha at {corners.names()[1]}": True,
         "beta": False, "beta LEF": False, f"beta at {corners.TYP}": False,
-        "itsel report --gaps": True, "itsel chain alpha --stages 8": False,
+        "itsel report --gaps": True, "itsel chain alpha --corner typ --phases 3": False,
         "present case": True, "class case": True, "missing case": False, "no file": False}
 
 
@@ -199,11 +199,11 @@ def test_canned_gaps_rows_both_directions(canned):
     found = evaluate(build, CANNED, repo)
     text = gaps_text(build, None, targets=NO_TARGETS, release=CANNED, repo=repo)
     rows = parse_release_rows(text)
-    assert [r[0] for r in rows] == ["beta", "beta LEF", f"beta at {corners.TYP}", "itsel chain alpha --stages 8",
+    assert [r[0] for r in rows] == ["beta", "beta LEF", f"beta at {corners.TYP}", "itsel chain alpha --corner typ --phases 3",
                                     "missing case", "no file"]
     assert gaps_problems(text, found) == []
     assert rows[1][3] == "beta has no LEF writer" and rows[2][3] == "as for the cell beta: its row says why"
-    assert rows[3][2].startswith("the itsel parser refuses it: ") and "--stages" in rows[3][2]
+    assert rows[3][2].startswith("the itsel parser refuses it: ") and "--phases" in rows[3][2]
     assert rows[4][2] == "no test test_not_here in tests/test_x.py" and rows[5][2] == "tests/test_none.py absent"
     assert "Release-1 items present: 9 of 15." in text
 
@@ -241,7 +241,7 @@ def test_the_state_moves_with_the_repository(canned):
         "row 'beta'", "row 'beta LEF'", f"row 'beta at {corners.TYP}'", "row 'missing case'"}
     new = gaps_text(build, None, targets=NO_TARGETS, release=CANNED, repo=repo)
     assert gaps_problems(new, found) == []
-    assert [r[0] for r in parse_release_rows(new)] == ["itsel chain alpha --stages 8", "no file"]
+    assert [r[0] for r in parse_release_rows(new)] == ["itsel chain alpha --corner typ --phases 3", "no file"]
 
 
 def test_no_missing_item_says_so(canned):

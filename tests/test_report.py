@@ -67,10 +67,24 @@ def flop_upset(window_fc: float | None = None) -> dict:
     return {c: f for c in corners.upset_names()}
 
 
-def make_flop(root, kit, **kw):
-    """A fake build of dice_dffr_x1: the kit flop's Liberty under its pin names."""
+FLOP_AREA = 55.6416  # the fake builds' area (fake_build.make_build)
+KIT_RATE = 1450.0  # MHz: a fake chain record of the kit flop at slow
+
+
+def make_flop(root, kit, ms_area: float = FLOP_AREA, rate: float | None = KIT_RATE, kit_rate: float | None = KIT_RATE,
+              **kw):
+    """A fake build of dice_dffr_x1 (the kit flop's Liberty under its pin
+    names) beside a fake build of the reference flip-flop ms_dffr_x1 (area
+    ``ms_area``) and the chain records of dice_dffr_x1 and of the kit flop at
+    slow (``rate``, ``kit_rate`` in MHz; None: no record)."""
     kw.setdefault("upset", flop_upset())
-    return fb.make_build(root, kit, kll, cell="dice_dffr_x1", kit_cell=KIT_FLOP_CELL, **kw)
+    root = fb.make_build(root, kit, kll, cell="dice_dffr_x1", kit_cell=KIT_FLOP_CELL, **kw)
+    fb.make_build(root, kit, kll, cell="ms_dffr_x1", kit_cell=KIT_FLOP_CELL, upset=flop_upset(), area=ms_area,
+                  kitcheck=kw.get("kitcheck"))  # the same kitcheck record as the flop's build wrote
+    for cell, r in (("dice_dffr_x1", rate), (KIT_FLOP_CELL, kit_rate)):
+        if r is not None:
+            fb.write_chain(root, cell, SLOW, r)
+    return root
 
 
 def _cache_kit(kit, root, name=KIT_LATCH, data="kit_latch_upset.json"):
@@ -392,12 +406,64 @@ def test_a_flop_figure_just_past_its_target_is_a_gap(tmp_path, kit, figure, past
     f = 1 + EPS if past else 1 - EPS
     if figure == "area":
         kit_area = L.read_liberty(kit.stdcell_lib(TYP)).cell(KIT_FLOP_CELL).area
-        root = make_flop(tmp_path / "build", kit, area=round(2.0 * kit_area * f, 4))
+        a = round(2.0 * kit_area * f, 4)
+        root = make_flop(tmp_path / "build", kit, area=a, ms_area=a)  # the reference as large: its target met
     else:
         root = make_flop(tmp_path / "build", kit, **_nudged(FLOP_GAP_CASES[figure], f))
     rows = build_gap_rows(root, kit)
     assert [r.figure.split(" ", 1)[1].split(" (")[0] for r in rows] == ([figure] if past else [])
     assert all(r.figure.startswith("dice_dffr_x1 ") for r in rows)
+
+
+@pytest.mark.parametrize("past", [True, False], ids=["just-past", "just-inside"])
+def test_flop_toggle_rate_just_under_0p9_of_the_kit_is_a_gap(tmp_path, kit, past):
+    """dice_dffr_x1's chain at slow against 0.9 x the kit flop's on the same
+    bench (targets.json): just under a row, just over none."""
+    rate = 0.9 * KIT_RATE * (1 - EPS if past else 1 + EPS)
+    rows = build_gap_rows(make_flop(tmp_path / "build", kit, rate=rate), kit)
+    assert [r.figure for r in rows] == (["dice_dffr_x1 toggle rate of an 8-stage chain (itsel chain) (MHz), slow"]
+                                        if past else [])
+    if past:
+        assert rows[0].target == f">= {0.9 * KIT_RATE:.4g} (0.9 x {KIT_FLOP_CELL}'s {KIT_RATE:.4g})"
+        assert rows[0].measured == f"{rate:.4g}" and "build/chain/dice_dffr_x1_slow_1p08V_125C_8" in rows[0].where
+
+
+@pytest.mark.parametrize("side", ["cell", "kit"])
+def test_a_toggle_rate_without_its_record_is_a_gap(tmp_path, kit, side):
+    """No chain record of the cell (not measured) or of the kit flop (no limit): a row, never met."""
+    root = make_flop(tmp_path / "build", kit, **({"rate": None} if side == "cell" else {"kit_rate": None}))
+    (r,) = build_gap_rows(root, kit)
+    assert "toggle rate" in r.figure
+    assert (r.measured.startswith("not measured") if side == "cell" else "no limit" in r.target), r
+
+
+def test_a_garbled_chain_record_is_an_error(tmp_path, kit):
+    root = make_flop(tmp_path / "build", kit)
+    p = root / "chain" / f"dice_dffr_x1_{SLOW}_8" / "chain.json"
+    p.write_text('{"cell": "dice_dffr_x1", "corner": "' + SLOW + '", "stages": 8}')  # no rate
+    with pytest.raises(ItselError, match="no toggle rate"):
+        build_gap_rows(root, kit)
+    p.write_text("{not json")
+    with pytest.raises(ItselError, match="unreadable chain record"):
+        build_gap_rows(root, kit)
+
+
+@pytest.mark.parametrize("past", [True, False], ids=["just-past", "just-inside"])
+def test_flop_area_just_over_1p3_of_the_reference_is_a_gap(tmp_path, kit, past):
+    """dice_dffr_x1's area against 1.3 x the reference flip-flop's (its
+    build's area, targets.json max_x_cell): just over a row, just under none."""
+    ms_area = FLOP_AREA / 1.3 / (1 + EPS if past else 1 - EPS)
+    rows = build_gap_rows(make_flop(tmp_path / "build", kit, ms_area=round(ms_area, 4)), kit)
+    assert [r.figure for r in rows] == (["dice_dffr_x1 area (um2), typ, against ms_dffr_x1"] if past else [])
+    if past:
+        assert rows[0].target == f"<= {1.3 * round(ms_area, 4):.4g} (1.3 x ms_dffr_x1's {round(ms_area, 4):.4g})"
+
+
+def test_area_against_a_reference_not_built_is_a_gap(tmp_path, kit):
+    root = make_flop(tmp_path / "build", kit)
+    (root / "ms_dffr_x1" / "summary.json").unlink()
+    rows = [r for r in gap_rows(root, kit) if r.figure.endswith("against ms_dffr_x1")]
+    assert len(rows) == 1 and "no limit" in rows[0].target and "not built" in rows[0].target, rows
 
 
 @pytest.mark.parametrize("past", [True, False], ids=["just-past", "just-inside"])

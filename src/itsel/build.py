@@ -431,6 +431,10 @@ def _corner(run: _Run, cell: CellSpec, kit: Kit, netlist: Path, corner: str, job
         run.figure("upset", d, corner)
         flips = [f for k in ([None] + list(d.get("latches", []))) for f in
                  ((d if k is None else d[k]).get("gate_flips") or [])]
+        if not cell.hardened:
+            ok, brief = unhardened_upset_verdict(uf)
+            run.gate(f"upset_{corner}", ok, brief, t0, **UPSET)
+            return
         run.gate(f"upset_{corner}", uf.gate_ok,
                  f"{UPSET['charge_fc']:g} fC ({UPSET['tau_r_ps']:g}/{UPSET['tau_f_ps']:g} ps) on every "
                  f"storage node in hold, both values: " + ("none flipped" if uf.gate_ok else
@@ -460,6 +464,32 @@ def _corner(run: _Run, cell: CellSpec, kit: Kit, netlist: Path, corner: str, job
     run.gate(f"characterization_{corner}", ok, f"Liberty cell {lc.name} at {corner}: {brief}", t0,
              problems=probs)
     return lib
+
+
+def unhardened_upset_verdict(uf) -> tuple[bool, str]:
+    """The upset gate of an unhardened reference (cell.json ``hardened``:
+    false), on its upset figures (itsel.sim.upset.UpsetFigures): every storage
+    node of every latch, both stored values, has a resolved hold Qcrit below
+    the search's top charge, i.e. the bench strikes a node that holds the
+    state (a plain latch flips below 200 fC).  A node that does not flip, or
+    whose figure is not resolved, fails, named.  The 50 fC figures are kept
+    (summary.json) and not judged: the cell is not hardened."""
+    missing, weakest, tops = [], [], set()
+    for name, lf in uf.latches.items():
+        if not lf.hold:
+            missing.append(f"{name}: no hold figures")
+        for key, q in lf.hold.items():
+            tops.add(q.top_fc)
+            if q.hi_fc is None or not q.resolved:
+                missing.append(f"{name} {key}: " + ("no flip up to" if q.hi_fc is None else "unresolved below")
+                               + f" {q.top_fc:g} fC")
+            else:
+                weakest.append((q.hi_fc, f"{name} {key}"))
+    if missing or not weakest:
+        return False, "unhardened: a storage node the bench does not flip: " + "; ".join(missing or ["none struck"])
+    q, where = min(weakest)
+    return True, (f"unhardened: every storage node, both values, flips in hold below {max(tops):g} fC "
+                  f"(weakest {where} at {q:g} fC)")
 
 
 @dataclass

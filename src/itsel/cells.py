@@ -14,7 +14,10 @@ compares the count it finds in every context with it.  A cell with NMOS
 islands also states ``rings_close_alone``: whether each of its ptap rings is
 closed by the cell's own shapes (then the gate judges the cell alone as well
 as in its contexts) or only once a neighbour or end-cap draws its missing
-segment (in context only).
+segment (in context only).  A storage cell states ``hardened``: false for
+an unhardened reference (its upset gate checks that the bench flips every
+storage node below the top charge instead of that 50 fC flips none);
+omitted, the cell is hardened.
 
 The kit's cells that ITSEL compares itself with are described the same way in
 ``kitcells/<name>.json`` (pins and roles, storage nodes by the kit schematic's
@@ -96,6 +99,7 @@ class CellSpec:
     source: str = "itsel"  # itsel | kit
     nmos_islands: int | None = None  # NMOS islands its layout draws (None: not stated)
     rings_close_alone: bool | None = None  # its ptap rings closed by its own shapes (None: not stated)
+    hardened: bool = True  # False: an unhardened reference (the upset gate: itsel.build)
     characterization: tuple[tuple[str, tuple[float, ...]], ...] = ()  # the cell's table indices
     #   (slews, loads, constraint_slews), each a part of the kit's (itsel.char.plan.CharPlan.for_cell);
     #   () = the kit's own indices
@@ -263,6 +267,9 @@ def load_spec(path: Path, base: Path | None = None, source: str = "itsel") -> Ce
         raise _err(path, f"rings_close_alone must be true or false, not {alone!r}")
     if islands and alone is None:
         raise _err(path, f"a cell with {islands} NMOS island(s) states rings_close_alone (true or false)")
+    hardened = d.get("hardened", True)
+    if not isinstance(hardened, bool):
+        raise _err(path, f"hardened must be true or false, not {hardened!r}")
     char = []
     for k, v in (d.get("characterization") or {}).items():
         if k.startswith("_"):
@@ -277,7 +284,8 @@ def load_spec(path: Path, base: Path | None = None, source: str = "itsel") -> Ce
                     base=Path(base) if base is not None else path.parent.parent,
                     function=d.get("function", ""), storage=tuple(storage), device_groups=groups,
                     internal_nets=tuple(d.get("internal_nets", ())), liberty=lib, source=source,
-                    nmos_islands=islands, rings_close_alone=alone, characterization=tuple(char))
+                    nmos_islands=islands, rings_close_alone=alone, hardened=hardened,
+                    characterization=tuple(char))
 
 
 def cell_names(cells_dir: Path | None = None) -> list[str]:

@@ -4,7 +4,9 @@
     itsel build CELL               schematic -> layout -> gates -> views
     itsel size CELL                the device sizes a cell is built with
     itsel slice [TECH]             the slice a tech file defines
-    itsel chain                    the routed shift-chain block and its gates
+    itsel chain CELL --stages N --corner C
+                                   the toggle rate of N extracted cells in series
+    itsel block                    the routed shift-chain block and its gates
     itsel kitcheck                 the characterizer on the kit's cells against the kit's Liberty
     itsel report [--against NAMES] figures of the built cells beside the kit's
 """
@@ -85,10 +87,34 @@ def _cmd_slice(a) -> int:
     return 0
 
 
-def _cmd_chain(a) -> int:
+def _cmd_block(a) -> int:
     from .block import main_chain
 
     return main_chain(build_root=Path(a.build), jobs=a.jobs)
+
+
+def _cmd_chain(a) -> int:
+    from .chain import check_chain, run_chain
+    from .kit import Kit
+
+    from . import corners
+
+    by_short = {corners.short(c): c for c in corners.names()}
+    corner = by_short.get(a.corner, a.corner)
+    corners.get(corner)  # an unknown corner is an error naming the known ones
+    build = Path(a.build)
+    run_dir = Path(a.run_dir) if a.run_dir else build / "chain" / f"{a.cell}_{corner}_{a.stages}"
+    res = run_chain(Kit.find(), a.cell, a.stages, corner, build, run_dir, jobs=a.jobs)
+    print(res.text())
+    chk = check_chain(res, run_dir / "check", jobs=a.jobs)
+    print(chk.text())
+    rec = dict(res.as_dict(), rate_mhz=round(res.rate / 1e6, 3), check=chk.as_dict(),
+               command=f"itsel chain {a.cell} --stages {a.stages} --corner {a.corner}")
+    (run_dir / "chain.json").write_text(json.dumps(rec, indent=1) + "\n")
+    print(f"record: {run_dir / 'chain.json'}")
+    if not chk.ok:
+        raise GateFailed("chain_check", f"the check of the bracket disagrees with the search: {chk.text()}")
+    return 0
 
 
 def _cmd_kitcheck(a) -> int:
@@ -131,7 +157,7 @@ def _cmd_report(a) -> int:
     from .report import gaps_text, readme_table, report, report_against, write_gaps, write_readme_table
 
     build = Path(a.build)
-    if a.against is None and not (a.readme_table or a.gaps):
+    if a.against is None and not (a.readme_table or a.gaps or a.chain_table):
         print(report(build))
         return 0
     from .kit import Kit
@@ -145,6 +171,13 @@ def _cmd_report(a) -> int:
         if a.write:
             write_readme_table(REPO / "README.md", table)
         print(table)
+    if a.chain_table:
+        from .report import CHAIN_BEGIN, CHAIN_END, chain_table
+
+        ct = chain_table(build)
+        if a.write:
+            write_readme_table(REPO / "README.md", ct, CHAIN_BEGIN, CHAIN_END)
+        print(ct)
     if a.gaps:
         text = gaps_text(build, kit)
         if a.write:
@@ -201,10 +234,20 @@ def parser() -> argparse.ArgumentParser:
     sl.add_argument("tech", nargs="?", default=str(DEFAULT_TECH))
     sl.set_defaults(func=_cmd_slice)
 
-    c = sub.add_parser("chain", help="place and route the shift-chain block")
+    c = sub.add_parser("chain", help="the toggle rate of an N-stage chain of one extracted cell (an ITSEL "
+                                      "cell's build, or a kit cell extracted from the kit's GDS)")
+    c.add_argument("cell")
+    c.add_argument("--stages", type=int, default=8)
+    c.add_argument("--corner", required=True, help="a corner name or typ / slow / fast")
     c.add_argument("--build", default=str(DEFAULT_BUILD))
-    c.add_argument("--jobs", type=int, default=4)
+    c.add_argument("--run-dir", default=None, help="default <build>/chain/<cell>_<corner>_<stages>")
+    c.add_argument("--jobs", type=int, default=1)
     c.set_defaults(func=_cmd_chain)
+
+    bl = sub.add_parser("block", help="place and route the shift-chain block")
+    bl.add_argument("--build", default=str(DEFAULT_BUILD))
+    bl.add_argument("--jobs", type=int, default=4)
+    bl.set_defaults(func=_cmd_block)
 
     k = sub.add_parser("kitcheck", help="the characterizer on the kit's own cells against the kit's Liberty")
     k.add_argument("--build", default=str(DEFAULT_BUILD))
@@ -217,10 +260,13 @@ def parser() -> argparse.ArgumentParser:
                    help="kit cells (comma-separated) to set each built storage cell beside, at each corner")
     r.add_argument("--readme-table", action="store_true",
                    help="the README's table: each built storage cell beside the kit cell of its kind")
+    r.add_argument("--chain-table", action="store_true",
+                   help="the README's toggle-rate table from the chain records (build/chain, itsel chain)")
     r.add_argument("--gaps", action="store_true",
                    help="GAPS.md: the targets of targets.json the build misses and the release-1 items of "
                         "its release section that do not exist yet")
-    r.add_argument("--write", action="store_true", help="with --readme-table / --gaps: rewrite README.md / GAPS.md")
+    r.add_argument("--write", action="store_true",
+                   help="with --readme-table / --chain-table / --gaps: rewrite README.md / GAPS.md")
     r.add_argument("--jobs", type=int, default=2, help="ngspice runs at a time for the kit cells' upset figures")
     r.add_argument("--run-dir", default=None, help="where the kit cells' upset runs go (default <build>/kit/<name>/run)")
     r.set_defaults(func=_cmd_report)

@@ -198,18 +198,68 @@ def readme_table(build_root: Path, kit, run_root: Path | None = None, jobs: int 
         if out:
             out.append("")
         out += pair_table(o, kits[kname], corners)
+    # each hardened cell beside the unhardened reference of its kind built beside it (cell.json
+    # hardened false), the same figures of both builds
+    sides = {n: cmp.our_side(build_root, n, corners) for n in built}
+    for n in built:
+        if not sides[n].spec.hardened:
+            continue
+        for r in built:
+            if sides[r].spec.kind == sides[n].spec.kind and not sides[r].spec.hardened:
+                out += ["", *pair_table(sides[n], sides[r], corners)]
     return "\n".join(out)
 
 
-def write_readme_table(readme: Path, table: str) -> bool:
-    """Replace the text between the README's figure markers; True if it changed."""
+def chain_table(build_root: Path, targets: dict | None = None) -> str:
+    """The README's toggle-rate table: every chain of targets.json's chains
+    section (cells x corners, its stage count) from its record
+    (build/chain/<cell>_<corner>_<N>/chain.json, `itsel chain`), each cell's
+    rate beside the anchor's (the section's last cell, the kit's flip-flop) at
+    the same corner.  A record missing is an error naming the command that
+    makes it."""
+    from .kitfigures import load_targets
+
+    d = (targets if targets is not None else load_targets()).get("chains")
+    if not isinstance(d, dict) or not d.get("cells") or not d.get("corners") or not isinstance(d.get("stages"), int):
+        raise ItselError("targets.json: no chains section (cells, corners, stages)")
+    cells, crn, n = d["cells"], d["corners"], d["stages"]
+    anchor = cells[-1]
+    rates = {}
+    for c in cells:
+        for k in crn:
+            v = read_chain_rate(build_root, c, k, n)
+            if v is None:
+                raise ItselError(f"no chain record {chain_record_path(Path(build_root.name), c, k, n)}: run "
+                                 f"`itsel chain {c} --stages {n} --corner {corners_mod.short(k)}`")
+            rec = json.loads(chain_record_path(build_root, c, k, n).read_text())
+            rates[(c, k)] = (v, rec["bracket_ps"]["pass"], rec["bracket_ps"]["fail"])
+    head = "| cell | " + " | ".join(f"{corners_mod.short(k)}: rate (MHz) | period, passes / fails (ps) | "
+                                    f"x {anchor}" for k in crn) + " |"
+    out = [head, "|---|" + "---:|---|---:|" * len(crn)]
+    for c in cells:
+        row = [c]
+        for k in crn:
+            v, p, f = rates[(c, k)]
+            row += [f"{v:.0f}", f"{p:.1f} / {f:.1f}", f"{v / rates[(anchor, k)][0]:.2f}"]
+        out.append("| " + " | ".join(row) + " |")
+    return "\n".join(out)
+
+
+CHAIN_BEGIN = "<!-- chains: begin (itsel report --chain-table) -->"
+CHAIN_END = "<!-- chains: end -->"
+
+
+def write_readme_table(readme: Path, table: str, begin: str | None = None, end: str | None = None) -> bool:
+    """Replace the text between the README's figure markers (or ``begin`` /
+    ``end``); True if it changed."""
     readme = Path(readme)
     text = readme.read_text()
-    if TABLE_BEGIN not in text or TABLE_END not in text.split(TABLE_BEGIN, 1)[1]:
-        raise ItselError(f"{readme}: no figure markers ({TABLE_BEGIN} ... {TABLE_END})")
-    head, rest = text.split(TABLE_BEGIN, 1)
-    tail = rest.split(TABLE_END, 1)[1]
-    new = f"{head}{TABLE_BEGIN}\n{table.strip()}\n{TABLE_END}{tail}"
+    b, e = begin or TABLE_BEGIN, end or TABLE_END
+    if b not in text or e not in text.split(b, 1)[1]:
+        raise ItselError(f"{readme}: no figure markers ({b} ... {e})")
+    head, rest = text.split(b, 1)
+    tail = rest.split(e, 1)[1]
+    new = f"{head}{b}\n{table.strip()}\n{e}{tail}"
     if new == text:
         return False
     readme.write_text(new)
@@ -230,9 +280,11 @@ KEY_LABELS = {
     "mpw_high_ns": "minimum {clk} high pulse", "mpw_low_ns": "minimum {clk} low pulse",
     "energy_toggle_fJ": "energy per output toggle", "leakage_pW": "leakage", "cap_fF": "{pin} pin capacitance",
     "area_um2": "area",
+    "toggle_rate_mhz": "toggle rate of an 8-stage chain (itsel chain)",
     **qf.UPSET_LABELS,
 }
-UNITS = {"_ns": "ns", "_fF": "fF", "_fJ": "fJ", "_pW": "pW", "_fc": "fC", "_um2": "um2"}
+CHAIN_STAGES = 8  # the chain of the toggle-rate targets (itsel chain CELL --stages 8)
+UNITS = {"_ns": "ns", "_fF": "fF", "_fJ": "fJ", "_pW": "pW", "_fc": "fC", "_um2": "um2", "_mhz": "MHz"}
 
 
 def _unit(key: str) -> str:
@@ -290,13 +342,13 @@ def evaluate_targets(build_root: Path, kit, targets: dict | None = None,
             raise ItselError(f"targets.json: unknown figure {key!r} (known: {', '.join(KEY_LABELS)})")
         figure = f"{cell} {KEY_LABELS[key].format(pin=pin, **nm)}" + \
             (f" ({_unit(key)})" if _unit(key) else "") + f", {corners_mod.short(corner)}"
-        if cell not in sides:
-            s = build_root / cell / "summary.json"
-            status = cmp.read_summary(s, "report --gaps").get("status") if s.is_file() else None
-            sides[cell] = (cmp.our_side(build_root, cell, corners_mod.names(), cells_dir) if status == "pass"
-                           else f"not built (status {status or 'none'})")
-        side = sides[cell]
+        if isinstance(t.get("max_x_cell"), dict):
+            figure += f", against {t['max_x_cell'].get('cell')}"
+        side = _built_side(build_root, cell, cells_dir, sides)
         lib = f"{build_root.name}/{cell}/{cell}_{corner}.lib"
+        if key == "toggle_rate_mhz":
+            rows.append(_toggle_rate_row(t, figure, spec, corner, kit, d, build_root))
+            continue
         if key in qf.UPSET_FIGURES:
             where = f"{build_root.name}/{cell}/summary.json figures.upset.{corner}"
             q = (qf.UPSET_FIGURES[key](side.upset.get(corner), spec) if isinstance(side, cmp.Side)
@@ -319,7 +371,11 @@ def evaluate_targets(build_root: Path, kit, targets: dict | None = None,
         v = _side_value(side, corner, key, spec, role) if isinstance(side, cmp.Side) else None
         where = (f"{build_root.name}/{cell}/summary.json figures.area_um2 (the cell's boundary)"
                  if key == "area_um2" else f"{lib} at {anchor_short()}")
-        if "max_x_kit" in t:
+        if "max_x_cell" in t:  # {"cell": another ITSEL cell, "x": factor}: the same figure of its build
+            target, limit, owhere = _max_x_cell(t, key, corner, role, build_root, cells_dir, sides)
+            where += owhere
+            met = limit is not None and v is not None and v <= limit
+        elif "max_x_kit" in t:
             kname = compare_with(spec.kind, d)
             if (kname, corner) not in kits:
                 kits[(kname, corner)] = cmp.kit_side(kit, get_kit_cell(kname, kit), [corner])
@@ -336,11 +392,102 @@ def evaluate_targets(build_root: Path, kit, targets: dict | None = None,
         elif "min" in t:
             target, met = f">= {t['min']:g}", v is not None and v >= float(t["min"])
         else:
-            raise ItselError(f"targets.json: {cell} {key} needs 'max_x_kit', 'max' or 'min'")
+            raise ItselError(f"targets.json: {cell} {key} needs 'max_x_kit', 'max_x_cell', 'max' or 'min'")
         measured = (f"{v:.4g}" if v is not None else
                     side if isinstance(side, str) else "not measured (no Liberty at this corner)")
         rows.append(GapRow(figure, target, measured, where, met))
     return rows
+
+
+def _built_side(build_root: Path, cell: str, cells_dir, sides: dict):
+    """The cell's side of a comparison from its build (cached in ``sides``), or
+    the text "not built (status ...)" when it has no passing build."""
+    if cell not in sides:
+        s = build_root / cell / "summary.json"
+        status = cmp.read_summary(s, "report --gaps").get("status") if s.is_file() else None
+        sides[cell] = (cmp.our_side(build_root, cell, corners_mod.names(), cells_dir) if status == "pass"
+                       else f"not built (status {status or 'none'})")
+    return sides[cell]
+
+
+def _max_x_cell(t: dict, key: str, corner: str, role, build_root: Path, cells_dir, sides: dict
+                ) -> tuple[str, float | None, str]:
+    """(target text, limit or None, where) of a target relative to the same
+    figure of another ITSEL cell's build (``max_x_cell``: {"cell", "x"}): the
+    reference flip-flop's area, say.  That cell not built, or without the
+    figure, gives no limit: the target is not met."""
+    ref = t["max_x_cell"]
+    if not isinstance(ref, dict) or not isinstance(ref.get("cell"), str) or "x" not in ref \
+            or isinstance(ref["x"], bool) or not isinstance(ref["x"], (int, float)):
+        raise ItselError(f"targets.json: {t['cell']} {key}: max_x_cell needs a cell and a factor x, not {ref!r}")
+    other, x = ref["cell"], float(ref["x"])
+    ospec = get_cell(other, cells_dir)
+    oside = _built_side(build_root, other, cells_dir, sides)
+    ov = _side_value(oside, corner, key, ospec, role) if isinstance(oside, cmp.Side) else None
+    where = (f"; {other}'s from {build_root.name}/{other}/summary.json" if key == "area_um2"
+             else f"; {other}'s from {build_root.name}/{other}/{other}_{corner}.lib")
+    if ov is None:
+        why = oside if isinstance(oside, str) else "not measured"
+        return f"<= {x:g} x {other}'s ({why}: no limit)", None, where
+    limit = x * ov
+    return f"<= {limit:.4g} ({x:g} x {other}'s {ov:.4g})", limit, where
+
+
+def chain_record_path(build_root: Path, cell: str, corner: str, stages: int = CHAIN_STAGES) -> Path:
+    """Where `itsel chain CELL --stages N --corner C` keeps its record (its run folder's chain.json)."""
+    return Path(build_root) / "chain" / f"{cell}_{corner}_{stages}" / "chain.json"
+
+
+def read_chain_rate(build_root: Path, cell: str, corner: str, stages: int = CHAIN_STAGES) -> float | None:
+    """The toggle rate (MHz) of a chain record, None when there is none.  A
+    record that does not read or holds no rate for that cell, corner and
+    stage count is an error, never a missing figure."""
+    p = chain_record_path(build_root, cell, corner, stages)
+    if not p.is_file():
+        return None
+    try:
+        rec = json.loads(p.read_text())
+    except (OSError, json.JSONDecodeError) as e:
+        raise ItselError(f"{p}: unreadable chain record ({e})") from e
+    if (not isinstance(rec, dict) or rec.get("cell") != cell or rec.get("corner") != corner
+            or rec.get("stages") != stages):
+        raise ItselError(f"{p}: not the chain record of {cell} at {corner} with {stages} stages")
+    v = rec.get("rate_mhz")
+    if isinstance(v, bool) or not isinstance(v, (int, float)) or not v > 0:
+        raise ItselError(f"{p}: no toggle rate (rate_mhz) in the record")
+    return float(v)
+
+
+def _toggle_rate_row(t: dict, figure: str, spec, corner: str, kit, d: dict, build_root: Path) -> "GapRow":
+    """A toggle-rate target: the rate of the cell's chain record
+    (itsel chain, build/chain/) at least ``min`` MHz or ``min_x_kit``
+    {"x", "figure": "toggle_rate_mhz"} times the rate of the kit cell of the
+    same kind on the same bench.  A record missing on either side: not met."""
+    from .kitfigures import compare_with
+
+    v = read_chain_rate(build_root, spec.name, corner)
+    rel = chain_record_path(Path(build_root.name), spec.name, corner)
+    where = f"{rel} (itsel chain {spec.name} --stages {CHAIN_STAGES} --corner {corners_mod.short(corner)})"
+    measured = f"{v:.4g}" if v is not None else f"not measured (no {rel})"
+    if "min" in t:
+        target, met = f">= {t['min']:g}", v is not None and v >= float(t["min"])
+    elif "min_x_kit" in t:
+        ref = t["min_x_kit"]
+        if not isinstance(ref, dict) or ref.get("figure") != "toggle_rate_mhz" or "x" not in ref:
+            raise ItselError(f"targets.json: {spec.name} toggle_rate_mhz: min_x_kit needs x and the figure "
+                             f"toggle_rate_mhz, not {ref!r}")
+        x, kname = float(ref["x"]), compare_with(spec.kind, d)
+        get_kit_cell(kname, kit)
+        kv = read_chain_rate(build_root, kname, corner)
+        where += f"; {kname}'s from {chain_record_path(Path(build_root.name), kname, corner)}, the same bench"
+        if kv is None:
+            target, met = f">= {x:g} x {kname}'s (not measured: no limit)", False
+        else:
+            target = f">= {x * kv:.4g} ({x:g} x {kname}'s {kv:.4g})"
+            met = v is not None and v >= x * kv
+    else:
+        raise ItselError(f"targets.json: {spec.name} toggle_rate_mhz needs 'min' or 'min_x_kit'")
+    return GapRow(figure, target, measured, where, met)
 
 
 def _min_x_kit_upset(t: dict, spec, corner: str, kit, d: dict, build_root: Path) -> tuple[str, float | None, str]:

@@ -30,7 +30,7 @@ Liberty corner and limits), :mod:`.place` (row plan, DEF checks), :mod:`.pnr`
 ``run_chain(kit, cell_views, out_dir, spec_path)`` runs it all and returns a
 :class:`ChainResult`; ``result.check()`` raises GateFailed for the first
 failed gate.  Command line: ``python -m itsel.block --build build --out
-build/block`` (``--spec block/spec.json`` by default) or ``itsel chain``.
+build/block`` (``--spec block/spec.json`` by default) or ``itsel block``.
 """
 from .constraints import check_constraints, check_liberty_reads, liberty_reads
 from .flow import GATES, ChainResult, main, main_chain, run_chain

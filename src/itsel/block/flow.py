@@ -178,7 +178,7 @@ def _report(res: ChainResult) -> str:
 
 def main_chain(build_root: Path, jobs: int = 4, spec_path: Path = DEFAULT_SPEC,
                out_dir: Path | None = None) -> int:
-    """``itsel chain``: the block (the chain and its read-out) from the cells in build_root (build/CELL/...),
+    """``itsel block``: the block (the chain and its read-out) from the cells in build_root (build/CELL/...),
     into build_root/block; prints the gates, returns 0 when all pass."""
     build_root = Path(build_root)
     try:

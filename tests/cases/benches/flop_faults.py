@@ -278,6 +278,12 @@ def setup_x2(text, cell, p, alt=None):
                                                                      "fall_constraint", 2.0))(text, cell, p)
 
 
+def setup_halved(text, cell, p, alt=None):
+    """Deliberate test bug: both setup tables halved (an optimistic setup)."""
+    return _cons_fault("data", "setup_rising", lambda b: scale_table(scale_table(b, "rise_constraint", 0.5),
+                                                                     "fall_constraint", 0.5))(text, cell, p)
+
+
 def hold_x2(text, cell, p, alt=None):
     """Deliberate test bug: both hold tables doubled."""
     return _cons_fault("data", "hold_rising", lambda b: scale_table(scale_table(b, "rise_constraint", 2.0),
@@ -450,6 +456,7 @@ FAULTS = {
     "removal_edge_swapped": (removal_edge_swapped, None, "{clear}<-{clock} removal timing_type"),
     "removal_slow_for_typ": (removal_slow_for_typ, "slow", "{clear}<-{clock}.removal_rising"),
     "setup_x2": (setup_x2, None, "{data}<-{clock}.setup_rising"),
+    "setup_halved": (setup_halved, None, "{data}<-{clock}.setup_rising"),
     "hold_x2": (hold_x2, None, "{data}<-{clock}.hold_rising"),
     "setup_rise_fall_swapped": (setup_rise_fall_swapped, None, "{data}<-{clock}.setup_rising"),
     "hold_rise_fall_swapped": (hold_rise_fall_swapped, None, "{data}<-{clock}.hold_rising"),

@@ -72,3 +72,16 @@ def write_kitcheck(root: Path, rows: dict) -> Path:
     p.write_text(json.dumps({"corner": sec["corner"], "tolerance": sec["tolerance"], "floors_ns": FLOORS,
                              "plan": sec["plan"], "cells": cells}, indent=1))
     return p
+
+
+def write_chain(root: Path, cell: str, corner: str, rate_mhz: float, stages: int = 8) -> Path:
+    """A chain record as `itsel chain CELL --stages N --corner C` writes it
+    (build/chain/<cell>_<corner>_<N>/chain.json), with the fields the report
+    reads: the cell, corner, stage count, rate and bracket."""
+    d = Path(root) / "chain" / f"{cell}_{corner}_{stages}"
+    d.mkdir(parents=True, exist_ok=True)
+    period = 1e6 / rate_mhz
+    rec = {"cell": cell, "corner": corner, "stages": stages, "rate_mhz": rate_mhz,
+           "period_ps": round(period, 3), "bracket_ps": {"pass": round(period, 3), "fail": round(period * 0.98, 3)}}
+    (d / "chain.json").write_text(json.dumps(rec, indent=1))
+    return d / "chain.json"

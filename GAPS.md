@@ -25,6 +25,8 @@ the benches of benches/ that targets.json lists as open.
 | dice_dffr_x1 CLK pin capacitance (fF), typ | <= 5.593 (2 x sg13g2_dfrbp_1's 2.796) | 14.24 | build/dice_dffr_x1/dice_dffr_x1_typ_1p20V_25C.lib at the kit anchor (0.0966 ns, 23.4 fF); sg13g2_dfrbp_1 from the kit's Liberty |
 | dice_dffr_x1 D pin capacitance (fF), typ | <= 3.099 (2 x sg13g2_dfrbp_1's 1.55) | 12.42 | build/dice_dffr_x1/dice_dffr_x1_typ_1p20V_25C.lib at the kit anchor (0.0966 ns, 23.4 fF); sg13g2_dfrbp_1 from the kit's Liberty |
 | dice_dffr_x1 area (um2), typ | <= 105.2 (2 x sg13g2_dfrbp_1's 52.62) | 154.8 | build/dice_dffr_x1/summary.json figures.area_um2 (the cell's boundary); sg13g2_dfrbp_1 from the kit's Liberty (area) |
+| dice_dffr_x1 toggle rate of an 8-stage chain (itsel chain) (MHz), slow | >= 1308 (0.9 x sg13g2_dfrbp_1's 1453) | 734.4 | build/chain/dice_dffr_x1_slow_1p08V_125C_8/chain.json (itsel chain dice_dffr_x1 --stages 8 --corner slow); sg13g2_dfrbp_1's from build/chain/sg13g2_dfrbp_1_slow_1p08V_125C_8/chain.json, the same bench |
+| dice_dffr_x1 area (um2), typ, against ms_dffr_x1 | <= 119.5 (1.3 x ms_dffr_x1's 91.93) | 154.8 | build/dice_dffr_x1/summary.json figures.area_um2 (the cell's boundary); ms_dffr_x1's from build/ms_dffr_x1/summary.json |
 | characterizer on the kit's sg13g2_dlhq_1 netlist vs its Liberty: setup (typ) | within 10 % (floor 10 ps) | 15.9 % (D<-GATE setup_falling rise_constraint [0.0186, 0.51636]: ours 0.1016 vs kit 0.0876 ns; 1 of 8 entries outside) | build/kitcheck/summary.json |
 | characterizer on the kit's sg13g2_dlhq_1 netlist vs its Liberty: pin capacitance (typ) | within 10 % | 42.9 % (GATE fall_capacitance: ours 0.002411 vs kit 0.001688 pF; 2 of 14 entries outside) | build/kitcheck/summary.json |
 | characterizer on the kit's sg13g2_dfrbp_1 netlist vs its Liberty: pin capacitance (typ) | within 10 % | 46.8 % (D fall_capacitance_range max: ours 0.001411 vs kit 0.002652 pF; 14 of 21 entries outside) | build/kitcheck/summary.json |
@@ -33,6 +35,8 @@ the benches of benches/ that targets.json lists as open.
 
 Why these rows stay open:
 
+- dice_dffr_x1 toggle rate of an 8-stage chain (itsel chain) (MHz), slow: the DICE flip-flop shifts an alternating pattern through 8 stages at 734 MHz at slow, the kit's sg13g2_dfrbp_1 on the same bench at 1453 MHz (0.51 x), the unhardened reference ms_dffr_x1, written the same way, at 1000 MHz (itsel chain, README, Toggle rate): both ITSEL flip-flops write their storage through NMOS pass gates from NAND and inverter drivers (setup 0.41-0.54 ns at typ against the kit's 0.12 ns), and the DICE loads each driver with more; raising the rate within the hardening and area limits is the sizing loop's objective (itsel size, not built)
+- dice_dffr_x1 area (um2), typ, against ms_dffr_x1: 154.8 um2 against ms_dffr_x1's 91.9 (1.68 x): 62 transistors in four NMOS islands against 36 in three (each island its own ptap ring, the same slice and rules); the sizing loop is to meet 1.3 x (itsel size --area-max 1.3, not built)
 - characterizer on the kit's sg13g2_dlhq_1 netlist vs its Liberty: setup (typ): one point where the kit's own setup row dips: 0.1027 / 0.0876 / 0.1019 / 0.1384 ns over the clock slews 0.0186 / 0.51636 / 1.263 / 2.5074 ns (the kit's typ Liberty), where the characterizer on the kit's schematic gives 0.102 ns (itsel kitcheck, build/kitcheck/summary.json), in line with that row's neighbours; the 10 % comparison stays, no bracket replaces it
 - characterizer on the kit's sg13g2_dlhq_1 netlist vs its Liberty: pin capacitance (typ): the kit's GATE fall capacitance, 1.69 fF, lies outside what both of the kit's shipped netlists give: below every GATE fall edge the characterizer measures on the kit's schematic netlist (fall_capacitance_range 2.22-2.59 fF, itsel kitcheck, build/kitcheck/sg13g2_dlhq_1_typ_1p20V_25C.lib), and, by an earlier probe not kept as a command, below its layout extracted C-only; the 10 % comparison stays, no bracket replaces it
 - characterizer on the kit's sg13g2_dfrbp_1 netlist vs its Liberty: pin capacitance (typ): the kit's D and RESET_B figures lie above what the kit's schematic netlist loads them with (itsel kitcheck, build/kitcheck/sg13g2_dfrbp_1_typ_1p20V_25C.lib), and D's fall range top, 2.65 fF, also above the kit's layout extracted C-only (an earlier probe, not kept as a command): outside what both of the kit's shipped netlists give; the 10 % comparison stays, no bracket replaces it
@@ -58,6 +62,13 @@ fails once it no longer does (the row then goes).
 | tests/test_benches_flop.py::test_dice_flop_built[typ_1p20V_25C] | uncovered passive | input-pin energies in states without a when-group (UNCOVERED_PASSIVE) |
 | tests/test_benches_flop.py::test_dice_flop_built[typ_1p20V_25C] | {clock}<-{clock}.min_pulse_width.fall_constraint@large | the characterizer's clock-low width at the large end, 2.1737 ns at 1.472 ns, is 10.01 % under the bench's 2.4156 ns under its full-swing pulse, the kit's convention (its flop: about slew / 0.6); with the trials walked to their state it was 2.1740 ns, 9.999 % under (the trials start in their state since, README: the figure moved by 0.03 %, within the 1 % of the Liberty's own comparison; 2.1733 ns, 10.03 %, before the searches started from their seeds) |
 | tests/test_benches_flop.py::test_dice_flop_built[slow_1p08V_125C] | uncovered passive | input-pin energies in states without a when-group (UNCOVERED_PASSIVE) |
+| tests/test_benches_flop.py::test_ms_flop_built[typ_1p20V_25C] | uncovered passive | input-pin energies in states without a when-group (UNCOVERED_PASSIVE) |
+| tests/test_benches_flop.py::test_ms_flop_built[typ_1p20V_25C] | {clock}<-{clock}.min_pulse_width.fall_constraint@large | the characterizer's clock-low width at the large end, 2.111 ns at 1.424 ns, is 10.2 % under the bench's 2.351 ns under its full-swing pulse, the kit's convention (as dice_dffr_x1's, DICE_OPEN) |
+| tests/test_benches_flop.py::test_ms_flop_built[typ_1p20V_25C] | {clear}<-{clear}.min_pulse_width.fall_constraint@large | the characterizer's clear-low width at the large end, 2.177 ns at 1.476 ns, is 10.1 % under the bench's 2.422 ns under its full-swing pulse, the kit's convention (as the clock's) |
+| tests/test_benches_flop.py::test_ms_flop_built[slow_1p08V_125C] | uncovered passive | input-pin energies in states without a when-group (UNCOVERED_PASSIVE) |
+| tests/test_benches_flop.py::test_fault_caught_on_ms_flop | clock_cap_rise_fall_swapped | its CLK rise and fall capacitances differ by 5 % (7.58 / 7.99 fF): swapped, each stays within 10 % of the bench's (7.40 / 7.94 fF) |
+| tests/test_benches_flop.py::test_fault_caught_on_ms_flop | clear_cap_rise_fall_swapped | its RESET_B rise and fall capacitances differ by 4 % (12.04 / 11.60 fF): swapped, each stays within 10 % of the bench's (11.73 / 11.43 fF) |
+| tests/test_benches_flop.py::test_fault_caught_on_ms_flop | clear_cap_min_for_max | its RESET_B ranges start 9 % and 8 % under the values (10.98 / 10.70 fF against 12.04 / 11.60 fF), within 10 % of the bench's 11.73 / 11.43 fF |
 | tests/test_benches_flop.py::test_fault_caught_on_kit_flop | setup_rise_fall_swapped | the kit's setup rise and fall tables differ by under 10 ps at the benches' points (0.121 / 0.119 ns at the anchor, 0.251 / 0.256 ns at the large end) |
 | tests/test_benches_flop.py::test_fault_caught_on_kit_flop | clock_cap_min_for_max | the kit's CLK ranges start within 0.2 fF (the absolute tolerance) of the bench's edges (rise 2.72 fF vs 2.74-2.75 fF, fall 2.54 fF vs 2.65 fF) |
 | tests/test_benches_flop.py::test_fault_caught_on_kit_flop | clear_cap_x2 | RESET_B's capacitances already miss on the kit (KIT_MISSES) |
@@ -106,25 +117,13 @@ committed record (with the run that measured it) within its limit.
 | reg4c at typ_1p20V_25C | corner | build/reg4c/summary.json absent | as for the cell reg4c: its row says why |
 | reg4c at slow_1p08V_125C | corner | build/reg4c/summary.json absent | as for the cell reg4c: its row says why |
 | reg4c at fast_1p32V_m40C | corner | build/reg4c/summary.json absent | as for the cell reg4c: its row says why |
-| ms_dffr_x1 (guard-ringed reference flip-flop) | cell | cells/ms_dffr_x1/cell.json absent | not drawn: no cells/ms_dffr_x1; the flip-flop compared with today is the kit's sg13g2_dfrbp_1 (targets.json compare_with) |
-| ms_dffr_x1 CDL | view | build/ms_dffr_x1/summary.json absent | as for the cell ms_dffr_x1: its row says why |
-| ms_dffr_x1 layout script | view | cells/ms_dffr_x1/layout.py absent | as for the cell ms_dffr_x1: its row says why |
-| ms_dffr_x1 LEF | view | build/ms_dffr_x1/summary.json absent | as for the cell ms_dffr_x1: its row says why |
-| ms_dffr_x1 Verilog with specify | view | build/ms_dffr_x1/summary.json absent | as for the cell ms_dffr_x1: its row says why |
-| ms_dffr_x1 Liberty at every corner | view | build/ms_dffr_x1/summary.json absent | as for the cell ms_dffr_x1: its row says why |
-| ms_dffr_x1 datasheet | view | build/ms_dffr_x1/summary.json absent | as for the cell ms_dffr_x1: its row says why |
-| ms_dffr_x1 at typ_1p20V_25C | corner | build/ms_dffr_x1/summary.json absent | as for the cell ms_dffr_x1: its row says why |
-| ms_dffr_x1 at slow_1p08V_125C | corner | build/ms_dffr_x1/summary.json absent | as for the cell ms_dffr_x1: its row says why |
-| ms_dffr_x1 at fast_1p32V_m40C | corner | build/ms_dffr_x1/summary.json absent | as for the cell ms_dffr_x1: its row says why |
-| itsel size dice_dffr_x1 --objective fmax --qcrit-min 0.9 --area-max 1.3 | command | the itsel parser refuses it: itsel: error: unrecognized arguments: --objective fmax --qcrit-min 0.9 --area-max 1.3 | no sizing loop: itsel size prints the device sizes of the cell's CDL and takes no --objective, --qcrit-min or --area-max (src/itsel/cli.py); its limits are relative to ms_dffr_x1, which is not drawn |
+| itsel size dice_dffr_x1 --objective fmax --qcrit-min 0.9 --area-max 1.3 | command | the itsel parser refuses it: itsel: error: unrecognized arguments: --objective fmax --qcrit-min 0.9 --area-max 1.3 | no sizing loop: itsel size prints the device sizes of the cell's CDL and takes no --objective, --qcrit-min or --area-max (src/itsel/cli.py) |
 | itsel slice reg4c --bits 4 | command | the itsel parser refuses it: itsel: error: unrecognized arguments: --bits 4 | itsel slice prints the slice the tech file defines; it takes no slice name or --bits (src/itsel/cli.py), and reg4c is not made |
-| itsel chain dice_lat_x1 --stages 8 --corner slow | command | the itsel parser refuses it: itsel: error: unrecognized arguments: dice_lat_x1 --stages 8 --corner slow | itsel chain places and routes the one block of block/ (8 latches, every corner) and takes no cell, --stages or --corner (src/itsel/cli.py, itsel.block) |
 | LVS alone catches one device's W just past the LVS setup's tolerance | fault | tests/test_lvs_tolerance.py absent | no such test: test_lvs_catches_stale_layout (tests/test_layout.py) changes one width of the CDL with no tie to the LVS setup's tolerance and does not show that every other gate passes |
 | LVS alone catches one device's L just past the LVS setup's tolerance | fault | tests/test_lvs_tolerance.py absent | no such test: no test changes a device's L |
 | LVS catches two ports swapped in the .subckt line | fault | tests/test_lvs_tolerance.py absent | no such test: the LVS damage cases swap two pin labels in the layout (test_lvs_catches, swap_labels), never the order of the ports in the CDL's .subckt line |
-| damage cases of clkbuf_x4, each caught by its gate | fault | tests/test_damage_cells.py absent | clkbuf_x4 is not drawn (its cell row): its damage cases are made from its build |
-| damage cases of reg4c, each caught by its gate | fault | tests/test_damage_cells.py absent | reg4c is not made (its cell row): its damage cases are made from its build |
-| damage cases of ms_dffr_x1, each caught by its gate | fault | tests/test_damage_cells.py absent | ms_dffr_x1 is not drawn (its cell row): its damage cases are made from its build |
+| damage cases of clkbuf_x4, each caught by its gate | fault | no test test_clkbuf_x4_damage_cases_caught in tests/test_damage_cells.py | clkbuf_x4 is not drawn (its cell row): its damage cases are made from its build |
+| damage cases of reg4c, each caught by its gate | fault | no test test_reg4c_damage_cases_caught in tests/test_damage_cells.py | reg4c is not made (its cell row): its damage cases are made from its build |
 | one corner's Liberty damaged, the other two intact: caught, that corner named | fault | tests/test_single_faults.py absent | no such test: the Liberty damage cases (tests/test_char_build.py) damage one Liberty and check that one; none damages one corner among the three and checks that the corner is named |
 | one pin's capacitance off, the other pins intact: caught, that pin named | fault | tests/test_single_faults.py absent | no test in the form the item names: the flip-flop's bench faults (tests/cases/benches/flop_faults.py: clock_cap_x2 and the clock's and the clear pin's other capacitance faults) change one pin's capacitances and must add a failing row that names that pin (tests/test_benches_flop.py), but none asserts that no other pin's row fails with it, and tests/test_single_faults.py does not exist |
 | one net's capacitance 6 % off, every other net intact: the parasitics gate names that net | fault | tests/test_single_faults.py absent | no such test: the parasitics damage cases (tests/test_pex.py) scale every capacitor, add every net's coupling once more or rename one net; none changes one net's capacitance with the others intact |
@@ -158,4 +157,4 @@ committed record (with the run that measured it) within its limit.
 | dice_dffr_x1 upset figures at fast_1p32V_m40C (hold, pairs, closing-edge window): at most 3 CPU-minutes (itsel bench char, one core) | budget | dice_dffr_x1/fast_1p32V_m40C/upset_cpu_min 3.95 > 3 in bench_char.json (itsel bench char dice_dffr_x1 --corner fast_1p32V_m40C --jobs 8 (commit b5138c2, 8 jobs; netlist: the build's extraction (build/dice_dffr_x1/pex/dice_dffr_x1.pex.spice))) | not under 3 CPU-minutes per corner: 3.7-4.0 in the last `itsel bench char` records (bench_char.json, commit b5138c2; 6.8-7.2 in those of a27fcc6 on a slower machine of the same kind), most of it the closing-edge window at the capturing edge, where nothing flips up to 200 fC: every one of its 61 grid times, both stored values and four nodes, struck at 200 fC before the window says so (77 runs, eight copies of the 62-transistor cell a deck), and the pair searches; the build makes no upset figures at this corner |
 | make test on 8 cores ends within 12 minutes | budget | make_test_seconds 955 > 720 in ci_time.json (clean clone of 69e1c29, empty HOME, 8 cores, 2026-12-19: .ci/run 994 s (`time`: 107.2 CPU-minutes user, 3.1 system, 6.7 cores busy on average); 872 early and 168 late tests passed; make test 955 s as .ci/run printed it (dice_dffr_x1's build 702 s beside the other cells, itsel kitcheck and, at nice 10, the early tests; dice_lat_x1's build 513 s, then pytest --phase early 301 s; then the block and the report; pytest --phase late 99 s); the same work as e4d100c's run (817 s, 92.8 CPU-minutes) and 0c4bdc9's (712 s, 80.1), nothing else running: the machine's pace) | the builds and the tests share the cores: dice_lat_x1's build (513 s of the run on 69e1c29; 424 s on e4d100c; 372 s on 0c4bdc9; 289 s on 68d0992, before its window struck the write nets) and then the early tests (301 s; 261 s; 232 s; 234 s) beside dice_dffr_x1's build (702 s; 593 s; 512 s; 463 s) and the characterizer's check on the kit's cells; then the block, the report and the late tests (99 s; 66 s; 51 s; 48 s) (README, CI time); ci_time.json holds the last clean-clone measurement |
 
-Release-1 items present: 51 of 127.
+Release-1 items present: 63 of 127.

@@ -9,9 +9,9 @@ specify, datasheet).
 
 ## The two commands (fresh machine)
 
-    make          # main job: venv, tapcap_x1, dice_lat_x1, dice_dffr_x1 (every gate, three corners),
-                  # the routed block, the comparison with the kit's cells, the characterizer checked
-                  # on the kit's cells
+    make          # main job: venv, tapcap_x1, dice_lat_x1, dice_dffr_x1, ms_dffr_x1 (every gate,
+                  # three corners), the routed block, the toggle-rate chains, the comparison with
+                  # the kit's cells, the characterizer checked on the kit's cells
     make test     # the same, and every test and damage case (what .ci/run runs): the tests that
                   # need neither dice_dffr_x1 nor the block run while dice_dffr_x1 builds
 
@@ -40,7 +40,10 @@ needed. klayout-pex (its own Python 3.12 venv) is not used: Magic extracts.
     itsel build tapcap_x1                   # ring end-cap / tap cell
     itsel size dice_lat_x1                  # device sizes (no sizing loop yet)
     itsel slice                             # the slice the tech file defines
-    itsel chain                             # 8-latch two-phase chain with a 2-flip-flop read-out, placed and routed
+    itsel build ms_dffr_x1                  # the guard-ringed reference flip-flop (static master-slave, unhardened)
+    itsel chain dice_dffr_x1 --stages 8 --corner slow   # toggle rate of 8 extracted cells in series
+    itsel chain sg13g2_dfrbp_1 --stages 8 --corner slow # ... of the kit's flip-flop, extracted from the kit's GDS
+    itsel block                             # 8-latch two-phase chain with a 2-flip-flop read-out, placed and routed
     itsel report                            # gates and figures of what is built
     itsel report --against sg13g2_dlhq_1,sg13g2_dfrbp_1   # each built cell beside each kit cell, each corner
     itsel report --gaps                     # GAPS.md: figures not met, release-1 items not built
@@ -96,7 +99,7 @@ data file GAPS.md is written from.
 3. kit DRC (`run_drc.py --no_density`, extra rules on): the cell between end-caps, the same under a PDN strap (the platform's rail via stacks drawn on both rails across the row, the tech's RAIL_VIA_REACH: a clock pin ending closer to the row edge than CLOCK_END_Y, 0.31 um, gets M3.b there), the array, the mixed array, the end-cap alone, all in one run of the kit's DRC (`itsel.signoff.run_drc_many`: the layouts placed 200 um apart, more than the longest reach of any rule of the main and maximal decks, LBE.d's 150 um, each marker given to the layout whose box, grown by 50 um, holds it; a marker in no box or in two is an error; a layout that draws a layer a whole-chip rule judges (EdgeSeal, dfpad, nBuLay) or whose edge PWell is not one net runs alone; tests/test_drc_many.py compares the joint run with separate runs, layout by layout);
 4. kit LVS (`run_lvs.py --run_mode=deep`, run by the venv's Python): a match only when the kit's own outcome in its log is a match (a log with neither of its two signatures is undecided, never a pass), the .lvsdb cross-reference lists no pair that is not Match, every schematic pin and device has a layout partner (a deleted pin shows in the cross-reference as a Match pair with an empty layout side), and the pin and net names agree, against the schematic CDL (the end-cap, which has no devices, flat around the latch it closes); Magic + netgen as a second opinion;
 5. extraction (Magic, C only: see Parasitics) and the parasitics gate: each net's total capacitance (grounded + coupling) in the simulated netlist within 5 % of a second C-only extraction of the same layout (the same Magic deck run again); the simulators refuse a netlist without parasitic elements;
-6. per corner, the three corners in parallel: function (the extracted netlist and the Verilog model on one stimulus written on roles); at typ and slow the single-node upset gate (50 fC double exponential, tau_r 5 ps, tau_f 50 ps, on each storage node, both stored values, in hold; the charge ngspice really injects is measured) and the upset figures (below); characterization (below);
+6. per corner, the three corners in parallel: function (the extracted netlist and the Verilog model on one stimulus written on roles); at typ and slow the single-node upset gate (50 fC double exponential, tau_r 5 ps, tau_f 50 ps, on each storage node, both stored values, in hold; the charge ngspice really injects is measured; for a cell whose data say `hardened: false`, the reference ms_dffr_x1, the gate is instead that every storage node, both values, flips below 200 fC: the bench strikes nodes that hold the state) and the upset figures (below); characterization (below);
 7. the views: CDL, LEF (checked against the GDS), Liberty at the three corners, Verilog with specify from the Liberty, datasheet.
 
 Characterization (`src/itsel/char/`, by kind and roles: latch, and flop with
@@ -403,6 +406,50 @@ build.
 | Qcrit, two same-value storage nodes struck together in hold (fC) | 18.75 (X0+X2/1) | none struck | 14.84 (X0+X2/1) | none struck |  |  |
 | Qcrit, two opposite-value storage nodes struck together in hold (fC) | 9.38 (X0+X3/1) | 8.59 (qint+qint_b/1) | 7.03 (X0+X3/1) | 6.25 (qint+qint_b/1) |  |  |
 | Qcrit, one storage node struck while the latch closes, weakest time (over the latches whose closing edge is swept: a flip-flop's master at its capturing edge) (fC) | no flip up to 200 fC, -500 to 100 ps from the closing edge | 8.59 (qint/1 at 20 ps) | no flip up to 200 fC, -500 to 100 ps from the closing edge | 7.03 (qint/1 at 60 ps) |  |  |
+
+| figure | ms_dffr_x1 typ | sg13g2_dfrbp_1 typ | ms_dffr_x1 slow | sg13g2_dfrbp_1 slow | ms_dffr_x1 fast | sg13g2_dfrbp_1 fast |
+|---|---|---|---|---|---|---|
+| area, width x height (um2) | 91.93 (18.24 x 5.04) | 52.62 (13.92 x 3.78) | 91.93 (18.24 x 5.04) | 52.62 (13.92 x 3.78) | 91.93 (18.24 x 5.04) | 52.62 (13.92 x 3.78) |
+| CLK->Q delay, Q rise / fall (ns) | 0.245 / 0.323 | 0.287 / 0.262 | 0.360 / 0.486 | 0.429 / 0.398 | 0.180 / 0.230 | 0.195 / 0.182 |
+| CLK->Q transition, Q rise / fall (ns) | 0.114 / 0.103 | 0.103 / 0.079 | 0.177 / 0.166 | 0.160 / 0.130 | 0.074 / 0.069 | 0.067 / 0.054 |
+| setup, D rise / fall to the rising edge of CLK (ns) | 0.412 / 0.386 | 0.126 / 0.123 | 0.671 / 0.615 | 0.205 / 0.191 | 0.278 / 0.254 | 0.084 / 0.075 |
+| hold, D rise / fall after the rising edge of CLK (ns) | -0.131 / -0.164 | -0.069 / -0.041 | -0.193 / -0.242 | -0.109 / -0.055 | -0.107 / -0.117 | -0.049 / -0.027 |
+| minimum CLK pulse, high / low (ns) | 0.220 / 0.446 | 0.228 / 0.244 | 0.267 / 0.653 | 0.282 / 0.314 | 0.196 / 0.329 | 0.198 / 0.206 |
+| RESET_B->Q delay (ns) | 0.290 | 0.337 | 0.438 | 0.508 | 0.200 | 0.234 |
+| recovery / removal of RESET_B (ns) | 0.419 / -0.219 | 0.132 / -0.116 | 0.685 / -0.346 | 0.216 / -0.187 | 0.281 / -0.160 | 0.088 / -0.079 |
+| pin capacitance, data pin: D / kit D (fF) | 5.81 | 1.55 | 5.48 | 1.46 | 6.22 | 1.65 |
+| pin capacitance, enable or clock pin: CLK / kit CLK (fF) | 7.79 | 2.80 | 7.45 | 2.61 | 8.17 | 3.02 |
+| pin capacitance, clear pin: RESET_B / kit RESET_B (fF) | 11.82 | 5.13 | 11.26 | 4.78 | 12.52 | 5.52 |
+| energy per output toggle, incl. the anchor load (fJ) | 43.5 | 63.8 | 33.8 | 51.2 | 56.4 | 78.6 |
+| leakage (pW) | 627.3 | 567.0 | 2753.4 | 2633.7 | 1372.7 | 1160.7 |
+| pulse shape, double exponential tau_r / tau_f (ps) | 5 / 50 | 5 / 50 | 5 / 50 | 5 / 50 |  |  |
+| hold, one storage node struck, every node and value (gate) | FLIPS at 50 fC | FLIPS at 50 fC | FLIPS at 50 fC | FLIPS at 50 fC |  |  |
+| Qcrit, one storage node struck in hold, weakest node/value (fC) | 19.53 (slave:Y0/1) | 11.72 (master:net6/0) | 15.62 (slave:Y0/1) | 9.38 (master:net6/0) |  |  |
+| Qcrit, two same-value storage nodes struck together in hold (fC) | none struck | none struck | none struck | none struck |  |  |
+| Qcrit, two opposite-value storage nodes struck together in hold (fC) | 9.38 (slave:Y0+Y1/1) | 7.03 (slave:net5+net2/1) | 7.81 (slave:Y0+Y1/0) | 5.47 (slave:net5+net2/0) |  |  |
+| Qcrit, one storage node struck while the latch closes, weakest time (over the latches whose closing edge is swept: a flip-flop's master at its capturing edge) (fC) | 25.78 (master:X0/1 at -20 ps; closing edges swept: master (CLK rise); not swept: slave) | 7.03 (master:net6/1 at 20 ps; closing edges swept: master (CLK rise); not swept: slave) | 21.09 (master:X1/0 at 20 ps; closing edges swept: master (CLK rise); not swept: slave) | 6.25 (master:net6/0 at 60 ps; closing edges swept: master (CLK rise); not swept: slave) |  |  |
+
+| figure | dice_dffr_x1 typ | ms_dffr_x1 typ | dice_dffr_x1 slow | ms_dffr_x1 slow | dice_dffr_x1 fast | ms_dffr_x1 fast |
+|---|---|---|---|---|---|---|
+| area, width x height (um2) | 154.83 (30.72 x 5.04) | 91.93 (18.24 x 5.04) | 154.83 (30.72 x 5.04) | 91.93 (18.24 x 5.04) | 154.83 (30.72 x 5.04) | 91.93 (18.24 x 5.04) |
+| CLK->Q delay, Q rise / fall (ns) | 0.258 / 0.337 | 0.245 / 0.323 | 0.378 / 0.510 | 0.360 / 0.486 | 0.189 / 0.238 | 0.180 / 0.230 |
+| CLK->Q transition, Q rise / fall (ns) | 0.116 / 0.105 | 0.114 / 0.103 | 0.180 / 0.170 | 0.177 / 0.166 | 0.076 / 0.071 | 0.074 / 0.069 |
+| setup, D rise / fall to the rising edge of CLK (ns) | 0.524 / 0.540 | 0.412 / 0.386 | 0.864 / 0.867 | 0.671 / 0.615 | 0.349 / 0.349 | 0.278 / 0.254 |
+| hold, D rise / fall after the rising edge of CLK (ns) | -0.148 / -0.244 | -0.131 / -0.164 | -0.220 / -0.362 | -0.193 / -0.242 | -0.123 / -0.170 | -0.107 / -0.117 |
+| minimum CLK pulse, high / low (ns) | 0.222 / 0.544 | 0.220 / 0.446 | 0.276 / 0.818 | 0.267 / 0.653 | 0.194 / 0.393 | 0.196 / 0.329 |
+| RESET_B->Q delay (ns) | 0.365 | 0.290 | 0.551 | 0.438 | 0.251 | 0.200 |
+| recovery / removal of RESET_B (ns) | 0.527 / -0.281 | 0.419 / -0.219 | 0.867 / -0.448 | 0.685 / -0.346 | 0.349 / -0.202 | 0.281 / -0.160 |
+| pin capacitance, data pin: D / kit D (fF) | 12.42 | 5.81 | 11.87 | 5.48 | 13.09 | 6.22 |
+| pin capacitance, enable or clock pin: CLK / kit CLK (fF) | 14.24 | 7.79 | 13.78 | 7.45 | 14.72 | 8.17 |
+| pin capacitance, clear pin: RESET_B / kit RESET_B (fF) | 22.57 | 11.82 | 21.74 | 11.26 | 23.60 | 12.52 |
+| energy per output toggle, incl. the anchor load (fJ) | 70.3 | 43.5 | 53.9 | 33.8 | 92.6 | 56.4 |
+| leakage (pW) | 1064.5 | 627.3 | 4609.0 | 2753.4 | 2359.0 | 1372.7 |
+| pulse shape, double exponential tau_r / tau_f (ps) | 5 / 50 | 5 / 50 | 5 / 50 | 5 / 50 |  |  |
+| hold, one storage node struck, every node and value (gate) | no flip at 50 fC | FLIPS at 50 fC | no flip at 50 fC | FLIPS at 50 fC |  |  |
+| Qcrit, one storage node struck in hold, weakest node/value (fC) | no flip up to 200 fC | 19.53 (slave:Y0/1) | no flip up to 200 fC | 15.62 (slave:Y0/1) |  |  |
+| Qcrit, two same-value storage nodes struck together in hold (fC) | 21.09 (slave:Y0+Y2/1) | none struck | 16.41 (slave:Y1+Y3/0) | none struck |  |  |
+| Qcrit, two opposite-value storage nodes struck together in hold (fC) | 10.16 (slave:Y0+Y3/1) | 9.38 (slave:Y0+Y1/1) | 7.81 (slave:Y0+Y3/1) | 7.81 (slave:Y0+Y1/0) |  |  |
+| Qcrit, one storage node struck while the latch closes, weakest time (over the latches whose closing edge is swept: a flip-flop's master at its capturing edge) (fC) | no flip up to 200 fC, -500 to 100 ps from the closing edge; closing edges swept: master (CLK rise); not swept: slave | 25.78 (master:X0/1 at -20 ps; closing edges swept: master (CLK rise); not swept: slave) | no flip up to 200 fC, -500 to 100 ps from the closing edge; closing edges swept: master (CLK rise); not swept: slave | 21.09 (master:X1/0 at 20 ps; closing edges swept: master (CLK rise); not swept: slave) |  |  |
 <!-- figures: end -->
 
 What the hardening buys and costs, read from the table (typ unless said):
@@ -489,6 +536,58 @@ CLK->Q is 10 % faster rising and 29 % slower falling.
 (`build/dice_lat_x1/datasheet.md` and `build/dice_dffr_x1/datasheet.md` have
 the full sheets; `itsel report` prints the gates and figures.)
 
+ms_dffr_x1, the guard-ringed reference flip-flop (`cells/ms_dffr_x1/`, its
+README says why it is drawn as it is): a static master-slave flip-flop with
+one cross-coupled storage pair per latch, written, cleared and laid out the
+way dice_dffr_x1 is (NMOS pass gates, one write driver and one clear
+transistor per storage node, the same widths for the same roles, three NMOS
+islands each in its own closed ptap ring), 36 transistors, so that the two
+differ in the storage alone. It is not hardened (cell.json `hardened:
+false`): its upset gate checks that the bench flips every storage node below
+200 fC instead of that 50 fC flips none. The figures `itsel size` is to take
+its limits from (`--area-max`, `--qcrit-min`), and dice_dffr_x1 beside them
+(the table above, typ; `make` of the commit that adds the cell): area 154.8
+against 91.9 um2 (1.68 x; the target is 1.3 x, a GAPS row); CLK->Q 0.258 /
+0.337 against 0.246 / 0.323 ns (4-5 % more); setup 0.524 / 0.540 against
+0.412 / 0.386 ns (D rising / falling); energy per toggle 70.3 against 43.5 fJ;
+D 12.4 against 5.8 fF, CLK 14.2 against 7.8 fF; one node in hold: no flip up
+to 200 fC against 19.5 fC (its slave's Y0 storing 1; 15.6 fC at slow); one
+node while the master closes: no flip up to 200 fC against 25.8 fC; two
+opposite-value nodes together: 10.2 fC (the DICE slave) against 9.4 fC (its
+slave's pair); toggle rate of an 8-stage chain (below) 1215 against
+1628 MHz at typ, 734 against 1000 MHz at slow (0.75 x and 0.73 x).
+
+## Toggle rate (`itsel chain`)
+
+`itsel chain CELL --stages 8 --corner C` puts 8 copies of the cell's
+extracted netlist in series (a 9th copy loads the last Q as the others are
+loaded), drives the clock (a latch: two non-overlapping phases, odd and even
+stages) and the data through the kit's own buffers (`sg13g2_buf_*` of the
+kit's schematic netlist), clears a flip-flop first, and shifts an
+alternating pattern through; the toggle rate is the shortest period at
+which every stage's Q carries the pattern bit for bit (sampled 0.1 of a
+period before each capturing edge at the next stage's clock pin; under 0.2
+VDD a 0, over 0.8 VDD a 1, between a failure), found by 8 bisection steps
+between 8 ns (must pass) and 0.125 ns (must fail), one ngspice process per
+run, one thread. A separate check then runs one period 5 % above the
+bracket's passing end and one 5 % below its failing end, judged by ngspice's
+own `meas` lines instead of the search's sampling of the waveform, and must
+see pass and fail (the command fails otherwise). The kit's sg13g2_dfrbp_1,
+extracted from the kit's GDS the way ITSEL's cells are, runs through the
+same bench as the anchor. The table is `itsel report --chain-table` of the
+records (build/chain/<cell>_<corner>_8/chain.json) of the build of the commit
+that holds this README (`make`, target `chains`); tests/test_chain.py fails
+when it differs from that build's records.
+
+<!-- chains: begin (itsel report --chain-table) -->
+| cell | typ: rate (MHz) | period, passes / fails (ps) | x sg13g2_dfrbp_1 | slow: rate (MHz) | period, passes / fails (ps) | x sg13g2_dfrbp_1 |
+|---|---:|---|---:|---:|---|---:|
+| dice_lat_x1 | 1340 | 746.5 / 734.4 | 0.57 | 823 | 1215.2 / 1195.7 | 0.57 |
+| dice_dffr_x1 | 1215 | 822.9 / 809.6 | 0.51 | 734 | 1361.6 / 1339.7 | 0.51 |
+| ms_dffr_x1 | 1628 | 614.2 / 604.3 | 0.69 | 1000 | 1000.0 / 983.9 | 0.69 |
+| sg13g2_dfrbp_1 | 2366 | 422.7 / 415.9 | 1.00 | 1453 | 688.2 / 677.1 | 1.00 |
+<!-- chains: end -->
+
 ## Layout: what lclayout did, which generator drew each cell
 
 | cell | lclayout 0.0.18 | drawn by |
@@ -534,7 +633,7 @@ never crosses a ring; Metal1 verticals stay inside the cell.
 
 ## The block
 
-`itsel chain`: `block/itsel_chain8.v`, 8 `dice_lat_x1` in a two-phase shift
+`itsel block`: `block/itsel_chain8.v`, 8 `dice_lat_x1` in a two-phase shift
 chain (PHI1/PHI2) read out by 2 `dice_dffr_x1` on RCLK with their clear on
 RST_N, with `tapcap_x1` end-caps, placed and routed by OpenROAD on
 the `itsel_slice` site with the ihp-sg13g2 platform's power grid; the merged
@@ -546,7 +645,7 @@ and max_capacitance are the Liberty tables' bounds, 2.5074 ns and 0.3 pF).
 See *itsel_chain8 — the ITSEL block* (the notes in block/), sections Flow, Gates and spec.json.
 
 The table is written from build/block/summary.json of the build of the
-commit that holds this README (`make`, which runs `itsel chain`);
+commit that holds this README (`make`, which runs `itsel block`);
 tests/test_build_outputs.py fails when it differs from that build.
 
 | block figure (itsel_chain8, PHI1/PHI2/RCLK period 4 ns) | typ | slow | fast |
@@ -562,8 +661,8 @@ tests/test_build_outputs.py fails when it differs from that build.
 `make test` (= `.ci/run`) runs the main job and `pytest -n $(nproc)` in two
 phases: dice_dffr_x1's build (the longest) starts first; the other cells and
 `itsel kitcheck` build beside it, then the tests that need neither the
-flip-flop nor the block run (`--phase early`) while it builds; then the block
-and the report, then the rest (`--phase late`: the tests that ask for the
+flip-flop nor the block run (`--phase early`) while it builds; then the block,
+the toggle-rate chains and the report, then the rest (`--phase late`: the tests that ask for the
 flip-flop's or the block's build, carry the mark `late`, or read the whole
 build folder; `tests/conftest.py`; an early test that asks for a late build
 fails instead of reading one in progress). The gates' damage cases are made at test time from the fresh build by a
@@ -661,6 +760,32 @@ and `GAPS.md` are compared with the build; `tests/test_gaps.py` fails when a
 GAPS.md row names a release-1 item that exists, or a missing one has no row.
 A missing kit, or the made-up kit cell `nokit`, fails clearly.
 
+The reference flip-flop ms_dffr_x1 goes through every gate as the DICE cells
+do; its upset gate is the unhardened one (`tests/test_unhardened.py`: every
+node, both values, must flip below 200 fC; a node that does not, or whose
+figure is unresolved, fails named, first or last in the list; the weakest is
+found in either order; a `hardened` value that is not true or false is an
+error). Its Liberty is cross-checked against the separate benches at typ and
+slow and every planted Liberty fault of `tests/cases/benches/flop_faults.py`
+is put to it (`tests/test_benches_flop.py`: test_ms_flop_built,
+test_fault_caught_on_ms_flop); its damage cases (`tests/test_damage_cells.py`):
+the master's feedback wire X0 -> MN15's gate cut (the kit LVS, which matches
+the intact layout, fails) and its setup tables halved (the separate benches
+add a failing setup row). The chain bench (`tests/test_chain.py`): the kit's
+flip-flop searched at 3 stages and its bracket checked from both sides; one
+stage's clock pin left open on every storage cell's 8-stage chain (the
+generous period fails, naming that stage); the pattern judge on made-up
+waveforms (one wrong stage among right ones named, a half-rail sample, a
+missing clock edge, the `meas` judge agreeing and refusing a lost value);
+`nokit`, a netlist without parasitics, an unknown corner, a stage count out
+of range and an unbuilt cell refused; every record of the main job's chains
+read (both bracket ends simulated with their verdicts, the check consistent)
+and the README's table compared with them. GAPS targets
+(`tests/test_report.py`): dice_dffr_x1's toggle rate at slow just under and
+just over 0.9 x the kit flip-flop's, its area just over and just under 1.3 x
+ms_dffr_x1's, a chain record missing on either side (not measured, no
+limit), a garbled record (an error), the reference not built (no limit).
+
 ## CI time
 
 `.ci/run` on a clean clone (`git clone` into a new folder,
@@ -713,11 +838,11 @@ each.
 
 | path | what |
 |---|---|
-| `src/itsel/` | the package: `kit`, `corners` (the one table), `cells` (cell data), `tech`, `techcheck`, `cdl`, `build`, `signoff` (run_drc, run_lvs), `pex` (Magic C only, the parasitics gate), `kitcell` (kit cells extracted with the schematic's net names), `layout/`, `lclayout_run`/`lclayout_patches`, `sim/` (ngspice, func, strike/upset/qcrit/window), `char/` (characterizer), `kitcheck`, `libcheck`, `views/` (lef, liberty, verilog, datasheet), `compare`/`kitfigures`/`qcritfigures`/`report`, `xor`, `block/`, `cli` |
+| `src/itsel/` | the package: `kit`, `corners` (the one table), `cells` (cell data), `tech`, `techcheck`, `cdl`, `build`, `signoff` (run_drc, run_lvs), `pex` (Magic C only, the parasitics gate), `kitcell` (kit cells extracted with the schematic's net names), `layout/`, `lclayout_run`/`lclayout_patches`, `sim/` (ngspice, func, strike/upset/qcrit/window), `char/` (characterizer), `kitcheck`, `libcheck`, `views/` (lef, liberty, verilog, datasheet), `compare`/`kitfigures`/`qcritfigures`/`report`, `xor`, `block/` (`itsel block`), `chain/` (`itsel chain`: the toggle-rate bench, its judges, its search and check), `cli` |
 | `tech/sg13g2_slice.py` | the technology file (ITSEL's and lclayout's) |
-| `cells/<cell>/` | `cell.json` (pins and roles, kind, storage nodes, device groups, table indices), schematic CDL, Verilog model, layout plan (placement; widths from the CDL): tapcap_x1, dice_lat_x1, dice_dffr_x1 |
+| `cells/<cell>/` | `cell.json` (pins and roles, kind, storage nodes, device groups, table indices), schematic CDL, Verilog model, layout plan (placement; widths from the CDL): tapcap_x1, dice_lat_x1, dice_dffr_x1, ms_dffr_x1 (the unhardened reference flip-flop) |
 | `kitcells/` | the kit cells ITSEL compares itself with, described the same way |
-| `targets.json` | the one data file GAPS.md is written from: which kit cell each kind is set beside, the figure targets, the kit-reproduction check, and the release section (every release-1 cell, view, corner, command, fault case and budget, each with a probe that tells whether it exists and the reason it is a GAPS.md row while it does not) |
+| `targets.json` | the one data file GAPS.md is written from: which kit cell each kind is set beside, the toggle-rate chains the main job runs, the figure targets, the kit-reproduction check, and the release section (every release-1 cell, view, corner, command, fault case and budget, each with a probe that tells whether it exists and the reason it is a GAPS.md row while it does not) |
 | `ci_time.json` | the last clean-clone measurement of `.ci/run` (read by the CI-time budget of targets.json's release section) |
 | `lib/` | committed LEF and Liberty (regenerated by the build, compared by the tests) |
 | `block/` | the block's netlist and spec |

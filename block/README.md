@@ -36,7 +36,7 @@ the command line)):
 
 ## Run
 
-    itsel chain --build build --jobs 4          # = itsel.block.main_chain(build_root, jobs)
+    itsel block --build build --jobs 4          # = itsel.block.main_chain(build_root, jobs)
     python -m itsel.block --build build --out build/block [--spec block/spec.json]
 
 Both print the gates and exit 1 if one fails; `BUILD/block/summary.json`
