@@ -2,7 +2,7 @@
 #   make        builds the central cells (tapcap_x1, dice_lat_x1, dice_dffr_x1, ms_dffr_x1), the routed
 #               block, the toggle-rate chains and the comparison with the kit's cells
 #   make test   builds what is missing and runs every test and gate (what CI runs), the tests
-#               that need neither dice_dffr_x1 nor the block while dice_dffr_x1 builds
+#               that need neither flip-flop nor the block while the flip-flops build
 VENV    := .venv
 ITSEL   := $(VENV)/bin/itsel
 JOBS    ?= $(shell nproc)
@@ -76,23 +76,21 @@ $(BUILD)/kitcheck/.ok: $(SHARED) targets.json | venv tools
 
 kitcheck: $(BUILD)/kitcheck/.ok
 
-# `make test`: the flip-flop, the longest build, starts at once; the other cells (the latch, the
-# reference flip-flop, the end-cap) and the characterizer's check on the kit's cells build beside
-# it, then the tests that need neither the flip-flop nor the block (pytest --phase early,
-# tests/conftest.py) run while it builds, at a lower priority (nice), so that the flip-flop, the
-# longest part, keeps its pace; then the block, the chains and the report, then the other tests
-# (--phase late).  Every phase runs
+# `make test`: the two flip-flops, the longest builds, start at once; the latch, the end-cap and the
+# characterizer's check on the kit's cells build beside them, then the tests that need neither
+# flip-flop nor the block (pytest --phase early, tests/conftest.py) run while they build, at a
+# lower priority (nice), so that the flip-flops, the longest part, keep their pace; then the
+# block, the chains and the report, then the other tests (--phase late).  Every phase runs
 # whatever the one before gave; the target fails if any failed.
 PYTEST := $(VENV)/bin/pytest -n $(JOBS) --dist worksteal -p no:cacheprovider --durations=30
-FLOP   := $(BUILD)/dice_dffr_x1/.ok
+FLOPS  := $(BUILD)/dice_dffr_x1/.ok $(BUILD)/ms_dffr_x1/.ok
 
 test: venv tools
 	@mkdir -p $(BUILD); rm -f $(BUILD)/.test_rc
-	( $(MAKE) $(FLOP) > $(BUILD)/flop_make.log 2>&1; echo "flop build $$?" >> $(BUILD)/.test_rc ) & \
-	$(MAKE) -j4 $(BUILD)/tapcap_x1/.ok $(BUILD)/dice_lat_x1/.ok $(BUILD)/ms_dffr_x1/.ok kitcheck; \
-	  echo "early cells $$?" >> $(BUILD)/.test_rc; \
+	( $(MAKE) -j2 $(FLOPS) > $(BUILD)/flop_make.log 2>&1; echo "flop builds $$?" >> $(BUILD)/.test_rc ) & \
+	$(MAKE) -j3 $(BUILD)/tapcap_x1/.ok $(BUILD)/dice_lat_x1/.ok kitcheck; echo "early cells $$?" >> $(BUILD)/.test_rc; \
 	nice -n 10 $(PYTEST) --phase early tests; echo "early tests $$?" >> $(BUILD)/.test_rc; \
-	wait; echo "== the flip-flop's build (make $(FLOP)) =="; cat $(BUILD)/flop_make.log
+	wait; echo "== the flip-flops' builds (make $(FLOPS)) =="; cat $(BUILD)/flop_make.log
 	$(MAKE) -j3 all; echo "all $$?" >> $(BUILD)/.test_rc
 	$(PYTEST) --phase late tests; echo "late tests $$?" >> $(BUILD)/.test_rc
 	@cat $(BUILD)/.test_rc; ! grep -qv ' 0$$' $(BUILD)/.test_rc

@@ -73,9 +73,11 @@ def flop_build(kit, request) -> Path:
 
 
 @pytest.fixture(scope="session")
-def ms_build(kit) -> Path:
+def ms_build(kit, request) -> Path:
     """build/ms_dffr_x1, the reference flip-flop, from the main job (read only:
-    copy before damaging); `make test` builds it before the early tests."""
+    copy before damaging); `make test` builds it beside dice_dffr_x1, so a test
+    of the early phase that asks for it fails."""
+    _not_early(request, "build/ms_dffr_x1")
     return _built("ms_dffr_x1")
 
 
@@ -99,11 +101,11 @@ def kit_dlhq():
 
 
 # Two phases (`make test` runs them in turn; pytest alone runs both): "early" runs while the
-# flip-flop, the longest build, is still being built; "late" holds the tests that read it, the
+# flip-flops, the longest builds, are still being built; "late" holds the tests that read them, the
 # block (built from it) or the whole build folder.  A test is late when it asks for one of
 # LATE_FIXTURES, carries the mark "late", or sits in one of LATE_MODULES; an early test that
 # asks for a late fixture anyway fails (never a silent read of a build in progress).
-LATE_FIXTURES = ("flop_build", "block_build")
+LATE_FIXTURES = ("flop_build", "ms_build", "block_build")
 LATE_MODULES = ("test_build_outputs.py", "test_gaps.py")  # read every cell's build and the block
 PHASES = ("all", "early", "late")
 

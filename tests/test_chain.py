@@ -10,8 +10,7 @@ shared with other builds:
 * test_open_clock_pin_finds_no_period: 1 run, the generous period, which
   fails (about 5 s);
 * test_open_clock_pin_fails_on_every_cell: the same fault on each ITSEL
-  storage cell's 8-stage chain at typ, 1 run each (the DICE flip-flop's
-  late);
+  storage cell's 8-stage chain at typ, 1 run each (the flip-flops' late);
 * the main job's chains (make, target chains; late): test_chain_record reads
   each record (the search and its separate check ran in `make`), the README's
   table is compared with the records, and the latch chain's passing waveform
@@ -327,7 +326,7 @@ def test_latch_phases_do_not_overlap_at_the_pins():
     assert np.max(np.minimum(w["v(ck_2)"], w["v(ck_3)"])) < ch.LOW_FRACTION * 1.2
 
 
-@pytest.mark.parametrize("cell", [pytest.param(c, marks=pytest.mark.late) if c == "dice_dffr_x1" else c
+@pytest.mark.parametrize("cell", [pytest.param(c, marks=pytest.mark.late) if c != "dice_lat_x1" else c
                                   for c in BUILT])
 def test_open_clock_pin_fails_on_every_cell(kit, cell, request, tmp_path):
     """The planted fault on each ITSEL storage cell's 8-stage chain at typ:

@@ -61,8 +61,8 @@ def benches(kit, dice_build, cell, request, tmp_path_factory):
 # cell -> (fixture of its build, what OpenSTA's report_lib_cell shows of its edge arc)
 BUILT = {CELL: ("dice_build", "Latch En to Q"), "dice_dffr_x1": ("flop_build", "Reg Clk to Q"),
          "ms_dffr_x1": ("ms_build", "Reg Clk to Q")}
-CELL_PARAMS = [CELL, pytest.param("dice_dffr_x1", marks=pytest.mark.late),  # the flop's build: late phase
-               "ms_dffr_x1"]
+CELL_PARAMS = [CELL, pytest.param("dice_dffr_x1", marks=pytest.mark.late),  # the flops' builds: late phase
+               pytest.param("ms_dffr_x1", marks=pytest.mark.late)]
 
 
 @pytest.mark.parametrize("name", CELL_PARAMS)

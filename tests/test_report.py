@@ -268,6 +268,38 @@ def test_kit_figures_are_computed_once_then_cached(tmp_path, kit, spy):
     assert spy.calls[-2:] == [("extract", KIT_LATCH), ("upset", KIT_LATCH, SLOW)]
 
 
+def test_kit_figures_are_computed_under_the_kit_cells_lock(tmp_path, kit, spy, monkeypatch):
+    """Two builds that need the same kit cell's figures at once (the two
+    flip-flops of `make`) share build/kit/<name>/: the figures are computed
+    while build/kit/<name>/.lock is held, so a second caller waits and then
+    reads the cache instead of simulating into the same run folder."""
+    import fcntl
+
+    import itsel.sim.upset
+
+    spec = get_kit_cell(KIT_LATCH, kit)
+    lock = tmp_path / "kit" / KIT_LATCH / ".lock"
+    held = []
+    real = spy.upset
+
+    def upset(*a, **k):
+        with open(lock, "a") as fh:
+            try:
+                fcntl.flock(fh, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                held.append(False)
+            except BlockingIOError:
+                held.append(True)
+        return real(*a, **k)
+
+    monkeypatch.setattr(itsel.sim.upset, "upset_figures", upset, raising=False)
+    ups = corners.upset_names()
+    kf.kit_upsets(kit, spec, ups, tmp_path, jobs=1)
+    assert held == [True] * len(ups)  # every corner simulated while the lock was held elsewhere
+    n = len(spy.calls)
+    kf.kit_upsets(kit, spec, ups, tmp_path, jobs=1)  # the second caller: from the cache
+    assert len(spy.calls) == n
+
+
 def test_report_computes_a_kit_cell_not_yet_cached(build, kit, spy):
     """The flop is not cached: its figures come from the bench (here the spy),
     each latch's under its name; the weakest of both latches is shown."""

@@ -15,6 +15,7 @@ its Liberty cell and size, and its upset figures from ITSEL's own bench.
 """
 from __future__ import annotations
 
+import fcntl
 import hashlib
 import json
 import os
@@ -147,20 +148,30 @@ def kit_upsets(kit: Kit, spec: CellSpec, corners, build_root: Path, run_root: Pa
                jobs: int = 1, compute: bool = True) -> dict[str, dict | None]:
     """corner -> upset_figures(...).as_dict() of the kit cell ``spec``: from the
     cache when it holds this kit and code, else (``compute``) extracted from the
-    kit's GDS and simulated on ITSEL's bench, then cached."""
+    kit's GDS and simulated on ITSEL's bench, then cached.  The computation
+    holds an exclusive lock on build/kit/<name>/.lock: two builds that need the
+    same kit cell at once (the two flip-flops) would otherwise run in one run
+    folder; the second waits, then reads what the first cached."""
     out = {c: cached_kit_upset(kit, spec, c, build_root) for c in corners}
-    todo = [c for c, v in out.items() if v is None]
-    if not todo or not compute:
+    if all(v is not None for v in out.values()) or not compute:
         return out
     from .kitcell import extract_kit_cell
     from .sim.upset import upset_figures
 
-    run = Path(run_root) if run_root is not None else Path(build_root) / "kit" / spec.name / "run"
-    pex = extract_kit_cell(kit, spec, run / "pex")
-    for c in todo:
-        fig = upset_figures(kit, pex.netlist, spec, c, run / c, jobs).as_dict()
-        store_kit_upset(kit, spec, c, build_root, fig, pex.netlist)
-        out[c] = fig
+    lock = Path(build_root) / "kit" / spec.name / ".lock"
+    lock.parent.mkdir(parents=True, exist_ok=True)
+    with open(lock, "w") as fh:
+        fcntl.flock(fh, fcntl.LOCK_EX)  # released when the file closes
+        out = {c: cached_kit_upset(kit, spec, c, build_root) for c in corners}
+        todo = [c for c, v in out.items() if v is None]
+        if not todo:
+            return out
+        run = Path(run_root) if run_root is not None else Path(build_root) / "kit" / spec.name / "run"
+        pex = extract_kit_cell(kit, spec, run / "pex")
+        for c in todo:
+            fig = upset_figures(kit, pex.netlist, spec, c, run / c, jobs).as_dict()
+            store_kit_upset(kit, spec, c, build_root, fig, pex.netlist)
+            out[c] = fig
     return out
 
 

@@ -13,7 +13,7 @@ specify, datasheet).
                   # three corners), the routed block, the toggle-rate chains, the comparison with
                   # the kit's cells, the characterizer checked on the kit's cells
     make test     # the same, and every test and damage case (what .ci/run runs): the tests that
-                  # need neither dice_dffr_x1 nor the block run while dice_dffr_x1 builds
+                  # need neither flip-flop nor the block run while the flip-flops build
 
 Both install what they use: a Python 3.11 venv `.venv` with the pinned
 packages of `requirements.txt`, made from the Python 3.11 that
@@ -659,11 +659,12 @@ tests/test_build_outputs.py fails when it differs from that build.
 ## Tests
 
 `make test` (= `.ci/run`) runs the main job and `pytest -n $(nproc)` in two
-phases: dice_dffr_x1's build (the longest) starts first; the other cells and
-`itsel kitcheck` build beside it, then the tests that need neither the
-flip-flop nor the block run (`--phase early`) while it builds; then the block,
-the toggle-rate chains and the report, then the rest (`--phase late`: the tests that ask for the
-flip-flop's or the block's build, carry the mark `late`, or read the whole
+phases: the flip-flops' builds (dice_dffr_x1 and ms_dffr_x1, the longest)
+start first; the other cells and `itsel kitcheck` build beside them, then the
+tests that need neither flip-flop nor the block run (`--phase early`) while
+they build; then the block, the toggle-rate chains and the report, then the
+rest (`--phase late`: the tests that ask for a flip-flop's or the block's
+build, carry the mark `late`, or read the whole
 build folder; `tests/conftest.py`; an early test that asks for a late build
 fails instead of reading one in progress). The gates' damage cases are made at test time from the fresh build by a
 function in `tests/cases/faults/` (each file's first lines say it is a
