@@ -442,10 +442,18 @@ def test_gaps_file_is_the_builds(dice_build, kit):
 
     shown = _gap_lines((REPO / "GAPS.md").read_text())
     built = _gap_lines(gaps_text(dice_build.parent, kit))
-    assert [r.split("|")[1:3] for r in shown] == [r.split("|")[1:3] for r in built], (shown, built)
+    assert [r.split("|")[1] for r in shown] == [r.split("|")[1] for r in built], (shown, built)
     for a, b in zip(shown, built):
-        na, nb = _numbers(a.split("|")[3]), _numbers(b.split("|")[3])
-        assert len(na) == len(nb) and all(abs(x - y) <= max(0.01 * abs(y), 0.0015) for x, y in zip(na, nb)), (a, b)
+        # a toggle rate (itsel chain) is a bisection's bracket end: a chain run again on a new extraction
+        # may move it by a step (1.6 %), and a target relative to the kit's rate with it; two steps allowed
+        rate = "toggle rate" in a.split("|")[1]
+        rel = 64 ** (2 / 256) - 1 + 0.002 if rate else 0.01
+        ta, tb = a.split("|")[2], b.split("|")[2]
+        num = r"-?\d+\.?\d*"
+        assert (re.sub(num, "#", ta) == re.sub(num, "#", tb)) if rate else ta == tb, (a, b)
+        for col in ((2, 3) if rate else (3,)):
+            na, nb = _numbers(a.split("|")[col]), _numbers(b.split("|")[col])
+            assert len(na) == len(nb) and all(abs(x - y) <= max(rel * abs(y), 0.0015) for x, y in zip(na, nb)), (a, b)
 
 
 def test_gaps_check_catches_a_missing_row(dice_build, kit):

@@ -306,14 +306,51 @@ def test_chain_record(cell, corner):
     assert rec["command"] == f"itsel chain {cell} --stages {CHAINS['stages']} --corner {corner}"
 
 
+STEP = 64 ** (1 / 256)  # one bisection step of the search's bracket (8 ns / 0.125 ns, 8 steps): 1.6 %
+
+
+def table_differences(shown: str, built: str, rel: float = STEP ** 2 - 1 + 0.002) -> list[str]:
+    """Cells of two chain tables that differ: text exactly, numbers beyond
+    ``rel``, two bisection steps (a chain run again on a new extraction, whose
+    capacitors Magic writes in another order, may move its bracket by one; a
+    ratio of two rates by one step of each)."""
+    def rows(t):
+        return [[c.strip() for c in ln.strip().strip("|").split("|")] for ln in t.strip().splitlines()]
+
+    a, b = rows(shown), rows(built)
+    if len(a) != len(b) or any(len(x) != len(y) for x, y in zip(a, b)):
+        return [f"the tables' shapes differ: {len(a)} and {len(b)} rows"]
+    out = []
+    for x, y in zip(a, b):
+        for u, v in zip(x, y):
+            nu, nv = re.findall(r"-?\d+\.?\d*", u), re.findall(r"-?\d+\.?\d*", v)
+            if re.sub(r"-?\d+\.?\d*", "#", u) != re.sub(r"-?\d+\.?\d*", "#", v) or any(
+                    abs(float(p) - float(q)) > rel * max(abs(float(p)), abs(float(q))) for p, q in zip(nu, nv)):
+                out.append(f"{x[0]}: README {u!r}, build {v!r}")
+    return out
+
+
 @pytest.mark.late
 def test_readme_chain_table_is_the_builds():
-    """The README's toggle-rate table is itsel report --chain-table of the main job's records."""
+    """The README's toggle-rate table is itsel report --chain-table of the main
+    job's records, every figure within two bisection steps."""
     from itsel.report import CHAIN_BEGIN, CHAIN_END, chain_table
 
     text = (REPO / "README.md").read_text()
     shown = text.split(CHAIN_BEGIN, 1)[1].split(CHAIN_END, 1)[0].strip()
-    assert shown == chain_table(BUILD), "README's chain table differs from the build: itsel report --chain-table --write"
+    diff = table_differences(shown, chain_table(BUILD))
+    assert not diff, ("README's chain table differs from the build (itsel report --chain-table --write): "
+                      + "; ".join(diff))
+
+
+@pytest.mark.parametrize("factor,caught", [(2.0, True), (0.5, True), (1.04, True), (0.96, True), (1.02, False)])
+def test_chain_table_check_catches_a_changed_rate(factor, caught):
+    """The comparison above on a made-up table: a rate off by a factor of 2 or
+    by 4 % (past two bisection steps) is a difference, 2 % is not."""
+    built = "| cell | typ: rate (MHz) |\n|---|---:|\n| a | 1000 |\n| b | 500 |"
+    shown = built.replace("| 500 |", f"| {500 * factor:.0f} |")
+    assert bool(table_differences(shown, built)) == caught
+    assert table_differences(built.replace("| a |", "| c |"), built)  # a name differs
 
 
 @pytest.mark.late
