@@ -76,22 +76,26 @@ $(BUILD)/kitcheck/.ok: $(SHARED) targets.json | venv tools
 
 kitcheck: $(BUILD)/kitcheck/.ok
 
-# `make test`: the two flip-flops, the longest builds, start at once; the latch, the end-cap and the
+# `make test`: the two flip-flops, the longest builds, start at once, and their toggle-rate chains
+# and the kit flip-flop's follow them in the same background job; the latch, the end-cap and the
 # characterizer's check on the kit's cells build beside them, then the tests that need neither
 # flip-flop nor the block (pytest --phase early, tests/conftest.py) run while they build, at a
 # lower priority (nice), so that the flip-flops, the longest part, keep their pace; then the
-# block, the chains and the report, then the other tests (--phase late).  Every phase runs
+# block, the latch's chains and the report, then the other tests (--phase late).  Every phase runs
 # whatever the one before gave; the target fails if any failed.
 PYTEST := $(VENV)/bin/pytest -n $(JOBS) --dist worksteal -p no:cacheprovider --durations=30
 FLOPS  := $(BUILD)/dice_dffr_x1/.ok $(BUILD)/ms_dffr_x1/.ok
+# the chains the background job runs beside the flip-flops' builds: theirs (after each build) and the
+# kit's (no build needed); the latch's chains run with the block after the early tests
+BG_CHAINS := $(filter-out $(BUILD)/chain/dice_lat_x1_%,$(CHAINS))
 
 test: venv tools
 	@mkdir -p $(BUILD); rm -f $(BUILD)/.test_rc
-	( $(MAKE) -j2 $(FLOPS) > $(BUILD)/flop_make.log 2>&1; echo "flop builds $$?" >> $(BUILD)/.test_rc ) & \
+	( $(MAKE) -j4 $(FLOPS) $(BG_CHAINS) > $(BUILD)/flop_make.log 2>&1; echo "flop builds $$?" >> $(BUILD)/.test_rc ) & \
 	$(MAKE) -j3 $(BUILD)/tapcap_x1/.ok $(BUILD)/dice_lat_x1/.ok kitcheck; echo "early cells $$?" >> $(BUILD)/.test_rc; \
 	nice -n 10 $(PYTEST) --phase early tests; echo "early tests $$?" >> $(BUILD)/.test_rc; \
 	wait; echo "== the flip-flops' builds (make $(FLOPS)) =="; cat $(BUILD)/flop_make.log
-	$(MAKE) -j3 all; echo "all $$?" >> $(BUILD)/.test_rc
+	$(MAKE) -j8 all; echo "all $$?" >> $(BUILD)/.test_rc
 	$(PYTEST) --phase late tests; echo "late tests $$?" >> $(BUILD)/.test_rc
 	@cat $(BUILD)/.test_rc; ! grep -qv ' 0$$' $(BUILD)/.test_rc
 

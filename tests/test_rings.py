@@ -214,11 +214,11 @@ def test_mixed_array_islands_from_the_cells_data(tech, tmp_path):
     from itsel.layout import build_layout, make_mixed_context
 
     cells = sorted((c for k in ("latch", "flop") for c in cells_of_kind(k)), key=lambda c: c.name)
-    assert [c.name for c in cells] == ["dice_dffr_x1", "dice_lat_x1"]
+    assert [c.name for c in cells] == ["dice_dffr_x1", "dice_lat_x1", "ms_dffr_x1"]
     cap = get_cell("tapcap_x1")
     gds = [(build_layout(c, tech, tmp_path / c.name).gds, c.name) for c in cells]
     m = make_mixed_context(gds, build_layout(cap, tech, tmp_path / cap.name).gds, tech, tmp_path / "mixed")
     r = check_rings(m.gds, m.top, tech)
     want = m.rows * sum(expected_islands(c.nmos_islands, 0, 2, 1) for c in cells) \
         + expected_islands(0, cap.nmos_islands, 0, m.rows)
-    assert r.ok and r.islands == want == 24, (r.islands, want, r.problems)
+    assert r.ok and r.islands == want == 36, (r.islands, want, r.problems)

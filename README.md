@@ -662,8 +662,9 @@ tests/test_build_outputs.py fails when it differs from that build.
 phases: the flip-flops' builds (dice_dffr_x1 and ms_dffr_x1, the longest)
 start first; the other cells and `itsel kitcheck` build beside them, then the
 tests that need neither flip-flop nor the block run (`--phase early`) while
-they build; then the block, the toggle-rate chains and the report, then the
-rest (`--phase late`: the tests that ask for a flip-flop's or the block's
+they build (the flip-flops' and the kit flip-flop's toggle-rate chains follow
+in the flip-flops' job); then the block, the latch's chains and the report,
+then the rest (`--phase late`: the tests that ask for a flip-flop's or the block's
 build, carry the mark `late`, or read the whole
 build folder; `tests/conftest.py`; an early test that asks for a late build
 fails instead of reading one in progress). The gates' damage cases are made at test time from the fresh build by a
