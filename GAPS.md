@@ -151,10 +151,11 @@ committed record (with the run that measured it) within its limit.
 | sizing loop: the sized cell's fmax is no lower than the starting sizes' | proof | tests/test_size.py absent | no sizing loop (see the itsel size command row) |
 | characterizer, fast against dense, on sg13g2_dfrbp_1 (schematic) at typ and slow: the anchor and the four corners of every table type | proof | no test test_fast_agrees_with_dense_on_the_kit_flop in tests/test_char_fast.py | not in CI: one pytest worker took 469 s (anchor, typ), 428 s (anchor, slow) and 1406 s (four corners, typ) for both methods on the working tree that added the fast method, and the corners at slow did not finish in 20 minutes (pytest --durations, 2026-12-17; the ones that finished passed). With the dense result committed (tests/reference.py) CI would run the fast method alone; its cost on this flop has not been measured beside the 20 minutes .ci/run may take on 8 cores, and the dense references of these cases are not made |
 | characterizer, fast against dense, at the four table corners at slow (dice_lat_x1, sg13g2_dlhq_1) and on sg13g2_dlhq_1 at typ | proof | no test test_fast_agrees_with_dense_at_every_corner in tests/test_char_fast.py | not in CI: one pytest worker took 399 s (dice_lat_x1, slow), 487 s (sg13g2_dlhq_1, slow) and 428 s (sg13g2_dlhq_1, typ) for both methods on the working tree that added the fast method, and they passed (pytest --durations, 2026-12-17). The dense references of these cases are not made (tests/reference.py); CI runs dice_lat_x1 at typ on the corners and the anchor, and both cells' anchors at typ and slow, against committed dense references |
+| .ci/run on a clean clone with an empty HOME ends within 20 minutes on 8 cores | budget | seconds 2037 > 1200 in ci_time.json (clean clone of b97b4e4, empty HOME, 8 cores, 2026-12-20: .ci/run 2037 s (`time`: 235.4 CPU-minutes user, 5.1 system, 7.1 cores busy on average); 915 early and 235 late tests passed; make test 1981 s as .ci/run printed it (dice_dffr_x1's build 1418 s and ms_dffr_x1's 1275 s in one background job, followed there by their and the kit flip-flop's toggle-rate chains, beside dice_lat_x1's build (1029 s), itsel kitcheck and then, at nice 10, pytest --phase early 721 s; then the block, the latch's chains and the report; pytest --phase late 128 s). Against 69e1c29's run (994 s, 110 CPU-minutes): the reference flip-flop ms_dffr_x1 (34.9 CPU-minutes of ngspice in its build's ledger), the eight chains (18.5) and their tests, on a machine about 2.1 x slower per simulated time point than in the `itsel bench char` records of b5138c2 (dice_dffr_x1's fast-corner arc benches, the same 48 runs and 257015 time points: 441.6 CPU-seconds in this run's ledger against 207.0)) | .ci/run took 2037 s on b97b4e4 (ci_time.json), 235 CPU-minutes: the reference flip-flop ms_dffr_x1's build (34.9 CPU-minutes of ngspice), the eight toggle-rate chains of `itsel chain` (18.5) and their tests came on top of the work of 69e1c29's run (994 s, 110 CPU-minutes), and the machine ran about 2.1 x slower per simulated time point than in the `itsel bench char` records of b5138c2 (dice_dffr_x1's fast-corner arc benches, the same 48 runs and 257015 time points: 441.6 CPU-seconds in this run's ledger against 207.0); earlier runs of the work before ms_dffr_x1: 994 s (69e1c29), 817 s (e4d100c), 712 s (0c4bdc9), 627 s (68d0992) on 8 cores. The characterization of the three storage cells at three corners is 135 of the 235 CPU-minutes (their builds' ledgers: dice_dffr_x1 71, ms_dffr_x1 35, dice_lat_x1 29); the cuts left are in it (the arc benches, about 40 % of each flip-flop's Liberty cost) and in the tests that simulate again what a build's gates already simulated (tests/test_dffr_damage.py's intact checks) |
 | dice_lat_x1 Liberty at slow_1p08V_125C: at most 3 CPU-minutes (itsel bench char, one core) | budget | dice_lat_x1/slow_1p08V_125C/liberty_cpu_min 3.04 > 3 in bench_char.json (itsel bench char dice_lat_x1 --corner slow_1p08V_125C --jobs 8 (commit 0c4bdc9, 8 jobs; netlist: the build's extraction (build/dice_lat_x1/pex/dice_lat_x1.pex.spice))) | not under 3 CPU-minutes: 3.04 at slow, 2.40-2.45 at typ and fast, in the `itsel bench char` records of 0c4bdc9 (bench_char.json), the 26-transistor latch whose every node has its own write driver; its arc benches (7 x 7 points, each a pilot run and a run whose time steps follow the events) keep about 60 % of the cost at slow, where the kit's models are slowest; the searches and the driver calibrations start from the committed seeds (cells/dice_lat_x1/char_seeds.json) |
 | dice_dffr_x1 upset figures at typ_1p20V_25C (hold, pairs, closing-edge window): at most 3 CPU-minutes (itsel bench char, one core) | budget | dice_dffr_x1/typ_1p20V_25C/upset_cpu_min 3.68 > 3 in bench_char.json (itsel bench char dice_dffr_x1 --corner typ_1p20V_25C --jobs 8 (commit b5138c2, 8 jobs; netlist: the build's extraction (build/dice_dffr_x1/pex/dice_dffr_x1.pex.spice))) | not under 3 CPU-minutes per corner: 3.7-4.0 in the last `itsel bench char` records (bench_char.json, commit b5138c2; 6.8-7.2 in those of a27fcc6 on a slower machine of the same kind), most of it the closing-edge window at the capturing edge, where nothing flips up to 200 fC: every one of its 61 grid times, both stored values and four nodes, struck at 200 fC before the window says so (77 runs, eight copies of the 62-transistor cell a deck), and the pair searches |
 | dice_dffr_x1 upset figures at slow_1p08V_125C (hold, pairs, closing-edge window): at most 3 CPU-minutes (itsel bench char, one core) | budget | dice_dffr_x1/slow_1p08V_125C/upset_cpu_min 3.99 > 3 in bench_char.json (itsel bench char dice_dffr_x1 --corner slow_1p08V_125C --jobs 8 (commit b5138c2, 8 jobs; netlist: the build's extraction (build/dice_dffr_x1/pex/dice_dffr_x1.pex.spice))) | not under 3 CPU-minutes per corner: 3.7-4.0 in the last `itsel bench char` records (bench_char.json, commit b5138c2; 6.8-7.2 in those of a27fcc6 on a slower machine of the same kind), most of it the closing-edge window at the capturing edge, where nothing flips up to 200 fC: every one of its 61 grid times, both stored values and four nodes, struck at 200 fC before the window says so (77 runs, eight copies of the 62-transistor cell a deck), and the pair searches |
 | dice_dffr_x1 upset figures at fast_1p32V_m40C (hold, pairs, closing-edge window): at most 3 CPU-minutes (itsel bench char, one core) | budget | dice_dffr_x1/fast_1p32V_m40C/upset_cpu_min 3.95 > 3 in bench_char.json (itsel bench char dice_dffr_x1 --corner fast_1p32V_m40C --jobs 8 (commit b5138c2, 8 jobs; netlist: the build's extraction (build/dice_dffr_x1/pex/dice_dffr_x1.pex.spice))) | not under 3 CPU-minutes per corner: 3.7-4.0 in the last `itsel bench char` records (bench_char.json, commit b5138c2; 6.8-7.2 in those of a27fcc6 on a slower machine of the same kind), most of it the closing-edge window at the capturing edge, where nothing flips up to 200 fC: every one of its 61 grid times, both stored values and four nodes, struck at 200 fC before the window says so (77 runs, eight copies of the 62-transistor cell a deck), and the pair searches; the build makes no upset figures at this corner |
-| make test on 8 cores ends within 12 minutes | budget | make_test_seconds 955 > 720 in ci_time.json (clean clone of 69e1c29, empty HOME, 8 cores, 2026-12-19: .ci/run 994 s (`time`: 107.2 CPU-minutes user, 3.1 system, 6.7 cores busy on average); 872 early and 168 late tests passed; make test 955 s as .ci/run printed it (dice_dffr_x1's build 702 s beside the other cells, itsel kitcheck and, at nice 10, the early tests; dice_lat_x1's build 513 s, then pytest --phase early 301 s; then the block and the report; pytest --phase late 99 s); the same work as e4d100c's run (817 s, 92.8 CPU-minutes) and 0c4bdc9's (712 s, 80.1), nothing else running: the machine's pace) | the builds and the tests share the cores: dice_lat_x1's build (513 s of the run on 69e1c29; 424 s on e4d100c; 372 s on 0c4bdc9; 289 s on 68d0992, before its window struck the write nets) and then the early tests (301 s; 261 s; 232 s; 234 s) beside dice_dffr_x1's build (702 s; 593 s; 512 s; 463 s) and the characterizer's check on the kit's cells; then the block, the report and the late tests (99 s; 66 s; 51 s; 48 s) (README, CI time); ci_time.json holds the last clean-clone measurement |
+| make test on 8 cores ends within 12 minutes | budget | make_test_seconds 1981 > 720 in ci_time.json (clean clone of b97b4e4, empty HOME, 8 cores, 2026-12-20: .ci/run 2037 s (`time`: 235.4 CPU-minutes user, 5.1 system, 7.1 cores busy on average); 915 early and 235 late tests passed; make test 1981 s as .ci/run printed it (dice_dffr_x1's build 1418 s and ms_dffr_x1's 1275 s in one background job, followed there by their and the kit flip-flop's toggle-rate chains, beside dice_lat_x1's build (1029 s), itsel kitcheck and then, at nice 10, pytest --phase early 721 s; then the block, the latch's chains and the report; pytest --phase late 128 s). Against 69e1c29's run (994 s, 110 CPU-minutes): the reference flip-flop ms_dffr_x1 (34.9 CPU-minutes of ngspice in its build's ledger), the eight chains (18.5) and their tests, on a machine about 2.1 x slower per simulated time point than in the `itsel bench char` records of b5138c2 (dice_dffr_x1's fast-corner arc benches, the same 48 runs and 257015 time points: 441.6 CPU-seconds in this run's ledger against 207.0)) | the builds and the tests share the cores: in b97b4e4's run (1981 s) dice_lat_x1's build took 1029 s, then the early tests 721 s, beside the two flip-flops' builds (1418 and 1275 s) and the chains that follow them; then the block, the latch's chains, the report and the late tests (128 s) (README, CI time); before ms_dffr_x1 and the chains, 955 s (69e1c29), 789 s (e4d100c), 683 s (0c4bdc9), 601 s (68d0992); ci_time.json holds the last clean-clone measurement |
 
-Release-1 items present: 63 of 127.
+Release-1 items present: 62 of 127.

@@ -795,6 +795,7 @@ limit), a garbled record (an error), the reference not built (no limit).
 
 | commit | cores | `.ci/run` | what the run did |
 |---|---|---|---|
+| b97b4e4 | 8 | 2037 s (33.9 min; 240.5 CPU-minutes, 7.1 cores busy on average) | 915 early and 235 late tests passed; `make test` 1981 s; dice_dffr_x1's build 1418 s and ms_dffr_x1's 1275 s in one background job, then there their and the kit flip-flop's toggle-rate chains, beside dice_lat_x1's build (1029 s), `itsel kitcheck` and the early tests (721 s); then the block, the latch's chains, the report and the late tests (128 s). Over the 20 minutes: the reference flip-flop and the chains are new work (35 and 18.5 CPU-minutes of ngspice), and the machine ran about 2.1 x slower per simulated time point than in the `itsel bench char` records of b5138c2 (a GAPS row) |
 | 69e1c29 | 8 | 994 s (16.6 min; 110.3 CPU-minutes, 6.7 cores busy on average) | 872 early and 168 late tests passed; `make test` 955 s; dice_dffr_x1's build 702 s beside dice_lat_x1's (513 s) and the early tests (301 s); then the block, the report and the late tests (99 s). The same work as e4d100c's and 0c4bdc9's runs, nothing else running: 37 % more CPU than 0c4bdc9's |
 | e4d100c | 8 | 817 s (13.6 min; 92.8 CPU-minutes, 6.8 cores busy on average) | 872 early and 168 late tests passed; `make test` 789 s, over the 12 minutes of its GAPS row again; dice_dffr_x1's build 593 s beside dice_lat_x1's (424 s), `itsel kitcheck` and the early tests (261 s); then the block, the report and the late tests (66 s). The same builds as 0c4bdc9's run took 16 % more CPU here (its builds 512 and 372 s): the machine's pace moves that much from run to run |
 | 0c4bdc9 | 8 | 712 s (11.9 min; 80.1 CPU-minutes, 6.8 cores busy on average) | 868 early and 168 late tests passed; `make test` 683 s; dice_dffr_x1's build 512 s beside dice_lat_x1's (372 s: its closing-edge window now strikes its six write nets as well as its four nodes, 217 upset runs a corner against 77), `itsel kitcheck` and the early tests (232 s, after the latch's build); then the block, the report and the late tests (51 s) |
@@ -832,6 +833,24 @@ alone on this machine took 6.0 s of CPU, 7.6 s when eight copies ran at once
 and 7.1-7.2 s each with 16 or 32 at once: running more processes than cores
 does not cost CPU by itself here; eight at once cost about a quarter more
 each.
+
+b97b4e4's run, the first with ms_dffr_x1 and `itsel chain`, is over the 20
+minutes: 235 CPU-minutes against 110 in 69e1c29's. Two things add up there.
+The work grew: ms_dffr_x1's build (34.9 CPU-minutes of ngspice in its
+ledger, build/ms_dffr_x1/summary.json figures.cost) and the eight chains
+(18.5; each record's cost) with their tests. And the machine was slower: the
+same 48 arc benches of dice_dffr_x1 at the fast corner, 257015 time points,
+took 441.6 CPU-seconds in this run's ledger and 207.0 in the `itsel bench
+char` record of b5138c2 (bench_char.json). Scheduling does not win it back:
+the run kept 7.1 of 8 cores busy on average, and one deck run 24 at once
+took about the CPU it took alone (12.2 against 11.7 CPU-seconds, a kit
+flip-flop chain deck, this session, not kept as a command). The cuts left
+are in the characterization itself (135 of the 235 CPU-minutes are the
+three storage cells' ledgers) and in tests that simulate again what a
+build's gates simulated. An earlier run, of 84dfb83 (2213 s; one test
+failed, the mixed-array ring count, mended in b97b4e4), ran the chains three
+at a time after everything else; b97b4e4 runs the flip-flops' and the kit's
+chains behind the flip-flops' builds.
 
 `ci_time.json` keeps the last measurement; GAPS.md holds a row while
 `.ci/run` is over 20 minutes or `make test` over 12.
