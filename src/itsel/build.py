@@ -429,12 +429,12 @@ def _corner(run: _Run, cell: CellSpec, kit: Kit, netlist: Path, corner: str, job
         d = uf.as_dict()
         upset_cost.update(uf.cost)
         run.figure("upset", d, corner)
-        flips = [f for k in ([None] + list(d.get("latches", []))) for f in
-                 ((d if k is None else d[k]).get("gate_flips") or [])]
         if not cell.hardened:
             ok, brief = unhardened_upset_verdict(uf)
             run.gate(f"upset_{corner}", ok, brief, t0, **UPSET)
             return
+        flips = [f for k in ([None] + list(d.get("latches", []))) for f in
+                 ((d if k is None else d[k]).get("gate_flips") or [])]
         run.gate(f"upset_{corner}", uf.gate_ok,
                  f"{UPSET['charge_fc']:g} fC ({UPSET['tau_r_ps']:g}/{UPSET['tau_f_ps']:g} ps) on every "
                  f"storage node in hold, both values: " + ("none flipped" if uf.gate_ok else

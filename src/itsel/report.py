@@ -227,12 +227,11 @@ def chain_table(build_root: Path, targets: dict | None = None) -> str:
     rates = {}
     for c in cells:
         for k in crn:
-            v = read_chain_rate(build_root, c, k, n)
-            if v is None:
+            rec = read_chain_record(build_root, c, k, n)
+            if rec is None:
                 raise ItselError(f"no chain record {chain_record_path(Path(build_root.name), c, k, n)}: run "
                                  f"`itsel chain {c} --stages {n} --corner {corners_mod.short(k)}`")
-            rec = json.loads(chain_record_path(build_root, c, k, n).read_text())
-            rates[(c, k)] = (v, rec["bracket_ps"]["pass"], rec["bracket_ps"]["fail"])
+            rates[(c, k)] = (float(rec["rate_mhz"]), rec["bracket_ps"]["pass"], rec["bracket_ps"]["fail"])
     head = "| cell | " + " | ".join(f"{corners_mod.short(k)}: rate (MHz) | period, passes / fails (ps) | "
                                     f"x {anchor}" for k in crn) + " |"
     out = [head, "|---|" + "---:|---|---:|" * len(crn)]
@@ -439,9 +438,15 @@ def chain_record_path(build_root: Path, cell: str, corner: str, stages: int = CH
 
 
 def read_chain_rate(build_root: Path, cell: str, corner: str, stages: int = CHAIN_STAGES) -> float | None:
-    """The toggle rate (MHz) of a chain record, None when there is none.  A
-    record that does not read or holds no rate for that cell, corner and
-    stage count is an error, never a missing figure."""
+    """The toggle rate (MHz) of a chain record, None when there is none."""
+    rec = read_chain_record(build_root, cell, corner, stages)
+    return None if rec is None else float(rec["rate_mhz"])
+
+
+def read_chain_record(build_root: Path, cell: str, corner: str, stages: int = CHAIN_STAGES) -> dict | None:
+    """A chain record, None when there is none.  A record that does not read
+    or holds no rate for that cell, corner and stage count is an error, never
+    a missing figure."""
     p = chain_record_path(build_root, cell, corner, stages)
     if not p.is_file():
         return None
@@ -455,7 +460,7 @@ def read_chain_rate(build_root: Path, cell: str, corner: str, stages: int = CHAI
     v = rec.get("rate_mhz")
     if isinstance(v, bool) or not isinstance(v, (int, float)) or not v > 0:
         raise ItselError(f"{p}: no toggle rate (rate_mhz) in the record")
-    return float(v)
+    return rec
 
 
 def _toggle_rate_row(t: dict, figure: str, spec, corner: str, kit, d: dict, build_root: Path) -> "GapRow":
