@@ -186,8 +186,9 @@ def readme_table(build_root: Path, kit, run_root: Path | None = None, jobs: int 
     corners = corners_mod.names()
     out: list[str] = []
     kits: dict[str, cmp.Side] = {}
+    sides = {n: cmp.our_side(build_root, n, corners) for n in built}
     for n in built:
-        o = cmp.our_side(build_root, n, corners)
+        o = sides[n]
         kname = compare_with(o.spec.kind, targets)
         if kname not in kits:
             ks = get_kit_cell(kname, kit)
@@ -200,7 +201,6 @@ def readme_table(build_root: Path, kit, run_root: Path | None = None, jobs: int 
         out += pair_table(o, kits[kname], corners)
     # each hardened cell beside the unhardened reference of its kind built beside it (cell.json
     # hardened false), the same figures of both builds
-    sides = {n: cmp.our_side(build_root, n, corners) for n in built}
     for n in built:
         if not sides[n].spec.hardened:
             continue
